@@ -1,0 +1,125 @@
+// PLL integral path
+
+`timescale 1ps / 1ps
+
+module pll_integral (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       early,
+    input  logic [9:0] fine_init,
+    input  logic       restart,
+    output logic [9:0] fine,
+    output logic [9:0] fine_int,
+    output logic       ki_lock,
+    output logic       fine_sat
+);
+
+    // Gain as a right shift of 8 LSB, in units of 1/64 LSB
+    localparam logic [2:0]  LockShift   = 3'd7;
+    localparam logic [9:0]  AcquireGain = 10'd512;
+    localparam logic [15:0] FullScale   = 16'hffff;
+
+    logic        decision;
+    logic        last_decision;
+    logic        have_decision;
+    logic        loaded;
+    logic [2:0]  gain_shift;
+    logic [15:0] accumulator;
+    logic [5:0]  modulator_error;
+    logic [9:0]  fine_code;
+
+    logic        load;
+    logic        sign_change;
+    logic [2:0]  next_shift;
+    logic [9:0]  gain;
+    logic        clipped;
+    logic [15:0] stepped;
+    logic [15:0] next_accumulator;
+    logic [6:0]  modulator_sum;
+    logic [9:0]  next_integer;
+
+    // Retime the sampler decision
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) decision <= 1'b0;
+        else        decision <= early;
+
+    // Halve the gain on a sign change
+    assign load        = restart || !loaded;
+    assign sign_change = have_decision && (decision != last_decision);
+    assign next_shift  = (sign_change && gain_shift != LockShift) ? gain_shift + 3'd1 : gain_shift;
+    assign gain        = AcquireGain >> next_shift;
+
+    // Step and clamp the accumulator
+    always_comb begin
+        clipped = 1'b0;
+        if (decision) begin
+            if (accumulator < {6'd0, gain}) begin
+                stepped = '0;
+                clipped = 1'b1;
+            end else begin
+                stepped = accumulator - {6'd0, gain};
+            end
+        end else begin
+            if (accumulator > FullScale - {6'd0, gain}) begin
+                stepped = FullScale;
+                clipped = 1'b1;
+            end else begin
+                stepped = accumulator + {6'd0, gain};
+            end
+        end
+    end
+
+    always_comb begin
+        if (load)        next_accumulator = {fine_init, 6'd0};
+        else if (enable) next_accumulator = stepped;
+        else             next_accumulator = accumulator;
+    end
+
+    // Dither the fraction into the integer code
+    assign modulator_sum = {1'b0, modulator_error} + {1'b0, next_accumulator[5:0]};
+    assign next_integer  = next_accumulator[15:6];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            loaded          <= 1'b0;
+            accumulator     <= '0;
+            gain_shift      <= '0;
+            last_decision   <= 1'b0;
+            have_decision   <= 1'b0;
+            modulator_error <= '0;
+            fine_code       <= '0;
+            fine_sat        <= 1'b0;
+        end else begin
+            loaded      <= 1'b1;
+            accumulator <= next_accumulator;
+
+            if (load) begin
+                gain_shift      <= '0;
+                have_decision   <= 1'b0;
+                modulator_error <= '0;
+                fine_code       <= fine_init;
+                fine_sat        <= 1'b0;
+            end else begin
+                if (enable) begin
+                    gain_shift    <= next_shift;
+                    last_decision <= decision;
+                    have_decision <= 1'b1;
+                end
+                fine_sat        <= enable && clipped;
+                modulator_error <= modulator_sum[5:0];
+
+                // Hold the top code instead of wrapping to zero
+                if (modulator_sum[6] && next_integer != 10'd1023) fine_code <= next_integer + 10'd1;
+                else                                              fine_code <= next_integer;
+            end
+        end
+    end
+
+    // Show fine_init until the first edge after reset loads it, because a
+    // register cannot take a reset value from a port.
+    assign fine     = loaded ? fine_code : fine_init;
+    assign fine_int = loaded ? accumulator[15:6] : fine_init;
+    assign ki_lock  = gain_shift == LockShift;
+
+endmodule

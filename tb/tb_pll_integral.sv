@@ -1,0 +1,294 @@
+// Integral path testbench
+
+`timescale 1ps / 1ps
+
+module tb_pll_integral;
+
+    localparam int Period = 4000;
+    localparam int Settle = 100;
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       enable = 1'b0;
+    logic       early = 1'b0;
+    logic [9:0] fine_init = 10'd600;
+    logic       restart = 1'b0;
+    logic [9:0] fine;
+    logic [9:0] fine_int;
+    logic       ki_lock;
+    logic       fine_sat;
+
+    int passed = 0;
+    int failed = 0;
+    int case_errors = 0;
+    int unknown_cycles = 0;
+    int dither_misses = 0;
+    bit reset_seen = 1'b0;
+
+    pll_integral dut (
+        .clk, .rst_n, .enable, .early, .fine_init, .restart,
+        .fine, .fine_int, .ki_lock, .fine_sat
+    );
+
+    always #(Period / 2) clk = ~clk;
+
+    // Watch every output before each rising edge. Icarus 13 takes
+    // $isunknown of a concatenation as true in a condition, so the
+    // reduction XOR stands in for it.
+    always @(negedge clk) begin
+        if (reset_seen && ^{fine, fine_int, ki_lock, fine_sat} === 1'bx)
+            unknown_cycles++;
+        if (reset_seen && rst_n && fine != fine_int && !(fine == fine_int + 10'd1))
+            dither_misses++;
+    end
+
+    task automatic begin_case(input string name);
+        case_errors = 0;
+        $display("case: %s", name);
+    endtask
+
+    task automatic end_case();
+        if (case_errors == 0) begin
+            passed++;
+            $display("  pass");
+        end else begin
+            failed++;
+            $display("  FAIL (%0d mismatches)", case_errors);
+        end
+    endtask
+
+    task automatic expect_value(input string what, input int got, input int want);
+        if (got != want) begin
+            case_errors++;
+            $display("  mismatch at %0t ps: %s = %0d, expected %0d", $time, what, got, want);
+        end
+    endtask
+
+    // Move to just after the next rising edge, where a sampler flop would change early
+    task automatic next_cycle();
+        @(posedge clk);
+        #(Settle);
+    endtask
+
+    task automatic pulse_restart(input int code);
+        fine_init = code[9:0];
+        restart = 1'b1;
+        next_cycle();
+        restart = 1'b0;
+    endtask
+
+    // Hold the code and let the retimed decision settle
+    task automatic prepare(input bit decision, input int code);
+        enable = 1'b0;
+        early = decision;
+        next_cycle();
+        next_cycle();
+        pulse_restart(code);
+    endtask
+
+    task automatic expect_code(input int accumulator_value);
+        expect_value("accumulator", dut.accumulator, accumulator_value);
+        expect_value("fine_int", fine_int, accumulator_value / 64);
+    endtask
+
+    // Sum fine over 64 cycles with the code held
+    task automatic expect_average(input int accumulator_value);
+        int sum = 0;
+        for (int i = 0; i < 64; i++) begin
+            next_cycle();
+            sum += fine;
+        end
+        expect_value("sum of fine over 64 cycles", sum, accumulator_value);
+    endtask
+
+    int expected;
+    int alternating[12] = '{31488, 31744, 31616, 31680, 31648, 31664, 31656, 31660,
+                            31656, 31660, 31656, 31660};
+
+    initial begin
+        $display("pll_integral testbench, clock period %0d ps", Period);
+
+        // Reset
+        // Assert reset after time 0 so that always_ff sees the edge
+        begin_case("reset shows fine_init and releases cleanly");
+        #(Settle / 10);
+        rst_n = 1'b0;
+        #(Settle);
+        reset_seen = 1'b1;
+        expect_value("fine in reset", fine, 600);
+        expect_value("fine_int in reset", fine_int, 600);
+        expect_value("ki_lock in reset", ki_lock, 0);
+        expect_value("fine_sat in reset", fine_sat, 0);
+        next_cycle();
+        next_cycle();
+        rst_n = 1'b1;
+        next_cycle();
+        expect_code(600 * 64);
+        expect_value("fine after release", fine, 600);
+        end_case();
+
+        // Sign and gain
+        begin_case("early held high steps down 8 LSB a cycle");
+        prepare(1'b1, 600);
+        enable = 1'b1;
+        for (int i = 1; i <= 8; i++) begin
+            next_cycle();
+            expect_code((600 - 8 * i) * 64);
+            expect_value("fine", fine, 600 - 8 * i);
+        end
+        end_case();
+
+        // Latency, continuing down at 536
+        begin_case("a decision reaches the code two cycles after its edge");
+        early = 1'b0;
+        next_cycle();
+        expect_code(528 * 64);
+        next_cycle();
+        expect_code(532 * 64);
+        next_cycle();
+        expect_code(536 * 64);
+        expect_value("ki_lock", ki_lock, 0);
+        end_case();
+
+        // Gain halving
+        begin_case("alternating decisions halve ki to 1/16 LSB and no further");
+        prepare(1'b1, 500);
+        enable = 1'b1;
+        for (int i = 0; i < 12; i++) begin
+            early = ~early;
+            next_cycle();
+            expect_code(alternating[i]);
+            expect_value("ki_lock", ki_lock, i >= 7);
+        end
+        expect_value("fine_int", fine_int, 494);
+        end_case();
+
+        // Sigma-delta average
+        begin_case("sigma-delta average over 64 cycles equals the accumulator");
+        enable = 1'b0;
+        early = 1'b0;
+        expect_average(31660);
+        for (int step = 1; step <= 16; step++) begin
+            enable = 1'b1;
+            next_cycle();
+            enable = 1'b0;
+            expected = 31660 + 4 * step;
+            expect_code(expected);
+            expect_average(expected);
+        end
+        end_case();
+
+        // Lower bound
+        begin_case("saturation at code 0");
+        prepare(1'b1, 3);
+        enable = 1'b1;
+        for (int i = 0; i < 12; i++) begin
+            next_cycle();
+            expect_code(0);
+            expect_value("fine", fine, 0);
+            expect_value("fine_sat", fine_sat, 1);
+        end
+        early = 1'b0;
+        next_cycle();
+        expect_code(0);
+        expect_value("fine_sat", fine_sat, 1);
+        next_cycle();
+        expect_code(4 * 64);
+        expect_value("fine_sat", fine_sat, 0);
+        end_case();
+
+        // Upper bound
+        begin_case("saturation at code 1023 + 63/64 without wrapping");
+        prepare(1'b0, 1020);
+        enable = 1'b1;
+        for (int i = 0; i < 70; i++) begin
+            next_cycle();
+            expect_code(65535);
+            expect_value("fine", fine, 1023);
+            expect_value("fine_sat", fine_sat, 1);
+        end
+        early = 1'b1;
+        next_cycle();
+        expect_value("fine_sat", fine_sat, 1);
+        next_cycle();
+        expect_code(65535 - 256);
+        expect_value("fine_sat", fine_sat, 0);
+        end_case();
+
+        // Restart
+        begin_case("restart reloads fine_init and the acquisition gain");
+        prepare(1'b0, 700);
+        enable = 1'b1;
+        for (int i = 0; i < 10; i++) begin
+            early = ~early;
+            next_cycle();
+        end
+        expect_value("ki_lock before restart", ki_lock, 1);
+        early = 1'b1;
+        next_cycle();
+        next_cycle();
+        pulse_restart(321);
+        expect_code(321 * 64);
+        expect_value("fine", fine, 321);
+        expect_value("ki_lock", ki_lock, 0);
+        next_cycle();
+        expect_code(313 * 64);
+        next_cycle();
+        expect_code(305 * 64);
+        enable = 1'b0;
+        pulse_restart(100);
+        expect_code(100 * 64);
+        end_case();
+
+        // Hold
+        begin_case("enable low holds the code and the gain");
+        prepare(1'b1, 400);
+        enable = 1'b1;
+        repeat (3) next_cycle();
+        expect_code(376 * 64);
+        enable = 1'b0;
+        for (int i = 0; i < 10; i++) begin
+            early = ~early;
+            next_cycle();
+            expect_code(376 * 64);
+            expect_value("fine", fine, 376);
+        end
+        early = 1'b1;
+        next_cycle();
+        enable = 1'b1;
+        next_cycle();
+        expect_code(368 * 64);
+        expect_value("ki_lock", ki_lock, 0);
+        end_case();
+
+        // Asynchronous reset between edges
+        begin_case("asynchronous reset mid-cycle");
+        enable = 1'b1;
+        fine_init = 10'd777;
+        #(Period / 3);
+        rst_n = 1'b0;
+        #1;
+        expect_value("fine", fine, 777);
+        expect_value("fine_int", fine_int, 777);
+        expect_value("ki_lock", ki_lock, 0);
+        expect_value("fine_sat", fine_sat, 0);
+        next_cycle();
+        rst_n = 1'b1;
+        next_cycle();
+        expect_code(777 * 64);
+        next_cycle();
+        expect_code(769 * 64);
+        end_case();
+
+        // Whole-run checks
+        begin_case("no unknown output and fine within one LSB above fine_int");
+        expect_value("cycles with an unknown output", unknown_cycles, 0);
+        expect_value("cycles with fine outside fine_int or fine_int + 1", dither_misses, 0);
+        end_case();
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "pll_integral testbench failed");
+        $finish;
+    end
+
+endmodule
