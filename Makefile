@@ -1,0 +1,46 @@
+# Hybrid PLL
+
+PYTHON_SYSTEM ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BUILD := build
+
+.PHONY: all venv loop plot test unit sign gate rtl signoff clean
+
+all: plot
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Typical corner's closed loop and its plot
+loop: venv
+	signoff sim signoff/pll.toml loop --corner tt --out $(BUILD)/loop-tt
+
+plot: loop
+	$(PYTHON) scripts/plot_lock.py $(BUILD)/loop-tt doc/lock_transient_tt.png
+
+# Tests
+test: unit rtl gate sign signoff
+
+unit: venv
+	$(PYTHON) -m pytest -q tests
+
+rtl:
+	bash scripts/run_rtl_tests.sh $(BUILD)/rtl
+
+gate: venv
+	$(PYTHON) scripts/outbuf_gate.py
+
+sign: venv
+	signoff sim signoff/pll.toml sign --corner tt --out $(BUILD)/sign-tt | tee $(BUILD)/sign-tt.log
+	$(PYTHON) scripts/check_sign.py $(BUILD)/sign-tt.log
+
+signoff: venv
+	signoff run signoff/pll.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,304 @@
+# Closed-loop bench on transistors
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+RATIO = 20
+TARGET_HZ = RATIO * REFERENCE_HZ
+BLOCKS = ["bias", "pfd", "cp", "dco", "outbuf", "divider", "bbpd"]
+LOOP_GAIN = 0.21
+RESISTOR = 10e3
+PUMP_UNIT = 1e-6
+
+
+def bits(name, width, value):
+    return [(f"{name}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
+
+
+class Deck:
+    """The whole PLL deck: pll_core, its reference, its logic and its loads."""
+
+    def __init__(self, corner, header, netlist, folder, behavioural=()):
+        self.corner, self.header, self.netlist, self.folder = corner, header, netlist, Path(folder)
+        self.behavioural = set(behavioural)
+        self.vdd = corner["vdd"]
+
+    def models(self):
+        lines = [self.header, f".include {self.netlist}"]
+        if self.behavioural:
+            lines.append(f".include {self.development_models()}")
+        if "divider" not in self.behavioural:
+            lines.append(f".include {ROOT / 'circuits' / 'divider.sp'}")
+        lines.append(f".include {ROOT / 'circuits' / 'pll_core.sp'}")
+        return "\n".join(lines)
+
+    def development_models(self):
+        """The chosen development models alone, with the corner's supply in their bridges."""
+        text = (ROOT / "benches" / "behavioural" / "development_models.sp").read_text()
+        kept = [part for part in re.findall(r"(?ms)^\.subckt (\w+).*?^\.ends \w+\n", text)]
+        blocks = re.findall(r"(?ms)^(\.subckt (\w+).*?^\.ends \w+\n)", text)
+        models = re.findall(r"(?m)^\.model .*$", text)
+        body = [block for block, name in blocks if name in self.behavioural]
+        if len(body) != len(self.behavioural) or not kept:
+            raise SystemExit(f"development models lack some of {sorted(self.behavioural)}")
+        path = self.folder / "development_models.sp"
+        models = [line.replace("out_high=0.7", f"out_high={self.vdd}") for line in models]
+        path.write_text("* Development models chosen for this run\n" + "".join(body) + "\n".join(models) + "\n")
+        return path
+
+    def text(self, codes, stop, reference_delay=None, logic=True, force=None, save=(), step="1p"):
+        """One run. codes: band, fine, icp, n. reference_delay None holds ref low."""
+        vdd = self.vdd
+        m_value, a_value = codes["n"] >> 2, codes["n"] & 3
+        controls = {"en": 1, "pfd_en": int(reference_delay is not None and force is None), "cp_en": 1,
+                    "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
+        controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", 4, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
+        lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap reltol=1e-4"]
+
+        # Supply and static controls
+        lines.append(f"vdd vdd 0 {vdd}")
+        lines.append(f"vio vio 0 {vdd}")
+        for name, level in controls.items():
+            if name == "en":
+                lines.append(f"v_{name} {name} 0 pwl(0 0 50p 0 70p {vdd})")
+            else:
+                lines.append(f"v_{name} {name} 0 {vdd * level}")
+
+        # Reference through kit inverters, with real edges and source impedance
+        if reference_delay is None:
+            lines.append("vref ref_source 0 0")
+        else:
+            lines.append(f"vref ref_source 0 pulse(0 {vdd} {reference_delay:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})")
+        lines += ["rref ref_source ref_a 200", "xref1 0 vio ref_a ref_b INVx1_ASAP7_75t_R", "xref2 0 vio ref_b ref INVx2_ASAP7_75t_R"]
+
+        # Core
+        names = " ".join(["ref", *controls_order()])
+        lines.append(f"xpll {names} pll_core")
+        lines.append("cload clk_out 0 30f")
+
+        # Logic: the integral path through bridges and kit inverters
+        lines += self.logic(codes, logic)
+        lines.append(f".tran {step} {stop:.6e} 0 {step}")
+        lines.append(".control")
+        lines.append("set wr_singlescale")
+        lines.append("set wr_vecnames")
+        lines.append("run")
+        wanted = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))] + list(save)
+        lines.append("wrdata wave.txt " + " ".join(wanted))
+        lines.append(".endc")
+        lines.append(".end")
+        return "\n".join(lines) + "\n"
+
+    def logic(self, codes, running):
+        vdd = self.vdd
+        half = vdd / 2
+        lines = [f".model to_logic adc_bridge(in_low={half - 0.05:.4f} in_high={half + 0.05:.4f} rise_delay=2p fall_delay=2p)",
+                 f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15p t_fall=15p)",
+                 ".model flip d_inverter(rise_delay=1p fall_delay=1p)"]
+        # Sampler decision back through a kit inverter
+        lines += ["xearly 0 vio early early_b INVx1_ASAP7_75t_R", "cearly early_b 0 0.15f"]
+        run_level = vdd if running else 0
+        lines += [f"vrun run 0 pwl(0 0 1n 0 1.02n {run_level})"]
+        fine_init = bits("init", 10, codes["fine"])
+        for name, level in fine_init:
+            lines.append(f"v_{name} {name} 0 {vdd * level}")
+        inputs = ["ref", "run", "run", "early_b", "zero", *(name for name, _ in fine_init)]
+        lines.append("vzero zero 0 0")
+        lines.append("aclock [" + " ".join(inputs) + "] [" + " ".join(f"d_{index}" for index in range(len(inputs))) + "] to_logic")
+        lines.append("adecision d_3 d_early flip")
+        vector = ["d_0", "d_1", "d_2", "d_early", "d_4", *(f"d_{index}" for index in range(5, len(inputs)))]
+        outputs = [f"q_fine{bit}" for bit in reversed(range(10))] + [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
+        lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
+        lines.append(f'.model integral d_cosim(simulation="ivlng" sim_args=["{self.folder / "integral.vvp"}"])')
+        for bit in range(10):
+            lines.append(f"aflip{bit} q_fine{bit} q_fine{bit}_b flip")
+            lines.append(f"aout{bit} [q_fine{bit}_b] [fine{bit}_n] to_circuit")
+            lines.append(f"xfine{bit} 0 vio fine{bit}_n fine{bit} INVx1_ASAP7_75t_R")
+        return lines
+
+
+def controls_order():
+    order = ["en", "pfd_en", "cp_en", "force_up", "force_dn", *(f"icp{bit}" for bit in reversed(range(6))),
+             *(f"band{bit}" for bit in reversed(range(4))), *(f"fine{bit}" for bit in reversed(range(10))),
+             "m2", "m1", "m0", "a1", "a0", "oe", "early", "div", "clk_out", "vctl", "vdd", "0"]
+    return order
+
+
+def fine_code(table, level):
+    code = np.zeros(len(table["time"]), dtype=int)
+    for bit in range(10):
+        code += (table[f"v(fine{bit})"] > level).astype(int) << bit
+    return code
+
+
+class Bench:
+    """Characterise, choose codes, then run the closed loop."""
+
+    def __init__(self, deck, folder):
+        self.deck, self.folder = deck, Path(folder)
+        self.runs = 0
+
+    def simulate(self, name, text):
+        self.runs += 1
+        print(f"loop: running {name}", flush=True)
+        spice.run(text, self.folder, name, minutes=60)
+        table = measure.read_table(self.folder / "wave.txt", ["time", "v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)",
+                                                              *(f"v(fine{bit})" for bit in range(10))])
+        (self.folder / "wave.txt").rename(self.folder / f"{name}.txt")
+        return table
+
+    def free_run(self, name, codes, force=None, stop=8e-9):
+        """Output frequency and mean vctl over the last 3 ns of an open-loop run."""
+        table = self.simulate(name, self.deck.text(codes, stop, None, logic=False, force=force))
+        edges = measure.crossings(table["time"], table["v(clk_out)"], self.deck.vdd / 2)
+        late = edges[edges > stop - 3e-9]
+        window = table["time"] > stop - 3e-9
+        return measure.frequency(late), float(np.mean(table["v(vctl)"][window]))
+
+    def choose(self):
+        """Band and fine code for the target, and the pump code that sets the loop gain."""
+        codes = {"band": 8, "fine": 512, "icp": 4, "n": RATIO}
+        low, high = 0, 15
+        tried = {}
+        while low <= high:
+            codes["band"] = (low + high) // 2
+            frequency, rest = self.free_run(f"band{codes['band']}", codes)
+            tried[codes["band"]] = frequency
+            print(f"loop: band {codes['band']} at fine 512 runs at {frequency / 1e9:.4f} GHz", flush=True)
+            if frequency < TARGET_HZ:
+                low = codes["band"] + 1
+            else:
+                high = codes["band"] - 1
+        band = min(tried, key=lambda key: abs(tried[key] - TARGET_HZ))
+        codes["band"] = band
+        codes["fine"] = 256
+        below, _ = self.free_run("fine256", codes)
+        codes["fine"] = 768
+        above, _ = self.free_run("fine768", codes)
+        slope = (above - below) / 512
+        if slope <= 0:
+            raise SystemExit(f"loop: the fine code does not raise the frequency in band {band} ({below:.4e} to {above:.4e} Hz)")
+        fine = round(256 + (TARGET_HZ - below) / slope)
+        if not 32 <= fine <= 991:
+            raise SystemExit(f"loop: no band holds {TARGET_HZ / 1e9} GHz with fine code margin (band {band} needs {fine})")
+        codes["fine"] = fine
+        fast, fast_vctl = self.free_run("force_up", codes, force="up")
+        slow, slow_vctl = self.free_run("force_dn", codes, force="dn")
+        if not (fast > slow and fast_vctl < slow_vctl):
+            raise SystemExit("loop: forcing the pump up did not lower vctl and speed the ring")
+        gain = (fast - slow) / (slow_vctl - fast_vctl) / TARGET_HZ
+        rfactor = self.deck.corner["params"]["rfactor"]
+        icp = min(63, max(1, round(LOOP_GAIN / (RESISTOR * rfactor * gain) / PUMP_UNIT)))
+        codes["icp"] = icp
+        return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine}
+
+    def closed(self, codes, name, stop, start_error=100e-12, offset=0):
+        """Run the loop from preset codes, vctl at vcm and a phase error of start_error (div lagging)."""
+        preset = dict(codes, fine=codes["fine"] + offset)
+
+        # Find the divided edges of the free-running ring, and the reference path's delay
+        probe_at = 6e-9
+        table = self.simulate(f"{name}_phase", self.deck.text(preset, 16e-9, probe_at, logic=False, force="none"))
+        reference = measure.crossings(table["time"], table["v(ref)"], self.deck.vdd / 2)
+        divided = measure.crossings(table["time"], table["v(div)"], self.deck.vdd / 2)
+        if reference.size < 1 or divided.size < 3:
+            raise SystemExit("loop: the phase probe found no reference edge or too few divided edges")
+        path = reference[0] - probe_at
+        later = divided[divided > 10e-9]
+        if later.size < 1:
+            raise SystemExit("loop: the divider gave no edge after 10 ns")
+        first = later[0] - start_error - path
+
+        # Run the closed loop
+        table = self.simulate(name, self.deck.text(preset, stop, first, logic=True))
+        return table
+
+
+def analyse(table, vdd, stop):
+    """Figures of one closed-loop run: (figures, per-cycle rows)."""
+    level = vdd / 2
+    reference = measure.crossings(table["time"], table["v(ref)"], level)
+    divided = measure.crossings(table["time"], table["v(div)"], level)
+    times, errors = measure.phase_errors(reference, divided)
+    # Read the decision and the code just before each next reference edge.
+    sample = np.searchsorted(table["time"], times + PERIOD - 50e-12)
+    sample = np.minimum(sample, len(table["time"]) - 1)
+    decisions = (table["v(early)"][sample] > level).astype(int)
+    code = fine_code(table, level)
+    cycle_code = code[sample]
+    average = np.array([np.mean(table["v(vctl)"][(table["time"] >= edge) & (table["time"] < edge + PERIOD)]) for edge in times])
+    locked, settled = measure.lock(errors, decisions)
+    window = 40
+    tail_start = times[-window]
+    output = measure.crossings(table["time"], table["v(clk_out)"], level)
+    output = output[(output >= tail_start) & (output <= times[-1])]
+    figures = {
+        "locked": int(locked),
+        "settle_ns": (times[settled] - times[0]) * 1e9 if settled < len(times) else (stop - times[0]) * 1e9,
+        "initial_error_ps": errors[0] * 1e12,
+        "final_error_ps": float(np.mean(errors[-10:])) * 1e12,
+        "error_spread_ps": float(np.ptp(errors[-window:])) * 1e12,
+        "spur_dbc": measure.spur_dbc(output, REFERENCE_HZ),
+        "power_mw": measure.power_mw(table["time"], table["i(vdd)"], vdd, tail_start, times[-1]),
+        "output_ghz": measure.frequency(output) / 1e9,
+        "cycles": len(times),
+        "early_share": float(np.mean(decisions[-window:])),
+    }
+    rows = np.column_stack([times, errors, average, cycle_code, decisions])
+    return figures, rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed-loop PLL run on transistors")
+    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
+    parser.add_argument("--behavioural", default="", help="blocks to replace by development models, comma-separated")
+    parser.add_argument("--stop", type=float, default=300e-9)
+    arguments = parser.parse_args()
+
+    corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner["name"])
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner)
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise SystemExit("loop: SIGNOFF_NETLIST is not set; run this bench through signoff")
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    started = clock.time()
+
+    # Compile the logic
+    print("loop: compiling the integral path", flush=True)
+    status = os.system(f"bash {ROOT / 'scripts' / 'build_cosim.sh'} {folder} > {folder / 'build_cosim.log'} 2>&1")
+    if status != 0:
+        raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
+
+    deck = Deck(corner, header, netlist, folder, behavioural)
+    bench = Bench(deck, folder)
+    codes, found = bench.choose()
+    print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, Kv/f {found['kvf_per_v']:.3f} per V", flush=True)
+    table = bench.closed(codes, "closed", arguments.stop, offset=-24)
+    figures, rows = analyse(table, corner["vdd"], arguments.stop)
+    np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="time_s,phase_error_s,vctl_v,fine_code,early", comments="")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures |= {"kvf_per_v": found["kvf_per_v"], "band": codes["band"], "fine_preset": codes["fine"] - 24, "fine_target": codes["fine"],
+                "icp_code": codes["icp"], "cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
