@@ -1,0 +1,113 @@
+Charge pump DC currents and matching
+
+.include ../circuits/bias.sp
+.include ../circuits/cp.sp
+
+Vdd_cp vdd_cp 0 {vdd}
+Vdd_bias vdd_bias 0 {vdd}
+
+* control inputs, through 1 kOhm into the block buffers
+Ven en_src 0 {vdd}
+Vup up_src 0 0
+Vupb upb_src 0 {vdd}
+Vdn dn_src 0 0
+Vdnb dnb_src 0 {vdd}
+Vforce_up force_up_src 0 0
+Vforce_dn force_dn_src 0 0
+Vicp5 icp5_src 0 0
+Vicp4 icp4_src 0 {vdd}
+Vicp3 icp3_src 0 0
+Vicp2 icp2_src 0 {vdd}
+Vicp1 icp1_src 0 0
+Vicp0 icp0_src 0 {vdd}
+Ren en_src en 1k
+Rup up_src up 1k
+Rupb upb_src upb 1k
+Rdn dn_src dn 1k
+Rdnb dnb_src dnb 1k
+Rforce_up force_up_src force_up 1k
+Rforce_dn force_dn_src force_dn 1k
+Ricp5 icp5_src icp5 1k
+Ricp4 icp4_src icp4 1k
+Ricp3 icp3_src icp3 1k
+Ricp2 icp2_src icp2 1k
+Ricp1 icp1_src icp1 1k
+Ricp0 icp0_src icp0 1k
+
+* blocks
+Xbias en vbn vcm vdd_bias 0 bias
+Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd_cp 0 cp
+
+* vctl held by a source, set from vcm below, the loop resistor current is taken out
+Vhold vctl 0 0.35
+
+* corner values read back as node voltages
+Vrfactor rfactor_node 0 {rfactor}
+Rrfactor rfactor_node 0 1meg
+
+.control
+
+* idle currents at code 21
+op
+let value = 10e3 * v(rfactor_node)
+set rloop = $&value
+let value = v(vdd_cp)
+set supply = $&value
+let idd_cp_ua = -i(vdd_cp) * 1e6
+let idd_bias_ua = -i(vdd_bias) * 1e6
+let vcm_v = v(vcm)
+set vcm_v = $&vcm_v
+echo "idd_cp_idle_ua = $&idd_cp_ua"
+echo "idd_bias_ua = $&idd_bias_ua"
+echo "vcm_v = $&vcm_v"
+
+* forced currents at codes 21 and 63
+set worst = 0
+foreach code 21 63
+  if $code = 63
+    alter vicp5 dc = $supply
+    alter vicp3 dc = $supply
+    alter vicp1 dc = $supply
+  end
+  foreach point 1 2 3
+    let value = $vcm_v + 0.08 * ($point - 2)
+    alter vhold dc = $&value
+    set label = vcm
+    if $point = 1
+      set label = m80
+    end
+    if $point = 3
+      set label = p80
+    end
+
+    * sink with force_up
+    alter vforce_up dc = $supply
+    alter vforce_dn dc = 0
+    op
+    let iup = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6
+    let idd_up = -i(vdd_cp) * 1e6
+    set iup = $&iup
+    set idd_up = $&idd_up
+
+    * source with force_dn
+    alter vforce_up dc = 0
+    alter vforce_dn dc = $supply
+    op
+    let idn = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6
+    let iup = $iup
+    let idd_up = $idd_up
+    let mismatch = 200 * (iup - idn) / (iup + idn)
+    if abs(mismatch) > $worst
+      let value = abs(mismatch)
+      set worst = $&value
+    end
+    echo "iup_c{$code}_{$label}_ua = $&iup"
+    echo "idn_c{$code}_{$label}_ua = $&idn"
+    echo "mismatch_c{$code}_{$label}_pct = $&mismatch"
+    echo "idd_cp_up_c{$code}_{$label}_ua = $&idd_up"
+  end
+end
+echo "mismatch_max_pct = $worst"
+.endc
+
+.end

@@ -1,0 +1,123 @@
+* Charge pump and loop filter
+
+.subckt cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd vss
+
+* pulse input buffers
+* Only upb and dn are used, because each needs one inversion to give the active level of its source switch.
+Nmp_up_on up_on upb vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, drives the sink switch
+Nmn_up_on up_on upb vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_dn_off dn_off dn vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, drives the source switch
+Nmn_dn_off dn_off dn vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+
+* force and enable buffers
+Nmp_force_up_n force_up_n force_up vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_force_up_n force_up_n force_up vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_force_up_on force_up_on force_up_n vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, restores the level for an NMOS switch
+Nmn_force_up_on force_up_on force_up_n vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_force_dn_n force_dn_n force_dn vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_force_dn_n force_dn_n force_dn vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_en_n en_n en vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_en_n en_n en vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_en_on en_on en_n vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, restores the level for NMOS switches
+Nmn_en_on en_on en_n vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+
+* current DAC
+* Each bit gate is driven by an inverter supplied from vbn, so a selected bit sees exactly vbn
+* and no switch sits in series with the mirror devices.
+Nmp_icp5_n icp5_n icp5 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_icp5_n icp5_n icp5 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_gate5 gate5 icp5_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmn_gate5 gate5 icp5_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
+Nmn_dac5 dac gate5 vss vss nmos_rvt l=40n nfin=32 $ 32 pump units of 1 uA
+Nmp_icp4_n icp4_n icp4 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_icp4_n icp4_n icp4 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_gate4 gate4 icp4_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmn_gate4 gate4 icp4_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
+Nmn_dac4 dac gate4 vss vss nmos_rvt l=40n nfin=16 $ 16 pump units of 1 uA
+Nmp_icp3_n icp3_n icp3 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_icp3_n icp3_n icp3 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_gate3 gate3 icp3_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmn_gate3 gate3 icp3_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
+Nmn_dac3 dac gate3 vss vss nmos_rvt l=40n nfin=8 $ 8 pump units of 1 uA
+Nmp_icp2_n icp2_n icp2 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_icp2_n icp2_n icp2 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_gate2 gate2 icp2_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmn_gate2 gate2 icp2_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
+Nmn_dac2 dac gate2 vss vss nmos_rvt l=40n nfin=4 $ 4 pump units of 1 uA
+Nmp_icp1_n icp1_n icp1 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_icp1_n icp1_n icp1 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_gate1 gate1 icp1_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmn_gate1 gate1 icp1_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
+Nmn_dac1 dac gate1 vss vss nmos_rvt l=40n nfin=2 $ 2 pump units of 1 uA
+Nmp_icp0_n icp0_n icp0 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_icp0_n icp0_n icp0 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_gate0 gate0 icp0_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmn_gate0 gate0 icp0_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
+Nmn_dac0 dac gate0 vss vss nmos_rvt l=40n nfin=1 $ 1 pump unit of 1 uA
+Nmn_dac_en pgate en_on dac vss nmos_lvt l=20n nfin=8 $ opens the DAC when disabled, lvt for a small drop at 63 uA
+
+* source side, switched at the source so that vctl never sees a switch
+Nmp_ref pgate pgate ref_top vdd pmos_rvt l=20n nfin=16 $ takes the DAC current, Vsg about 0.34 V at code 21
+Nmp_ref_sw ref_top en_n vdd vdd pmos_rvt l=20n nfin=12 $ same as Nmp_source_sw, so the mirror sees equal degeneration
+Nmp_source vctl pgate source_top vdd pmos_rvt l=20n nfin=16 $ same as Nmp_ref
+Nmp_source_sw source_top dn_off vdd vdd pmos_rvt l=20n nfin=12 $ full gate drive, about 20 mV drop at 21 uA
+Nmp_force_dn source_top force_dn_n vdd vdd pmos_rvt l=20n nfin=12 $ same as Nmp_source_sw
+Nmp_replica replica pgate replica_top vdd pmos_rvt l=20n nfin=16 $ same as Nmp_source
+Nmp_replica_sw replica_top en_n vdd vdd pmos_rvt l=20n nfin=12 $ same as Nmp_source_sw, on while enabled
+Cpgate pgate vdd {200f*cfactor}
+
+* sink side, gate driven by the amplifier
+Nmn_sink vctl ngate sink_bottom vss nmos_rvt l=20n nfin=12 $ Vgs about 0.35 V at 21 uA
+Nmn_sink_sw sink_bottom up_on vss vss nmos_rvt l=20n nfin=12 $ full gate drive, about 20 mV drop at 21 uA
+Nmn_force_up sink_bottom force_up_on vss vss nmos_rvt l=20n nfin=12 $ same as Nmn_sink_sw
+Nmn_replica replica ngate replica_bottom vss nmos_rvt l=20n nfin=12 $ same as Nmn_sink
+Nmn_replica_sw replica_bottom en_on vss vss nmos_rvt l=20n nfin=12 $ same as Nmn_sink_sw, on while enabled
+Nmn_ngate_off ngate en_n vss vss nmos_rvt l=20n nfin=1 $ holds the sink off while disabled
+Cngate ngate vss {200f*cfactor}
+
+* error amplifier, holds replica at vctl
+* The tail resistor returns to en_n, which is at vss while enabled and turns the amplifier off otherwise.
+Nmn_amp_replica amp_mirror replica amp_tail vss nmos_slvt l=20n nfin=2 $ slvt for headroom with vctl at vcm - 80 mV
+Nmn_amp_vctl ngate vctl amp_tail vss nmos_slvt l=20n nfin=2 $ same as Nmn_amp_replica
+Nmp_amp_mirror amp_mirror amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ long for gain
+Nmp_amp_load ngate amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ same as Nmp_amp_mirror
+Ramp_tail amp_tail en_n {50k*rfactor}
+
+* loop filter
+Rloop vctl vcm {10k*rfactor}
+C2 vctl vss {150f*cfactor}
+
+* wire load
+Cw_up_on up_on vss {0.15f*wire}
+Cw_dn_off dn_off vss {0.15f*wire}
+Cw_force_up_n force_up_n vss {0.15f*wire}
+Cw_force_up_on force_up_on vss {0.15f*wire}
+Cw_force_dn_n force_dn_n vss {0.15f*wire}
+Cw_en_n en_n vss {0.15f*wire}
+Cw_en_on en_on vss {0.15f*wire}
+Cw_icp5_n icp5_n vss {0.15f*wire}
+Cw_gate5 gate5 vss {0.15f*wire}
+Cw_icp4_n icp4_n vss {0.15f*wire}
+Cw_gate4 gate4 vss {0.15f*wire}
+Cw_icp3_n icp3_n vss {0.15f*wire}
+Cw_gate3 gate3 vss {0.15f*wire}
+Cw_icp2_n icp2_n vss {0.15f*wire}
+Cw_gate2 gate2 vss {0.15f*wire}
+Cw_icp1_n icp1_n vss {0.15f*wire}
+Cw_gate1 gate1 vss {0.15f*wire}
+Cw_icp0_n icp0_n vss {0.15f*wire}
+Cw_gate0 gate0 vss {0.15f*wire}
+Cw_dac dac vss {0.15f*wire}
+Cw_pgate pgate vss {0.15f*wire}
+Cw_ref_top ref_top vss {0.15f*wire}
+Cw_source_top source_top vss {0.15f*wire}
+Cw_replica_top replica_top vss {0.15f*wire}
+Cw_replica replica vss {0.15f*wire}
+Cw_sink_bottom sink_bottom vss {0.15f*wire}
+Cw_replica_bottom replica_bottom vss {0.15f*wire}
+Cw_ngate ngate vss {0.15f*wire}
+Cw_amp_mirror amp_mirror vss {0.15f*wire}
+Cw_amp_tail amp_tail vss {0.15f*wire}
+Cw_vctl vctl vss {0.15f*wire}
+
+.ends cp
