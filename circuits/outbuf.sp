@@ -28,6 +28,8 @@ Cw_oeb oeb vss {0.15f*wire}
 * Sample oe on the falling clock edge
 * The master is open while ck is high and the slave while ck is low, so en moves only
 * early in the low phase. A late master decision then has most of the low phase to resolve.
+* ckb lags ck by one inverter, so at the rising edge the master opens before the slave NMOS
+* shuts. The master path is slower, and the slave node moves under 25 mV at ff.
 Nmn_tm oeb ck master vss nmos_rvt l=20n nfin=1 $ minimum transmission gate, slow data
 Nmp_tm oeb ckb master vdd pmos_rvt l=20n nfin=1 $ minimum transmission gate, slow data
 Cw_master master vss {0.15f*wire}
@@ -69,7 +71,7 @@ Nmn_d1 drive1 gateb vss vss nmos_rvt l=20n nfin=5 $ fanout of about 3 per stage
 Nmp_d1 drive1 gateb vdd vdd pmos_rvt l=20n nfin=5 $ 1:1 here, trimmed for duty cycle
 Cw_drive1 drive1 vss {0.15f*wire}
 Nmn_d2 drive2 drive1 vss vss nmos_rvt l=20n nfin=12 $ fanout of about 3 per stage
-Nmp_d2 drive2 drive1 vdd vdd pmos_rvt l=20n nfin=14 $ about 5:4 evens rise and fall
+Nmp_d2 drive2 drive1 vdd vdd pmos_rvt l=20n nfin=14 $ 7:6 evens rise and fall
 Cw_drive2 drive2 vss {0.15f*wire}
 Nmn_d3 clk_out drive2 vss vss nmos_rvt l=20n nfin=36 $ 30 fF clock tree in about 15 ps at tt
 Nmp_d3 clk_out drive2 vdd vdd pmos_rvt l=20n nfin=40 $ about 10:9, trimmed for duty cycle

@@ -117,6 +117,12 @@ def toggle_times(period, seed=SEED, count=TOGGLES):
     return np.array(times)
 
 
+def swept_times(period, first, last, count=TOGGLES):
+    """oe toggle times at evenly spaced phases from first to last, four cycles apart."""
+    phases = np.linspace(first, last, count)
+    return (LEAD_CYCLES + 4 * np.arange(count) + phases) * period
+
+
 def oe_source(times, vdd):
     """PWL source line for oe, starting low, with a 20 ps edge at every toggle."""
     points = ["0 0"]
@@ -128,7 +134,7 @@ def oe_source(times, vdd):
     return "Voe oe_source 0 PWL(" + " ".join(points) + ")"
 
 
-def build_deck(frequency, toggles, stop, corner):
+def build_deck(frequency, toggles, stop, corner, wire=None):
     """The committed bench with its frequency, oe toggles, stop time and circuit path filled in."""
     title, body = DECK.read_text().split("\n", 1)
     replacements = [
@@ -143,28 +149,38 @@ def build_deck(frequency, toggles, stop, corner):
             raise RuntimeError(f"{DECK.name}: expected one line matching {pattern}")
 
     # The header must follow the title line, which ngspice always takes as a comment
-    return title + "\n" + spice.header(corner) + body
+    return title + "\n" + spice.header(corner, wire) + body
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Toggle oe at random ring phases and check every clk_out pulse.")
     parser.add_argument("--frequency", type=float, default=5.0, help="ring clock in GHz")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire", type=float, help="wire load factor in place of the corner's")
     parser.add_argument("--folder", type=Path, help="run folder (default build/outbuf_gate/CORNER_FREQUENCYg)")
+    parser.add_argument("--sweep", type=float, nargs=2, metavar=("FIRST", "LAST"),
+                        help="step the toggles evenly over these phases of the ring cycle instead")
     args = parser.parse_args(argv)
 
     frequency = args.frequency * 1e9
     period = 1.0 / frequency
     corner = spice.corners()[args.corner]
-    folder = args.folder or ROOT / "build" / "outbuf_gate" / f"{args.corner}_{args.frequency:g}g"
+    suffix = f"_wire{args.wire:g}" if args.wire else ""
+    folder = args.folder or ROOT / "build" / "outbuf_gate" / f"{args.corner}_{args.frequency:g}g{suffix}"
     vdd = corner["vdd"]
 
     # Write the deck
-    toggles = toggle_times(period)
+    if args.sweep:
+        toggles = swept_times(period, *args.sweep)
+        pattern = f"phases swept from {args.sweep[0]:g} to {args.sweep[1]:g}"
+    else:
+        toggles = toggle_times(period)
+        pattern = f"seed {SEED}"
     stop = toggles[-1] + TAIL_CYCLES * period
-    print(f"outbuf_gate: {args.corner}, {args.frequency:g} GHz, {TOGGLES} oe toggles with seed {SEED}, "
+    load = f", wire {args.wire:g}" if args.wire else ""
+    print(f"outbuf_gate: {args.corner}{load}, {args.frequency:g} GHz, {TOGGLES} oe toggles with {pattern}, "
           f"{stop * 1e9:.2f} ns", flush=True)
-    deck = build_deck(frequency, toggles, stop, corner)
+    deck = build_deck(frequency, toggles, stop, corner, args.wire)
 
     # Run it
     print(f"outbuf_gate: running ngspice in {folder}", flush=True)

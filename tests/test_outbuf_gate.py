@@ -156,3 +156,11 @@ def test_oe_source_alternates_levels():
     numbers = [float(field) for field in line.split("(")[1].rstrip(")").split()]
     levels = numbers[1::2]
     assert levels == [0.0, 0.0, 0.7, 0.7, 0.0]
+
+
+def test_swept_toggles_step_evenly_through_the_phases():
+    period = 200 * PS
+    times = outbuf_gate.swept_times(period, 0.7, 0.9, count=5)
+    phases = (times / period) % 1.0
+    assert phases == pytest.approx([0.7, 0.75, 0.8, 0.85, 0.9])
+    assert np.diff(times) == pytest.approx([4.05 * period] * 4)

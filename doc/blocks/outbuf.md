@@ -1,0 +1,75 @@
+# Clock output buffer
+
+The buffer takes one node of the ring oscillator and gives two full-swing clocks. clk_fb drives the prescaler and always runs. clk_out drives the 30 fF clock tree and runs only while oe is high. Both are in phase with the ring node.
+
+The ring node swings from 0 to the starved ring supply, which sits 50 to 150 mV below vdd. The first inverter restores the swing. Its NMOS is an lvt device with twice the fins of its rvt PMOS, which puts the switching threshold at 0.29 V at tt (0.27 V at ss, 0.30 V at ff), close to the middle of the reduced swing in every corner. Its input presents about 0.2 to 0.3 fF at either rail and 1.8 fF at mid-swing to the ring, from a small-signal AC run at tt at 1 GHz (not committed). An inverter of nfin 4/3 after it drives clk_fb.
+
+The gate is a static master-slave flop on the falling edge of the restored clock, followed by a NAND and a three-stage tapered chain (nfin 5/5, 12/14, 36/40). The master follows the buffered oe while the clock is high and the slave passes it while the clock is low. The enable into the NAND therefore changes only at the start of a low phase, when the NAND output is already held off, so clk_out always carries whole high phases. If oe changes right at the sampling edge, the master has most of the low phase to settle before the next rising edge.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| in | input | Ring node, 0 to the ring supply, 2.25 to 7.3 GHz |
+| oe | input | Output enable, active high, asynchronous to the ring. Buffered by a kit-sized inverter |
+| clk_out | output | Gated clock into the clock tree, in phase with in, low while oe is low |
+| clk_fb | output | Ungated clock to the prescaler, in phase with in, sized for about nfin 6 of gate |
+| vdd, vss | supply | 0.7 V and ground |
+
+When oe rises, the first pulse of clk_out comes from the ring cycle after the next falling edge of in. When oe falls, the ring cycle that is high at that moment completes, and at most one more follows. The buffer contains 38 transistors (182 fins).
+
+## Measured figures
+
+Every figure below comes from the characterization bench (benches/outbuf.sp), which feeds a 0 to vdd - 0.12 V trapezoid with 25 ps edges through 1 kOhm, loads clk_out with 30 fF and clk_fb with a kit-sized inverter, and runs 22 cycles at each of 3, 5 and 7 GHz. Delays are from in at half its swing to the output at vdd/2. Edges are 20 to 80% of vdd. Power is the average vdd current times vdd over eight cycles with oe high. The columns are the three corners at wire = 1 and tt at wire = 2.
+
+| Figure | Frequency | tt | ss | ff | tt, wire 2 |
+|---|---|---|---|---|---|
+| Delay, rising (ps) | 5 GHz | 47.5 | 63.5 | 36.5 | 51.2 |
+| Delay, falling (ps) | 5 GHz | 48.2 | 64.4 | 37.2 | 52.2 |
+| clk_out rise time (ps) | 5 GHz | 14.7 | 22.6 | 9.8 | 14.7 |
+| clk_out fall time (ps) | 5 GHz | 13.0 | 18.7 | 9.2 | 13.0 |
+| clk_out duty cycle (%) | 3 GHz | 50.2 | 50.3 | 50.2 | 50.3 |
+| clk_out duty cycle (%) | 5 GHz | 50.4 | 50.5 | 50.4 | 50.5 |
+| clk_out duty cycle (%) | 7 GHz | 50.5 | 50.6 | 50.5 | 50.7 |
+| clk_fb duty cycle (%) | 5 GHz | 51.4 | 52.0 | 51.0 | 51.6 |
+| clk_fb delay (ps) | 5 GHz | 13.5 | 16.1 | 11.3 | 15.1 |
+| Power (uW) | 3 GHz | 64 | 57 | 74 | 66 |
+| Power (uW) | 5 GHz | 107 | 94 | 123 | 110 |
+| Power (uW) | 7 GHz | 150 | 132 | 172 | 154 |
+| clk_out peak with oe low (mV) | all | 0.01 | 0.02 | 0.01 | 0.01 |
+
+Delays and edges do not change with frequency by more than 0.2 ps. The power at 5 GHz is 107 uW at tt against a budget of 1.5 mW. The rise time at ss (22.6 ps) is over the 20 ps aim, which holds at tt.
+
+The duty cycle depends on how far the ring supply sits below vdd. With the same bench at tt and its droop parameter set to 0.05, 0.12 and 0.15 V, the duty cycle of clk_out at 5 GHz is 51.7% for a 50 mV drop, 50.4% for 120 mV and 49.7% for 150 mV (52.4%, 50.5% and 49.6% at 7 GHz).
+
+## Output gate test
+
+The gate test checks that clk_out never gives a short pulse when oe changes. Run it from the repository root:
+
+    python3 scripts/outbuf_gate.py [--frequency GHZ] [--corner tt|ss|ff] [--wire 2] [--sweep FIRST LAST]
+
+The script writes benches/outbuf_gate.sp with 20 toggles of oe at seeded random phases of the ring cycle (seed 20261, 3 to 7 cycles apart, 20 ps edges), runs it through scripts/spice.py and reads clk_out, clk_fb and oe. It fails if any high or low time of clk_out or clk_fb, measured at vdd/2, is shorter than 40% of the ring period, if clk_out gives no pulse, if clk_fb misses a cycle, or if clk_out rises after oe has been low for two whole cycles. With --sweep, the toggles step evenly across the given phases instead, which you can use to walk oe through the sampling edge. The pulse measurement is unit tested in tests/test_outbuf_gate.py.
+
+| Run (benches/outbuf_gate.sp) | Shortest pulse (ps) | Shortest gap (ps) | Pulses | Limit (ps) | CPU (s) | Result |
+|---|---|---|---|---|---|---|
+| tt, 5 GHz | 100.6 | 99.1 | 50 | 80.0 | 18 | pass |
+| tt, 3 GHz | 167.3 | 165.7 | 51 | 133.3 | 39 | pass |
+| tt, 7 GHz | 72.1 | 70.5 | 49 | 57.1 | 20 | pass |
+| ss, 5 GHz | 100.8 | 98.8 | 50 | 80.0 | 23 | pass |
+| ff, 5 GHz | 100.6 | 99.1 | 50 | 80.0 | 21 | pass |
+| tt, wire 2, 5 GHz | 100.9 | 98.9 | 51 | 80.0 | 25 | pass |
+| tt, 5 GHz, sweep 0.755 to 0.785 | 100.7 | 99.1 | 38 | 80.0 | 17 | pass |
+
+The sweep steps oe by 0.3 ps across the sampling edge. Within it, the first enabled pulse moves by one whole cycle between two adjacent toggles, and every pulse stays between 100.69 and 100.78 ps wide. The same test run on a copy of the buffer with oe wired straight to the NAND (not committed) failed with a 5.8 ps pulse at tt and 5 GHz, so the test detects a missing gate.
+
+## Limitations
+
+The flop has no reset. Until the first falling edge of in, the enable holds whatever state the flop powered up in, so one full-width pulse can appear on clk_out while the ring starts with oe low. Both benches start the flop in its disabled state with an initial condition. The ring model in the benches is an ideal trapezoid, not the oscillator itself, and no noise, jitter or mismatch analysis was run. The characterization bench was not run at ss or ff with wire = 2, and the gate test was not run at ss or ff at 3 or 7 GHz.
+
+## Design failures
+
+- The first output stage (nfin 20/20 after 3/3 and 8/8) gave a 27.9 ps rise and a 22.2 ps fall into 30 fF at tt. The PMOS of this kit is weaker than the NMOS at equal fins, and the stage was too small. The chain was resized to 5/5, 12/14 and 36/40, which gives 14.7 and 13.0 ps.
+- After that resize the duty cycle of clk_out was 53.6% at 5 GHz and 55.0% at 7 GHz at tt, because the falling path was 7 ps slower than the rising one. The weak PMOS of the restoring inverter and the lone NAND pull-up both sit in the falling path. A 5:4 NMOS in the clock inverter, three-fin NAND pull-ups and a 36-fin final NMOS brought it to 50.4% and 50.5%.
+- The first characterization bench gave negative falling delays at 5 and 7 GHz. Its measures started at a fixed time and caught the falling edge of clk_out left from the previous cycle, because the 48 ps delay is a large part of the period. Each measure now starts from the edge of in that causes it.
+- Without an initial condition, the operating point left the flop enabled, and clk_out gave a 0.70 V pulse in the first cycle with oe low. This is the missing reset described under Limitations.
+- A deck written as the corner header followed by the bench lost its title line, because ngspice takes the first line of a deck as the title. The bench title was then read as a device line and the run aborted. The gate script puts the bench title first and the header after it.
