@@ -26,6 +26,18 @@ RESISTOR = 10e3
 PUMP_UNIT = 1e-6
 
 
+def reference_wave(edges, stop, vdd, edge=20e-12):
+    """A PWL clock, high for half a period from each rising edge, or a steady low."""
+    if len(edges) == 0:
+        return "0"
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    points = [(time, level) for time, level in points if time <= stop]
+    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+
+
 def bits(name, width, value):
     return [(f"{name}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
 
@@ -61,11 +73,11 @@ class Deck:
         path.write_text("* Development models chosen for this run\n" + "".join(body) + "\n".join(models) + "\n")
         return path
 
-    def text(self, codes, stop, reference_delay=None, logic=True, force=None, save=(), step="1p"):
-        """One run. codes: band, fine, icp, n. reference_delay None holds ref low."""
+    def text(self, codes, stop, reference=(), logic=True, force=None, pfd=True, save=(), step="1p"):
+        """One run. codes: band, fine, icp, n. reference: the rising edges of the reference source, or none."""
         vdd = self.vdd
         m_value, a_value = codes["n"] >> 2, codes["n"] & 3
-        controls = {"en": 1, "pfd_en": int(reference_delay is not None and force is None), "cp_en": 1,
+        controls = {"en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
                     "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
         controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", 4, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
         lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap reltol=1e-4"]
@@ -80,10 +92,7 @@ class Deck:
                 lines.append(f"v_{name} {name} 0 {vdd * level}")
 
         # Reference through kit inverters, with real edges and source impedance
-        if reference_delay is None:
-            lines.append("vref ref_source 0 0")
-        else:
-            lines.append(f"vref ref_source 0 pulse(0 {vdd} {reference_delay:.6e} 20p 20p {PERIOD / 2 - 20e-12:.6e} {PERIOD:.6e})")
+        lines.append(f"vref ref_source 0 {reference_wave(reference, stop, vdd)}")
         lines += ["rref ref_source ref_a 200", "xref1 0 vio ref_a ref_b INVx1_ASAP7_75t_R", "xref2 0 vio ref_b ref INVx2_ASAP7_75t_R"]
 
         # Core
@@ -124,7 +133,7 @@ class Deck:
         vector = ["d_0", "d_1", "d_2", "d_early", "d_4", *(f"d_{index}" for index in range(5, len(inputs)))]
         outputs = [f"q_fine{bit}" for bit in reversed(range(10))] + [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
         lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
-        lines.append(f'.model integral d_cosim(simulation="ivlng" sim_args=["{self.folder / "integral.vvp"}"])')
+        lines.append(f'.model integral d_cosim(simulation="ivlng" sim_args=["{self.folder / "pll_integral_cosim.vvp"}"])')
         for bit in range(10):
             lines.append(f"aflip{bit} q_fine{bit} q_fine{bit}_b flip")
             lines.append(f"aout{bit} [q_fine{bit}_b] [fine{bit}_n] to_circuit")
@@ -164,7 +173,7 @@ class Bench:
 
     def free_run(self, name, codes, force=None, stop=8e-9):
         """Output frequency and mean vctl over the last 3 ns of an open-loop run."""
-        table = self.simulate(name, self.deck.text(codes, stop, None, logic=False, force=force))
+        table = self.simulate(name, self.deck.text(codes, stop, (), logic=False, force=force))
         edges = measure.crossings(table["time"], table["v(clk_out)"], self.deck.vdd / 2)
         late = edges[edges > stop - 3e-9]
         window = table["time"] > stop - 3e-9
@@ -207,29 +216,33 @@ class Bench:
         codes["icp"] = icp
         return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine}
 
-    def closed(self, codes, name, stop, start_error=100e-12, offset=0):
-        """Run the loop from preset codes, vctl at vcm and a phase error of start_error (div lagging)."""
-        preset = dict(codes, fine=codes["fine"] + offset)
-
-        # Find the divided edges of the free-running ring, and the reference path's delay
+    def phase_probe(self, codes, name):
+        """Divided edges of the free-running ring, and the reference path's delay, with the PFD held off."""
         probe_at = 6e-9
-        table = self.simulate(f"{name}_phase", self.deck.text(preset, 16e-9, probe_at, logic=False, force="none"))
+        table = self.simulate(f"{name}_phase", self.deck.text(codes, 16e-9, [probe_at], logic=False, pfd=False))
         reference = measure.crossings(table["time"], table["v(ref)"], self.deck.vdd / 2)
         divided = measure.crossings(table["time"], table["v(div)"], self.deck.vdd / 2)
-        if reference.size < 1 or divided.size < 3:
-            raise SystemExit("loop: the phase probe found no reference edge or too few divided edges")
-        path = reference[0] - probe_at
         later = divided[divided > 10e-9]
-        if later.size < 1:
-            raise SystemExit("loop: the divider gave no edge after 10 ns")
-        first = later[0] - start_error - path
+        if reference.size < 1 or later.size < 1:
+            raise SystemExit("loop: the phase probe found no reference edge or no divided edge after 10 ns")
+        return later[0], reference[0] - probe_at
 
-        # Run the closed loop
-        table = self.simulate(name, self.deck.text(preset, stop, first, logic=True))
-        return table
+    def closed(self, codes, name, stop, start_error=100e-12, offset=0, steps=()):
+        """Run the loop from preset codes, vctl at vcm and a phase error of start_error (div lagging).
+
+        steps: (cycle, shift) pairs that move every reference edge from that cycle on by shift.
+        """
+        preset = dict(codes, fine=codes["fine"] + offset)
+        divided, path = self.phase_probe(preset, name)
+        first = divided - start_error - path
+        count = int((stop - first) / PERIOD) + 1
+        edges = first + PERIOD * np.arange(count)
+        for cycle, shift in steps:
+            edges[cycle:] += shift
+        return self.simulate(name, self.deck.text(preset, stop, edges, logic=True))
 
 
-def analyse(table, vdd, stop):
+def analyse(table, vdd, stop, window=40):
     """Figures of one closed-loop run: (figures, per-cycle rows)."""
     level = vdd / 2
     reference = measure.crossings(table["time"], table["v(ref)"], level)
@@ -242,8 +255,7 @@ def analyse(table, vdd, stop):
     code = fine_code(table, level)
     cycle_code = code[sample]
     average = np.array([np.mean(table["v(vctl)"][(table["time"] >= edge) & (table["time"] < edge + PERIOD)]) for edge in times])
-    locked, settled = measure.lock(errors, decisions)
-    window = 40
+    locked, settled = measure.lock(errors, decisions, window=window)
     tail_start = times[-window]
     output = measure.crossings(table["time"], table["v(clk_out)"], level)
     output = output[(output >= tail_start) & (output <= times[-1])]
@@ -263,11 +275,29 @@ def analyse(table, vdd, stop):
     return figures, rows
 
 
+def sign_figures(rows, first, second):
+    """Moves of vctl and of the fine code after each reference step, each against the cycles just before it."""
+    vctl, code = rows[:, 2], rows[:, 3]
+
+    def move(values, at, before, after):
+        return float(np.mean(values[at:at + after]) - np.mean(values[at - before:at]))
+
+    return {
+        "lag_error_ps": float(rows[first + 1, 1]) * 1e12,
+        "lag_vctl_mv": move(vctl, first, 2, 1) * 1e3,
+        "lag_fine": move(code, first, 2, 10),
+        "lead_error_ps": float(rows[second + 1, 1]) * 1e12,
+        "lead_vctl_mv": move(vctl, second, 2, 1) * 1e3,
+        "lead_fine": move(code, second, 2, 10),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop PLL run on transistors")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     parser.add_argument("--behavioural", default="", help="blocks to replace by development models, comma-separated")
     parser.add_argument("--stop", type=float, default=300e-9)
+    parser.add_argument("--sign", action="store_true", help="start in lock and step the reference by +20 ps and -20 ps")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
@@ -286,16 +316,31 @@ def main():
     if status != 0:
         raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
 
+    # Choose the codes from the blocks at this corner
     deck = Deck(corner, header, netlist, folder, behavioural)
     bench = Bench(deck, folder)
     codes, found = bench.choose()
     print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, Kv/f {found['kvf_per_v']:.3f} per V", flush=True)
-    table = bench.closed(codes, "closed", arguments.stop, offset=-24)
-    figures, rows = analyse(table, corner["vdd"], arguments.stop)
+    figures = {"kvf_per_v": found["kvf_per_v"], "fine_lsb_pct": found["fine_lsb_pct"], "band": codes["band"],
+               "fine_target": codes["fine"], "icp_code": codes["icp"]}
+
+    if arguments.sign:
+        # Step the reference in lock: div lags by 20 ps from cycle 3, then leads by 20 ps from cycle 13
+        first, second = 3, 13
+        stop = 16e-9 + 26 * PERIOD
+        table = bench.closed(codes, "sign", stop, start_error=0, steps=[(first, -20e-12), (second, 40e-12)])
+        _, rows = analyse(table, corner["vdd"], stop, window=10)
+        figures |= sign_figures(rows, first, second)
+    else:
+        # Start with the fine code off its target, so the integral path must act
+        offset = -24
+        table = bench.closed(codes, "closed", arguments.stop, offset=offset)
+        loop_figures, rows = analyse(table, corner["vdd"], arguments.stop)
+        figures |= loop_figures | {"fine_preset": codes["fine"] + offset}
+
     np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="time_s,phase_error_s,vctl_v,fine_code,early", comments="")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures |= {"kvf_per_v": found["kvf_per_v"], "band": codes["band"], "fine_preset": codes["fine"] - 24, "fine_target": codes["fine"],
-                "icp_code": codes["icp"], "cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started}
+    figures |= {"runs": bench.runs, "cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

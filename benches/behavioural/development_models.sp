@@ -40,18 +40,21 @@ Rfilter vctl vcm {10k*rfactor}
 Cripple vctl vss {150f*cfactor}
 .ends cp
 
-* Oscillator: a quadrature integrator at f(band, fine) * (1 + kvf * (vcm - vctl))
+* Oscillator: a quadrature integrator at f(band, fine) * (1 + kvf * (vcm - vctl)); omega in rad/ns
 .subckt dco vctl band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 en out vdd vss
 .param fbottom=2.25e9 fstep=1.081 fine_range=0.14 kvf=1.0
 Bband band vss v = 8*(v(band3)>0.35) + 4*(v(band2)>0.35) + 2*(v(band1)>0.35) + (v(band0)>0.35)
 Bfine fine vss v = 512*(v(fine9)>0.35) + 256*(v(fine8)>0.35) + 128*(v(fine7)>0.35) + 64*(v(fine6)>0.35) + 32*(v(fine5)>0.35)
 + + 16*(v(fine4)>0.35) + 8*(v(fine3)>0.35) + 4*(v(fine2)>0.35) + 2*(v(fine1)>0.35) + (v(fine0)>0.35)
 Bomega omega vss v = 6.2831853e-9 * fbottom * pow(fstep, v(band)) * (1 + fine_range * v(fine) / 1023) * (1 + kvf * (v(vdd, vss) - 0.35 - v(vctl, vss)))
-Gx vss x cur = -1p * v(omega) * v(y) * (v(en, vss) > 0.35)
-Gy vss y cur = 1p * v(omega) * v(x) * (v(en, vss) > 0.35)
+Bx vss x i = 1m * v(omega) * (v(en, vss) > 0.35) * (-v(y) + 0.05 * v(x) * (1 - v(x) * v(x) - v(y) * v(y)))
+By vss y i = 1m * v(omega) * (v(en, vss) > 0.35) * (v(x) + 0.05 * v(y) * (1 - v(x) * v(x) - v(y) * v(y)))
 Cx x vss 1p
 Cy y vss 1p
-.ic v(x)=1 v(y)=0
+Rx x vss 1T
+Ry y vss 1T
+* Kick the integrator off its resting point as the ring is enabled
+Ikick vss x pulse(0 0.1 100p 1p 1p 10p 1)
 Bout out vss v = v(vdd, vss) * 0.45 * (1 + tanh(30 * v(x)))
 .ends dco
 
