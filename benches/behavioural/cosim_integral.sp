@@ -1,0 +1,108 @@
+Integral path in d_cosim with kit inverters at its pins
+
+* Kit-sized inverter
+.subckt inv_x1 in out vdd vss
+Nmn out in vss vss nmos_rvt l=20n nfin=3 $ INVx1 pull-down
+Nmp out in vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 pull-up
+Cw_out out vss {0.15f*wire}
+.ends
+
+Vdd vdd 0 {vdd}
+
+* Reference clock, rising edges at 2 ns + k * 4 ns after the inverter
+Vref ref_src 0 PULSE({vdd} 0 2n 20p 20p 1.98n 4n)
+Xref ref_src clk_a vdd 0 inv_x1
+
+* Sampler decision, changing 100 ps after a clock edge as a flop would
+* Down until 50 ns, up until 90 ns, alternating every cycle until 126 ns, then up
+Vearly early_src 0 PWL(0 0 50.1n 0 50.12n {vdd}
++ 90.1n {vdd} 90.12n 0 94.1n 0 94.12n {vdd} 98.1n {vdd} 98.12n 0
++ 102.1n 0 102.12n {vdd} 106.1n {vdd} 106.12n 0 110.1n 0 110.12n {vdd}
++ 114.1n {vdd} 114.12n 0 118.1n 0 118.12n {vdd} 122.1n {vdd} 122.12n 0
++ 126.1n 0 126.12n {vdd})
+Xearly early_src early_a vdd 0 inv_x1
+
+* Control levels, reset released at 9 ns and enable high from 11 to 723 ns
+Vrst rst_a 0 PWL(0 0 9n 0 9.02n {vdd})
+Venable enable_a 0 PWL(0 0 11n 0 11.02n {vdd} 723n {vdd} 723.02n 0)
+Vrestart restart_a 0 0
+
+* fine_init = 600
+Vinit9 init9_a 0 {vdd}
+Vinit8 init8_a 0 0
+Vinit7 init7_a 0 0
+Vinit6 init6_a 0 {vdd}
+Vinit5 init5_a 0 0
+Vinit4 init4_a 0 {vdd}
+Vinit3 init3_a 0 {vdd}
+Vinit2 init2_a 0 0
+Vinit1 init1_a 0 0
+Vinit0 init0_a 0 0
+
+* Bridges into the logic
+Ain [clk_a rst_a enable_a early_a restart_a
++ init9_a init8_a init7_a init6_a init5_a init4_a init3_a init2_a init1_a init0_a]
++ [clk_d rst_d enable_d early_d restart_d
++ init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d] to_logic
+* Keep XSPICE delays off whole picoseconds. An event that lands within
+* rounding of a 1 ps time step aborts the run with "Timestep too small".
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=3.3p fall_delay=3.3p
+
+* Integral path, input {clk, rst_n, enable, early, restart, fine_init[9:0]}
+* and output {fine[9:0], fine_int[9:0], ki_lock, fine_sat}, top bit first
+Aintegral [clk_d rst_d enable_d early_d restart_d
++ init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d]
++ [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d] integral
+.model integral d_cosim simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4p
+
+* Bridges out of the logic
+Afine [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d]
++ [fine9_a fine8_a fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a] to_supply
+Aobserve [int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d]
++ [int9_a int8_a int7_a int6_a int5_a int4_a int3_a int2_a int1_a int0_a lock_a sat_a] to_supply
+.model to_supply dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p
+
+* Fine bank inputs, one kit inverter and 0.5 fF a bit
+Xload9 fine9_a bank9 vdd 0 inv_x1
+Xload8 fine8_a bank8 vdd 0 inv_x1
+Xload7 fine7_a bank7 vdd 0 inv_x1
+Xload6 fine6_a bank6 vdd 0 inv_x1
+Xload5 fine5_a bank5 vdd 0 inv_x1
+Xload4 fine4_a bank4 vdd 0 inv_x1
+Xload3 fine3_a bank3 vdd 0 inv_x1
+Xload2 fine2_a bank2 vdd 0 inv_x1
+Xload1 fine1_a bank1 vdd 0 inv_x1
+Xload0 fine0_a bank0 vdd 0 inv_x1
+Cbank9 bank9 0 0.5f
+Cbank8 bank8 0 0.5f
+Cbank7 bank7 0 0.5f
+Cbank6 bank6 0 0.5f
+Cbank5 bank5 0 0.5f
+Cbank4 bank4 0 0.5f
+Cbank3 bank3 0 0.5f
+Cbank2 bank2 0 0.5f
+Cbank1 bank1 0 0.5f
+Cbank0 bank0 0 0.5f
+
+* Codes read back as numbers
+Bfine fine_code 0 V = (512*v(fine9_a) + 256*v(fine8_a) + 128*v(fine7_a) + 64*v(fine6_a)
++ + 32*v(fine5_a) + 16*v(fine4_a) + 8*v(fine3_a) + 4*v(fine2_a) + 2*v(fine1_a) + v(fine0_a)) / {vdd}
+Bint int_code 0 V = (512*v(int9_a) + 256*v(int8_a) + 128*v(int7_a) + 64*v(int6_a)
++ + 32*v(int5_a) + 16*v(int4_a) + 8*v(int3_a) + 4*v(int2_a) + 2*v(int1_a) + v(int0_a)) / {vdd}
+Block lock_level 0 V = v(lock_a) / {vdd}
+Bsat sat_level 0 V = v(sat_a) / {vdd}
+
+.tran 1p 1000n 0 1p
+.save v(fine_code) v(int_code) v(lock_level) v(sat_level)
+
+* Expected by hand: 600 - 11 * 8 = 512, then 512 + 10 * 4 = 552, then 559 + 56/64
+.meas tran fine_int_down find v(int_code) at=57n
+.meas tran fine_int_up find v(int_code) at=97n
+.meas tran ki_lock_up find v(lock_level) at=97n
+.meas tran fine_int_final find v(int_code) at=999n
+.meas tran fine_average avg v(fine_code) from=724n to=980n
+.meas tran ki_lock_final find v(lock_level) at=999n
+.meas tran fine_sat_final find v(sat_level) at=999n
+
+.end
