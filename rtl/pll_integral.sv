@@ -15,7 +15,7 @@ module pll_integral (
     output logic       fine_sat
 );
 
-    // Gain as a right shift of 8 LSB, in units of 1/64 LSB
+    // Gain in units of 1/64 LSB, 512 shifted right once per sign change
     localparam logic [2:0]  LockShift   = 3'd7;
     localparam logic [9:0]  AcquireGain = 10'd512;
     localparam logic [15:0] FullScale   = 16'hffff;
