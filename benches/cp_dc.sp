@@ -41,6 +41,9 @@ Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vct
 * vctl held by a source, set from vcm below, the loop resistor current is taken out
 Vhold vctl 0 0.35
 
+* test current into vcm, zero except for the output resistance
+Itest 0 vcm 0
+
 * corner values read back as node voltages
 Vrfactor rfactor_node 0 {rfactor}
 Rrfactor rfactor_node 0 1meg
@@ -60,6 +63,17 @@ set vcm_v = $&vcm_v
 echo "idd_cp_idle_ua = $&idd_cp_ua"
 echo "idd_bias_ua = $&idd_bias_ua"
 echo "vcm_v = $&vcm_v"
+
+* vcm output resistance, from 10 uA sunk and 10 uA sourced
+alter itest dc = 10e-6
+op
+let vcm_sink = v(vcm)
+set vcm_sink = $&vcm_sink
+alter itest dc = -10e-6
+op
+let rout_ohm = ($vcm_sink - v(vcm)) / 20e-6
+echo "vcm_rout_ohm = $&rout_ohm"
+alter itest dc = 0
 
 * forced currents at codes 21 and 63
 set worst = 0

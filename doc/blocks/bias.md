@@ -1,0 +1,46 @@
+# Bias generator
+
+The bias block (`circuits/bias.sp`) feeds the charge pump with a mirror gate voltage (vbn) and the loop with the rest point of the control voltage (vcm). It contains 16 devices.
+
+```
+.subckt bias en vbn vcm vdd vss
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| en | in | High enables the block. Low turns the core off and pulls vbn to vss |
+| vbn | out | Gate voltage for the pump unit device (below) |
+| vcm | out | Rest point of vctl, about vdd - 0.35 V, low impedance |
+| vdd, vss | supply | |
+
+## Design
+
+The core is a beta multiplier of slvt devices with a ratio of 8 and an 18 kOhm degeneration resistor, which sets 5 uA at tt. The slvt flavour keeps the PMOS source-gate voltage and the NMOS gate-source voltage together under 0.5 V, so the core still has headroom at 0.665 V and -40 C on slow devices. The core works in weak inversion, so its current is close to proportional to absolute temperature (3.5 uA at ss and -40 C, 6.0 uA at ss and 125 C). The pump trim cancels this spread together with the spread of R and of the ring gain.
+
+A PMOS mirror copies the core current into five unit devices in parallel, whose common gate is vbn. The unit device is `nmos_rvt l=40n nfin=1`, and it carries 1 uA (1.05 uA at tt) when its drain sits near vdd - 0.35 V. Every current source on vbn must use this unit so that the ratio holds.
+
+vcm is the source-gate voltage of a `pmos_rvt` device below vdd, at the core current, so it tracks the supply and the PMOS threshold of the ring header. A wide slvt follower closes a shunt loop around that reference and gives vcm a low output resistance. A standing sink of six times the core current (30 uA at tt) sets how much current vcm can take back from the loop resistor. vcm is decoupled by an ideal 1 pF capacitor, which also sets the dominant pole of the shunt loop.
+
+Start-up uses a 2 MOhm resistor from the buffered enable to the NMOS gate of the core. It keeps about 0.2 uA flowing while enabled, so the zero-current state cannot hold, and it carries nothing while disabled. While en is low an NMOS holds the core off and another holds vbn at vss. vcm is then left to float up to about 0.6 V.
+
+## Results
+
+The figures come from `benches/bias_start.sp` (en rising at 5 ns through an inverter, vcm loaded by the pump loop filter, one unit device on vbn) and from `benches/cp_dc.sp` (vcm output resistance, with the pump attached). Settling is the last time that vcm or vbn is more than 2 mV from its final value, counted from the enable edge.
+
+| Figure | tt | ss | ss, -40 C | ff | Bench |
+|---|---|---|---|---|---|
+| vdd - vcm (V) | 0.354 | 0.344 | 0.373 | 0.368 | bias_start |
+| vbn (V) | 0.350 | 0.350 | 0.368 | 0.351 | bias_start |
+| Unit current (uA) | 1.05 | 1.25 | 0.71 | 0.95 | bias_start |
+| Settling after en (ns) | 9.3 | 10.2 | 16.1 | 8.3 | bias_start |
+| Supply current (uA) | 55.9 | 66.8 | 37.4 | 55.0 | bias_start |
+| vcm output resistance, +-10 uA (Ohm) | 116 | 379 | 84 | 41 | cp_dc |
+
+The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15), ss at -40 C (0.665 V, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), all at wire = 1. The start-up bench takes about 45 s of CPU. The doubled wire load and the crossings of slow devices with fast passives were not run.
+
+## Design failures
+
+- The first sizing gave 5.9 uA and vdd - vcm = 0.377 V at tt. The degeneration resistor was raised from 16 kOhm to 18 kOhm, and the vcm reference was resized.
+- The first start-up bench held vcm through 10 kOhm to a source at vdd - 0.35 V, which hid the start from the disabled state. The bench now loads vcm with the loop filter only.
+- With a 15 uA standing sink, vcm could not take back 10 uA at ss and -40 C (1.96 kOhm measured over +-10 uA), and an early pump DC bench pulled vcm up to 0.64 V with 63 uA forced into it. The sink was doubled. Note that vcm can still take back only about 30 uA at tt, so a forced pump current must stay well below that.
+- The output resistance of vcm at ss (379 Ohm) is still above the 100 Ohm aimed for. It adds about 4% to the loop resistance during a forced trim, but not in lock, where the decoupling capacitor holds vcm. The cause was not investigated.
