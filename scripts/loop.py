@@ -74,13 +74,16 @@ class Deck:
         return path
 
     def text(self, codes, stop, reference=(), logic=True, force=None, pfd=True, save=(), step="1p"):
-        """One run. codes: band, fine, icp, n. reference: the rising edges of the reference source, or none."""
+        """One run. codes: band, fine, icp, n. reference: the rising edges of the reference source, or none.
+
+        The PFD is enabled 1.5 ns before the first reference edge, so that divided edges alone never set it.
+        """
         vdd = self.vdd
         m_value, a_value = codes["n"] >> 2, codes["n"] & 3
         controls = {"en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
                     "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
         controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", 4, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
-        lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap reltol=1e-4"]
+        lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap"]
 
         # Supply and static controls
         lines.append(f"vdd vdd 0 {vdd}")
@@ -88,6 +91,9 @@ class Deck:
         for name, level in controls.items():
             if name == "en":
                 lines.append(f"v_{name} {name} 0 pwl(0 0 50p 0 70p {vdd})")
+            elif name == "pfd_en" and level and len(reference):
+                start = reference[0] - 1.5e-9
+                lines.append(f"v_{name} {name} 0 pwl(0 0 {start:.6e} 0 {start + 20e-12:.6e} {vdd})")
             else:
                 lines.append(f"v_{name} {name} 0 {vdd * level}")
 
@@ -116,9 +122,9 @@ class Deck:
     def logic(self, codes, running):
         vdd = self.vdd
         half = vdd / 2
-        lines = [f".model to_logic adc_bridge(in_low={half - 0.05:.4f} in_high={half + 0.05:.4f} rise_delay=2p fall_delay=2p)",
+        lines = [f".model to_logic adc_bridge(in_low={half - 0.05:.4f} in_high={half + 0.05:.4f} rise_delay=3.3p fall_delay=3.3p)",
                  f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15p t_fall=15p)",
-                 ".model flip d_inverter(rise_delay=1p fall_delay=1p)"]
+                 ".model flip d_inverter(rise_delay=1.3p fall_delay=1.3p)"]
         # Sampler decision back through a kit inverter
         lines += ["xearly 0 vio early early_b INVx1_ASAP7_75t_R", "cearly early_b 0 0.15f"]
         run_level = vdd if running else 0
@@ -133,7 +139,7 @@ class Deck:
         vector = ["d_0", "d_1", "d_2", "d_early", "d_4", *(f"d_{index}" for index in range(5, len(inputs)))]
         outputs = [f"q_fine{bit}" for bit in reversed(range(10))] + [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
         lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
-        lines.append(f'.model integral d_cosim(simulation="ivlng" sim_args=["{self.folder / "pll_integral_cosim.vvp"}"])')
+        lines.append(f'.model integral d_cosim(simulation="ivlng" sim_args=["{self.folder / "pll_integral_cosim.vvp"}"] delay=60.4p)')
         for bit in range(10):
             lines.append(f"aflip{bit} q_fine{bit} q_fine{bit}_b flip")
             lines.append(f"aout{bit} [q_fine{bit}_b] [fine{bit}_n] to_circuit")
@@ -173,7 +179,7 @@ class Bench:
 
     def free_run(self, name, codes, force=None, stop=8e-9):
         """Output frequency and mean vctl over the last 3 ns of an open-loop run."""
-        table = self.simulate(name, self.deck.text(codes, stop, (), logic=False, force=force))
+        table = self.simulate(name, self.deck.text(codes, stop, (), logic=False, force=force, pfd=False))
         edges = measure.crossings(table["time"], table["v(clk_out)"], self.deck.vdd / 2)
         late = edges[edges > stop - 3e-9]
         window = table["time"] > stop - 3e-9
