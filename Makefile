@@ -36,8 +36,7 @@ gate: venv
 	$(PYTHON) scripts/outbuf_gate.py
 
 sign: venv
-	signoff sim signoff/pll.toml sign --corner tt --out $(BUILD)/sign-tt | tee $(BUILD)/sign-tt.log
-	$(PYTHON) scripts/check_sign.py $(BUILD)/sign-tt.log
+	$(PYTHON) scripts/check_sign.py --out $(BUILD)/sign-tt
 
 signoff: venv
 	signoff run signoff/pll.toml
