@@ -10,7 +10,7 @@ Nmn_div divb div vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 
 * load balance
 * This inverter has no function. It brings the load on divb (12 fins) up to that on refb (11 fins),
-* which moves the switching point from about +4 ps to within 2 ps of the PFD balance.
+* which moves the switching point from about +3 ps to about +1 ps (tt).
 Nmp_balance balance divb vdd vdd pmos_rvt l=20n nfin=3 $ matches refb load
 Nmn_balance balance divb vss vss nmos_rvt l=20n nfin=3 $ matches refb load
 
