@@ -80,7 +80,7 @@ class Deck:
         """
         vdd = self.vdd
         m_value, a_value = codes["n"] >> 2, codes["n"] & 3
-        controls = {"en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
+        controls = {"en": 1, "osc_en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
                     "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
         controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", 4, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
         lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap"]
@@ -89,7 +89,7 @@ class Deck:
         lines.append(f"vdd vdd 0 {vdd}")
         lines.append(f"vio vio 0 {vdd}")
         for name, level in controls.items():
-            if name == "en":
+            if name == "osc_en":
                 lines.append(f"v_{name} {name} 0 pwl(0 0 50p 0 70p {vdd})")
             elif name == "pfd_en" and level and len(reference):
                 start = reference[0] - 1.5e-9
@@ -122,7 +122,8 @@ class Deck:
     def logic(self, codes, running):
         vdd = self.vdd
         half = vdd / 2
-        lines = [f".model to_logic adc_bridge(in_low={half - 0.05:.4f} in_high={half + 0.05:.4f} rise_delay=3.3p fall_delay=3.3p)",
+        # A single threshold, because an unknown state between two thresholds reads as a second clock edge
+        lines = [f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=3.3p fall_delay=3.3p)",
                  f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15p t_fall=15p)",
                  ".model flip d_inverter(rise_delay=1.3p fall_delay=1.3p)"]
         # Sampler decision back through a kit inverter
@@ -148,7 +149,7 @@ class Deck:
 
 
 def controls_order():
-    order = ["en", "pfd_en", "cp_en", "force_up", "force_dn", *(f"icp{bit}" for bit in reversed(range(6))),
+    order = ["en", "osc_en", "pfd_en", "cp_en", "force_up", "force_dn", *(f"icp{bit}" for bit in reversed(range(6))),
              *(f"band{bit}" for bit in reversed(range(4))), *(f"fine{bit}" for bit in reversed(range(10))),
              "m2", "m1", "m0", "a1", "a0", "oe", "early", "div", "clk_out", "vctl", "vdd", "0"]
     return order
@@ -177,12 +178,12 @@ class Bench:
         (self.folder / "wave.txt").rename(self.folder / f"{name}.txt")
         return table
 
-    def free_run(self, name, codes, force=None, stop=8e-9):
-        """Output frequency and mean vctl over the last 3 ns of an open-loop run."""
+    def free_run(self, name, codes, force=None, stop=5e-9):
+        """Output frequency and mean vctl over the last 2.5 ns of an open-loop run."""
         table = self.simulate(name, self.deck.text(codes, stop, (), logic=False, force=force, pfd=False))
         edges = measure.crossings(table["time"], table["v(clk_out)"], self.deck.vdd / 2)
-        late = edges[edges > stop - 3e-9]
-        window = table["time"] > stop - 3e-9
+        late = edges[edges > stop - 2.5e-9]
+        window = table["time"] > stop - 2.5e-9
         return measure.frequency(late), float(np.mean(table["v(vctl)"][window]))
 
     def choose(self):
@@ -224,13 +225,13 @@ class Bench:
 
     def phase_probe(self, codes, name):
         """Divided edges of the free-running ring, and the reference path's delay, with the PFD held off."""
-        probe_at = 6e-9
-        table = self.simulate(f"{name}_phase", self.deck.text(codes, 16e-9, [probe_at], logic=False, pfd=False))
+        probe_at = 3e-9
+        table = self.simulate(f"{name}_phase", self.deck.text(codes, 10e-9, [probe_at], logic=False, pfd=False))
         reference = measure.crossings(table["time"], table["v(ref)"], self.deck.vdd / 2)
         divided = measure.crossings(table["time"], table["v(div)"], self.deck.vdd / 2)
-        later = divided[divided > 10e-9]
+        later = divided[divided > 6e-9]
         if reference.size < 1 or later.size < 1:
-            raise SystemExit("loop: the phase probe found no reference edge or no divided edge after 10 ns")
+            raise SystemExit("loop: the phase probe found no reference edge or no divided edge after 6 ns")
         return later[0], reference[0] - probe_at
 
     def closed(self, codes, name, stop, start_error=100e-12, offset=0, steps=()):

@@ -69,12 +69,13 @@ Bout clk_out vss v = v(clk_fb, vss) * (v(oe, vss) > 0.35)
 Ain [clk] [dclk] bridge_in
 Adiv dclk ddiv div20
 Aout [ddiv] [div] bridge_out
-.model div20 d_fdiv(div_factor=20 high_cycles=10 i_count=0 rise_delay=5e-12 fall_delay=5e-12)
+.model div20 d_fdiv(div_factor=20 high_cycles=10 i_count=0 rise_delay=5.3e-12 fall_delay=5.3e-12)
 .ends divider
 
-.model bridge_in adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
+* Keep XSPICE delays off whole picoseconds: an event within rounding of a 1 ps step aborts the run.
+.model bridge_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1.3e-12 fall_delay=1.3e-12)
 .model bridge_out dac_bridge(out_low=0 out_high=0.7 t_rise=10e-12 t_fall=10e-12)
-.model dff d_dff(clk_delay=15e-12 set_delay=15e-12 reset_delay=15e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model and_30p d_and(rise_delay=30e-12 fall_delay=30e-12)
-.model or_0 d_or(rise_delay=1e-12 fall_delay=1e-12)
-.model inv_0 d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model dff d_dff(clk_delay=15.3e-12 set_delay=15.3e-12 reset_delay=15.3e-12 rise_delay=1.3e-12 fall_delay=1.3e-12)
+.model and_30p d_and(rise_delay=30.3e-12 fall_delay=30.3e-12)
+.model or_0 d_or(rise_delay=1.3e-12 fall_delay=1.3e-12)
+.model inv_0 d_inverter(rise_delay=1.3e-12 fall_delay=1.3e-12)
