@@ -8,6 +8,7 @@ module pll_integral (
     input  logic       enable,
     input  logic       early,
     input  logic [9:0] fine_init,
+    input  logic [2:0] ki_start,
     input  logic       restart,
     output logic [9:0] fine,
     output logic [9:0] fine_int,
@@ -95,7 +96,7 @@ module pll_integral (
             accumulator <= next_accumulator;
 
             if (load) begin
-                gain_shift      <= '0;
+                gain_shift      <= (ki_start > LockShift) ? LockShift : ki_start;
                 have_decision   <= 1'b0;
                 modulator_error <= '0;
                 fine_code       <= fine_init;

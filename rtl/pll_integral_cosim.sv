@@ -5,16 +5,17 @@
 // One vector each way, because vlnggen reorders scalar ports and the
 // Icarus shim maps the first node of a d_cosim port to the top bit.
 module pll_integral_cosim (
-    input  logic [14:0] pins_in,
+    input  logic [17:0] pins_in,
     output logic [21:0] pins_out
 );
 
     pll_integral core (
-        .clk       (pins_in[14]),
-        .rst_n     (pins_in[13]),
-        .enable    (pins_in[12]),
-        .early     (pins_in[11]),
-        .restart   (pins_in[10]),
+        .clk       (pins_in[17]),
+        .rst_n     (pins_in[16]),
+        .enable    (pins_in[15]),
+        .early     (pins_in[14]),
+        .restart   (pins_in[13]),
+        .ki_start  (pins_in[12:10]),
         .fine_init (pins_in[9:0]),
         .fine      (pins_out[21:12]),
         .fine_int  (pins_out[11:2]),

@@ -24,6 +24,8 @@ BLOCKS = ["bias", "pfd", "cp", "dco", "outbuf", "divider", "bbpd"]
 LOOP_GAIN = 0.21
 RESISTOR = 10e3
 PUMP_UNIT = 1e-6
+# Acquisition gain as a right shift of 8 LSB: 2 LSB for a start from preset codes, where 8 LSB is for a cold start
+KI_START = 2
 
 
 def reference_wave(edges, stop, vdd, edge=20e-12):
@@ -131,13 +133,14 @@ class Deck:
         run_level = vdd if running else 0
         lines += [f"vrun run 0 pwl(0 0 1n 0 1.02n {run_level})"]
         fine_init = bits("init", 10, codes["fine"])
-        for name, level in fine_init:
+        gain = bits("kistart", 3, codes.get("ki_start", 0))
+        for name, level in fine_init + gain:
             lines.append(f"v_{name} {name} 0 {vdd * level}")
-        inputs = ["ref", "run", "run", "early_b", "zero", *(name for name, _ in fine_init)]
+        inputs = ["ref", "run", "run", "early_b", "zero", *(name for name, _ in gain + fine_init)]
         lines.append("vzero zero 0 0")
         lines.append("aclock [" + " ".join(inputs) + "] [" + " ".join(f"d_{index}" for index in range(len(inputs))) + "] to_logic")
         lines.append("adecision d_3 d_early flip")
-        vector = ["d_0", "d_1", "d_2", "d_early", "d_4", *(f"d_{index}" for index in range(5, len(inputs)))]
+        vector = ["d_0", "d_1", "d_2", "d_early", *(f"d_{index}" for index in range(4, len(inputs)))]
         outputs = [f"q_fine{bit}" for bit in reversed(range(10))] + [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
         lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
         lines.append(f'.model integral d_cosim(simulation="ivlng" sim_args=["{self.folder / "pll_integral_cosim.vvp"}"] delay=60.4p)')
@@ -188,7 +191,7 @@ class Bench:
 
     def choose(self):
         """Band and fine code for the target, and the pump code that sets the loop gain."""
-        codes = {"band": 8, "fine": 512, "icp": 4, "n": RATIO}
+        codes = {"band": 8, "fine": 512, "icp": 4, "n": RATIO, "ki_start": KI_START}
         low, high = 0, 15
         tried = {}
         while low <= high:

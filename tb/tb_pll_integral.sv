@@ -26,7 +26,7 @@ module tb_pll_integral;
     bit reset_seen = 1'b0;
 
     pll_integral dut (
-        .clk, .rst_n, .enable, .early, .fine_init, .restart,
+        .clk, .rst_n, .enable, .early, .fine_init, .ki_start(3'd0), .restart,
         .fine, .fine_int, .ki_lock, .fine_sat
     );
 

@@ -40,17 +40,18 @@ Vinit1 init1_a 0 0
 Vinit0 init0_a 0 0
 
 * Bridges into the logic
-Ain [clk_a rst_a enable_a early_a restart_a
+Ain [clk_a rst_a enable_a early_a restart_a restart_a restart_a restart_a
 + init9_a init8_a init7_a init6_a init5_a init4_a init3_a init2_a init1_a init0_a]
-+ [clk_d rst_d enable_d early_d restart_d
++ [clk_d rst_d enable_d early_d restart_d kistart2_d kistart1_d kistart0_d
 + init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d] to_logic
 * Keep XSPICE delays off whole picoseconds. An event that lands within
 * rounding of a 1 ps time step aborts the run with "Timestep too small".
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=3.3p fall_delay=3.3p
 
-* Integral path, input {clk, rst_n, enable, early, restart, fine_init[9:0]}
+* Integral path, input {clk, rst_n, enable, early, restart, ki_start[2:0], fine_init[9:0]}
+* ki_start is held at 0 (8 LSB), from the same grounded source as restart
 * and output {fine[9:0], fine_int[9:0], ki_lock, fine_sat}, top bit first
-Aintegral [clk_d rst_d enable_d early_d restart_d
+Aintegral [clk_d rst_d enable_d early_d restart_d kistart2_d kistart1_d kistart0_d
 + init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d]
 + [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d] integral

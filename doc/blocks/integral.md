@@ -11,7 +11,8 @@ The integral path turns the bang-bang sampler's decisions into the DCO fine code
 | enable | in | 1 | The accumulator steps while high. While low the code and the gain hold, and the modulator keeps dithering |
 | early | in | 1 | Sampler decision, valid just after the rising edge. 1 (div leads, ring too fast) steps the code down, 0 steps it up |
 | fine_init | in | 10 | Code loaded in reset and on restart |
-| restart | in | 1 | One-cycle pulse that loads fine_init and sets the gain back to 8 LSB |
+| ki_start | in | 3 | Gain after reset or restart, as a right shift of 8 LSB (0 gives 8 LSB, 2 gives 2 LSB, 7 and above give 1/16 LSB) |
+| restart | in | 1 | One-cycle pulse that loads fine_init and sets the gain back to its start value |
 | fine | out | 10 | Dithered code to the DCO fine bank |
 | fine_int | out | 10 | Integer part of the accumulator, for observation |
 | ki_lock | out | 1 | High while the gain is at its lock value of 1/16 LSB |
@@ -23,7 +24,7 @@ Codes count up in frequency, so `early = 1` lowers the code. This matches the lo
 
 A decision made by the sampler at rising edge k is retimed at edge k+1 and moves the accumulator at edge k+2. `fine` and `fine_int` are both registered and change on the same edge.
 
-The gain `ki` is kept in units of 1/64 LSB and starts at 512 (8 LSB) after reset or restart. Every sign change of the retimed decision stream halves it, down to 4 (1/16 LSB), where it stays. The sequence is 8, 4, 2, 1, 1/2, 1/4, 1/8 and 1/16 LSB. The step taken on the edge that sees the sign change already uses the halved gain. The first decision after reset or restart never counts as a change, and while `enable` is low neither the gain nor the decision history moves.
+The gain `ki` is kept in units of 1/64 LSB and starts at 512 >> ki_start after reset or restart (512, which is 8 LSB, for a cold start). Every sign change of the retimed decision stream halves it, down to 4 (1/16 LSB), where it stays. The sequence is 8, 4, 2, 1, 1/2, 1/4, 1/8 and 1/16 LSB. The step taken on the edge that sees the sign change already uses the halved gain. The first decision after reset or restart never counts as a change, and while `enable` is low neither the gain nor the decision history moves.
 
 The accumulator saturates at 0 and at 65535 (1023 + 63/64) and never wraps. `fine_sat` is registered and is high for the cycle after every enabled update that would have left that range. An update that lands exactly on a bound does not set it.
 
@@ -70,7 +71,7 @@ The loop bench runs the logic inside the transistor deck through the XSPICE `d_c
 
 | Vector | Bits, first node first |
 |---|---|
-| pins_in[14:0] | clk, rst_n, enable, early, restart, fine_init[9] down to fine_init[0] |
+| pins_in[17:0] | clk, rst_n, enable, early, restart, ki_start[2] down to ki_start[0], fine_init[9] down to fine_init[0] |
 | pins_out[21:0] | fine[9] down to fine[0], fine_int[9] down to fine_int[0], ki_lock, fine_sat |
 
 Build the VVP file into a folder of your choice (never into the source tree):

@@ -1,0 +1,33 @@
+# Loop bench
+
+The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the whole PLL on transistors at one corner. It takes the corner's header and the cells from signoff, measures the blocks that it needs, and then runs the closed loop at N = 20 for 300 ns with a time step of at most 1 ps.
+
+## Sequence
+
+1. The integral path is compiled for `d_cosim` (Icarus) into the run folder.
+2. Open-loop runs of the whole core (PFD off, pump idle, bias settled at the operating point) find the band whose mid-scale frequency lies nearest 5 GHz by a binary search over the four band bits. Two more runs at fine codes 256 and 768 give the fine slope, from which the fine code for 5 GHz is interpolated.
+3. Two runs with the pump forced up and then down give the ring gain Kv/f from the shift of vctl and of the frequency. They also check the sign chain: forcing up must lower vctl and speed the ring, or the bench stops. The pump code is set so that G = Icp R Kv/f = 0.21.
+4. A phase probe runs the preset core with the PFD off and one reference edge, and finds the time of a divided edge and the delay of the reference path.
+5. The closed loop starts from the preset codes with the fine code 24 LSB below its target, vctl at vcm, and the first reference edge placed 100 ps ahead of the divided edge. The PFD is enabled 1.5 ns before the first reference edge.
+
+The reference enters from a PWL source with 20 ps edges through 200 Ohm into an INVx1 and an INVx2 of the kit. The fine code leaves the logic through `dac_bridge` elements and kit INVx1 inverters, and the sampler's decision enters it through a kit INVx1 and an `adc_bridge`. clk_out drives 30 fF.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| locked | 1 when, over the last 40 reference cycles, the phase error stays within 10 ps of its final value, the final value lies within 15 ps of zero, and the sampler gives decisions of both signs |
+| settle_ns | Time from the first reference edge to the first cycle after which the phase error stays within 10 ps of its final value |
+| spur_dbc | Reference spur of clk_out over the last 40 cycles, from the phase modulation of its edges at 250 MHz |
+| power_mw | Mean power from the core's supply over the last 40 cycles. The reference inverters, the boundary inverters and the logic are on a separate supply and are not included |
+| initial_error_ps, final_error_ps | Phase error (divided edge less reference edge, positive when div lags) at the first cycle and over the last ten |
+| kvf_per_v, icp_code, band, fine_target, fine_preset | The measured ring gain and the codes chosen from it |
+| cpu_s, runs | CPU time of all the ngspice runs of the bench, and their count |
+
+The phase error is measured between the reference and divided clocks at the PFD's inputs. The spur is a noiseless estimate: it holds the deterministic ripple only.
+
+## Design failures
+
+- With the PFD enabled and no reference edge yet, every divided edge set the dn flop and the pump charged vctl. The open-loop runs then measured the ring at a wrong vctl, and the phase probe no longer matched the closed run. The PFD is now held off in the open-loop runs and enabled 1.5 ns before the first reference edge.
+- The integral path stepped twice on some reference edges. The `adc_bridge` into the logic had two thresholds, and the unknown state between them reached Icarus as a second rising edge (0 to X, then X to 1). The bridge now has a single threshold at vdd/2.
+- XSPICE delays that were whole picoseconds put events within rounding of the 1 ps time step, and a run aborted with "Timestep too small". Every bridge, gate and `d_cosim` delay is now off whole picoseconds (for example 3.3 ps and 60.4 ps).
