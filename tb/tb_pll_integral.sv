@@ -13,6 +13,7 @@ module tb_pll_integral;
     logic       early = 1'b0;
     logic [9:0] fine_init = 10'd600;
     logic       restart = 1'b0;
+    logic [2:0] ki_start = 3'd0;
     logic [9:0] fine;
     logic [9:0] fine_int;
     logic       ki_lock;
@@ -26,7 +27,7 @@ module tb_pll_integral;
     bit reset_seen = 1'b0;
 
     pll_integral dut (
-        .clk, .rst_n, .enable, .early, .fine_init, .ki_start(3'd0), .restart,
+        .clk, .rst_n, .enable, .early, .fine_init, .ki_start, .restart,
         .fine, .fine_int, .ki_lock, .fine_sat
     );
 
@@ -213,6 +214,24 @@ module tb_pll_integral;
         next_cycle();
         expect_code(65535 - 256);
         expect_value("fine_sat", fine_sat, 0);
+        end_case();
+
+        // Start gain
+        begin_case("ki_start of 2 starts at 2 LSB, and 7 starts at the lock gain");
+        ki_start = 3'd2;
+        prepare(1'b1, 400);
+        enable = 1'b1;
+        next_cycle();
+        expect_code(400 * 64 - 128);
+        next_cycle();
+        expect_code(400 * 64 - 256);
+        ki_start = 3'd7;
+        pulse_restart(400);
+        next_cycle();
+        expect_code(400 * 64 - 4);
+        expect_value("ki_lock", ki_lock, 1);
+        ki_start = 3'd0;
+        enable = 1'b0;
         end_case();
 
         // Restart
