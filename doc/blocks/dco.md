@@ -77,9 +77,26 @@ Kv/f is the frequency change for vctl at -10 mV and +10 mV from the rest point, 
 
 You run the bench as a plain deck after the corner header. Its control block first runs step 1 alone, measures its period, and stretches the whole schedule by the ratio to the tt period, so the same windows fit at every corner. If any measured window runs past the end of its step, the bench prints no figures and names the step. At tt the bench took 7 min 40 s of CPU, which is well over the 3-minute aim. The required content alone (32 band edges of 15 cycles and the carries) needs about 200 ns of simulated time, and each ps of the transient costs about 1.6 ms with 85 transistors.
 
+## Corners
+
+The same bench was run at ss (0.665 V, 125 °C, rfactor = cfactor = 1.15, wire = 1). It took 15 min 16 s of CPU there, because the schedule stretches with the slower ring.
+
+| Figure | tt | ss | Limit of the specification |
+|---|---|---|---|
+| fmin_ghz | 2.225 | 1.436 | at most 3.0 |
+| fmax_ghz | 8.145 | 6.114 | at least 5.0 |
+| overlap_min_pct | 14.90 | 6.80 (bands 14 and 15) | at least 5.0 |
+| fine_step_max_pct | 0.0407 | 0.0352 | at most 0.05 |
+| fine_step_min_pct | 0.0122 | 0.0061 (band 15, 15 to 16) | |
+| kv_over_f_band0 | 0.933 | 0.517 | |
+| kv_over_f_band8 | 0.929 | 0.522 | |
+| kv_over_f_band15 | 0.842 | 0.448 | |
+
+At ss Kv/f falls to about half its tt value and drops just below 0.5 per volt in band 15, because the header has less gate drive at the lower supply and higher threshold. The pump trim absorbs this spread. The carry from 15 to 16 in band 15 shrinks to about 0.25 LSB, which is the thinnest monotonicity margin seen so far.
+
 ## Not run
 
-The bench was run at tt with wire = 1 only. The ss, ff and wire = 2 runs, the crossings and the temperature extremes have not been run, so the corner rows of the specification are open for this block. The power was measured at the block's supply pin in the osc bench, not in the loop.
+The ff corner and wire = 2 have not been recorded here, and neither have the crossings or the opposite temperatures, so those rows of the specification stay open for this block. The power was measured at the block's supply pin in the osc bench, not in the loop.
 
 ## Design failures
 
