@@ -85,7 +85,9 @@ class Deck:
         controls = {"en": 1, "osc_en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
                     "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
         controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", 4, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
-        lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap"]
+        # A 10 GOhm shunt on every node lets the operating point converge with the divider's dynamic nodes.
+        # It leaks 70 pA at most, far below any current of the loop.
+        lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap rshunt=1e10"]
 
         # Supply and static controls
         lines.append(f"vdd vdd 0 {vdd}")

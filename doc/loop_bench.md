@@ -31,3 +31,5 @@ The phase error is measured between the reference and divided clocks at the PFD'
 - With the PFD enabled and no reference edge yet, every divided edge set the dn flop and the pump charged vctl. The open-loop runs then measured the ring at a wrong vctl, and the phase probe no longer matched the closed run. The PFD is now held off in the open-loop runs and enabled 1.5 ns before the first reference edge.
 - The integral path stepped twice on some reference edges. The `adc_bridge` into the logic had two thresholds, and the unknown state between them reached Icarus as a second rising edge (0 to X, then X to 1). The bridge now has a single threshold at vdd/2.
 - XSPICE delays that were whole picoseconds put events within rounding of the 1 ps time step, and a run aborted with "Timestep too small". Every bridge, gate and `d_cosim` delay is now off whole picoseconds (for example 3.3 ps and 60.4 ps).
+- With the transistor divider in the deck, the operating point failed (gmin and source stepping, then the transient operating point). The dynamic nodes of the prescaler and the swallow counter have no DC path. A shunt of 10 GOhm on every node (`.options rshunt=1e10`) lets it converge, and leaks at most 70 pA, which no node of the loop notices. A shunt of 1 TOhm was not enough.
+- The first closed loops on development models started the integral path at 8 LSB a cycle. From the 100 ps phase error the decisions changed sign only every 15 cycles or so, so the gain halved slowly, and the phase error still swung by 10 to 16 ps after 70 cycles, which missed the lock test in a 300 ns run. A run from preset codes near lock is a relock, not a cold start, so the bench now starts the integral path at 2 LSB (the acquisition gain input `ki_start`, which the register block will hold). A cold start keeps 8 LSB.
