@@ -158,6 +158,13 @@ while pass < 2
     meas tran first when v(out)=$&threshold rise=1 td=$&td
     meas tran last when v(out)=$&threshold rise=5 td=$&td
     let stretch = (last - first)/4/(1e-12*period[0])
+
+    * Never shrink the schedule. At ff the top band gains less speed than band 0, so a shrunk
+    * schedule runs the top-band windows past their steps.
+    if stretch < 1
+      let stretch = 1
+    end
+
     set stretch = "$&stretch"
     set threshold = "$&threshold"
     echo "schedule stretched by $stretch, threshold $threshold V"
