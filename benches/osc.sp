@@ -159,8 +159,8 @@ while pass < 2
     meas tran last when v(out)=$&threshold rise=5 td=$&td
     let stretch = (last - first)/4/(1e-12*period[0])
 
-    * Never shrink the schedule. At ff the top band gains less speed than band 0, so a shrunk
-    * schedule runs the top-band windows past their steps.
+* Never shrink the schedule. At ff the top band gains less speed than band 0, so a shrunk
+* schedule runs the top-band windows past their steps.
     if stretch < 1
       let stretch = 1
     end
