@@ -92,11 +92,15 @@ The same bench was run at ss (0.665 V, 125 °C, rfactor = cfactor = 1.15, wire =
 | kv_over_f_band8 | 0.929 | 0.522 | |
 | kv_over_f_band15 | 0.842 | 0.448 | |
 
-At ss Kv/f falls to about half its tt value and drops just below 0.5 per volt in band 15, because the header has less gate drive at the lower supply and higher threshold. The pump trim absorbs this spread. The carry from 15 to 16 in band 15 shrinks to about 0.25 LSB, which is the thinnest monotonicity margin seen so far.
+At ss Kv/f falls to about half its tt value and drops just below 0.5 per volt in band 15, because the header has less gate drive at the lower supply and higher threshold. The pump trim is meant to absorb this spread. The carry from 15 to 16 in band 15 shrinks to about 0.25 LSB, which is the thinnest monotonicity margin seen so far.
+
+At ff (0.735 V, -40 °C, 0.85) the bench failed: it printed no figures, because 8 of the 9 top-band windows ran past their steps. The step frequencies it printed before the check show the range and the overlap, but they are not sign-off figures. Band 0 at fine 0 ran at 3.452 GHz, which is above the specification's 3.0 GHz limit for the lowest frequency, so the range misses at ff. Band 15 at fine 0 ran at 7.83 GHz and band 14 at fine 1023 at 10.12 GHz. The ring is about 55% faster at ff than at tt in band 0, while the bank spread over corners had been expected to be about 30%. Either the bands must move down (more coarse capacitance) or the ring must slow less at ff, and the bench must then be run again at ff.
+
+The schedule failure came from the bench. It scaled every window by the speed of band 0, and at ff the top band gains less speed than band 0. The bench now never shrinks the schedule below its tt length. All ff frequencies printed were above their tt values, so the tt windows fit at ff, but this version of the bench has not been run at ff.
 
 ## Not run
 
-The ff corner and wire = 2 have not been recorded here, and neither have the crossings or the opposite temperatures, so those rows of the specification stay open for this block. The power was measured at the block's supply pin in the osc bench, not in the loop.
+The crossings and the opposite temperatures have not been run, so those rows of the specification stay open for this block. The power was measured at the block's supply pin in the osc bench, not in the loop.
 
 ## Design failures
 
@@ -107,3 +111,5 @@ The ff corner and wire = 2 have not been recorded here, and neither have the cro
 | With that driver at 3 fins for bits 0 to 3, every major carry was only 0.05 LSB | the small bits had stronger drivers per fin than the upper bits, so they lost less of their weight | drivers of 1, 1, 1 and 2 fins for bits 0 to 3, which brought the carries to 0.4 to 0.5 LSB |
 | The frequency at a fixed code in band 15 crept down by 0.04% over 40 ns | the node between an open coarse switch and its capacitor floated and settled slowly through the switch's leakage | bleed resistors to ground on these nodes, after which repeated windows agree within 0.0005% |
 | The first bench printed no figures | vectors computed before a second transient are not visible in the new plot | the threshold and stretch are kept as control variables, and the schedule vectors are made before the first run |
+| At ff the bench printed no figures, with 8 top-band windows past their steps | the schedule was scaled by the speed of band 0, which rises more at ff than the top band | the schedule is never shrunk below its tt length (not yet rerun at ff) |
+| At ff the lowest frequency is 3.45 GHz, above the 3.0 GHz limit | the ring speeds up by about 55% at ff in band 0 | open |
