@@ -24,7 +24,9 @@ plot: loop
 	$(PYTHON) scripts/plot_lock.py $(BUILD)/loop-tt doc/lock_transient_tt.png
 
 # Tests
-test: unit rtl gate sign signoff
+# The sign run and the sign-off take the longest, so they run side by side
+test: unit rtl gate
+	$(MAKE) -j2 sign signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
