@@ -26,6 +26,12 @@ The reference enters from a PWL source with 20 ps edges through 200 Ohm into an 
 
 The phase error is measured between the reference and divided clocks at the PFD's inputs. The spur is a noiseless estimate: it holds the deterministic ripple only.
 
+## Development runs
+
+The loop was first closed with every block replaced by its development model (`benches/behavioural/development_models.sp`: B-source and XSPICE models with the ports of the transistor blocks), through `signoff sim benches/behavioural/development.toml loop --corner tt`. The integral path ran in `d_cosim` as it does in the transistor run. With the integral path starting at 2 LSB and the fine code 12 LSB below its target, the loop locked (locked = 1, settle_ns = 108, final phase error 0.9 ps). With a start at 1 LSB (`-D KI=3`) it settled in 100 ns. These runs check the bench, the logic and its bridges, not the circuits, and give no sign-off figure.
+
+The development models were then replaced by the transistor blocks. The first whole-transistor run stopped at its operating point, and a run with the transistor blocks and the development divider converged, which located the cause in the divider (see below).
+
 ## Design failures
 
 - With the PFD enabled and no reference edge yet, every divided edge set the dn flop and the pump charged vctl. The open-loop runs then measured the ring at a wrong vctl, and the phase probe no longer matched the closed run. The PFD is now held off in the open-loop runs and enabled 1.5 ns before the first reference edge.
