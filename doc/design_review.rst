@@ -19,7 +19,7 @@ First review
      - The trim let force_up raise vctl, the gate of a PMOS header, so up slowed the ring. The loop ran to a rail and the trim difference came out negative.
      - serious
      - up sinks current from vctl. One sign table runs from the PFD to the accumulator, and codes count up in frequency.
-     - ``make sign`` (ten-cycle transistor run with +20 ps and -20 ps steps); the loop bench refuses to run when forcing up fails to lower vctl and speed the ring. The trim arithmetic test comes with the trim logic (later).
+     - ``make sign`` (ten-cycle transistor run with +20 ps and -20 ps steps). The loop bench sets its pump code from two forced points and stops when forcing up fails to lower vctl and speed the ring; that arithmetic is tested with its points in both orders in ``tests/test_measure.py``. The logic's own trim comes later, with its test.
    * - DR-02
      - The integral gain fell from 8 to 1/16 LSB in one step, so relock took about 2 us and cold start 5.1 to 5.6 us, and the run-length lock test never passed.
      - serious

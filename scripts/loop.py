@@ -226,13 +226,10 @@ class Bench:
         if not 32 <= fine <= 991:
             raise SystemExit(f"loop: no band holds {TARGET_HZ / 1e9} GHz with fine code margin (band {band} needs {fine})")
         codes["fine"] = fine
-        fast, fast_vctl = self.free_run("force_up", codes, force="up")
-        slow, slow_vctl = self.free_run("force_dn", codes, force="dn")
-        if not (fast > slow and fast_vctl < slow_vctl):
-            raise SystemExit("loop: forcing the pump up did not lower vctl and speed the ring")
-        gain = (fast - slow) / (slow_vctl - fast_vctl) / TARGET_HZ
+        up = self.free_run("force_up", codes, force="up")
+        down = self.free_run("force_dn", codes, force="dn")
         rfactor = self.deck.corner["params"]["rfactor"]
-        icp = min(63, max(1, round(LOOP_GAIN / (RESISTOR * rfactor * gain) / PUMP_UNIT)))
+        icp, gain = measure.pump_code(up, down, TARGET_HZ, LOOP_GAIN, RESISTOR * rfactor, PUMP_UNIT)
         codes["icp"] = icp
         return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine}
 

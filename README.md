@@ -16,7 +16,31 @@ esker-fabric is a hybrid PLL that clocks the fabric of a network-on-chip. It syn
 
 Every figure below names the run that made it. All come from schematics (ideal R and C, 0.15 fF of wire on every net), since no block is drawn on ASAP7, and none from an extracted layout or from the model, which is not built yet.
 
-RESULTS_TABLE
+### Closed loop on transistors
+
+The loop bench runs the whole PLL as transistors (every analog block, with the integral path in `d_cosim`) at N = 20, from preset codes with the fine code 12 LSB below its target, vctl at vcm and a 100 ps phase error, for 300 ns at a step of 1 ps. Its figures come from `signoff run signoff/pll.toml` (bench `loop`), on schematics.
+
+LOOP_TABLE
+
+### Blocks
+
+| Figure | Value | Run |
+|---|---|---|
+| DCO range, band 0 fine 0 to band 15 fine 1023 | 2.225 to 8.145 GHz | `benches/osc.sp`, tt |
+| Least overlap of adjacent bands | 14.9% | `benches/osc.sp`, tt |
+| Largest fine step | 0.0407% | `benches/osc.sp`, tt |
+| Ring gain Kv/f at the rest point | 0.84 to 0.93 per V | `benches/osc.sp`, tt |
+| DCO range at ss | 1.436 to 6.114 GHz | `benches/osc.sp`, ss |
+| PFD reset pulse, equal edges | 31.5 ps | `benches/pfd_skew.sp`, tt |
+| PFD linearity, -100 to +100 ps | within 0.43 ps | `benches/pfd_skew.sp`, tt |
+| Sampler against PFD, no mismatch | +0.8 to +1.5 ps | `benches/bbpd_offset.sp` and `benches/pfd_skew.sp`, tt |
+| Pump up/down mismatch, code 21, vcm +-80 mV | 0.41% at most | `benches/cp_dc.sp`, tt |
+| Net pump charge per cycle in lock | 0.033 fC | `benches/cp_lock.sp`, tt |
+| Bias settling after enable | 9.3 ns | `benches/bias_start.sp`, tt |
+| Shortest clk_out pulse as oe toggles at random phases, 5 GHz | 100.6 ps (at least 80 ps needed) | `scripts/outbuf_gate.py`, tt |
+| Integral path testbench | 12 cases passed | `tb/tb_pll_integral.sv`, Icarus |
+
+The block notes in `doc/blocks/` hold the rest of each block's figures, the corners that were run and those that were not, and the design failures met on the way.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with their reasons in `signoff/pending`, which every sign-off run prints.
 
