@@ -79,20 +79,20 @@ You run the bench as a plain deck after the corner header. Its control block fir
 
 ## Corners
 
-The same bench was run at ss (0.665 V, 125 °C, rfactor = cfactor = 1.15, wire = 1). It took 15 min 16 s of CPU there, because the schedule stretches with the slower ring.
+The same bench was run at ss (0.665 V, 125 °C, rfactor = cfactor = 1.15, wire = 1) and at tt with wire = 2. It took 15 min 16 s of CPU at ss, because the schedule stretches with the slower ring, and 11 min 13 s at tt with wire = 2. Both runs used the bench before the change to its schedule described below, which does not alter a run whose schedule is stretched.
 
-| Figure | tt | ss | Limit of the specification |
-|---|---|---|---|
-| fmin_ghz | 2.225 | 1.436 | at most 3.0 |
-| fmax_ghz | 8.145 | 6.114 | at least 5.0 |
-| overlap_min_pct | 14.90 | 6.80 (bands 14 and 15) | at least 5.0 |
-| fine_step_max_pct | 0.0407 | 0.0352 | at most 0.05 |
-| fine_step_min_pct | 0.0122 | 0.0061 (band 15, 15 to 16) | |
-| kv_over_f_band0 | 0.933 | 0.517 | |
-| kv_over_f_band8 | 0.929 | 0.522 | |
-| kv_over_f_band15 | 0.842 | 0.448 | |
+| Figure | tt | ss | tt, wire = 2 | Limit of the specification |
+|---|---|---|---|---|
+| fmin_ghz | 2.225 | 1.436 | 2.216 | at most 3.0 |
+| fmax_ghz | 8.145 | 6.114 | 7.586 | at least 5.0 |
+| overlap_min_pct | 14.90 | 6.80 (bands 14 and 15) | 14.64 | at least 5.0 |
+| fine_step_max_pct | 0.0407 | 0.0352 | 0.0417 | at most 0.05 |
+| fine_step_min_pct | 0.0122 | 0.0061 (band 15, 15 to 16) | 0.0128 | |
+| kv_over_f_band0 | 0.933 | 0.517 | 0.933 | |
+| kv_over_f_band8 | 0.929 | 0.522 | 0.930 | |
+| kv_over_f_band15 | 0.842 | 0.448 | 0.858 | |
 
-At ss Kv/f falls to about half its tt value and drops just below 0.5 per volt in band 15, because the header has less gate drive at the lower supply and higher threshold. The pump trim is meant to absorb this spread. The carry from 15 to 16 in band 15 shrinks to about 0.25 LSB, which is the thinnest monotonicity margin seen so far.
+At ss Kv/f falls to about half its tt value and drops just below 0.5 per volt in band 15, because the header has less gate drive at the lower supply and higher threshold. The pump trim is meant to absorb this spread. The carry from 15 to 16 in band 15 shrinks to about 0.25 LSB, which is the thinnest monotonicity margin seen so far. The doubled wire load lowers fmax by 7% and leaves the carries at 0.013% to 0.018%, so the fine weights hold with the wire on the driven code nets.
 
 At ff (0.735 V, -40 °C, 0.85) the bench failed: it printed no figures, because 8 of the 9 top-band windows ran past their steps. The step frequencies it printed before the check show the range and the overlap, but they are not sign-off figures. Band 0 at fine 0 ran at 3.452 GHz, which is above the specification's 3.0 GHz limit for the lowest frequency, so the range misses at ff. Band 15 at fine 0 ran at 7.83 GHz and band 14 at fine 1023 at 10.12 GHz. The ring is about 55% faster at ff than at tt in band 0, while the bank spread over corners had been expected to be about 30%. Either the bands must move down (more coarse capacitance) or the ring must slow less at ff, and the bench must then be run again at ff.
 
