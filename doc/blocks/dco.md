@@ -75,7 +75,7 @@ Kv/f is the frequency change for vctl at -10 mV and +10 mV from the rest point, 
 
 ## Using the bench
 
-You run the bench as a plain deck after the corner header. Its control block first runs step 1 alone, measures its period, and stretches the whole schedule by the ratio to the tt period, so the same windows fit at every corner. If any measured window runs past the end of its step, the bench prints no figures and names the step. At tt the bench took 7 min 40 s of CPU, which is well over the 3-minute aim. The required content alone (32 band edges of 15 cycles and the carries) needs about 200 ns of simulated time, and each ps of the transient costs about 1.6 ms with 85 transistors.
+You run the bench as a plain deck after the corner header. Its control block first runs step 1 alone, measures its period, and stretches the whole schedule by the ratio to the tt period when the ring is slower than at tt. A faster ring keeps the tt schedule. If any measured window runs past the end of its step, the bench prints no figures and names the step. At tt the bench took 7 min 40 s of CPU, which is well over the 3-minute aim. The required content alone (32 band edges of 15 cycles and the carries) needs about 200 ns of simulated time, and each ps of the transient costs about 1.6 ms with 85 transistors.
 
 ## Corners
 
