@@ -31,16 +31,21 @@ KI_START = 2
 FINE_OFFSET = -12
 
 
-def reference_wave(edges, stop, vdd, edge=20e-12):
-    """A PWL clock, high for half a period from each rising edge, or a steady low."""
+def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
+    """A PWL clock, high from each rising edge for about half a period, or a steady low.
+
+    ngspice steps by exactly tmax from each breakpoint, and it aborts ("Timestep too small") where it
+    lands within rounding of the next one. So no two breakpoints may lie a whole number of picoseconds
+    apart, which the edge of 20.3 ps and the high time of 2000.41 ps ensure.
+    """
     if len(edges) == 0:
         return "0"
     points = [(0.0, 0.0)]
     for rise in edges:
-        fall = rise + PERIOD / 2
+        fall = rise + high
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     points = [(time, level) for time, level in points if time <= stop]
-    return "pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+    return "pwl(" + " ".join(f"{time:.10e} {level:g}" for time, level in points) + ")"
 
 
 def bits(name, width, value):
@@ -97,10 +102,10 @@ class Deck:
         lines.append(f"vio vio 0 {vdd}")
         for name, level in controls.items():
             if name == "osc_en":
-                lines.append(f"v_{name} {name} 0 pwl(0 0 50p 0 70p {vdd})")
+                lines.append(f"v_{name} {name} 0 pwl(0 0 50p 0 70.3p {vdd})")
             elif name == "pfd_en" and level and len(reference):
                 start = reference[0] - 1.5e-9
-                lines.append(f"v_{name} {name} 0 pwl(0 0 {start:.6e} 0 {start + 20e-12:.6e} {vdd})")
+                lines.append(f"v_{name} {name} 0 pwl(0 0 {start:.10e} 0 {start + 20.3e-12:.10e} {vdd})")
             else:
                 lines.append(f"v_{name} {name} 0 {vdd * level}")
 
@@ -136,7 +141,7 @@ class Deck:
         # Sampler decision back through a kit inverter
         lines += ["xearly 0 vio early early_b INVx1_ASAP7_75t_R", "cearly early_b 0 0.15f"]
         run_level = vdd if running else 0
-        lines += [f"vrun run 0 pwl(0 0 1n 0 1.02n {run_level})"]
+        lines += [f"vrun run 0 pwl(0 0 1n 0 1.0203n {run_level})"]
         fine_init = bits("init", 10, codes["fine"])
         gain = bits("kistart", 3, codes.get("ki_start", 0))
         for name, level in fine_init + gain:
