@@ -21,7 +21,7 @@ loop: venv
 	signoff sim signoff/pll.toml loop --corner tt --out $(BUILD)/loop-tt
 
 plot: loop
-	$(PYTHON) scripts/plot_lock.py $(BUILD)/loop-tt doc/lock_transient_tt.png
+	$(PYTHON) scripts/plot_lock.py $(BUILD)/loop-tt/spec/loop/tt doc/lock_transient_tt.png
 
 # Tests
 # The sign run and the sign-off take the longest, so they run side by side
