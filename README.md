@@ -31,6 +31,9 @@ LOOP_TABLE
 | Largest fine step | 0.0407% | `benches/osc.sp`, tt |
 | Ring gain Kv/f at the rest point | 0.84 to 0.93 per V | `benches/osc.sp`, tt |
 | DCO range at ss | 1.436 to 6.114 GHz | `benches/osc.sp`, ss |
+| Divider ratio, N = 12 to 20 at 5 GHz | exactly N input cycles | `benches/divider_ratio.sp`, tt |
+| div duty cycle | 34 to 39% (N = 12 to 15), 50 to 60% (N = 16 to 20) | `benches/divider_ratio.sp`, tt |
+| Prescaler highest frequency, ss and doubled wire | 12 GHz | `benches/prescaler_fmax.sp`, ss, wire 2 |
 | PFD reset pulse, equal edges | 31.5 ps | `benches/pfd_skew.sp`, tt |
 | PFD linearity, -100 to +100 ps | within 0.43 ps | `benches/pfd_skew.sp`, tt |
 | Sampler against PFD, no mismatch | +0.8 to +1.5 ps | `benches/bbpd_offset.sp` and `benches/pfd_skew.sp`, tt |
