@@ -236,7 +236,18 @@ class Bench:
         rfactor = self.deck.corner["params"]["rfactor"]
         icp, gain = measure.pump_code(up, down, TARGET_HZ, LOOP_GAIN, RESISTOR * rfactor, PUMP_UNIT)
         codes["icp"] = icp
-        return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine}
+        return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine, "slope": slope}
+
+    def refine(self, codes, slope):
+        """Measure the ring at the chosen fine code and correct the code for the residual error.
+
+        The fine bank is not linear between codes 256 and 768, so the interpolated code can miss by tens
+        of LSB. A run that must start in lock measures once more.
+        """
+        frequency, _ = self.free_run("fine_check", codes)
+        fine = round(codes["fine"] + (TARGET_HZ - frequency) / slope)
+        print(f"loop: fine {codes['fine']} runs at {frequency / 1e9:.5f} GHz, corrected to {fine}", flush=True)
+        return dict(codes, fine=min(1023, max(0, fine)))
 
     def phase_probe(self, codes, name):
         """Divided edges of the free-running ring, and the reference path's delay, with the PFD held off."""
@@ -297,20 +308,25 @@ def analyse(table, vdd, stop, window=40):
     return figures, rows
 
 
-def sign_figures(rows, first, second):
-    """Moves of vctl and of the fine code after each reference step, each against the cycles just before it."""
+def sign_figures(rows, first, second, latency=2, span=4):
+    """The correction that each reference step draws: vctl over the cycle after the step against the two
+    before it, and the fine code's move over span cycles once the decision has passed the logic's latency.
+    """
     vctl, code = rows[:, 2], rows[:, 3]
 
-    def move(values, at, before, after):
-        return float(np.mean(values[at:at + after]) - np.mean(values[at - before:at]))
+    def settle(values, at):
+        return float(np.mean(values[at:at + 1]) - np.mean(values[at - 2:at]))
+
+    def walk(at):
+        return float(code[at + latency + span] - code[at + latency])
 
     return {
         "lag_error_ps": float(rows[first + 1, 1]) * 1e12,
-        "lag_vctl_mv": move(vctl, first, 2, 1) * 1e3,
-        "lag_fine": move(code, first, 2, 10),
+        "lag_vctl_mv": settle(vctl, first) * 1e3,
+        "lag_fine": walk(first),
         "lead_error_ps": float(rows[second + 1, 1]) * 1e12,
-        "lead_vctl_mv": move(vctl, second, 2, 1) * 1e3,
-        "lead_fine": move(code, second, 2, 10),
+        "lead_vctl_mv": settle(vctl, second) * 1e3,
+        "lead_fine": walk(second),
     }
 
 
@@ -350,6 +366,8 @@ def main():
 
     if arguments.sign:
         # Step the reference in lock: div lags by 20 ps from cycle 3, then leads by 20 ps from cycle 13
+        codes = bench.refine(codes, found["slope"])
+        figures["fine_target"] = codes["fine"]
         first, second = 3, 13
         stop = 16e-9 + 26 * PERIOD
         table = bench.closed(codes, "sign", stop, start_error=0, steps=[(first, -20e-12), (second, 40e-12)])
