@@ -135,9 +135,12 @@ class Deck:
         vdd = self.vdd
         half = vdd / 2
         # A single threshold, because an unknown state between two thresholds reads as a second clock edge
+        # Every path's delays must also sum off whole picoseconds. The bridge into the logic fires on an
+        # analog time point, which lies a whole number of 1 ps steps after a breakpoint, so a sum such as
+        # 3.3 + 60.4 + 1.3 ps put the fine code's edges within rounding of a time point, and runs aborted.
         lines = [f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=3.3p fall_delay=3.3p)",
-                 f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15p t_fall=15p)",
-                 ".model flip d_inverter(rise_delay=1.3p fall_delay=1.3p)"]
+                 f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15.3p t_fall=15.3p)",
+                 ".model flip d_inverter(rise_delay=1.17p fall_delay=1.17p)"]
         # Sampler decision back through a kit inverter
         lines += ["xearly 0 vio early early_b INVx1_ASAP7_75t_R", "cearly early_b 0 0.15f"]
         run_level = vdd if running else 0
