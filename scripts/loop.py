@@ -245,7 +245,7 @@ class Bench:
         """Measure the ring at the chosen fine code and correct the code for the residual error.
 
         The fine bank is not linear between codes 256 and 768, so the interpolated code can miss by tens
-        of LSB. A run that must start in lock measures once more.
+        of LSB, which would add to the preset offset or spoil a start in lock.
         """
         frequency, _ = self.free_run("fine_check", codes)
         fine = round(codes["fine"] + (TARGET_HZ - frequency) / slope)
@@ -367,10 +367,12 @@ def main():
     figures = {"kvf_per_v": found["kvf_per_v"], "fine_lsb_pct": found["fine_lsb_pct"], "band": codes["band"],
                "fine_target": codes["fine"], "icp_code": codes["icp"]}
 
+    # Measure the ring once more at the interpolated code, so the preset offset is the one intended
+    codes = bench.refine(codes, found["slope"])
+    figures["fine_target"] = codes["fine"]
+
     if arguments.sign:
         # Step the reference in lock: div lags by 20 ps from cycle 3, then leads by 20 ps from cycle 13
-        codes = bench.refine(codes, found["slope"])
-        figures["fine_target"] = codes["fine"]
         first, second = 3, 13
         stop = 16e-9 + 26 * PERIOD
         table = bench.closed(codes, "sign", stop, start_error=0, steps=[(first, -20e-12), (second, 40e-12)])
