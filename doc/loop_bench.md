@@ -26,6 +26,10 @@ The reference enters from a PWL source with 20 ps edges through 200 Ohm into an 
 
 The phase error is measured between the reference and divided clocks at the PFD's inputs. The spur is a noiseless estimate: it holds the deterministic ripple only.
 
+## Sign run
+
+The bench `sign` (`make sign`, which runs `signoff sim signoff/pll.toml sign --corner tt` and checks the figures with `scripts/check_sign.py`) presets the codes at the measured target with no phase error, moves every reference edge 20 ps earlier from cycle 3 (div lags) and 40 ps later from cycle 13 (div leads by 20 ps), and checks the sign of the correction at vctl and at the fine code. In the run of the clean-clone CI check of commit 077c425 at tt it passed: after the lag step vctl fell by 0.91 mV and the fine code rose by 2 LSB, and after the lead step vctl rose by 2.10 mV and the fine code fell by 4 LSB. The run was not settled when the steps came, because the integral path starts at 2 LSB and first walked the code up by 14 LSB, so the phase errors one cycle after the steps were +10.6 ps and -68.2 ps rather than +20 ps and -20 ps. It took 2082 s of CPU.
+
 ## Development runs
 
 The loop was first closed with every block replaced by its development model (`benches/behavioural/development_models.sp`: B-source and XSPICE models with the ports of the transistor blocks), through `signoff sim benches/behavioural/development.toml loop --corner tt`. The integral path ran in `d_cosim` as it does in the transistor run. With the integral path starting at 2 LSB and the fine code 12 LSB below its target, the loop locked (locked = 1, settle_ns = 108, final phase error 0.9 ps). With a start at 1 LSB (`-D KI=3`) it settled in 100 ns. These runs check the bench, the logic and its bridges, not the circuits, and give no sign-off figure.
