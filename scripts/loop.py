@@ -120,12 +120,15 @@ class Deck:
 
         # Logic: the integral path through bridges and kit inverters
         lines += self.logic(codes, logic)
+        # Keep only the vectors that are read: a 300 ns run of every node holds gigabytes, and six corner
+        # runs side by side then exhaust the memory
+        wanted = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))] + list(save)
+        lines.append(".save " + " ".join(wanted))
         lines.append(f".tran {step} {stop:.6e} 0 {step}")
         lines.append(".control")
         lines.append("set wr_singlescale")
         lines.append("set wr_vecnames")
         lines.append("run")
-        wanted = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))] + list(save)
         lines.append("wrdata wave.txt " + " ".join(wanted))
         lines.append(".endc")
         lines.append(".end")
