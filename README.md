@@ -20,7 +20,14 @@ Every figure below names the run that made it. All come from schematics (ideal R
 
 The loop bench runs the whole PLL as transistors (every analog block, with the integral path in `d_cosim`) at N = 20, from preset codes with the fine code 12 LSB below its target, vctl at vcm and a 100 ps phase error, for 300 ns at a step of 1 ps. Its figures come from `signoff run signoff/pll.toml` (bench `loop`), on schematics.
 
-LOOP_TABLE
+| Figure | Value | Run |
+|---|---|---|
+| Sign of the correction after a +20 ps and a -20 ps reference step | right at vctl (-0.91 mV, +2.10 mV) and at the fine code (+2 LSB, -4 LSB) | bench `sign` at tt, clean-clone CI check of commit 077c425 |
+| CPU time of the sign run (170 ns of transient with its open-loop runs) | 2082 s | same |
+| Ring gain and pump code chosen at tt | Kv/f 0.936 per V, pump code 22 (G = 0.21) | bench `loop` at tt, same check |
+| Ring gain at ss and ff | 0.564 and 1.307 per V, pump codes 32 and 19 | bench `loop`, same check |
+
+The lock, settling, spur and power figures of the loop at each corner are printed by every sign-off run. No run of the loop bench in its present form had finished when this table was written: the last complete runs (ss and ff at wire = 2, an earlier commit) did not lock within 300 ns, and the failures met on the way are in `doc/loop_bench.md`.
 
 ### Blocks
 
@@ -53,10 +60,10 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, the ASAP7 k
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment, runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, about 40 minutes of CPU) and writes the lock transient plot `doc/lock_transient_tt.png` |
+| `make` | Builds the Python environment, runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, which also runs the doubled wire load, each run about 70 minutes of CPU) and writes the lock transient plot `doc/lock_transient_tt.png` |
 | `make test` | Runs the unit tests, the integral path's Icarus testbench, the output-gate test, the sign test of the loop on transistors and `signoff run signoff/pll.toml` |
 
-`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`) and calls `make test`.
+`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`) and calls `make test`. The sign-off runs the whole transistor loop at three corners and two wire loads side by side, and takes about 80 minutes on 8 cores. On fewer cores it takes longer in proportion.
 
 ## Repository
 
