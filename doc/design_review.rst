@@ -99,7 +99,7 @@ These cases were found by reading the plan, without simulation.
      - With div high for one prescaler cycle, a divided edge that leads by more than its high time is sampled low, so the sampler reports the wrong direction and the band steps away from the target.
      - serious
      - div is high for about half its period at every N, and the model samples the div waveform rather than the sign of the phase error.
-     - The divider's ratio bench records the high time at every N. The model's part comes with the model (later).
+     - The divider's ratio bench records the high time at every N: 34 to 39% of the period for N = 12 to 15 and 50 to 60% for N = 16 to 20 at tt, which tolerates a lead of at least 1.36 ns. A duty cycle nearer one half at M = 3 needs one more flop and was left out. The model's part comes with the model (later).
    * - DR-15
      - The PFD had no enable, so its pulses cancel about half the forced current during the pump trim and the trim doubles the pump code.
      - serious
