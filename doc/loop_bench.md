@@ -30,6 +30,10 @@ The phase error is measured between the reference and divided clocks at the PFD'
 
 The bench `sign` (`make sign`, which runs `signoff sim signoff/pll.toml sign --corner tt` and checks the figures with `scripts/check_sign.py`) presets the codes at the measured target with no phase error, moves every reference edge 20 ps earlier from cycle 3 (div lags) and 40 ps later from cycle 13 (div leads by 20 ps), and checks the sign of the correction at vctl and at the fine code. In the run of the clean-clone CI check of commit 077c425 at tt it passed: after the lag step vctl fell by 0.91 mV and the fine code rose by 2 LSB, and after the lead step vctl rose by 2.10 mV and the fine code fell by 4 LSB. The run was not settled when the steps came, because the integral path starts at 2 LSB and first walked the code up by 14 LSB, so the phase errors one cycle after the steps were +10.6 ps and -68.2 ps rather than +20 ps and -20 ps. It took 2082 s of CPU.
 
+## Transistor runs
+
+In the clean-clone CI check of commit 077c425, the tt run (wire = 1) converged but had not settled in time for the lock test: locked = 0, settle_ns = 224, final phase error -5.5 ps, spur -49.5 dBc, power 0.307 mW, 76 minutes of CPU. Its preset fine code (427) lay about 34 LSB below the code at which the loop came to rest (about 463), not the 12 LSB intended, because of the interpolation error described below. The phase error swung from +142 ps to -36 ps and +17 ps before it closed in, and the sampler's decisions alternated at the end.
+
 ## Development runs
 
 The loop was first closed with every block replaced by its development model (`benches/behavioural/development_models.sp`: B-source and XSPICE models with the ports of the transistor blocks), through `signoff sim benches/behavioural/development.toml loop --corner tt`. The integral path ran in `d_cosim` as it does in the transistor run. With the integral path starting at 2 LSB and the fine code 12 LSB below its target, the loop locked (locked = 1, settle_ns = 108, final phase error 0.9 ps). With a start at 1 LSB (`-D KI=3`) it settled in 100 ns. These runs check the bench, the logic and its bridges, not the circuits, and give no sign-off figure.
