@@ -28,7 +28,7 @@ The phase error is measured between the reference and divided clocks at the PFD'
 
 ## Sign run
 
-The bench `sign` (`make sign`, which runs `signoff sim signoff/pll.toml sign --corner tt` and checks the figures with `scripts/check_sign.py`) presets the codes at the measured target with no phase error, moves every reference edge 20 ps earlier from cycle 3 (div lags) and 40 ps later from cycle 13 (div leads by 20 ps), and checks the sign of the correction at vctl and at the fine code. In the run of the clean-clone CI check of commit 077c425 at tt it passed: after the lag step vctl fell by 0.91 mV and the fine code rose by 2 LSB, and after the lead step vctl rose by 2.10 mV and the fine code fell by 4 LSB. The run was not settled when the steps came, because the integral path starts at 2 LSB and first walked the code up by 14 LSB, so the phase errors one cycle after the steps were +10.6 ps and -68.2 ps rather than +20 ps and -20 ps. It took 2082 s of CPU.
+The bench `sign` (`make sign`, which runs `signoff sim signoff/pll.toml sign --corner tt` and checks the figures with `scripts/check_sign.py`) presets the codes at the measured target with no phase error, moves every reference edge 20 ps earlier from cycle 3 (div lags) and 40 ps later from cycle 13 (div leads by 20 ps), and checks the sign of the correction at vctl and at the fine code. In the run of the clean-clone CI check of commit 077c425 at tt it passed: after the lagging step vctl fell by 0.91 mV and the fine code rose by 2 LSB, and after the leading step vctl rose by 2.10 mV and the fine code fell by 4 LSB. The run was not settled when the steps came, because the integral path starts at 2 LSB and first walked the code up by 14 LSB, so the phase errors one cycle after the steps were +10.6 ps and -68.2 ps rather than +20 ps and -20 ps. It took 2082 s of CPU.
 
 ## Transistor runs
 
@@ -48,7 +48,7 @@ The development models were then replaced by the transistor blocks. The first wh
 - With the transistor divider in the deck, the operating point failed (gmin and source stepping, then the transient operating point). The dynamic nodes of the prescaler and the swallow counter have no DC path. A shunt of 10 GOhm on every node (`.options rshunt=1e10`) lets it converge, and leaks at most 70 pA, which no node of the loop notices. A shunt of 1 TOhm was not enough.
 - The first closed loops on development models started the integral path at 8 LSB a cycle. From the 100 ps phase error the decisions changed sign only every 15 cycles or so, so the gain halved slowly, and the phase error still swung by 10 to 16 ps after 70 cycles, which missed the lock test in a 300 ns run. A run from preset codes near lock is a relock, not a cold start, so the bench now starts the integral path at 2 LSB (the acquisition gain input `ki_start`, which the register block will hold). A cold start keeps 8 LSB.
 - The first whole-transistor runs aborted with "Timestep too small" at a falling edge of the reference, in the same place at every corner. ngspice steps by exactly the 1 ps maximum from each breakpoint, and the reference's PWL corners lay a whole number of picoseconds apart, so a step landed within rounding of the next corner. The corners are now 20.3 ps and 2000.41 ps apart, and every other PWL step in the deck is off whole picoseconds too. A trial with the corners shifted by half a picosecond ran past the failing edge; trials with gear integration or a capacitor at the reference input did not.
-- The first sign run on transistors (tt) failed its check on the lead step: the fine code's mean over the ten cycles after the step stood 1.2 LSB above its mean before. The run had not started in lock. The fine code interpolated between codes 256 and 768 left the ring slow, the phase error grew from 0 to 40 ps before the first step, and the code was still climbing when the lead step came. The sign run now measures the ring once more at the interpolated code and corrects it, and it judges the fine code by its walk over the four cycles after the logic's two-cycle latency, which shows the direction of the correction whatever the code did before. vctl moved the right way at both steps in that run (-2.2 mV after the lag step, +2.8 mV after the lead step).
+- The first sign run on transistors (tt) failed its check on the leading step: the fine code's mean over the ten cycles after the step stood 1.2 LSB above its mean before. The run had not started in lock. The fine code interpolated between codes 256 and 768 left the ring slow, the phase error grew from 0 to 40 ps before the first step, and the code was still climbing when the leading step came. The sign run now measures the ring once more at the interpolated code and corrects it, and it judges the fine code by its walk over the four cycles after the logic's two-cycle latency, which shows the direction of the correction whatever the code did before. vctl moved the right way at both steps in that run (-2.2 mV after the lagging step, +2.8 mV after the leading step).
 - After the breakpoint fix, four of the six corner runs still aborted with "Timestep too small", between 238 and 263 ns, about 90 ps after a reference edge. The bridge into the logic fires on an analog time point, which lies a whole number of 1 ps steps after a breakpoint, and the path from there to the fine code's edges summed to exactly 65.0 ps (3.3 ps bridge, 60.4 ps logic, 1.3 ps inverter), so those edges landed within rounding of a time point. The inverter now takes 1.17 ps and the bridge's edges 15.3 ps, so no path sums to a whole picosecond. The two runs that finished (ss and ff at wire = 2) did not lock within 300 ns.
 - In the clean-clone CI check of commit 077c425, the operating system killed the tt run at wire = 2 for want of memory. ngspice kept every node of every run, about 3.7 GB for 300 ns, and six corner runs with the sign run side by side exceeded the machine's 24 GB. The deck now saves only the vectors that the bench reads.
 - In the same check the chosen fine code at tt (439) ran the ring at 4.972 GHz, 22 LSB below the 461 that 5 GHz needs, because the fine bank is not linear between the two codes that the bench interpolates. The loop run then started about 34 LSB off instead of 12. The bench now measures the ring once more at the interpolated code and corrects it (the sign run already did).
