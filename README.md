@@ -27,7 +27,13 @@ The loop bench runs the whole PLL as transistors (every analog block, with the i
 | Ring gain and pump code chosen at tt | Kv/f 0.936 per V, pump code 22 (G = 0.21) | bench `loop` at tt, same check |
 | Ring gain at ss and ff | 0.564 and 1.307 per V, pump codes 32 and 19 | bench `loop`, same check |
 
-The lock, settling, spur and power figures of the loop at each corner are printed by every sign-off run. No run of the loop bench in its present form had finished when this table was written: the last complete runs (ss and ff at wire = 2, an earlier commit) did not lock within 300 ns, and the failures met on the way are in `doc/loop_bench.md`.
+| Locked (bench's test: the last 40 of 73 cycles within 10 ps, within 15 ps of zero, both decisions) | 0, not met | bench `loop` at tt, `signoff sim` of commit a5b772a |
+| Settling time, final phase error | 228 ns, +3.7 ps | same |
+| Reference spur | -57.1 dBc | same |
+| Power of the core at 5 GHz | 0.307 mW | same |
+| CPU time of the run | 79 minutes | same |
+
+The loop on transistors converges (plot `doc/lock_transient_tt.png`), but it settles after the window that the lock test leaves in a 300 ns run, so lock_tt is still open. The failures met on the way are in `doc/loop_bench.md`, and every sign-off run prints the loop's figures at each corner.
 
 ### Blocks
 
