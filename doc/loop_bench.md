@@ -34,6 +34,8 @@ The bench `sign` (`make sign`, which runs `signoff sim signoff/pll.toml sign --c
 
 In the clean-clone CI check of commit 077c425, the tt run (wire = 1) converged but had not settled in time for the lock test: locked = 0, settle_ns = 224, final phase error -5.5 ps, spur -49.5 dBc, power 0.307 mW, 76 minutes of CPU. Its preset fine code (427) lay about 34 LSB below the code at which the loop came to rest (about 463), not the 12 LSB intended, because of the interpolation error described below. The phase error swung from +142 ps to -36 ps and +17 ps before it closed in, and the sampler's decisions alternated at the end.
 
+A run of the bench at tt with the interpolation corrected (`signoff sim` of commit a5b772a, fine target 461, preset 449) also converged without meeting the lock test: locked = 0, settle_ns = 228, final phase error +3.7 ps, spur -57.1 dBc, power 0.307 mW, 79 minutes of CPU. The swings of the bang-bang path decay too slowly for a 300 ns run, so the integral gain schedule (start gain and halving) needs work, and lock_tt stays open.
+
 ## Development runs
 
 The loop was first closed with every block replaced by its development model (`benches/behavioural/development_models.sp`: B-source and XSPICE models with the ports of the transistor blocks), through `signoff sim benches/behavioural/development.toml loop --corner tt`. The integral path ran in `d_cosim` as it does in the transistor run. With the integral path starting at 2 LSB and the fine code 12 LSB below its target, the loop locked (locked = 1, settle_ns = 108, final phase error 0.9 ps). With a start at 1 LSB (`-D KI=3`) it settled in 100 ns. These runs check the bench, the logic and its bridges, not the circuits, and give no sign-off figure.
