@@ -20,10 +20,11 @@ REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 20
 TARGET_HZ = RATIO * REFERENCE_HZ
-BLOCKS = ["bias", "pfd", "cp", "dco", "outbuf", "divider", "bbpd"]
 LOOP_GAIN = 0.21
 RESISTOR = 10e3
 PUMP_UNIT = 1e-6
+# The vectors that the bench saves and reads
+SAVED = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))]
 # Acquisition gain as a right shift of 8 LSB: 2 LSB for a start from preset codes, where 8 LSB is for a cold start
 KI_START = 2
 # Preset fine code against its target. Left to the proportional path alone, 12 LSB (0.15%) would hold
@@ -72,11 +73,10 @@ class Deck:
     def development_models(self):
         """The chosen development models alone, with the corner's supply in their bridges."""
         text = (ROOT / "benches" / "behavioural" / "development_models.sp").read_text()
-        kept = [part for part in re.findall(r"(?ms)^\.subckt (\w+).*?^\.ends \w+\n", text)]
         blocks = re.findall(r"(?ms)^(\.subckt (\w+).*?^\.ends \w+\n)", text)
         models = re.findall(r"(?m)^\.model .*$", text)
         body = [block for block, name in blocks if name in self.behavioural]
-        if len(body) != len(self.behavioural) or not kept:
+        if len(body) != len(self.behavioural):
             raise SystemExit(f"development models lack some of {sorted(self.behavioural)}")
         path = self.folder / "development_models.sp"
         models = [line.replace("out_high=0.7", f"out_high={self.vdd}") for line in models]
@@ -122,7 +122,7 @@ class Deck:
         lines += self.logic(codes, logic)
         # Keep only the vectors that are read: a 300 ns run of every node holds gigabytes, and six corner
         # runs side by side then exhaust the memory
-        wanted = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))] + list(save)
+        wanted = SAVED + list(save)
         lines.append(".save " + " ".join(wanted))
         lines.append(f".tran {step} {stop:.6e} 0 {step}")
         lines.append(".control")
@@ -192,8 +192,7 @@ class Bench:
         self.runs += 1
         print(f"loop: running {name}", flush=True)
         spice.run(text, self.folder, name, minutes=140)
-        table = measure.read_table(self.folder / "wave.txt", ["time", "v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)",
-                                                              *(f"v(fine{bit})" for bit in range(10))])
+        table = measure.read_table(self.folder / "wave.txt", ["time", *SAVED])
         (self.folder / "wave.txt").rename(self.folder / f"{name}.txt")
         return table
 
