@@ -159,7 +159,8 @@ class Deck:
         vector = ["d_0", "d_1", "d_2", "d_early", *(f"d_{index}" for index in range(4, len(inputs)))]
         outputs = [f"q_fine{bit}" for bit in reversed(range(10))] + [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
         lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
-        lines.append(f'.model integral d_cosim(simulation="ivlng" sim_args=["{self.folder / "pll_integral_cosim.vvp"}"] delay=60.4p)')
+        # Name the logic relative to the run folder, because ngspice lowercases the whole path
+        lines.append('.model integral d_cosim(simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4p)')
         for bit in range(10):
             lines.append(f"aflip{bit} q_fine{bit} q_fine{bit}_b flip")
             lines.append(f"aout{bit} [q_fine{bit}_b] [fine{bit}_n] to_circuit")
@@ -209,7 +210,7 @@ class Bench:
         window = table["time"] > stop - 1.5e-9
         return measure.frequency(late), float(np.mean(table["v(vctl)"][window]))
 
-    def choose(self, ki_start):
+    def choose(self, ki_start, loop_gain):
         """Band and fine code for the target, and the pump code that sets the loop gain."""
         codes = {"band": 8, "fine": 512, "icp": 4, "n": RATIO, "ki_start": ki_start}
         low, high = 0, 15
@@ -239,7 +240,7 @@ class Bench:
         up = self.free_run("force_up", codes, force="up")
         down = self.free_run("force_dn", codes, force="dn")
         rfactor = self.deck.corner["params"]["rfactor"]
-        icp, gain = measure.pump_code(up, down, TARGET_HZ, LOOP_GAIN, RESISTOR * rfactor, PUMP_UNIT)
+        icp, gain = measure.pump_code(up, down, TARGET_HZ, loop_gain, RESISTOR * rfactor, PUMP_UNIT)
         codes["icp"] = icp
         return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine, "slope": slope}
 
@@ -342,12 +343,14 @@ def main():
     parser.add_argument("--stop", type=float, default=300e-9)
     parser.add_argument("--sign", action="store_true", help="start in lock and step the reference by +20 ps and -20 ps")
     parser.add_argument("--ki-start", type=int, default=KI_START, help="acquisition gain as a right shift of 8 LSB")
+    parser.add_argument("--loop-gain", type=float, default=LOOP_GAIN, help="proportional gain per reference cycle")
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner["name"])
     folder.mkdir(parents=True, exist_ok=True)
+
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
@@ -364,7 +367,7 @@ def main():
     # Choose the codes from the blocks at this corner
     deck = Deck(corner, header, netlist, folder, behavioural)
     bench = Bench(deck, folder)
-    codes, found = bench.choose(arguments.ki_start)
+    codes, found = bench.choose(arguments.ki_start, arguments.loop_gain)
     print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, Kv/f {found['kvf_per_v']:.3f} per V", flush=True)
     figures = {"kvf_per_v": found["kvf_per_v"], "fine_lsb_pct": found["fine_lsb_pct"], "band": codes["band"],
                "fine_target": codes["fine"], "icp_code": codes["icp"]}
