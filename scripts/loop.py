@@ -314,25 +314,18 @@ def analyse(table, vdd, stop, window=40):
     return figures, rows
 
 
-def sign_figures(rows, first, second, latency=2, span=4):
+def sign_figures(rows, first, second, latency=2, span=8):
     """The correction that each reference step draws: vctl over the cycle after the step against the two
-    before it, and the fine code's move over span cycles once the decision has passed the logic's latency.
+    before it, and the fine code's drift over span cycles once the decision has passed the logic's latency.
     """
     vctl, code = rows[:, 2], rows[:, 3]
-
-    def settle(values, at):
-        return float(np.mean(values[at:at + 1]) - np.mean(values[at - 2:at]))
-
-    def walk(at):
-        return float(code[at + latency + span] - code[at + latency])
-
     return {
         "lag_error_ps": float(rows[first + 1, 1]) * 1e12,
-        "lag_vctl_mv": settle(vctl, first) * 1e3,
-        "lag_fine": walk(first),
+        "lag_vctl_mv": measure.step_change(vctl, first) * 1e3,
+        "lag_fine": measure.trend(code, first + latency, span),
         "lead_error_ps": float(rows[second + 1, 1]) * 1e12,
-        "lead_vctl_mv": settle(vctl, second) * 1e3,
-        "lead_fine": walk(second),
+        "lead_vctl_mv": measure.step_change(vctl, second) * 1e3,
+        "lead_fine": measure.trend(code, second + latency, span),
     }
 
 

@@ -85,6 +85,30 @@ def lock(errors, decisions, window=40, hold=10e-12, centre=15e-12):
     return locked, settled
 
 
+def step_change(values, at, before=2, after=1):
+    """Mean of values over the after samples from index at, less their mean over the before samples ahead of it."""
+    values = np.asarray(values, dtype=float)
+    if at < before or at + after > values.size:
+        raise MeasureError(f"a step at sample {at} needs {before} samples before it and {after} from it")
+    window = values[at - before:at + after]
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("the samples around the step hold NaN")
+    return float(np.mean(values[at:at + after]) - np.mean(values[at - before:at]))
+
+
+def trend(values, start, span):
+    """Change across span samples from index start, from a straight-line fit, so that a dithered code reads
+    as its drift and not as its last toggle."""
+    values = np.asarray(values, dtype=float)
+    if span < 3 or start < 0 or start + span > values.size:
+        raise MeasureError(f"a trend over {span} samples from {start} does not fit in {values.size} samples")
+    window = values[start:start + span]
+    if not np.all(np.isfinite(window)):
+        raise MeasureError("the samples of the trend hold NaN")
+    slope = np.polyfit(np.arange(span), window, 1)[0]
+    return float(slope * (span - 1))
+
+
 def spur_dbc(edges, reference_hz):
     """Reference spur of a clock from its edge times: the phase modulation at reference_hz, as sidebands in dBc.
 

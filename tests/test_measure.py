@@ -219,3 +219,45 @@ def test_pump_code_is_clipped_and_needs_numbers():
     assert code == 63
     with pytest.raises(measure.MeasureError):
         measure.pump_code((math.nan, 0.31), (4.8e9, 0.39), 5e9, 0.21, 10e3, 1e-6)
+
+
+# Sign run: step change and trend
+
+def test_step_change_of_a_known_step_in_both_directions():
+    rising = np.r_[np.full(5, 0.30), np.full(5, 0.32)]
+    assert measure.step_change(rising, 5) == pytest.approx(0.02)
+    assert measure.step_change(rising[::-1], 5) == pytest.approx(-0.02)
+
+
+def test_step_change_compares_after_with_before_and_not_the_reverse():
+    values = np.array([1.0, 1.0, 4.0, 4.0])
+    assert measure.step_change(values, 2) == pytest.approx(3.0)
+
+
+def test_step_change_out_of_range_or_nan_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.step_change(np.ones(4), 1)
+    with pytest.raises(measure.MeasureError):
+        measure.step_change(np.array([1.0, np.nan, 2.0, 2.0]), 2)
+
+
+def test_trend_of_a_known_ramp_and_its_reverse():
+    ramp = 460 + 0.5 * np.arange(12)
+    assert measure.trend(ramp, 2, 8) == pytest.approx(3.5)
+    assert measure.trend(ramp[::-1], 2, 8) == pytest.approx(-3.5)
+
+
+def test_trend_reads_a_dithered_code_by_its_drift():
+    # A falling code whose dither leaves it where it was four cycles earlier
+    code = np.array([464, 465, 464, 464, 464, 463, 464, 463], dtype=float)
+    assert code[4] - code[0] == 0
+    assert measure.trend(code, 0, 8) == pytest.approx(-1.25)
+
+
+def test_trend_out_of_range_or_nan_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trend(np.arange(6.0), 2, 8)
+    with pytest.raises(measure.MeasureError):
+        measure.trend(np.arange(6.0), 0, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.trend(np.r_[np.arange(5.0), np.nan, np.arange(5.0)], 2, 8)
