@@ -44,7 +44,7 @@ First review
      - The bandwidth was centred at 11.2 MHz, leaving 13% of margin.
      - serious
      - G = 0.21, which gives 9.6 MHz, and a pump step of 1 uA.
-     - The loop bench sets the pump code from the measured ring gain for G = 0.21. The bandwidth row comes with the model (later).
+     - The loop bench sets the pump code from the measured ring gain. It aims at G = 0.23 (about 10 MHz, inside the 0.16 to 0.27 window), because at 0.21 the transistor loop settled after the lock test's window (loop bench note). The bandwidth row comes with the model (later).
    * - DR-07
      - Loss of lock fired on a legal ratio change, and auto_recal then broke the relock row.
      - serious

@@ -20,15 +20,17 @@ REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 20
 TARGET_HZ = RATIO * REFERENCE_HZ
-LOOP_GAIN = 0.21
+# Proportional gain per reference cycle, near the 10 MHz bandwidth; at 0.21 the bang-bang swings outlast the run
+LOOP_GAIN = 0.23
 RESISTOR = 10e3
 PUMP_UNIT = 1e-6
 # The vectors that the bench saves and reads
 SAVED = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))]
-# Acquisition gain as a right shift of 8 LSB: 2 LSB for a start from preset codes, where 8 LSB is for a cold start
-KI_START = 2
-# Preset fine code against its target. Left to the proportional path alone, 12 LSB (0.15%) would hold
-# the phase error near 30 ps, so a lock within 15 ps of zero shows that the integral path acted.
+# Acquisition gain as a right shift of 8 LSB: 0.5 LSB for a start from preset codes, where 8 LSB is for a cold start.
+# Every halving costs a swing of about 2 (1/G + 1) cycles whatever the gain, so a start near lock starts low.
+KI_START = 4
+# Preset fine code against its target. Left to the proportional path alone, 12 LSB (0.3%) would hold
+# the phase error near 55 ps, so a lock within 15 ps of zero shows that the integral path acted.
 FINE_OFFSET = -12
 
 

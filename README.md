@@ -18,22 +18,20 @@ Every figure below names the run that made it. All come from schematics (ideal R
 
 ### Closed loop on transistors
 
-The loop bench runs the whole PLL as transistors (every analog block, with the integral path in `d_cosim`) at N = 20, from preset codes with the fine code 12 LSB below its target, vctl at vcm and a 100 ps phase error, for 300 ns at a step of 1 ps. Its figures come from `signoff run signoff/pll.toml` (bench `loop`), on schematics.
+The loop bench runs the whole PLL as transistors (every analog block, with the integral path in `d_cosim`) at N = 20, from preset codes with the fine code 12 LSB below its target, vctl at vcm and a 100 ps phase error, for 300 ns at a step of 1 ps. The integral path starts at 0.5 LSB a cycle and the pump code is set for a proportional gain G = 0.23. `signoff run signoff/pll.toml` runs it at every corner (bench `loop`, on schematics).
 
 | Figure | Value | Run |
 |---|---|---|
-| Sign of the correction after a +20 ps and a -20 ps reference step | right at vctl (-0.91 mV, +2.10 mV) and at the fine code (+2 LSB, -4 LSB) | bench `sign` at tt, clean-clone CI check of commit 077c425 |
-| CPU time of the sign run (170 ns of transient with its open-loop runs) | 2082 s | same |
-| Ring gain and pump code chosen at tt | Kv/f 0.936 per V, pump code 22 (G = 0.21) | bench `loop` at tt, same check |
-| Ring gain at ss and ff | 0.564 and 1.307 per V, pump codes 32 and 19 | bench `loop`, same check |
+| Locked (the last 40 of 74 cycles within 10 ps of the final error, final error within 15 ps of zero, decisions of both signs) | 1 at tt | bench `loop` at tt, development run on the circuits and logic of commit a655923 with the present options |
+| Settling time, final phase error | 112 ns, -0.3 ps | same |
+| Reference spur | -64.3 dBc | same |
+| Power of the core at 5 GHz | 0.311 mW | same |
+| CPU time of the run with its open-loop runs | 73 minutes (the plan's budget is 12) | same |
+| Chosen codes at tt | band 12, fine 461, pump code 25, Kv/f 0.936 per V | same |
+| Sign of the correction after a +20 ps and a -20 ps reference step | right at vctl (-1.23 mV, +2.49 mV) and at the fine code (+2.25 LSB, -1.25 LSB) | bench `sign` at tt, development run as above, fine code measured again by the fit of commit 77a1588 |
+| ss and ff | not locked: at ss the sampler's output leaks at 125 C; ff settles in 160 ns, after the lock window | bench `loop`, development runs as above |
 
-| Locked (bench's test: the last 40 of 73 cycles within 10 ps, within 15 ps of zero, both decisions) | 0, not met | bench `loop` at tt, `signoff sim` of commit a5b772a |
-| Settling time, final phase error | 228 ns, +3.7 ps | same |
-| Reference spur | -57.1 dBc | same |
-| Power of the core at 5 GHz | 0.307 mW | same |
-| CPU time of the run | 79 minutes | same |
-
-The loop on transistors converges (plot `doc/lock_transient_tt.png`), but it settles after the window that the lock test leaves in a 300 ns run, so lock_tt is still open. The failures met on the way are in `doc/loop_bench.md`, and every sign-off run prints the loop's figures at each corner.
+The lock transient at tt is plotted in `doc/lock_transient_tt.png`. `doc/loop_bench.md` holds every run with its options, and the failures met on the way. The acquisition cycle model in `scripts/schedule.py`, fitted to the transistor runs, chose the integral path's start gain.
 
 ### Blocks
 
@@ -78,7 +76,7 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, the ASAP7 k
 | circuits/ | One SPICE subcircuit a block, with the reason for each size beside the device; `divider.sp` and `pll_core.sp` only connect blocks |
 | benches/ | Block benches as plain ngspice decks; `benches/behavioural/` holds the development models that closed the loop before the transistor blocks |
 | rtl/, tb/ | The integral path in SystemVerilog, its `d_cosim` wrapper and its Icarus testbench |
-| scripts/ | The loop bench, its measurements, the sign check, the output-gate test and the plot |
+| scripts/ | The loop bench, its measurements, the acquisition cycle model, the sign check, the output-gate test and the plot |
 | signoff/ | `pll.toml`, the locked `pll.limits.toml` and the pending list |
 | doc/ | Block notes with their figures and design failures, the loop bench note and the design review table |
 | tests/ | Unit tests of the measurement code, with their inputs in `tests/cases/` |
