@@ -29,7 +29,7 @@ The loop bench runs the whole PLL as transistors (every analog block, with the i
 | CPU time of the run with its open-loop runs | 73 minutes (the plan's budget is 12) | same |
 | Chosen codes at tt | band 12, fine 461, pump code 25, Kv/f 0.936 per V | same |
 | Sign of the correction after a +20 ps and a -20 ps reference step | right at vctl (-1.23 mV, +2.49 mV) and at the fine code (+2.25 LSB, -1.25 LSB) | bench `sign` at tt, development run as above, fine code measured again by the fit of commit 77a1588 |
-| ss and ff | not locked: at ss the sampler's output leaks at 125 C; ff settles in 160 ns, after the lock window | bench `loop`, development runs as above |
+| ss and ff | not locked: at ss the sampler's output falls back 1.24 ns after the reference edge (125 C); ff settles in 160 ns, after the lock window | bench `loop`, development runs as above |
 
 The lock transient at tt is plotted in `doc/lock_transient_tt.png`. `doc/loop_bench.md` holds every run with its options, and the failures met on the way. The acquisition cycle model in `scripts/schedule.py`, fitted to the transistor runs, chose the integral path's start gain.
 
