@@ -71,4 +71,4 @@ The development models were then replaced by the transistor blocks. The first wh
 - The fitted proportional gain was 0.20 at pump codes 22 and 25 and 0.215 at code 27 (runs of the table above and of a5b772a), so the loop's gain grows less than in proportion to the pump code. This was not looked into further.
 - The first development runs in a folder named with capitals stopped at once: ngspice lowercases the deck, the quoted path of the logic for `d_cosim` included, and Icarus could not open it. The deck now names the logic relative to the run folder, where ngspice runs.
 - The sign run with the integral path starting at 0.5 LSB failed its check on the leading step: the fine code stood at the same value four cycles apart (464), although it fell by about 0.2 LSB a cycle, because the modulator toggles it by one LSB. The fine code is now judged by a straight-line fit over eight cycles (-1.25 LSB in the same run).
-- At ss (0.665 V, 125 C) the sampler's output rises after a reference edge on which div leads, but falls again 1.24 ns later, while ref is still high, so the retiming flop reads div-lags at the next edge (closed run of the ss row above, edges at 270.8 and 274.8 ns). The run saved no node inside the sampler. Read from the circuit, the likely cause is the evaluate node, which is held low by its charge alone while ref is high, beside the two slvt PMOS devices of its pull-up that leak at 125 C. Once it has risen part of the way, the slvt pull-down of the hold stage, chosen for its low threshold, discharges the hold node. This is still open, and a block bench of the sampler at ss has not been run. The evaluate node needs a keeper (for example a weak NMOS to ground gated by the hold node) or rvt devices in its pull-up, and either changes the tt loop, so the fix waits for its own runs.
+- At ss (0.665 V, 125 C) the sampler's output rises after a reference edge on which div leads, but falls again 1.24 ns later, while ref is still high, so the retiming flop reads div-lags at the next edge (closed run of the ss row above, edges at 270.8 and 274.8 ns). The cause is the evaluate node, which is held low by its charge alone while ref is high, beside the two slvt PMOS devices of its pull-up that leak at 125 C. Once it has risen part of the way, the slvt pull-down of the hold stage, chosen for its low threshold, discharges the hold node. A run of `benches/bbpd_offset.sp` with the ss header and three added measures of internal nodes shows it: 1.5 ns after a reference edge on which div leads by 100 ps, the evaluate node stands at 0.265 V (0.023 V at tt) and the hold node at 0.065 V, and every decision read 0.5 ns before the next edge is div-lags, whatever the skew. This is still open. The evaluate node needs a keeper (for example a weak NMOS to ground gated by the hold node) or rvt devices in its pull-up, and either changes the tt loop, so the fix waits for its own runs.
