@@ -64,7 +64,7 @@ The metastable window was bounded by reading early 60 ps after the ref edge as w
 ## Not run
 
 The following were not run:
-- the sampler offset, clock-to-output delay and static phase error at ss and ff,
+- the sampler offset, clock-to-output delay and static phase error at ss and ff (the sampler's decision at ss was read once, see the last design failure),
 - the static phase error under mismatch (DELVTRAND at 20 mV, 10 seeds), so its mean and sigma are not known,
 - any bench at the doubled wire load (wire = 2).
 
@@ -78,3 +78,4 @@ The committed decks take about 95 s (pfd_skew) and 75 s (bbpd_offset) of CPU at 
 | The sampler hold node rose to 0.44 V for about 10 ps after a ref edge when a lag followed a lag | The clock PMOS of the hold stage turns on before the evaluate node has risen, which is the known output race of a TSPC flop | The hold PMOS pair was reduced to 2 fins (0.31 V left). early moves by under 3 mV |
 | The sampler read a div edge up to +5.5 ps (after lag) and +6.9 ps (after lead) late as early | The evaluate node charges slower than the data node rises, and refb carried almost twice the gate load of divb | Resizing the data and evaluate stages moved it by under 2 ps. A data path delayed by one inverter overshot to -9 ps. slvt devices in the evaluate and hold stages with a load-balance inverter on divb brought it to +0.6 to +1.4 ps |
 | The decision at 1.5 ns after the edge differed from the one at 3.5 ns near the switching point | The evaluate node floats at a partial level and the hold stage resolves it slowly | The benches read early 0.5 ns before the next ref edge, which is where the retiming flop samples it |
+| At ss (0.665 V, 125 C) every decision read 0.5 ns before the next edge was div-lags, whatever the skew, and the ss loop ran away | While ref is high the evaluate node is held low by its charge alone, and the two slvt PMOS of its pull-up leak into it at 125 C. 1.5 ns after a lead edge it stood at 0.265 V (0.023 V at tt), and the slvt pull-down of the hold stage had pulled hold to 0.065 V (bbpd_offset.sp with the ss header and measures of the internal nodes) | Open. The evaluate node needs a keeper, for example a weak NMOS to ground gated by hold, or rvt devices in its pull-up |
