@@ -22,14 +22,16 @@ The loop bench runs the whole PLL as transistors (every analog block, with the i
 
 | Figure | Value | Run |
 |---|---|---|
-| Locked (the last 40 of 74 cycles within 10 ps of the final error, final error within 15 ps of zero, decisions of both signs) | 1 at tt | bench `loop` at tt, development run on the circuits and logic of commit a655923 with the present options |
+| Locked (the last 40 of 74 cycles within 10 ps of the final error, final error within 15 ps of zero, decisions of both signs) | 1 at tt | `signoff run` (bench `loop`) in the clean-clone CI check of commit 4cf72f5 |
 | Settling time, final phase error | 112 ns, -0.3 ps | same |
 | Reference spur | -64.3 dBc | same |
 | Power of the core at 5 GHz | 0.311 mW | same |
-| CPU time of the run with its open-loop runs | 73 minutes (the plan's budget is 12) | same |
+| CPU time of the run with its open-loop runs | 63 minutes (the plan's budget is 12) | same |
 | Chosen codes at tt | band 12, fine 461, pump code 25, Kv/f 0.936 per V | same |
-| Sign of the correction after a +20 ps and a -20 ps reference step | right at vctl (-1.23 mV, +2.49 mV) and at the fine code (+2.25 LSB, -1.25 LSB) | bench `sign` at tt, development run as above, fine code measured again by the fit of commit 77a1588 |
-| ss and ff | not locked: at ss the sampler's output falls back 1.24 ns after the reference edge (125 C); ff settles in 160 ns, after the lock window | bench `loop`, development runs as above |
+| tt at wire 2 | locked, settles in 100 ns, spur -65.2 dBc, 0.317 mW | same |
+| ff | not locked at wire 1 (settles in 160 ns, after the lock window), locked at wire 2 (108 ns) | same |
+| ss | not locked at either wire load: the sampler's output falls back 1.24 ns after a reference edge at 125 C, and the spur is -34.4 dBc (-33.6 dBc at wire 2) | same |
+| Sign of the correction after a +20 ps and a -20 ps reference step | right at vctl (-1.23 mV, +2.49 mV) and at the fine code (+2.25 LSB, -1.25 LSB) | bench `sign` at tt, same check, 2034 s of CPU |
 
 The lock transient at tt is plotted in `doc/lock_transient_tt.png`. `doc/loop_bench.md` holds every run with its options, and the failures met on the way. The acquisition cycle model in `scripts/schedule.py`, fitted to the transistor runs, chose the integral path's start gain.
 
@@ -64,10 +66,10 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, the ASAP7 k
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the Python environment, runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, which also runs the doubled wire load, each run about 70 minutes of CPU) and writes the lock transient plot `doc/lock_transient_tt.png` |
+| `make` | Builds the Python environment, runs the closed loop at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`, which also runs the doubled wire load, each run about 63 minutes of CPU) and writes the lock transient plot `doc/lock_transient_tt.png` |
 | `make test` | Runs the unit tests, the integral path's Icarus testbench, the output-gate test, the sign test of the loop on transistors and `signoff run signoff/pll.toml` |
 
-`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`) and calls `make test`. The sign-off runs the whole transistor loop at three corners and two wire loads side by side, and takes about 80 minutes on 8 cores. On fewer cores it takes longer in proportion.
+`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`) and calls `make test`. The sign-off runs the whole transistor loop at three corners and two wire loads side by side, and the whole of `.ci/run` took 67 minutes on 8 cores in the clean-clone check of commit 4cf72f5. On fewer cores it takes longer in proportion.
 
 ## Repository
 

@@ -30,7 +30,7 @@ The phase error is measured between the reference and divided clocks at the PFD'
 
 The bench `sign` (`make sign`, which runs `signoff sim signoff/pll.toml sign --corner tt` and checks the figures with `scripts/check_sign.py`) presets the codes at the measured target with no phase error, moves every reference edge 20 ps earlier from cycle 3 (div lags) and 40 ps later from cycle 13 (div leads by 20 ps), and checks the sign of the correction at vctl and at the fine code. vctl is judged over the cycle after each step against the two before it. The fine code is judged by the change across a straight-line fit over the eight cycles that follow the logic's two-cycle latency, because the modulator toggles the code by one LSB and can hide a drift of a fraction of an LSB a cycle over fewer cycles.
 
-With the present gains (development run at tt on the circuits and logic of commit a655923, with its cycles measured again by the fit of commit 77a1588), vctl fell by 1.23 mV after the lagging step and rose by 2.49 mV after the leading step, and the fine code drifted by +2.25 LSB and -1.25 LSB. The run took 2058 s of CPU. In the clean-clone CI check of commit 077c425, with the integral path starting at 2 LSB, vctl moved by -0.91 and +2.10 mV and the code by +2 and -4 LSB (2082 s).
+With the present gains (development run at tt on the circuits and logic of commit a655923, with its cycles measured again by the fit of commit 77a1588), vctl fell by 1.23 mV after the lagging step and rose by 2.49 mV after the leading step, and the fine code drifted by +2.25 LSB and -1.25 LSB. The run took 2058 s of CPU. The clean-clone CI check of commit 4cf72f5 gave the same figures and passed (2034 s). In the clean-clone CI check of commit 077c425, with the integral path starting at 2 LSB, vctl moved by -0.91 and +2.10 mV and the code by +2 and -4 LSB (2082 s).
 
 ## Transistor runs
 
@@ -44,6 +44,8 @@ The present bench locks the loop at tt. The table lists the development runs (`s
 | tt | 4 (0.5 LSB) | 0.25, 27 | -8 LSB | 1 | 76 | -0.8 ps | -61.8 dBc | 0.315 mW | 72 min |
 | ss | 4 (0.5 LSB) | 0.23, 35 | -12 LSB | 0 | 256 | -80.1 ps | -34.4 dBc | 0.276 mW | 73 min |
 | ff | 4 (0.5 LSB) | 0.23, 21 | -12 LSB | 0 | 160 | +0.7 ps | -55.4 dBc | 0.406 mW | 75 min |
+
+The clean-clone CI check of commit 4cf72f5 (`signoff run`, bench `loop`, the present defaults) repeated the tt, ss and ff rows to the digit, and added the doubled wire load: tt locked (settle_ns = 100, final error -1.9 ps, spur -65.2 dBc, 0.317 mW), ff locked (108 ns, 0.0 ps, -61.4 dBc, 0.413 mW), and ss failed as at wire 1 (final error -77.9 ps, spur -33.6 dBc). Each corner run took 62 to 65 minutes of CPU there.
 
 The plot `doc/lock_transient_tt.png` is from the first row. At ff the loop converged to +0.7 ps but settled 20 ns after the window that the lock test leaves. At ss the sampler failed (see below), so the fine code climbed from 789 to 825 while div led by up to 87 ps.
 
