@@ -9,19 +9,20 @@ module pll_integral (
     input  logic       early,
     input  logic [9:0] fine_init,
     input  logic [2:0] ki_start,
+    input  logic [2:0] ki_floor,
     input  logic       restart,
     output logic [9:0] fine,
     output logic [9:0] fine_int,
     output logic       ki_lock,
-    output logic       fine_sat
+    output logic       fine_sat,
+    output logic       decision
 );
 
     // Gain in units of 1/64 LSB, 512 shifted right once per sign change
-    localparam logic [2:0]  LockShift   = 3'd7;
     localparam logic [9:0]  AcquireGain = 10'd512;
     localparam logic [15:0] FullScale   = 16'hffff;
 
-    logic        decision;
+    logic        early_retimed;
     logic        last_decision;
     logic        have_decision;
     logic        loaded;
@@ -40,15 +41,21 @@ module pll_integral (
     logic [6:0]  modulator_sum;
     logic [9:0]  next_integer;
 
-    // Retime the sampler decision
+    // Retime the sampler decision on the falling edge, 2 ns from the edge
+    // that moves it whatever the clock tree adds, then pass it to the rising
+    // edge, so the code still moves two cycles after the sampling edge.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) early_retimed <= 1'b0;
+        else        early_retimed <= early;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) decision <= 1'b0;
-        else        decision <= early;
+        else        decision <= early_retimed;
 
     // Halve the gain on a sign change
     assign load        = restart || !loaded;
     assign sign_change = have_decision && (decision != last_decision);
-    assign next_shift  = (sign_change && gain_shift != LockShift) ? gain_shift + 3'd1 : gain_shift;
+    assign next_shift  = (sign_change && gain_shift < ki_floor) ? gain_shift + 3'd1 : gain_shift;
     assign gain        = AcquireGain >> next_shift;
 
     // Step and clamp the accumulator
@@ -96,7 +103,7 @@ module pll_integral (
             accumulator <= next_accumulator;
 
             if (load) begin
-                gain_shift      <= (ki_start > LockShift) ? LockShift : ki_start;
+                gain_shift      <= ki_start;
                 have_decision   <= 1'b0;
                 modulator_error <= '0;
                 fine_code       <= fine_init;
@@ -121,6 +128,6 @@ module pll_integral (
     // register cannot take a reset value from a port.
     assign fine     = loaded ? fine_code : fine_init;
     assign fine_int = loaded ? accumulator[15:6] : fine_init;
-    assign ki_lock  = gain_shift == LockShift;
+    assign ki_lock  = gain_shift >= ki_floor;
 
 endmodule

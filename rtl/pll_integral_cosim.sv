@@ -16,11 +16,13 @@ module pll_integral_cosim (
         .early     (pins_in[14]),
         .restart   (pins_in[13]),
         .ki_start  (pins_in[12:10]),
+        .ki_floor  (3'd7),
         .fine_init (pins_in[9:0]),
         .fine      (pins_out[21:12]),
         .fine_int  (pins_out[11:2]),
         .ki_lock   (pins_out[1]),
-        .fine_sat  (pins_out[0])
+        .fine_sat  (pins_out[0]),
+        .decision  ()
     );
 
 endmodule

@@ -14,10 +14,12 @@ module tb_pll_integral;
     logic [9:0] fine_init = 10'd600;
     logic       restart = 1'b0;
     logic [2:0] ki_start = 3'd0;
+    logic [2:0] ki_floor = 3'd7;
     logic [9:0] fine;
     logic [9:0] fine_int;
     logic       ki_lock;
     logic       fine_sat;
+    logic       decision;
 
     int passed = 0;
     int failed = 0;
@@ -27,8 +29,8 @@ module tb_pll_integral;
     bit reset_seen = 1'b0;
 
     pll_integral dut (
-        .clk, .rst_n, .enable, .early, .fine_init, .ki_start, .restart,
-        .fine, .fine_int, .ki_lock, .fine_sat
+        .clk, .rst_n, .enable, .early, .fine_init, .ki_start, .ki_floor, .restart,
+        .fine, .fine_int, .ki_lock, .fine_sat, .decision
     );
 
     always #(Period / 2) clk = ~clk;
@@ -37,7 +39,7 @@ module tb_pll_integral;
     // $isunknown of a concatenation as true in a condition, so the
     // reduction XOR stands in for it.
     always @(negedge clk) begin
-        if (reset_seen && ^{fine, fine_int, ki_lock, fine_sat} === 1'bx)
+        if (reset_seen && ^{fine, fine_int, ki_lock, fine_sat, decision} === 1'bx)
             unknown_cycles++;
         if (reset_seen && rst_n && fine != fine_int && !(fine == fine_int + 10'd1))
             dither_misses++;
@@ -105,6 +107,7 @@ module tb_pll_integral;
     int expected;
     int alternating[12] = '{31488, 31744, 31616, 31680, 31648, 31664, 31656, 31660,
                             31656, 31660, 31656, 31660};
+    int floor4[8] = '{31488, 31744, 31616, 31680, 31648, 31680, 31648, 31680};
 
     initial begin
         $display("pll_integral testbench, clock period %0d ps", Period);
@@ -278,6 +281,70 @@ module tb_pll_integral;
         next_cycle();
         expect_code(368 * 64);
         expect_value("ki_lock", ki_lock, 0);
+        end_case();
+
+        // Falling-edge retiming
+        begin_case("a decision is taken on the falling edge of the reference");
+        prepare(1'b1, 600);
+        enable = 1'b1;
+        next_cycle();
+        expect_code(592 * 64);
+        // Change early just before the falling edge: it still reaches the code at k+2
+        #(Period / 2 - Settle - 100);
+        early = 1'b0;
+        next_cycle();
+        expect_code(584 * 64);
+        expect_value("decision after k+1", decision, 0);
+        next_cycle();
+        expect_code(588 * 64);
+        // Change early just after the falling edge: it waits one more cycle
+        #(Period / 2 - Settle + 100);
+        early = 1'b1;
+        next_cycle();
+        expect_code(592 * 64);
+        next_cycle();
+        expect_code(596 * 64);
+        expect_value("decision after k+2", decision, 1);
+        next_cycle();
+        expect_code(594 * 64);
+        end_case();
+
+        // A decision that arrives late, just ahead of a skewed rising edge
+        begin_case("early changing 1 ps before a rising edge is not taken on that edge");
+        prepare(1'b1, 600);
+        enable = 1'b1;
+        next_cycle();
+        expect_code(592 * 64);
+        #(Period - Settle - 1);
+        early = 1'b0;
+        @(posedge clk);
+        #(Settle);
+        expect_code(584 * 64);
+        expect_value("decision", decision, 1);
+        next_cycle();
+        expect_code(576 * 64);
+        expect_value("decision", decision, 0);
+        next_cycle();
+        expect_code(580 * 64);
+        end_case();
+
+        // Lock gain floor
+        begin_case("ki_floor of 4 stops the halving at 1/2 LSB");
+        ki_floor = 3'd4;
+        prepare(1'b1, 500);
+        enable = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            early = ~early;
+            next_cycle();
+            expect_code(floor4[i]);
+            expect_value("ki_lock", ki_lock, i >= 4);
+        end
+        ki_floor = 3'd2;
+        expect_value("ki_lock with a floor below the gain", ki_lock, 1);
+        ki_floor = 3'd7;
+        #1;
+        expect_value("ki_lock with the floor back at 7", ki_lock, 0);
+        enable = 1'b0;
         end_case();
 
         // Asynchronous reset between edges

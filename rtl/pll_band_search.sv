@@ -1,0 +1,170 @@
+// Band search
+
+`timescale 1ps / 1ps
+
+// A binary search over the five band bits at mid-scale fine code keeps every
+// bit whose trial band counts at or below the reference count. The band next
+// to the last trial, on the side of the target, is then counted and the nearer
+// of the two kept. When the target lies beyond an end band, that band is
+// counted once more with its fine code at the end of its range, and the search
+// fails if the target is still out of reach.
+module pll_band_search (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic [3:0]  log2_window,
+    input  logic        ratio_idle,
+    input  logic        counter_idle,
+    input  logic        counter_done,
+    input  logic [15:0] counter_value,
+    output logic        counter_start,
+    output logic [4:0]  band,
+    output logic [9:0]  fine,
+    output logic        fine_load,
+    output logic        done,
+    output logic        fail
+);
+
+    localparam int         Settle       = 2;
+    localparam int         RatioTimeout = 63;
+    localparam logic [9:0] MidScale     = 10'd512;
+
+    typedef enum logic [2:0] {Idle, WaitRatio, Settling, Count, Measure} phase_t;
+    typedef enum logic [1:0] {Binary, Neighbour, TopEnd, BottomEnd} step_t;
+
+    phase_t      phase;
+    step_t       step;
+    logic [2:0]  bit_index;
+    logic [4:0]  result;
+    logic [4:0]  trial_band;
+    logic [15:0] trial_count;
+    logic [5:0]  timer;
+
+    logic [15:0] target;
+    logic        keep;
+    logic        neighbour_nearer;
+    logic [4:0]  chosen_band;
+    logic [15:0] chosen_count;
+    logic        end_reached;
+
+    assign target        = 16'd1 << log2_window;
+    assign counter_start = phase == Count && counter_idle && !abort;
+
+    // Keep a trial band that runs at or below the target
+    assign keep = counter_value <= target;
+
+    // Compare the neighbour with the last trial, ties to the trial
+    assign neighbour_nearer = distance(counter_value, target) < distance(trial_count, target);
+    assign chosen_band      = neighbour_nearer ? band : trial_band;
+    assign chosen_count     = neighbour_nearer ? counter_value : trial_count;
+
+    // Check the end band with its fine code at the end toward the target
+    assign end_reached = step == TopEnd ? counter_value >= target : counter_value <= target;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            phase       <= Idle;
+            step        <= Binary;
+            bit_index   <= '0;
+            result      <= '0;
+            trial_band  <= '0;
+            trial_count <= '0;
+            timer       <= '0;
+            band        <= 5'd16;
+            fine        <= MidScale;
+            fine_load   <= 1'b0;
+            done        <= 1'b0;
+            fail        <= 1'b0;
+        end else begin
+            fine_load <= 1'b0;
+            done      <= 1'b0;
+            fail      <= 1'b0;
+
+            if (abort) begin
+                phase <= Idle;
+            end else if (start) begin
+                phase     <= WaitRatio;
+                step      <= Binary;
+                bit_index <= 3'd4;
+                result    <= '0;
+                band      <= 5'd16;
+                fine      <= MidScale;
+                fine_load <= 1'b1;
+                timer     <= '0;
+            end else begin
+                case (phase)
+                    // Let a new ratio reach the divider
+                    WaitRatio: begin
+                        timer <= timer + 6'd1;
+                        if (ratio_idle || timer == 6'(RatioTimeout)) begin
+                            phase <= Settling;
+                            timer <= '0;
+                        end
+                    end
+
+                    Settling: begin
+                        timer <= timer + 6'd1;
+                        if (timer == 6'(Settle - 1)) phase <= Count;
+                    end
+
+                    Count: if (counter_idle) phase <= Measure;
+
+                    Measure: if (counter_done) begin
+                        phase <= Settling;
+                        timer <= '0;
+                        case (step)
+                            Binary: begin
+                                if (keep) result <= band;
+                                trial_band  <= band;
+                                trial_count <= counter_value;
+                                if (bit_index != '0) begin
+                                    band      <= (keep ? band : result) | (5'd1 << (bit_index - 3'd1));
+                                    bit_index <= bit_index - 3'd1;
+                                end else if (keep && band == 5'd31) begin
+                                    step      <= TopEnd;
+                                    fine      <= 10'd1023;
+                                    fine_load <= 1'b1;
+                                end else begin
+                                    step <= Neighbour;
+                                    band <= keep ? band + 5'd1 : band - 5'd1;
+                                end
+                            end
+
+                            Neighbour: begin
+                                if (chosen_band == '0 && chosen_count > target) begin
+                                    step      <= BottomEnd;
+                                    band      <= '0;
+                                    fine      <= '0;
+                                    fine_load <= 1'b1;
+                                end else begin
+                                    phase     <= Idle;
+                                    band      <= chosen_band;
+                                    fine      <= MidScale;
+                                    fine_load <= 1'b1;
+                                    done      <= 1'b1;
+                                end
+                            end
+
+                            TopEnd, BottomEnd: begin
+                                phase     <= Idle;
+                                fine      <= MidScale;
+                                fine_load <= 1'b1;
+                                done      <= end_reached;
+                                fail      <= !end_reached;
+                            end
+
+                            default: phase <= Idle;
+                        endcase
+                    end
+
+                    default: phase <= Idle;
+                endcase
+            end
+        end
+
+    function automatic logic [15:0] distance(input logic [15:0] value, input logic [15:0] reference);
+        return value > reference ? value - reference : reference - value;
+    endfunction
+
+endmodule

@@ -1,0 +1,132 @@
+// Frequency counter
+
+`timescale 1ps / 1ps
+
+// Counts falling edges of div while a gate from the reference domain is open.
+// The gate crosses into the div domain through two flops at both of its edges,
+// so the window seen there is as long as the gate, and the count is within one
+// of the true number of divided cycles. The result returns with a toggle that
+// crosses back through two flops, and it is read only after that toggle, when
+// it has been steady for two reference cycles.
+module pll_counter (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        div,
+    input  logic        div_rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic [3:0]  log2_window,
+    output logic        idle,
+    output logic        gate,
+    output logic        done,
+    output logic [15:0] count
+);
+
+    // A div slower than one edge in 16 reference cycles counts as stopped
+    localparam int Timeout = 32;
+
+    typedef enum logic [1:0] {Idle, Open, Wait, Drain} phase_t;
+
+    phase_t      phase;
+    logic [12:0] remaining;
+    logic [5:0]  timer;
+    logic        done_sync;
+    logic        done_seen;
+    logic        returned;
+
+    logic        gate_sync;
+    logic        gate_last;
+    logic [15:0] running;
+    logic [15:0] result;
+    logic        done_toggle;
+
+    assign idle     = phase == Idle;
+    assign returned = done_sync != done_seen;
+
+    // Open the gate for 2^log2_window cycles, then wait for the result
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            phase     <= Idle;
+            gate      <= 1'b0;
+            remaining <= '0;
+            timer     <= '0;
+            done_seen <= 1'b0;
+            done      <= 1'b0;
+            count     <= '0;
+        end else begin
+            done <= 1'b0;
+            case (phase)
+                Idle: begin
+                    done_seen <= done_sync;
+                    if (start && !abort) begin
+                        phase     <= Open;
+                        gate      <= 1'b1;
+                        remaining <= window(log2_window) - 13'd1;
+                    end
+                end
+                Open: begin
+                    done_seen <= done_sync;
+                    timer     <= '0;
+                    if (abort) begin
+                        phase <= Drain;
+                        gate  <= 1'b0;
+                    end else if (remaining == '0) begin
+                        phase <= Wait;
+                        gate  <= 1'b0;
+                    end else begin
+                        remaining <= remaining - 13'd1;
+                    end
+                end
+                Wait, Drain: begin
+                    timer <= timer + 6'd1;
+                    if (returned || timer == 6'(Timeout - 1)) begin
+                        done_seen <= done_sync;
+                        phase     <= Idle;
+                        if (phase == Wait && !abort) begin
+                            done  <= 1'b1;
+                            count <= returned ? result : '0;
+                        end
+                    end else if (abort) begin
+                        phase <= Drain;
+                    end
+                end
+                default: phase <= Idle;
+            endcase
+        end
+
+    // Count in the div domain
+    pll_sync #(.FallingEdge(1'b1)) gate_synchroniser (
+        .clk(div), .rst_n(div_rst_n), .d(gate), .q(gate_sync)
+    );
+
+    always_ff @(negedge div or negedge div_rst_n)
+        if (!div_rst_n) begin
+            gate_last   <= 1'b0;
+            running     <= '0;
+            result      <= '0;
+            done_toggle <= 1'b0;
+        end else begin
+            gate_last <= gate_sync;
+            if (gate_sync) begin
+                if (running != 16'hffff) running <= running + 16'd1;
+            end else begin
+                running <= '0;
+                if (gate_last) begin
+                    result      <= running;
+                    done_toggle <= ~done_toggle;
+                end
+            end
+        end
+
+    // Return the result
+    pll_sync done_synchroniser (
+        .clk, .rst_n, .d(done_toggle), .q(done_sync)
+    );
+
+    function automatic logic [12:0] window(input logic [3:0] log2);
+        logic [3:0] clamped;
+        clamped = log2 < 4'd2 ? 4'd2 : (log2 > 4'd12 ? 4'd12 : log2);
+        return 13'd1 << clamped;
+    endfunction
+
+endmodule

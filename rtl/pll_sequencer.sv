@@ -1,0 +1,400 @@
+// Start-up sequencer
+
+`timescale 1ps / 1ps
+
+module pll_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+
+    input  logic        enable,
+    input  logic        auto_recal,
+    input  logic        manual,
+    input  logic        divn_write,
+    input  logic [4:0]  divn,
+    input  logic [4:0]  divn_old,
+    input  logic [3:0]  band_log2_setting,
+    input  logic [3:0]  trim_log2_setting,
+    input  logic [9:0]  band_step_setting,
+    input  logic [2:0]  ki_acquire_setting,
+    input  logic [2:0]  ki_lock_setting,
+    input  logic [3:0]  lock_log2_setting,
+    input  logic [3:0]  lock_tolerance_setting,
+    input  logic        band_write,
+    input  logic        icp_write,
+    input  logic        fine_write,
+    input  logic [9:0]  code_value,
+    input  logic        ratio_idle,
+
+    input  logic        counter_idle,
+    input  logic        counter_done,
+    input  logic        counter_gate,
+    input  logic [15:0] counter_value,
+    output logic        counter_start,
+    output logic        counter_abort,
+    output logic [3:0]  counter_log2,
+
+    input  logic [9:0]  fine_int,
+    input  logic        fine_sat,
+    input  logic        decision,
+    input  logic        ki_lock,
+    output logic        integral_enable,
+    output logic        integral_restart,
+    output logic [9:0]  fine_init,
+    output logic [2:0]  ki_start,
+    output logic [2:0]  ki_floor,
+
+    output logic        bias_en,
+    output logic        osc_en,
+    output logic        pfd_en,
+    output logic        cp_en,
+    output logic        force_up,
+    output logic        force_dn,
+    output logic [4:0]  band,
+    output logic [5:0]  icp,
+    output logic        oe,
+    output logic        lock,
+    output logic        lol,
+    output logic        cal_done,
+    output logic        cal_fail,
+    output logic [3:0]  state_code,
+    output logic [15:0] trim_up,
+    output logic [15:0] trim_down
+);
+
+    // 25 reference cycles, 100 ns at 250 MHz
+    localparam int         BiasCycles = 25;
+    localparam logic [5:0] IcpCal     = 6'd6;
+    localparam logic [9:0] MidScale   = 10'd512;
+    localparam logic [9:0] FineTop    = 10'd1023;
+
+    typedef enum logic [3:0] {
+        Off        = 4'd0,
+        BiasWait   = 4'd1,
+        BandSearch = 4'd2,
+        Trim       = 4'd3,
+        Acquire    = 4'd4,
+        Failed     = 4'd6,
+        Manual     = 4'd7
+    } state_t;
+
+    state_t     state;
+    state_t     next_state;
+    logic [4:0] bias_timer;
+    logic       full;
+    logic       full_next;
+    logic       start_search;
+
+    logic [3:0] band_log2;
+    logic [3:0] trim_log2;
+    logic [9:0] band_step;
+    logic [3:0] lock_log2;
+    logic [3:0] lock_tolerance;
+
+    logic [4:0] band_code;
+    logic [4:0] band_next;
+    logic       band_pending;
+    logic [1:0] holdoff;
+    logic       ratio_step;
+    logic       ratio_jump;
+    logic       at_top;
+    logic       at_bottom;
+    logic       step_up;
+    logic       step_down;
+    logic       saturated;
+    logic       lock_last;
+
+    logic       search_start;
+    logic       search_counter_start;
+    logic [4:0] search_band;
+    logic [9:0] search_fine;
+    logic       search_fine_load;
+    logic       search_done;
+    logic       search_fail;
+    logic       trim_start;
+    logic       trim_counter_start;
+    logic       trim_done;
+    logic [5:0] trim_code;
+    logic       lock_counter_start;
+    logic       lock_active;
+
+    // Classify a DIVN write
+    assign ratio_step = divn_write && (divn == divn_old || divn == divn_old + 5'd1 || divn + 5'd1 == divn_old);
+    assign ratio_jump = divn_write && !ratio_step;
+
+    // Choose the next state
+    always_comb begin
+        next_state   = state;
+        full_next    = full;
+        start_search = 1'b0;
+
+        if (!enable) begin
+            next_state = Off;
+        end else begin
+            case (state)
+                Off: next_state = BiasWait;
+
+                BiasWait: if (bias_timer == 5'(BiasCycles - 1)) begin
+                    if (manual) begin
+                        next_state = Manual;
+                    end else begin
+                        next_state   = BandSearch;
+                        full_next    = 1'b1;
+                        start_search = 1'b1;
+                    end
+                end
+
+                // A DIVN write restarts the calibration with the new ratio
+                BandSearch, Trim: begin
+                    if (manual) begin
+                        next_state = Manual;
+                    end else if (divn_write) begin
+                        next_state   = BandSearch;
+                        start_search = 1'b1;
+                    end else if (state == BandSearch && search_fail) begin
+                        next_state = Failed;
+                    end else if (state == BandSearch && search_done) begin
+                        if (full) next_state = Trim;
+                        else      next_state = Acquire;
+                    end else if (state == Trim && trim_done) begin
+                        next_state = Acquire;
+                    end
+                end
+
+                // Search the bands again after a jump of more than one, keeping the pump code
+                Acquire: begin
+                    if (manual) begin
+                        next_state = Manual;
+                    end else if (ratio_jump) begin
+                        next_state   = BandSearch;
+                        full_next    = 1'b0;
+                        start_search = 1'b1;
+                    end else if (lol && auto_recal) begin
+                        next_state   = BandSearch;
+                        full_next    = 1'b1;
+                        start_search = 1'b1;
+                    end
+                end
+
+                Failed: begin
+                    if (manual) begin
+                        next_state = Manual;
+                    end else if (divn_write) begin
+                        next_state   = BandSearch;
+                        full_next    = 1'b1;
+                        start_search = 1'b1;
+                    end
+                end
+
+                Manual: if (!manual) begin
+                    next_state   = BandSearch;
+                    full_next    = 1'b1;
+                    start_search = 1'b1;
+                end
+
+                default: next_state = Off;
+            endcase
+        end
+    end
+
+    // Share the counter among its users
+    assign search_start  = start_search;
+    assign trim_start    = state == BandSearch && next_state == Trim;
+    assign lock_active   = state == Acquire && next_state == Acquire;
+    assign counter_abort = next_state != state || start_search;
+
+    always_comb
+        case (state)
+            BandSearch: begin
+                counter_start = search_counter_start;
+                counter_log2  = band_log2;
+            end
+            Trim: begin
+                counter_start = trim_counter_start;
+                counter_log2  = trim_log2;
+            end
+            Acquire: begin
+                counter_start = lock_counter_start;
+                counter_log2  = lock_log2;
+            end
+            default: begin
+                counter_start = 1'b0;
+                counter_log2  = band_log2;
+            end
+        endcase
+
+    // Step the band when the fine code saturates
+    assign at_top    = fine_int == FineTop;
+    assign at_bottom = fine_int == '0;
+    assign step_up   = at_top && band_code != 5'd31;
+    assign step_down = at_bottom && band_code != '0;
+    assign saturated = state == Acquire && fine_sat && !(step_up || step_down);
+
+    assign band = state == BandSearch ? search_band : band_code;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state            <= Off;
+            full             <= 1'b1;
+            bias_timer       <= '0;
+            band_log2        <= 4'd6;
+            trim_log2        <= 4'd8;
+            band_step        <= 10'd256;
+            ki_start         <= 3'd0;
+            ki_floor         <= 3'd7;
+            lock_log2        <= 4'd6;
+            lock_tolerance   <= 4'd2;
+            band_code        <= 5'd16;
+            band_next        <= 5'd16;
+            band_pending     <= 1'b0;
+            holdoff          <= '0;
+            icp              <= 6'd21;
+            fine_init        <= MidScale;
+            integral_restart <= 1'b0;
+            integral_enable  <= 1'b0;
+            bias_en          <= 1'b0;
+            osc_en           <= 1'b0;
+            pfd_en           <= 1'b0;
+            cp_en            <= 1'b0;
+            oe               <= 1'b0;
+            cal_done         <= 1'b0;
+            cal_fail         <= 1'b0;
+            lock_last        <= 1'b0;
+        end else begin
+            state      <= next_state;
+            full       <= full_next;
+            lock_last  <= lock;
+            bias_timer <= state == BiasWait ? bias_timer + 5'd1 : '0;
+
+            // Enables follow the next state
+            bias_en         <= next_state != Off;
+            osc_en          <= next_state != Off && next_state != BiasWait;
+            pfd_en          <= next_state == Acquire || next_state == Manual;
+            cp_en           <= next_state == Trim || next_state == Acquire || next_state == Manual;
+            integral_enable <= next_state == Acquire;
+
+            // Take the settings at the start of a calibration
+            if (start_search) begin
+                band_log2      <= clamp_log2(band_log2_setting);
+                trim_log2      <= clamp_log2(trim_log2_setting);
+                band_step      <= band_step_setting;
+                ki_start       <= ki_acquire_setting;
+                ki_floor       <= ki_lock_setting;
+                lock_log2      <= clamp_log2(lock_log2_setting);
+                lock_tolerance <= lock_tolerance_setting;
+                cal_done       <= 1'b0;
+                cal_fail       <= 1'b0;
+            end
+
+            // Keep the searched band
+            if (state == BandSearch && next_state != BandSearch) band_code <= search_band;
+
+            if (search_fail && state == BandSearch) cal_fail <= 1'b1;
+            if (next_state == Acquire && state != Acquire) cal_done <= 1'b1;
+
+            // Pump code
+            if (trim_start)                  icp <= IcpCal;
+            if (trim_done && state == Trim)  icp <= trim_code;
+
+            // Codes written in manual mode
+            if (manual && band_write) band_code <= code_value[4:0];
+            if (manual && icp_write)  icp       <= code_value[5:0];
+
+            // Load the integral path
+            integral_restart <= 1'b0;
+            band_pending     <= 1'b0;
+            holdoff          <= holdoff == '0 ? '0 : holdoff - 2'd1;
+            if (search_fine_load) begin
+                integral_restart <= 1'b1;
+                fine_init        <= search_fine;
+            end else if (next_state == Acquire && state != Acquire) begin
+                integral_restart <= 1'b1;
+                fine_init        <= MidScale;
+            end else if (state == Acquire && ratio_step) begin
+                integral_restart <= 1'b1;
+                fine_init        <= fine_int;
+            end else if (lock_active && fine_sat && holdoff == '0 && (step_up || step_down)) begin
+                // Move the band and the fine code together on the load edge
+                integral_restart <= 1'b1;
+                band_pending     <= 1'b1;
+                holdoff          <= 2'd3;
+                band_next        <= step_up ? band_code + 5'd1 : band_code - 5'd1;
+                fine_init        <= step_up ? subtract_step(fine_int, band_step) : add_step(fine_int, band_step);
+            end else if (manual && fine_write) begin
+                integral_restart <= 1'b1;
+                fine_init        <= code_value;
+            end
+            if (band_pending) band_code <= band_next;
+
+            // oe rises at lock and falls on loss of lock or outside acquisition
+            if (next_state != Acquire || lol) oe <= 1'b0;
+            else if (lock && !lock_last)       oe <= 1'b1;
+        end
+
+    assign state_code = state == Acquire && lock ? 4'd5 : state;
+
+    pll_band_search search (
+        .clk, .rst_n,
+        .start         (search_start),
+        .abort         (state == BandSearch && next_state != BandSearch),
+        .log2_window   (band_log2),
+        .ratio_idle,
+        .counter_idle,
+        .counter_done,
+        .counter_value,
+        .counter_start (search_counter_start),
+        .band          (search_band),
+        .fine          (search_fine),
+        .fine_load     (search_fine_load),
+        .done          (search_done),
+        .fail          (search_fail)
+    );
+
+    pll_trim #(.IcpCal(IcpCal)) trim (
+        .clk, .rst_n,
+        .start         (trim_start),
+        .abort         (state == Trim && next_state != Trim),
+        .counter_idle,
+        .counter_done,
+        .counter_gate,
+        .counter_value,
+        .counter_start (trim_counter_start),
+        .force_up,
+        .force_down    (force_dn),
+        .done          (trim_done),
+        .code          (trim_code),
+        .count_up      (trim_up),
+        .count_down    (trim_down)
+    );
+
+    pll_lock lock_detector (
+        .clk, .rst_n,
+        .active        (lock_active),
+        .clear         (divn_write),
+        .log2_window   (lock_log2),
+        .tolerance     (lock_tolerance),
+        .ki_lock,
+        .fine_int,
+        .decision,
+        .saturated,
+        .counter_idle,
+        .counter_done,
+        .counter_gate,
+        .counter_value,
+        .counter_start (lock_counter_start),
+        .lock,
+        .lol
+    );
+
+    function automatic logic [3:0] clamp_log2(input logic [3:0] log2);
+        return log2 < 4'd2 ? 4'd2 : (log2 > 4'd12 ? 4'd12 : log2);
+    endfunction
+
+    function automatic logic [9:0] subtract_step(input logic [9:0] code, input logic [9:0] step);
+        return code > step ? code - step : '0;
+    endfunction
+
+    function automatic logic [9:0] add_step(input logic [9:0] code, input logic [9:0] step);
+        return {1'b0, code} + {1'b0, step} > 11'd1023 ? FineTop : code + step;
+    endfunction
+
+endmodule

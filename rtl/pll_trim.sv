@@ -1,0 +1,169 @@
+// Pump trim
+
+`timescale 1ps / 1ps
+
+// With the PFD disabled the pump is forced up and then down at the calibration
+// code, and the divided cycles are counted over one window at each point. The
+// proportional gain at that code is G_cal = (up - down) / (up + down), and the
+// new code is IcpCal x GainTarget / G_cal, rounded and clamped to 1..63.
+module pll_trim #(
+    parameter logic [5:0] IcpCal     = 6'd6,
+    // Target gain G = Icp R Kv / f in units of 1/1024 (0.21)
+    parameter int         GainTarget = 215
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic        counter_idle,
+    input  logic        counter_done,
+    input  logic        counter_gate,
+    input  logic [15:0] counter_value,
+    output logic        counter_start,
+    output logic        force_up,
+    output logic        force_down,
+    output logic        done,
+    output logic [5:0]  code,
+    output logic [15:0] count_up,
+    output logic [15:0] count_down
+);
+
+    localparam int          Settle = 4;
+    localparam logic [33:0] Scale  = 34'(IcpCal) * 34'(GainTarget);
+
+    typedef enum logic [3:0] {
+        Idle, SettleUp, CountUp, MeasureUp, SettleDown, CountDown, MeasureDown, Prepare, Check, Divide, Finish
+    } phase_t;
+
+    phase_t      phase;
+    logic [2:0]  timer;
+    logic        gate_last;
+    logic [2:0]  quotient_bit;
+    logic [33:0] remainder;
+    logic [33:0] divisor;
+    logic [5:0]  quotient;
+
+    logic [16:0] sum;
+    logic [16:0] difference;
+    logic [33:0] numerator;
+
+    assign counter_start = (phase == CountUp || phase == CountDown) && counter_idle && !abort;
+
+    // Round half up: (Scale x sum + 512 x difference) / (1024 x difference)
+    assign sum        = {1'b0, count_up} + {1'b0, count_down};
+    assign difference = {1'b0, count_up} - {1'b0, count_down};
+    assign numerator  = Scale * 34'(sum) + (34'(difference) << 9);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            phase        <= Idle;
+            timer        <= '0;
+            gate_last    <= 1'b0;
+            force_up     <= 1'b0;
+            force_down   <= 1'b0;
+            done         <= 1'b0;
+            code         <= '0;
+            count_up     <= '0;
+            count_down   <= '0;
+            quotient_bit <= '0;
+            remainder    <= '0;
+            divisor      <= '0;
+            quotient     <= '0;
+        end else begin
+            done      <= 1'b0;
+            gate_last <= counter_gate;
+
+            if (abort) begin
+                phase      <= Idle;
+                force_up   <= 1'b0;
+                force_down <= 1'b0;
+            end else if (start) begin
+                phase      <= SettleUp;
+                timer      <= '0;
+                force_up   <= 1'b1;
+                force_down <= 1'b0;
+            end else begin
+                case (phase)
+                    SettleUp: begin
+                        timer <= timer + 3'd1;
+                        if (timer == 3'(Settle - 1)) phase <= CountUp;
+                    end
+
+                    CountUp: if (counter_idle) phase <= MeasureUp;
+
+                    // Turn the pump round as the up window closes, so it settles during the handshake
+                    MeasureUp: begin
+                        if (gate_last && !counter_gate) begin
+                            force_up   <= 1'b0;
+                            force_down <= 1'b1;
+                            timer      <= '0;
+                        end else if (force_down && timer != 3'(Settle)) begin
+                            timer <= timer + 3'd1;
+                        end
+                        if (counter_done) begin
+                            count_up <= counter_value;
+                            phase    <= SettleDown;
+                            if (!force_down) begin
+                                force_up   <= 1'b0;
+                                force_down <= 1'b1;
+                                timer      <= '0;
+                            end
+                        end
+                    end
+
+                    SettleDown: begin
+                        if (timer != 3'(Settle)) timer <= timer + 3'd1;
+                        else                      phase <= CountDown;
+                    end
+
+                    CountDown: if (counter_idle) phase <= MeasureDown;
+
+                    MeasureDown: if (counter_done) begin
+                        count_down <= counter_value;
+                        force_down <= 1'b0;
+                        phase      <= Prepare;
+                    end
+
+                    // Divide by restoring, one quotient bit a cycle
+                    Prepare: begin
+                        remainder    <= numerator;
+                        divisor      <= 34'(difference) << 16;
+                        quotient     <= count_up > count_down ? 6'd0 : 6'd63;
+                        quotient_bit <= 3'd5;
+                        if (count_up > count_down) phase <= Check;
+                        else                       phase <= Finish;
+                    end
+
+                    // Take the largest code when the quotient needs a seventh bit
+                    Check: begin
+                        divisor <= divisor >> 1;
+                        if (remainder >= divisor) begin
+                            quotient <= 6'd63;
+                            phase    <= Finish;
+                        end else begin
+                            phase <= Divide;
+                        end
+                    end
+
+                    Divide: begin
+                        divisor <= divisor >> 1;
+                        if (remainder >= divisor) begin
+                            remainder              <= remainder - divisor;
+                            quotient[quotient_bit] <= 1'b1;
+                        end
+                        quotient_bit <= quotient_bit - 3'd1;
+                        if (quotient_bit == '0) phase <= Finish;
+                    end
+
+                    Finish: begin
+                        code  <= quotient == '0 ? 6'd1 : quotient;
+                        done  <= 1'b1;
+                        phase <= Idle;
+                    end
+
+                    default: phase <= Idle;
+                endcase
+            end
+        end
+
+endmodule
