@@ -1,0 +1,579 @@
+// Controller sequence testbench
+
+`timescale 1ps / 1ps
+
+module tb_pll_sequencer;
+
+    localparam int  Period    = 4000;
+    localparam real BandRatio = 1.043;
+    localparam real FineLsb   = 1.0e-4;
+    localparam int  BandStep  = 430;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        psel = 1'b0;
+    logic        penable = 1'b0;
+    logic        pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0;
+    logic [31:0] prdata;
+    logic        pready;
+    logic        pslverr;
+    logic        early = 1'b0;
+    logic        div = 1'b0;
+    logic        bias_en, osc_en, pfd_en, cp_en, force_up, force_dn, oe, lock;
+    logic [4:0]  band;
+    logic [9:0]  fine;
+    logic [5:0]  icp;
+    logic [2:0]  m;
+    logic [1:0]  a;
+
+    int passed = 0;
+    int failed = 0;
+    int case_errors = 0;
+
+    pll_ctrl dut (
+        .ref_clk(clk), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+        .early, .div, .bias_en, .osc_en, .pfd_en, .cp_en, .force_up, .force_dn,
+        .band, .fine, .icp, .m, .a, .oe, .lock
+    );
+
+    `include "pll_tb_tasks.svh"
+
+    always #(Period / 2) clk = ~clk;
+
+    // Plant: ring frequency from the codes, div from its phase, and a proportional
+    // path that corrects G = icp x 10 mV x Kv/f of the phase error each cycle.
+    // band_nine is the divided frequency of band 9 at mid-scale over f_ref, at N = 16.
+    real  band_nine = 0.995;
+    real  kv_per_volt = 1.0;
+    real  pump_sign = 1.0;
+    real  disturbance = 1.0;
+    bit   dead = 1'b0;
+    real  phase_start = 0.0;
+    real  time_start = 0.0;
+    real  rate = 0.0;
+    real  phase_error = 0.0;
+    event updated;
+
+    function automatic real ring_frequency();
+        real frequency;
+        real offset;
+        frequency = 16.0 * 250.0e6 * band_nine * BandRatio ** (real'(band) - 9.0);
+        frequency = frequency * (1.0 + FineLsb * (real'(fine) - 512.0));
+        offset = 0.0;
+        if (cp_en && force_up) offset = pump_sign * real'(icp) * 10.0e-3;
+        if (cp_en && force_dn) offset = -pump_sign * real'(icp) * 10.0e-3;
+        return frequency * (1.0 + kv_per_volt * offset) * disturbance;
+    endfunction
+
+    always @(posedge clk) begin : plant
+        real phase;
+        real lead;
+        real advance;
+        phase = phase_start + rate * ($realtime - time_start);
+        lead = phase - $floor(phase);
+        if (lead > 0.5) lead = lead - 1.0;
+        phase_error = -lead;
+        early <= #50 div;
+        advance = 0.0;
+        if (osc_en && !dead) begin
+            advance = ring_frequency() / real'(4 * m + a) * Period * 1.0e-12;
+            if (pfd_en && cp_en) advance = advance - real'(icp) * 10.0e-3 * kv_per_volt * lead;
+        end
+        phase_start = phase;
+        time_start = $realtime;
+        rate = advance / Period;
+        -> updated;
+    end
+
+    // Take the half-cycles of div in order, and move an edge that falls on a
+    // reference edge 1 ps after it, so that the sampler reads the old level
+    initial begin : divider
+        real phase;
+        real next_half;
+        real last_half;
+        real delay;
+        last_half = 0.0;
+        forever begin
+            if (rate <= 0.0) begin
+                @(updated);
+            end else begin
+                next_half = last_half + 0.5;
+                phase = phase_start + rate * ($realtime - time_start);
+                delay = (next_half - phase) / rate;
+                if (delay < 1.0) delay = 1.0;
+                if (phase < next_half && $realtime + delay >= time_start + Period) begin
+                    @(updated);
+                end else begin
+                    #(delay);
+                    last_half = next_half;
+                    div = $floor(next_half) == next_half;
+                end
+            end
+        end
+    end
+
+    // Monitors
+    int  cycle = 0;
+    int  enable_cycle, osc_cycle, trim_cycle, acquire_cycle, lock_cycle;
+    int  counted_bands[$];
+    int  gate_lengths[$];
+    int  gate_length = 0;
+    int  states_seen[8];
+    int  oe_without_lock = 0;
+    int  oe_outside_acquisition = 0;
+    int  lock_outside_acquisition = 0;
+    bit  forced_oe = 1'b0;
+    logic last_oe = 1'b0, last_lock = 1'b0, last_osc = 1'b0, last_force = 1'b0, last_pfd = 1'b0, last_gate = 1'b0;
+    int  lol_events = 0;
+
+    always @(posedge clk) begin
+        cycle++;
+        states_seen[dut.sequencer.state_code[2:0]]++;
+        if (dut.counter.gate && !last_gate && dut.sequencer.state_code == 4'd2) counted_bands.push_back(band == 0 && fine == 0 ? -1 : (band == 31 && fine == 1023 ? 32 : band));
+        if (dut.counter.gate) gate_length++;
+        else if (last_gate) begin
+            gate_lengths.push_back(gate_length);
+            gate_length = 0;
+        end
+        if (osc_en && !last_osc) osc_cycle = cycle;
+        if (force_up && !last_force) trim_cycle = cycle;
+        if (pfd_en && !last_pfd) acquire_cycle = cycle;
+        if (lock && !last_lock) lock_cycle = cycle;
+        if (oe && !last_oe && !lock && !forced_oe) oe_without_lock++;
+        if (oe && !forced_oe && !(dut.sequencer.state_code == 4'd4 || dut.sequencer.state_code == 4'd5)) oe_outside_acquisition++;
+        if (lock && !(dut.sequencer.state_code == 4'd5)) lock_outside_acquisition++;
+        if (dut.sequencer.lol) lol_events++;
+        last_oe = oe;
+        last_lock = lock;
+        last_osc = osc_en;
+        last_force = force_up;
+        last_pfd = pfd_en;
+        last_gate = dut.counter.gate;
+    end
+
+    // Case set-up
+    task automatic fresh_start(input real band_nine_value);
+        band_nine = band_nine_value;
+        pump_sign = 1.0;
+        disturbance = 1.0;
+        dead = 1'b0;
+        forced_oe = 1'b0;
+        @(posedge clk);
+        #100 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+        #100 rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        write_register(8'h18, (BandStep << 16) | (8 << 4) | 6);
+        counted_bands.delete();
+        gate_lengths.delete();
+        foreach (states_seen[i]) states_seen[i] = 0;
+        oe_without_lock = 0;
+        oe_outside_acquisition = 0;
+        lock_outside_acquisition = 0;
+        lol_events = 0;
+        osc_cycle = 0;
+        trim_cycle = 0;
+        acquire_cycle = 0;
+        lock_cycle = 0;
+    endtask
+
+    task automatic start_controller(input logic [31:0] control);
+        write_register(8'h00, control);
+        enable_cycle = cycle;
+    endtask
+
+    // Wait for lock, pfd_en or force_dn
+    localparam int WatchLock    = 0;
+    localparam int WatchPfd     = 1;
+    localparam int WatchForceDn = 2;
+
+    function automatic logic watched(input int which);
+        if (which == WatchLock) return lock;
+        if (which == WatchPfd)  return pfd_en;
+        return force_dn;
+    endfunction
+
+    task automatic wait_for(input string what, input int which, input int limit);
+        int waited;
+        waited = 0;
+        while (watched(which) !== 1'b1 && waited < limit) begin
+            @(posedge clk);
+            waited++;
+        end
+        #100;
+        if (watched(which) !== 1'b1) begin
+            case_errors++;
+            $display("  %s did not rise within %0d cycles", what, limit);
+        end
+    endtask
+
+    task automatic wait_state(input int code, input int limit);
+        int waited;
+        waited = 0;
+        while (dut.sequencer.state_code != code && waited < limit) begin
+            @(posedge clk);
+            waited++;
+        end
+        #100;
+        expect_value("state", dut.sequencer.state_code, code);
+    endtask
+
+    // The nearest band by true frequency, at mid-scale
+    function automatic int nearest_band(input int ratio);
+        real best;
+        real distance;
+        int  found;
+        best = 1.0e9;
+        found = 0;
+        for (int b = 0; b < 32; b++) begin
+            distance = band_nine * BandRatio ** (real'(b) - 9.0) * 16.0 / real'(ratio) - 1.0;
+            if (distance < 0.0) distance = -distance;
+            if (distance < best) begin
+                best = distance;
+                found = b;
+            end
+        end
+        return found;
+    endfunction
+
+    // The trim's code from its counts, with the constant of the RTL (6 x 215 / 1024)
+    function automatic int trim_code(input int up, input int down);
+        real code;
+        if (up <= down) return 63;
+        code = 1290.0 / 1024.0 * real'(up + down) / real'(up - down);
+        code = $floor(code + 0.5);
+        if (code > 63.0) return 63;
+        if (code < 1.0) return 1;
+        return int'(code);
+    endfunction
+
+    function automatic string band_list();
+        string text;
+        text = "";
+        foreach (counted_bands[i]) text = {text, $sformatf(" %0d", counted_bands[i])};
+        return text;
+    endfunction
+
+    // Bands in counting order, -1 for band 0 at fine code 0 and 32 for band 31 at 1023
+    task automatic expect_bands(input string expected);
+        $display("  bands counted:%s", band_list());
+        if (band_list() != expected) begin
+            case_errors++;
+            $display("  unexpected band sequence, expected%s", expected);
+        end
+    endtask
+
+    logic [31:0] data;
+    logic [31:0] status;
+    int          up_count, down_count, held_icp, held_band, relock_start, trim_up_before;
+    bit          error;
+
+    initial begin
+        $display("pll_ctrl sequence testbench, band step %.1f%%, fine LSB %.3f%%, G = icp x 0.01", (BandRatio - 1.0) * 100.0, FineLsb * 100.0);
+        #10 rst_n = 1'b0;
+        repeat (3) @(posedge clk);
+
+        // Cold start
+        begin_case("cold start at N = 16, target 0.5% above band 9 at mid-scale");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_bands(" 16 8 12 10 9 10");
+        expect_value("band", band, 9);
+        expect_value("bias wait in cycles", osc_cycle - enable_cycle, 27);
+        read_register(8'h24, data);
+        up_count = data;
+        read_register(8'h28, data);
+        down_count = data;
+        read_register(8'h14, data);
+        $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
+        expect_value("pump code", data, trim_code(up_count, down_count));
+        expect_true("pump code within 20 to 23", data >= 20 && data <= 23);
+        expect_true("up count near 256 x 0.995 x 1.06", up_count >= 268 && up_count <= 272);
+        expect_true("down count near 256 x 0.995 x 0.94", down_count >= 238 && down_count <= 241);
+        $display("  cycles from the enable write: oscillator %0d, trim %0d, acquisition %0d, lock %0d",
+                 osc_cycle - enable_cycle, trim_cycle - enable_cycle, acquire_cycle - enable_cycle, lock_cycle - enable_cycle);
+        expect_true("acquisition within 1010 cycles of the enable write", acquire_cycle - enable_cycle <= 1010);
+        read_register(8'h08, status);
+        expect_value("STATUS.lock", status[0], 1);
+        expect_value("STATUS.cal_done", status[2], 1);
+        expect_value("STATUS.cal_fail", status[3], 0);
+        expect_value("STATUS.state", status[11:8], 5);
+        expect_value("oe", oe, 1);
+        expect_value("oe rising without lock", oe_without_lock, 0);
+        expect_value("oe high outside acquisition", oe_outside_acquisition, 0);
+        expect_value("lock outside acquisition", lock_outside_acquisition, 0);
+        expect_value("band-search windows of 64 cycles", gate_lengths[0], 64);
+        expect_value("trim windows of 256 cycles", gate_lengths[6], 256);
+        repeat (300) @(posedge clk);
+        expect_value("lock held", lock, 1);
+        expect_true("phase error within 2% of a cycle", phase_error < 0.02 && phase_error > -0.02);
+        end_case();
+
+        // Neighbour above
+        begin_case("target 0.5% below band 10 at mid-scale finds band 10");
+        fresh_start(1.005 / BandRatio);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_value("band", dut.sequencer.band_code, 10);
+        $display("  bands counted:%s", band_list());
+        end_case();
+
+        // Trim in reverse
+        begin_case("a trim whose up count falls below its down count takes pump code 63");
+        fresh_start(0.995);
+        pump_sign = -1.0;
+        start_controller(32'h1);
+        wait_for("pfd_en", WatchPfd, 2000);
+        read_register(8'h24, data);
+        up_count = data;
+        read_register(8'h28, data);
+        down_count = data;
+        read_register(8'h14, data);
+        $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
+        expect_true("up count below down count", up_count < down_count);
+        expect_value("pump code", data, 63);
+        end_case();
+
+        // Ends of the range
+        begin_case("target 2.9% below band 0 at mid-scale: band 0 after a count at fine code 0");
+        fresh_start(1.03 * BandRatio ** 9.0);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_bands(" 16 8 4 2 1 0 -1");
+        expect_value("band", band, 0);
+        end_case();
+
+        begin_case("target 6.5% below band 0 at mid-scale: cal_fail, pump off, oe low, no lock");
+        fresh_start(1.07 * BandRatio ** 9.0);
+        start_controller(32'h1);
+        wait_state(6, 2000);
+        expect_bands(" 16 8 4 2 1 0 -1");
+        repeat (500) @(posedge clk);
+        read_register(8'h08, status);
+        expect_value("STATUS.cal_fail", status[3], 1);
+        expect_value("STATUS.cal_done", status[2], 0);
+        expect_value("STATUS.state", status[11:8], 6);
+        expect_value("cp_en", cp_en, 0);
+        expect_value("pfd_en", pfd_en, 0);
+        expect_value("oe", oe, 0);
+        expect_value("lock", lock, 0);
+        expect_value("cycles in lock", states_seen[5], 0);
+        end_case();
+
+        begin_case("target 3% above band 31 at mid-scale: band 31 after a count at fine code 1023");
+        fresh_start(0.97 / BandRatio ** 22.0);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_bands(" 16 24 28 30 31 32");
+        expect_value("band", band, 31);
+        end_case();
+
+        begin_case("target 7.5% above band 31 at mid-scale: cal_fail");
+        fresh_start(0.93 / BandRatio ** 22.0);
+        start_controller(32'h1);
+        wait_state(6, 2000);
+        expect_bands(" 16 24 28 30 31 32");
+        repeat (300) @(posedge clk);
+        expect_value("cp_en", cp_en, 0);
+        expect_value("oe", oe, 0);
+        expect_value("cycles in lock", states_seen[5], 0);
+        end_case();
+
+        begin_case("a ring that never runs: every count times out and the search fails");
+        fresh_start(0.995);
+        dead = 1'b1;
+        start_controller(32'h1);
+        wait_state(6, 4000);
+        read_register(8'h20, data);
+        expect_value("COUNT", data, 0);
+        expect_value("oe", oe, 0);
+        expect_value("lock", lock, 0);
+        end_case();
+
+        // DIVN writes during calibration
+        begin_case("a DIVN write during the band search restarts it with the new ratio");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        while (counted_bands.size() < 3) @(posedge clk);
+        counted_bands.delete();
+        write_register(8'h04, 32'd18);
+        wait_for("lock", WatchLock, 4000);
+        $display("  bands counted after the write:%s", band_list());
+        expect_value("first band counted after the write", counted_bands[0], 16);
+        expect_value("counts after the write", counted_bands.size(), 6);
+        expect_value("band", band, nearest_band(18));
+        expect_value("4 M + A", 4 * m + a, 18);
+        end_case();
+
+        begin_case("a DIVN write during the trim restarts the calibration");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("force_dn", WatchForceDn, 2000);
+        repeat (50) @(posedge clk);
+        foreach (states_seen[i]) states_seen[i] = 0;
+        write_register(8'h04, 32'd15);
+        wait_for("lock", WatchLock, 4000);
+        expect_true("band search seen again", states_seen[2] > 400);
+        expect_true("trim seen again", states_seen[3] > 500);
+        expect_value("band", band, nearest_band(15));
+        read_register(8'h24, data);
+        up_count = data;
+        read_register(8'h28, data);
+        down_count = data;
+        read_register(8'h14, data);
+        expect_value("pump code from the new trim", data, trim_code(up_count, down_count));
+        end_case();
+
+        // Ratio changes in lock
+        begin_case("N from 16 to 17 in lock: no search, band step, pump code and oe held, lol low");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        held_icp = icp;
+        held_band = band;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        lol_events = 0;
+        write_register(8'h04, 32'd17);
+        relock_start = cycle;
+        @(posedge clk);
+        #100;
+        expect_value("lock just after the write", lock, 0);
+        wait_for("lock", WatchLock, 2000);
+        $display("  lock again %0d cycles after the write, band %0d to %0d", lock_cycle - relock_start, held_band, band);
+        expect_value("cycles in band search or trim", states_seen[2] + states_seen[3], 0);
+        expect_value("pump code", icp, held_icp);
+        expect_true("band stepped up", band > held_band);
+        expect_value("loss of lock events", lol_events, 0);
+        expect_value("cycles with oe low", states_seen[4] > 0 && !oe, 0);
+        expect_value("oe", oe, 1);
+        read_register(8'h08, status);
+        expect_value("STATUS.lol", status[1], 0);
+        end_case();
+
+        begin_case("N from 17 to 12 in lock: band search again without trim, pump code held");
+        held_icp = icp;
+        read_register(8'h24, data);
+        trim_up_before = data;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        oe_outside_acquisition = 0;
+        write_register(8'h04, 32'd12);
+        wait_state(2, 5);
+        expect_value("oe during the search", oe, 0);
+        wait_for("lock", WatchLock, 3000);
+        expect_true("band search seen", states_seen[2] > 400);
+        expect_value("cycles in trim", states_seen[3], 0);
+        expect_value("pump code", icp, held_icp);
+        expect_value("band", band, nearest_band(12));
+        expect_value("oe high outside acquisition", oe_outside_acquisition, 0);
+        read_register(8'h24, data);
+        expect_value("TRIMUP unchanged", data, trim_up_before);
+        end_case();
+
+        // Loss of lock
+        begin_case("a 3% frequency step in lock fires loss of lock: sticky lol, oe low, no recalibration");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        lol_events = 0;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        disturbance = 1.03;
+        repeat (200) @(posedge clk);
+        expect_value("loss of lock events", lol_events, 1);
+        expect_value("oe", oe, 0);
+        read_register(8'h08, status);
+        expect_value("STATUS.lol", status[1], 1);
+        expect_value("cycles in band search", states_seen[2], 0);
+        write_register(8'h08, 32'h2);
+        read_register(8'h08, status);
+        expect_value("STATUS.lol after write 1 to clear", status[1], 0);
+        end_case();
+
+        begin_case("loss of lock with auto_recal starts a new calibration and locks again");
+        fresh_start(0.995);
+        start_controller(32'h3);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        foreach (states_seen[i]) states_seen[i] = 0;
+        disturbance = 1.03;
+        wait_state(2, 200);
+        wait_for("lock", WatchLock, 4000);
+        expect_true("trim seen", states_seen[3] > 500);
+        expect_value("oe", oe, 1);
+        read_register(8'h08, status);
+        expect_value("STATUS.lol", status[1], 1);
+        expect_value("oe rising without lock", oe_without_lock, 0);
+        end_case();
+
+        // Settings
+        begin_case("CALCFG written in lock takes effect at the next calibration");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        gate_lengths.delete();
+        write_register(8'h18, (BandStep << 16) | (7 << 4) | 5);
+        write_register(8'h1c, 32'h0000_2570);
+        repeat (300) @(posedge clk);
+        expect_value("lock windows of 64 cycles before the next calibration", gate_lengths[1], 64);
+        write_register(8'h00, 32'h0);
+        repeat (3) @(posedge clk);
+        gate_lengths.delete();
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        expect_value("band-search windows", gate_lengths[0], 32);
+        expect_value("trim windows", gate_lengths[6], 128);
+        expect_value("lock windows", gate_lengths[gate_lengths.size() - 1], 32);
+        end_case();
+
+        // Manual mode
+        begin_case("manual mode takes the codes from BAND, FINE and ICP and holds the integral path");
+        fresh_start(0.995);
+        start_controller(32'h5);
+        wait_state(7, 40);
+        write_register(8'h0c, 32'd9);
+        write_register(8'h10, 32'd600);
+        write_register(8'h14, 32'd17);
+        repeat (100) @(posedge clk);
+        #100;
+        expect_value("band", band, 9);
+        expect_value("fine", fine, 600);
+        expect_value("icp", icp, 17);
+        expect_value("bias_en", bias_en, 1);
+        expect_value("osc_en", osc_en, 1);
+        expect_value("pfd_en", pfd_en, 1);
+        expect_value("cp_en", cp_en, 1);
+        expect_value("force_up", force_up, 0);
+        expect_value("lock", lock, 0);
+        expect_value("oe", oe, 0);
+        forced_oe = 1'b1;
+        write_register(8'h00, 32'hd);
+        expect_value("oe with force_oe", oe, 1);
+        forced_oe = 1'b0;
+        write_register(8'h00, 32'h5);
+        expect_value("oe without force_oe", oe, 0);
+        end_case();
+
+        begin_case("clearing CTRL.enable turns everything off");
+        write_register(8'h00, 32'h0);
+        @(posedge clk);
+        #100;
+        expect_value("bias_en", bias_en, 0);
+        expect_value("osc_en", osc_en, 0);
+        expect_value("pfd_en", pfd_en, 0);
+        expect_value("cp_en", cp_en, 0);
+        expect_value("oe", oe, 0);
+        expect_value("lock", lock, 0);
+        expect_value("state", dut.sequencer.state_code, 0);
+        end_case();
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1, "pll_ctrl sequence testbench failed");
+        $finish;
+    end
+
+endmodule
