@@ -26,11 +26,15 @@ module pll_band_search (
     output logic        fail
 );
 
-    localparam int         Settle       = 2;
+    // The gate reaches the div domain about two cycles later, so the ring has
+    // three cycles after a band change before the first counted edge. A new
+    // fine code takes two more cycles through the integral path.
+    localparam logic [5:0] Settle       = 6'd1;
+    localparam logic [5:0] SettleFine   = 6'd3;
     localparam int         RatioTimeout = 63;
     localparam logic [9:0] MidScale     = 10'd512;
 
-    typedef enum logic [2:0] {Idle, WaitRatio, Settling, Count, Measure} phase_t;
+    typedef enum logic [1:0] {Idle, WaitRatio, Settling, Measure} phase_t;
     typedef enum logic [1:0] {Binary, Neighbour, TopEnd, BottomEnd} step_t;
 
     phase_t      phase;
@@ -40,6 +44,7 @@ module pll_band_search (
     logic [4:0]  trial_band;
     logic [15:0] trial_count;
     logic [5:0]  timer;
+    logic [5:0]  settle;
 
     logic [15:0] target;
     logic        keep;
@@ -49,7 +54,7 @@ module pll_band_search (
     logic        end_reached;
 
     assign target        = 16'd1 << log2_window;
-    assign counter_start = phase == Count && counter_idle && !abort;
+    assign counter_start = phase == Settling && timer == settle && counter_idle && !abort && !start;
 
     // Keep a trial band that runs at or below the target
     assign keep = counter_value <= target;
@@ -71,6 +76,7 @@ module pll_band_search (
             trial_band  <= '0;
             trial_count <= '0;
             timer       <= '0;
+            settle      <= Settle;
             band        <= 5'd16;
             fine        <= MidScale;
             fine_load   <= 1'b0;
@@ -99,20 +105,19 @@ module pll_band_search (
                         timer <= timer + 6'd1;
                         if (ratio_idle || timer == 6'(RatioTimeout)) begin
                             phase <= Settling;
-                            timer <= '0;
+                            timer <= 6'd1;
                         end
                     end
 
                     Settling: begin
-                        timer <= timer + 6'd1;
-                        if (timer == 6'(Settle - 1)) phase <= Count;
+                        if (timer != settle)   timer <= timer + 6'd1;
+                        else if (counter_idle) phase <= Measure;
                     end
 
-                    Count: if (counter_idle) phase <= Measure;
-
                     Measure: if (counter_done) begin
-                        phase <= Settling;
-                        timer <= '0;
+                        phase  <= Settling;
+                        timer  <= 6'd1;
+                        settle <= Settle;
                         case (step)
                             Binary: begin
                                 if (keep) result <= band;
@@ -125,6 +130,7 @@ module pll_band_search (
                                     step      <= TopEnd;
                                     fine      <= 10'd1023;
                                     fine_load <= 1'b1;
+                                    settle    <= SettleFine;
                                 end else begin
                                     step <= Neighbour;
                                     band <= keep ? band + 5'd1 : band - 5'd1;
@@ -137,6 +143,7 @@ module pll_band_search (
                                     band      <= '0;
                                     fine      <= '0;
                                     fine_load <= 1'b1;
+                                    settle    <= SettleFine;
                                 end else begin
                                     phase     <= Idle;
                                     band      <= chosen_band;

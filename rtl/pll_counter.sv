@@ -7,7 +7,8 @@
 // so the window seen there is as long as the gate, and the count is within one
 // of the true number of divided cycles. The result returns with a toggle that
 // crosses back through two flops, and it is read only after that toggle, when
-// it has been steady for two reference cycles.
+// it has been steady for two reference cycles. Keep gate_meta and gate_sync
+// as a synchroniser pair in the flow.
 module pll_counter (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,8 +18,8 @@ module pll_counter (
     input  logic        abort,
     input  logic [3:0]  log2_window,
     output logic        idle,
-    output logic        gate,
     output logic        done,
+    output logic [15:0] value,
     output logic [15:0] count
 );
 
@@ -28,20 +29,25 @@ module pll_counter (
     typedef enum logic [1:0] {Idle, Open, Wait, Drain} phase_t;
 
     phase_t      phase;
+    logic        gate;
     logic [12:0] remaining;
     logic [5:0]  timer;
     logic        done_sync;
     logic        done_seen;
     logic        returned;
 
+    logic        gate_meta;
     logic        gate_sync;
-    logic        gate_last;
     logic [15:0] running;
     logic [15:0] result;
     logic        done_toggle;
 
     assign idle     = phase == Idle;
     assign returned = done_sync != done_seen;
+
+    // The result is valid with done, in the cycle the toggle arrives
+    assign done  = phase == Wait && !abort && (returned || timer == 6'(Timeout - 1));
+    assign value = returned ? result : '0;
 
     // Open the gate for 2^log2_window cycles, then wait for the result
     always_ff @(posedge clk or negedge rst_n)
@@ -51,10 +57,9 @@ module pll_counter (
             remaining <= '0;
             timer     <= '0;
             done_seen <= 1'b0;
-            done      <= 1'b0;
             count     <= '0;
         end else begin
-            done <= 1'b0;
+            if (done) count <= value;
             case (phase)
                 Idle: begin
                     done_seen <= done_sync;
@@ -82,10 +87,6 @@ module pll_counter (
                     if (returned || timer == 6'(Timeout - 1)) begin
                         done_seen <= done_sync;
                         phase     <= Idle;
-                        if (phase == Wait && !abort) begin
-                            done  <= 1'b1;
-                            count <= returned ? result : '0;
-                        end
                     end else if (abort) begin
                         phase <= Drain;
                     end
@@ -94,27 +95,26 @@ module pll_counter (
             endcase
         end
 
-    // Count in the div domain
-    pll_sync #(.FallingEdge(1'b1)) gate_synchroniser (
-        .clk(div), .rst_n(div_rst_n), .d(gate), .q(gate_sync)
-    );
-
+    // Count in the div domain, and close the window on the edge that
+    // takes the gate's fall out of the synchroniser
     always_ff @(negedge div or negedge div_rst_n)
         if (!div_rst_n) begin
-            gate_last   <= 1'b0;
+            gate_meta   <= 1'b0;
+            gate_sync   <= 1'b0;
             running     <= '0;
             result      <= '0;
             done_toggle <= 1'b0;
         end else begin
-            gate_last <= gate_sync;
+            gate_meta <= gate;
+            gate_sync <= gate_meta;
             if (gate_sync) begin
                 if (running != 16'hffff) running <= running + 16'd1;
-            end else begin
-                running <= '0;
-                if (gate_last) begin
-                    result      <= running;
+                if (!gate_meta) begin
+                    result      <= running != 16'hffff ? running + 16'd1 : running;
                     done_toggle <= ~done_toggle;
                 end
+            end else begin
+                running <= '0;
             end
         end
 

@@ -57,9 +57,9 @@ module pll_ctrl (
     logic        counter_abort;
     logic [3:0]  counter_log2;
     logic        counter_idle;
-    logic        counter_gate;
     logic        counter_done;
     logic [15:0] counter_value;
+    logic [15:0] last_count;
 
     logic        integral_enable;
     logic        integral_restart;
@@ -101,7 +101,7 @@ module pll_ctrl (
         .band,
         .fine           (fine_int),
         .icp,
-        .count          (counter_value),
+        .count          (last_count),
         .trim_up, .trim_down
     );
 
@@ -122,9 +122,9 @@ module pll_ctrl (
         .abort       (counter_abort),
         .log2_window (counter_log2),
         .idle        (counter_idle),
-        .gate        (counter_gate),
         .done        (counter_done),
-        .count       (counter_value)
+        .value       (counter_value),
+        .count       (last_count)
     );
 
     pll_sequencer sequencer (
@@ -141,7 +141,7 @@ module pll_ctrl (
         .lock_tolerance_setting (lock_tolerance),
         .band_write, .icp_write, .fine_write, .code_value,
         .ratio_idle,
-        .counter_idle, .counter_done, .counter_gate, .counter_value,
+        .counter_idle, .counter_done, .counter_value,
         .counter_start, .counter_abort, .counter_log2,
         .fine_int, .fine_sat, .decision, .ki_lock,
         .integral_enable, .integral_restart, .fine_init, .ki_start, .ki_floor,

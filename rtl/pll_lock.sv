@@ -2,11 +2,11 @@
 
 `timescale 1ps / 1ps
 
-// Lock is declared after a window in which the integral gain sat at its lock
-// value, the integer fine code stayed within the tolerance of its value at the
-// window's start, and the divided cycles counted over the window matched the
-// reference cycles within one. It is held while every later window matches.
-// Loss of lock is armed only while lock is declared.
+// Lock is declared once the integral gain has sat at its lock value and the
+// integer fine code has stayed within the tolerance for a whole window, and
+// the last window of divided cycles counted within one of the reference
+// cycles. Counting windows run back to back, and lock is held while each of
+// them matches. Loss of lock is armed only while lock is declared.
 module pll_lock (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,7 +20,6 @@ module pll_lock (
     input  logic        saturated,
     input  logic        counter_idle,
     input  logic        counter_done,
-    input  logic        counter_gate,
     input  logic [15:0] counter_value,
     output logic        counter_start,
     output logic        lock,
@@ -30,7 +29,8 @@ module pll_lock (
     localparam int RunLimit = 64;
 
     logic        waiting;
-    logic        steady;
+    logic        matched_last;
+    logic [12:0] steady;
     logic [9:0]  centre;
     logic [6:0]  run;
     logic        last_decision;
@@ -38,18 +38,21 @@ module pll_lock (
     logic [15:0] target;
     logic        matched;
     logic [9:0]  wander;
+    logic        settled;
     logic        run_out;
 
     assign target        = 16'd1 << log2_window;
     assign counter_start = active && !waiting && counter_idle;
     assign matched       = counter_value + 16'd1 >= target && counter_value <= target + 16'd1;
     assign wander        = fine_int > centre ? fine_int - centre : centre - fine_int;
+    assign settled       = 16'(steady) >= target;
     assign run_out       = run >= 7'(RunLimit);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             waiting       <= 1'b0;
-            steady        <= 1'b0;
+            matched_last  <= 1'b0;
+            steady        <= '0;
             centre        <= '0;
             run           <= '0;
             last_decision <= 1'b0;
@@ -59,46 +62,53 @@ module pll_lock (
             lol <= 1'b0;
 
             if (!active) begin
-                waiting <= 1'b0;
-                steady  <= 1'b0;
-                lock    <= 1'b0;
-                run     <= '0;
+                waiting      <= 1'b0;
+                matched_last <= 1'b0;
+                steady       <= '0;
+                lock         <= 1'b0;
+                run          <= '0;
             end else begin
-                // Open a window
-                if (counter_start) begin
-                    waiting <= 1'b1;
-                    steady  <= 1'b1;
-                    centre  <= fine_int;
-                end else if (waiting && counter_gate && (!ki_lock || wander > 10'(tolerance))) begin
-                    steady <= 1'b0;
+                // Time the steady run, restarting it around the present code
+                if (!ki_lock || wander > 10'(tolerance)) begin
+                    centre <= fine_int;
+                    steady <= '0;
+                end else if (!settled) begin
+                    steady <= steady + 13'd1;
                 end
 
-                // Judge the window
+                // Judge each counting window
+                if (counter_start) waiting <= 1'b1;
                 if (waiting && counter_done) begin
-                    waiting <= 1'b0;
+                    waiting      <= 1'b0;
+                    matched_last <= matched;
                     if (lock && !matched) begin
-                        lock <= 1'b0;
-                        lol  <= 1'b1;
-                    end else if (!lock && matched && steady && ki_lock) begin
-                        lock <= 1'b1;
+                        lock   <= 1'b0;
+                        lol    <= 1'b1;
+                        steady <= '0;
                     end
                 end
+
+                if (!lock && settled && matched_last) lock <= 1'b1;
 
                 // Count a same-sign run while armed
                 last_decision <= decision;
                 if (!lock || decision != last_decision) run <= 7'd1;
                 else if (!run_out)                        run <= run + 7'd1;
 
+                // Loss of lock needs fresh evidence before lock is declared again
                 if (lock && (run_out || saturated)) begin
-                    lock <= 1'b0;
-                    lol  <= 1'b1;
+                    lock         <= 1'b0;
+                    lol          <= 1'b1;
+                    matched_last <= 1'b0;
+                    steady       <= '0;
                 end
 
-                // A ratio change drops lock, disarms, and spoils the open window
+                // A ratio change drops lock, disarms, and restarts both checks
                 if (clear) begin
-                    lock   <= 1'b0;
-                    lol    <= 1'b0;
-                    steady <= 1'b0;
+                    lock         <= 1'b0;
+                    lol          <= 1'b0;
+                    matched_last <= 1'b0;
+                    steady       <= '0;
                 end
             end
         end

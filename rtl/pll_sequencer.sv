@@ -27,7 +27,6 @@ module pll_sequencer (
 
     input  logic        counter_idle,
     input  logic        counter_done,
-    input  logic        counter_gate,
     input  logic [15:0] counter_value,
     output logic        counter_start,
     output logic        counter_abort,
@@ -355,7 +354,6 @@ module pll_sequencer (
         .abort         (state == Trim && next_state != Trim),
         .counter_idle,
         .counter_done,
-        .counter_gate,
         .counter_value,
         .counter_start (trim_counter_start),
         .force_up,
@@ -378,7 +376,6 @@ module pll_sequencer (
         .saturated,
         .counter_idle,
         .counter_done,
-        .counter_gate,
         .counter_value,
         .counter_start (lock_counter_start),
         .lock,

@@ -17,7 +17,6 @@ module pll_trim #(
     input  logic        abort,
     input  logic        counter_idle,
     input  logic        counter_done,
-    input  logic        counter_gate,
     input  logic [15:0] counter_value,
     output logic        counter_start,
     output logic        force_up,
@@ -28,16 +27,15 @@ module pll_trim #(
     output logic [15:0] count_down
 );
 
-    localparam int          Settle = 4;
+    localparam int          Settle = 3;
     localparam logic [33:0] Scale  = 34'(IcpCal) * 34'(GainTarget);
 
     typedef enum logic [3:0] {
-        Idle, SettleUp, CountUp, MeasureUp, SettleDown, CountDown, MeasureDown, Prepare, Check, Divide, Finish
+        Idle, SettleUp, MeasureUp, SettleDown, MeasureDown, Prepare, Check, Divide, Finish
     } phase_t;
 
     phase_t      phase;
     logic [2:0]  timer;
-    logic        gate_last;
     logic [2:0]  quotient_bit;
     logic [33:0] remainder;
     logic [33:0] divisor;
@@ -47,7 +45,8 @@ module pll_trim #(
     logic [16:0] difference;
     logic [33:0] numerator;
 
-    assign counter_start = (phase == CountUp || phase == CountDown) && counter_idle && !abort;
+    assign counter_start = (phase == SettleUp || phase == SettleDown) && timer == 3'(Settle) && counter_idle
+                           && !abort && !start;
 
     // Round half up: (Scale x sum + 512 x difference) / (1024 x difference)
     assign sum        = {1'b0, count_up} + {1'b0, count_down};
@@ -58,7 +57,6 @@ module pll_trim #(
         if (!rst_n) begin
             phase        <= Idle;
             timer        <= '0;
-            gate_last    <= 1'b0;
             force_up     <= 1'b0;
             force_down   <= 1'b0;
             done         <= 1'b0;
@@ -71,7 +69,6 @@ module pll_trim #(
             quotient     <= '0;
         end else begin
             done      <= 1'b0;
-            gate_last <= counter_gate;
 
             if (abort) begin
                 phase      <= Idle;
@@ -85,38 +82,23 @@ module pll_trim #(
             end else begin
                 case (phase)
                     SettleUp: begin
-                        timer <= timer + 3'd1;
-                        if (timer == 3'(Settle - 1)) phase <= CountUp;
+                        if (timer != 3'(Settle)) timer <= timer + 3'd1;
+                        else if (counter_idle)    phase <= MeasureUp;
                     end
 
-                    CountUp: if (counter_idle) phase <= MeasureUp;
-
-                    // Turn the pump round as the up window closes, so it settles during the handshake
-                    MeasureUp: begin
-                        if (gate_last && !counter_gate) begin
-                            force_up   <= 1'b0;
-                            force_down <= 1'b1;
-                            timer      <= '0;
-                        end else if (force_down && timer != 3'(Settle)) begin
-                            timer <= timer + 3'd1;
-                        end
-                        if (counter_done) begin
-                            count_up <= counter_value;
-                            phase    <= SettleDown;
-                            if (!force_down) begin
-                                force_up   <= 1'b0;
-                                force_down <= 1'b1;
-                                timer      <= '0;
-                            end
-                        end
+                    // Turn the pump round once the div domain has stopped counting
+                    MeasureUp: if (counter_done) begin
+                        count_up   <= counter_value;
+                        force_up   <= 1'b0;
+                        force_down <= 1'b1;
+                        timer      <= '0;
+                        phase      <= SettleDown;
                     end
 
                     SettleDown: begin
                         if (timer != 3'(Settle)) timer <= timer + 3'd1;
-                        else                      phase <= CountDown;
+                        else if (counter_idle)    phase <= MeasureDown;
                     end
-
-                    CountDown: if (counter_idle) phase <= MeasureDown;
 
                     MeasureDown: if (counter_done) begin
                         count_down <= counter_value;

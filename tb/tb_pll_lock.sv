@@ -33,6 +33,10 @@ module tb_pll_lock;
     int failed = 0;
     int case_errors = 0;
     int lol_count = 0;
+    int lock_rises = 0;
+    logic lock_before = 1'b0;
+    int cycle = 0;
+    int start_cycle = 0;
     bit alternate = 1'b1;
 
     pll_lock dut (
@@ -40,7 +44,7 @@ module tb_pll_lock;
         .log2_window (4'd6),
         .tolerance   (4'd2),
         .ki_lock, .fine_int, .decision, .saturated,
-        .counter_idle, .counter_done, .counter_gate, .counter_value,
+        .counter_idle, .counter_done, .counter_value,
         .counter_start, .lock, .lol
     );
 
@@ -76,6 +80,9 @@ module tb_pll_lock;
 
     // Alternate the decision each cycle unless a case holds it
     always @(posedge clk) begin
+        cycle++;
+        if (lock && !lock_before) lock_rises++;
+        lock_before = lock;
         if (lol) lol_count++;
         if (alternate) decision <= #100 ~decision;
     end
@@ -99,6 +106,13 @@ module tb_pll_lock;
         if (got != want) begin
             case_errors++;
             $display("  mismatch at %0t ps: %s = %0d, expected %0d", $time, what, got, want);
+        end
+    endtask
+
+    task automatic expect_true(input string what, input bit condition);
+        if (!condition) begin
+            case_errors++;
+            $display("  failed at %0t ps: %s", $time, what);
         end
     endtask
 
@@ -155,12 +169,15 @@ module tb_pll_lock;
         expect_value("lock", lock, 0);
         end_case();
 
-        begin_case("lock after one window with the lock gain, a steady code and a matching count");
+        begin_case("lock one window after the gain reaches its lock value, with a steady code and a matching count");
         restart_detector();
-        ki_lock = 1'b1;
-        wait_windows(1);
-        wait_windows(1);
-        expect_value("lock", lock, 1);
+        wait_windows(2);
+        @(posedge clk);
+        #100 ki_lock = 1'b1;
+        start_cycle = cycle;
+        while (!lock && cycle < start_cycle + 200) @(posedge clk);
+        $display("  lock %0d cycles after the gain reached its lock value", cycle - start_cycle);
+        expect_true("lock within 64 to 66 cycles", cycle - start_cycle >= 64 && cycle - start_cycle <= 66);
         end_case();
 
         begin_case("the gain leaving its lock value inside a window keeps that window from declaring lock");
@@ -178,6 +195,8 @@ module tb_pll_lock;
         end_case();
 
         begin_case("a count within one of the window holds lock, two off does not declare it");
+        restart_detector();
+        get_lock();
         measured = Window + 1;
         wait_windows(2);
         expect_value("lock at a count of 65", lock, 1);
@@ -187,11 +206,12 @@ module tb_pll_lock;
         expect_value("loss of lock events", lol_count, 0);
         restart_detector();
         measured = Window + 2;
+        lock_rises = 0;
         wait_windows(3);
-        expect_value("lock at a count of 66", lock, 0);
+        expect_value("lock declared at a count of 66", lock_rises, 0);
         measured = Window - 2;
         wait_windows(3);
-        expect_value("lock at a count of 62", lock, 0);
+        expect_value("lock declared at a count of 62", lock_rises, 0);
         measured = Window;
         end_case();
 
@@ -265,18 +285,36 @@ module tb_pll_lock;
         expect_value("loss of lock events after lock again", lol_count, 1);
         end_case();
 
-        begin_case("a write in the middle of a window keeps that window from declaring lock");
+        begin_case("a DIVN write restarts the steady run: lock no sooner than 64 cycles later");
         restart_detector();
-        ki_lock = 1'b1;
+        get_lock();
         wait (counter_gate);
         repeat (30) @(posedge clk);
         #100 clear = 1'b1;
         @(posedge clk);
         #100 clear = 1'b0;
-        wait_windows(1);
-        expect_value("lock after the spoilt window", lock, 0);
-        wait_windows(1);
-        expect_value("lock after the next window", lock, 1);
+        start_cycle = cycle;
+        expect_value("lock after the write", lock, 0);
+        while (!lock && cycle < start_cycle + 300) @(posedge clk);
+        $display("  lock %0d cycles after the write", cycle - start_cycle);
+        expect_true("lock again 64 to 70 cycles after the write", cycle - start_cycle >= 64 && cycle - start_cycle <= 70);
+        end_case();
+
+        begin_case("a DIVN write forgets the last count: a mismatching window after it keeps lock off");
+        restart_detector();
+        get_lock();
+        wait (counter_gate);
+        repeat (2) @(posedge clk);
+        measured = Window + 3;
+        #100 clear = 1'b1;
+        @(posedge clk);
+        #100 clear = 1'b0;
+        lock_rises = 0;
+        wait_windows(2);
+        expect_value("lock declared", lock_rises, 0);
+        measured = Window;
+        wait_windows(2);
+        expect_value("lock once the counts match", lock, 1);
         end_case();
 
         begin_case("in lock a count two off fires loss of lock");

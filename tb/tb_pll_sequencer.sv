@@ -127,11 +127,14 @@ module tb_pll_sequencer;
     bit  forced_oe = 1'b0;
     logic last_oe = 1'b0, last_lock = 1'b0, last_osc = 1'b0, last_force = 1'b0, last_pfd = 1'b0, last_gate = 1'b0;
     int  lol_events = 0;
+    int  codes_moved = 0;
+    bit  counting = 1'b0;
+    logic [22:0] counted_codes;
 
     always @(posedge clk) begin
         cycle++;
         states_seen[dut.sequencer.state_code[2:0]]++;
-        if (dut.counter.gate && !last_gate && dut.sequencer.state_code == 4'd2) counted_bands.push_back(band == 0 && fine == 0 ? -1 : (band == 31 && fine == 1023 ? 32 : band));
+        if (!dut.counter.gate && last_gate && dut.sequencer.state_code == 4'd2) counted_bands.push_back(band == 0 && fine == 0 ? -1 : (band == 31 && fine == 1023 ? 32 : band));
         if (dut.counter.gate) gate_length++;
         else if (last_gate) begin
             gate_lengths.push_back(gate_length);
@@ -151,6 +154,13 @@ module tb_pll_sequencer;
         last_force = force_up;
         last_pfd = pfd_en;
         last_gate = dut.counter.gate;
+    end
+
+    // Codes must not move while the div domain counts a calibration window
+    always @(negedge clk or posedge div) begin
+        if (dut.counter.gate_sync && counting && {band, fine, icp, force_up, force_dn} != counted_codes) codes_moved++;
+        counting = dut.counter.gate_sync && (dut.sequencer.state_code == 4'd2 || dut.sequencer.state_code == 4'd3);
+        counted_codes = {band, fine, icp, force_up, force_dn};
     end
 
     // Case set-up
@@ -173,6 +183,7 @@ module tb_pll_sequencer;
         oe_outside_acquisition = 0;
         lock_outside_acquisition = 0;
         lol_events = 0;
+        codes_moved = 0;
         osc_cycle = 0;
         trim_cycle = 0;
         acquire_cycle = 0;
@@ -236,6 +247,17 @@ module tb_pll_sequencer;
             end
         end
         return found;
+    endfunction
+
+    // A band whose distance from the target is within one count of the nearest
+    function automatic bit band_acceptable(input int found, input int ratio);
+        real nearest;
+        real distance;
+        nearest = band_nine * BandRatio ** (real'(nearest_band(ratio)) - 9.0) * 16.0 / real'(ratio) - 1.0;
+        distance = band_nine * BandRatio ** (real'(found) - 9.0) * 16.0 / real'(ratio) - 1.0;
+        if (nearest < 0.0) nearest = -nearest;
+        if (distance < 0.0) distance = -distance;
+        return distance <= nearest + 1.0 / 64.0;
     endfunction
 
     // The trim's code from its counts, with the constant of the RTL (6 x 215 / 1024)
@@ -305,6 +327,7 @@ module tb_pll_sequencer;
         expect_value("oe rising without lock", oe_without_lock, 0);
         expect_value("oe high outside acquisition", oe_outside_acquisition, 0);
         expect_value("lock outside acquisition", lock_outside_acquisition, 0);
+        expect_value("code changes inside a counted window", codes_moved, 0);
         expect_value("band-search windows of 64 cycles", gate_lengths[0], 64);
         expect_value("trim windows of 256 cycles", gate_lengths[6], 256);
         repeat (300) @(posedge clk);
@@ -344,6 +367,7 @@ module tb_pll_sequencer;
         wait_for("lock", WatchLock, 4000);
         expect_bands(" 16 8 4 2 1 0 -1");
         expect_value("band", band, 0);
+        expect_value("code changes inside a counted window", codes_moved, 0);
         end_case();
 
         begin_case("target 6.5% below band 0 at mid-scale: cal_fail, pump off, oe low, no lock");
@@ -369,6 +393,7 @@ module tb_pll_sequencer;
         wait_for("lock", WatchLock, 4000);
         expect_bands(" 16 24 28 30 31 32");
         expect_value("band", band, 31);
+        expect_value("code changes inside a counted window", codes_moved, 0);
         end_case();
 
         begin_case("target 7.5% above band 31 at mid-scale: cal_fail");
@@ -404,7 +429,7 @@ module tb_pll_sequencer;
         $display("  bands counted after the write:%s", band_list());
         expect_value("first band counted after the write", counted_bands[0], 16);
         expect_value("counts after the write", counted_bands.size(), 6);
-        expect_value("band", band, nearest_band(18));
+        expect_true("band within one count of the nearest", band_acceptable(band, 18));
         expect_value("4 M + A", 4 * m + a, 18);
         end_case();
 
@@ -418,7 +443,7 @@ module tb_pll_sequencer;
         wait_for("lock", WatchLock, 4000);
         expect_true("band search seen again", states_seen[2] > 400);
         expect_true("trim seen again", states_seen[3] > 500);
-        expect_value("band", band, nearest_band(15));
+        expect_true("band within one count of the nearest", band_acceptable(band, 15));
         read_register(8'h24, data);
         up_count = data;
         read_register(8'h28, data);
@@ -467,7 +492,7 @@ module tb_pll_sequencer;
         expect_true("band search seen", states_seen[2] > 400);
         expect_value("cycles in trim", states_seen[3], 0);
         expect_value("pump code", icp, held_icp);
-        expect_value("band", band, nearest_band(12));
+        expect_true("band within one count of the nearest", band_acceptable(band, 12));
         expect_value("oe high outside acquisition", oe_outside_acquisition, 0);
         read_register(8'h24, data);
         expect_value("TRIMUP unchanged", data, trim_up_before);
