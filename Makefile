@@ -31,8 +31,10 @@ test: unit rtl gate
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-rtl:
+# Logic testbenches, lint, synthesis check and the reset test
+rtl: venv
 	bash scripts/run_rtl_tests.sh $(BUILD)/rtl
+	$(PYTHON) scripts/reset_bench.py --out $(BUILD)/reset
 
 gate: venv
 	$(PYTHON) scripts/outbuf_gate.py
