@@ -31,7 +31,7 @@ module pll_trim #(
     localparam logic [33:0] Scale  = 34'(IcpCal) * 34'(GainTarget);
 
     typedef enum logic [3:0] {
-        Idle, SettleUp, MeasureUp, SettleDown, MeasureDown, Prepare, Check, Divide, Finish
+        Idle, SettleUp, MeasureUp, SettleDown, MeasureDown, Prepare, Divide, Finish
     } phase_t;
 
     phase_t      phase;
@@ -106,25 +106,15 @@ module pll_trim #(
                         phase      <= Prepare;
                     end
 
-                    // Divide by restoring, one quotient bit a cycle
+                    // Divide by restoring, one quotient bit a cycle. A quotient of
+                    // 64 or more leaves every bit set, which is the clamp to 63.
                     Prepare: begin
                         remainder    <= numerator;
-                        divisor      <= 34'(difference) << 16;
+                        divisor      <= 34'(difference) << 15;
                         quotient     <= count_up > count_down ? 6'd0 : 6'd63;
                         quotient_bit <= 3'd5;
-                        if (count_up > count_down) phase <= Check;
+                        if (count_up > count_down) phase <= Divide;
                         else                       phase <= Finish;
-                    end
-
-                    // Take the largest code when the quotient needs a seventh bit
-                    Check: begin
-                        divisor <= divisor >> 1;
-                        if (remainder >= divisor) begin
-                            quotient <= 6'd63;
-                            phase    <= Finish;
-                        end else begin
-                            phase <= Divide;
-                        end
                     end
 
                     Divide: begin

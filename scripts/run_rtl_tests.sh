@@ -51,6 +51,7 @@ run_bench() {
 run_bench tb_pll_integral rtl/pll_integral.sv
 run_bench tb_pll_ratio rtl/pll_sync.sv rtl/pll_reset_sync.sv rtl/pll_ratio.sv
 run_bench tb_pll_lock rtl/pll_lock.sv
+run_bench tb_pll_trim rtl/pll_trim.sv
 # shellcheck disable=SC2086
 run_bench tb_pll_regs $sources
 # shellcheck disable=SC2086

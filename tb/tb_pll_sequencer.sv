@@ -163,6 +163,22 @@ module tb_pll_sequencer;
         counted_codes = {band, fine, icp, force_up, force_dn};
     end
 
+    // A band step in acquisition moves the fine code by the band step the other way
+    int       band_steps = 0;
+    int       band_step_errors = 0;
+    logic [4:0] band_before = 5'd16;
+    int       fine_before = 512;
+    always @(negedge clk) begin
+        if ((dut.sequencer.state_code == 4'd4 || dut.sequencer.state_code == 4'd5) && band != band_before) begin
+            band_steps++;
+            if (band == band_before + 5'd1 && dut.fine_int != (fine_before > BandStep ? fine_before - BandStep : 0)) band_step_errors++;
+            if (band + 5'd1 == band_before && dut.fine_int != (fine_before + BandStep > 1023 ? 1023 : fine_before + BandStep)) band_step_errors++;
+            if (band != band_before + 5'd1 && band + 5'd1 != band_before) band_step_errors++;
+        end
+        band_before = band;
+        fine_before = dut.fine_int;
+    end
+
     // Case set-up
     task automatic fresh_start(input real band_nine_value);
         band_nine = band_nine_value;
@@ -462,6 +478,8 @@ module tb_pll_sequencer;
         held_band = band;
         foreach (states_seen[i]) states_seen[i] = 0;
         lol_events = 0;
+        band_steps = 0;
+        band_step_errors = 0;
         write_register(8'h04, 32'd17);
         relock_start = cycle;
         @(posedge clk);
@@ -472,6 +490,8 @@ module tb_pll_sequencer;
         expect_value("cycles in band search or trim", states_seen[2] + states_seen[3], 0);
         expect_value("pump code", icp, held_icp);
         expect_true("band stepped up", band > held_band);
+        expect_true("band steps seen", band_steps >= 1);
+        expect_value("band steps that did not move the fine code by 430 the other way", band_step_errors, 0);
         expect_value("loss of lock events", lol_events, 0);
         expect_value("cycles with oe low", states_seen[4] > 0 && !oe, 0);
         expect_value("oe", oe, 1);
