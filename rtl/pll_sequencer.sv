@@ -65,6 +65,9 @@ module pll_sequencer (
     localparam logic [5:0] IcpCal     = 6'd6;
     localparam logic [9:0] MidScale   = 10'd512;
     localparam logic [9:0] FineTop    = 10'd1023;
+    // Cycles from the ratio handshake's end to the first decision on the new
+    // ratio at the accumulator: the divided cycle, the sampler and two flops
+    localparam logic [2:0] RatioLatency = 3'd4;
 
     typedef enum logic [3:0] {
         Off        = 4'd0,
@@ -101,6 +104,8 @@ module pll_sequencer (
     logic       step_down;
     logic       saturated;
     logic       lock_last;
+    logic       restart_pending;
+    logic [2:0] restart_timer;
 
     logic       search_start;
     logic       search_counter_start;
@@ -258,6 +263,8 @@ module pll_sequencer (
             cal_done         <= 1'b0;
             cal_fail         <= 1'b0;
             lock_last        <= 1'b0;
+            restart_pending  <= 1'b0;
+            restart_timer    <= '0;
         end else begin
             state      <= next_state;
             full       <= full_next;
@@ -308,7 +315,7 @@ module pll_sequencer (
             end else if (next_state == Acquire && state != Acquire) begin
                 integral_restart <= 1'b1;
                 fine_init        <= MidScale;
-            end else if (state == Acquire && ratio_step) begin
+            end else if (lock_active && restart_pending && restart_timer == RatioLatency) begin
                 integral_restart <= 1'b1;
                 fine_init        <= fine_int;
             end else if (lock_active && fine_sat && holdoff == '0 && (step_up || step_down)) begin
@@ -323,6 +330,19 @@ module pll_sequencer (
                 fine_init        <= code_value;
             end
             if (band_pending) band_code <= band_next;
+
+            // Restart the gain once decisions on the new ratio reach the
+            // accumulator, because earlier ones would halve it at once
+            if (!lock_active || (restart_pending && restart_timer == RatioLatency)) begin
+                restart_pending <= 1'b0;
+                restart_timer   <= '0;
+            end else if (restart_pending && ratio_idle) begin
+                restart_timer <= restart_timer + 3'd1;
+            end
+            if (state == Acquire && ratio_step) begin
+                restart_pending <= 1'b1;
+                restart_timer   <= '0;
+            end
 
             // oe rises at lock and falls on loss of lock or outside acquisition
             if (next_state != Acquire || lol) oe <= 1'b0;

@@ -305,7 +305,7 @@ module tb_pll_sequencer;
 
     logic [31:0] data;
     logic [31:0] status;
-    int          up_count, down_count, held_icp, held_band, relock_start, trim_up_before;
+    int          up_count, down_count, held_icp, held_band, relock_start, trim_up_before, fine_start;
     bit          error;
 
     initial begin
@@ -333,7 +333,11 @@ module tb_pll_sequencer;
         expect_true("down count near 256 x 0.995 x 0.94", down_count >= 238 && down_count <= 241);
         $display("  cycles from the enable write: oscillator %0d, trim %0d, acquisition %0d, lock %0d",
                  osc_cycle - enable_cycle, trim_cycle - enable_cycle, acquire_cycle - enable_cycle, lock_cycle - enable_cycle);
-        expect_true("acquisition within 1010 cycles of the enable write", acquire_cycle - enable_cycle <= 1010);
+        $display("  cycles in each state: bias wait %0d, band search %0d, trim %0d, acquisition before lock %0d",
+                 states_seen[1], states_seen[2], states_seen[3], states_seen[4]);
+        expect_value("cycles in bias wait", states_seen[1], 25);
+        expect_true("band search within 6 x 72 cycles", states_seen[2] <= 432);
+        expect_true("trim within 2 x 270 cycles", states_seen[3] <= 540);
         read_register(8'h08, status);
         expect_value("STATUS.lock", status[0], 1);
         expect_value("STATUS.cal_done", status[2], 1);
@@ -480,11 +484,16 @@ module tb_pll_sequencer;
         lol_events = 0;
         band_steps = 0;
         band_step_errors = 0;
+        fine_start = dut.fine_int;
         write_register(8'h04, 32'd17);
         relock_start = cycle;
         @(posedge clk);
         #100;
         expect_value("lock just after the write", lock, 0);
+        repeat (39) @(posedge clk);
+        #100;
+        $display("  fine code %0d to %0d in the 40 cycles after the write", fine_start, dut.fine_int);
+        expect_true("fine code up by 150 LSB or more at the acquisition gain", dut.fine_int >= fine_start + 150);
         wait_for("lock", WatchLock, 2000);
         $display("  lock again %0d cycles after the write, band %0d to %0d", lock_cycle - relock_start, held_band, band);
         expect_value("cycles in band search or trim", states_seen[2] + states_seen[3], 0);
