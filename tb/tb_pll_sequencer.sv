@@ -386,6 +386,7 @@ module tb_pll_sequencer;
         start_controller(32'h1);
         wait_for("lock", WatchLock, 4000);
         expect_bands(" 16 8 4 2 1 0 -1");
+        $display("  cycles in band search %0d", states_seen[2]);
         expect_value("band", band, 0);
         expect_value("code changes inside a counted window", codes_moved, 0);
         end_case();
