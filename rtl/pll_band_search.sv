@@ -2,12 +2,6 @@
 
 `timescale 1ps / 1ps
 
-// A binary search over the five band bits at mid-scale fine code keeps every
-// bit whose trial band counts at or below the reference count. The band next
-// to the last trial, on the side of the target, is then counted and the nearer
-// of the two kept. When the target lies beyond an end band, that band is
-// counted once more with its fine code at the end of its range, and the search
-// fails if the target is still out of reach.
 module pll_band_search (
     input  logic        clk,
     input  logic        rst_n,

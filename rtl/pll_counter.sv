@@ -2,13 +2,10 @@
 
 `timescale 1ps / 1ps
 
-// Counts falling edges of div while a gate from the reference domain is open.
-// The gate crosses into the div domain through two flops at both of its edges,
-// so the window seen there is as long as the gate, and the count is within one
-// of the true number of divided cycles. The result returns with a toggle that
-// crosses back through two flops, and it is read only after that toggle, when
-// it has been steady for two reference cycles. Keep gate_meta and gate_sync
-// as a synchroniser pair in the flow.
+// Both edges of the gate pass the same two div flops, so the counted window is
+// as long as the gate. The result is read only after its toggle has crossed
+// back, when it has been steady for two reference cycles. Keep gate_meta and
+// gate_sync together as a synchroniser in the flow.
 module pll_counter (
     input  logic        clk,
     input  logic        rst_n,

@@ -2,11 +2,6 @@
 
 `timescale 1ps / 1ps
 
-// Lock is declared once the integral gain has sat at its lock value and the
-// integer fine code has stayed within the tolerance for a whole window, and
-// the last window of divided cycles counted within one of the reference
-// cycles. Counting windows run back to back, and lock is held while each of
-// them matches. Loss of lock is armed only while lock is declared.
 module pll_lock (
     input  logic        clk,
     input  logic        rst_n,

@@ -2,10 +2,9 @@
 
 `timescale 1ps / 1ps
 
-// M and A cross to the div domain together. The pair is held steady on the
-// reference side while a request toggle crosses, and the div side loads both
-// fields on one falling edge of div, far from the swallow counter's terminal
-// count, which lies just ahead of the rising edge.
+// The pair is held on the reference side while its request toggle crosses,
+// and both fields load on one falling edge of div, away from the swallow
+// counter's terminal count just ahead of the rising edge.
 module pll_ratio #(
     parameter logic [4:0] ResetRatio = 5'd16
 ) (

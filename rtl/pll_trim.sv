@@ -2,10 +2,6 @@
 
 `timescale 1ps / 1ps
 
-// With the PFD disabled the pump is forced up and then down at the calibration
-// code, and the divided cycles are counted over one window at each point. The
-// proportional gain at that code is G_cal = (up - down) / (up + down), and the
-// new code is IcpCal x GainTarget / G_cal, rounded and clamped to 1..63.
 module pll_trim #(
     parameter logic [5:0] IcpCal     = 6'd6,
     // Target gain G = Icp R Kv / f in units of 1/1024 (0.21)

@@ -1,0 +1,243 @@
+# Logic
+
+The controller `pll_ctrl` holds the APB register block, the start-up sequencer, the frequency counter, the integral path and the lock detector. It runs on the 250 MHz reference clock, except for the frequency counter and the divider's M and A registers, which run on the falling edge of div. Every flop has an asynchronous reset to a constant, and reset is released on the second clock edge of its own domain. The design is plain synthesisable SystemVerilog, one module a file, and `rtl/pll_ctrl.f` lists the files in compile order.
+
+| File | Module | Function |
+|---|---|---|
+| pll_ctrl.sv | pll_ctrl | Top level, the two reset synchronisers and `oe = oe_locked or CTRL.force_oe` |
+| pll_regs.sv | pll_regs | APB register block |
+| pll_sequencer.sv | pll_sequencer | State machine, codes, enables, band steps, oe, calibration flags |
+| pll_band_search.sv | pll_band_search | Binary band search, neighbour count and end-of-range counts |
+| pll_trim.sv | pll_trim | Forced pump points and the pump code division |
+| pll_lock.sv | pll_lock | Lock declaration and loss of lock |
+| pll_counter.sv | pll_counter | Divided cycles over a window of reference cycles |
+| pll_ratio.sv | pll_ratio | DIVN to M and A handshake into the div domain |
+| pll_integral.sv | pll_integral | Accumulator, gain halving and sigma-delta modulator |
+| pll_sync.sv, pll_reset_sync.sv | pll_sync, pll_reset_sync | Two-flop synchroniser and reset release |
+| pll_integral_cosim.sv | pll_integral_cosim | Integral path alone with vector ports, for `d_cosim` in the loop bench |
+
+## Ports
+
+| Port | Dir | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | Reference clock, 250 MHz |
+| rst_n | in | 1 | Asynchronous reset, active low, released synchronously inside |
+| psel, penable, pwrite | in | 1 each | APB |
+| paddr | in | 8 | APB byte address |
+| pwdata | in | 32 | APB write data |
+| prdata | out | 32 | APB read data |
+| pready | out | 1 | Always high, no wait states |
+| pslverr | out | 1 | High in the access phase of a rejected transfer |
+| early | in | 1 | Sampler decision, high when div leads |
+| div | in | 1 | Divided clock |
+| bias_en, osc_en | out | 1 each | Bias and ring enables |
+| pfd_en | out | 1 | PFD enable, low holds both flops reset |
+| cp_en | out | 1 | Pump enable |
+| force_up, force_dn | out | 1 each | Pump forced for the trim (up sinks from vctl, so the ring speeds up) |
+| band | out | 5 | Coarse code, higher is faster |
+| fine | out | 10 | Fine code from the modulator, higher is faster |
+| icp | out | 6 | Pump code, Icp = icp x 1 uA |
+| m, a | out | 3, 2 | Program and swallow counts, N = 4 m + a |
+| oe | out | 1 | Output enable of the clock buffer |
+| lock | out | 1 | Lock declared |
+
+## Registers
+
+Every register is 32 bits wide at a word address. Bits not listed read 0 and ignore writes.
+
+| Offset | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 auto_recal, 2 manual, 3 force_oe | 0 | read and write |
+| 0x04 | DIVN | 4:0 n | 16 | read and write, 12 to 20 |
+| 0x08 | STATUS | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 fine_sat, 11:8 state | 0 | read, lol is write 1 to clear |
+| 0x0C | BAND | 4:0 band in use | 16 | read, write with CTRL.manual |
+| 0x10 | FINE | 9:0 integer fine code in use | 512 | read, write with CTRL.manual |
+| 0x14 | ICP | 5:0 pump code in use | 21 | read, write with CTRL.manual |
+| 0x18 | CALCFG | 3:0 log2 W_b, 7:4 log2 W_t, 25:16 band step in fine LSBs | 6, 8, 256 | read and write |
+| 0x1C | LOOPCFG | 2:0 ki while acquiring, 6:4 ki in lock, 11:8 log2 lock window, 15:12 lock tolerance | 0, 7, 6, 2 | read and write |
+| 0x20 | COUNT | 15:0 last count of any window | 0 | read |
+| 0x24 | TRIMUP | 15:0 count with the pump forced up | 0 | read |
+| 0x28 | TRIMDN | 15:0 count with the pump forced down | 0 | read |
+
+The two ki fields are right shifts of 8 LSB a cycle, so 0 is 8 LSB and 7 is 1/16 LSB. The log2 fields are clamped to 2..12 when they are taken. PSLVERR answers a DIVN write of any 32-bit value outside 12 to 20 (that value is not taken) and any transfer to an address outside the map or off a word boundary (a read of such an address returns 0). Writes to STATUS other than the lol bit, and to COUNT, TRIMUP and TRIMDN, are ignored without an error. Read data is captured in the setup phase.
+
+The STATUS state field reads 0 off, 1 bias wait, 2 band search, 3 trim, 4 acquisition, 5 locked, 6 calibration failed and 7 manual.
+
+CALCFG and LOOPCFG are copied into the sequencer at the start of every band search, so a write takes effect at the next calibration. Set the band step from the DCO's measured band step before you enable the PLL. Its reset value of 256 LSB is a placeholder.
+
+## Start-up
+
+To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer then runs the following steps.
+
+1. Bias wait. bias_en rises and the sequencer waits 25 cycles (100 ns).
+2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle, a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule.
+3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by a six-cycle division.
+4. Acquisition. The PFD and the pump (at the trimmed code) are enabled, the integral path starts from fine code 512 at the acquisition gain, and cal_done is set.
+5. Lock. Lock is declared, and oe rises, once the gain has reached its lock value and the integer fine code has stayed within the lock tolerance of one value for a whole lock window, provided that the last counting window matched its length within one. Counting windows of the lock length run back to back in acquisition.
+
+The trim sets the code from G_cal = (up - down) / (up + down), which is Icp R Kv/f at code 6. It equals (up - down) / (2 x count) with count taken as the mean of the two counts, so the spread of the ring's speed at the calibration point cancels:
+
+code = round(6 x 0.21 / G_cal), clamped to 1..63
+
+The RTL uses 6 x 215/1024 = 1.2598 for 6 x 0.21 and rounds halves up. Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
+
+A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
+
+The timing below was measured in `tb_pll_sequencer` at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
+
+| Step | Cycles, measured | Plan |
+|---|---|---|
+| CTRL write to bias_en | 2 | |
+| Bias wait | 25 | 25 |
+| Band search, six counts, with the ratio handshake | 417 | 432 (6 x 72) |
+| Band search with the seventh count | 485 | |
+| Trim | 537 | 528 (2 x 264) |
+| CTRL write to acquisition | 981 (3.92 us) | 985 (3.94 us) |
+| Acquisition to lock declared | 225 (0.90 us) | 137 (0.55 us), without a lock window |
+
+Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after the gain reaches 1/16 LSB, and in this plant lock came 66 cycles after it. The plan's cold-start budget of 4.49 us ends with the acquisition and holds no lock window.
+
+## Ratio changes
+
+The DIVN value passes to m and a through a handshake (DR-18). The pair is held on the reference side while a request toggle crosses into the div domain through two flops on the falling edge of div. Both fields then load on one falling edge of div, and an acknowledge toggle returns through two flops on ref. The swallow counter reads m and a at its terminal count, just ahead of the rising edge of div, so the fields have been steady for at least the high time of div (34% of its period at N = 15). A write that arrives while a pair is in flight is sent once the acknowledge returns. The handshake needs a running div, so a write made while the ring is off completes once the band search starts.
+
+| State when DIVN is written | Effect |
+|---|---|
+| Off, bias wait, manual | The value is taken and reaches m and a once div runs |
+| Band search, trim | The calibration restarts from the band search with the new N (DR-08) |
+| Acquisition or locked, N changed by one or not at all | Lock is dropped and loss of lock disarmed. The pump code, band and oe are held. The integral gain restarts at its acquisition value once the handshake has ended and 4 more cycles have passed, so that decisions on the new ratio reach the accumulator first |
+| Acquisition or locked, N changed by more than one | A band search runs again without a trim, holding the pump code (DR-05, DR-13), and oe stays low until lock |
+| Calibration failed | A new calibration with trim starts |
+
+Whenever the fine code saturates in acquisition, the band steps by one toward the target and the fine code moves by the CALCFG band step the other way, clamped to 0..1023. Both codes change on the same edge, the integral gain restarts at its acquisition value, and further saturation is ignored for 3 cycles. When no band is left, the saturation shows in STATUS.fine_sat and, while lock is declared, is a loss of lock.
+
+In the testbench plant a change from N = 16 to 17 in lock stepped band 9 to 10 and declared lock again 298 cycles after the write, with no band search and no loss of lock.
+
+## Loss of lock
+
+Loss of lock is armed only while lock is declared (DR-07). It fires on a run of 64 equal decisions, on a saturated fine code with no band left, and on a counting window that misses its length by more than one (DR-13). It lowers lock and oe and sets the sticky STATUS.lol. With CTRL.auto_recal set, a new calibration with trim starts. Without it, acquisition goes on, and lock can be declared again with fresh evidence, which raises oe again. A DIVN write drops lock without firing loss of lock and disarms it until lock is declared again.
+
+## Other modes
+
+With CTRL.manual set, the sequencer goes to the manual state after the bias wait, or at once from any other running state. Bias, ring, PFD and pump are enabled, the codes come from BAND, FINE and ICP, the integral path holds its code, and lock is never declared. Clearing CTRL.manual starts a calibration with trim.
+
+CTRL.force_oe raises oe in any state. Clearing CTRL.enable turns every enable off at the next cycle and drops lock and oe, and the codes keep their values.
+
+## Frequency counter
+
+The counter opens a gate on ref for exactly 2^log2 cycles. The gate crosses into the div domain through two flops, and divided cycles are counted on the falling edge of div while the synchronised gate is high. Because both edges of the gate pass the same two flops, the count is within one of the divided cycles in the window. The div side closes the window on the edge that takes the gate's fall, stores the count and toggles a flag. The flag returns through two flops on ref, and the count is read in the cycle the flag arrives, by which time it has been steady for two reference cycles. A result that has not returned 32 cycles after the gate closed reads 0, so a stopped ring gives zero counts and a failed band search. The sequencer aborts a window in flight when it changes state, and the counter then waits for that window's flag before it opens a new one.
+
+## Integral path
+
+The integral path turns the sampler's decisions into the DCO fine code. It contains a retiming stage for `early`, a 16-bit accumulator (10 integer and 6 fractional bits) whose gain halves at every sign change of the decisions (DR-02), and a first-order sigma-delta modulator that dithers the fine LSB with the fraction.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | Reference clock |
+| rst_n | in | 1 | Asynchronous reset, active low, released synchronously to clk |
+| enable | in | 1 | The accumulator steps while high. While low the code and the gain hold, and the modulator keeps dithering |
+| early | in | 1 | Sampler decision. 1 (div leads) steps the code down, 0 steps it up |
+| fine_init | in | 10 | Code loaded in reset and on restart |
+| ki_start | in | 3 | Gain after reset or restart, as a right shift of 8 LSB |
+| ki_floor | in | 3 | Lock gain, the shift at which the halving stops (7 is 1/16 LSB) |
+| restart | in | 1 | One-cycle pulse that loads fine_init and sets the gain back to ki_start |
+| fine | out | 10 | Dithered code to the DCO |
+| fine_int | out | 10 | Integer part of the accumulator |
+| ki_lock | out | 1 | High while the gain shift is at or past ki_floor |
+| fine_sat | out | 1 | High after an update that was clipped at 0 or at 1023 + 63/64 |
+| decision | out | 1 | The retimed decision that the accumulator takes next |
+
+`early` is taken on the falling edge of ref, which leaves about 2 ns of setup and hold from the edge that moves it whatever insertion delay the clock tree adds (DR-23). It then passes one register on the rising edge, so a decision made at rising edge k moves the accumulator at edge k+2, the latency that the loop design assumes. A decision that changes after the falling edge waits one more cycle. The gain is kept in units of 1/64 LSB and starts at 512 >> ki_start. Every sign change of the retimed decisions halves it until the shift reaches ki_floor, so the sequence from a cold start is 8, 4, 2, 1, 1/2, 1/4, 1/8 and 1/16 LSB. The step taken on the edge that sees a sign change already uses the halved gain. The first decision after reset or restart never counts as a change.
+
+The accumulator saturates at 0 and at 65535 and never wraps. The modulator adds the fraction to its error register on every edge, and its carry is added to the integer part to form `fine`. With a held code the sum of `fine` over 64 cycles equals the accumulator in units of 1/64 LSB. At an integer part of 1023 with the carry set, `fine` holds 1023 instead of wrapping. In reset every register takes a constant, and `fine` and `fine_int` show `fine_init` through a multiplexer until the first edge after release loads it.
+
+## Co-simulation in ngspice
+
+The loop bench runs `pll_integral` inside the transistor deck through the XSPICE `d_cosim` model with Icarus (`simulation="ivlng"`). `rtl/pll_integral_cosim.sv` wraps it with one input vector and one output vector, because Verilator's `vlnggen` reorders scalar ports. The Icarus shim maps the first node inside a `d_cosim` bracket to the top bit of the vector, so you list the nodes in the order of the concatenation. The wrapper ties ki_floor to 7 and leaves `decision` open, so its pins and its behaviour are those of the integral path before the controller was added.
+
+| Vector | Bits, first node first |
+|---|---|
+| pins_in[17:0] | clk, rst_n, enable, early, restart, ki_start[2] down to ki_start[0], fine_init[9] down to fine_init[0] |
+| pins_out[21:0] | fine[9] down to fine[0], fine_int[9] down to fine_int[0], ki_lock, fine_sat |
+
+Build the VVP file into a folder of your choice with `scripts/build_cosim.sh BUILD_DIR`, which runs `iverilog -g2012 -s pll_integral_cosim -o BUILD_DIR/pll_integral_cosim.vvp rtl/pll_integral.sv rtl/pll_integral_cosim.sv`. The model and instance lines are:
+
+```
+.model integral d_cosim simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4p
+Aintegral [clk_d rst_d enable_d early_d restart_d kistart2_d kistart1_d kistart0_d
++ init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d]
++ [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d] integral
+```
+
+ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library folder, so the model needs no `lib_args`. Every SystemVerilog file carries `` `timescale 1ps / 1ps``, because the shim advances VVP in ticks of the time unit.
+
+| Element | Setting | Reason |
+|---|---|---|
+| adc_bridge into the logic | Threshold vdd/2, delay 3.3 ps | Comparator at mid-supply with a buffer's delay |
+| d_cosim | delay 60.4 ps | Clock to QN of DFFHQNx1 in the kit's TT Liberty is 50 to 65 ps at 20 ps of clock slew and 0.7 to 2.9 fF of load |
+| dac_bridge out of the logic | 0 to vdd, 15 ps edges | Edge of a small driver |
+
+`benches/behavioural/cosim_integral.sp` runs the wrapper for 1 us with `early` changing 100 ps after each rising edge. When the deck was added (commit 3e147d7, on the first integral path with rising-edge retiming and no ki_start pins), it was run at tt for 1 us at a maximum step of 1 ps, and all seven figures equalled their hand values: fine_int_down 512, fine_int_up 552, ki_lock_up 0, fine_int_final 559, fine_average 559.875, ki_lock_final 1, fine_sat_final 0. That run cost 452.8 s of user and 28.4 s of system CPU, and the same deck without `d_cosim` 468.6 s and 3.3 s, so `d_cosim` adds about 0.1 s a reference cycle. The deck has not been run since the ki_start pins were added or since the retiming moved to the falling edge. Its `early` changes 100 ps after the rising edge, where the latency is two cycles with either retiming, so the same figures are expected.
+
+## Verification
+
+`make rtl` runs `scripts/run_rtl_tests.sh`, which compiles and runs every testbench below in Icarus, lints both top levels with Verilator (`-Wall`, with empty pin connections allowed) and synthesises `pll_ctrl` with Yosys (`read_slang`, `synth`, `check -assert`). The script fails on a compile error or warning, a missing summary line, any failed case, a lint warning, a slang error or warning, or any latch cell. It then runs the reset test. Each testbench prints its cases as it runs and ends with `N passed, M failed`.
+
+| Testbench | What it checks | Result |
+|---|---|---|
+| tb_pll_integral | Reset value, sign and 8 LSB steps, two-cycle latency, a decision taken on the falling edge and one that changes 1 ps before a rising edge, gain halving to 1/16 LSB and to a ki_floor of 4, sigma-delta average over 64 cycles, saturation at both ends without wrap, ki_start, restart, hold, asynchronous reset, no unknown output | 15 passed |
+| tb_pll_ratio | Reset ratio, 80 writes between 15 and 16 at phases swept across the divided cycle, with a behavioural pulse-swallow divider that reads m and a at its terminal count through wires of 50 to 1000 ps: no mixed load, every divided cycle 15 or 16, handshake within 6 cycles; writes on consecutive cycles; a write while div is stopped | 4 passed (1699 terminal counts) |
+| tb_pll_lock | No lock above the lock gain; lock 64 to 66 cycles after the lock gain; a gain dip or 3 LSB of wander restarts the window, 2 LSB does not; counts of 63 and 65 hold lock, 62 and 66 never declare it; before lock a run of 200 and a saturated code do nothing; in lock a run of 63 passes and 64 fires; a DIVN write drops lock, disarms, restarts the steady run and forgets the last count; a count two off and a saturated code fire in lock | 13 passed |
+| tb_pll_trim | Codes for known counts (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 258/254 and 60000/59999 give 63), counts in the reverse order or equal give 63, one window forced up and one forced down with 3 settling cycles each, abort | 6 passed |
+| tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). Cold start: bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 240 giving code 21, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles, oe only at lock. Target 0.5% below band 10; a reversed pump giving 63; both ends of the range reached and missed (cal_fail, pump off, oe low, no lock); a ring that never runs; DIVN writes during the search and the trim; N 16 to 17 in lock (band step by exactly 430 LSB, pump code and oe held, no loss of lock, gain at 8 LSB); N 17 to 12 (search without trim); loss of lock with and without auto_recal, write 1 to clear; CALCFG and LOOPCFG taking effect at the next calibration; manual mode; disable | 17 passed |
+
+Each testbench was also run against altered copies of the RTL, and each alteration failed at least one case. The alterations were, for the integral path, the rising-edge retiming of the first design; for the handshake, m and a driven from the reference-side registers (13 mixed loads); for the lock detector, run limits of 63 and 65, loss of lock armed before lock, a tolerance off by one, a count window of two, no gain check inside the window, no count check, and a DIVN write that keeps lock, the last count or the steady run; for the trim, truncation instead of rounding, a gain target of 0.23, 2 settling cycles and swapped counts; for the sequence, the band search comparing the count with the wrong sign, the neighbour on the wrong side, the farther band kept, no end count at the top, a trim after a ratio jump, oe at cal_done, auto_recal ignored, a band step that keeps the fine code or moves the band a cycle early, a DIVN write during the search ignored, a search after every ratio change, a bias wait of 20 and the pump left on after a failed search; and for the registers, DIVN limits of 11 and 21, the upper DIVN bits ignored, no error for an unmapped address, manual writes always taken, PSLVERR outside the access phase and a write to clear lol ignored.
+
+The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbench `tb/tb_pll_reset.sv`). It drives every input, asserts reset at 1 ps with both clocks running, in the middle of a calibration, and with div stopped and an APB read of an unmapped address under way, and reads all 68 output bits at 21 points in reset and after release. It prints `unknown_outputs`, the number of output bits that were x or z at any point, for the row reset_unknown. The script fails when Icarus is missing, the compile fails, vvp fails or its log lacks the completion line or holds inconsistent counts. Its tests in `tests/test_reset_bench.py` read known logs and run the bench on the design and on a copy whose `prdata` has no reset value, which gives exactly 32.
+
+| Run | Command | Result | CPU |
+|---|---|---|---|
+| RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh build/rtl` | all 64 cases passed, no lint warning, 4129 generic cells with 524 flops (46 on falling edges), no latch | 9.9 s |
+| Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.18 (1.8 s with signoff) |
+| Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 0.9 s |
+
+All three were run at commit 40f4045. The reset bench has no transistor corner, so it states `no_corners`.
+
+## What was not run
+
+No ngspice run was made with this RTL: neither the `d_cosim` deck nor the loop bench. The controller has not run against the project's model; the plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. The cocotb bench around the model comes later. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
+
+## Design failures
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first integral testbench read 0 for `fine` in reset and counted unknown outputs on every cycle | The reset came from a declaration initialiser, which gives no falling edge, and `$isunknown` of a concatenation is always true in Icarus 13 | Reset asserted 10 ps into the run, and the unknown check uses the reduction XOR or bit-by-bit tests |
+| A probe deck with `rst_n` high from time 0 left every output unknown (the code read 511.5) | The shim's own 0 on the input and the deck's high level merge at time 0, so no reset edge is seen | The bench holds `rst_n` low until 9 ns |
+| The 1 us `d_cosim` deck aborted at 242.078 ns with `Timestep too small` | An output event landed within rounding of a 1 ps time step | Delays of 3.3 ps and 60.4 ps |
+| The retiming flop sampled `early` on the edge that changes it (DR-23) | The decision changes 22 ps after the rising edge of ref | Retimed on the falling edge, then one rising-edge register to keep two cycles of latency |
+| The first calibration took 1008 cycles against the plan's 985 | Two settling cycles a count, a registered hand-over of the count and one div edge too many before the flag | One settling cycle, the count handed over in the cycle its flag arrives, the flag toggled on the edge that closes the window: 981 cycles |
+| The trim counted the last divided cycle of its up window with the pump already turned round (found by the testbench's check of the codes inside counted windows) | The pump was turned round when the reference-side gate closed, while the div domain counts up to two more edges | The pump turns round once the up count has returned, then settles 3 cycles |
+| Counts at the end of the range began before the new fine code reached the DCO, after the settling was cut to one cycle | A fine code passes two registers on its way out | Three settling cycles for the counts that change the fine code |
+| Lock came 284 cycles into acquisition in the testbench plant | Stability and count were judged over the same window, so the window in flight when the gain reached its lock value was lost | A steady run that restarts when broken, with the last completed count: 225 cycles, lock one window after the lock gain |
+| After loss of lock the detector declared lock again on the next cycle | The steady run and the last count from before the loss were kept | Loss of lock clears both |
+| After a DIVN step of one the gain fell to 4 LSB at once, and the slew ran at half speed (116 instead of 232 LSB in 40 cycles) | The integral path restarted at the write, and the alternating decisions from before the new ratio took effect counted as a sign change | The restart waits for the handshake and 4 more cycles: relock in 298 instead of 356 cycles in the testbench plant |
+| The first sequence testbench counted 62, 39 and 30 divided cycles in 64-cycle windows in lock | The testbench's div generator skipped an edge that fell within 0.5 ps of a reference edge | Half-cycles taken in order, an edge on a reference edge moved 1 ps after it |
+
+## Notes on Icarus 13
+
+- `inside`, unpacked structs, `foreach` over a literal and `ref` task ports are not supported. The testbenches use comparisons, parallel arrays, plain loops and selector arguments.
+- A `case` on a string argument compares garbage and floods the log with `%cmp/u operand width mismatch`.
+- A queue argument given an assignment pattern crashes vvp with a segmentation fault before the first output. The sequence testbench compares band lists as strings.
+- `fork ... join_none` in an automatic task gives every forked process the last call's arguments. The sequence testbench's divider is one process that waits for its next half-cycle or for the plant's update.
+- `wait` on a queue's size never wakes. Poll it on the clock instead.
+- `$isunknown` of a concatenation is true inside an `if`. Test each bit with `=== 1'bx` and `=== 1'bz`.
+
+## Notes on d_cosim
+
+- `d_cosim` opens the `sim_args` file relative to the working directory of ngspice, not the folder of the deck. When the file is missing, the log shows `Unable to open input file` and two warnings about mismatched input and output counts, and the run goes on with every output at 0 and exit status 0. Fail the bench on that line.
+- At time 0 `d_cosim` sets every output to 0, and the Verilog values reach the bridges one `delay` later. The operating point is therefore solved with a fine code of 0 whatever `fine_init` is.
+- The shim writes 0 to every Verilog input when VVP starts, and the levels of the deck at time 0 are applied on top of that before VVP runs. Hold `rst_n` low at time 0, or at least over one clock edge.
+- The model is called on every accepted time step and hands control to the VVP thread and back each time, so its cost grows with the number of time steps, not with the activity of the logic.
+- An XSPICE delay that is a whole number of maximum time steps can abort the run. Keep every bridge and gate delay off multiples of the maximum step.
