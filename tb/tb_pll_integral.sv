@@ -45,27 +45,7 @@ module tb_pll_integral;
             dither_misses++;
     end
 
-    task automatic begin_case(input string name);
-        case_errors = 0;
-        $display("case: %s", name);
-    endtask
-
-    task automatic end_case();
-        if (case_errors == 0) begin
-            passed++;
-            $display("  pass");
-        end else begin
-            failed++;
-            $display("  FAIL (%0d mismatches)", case_errors);
-        end
-    endtask
-
-    task automatic expect_value(input string what, input int got, input int want);
-        if (got != want) begin
-            case_errors++;
-            $display("  mismatch at %0t ps: %s = %0d, expected %0d", $time, what, got, want);
-        end
-    endtask
+    `include "pll_tb_cases.svh"
 
     // Move to just after the next rising edge, where a sampler flop would change early
     task automatic next_cycle();

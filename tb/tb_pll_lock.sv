@@ -87,34 +87,7 @@ module tb_pll_lock;
         if (alternate) decision <= #100 ~decision;
     end
 
-    task automatic begin_case(input string name);
-        case_errors = 0;
-        $display("case: %s", name);
-    endtask
-
-    task automatic end_case();
-        if (case_errors == 0) begin
-            passed++;
-            $display("  pass");
-        end else begin
-            failed++;
-            $display("  FAIL (%0d mismatches)", case_errors);
-        end
-    endtask
-
-    task automatic expect_value(input string what, input int got, input int want);
-        if (got != want) begin
-            case_errors++;
-            $display("  mismatch at %0t ps: %s = %0d, expected %0d", $time, what, got, want);
-        end
-    endtask
-
-    task automatic expect_true(input string what, input bit condition);
-        if (!condition) begin
-            case_errors++;
-            $display("  failed at %0t ps: %s", $time, what);
-        end
-    endtask
+    `include "pll_tb_cases.svh"
 
     // Wait for a number of whole windows to be judged
     task automatic wait_windows(input int count);

@@ -37,7 +37,8 @@ module tb_pll_regs;
         .band, .fine, .icp, .m, .a, .oe, .lock
     );
 
-    `include "pll_tb_tasks.svh"
+    `include "pll_tb_cases.svh"
+    `include "pll_tb_apb.svh"
 
     always #(Period / 2) clk = ~clk;
     always #(DivPeriod / 2) div = ~div;

@@ -83,27 +83,7 @@ module tb_pll_trim;
         endcase
     end
 
-    task automatic begin_case(input string name);
-        case_errors = 0;
-        $display("case: %s", name);
-    endtask
-
-    task automatic end_case();
-        if (case_errors == 0) begin
-            passed++;
-            $display("  pass");
-        end else begin
-            failed++;
-            $display("  FAIL (%0d mismatches)", case_errors);
-        end
-    endtask
-
-    task automatic expect_value(input string what, input int got, input int want);
-        if (got != want) begin
-            case_errors++;
-            $display("  mismatch at %0t ps: %s = %0d, expected %0d", $time, what, got, want);
-        end
-    endtask
+    `include "pll_tb_cases.svh"
 
     // One trim with the given counts, expecting the given code
     task automatic trim(input int up, input int down, input int expected);

@@ -1,36 +1,7 @@
-// Testbench tasks for the controller
+// Testbench APB tasks
 
 // The including module declares clk, psel, penable, pwrite, paddr, pwdata,
-// prdata, pready and pslverr, and the counters passed, failed and case_errors.
-
-task automatic begin_case(input string name);
-    case_errors = 0;
-    $display("case: %s", name);
-endtask
-
-task automatic end_case();
-    if (case_errors == 0) begin
-        passed++;
-        $display("  pass");
-    end else begin
-        failed++;
-        $display("  FAIL (%0d mismatches)", case_errors);
-    end
-endtask
-
-task automatic expect_value(input string what, input longint got, input longint want);
-    if (got != want) begin
-        case_errors++;
-        $display("  mismatch at %0t ps: %s = %0d (0x%0h), expected %0d (0x%0h)", $time, what, got, got, want, want);
-    end
-endtask
-
-task automatic expect_true(input string what, input bit condition);
-    if (!condition) begin
-        case_errors++;
-        $display("  failed at %0t ps: %s", $time, what);
-    end
-endtask
+// prdata, pready, pslverr and case_errors.
 
 // One APB transfer, starting just after a rising edge
 task automatic apb_transfer(input bit write, input logic [7:0] address, input logic [31:0] data,
