@@ -91,6 +91,7 @@ module pll_band_search (
                 band      <= 5'd16;
                 fine      <= MidScale;
                 fine_load <= 1'b1;
+                settle    <= SettleFine;
                 timer     <= '0;
             end else begin
                 case (phase)

@@ -81,6 +81,8 @@ code = round(6 x 0.21 / G_cal), clamped to 1..63
 
 The RTL uses 6 x 215/1024 = 1.2598 for 6 x 0.21 and rounds halves up. Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
 
+The first count of a search settles for 3 cycles, like the counts described next, because the search starts by loading fine code 512.
+
 A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
 The timing below was measured in `tb_pll_sequencer` at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
@@ -89,11 +91,11 @@ The timing below was measured in `tb_pll_sequencer` at N = 16, with the target 0
 |---|---|---|
 | CTRL write to bias_en | 2 | |
 | Bias wait | 25 | 25 |
-| Band search, six counts, with the ratio handshake | 417 | 432 (6 x 72) |
-| Band search with the seventh count | 485 | |
+| Band search, six counts, with the ratio handshake | 418 | 432 (6 x 72) |
+| Band search with the seventh count | 486 | |
 | Trim | 537 | 528 (2 x 264) |
-| CTRL write to acquisition | 981 (3.92 us) | 985 (3.94 us) |
-| Acquisition to lock declared | 225 (0.90 us) | 137 (0.55 us), without a lock window |
+| CTRL write to acquisition | 982 (3.93 us) | 985 (3.94 us) |
+| Acquisition to lock declared | 213 (0.85 us) | 137 (0.55 us), without a lock window |
 
 Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after the gain reaches 1/16 LSB, and in this plant lock came 66 cycles after it. The plan's cold-start budget of 4.49 us ends with the acquisition and holds no lock window.
 
@@ -217,12 +219,13 @@ No ngspice run was made with this RTL: neither the `d_cosim` deck nor the loop b
 | A probe deck with `rst_n` high from time 0 left every output unknown (the code read 511.5) | The shim's own 0 on the input and the deck's high level merge at time 0, so no reset edge is seen | The bench holds `rst_n` low until 9 ns |
 | The 1 us `d_cosim` deck aborted at 242.078 ns with `Timestep too small` | An output event landed within rounding of a 1 ps time step | Delays of 3.3 ps and 60.4 ps |
 | The retiming flop sampled `early` on the edge that changes it (DR-23) | The decision changes 22 ps after the rising edge of ref | Retimed on the falling edge, then one rising-edge register to keep two cycles of latency |
-| The first calibration took 1008 cycles against the plan's 985 | Two settling cycles a count, a registered hand-over of the count and one div edge too many before the flag | One settling cycle, the count handed over in the cycle its flag arrives, the flag toggled on the edge that closes the window: 981 cycles |
+| The first calibration took 1008 cycles against the plan's 985 | Two settling cycles a count, a registered hand-over of the count and one div edge too many before the flag | One settling cycle, the count handed over in the cycle its flag arrives, the flag toggled on the edge that closes the window: 982 cycles |
 | The trim counted the last divided cycle of its up window with the pump already turned round (found by the testbench's check of the codes inside counted windows) | The pump was turned round when the reference-side gate closed, while the div domain counts up to two more edges | The pump turns round once the up count has returned, then settles 3 cycles |
 | Counts at the end of the range began before the new fine code reached the DCO, after the settling was cut to one cycle | A fine code passes two registers on its way out | Three settling cycles for the counts that change the fine code |
-| Lock came 284 cycles into acquisition in the testbench plant | Stability and count were judged over the same window, so the window in flight when the gain reached its lock value was lost | A steady run that restarts when broken, with the last completed count: 225 cycles, lock one window after the lock gain |
+| Lock came 284 cycles into acquisition in the testbench plant | Stability and count were judged over the same window, so the window in flight when the gain reached its lock value was lost | A steady run that restarts when broken, with the last completed count: lock one window after the lock gain, 213 to 225 cycles into acquisition |
 | After loss of lock the detector declared lock again on the next cycle | The steady run and the last count from before the loss were kept | Loss of lock clears both |
 | After a DIVN step of one the gain fell to 4 LSB at once, and the slew ran at half speed (116 instead of 232 LSB in 40 cycles) | The integral path restarted at the write, and the alternating decisions from before the new ratio took effect counted as a sign change | The restart waits for the handshake and 4 more cycles: relock in 298 instead of 356 cycles in the testbench plant |
+| A restarted band search kept the settling length of the count before it, and its first count settled for one cycle after a new fine code (found by reading the code) | The settling length was set only when a count ended | The start sets the longer settling, because it loads fine code 512 |
 | The first sequence testbench counted 62, 39 and 30 divided cycles in 64-cycle windows in lock | The testbench's div generator skipped an edge that fell within 0.5 ps of a reference edge | Half-cycles taken in order, an edge on a reference edge moved 1 ps after it |
 
 ## Notes on Icarus 13
