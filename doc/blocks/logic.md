@@ -201,11 +201,11 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 
 | Run | Command | Result | CPU |
 |---|---|---|---|
-| RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh build/rtl` | all 64 cases passed, no lint warning, 4129 generic cells with 524 flops (46 on falling edges), no latch | 8.8 s |
-| Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.17 (1.7 s with signoff) |
+| RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh build/rtl` | all 64 cases passed, no lint warning, 4108 generic cells with 524 flops (46 on falling edges), no latch | 9.4 s |
+| Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.20 (1.9 s with signoff) |
 | Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 1.4 s |
 
-All three were run at commit 9c6c779. The reset bench has no transistor corner, so it states `no_corners`.
+All three were run at commit 3330d6f. The reset bench has no transistor corner, so it states `no_corners`.
 
 ## What was not run
 
