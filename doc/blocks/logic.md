@@ -189,13 +189,22 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | Testbench | What it checks | Result |
 |---|---|---|
 | tb_pll_integral | Reset value, sign and 8 LSB steps, two-cycle latency, a decision taken on the falling edge and one that changes 1 ps before a rising edge, gain halving to 1/16 LSB and to a ki_floor of 4, sigma-delta average over 64 cycles, saturation at both ends without wrap, ki_start, restart, hold, asynchronous reset, no unknown output | 15 passed |
-| tb_pll_ratio | Reset ratio, 80 writes between 15 and 16 at phases swept across the divided cycle, with a behavioural pulse-swallow divider that reads m and a at its terminal count through wires of 50 to 1000 ps: no mixed load, every divided cycle 15 or 16, handshake within 6 cycles; writes on consecutive cycles; a write while div is stopped | 4 passed (1699 terminal counts) |
-| tb_pll_lock | No lock above the lock gain; lock 64 to 66 cycles after the lock gain; a gain dip or 3 LSB of wander restarts the window, 2 LSB does not; counts of 63 and 65 hold lock, 62 and 66 never declare it; before lock a run of 200 and a saturated code do nothing; in lock a run of 63 passes and 64 fires; a DIVN write drops lock, disarms, restarts the steady run and forgets the last count; a count two off and a saturated code fire in lock | 13 passed |
+| tb_pll_ratio | Reset ratio. 80 writes between 15 and 16 at phases swept across the divided cycle, with a behavioural pulse-swallow divider that reads m and a at its terminal count through wires of 50 to 1000 ps, giving no mixed load, no divided cycle other than 15 or 16 and a handshake within 6 cycles. Writes on consecutive cycles. A write while div is stopped | 4 passed (1699 terminal counts) |
+| tb_pll_lock | No lock above the lock gain. Lock 64 to 66 cycles after the lock gain. A gain dip or 3 LSB of wander restarts the window, and 2 LSB does not. Counts of 63 and 65 hold lock, and 62 and 66 never declare it. Before lock a run of 200 and a saturated code do nothing. In lock a run of 63 passes and one of 64 fires. A DIVN write drops lock, disarms, restarts the steady run and forgets the last count. A count two off and a saturated code fire in lock | 13 passed |
 | tb_pll_trim | Codes for known counts (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 258/254 and 60000/59999 give 63), counts in the reverse order or equal give 63, one window forced up and one forced down with 3 settling cycles each, abort | 6 passed |
 | tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
-| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). Cold start: bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 21, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles, oe only at lock. Target 0.5% below band 10; a reversed pump giving 63; both ends of the range reached and missed (cal_fail, pump off, oe low, no lock); a ring that never runs; DIVN writes during the search and the trim; N 16 to 17 in lock (band step by exactly 430 LSB, pump code and oe held, no loss of lock, gain at 8 LSB); N 17 to 12 (search without trim); loss of lock with and without auto_recal, write 1 to clear; CALCFG and LOOPCFG taking effect at the next calibration; manual mode; disable | 17 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 21, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump giving 63. Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration. Manual mode. Disable | 17 passed |
 
-Each testbench was also run against altered copies of the RTL, and each alteration failed at least one case. The alterations were, for the integral path, the rising-edge retiming of the first design; for the handshake, m and a driven from the reference-side registers (13 mixed loads); for the lock detector, run limits of 63 and 65, loss of lock armed before lock, a tolerance off by one, a count window of two, no gain check inside the window, no count check, and a DIVN write that keeps lock, the last count or the steady run; for the trim, truncation instead of rounding, a gain target of 0.23, 2 settling cycles and swapped counts; for the sequence, the band search comparing the count with the wrong sign, the neighbour on the wrong side, the farther band kept, no end count at the top, a trim after a ratio jump, oe at cal_done, auto_recal ignored, a band step that keeps the fine code or moves the band a cycle early, a DIVN write during the search ignored, a search after every ratio change, a bias wait of 20 and the pump left on after a failed search; and for the registers, DIVN limits of 11 and 21, the upper DIVN bits ignored, no error for an unmapped address, manual writes always taken, PSLVERR outside the access phase and a write to clear lol ignored.
+Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case.
+
+| Testbench | Alterations caught |
+|---|---|
+| tb_pll_integral | The rising-edge retiming of the first design |
+| tb_pll_ratio | m and a driven straight from the reference-side registers (13 mixed loads) |
+| tb_pll_lock | Run limits of 63 and 65, loss of lock armed before lock, a tolerance off by one, a count window of two, no gain check inside the window, no count check, a missed count that fires nothing, and a DIVN write that keeps lock, the last count or the steady run |
+| tb_pll_trim | Truncation instead of rounding, a gain target of 0.23, 2 settling cycles, swapped counts |
+| tb_pll_sequencer | The band search comparing the count with the wrong sign, the neighbour counted on the wrong side, the farther band kept, no end count at the top, a trim after a ratio jump, oe raised at cal_done, auto_recal ignored, a band step that keeps the fine code or moves the band a cycle early, a DIVN write during the search ignored, a search after every ratio change, a bias wait of 20, the pump left on after a failed search, the gain restarted right after a DIVN write, a write to clear lol ignored |
+| tb_pll_regs | DIVN limits of 11 and 21, the upper DIVN bits ignored, no error for an unmapped address, manual writes taken outside manual mode, PSLVERR outside the access phase |
 
 The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbench `tb/tb_pll_reset.sv`). It drives every input, asserts reset at 1 ps with both clocks running, in the middle of a calibration, and with div stopped and an APB read of an unmapped address under way, and reads all 68 output bits at 21 points in reset and after release. It prints `unknown_outputs`, the number of output bits that were x or z at any point, for the row reset_unknown. The script fails when Icarus is missing, the compile fails, vvp fails or its log lacks the completion line or holds inconsistent counts. Its tests in `tests/test_reset_bench.py` read known logs and run the bench on the design and on a copy whose `prdata` has no reset value, which gives exactly 32.
 
@@ -209,7 +218,7 @@ All three were run at commit 3330d6f. The reset bench has no transistor corner, 
 
 ## What was not run
 
-No ngspice run was made with this RTL: neither the `d_cosim` deck nor the loop bench. The controller has not run against the project's model; the plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. The cocotb bench around the model comes later. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
+No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop bench. The controller has not run against the project's model. The plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. The cocotb bench around the model comes later. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
 
 ## Design failures
 
