@@ -70,8 +70,8 @@ CALCFG and LOOPCFG are copied into the sequencer at the start of every band sear
 To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer then runs the following steps.
 
 1. Bias wait. bias_en rises and the sequencer waits 25 cycles (100 ns).
-2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle, a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule.
-3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by a six-cycle division.
+2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule.
+3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by an eight-cycle division.
 4. Acquisition. The PFD and the pump (at the trimmed code) are enabled, the integral path starts from fine code 512 at the acquisition gain, and cal_done is set.
 5. Lock. Lock is declared, and oe rises, once the gain has reached its lock value and the integer fine code has stayed within the lock tolerance of one value for a whole lock window, provided that the last counting window matched its length within one. Counting windows of the lock length run back to back in acquisition.
 
@@ -80,8 +80,6 @@ The trim sets the code from G_cal = (up - down) / (up + down), which is Icp R Kv
 code = round(6 x 0.21 / G_cal), clamped to 1..63
 
 The RTL uses 6 x 215/1024 = 1.2598 for 6 x 0.21 and rounds halves up. Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
-
-The first count of a search settles for 3 cycles, like the counts described next, because the search starts by loading fine code 512.
 
 A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
