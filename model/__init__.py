@@ -1,0 +1,1 @@
+# z-domain loop model of the hybrid PLL

@@ -1,0 +1,507 @@
+# Block benches and the model's fit at one corner
+
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import parameters as parameter_file
+from .network import REFERENCE_HZ
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches" / "model"
+sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+FINE_TOP = 1023
+# Fine codes held back to check the fit of the fine bank
+SHAPE_CHECKS = (255, 511)
+# vctl offsets from rest: Kv/f in three bands, steps there and back for the header's delay, and the
+# ring's curve over the pump's compliance in one band
+KV_OFFSETS = (-0.02, 0.02)
+HEADER_OFFSETS = (0.0, -0.02, 0.0, 0.02, 0.0)
+PAIRS = ((0.0, -0.02), (-0.02, 0.0), (0.0, 0.02), (0.02, 0.0))
+CURVE_OFFSETS = (-0.08, -0.04, 0.04, 0.08)
+# Transitions of the generated decks, kept off whole picoseconds so that no breakpoint lands within
+# rounding of a time step
+CODE_EDGE = 15.3e-12
+VCTL_EDGE = 10.3e-12
+SHIFT = 0.37e-12
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# Netlist
+
+def ports(netlist, name):
+    """Port names of a subcircuit in a netlist, continuation lines included."""
+    text = Path(netlist).read_text()
+    found = re.search(rf"(?im)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", text)
+    if not found:
+        raise FitError(f"{netlist} holds no subcircuit {name}")
+    return found.group(1).replace("\n+", " ").split()
+
+
+def band_bits(dco_ports):
+    bands = sorted(int(port[4:]) for port in dco_ports if re.fullmatch(r"band\d+", port))
+    fines = sorted(int(port[4:]) for port in dco_ports if re.fullmatch(r"fine\d+", port))
+    if not bands or bands != list(range(len(bands))):
+        raise FitError(f"the DCO's band ports are not band0 up to bandN: {dco_ports}")
+    if fines != list(range(10)):
+        raise FitError(f"the DCO does not have fine0 to fine9: {dco_ports}")
+    missing = {"vctl", "en", "out", "vdd", "vss"} - set(dco_ports)
+    if missing:
+        raise FitError(f"the DCO lacks the ports {sorted(missing)}")
+    return len(bands)
+
+
+def dco_instance(dco_ports, name, nets):
+    """An instance line of the DCO with each port on the net that nets names (port name by default)."""
+    return f"{name} " + " ".join(nets.get(port, port) for port in dco_ports) + " dco"
+
+
+# Runs
+
+class Runner:
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(header, self.folder / "header.spice")
+        shutil.copyfile(netlist, self.folder / "cells.spice")
+        self.runs = 0
+
+    def deck(self, name, text=None):
+        """Run a committed deck of benches/model, or a generated one, and return its log."""
+        if text is None:
+            text = (BENCHES / f"{name}.sp").read_text()
+        self.runs += 1
+        print(f"fit: running {name}", flush=True)
+        try:
+            return spice.run(text, self.folder, name, minutes=20)
+        except spice.SimulationError as error:
+            raise FitError(str(error)) from None
+
+
+def _lines(log, tag, fields):
+    rows = []
+    for line in log.splitlines():
+        words = line.split()
+        if words and words[0] == tag:
+            if len(words) != fields + 1:
+                raise FitError(f"unreadable line: {line!r}")
+            rows.append(words[1:])
+    if not rows:
+        raise FitError(f"the log holds no {tag} lines")
+    return rows
+
+
+def _value(log, name):
+    found = spice.measures(log)
+    if name not in found or not math.isfinite(found[name]):
+        raise FitError(f"the log holds no value of {name}")
+    return found[name]
+
+
+# Pump, bias and loop filter
+
+def fit_pump(log):
+    """Up and down currents against code, and their change with vctl, from the pump_dc lines."""
+    readings = {}
+    for code, offset, mode, current in _lines(log, "pump", 4):
+        try:
+            readings[(int(code), int(offset), mode)] = float(current)
+        except ValueError:
+            raise FitError(f"unreadable pump line: {code} {offset} {mode} {current}") from None
+
+    def currents(code, offset):
+        try:
+            idle, up, down = (readings[(code, offset, mode)] for mode in ("idle", "up", "dn"))
+        except KeyError:
+            raise FitError(f"the pump bench lacks code {code} at {offset} mV") from None
+        # ngspice's source current is positive into the source: up sinks, so it pulls the reading down
+        return idle - up, down - idle
+
+    codes = sorted({code for code, offset, _ in readings if offset == 0})
+    table = [currents(code, 0) for code in codes]
+    for code, (up, down) in zip(codes, table):
+        if not (0 < up < 1e-3 and 0 < down < 1e-3):
+            raise FitError(f"the pump gives no current of the right sign at code {code} (up {up:.3e}, down {down:.3e} A)")
+    slope_codes = sorted({code for code, offset, _ in readings if offset != 0})
+    slopes = {"up": [], "down": []}
+    for code in slope_codes:
+        low, high, middle = currents(code, -80), currents(code, 80), currents(code, 0)
+        for index, key in enumerate(("up", "down")):
+            slopes[key].append((high[index] - low[index]) / (0.16 * middle[index]))
+    return {"codes": codes, "up_a": [up for up, _ in table], "down_a": [down for _, down in table],
+            "slope_codes": slope_codes, "up_slope_per_v": slopes["up"], "down_slope_per_v": slopes["down"]}
+
+
+def fit_network(log):
+    """R and C2 as the pump's output sees them: R from the admittance at 1 MHz, C from it at 100 MHz."""
+    points = []
+    for frequency, real, imaginary in _lines(log, "impedance", 3):
+        try:
+            points.append((float(frequency), complex(float(real), float(imaginary))))
+        except ValueError:
+            raise FitError(f"unreadable impedance line: {frequency} {real} {imaginary}") from None
+    admittance = {frequency: 1 / impedance for frequency, impedance in points if impedance != 0}
+    for wanted in (1e6, 1e8):
+        if wanted not in admittance:
+            raise FitError(f"the admittance at {wanted:.0e} Hz is missing")
+    conductance = admittance[1e6].real
+    capacitance = admittance[1e8].imag / (2 * math.pi * 1e8)
+    if conductance <= 0 or capacitance <= 0:
+        raise FitError("the loop filter reads no positive R or C")
+    spread = {f"{frequency:.0e}": admittance[frequency].imag / (2 * math.pi * frequency) for frequency in sorted(admittance)}
+    return {"resistance_ohm": 1 / conductance, "capacitance_f": capacitance, "capacitance_by_hz": spread}
+
+
+def fit_sampler(log):
+    """Switching skews (div edge less ref edge at the pins) after a lag and after a lead decision."""
+    found = {}
+    for condition, leading, lagging, offset in _lines(log, "sampler_switch", 4):
+        try:
+            condition, leading, lagging, offset = map(float, (condition, leading, lagging, offset))
+        except ValueError:
+            raise FitError("unreadable sampler_switch line") from None
+        # The bisection starts at -7.9 and +10.3 ps; a bound that never moved means no switching point
+        if leading <= -7.8e-12 or lagging >= 10.2e-12:
+            raise FitError(f"the sampler gives no switching point between -7.9 and +10.3 ps (previous decision "
+                           f"{'lag' if condition > 0 else 'lead'})")
+        found["after_lag_s" if condition > 0 else "after_lead_s"] = (leading + lagging) / 2 + offset
+    if set(found) != {"after_lag_s", "after_lead_s"}:
+        raise FitError("the sampler bench lacks a previous-decision case")
+    return found
+
+
+# DCO
+
+def dco_deck(dco_ports, steps, vcm, vdd, stop, step):
+    """A transient that walks the DCO through steps: (band, fine, vctl offset, start, end) each."""
+    bits = band_bits(dco_ports)
+    lines = ["DCO codes and vctl steps for the model fit", ".include header.spice", ".include cells.spice",
+             ".options method=trap", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0",
+             "Ven en_src vss pwl(0 0 20.3p 0 35.6p {vdd})", "Ren en_src en 1k"]
+
+    def wave(levels, edge):
+        points = [(0.0, levels[0])]
+        for index in range(1, len(steps)):
+            if levels[index] != levels[index - 1]:
+                moment = steps[index][3]
+                points += [(moment, levels[index - 1]), (moment + edge, levels[index])]
+        return "pwl(" + " ".join(f"{time:.6e} {level:.6g}" for time, level in points) + ")"
+
+    for bit in range(bits):
+        levels = [vdd * (band >> bit & 1) for band, *_ in steps]
+        lines += [f"Vband{bit} band{bit}_src vss {wave(levels, CODE_EDGE)}", f"Rband{bit} band{bit}_src band{bit} 1k"]
+    for bit in range(10):
+        levels = [vdd * (fine >> bit & 1) for _, fine, *_ in steps]
+        lines += [f"Vfine{bit} fine{bit}_src vss {wave(levels, CODE_EDGE)}", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
+    lines += [f"Vctl vctl_src vss {wave([vcm + offset for _, _, offset, *_ in steps], VCTL_EDGE)}", "Rctl vctl_src vctl 100"]
+    lines.append(dco_instance(dco_ports, "Xdco", {}))
+    lines += ["* load of the clock buffer's first stage",
+              "Nload1p load1 out vdd vdd pmos_rvt l=20n nfin=3", "Nload1n load1 out vss vss nmos_rvt l=20n nfin=3",
+              "Nload2p load2 out vdd vdd pmos_rvt l=20n nfin=6", "Nload2n load2 out vss vss nmos_rvt l=20n nfin=6",
+              "Cw_load1 load1 vss {0.15f*wire}", "Cw_load2 load2 vss {0.15f*wire}",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {step:.3g} {stop:.6e} 0 {step:.3g}", "wrdata dco_wave.txt v(out)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def schedule(points, period, start=0.15e-9, band_settle=2e-9):
+    """Start and end of each point's window, and its settling time, for points of (band, fine, offset,
+    settle cycles, measured cycles). A band change settles for band_settle at least, because the nodes
+    behind the opened band switches drift back through their bleed resistors."""
+    steps = []
+    moment = start
+    last = None
+    for band, fine, offset, settle, count in points:
+        estimate = period(band, fine)
+        wait = estimate * settle
+        if last is not None and band != last:
+            wait = max(wait, band_settle)
+        length = wait + 1.1 * estimate * count
+        steps.append((band, fine, offset, moment, moment + length, wait))
+        moment += length
+        last = band
+    return steps
+
+
+def edge_lines(steps, edges, least=4):
+    """(intercept, period, global index of the first edge) of each step, from its edges after settling."""
+    lines = []
+    for band, fine, offset, begin, end, settle in steps:
+        inside = np.nonzero((edges > begin + settle) & (edges < end))[0]
+        if inside.size < least:
+            raise FitError(f"band {band}, fine {fine}, {offset * 1e3:+.0f} mV: {inside.size} edges in its window")
+        slope, intercept = np.polyfit(inside.astype(float), edges[inside], 1)
+        lines.append((intercept, slope, int(inside[0])))
+    return lines
+
+
+def read_edges(folder, vdd):
+    table = measure.read_table(Path(folder) / "dco_wave.txt", ["time", "v(out)"])
+    late = table["time"] > 0.1e-9
+    level = (np.max(table["v(out)"][late]) + np.min(table["v(out)"][late])) / 2
+    return measure.crossings(table["time"], table["v(out)"], level)
+
+
+def linear_value(share, curvature):
+    """Inverse of parameters.shape: the linear code value that switches a share of the span."""
+    if abs(curvature) < 1e-12:
+        return share
+    return (-(1 - curvature) + math.sqrt((1 - curvature) ** 2 + 4 * curvature * share)) / (2 * curvature)
+
+
+def fit_bank(empty, full, groups):
+    """Weights and curvature of a binary bank from the period with no bit set, with all set, and with each
+    group of bits set alone: {group: period}. Returns (span, curvature, {group: weight}).
+
+    The single groups add up to less than the whole bank, and the curvature is the one that makes their
+    linear values add up to exactly one.
+    """
+    span = empty - full
+    if span <= 0:
+        raise FitError("the bank does not speed the ring up")
+    shares = {group: (empty - period) / span for group, period in groups.items()}
+    if any(not 0 < share < 1 for share in shares.values()):
+        raise FitError(f"a bit of the bank moves the period outside its span: {shares}")
+
+    def excess(curvature):
+        return sum(linear_value(share, curvature) for share in shares.values()) - 1
+
+    low, high = -0.9, 0.9
+    if excess(low) > 0 or excess(high) < 0:
+        raise FitError("no curvature below 0.9 makes the bank's bits add up")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    curvature = (low + high) / 2
+    return span, curvature, {group: linear_value(share, curvature) for group, share in shares.items()}
+
+
+def fine_groups(bits=10):
+    """Codes that set each group of fine bits alone: the four low bits together, then each bit."""
+    return {15: (0, 1, 2, 3), **{1 << bit: (bit,) for bit in range(4, bits)}}
+
+
+def fit_dco(bits, shape_band, values, checks, kv, curve):
+    """Parameters of the DCO from measured periods.
+
+    values: {band: {fine: period}} at rest; checks: [(band, fine, period)] held back; kv: {band: (rest,
+    down, up)} periods at the Kv offsets; curve: {offset: period} in the shape band.
+    """
+    top = (1 << bits) - 1
+
+    # Fine bank, from one band
+    periods = values[shape_band]
+    _, fine_curvature, found = fit_bank(periods[0], periods[FINE_TOP], {code: periods[code] for code in fine_groups()})
+    weights = [0.0] * 10
+    for code, members in fine_groups().items():
+        for bit in members:
+            weights[bit] = found[code] * (1 << bit) / code if len(members) > 1 else found[code]
+    weights = [weight / sum(weights) for weight in weights]
+
+    # Band bank, from fine code 0
+    zero = {band: fine_periods[0] for band, fine_periods in values.items() if 0 in fine_periods}
+    singles = {1 << bit: zero[1 << bit] for bit in range(bits)}
+    band_span, band_curvature, found = fit_bank(zero[0], zero[top], singles)
+    band_weights = [found[1 << bit] for bit in range(bits)]
+
+    # Fine span against the band's period, from the bands measured at both ends
+    measured = [{"band": band, "period0_s": periods_[0], "span_s": periods_[0] - periods_[FINE_TOP]}
+                for band, periods_ in sorted(values.items()) if 0 in periods_ and FINE_TOP in periods_]
+    if len(measured) < 3:
+        raise FitError("the span fit needs three bands measured at fine 0 and 1023")
+    anchors = [entry["period0_s"] for entry in measured]
+    span_fit = np.polyfit(anchors, [entry["span_s"] for entry in measured], min(2, len(measured) - 1))[::-1]
+    span_fit = list(span_fit) + [0.0] * (3 - len(span_fit))
+
+    dco = {"band_bits": bits, "period0_s": zero[0], "band_span_s": band_span, "band_weights": band_weights,
+           "band_curvature": band_curvature, "span_fit": [float(value) for value in span_fit],
+           "measured_bands": measured, "fine_weights": weights, "fine_curvature": fine_curvature,
+           "shape_band": shape_band, "shape_period_s": values[shape_band][0]}
+
+    # Kv/f in three bands, and the curve against vctl in the shape band
+    kvf_periods, kvf_values = [], []
+    for band in sorted(kv, key=lambda key: values[key][0]):
+        rest, down, up = kv[band]
+        kvf_periods.append(values[band][0])
+        kvf_values.append((1 / down - 1 / up) / ((KV_OFFSETS[1] - KV_OFFSETS[0]) / rest))
+    offsets = sorted(curve)
+    dco |= {"kvf_periods_s": kvf_periods, "kvf_per_v": kvf_values, "vctl_offsets_v": offsets,
+            "vctl_shares": [curve[0.0] / curve[offset] - 1 for offset in offsets]}
+
+    # Check the fit against the points it did not use
+    misses = []
+    for band, fine, period in checks:
+        anchor, span = parameter_file.band_values(dco, band)
+        linear = sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1)
+        predicted = anchor - span * parameter_file.shape(linear, fine_curvature)
+        misses.append({"band": band, "fine": fine, "frequency_miss_pct": (period / predicted - 1) * 100})
+    dco["check"] = {"points": misses, "worst_pct": worst_miss(misses)}
+    return dco
+
+
+def worst_miss(misses):
+    """Largest frequency miss of the check points, either sign, in %."""
+    if not misses:
+        raise FitError("the DCO fit has no check point")
+    return max(abs(miss["frequency_miss_pct"]) for miss in misses)
+
+
+def dco_plan(bits, estimate, target_hz=5e9):
+    """The points of the main DCO run, a band at a time: (band, fine, offset, settle cycles, measured cycles)."""
+    top, middle = (1 << bits) - 1, 1 << (bits - 1)
+    shape_band = min(range(top + 1), key=lambda band: abs(estimate(band, 512) - 1 / target_hz))
+    singles = [1 << bit for bit in range(bits)]
+    spare = [band for band in (middle - 1, middle + middle // 2 + 1) if band not in singles + [0, top, shape_band]]
+    points = []
+    for band in sorted(set([0, top, shape_band] + singles + spare)):
+        if band in spare:
+            points.append((band, 512, 0.0, 2, 8))
+            continue
+        points.append((band, 0, 0.0, 2, 8))
+        if band in (0, middle, top, shape_band):
+            points.append((band, FINE_TOP, 0.0, 2, 8))
+        if band == shape_band:
+            points += [(band, code, 0.0, 2, 10) for code in list(fine_groups())[:-1] + list(SHAPE_CHECKS)]
+            points += [(band, 512, offset, 2, 8) for offset in HEADER_OFFSETS]
+            points += [(band, 512, offset, 2, 8) for offset in CURVE_OFFSETS]
+        elif band in (0, top):
+            points += [(band, 512, offset, 2, 8) for offset in (0.0,) + KV_OFFSETS]
+    return points, shape_band, spare
+
+
+def header_delay(steps, lines, band):
+    """Delay from a vctl step at the source to the ring's change of frequency, from the crossing of the
+    edge-time lines fitted before and after each step. The crossing level sits at a fixed voltage while the
+    ring's swing follows vctl, which shifts the edges by a step of its own sign, so each step down is
+    averaged with the step back up."""
+    delays = []
+    for index in range(1, len(steps)):
+        before, after = steps[index - 1], steps[index]
+        if after[0] != band or before[:2] != after[:2] or (before[2], after[2]) not in PAIRS:
+            continue
+        (a1, p1, _), (a2, p2, _) = lines[index - 1], lines[index]
+        crossing = (a2 - a1) / (p1 - p2)
+        delays.append(a1 + p1 * crossing - (after[3] + VCTL_EDGE / 2))
+    if len(delays) != len(PAIRS):
+        raise FitError("the run lacks a vctl step that the header's delay needs")
+    return float(np.mean(delays)), delays
+
+
+def measure_dco(runner, dco_ports, vcm, vdd, step):
+    bits = band_bits(dco_ports)
+    top = (1 << bits) - 1
+
+    # Scout the slowest and fastest codes, to size the windows of the main run
+    scout = [(0, 0, 0.0, 2, 4), (top, FINE_TOP, 0.0, 2, 6), (top, 0, 0.0, 2, 6)]
+    guesses = {(0, 0): 0.8e-9, (top, FINE_TOP): 0.25e-9, (top, 0): 0.3e-9}
+    steps = schedule(scout, lambda band, fine: guesses[(band, fine)], band_settle=0)
+    runner.deck("dco_scout", dco_deck(dco_ports, steps, vcm, vdd, steps[-1][4], step))
+    lines = edge_lines(steps, read_edges(runner.folder, vdd), least=3)
+    slow, fast, fast0 = (slope for _, slope, _ in lines)
+
+    def estimate(band, fine):
+        return slow * (fast0 / slow) ** (band / top) * (fast / fast0) ** (fine / FINE_TOP)
+
+    # Walk the bands, the fine bank and vctl in one run
+    points, shape_band, spare = dco_plan(bits, estimate)
+    steps = schedule(points, estimate)
+    runner.deck("dco_fit", dco_deck(dco_ports, steps, vcm, vdd, steps[-1][4], step))
+    lines = edge_lines(steps, read_edges(runner.folder, vdd))
+    table = [{"band": band, "fine": fine, "vctl_offset_v": offset, "period_s": period}
+             for (band, fine, offset, *_), (_, period, _) in zip(steps, lines)]
+    (runner.folder / "dco_points.json").write_text(json.dumps(table, indent=1) + "\n")
+
+    values, checks, kv, curve = {}, [], {}, {}
+    for row in table:
+        band, fine, offset, period = row["band"], row["fine"], row["vctl_offset_v"], row["period_s"]
+        if offset == 0 and fine == 512 and band in (0, top, shape_band):
+            kv.setdefault(band, [period, None, None])
+            values.setdefault(band, {}).setdefault(512, period)
+            if band == shape_band:
+                curve.setdefault(0.0, period)
+        elif offset == 0 and ((band in spare and fine == 512) or (band == shape_band and fine in SHAPE_CHECKS)):
+            checks.append((band, fine, period))
+        elif offset == 0:
+            values.setdefault(band, {})[fine] = period
+        if offset in KV_OFFSETS and band in kv and kv[band][1 if offset < 0 else 2] is None:
+            kv[band][1 if offset < 0 else 2] = period
+        if band == shape_band and offset in CURVE_OFFSETS + KV_OFFSETS:
+            curve.setdefault(offset, period)
+    dco = fit_dco(bits, shape_band, values, checks, kv, curve)
+    tau, delays = header_delay(steps, lines, shape_band)
+    return dco, tau, delays
+
+
+# Whole fit
+
+def fit(header, netlist, folder, corner, step=2e-12):
+    """Measure the blocks at one corner and return the model's parameters (also written to parameters.json)."""
+    runner = Runner(folder, header, netlist)
+    dco_ports = ports(netlist, "dco")
+    bits = band_bits(dco_ports)
+    tied = {port: ("vss" if port.startswith("band") or port.startswith("fine") or port == "en" else port) for port in dco_ports}
+    tied["fine9"] = tied[f"band{bits - 1}"] = "vdd"
+    (runner.folder / "dco_tied.spice").write_text(
+        "* DCO with mid-scale codes and the ring stopped, as the load of vctl\n"
+        ".subckt dco_tied vctl vdd vss\n" + dco_instance(dco_ports, "Xdco", tied) + "\n.ends dco_tied\n")
+    vdd = corner["vdd"]
+
+    # Bias, pump, loop filter and sampler
+    log = runner.deck("bias_start")
+    bias = {"vcm_v": _value(log, "bias_vcm_v"), "settle_s": _value(log, "bias_settle_ns") * 1e-9}
+    pump = fit_pump(runner.deck("pump_dc"))
+    network = fit_network(runner.deck("network_ac"))
+    sampler = fit_sampler(runner.deck("sampler"))
+
+    # Ring
+    dco, tau, delays = measure_dco(runner, dco_ports, bias["vcm_v"], vdd, step)
+    network |= {"header_tau_s": max(0.0, tau), "header_delays_s": delays}
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    parameters = {"reference_hz": REFERENCE_HZ, "corner": corner, "step_s": step, "runs": runner.runs,
+                  "cpu_s": used.ru_utime + used.ru_stime, "bias": bias, "pump": pump, "network": network,
+                  "dco": dco, "sampler": sampler}
+    parameter_file.save(parameters, runner.folder / "parameters.json")
+    return parameters
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the loop model to block benches at one corner")
+    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
+    parser.add_argument("--step", type=float, default=2e-12, help="largest time step of the DCO runs, in s")
+    parser.add_argument("--out", help="folder of the runs and of parameters.json")
+    arguments = parser.parse_args()
+
+    corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
+    folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / corner["name"])
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        header = folder / "corner_header.spice"
+        header.write_text(spice.header(corner))
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise SystemExit("fit: SIGNOFF_NETLIST is not set; run through signoff or name a netlist of the cells")
+    parameters = fit(header, netlist, folder, corner, arguments.step)
+    print(json.dumps({key: parameters[key] for key in ("bias", "network", "sampler")}, indent=1))
+
+
+if __name__ == "__main__":
+    main()

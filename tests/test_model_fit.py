@@ -1,0 +1,173 @@
+# Block fits of the loop model
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import fit, parameters  # noqa: E402
+import model_cases  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+# Parameter files
+
+def test_parameters_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    parameters.save(model_cases.parameters(), path)
+    assert parameters.load(path)["network"]["capacitance_f"] == pytest.approx(150e-15)
+
+
+@pytest.mark.parametrize("name", ["model_parameters_truncated.json", "model_parameters_nan.json",
+                                  "model_parameters_no_sampler.json", "no_such_parameters.json"])
+def test_garbled_parameter_files_fail(name):
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(CASES / name)
+
+
+def test_unphysical_values_fail():
+    with pytest.raises(parameters.ParameterError):
+        parameters.check(model_cases.parameters(network__resistance_ohm=-10e3))
+    with pytest.raises(parameters.ParameterError):
+        parameters.check(model_cases.parameters(dco__fine_weights=[0.1] * 9 + [0.2]))
+    with pytest.raises(parameters.ParameterError):
+        parameters.check(model_cases.parameters(dco__kvf_periods_s=[500e-12, 100e-12]))
+
+
+# Netlist ports
+
+def test_band_bits_from_the_port_list(tmp_path):
+    fine = " ".join(f"fine{bit}" for bit in reversed(range(10)))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f"* cells\n.subckt dco vctl band4 band3 band2\n+ band1 band0 {fine} en out vdd vss\n.ends dco\n")
+    assert fit.band_bits(fit.ports(netlist, "dco")) == 5
+    assert fit.band_bits(["vctl", "band3", "band2", "band1", "band0", *fine.split(), "en", "out", "vdd", "vss"]) == 4
+    with pytest.raises(fit.FitError):
+        fit.band_bits(["vctl", "band3", "band1", "band0", *fine.split(), "en", "out", "vdd", "vss"])
+    with pytest.raises(fit.FitError):
+        fit.ports(netlist, "pump")
+
+
+# Pump, loop filter and sampler logs
+
+def _pump_log(up_share=1.0):
+    lines = []
+    for code in (1, 8, 21, 63):
+        for offset in ((-80, 0, 80) if code in (8, 63) else (0,)):
+            resistor = -offset * 1e-3 / 10e3
+            current = code * 1e-6 * (1 - 0.5 * offset * 1e-3)
+            lines += [f"pump {code} {offset} idle {resistor:.6e}", f"pump {code} {offset} up {resistor - up_share * current:.6e}",
+                      f"pump {code} {offset} dn {resistor + current:.6e}"]
+    return "\n".join(lines)
+
+
+def test_pump_currents_and_their_slope_against_vctl():
+    found = fit.fit_pump(_pump_log())
+    assert found["codes"] == [1, 8, 21, 63]
+    assert found["up_a"][2] == pytest.approx(21e-6) and found["down_a"][2] == pytest.approx(21e-6)
+    assert found["up_slope_per_v"] == pytest.approx([-0.5, -0.5])
+
+
+def test_pump_of_the_wrong_sign_or_garbled_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(_pump_log(up_share=-1.0))
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(_pump_log() + "\npump 21 0 up")
+    with pytest.raises(fit.FitError):
+        fit.fit_pump("no pump lines here")
+
+
+def _impedance_log(resistance, capacitance):
+    lines = []
+    for frequency in (1e6, 1e7, 1e8, 1e9):
+        impedance = resistance / (1 + 2j * math.pi * frequency * resistance * capacitance)
+        lines.append(f"impedance {frequency:.0e} {impedance.real:.9e} {impedance.imag:.9e}")
+    return "\n".join(lines)
+
+
+def test_loop_filter_reads_r_and_c2_and_a_picofarad_c2():
+    found = fit.fit_network(_impedance_log(10e3, 150e-15))
+    assert found["resistance_ohm"] == pytest.approx(10e3, rel=1e-6)
+    assert found["capacitance_f"] == pytest.approx(150e-15, rel=1e-6)
+    assert fit.fit_network(_impedance_log(10e3, 150e-12))["capacitance_f"] == pytest.approx(150e-12, rel=1e-6)
+
+
+def test_loop_filter_without_the_fitting_frequency_fails():
+    log = "\n".join(line for line in _impedance_log(10e3, 150e-15).splitlines() if not line.startswith("impedance 1e+08"))
+    with pytest.raises(fit.FitError):
+        fit.fit_network(log)
+
+
+def test_sampler_switching_points_and_a_sampler_that_never_switches():
+    log = "sampler_switch 100e-12 0.2e-12 0.8e-12 0.3e-12\nsampler_switch -100e-12 1.0e-12 1.6e-12 0.3e-12"
+    found = fit.fit_sampler(log)
+    assert found["after_lag_s"] == pytest.approx(0.8e-12) and found["after_lead_s"] == pytest.approx(1.6e-12)
+    with pytest.raises(fit.FitError):
+        fit.fit_sampler("sampler_switch 100e-12 0.2e-12 10.3e-12 0.3e-12\nsampler_switch -100e-12 1.0e-12 1.6e-12 0.3e-12")
+    with pytest.raises(fit.FitError):
+        fit.fit_sampler("sampler_switch 100e-12 0.2e-12 0.8e-12 0.3e-12")
+
+
+# DCO
+
+def test_bank_fit_recovers_weights_and_curvature():
+    # A 4-bit bank with weights 1.1, 1.9, 4, 8 (of 15) and a curvature of 0.1
+    weights = np.array([1.1, 1.9, 4.0, 8.0]) / 15
+    empty, span = 400e-12, 60e-12
+
+    def period(code):
+        linear = sum(weights[bit] for bit in range(4) if code >> bit & 1)
+        return empty - span * parameters.shape(linear, 0.1)
+    found_span, curvature, found = fit.fit_bank(empty, period(15), {1 << bit: period(1 << bit) for bit in range(4)})
+    assert found_span == pytest.approx(span)
+    assert curvature == pytest.approx(0.1, abs=1e-9)
+    assert [found[1 << bit] for bit in range(4)] == pytest.approx(list(weights), rel=1e-6)
+
+
+def test_bank_that_slows_the_ring_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_bank(400e-12, 420e-12, {1: 401e-12})
+
+
+def test_worst_check_miss_in_either_order():
+    small, large = {"frequency_miss_pct": 0.2}, {"frequency_miss_pct": -0.9}
+    assert fit.worst_miss([small, large]) == pytest.approx(0.9)
+    assert fit.worst_miss([large, small]) == pytest.approx(0.9)
+    with pytest.raises(fit.FitError):
+        fit.worst_miss([])
+
+
+def test_header_delay_from_edges_with_a_known_lag():
+    # The ring's period moves 2% for 20 mV, 5 ps after each step's source edge
+    offsets = (0.0, -0.02, 0.0, 0.02, 0.0)
+    length = 4e-9
+    switches = [number * length + fit.VCTL_EDGE / 2 + 5e-12 for number in range(1, len(offsets))]
+    periods = [200e-12 * (1 + offset) for offset in offsets]
+
+    # Place each edge where the ring's phase reaches a whole cycle
+    edges, phase, moment = [], 0.0, 0.0
+    for number, period in enumerate(periods):
+        stop = switches[number] if number < len(switches) else len(offsets) * length
+        cycles = (stop - moment) / period
+        whole = np.arange(math.floor(phase) + 1, phase + cycles)
+        edges += list(moment + (whole - phase) * period)
+        phase += cycles
+        moment = stop
+    edges = np.array(edges)
+    steps = [(3, 512, offset, number * length, (number + 1) * length, 0.2e-9) for number, offset in enumerate(offsets)]
+    delay, delays = fit.header_delay(steps, fit.edge_lines(steps, edges), 3)
+    assert delay == pytest.approx(5e-12, abs=0.05e-12)
+    assert len(delays) == 4
+
+
+def test_schedule_waits_longer_after_a_band_change():
+    steps = fit.schedule([(0, 0, 0.0, 2, 8), (0, 15, 0.0, 2, 8), (1, 15, 0.0, 2, 8)], lambda band, fine: 100e-12)
+    assert steps[1][5] == pytest.approx(200e-12)
+    assert steps[2][5] == pytest.approx(2e-9)
+    assert steps[1][3] == pytest.approx(steps[0][4])
