@@ -11,7 +11,7 @@ def fine_shape(parameters):
     """Share of the fine bank's span that each fine code switches off, from 0 at code 0 to 1 at 1023."""
     dco = parameters["dco"]
     bits = (FINE_CODES[:, None] >> np.arange(FINE_BITS)) & 1
-    return shape(bits @ np.asarray(dco["fine_weights"]), dco["fine_curvature"])
+    return shape(bits @ np.asarray(dco["fine_weights"]), dco["fine_knots"])
 
 
 def band_period(parameters, band):

@@ -22,8 +22,9 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 FINE_TOP = 1023
-# Fine codes held back to check the fit of the fine bank
-SHAPE_CHECKS = (255, 511)
+# Fine codes that give the fine bank's knots, and codes held back to check the fit
+FINE_KNOTS = (255, 511, 767)
+SHAPE_CHECKS = (383, 895)
 # vctl offsets from rest: Kv/f in three bands, steps there and back for the header's delay, and the
 # ring's curve over the pump's compliance in one band
 KV_OFFSETS = (-0.02, 0.02)
@@ -209,16 +210,16 @@ def dco_deck(dco_ports, steps, vcm, vdd, stop, step):
         lines += [f"Vfine{bit} fine{bit}_src vss {wave(levels, CODE_EDGE)}", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
     lines += [f"Vctl vctl_src vss {wave([vcm + offset for _, _, offset, *_ in steps], VCTL_EDGE)}", "Rctl vctl_src vctl 100"]
     lines.append(dco_instance(dco_ports, "Xdco", {}))
-    lines += ["* load of the clock buffer's first stage",
-              "Nload1p load1 out vdd vdd pmos_rvt l=20n nfin=3", "Nload1n load1 out vss vss nmos_rvt l=20n nfin=3",
-              "Nload2p load2 out vdd vdd pmos_rvt l=20n nfin=6", "Nload2n load2 out vss vss nmos_rvt l=20n nfin=6",
-              "Cw_load1 load1 vss {0.15f*wire}", "Cw_load2 load2 vss {0.15f*wire}",
+    lines += ["* the clock buffer with its output gated off, and the prescaler's clock input on clk_fb",
+              "Voe oe vss 0", "Xbuf out oe clk_out clk_fb vdd vss outbuf", "Cload clk_out vss 30f",
+              "Nfb_p fb_load clk_fb vdd vdd pmos_rvt l=20n nfin=6", "Nfb_n fb_load clk_fb vss vss nmos_rvt l=20n nfin=6",
+              "Cw_fb_load fb_load vss {0.15f*wire}",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.3g} {stop:.6e} 0 {step:.3g}", "wrdata dco_wave.txt v(out)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def schedule(points, period, start=0.15e-9, band_settle=2e-9):
+def schedule(points, period, start=0.15e-9, band_settle=1.5e-9):
     """Start and end of each point's window, and its settling time, for points of (band, fine, offset,
     settle cycles, measured cycles). A band change settles for band_settle at least, because the nodes
     behind the opened band switches drift back through their bleed resistors."""
@@ -256,19 +257,14 @@ def read_edges(folder, vdd):
     return measure.crossings(table["time"], table["v(out)"], level)
 
 
-def linear_value(share, curvature):
-    """Inverse of parameters.shape: the linear code value that switches a share of the span."""
-    if abs(curvature) < 1e-12:
-        return share
-    return (-(1 - curvature) + math.sqrt((1 - curvature) ** 2 + 4 * curvature * share)) / (2 * curvature)
+def fit_bank(empty, full, groups, combinations):
+    """Weights and knots of a binary bank, from the period with no bit set, with all set, with each group
+    of bits set alone ({group: period}) and with combinations of groups ([(period, [groups])]).
+    Returns (span, knots, {group: weight}).
 
-
-def fit_bank(empty, full, groups):
-    """Weights and curvature of a binary bank from the period with no bit set, with all set, and with each
-    group of bits set alone: {group: period}. Returns (span, curvature, {group: weight}).
-
-    The single groups add up to less than the whole bank, and the curvature is the one that makes their
-    linear values add up to exactly one.
+    The weights are the single groups' shares, scaled to add up to one. Bits set together move the period
+    by more than that sum, so the combinations and the whole bank give the knots of the curve from a
+    code's linear value to its share of the span.
     """
     span = empty - full
     if span <= 0:
@@ -276,21 +272,15 @@ def fit_bank(empty, full, groups):
     shares = {group: (empty - period) / span for group, period in groups.items()}
     if any(not 0 < share < 1 for share in shares.values()):
         raise FitError(f"a bit of the bank moves the period outside its span: {shares}")
-
-    def excess(curvature):
-        return sum(linear_value(share, curvature) for share in shares.values()) - 1
-
-    low, high = -0.9, 0.9
-    if excess(low) > 0 or excess(high) < 0:
-        raise FitError("no curvature below 0.9 makes the bank's bits add up")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if excess(middle) < 0:
-            low = middle
-        else:
-            high = middle
-    curvature = (low + high) / 2
-    return span, curvature, {group: linear_value(share, curvature) for group, share in shares.items()}
+    total = sum(shares.values())
+    weights = {group: share / total for group, share in shares.items()}
+    knots = [[0.0, 0.0], [1.0, 1.0]]
+    for period, members in combinations:
+        knots.append([sum(weights[group] for group in members), (empty - period) / span])
+    knots.sort()
+    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(knots, knots[1:])):
+        raise FitError(f"the bank's codes do not move the period in order: {knots}")
+    return span, knots, weights
 
 
 def fine_groups(bits=10):
@@ -308,7 +298,9 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
 
     # Fine bank, from one band
     periods = values[shape_band]
-    _, fine_curvature, found = fit_bank(periods[0], periods[FINE_TOP], {code: periods[code] for code in fine_groups()})
+    groups = fine_groups()
+    combinations = [(periods[code], [group for group in groups if group & code == group]) for code in FINE_KNOTS]
+    _, fine_knots, found = fit_bank(periods[0], periods[FINE_TOP], {code: periods[code] for code in groups}, combinations)
     weights = [0.0] * 10
     for code, members in fine_groups().items():
         for bit in members:
@@ -318,7 +310,8 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
     # Band bank, from fine code 0
     zero = {band: fine_periods[0] for band, fine_periods in values.items() if 0 in fine_periods}
     singles = {1 << bit: zero[1 << bit] for bit in range(bits)}
-    band_span, band_curvature, found = fit_bank(zero[0], zero[top], singles)
+    mixed = (1 << (bits - 1)) - 1
+    band_span, band_knots, found = fit_bank(zero[0], zero[top], singles, [(zero[mixed], [1 << bit for bit in range(bits - 1)])])
     band_weights = [found[1 << bit] for bit in range(bits)]
 
     # Fine span against the band's period, from the bands measured at both ends
@@ -331,8 +324,8 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
     span_fit = list(span_fit) + [0.0] * (3 - len(span_fit))
 
     dco = {"band_bits": bits, "period0_s": zero[0], "band_span_s": band_span, "band_weights": band_weights,
-           "band_curvature": band_curvature, "span_fit": [float(value) for value in span_fit],
-           "measured_bands": measured, "fine_weights": weights, "fine_curvature": fine_curvature,
+           "band_knots": band_knots, "span_fit": [float(value) for value in span_fit],
+           "measured_bands": measured, "fine_weights": weights, "fine_knots": fine_knots,
            "shape_band": shape_band, "shape_period_s": values[shape_band][0]}
 
     # Kv/f in three bands, and the curve against vctl in the shape band
@@ -350,7 +343,7 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
     for band, fine, period in checks:
         anchor, span = parameter_file.band_values(dco, band)
         linear = sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1)
-        predicted = anchor - span * parameter_file.shape(linear, fine_curvature)
+        predicted = anchor - span * parameter_file.shape(linear, fine_knots)
         misses.append({"band": band, "fine": fine, "frequency_miss_pct": (period / predicted - 1) * 100})
     dco["check"] = {"points": misses, "worst_pct": worst_miss(misses)}
     return dco
@@ -363,27 +356,36 @@ def worst_miss(misses):
     return max(abs(miss["frequency_miss_pct"]) for miss in misses)
 
 
-def dco_plan(bits, estimate, target_hz=5e9):
-    """The points of the main DCO run, a band at a time: (band, fine, offset, settle cycles, measured cycles)."""
+def band_plan(bits):
+    """Points of the first DCO run, a band at a time: (band, fine, offset, settle cycles, measured cycles).
+
+    Every band bit alone, all but the top one together, and all together at fine 0, both ends of the fine code in the bottom, middle and
+    top bands, Kv/f in the bottom and top bands, and two more bands held back to check the band fit.
+    """
     top, middle = (1 << bits) - 1, 1 << (bits - 1)
-    shape_band = min(range(top + 1), key=lambda band: abs(estimate(band, 512) - 1 / target_hz))
     singles = [1 << bit for bit in range(bits)]
-    spare = [band for band in (middle - 1, middle + middle // 2 + 1) if band not in singles + [0, top, shape_band]]
+    spare = [band for band in (middle + 1, middle + middle // 2 + 1) if band not in singles + [0, top]]
     points = []
-    for band in sorted(set([0, top, shape_band] + singles + spare)):
+    for band in sorted(set([0, top, middle - 1] + singles + spare)):
         if band in spare:
-            points.append((band, 512, 0.0, 2, 8))
+            points.append((band, 512, 0.0, 2, 6))
             continue
-        points.append((band, 0, 0.0, 2, 8))
-        if band in (0, middle, top, shape_band):
-            points.append((band, FINE_TOP, 0.0, 2, 8))
-        if band == shape_band:
-            points += [(band, code, 0.0, 2, 10) for code in list(fine_groups())[:-1] + list(SHAPE_CHECKS)]
-            points += [(band, 512, offset, 2, 8) for offset in HEADER_OFFSETS]
-            points += [(band, 512, offset, 2, 8) for offset in CURVE_OFFSETS]
-        elif band in (0, top):
-            points += [(band, 512, offset, 2, 8) for offset in (0.0,) + KV_OFFSETS]
-    return points, shape_band, spare
+        points.append((band, 0, 0.0, 2, 6))
+        if band in (0, middle, top):
+            points.append((band, FINE_TOP, 0.0, 2, 6))
+        if band in (0, top):
+            points += [(band, 512, offset, 2, 6) for offset in (0.0,) + KV_OFFSETS]
+    return points, spare
+
+
+def operating_plan(band):
+    """Points of the second DCO run, in the band nearest the target: the fine bank, vctl steps there and
+    back for the header, and the ring's curve over the pump's compliance."""
+    points = [(band, 0, 0.0, 2, 8), (band, FINE_TOP, 0.0, 2, 8)]
+    points += [(band, code, 0.0, 2, 8) for code in list(fine_groups())[:-1] + list(FINE_KNOTS) + list(SHAPE_CHECKS)]
+    points += [(band, 512, offset, 2, 8) for offset in HEADER_OFFSETS]
+    points += [(band, 512, offset, 2, 8) for offset in CURVE_OFFSETS]
+    return points
 
 
 def header_delay(steps, lines, band):
@@ -404,11 +406,11 @@ def header_delay(steps, lines, band):
     return float(np.mean(delays)), delays
 
 
-def measure_dco(runner, dco_ports, vcm, vdd, step):
+def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
     bits = band_bits(dco_ports)
     top = (1 << bits) - 1
 
-    # Scout the slowest and fastest codes, to size the windows of the main run
+    # Scout the slowest and fastest codes, to size the windows of the band run
     scout = [(0, 0, 0.0, 2, 4), (top, FINE_TOP, 0.0, 2, 6), (top, 0, 0.0, 2, 6)]
     guesses = {(0, 0): 0.8e-9, (top, FINE_TOP): 0.25e-9, (top, 0): 0.3e-9}
     steps = schedule(scout, lambda band, fine: guesses[(band, fine)], band_settle=0)
@@ -419,13 +421,25 @@ def measure_dco(runner, dco_ports, vcm, vdd, step):
     def estimate(band, fine):
         return slow * (fast0 / slow) ** (band / top) * (fast / fast0) ** (fine / FINE_TOP)
 
-    # Walk the bands, the fine bank and vctl in one run
-    points, shape_band, spare = dco_plan(bits, estimate)
-    steps = schedule(points, estimate)
-    runner.deck("dco_fit", dco_deck(dco_ports, steps, vcm, vdd, steps[-1][4], step))
-    lines = edge_lines(steps, read_edges(runner.folder, vdd))
-    table = [{"band": band, "fine": fine, "vctl_offset_v": offset, "period_s": period}
-             for (band, fine, offset, *_), (_, period, _) in zip(steps, lines)]
+    # Walk the bands, then fit the band bank to find the band nearest the target
+    points, spare = band_plan(bits)
+    table, steps_bands, lines_bands = _walk(runner, "dco_bands", dco_ports, points, estimate, vcm, vdd, step)
+    zero = {row["band"]: row["period_s"] for row in table if row["fine"] == 0}
+    full = {row["band"]: row["period_s"] for row in table if row["fine"] == FINE_TOP}
+    mixed = (1 << (bits - 1)) - 1
+    band_span, band_knots, found = fit_bank(zero[0], zero[top], {1 << bit: zero[1 << bit] for bit in range(bits)},
+                                            [(zero[mixed], [1 << bit for bit in range(bits - 1)])])
+    spans = np.polyfit([zero[band] for band in sorted(full)], [zero[band] - full[band] for band in sorted(full)], 2)
+
+    def rough(band, fine):
+        linear = sum(found[1 << bit] for bit in range(bits) if band >> bit & 1)
+        anchor = zero[0] - band_span * parameter_file.shape(linear, band_knots)
+        return anchor - np.polyval(spans, anchor) * fine / FINE_TOP
+
+    # Walk the fine bank and vctl in the band nearest the target
+    shape_band = min(range(top + 1), key=lambda band: abs(rough(band, 512) - 1 / target_hz))
+    more, steps_shape, lines_shape = _walk(runner, "dco_operating", dco_ports, operating_plan(shape_band), rough, vcm, vdd, step)
+    table += more
     (runner.folder / "dco_points.json").write_text(json.dumps(table, indent=1) + "\n")
 
     values, checks, kv, curve = {}, [], {}, {}
@@ -445,14 +459,28 @@ def measure_dco(runner, dco_ports, vcm, vdd, step):
         if band == shape_band and offset in CURVE_OFFSETS + KV_OFFSETS:
             curve.setdefault(offset, period)
     dco = fit_dco(bits, shape_band, values, checks, kv, curve)
-    tau, delays = header_delay(steps, lines, shape_band)
+    tau, delays = header_delay(steps_shape, lines_shape, shape_band)
     return dco, tau, delays
+
+
+def _walk(runner, name, dco_ports, points, estimate, vcm, vdd, step):
+    """One transient through the points: (table of periods, steps, edge-time lines)."""
+    steps = schedule(points, estimate)
+    runner.deck(name, dco_deck(dco_ports, steps, vcm, vdd, steps[-1][4], step))
+    lines = edge_lines(steps, read_edges(runner.folder, vdd))
+    table = [{"band": band, "fine": fine, "vctl_offset_v": offset, "period_s": period}
+             for (band, fine, offset, *_), (_, period, _) in zip(steps, lines)]
+    return table, steps, lines
 
 
 # Whole fit
 
-def fit(header, netlist, folder, corner, step=2e-12):
-    """Measure the blocks at one corner and return the model's parameters (also written to parameters.json)."""
+def fit(header, netlist, folder, corner, step=2e-12, target_hz=5e9):
+    """Measure the blocks at one corner and return the model's parameters (also written to parameters.json).
+
+    The fine bank, the header and the ring's curve against vctl are measured in the band nearest target_hz,
+    where the model is exact to the measurement; other bands come from the band fit.
+    """
     runner = Runner(folder, header, netlist)
     dco_ports = ports(netlist, "dco")
     bits = band_bits(dco_ports)
@@ -471,7 +499,7 @@ def fit(header, netlist, folder, corner, step=2e-12):
     sampler = fit_sampler(runner.deck("sampler"))
 
     # Ring
-    dco, tau, delays = measure_dco(runner, dco_ports, bias["vcm_v"], vdd, step)
+    dco, tau, delays = measure_dco(runner, dco_ports, bias["vcm_v"], vdd, step, target_hz)
     network |= {"header_tau_s": max(0.0, tau), "header_delays_s": delays}
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -4,6 +4,8 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
+
 FINE_BITS = 10
 
 
@@ -36,6 +38,19 @@ def _weights(table, key, length):
     return weights
 
 
+def _knots(table, key):
+    knots = table.get(key)
+    if not isinstance(knots, list) or len(knots) < 2 or not all(isinstance(knot, list) and len(knot) == 2 for knot in knots):
+        raise ParameterError(f"dco.{key} is not a list of [linear, share] pairs")
+    for linear, share in knots:
+        _number({"value": linear}, "value", f"dco.{key}", -0.5, 1.5)
+        _number({"value": share}, "value", f"dco.{key}", -0.5, 1.5)
+    if knots[0] != [0.0, 0.0] or knots[-1] != [1.0, 1.0]:
+        raise ParameterError(f"dco.{key} must run from [0, 0] to [1, 1]")
+    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(knots, knots[1:])):
+        raise ParameterError(f"dco.{key} must rise in both columns")
+
+
 def _section(parameters, name):
     section = parameters.get(name)
     if not isinstance(section, dict):
@@ -43,10 +58,14 @@ def _section(parameters, name):
     return section
 
 
-def shape(linear, curvature):
-    """Share of a bank's span switched at a linear code value from 0 to 1. The period falls faster than the
-    capacitance as the ring speeds up, which the curvature carries."""
-    return (1 - curvature) * linear + curvature * linear * linear
+def shape(linear, knots):
+    """Share of a bank's span switched at a linear code value (the sum of the set bits' weights, 0 to 1),
+    interpolated between measured codes given as knots [[linear, share], ...] from [0, 0] to [1, 1].
+
+    Bits set together move the period by more than the sum of each one set alone, so the weights give
+    the code's place and the knots its share."""
+    values, shares = zip(*knots)
+    return np.interp(linear, values, shares)
 
 
 def band_values(dco, band):
@@ -56,7 +75,7 @@ def band_values(dco, band):
         if int(entry["band"]) == band:
             return entry["period0_s"], entry["span_s"]
     linear = sum(weight for bit, weight in enumerate(dco["band_weights"]) if band >> bit & 1)
-    period = dco["period0_s"] - dco["band_span_s"] * shape(linear, dco["band_curvature"])
+    period = dco["period0_s"] - dco["band_span_s"] * shape(linear, dco["band_knots"])
     s0, s1, s2 = dco["span_fit"]
     return period, s0 + s1 * period + s2 * period ** 2
 
@@ -91,7 +110,7 @@ def check(parameters):
     _number(dco, "period0_s", "dco", 1e-12, 1e-8)
     _number(dco, "band_span_s", "dco", 0.0, 1e-8)
     _weights(dco, "band_weights", bits)
-    _number(dco, "band_curvature", "dco", -1, 1)
+    _knots(dco, "band_knots")
     _number(dco, "shape_period_s", "dco", 1e-12, 1e-8)
     _numbers(dco, "span_fit", "dco", 3)
     measured = dco.get("measured_bands")
@@ -104,7 +123,7 @@ def check(parameters):
         _number(entry, "period0_s", "dco.measured_bands", 1e-12, 1e-8)
         _number(entry, "span_s", "dco.measured_bands", 0.0, 1e-8)
     _weights(dco, "fine_weights", FINE_BITS)
-    _number(dco, "fine_curvature", "dco", -1, 1)
+    _knots(dco, "fine_knots")
     periods = _numbers(dco, "kvf_periods_s", "dco", None, 1e-12, 1e-8)
     if periods != sorted(periods):
         raise ParameterError("dco.kvf_periods_s must rise")

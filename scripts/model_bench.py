@@ -40,8 +40,6 @@ def figures(parameters):
         "band_5ghz": band,
         "fine_5ghz": fine,
         "fine_lsb_5ghz_pct": blocks.fine_step_share(parameters, band, int(fine)) * 100,
-        "fine_curvature": dco["fine_curvature"],
-        "band_curvature": dco["band_curvature"],
         "kvf_5ghz_per_v": blocks.kvf(parameters, band),
         "kvf_min_per_v": min(dco["kvf_per_v"]),
         "kvf_max_per_v": max(dco["kvf_per_v"]),

@@ -116,23 +116,27 @@ def test_sampler_switching_points_and_a_sampler_that_never_switches():
 
 # DCO
 
-def test_bank_fit_recovers_weights_and_curvature():
-    # A 4-bit bank with weights 1.1, 1.9, 4, 8 (of 15) and a curvature of 0.1
-    weights = np.array([1.1, 1.9, 4.0, 8.0]) / 15
-    empty, span = 400e-12, 60e-12
+def test_bank_fit_gives_weights_and_knots():
+    # Singles of 1, 2, 4 and 8 ps and 16.5 ps for all four: the weights are 1, 2, 4 and 8 of 15, and the
+    # combinations 7 (8 ps) and 15 sit above their linear values
+    empty = 400e-12
+    singles = {1: 399e-12, 2: 398e-12, 4: 396e-12, 8: 392e-12}
+    span, knots, weights = fit.fit_bank(empty, empty - 16.5e-12, singles, [(empty - 8e-12, [1, 2, 4])])
+    assert span == pytest.approx(16.5e-12)
+    assert [weights[group] for group in (1, 2, 4, 8)] == pytest.approx([1 / 15, 2 / 15, 4 / 15, 8 / 15])
+    assert np.array(knots) == pytest.approx(np.array([[0.0, 0.0], [7 / 15, 8 / 16.5], [1.0, 1.0]]))
+    assert parameters.shape(7 / 30, knots) == pytest.approx(4 / 16.5)
 
-    def period(code):
-        linear = sum(weights[bit] for bit in range(4) if code >> bit & 1)
-        return empty - span * parameters.shape(linear, 0.1)
-    found_span, curvature, found = fit.fit_bank(empty, period(15), {1 << bit: period(1 << bit) for bit in range(4)})
-    assert found_span == pytest.approx(span)
-    assert curvature == pytest.approx(0.1, abs=1e-9)
-    assert [found[1 << bit] for bit in range(4)] == pytest.approx(list(weights), rel=1e-6)
+
+def test_bank_whose_codes_fall_out_of_order_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_bank(400e-12, 384e-12, {1: 399e-12, 2: 398e-12, 4: 396e-12, 8: 392e-12},
+                     [(392e-12, [1, 2, 4]), (396e-12, [8])])
 
 
 def test_bank_that_slows_the_ring_fails():
     with pytest.raises(fit.FitError):
-        fit.fit_bank(400e-12, 420e-12, {1: 401e-12})
+        fit.fit_bank(400e-12, 420e-12, {1: 401e-12}, [])
 
 
 def test_worst_check_miss_in_either_order():
@@ -169,5 +173,5 @@ def test_header_delay_from_edges_with_a_known_lag():
 def test_schedule_waits_longer_after_a_band_change():
     steps = fit.schedule([(0, 0, 0.0, 2, 8), (0, 15, 0.0, 2, 8), (1, 15, 0.0, 2, 8)], lambda band, fine: 100e-12)
     assert steps[1][5] == pytest.approx(200e-12)
-    assert steps[2][5] == pytest.approx(2e-9)
+    assert steps[2][5] == pytest.approx(1.5e-9)
     assert steps[1][3] == pytest.approx(steps[0][4])
