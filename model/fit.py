@@ -283,6 +283,65 @@ def fit_bank(empty, full, groups, combinations):
     return span, knots, weights
 
 
+def linear_value(share, coefficients):
+    """Inverse of parameters.bend: the linear code value that switches a share of the span."""
+    low, high = -0.5, 1.5
+    for _ in range(50):
+        middle = (low + high) / 2
+        if parameter_file.bend(middle, coefficients) < share:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def _bisect(function, low, high, what):
+    """The root of a monotonic function between low and high."""
+    at_low, at_high = function(low), function(high)
+    if at_low * at_high > 0:
+        raise FitError(f"no {what} between {low} and {high} fits the band bank")
+    for _ in range(40):
+        middle = (low + high) / 2
+        value = function(middle)
+        if (value < 0) == (at_low < 0):
+            low, at_low = middle, value
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def fit_band_bank(empty, full, singles, mixed):
+    """Weights and bend of the band bank, from fine code 0 with no band bit set, with all set, with each bit
+    set alone ({band: period}) and with all but the top bit set ((band, period)).
+    Returns (span, (q, r), {band: weight}).
+
+    q makes the single bits' linear values add up to exactly one, and r makes the mixed band come out as
+    measured.
+    """
+    span = empty - full
+    if span <= 0:
+        raise FitError("the band bank does not speed the ring up")
+    shares = {band: (empty - period) / span for band, period in singles.items()}
+    if any(not 0 < share < 1 for share in shares.values()):
+        raise FitError(f"a band bit moves the period outside the band span: {shares}")
+    code, period = mixed
+    members = [band for band in shares if band & code == band]
+    wanted = (empty - period) / span
+
+    def square_for(cube):
+        return _bisect(lambda square: sum(linear_value(share, (square, cube)) for share in shares.values()) - 1,
+                       -0.9, 0.9, "bend")
+
+    def miss(cube):
+        coefficients = (square_for(cube), cube)
+        linear = sum(linear_value(shares[band], coefficients) for band in members)
+        return parameter_file.bend(linear, coefficients) - wanted
+
+    cube = _bisect(miss, -0.9, 0.9, "third-order bend")
+    coefficients = (square_for(cube), cube)
+    return span, coefficients, {band: linear_value(share, coefficients) for band, share in shares.items()}
+
+
 def fine_groups(bits=10):
     """Codes that set each group of fine bits alone: the four low bits together, then each bit."""
     return {15: (0, 1, 2, 3), **{1 << bit: (bit,) for bit in range(4, bits)}}
@@ -311,7 +370,7 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
     zero = {band: fine_periods[0] for band, fine_periods in values.items() if 0 in fine_periods}
     singles = {1 << bit: zero[1 << bit] for bit in range(bits)}
     mixed = (1 << (bits - 1)) - 1
-    band_span, band_knots, found = fit_bank(zero[0], zero[top], singles, [(zero[mixed], [1 << bit for bit in range(bits - 1)])])
+    band_span, band_bend, found = fit_band_bank(zero[0], zero[top], singles, (mixed, zero[mixed]))
     band_weights = [found[1 << bit] for bit in range(bits)]
 
     # Fine span against the band's period, from the bands measured at both ends
@@ -324,7 +383,7 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
     span_fit = list(span_fit) + [0.0] * (3 - len(span_fit))
 
     dco = {"band_bits": bits, "period0_s": zero[0], "band_span_s": band_span, "band_weights": band_weights,
-           "band_knots": band_knots, "span_fit": [float(value) for value in span_fit],
+           "band_bend": list(band_bend), "span_fit": [float(value) for value in span_fit],
            "measured_bands": measured, "fine_weights": weights, "fine_knots": fine_knots,
            "shape_band": shape_band, "shape_period_s": values[shape_band][0]}
 
@@ -427,13 +486,13 @@ def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
     zero = {row["band"]: row["period_s"] for row in table if row["fine"] == 0}
     full = {row["band"]: row["period_s"] for row in table if row["fine"] == FINE_TOP}
     mixed = (1 << (bits - 1)) - 1
-    band_span, band_knots, found = fit_bank(zero[0], zero[top], {1 << bit: zero[1 << bit] for bit in range(bits)},
-                                            [(zero[mixed], [1 << bit for bit in range(bits - 1)])])
+    band_span, band_bend, found = fit_band_bank(zero[0], zero[top], {1 << bit: zero[1 << bit] for bit in range(bits)},
+                                                (mixed, zero[mixed]))
     spans = np.polyfit([zero[band] for band in sorted(full)], [zero[band] - full[band] for band in sorted(full)], 2)
 
     def rough(band, fine):
         linear = sum(found[1 << bit] for bit in range(bits) if band >> bit & 1)
-        anchor = zero[0] - band_span * parameter_file.shape(linear, band_knots)
+        anchor = zero[0] - band_span * parameter_file.bend(linear, band_bend)
         return anchor - np.polyval(spans, anchor) * fine / FINE_TOP
 
     # Walk the fine bank and vctl in the band nearest the target
@@ -442,6 +501,14 @@ def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
     table += more
     (runner.folder / "dco_points.json").write_text(json.dumps(table, indent=1) + "\n")
 
+    dco = fit_dco(bits, shape_band, *sort_points(table, bits, shape_band, spare))
+    tau, delays = header_delay(steps_shape, lines_shape, shape_band)
+    return dco, tau, delays
+
+
+def sort_points(table, bits, shape_band, spare):
+    """The DCO's measured periods by use: (values, checks, kv, curve), as fit_dco takes them."""
+    top = (1 << bits) - 1
     values, checks, kv, curve = {}, [], {}, {}
     for row in table:
         band, fine, offset, period = row["band"], row["fine"], row["vctl_offset_v"], row["period_s"]
@@ -458,9 +525,7 @@ def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
             kv[band][1 if offset < 0 else 2] = period
         if band == shape_band and offset in CURVE_OFFSETS + KV_OFFSETS:
             curve.setdefault(offset, period)
-    dco = fit_dco(bits, shape_band, values, checks, kv, curve)
-    tau, delays = header_delay(steps_shape, lines_shape, shape_band)
-    return dco, tau, delays
+    return values, checks, kv, curve
 
 
 def _walk(runner, name, dco_ports, points, estimate, vcm, vdd, step):

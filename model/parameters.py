@@ -58,9 +58,17 @@ def _section(parameters, name):
     return section
 
 
+def bend(linear, coefficients):
+    """Share of the band bank's span switched at a linear code value from 0 to 1. Removing capacitance
+    speeds the ring more as less is left, which (q, r) carry: L - q L (1 - L) - r L (1 - L) (1 - 2 L)."""
+    square, cube = coefficients
+    rest = linear * (1 - linear)
+    return linear - square * rest - cube * rest * (1 - 2 * linear)
+
+
 def shape(linear, knots):
-    """Share of a bank's span switched at a linear code value (the sum of the set bits' weights, 0 to 1),
-    interpolated between measured codes given as knots [[linear, share], ...] from [0, 0] to [1, 1].
+    """Share of the fine bank's span switched at a linear code value (the sum of the set bits' weights,
+    0 to 1), interpolated between measured codes given as knots [[linear, share], ...] from [0, 0] to [1, 1].
 
     Bits set together move the period by more than the sum of each one set alone, so the weights give
     the code's place and the knots its share."""
@@ -75,7 +83,7 @@ def band_values(dco, band):
         if int(entry["band"]) == band:
             return entry["period0_s"], entry["span_s"]
     linear = sum(weight for bit, weight in enumerate(dco["band_weights"]) if band >> bit & 1)
-    period = dco["period0_s"] - dco["band_span_s"] * shape(linear, dco["band_knots"])
+    period = dco["period0_s"] - dco["band_span_s"] * bend(linear, dco["band_bend"])
     s0, s1, s2 = dco["span_fit"]
     return period, s0 + s1 * period + s2 * period ** 2
 
@@ -110,7 +118,7 @@ def check(parameters):
     _number(dco, "period0_s", "dco", 1e-12, 1e-8)
     _number(dco, "band_span_s", "dco", 0.0, 1e-8)
     _weights(dco, "band_weights", bits)
-    _knots(dco, "band_knots")
+    _numbers(dco, "band_bend", "dco", 2, -1, 1)
     _number(dco, "shape_period_s", "dco", 1e-12, 1e-8)
     _numbers(dco, "span_fit", "dco", 3)
     measured = dco.get("measured_bands")

@@ -175,3 +175,24 @@ def test_schedule_waits_longer_after_a_band_change():
     assert steps[1][5] == pytest.approx(200e-12)
     assert steps[2][5] == pytest.approx(1.5e-9)
     assert steps[1][3] == pytest.approx(steps[0][4])
+
+
+def test_band_bank_fit_recovers_weights_and_bend():
+    # A 4-bit bank with weights 1.1, 1.9, 4 and 8 of 15 and a bend of (0.1, 0.05)
+    weights = np.array([1.1, 1.9, 4.0, 8.0]) / 15
+    empty, span, coefficients = 400e-12, 60e-12, (0.1, 0.05)
+
+    def period(code):
+        linear = sum(weights[bit] for bit in range(4) if code >> bit & 1)
+        return empty - span * parameters.bend(linear, coefficients)
+    singles = {1 << bit: period(1 << bit) for bit in range(4)}
+    found_span, found_bend, found = fit.fit_band_bank(empty, period(15), singles, (7, period(7)))
+    assert found_span == pytest.approx(span)
+    assert found_bend == pytest.approx(coefficients, abs=1e-6)
+    assert [found[1 << bit] for bit in range(4)] == pytest.approx(list(weights), rel=1e-5)
+
+
+def test_band_bank_that_no_bend_fits_fails():
+    singles = {1: 399e-12, 2: 398e-12, 4: 396e-12, 8: 392e-12}
+    with pytest.raises(fit.FitError):
+        fit.fit_band_bank(400e-12, 300e-12, singles, (7, 399.9e-12))
