@@ -77,8 +77,10 @@ class Runner:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(header, self.folder / "header.spice")
-        shutil.copyfile(netlist, self.folder / "cells.spice")
+        # The decks include header.spice and cells.spice, which signoff itself writes into its run folder
+        for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
+            if Path(source).resolve() != (self.folder / name).resolve():
+                shutil.copyfile(source, self.folder / name)
         self.runs = 0
 
     def deck(self, name, text=None):
