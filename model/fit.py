@@ -24,7 +24,7 @@ import spice  # noqa: E402
 FINE_TOP = 1023
 # Fine codes that give the fine bank's knots, and codes held back to check the fit
 FINE_KNOTS = (255, 511, 767)
-SHAPE_CHECKS = (383, 895)
+SHAPE_CHECKS = (127, 895)
 # vctl offsets from rest: Kv/f in three bands, steps there and back for the header's delay, and the
 # ring's curve over the pump's compliance in one band
 KV_OFFSETS = (-0.02, 0.02)
@@ -259,19 +259,19 @@ def read_edges(folder, vdd):
     return measure.crossings(table["time"], table["v(out)"], level)
 
 
-def fit_bank(empty, full, groups, combinations):
-    """Weights and knots of a binary bank, from the period with no bit set, with all set, with each group
-    of bits set alone ({group: period}) and with combinations of groups ([(period, [groups])]).
-    Returns (span, knots, {group: weight}).
+def fit_bank(empty, full, effects, combinations):
+    """Weights and knots of a binary bank, from the period with no bit set and with all set, the effect of
+    each group of bits ({group: (period without it, period with it)}) and combinations of groups
+    ([(period, [groups])]). Returns (span, knots, {group: weight}).
 
-    The weights are the single groups' shares, scaled to add up to one. Bits set together move the period
-    by more than that sum, so the combinations and the whole bank give the knots of the curve from a
-    code's linear value to its share of the span.
+    The weights are the groups' effects, scaled to add up to one. Bits set together move the period by more
+    than the sum of each set alone, so the combinations and the whole bank give the knots of the curve from
+    a code's linear value to its share of the span.
     """
     span = empty - full
     if span <= 0:
         raise FitError("the bank does not speed the ring up")
-    shares = {group: (empty - period) / span for group, period in groups.items()}
+    shares = {group: (without - with_group) / span for group, (without, with_group) in effects.items()}
     if any(not 0 < share < 1 for share in shares.values()):
         raise FitError(f"a bit of the bank moves the period outside its span: {shares}")
     total = sum(shares.values())
@@ -345,8 +345,24 @@ def fit_band_bank(empty, full, singles, mixed):
 
 
 def fine_groups(bits=10):
-    """Codes that set each group of fine bits alone: the four low bits together, then each bit."""
+    """Groups of fine bits: the four low bits together, then each bit, by the code of the group's bits."""
     return {15: (0, 1, 2, 3), **{1 << bit: (bit,) for bit in range(4, bits)}}
+
+
+def fine_context(group):
+    """The two codes whose periods give a fine group's effect at mid-scale: (without it, with it). Each
+    group is cleared from 511, and the top bit is set on 511, so every bit is measured beside the others."""
+    if group == 512:
+        return 511, FINE_TOP
+    return 511 & ~group, 511
+
+
+def fine_codes():
+    """Fine codes measured in the band nearest the target, check codes aside."""
+    codes = {0, FINE_TOP, *FINE_KNOTS}
+    for group in fine_groups():
+        codes.update(fine_context(group))
+    return sorted(codes)
 
 
 def fit_dco(bits, shape_band, values, checks, kv, curve):
@@ -361,7 +377,8 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
     periods = values[shape_band]
     groups = fine_groups()
     combinations = [(periods[code], [group for group in groups if group & code == group]) for code in FINE_KNOTS]
-    _, fine_knots, found = fit_bank(periods[0], periods[FINE_TOP], {code: periods[code] for code in groups}, combinations)
+    effects = {group: tuple(periods[code] for code in fine_context(group)) for group in groups}
+    _, fine_knots, found = fit_bank(periods[0], periods[FINE_TOP], effects, combinations)
     weights = [0.0] * 10
     for code, members in fine_groups().items():
         for bit in members:
@@ -443,7 +460,7 @@ def operating_plan(band):
     """Points of the second DCO run, in the band nearest the target: the fine bank, vctl steps there and
     back for the header, and the ring's curve over the pump's compliance."""
     points = [(band, 0, 0.0, 2, 8), (band, FINE_TOP, 0.0, 2, 8)]
-    points += [(band, code, 0.0, 2, 8) for code in list(fine_groups())[:-1] + list(FINE_KNOTS) + list(SHAPE_CHECKS)]
+    points += [(band, code, 0.0, 2, 8) for code in fine_codes() + list(SHAPE_CHECKS) if code not in (0, 512, FINE_TOP)]
     points += [(band, 512, offset, 2, 8) for offset in HEADER_OFFSETS]
     points += [(band, 512, offset, 2, 8) for offset in CURVE_OFFSETS]
     return points

@@ -117,11 +117,11 @@ def test_sampler_switching_points_and_a_sampler_that_never_switches():
 # DCO
 
 def test_bank_fit_gives_weights_and_knots():
-    # Singles of 1, 2, 4 and 8 ps and 16.5 ps for all four: the weights are 1, 2, 4 and 8 of 15, and the
+    # Effects of 1, 2, 4 and 8 ps and 16.5 ps for all four: the weights are 1, 2, 4 and 8 of 15, and the
     # combinations 7 (8 ps) and 15 sit above their linear values
     empty = 400e-12
-    singles = {1: 399e-12, 2: 398e-12, 4: 396e-12, 8: 392e-12}
-    span, knots, weights = fit.fit_bank(empty, empty - 16.5e-12, singles, [(empty - 8e-12, [1, 2, 4])])
+    effects = {1: (empty, 399e-12), 2: (empty, 398e-12), 4: (401e-12, 397e-12), 8: (392e-12, 384e-12)}
+    span, knots, weights = fit.fit_bank(empty, empty - 16.5e-12, effects, [(empty - 8e-12, [1, 2, 4])])
     assert span == pytest.approx(16.5e-12)
     assert [weights[group] for group in (1, 2, 4, 8)] == pytest.approx([1 / 15, 2 / 15, 4 / 15, 8 / 15])
     assert np.array(knots) == pytest.approx(np.array([[0.0, 0.0], [7 / 15, 8 / 16.5], [1.0, 1.0]]))
@@ -130,13 +130,13 @@ def test_bank_fit_gives_weights_and_knots():
 
 def test_bank_whose_codes_fall_out_of_order_fails():
     with pytest.raises(fit.FitError):
-        fit.fit_bank(400e-12, 384e-12, {1: 399e-12, 2: 398e-12, 4: 396e-12, 8: 392e-12},
-                     [(392e-12, [1, 2, 4]), (396e-12, [8])])
+        fit.fit_bank(400e-12, 384e-12, {1: (400e-12, 399e-12), 2: (400e-12, 398e-12), 4: (400e-12, 396e-12),
+                                         8: (400e-12, 392e-12)}, [(392e-12, [1, 2, 4]), (396e-12, [8])])
 
 
 def test_bank_that_slows_the_ring_fails():
     with pytest.raises(fit.FitError):
-        fit.fit_bank(400e-12, 420e-12, {1: 401e-12}, [])
+        fit.fit_bank(400e-12, 420e-12, {1: (400e-12, 401e-12)}, [])
 
 
 def test_worst_check_miss_in_either_order():
@@ -168,6 +168,13 @@ def test_header_delay_from_edges_with_a_known_lag():
     delay, delays = fit.header_delay(steps, fit.edge_lines(steps, edges), 3)
     assert delay == pytest.approx(5e-12, abs=0.05e-12)
     assert len(delays) == 4
+
+
+def test_fine_bits_are_measured_beside_the_others():
+    assert fit.fine_context(16) == (495, 511)
+    assert fit.fine_context(15) == (496, 511)
+    assert fit.fine_context(512) == (511, 1023)
+    assert not set(fit.SHAPE_CHECKS) & set(fit.fine_codes())
 
 
 def test_schedule_waits_longer_after_a_band_change():
