@@ -459,10 +459,10 @@ def band_plan(bits):
 def operating_plan(band):
     """Points of the second DCO run, in the band nearest the target: the fine bank, vctl steps there and
     back for the header, and the ring's curve over the pump's compliance."""
-    points = [(band, 0, 0.0, 2, 8), (band, FINE_TOP, 0.0, 2, 8)]
-    points += [(band, code, 0.0, 2, 8) for code in fine_codes() + list(SHAPE_CHECKS) if code not in (0, 512, FINE_TOP)]
-    points += [(band, 512, offset, 2, 8) for offset in HEADER_OFFSETS]
-    points += [(band, 512, offset, 2, 8) for offset in CURVE_OFFSETS]
+    points = [(band, 0, 0.0, 2, 6), (band, FINE_TOP, 0.0, 2, 6)]
+    points += [(band, code, 0.0, 2, 6) for code in fine_codes() + list(SHAPE_CHECKS) if code not in (0, 512, FINE_TOP)]
+    points += [(band, 512, offset, 2, 6) for offset in HEADER_OFFSETS]
+    points += [(band, 512, offset, 2, 6) for offset in CURVE_OFFSETS]
     return points
 
 

@@ -24,6 +24,8 @@ def figures(parameters):
     dco, pump, network = parameters["dco"], parameters["pump"], parameters["network"]
     top = (1 << dco["band_bits"]) - 1
     band, fine = blocks.target_codes(parameters, 20)
+    around = range(max(0, int(fine) - 16), min(1022, int(fine) + 16))
+    steps = [blocks.fine_step_share(parameters, band, code) for code in around]
     index = pump["codes"].index(21) if 21 in pump["codes"] else None
     values = {
         "vcm_v": parameters["bias"]["vcm_v"],
@@ -39,7 +41,8 @@ def figures(parameters):
         "dco_check_worst_pct": dco["check"]["worst_pct"],
         "band_5ghz": band,
         "fine_5ghz": fine,
-        "fine_lsb_5ghz_pct": blocks.fine_step_share(parameters, band, int(fine)) * 100,
+        "fine_lsb_5ghz_pct": float(np.mean(steps)) * 100,
+        "fine_step_min_5ghz_pct": float(np.min(steps)) * 100,
         "kvf_5ghz_per_v": blocks.kvf(parameters, band),
         "kvf_min_per_v": min(dco["kvf_per_v"]),
         "kvf_max_per_v": max(dco["kvf_per_v"]),
