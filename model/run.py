@@ -92,15 +92,16 @@ def main():
         print(f"  cycle {index:2d}  {error * 1e12:8.2f} ps  fine {run['fine'][index]}")
 
     # Sweep the start gain, the preset offset and G
-    print("run: locked over 8 target fractions, and the latest settling (ns)")
-    print("offset ki_start " + "  ".join(f"G={gain:.2f}" for gain in (0.20, 0.23, 0.26)))
+    print("run: settling time in ns (- where the run does not lock)")
+    gains = (0.20, 0.23, 0.26)
+    print("offset ki_start " + " ".join(f"G={gain:.2f}" for gain in gains))
     for offset, ki_start in itertools.product((-12, -8), (2, 3, 4, 5)):
         cells = []
-        for gain in (0.20, 0.23, 0.26):
-            outcomes = [settling(simulate(parameters, dict(LOOP_START, gain=gain, fine_offset=offset + fraction,
-                                                          ki_start=ki_start), arguments.cycles)) for fraction in range(1)]
-            cells.append(f"{sum(ok for ok, _ in outcomes)} {max(time for _, time in outcomes) * 1e9:4.0f}")
-        print(f"{offset:6d} {ki_start:8d} " + "  ".join(cells))
+        for gain in gains:
+            outcome = simulate(parameters, dict(LOOP_START, gain=gain, fine_offset=offset, ki_start=ki_start), arguments.cycles)
+            locked, settle = settling(outcome)
+            cells.append(f"{settle * 1e9:6.0f}" if locked else "     -")
+        print(f"{offset:6d} {ki_start:8d} " + " ".join(cells))
 
 
 if __name__ == "__main__":

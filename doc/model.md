@@ -1,0 +1,205 @@
+# Loop model
+
+The loop model (`model/`) is the PLL as a sampled loop at the reference rate of 250 MHz. Every parameter comes from block benches that the model bench runs at the corner in hand, through the corner's header and the netlists of the cells that signoff writes. The model carries the proportional path (PFD, pump, R and C2, the ring's header and its frequency against vctl and code), the divider's waveform, the sampler with its offset, and, for its own runs, the integral path of the logic. The controller will later drive the same plant from cocotb.
+
+## Equations
+
+### One reference cycle
+
+The plant advances one reference period T = 4 ns at a time, in 80 sub-steps of h = 50 ps. The controls that the logic holds after a reference edge apply for the whole period that follows it.
+
+The PFD sets up at the reference edge and dn at each rising edge of div, and clears both as soon as both are set. It is held clear while pfd_en is low. Its reset pulse and its balance (within 0.2 ps, PFD note) are not modelled. While up is set the pump sinks I_up(icp)(1 + a_up v) from vctl, and while dn is set it sources I_dn(icp)(1 + a_dn v), where v is vctl less vcm. force_up and force_dn add the same currents for the whole period. Neither flows until the bias has been enabled for its settling time, or while cp_en is low. The pulses are integrated exactly over each sub-step, which gives the sub-step's mean current ī.
+
+The pump drives R to vcm and C2 to ground, and the ring sees vctl through the header pole τh. Both are discretised by the bilinear transform on the sub-step, with the input held over it:
+
+```
+v[n+1] = a v[n] + (1 - a) R ī[n],        a  = (1 - h/2τ) / (1 + h/2τ),   τ = R C2
+w[n+1] = ah w[n] + (1 - ah) v̄[n],        ah = (1 - h/2τh) / (1 + h/2τh)
+```
+
+v̄ and w̄ are the means over the sub-step (the trapezoid of its two ends). With τ or τh at zero the element passes its input through. The transform runs on the sub-step rather than on T itself because the ripple pole, 1/(2π R C2) = 102 MHz at tt, lies close to the reference's Nyquist frequency, where a transform at T would fold it onto a negative real pole.
+
+The ring runs at
+
+```
+f = f0(band, fine) (1 + r(w̄))
+```
+
+where r is the ring's measured change of frequency against vctl in the band nearest 5 GHz, interpolated between the measured offsets and scaled by each band's Kv/f. It is held at the ends of the measured range of ±80 mV, which is the pump's compliance.
+
+The period at rest is
+
+```
+P(band, fine) = A(band) - S(band) s(Lf(fine))
+A(band)       = A0 - SB (L - q L (1 - L) - r L (1 - L)(1 - 2L)),   L = Σ vk bandk
+S(band)       = s0 + s1 A + s2 A²
+```
+
+The band bank's weights vk come from each band bit set alone at fine 0, and q and r make the single bits add up to the top band and reproduce the band with all but the top bit set. The fine bank's linear value Lf is the sum of the weights of the set bits. Each weight is the bit's effect toggled beside the others at mid-scale (cleared from code 511, and the top bit set on 511), and the four low bits are measured together and split in binary. The share s(Lf) is interpolated between the measured codes 0, 255, 511, 767 and 1023, because bits set together move the period by more than the sum of each alone. A and S are taken as measured in the bands where the fit measured both ends of the fine code. Both banks' steps therefore carry their measured nonlinearity, including the carries.
+
+The divider counts ring cycles. div rises after N = 4M + A of them and falls after H cycles, where H is the swallow counter's first M - 2 prescaler cycles, the first A of which count 5 (4 at N = 12, 12 at N = 20, as in the divider note). M and A are read at the terminal count, so a change takes effect at the next rising edge of div. Edge times are interpolated within the sub-step. The PFD takes the edges from a prediction at the sub-step's start, corrected once from the mean frequency that its pulses give.
+
+The sampler's decision at a reference edge is the level of div at the edge plus its offset, ts(after a lag) or ts(after a lead) depending on the previous decision. A divided edge that leads by more than div's high time is therefore read as a lag, as on silicon (DR-14). The phase error is the divided rising edge nearest the reference edge less the reference edge, positive when div lags.
+
+### Integral path
+
+For its own runs the model closes the loop with `model.integral.IntegralPath`, which follows `rtl/pll_integral.sv`: an accumulator of 10 integer and 6 fractional bits, a gain of 512 >> shift in 1/64 LSB that starts at ki_start and halves at every sign change of the decisions down to 1/16 LSB, saturation at 0 and 1023 + 63/64, and a first-order modulator on the fraction that holds the top code. A decision made at reference edge k moves the fine code that holds from edge k + 2.
+
+### Sampled-loop transfer
+
+For the bandwidth and peaking the network is composed over the 80 sub-steps into a reference-cycle state space, x[k+1] = A x[k] + B q[k], with a charge q delivered at the reference edge and the integral of w over the cycle C x[k] + D q[k]. A phase error e gives q = -Icp e, with Icp the mean of the two directions at the code. The divided edge moves by Kv/f times that integral, so
+
+```
+H(z) = Kv/f · Icp · (C (zI - A)⁻¹ B + D),     H(1) = G = Icp R Kv/f
+T(z) = H(z) / (z - 1 + H(z))
+```
+
+T is the jitter transfer from the reference to the output. The bandwidth is the frequency at which |T(e^jωT)| falls to 1/√2, and the peaking is the largest value of 20 log |T| below f_ref/2 (0 dB when it never exceeds 1). G, and so the bandwidth, does not depend on N, because Kv is proportional to f. The bang-bang integral path is left out of T. It moves the code by 1/16 LSB a cycle in lock.
+
+### Agreement with the transistor loop
+
+The model runs from the transistor run's start (band, pump code, fine code against its target, vctl, the first phase error and ki_start) and its phase errors e_m are compared with the transistor run's e_t over the first 15 cycles:
+
+```
+agreement = 100 · rms(e_m - e_t) / rms(e_t - ē_t),   ē_t = mean of the transistor run's last 10 cycles
+```
+
+as DR-16 defines it. A start placed in the model's terms gives the fine code as an offset from the model's own target, so the frequency error at the start is the one intended whatever the fit's absolute error.
+
+## Parameters and their benches
+
+The model bench (`scripts/model_bench.py`, bench `model` of `signoff/pll.toml`) runs these benches in its own run folder, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and writes the parameters to `parameters.json` there. The committed decks in `benches/model/` include `header.spice` and `cells.spice`, which signoff writes into the run folder. The DCO decks are generated by `model/fit.py`, because the number of band bits is read from the DCO's port list (band3 to band0 or band4 to band0) and the code schedule follows the corner.
+
+| Parameter | Bench | How it is read |
+|---|---|---|
+| vcm and the bias settling time | `bias_start.sp`: en rises through 1 kOhm, five pump units on vbn, R and C2 on vcm | Final vcm, and the last time that vcm or vbn lies outside 2 mV of its final value |
+| I_up and I_dn against code, and their change with vctl | `pump_dc.sp`: bias and pump, vctl held at vcm, the pump forced up and then down | Codes 1 to 63 in 17 steps, interpolated between. The idle current at each point is the loop resistor's and is taken off. The slope with vctl comes from vcm ± 80 mV at codes 8, 32 and 63 |
+| R and C2 | `network_ac.sp`: bias, idle pump at code 21 and the DCO's header gate, 1 A of AC test current into vctl | R from the real part of the admittance at 1 MHz, C2 from its imaginary part at 100 MHz. The values at 10 MHz to 1 GHz are kept as a check |
+| Sampler offsets | `sampler.sp`: ref and div through 200 Ohm and two inverters, a 1 ns cycle that sets the previous decision, then a test edge with ref high for 2 ns. The decision is read 3.5 ns after the edge | Five bisections of the skew from -7.9 to +10.3 ps after a lag and after a lead, converted to the skew at the sampler's pins. A bound that never moves fails the fit |
+| Band bank, fine span, Kv/f | `dco_scout`, then `dco_bands`: every band bit alone, all but the top one and all together at fine 0, fine 1023 in the bottom, middle and top bands, Kv/f at ±20 mV in the bottom and top bands, two bands at fine 512 held back as checks | Period from a straight-line fit of the output's rising edges over six to eight cycles. After a band change the window waits 1.5 ns for the opened switches' nodes to drain |
+| Fine bank, header delay, curve against vctl | `dco_operating`, in the band whose mid-scale lies nearest 5 GHz: fine 0 and 1023, the eight codes of the fine weights, the knots 255, 511 and 767, checks at 127 and 895, vctl steps of ±20 mV there and back, and vctl at ±40 and ±80 mV | The header delay is where the edge-time lines before and after each vctl step cross, less the time of the step. The crossing level is fixed while the ring's swing follows vctl, so each step down is averaged with the step back up |
+| Divider high time | none | The swallow counter's state sequence (divider note), exact in whole ring cycles. Its edge delays (0.06 of a cycle at tt) are left out |
+
+The DCO runs load the ring with the clock buffer (`outbuf`, oe low, 30 fF on clk_out and a six-fin inverter on clk_fb for the prescaler), feed every code bit through 1 kOhm with 15 ps edges, and drive vctl through 100 Ohm. They run at a largest step of 2 ps, which `--step` changes. The ring runs about 400 ppm slow at 2 ps against 1 ps at 7.2 GHz (development run on the circuits of commit 0314441), so a caller that needs the code for an exact frequency must fit at the step of its own runs.
+
+## Fit at tt
+
+All figures come from the model bench on schematics, `signoff sim signoff/pll.toml model --corner tt` on commit d00fcca, which runs both wire loads.
+
+| Figure | tt | tt, wire 2 |
+|---|---|---|
+| vcm | 0.346 V | 0.346 V |
+| Bias settling after enable | 9.29 ns | 9.45 ns |
+| R, as the pump's output sees it | 10.12 kOhm | 10.12 kOhm |
+| C2, with the pump's devices, the header's gate and wire | 153.8 fF | 153.9 fF |
+| Ripple pole | 102.3 MHz | 102.2 MHz |
+| Header delay (the four steps) | 14.0 ps (7.4, 5.6, 20.2, 22.6) | 13.5 ps (8.8, 0.6, 24.5, 20.0) |
+| Sampler switching skew after a lag, after a lead | 0.71 ps, 1.28 ps | 1.30 ps, 1.89 ps |
+| Pump up and down at code 21 | 21.82, 21.87 uA | 21.82, 21.87 uA |
+| Pump up at codes 25 and 63 | 25.71, 60.33 uA | 25.71, 60.33 uA |
+| Pump up current's change with vctl, codes 8, 32, 63 | -0.65, -0.45, -0.43 per V | same |
+| Kv/f in bands 15, 12 and 0, at ±20 mV | 0.813, 0.890, 0.911 per V | 0.835, 0.892, 0.911 per V |
+| Ring frequency in band 12 at vctl -80, -40, -20, +20, +40, +80 mV | +4.50, +2.75, +1.54, -2.01, -4.82, -15.19% | +4.51, +2.75, +1.55, -2.02, -4.83, -15.22% |
+| Bands 0, 8, 12 and 15, fine 0 to 1023 | 2.248-2.681, 3.332-4.185, 4.511-5.878, 6.386-8.510 GHz | 2.239-2.668, 3.289-4.123, 4.384-5.694, 5.914-7.873 GHz |
+| Band and fine code for 5 GHz | 12, 464.0 | 12, 547.0 |
+| Mean and smallest fine step over the 32 codes around it | 0.0249%, 0.0159% | 0.0225%, 0.0150% |
+| Misses at the checks: bands 9 and 13 at fine 512, band 12 at fine 127 and 895 | 0.95, 1.77, 0.10, 0.08% | 0.89, 1.44, 0.11, 0.08% |
+| G at code 21 in band 12 | 0.197 | 0.197 |
+| Code for G = 0.21, its G, bandwidth and peaking | 23, 0.214, 9.83 MHz, 0 dB | 22, 0.206, 9.39 MHz, 0 dB |
+| CPU time of the bench | 261 s | 268 s |
+
+The pump's figures do not move with the wire load because the pump bench is a DC sweep.
+
+## Against the transistor loop
+
+The per-cycle trajectory of the transistor loop run is not committed, so the agreement figure has not been computed against a transistor run. The table sets the model run from the loop bench's start (N = 20, the pump code for G = 0.23, the fine code 12 LSB below its target, vctl at vcm, div 100 ps late, integral path at 0.5 LSB a cycle) against the figures of the transistor runs in the loop bench note. The model's figures come from `signoff sim signoff/pll.toml model --corner tt` on commit d00fcca.
+
+| Figure | Transistor loop at tt (loop bench note) | Model at tt |
+|---|---|---|
+| Band and fine code for 5 GHz | 12, 461 (1 ps step, whole core) | 12, 464.0 (2 ps step, DCO with its buffer) |
+| Pump code for G = 0.23 | 25 | 25 |
+| Locked | 1 | 1 |
+| Settling time | 112 ns | 104 ns |
+| Final phase error | -0.3 ps | -0.2 ps |
+| Wire 2: settling time, final phase error | 100 ns, -1.9 ps | 104 ns, +0.1 ps |
+| Share of the error taken off within the cycle at pump codes 22, 25 and 27 | 0.20, 0.20, 0.215 (cycle-model fits of the transistor runs) | 0.190, 0.214, 0.230 |
+
+The transistor runs were fitted with a cycle model that took a share G of the error off in the cycle itself, and found G = 0.20 at pump codes 22 and 25 and 0.215 at 27. The share that this model takes off within the cycle is G (1 - p), with p = exp(-T/(R C2)) = 0.076, which gives 0.190 at code 22 and 0.214 at code 25. The code-22 run agrees within 5%, while at code 25 the transistor loop took about 7% less than the model. The cause of that shortfall at the higher code is not known (DR-25).
+
+## Plant interface
+
+`model.plant.Plant(parameters, ratio, seed=0)` holds the analog core at one corner. `seed` sets the divider's starting phase. `cycle(controls)` is called once at every reference rising edge with the logic's outputs as they hold after that edge.
+
+| Control | Meaning in the plant |
+|---|---|
+| bias_en | Bias on. The pump and the ring work once it has been on for the fitted settling time |
+| osc_en | Ring running. While low, the divider holds its state and div its level |
+| pfd_en | PFD enabled. Low holds both flops clear |
+| cp_en | Pump enabled |
+| force_up, force_dn | Pump forced for the whole period (up sinks from vctl) |
+| band, fine | Codes, higher is faster |
+| icp | Pump code |
+| m, a | Divider setting, taken at the next terminal count |
+
+| Result | Meaning |
+|---|---|
+| early | Sampler decision at this edge: div's level at the edge plus the sampler's offset |
+| div_edges | (seconds after this edge, level) of div's transitions within the period that follows |
+| phase_error_s | Divided rising edge nearest this edge less the edge, positive when div lags; NaN with no divided edge within half a period |
+| frequency_hz | Ring frequency, mean over the period |
+| vctl | Control voltage, mean over the period |
+
+`Plant.preset(vctl, phase_error_s, band, fine)` places the loop at a start, with the bias settled.
+
+## Using it
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/pll.toml model --corner tt` | Runs the block benches and the fit at tt, at both wire loads, and prints the figures below |
+| `SIGNOFF_NETLIST=cells.spice .venv/bin/python -m model.fit --corner tt --out DIR` | The fit alone, with a netlist of bias, cp, dco, outbuf and bbpd; writes DIR/parameters.json |
+| `.venv/bin/python -m model.run DIR/parameters.json` | The model run from the loop bench's start, cycle by cycle, and a sweep of the start gain, the preset offset and G |
+
+From Python, `model.fit.fit(header, netlist, folder, corner, step=2e-12, target_hz=5e9)` returns the parameters, and `model.blocks.target_codes(parameters, ratio)` and `model.blocks.pump_code_for(parameters, band, gain)` choose the codes of a run. `model.compare.agreement_pct(parameters, start, transistor_errors)` gives the agreement in %, where start names ratio, band, icp, fine (or fine_offset from the model's target), vctl and ki_start, and transistor_errors are the run's phase errors in s from its first cycle, at least 25 of them. `model.compare.read_cycles(path)` reads them from the loop bench's cycles.csv.
+
+| Figure | Meaning |
+|---|---|
+| vcm_v, bias_settle_ns, r_loop_kohm, c2_ff, ripple_pole_mhz, header_tau_ps | Bias and loop filter as fitted |
+| sampler_after_lag_ps, sampler_after_lead_ps | Sampler switching skews, div behind ref at the pins |
+| f_band0_fine0_ghz, f_top_fine1023_ghz | Range of the fitted ring at vctl rest |
+| dco_check_worst_pct | Largest frequency miss of the fit at the four check points |
+| band_5ghz, fine_5ghz | Band whose mid-scale lies nearest 5 GHz, and the fine code that gives 5 GHz there |
+| fine_lsb_5ghz_pct, fine_step_min_5ghz_pct | Mean and smallest fine step over the 32 codes around it |
+| kvf_5ghz_per_v, kvf_min_per_v, kvf_max_per_v | Kv/f in that band and over the three measured bands |
+| icp21_up_ua, icp21_down_ua, icp21_mismatch_pct, g_icp21_5ghz | Pump at code 21 and its G in the 5 GHz band |
+| icp_g021_5ghz, g_g021_5ghz, bandwidth_g021_mhz, peaking_g021_db | The code that an exact trim would choose for G = 0.21, and the model's bandwidth and peaking there |
+| model_locked, model_settle_ns, model_final_error_ps, model_icp | The model run from the loop bench's start, judged by the loop bench's lock test |
+| runs, cpu_s | ngspice runs, and the CPU time of the bench with them |
+
+## Cost
+
+The bench costs 261 s of CPU at tt and 268 s at tt with wire 2 (the run above). By-hand runs at tt put about 220 s of it in the three DCO runs, 21 s in the sampler, 17 s in the pump and 3 s in the bias. Most of it is the two DCO runs, which are set by their length (about 100 ns of the ring at a 2 ps step) rather than by their points. The model's own evaluation takes about a second.
+
+## Not done yet
+
+- The rows cold_start, relock, bandwidth and peaking are not printed. The pump code that sets the bandwidth is chosen by the controller's trim, so these rows come once the controller is closed around the plant in cocotb. The bench prints the bandwidth and peaking at the code that an exact trim would choose (bandwidth_g021_mhz, peaking_g021_db), which no row reads.
+- jitter comes with the noise estimate.
+- The planted fault "ripple capacitor entered in pF" (`tests/faults/ripple_cap_pf.patch`) has no [[fault]] entry yet. It lands with the bandwidth row.
+- Only tt was run, at both wire loads. ss and ff were not run. At ss the sampler bench is expected to find no switching point, because the sampler's evaluate node leaks at 125 C (sampler note), and the fit then fails.
+- The agreement with the transistor loop has not been computed against a transistor trajectory (see above).
+- The band bank misses the two check bands by up to 1.8% in frequency, so a band that the fit did not measure can be off by up to about a quarter of a band step. Only the band nearest 5 GHz is measured closely.
+- The header's delay scatters by about ±10 ps between the four vctl steps, which is its resolution here. The fitted value is the mean.
+
+## Fault check by hand
+
+With `tests/faults/ripple_cap_pf.patch` applied to a copy of `circuits/cp.sp`, `network_ac.sp` read C2 = 150.0 pF (R unchanged at 10.12 kOhm). Put into the tt fit of commit d00fcca, the model's bandwidth at the trim's code (23) fell from 9.84 MHz to 1.47 MHz with 19.1 dB of peaking, both outside the specification's rows, and the run from the loop bench's start did not lock within 300 ns.
+
+## Design failures
+
+- The first DCO fit took the period as affine in the switched capacitance, with the band bits weighted from single-bit runs. Band 15 came out 12% off (osc bench figures at tt), because removing capacitance speeds the ring more as less is left. A quadratic in the switched capacitance left 1.4%, and the bend fitted to the band with all but the top bit set leaves the misses in the table above.
+- The fine bank's weights from single bits set alone at code 0 predicted code 255 and 511 about 0.2 to 0.3% off in frequency, because the bits together move the period by about 8 to 11% more than the sum of each alone. Neither a quadratic nor a cubic in the linear code value fixed it. The weights now come from each bit toggled at mid-scale and the share from measured knots, which leaves 0.03 to 0.09% at the check codes.
+- The header's delay first read 12, -2.5, 2.5 and 12 ps for four steps of vctl. The crossing level is fixed while the swing follows vctl, which moves the edges by a step of its own. The steps are now paired there and back, which still scatters by about ±10 ps.
+- A band change left the ring's period drifting by up to 0.2% over the first eight cycles, because the nodes behind opened band switches drain through their bleed resistors. The windows now wait 1.5 ns after a band change.
+- The first plant missed a divided edge that fell at the end of a sub-step: the PFD was fed with edges predicted from the frequency at the sub-step's start, the pump's pulse then sped the ring past the edge, and up stayed set for the whole cycle. The edges are now predicted again from the mean frequency that the pulse gives.
+- The first sampler bench used the kit's extracted inverters and a 4 ns conditioning cycle and took 43 s for four decisions. It now uses inverters of the same size in the deck and a 1 ns conditioning cycle (21 s for ten decisions).
+- The first bias bench, with the whole pump on vcm, aborted with "Timestep too small" at the enable edge, and cost 21 s once fixed. It now loads vcm with R and C2 and vbn with five pump units (3 s).
+- signoff writes its header and netlist as header.spice and cells.spice in the run folder, the names that the decks include, and the first bench stopped on copying a file onto itself.
