@@ -90,9 +90,11 @@ class Runner:
         self.runs += 1
         print(f"fit: running {name}", flush=True)
         try:
-            return spice.run(text, self.folder, name, minutes=20)
+            log = spice.run(text, self.folder, name, minutes=20)
+            spice.measures(log)
         except spice.SimulationError as error:
-            raise FitError(str(error)) from None
+            raise FitError(f"{name}: {error}") from None
+        return log
 
 
 def _lines(log, tag, fields):

@@ -203,3 +203,13 @@ def test_band_bank_that_no_bend_fits_fails():
     singles = {1: 399e-12, 2: 398e-12, 4: 396e-12, 8: 392e-12}
     with pytest.raises(fit.FitError):
         fit.fit_band_bank(400e-12, 300e-12, singles, (7, 399.9e-12))
+
+
+def test_a_failed_measure_fails_the_deck(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    runner = fit.Runner(tmp_path / "run", tmp_path / "header.spice", tmp_path / "cells.spice")
+    deck = ("Failed measure\n.include header.spice\n.include cells.spice\nV1 a 0 1\nR1 a 0 1k\n"
+            ".tran 1n 10n\n.meas tran crossing when v(a)=2 rise=1\n.end\n")
+    with pytest.raises(fit.FitError):
+        runner.deck("failed", deck)

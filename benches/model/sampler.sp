@@ -49,11 +49,13 @@ foreach condition 100e-12 -100e-12
     alterparam condition = $condition
     reset
     tran 2p 5.1n 0 2p
+    let half = 0.5 * v(vdd)[0]
+    set half = "$&half"
     meas tran decision find v(early) at=5n
-    meas tran pins trig v(ref) val=0.35 rise=2 targ v(div) val=0.35 rise=2
+    meas tran pins trig v(ref) val=$half rise=2 targ v(div) val=$half rise=2
     let offset = pins - $middle
     set offset = "$&offset"
-    if decision > 0.5 * v(vdd)[0]
+    if decision > $half
       set leading = "$middle"
     else
       set lagging = "$middle"
