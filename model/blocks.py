@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .parameters import FINE_BITS, band_values, shape
+from .parameters import FINE_BITS, band_values, fine_share
 
 FINE_CODES = np.arange(1 << FINE_BITS)
 
@@ -10,8 +10,7 @@ FINE_CODES = np.arange(1 << FINE_BITS)
 def fine_shape(parameters):
     """Share of the fine bank's span that each fine code switches off, from 0 at code 0 to 1 at 1023."""
     dco = parameters["dco"]
-    bits = (FINE_CODES[:, None] >> np.arange(FINE_BITS)) & 1
-    return shape(bits @ np.asarray(dco["fine_weights"]), dco["fine_knots"])
+    return fine_share(FINE_CODES, dco["fine_weights"], dco["fine_knots"])
 
 
 def band_period(parameters, band):

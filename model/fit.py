@@ -23,7 +23,7 @@ import spice  # noqa: E402
 
 FINE_TOP = 1023
 # Fine codes that give the fine bank's knots, and codes held back to check the fit
-FINE_KNOTS = (255, 511, 767)
+FINE_KNOTS = (255, 511, 512, 767)
 SHAPE_CHECKS = (127, 895)
 # vctl offsets from rest: Kv/f in three bands, steps there and back for the header's delay, and the
 # ring's curve over the pump's compliance in one band
@@ -31,11 +31,10 @@ KV_OFFSETS = (-0.02, 0.02)
 HEADER_OFFSETS = (0.0, -0.02, 0.0, 0.02, 0.0)
 PAIRS = ((0.0, -0.02), (-0.02, 0.0), (0.0, 0.02), (0.02, 0.0))
 CURVE_OFFSETS = (-0.08, -0.04, 0.04, 0.08)
-# Transitions of the generated decks, kept off whole picoseconds so that no breakpoint lands within
-# rounding of a time step
+# Edges of the generated decks, kept off whole picoseconds so that no breakpoint lands within rounding
+# of a time step
 CODE_EDGE = 15.3e-12
 VCTL_EDGE = 10.3e-12
-SHIFT = 0.37e-12
 
 
 class FitError(RuntimeError):
@@ -261,29 +260,36 @@ def read_edges(folder, vdd):
     return measure.crossings(table["time"], table["v(out)"], level)
 
 
-def fit_bank(empty, full, effects, combinations):
-    """Weights and knots of a binary bank, from the period with no bit set and with all set, the effect of
-    each group of bits ({group: (period without it, period with it)}) and combinations of groups
-    ([(period, [groups])]). Returns (span, knots, {group: weight}).
+def fit_fine_bank(periods):
+    """Weights and knots of the fine bank from its periods by code: (span, knots, weights of the ten bits).
 
-    The weights are the groups' effects, scaled to add up to one. Bits set together move the period by more
-    than the sum of each set alone, so the combinations and the whole bank give the knots of the curve from
-    a code's linear value to its share of the span.
+    Each group's weight is its effect beside the others at mid-scale (fine_context), scaled so that the
+    weights add up to one. The knots are the drift of the measured share from the sum of the weights at
+    the codes of FINE_KNOTS and at both ends of the code.
     """
+    empty, full = periods[0], periods[FINE_TOP]
     span = empty - full
     if span <= 0:
-        raise FitError("the bank does not speed the ring up")
-    shares = {group: (without - with_group) / span for group, (without, with_group) in effects.items()}
-    if any(not 0 < share < 1 for share in shares.values()):
-        raise FitError(f"a bit of the bank moves the period outside its span: {shares}")
-    total = sum(shares.values())
-    weights = {group: share / total for group, share in shares.items()}
-    knots = [[0.0, 0.0], [1.0, 1.0]]
-    for period, members in combinations:
-        knots.append([sum(weights[group] for group in members), (empty - period) / span])
-    knots.sort()
-    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(knots, knots[1:])):
-        raise FitError(f"the bank's codes do not move the period in order: {knots}")
+        raise FitError("the fine bank does not speed the ring up")
+    effects = {}
+    for group in fine_groups():
+        without, with_group = (periods[code] for code in fine_context(group))
+        effects[group] = (without - with_group) / span
+    if any(not 0 < effect < 1 for effect in effects.values()):
+        raise FitError(f"a fine bit moves the period outside its span: {effects}")
+    total = sum(effects.values())
+    weights = [0.0] * 10
+    for group, members in fine_groups().items():
+        for bit in members:
+            weights[bit] = effects[group] / total * (1 << bit) / group if len(members) > 1 else effects[group] / total
+    knots = [[0, 0.0]]
+    for code in sorted(FINE_KNOTS):
+        linear = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        knots.append([code, (empty - periods[code]) / span - linear])
+    knots.append([FINE_TOP, 0.0])
+    shares = parameter_file.fine_share(np.array([code for code, _ in knots]), weights, knots)
+    if np.any(np.diff(shares) <= 0):
+        raise FitError(f"the fine bank's codes do not move the period in order: {knots}")
     return span, knots, weights
 
 
@@ -377,15 +383,7 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
 
     # Fine bank, from one band
     periods = values[shape_band]
-    groups = fine_groups()
-    combinations = [(periods[code], [group for group in groups if group & code == group]) for code in FINE_KNOTS]
-    effects = {group: tuple(periods[code] for code in fine_context(group)) for group in groups}
-    _, fine_knots, found = fit_bank(periods[0], periods[FINE_TOP], effects, combinations)
-    weights = [0.0] * 10
-    for code, members in fine_groups().items():
-        for bit in members:
-            weights[bit] = found[code] * (1 << bit) / code if len(members) > 1 else found[code]
-    weights = [weight / sum(weights) for weight in weights]
+    _, fine_knots, weights = fit_fine_bank(periods)
 
     # Band bank, from fine code 0
     zero = {band: fine_periods[0] for band, fine_periods in values.items() if 0 in fine_periods}
@@ -422,8 +420,7 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
     misses = []
     for band, fine, period in checks:
         anchor, span = parameter_file.band_values(dco, band)
-        linear = sum(weight for bit, weight in enumerate(weights) if fine >> bit & 1)
-        predicted = anchor - span * parameter_file.shape(linear, fine_knots)
+        predicted = anchor - span * float(parameter_file.fine_share(fine, weights, fine_knots))
         misses.append({"band": band, "fine": fine, "frequency_miss_pct": (period / predicted - 1) * 100})
     dco["check"] = {"points": misses, "worst_pct": worst_miss(misses)}
     return dco
@@ -439,8 +436,9 @@ def worst_miss(misses):
 def band_plan(bits):
     """Points of the first DCO run, a band at a time: (band, fine, offset, settle cycles, measured cycles).
 
-    Every band bit alone, all but the top one together, and all together at fine 0, both ends of the fine code in the bottom, middle and
-    top bands, Kv/f in the bottom and top bands, and two more bands held back to check the band fit.
+    Every band bit alone, all but the top one together, and all together at fine 0, both ends of the fine
+    code in the bottom, middle and top bands, Kv/f in the bottom and top bands, and two more bands held
+    back to check the band fit.
     """
     top, middle = (1 << bits) - 1, 1 << (bits - 1)
     singles = [1 << bit for bit in range(bits)]

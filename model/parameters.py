@@ -41,14 +41,14 @@ def _weights(table, key, length):
 def _knots(table, key):
     knots = table.get(key)
     if not isinstance(knots, list) or len(knots) < 2 or not all(isinstance(knot, list) and len(knot) == 2 for knot in knots):
-        raise ParameterError(f"dco.{key} is not a list of [linear, share] pairs")
-    for linear, share in knots:
-        _number({"value": linear}, "value", f"dco.{key}", -0.5, 1.5)
-        _number({"value": share}, "value", f"dco.{key}", -0.5, 1.5)
-    if knots[0] != [0.0, 0.0] or knots[-1] != [1.0, 1.0]:
-        raise ParameterError(f"dco.{key} must run from [0, 0] to [1, 1]")
-    if any(later[0] <= earlier[0] or later[1] <= earlier[1] for earlier, later in zip(knots, knots[1:])):
-        raise ParameterError(f"dco.{key} must rise in both columns")
+        raise ParameterError(f"dco.{key} is not a list of [code, correction] pairs")
+    for code, correction in knots:
+        _number({"value": code}, "value", f"dco.{key}", 0, 1023)
+        _number({"value": correction}, "value", f"dco.{key}", -0.5, 0.5)
+    if knots[0] != [0, 0.0] or knots[-1] != [1023, 0.0]:
+        raise ParameterError(f"dco.{key} must run from [0, 0] to [1023, 0]")
+    if any(later[0] <= earlier[0] for earlier, later in zip(knots, knots[1:])):
+        raise ParameterError(f"dco.{key} must rise in code")
 
 
 def _section(parameters, name):
@@ -66,14 +66,17 @@ def bend(linear, coefficients):
     return linear - square * rest - cube * rest * (1 - 2 * linear)
 
 
-def shape(linear, knots):
-    """Share of the fine bank's span switched at a linear code value (the sum of the set bits' weights,
-    0 to 1), interpolated between measured codes given as knots [[linear, share], ...] from [0, 0] to [1, 1].
+def fine_share(codes, weights, knots):
+    """Share of the fine bank's span that fine codes switch off, 0 at code 0 and 1 at 1023.
 
-    Bits set together move the period by more than the sum of each one set alone, so the weights give
-    the code's place and the knots its share."""
-    values, shares = zip(*knots)
-    return np.interp(linear, values, shares)
+    Each bit's weight is its effect beside the others at mid-scale, so the weights give the steps. Bits
+    set together drift from the sum of their weights, so the share is corrected by the drift measured at
+    a few codes, the knots [[code, correction], ...], interpolated in code between them.
+    """
+    codes = np.asarray(codes)
+    bits = (codes[..., None] >> np.arange(len(weights))) & 1
+    places, corrections = zip(*knots)
+    return bits @ np.asarray(weights) + np.interp(codes, places, corrections)
 
 
 def band_values(dco, band):

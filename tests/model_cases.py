@@ -13,7 +13,7 @@ BASE = {
     "network": {"resistance_ohm": 10e3, "capacitance_f": 150e-15, "header_tau_s": 0.0},
     "dco": {"band_bits": 4, "period0_s": 420e-12, "band_span_s": 240e-12, "band_weights": [2 ** bit / 15 for bit in range(4)],
             "band_bend": [0.0, 0.0], "span_fit": [0.0, 0.2, 0.0], "measured_bands": [], "shape_period_s": 300e-12,
-            "fine_weights": [2 ** bit / 1023 for bit in range(10)], "fine_knots": [[0.0, 0.0], [1.0, 1.0]],
+            "fine_weights": [2 ** bit / 1023 for bit in range(10)], "fine_knots": [[0, 0.0], [1023, 0.0]],
             "kvf_periods_s": [100e-12, 500e-12], "kvf_per_v": [1.0, 1.0],
             "vctl_offsets_v": [-0.1, 0.0, 0.1], "vctl_shares": [0.1, 0.0, -0.1]},
     "sampler": {"after_lag_s": 0.0, "after_lead_s": 0.0},

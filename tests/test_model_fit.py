@@ -1,6 +1,5 @@
 # Block fits of the loop model
 
-import json
 import math
 import sys
 from pathlib import Path
@@ -10,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import fit, parameters  # noqa: E402
+from model import blocks, fit, parameters  # noqa: E402
 import model_cases  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -116,27 +115,34 @@ def test_sampler_switching_points_and_a_sampler_that_never_switches():
 
 # DCO
 
-def test_bank_fit_gives_weights_and_knots():
-    # Effects of 1, 2, 4 and 8 ps and 16.5 ps for all four: the weights are 1, 2, 4 and 8 of 15, and the
-    # combinations 7 (8 ps) and 15 sit above their linear values
-    empty = 400e-12
-    effects = {1: (empty, 399e-12), 2: (empty, 398e-12), 4: (401e-12, 397e-12), 8: (392e-12, 384e-12)}
-    span, knots, weights = fit.fit_bank(empty, empty - 16.5e-12, effects, [(empty - 8e-12, [1, 2, 4])])
-    assert span == pytest.approx(16.5e-12)
-    assert [weights[group] for group in (1, 2, 4, 8)] == pytest.approx([1 / 15, 2 / 15, 4 / 15, 8 / 15])
-    assert np.array(knots) == pytest.approx(np.array([[0.0, 0.0], [7 / 15, 8 / 16.5], [1.0, 1.0]]))
-    assert parameters.shape(7 / 30, knots) == pytest.approx(4 / 16.5)
+def _fine_periods(share):
+    return {code: 400e-12 - 60e-12 * share(code / 1023) for code in fit.fine_codes()}
 
 
-def test_bank_whose_codes_fall_out_of_order_fails():
+def test_fine_bank_of_a_linear_ring_gives_binary_weights_and_no_drift():
+    span, knots, weights = fit.fit_fine_bank(_fine_periods(lambda value: value))
+    assert span == pytest.approx(60e-12)
+    assert weights == pytest.approx([2 ** bit / 1023 for bit in range(10)], rel=1e-9)
+    assert [correction for _, correction in knots] == pytest.approx([0.0] * 6, abs=1e-12)
+
+
+def test_fine_bank_knots_carry_the_drift_of_bits_set_together():
+    # Bits together act up to 8% harder: the measured codes come out exactly, and 300 within 0.3% of the span
+    def share(value):
+        return value * (1.08 - 0.08 * value)
+    span, knots, weights = fit.fit_fine_bank(_fine_periods(share))
+    for code in (255, 511, 512, 767):
+        assert float(parameters.fine_share(code, weights, knots)) == pytest.approx(share(code / 1023), abs=1e-9)
+    assert float(parameters.fine_share(300, weights, knots)) == pytest.approx(share(300 / 1023), abs=3e-3)
+
+
+def test_fine_bank_that_slows_the_ring_or_runs_out_of_order_fails():
     with pytest.raises(fit.FitError):
-        fit.fit_bank(400e-12, 384e-12, {1: (400e-12, 399e-12), 2: (400e-12, 398e-12), 4: (400e-12, 396e-12),
-                                         8: (400e-12, 392e-12)}, [(392e-12, [1, 2, 4]), (396e-12, [8])])
-
-
-def test_bank_that_slows_the_ring_fails():
+        fit.fit_fine_bank(_fine_periods(lambda value: -value))
+    periods = _fine_periods(lambda value: value)
+    periods[512] = periods[0] - 1e-12
     with pytest.raises(fit.FitError):
-        fit.fit_bank(400e-12, 420e-12, {1: (400e-12, 401e-12)}, [])
+        fit.fit_fine_bank(periods)
 
 
 def test_worst_check_miss_in_either_order():
@@ -213,3 +219,33 @@ def test_a_failed_measure_fails_the_deck(tmp_path):
             ".tran 1n 10n\n.meas tran crossing when v(a)=2 rise=1\n.end\n")
     with pytest.raises(fit.FitError):
         runner.deck("failed", deck)
+
+
+@pytest.mark.parametrize("bits", [4, 5])
+def test_dco_fit_recovers_a_known_ring_of_16_or_32_bands(bits):
+    # A ring whose band bank bends by (0.12, -0.04), whose fine bits act 8% harder together and whose
+    # Kv/f is 0.9 per volt, measured at the points that the two DCO runs take
+    top = (1 << bits) - 1
+    band_weights = np.array([2.0 ** bit for bit in range(bits)]) / top
+    fine_weights = np.array([2.0 ** bit for bit in range(10)]) / 1023
+
+    def period(band, fine, offset=0.0):
+        linear = sum(band_weights[bit] for bit in range(bits) if band >> bit & 1)
+        anchor = 450e-12 - 290e-12 * parameters.bend(linear, (0.12, -0.04))
+        span = 0.16 * anchor + 1e-12
+        share = sum(fine_weights[bit] for bit in range(10) if fine >> bit & 1)
+        share = share * (1.08 - 0.08 * share)
+        return (anchor - span * share) / (1 - 0.9 * offset)
+
+    points, spare = fit.band_plan(bits)
+    shape_band = 3 * top // 4
+    points += fit.operating_plan(shape_band)
+    table = [{"band": band, "fine": fine, "vctl_offset_v": offset, "period_s": period(band, fine, offset)}
+             for band, fine, offset, *_ in points]
+    dco = fit.fit_dco(bits, shape_band, *fit.sort_points(table, bits, shape_band, spare))
+    found = {"reference_hz": 250e6, "dco": dco}
+    assert dco["band_bend"] == pytest.approx([0.12, -0.04], abs=1e-4)
+    assert dco["kvf_per_v"] == pytest.approx([0.9] * 3, rel=1e-3)
+    for band, fine in ((shape_band, 300), (shape_band, 700), (1, 512), (top - 2, 100)):
+        assert 1 / blocks.period(found, band, fine) == pytest.approx(1 / period(band, fine), rel=3e-3)
+    assert 1 / blocks.period(found, shape_band, 400) == pytest.approx(1 / period(shape_band, 400), rel=5e-4)

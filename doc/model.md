@@ -30,12 +30,13 @@ where r is the ring's measured change of frequency against vctl in the band near
 The period at rest is
 
 ```
-P(band, fine) = A(band) - S(band) s(Lf(fine))
+P(band, fine) = A(band) - S(band) s(fine)
 A(band)       = A0 - SB (L - q L (1 - L) - r L (1 - L)(1 - 2L)),   L = Σ vk bandk
 S(band)       = s0 + s1 A + s2 A²
+s(fine)       = Σ wj finej + c(fine)
 ```
 
-The band bank's weights vk come from each band bit set alone at fine 0, and q and r make the single bits add up to the top band and reproduce the band with all but the top bit set. The fine bank's linear value Lf is the sum of the weights of the set bits. Each weight is the bit's effect toggled beside the others at mid-scale (cleared from code 511, and the top bit set on 511), and the four low bits are measured together and split in binary. The share s(Lf) is interpolated between the measured codes 0, 255, 511, 767 and 1023, because bits set together move the period by more than the sum of each alone. A and S are taken as measured in the bands where the fit measured both ends of the fine code. Both banks' steps therefore carry their measured nonlinearity, including the carries.
+The band bank's weights vk come from each band bit set alone at fine 0, and q and r make the single bits add up to the top band and reproduce the band with all but the top bit set. Each fine weight wj is the bit's effect toggled beside the others at mid-scale (cleared from code 511, and the top bit set on 511), and the four low bits are measured together and split in binary. Bits set together move the period by more than the sum of their weights, so c corrects the share by the drift measured at codes 255, 511, 512 and 767, interpolated in code between them and zero at both ends. A and S are taken as measured in the bands where the fit measured both ends of the fine code. Both banks' steps therefore carry their measured nonlinearity, and the carry from 511 to 512 is measured.
 
 The divider counts ring cycles. div rises after N = 4M + A of them and falls after H cycles, where H is the swallow counter's first M - 2 prescaler cycles, the first A of which count 5 (4 at N = 12, 12 at N = 20, as in the divider note). M and A are read at the terminal count, so a change takes effect at the next rising edge of div. Edge times are interpolated within the sub-step. The PFD takes the edges from a prediction at the sub-step's start, corrected once from the mean frequency that its pulses give.
 
@@ -77,7 +78,7 @@ The model bench (`scripts/model_bench.py`, bench `model` of `signoff/pll.toml`) 
 | R and C2 | `network_ac.sp`: bias, idle pump at code 21 and the DCO's header gate, 1 A of AC test current into vctl | R from the real part of the admittance at 1 MHz, C2 from its imaginary part at 100 MHz. The values at 10 MHz to 1 GHz are kept as a check |
 | Sampler offsets | `sampler.sp`: ref and div through 200 Ohm and two inverters, a 1 ns cycle that sets the previous decision, then a test edge with ref high for 2 ns. The decision is read 3.5 ns after the edge | Five bisections of the skew from -7.9 to +10.3 ps after a lag and after a lead, converted to the skew at the sampler's pins. A bound that never moves fails the fit |
 | Band bank, fine span, Kv/f | `dco_scout`, then `dco_bands`: every band bit alone, all but the top one and all together at fine 0, fine 1023 in the bottom, middle and top bands, Kv/f at ±20 mV in the bottom and top bands, two bands at fine 512 held back as checks | Period from a straight-line fit of the output's rising edges over six to eight cycles. After a band change the window waits 1.5 ns for the opened switches' nodes to drain |
-| Fine bank, header delay, curve against vctl | `dco_operating`, in the band whose mid-scale lies nearest 5 GHz: fine 0 and 1023, the eight codes of the fine weights, the knots 255, 511 and 767, checks at 127 and 895, vctl steps of ±20 mV there and back, and vctl at ±40 and ±80 mV | The header delay is where the edge-time lines before and after each vctl step cross, less the time of the step. The crossing level is fixed while the ring's swing follows vctl, so each step down is averaged with the step back up |
+| Fine bank, header delay, curve against vctl | `dco_operating`, in the band whose mid-scale lies nearest 5 GHz: fine 0 and 1023, the codes of the fine weights and the knots (255, 383, 447, 479, 495, 496, 511, 512, 767), checks at 127 and 895, vctl steps of ±20 mV there and back, and vctl at ±40 and ±80 mV | The header delay is where the edge-time lines before and after each vctl step cross, less the time of the step. The crossing level is fixed while the ring's swing follows vctl, so each step down is averaged with the step back up |
 | Divider high time | none | The swallow counter's state sequence (divider note), exact in whole ring cycles. Its edge delays (0.06 of a cycle at tt) are left out |
 
 The DCO runs load the ring with the clock buffer (`outbuf`, oe low, 30 fF on clk_out and a six-fin inverter on clk_fb for the prescaler), feed every code bit through 1 kOhm with 15 ps edges, and drive vctl through 100 Ohm. They run at a largest step of 2 ps, which `--step` changes. The ring runs about 400 ppm slow at 2 ps against 1 ps at 7.2 GHz (development run on the circuits of commit 0314441), so a caller that needs the code for an exact frequency must fit at the step of its own runs.
@@ -196,7 +197,7 @@ With `tests/faults/ripple_cap_pf.patch` applied to a copy of `circuits/cp.sp`, `
 ## Design failures
 
 - The first DCO fit took the period as affine in the switched capacitance, with the band bits weighted from single-bit runs. Band 15 came out 12% off (osc bench figures at tt), because removing capacitance speeds the ring more as less is left. A quadratic in the switched capacitance left 1.4%, and the bend fitted to the band with all but the top bit set leaves the misses in the table above.
-- The fine bank's weights from single bits set alone at code 0 predicted code 255 and 511 about 0.2 to 0.3% off in frequency, because the bits together move the period by about 8 to 11% more than the sum of each alone. Neither a quadratic nor a cubic in the linear code value fixed it. The weights now come from each bit toggled at mid-scale and the share from measured knots, which leaves 0.03 to 0.09% at the check codes.
+- The fine bank's weights from single bits set alone at code 0 predicted codes 255 and 511 about 0.2 to 0.3% off in frequency, because the bits together move the period by about 8 to 11% more than the sum of each alone. Neither a quadratic nor a cubic in the linear code value fixed it, and a curve of the share against the linear value could not hold 511 and 512 together. The weights now come from each bit toggled at mid-scale and the drift is corrected at measured codes, interpolated in code.
 - The header's delay first read 12, -2.5, 2.5 and 12 ps for four steps of vctl. The crossing level is fixed while the swing follows vctl, which moves the edges by a step of its own. The steps are now paired there and back, which still scatters by about ±10 ps.
 - A band change left the ring's period drifting by up to 0.2% over the first eight cycles, because the nodes behind opened band switches drain through their bleed resistors. The windows now wait 1.5 ns after a band change.
 - The first plant missed a divided edge that fell at the end of a sub-step: the PFD was fed with edges predicted from the frequency at the sub-step's start, the pump's pulse then sped the ring past the edge, and up stayed set for the whole cycle. The edges are now predicted again from the mean frequency that the pulse gives.
