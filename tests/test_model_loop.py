@@ -9,7 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import analysis, blocks, compare, run  # noqa: E402
+from model import analysis, blocks, compare, parameters, run  # noqa: E402
 from model.integral import IntegralPath  # noqa: E402
 from model.network import Network, bilinear_pole  # noqa: E402
 from model.plant import Plant  # noqa: E402
@@ -266,3 +266,15 @@ def test_garbled_cycles_file_fails():
         compare.read_cycles(CASES / "cycles_garbled.csv")
     with pytest.raises(compare.CompareError):
         compare.read_cycles(CASES / "no_such_cycles.csv")
+
+
+def test_tt_fit_follows_the_transistor_loop_read_off_its_plot():
+    # The loop bench's first tt run: band 12, pump code 25, fine code 12 LSB low, 0.5 LSB a cycle
+    fitted = parameters.load(CASES / "model_parameters_tt.json")
+    errors = np.loadtxt(CASES / "lock_transient_tt.csv", delimiter=",")[:, 1] * 1e-12
+    start = {"ratio": 20, "band": 12, "icp": 25, "fine_offset": -12, "ki_start": 4}
+    agreement = compare.agreement_pct(fitted, start, errors)
+    print(f"agreement with the tt transistor run: {agreement:.1f}%")
+    assert agreement < 20
+    assert compare.agreement_pct(fitted, dict(start, icp=50), errors) > 20
+    assert compare.agreement_pct(fitted, dict(start, icp=13), errors) > 20

@@ -85,7 +85,7 @@ The DCO runs load the ring with the clock buffer (`outbuf`, oe low, 30 fF on clk
 
 ## Fit at tt
 
-All figures come from the model bench on schematics, `signoff sim signoff/pll.toml model --corner tt` on commit d00fcca, which runs both wire loads.
+All figures come from the model bench on schematics, `signoff sim signoff/pll.toml model --corner tt` on commit 7b24727, which runs both wire loads.
 
 | Figure | tt | tt, wire 2 |
 |---|---|---|
@@ -102,30 +102,33 @@ All figures come from the model bench on schematics, `signoff sim signoff/pll.to
 | Kv/f in bands 15, 12 and 0, at ±20 mV | 0.813, 0.890, 0.911 per V | 0.835, 0.892, 0.911 per V |
 | Ring frequency in band 12 at vctl -80, -40, -20, +20, +40, +80 mV | +4.50, +2.75, +1.54, -2.01, -4.82, -15.19% | +4.51, +2.75, +1.55, -2.02, -4.83, -15.22% |
 | Bands 0, 8, 12 and 15, fine 0 to 1023 | 2.248-2.681, 3.332-4.185, 4.511-5.878, 6.386-8.510 GHz | 2.239-2.668, 3.289-4.123, 4.384-5.694, 5.914-7.873 GHz |
-| Band and fine code for 5 GHz | 12, 464.0 | 12, 547.0 |
-| Mean and smallest fine step over the 32 codes around it | 0.0249%, 0.0159% | 0.0225%, 0.0150% |
-| Misses at the checks: bands 9 and 13 at fine 512, band 12 at fine 127 and 895 | 0.95, 1.77, 0.10, 0.08% | 0.89, 1.44, 0.11, 0.08% |
+| Band and fine code for 5 GHz | 12, 464.0 | 12, 580.4 |
+| Mean and smallest fine step over the 32 codes around it | 0.0247%, 0.0108% | 0.0263%, 0.0121% |
+| Misses at the checks: bands 9 and 13 at fine 512, band 12 at fine 127 and 895 | 0.03, 0.71, 0.10, 0.08% | -0.01, 0.40, 0.11, 0.08% |
 | G at code 21 in band 12 | 0.197 | 0.197 |
 | Code for G = 0.21, its G, bandwidth and peaking | 23, 0.214, 9.83 MHz, 0 dB | 22, 0.206, 9.39 MHz, 0 dB |
-| CPU time of the bench | 261 s | 268 s |
+| CPU time of the bench | 241 s | 247 s |
 
 The pump's figures do not move with the wire load because the pump bench is a DC sweep.
 
 ## Against the transistor loop
 
-The per-cycle trajectory of the transistor loop run is not committed, so the agreement figure has not been computed against a transistor run. The table sets the model run from the loop bench's start (N = 20, the pump code for G = 0.23, the fine code 12 LSB below its target, vctl at vcm, div 100 ps late, integral path at 0.5 LSB a cycle) against the figures of the transistor runs in the loop bench note. The model's figures come from `signoff sim signoff/pll.toml model --corner tt` on commit d00fcca.
+The per-cycle trajectory of a transistor loop run is not committed. For a check of the model, the phase errors of the tt run that `doc/lock_transient_tt.png` plots (the first row of the loop bench note's table: N = 20, band 12, pump code 25, the fine code 12 LSB below its target, vctl at vcm, div 100 ps late, integral path at 0.5 LSB a cycle) were read off that plot by the pixel positions of its dots against its axis ticks, to about 1 ps (`tests/cases/read_lock_plot.py`, which writes `tests/cases/lock_transient_tt.csv`). The model was run from the same start with the tt fit of commit 7b24727 (`tests/cases/model_parameters_tt.json`).
 
 | Figure | Transistor loop at tt (loop bench note) | Model at tt |
 |---|---|---|
+| Phase error in cycles 0 to 7 | 100, 94.7, 88.5, 82.3, 76.0, 71.9, 67.7, 63.5 ps (read off the plot) | 100, 93.3, 86.5, 80.9, 75.4, 70.0, 65.7, 62.2 ps |
+| Agreement over the first 15 cycles (DR-16) | | 2.2% (limit 20%), against the trajectory read off the plot |
+| Agreement with the pump code doubled (50) or halved (13) | | 43% and 47% |
 | Band and fine code for 5 GHz | 12, 461 (1 ps step, whole core) | 12, 464.0 (2 ps step, DCO with its buffer) |
 | Pump code for G = 0.23 | 25 | 25 |
 | Locked | 1 | 1 |
 | Settling time | 112 ns | 104 ns |
-| Final phase error | -0.3 ps | -0.2 ps |
-| Wire 2: settling time, final phase error | 100 ns, -1.9 ps | 104 ns, +0.1 ps |
+| Final phase error | -0.3 ps | +0.8 ps |
+| Wire 2: settling time, final phase error | 100 ns, -1.9 ps | 112 ns, -0.8 ps |
 | Share of the error taken off within the cycle at pump codes 22, 25 and 27 | 0.20, 0.20, 0.215 (cycle-model fits of the transistor runs) | 0.190, 0.214, 0.230 |
 
-The transistor runs were fitted with a cycle model that took a share G of the error off in the cycle itself, and found G = 0.20 at pump codes 22 and 25 and 0.215 at 27. The share that this model takes off within the cycle is G (1 - p), with p = exp(-T/(R C2)) = 0.076, which gives 0.190 at code 22 and 0.214 at code 25. The code-22 run agrees within 5%, while at code 25 the transistor loop took about 7% less than the model. The cause of that shortfall at the higher code is not known (DR-25).
+The settling times and final errors of the model come from the bench's own run of that start, in which the model chooses the pump code and the target from its fit. The transistor runs were fitted with a cycle model that took a share G of the error off in the cycle itself. The share that this model takes off within the cycle is G (1 - p), with p = exp(-T/(R C2)) = 0.076. It lies 5% below the cycle-model fit at code 22 and 7% above it at codes 25 and 27, while the whole trajectory at code 25 agrees within 2.2%. The cycle-model fits were taken over 75 cycles with their own fitted latency and target fraction, which is the likely cause of the spread that DR-25 notes. The agreement row itself is computed by the loop bench from its own run.
 
 ## Plant interface
 
@@ -178,7 +181,7 @@ From Python, `model.fit.fit(header, netlist, folder, corner, step=2e-12, target_
 
 ## Cost
 
-The bench costs 261 s of CPU at tt and 268 s at tt with wire 2 (the run above). By-hand runs at tt put about 220 s of it in the three DCO runs, 21 s in the sampler, 17 s in the pump and 3 s in the bias. Most of it is the two DCO runs, which are set by their length (about 100 ns of the ring at a 2 ps step) rather than by their points. The model's own evaluation takes about a second.
+The bench costs 241 s of CPU at tt and 247 s at tt with wire 2 (the run above). By-hand runs at tt put about 220 s of it in the three DCO runs, 21 s in the sampler, 17 s in the pump and 3 s in the bias. Most of it is the two DCO runs, which are set by their length (about 100 ns of the ring at a 2 ps step) rather than by their points. The model's own evaluation takes about a second.
 
 ## Not done yet
 
@@ -186,13 +189,13 @@ The bench costs 261 s of CPU at tt and 268 s at tt with wire 2 (the run above). 
 - jitter comes with the noise estimate.
 - The planted fault "ripple capacitor entered in pF" (`tests/faults/ripple_cap_pf.patch`) has no [[fault]] entry yet. It lands with the bandwidth row.
 - Only tt was run, at both wire loads. ss and ff were not run. At ss the sampler bench is expected to find no switching point, because the sampler's evaluate node leaks at 125 C (sampler note), and the fit then fails.
-- The agreement with the transistor loop has not been computed against a transistor trajectory (see above).
-- The band bank misses the two check bands by up to 1.8% in frequency, so a band that the fit did not measure can be off by up to about a quarter of a band step. Only the band nearest 5 GHz is measured closely.
+- The agreement with the transistor loop has been computed only against a trajectory read off a plot (see above).
+- The band bank misses the two check bands by up to 0.7% in frequency, so a band that the fit did not measure can be off by about a tenth of a band step. Only the band nearest 5 GHz is measured closely.
 - The header's delay scatters by about ±10 ps between the four vctl steps, which is its resolution here. The fitted value is the mean.
 
 ## Fault check by hand
 
-With `tests/faults/ripple_cap_pf.patch` applied to a copy of `circuits/cp.sp`, `network_ac.sp` read C2 = 150.0 pF (R unchanged at 10.12 kOhm). Put into the tt fit of commit d00fcca, the model's bandwidth at the trim's code (23) fell from 9.84 MHz to 1.47 MHz with 19.1 dB of peaking, both outside the specification's rows, and the run from the loop bench's start did not lock within 300 ns.
+With `tests/faults/ripple_cap_pf.patch` applied to a copy of `circuits/cp.sp`, `network_ac.sp` read C2 = 150.0 pF (R unchanged at 10.12 kOhm). Put into the tt fit of commit 7b24727 (`tests/cases/model_parameters_tt.json`), the model's bandwidth at the code for G = 0.21 (23) fell from 9.83 MHz to 1.47 MHz with 19.1 dB of peaking, both outside the specification's rows, and the run from the loop bench's start did not lock within 300 ns.
 
 ## Design failures
 
