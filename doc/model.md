@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`model/`) is the PLL as a sampled loop at the reference rate of 250 MHz. Every parameter comes from block benches that the model bench runs at the corner in hand, through the corner's header and the netlists of the cells that signoff writes. The model carries the proportional path (PFD, pump, R and C2, the ring's header and its frequency against vctl and code), the divider's waveform, the sampler with its offset, and, for its own runs, the integral path of the logic. The controller will later drive the same plant from cocotb.
+The loop model (`model/`) is the PLL as a sampled loop at the reference rate of 250 MHz. Its analog parameters come from block benches that the model bench runs at the corner in hand, through the corner's header and the netlists of the cells that signoff writes, and the divider's high time follows from the swallow counter's logic. The model carries the proportional path (PFD, pump, R and C2, the ring's header and its frequency against vctl and code), the divider's waveform, the sampler with its offset, and, for its own runs, the integral path of the logic. The controller will later drive the same plant from cocotb.
 
 ## Equations
 
@@ -128,7 +128,7 @@ The per-cycle trajectory of a transistor loop run is not committed. For a check 
 | Wire 2: settling time, final phase error | 100 ns, -1.9 ps | 112 ns, -0.8 ps |
 | Share of the error taken off within the cycle at pump codes 22, 25 and 27 | 0.20, 0.20, 0.215 (cycle-model fits of the transistor runs) | 0.190, 0.214, 0.230 |
 
-The settling times and final errors of the model come from the bench's own run of that start, in which the model chooses the pump code and the target from its fit. The transistor runs were fitted with a cycle model that took a share G of the error off in the cycle itself. The share that this model takes off within the cycle is G (1 - p), with p = exp(-T/(R C2)) = 0.076. It lies 5% below the cycle-model fit at code 22 and 7% above it at codes 25 and 27, while the whole trajectory at code 25 agrees within 2.2%. The cycle-model fits were taken over 75 cycles with their own fitted latency and target fraction, which is the likely cause of the spread that DR-25 notes. The agreement row itself is computed by the loop bench from its own run.
+The settling times and final errors of the model come from the bench's own run of that start, in which the model chooses the pump code and the target from its fit. The transistor runs were fitted with a cycle model that took a share G of the error off in the cycle itself. The share that this model takes off within the cycle is G (1 - p), with p = exp(-T/(R C2)) = 0.076. It lies 5% below the cycle-model fit at code 22 and 7% above it at codes 25 and 27, while the whole trajectory at code 25 agrees within 2.2%. The cycle-model fits also fitted a latency and a target fraction of their own over 75 cycles, so their G is not quite the quantity computed here, and the spread that DR-25 notes was not looked into further. The agreement row itself is computed by the loop bench from its own run.
 
 ## Plant interface
 
@@ -181,7 +181,7 @@ From Python, `model.fit.fit(header, netlist, folder, corner, step=2e-12, target_
 
 ## Cost
 
-The bench costs 241 s of CPU at tt and 247 s at tt with wire 2 (the run above). By-hand runs at tt put about 220 s of it in the three DCO runs, 21 s in the sampler, 17 s in the pump and 3 s in the bias. Most of it is the two DCO runs, which are set by their length (about 100 ns of the ring at a 2 ps step) rather than by their points. The model's own evaluation takes about a second.
+The bench costs 241 s of CPU at tt and 247 s at tt with wire 2 (the run above). By-hand runs at tt put about 220 s of it in the three DCO runs (scout, bands and the operating band), 21 s in the sampler, 17 s in the pump and 3 s in the bias. The DCO runs are set by their length, 95 ns of the ring at a 2 ps step at tt, rather than by their points. The model's own evaluation takes about a second.
 
 ## Not done yet
 
