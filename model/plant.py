@@ -65,6 +65,9 @@ class Plant:
         settings = {name: int(controls[name]) for name in CONTROLS}
         parameters, period, step = self.parameters, self.reference_period, self.step
         band, fine, icp = settings["band"], settings["fine"], settings["icp"]
+        for name, value, size in (("band", band, len(self.periods)), ("fine", fine, 1024), ("icp", icp, 64)):
+            if not 0 <= value < size:
+                raise ValueError(f"{name} = {value} is outside 0 to {size - 1} for this ring and pump")
 
         # Bias: the pump and the ring work once it has settled
         self.bias_time = self.bias_time + period if settings["bias_en"] else 0.0

@@ -187,9 +187,11 @@ def test_ring_waits_for_the_bias():
     assert result["frequency_hz"] > 0
 
 
-def test_missing_control_fails():
+def test_missing_or_out_of_range_control_fails():
     with pytest.raises(KeyError):
         Plant(model_cases.parameters(), 16).cycle({"band": 1})
+    with pytest.raises(ValueError):
+        Plant(model_cases.parameters(), 16).cycle(dict(CONTROLS, band=16))
 
 
 # Integral path
