@@ -130,6 +130,23 @@ The per-cycle trajectory of a transistor loop run is not committed. For a check 
 
 The settling times and final errors of the model come from the bench's own run of that start, in which the model chooses the pump code and the target from its fit. The transistor runs were fitted with a cycle model that took a share G of the error off in the cycle itself. The share that this model takes off within the cycle is G (1 - p), with p = exp(-T/(R C2)) = 0.076. It lies 5% below the cycle-model fit at code 22 and 7% above it at codes 25 and 27, while the whole trajectory at code 25 agrees within 2.2%. The cycle-model fits also fitted a latency and a target fraction of their own over 75 cycles, so their G is not quite the quantity computed here, and the spread that DR-25 notes was not looked into further. The agreement row itself is computed by the loop bench from its own run.
 
+## Other corners
+
+The fit was run by hand at ff and ss with wire 1 (`python -m model.fit --corner ff` and `--corner ss`, with the fit of commit ca4c23f on the circuits of commit 0314441).
+
+| Figure | ff | ss |
+|---|---|---|
+| Result | fitted, 227 s of CPU | stopped at the sampler bench: every decision read div-lags 3.5 ns after the edge, whatever the skew, so the fit found no switching point |
+| R, C2 | 8.54 kOhm, 131.9 fF | |
+| Pump at code 21, up and down | 20.51, 20.53 uA | |
+| Sampler after a lag, after a lead | 0.64 ps, 1.21 ps | |
+| Kv/f over the three measured bands | 1.14 to 1.26 per V | |
+| Band and fine code for 5 GHz | 6, 456.3 | |
+| Check misses (bands 9 and 13, band 6 at fine 127 and 895) | -0.02, 0.37, 0.06, 0.06% | |
+| Pump code for G = 0.23, and the model run from the loop bench's start | 22, locked, settles in 112 ns | |
+
+At ss the sampler's failure is the one that stops the transistor loop there (sampler note), so the model bench fails at ss until the sampler is mended. At ff the model disagrees with the transistor loop, which chose pump code 21 and settled in 160 ns, after the lock window. That run was not compared cycle by cycle, and the cause was not looked into.
+
 ## Plant interface
 
 `model.plant.Plant(parameters, ratio, seed=0)` holds the analog core at one corner. `seed` sets the divider's starting phase. `cycle(controls)` is called once at every reference rising edge with the logic's outputs as they hold after that edge.
@@ -188,7 +205,7 @@ The bench costs 241 s of CPU at tt and 247 s at tt with wire 2 (the run above). 
 - The rows cold_start, relock, bandwidth and peaking are not printed. The pump code that sets the bandwidth is chosen by the controller's trim, so these rows come once the controller is closed around the plant in cocotb. The bench prints the bandwidth and peaking at the code that an exact trim would choose (bandwidth_g021_mhz, peaking_g021_db), which no row reads.
 - jitter comes with the noise estimate.
 - The planted fault "ripple capacitor entered in pF" (`tests/faults/ripple_cap_pf.patch`) has no [[fault]] entry yet. It lands with the bandwidth row.
-- Only tt was run, at both wire loads. ss and ff were not run. At ss the sampler bench is expected to find no switching point, because the sampler's evaluate node leaks at 125 C (sampler note), and the fit then fails.
+- Only tt was run through signoff, at both wire loads. ff and ss were run by hand at wire 1 (above), and the bench fails at ss on the sampler. The doubled wire load was not run at ff or ss.
 - The agreement with the transistor loop has been computed only against a trajectory read off a plot (see above).
 - The band bank misses the two check bands by up to 0.7% in frequency, so a band that the fit did not measure can be off by about a tenth of a band step. Only the band nearest 5 GHz is measured closely.
 - The header's delay scatters by about ±10 ps between the four vctl steps, which is its resolution here. The fitted value is the mean.
