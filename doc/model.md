@@ -83,6 +83,8 @@ The model bench (`scripts/model_bench.py`, bench `model` of `signoff/pll.toml`) 
 
 The DCO runs load the ring with the clock buffer (`outbuf`, oe low, 30 fF on clk_out and a six-fin inverter on clk_fb for the prescaler), feed every code bit through 1 kOhm with 15 ps edges, and drive vctl through 100 Ohm. They run at a largest step of 2 ps, which `--step` changes. The ring runs about 400 ppm slow at 2 ps against 1 ps at 7.2 GHz (development run on the circuits of commit 0314441), so a caller that needs the code for an exact frequency must fit at the step of its own runs.
 
+The fit reads five band bits as well as four. A development run at tt on the 32-band DCO of commit 2e61a70 (ports band4 to band0) fitted in 248 s of CPU, chose band 28 for 5 GHz and missed its four checks by at most 0.53%.
+
 ## Fit at tt
 
 All figures come from the model bench on schematics, `signoff sim signoff/pll.toml model --corner tt` on commit 7b24727, which runs both wire loads.
