@@ -10,6 +10,7 @@ import numpy as np
 
 from . import blocks, parameters as parameter_file
 from .integral import IntegralPath
+from .network import PERIOD
 from .plant import Plant
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
@@ -22,14 +23,15 @@ LOOP_START = {"ratio": 20, "gain": 0.23, "fine_offset": -12, "ki_start": 4, "pha
 def resolve(parameters, start):
     """Codes of a start: band and fine from the model's own target unless given, icp from a G target unless given."""
     ratio = int(start.get("ratio", 20))
-    band, target = blocks.target_codes(parameters, ratio)
-    band = int(start.get("band", band))
     if "band" in start:
+        band = int(start["band"])
         target = blocks.target_fine(parameters, band, ratio * parameters["reference_hz"])
-        if target is None:
-            raise ValueError(f"band {band} does not reach N = {ratio}")
+    else:
+        band, target = blocks.target_codes(parameters, ratio)
     if "fine" in start:
         fine = int(start["fine"])
+    elif target is None:
+        raise ValueError(f"band {band} does not reach N = {ratio}, so a fine offset has no target")
     else:
         fine = int(round(target)) + int(start.get("fine_offset", 0))
     if not 0 <= fine <= 1023:
@@ -71,8 +73,7 @@ def settling(run, window=40):
     """The loop bench's lock test on a model run: (locked, settle time in s from the first edge)."""
     errors = run["phase_error_s"]
     locked, settled = measure.lock(errors, run["early"], window=window)
-    period = 1 / 250e6
-    return bool(locked), settled * period
+    return bool(locked), settled * PERIOD
 
 
 def main():
@@ -86,7 +87,7 @@ def main():
     run = simulate(parameters, LOOP_START, arguments.cycles)
     locked, settle = settling(run)
     codes = run["codes"]
-    print(f"run: band {codes['band']}, fine target {codes['target']:.2f}, preset {codes['fine']}, pump code {codes['icp']}")
+    print(f"run: band {codes['band']}, fine target {codes['target']}, preset {codes['fine']}, pump code {codes['icp']}")
     print(f"run: locked {int(locked)}, settles in {settle * 1e9:.0f} ns, final error {np.mean(run['phase_error_s'][-10:]) * 1e12:.2f} ps")
     for index, error in enumerate(run["phase_error_s"][:20]):
         print(f"  cycle {index:2d}  {error * 1e12:8.2f} ps  fine {run['fine'][index]}")

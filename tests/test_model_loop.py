@@ -280,3 +280,10 @@ def test_tt_fit_follows_the_transistor_loop_read_off_its_plot():
     assert agreement < 20
     assert compare.agreement_pct(fitted, dict(start, icp=50), errors) > 20
     assert compare.agreement_pct(fitted, dict(start, icp=13), errors) > 20
+
+
+def test_start_with_an_absolute_fine_code_needs_no_target():
+    codes = run.resolve(model_cases.parameters(), {"ratio": 16, "band": 0, "fine": 500, "icp": 20})
+    assert codes["fine"] == 500 and codes["target"] is None
+    with pytest.raises(ValueError):
+        run.resolve(model_cases.parameters(), {"ratio": 16, "band": 0, "fine_offset": -12, "icp": 20})
