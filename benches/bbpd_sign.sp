@@ -62,4 +62,8 @@ Cload_early early_load 0 0.15f
 .meas tran lag_lead_mid find v(early) when v(ref)={vdd/2} fall=5
 .meas tran lag_lead_end find v(early) at={t0+4*period+last}
 
+* inner nodes in the lead cycles: the evaluate node just before ref falls, the hold node before the next edge
+.meas tran eval_lead find v(xbbpd.eval) at={t0+2*period+1.95n}
+.meas tran hold_lead find v(xbbpd.hold) at={t0+3*period+last}
+
 .end

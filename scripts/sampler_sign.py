@@ -84,6 +84,7 @@ def main():
         print(f"sampler: {name} {measured[name]:.4f} V{' (wrong)' if name in wrong else ''}", flush=True)
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = {"sign_errors": len(wrong), "skew_lag_ps": lag, "skew_lead_ps": lead,
+               "eval_lead_mv": measured["eval_lead"] * 1e3, "hold_lead_mv": measured["hold_lead"] * 1e3,
                "cpu_s": used.ru_utime + used.ru_stime}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
