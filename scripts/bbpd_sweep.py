@@ -70,7 +70,7 @@ def decisions(table, count, vdd):
 def clock_to_output(table, leads, vdd):
     """Mean delay from the ref edge to early, in ps, over the cycles where early rises and where it falls."""
     level = vdd / 2
-    reference = pfd_mismatch.cycle_edges(table["time"], table["v(ref)"], level, len(leads))
+    reference = pfd_mismatch.cycle_edges(table["time"], table["v(ref)"], level, range(len(leads)))
     delays = {"rise": [], "fall": []}
     for cycle in range(1, len(leads)):
         if leads[cycle] == leads[cycle - 1]:

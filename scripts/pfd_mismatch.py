@@ -23,6 +23,8 @@ HIGH = 0.5e-9
 # includes, so that no breakpoint lands a whole number of time steps from another
 START = 0.2013e-9
 EDGE = 20.3e-12
+# The supply ramps up over the first 100 ps; edges before this are not read
+SETTLED = 0.12e-9
 APART = 0.1371e-12
 # The decision is read, and the next skew set, this long before the next reference edge
 READ_AHEAD = 80e-12
@@ -259,22 +261,22 @@ def read_decisions(text):
     return rows
 
 
-def cycle_edges(time, value, level, count, edge="rise"):
-    """The crossing in each cycle's window about its reference edge; exactly one is allowed."""
+def cycle_edges(time, value, level, cycles, edge="rise"):
+    """The crossing in each listed cycle's window about its reference edge; exactly one is allowed."""
     found = measure.crossings(time, value, level, edge)
     edges = []
-    for cycle in range(count):
-        start = START + cycle * PERIOD - PERIOD / 4
-        inside = found[(found >= start) & (found < start + PERIOD / 2)]
+    for cycle in cycles:
+        start = max(START + cycle * PERIOD - PERIOD / 4, SETTLED)
+        inside = found[(found >= start) & (found < START + cycle * PERIOD + PERIOD / 4)]
         if inside.size != 1:
             raise BenchError(f"cycle {cycle} has {inside.size} {edge} edges of one signal where one is expected")
         edges.append(inside[0])
     return np.array(edges)
 
 
-def pulse_widths(time, value, level, count):
-    """The width of the pulse that starts in each cycle's window."""
-    rises = cycle_edges(time, value, level, count, "rise")
+def pulse_widths(time, value, level, cycles):
+    """The width of the pulse that starts in each listed cycle's window."""
+    rises = cycle_edges(time, value, level, cycles, "rise")
     falls = measure.crossings(time, value, level, "fall")
     widths = []
     for rise in rises:
@@ -297,8 +299,8 @@ def check_readings(decisions, table, vdd):
 
 def cycle_skews(table, count, vdd):
     """The skew of div behind ref at the pins in each cycle, in ps."""
-    reference = cycle_edges(table["time"], table["v(ref)"], vdd / 2, count)
-    divided = cycle_edges(table["time"], table["v(div)"], vdd / 2, count)
+    reference = cycle_edges(table["time"], table["v(ref)"], vdd / 2, range(count))
+    divided = cycle_edges(table["time"], table["v(div)"], vdd / 2, range(count))
     return (divided - reference) * 1e12
 
 
@@ -308,12 +310,12 @@ def pfd_balance(table, skews, vdd):
     The first cycle follows the power-up, so the PFD's state there is not known. The PFD's gain of
     1.00 ps/ps is taken from its skew bench.
     """
-    count = len(skews)
-    if count < 2:
+    cycles = range(1, len(skews))
+    if not cycles:
         raise BenchError("the PFD's balance needs a cycle after the first")
-    up = pulse_widths(table["time"], table["v(up)"], vdd / 2, count)
-    down = pulse_widths(table["time"], table["v(dn)"], vdd / 2, count)
-    return float(np.mean(skews[1:] - (up[1:] - down[1:]) * 1e12))
+    up = pulse_widths(table["time"], table["v(up)"], vdd / 2, cycles)
+    down = pulse_widths(table["time"], table["v(dn)"], vdd / 2, cycles)
+    return float(np.mean(skews[1:] - (up - down) * 1e12))
 
 
 def seed_result(decisions, table, vdd, window=WINDOW_PS, steps=STEPS):
@@ -351,11 +353,24 @@ def run_seed(seed, header, netlist_text, folder, vdd, arguments):
     seed_folder = folder / f"seed{seed:02d}"
     seed_folder.mkdir(parents=True, exist_ok=True)
     (seed_folder / "cells.sp").write_text(text)
-    text = deck(header, "cells.sp", vdd, arguments.window, arguments.steps, arguments.step, arguments.options)
-    log = spice.run(text, seed_folder, "search", minutes=10)
+
+    # A run can stop with "Timestep too small" where the kit cells' parasitic network meets a time
+    # point badly. Which step does so depends on the seed (2.9 ps stopped where 3.1 ps ran), so such
+    # a seed runs once more at a step 10% shorter.
+    step, reruns = arguments.step, 0
+    while True:
+        try:
+            log = spice.run(deck(header, "cells.sp", vdd, arguments.window, arguments.steps, step, arguments.options),
+                            seed_folder, "search", minutes=10)
+            break
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or reruns:
+                raise
+            reruns, step = 1, round(step * 0.9, 3)
+            print(f"pfd: seed {seed} stopped (Timestep too small); running it again at a {step} ps step", flush=True)
     decisions = read_decisions(log)
     table = measure.read_table(seed_folder / "wave.txt", ["time", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(early)"])
-    return seed_result(decisions, table, vdd, arguments.window, arguments.steps) + (len(decisions), len(drawn))
+    return seed_result(decisions, table, vdd, arguments.window, arguments.steps) + (len(decisions), len(drawn), reruns)
 
 
 def main():
@@ -385,9 +400,10 @@ def main():
     started = clock.time()
 
     # Search every seed
-    errors, balances, ends, decisions = [], [], 0, 0
+    errors, balances, ends, decisions, reruns = [], [], 0, 0, 0
     for seed in range(arguments.first_seed, arguments.first_seed + arguments.seeds):
-        error, balance, at_end, count, devices = run_seed(seed, header, netlist_text, folder, corner["vdd"], arguments)
+        error, balance, at_end, count, devices, rerun = run_seed(seed, header, netlist_text, folder, corner["vdd"], arguments)
+        reruns += rerun
         errors.append(error)
         balances.append(balance)
         ends += at_end
@@ -406,7 +422,7 @@ def main():
         "static_error_ps": static, "static_mean_ps": static_mean, "static_sigma_ps": static_sigma,
         "balance_error_ps": balance, "balance_mean_ps": balance_mean, "balance_sigma_ps": balance_sigma,
         "sampler_to_pfd_ps": apart, "sampler_to_pfd_mean_ps": apart_mean, "sampler_to_pfd_sigma_ps": apart_sigma,
-        "window_ends": ends, "seeds": len(errors), "decisions": decisions,
+        "window_ends": ends, "seeds": len(errors), "decisions": decisions, "reruns": reruns,
         "cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started,
     }
     for name, value in figures.items():
