@@ -67,13 +67,14 @@ def decisions(table, count, vdd):
     return leads, resolved
 
 
-def clock_to_output(table, leads, vdd):
-    """Mean delay from the ref edge to early, in ps, over the cycles where early rises and where it falls."""
+def clock_to_output(table, leads, cycles, vdd, far=FAR_PS):
+    """Mean delay from the ref edge to early, in ps, where early rises and where it falls in a cycle at a
+    window end (skew of far ps or more), so that no decision near the switching point slows it."""
     level = vdd / 2
     reference = pfd_mismatch.cycle_edges(table["time"], table["v(ref)"], level, range(len(leads)))
     delays = {"rise": [], "fall": []}
     for cycle in range(1, len(leads)):
-        if leads[cycle] == leads[cycle - 1]:
+        if leads[cycle] == leads[cycle - 1] or abs(cycles[cycle]) < far:
             continue
         edge = "rise" if leads[cycle] else "fall"
         found = measure.crossings(table["time"], table["v(early)"], level, edge)
@@ -144,7 +145,7 @@ def main():
               f"{'' if resolved[lag] else ' (slow)'}, after lead {'lead' if leads[lead] else 'lag '}"
               f"{'' if resolved[lead] else ' (slow)'}", flush=True)
     found = switching_points(skews, pins, leads)
-    rise, fall = clock_to_output(table, leads, corner["vdd"])
+    rise, fall = clock_to_output(table, leads, cycles, corner["vdd"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name, (low, high) in found.items():
         print(f"{name}_low_ps = {'nan' if low is None else f'{low:.4g}'}")

@@ -93,7 +93,20 @@ def clocked(leads, delay_rise, delay_fall, step=0.5e-12):
 
 def test_clock_to_output_of_known_delays():
     leads = [False, True, True, False, True, False]
-    rise, fall = sweep.clock_to_output(clocked(leads, 24.0, 31.0), leads, VDD)
+    cycles = [20, -20, -20, 20, -20, 20]
+    rise, fall = sweep.clock_to_output(clocked(leads, 24.0, 31.0), leads, cycles, VDD)
+    assert rise == pytest.approx(24.0, abs=0.6)
+    assert fall == pytest.approx(31.0, abs=0.6)
+
+
+def test_clock_to_output_skips_cycles_near_the_switching_point():
+    leads = [False, True, False, True, False]
+    cycles = [20, 0.5, 20, -20, 20]
+    table = clocked(leads, 24.0, 31.0)
+    # A slow decision at 0.5 ps: early rises 200 ps after its edge
+    edge = pfd_mismatch.START + pfd_mismatch.PERIOD + 20e-12
+    table["v(early)"][(table["time"] >= edge) & (table["time"] < edge + 200e-12)] = 0
+    rise, fall = sweep.clock_to_output(table, leads, cycles, VDD)
     assert rise == pytest.approx(24.0, abs=0.6)
     assert fall == pytest.approx(31.0, abs=0.6)
 
@@ -101,6 +114,6 @@ def test_clock_to_output_of_known_delays():
 def test_clock_to_output_needs_both_edges():
     leads = [False, True, True]
     with pytest.raises(sweep.SweepError):
-        sweep.clock_to_output(clocked(leads, 24.0, 31.0), leads, VDD)
+        sweep.clock_to_output(clocked(leads, 24.0, 31.0), leads, [20, -20, -20], VDD)
     with pytest.raises(sweep.SweepError):
-        sweep.clock_to_output(clocked([False, True, False], 24.0, 31.0), [False, True, True], VDD)
+        sweep.clock_to_output(clocked([False, True, False], 24.0, 31.0), [False, True, True], [20, -20, 20], VDD)
