@@ -19,7 +19,7 @@ The block has 36 transistors. The outputs upb and dnb are taken from the set nod
 
 ## Sampler
 
-The sampler (circuits/bbpd.sp) is a TSPC flop that samples div on the rising edge of ref. Its ref and div inputs pass the same INVx1-sized inverters as the PFD, so both blocks load the two clocks alike. early is high when div was already high at the ref edge (div leads) and low when div lags.
+The sampler (circuits/bbpd.sp) is a TSPC flop that samples div on the rising edge of ref. Its ref and div inputs pass the same INVx1-sized inverters as the PFD, so both blocks load the two clocks alike. early is high when div was already high at the ref edge (div leads) and low when div lags. The logic retimes early on the falling edge of ref, so a decision must stand from about 40 ps after the ref edge until the next edge.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -28,47 +28,144 @@ The sampler (circuits/bbpd.sp) is a TSPC flop that samples div on the rising edg
 | early | out | High when div leads ref, low when div lags. Drives one inverter |
 | vdd, vss | supply | |
 
-The block has 19 transistors. Two choices in it move its switching point and should be kept when the sampler is edited. The PMOS pair of the evaluate stage and the NMOS of the hold stage are slvt devices, and an inverter with an open output loads divb so that divb carries about the same gate load as refb (12 against 11 fins). With kit-sized rvt devices alone the sampler read a div edge up to about 5 ps late as early.
+The block has 20 transistors in four stages.
 
-The evaluate node is dynamic and has no regeneration. Near the switching point it is left partly charged, and the hold stage then resolves slowly over the high phase of ref. The decision is frozen when ref falls and holds until the next rising edge, where the logic retimes it. For this reason the benches read early 0.5 ns before the next ref edge.
+| Stage | Node | While ref is low | While ref is high |
+|---|---|---|---|
+| Data | sample | Follows div | Can only rise, when div rises |
+| Evaluate | eval | Precharged low | Charged high if sample was low at the edge (div lags), else left low |
+| Hold | hold | Kept by its own charge, and held high by a keeper | Driven to the inverse of eval |
+| Output | early | Follows hold through two inverters | Follows hold |
+
+Three choices set the switching point and keep the decision. Keep them when you edit the sampler.
+
+- The clock device of the evaluate pull-up (Nmp_eval_c) is slvt, so eval starts to charge early in its race with sample. The data device in series with it (Nmp_eval) is rvt. While div leads, that device is off with eval low for up to 2 ns, and its leakage is all that charges eval. It leaks 3 nA at ss and 125 C, where an slvt device leaks 95 nA.
+- The hold pull-down (Nmn_hold) is slvt, so a partly charged eval still pulls hold low. While ref is low nothing drives hold, and this device then leaks 38 nA out of a high hold at ss and 125 C. A 1-fin rvt keeper (Nmp_hold_keep), gated by earlyb, sits beside the clock device of the hold pull-up and holds a high hold. It is off while hold is low, and while ref is high it only widens a path that is already on.
+- An inverter with an open output (12 fins) loads divb to 18 fins against 11 on refb. It delays sample and brings the switching point to between +0.15 and +0.64 ps after a div-lags decision (tt).
+
+Near the switching point the evaluate node is left partly charged and resolves through the hold stage, which has no regeneration of its own. The sweep below reports a decision as slow where its reading 0.5 ns after the edge differs from the one before the next edge. None was slow in the sweeps.
+
+## Benches
+
+| Bench | Files | What it runs | CPU |
+|---|---|---|---|
+| sampler (row sampler_sign) | scripts/sampler_sign.py, benches/bbpd_sign.sp | Five 4 ns cycles, div at +100 ps, then +20, -20, -20 and +20 ps, so each sign is decided after each sign. early is read where ref falls and 3.98 ns after each edge. sign_errors counts the eight readings that are not within 30% of vdd of their rail | 18 to 23 s a run, two runs a corner (-40 and 125 C) |
+| pfd (rows static_phase_error, static_phase_error_2x) | scripts/pfd_mismatch.py | 50 mismatch seeds, 7 to 9 decisions each in 1 ns cycles | 6.9 to 7.6 minutes a corner and wire load |
+| Sweep, outside sign-off | scripts/bbpd_sweep.py | Each skew of a list decided after a div-lags and after a div-leads decision at the window ends (+20 and -20 ps), in 1 ns cycles, and the clock to output | about 1 minute |
+| PFD skew, outside sign-off | benches/pfd_skew.sp | div slips 20 ps a cycle from -100 to +100 ps in 4 ns cycles | 95 s (tt) |
+| Sampler offset, outside sign-off | benches/bbpd_offset.sp | Six 4 ns cycles, two of them at a set skew | 75 s (tt) |
+
+The first three drive ref and div from sources with 20.3 ps edges through 200 Ohm and the kit's INVx1 and INVx2 cells, as the loop bench drives ref. The two older decks drive them from 15 ps edges through INVx1-sized inverters of their own. In every bench the PFD and the sampler share the ref and div nets, up, upb, dn, dnb and early each drive one INVx1, and the integration is trap.
+
+### Mismatch bench
+
+Each of the 56 devices of the PFD (36) and the sampler (20) gets an instance delvtrand drawn from a normal distribution of 20 mV sigma (numpy's default generator with seeds 1 to 50, in netlist order). The drivers and loads stay nominal. Every seed runs in its own ngspice process. Its control script stops 80 ps before every ref edge, reads early, and moves the div source for the next cycle while div is low. The supply ramps up from zero over the first 100 ps, because the operating point of some seeds does not converge.
+
+The search starts at the lag end (+10 ps), and reads it once more if the first cycle after the ramp reads div-leads. A bisection over -10 to +10 ps follows, with five tests. Every test that reads div-leads is followed by a cycle at the lag end, so that every test follows a div-lags decision (after a div-leads decision the switching point lies up to 1 ps higher). The figure of a seed is the skew at the pins of the highest test that read div-leads. This is the first skew that reads div-leads when the window is searched from the side where div lags, to within the last test step of 0.625 ps, and it lies on average 0.31 ps below the switching point. A seed that reads div-leads at the lag end, after its first cycle or in a later cycle there, takes +10 ps. One whose tests all read div-lags takes -10 ps. Both count in window_ends. The sampler of the planted fault reads div-leads at the lag end, so every seed of it takes +10 ps.
+
+The PFD's balance is read in the same cycles. In every cycle after the first it is the skew less (up - dn), with the PFD's gain of 1.00 from benches/pfd_skew.sp. In lock the loop rests at the sampler's switching point, so the switching point less the balance is the standing difference of up and dn that the pump sees.
+
+| Figure | Meaning |
+|---|---|
+| static_error_ps | abs(mean) + 3 sigma of the switching points over the 50 seeds (sigma with n - 1). Both rows judge it against the specification's 15 ps |
+| static_mean_ps, static_sigma_ps | Their mean and sigma |
+| balance_error_ps, balance_mean_ps, balance_sigma_ps | The same for the PFD's balance |
+| sampler_to_pfd_ps, sampler_to_pfd_mean_ps, sampler_to_pfd_sigma_ps | The same for the switching point less the balance |
+| window_ends | Seeds that took a window end |
+| decisions | Cycles run over all seeds |
+| reruns | Seeds run again at a shorter step (see below) |
+| cpu_s | CPU time of all the seeds' ngspice runs |
+
+The time step was chosen on ten seeds at each corner, against runs at 0.5 ps (development runs on the circuits of commit 315cc93).
+
+| Corner | static_error_ps over ten seeds at 0.5 / 2 / 3 ps | Seeds whose switching point moved by a test step at 2 ps | CPU a seed at 0.5 / 2 / 3 ps |
+|---|---|---|---|
+| tt | 2.82 / 2.92 / 2.90 | 1 | 33 / 8.5 / 6.6 s |
+| ss | 4.15 / 4.17 / 4.14 | 0 | 36 / 10.5 / 7.0 s |
+| ff | 2.50 / 2.44 / stopped | 2 | 33 / 9.0 / - |
+
+The seeds that moved at 2 ps have a switching point within 0.1 ps of a test skew. Every other switching point at 2 ps lies within 0.1 ps of its value at 0.5 ps. At 3 ps one seed at tt moved by a test step, and seed 3 at ff stopped with "Timestep too small". Steps of 4 and 5 ps, run with an earlier form of the search on three to five seeds, moved switching points by 0.4 to 0.8 ps. The bench therefore runs at 2 ps.
+
+Whether a run stops with "Timestep too small" depends on the step and the seed (at 2.9 ps seed 3 at ff stopped, at 3.1 ps it ran), and the kit cells' parasitic networks of 0.03 Ohm and 0.006 fF are the likely cause. A seed that stops so is run once more at 1.8 ps, and a second stop fails the bench. No seed needed it in the runs below.
 
 ## Results
 
-Skew is the delay of the div edge behind the ref edge, measured between the 50% points at the block inputs. A positive skew means that ref leads. Every run used nominal devices (no mismatch) and a wire load of 0.15 fF per net. The drivers and loads in both benches are INVx1-sized inverters, and the sampler and the PFD share the same ref and div nets as in the PLL.
+Every figure comes from schematics, with ideal R and C and 0.15 fF of wire on every net inside the blocks (0.30 fF at wire 2). Skew is the delay of the div edge behind the ref edge between the 50% points at the block inputs, so a positive skew means that ref leads.
 
-| Figure | Value | Deck | Corner |
-|---|---|---|---|
-| Reset pulse, equal edges | 31.5 ps | benches/pfd_skew.sp | tt |
-| Reset pulse, equal edges | 43.5 ps | benches/pfd_skew.sp | ss |
-| Reset pulse, equal edges (below the tt window of 25 to 40 ps, as expected at ff) | 23.7 ps | benches/pfd_skew.sp | ff |
-| up - dn at -100, 0, +100 ps skew | -99.91, +0.16, +100.39 ps | benches/pfd_skew.sp | tt |
-| up - dn at -100, 0, +100 ps skew | -99.96, +0.17, +100.51 ps | benches/pfd_skew.sp | ss |
-| up - dn at -100, 0, +100 ps skew | -99.91, +0.15, +100.32 ps | benches/pfd_skew.sp | ff |
-| Largest deviation of up - dn from the skew, -100 to +100 ps | 0.43 ps (tt), 0.59 ps (ss), 0.34 ps (ff) | benches/pfd_skew.sp | tt, ss, ff |
-| up, dn while en is low | 0.30 mV (tt), 0.26 mV (ss), 0.36 mV (ff) | benches/pfd_skew.sp | tt, ss, ff |
-| PFD balance (skew where up = dn) | -0.16 ps | benches/pfd_skew.sp | tt |
-| Sampler switching point after a lag decision | +0.63 ps (between 0.50 and 0.75) | benches/bbpd_offset.sp, skew bisected | tt |
-| Sampler switching point after a lead decision | +1.38 ps (between 1.25 and 1.50) | benches/bbpd_offset.sp, skew bisected | tt |
-| Static phase error, sampler against PFD balance | +0.8 ps after lag, +1.5 ps after lead | both decks above | tt |
-| Clock to output, early rising / falling | 23.1 / 21.9 ps | benches/bbpd_offset.sp | tt |
-| Largest skew answered correctly (ref leading) | between 3920 and 3940 ps (98% of 2π) | benches/pfd_skew.sp with div held at a constant skew, run outside the repository | tt |
+### Sampler sign and hold
+
+From `signoff sim signoff/pll.toml sampler --corner C --at temp=-40,125` on commit e314a42 (bench sampler):
+
+| Corner | Temperature | sign_errors | eval in a div-leads cycle, 1.95 ns after the edge | hold at the end of a div-leads cycle | CPU |
+|---|---|---|---|---|---|
+| tt | -40 C | 0 | 7.3 mV | 700 mV | 21.3 s |
+| tt | 125 C | 0 | 25.3 mV | 699 mV | 22.7 s |
+| ss | -40 C | 0 | 3.6 mV | 665 mV | 22.0 s |
+| ss | 125 C | 0 | 20.2 mV | 664 mV | 19.6 s |
+| ff | -40 C | 0 | -6.3 mV | 735 mV | 19.2 s |
+| ff | 125 C | 0 | 28.2 mV | 734 mV | 21.4 s |
+
+Every one of the 48 readings, where ref falls and 3.98 ns after the edge, lies within 1 mV of its rail. The same bench on the sampler of commit 0314441 at ss and 125 C (development run at a 1 ps step) read all four div-leads decisions as div-lags.
+
+The planted fault tests/faults/sampler_swapped.patch swaps ref and div on the sampler's ports. Applied with `patch -p1` to a copy of commit 3a0ad9a, it gave sign_errors = 8 at tt, ss and ff at both temperatures, so the row sampler_sign failed everywhere (`signoff sim signoff/pll.toml sampler --corner C --at temp=-40,125` on the copy, 18 to 22 s a run).
+
+### Switching point and clock to output
+
+From `scripts/bbpd_sweep.py --corner C` on commit 3a0ad9a (nominal devices). The sweep steps the set skew by 0.5 ps from -2 to +4 ps, so each switching point is given as the highest skew at the pins that read div-leads and the lowest that read div-lags.
+
+| Corner | Wire | After a div-lags decision | After a div-leads decision | Clock to output, early rising / falling | CPU |
+|---|---|---|---|---|---|
+| tt | 1 | +0.15 to +0.64 ps | +0.64 to +1.16 ps | 24.5 / 24.3 ps | 55 s |
+| ss | 1 | +0.15 to +0.61 ps | +1.10 to +1.64 ps | 33.8 / 32.9 ps | 61 s |
+| ff | 1 | +0.13 to +0.67 ps | +0.13 to +0.67 ps | 18.3 / 18.3 ps | 59 s |
+| tt | 2 | +1.16 to +1.68 ps | +1.68 to +2.17 ps | 29.6 / 29.6 ps | 55 s |
+
+With nominal devices the sampler switches 0.3 to 1.3 ps behind the PFD's balance of -0.16 ps (tt), against 0.8 to 1.5 ps for the sampler of commit 0314441. Its decision depends on the previous one by up to 1 ps (ss), which acts as a narrow dead band of the integral path in the loop. The clock to output is taken in the cycles at the window ends, 20 ps from the switching point.
+
+### Static phase error under mismatch
+
+From `signoff sim signoff/pll.toml pfd --corner C` on commit e314a42 (bench pfd), which runs both wire loads. All figures in ps.
+
+| Corner | Wire | static_error_ps | Mean | Sigma | balance_error_ps | Balance mean, sigma | sampler_to_pfd_ps | Window ends | Decisions | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.20 | -0.04 | 0.72 | 6.24 | -0.70, 1.85 | 6.35 | 0 | 392 | 445 s |
+| tt | 2 | 3.08 | +0.83 | 0.75 | 7.22 | -0.68, 2.18 | 8.30 | 0 | 375 | 428 s |
+| ss | 1 | 3.20 | -0.20 | 1.00 | 9.01 | -0.88, 2.71 | 9.02 | 0 | 405 | 456 s |
+| ss | 2 | 4.51 | +1.18 | 1.11 | 10.62 | -0.92, 3.23 | 11.99 | 0 | 387 | 437 s |
+| ff | 1 | 1.79 | -0.08 | 0.57 | 4.23 | -0.51, 1.24 | 4.44 | 0 | 392 | 440 s |
+| ff | 2 | 2.35 | +0.51 | 0.61 | 4.88 | -0.50, 1.46 | 5.65 | 0 | 371 | 413 s |
+
+The static phase error meets the specification's 15 ps and the plan's budget of 8 ps at every corner and wire load, with 4.51 ps at most (ss, wire 2). No seed reached a window end and none was run again.
+
+The PFD's balance spreads two to three times as widely as the sampler's switching point. In lock the pump therefore sees a standing difference of up and dn of up to 12 ps at 3 sigma (ss, wire 2), which is 0.25 fC a cycle at 21 uA, under the spur budget's 0.4 fC. The PFD was not changed for it.
+
+### PFD
+
+These figures come from benches/pfd_skew.sp on the circuits of commit 0314441. The sampler there had the same input inverters as now, so it loaded ref and div alike. The PFD has not changed since.
+
+| Figure | Value | Corner |
+|---|---|---|
+| Reset pulse, equal edges | 31.5 ps | tt |
+| Reset pulse, equal edges | 43.5 ps | ss |
+| Reset pulse, equal edges (below the tt window of 25 to 40 ps, as expected at ff) | 23.7 ps | ff |
+| up - dn at -100, 0, +100 ps skew | -99.91, +0.16, +100.39 ps | tt |
+| up - dn at -100, 0, +100 ps skew | -99.96, +0.17, +100.51 ps | ss |
+| up - dn at -100, 0, +100 ps skew | -99.91, +0.15, +100.32 ps | ff |
+| Largest deviation of up - dn from the skew, -100 to +100 ps | 0.43 ps (tt), 0.59 ps (ss), 0.34 ps (ff) | tt, ss, ff |
+| up, dn while en is low | 0.30 mV (tt), 0.26 mV (ss), 0.36 mV (ff) | tt, ss, ff |
+| PFD balance (skew where up = dn), nominal devices | -0.16 ps | tt |
+| Largest skew answered correctly (ref leading), with div held at a constant skew in a run outside the repository | between 3920 and 3940 ps (98% of 2π) | tt |
 
 The slope of up - dn against skew is 1.00 over the whole sweep, and the pulse widths change by the 20 ps step in every cycle with no flat region near zero. Across the sweep the pulse of the lagging side stays at 29.8 to 30.2 ps (tt).
 
-The sampler decision depends on the previous decision by about 0.75 ps. Its switching point lies 0.8 to 1.5 ps behind the PFD balance, so the proportional and the integral path agree within 1.5 ps at tt. In the loop this hysteresis acts as a narrow dead band of the integral path.
-
 At a constant skew of 3920 ps the PFD gave an up pulse of 3950 ps in every cycle. At 3940 ps the ref edge fell into the reset that the div edge had started, so the PFD read div as leading by 60 ps. The negative side was not run and is expected to be the same because the two sides are built alike.
-
-The metastable window was bounded by reading early 60 ps after the ref edge as well. At +0.75 ps after a lag decision and at +1.50 ps after a lead decision, early was high 60 ps after the edge and settled low later. At 0.50, 1.00, 1.25 and 2.00 ps the early and the late readings agree. The skew range in which early is not resolved 60 ps after the edge is therefore under 0.5 ps wide after a lag decision and under 0.75 ps after a lead decision.
 
 ## Not run
 
-The following were not run:
-- the sampler offset, clock-to-output delay and static phase error at ss and ff (the sampler's decision at ss was read once, see the last design failure),
-- the static phase error under mismatch (DELVTRAND at 20 mV, 10 seeds), so its mean and sigma are not known,
-- any bench at the doubled wire load (wire = 2).
-
-The committed decks take about 95 s (pfd_skew) and 75 s (bbpd_offset) of CPU at tt with a 0.5 ps step.
+- The mismatch bench at the other temperature end of each corner and at the crossings (ff at 0.665 V, slow transistors with fast passives). Its rows ask for each corner's own temperature.
+- The sign bench and the sweep at wire 2, except the sweep at tt, and the sweep at the other temperature ends.
+- benches/pfd_skew.sp and benches/bbpd_offset.sp on the present sampler, and the metastable window of the present sampler.
+- The closed loop with the present sampler. The loop bench's ss failure (the sampler's output fell back 1.24 ns after a div-leads edge) has not been run again here.
 
 ## Design failures
 
@@ -77,5 +174,10 @@ The committed decks take about 95 s (pfd_skew) and 75 s (bbpd_offset) of CPU at 
 | set_up rose to 0.10 V while disarmed and ref was low | The arm PMOS sat next to the set node, so the precharged stack node shared its charge with the floating set node when the flop rearmed | The clock PMOS was placed next to the set node (0.01 V left) |
 | The sampler hold node rose to 0.44 V for about 10 ps after a ref edge when a lag followed a lag | The clock PMOS of the hold stage turns on before the evaluate node has risen, which is the known output race of a TSPC flop | The hold PMOS pair was reduced to 2 fins (0.31 V left). early moves by under 3 mV |
 | The sampler read a div edge up to +5.5 ps (after lag) and +6.9 ps (after lead) late as early | The evaluate node charges slower than the data node rises, and refb carried almost twice the gate load of divb | Resizing the data and evaluate stages moved it by under 2 ps. A data path delayed by one inverter overshot to -9 ps. slvt devices in the evaluate and hold stages with a load-balance inverter on divb brought it to +0.6 to +1.4 ps |
-| The decision at 1.5 ns after the edge differed from the one at 3.5 ns near the switching point | The evaluate node floats at a partial level and the hold stage resolves it slowly | The benches read early 0.5 ns before the next ref edge, which is where the retiming flop samples it |
-| At ss (0.665 V, 125 C) every decision read 0.5 ns before the next edge was div-lags, whatever the skew, and the ss loop ran away | While ref is high the evaluate node is held low by its charge alone, and the two slvt PMOS of its pull-up leak into it at 125 C. 1.5 ns after a lead edge it stood at 0.265 V (0.023 V at tt), and the slvt pull-down of the hold stage had pulled hold to 0.065 V (bbpd_offset.sp with the ss header and measures of the internal nodes) | Open. The evaluate node needs a keeper, for example a weak NMOS to ground gated by hold, or rvt devices in its pull-up |
+| The decision at 1.5 ns after the edge differed from the one at 3.5 ns near the switching point | The evaluate node floats at a partial level and the hold stage resolves it slowly | The benches read early 0.5 ns before the next ref edge. The sweep also reads it 0.5 ns after the edge and reports any difference |
+| At ss (0.665 V, 125 C) every decision read 0.5 ns before the next edge was div-lags, whatever the skew, and the ss loop ran away (DR-19) | While ref is high the evaluate node is held low by its charge alone, and the two slvt PMOS of its pull-up leak into it at 125 C. 1.5 ns after a lead edge it stood at 0.265 V (0.023 V at tt), and the slvt pull-down of the hold stage had pulled hold to 0.065 V (bbpd_offset.sp with the ss header and measures of the internal nodes) | The data device of the evaluate pull-up is rvt, which leaks 3 nA where slvt leaked 95 nA, and a keeper holds a high hold node while ref is low. eval stands at 20 mV 1.95 ns after a div-leads edge at ss and 125 C, and the sign bench reads every decision right at -40 and 125 C at every corner |
+| A keeper on the evaluate node, an NMOS gated by hold, moved the switching point after a div-leads decision from +1.2 ps to beyond +6 ps (tt), while the one after a div-lags decision stayed near +1 ps | hold still carries the previous decision at the ref edge, so after a div-leads decision the keeper is on from the start and fights the charging of eval | Removed. The leakage is cut at its source instead |
+| A keeper on the evaluate node gated by its own inverter moved the switching point to +13 ps, and to +3.7 ps with the keeper also gated by sample | The keeper pulls a partly charged eval down before its inverter has turned it off, so the decision follows the inverter's threshold and speed rather than the hold stage | Removed |
+| A keeper gated by hold and by sample left 2 ps of hysteresis | Near the switching point sample rises at the ref edge, so the keeper still acts on the previous decision while eval charges | Removed |
+| With the rvt data device the switching point moved about +1 ps, to between +1.2 and +1.7 ps after a div-lags decision (tt) | The rvt device slows the charging of eval | The load-balance inverter was doubled to 6 fins per device, which delays sample (+0.15 to +0.64 ps) |
+| The operating point of some mismatch seeds did not converge, and a run at a 3 ps step stopped with "Timestep too small" at ff | Dynamic nodes with several states, and the kit cells' parasitic networks | The mismatch bench ramps the supply from zero and runs at 2 ps, and runs a seed that stops once more at 1.8 ps |
