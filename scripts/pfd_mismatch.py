@@ -23,9 +23,9 @@ HIGH = 0.5e-9
 # includes, so that no breakpoint lands a whole number of time steps from another
 START = 0.2013e-9
 EDGE = 20.3e-12
+APART = 0.1371e-12
 # The supply ramps up over the first 100 ps; edges before this are not read
 SETTLED = 0.12e-9
-APART = 0.1371e-12
 # The decision is read, and the next skew set, this long before the next reference edge
 READ_AHEAD = 80e-12
 # Half width of the search window, bisection steps, largest time step
