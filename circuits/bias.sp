@@ -21,9 +21,10 @@ Rstart en_on ngate {2meg*rfactor}
 Nmn_off_core ngate en_n vss vss nmos_rvt l=20n nfin=1 $ pulls the core off, strong against Rstart
 Nmn_off_vbn vbn en_n vss vss nmos_rvt l=20n nfin=1 $ holds vbn at vss while disabled
 
-* vbn, five pump units of nmos_rvt l=40n nfin=1 at 1 uA each
+* vbn, five pump units of nmos_rvt l=40n nfin=1 at 1 uA each, under the cascode that the pump DAC repeats
 Nmp_unit vbn pgate vdd vdd pmos_slvt l=40n nfin=4 $ mirrors 5 uA
-Nmn_unit vbn vbn vss vss nmos_rvt l=40n nfin=5 $ five unit devices in parallel
+Nmn_unit unit_drain vbn vss vss nmos_rvt l=40n nfin=5 $ five unit devices in parallel
+Nmn_unit_cascode vbn vbn unit_drain vss nmos_slvt l=40n nfin=5 $ five cascode units, as on every DAC bit
 
 * vcm, a PMOS Vsg below vdd, buffered by a follower in a shunt loop
 Nmn_ref_sink vcm_drive ngate vss vss nmos_slvt l=40n nfin=2 $ 5 uA through the reference
@@ -39,6 +40,7 @@ Cw_pgate pgate vss {0.15f*wire}
 Cw_ngate ngate vss {0.15f*wire}
 Cw_degen degen vss {0.15f*wire}
 Cw_vbn vbn vss {0.15f*wire}
+Cw_unit_drain unit_drain vss {0.15f*wire}
 Cw_vcm_drive vcm_drive vss {0.15f*wire}
 Cw_vcm vcm vss {0.15f*wire}
 

@@ -20,68 +20,90 @@ Nmp_en_n en_n en vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_en_n en_n en vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 Nmp_en_on en_on en_n vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, restores the level for NMOS switches
 Nmn_en_on en_on en_n vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_amp_return amp_return en_on vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, takes both amplifier tails so en_n stays at vss
+Nmn_amp_return amp_return en_on vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 
 * current DAC
-* Each bit gate is driven by an inverter supplied from vbn, so a selected bit sees exactly vbn
-* and no switch sits in series with the mirror devices.
+* Each bit gate is driven from vbn_en by an inverter, so a selected bit sees exactly vbn and no switch
+* sits in series with the mirror devices. Each bit has its own cascode of the same fin count and density
+* as the replica in the bias block, so every unit drain sits at the bias unit's drain voltage at any code.
+Nmp_vbn_en vbn_en en_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn while enabled, carries gate charge only
+Nmn_vbn_off vbn_en en_n vss vss nmos_rvt l=20n nfin=1 $ turns every bit and cascode off while disabled
 Nmp_icp5_n icp5_n icp5 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_icp5_n icp5_n icp5 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_gate5 gate5 icp5_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmp_gate5 gate5 icp5_n vbn_en vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
 Nmn_gate5 gate5 icp5_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
-Nmn_dac5 dac gate5 vss vss nmos_rvt l=40n nfin=32 $ 32 pump units of 1 uA
+Nmn_dac5 unit5 gate5 vss vss nmos_rvt l=40n nfin=32 $ 32 pump units of 1 uA
+Nmn_cascode5 dac vbn_en unit5 vss nmos_slvt l=40n nfin=32 $ 32 cascode units
 Nmp_icp4_n icp4_n icp4 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_icp4_n icp4_n icp4 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_gate4 gate4 icp4_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmp_gate4 gate4 icp4_n vbn_en vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
 Nmn_gate4 gate4 icp4_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
-Nmn_dac4 dac gate4 vss vss nmos_rvt l=40n nfin=16 $ 16 pump units of 1 uA
+Nmn_dac4 unit4 gate4 vss vss nmos_rvt l=40n nfin=16 $ 16 pump units of 1 uA
+Nmn_cascode4 dac vbn_en unit4 vss nmos_slvt l=40n nfin=16 $ 16 cascode units
 Nmp_icp3_n icp3_n icp3 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_icp3_n icp3_n icp3 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_gate3 gate3 icp3_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmp_gate3 gate3 icp3_n vbn_en vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
 Nmn_gate3 gate3 icp3_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
-Nmn_dac3 dac gate3 vss vss nmos_rvt l=40n nfin=8 $ 8 pump units of 1 uA
+Nmn_dac3 unit3 gate3 vss vss nmos_rvt l=40n nfin=8 $ 8 pump units of 1 uA
+Nmn_cascode3 dac vbn_en unit3 vss nmos_slvt l=40n nfin=8 $ 8 cascode units
 Nmp_icp2_n icp2_n icp2 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_icp2_n icp2_n icp2 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_gate2 gate2 icp2_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmp_gate2 gate2 icp2_n vbn_en vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
 Nmn_gate2 gate2 icp2_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
-Nmn_dac2 dac gate2 vss vss nmos_rvt l=40n nfin=4 $ 4 pump units of 1 uA
+Nmn_dac2 unit2 gate2 vss vss nmos_rvt l=40n nfin=4 $ 4 pump units of 1 uA
+Nmn_cascode2 dac vbn_en unit2 vss nmos_slvt l=40n nfin=4 $ 4 cascode units
 Nmp_icp1_n icp1_n icp1 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_icp1_n icp1_n icp1 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_gate1 gate1 icp1_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmp_gate1 gate1 icp1_n vbn_en vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
 Nmn_gate1 gate1 icp1_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
-Nmn_dac1 dac gate1 vss vss nmos_rvt l=40n nfin=2 $ 2 pump units of 1 uA
+Nmn_dac1 unit1 gate1 vss vss nmos_rvt l=40n nfin=2 $ 2 pump units of 1 uA
+Nmn_cascode1 dac vbn_en unit1 vss nmos_slvt l=40n nfin=2 $ 2 cascode units
 Nmp_icp0_n icp0_n icp0 vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_icp0_n icp0_n icp0 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_gate0 gate0 icp0_n vbn vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
+Nmp_gate0 gate0 icp0_n vbn_en vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
 Nmn_gate0 gate0 icp0_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
-Nmn_dac0 dac gate0 vss vss nmos_rvt l=40n nfin=1 $ 1 pump unit of 1 uA
-Nmn_dac_en pgate en_on dac vss nmos_lvt l=20n nfin=8 $ opens the DAC when disabled, lvt for a small drop at 63 uA
+Nmn_dac0 unit0 gate0 vss vss nmos_rvt l=40n nfin=1 $ 1 pump unit of 1 uA
+Nmn_cascode0 dac vbn_en unit0 vss nmos_slvt l=40n nfin=1 $ 1 cascode unit, slvt so the unit drain sits about 0.12 V below vbn
 
 * source side, switched at the source so that vctl never sees a switch
-Nmp_ref pgate pgate ref_top vdd pmos_rvt l=20n nfin=16 $ takes the DAC current, Vsg about 0.34 V at code 21
-Nmp_ref_sw ref_top en_n vdd vdd pmos_rvt l=20n nfin=12 $ same as Nmp_source_sw, so the mirror sees equal degeneration
-Nmp_source vctl pgate source_top vdd pmos_rvt l=20n nfin=16 $ same as Nmp_ref
-Nmp_source_sw source_top dn_off vdd vdd pmos_rvt l=20n nfin=12 $ full gate drive, about 20 mV drop at 21 uA
-Nmp_force_dn source_top force_dn_n vdd vdd pmos_rvt l=20n nfin=12 $ same as Nmp_source_sw
-Nmp_replica replica pgate replica_top vdd pmos_rvt l=20n nfin=16 $ same as Nmp_source
-Nmp_replica_sw replica_top en_n vdd vdd pmos_rvt l=20n nfin=12 $ same as Nmp_source_sw, on while enabled
+* The reference takes the DAC current with its drain held at vctl by the reference amplifier, so the
+* source device copies it at any code and any vctl.
+Nmp_ref dac pgate ref_top vdd pmos_lvt l=20n nfin=32 $ lvt and wide so pgate stays above 0.32 V at 79 uA (ss), where the amplifier still has gain
+Nmp_ref_sw ref_top en_n vdd vdd pmos_rvt l=20n nfin=24 $ same as Nmp_source_sw, so the mirror sees equal degeneration
+Nmp_source vctl pgate source_top vdd pmos_lvt l=20n nfin=32 $ same as Nmp_ref
+Nmp_source_sw source_top dn_off vdd vdd pmos_rvt l=20n nfin=24 $ full gate drive, 7 mV drop at 22 uA, 44 mV at 79 uA (ss)
+Nmp_force_dn source_top force_dn_n vdd vdd pmos_rvt l=20n nfin=24 $ same as Nmp_source_sw
+Nmp_replica replica pgate replica_top vdd pmos_lvt l=20n nfin=32 $ same as Nmp_source
+Nmp_replica_sw replica_top en_n vdd vdd pmos_rvt l=20n nfin=24 $ same as Nmp_source_sw, on while enabled
+Nmp_pgate_off pgate en_on vdd vdd pmos_rvt l=20n nfin=1 $ holds the source off while disabled
 Cpgate pgate vdd {200f*cfactor}
 
 * sink side, gate driven by the amplifier
-Nmn_sink vctl ngate sink_bottom vss nmos_rvt l=20n nfin=12 $ Vgs about 0.35 V at 21 uA
-Nmn_sink_sw sink_bottom up_on vss vss nmos_rvt l=20n nfin=12 $ full gate drive, about 20 mV drop at 21 uA
-Nmn_force_up sink_bottom force_up_on vss vss nmos_rvt l=20n nfin=12 $ same as Nmn_sink_sw
-Nmn_replica replica ngate replica_bottom vss nmos_rvt l=20n nfin=12 $ same as Nmn_sink
-Nmn_replica_sw replica_bottom en_on vss vss nmos_rvt l=20n nfin=12 $ same as Nmn_sink_sw, on while enabled
+Nmn_sink vctl ngate sink_bottom vss nmos_rvt l=40n nfin=24 $ long, so ngate spans 0.29 to 0.46 V over codes 6 to 63 (ss), where the amplifier has gain
+Nmn_sink_sw sink_bottom up_on vss vss nmos_rvt l=20n nfin=16 $ full gate drive, small drop at 79 uA
+Nmn_force_up sink_bottom force_up_on vss vss nmos_rvt l=20n nfin=16 $ same as Nmn_sink_sw
+Nmn_replica replica ngate replica_bottom vss nmos_rvt l=40n nfin=24 $ same as Nmn_sink
+Nmn_replica_sw replica_bottom en_on vss vss nmos_rvt l=20n nfin=16 $ same as Nmn_sink_sw, on while enabled
 Nmn_ngate_off ngate en_n vss vss nmos_rvt l=20n nfin=1 $ holds the sink off while disabled
 Cngate ngate vss {200f*cfactor}
 
+* reference amplifier, holds dac at vctl
+Nmn_ref_amp_dac ref_amp_mirror dac ref_amp_tail vss nmos_slvt l=40n nfin=4 $ same pair as the error amplifier
+Nmn_ref_amp_vctl pgate vctl ref_amp_tail vss nmos_slvt l=40n nfin=4 $ same as Nmn_ref_amp_dac
+Nmp_ref_amp_mirror ref_amp_mirror ref_amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ long for gain
+Nmp_ref_amp_load pgate ref_amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ same as Nmp_ref_amp_mirror
+Rref_amp_tail ref_amp_tail amp_return {50k*rfactor}
+
 * error amplifier, holds replica at vctl
-* The tail resistor returns to en_n, which is at vss while enabled and turns the amplifier off otherwise.
-Nmn_amp_replica amp_mirror replica amp_tail vss nmos_slvt l=20n nfin=2 $ slvt for headroom with vctl at vcm - 80 mV
-Nmn_amp_vctl ngate vctl amp_tail vss nmos_slvt l=20n nfin=2 $ same as Nmn_amp_replica
+* Both tail resistors return to amp_return, which is at vss while enabled and turns the amplifiers off otherwise.
+* Their 4 uA must not flow in en_n: it lifted en_n by 12 mV, which weakened the always-on switches against
+* the pulse switches and cost 0.5% of up/down balance.
+Nmn_amp_replica amp_mirror replica amp_tail vss nmos_slvt l=40n nfin=4 $ slvt for headroom with vctl at vcm - 80 mV, long for gain
+Nmn_amp_vctl ngate vctl amp_tail vss nmos_slvt l=40n nfin=4 $ same as Nmn_amp_replica
 Nmp_amp_mirror amp_mirror amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ long for gain
 Nmp_amp_load ngate amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ same as Nmp_amp_mirror
-Ramp_tail amp_tail en_n {50k*rfactor}
+Ramp_tail amp_tail amp_return {50k*rfactor}
 
 * loop filter
 Rloop vctl vcm {10k*rfactor}
@@ -95,6 +117,7 @@ Cw_force_up_on force_up_on vss {0.15f*wire}
 Cw_force_dn_n force_dn_n vss {0.15f*wire}
 Cw_en_n en_n vss {0.15f*wire}
 Cw_en_on en_on vss {0.15f*wire}
+Cw_amp_return amp_return vss {0.15f*wire}
 Cw_icp5_n icp5_n vss {0.15f*wire}
 Cw_gate5 gate5 vss {0.15f*wire}
 Cw_icp4_n icp4_n vss {0.15f*wire}
@@ -108,6 +131,15 @@ Cw_gate1 gate1 vss {0.15f*wire}
 Cw_icp0_n icp0_n vss {0.15f*wire}
 Cw_gate0 gate0 vss {0.15f*wire}
 Cw_dac dac vss {0.15f*wire}
+Cw_vbn_en vbn_en vss {0.15f*wire}
+Cw_unit5 unit5 vss {0.15f*wire}
+Cw_unit4 unit4 vss {0.15f*wire}
+Cw_unit3 unit3 vss {0.15f*wire}
+Cw_unit2 unit2 vss {0.15f*wire}
+Cw_unit1 unit1 vss {0.15f*wire}
+Cw_unit0 unit0 vss {0.15f*wire}
+Cw_ref_amp_mirror ref_amp_mirror vss {0.15f*wire}
+Cw_ref_amp_tail ref_amp_tail vss {0.15f*wire}
 Cw_pgate pgate vss {0.15f*wire}
 Cw_ref_top ref_top vss {0.15f*wire}
 Cw_source_top source_top vss {0.15f*wire}

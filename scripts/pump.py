@@ -1,0 +1,143 @@
+# Pump DAC scaling bench
+
+import argparse
+import os
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+RESISTOR = 10e3
+# Calibration code of the trim: about 6 uA, which moves vctl by about 60 mV through 10 kOhm at tt
+CALIBRATION_CODE = 6
+# Codes that the trim can choose: G from 0.16 to 0.27, Kv/f from 0.4 to 1.0 per V, R within 15%
+TRIM_CODES = range(12, 64)
+CODES = range(1, 64)
+
+
+class ScalingError(ValueError):
+    pass
+
+
+def deck(header, netlist, codes=CODES):
+    """Forced up and down currents at vctl = vcm for every code, with the bias block on vbn and vcm."""
+    lines = ["Pump DAC scaling", header.rstrip(), f".include {netlist}" if netlist else
+             f".include {ROOT / 'circuits' / 'bias.sp'}\n.include {ROOT / 'circuits' / 'cp.sp'}"]
+
+    # Supplies and inputs, each through 1 kOhm
+    lines += ["Vdd_cp vdd_cp 0 {vdd}", "Vdd_bias vdd_bias 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
+    levels = {"en": "high", "up": "low", "upb": "high", "dn": "low", "dnb": "high"}
+    for name, level in levels.items():
+        lines.append(f"R{name} {level} {name} 1k")
+    for name in ["force_up", "force_dn", *(f"icp{bit}" for bit in range(6))]:
+        lines += [f"V{name} {name}_source 0 0", f"R{name} {name}_source {name} 1k"]
+
+    # Blocks, with vctl held by a source
+    lines.append("Xbias en vbn vcm vdd_bias 0 bias")
+    lines.append("Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd_cp 0 cp")
+    lines.append("Vhold vctl 0 0.35")
+
+    # Corner values read back as node voltages, since the control block sees no parameters
+    lines += ["Vrfactor rfactor_node 0 {rfactor}", "Rrfactor rfactor_node 0 1meg"]
+
+    # Give every node a 10 GOhm shunt, because the cascode source of a bit that is off floats and
+    # stalls the operating point. It leaks 40 pA at most, against 1 uA a code.
+    lines.append(".options rshunt=1e10")
+
+    # Idle point sets the held vctl
+    control = [".control", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle", 'echo "vcm_v = $&vcm_idle"',
+               f"let rloop = {RESISTOR:g} * v(rfactor_node)", "set rloop = $&rloop", "let supply = v(vdd_cp)", "set supply = $&supply"]
+
+    # Sweep the codes, forcing each direction in turn
+    state = {bit: 0 for bit in range(6)}
+    for code in codes:
+        for bit in range(6):
+            level = (code >> bit) & 1
+            if level != state[bit]:
+                control.append(f"alter vicp{bit} dc = $supply" if level else f"alter vicp{bit} dc = 0")
+                state[bit] = level
+        control += ["alter vforce_dn dc = 0", "alter vforce_up dc = $supply", "op",
+                    "let current = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    f'echo "iup_c{code}_ua = $&current"',
+                    "alter vforce_up dc = 0", "alter vforce_dn dc = $supply", "op",
+                    "let current = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    f'echo "idn_c{code}_ua = $&current"']
+    control += ["alter vforce_dn dc = 0", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def currents(figures, codes=CODES):
+    """{direction: {code: current in uA}} from the log's figures. A missing or non-positive current raises."""
+    table = {"up": {}, "down": {}}
+    for direction, prefix in (("up", "iup"), ("down", "idn")):
+        for code in codes:
+            name = f"{prefix}_c{code}_ua"
+            if name not in figures:
+                raise ScalingError(f"{name} is missing from the run")
+            if not figures[name] > 0:
+                raise ScalingError(f"{name} = {figures[name]} is not a current in the forced direction")
+            table[direction][code] = figures[name]
+    return table
+
+
+def scaling_error(table, calibration=CALIBRATION_CODE, codes=TRIM_CODES):
+    """Largest |I(k)/I(k_cal) / (k/k_cal) - 1| in % over codes, and the code where it lies."""
+    if calibration not in table:
+        raise ScalingError(f"the calibration code {calibration} was not run")
+    reference = table[calibration] / calibration
+    worst, where = -1.0, None
+    for code in codes:
+        if code not in table:
+            raise ScalingError(f"code {code} was not run")
+        error = abs(table[code] / code / reference - 1) * 100
+        if error > worst:
+            worst, where = error, code
+    return worst, where
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Pump current against code, and the trim's scaling error")
+    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
+    parser.add_argument("--wire", type=float, help="wire load factor when run outside signoff")
+    parser.add_argument("--table", action="store_true", help="print the current of every code")
+    arguments = parser.parse_args()
+
+    corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
+    wire = arguments.wire if arguments.wire is not None else corner["params"]["wire"]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "pump" / f"{corner['name']}_wire{wire:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner, wire)
+    started = clock.time()
+
+    # Sweep every code
+    print(f"pump: sweeping codes 1 to 63 at {corner['name']}, wire {wire:g}", flush=True)
+    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST")), folder, "scaling", minutes=10)
+    table = currents(spice.measures(log))
+
+    # Judge the trim's scaling from the calibration code
+    figures = {}
+    for direction in ("up", "down"):
+        error, code = scaling_error(table[direction])
+        figures[f"scaling_{direction}_pct"] = error
+        figures[f"scaling_{direction}_code"] = code
+        print(f"pump: {direction} scales within {error:.2f}% of code/{CALIBRATION_CODE}, worst at code {code}", flush=True)
+    figures["scaling_pct"] = max(figures["scaling_up_pct"], figures["scaling_down_pct"])
+    for code in (1, CALIBRATION_CODE, 21, 63):
+        figures[f"iup_c{code}_ua"] = table["up"][code]
+        figures[f"idn_c{code}_ua"] = table["down"][code]
+    if arguments.table:
+        for code in CODES:
+            print(f"pump: code {code:2d} up {table['up'][code]:8.3f} uA down {table['down'][code]:8.3f} uA", flush=True)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures |= {"cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
