@@ -17,13 +17,15 @@ CALIBRATION_CODE = 6
 # Codes that the trim can choose: G from 0.16 to 0.27, Kv/f from 0.4 to 1.0 per V, R within 15%
 TRIM_CODES = range(12, 64)
 CODES = range(1, 64)
+# Every operating point takes about 0.45 s of CPU, so the judged run sweeps only the codes it needs
+JUDGED_CODES = [CALIBRATION_CODE, *TRIM_CODES]
 
 
 class ScalingError(ValueError):
     pass
 
 
-def deck(header, netlist, codes=CODES):
+def deck(header, netlist, codes=JUDGED_CODES):
     """Forced up and down currents at vctl = vcm for every code, with the bias block on vbn and vcm."""
     lines = ["Pump DAC scaling", header.rstrip(), f".include {netlist}" if netlist else
              f".include {ROOT / 'circuits' / 'bias.sp'}\n.include {ROOT / 'circuits' / 'cp.sp'}"]
@@ -70,7 +72,7 @@ def deck(header, netlist, codes=CODES):
     return "\n".join(lines + control) + "\n"
 
 
-def currents(figures, codes=CODES):
+def currents(figures, codes=JUDGED_CODES):
     """{direction: {code: current in uA}} from the log's figures. A missing or non-positive current raises."""
     table = {"up": {}, "down": {}}
     for direction, prefix in (("up", "iup"), ("down", "idn")):
@@ -103,7 +105,7 @@ def main():
     parser = argparse.ArgumentParser(description="Pump current against code, and the trim's scaling error")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     parser.add_argument("--wire", type=float, help="wire load factor when run outside signoff")
-    parser.add_argument("--table", action="store_true", help="print the current of every code")
+    parser.add_argument("--table", action="store_true", help="sweep every code from 1 to 63 and print its current")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
@@ -113,10 +115,11 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner, wire)
     started = clock.time()
 
-    # Sweep every code
-    print(f"pump: sweeping codes 1 to 63 at {corner['name']}, wire {wire:g}", flush=True)
-    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST")), folder, "scaling", minutes=10)
-    table = currents(spice.measures(log))
+    # Sweep the codes
+    codes = CODES if arguments.table else JUDGED_CODES
+    print(f"pump: sweeping {len(codes)} codes from {codes[0]} to {codes[-1]} at {corner['name']}, wire {wire:g}", flush=True)
+    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST"), codes), folder, "scaling", minutes=10)
+    table = currents(spice.measures(log), codes)
 
     # Judge the trim's scaling from the calibration code
     figures = {}
@@ -126,11 +129,11 @@ def main():
         figures[f"scaling_{direction}_code"] = code
         print(f"pump: {direction} scales within {error:.2f}% of code/{CALIBRATION_CODE}, worst at code {code}", flush=True)
     figures["scaling_pct"] = max(figures["scaling_up_pct"], figures["scaling_down_pct"])
-    for code in (1, CALIBRATION_CODE, 21, 63):
+    for code in (CALIBRATION_CODE, 21, 63):
         figures[f"iup_c{code}_ua"] = table["up"][code]
         figures[f"idn_c{code}_ua"] = table["down"][code]
     if arguments.table:
-        for code in CODES:
+        for code in codes:
             print(f"pump: code {code:2d} up {table['up'][code]:8.3f} uA down {table['down'][code]:8.3f} uA", flush=True)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
