@@ -16,9 +16,10 @@ Xen_drive en_src en vdd_drive 0 inverter
 
 Xbias en vbn vcm vdd_bias 0 bias
 
-* one pump unit on vbn, drain at the pump's working point
-Nmn_unit_test unit_drain vbn 0 0 nmos_rvt l=40n nfin=1
-Vunit unit_drain 0 {vdd-0.35}
+* one pump unit on vbn under its cascode, as on a DAC bit, drain at the pump's working point
+Nmn_unit_test test_source vbn 0 0 nmos_rvt l=40n nfin=1
+Nmn_cascode_test test_drain vbn test_source 0 nmos_slvt l=40n nfin=1
+Vunit test_drain 0 {vdd-0.35}
 
 * the pump loop filter on vcm
 Rload vcm vctl {10k*rfactor}
@@ -34,6 +35,7 @@ let vcm_final = v(vcm)[last]
 let vbn_final = v(vbn)[last]
 let unit_final = -i(vunit)[last]
 let idd_final = -i(vdd_bias)[last]
+let unit_drain_final = v(xbias.unit_drain)[last]
 
 * settling, last time outside 2 mV of the final value
 let outside = (abs(v(vcm) - vcm_final) gt 2e-3) or (abs(v(vbn) - vbn_final) gt 2e-3)
@@ -45,6 +47,7 @@ let idd_ua = idd_final * 1e6
 echo "vcm_v = $&vcm_final"
 echo "vdd_minus_vcm_v = $&headroom"
 echo "vbn_v = $&vbn_final"
+echo "unit_drain_v = $&unit_drain_final"
 echo "iunit_ua = $&iunit_ua"
 echo "idd_bias_ua = $&idd_ua"
 echo "settle_ns = $&settle_ns"

@@ -44,6 +44,10 @@ Vhold vctl 0 0.35
 * test current into vcm, zero except for the output resistance
 Itest 0 vcm 0
 
+* 10 GOhm on every node, because the cascode source of a DAC bit that is off floats and stalls
+* the operating point at ff; it leaks 40 pA at most
+.options rshunt=1e10
+
 * corner values read back as node voltages
 Vrfactor rfactor_node 0 {rfactor}
 Rrfactor rfactor_node 0 1meg

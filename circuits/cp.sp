@@ -2,20 +2,26 @@
 
 .subckt cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd vss
 
-* pulse input buffers
-* Only upb and dn are used, because each needs one inversion to give the active level of its source switch.
-Nmp_up_on up_on upb vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, drives the sink switch
-Nmn_up_on up_on upb vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_dn_off dn_off dn vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, drives the source switch
-Nmn_dn_off dn_off dn vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+* pulse gates
+* The pulse and its force input share one switch on each side, so a forced current is the pulse
+* current exactly and each internal node carries one switch. Only upb and dn are used, because each
+* needs one inversion to give the active level of its switch.
+Nmp_up_on_pulse up_on upb vdd vdd pmos_rvt l=20n nfin=3 $ NAND2 of upb and force_up_n, INVx1 pull-up
+Nmp_up_on_force up_on force_up_n vdd vdd pmos_rvt l=20n nfin=3 $ as Nmp_up_on_pulse
+Nmn_up_on_pulse up_on upb up_on_stack vss nmos_rvt l=20n nfin=6 $ series pair at twice INVx1, so the pull-down matches an INVx1
+Nmn_up_on_force up_on_stack force_up_n vss vss nmos_rvt l=20n nfin=6 $ as Nmn_up_on_pulse
+Nmp_dn_off_force dn_off_stack force_dn_on vdd vdd pmos_rvt l=20n nfin=6 $ NOR2 of dn and force_dn_on, series pair at twice INVx1
+Nmp_dn_off_pulse dn_off dn dn_off_stack vdd pmos_rvt l=20n nfin=6 $ as Nmp_dn_off_force, pulse input next to the output
+Nmn_dn_off_pulse dn_off dn vss vss nmos_rvt l=20n nfin=3 $ INVx1 pull-down
+Nmn_dn_off_force dn_off force_dn_on vss vss nmos_rvt l=20n nfin=3 $ as Nmn_dn_off_pulse
 
 * force and enable buffers
 Nmp_force_up_n force_up_n force_up vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_force_up_n force_up_n force_up vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
-Nmp_force_up_on force_up_on force_up_n vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, restores the level for an NMOS switch
-Nmn_force_up_on force_up_on force_up_n vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 Nmp_force_dn_n force_dn_n force_dn vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_force_dn_n force_dn_n force_dn vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_force_dn_on force_dn_on force_dn_n vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, restores the level for the NOR2
+Nmn_force_dn_on force_dn_on force_dn_n vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 Nmp_en_n en_n en vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
 Nmn_en_n en_n en vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 Nmp_en_on en_on en_n vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size, restores the level for NMOS switches
@@ -69,20 +75,21 @@ Nmn_cascode0 dac vbn_en unit0 vss nmos_slvt l=40n nfin=1 $ 1 cascode unit, slvt 
 * source side, switched at the source so that vctl never sees a switch
 * The reference takes the DAC current with its drain held at vctl by the reference amplifier, so the
 * source device copies it at any code and any vctl.
-Nmp_ref dac pgate ref_top vdd pmos_lvt l=20n nfin=32 $ lvt and wide so pgate stays above 0.32 V at 79 uA (ss), where the amplifier still has gain
-Nmp_ref_sw ref_top en_n vdd vdd pmos_rvt l=20n nfin=24 $ same as Nmp_source_sw, so the mirror sees equal degeneration
-Nmp_source vctl pgate source_top vdd pmos_lvt l=20n nfin=32 $ same as Nmp_ref
-Nmp_source_sw source_top dn_off vdd vdd pmos_rvt l=20n nfin=24 $ full gate drive, 7 mV drop at 22 uA, 44 mV at 79 uA (ss)
-Nmp_force_dn source_top force_dn_n vdd vdd pmos_rvt l=20n nfin=24 $ same as Nmp_source_sw
-Nmp_replica replica pgate replica_top vdd pmos_lvt l=20n nfin=32 $ same as Nmp_source
-Nmp_replica_sw replica_top en_n vdd vdd pmos_rvt l=20n nfin=24 $ same as Nmp_source_sw, on while enabled
+* While a switch is open, source_top drains into vctl through Nmp_source for the rest of the cycle,
+* and sink_bottom fills from vctl through Nmn_sink. The two tail charges cancel in lock only while
+* both sides keep their present sizes, so resize them together and rerun the lock bench.
+Nmp_ref dac pgate ref_top vdd pmos_lvt l=20n nfin=24 $ lvt keeps pgate at 0.28 V or more at 79 uA (ss), where the amplifier still has gain; wider adds tail charge in lock
+Nmp_ref_sw ref_top en_n vdd vdd pmos_rvt l=20n nfin=16 $ same as Nmp_source_sw, so the mirror sees equal degeneration
+Nmp_source vctl pgate source_top vdd pmos_lvt l=20n nfin=24 $ same as Nmp_ref
+Nmp_source_sw source_top dn_off vdd vdd pmos_rvt l=20n nfin=16 $ full gate drive, 11 mV drop at 22 uA (tt), 68 mV at 79 uA (ss)
+Nmp_replica replica pgate replica_top vdd pmos_lvt l=20n nfin=24 $ same as Nmp_source
+Nmp_replica_sw replica_top en_n vdd vdd pmos_rvt l=20n nfin=16 $ same as Nmp_source_sw, on while enabled
 Nmp_pgate_off pgate en_on vdd vdd pmos_rvt l=20n nfin=1 $ holds the source off while disabled
 Cpgate pgate vdd {200f*cfactor}
 
 * sink side, gate driven by the amplifier
 Nmn_sink vctl ngate sink_bottom vss nmos_rvt l=40n nfin=24 $ long, so ngate spans 0.29 to 0.46 V over codes 6 to 63 (ss), where the amplifier has gain
-Nmn_sink_sw sink_bottom up_on vss vss nmos_rvt l=20n nfin=16 $ full gate drive, small drop at 79 uA
-Nmn_force_up sink_bottom force_up_on vss vss nmos_rvt l=20n nfin=16 $ same as Nmn_sink_sw
+Nmn_sink_sw sink_bottom up_on vss vss nmos_rvt l=20n nfin=16 $ full gate drive, balances the tail charge of the source side in lock
 Nmn_replica replica ngate replica_bottom vss nmos_rvt l=40n nfin=24 $ same as Nmn_sink
 Nmn_replica_sw replica_bottom en_on vss vss nmos_rvt l=20n nfin=16 $ same as Nmn_sink_sw, on while enabled
 Nmn_ngate_off ngate en_n vss vss nmos_rvt l=20n nfin=1 $ holds the sink off while disabled
@@ -113,8 +120,10 @@ C2 vctl vss {150f*cfactor}
 Cw_up_on up_on vss {0.15f*wire}
 Cw_dn_off dn_off vss {0.15f*wire}
 Cw_force_up_n force_up_n vss {0.15f*wire}
-Cw_force_up_on force_up_on vss {0.15f*wire}
 Cw_force_dn_n force_dn_n vss {0.15f*wire}
+Cw_force_dn_on force_dn_on vss {0.15f*wire}
+Cw_up_on_stack up_on_stack vss {0.15f*wire}
+Cw_dn_off_stack dn_off_stack vss {0.15f*wire}
 Cw_en_n en_n vss {0.15f*wire}
 Cw_en_on en_on vss {0.15f*wire}
 Cw_amp_return amp_return vss {0.15f*wire}
