@@ -73,7 +73,9 @@ def deck(header, netlist, code=6, skew=150e-12, direction="up", band=8, fine=512
     lines += ["Xload_ring ring ring_load vdd 0 inverter", "Xload_early early early_load vdd 0 inverter"]
 
     # Means over the last three cycles of each window
-    lines += [".options method=trap", f".tran 1p {stop:.6e} 0 1p"]
+    # A 10 GOhm shunt on every node lets the operating point converge with the cascode source of an
+    # open DAC bit floating; it leaks 40 pA at most
+    lines += [".options method=trap rshunt=1e10", f".tran 1p {stop:.6e} 0 1p"]
     windows = {"quiet": (QUIET - QUIET_WINDOW, QUIET), "running": (stop - WINDOW, stop),
                "quiet_first": (QUIET - QUIET_WINDOW, QUIET - QUIET_WINDOW / 2), "quiet_last": (QUIET - QUIET_WINDOW / 2, QUIET)}
     for label, (begin, end) in windows.items():

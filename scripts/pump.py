@@ -105,10 +105,19 @@ def main():
     parser = argparse.ArgumentParser(description="Pump current against code, and the trim's scaling error")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     parser.add_argument("--wire", type=float, help="wire load factor when run outside signoff")
+    parser.add_argument("--temp", type=float, help="temperature in C when run outside signoff, for the crossings")
+    parser.add_argument("--vdd", type=float, help="supply in V when run outside signoff, for the crossings")
     parser.add_argument("--table", action="store_true", help="sweep every code from 1 to 63 and print its current")
     arguments = parser.parse_args()
 
-    corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
+    corner = spice.corner_from_environment() or dict(spice.corners()[arguments.corner])
+    # Move a corner to a crossing
+    if arguments.temp is not None or arguments.vdd is not None:
+        if "SIGNOFF_CORNER" in os.environ:
+            raise SystemExit("pump: --temp and --vdd are for runs outside signoff")
+        temp = corner["temp"] if arguments.temp is None else arguments.temp
+        vdd = corner["vdd"] if arguments.vdd is None else arguments.vdd
+        corner |= {"name": f"{corner['name']}_{temp:g}c_{vdd:g}v", "temp": temp, "vdd": vdd}
     wire = arguments.wire if arguments.wire is not None else corner["params"]["wire"]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "pump" / f"{corner['name']}_wire{wire:g}")
     folder.mkdir(parents=True, exist_ok=True)
