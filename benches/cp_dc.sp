@@ -126,6 +126,42 @@ foreach code 21 63
   end
 end
 echo "mismatch_max_pct = $worst"
+
+* forced points of the trim at code 6
+* vctl settles where the holding source carries nothing. That must happen once over 0 to vdd, so the
+* first and last crossings must agree.
+alter vicp5 dc = 0
+alter vicp4 dc = 0
+alter vicp3 dc = 0
+alter vicp2 dc = $supply
+alter vicp1 dc = $supply
+alter vicp0 dc = 0
+alter vforce_up dc = 0
+alter vforce_dn dc = $supply
+dc vhold 0 $supply 2m
+let hold = i(vhold)
+meas dc dn_first_v find v(vctl) when hold=0 cross=1
+meas dc dn_last_v find v(vctl) when hold=0 cross=last
+meas dc dn_vcm_a find hold at=$vcm_v
+meas dc dn_point_vcm find v(vcm) when hold=0 cross=1
+set dn_point = $&dn_first_v
+set dn_vcm = $&dn_vcm_a
+set dn_point_vcm = $&dn_point_vcm
+alter vforce_dn dc = 0
+alter vforce_up dc = $supply
+dc vhold 0 $supply 2m
+let hold = i(vhold)
+meas dc up_first_v find v(vctl) when hold=0 cross=1
+meas dc up_last_v find v(vctl) when hold=0 cross=last
+meas dc up_vcm_a find hold at=$vcm_v
+meas dc up_point_vcm find v(vcm) when hold=0 cross=1
+
+* the trim's calibration sees the sum of the two forced currents at these points, against twice the
+* current at vcm that the loop sees in lock; the shift of vcm itself is kept apart
+let calibration_pct = 100 * (($dn_point - $dn_point_vcm - up_first_v + up_point_vcm) / $rloop / ($dn_vcm - up_vcm_a) - 1)
+let vcm_shift_mv = ($dn_point_vcm - up_point_vcm) * 1e3
+echo "calibration_sum_pct = $&calibration_pct"
+echo "calibration_vcm_shift_mv = $&vcm_shift_mv"
 .endc
 
 .end

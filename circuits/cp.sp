@@ -73,8 +73,9 @@ Nmn_dac0 unit0 gate0 vss vss nmos_rvt l=40n nfin=1 $ 1 pump unit of 1 uA
 Nmn_cascode0 dac vbn_en unit0 vss nmos_slvt l=40n nfin=1 $ 1 cascode unit, slvt so the unit drain sits about 0.12 V below vbn
 
 * source side, switched at the source so that vctl never sees a switch
-* The reference takes the DAC current with its drain held at vctl by the reference amplifier, so the
-* source device copies it at any code and any vctl.
+* The reference takes the DAC current with its drain held at vcm by the reference amplifier, so the
+* source device copies it exactly where the loop rests, and the replica loop makes the sink follow the
+* source at any vctl.
 * While a switch is open, source_top drains into vctl through Nmp_source for the rest of the cycle,
 * and sink_bottom fills from vctl through Nmn_sink. The two tail charges cancel in lock only while
 * both sides keep their present sizes, so resize them together and rerun the lock bench.
@@ -95,9 +96,11 @@ Nmn_replica_sw replica_bottom en_on vss vss nmos_rvt l=20n nfin=16 $ same as Nmn
 Nmn_ngate_off ngate en_n vss vss nmos_rvt l=20n nfin=1 $ holds the sink off while disabled
 Cngate ngate vss {200f*cfactor}
 
-* reference amplifier, holds dac at vctl
+* reference amplifier, holds dac at vcm
+* Its input range ends near vdd - 0.18 V. Held at vctl instead, dac would follow vctl out of that
+* range, pgate would fall, and a forced source current would latch vctl near vdd.
 Nmn_ref_amp_dac ref_amp_mirror dac ref_amp_tail vss nmos_slvt l=40n nfin=4 $ same pair as the error amplifier
-Nmn_ref_amp_vctl pgate vctl ref_amp_tail vss nmos_slvt l=40n nfin=4 $ same as Nmn_ref_amp_dac
+Nmn_ref_amp_vcm pgate vcm ref_amp_tail vss nmos_slvt l=40n nfin=4 $ same as Nmn_ref_amp_dac
 Nmp_ref_amp_mirror ref_amp_mirror ref_amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ long for gain
 Nmp_ref_amp_load pgate ref_amp_mirror vdd vdd pmos_rvt l=40n nfin=2 $ same as Nmp_ref_amp_mirror
 Rref_amp_tail ref_amp_tail amp_return {50k*rfactor}
