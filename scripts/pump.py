@@ -101,6 +101,17 @@ def scaling_error(table, calibration=CALIBRATION_CODE, codes=TRIM_CODES):
     return worst, where
 
 
+def judge(table):
+    """Scaling figures of both directions, and the worse of the two as scaling_pct."""
+    figures = {}
+    for direction in ("up", "down"):
+        error, code = scaling_error(table[direction])
+        figures[f"scaling_{direction}_pct"] = error
+        figures[f"scaling_{direction}_code"] = code
+    figures["scaling_pct"] = max(figures["scaling_up_pct"], figures["scaling_down_pct"])
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Pump current against code, and the trim's scaling error")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
@@ -131,13 +142,10 @@ def main():
     table = currents(spice.measures(log), codes)
 
     # Judge the trim's scaling from the calibration code
-    figures = {}
+    figures = judge(table)
     for direction in ("up", "down"):
-        error, code = scaling_error(table[direction])
-        figures[f"scaling_{direction}_pct"] = error
-        figures[f"scaling_{direction}_code"] = code
-        print(f"pump: {direction} scales within {error:.2f}% of code/{CALIBRATION_CODE}, worst at code {code}", flush=True)
-    figures["scaling_pct"] = max(figures["scaling_up_pct"], figures["scaling_down_pct"])
+        print(f"pump: {direction} scales within {figures[f'scaling_{direction}_pct']:.2f}% of code/{CALIBRATION_CODE}, "
+              f"worst at code {figures[f'scaling_{direction}_code']}", flush=True)
     for code in (CALIBRATION_CODE, 21, 63):
         figures[f"iup_c{code}_ua"] = table["up"][code]
         figures[f"idn_c{code}_ua"] = table["down"][code]

@@ -47,6 +47,17 @@ def test_worst_is_found_in_either_order():
     assert pump.scaling_error(high) == (pytest.approx(2.0), 60)
 
 
+def test_worse_direction_is_the_figure_in_either_order():
+    worse_up = {"up": linear(), "down": linear()}
+    worse_up["up"][50] *= 1.02
+    worse_up["down"][30] *= 1.01
+    figures = pump.judge(worse_up)
+    assert figures["scaling_pct"] == pytest.approx(2.0)
+    assert (figures["scaling_up_code"], figures["scaling_down_code"]) == (50, 30)
+    worse_down = {"up": worse_up["down"], "down": worse_up["up"]}
+    assert pump.judge(worse_down)["scaling_pct"] == pytest.approx(2.0)
+
+
 def test_codes_below_the_trim_range_are_not_judged():
     table = linear()
     table[3] *= 1.5
