@@ -21,6 +21,10 @@ Nmn_unit_test test_source vbn 0 0 nmos_rvt l=40n nfin=1
 Nmn_cascode_test test_drain vbn test_source 0 nmos_slvt l=40n nfin=1
 Vunit test_drain 0 {vdd-0.35}
 
+* 10 GOhm on every node, because the cascode source of the vbn unit floats while the block is off
+* and stalls the operating point at ff and at ss and -40 C
+.options rshunt=1e10
+
 * the pump loop filter on vcm
 Rload vcm vctl {10k*rfactor}
 Cload vctl 0 {150f*cfactor}
