@@ -1,6 +1,6 @@
 # Charge pump
 
-The charge pump (`circuits/cp.sp`) drives the loop's control voltage vctl from the PFD pulses and contains the loop filter (10 kOhm from vctl to vcm, 150 fF from vctl to vss). It has 62 devices.
+The charge pump (`circuits/cp.sp`) drives the loop's control voltage vctl from the PFD pulses and contains the loop filter (10 kOhm from vctl to vcm, 150 fF from vctl to vss). It has 78 transistors. Its current is set by a 6-bit DAC whose output is exactly proportional to the code, so the pump trim can measure the loop gain at a small code and scale it to any other.
 
 ```
 .subckt cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd vss
@@ -10,68 +10,197 @@ The charge pump (`circuits/cp.sp`) drives the loop's control voltage vctl from t
 |---|---|---|
 | up, upb | in | PFD up pulse and its complement. While up is high the pump sinks Icp from vctl, so vctl falls and the ring speeds up. Only upb is used inside |
 | dn, dnb | in | PFD down pulse and its complement. While dn is high the pump sources Icp into vctl, so vctl rises. Only dn is used inside |
-| icp5 to icp0 | in | Binary pump code, Icp = code x 1 uA (nominal 21) |
+| icp5 to icp0 | in | Binary pump code, Icp = code x 1.05 uA at tt (1.25 uA at ss, 0.97 uA at ff) |
 | en | in | High enables the pump. Low gives no current in either direction |
 | force_up, force_dn | in | Hold the pump as if up or dn were high, for the trim |
-| vbn | in | Unit gate voltage from the bias block |
-| vcm | in | Rest point of vctl, the far end of the loop resistor |
+| vbn | in | Unit gate voltage from the bias block, also the gate of every DAC cascode |
+| vcm | in | Rest point of vctl, the far end of the loop resistor, and the reference of the DAC's drain |
 | vctl | out | Control voltage to the ring header |
 | vdd, vss | supply | |
 
 ## Design
 
-The current is set by a DAC of `nmos_rvt l=40n` devices on vbn, with 2^k unit fins for bit k. Each bit gate is driven by an inverter supplied from vbn, so a selected bit sees exactly vbn and no switch sits in series with the mirror devices. The DAC current flows through a PMOS diode (pgate), which biases the source device and a replica source.
+### DAC
 
-The output devices are switched at their sources, so vctl only sees the drains of the two output devices and never a switch. The switch gates swing from rail to rail, which keeps their drop near 20 mV at code 21. The reference diode and both replica devices have identical always-on switches, so every branch sees the same degeneration. force_up and force_dn drive switches in parallel with the pulse switches, of the same size.
+Bit k of the DAC is 2^k unit devices (`nmos_rvt l=40n nfin=1`) under a cascode of 2^k fins of `nmos_slvt l=40n`, whose gate is vbn. The bias block builds vbn from five of the same units under a 5-fin cascode of the same kind, so every unit in the pump and in the bias block carries the same current at the same gate voltage and the same drain voltage, about 0.135 V at tt. The DAC's current is then exactly proportional to the code, whatever the voltage on the DAC's output node. Each bit gate is driven from vbn by an inverter, so a selected bit sees exactly vbn and no switch sits in series with the unit devices. A PMOS pass device feeds vbn to the bit drivers and the cascode gates while the pump is enabled, and an NMOS pulls them to vss otherwise.
 
-An error amplifier (slvt NMOS pair with a PMOS mirror load and a resistor tail) sets the gate of the sink devices so that the replica drain equals vctl. The replica source and sink then carry equal currents at the voltage of vctl, so the output currents match across the compliance range. The amplifier output and pgate each carry an ideal 200 fF capacitor, which keeps the gates steady against the pulses and sets the dominant pole of the replica loop.
+### Source side
 
-While the sink is forced, the output sink device forms a positive loop through the loop resistor, against the negative loop through the replica. The replica loop wins because the replica drain impedance (about 50 kOhm at 21 uA) is well above 10 kOhm. Keep the output and replica devices at l=20n or longer to hold that margin.
+The DAC current flows in a PMOS reference (Nmp_ref), whose gate pgate is driven by a reference amplifier so that the reference drain (node dac) sits at vcm. The source device and the replica source share pgate, and all three have identical switches at their sources, so the source device carries the DAC current exactly whenever vctl is at vcm, which is where the loop rests and where the trim's figure is taken. Away from vcm the source current follows the output conductance of the source device, by about 4.5% over 80 mV.
 
-Note that only upb and dn are used, because each needs exactly one inversion to reach the active level of its switch. up and dnb are not loaded by the pump. The sink pulse is therefore driven one PFD inverter earlier than the source pulse, which shifts the two pulses but keeps their widths.
+Note that the reference amplifier compares dac with vcm and not with vctl. Compared with vctl, it copied the current exactly over the whole compliance range, but its input range ends about 0.18 V below vdd, and a forced source current then latched vctl near vdd (see the design failures below).
+
+### Sink side and matching
+
+The error amplifier sets the gate of the sink devices (ngate) so that the replica drain equals vctl. The replica source and sink then carry equal currents at the voltage of vctl, so the sink copies the source at any vctl and the up and down currents match across the compliance range. The amplifier outputs pgate and ngate each carry an ideal 200 fF capacitor, which keeps the gates steady against the pulses and sets the dominant pole of each loop. Both amplifier tails return to their own inverter (amp_return), so that en_n, which gates the always-on switches, carries no current and stays at vss.
+
+While the sink is forced, the sink device forms a positive loop through the loop resistor, against the negative loop through the replica. The replica loop wins because the replica drain impedance is well above 10 kOhm, and the forced-point bench shows the forced sink settling at tt, ss and ff. Keep the sink and replica devices at l=20n or longer to hold that margin.
+
+### Switches
+
+The output devices are switched at their sources, so vctl only sees the drains of the two output devices and never a switch. The pulse and the force input of each side drive one switch through a NAND2 (sink) or a NOR2 (source), so a forced current passes exactly the switch that a pulse does, and each internal node carries one switch. Only upb and dn are used, because each needs exactly one inversion to reach the active level of its switch. The sink pulse is therefore driven one PFD inverter earlier than the source pulse, which shifts the two pulses but keeps their widths.
+
+While a switch is open, its side's internal node (source_top or sink_bottom) keeps leaking charge through the output device for the rest of the reference cycle. The source side adds charge to vctl and the sink side removes it, and the two cancel in lock only for the present sizes: 24 lvt fins with a 16-fin switch on the source side, 24 fins of l=40n with a 16-fin switch on the sink side. If you resize either side, resize both and rerun the lock bench.
 
 ## Results
 
-The figures come from three benches. `benches/cp_dc.sp` holds vctl with a source at vcm - 80 mV, vcm and vcm + 80 mV, forces the pump up or down, and removes the loop resistor current. `benches/cp_lock.sp` pulses up and dn together for 35 ps at 250 MHz, rebuilt through kit-sized inverters from 15 ps edges, and takes the net charge per cycle from the mean loop resistor current over the last eight of 16 cycles. The bias block is included in both. A positive up current is sunk from vctl, and a positive down current is sourced into it. Mismatch is (up - down) over their mean.
+Every figure below comes from the schematic (ideal R and C, 0.15 fF of wire on every net unless wire 2 is stated), with the bias block included. A positive up current is sunk from vctl, and a positive down current is sourced into it. Mismatch is (up - down) over their mean.
 
-DC currents (uA) and mismatch, from `cp_dc.sp`:
+### Scaling against the calibration code
 
-| Corner | Code | vctl | Up | Down | Mismatch (%) |
+The trim forces the pump at the calibration code 6 and scales the code linearly to set the loop gain, so the figure is the trim's own error, the largest |I(k)/I(6) / (k/6) - 1| over the codes that the trim can choose (12 to 63), with vctl held at vcm. The sign-off bench `pump` (`scripts/pump.py`, a command bench on the bias and cp cells) sweeps code 6 and codes 12 to 63, forcing up and down at each. The rows pump_scaling and pump_scaling_2x hold it to 2.5% at every corner. The figures below come from `signoff sim -j 1 signoff/pll.toml pump --corner tt,ss,ff` on the circuits of commit c145f85.
+
+| Corner | Up (%) | Down (%) | Worst code | CPU (s) |
+|---|---|---|---|---|
+| tt | 0.56 | 0.29 | 63 | 54 |
+| ss | 1.17 | 0.67 | 63 | 43 |
+| ff | 0.52 | 0.29 | 63 | 49 |
+| tt, wire 2 | 0.56 | 0.29 | 63 | 54 |
+| ss, wire 2 | 1.17 | 0.67 | 63 | 47 |
+| ff, wire 2 | 0.52 | 0.29 | 63 | 56 |
+
+The doubled wire load changes only capacitance, so its DC figures equal those at wire 1. The same script run outside sign-off at two crossings (development runs on the circuits of commit c145f85) gives 0.25% up and 0.17% down at ss and -40 C, and 1.84% up and 0.85% down at ff and 125 C with 0.665 V. The remaining error grows with the code because the two amplifiers have a gain of a few tens, so their input offsets move by a few millivolts as pgate and ngate move with the current.
+
+### DC currents and compliance
+
+`benches/cp_dc.sp` holds vctl with a source at vcm - 80 mV, vcm and vcm + 80 mV, forces the pump up or down, and removes the loop resistor current. It then sweeps the held vctl from 0 to vdd with the pump forced at code 6, as in the trim, and finds where the holding source carries no current, which is where vctl settles with the loop resistor alone. Each forced point must be found once. The figures come from development runs on the circuits of commit c145f85.
+
+| Corner | Code | vcm - 80 mV | vcm | vcm + 80 mV | Largest mismatch (%) |
 |---|---|---|---|---|---|
-| tt | 21 | vcm - 80 mV | 22.64 | 22.66 | -0.11 |
-| tt | 21 | vcm | 21.80 | 21.85 | -0.24 |
-| tt | 21 | vcm + 80 mV | 20.89 | 20.98 | -0.41 |
-| tt | 63 | vcm - 80 mV | 62.06 | 62.30 | -0.39 |
-| tt | 63 | vcm | 60.28 | 60.63 | -0.58 |
-| tt | 63 | vcm + 80 mV | 57.92 | 58.46 | -0.94 |
-| ss | 21 | vcm - 80 mV | 26.45 | 26.53 | -0.30 |
-| ss | 21 | vcm | 25.66 | 25.80 | -0.52 |
-| ss | 21 | vcm + 80 mV | 24.62 | 24.83 | -0.87 |
-| ss | 63 | vcm - 80 mV | 64.34 | 64.93 | -0.90 |
-| ss | 63 | vcm | 62.04 | 62.80 | -1.22 |
-| ss | 63 | vcm + 80 mV | 57.66 | 59.04 | -2.36 |
-| ss, -40 C | 21 | vcm | 14.41 | 14.45 | -0.29 |
-| ss, -40 C | 63 | vcm + 80 mV | 39.26 | 39.55 | -0.72 |
-| ff | 21 | vcm | 20.50 | 20.52 | -0.10 |
-| ff | 63 | vcm + 80 mV | 55.68 | 55.96 | -0.50 |
+| tt | 21 | 23.01, 23.00 | 22.04, 22.03 | 21.04, 21.04 | 0.04 |
+| tt | 63 | 67.93, 67.97 | 65.95, 66.02 | 63.58, 63.72 | 0.23 |
+| ss | 21 | 27.15, 27.14 | 26.36, 26.36 | 25.41, 25.43 | 0.09 |
+| ss | 63 | 80.86, 81.06 | 78.55, 78.78 | 74.41, 75.03 | 0.83 |
+| ss, -40 C | 21 | 15.51, 15.52 | 14.84, 14.85 | 14.16, 14.18 | 0.14 |
+| ss, -40 C | 63 | 45.72, 45.77 | 44.46, 44.51 | 43.08, 43.16 | 0.18 |
+| ff | 21 | 21.84, 21.83 | 20.48, 20.47 | 19.16, 19.16 | 0.05 |
+| ff | 63 | 63.81, 63.83 | 61.31, 61.34 | 58.71, 58.78 | 0.11 |
 
-The largest mismatch over all six points is 0.94% at tt, 2.36% at ss, 0.72% at ss and -40 C and 0.50% at ff. The current follows the bias core, so it is proportional to absolute temperature and is trimmed with the rest of the loop gain.
+Each current pair is up, then down, in uA.
 
-Lock and supply, from `cp_lock.sp` at code 21:
+| Figure at code 6 | tt | ss | ss, -40 C | ff |
+|---|---|---|---|---|
+| vctl forced up, found once at (V) | 0.279 | 0.226 | 0.241 | 0.314 |
+| vctl forced down, found once at (V) | 0.407 | 0.406 | 0.339 | 0.414 |
+| Calibration sum against twice the current at vcm (%) | +0.35 | +0.14 | +0.28 | +0.51 |
+| Shift of vcm between the two forced points (mV) | 1.5 | 6.0 | 0.7 | 0.5 |
+| Idle pump supply current (uA) | 50.1 | 58.1 | 32.9 | 48.2 |
+| CPU time of the bench (s) | 6.9 | 10.5 | 11.9 | 9.3 |
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Net charge per cycle (fC) | 0.033 | 0.104 | 0.023 |
-| vctl ripple, peak to peak (mV) | 0.85 | 1.06 | 0.85 |
-| up and dn width at vdd/2 (ps) | 35.5, 35.7 | 35.8, 36.1 | 35.5, 35.6 |
-| Pump supply current (uA) | 47.3 | 54.9 | 45.3 |
+The calibration sum is the sum of the two forced currents at the points where vctl settles, which is what the trim measures, against twice the current at vcm, which is what the loop sees in lock. The shift of vcm is kept out of it. It comes from the output resistance of the vcm buffer in the bias block (about 400 Ohm at ss), which the forced currents see in series with the loop resistor, so at ss the trim reads 3.4% more loop resistance than the loop has in lock. Note that the forced-up point at ss lies 96 mV below vcm, outside the 80 mV compliance window, and the forced points still hold their currents there.
 
-For scale, the same bench at tt with dn held low gives -0.95 fC per cycle from the up pulse alone. The ss and ff lock runs were made with an earlier vcm buffer in the bias block (a reference of l=20n nfin=4 and half the standing sink), and the tt run with the final one. The net charge is taken between vctl and vcm, so the change in vcm does not enter it, but those two runs were not repeated.
+### Net charge in lock
 
-The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15), ss at -40 C (0.665 V, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), all at wire = 1. The doubled wire load, the crossings of slow devices with fast passives, and mismatch were not run. The lock bench takes about 100 s of CPU, and the DC bench 4 s.
+`benches/cp_lock.sp` pulses up and dn together for 35 ps at 250 MHz, rebuilt through kit-sized inverters from 15 ps edges, at code 21, and takes the net charge per cycle from the mean loop resistor current over the last eight of 16 cycles. The figures come from development runs on the circuits of commit c145f85.
+
+| Figure | tt | ss | ff | tt, wire 2 |
+|---|---|---|---|---|
+| Net charge per cycle (fC) | 0.025 | 0.090 | 0.013 | 0.029 |
+| vctl ripple, peak to peak (mV) | 0.82 | 1.13 | 0.78 | 0.81 |
+| up and dn width at vdd/2 (ps) | 35.2, 35.3 | 35.5, 35.6 | 35.0, 35.2 | 35.2, 35.3 |
+| Pump supply current (uA) | 50.8 | 58.7 | 49.0 | 50.8 |
+| CPU time (s) | 148 | 161 | 133 | 122 |
+
+For scale, the same bench at tt with dn held low gives -0.97 fC per cycle from the up pulse alone.
+
+### Forced point with the clocks running
+
+`scripts/forced_point.py` is a development bench for the trim's forced point. It forces the pump at code 6 with the PFD disabled (en low), the bias block, the sampler as the second load on ref and div, and the ring running at band 8, fine 512 on vctl, the pump's next stage. ref and div are quiet for 14 ns and then run at 250 MHz, each through 200 Ohm and two kit-sized inverters with 20 ps edges, div 150 ps behind ref. The forced current is read from the loop resistor, over the last 8 ns of the quiet part and the last three cycles of the running part.
+
+| Corner, direction | Quiet (uA) | Running (uA) | Change (%) | vctl shift (mV) | Quiet drift (mV) | Largest up, dn (mV) | vctl ripple (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt, up | 6.667 | 6.666 | -0.004 | +0.003 | +0.008 | 0.20, 0.16 | 0.44 | 273 |
+| tt, down | 6.000 | 6.000 | +0.001 | +0.001 | +0.012 | 0.16, 0.20 | 0.60 | 271 |
+| ss, up | 7.937 | 7.936 | -0.006 | +0.006 | +0.007 | 0.38, 0.35 | 0.25 | 318 |
+| ff, up | 6.256 | 6.257 | +0.001 | 0.000 | -0.002 | 0.25, 0.20 | 0.77 | 346 |
+
+The figures come from development runs of `scripts/forced_point.py` on the circuits of commit c145f85, at wire 1. The quiet drift is the change of the mean vctl between the two halves of the quiet window, which shows that the forced point had settled before the clocks started. The ripple was read in the running window only, and its source was not separated (the ring's kickback through the gate of its header is the likely one). The forced currents differ from those at vcm (6.32 uA at tt) because vctl settles 60 to 96 mV away from vcm, where the pump follows its compliance slope, and at ss vcm itself moves (see the DC results).
+
+The forced current reaches vctl undisturbed by the running clocks. This bench costs four to six CPU minutes a corner, almost all of it in the ring, and the PFD's own bench (`benches/pfd_skew.sp`) already shows up and dn below 0.4 mV while en is low. A sign-off row is not recommended. The pump row already holds the forced currents' scaling at every corner.
+
+### Current per code
+
+The current of every code, with vctl held at vcm, from `scripts/pump.py --table` at each corner (development runs on the circuits of commit c145f85, 51 to 63 s of CPU each). The trim's model fit measures the current itself, so this table only tells you what to expect.
+
+| Code | tt up | tt down | ss up | ss down | ff up | ff down |
+|---|---|---|---|---|---|---|
+| 1 | 1.06 | 1.05 | 1.28 | 1.27 | 0.98 | 0.98 |
+| 2 | 2.12 | 2.11 | 2.54 | 2.53 | 1.96 | 1.96 |
+| 3 | 3.17 | 3.16 | 3.80 | 3.79 | 2.94 | 2.93 |
+| 4 | 4.22 | 4.21 | 5.06 | 5.04 | 3.92 | 3.91 |
+| 5 | 5.27 | 5.26 | 6.32 | 6.30 | 4.89 | 4.88 |
+| 6 | 6.32 | 6.31 | 7.57 | 7.55 | 5.87 | 5.86 |
+| 7 | 7.37 | 7.36 | 8.82 | 8.81 | 6.84 | 6.83 |
+| 8 | 8.42 | 8.40 | 10.08 | 10.06 | 7.82 | 7.81 |
+| 9 | 9.46 | 9.45 | 11.33 | 11.32 | 8.79 | 8.78 |
+| 10 | 10.51 | 10.50 | 12.59 | 12.57 | 9.77 | 9.76 |
+| 11 | 11.56 | 11.55 | 13.84 | 13.82 | 10.74 | 10.73 |
+| 12 | 12.61 | 12.60 | 15.09 | 15.08 | 11.72 | 11.71 |
+| 13 | 13.66 | 13.65 | 16.34 | 16.33 | 12.69 | 12.68 |
+| 14 | 14.70 | 14.70 | 17.60 | 17.59 | 13.66 | 13.65 |
+| 15 | 15.75 | 15.74 | 18.85 | 18.84 | 14.64 | 14.63 |
+| 16 | 16.80 | 16.79 | 20.11 | 20.10 | 15.61 | 15.60 |
+| 17 | 17.85 | 17.84 | 21.36 | 21.35 | 16.59 | 16.58 |
+| 18 | 18.89 | 18.89 | 22.61 | 22.61 | 17.56 | 17.55 |
+| 19 | 19.94 | 19.94 | 23.86 | 23.86 | 18.53 | 18.52 |
+| 20 | 20.99 | 20.99 | 25.11 | 25.11 | 19.51 | 19.50 |
+| 21 | 22.04 | 22.03 | 26.36 | 26.36 | 20.48 | 20.47 |
+| 22 | 23.08 | 23.08 | 27.61 | 27.61 | 21.45 | 21.45 |
+| 23 | 24.13 | 24.13 | 28.86 | 28.86 | 22.42 | 22.42 |
+| 24 | 25.18 | 25.18 | 30.12 | 30.13 | 23.40 | 23.39 |
+| 25 | 26.22 | 26.23 | 31.36 | 31.37 | 24.37 | 24.37 |
+| 26 | 27.27 | 27.27 | 32.61 | 32.63 | 25.34 | 25.34 |
+| 27 | 28.32 | 28.32 | 33.86 | 33.87 | 26.31 | 26.31 |
+| 28 | 29.36 | 29.37 | 35.11 | 35.13 | 27.29 | 27.29 |
+| 29 | 30.41 | 30.41 | 36.36 | 36.38 | 28.26 | 28.26 |
+| 30 | 31.46 | 31.46 | 37.60 | 37.63 | 29.23 | 29.23 |
+| 31 | 32.50 | 32.51 | 38.85 | 38.88 | 30.20 | 30.20 |
+| 32 | 33.55 | 33.56 | 40.12 | 40.15 | 31.18 | 31.18 |
+| 33 | 34.60 | 34.61 | 41.37 | 41.40 | 32.15 | 32.16 |
+| 34 | 35.65 | 35.66 | 42.61 | 42.65 | 33.13 | 33.13 |
+| 35 | 36.69 | 36.70 | 43.85 | 43.90 | 34.10 | 34.10 |
+| 36 | 37.74 | 37.75 | 45.11 | 45.16 | 35.07 | 35.08 |
+| 37 | 38.78 | 38.80 | 46.35 | 46.40 | 36.04 | 36.05 |
+| 38 | 39.83 | 39.85 | 47.60 | 47.65 | 37.01 | 37.02 |
+| 39 | 40.87 | 40.89 | 48.83 | 48.89 | 37.98 | 37.99 |
+| 40 | 41.92 | 41.94 | 50.10 | 50.16 | 38.96 | 38.97 |
+| 41 | 42.97 | 42.99 | 51.33 | 51.40 | 39.93 | 39.94 |
+| 42 | 44.01 | 44.04 | 52.58 | 52.65 | 40.90 | 40.91 |
+| 43 | 45.06 | 45.08 | 53.82 | 53.89 | 41.87 | 41.88 |
+| 44 | 46.10 | 46.13 | 55.07 | 55.15 | 42.85 | 42.86 |
+| 45 | 47.15 | 47.18 | 56.30 | 56.39 | 43.82 | 43.83 |
+| 46 | 48.19 | 48.22 | 57.55 | 57.64 | 44.79 | 44.80 |
+| 47 | 49.24 | 49.27 | 58.78 | 58.88 | 45.76 | 45.77 |
+| 48 | 50.29 | 50.32 | 60.05 | 60.16 | 46.74 | 46.76 |
+| 49 | 51.33 | 51.37 | 61.28 | 61.40 | 47.71 | 47.73 |
+| 50 | 52.38 | 52.41 | 62.53 | 62.64 | 48.68 | 48.70 |
+| 51 | 53.42 | 53.46 | 63.76 | 63.88 | 49.65 | 49.67 |
+| 52 | 54.47 | 54.51 | 65.01 | 65.14 | 50.62 | 50.65 |
+| 53 | 55.51 | 55.55 | 66.23 | 66.37 | 51.59 | 51.62 |
+| 54 | 56.56 | 56.60 | 67.47 | 67.62 | 52.57 | 52.59 |
+| 55 | 57.60 | 57.64 | 68.70 | 68.85 | 53.53 | 53.56 |
+| 56 | 58.65 | 58.70 | 69.96 | 70.12 | 54.51 | 54.54 |
+| 57 | 59.69 | 59.74 | 71.18 | 71.36 | 55.48 | 55.51 |
+| 58 | 60.74 | 60.79 | 72.42 | 72.60 | 56.45 | 56.48 |
+| 59 | 61.78 | 61.83 | 73.64 | 73.83 | 57.42 | 57.45 |
+| 60 | 62.83 | 62.88 | 74.89 | 75.08 | 58.40 | 58.43 |
+| 61 | 63.87 | 63.93 | 76.10 | 76.31 | 59.37 | 59.40 |
+| 62 | 64.91 | 64.97 | 77.33 | 77.55 | 60.34 | 60.37 |
+| 63 | 65.95 | 66.02 | 78.55 | 78.78 | 61.31 | 61.34 |
+
+## Corners run
+
+The scaling bench ran at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), each at wire 1 and 2, and at the crossings ss at -40 C and ff at 125 C with 0.665 V. The DC bench ran at tt, ss, ss at -40 C and ff, at wire 1. The lock bench ran at tt, ss and ff at wire 1, and at tt with wire 2. The forced-point bench ran forced up at tt, ss and ff and forced down at tt, at wire 1. Not run: mismatch (no seeds were drawn for the pump), the crossings of slow devices with fast passives and the reverse, the DC and forced-point benches at wire 2, the lock bench at ss and ff with wire 2, and the ff crossing at 125 C in every bench but the scaling bench.
 
 ## Design failures
 
 - The first cut switched the outputs with transmission gates on vctl and forced the pump with single switches. The force switches dropped 86 mV (source) and 58 mV (sink), the mismatch reached 9.6% at code 63, and the sourced current stopped at 18 uA when the bench pulled vcm up. The switches were moved to the sources of the output devices, with full gate drive and copies in the replica branch.
 - With source switches only on the output and replica branches, the reference diode had no matching degeneration, and the pump gave 15.7 uA at code 21 and 35 uA at code 63. An always-on switch of the same size was added to the reference diode.
 - The first lock run had the pulse source inverted, so up and dn were held high for most of the cycle. The source polarity was corrected.
+- The current per code fell as the code rose (DR-22). The DAC drain sat on the PMOS reference diode, so it fell from 0.39 V at code 6 to 0.19 V at code 63 (tt), while the bias unit's drain sat at 0.35 V, and the diode's source-drain voltage rose from 0.29 V to 0.40 V while the source device saw vdd - vctl. The two effects were about equal, and the pump bench gave 13.8% up and 13.2% down at tt, and about 26% at ss (development runs on the circuits of commit 0314441). Fixed with a cascode on every bit with its replica in the bias block, and the reference drain held by an amplifier.
+- The two amplifier tails returned to en_n, whose 4 uA lifted en_n by 12 mV. The always-on switches of the reference and replica then dropped more than the pulse switches, which cost 0.5% of up/down balance. Fixed with a separate inverter for the tails.
+- With the reference at rvt nfin=16 and 12-fin switches, pgate fell to 0.14 V at code 63 at ss, the reference amplifier ran out of output range, and the up current scaled within 4.8% at ss. The reference, source and replica became lvt and the switches grew to 16 fins.
+- With the sink at l=20n, ngate sat at 0.26 V at code 6 at ss, only 0.1 V above the error amplifier's tail, the amplifier lost gain, and the up current scaled within 1.24% at ss. The sink and replica became l=40n nfin=24, which gave 0.91%.
+- Larger output devices (32 lvt fins with 24-fin switches, and a separate force switch beside each pulse switch) raised the net charge in lock from 0.033 fC to 0.127 fC at tt and 0.276 fC at ss, because each open switch leaves its internal node draining through the output device for the rest of the cycle. Sharing one switch between the pulse and force inputs alone gave 0.118 fC at tt. With the source side back at 24 fins as well, the two sides' tail charges cancel to 0.025 fC at tt and 0.090 fC at ss.
+- With the reference amplifier holding dac at vctl, the forced-point bench at tt started with vctl at 0.65 V, the ring stopped, and 30.7 uA forced down at code 6. Above about 0.52 V the amplifier's input pair left saturation, pgate fell and the source current rose to 40 to 60 uA, which meets the loop resistor line a second time. The reference amplifier now compares dac with vcm, and the DC bench checks that each forced point of the trim is found once over 0 to vdd.
+- The operating points of the scaling, DC, forced-point and start-up benches failed at ff, because the cascode source of a bit that is off, and of the bias unit while the bias block is off, floats. The benches set a 10 GOhm shunt on every node, which leaks 40 pA at most.
