@@ -70,7 +70,7 @@ Nmn_icp0_n icp0_n icp0 vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 Nmp_gate0 gate0 icp0_n vbn_en vdd pmos_slvt l=20n nfin=1 $ passes vbn, slvt so it conducts with its source at vbn
 Nmn_gate0 gate0 icp0_n vss vss nmos_rvt l=20n nfin=1 $ turns the bit off
 Nmn_dac0 unit0 gate0 vss vss nmos_rvt l=40n nfin=1 $ 1 pump unit of 1 uA
-Nmn_cascode0 dac vbn_en unit0 vss nmos_slvt l=40n nfin=1 $ 1 cascode unit, slvt so the unit drain sits about 0.12 V below vbn
+Nmn_cascode0 dac vbn_en unit0 vss nmos_slvt l=40n nfin=1 $ 1 cascode unit, slvt so the unit drain sits near 0.135 V (tt), as the bias unit's does
 
 * source side, switched at the source so that vctl never sees a switch
 * The reference takes the DAC current with its drain held at vcm by the reference amplifier, so the
@@ -79,7 +79,7 @@ Nmn_cascode0 dac vbn_en unit0 vss nmos_slvt l=40n nfin=1 $ 1 cascode unit, slvt 
 * While a switch is open, source_top drains into vctl through Nmp_source for the rest of the cycle,
 * and sink_bottom fills from vctl through Nmn_sink. The two tail charges cancel in lock only while
 * both sides keep their present sizes, so resize them together and rerun the lock bench.
-Nmp_ref dac pgate ref_top vdd pmos_lvt l=20n nfin=24 $ lvt keeps pgate at 0.28 V or more at 79 uA (ss), where the amplifier still has gain; wider adds tail charge in lock
+Nmp_ref dac pgate ref_top vdd pmos_lvt l=20n nfin=24 $ lvt keeps pgate near 0.28 V at 79 uA (ss), where the amplifier still has gain; wider adds tail charge in lock
 Nmp_ref_sw ref_top en_n vdd vdd pmos_rvt l=20n nfin=16 $ same as Nmp_source_sw, so the mirror sees equal degeneration
 Nmp_source vctl pgate source_top vdd pmos_lvt l=20n nfin=24 $ same as Nmp_ref
 Nmp_source_sw source_top dn_off vdd vdd pmos_rvt l=20n nfin=16 $ full gate drive, 11 mV drop at 22 uA (tt), 68 mV at 79 uA (ss)
@@ -107,7 +107,7 @@ Rref_amp_tail ref_amp_tail amp_return {50k*rfactor}
 
 * error amplifier, holds replica at vctl
 * Both tail resistors return to amp_return, which is at vss while enabled and turns the amplifiers off otherwise.
-* Their 4 uA must not flow in en_n: it lifted en_n by 12 mV, which weakened the always-on switches against
+* Their current must not flow in en_n: it lifted en_n by 12 mV, which weakened the always-on switches against
 * the pulse switches and cost 0.5% of up/down balance.
 Nmn_amp_replica amp_mirror replica amp_tail vss nmos_slvt l=40n nfin=4 $ slvt for headroom with vctl at vcm - 80 mV, long for gain
 Nmn_amp_vctl ngate vctl amp_tail vss nmos_slvt l=40n nfin=4 $ same as Nmn_amp_replica
