@@ -55,6 +55,11 @@ Rrfactor rfactor_node 0 1meg
 .control
 
 * idle currents at code 21
+* The first guess of vctl pushes current through the loop resistor and moves vcm, so vctl is set to
+* vcm and the point is taken again.
+op
+let value = v(vcm)
+alter vhold dc = $&value
 op
 let value = 10e3 * v(rfactor_node)
 set rloop = $&value

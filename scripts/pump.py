@@ -50,8 +50,10 @@ def deck(header, netlist, codes=JUDGED_CODES):
     # stalls the operating point. It leaks 40 pA at most, against 1 uA a code.
     lines.append(".options rshunt=1e10")
 
-    # Idle point sets the held vctl
-    control = [".control", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle", 'echo "vcm_v = $&vcm_idle"',
+    # Idle point sets the held vctl. The first guess of vctl pushes current through the loop resistor
+    # and moves vcm, so the idle point is taken twice.
+    control = [".control", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle", "op", "let vcm_idle = v(vcm)",
+               "alter vhold dc = vcm_idle", 'echo "vcm_v = $&vcm_idle"',
                f"let rloop = {RESISTOR:g} * v(rfactor_node)", "set rloop = $&rloop", "let supply = v(vdd_cp)", "set supply = $&supply"]
 
     # Sweep the codes, forcing each direction in turn
