@@ -25,7 +25,7 @@ Start-up uses a 2 MOhm resistor from the buffered enable to the NMOS gate of the
 
 ## Results
 
-The figures come from `benches/bias_start.sp` (en rising at 5 ns through an inverter, vcm loaded by the pump loop filter, one unit device under its cascode on vbn) and from `benches/cp_dc.sp` (vcm output resistance, with the pump attached). Settling is the last time that vcm or vbn is more than 2 mV from its final value, counted from the enable edge. Every figure comes from the schematic, in development runs on the circuits of commit c145f85.
+The figures come from `benches/bias_start.sp` (en rising at 5 ns through an inverter, vcm loaded by the pump loop filter, one unit device under its cascode on vbn) and from `benches/cp_dc.sp` (vcm output resistance, with the pump attached). Settling is the last time that vcm or vbn is more than 2 mV from its final value, counted from the enable edge. Every figure comes from the schematic, in development runs on the circuits of commit c145f85 (start-up bench at commit 1ea5f9f, DC bench at commit cb1125a).
 
 | Figure | tt | ss | ss, -40 C | ff | Bench |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures come from `benches/bias_start.sp` (en rising at 5 ns through an inve
 | Settling after en (ns) | 9.1 | 10.2 | 14.0 | 7.6 | bias_start |
 | Supply current (uA) | 55.9 | 66.8 | 37.4 | 55.0 | bias_start |
 | vcm while disabled (V) | 0.61 | 0.61 | 0.52 | 0.59 | bias_start |
-| vcm output resistance, +-10 uA (Ohm) | 116 | 379 | 84 | 41 | cp_dc |
+| vcm output resistance, +-10 uA (Ohm) | 116 | 384 | 79 | 42 | cp_dc |
 
 The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15), ss at -40 C (0.665 V, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), all at wire = 1. The start-up bench takes 57 to 72 s of CPU. The doubled wire load and the crossings of slow devices with fast passives were not run.
 
@@ -45,5 +45,5 @@ The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15), ss at -40
 - The first sizing gave 5.9 uA and vdd - vcm = 0.377 V at tt. The degeneration resistor was raised from 16 kOhm to 18 kOhm, and the vcm reference was resized.
 - The first start-up bench held vcm through 10 kOhm to a source at vdd - 0.35 V, which hid the start from the disabled state. The bench now loads vcm with the loop filter only.
 - With a 15 uA standing sink, vcm could not take back 10 uA at ss and -40 C (1.96 kOhm measured over +-10 uA), and an early pump DC bench pulled vcm up to 0.64 V with 63 uA forced into it. The sink was doubled. Note that vcm can still take back only about 30 uA at tt, so a forced pump current must stay well below that.
-- The output resistance of vcm at ss (379 Ohm) is still above the 100 Ohm aimed for. It adds about 4% to the loop resistance during a forced trim, but not in lock, where the decoupling capacitor holds vcm. The pump DC bench now measures it as a 6.0 mV shift of vcm between the trim's two forced points at ss, which the trim reads as 3.4% more loop resistance. The cause was not investigated (open).
+- The output resistance of vcm at ss (384 Ohm) is still above the 100 Ohm aimed for. It adds about 4% to the loop resistance during a forced trim, but not in lock, where the decoupling capacitor holds vcm. The pump DC bench now measures it as a 6.0 mV shift of vcm between the trim's two forced points at ss, which the trim reads as 3.4% more loop resistance. The cause was not investigated (open).
 - With the cascode under the vbn unit, the unit's drain floats while the block is off, and the start-up bench's operating point failed at ff and at ss and -40 C. The bench sets a 10 GOhm shunt on every node, which leaks 40 pA at most.

@@ -48,33 +48,33 @@ Every figure below comes from the schematic (ideal R and C, 0.15 fF of wire on e
 
 ### Scaling against the calibration code
 
-The trim forces the pump at the calibration code 6 and scales the code linearly to set the loop gain, so the figure is the trim's own error, the largest |I(k)/I(6) / (k/6) - 1| over the codes that the trim can choose (12 to 63), with vctl held at vcm. The sign-off bench `pump` (`scripts/pump.py`, a command bench on the bias and cp cells) sweeps code 6 and codes 12 to 63, forcing up and down at each. The rows pump_scaling and pump_scaling_2x hold it to 2.5% at every corner. The figures below come from `signoff sim -j 1 signoff/pll.toml pump --corner tt,ss,ff` on the circuits of commit c145f85.
+The trim forces the pump at the calibration code 6 and scales the code linearly to set the loop gain, so the figure is the trim's own error, the largest |I(k)/I(6) / (k/6) - 1| over the codes that the trim can choose (12 to 63), with vctl held at vcm. The sign-off bench `pump` (`scripts/pump.py`, a command bench on the bias and cp cells) sweeps code 6 and codes 12 to 63, forcing up and down at each. The rows pump_scaling and pump_scaling_2x hold it to 2.5% at every corner. The figures below come from `signoff sim -j 1 signoff/pll.toml pump --corner tt,ss,ff` at commit cb1125a.
 
 | Corner | Up (%) | Down (%) | Worst code | CPU (s) |
 |---|---|---|---|---|
-| tt | 0.56 | 0.29 | 63 | 54 |
-| ss | 1.17 | 0.67 | 63 | 43 |
-| ff | 0.52 | 0.29 | 63 | 49 |
-| tt, wire 2 | 0.56 | 0.29 | 63 | 54 |
-| ss, wire 2 | 1.17 | 0.67 | 63 | 47 |
-| ff, wire 2 | 0.52 | 0.29 | 63 | 56 |
+| tt | 0.57 | 0.30 | 63 | 51 |
+| ss | 1.18 | 0.68 | 63 | 42 |
+| ff | 0.52 | 0.29 | 63 | 55 |
+| tt, wire 2 | 0.57 | 0.30 | 63 | 51 |
+| ss, wire 2 | 1.18 | 0.68 | 63 | 41 |
+| ff, wire 2 | 0.52 | 0.29 | 63 | 40 |
 
-The doubled wire load changes only capacitance, so its DC figures equal those at wire 1. The same script run outside sign-off at two crossings (development runs on the circuits of commit c145f85) gives 0.25% up and 0.17% down at ss and -40 C, and 1.84% up and 0.85% down at ff and 125 C with 0.665 V. The remaining error grows with the code because the two amplifiers have a gain of a few tens, so their input offsets move by a few millivolts as pgate and ngate move with the current.
+The doubled wire load changes only capacitance, so its DC figures equal those at wire 1. The same script run outside sign-off at two crossings (development runs at commit cb1125a) gives 0.27% up and 0.19% down at ss and -40 C, and 1.84% up and 0.86% down at ff and 125 C with 0.665 V. The remaining error grows with the code because the two amplifiers have a gain of a few tens, so their input offsets move by a few millivolts as pgate and ngate move with the current.
 
 ### DC currents and compliance
 
-`benches/cp_dc.sp` holds vctl with a source at vcm - 80 mV, vcm and vcm + 80 mV, forces the pump up or down, and removes the loop resistor current. It then sweeps the held vctl from 0 to vdd with the pump forced at code 6, as in the trim, and finds where the holding source carries no current, which is where vctl settles with the loop resistor alone. Each forced point must be found once. The figures come from development runs on the circuits of commit c145f85.
+`benches/cp_dc.sp` holds vctl with a source at vcm - 80 mV, vcm and vcm + 80 mV, forces the pump up or down, and removes the loop resistor current. It then sweeps the held vctl from 0 to vdd with the pump forced at code 6, as in the trim, and finds where the holding source carries no current, which is where vctl settles with the loop resistor alone. Each forced point must be found once. The figures come from development runs at commit cb1125a.
 
 | Corner | Code | vcm - 80 mV | vcm | vcm + 80 mV | Largest mismatch (%) |
 |---|---|---|---|---|---|
 | tt | 21 | 23.01, 23.00 | 22.04, 22.03 | 21.04, 21.04 | 0.04 |
 | tt | 63 | 67.93, 67.97 | 65.95, 66.02 | 63.58, 63.72 | 0.23 |
-| ss | 21 | 27.15, 27.14 | 26.36, 26.36 | 25.41, 25.43 | 0.09 |
-| ss | 63 | 80.86, 81.06 | 78.55, 78.78 | 74.41, 75.03 | 0.83 |
-| ss, -40 C | 21 | 15.51, 15.52 | 14.84, 14.85 | 14.16, 14.18 | 0.14 |
-| ss, -40 C | 63 | 45.72, 45.77 | 44.46, 44.51 | 43.08, 43.16 | 0.18 |
+| ss | 21 | 27.16, 27.15 | 26.37, 26.37 | 25.42, 25.44 | 0.09 |
+| ss | 63 | 80.88, 81.08 | 78.58, 78.81 | 74.48, 75.09 | 0.81 |
+| ss, -40 C | 21 | 15.52, 15.52 | 14.84, 14.85 | 14.16, 14.18 | 0.14 |
+| ss, -40 C | 63 | 45.73, 45.77 | 44.47, 44.52 | 43.09, 43.17 | 0.18 |
 | ff | 21 | 21.84, 21.83 | 20.48, 20.47 | 19.16, 19.16 | 0.05 |
-| ff | 63 | 63.81, 63.83 | 61.31, 61.34 | 58.71, 58.78 | 0.11 |
+| ff | 63 | 63.81, 63.83 | 61.30, 61.34 | 58.71, 58.77 | 0.11 |
 
 Each current pair is up, then down, in uA.
 
@@ -82,16 +82,16 @@ Each current pair is up, then down, in uA.
 |---|---|---|---|---|
 | vctl forced up, found once at (V) | 0.279 | 0.226 | 0.241 | 0.314 |
 | vctl forced down, found once at (V) | 0.407 | 0.406 | 0.339 | 0.414 |
-| Calibration sum against twice the current at vcm (%) | +0.35 | +0.14 | +0.28 | +0.51 |
+| Calibration sum against twice the current at vcm (%) | +0.34 | +0.10 | +0.25 | +0.52 |
 | Shift of vcm between the two forced points (mV) | 1.5 | 6.0 | 0.7 | 0.5 |
-| Idle pump supply current (uA) | 50.1 | 58.1 | 32.9 | 48.2 |
-| CPU time of the bench (s) | 6.9 | 10.5 | 11.9 | 9.3 |
+| Idle pump supply current (uA) | 50.1 | 58.1 | 32.7 | 48.3 |
+| CPU time of the bench (s) | 7.3 | 9.8 | 11.4 | 9.9 |
 
-The calibration sum is the sum of the two forced currents at the points where vctl settles, which is what the trim measures, against twice the current at vcm, which is what the loop sees in lock. The shift of vcm is kept out of it. It comes from the output resistance of the vcm buffer in the bias block (about 400 Ohm at ss), which the forced currents see in series with the loop resistor, so at ss the trim reads 3.4% more loop resistance than the loop has in lock. Note that the forced-up point at ss lies 96 mV below vcm, outside the 80 mV compliance window, and the forced points still hold their currents there.
+The calibration sum is the sum of the two forced currents at the points where vctl settles, which is what the trim measures, against twice the current at vcm, which is what the loop sees in lock. The shift of vcm is kept out of it. It comes from the output resistance of the vcm buffer in the bias block (384 Ohm at ss), which the forced currents see in series with the loop resistor, so at ss the trim reads 3.4% more loop resistance than the loop has in lock. Note that the forced-up point at ss lies 96 mV below vcm, outside the 80 mV compliance window. The forced currents there follow the compliance slope, and the calibration sum above includes that.
 
 ### Net charge in lock
 
-`benches/cp_lock.sp` pulses up and dn together for 35 ps at 250 MHz, rebuilt through kit-sized inverters from 15 ps edges, at code 21, and takes the net charge per cycle from the mean loop resistor current over the last eight of 16 cycles. The figures come from development runs on the circuits of commit c145f85.
+`benches/cp_lock.sp` pulses up and dn together for 35 ps at 250 MHz, rebuilt through kit-sized inverters from 15 ps edges, at code 21, and takes the net charge per cycle from the mean loop resistor current over the last eight of 16 cycles. The figures come from development runs on the circuits of commit c145f85, whose netlists later commits change only in comments.
 
 | Figure | tt | ss | ff | tt, wire 2 |
 |---|---|---|---|---|
@@ -120,73 +120,73 @@ The forced current reaches vctl undisturbed by the running clocks. This bench co
 
 ### Current per code
 
-The current of every code, with vctl held at vcm, from `scripts/pump.py --table` at each corner (development runs on the circuits of commit c145f85, 51 to 63 s of CPU each). The trim's model fit measures the current itself, so this table only tells you what to expect.
+The current of every code, with vctl held at vcm, from `scripts/pump.py --table` at each corner (development runs at commit cb1125a, 40 to 56 s of CPU each). The trim's model fit measures the current itself, so this table only tells you what to expect.
 
 | Code | tt up | tt down | ss up | ss down | ff up | ff down |
 |---|---|---|---|---|---|---|
-| 1 | 1.06 | 1.05 | 1.28 | 1.27 | 0.98 | 0.98 |
-| 2 | 2.12 | 2.11 | 2.54 | 2.53 | 1.96 | 1.96 |
+| 1 | 1.06 | 1.05 | 1.29 | 1.27 | 0.98 | 0.98 |
+| 2 | 2.12 | 2.11 | 2.55 | 2.53 | 1.96 | 1.96 |
 | 3 | 3.17 | 3.16 | 3.80 | 3.79 | 2.94 | 2.93 |
-| 4 | 4.22 | 4.21 | 5.06 | 5.04 | 3.92 | 3.91 |
+| 4 | 4.22 | 4.21 | 5.06 | 5.05 | 3.92 | 3.91 |
 | 5 | 5.27 | 5.26 | 6.32 | 6.30 | 4.89 | 4.88 |
-| 6 | 6.32 | 6.31 | 7.57 | 7.55 | 5.87 | 5.86 |
-| 7 | 7.37 | 7.36 | 8.82 | 8.81 | 6.84 | 6.83 |
-| 8 | 8.42 | 8.40 | 10.08 | 10.06 | 7.82 | 7.81 |
-| 9 | 9.46 | 9.45 | 11.33 | 11.32 | 8.79 | 8.78 |
-| 10 | 10.51 | 10.50 | 12.59 | 12.57 | 9.77 | 9.76 |
-| 11 | 11.56 | 11.55 | 13.84 | 13.82 | 10.74 | 10.73 |
-| 12 | 12.61 | 12.60 | 15.09 | 15.08 | 11.72 | 11.71 |
-| 13 | 13.66 | 13.65 | 16.34 | 16.33 | 12.69 | 12.68 |
+| 6 | 6.32 | 6.31 | 7.57 | 7.56 | 5.87 | 5.86 |
+| 7 | 7.37 | 7.36 | 8.83 | 8.81 | 6.84 | 6.83 |
+| 8 | 8.42 | 8.40 | 10.09 | 10.07 | 7.82 | 7.81 |
+| 9 | 9.46 | 9.45 | 11.34 | 11.32 | 8.79 | 8.78 |
+| 10 | 10.51 | 10.50 | 12.59 | 12.58 | 9.77 | 9.76 |
+| 11 | 11.56 | 11.55 | 13.84 | 13.83 | 10.74 | 10.73 |
+| 12 | 12.61 | 12.60 | 15.10 | 15.09 | 11.72 | 11.71 |
+| 13 | 13.66 | 13.65 | 16.35 | 16.34 | 12.69 | 12.68 |
 | 14 | 14.70 | 14.70 | 17.60 | 17.59 | 13.66 | 13.65 |
 | 15 | 15.75 | 15.74 | 18.85 | 18.84 | 14.64 | 14.63 |
-| 16 | 16.80 | 16.79 | 20.11 | 20.10 | 15.61 | 15.60 |
-| 17 | 17.85 | 17.84 | 21.36 | 21.35 | 16.59 | 16.58 |
-| 18 | 18.89 | 18.89 | 22.61 | 22.61 | 17.56 | 17.55 |
-| 19 | 19.94 | 19.94 | 23.86 | 23.86 | 18.53 | 18.52 |
-| 20 | 20.99 | 20.99 | 25.11 | 25.11 | 19.51 | 19.50 |
-| 21 | 22.04 | 22.03 | 26.36 | 26.36 | 20.48 | 20.47 |
-| 22 | 23.08 | 23.08 | 27.61 | 27.61 | 21.45 | 21.45 |
-| 23 | 24.13 | 24.13 | 28.86 | 28.86 | 22.42 | 22.42 |
-| 24 | 25.18 | 25.18 | 30.12 | 30.13 | 23.40 | 23.39 |
-| 25 | 26.22 | 26.23 | 31.36 | 31.37 | 24.37 | 24.37 |
-| 26 | 27.27 | 27.27 | 32.61 | 32.63 | 25.34 | 25.34 |
-| 27 | 28.32 | 28.32 | 33.86 | 33.87 | 26.31 | 26.31 |
-| 28 | 29.36 | 29.37 | 35.11 | 35.13 | 27.29 | 27.29 |
-| 29 | 30.41 | 30.41 | 36.36 | 36.38 | 28.26 | 28.26 |
-| 30 | 31.46 | 31.46 | 37.60 | 37.63 | 29.23 | 29.23 |
-| 31 | 32.50 | 32.51 | 38.85 | 38.88 | 30.20 | 30.20 |
-| 32 | 33.55 | 33.56 | 40.12 | 40.15 | 31.18 | 31.18 |
-| 33 | 34.60 | 34.61 | 41.37 | 41.40 | 32.15 | 32.16 |
-| 34 | 35.65 | 35.66 | 42.61 | 42.65 | 33.13 | 33.13 |
-| 35 | 36.69 | 36.70 | 43.85 | 43.90 | 34.10 | 34.10 |
-| 36 | 37.74 | 37.75 | 45.11 | 45.16 | 35.07 | 35.08 |
-| 37 | 38.78 | 38.80 | 46.35 | 46.40 | 36.04 | 36.05 |
-| 38 | 39.83 | 39.85 | 47.60 | 47.65 | 37.01 | 37.02 |
-| 39 | 40.87 | 40.89 | 48.83 | 48.89 | 37.98 | 37.99 |
-| 40 | 41.92 | 41.94 | 50.10 | 50.16 | 38.96 | 38.97 |
-| 41 | 42.97 | 42.99 | 51.33 | 51.40 | 39.93 | 39.94 |
-| 42 | 44.01 | 44.04 | 52.58 | 52.65 | 40.90 | 40.91 |
-| 43 | 45.06 | 45.08 | 53.82 | 53.89 | 41.87 | 41.88 |
-| 44 | 46.10 | 46.13 | 55.07 | 55.15 | 42.85 | 42.86 |
-| 45 | 47.15 | 47.18 | 56.30 | 56.39 | 43.82 | 43.83 |
-| 46 | 48.19 | 48.22 | 57.55 | 57.64 | 44.79 | 44.80 |
-| 47 | 49.24 | 49.27 | 58.78 | 58.88 | 45.76 | 45.77 |
-| 48 | 50.29 | 50.32 | 60.05 | 60.16 | 46.74 | 46.76 |
-| 49 | 51.33 | 51.37 | 61.28 | 61.40 | 47.71 | 47.73 |
-| 50 | 52.38 | 52.41 | 62.53 | 62.64 | 48.68 | 48.70 |
-| 51 | 53.42 | 53.46 | 63.76 | 63.88 | 49.65 | 49.67 |
-| 52 | 54.47 | 54.51 | 65.01 | 65.14 | 50.62 | 50.65 |
-| 53 | 55.51 | 55.55 | 66.23 | 66.37 | 51.59 | 51.62 |
-| 54 | 56.56 | 56.60 | 67.47 | 67.62 | 52.57 | 52.59 |
-| 55 | 57.60 | 57.64 | 68.70 | 68.85 | 53.53 | 53.56 |
-| 56 | 58.65 | 58.70 | 69.96 | 70.12 | 54.51 | 54.54 |
-| 57 | 59.69 | 59.74 | 71.18 | 71.36 | 55.48 | 55.51 |
-| 58 | 60.74 | 60.79 | 72.42 | 72.60 | 56.45 | 56.48 |
-| 59 | 61.78 | 61.83 | 73.64 | 73.83 | 57.42 | 57.45 |
-| 60 | 62.83 | 62.88 | 74.89 | 75.08 | 58.40 | 58.43 |
-| 61 | 63.87 | 63.93 | 76.10 | 76.31 | 59.37 | 59.40 |
-| 62 | 64.91 | 64.97 | 77.33 | 77.55 | 60.34 | 60.37 |
-| 63 | 65.95 | 66.02 | 78.55 | 78.78 | 61.31 | 61.34 |
+| 16 | 16.80 | 16.80 | 20.12 | 20.11 | 15.61 | 15.60 |
+| 17 | 17.85 | 17.84 | 21.37 | 21.36 | 16.59 | 16.58 |
+| 18 | 18.90 | 18.89 | 22.62 | 22.61 | 17.56 | 17.55 |
+| 19 | 19.94 | 19.94 | 23.87 | 23.86 | 18.53 | 18.52 |
+| 20 | 20.99 | 20.99 | 25.12 | 25.12 | 19.50 | 19.50 |
+| 21 | 22.04 | 22.03 | 26.37 | 26.37 | 20.48 | 20.47 |
+| 22 | 23.08 | 23.08 | 27.62 | 27.62 | 21.45 | 21.44 |
+| 23 | 24.13 | 24.13 | 28.87 | 28.87 | 22.42 | 22.42 |
+| 24 | 25.18 | 25.18 | 30.13 | 30.14 | 23.40 | 23.39 |
+| 25 | 26.22 | 26.23 | 31.38 | 31.39 | 24.37 | 24.36 |
+| 26 | 27.27 | 27.27 | 32.62 | 32.64 | 25.34 | 25.34 |
+| 27 | 28.32 | 28.32 | 33.87 | 33.89 | 26.31 | 26.31 |
+| 28 | 29.36 | 29.37 | 35.13 | 35.15 | 27.29 | 27.29 |
+| 29 | 30.41 | 30.42 | 36.37 | 36.39 | 28.26 | 28.26 |
+| 30 | 31.46 | 31.46 | 37.62 | 37.64 | 29.23 | 29.23 |
+| 31 | 32.50 | 32.51 | 38.86 | 38.89 | 30.20 | 30.20 |
+| 32 | 33.55 | 33.56 | 40.14 | 40.17 | 31.18 | 31.18 |
+| 33 | 34.60 | 34.61 | 41.38 | 41.41 | 32.15 | 32.15 |
+| 34 | 35.65 | 35.66 | 42.63 | 42.67 | 33.12 | 33.13 |
+| 35 | 36.69 | 36.70 | 43.87 | 43.91 | 34.09 | 34.10 |
+| 36 | 37.74 | 37.75 | 45.13 | 45.17 | 35.07 | 35.07 |
+| 37 | 38.78 | 38.80 | 46.37 | 46.41 | 36.04 | 36.05 |
+| 38 | 39.83 | 39.85 | 47.61 | 47.67 | 37.01 | 37.02 |
+| 39 | 40.87 | 40.89 | 48.85 | 48.91 | 37.98 | 37.99 |
+| 40 | 41.92 | 41.94 | 50.12 | 50.18 | 38.96 | 38.97 |
+| 41 | 42.97 | 42.99 | 51.35 | 51.42 | 39.93 | 39.94 |
+| 42 | 44.01 | 44.04 | 52.60 | 52.67 | 40.90 | 40.91 |
+| 43 | 45.06 | 45.08 | 53.84 | 53.91 | 41.87 | 41.88 |
+| 44 | 46.10 | 46.13 | 55.09 | 55.17 | 42.85 | 42.86 |
+| 45 | 47.15 | 47.18 | 56.33 | 56.41 | 43.82 | 43.83 |
+| 46 | 48.19 | 48.22 | 57.57 | 57.66 | 44.79 | 44.80 |
+| 47 | 49.24 | 49.27 | 58.80 | 58.90 | 45.76 | 45.77 |
+| 48 | 50.29 | 50.33 | 60.08 | 60.18 | 46.74 | 46.75 |
+| 49 | 51.33 | 51.37 | 61.31 | 61.42 | 47.71 | 47.72 |
+| 50 | 52.38 | 52.42 | 62.55 | 62.67 | 48.68 | 48.70 |
+| 51 | 53.42 | 53.46 | 63.78 | 63.91 | 49.65 | 49.67 |
+| 52 | 54.47 | 54.51 | 65.03 | 65.16 | 50.62 | 50.64 |
+| 53 | 55.51 | 55.55 | 66.26 | 66.40 | 51.59 | 51.61 |
+| 54 | 56.56 | 56.60 | 67.50 | 67.65 | 52.56 | 52.59 |
+| 55 | 57.60 | 57.65 | 68.73 | 68.88 | 53.53 | 53.56 |
+| 56 | 58.65 | 58.70 | 69.99 | 70.15 | 54.51 | 54.53 |
+| 57 | 59.69 | 59.74 | 71.21 | 71.38 | 55.48 | 55.51 |
+| 58 | 60.74 | 60.79 | 72.45 | 72.63 | 56.45 | 56.48 |
+| 59 | 61.78 | 61.83 | 73.67 | 73.86 | 57.42 | 57.45 |
+| 60 | 62.83 | 62.88 | 74.92 | 75.11 | 58.40 | 58.42 |
+| 61 | 63.87 | 63.93 | 76.14 | 76.34 | 59.36 | 59.39 |
+| 62 | 64.91 | 64.97 | 77.37 | 77.58 | 60.34 | 60.37 |
+| 63 | 65.95 | 66.02 | 78.58 | 78.81 | 61.30 | 61.34 |
 
 ## Corners run
 
