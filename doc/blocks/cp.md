@@ -28,7 +28,7 @@ Bit k of the DAC is 2^k unit devices (`nmos_rvt l=40n nfin=1`) under a cascode o
 
 The DAC current flows in a PMOS reference (Nmp_ref), whose gate pgate is driven by a reference amplifier so that the reference drain (node dac) sits at vcm. The source device and the replica source share pgate, and all three have identical switches at their sources, so the source device carries the DAC current exactly whenever vctl is at vcm, which is where the loop rests and where the trim's figure is taken. Away from vcm the source current follows the output conductance of the source device, by about 4.5% over 80 mV.
 
-Note that the reference amplifier compares dac with vcm and not with vctl. Compared with vctl, it copied the current exactly over the whole compliance range, but its input range ends about 0.18 V below vdd, and a forced source current then latched vctl near vdd (see the design failures below).
+Note that the reference amplifier compares dac with vcm and not with vctl. Compared with vctl, it copied the current within 0.4% over the whole compliance range, but its input range ends about 0.18 V below vdd, and a forced source current then latched vctl near vdd (see the design failures below).
 
 ### Sink side and matching
 
