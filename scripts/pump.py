@@ -1,0 +1,165 @@
+# Pump DAC scaling bench
+
+import argparse
+import os
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+RESISTOR = 10e3
+# Calibration code of the trim: about 6 uA, which moves vctl by about 60 mV through 10 kOhm at tt
+CALIBRATION_CODE = 6
+# Codes that the trim can choose: G from 0.16 to 0.27, Kv/f from 0.4 to 1.0 per V, R within 15%
+TRIM_CODES = range(12, 64)
+CODES = range(1, 64)
+# Every operating point takes about 0.45 s of CPU, so the judged run sweeps only the codes it needs
+JUDGED_CODES = [CALIBRATION_CODE, *TRIM_CODES]
+
+
+class ScalingError(ValueError):
+    pass
+
+
+def deck(header, netlist, codes=JUDGED_CODES):
+    """Forced up and down currents at vctl = vcm for every code, with the bias block on vbn and vcm."""
+    lines = ["Pump DAC scaling", header.rstrip(), f".include {netlist}" if netlist else
+             f".include {ROOT / 'circuits' / 'bias.sp'}\n.include {ROOT / 'circuits' / 'cp.sp'}"]
+
+    # Supplies and inputs, each through 1 kOhm
+    lines += ["Vdd_cp vdd_cp 0 {vdd}", "Vdd_bias vdd_bias 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
+    levels = {"en": "high", "up": "low", "upb": "high", "dn": "low", "dnb": "high"}
+    for name, level in levels.items():
+        lines.append(f"R{name} {level} {name} 1k")
+    for name in ["force_up", "force_dn", *(f"icp{bit}" for bit in range(6))]:
+        lines += [f"V{name} {name}_source 0 0", f"R{name} {name}_source {name} 1k"]
+
+    # Blocks, with vctl held by a source
+    lines.append("Xbias en vbn vcm vdd_bias 0 bias")
+    lines.append("Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd_cp 0 cp")
+    lines.append("Vhold vctl 0 0.35")
+
+    # Corner values read back as node voltages, since the control block sees no parameters
+    lines += ["Vrfactor rfactor_node 0 {rfactor}", "Rrfactor rfactor_node 0 1meg"]
+
+    # Give every node a 10 GOhm shunt, because the cascode source of a bit that is off floats and
+    # stalls the operating point. It leaks 40 pA at most, against 1 uA a code.
+    lines.append(".options rshunt=1e10")
+
+    # Idle point sets the held vctl. The first guess of vctl pushes current through the loop resistor
+    # and moves vcm, so the idle point is taken twice.
+    control = [".control", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle", "op", "let vcm_idle = v(vcm)",
+               "alter vhold dc = vcm_idle", 'echo "vcm_v = $&vcm_idle"',
+               f"let rloop = {RESISTOR:g} * v(rfactor_node)", "set rloop = $&rloop", "let supply = v(vdd_cp)", "set supply = $&supply"]
+
+    # Sweep the codes, forcing each direction in turn
+    state = {bit: 0 for bit in range(6)}
+    for code in codes:
+        for bit in range(6):
+            level = (code >> bit) & 1
+            if level != state[bit]:
+                control.append(f"alter vicp{bit} dc = $supply" if level else f"alter vicp{bit} dc = 0")
+                state[bit] = level
+        control += ["alter vforce_dn dc = 0", "alter vforce_up dc = $supply", "op",
+                    "let current = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    f'echo "iup_c{code}_ua = $&current"',
+                    "alter vforce_up dc = 0", "alter vforce_dn dc = $supply", "op",
+                    "let current = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    f'echo "idn_c{code}_ua = $&current"']
+    control += ["alter vforce_dn dc = 0", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def currents(figures, codes=JUDGED_CODES):
+    """{direction: {code: current in uA}} from the log's figures. A missing or non-positive current raises."""
+    table = {"up": {}, "down": {}}
+    for direction, prefix in (("up", "iup"), ("down", "idn")):
+        for code in codes:
+            name = f"{prefix}_c{code}_ua"
+            if name not in figures:
+                raise ScalingError(f"{name} is missing from the run")
+            if not figures[name] > 0:
+                raise ScalingError(f"{name} = {figures[name]} is not a current in the forced direction")
+            table[direction][code] = figures[name]
+    return table
+
+
+def scaling_error(table, calibration=CALIBRATION_CODE, codes=TRIM_CODES):
+    """Largest |I(k)/I(k_cal) / (k/k_cal) - 1| in % over codes, and the code where it lies."""
+    if calibration not in table:
+        raise ScalingError(f"the calibration code {calibration} was not run")
+    reference = table[calibration] / calibration
+    worst, where = -1.0, None
+    for code in codes:
+        if code not in table:
+            raise ScalingError(f"code {code} was not run")
+        error = abs(table[code] / code / reference - 1) * 100
+        if error > worst:
+            worst, where = error, code
+    return worst, where
+
+
+def judge(table):
+    """Scaling figures of both directions, and the worse of the two as scaling_pct."""
+    figures = {}
+    for direction in ("up", "down"):
+        error, code = scaling_error(table[direction])
+        figures[f"scaling_{direction}_pct"] = error
+        figures[f"scaling_{direction}_code"] = code
+    figures["scaling_pct"] = max(figures["scaling_up_pct"], figures["scaling_down_pct"])
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Pump current against code, and the trim's scaling error")
+    parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
+    parser.add_argument("--wire", type=float, help="wire load factor when run outside signoff")
+    parser.add_argument("--temp", type=float, help="temperature in C when run outside signoff, for the crossings")
+    parser.add_argument("--vdd", type=float, help="supply in V when run outside signoff, for the crossings")
+    parser.add_argument("--table", action="store_true", help="sweep every code from 1 to 63 and print its current")
+    arguments = parser.parse_args()
+
+    corner = spice.corner_from_environment() or dict(spice.corners()[arguments.corner])
+    # Move a corner to a crossing
+    if arguments.temp is not None or arguments.vdd is not None:
+        if "SIGNOFF_CORNER" in os.environ:
+            raise SystemExit("pump: --temp and --vdd are for runs outside signoff")
+        temp = corner["temp"] if arguments.temp is None else arguments.temp
+        vdd = corner["vdd"] if arguments.vdd is None else arguments.vdd
+        corner |= {"name": f"{corner['name']}_{temp:g}c_{vdd:g}v", "temp": temp, "vdd": vdd}
+    wire = arguments.wire if arguments.wire is not None else corner["params"]["wire"]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "pump" / f"{corner['name']}_wire{wire:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner, wire)
+    started = clock.time()
+
+    # Sweep the codes
+    codes = CODES if arguments.table else JUDGED_CODES
+    print(f"pump: sweeping {len(codes)} codes from {codes[0]} to {codes[-1]} at {corner['name']}, wire {wire:g}", flush=True)
+    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST"), codes), folder, "scaling", minutes=10)
+    table = currents(spice.measures(log), codes)
+
+    # Judge the trim's scaling from the calibration code
+    figures = judge(table)
+    for direction in ("up", "down"):
+        print(f"pump: {direction} scales within {figures[f'scaling_{direction}_pct']:.2f}% of code/{CALIBRATION_CODE}, "
+              f"worst at code {figures[f'scaling_{direction}_code']}", flush=True)
+    for code in (CALIBRATION_CODE, 21, 63):
+        figures[f"iup_c{code}_ua"] = table["up"][code]
+        figures[f"idn_c{code}_ua"] = table["down"][code]
+    if arguments.table:
+        for code in codes:
+            print(f"pump: code {code:2d} up {table['up'][code]:8.3f} uA down {table['down'][code]:8.3f} uA", flush=True)
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures |= {"cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
