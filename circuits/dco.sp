@@ -1,137 +1,160 @@
 * Banded ring DCO
 
-.subckt dco vctl band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 en out vdd vss
+.subckt dco vctl band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 en out vdd vss
 
-* header
-Nhdr vring vctl vdd vdd pmos_slvt l=20n nfin=55 $ slvt so that 0.35 V of gate drive leaves about 50 mV across it, Kv/f near 1 per volt
+* ring supply
+* The fixed path carries part of the ring current. It gains strength when cold while the header loses it, which
+* holds Kv/f within 0.46 to 1.25 per V over the corners (0.35 to 1.67 with the header alone).
+Nhdr vring vctl vdd vdd pmos_slvt l=20n nfin=64 $ with the fixed path, Kv/f near 0.9 per V at tt and the rest point
+Nfix vring vss vdd vdd pmos_rvt l=20n nfin=35 $ about half the drop at the rest point, strong inversion
 
 * enable buffer
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nenn enb en vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
 
 * ring, node a carries the fine bank
-Np1 a c vring vdd pmos_rvt l=40n nfin=17 $ double length for flicker noise, width sets fmax
-Nn1 a c vss vss nmos_rvt l=40n nfin=17 $ as Np1
-Np2 out a vring vdd pmos_rvt l=40n nfin=17 $ as Np1
-Nn2 out a vss vss nmos_rvt l=40n nfin=17 $ as Np1
-Np3 c out stack vdd pmos_rvt l=40n nfin=34 $ twice Np1, in series with Np4
-Np4 stack enb vring vdd pmos_rvt l=40n nfin=34 $ opens the pull-up while en is low
-Nn3 c out vss vss nmos_rvt l=40n nfin=17 $ as Np1
-Nn4 c enb vss vss nmos_rvt l=20n nfin=1 $ only holds c low while stopped
+* Stages and banks are five times the first cut, which set 0.12 mW at 5 GHz. The ring's thermal phase noise
+* falls with its power, and the jitter budget needs about 0.5 mW.
+Np1 a c vring vdd pmos_rvt l=40n nfin=85 $ double length for flicker noise, width sets the power
+Nn1 a c vss vss nmos_rvt l=40n nfin=85 $ as Np1
+Np2 out a vring vdd pmos_rvt l=40n nfin=85 $ as Np1
+Nn2 out a vss vss nmos_rvt l=40n nfin=85 $ as Np1
+Np3 c out stack vdd pmos_rvt l=40n nfin=170 $ twice Np1, in series with Np4
+Np4 stack enb vring vdd pmos_rvt l=40n nfin=170 $ opens the pull-up while en is low
+Nn3 c out vss vss nmos_rvt l=40n nfin=85 $ as Np1
+Nn4 c enb vss vss nmos_rvt l=20n nfin=2 $ only holds c low while stopped
+
+* fixed load
+Cfix_a a vss {3.75f*cfactor} $ sets the top of the range, and with it the fine step at ff
+Cfix_out out vss {3.75f*cfactor}
+Cfix_c c vss {3.75f*cfactor}
 
 * coarse bank, band k switches 2^k units onto every ring node
 * The bleed resistors hold an open switch's node near ground. Left floating, that node drifts for tens
 * of ns after each band step and the frequency creeps by 0.04%.
 Nbp0 bandb0 band0 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nbn0 bandb0 band0 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Cb0a a sw0a {1.45f*cfactor}
-Nsw0a sw0a bandb0 vss vss nmos_rvt l=20n nfin=6 $ RC near 2 ps, same for every bit
-Rbl0a sw0a vss {320k*rfactor}
-Cb0o out sw0o {1.45f*cfactor}
-Nsw0o sw0o bandb0 vss vss nmos_rvt l=20n nfin=6 $ as Nsw0a
-Rbl0o sw0o vss {320k*rfactor}
-Cb0c c sw0c {1.45f*cfactor}
-Nsw0c sw0c bandb0 vss vss nmos_rvt l=20n nfin=6 $ as Nsw0a
-Rbl0c sw0c vss {320k*rfactor}
+Cb0a a sw0a {4.75f*cfactor} $ 31 units span the range over the corners with margin
+Nsw0a sw0a bandb0 vss vss nmos_rvt l=20n nfin=20 $ RC near 2 ps, scaled with its capacitor in every bit
+Rbl0a sw0a vss {96k*rfactor} $ 0.46 ns with its capacitor, in every bit
+Cb0o out sw0o {4.75f*cfactor}
+Nsw0o sw0o bandb0 vss vss nmos_rvt l=20n nfin=20
+Rbl0o sw0o vss {96k*rfactor}
+Cb0c c sw0c {4.75f*cfactor}
+Nsw0c sw0c bandb0 vss vss nmos_rvt l=20n nfin=20
+Rbl0c sw0c vss {96k*rfactor}
 
 Nbp1 bandb1 band1 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nbn1 bandb1 band1 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Cb1a a sw1a {2.9f*cfactor}
-Nsw1a sw1a bandb1 vss vss nmos_rvt l=20n nfin=12 $ scaled with its capacitor
-Rbl1a sw1a vss {160k*rfactor}
-Cb1o out sw1o {2.9f*cfactor}
-Nsw1o sw1o bandb1 vss vss nmos_rvt l=20n nfin=12 $ scaled with its capacitor
-Rbl1o sw1o vss {160k*rfactor}
-Cb1c c sw1c {2.9f*cfactor}
-Nsw1c sw1c bandb1 vss vss nmos_rvt l=20n nfin=12 $ scaled with its capacitor
-Rbl1c sw1c vss {160k*rfactor}
+Cb1a a sw1a {9.5f*cfactor}
+Nsw1a sw1a bandb1 vss vss nmos_rvt l=20n nfin=40
+Rbl1a sw1a vss {48k*rfactor}
+Cb1o out sw1o {9.5f*cfactor}
+Nsw1o sw1o bandb1 vss vss nmos_rvt l=20n nfin=40
+Rbl1o sw1o vss {48k*rfactor}
+Cb1c c sw1c {9.5f*cfactor}
+Nsw1c sw1c bandb1 vss vss nmos_rvt l=20n nfin=40
+Rbl1c sw1c vss {48k*rfactor}
 
 Nbp2 bandb2 band2 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nbn2 bandb2 band2 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Cb2a a sw2a {5.8f*cfactor}
-Nsw2a sw2a bandb2 vss vss nmos_rvt l=20n nfin=24 $ scaled with its capacitor
-Rbl2a sw2a vss {80k*rfactor}
-Cb2o out sw2o {5.8f*cfactor}
-Nsw2o sw2o bandb2 vss vss nmos_rvt l=20n nfin=24 $ scaled with its capacitor
-Rbl2o sw2o vss {80k*rfactor}
-Cb2c c sw2c {5.8f*cfactor}
-Nsw2c sw2c bandb2 vss vss nmos_rvt l=20n nfin=24 $ scaled with its capacitor
-Rbl2c sw2c vss {80k*rfactor}
+Cb2a a sw2a {19f*cfactor}
+Nsw2a sw2a bandb2 vss vss nmos_rvt l=20n nfin=80
+Rbl2a sw2a vss {24k*rfactor}
+Cb2o out sw2o {19f*cfactor}
+Nsw2o sw2o bandb2 vss vss nmos_rvt l=20n nfin=80
+Rbl2o sw2o vss {24k*rfactor}
+Cb2c c sw2c {19f*cfactor}
+Nsw2c sw2c bandb2 vss vss nmos_rvt l=20n nfin=80
+Rbl2c sw2c vss {24k*rfactor}
 
 Nbp3 bandb3 band3 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nbn3 bandb3 band3 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Cb3a a sw3a {11.6f*cfactor}
-Nsw3a sw3a bandb3 vss vss nmos_rvt l=20n nfin=48 $ scaled with its capacitor
-Rbl3a sw3a vss {40k*rfactor}
-Cb3o out sw3o {11.6f*cfactor}
-Nsw3o sw3o bandb3 vss vss nmos_rvt l=20n nfin=48 $ scaled with its capacitor
-Rbl3o sw3o vss {40k*rfactor}
-Cb3c c sw3c {11.6f*cfactor}
-Nsw3c sw3c bandb3 vss vss nmos_rvt l=20n nfin=48 $ scaled with its capacitor
-Rbl3c sw3c vss {40k*rfactor}
+Cb3a a sw3a {38f*cfactor}
+Nsw3a sw3a bandb3 vss vss nmos_rvt l=20n nfin=160
+Rbl3a sw3a vss {12k*rfactor}
+Cb3o out sw3o {38f*cfactor}
+Nsw3o sw3o bandb3 vss vss nmos_rvt l=20n nfin=160
+Rbl3o sw3o vss {12k*rfactor}
+Cb3c c sw3c {38f*cfactor}
+Nsw3c sw3c bandb3 vss vss nmos_rvt l=20n nfin=160
+Rbl3c sw3c vss {12k*rfactor}
+
+Nbp4 bandb4 band4 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
+Nbn4 bandb4 band4 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
+Cb4a a sw4a {76f*cfactor}
+Nsw4a sw4a bandb4 vss vss nmos_rvt l=20n nfin=320
+Rbl4a sw4a vss {6k*rfactor}
+Cb4o out sw4o {76f*cfactor}
+Nsw4o sw4o bandb4 vss vss nmos_rvt l=20n nfin=320
+Rbl4o sw4o vss {6k*rfactor}
+Cb4c c sw4c {76f*cfactor}
+Nsw4c sw4c bandb4 vss vss nmos_rvt l=20n nfin=320
+Rbl4c sw4c vss {6k*rfactor}
 
 * fine bank on node a
-* Each code net is driven by a second inverter scaled with its varactor. An INVx1 alone lets the code net
-* of the upper bits ride on the ring swing, which shrinks their weight and breaks the carries.
+* Bit k is a varactor of 4 * 2^k fins whose source and drain sit on code net k. Each code net has its own
+* driver of a quarter of its varactor's fins, so every net sags by the same share of the ring swing and the
+* weights stay binary at every corner. Unequal ratios broke the major carries at ss.
 Nfp0 fineb0 fine0 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn0 fineb0 fine0 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp0 code0 fineb0 vdd vdd pmos_rvt l=20n nfin=1 $ weaker than 3 per 16 so the low bits sag like the upper ones
+Ndp0 code0 fineb0 vdd vdd pmos_rvt l=20n nfin=1 $ a quarter of its varactor, in every bit
 Ndn0 code0 fineb0 vss vss nmos_rvt l=20n nfin=1 $ as Ndp0
-Nvar0 code0 a code0 vss nmos_slvt l=20n nfin=1 $ unit, slvt inverts over most of the swing
+Nvar0 code0 a code0 vss nmos_slvt l=20n nfin=4 $ unit, slvt inverts over most of the swing
 
 Nfp1 fineb1 fine1 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn1 fineb1 fine1 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp1 code1 fineb1 vdd vdd pmos_rvt l=20n nfin=1 $ as Ndp0
-Ndn1 code1 fineb1 vss vss nmos_rvt l=20n nfin=1 $ as Ndp0
-Nvar1 code1 a code1 vss nmos_slvt l=20n nfin=2 $ 2 units
+Ndp1 code1 fineb1 vdd vdd pmos_rvt l=20n nfin=2
+Ndn1 code1 fineb1 vss vss nmos_rvt l=20n nfin=2
+Nvar1 code1 a code1 vss nmos_slvt l=20n nfin=8
 
 Nfp2 fineb2 fine2 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn2 fineb2 fine2 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp2 code2 fineb2 vdd vdd pmos_rvt l=20n nfin=1 $ as Ndp0
-Ndn2 code2 fineb2 vss vss nmos_rvt l=20n nfin=1 $ as Ndp0
-Nvar2 code2 a code2 vss nmos_slvt l=20n nfin=4 $ 4 units
+Ndp2 code2 fineb2 vdd vdd pmos_rvt l=20n nfin=4
+Ndn2 code2 fineb2 vss vss nmos_rvt l=20n nfin=4
+Nvar2 code2 a code2 vss nmos_slvt l=20n nfin=16
 
 Nfp3 fineb3 fine3 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn3 fineb3 fine3 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp3 code3 fineb3 vdd vdd pmos_rvt l=20n nfin=2 $ as Ndp0
-Ndn3 code3 fineb3 vss vss nmos_rvt l=20n nfin=2 $ as Ndp0
-Nvar3 code3 a code3 vss nmos_slvt l=20n nfin=8 $ 8 units
+Ndp3 code3 fineb3 vdd vdd pmos_rvt l=20n nfin=8
+Ndn3 code3 fineb3 vss vss nmos_rvt l=20n nfin=8
+Nvar3 code3 a code3 vss nmos_slvt l=20n nfin=32
 
 Nfp4 fineb4 fine4 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn4 fineb4 fine4 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp4 code4 fineb4 vdd vdd pmos_rvt l=20n nfin=3 $ 3 fins per 16 varactor fins from here up
-Ndn4 code4 fineb4 vss vss nmos_rvt l=20n nfin=3 $ as Ndp4
-Nvar4 code4 a code4 vss nmos_slvt l=20n nfin=16 $ 16 units
+Ndp4 code4 fineb4 vdd vdd pmos_rvt l=20n nfin=16
+Ndn4 code4 fineb4 vss vss nmos_rvt l=20n nfin=16
+Nvar4 code4 a code4 vss nmos_slvt l=20n nfin=64
 
 Nfp5 fineb5 fine5 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn5 fineb5 fine5 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp5 code5 fineb5 vdd vdd pmos_rvt l=20n nfin=6 $ 3 fins per 16 varactor fins
-Ndn5 code5 fineb5 vss vss nmos_rvt l=20n nfin=6 $ as Ndp5
-Nvar5 code5 a code5 vss nmos_slvt l=20n nfin=32 $ 32 units
+Ndp5 code5 fineb5 vdd vdd pmos_rvt l=20n nfin=32
+Ndn5 code5 fineb5 vss vss nmos_rvt l=20n nfin=32
+Nvar5 code5 a code5 vss nmos_slvt l=20n nfin=128
 
 Nfp6 fineb6 fine6 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn6 fineb6 fine6 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp6 code6 fineb6 vdd vdd pmos_rvt l=20n nfin=12 $ 3 fins per 16 varactor fins
-Ndn6 code6 fineb6 vss vss nmos_rvt l=20n nfin=12 $ as Ndp6
-Nvar6 code6 a code6 vss nmos_slvt l=20n nfin=64 $ 64 units
+Ndp6 code6 fineb6 vdd vdd pmos_rvt l=20n nfin=64
+Ndn6 code6 fineb6 vss vss nmos_rvt l=20n nfin=64
+Nvar6 code6 a code6 vss nmos_slvt l=20n nfin=256
 
 Nfp7 fineb7 fine7 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn7 fineb7 fine7 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp7 code7 fineb7 vdd vdd pmos_rvt l=20n nfin=24 $ 3 fins per 16 varactor fins
-Ndn7 code7 fineb7 vss vss nmos_rvt l=20n nfin=24 $ as Ndp7
-Nvar7 code7 a code7 vss nmos_slvt l=20n nfin=128 $ 128 units
+Ndp7 code7 fineb7 vdd vdd pmos_rvt l=20n nfin=128
+Ndn7 code7 fineb7 vss vss nmos_rvt l=20n nfin=128
+Nvar7 code7 a code7 vss nmos_slvt l=20n nfin=512
 
 Nfp8 fineb8 fine8 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn8 fineb8 fine8 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp8 code8 fineb8 vdd vdd pmos_rvt l=20n nfin=48 $ 3 fins per 16 varactor fins
-Ndn8 code8 fineb8 vss vss nmos_rvt l=20n nfin=48 $ as Ndp8
-Nvar8 code8 a code8 vss nmos_slvt l=20n nfin=256 $ 256 units
+Ndp8 code8 fineb8 vdd vdd pmos_rvt l=20n nfin=256
+Ndn8 code8 fineb8 vss vss nmos_rvt l=20n nfin=256
+Nvar8 code8 a code8 vss nmos_slvt l=20n nfin=1024
 
 Nfp9 fineb9 fine9 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
 Nfn9 fineb9 fine9 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp9 code9 fineb9 vdd vdd pmos_rvt l=20n nfin=96 $ 3 fins per 16 varactor fins
-Ndn9 code9 fineb9 vss vss nmos_rvt l=20n nfin=96 $ as Ndp9
-Nvar9 code9 a code9 vss nmos_slvt l=20n nfin=512 $ 512 units
+Ndp9 code9 fineb9 vdd vdd pmos_rvt l=20n nfin=512
+Ndn9 code9 fineb9 vss vss nmos_rvt l=20n nfin=512
+Nvar9 code9 a code9 vss nmos_slvt l=20n nfin=2048
 
 * wire load
 Cw_vring vring vss {0.15f*wire}
@@ -144,6 +167,7 @@ Cw_bandb0 bandb0 vss {0.15f*wire}
 Cw_bandb1 bandb1 vss {0.15f*wire}
 Cw_bandb2 bandb2 vss {0.15f*wire}
 Cw_bandb3 bandb3 vss {0.15f*wire}
+Cw_bandb4 bandb4 vss {0.15f*wire}
 Cw_sw0a sw0a vss {0.15f*wire}
 Cw_sw0o sw0o vss {0.15f*wire}
 Cw_sw0c sw0c vss {0.15f*wire}
@@ -156,6 +180,9 @@ Cw_sw2c sw2c vss {0.15f*wire}
 Cw_sw3a sw3a vss {0.15f*wire}
 Cw_sw3o sw3o vss {0.15f*wire}
 Cw_sw3c sw3c vss {0.15f*wire}
+Cw_sw4a sw4a vss {0.15f*wire}
+Cw_sw4o sw4o vss {0.15f*wire}
+Cw_sw4c sw4c vss {0.15f*wire}
 Cw_fineb0 fineb0 vss {0.15f*wire}
 Cw_fineb1 fineb1 vss {0.15f*wire}
 Cw_fineb2 fineb2 vss {0.15f*wire}

@@ -1,0 +1,366 @@
+# Oscillator bench of the DCO
+
+import argparse
+import dataclasses
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+ROOT = spice.ROOT
+BANDS = 32
+TOP = BANDS - 1
+FULL = 1023
+MIDDLE = 512
+REST = 0.35
+OFFSET = 0.010
+TARGET_HZ = 5.0e9
+GAIN_BANDS = (0, 16, TOP)
+# The major carries of the top and bottom bands, and the last step of the top band
+CARRIES = [(255, 256), (511, 512), (767, 768)]
+LAST = (FULL - 1, FULL)
+
+# Each group of bands runs as its own transient, at a time step sized to its fastest code, because
+# one step for every band costs 1.8 times as much
+SEGMENTS = [range(0, 11), range(11, 23), range(23, BANDS)]
+# Time steps per period of the fastest code in a run, and the fixed step of the speed run (see the DCO note)
+CYCLE_STEPS = 50
+SPEED_STEP = 3e-12
+# Code edges through 1 kOhm
+EDGE = 15.3e-12
+SOURCE_OHMS = 1e3
+# Step lengths are stretched by this much over the period model
+MARGIN = 1.2
+# The fine bank's span in coarse units, for the period model
+FINE_UNITS = 4.0
+OPTIONS = "method=trap rshunt=1e10"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Step:
+    name: str
+    band: int
+    fine: int
+    offset: float = 0.0
+    # Cycles before the window, and at least this long after a band change
+    settle: float = 1.5
+    hold: float = 0.0
+    # Whole cycles the window must hold, and its least length
+    count: int = 2
+    span: float = 0.0
+
+
+@dataclasses.dataclass
+class Speed:
+    """Period model of one corner, from the measured periods of the fastest and slowest codes.
+
+    The period is close to linear in the switched capacitance, and the step lengths carry a margin over it.
+    The cycle count of every window is checked, so a ring slower than the model fails the run.
+    """
+    top: float
+    bottom: float
+
+    def period(self, band, fine):
+        load = ((TOP - band) + (FULL - fine) / FULL * FINE_UNITS) / (TOP + FINE_UNITS)
+        return self.top + (self.bottom - self.top) * load
+
+
+# Generous enough for every corner, for the speed run alone
+GUESS = Speed(300e-12, 1.6e-9)
+
+
+def walk_steps(bands=range(BANDS), edge_settle=1.5, edge_hold=0.9e-9, edge_count=2, carry_hold=3e-9, carry_span=4.5e-9, gain_hold=1.5e-9,
+               gain_span=1.5e-9):
+    """The codes that one run walks, in order, from the first band of bands."""
+    walk = [Step("start", bands[0], 0 if bands[0] % 2 == 0 else FULL, settle=4)]
+    for band in bands:
+        # Snake through the bands, so that only one of band and fine moves at a time
+        for fine in ((0, FULL) if band % 2 == 0 else (FULL, 0)):
+            walk.append(Step(f"band{band}_fine{fine}", band, fine, settle=edge_settle, hold=edge_hold, count=edge_count))
+        if band in (0, TOP):
+            for low, high in CARRIES + [LAST] * (band == TOP):
+                for fine in (low, high):
+                    walk.append(Step(f"band{band}_carry_fine{fine}", band, fine, hold=carry_hold, count=4, span=carry_span))
+        if band in GAIN_BANDS:
+            for offset, sign in ((-OFFSET, "minus"), (OFFSET, "plus")):
+                walk.append(Step(f"band{band}_fine{MIDDLE}_vctl_{sign}10mv", band, MIDDLE, offset=offset, hold=gain_hold, count=4,
+                                 span=gain_span))
+    return walk
+
+
+def speed_steps():
+    return [Step("top", TOP, FULL, settle=4, count=3), Step("bottom", 0, 0, settle=2, count=3)]
+
+
+def point_steps(band, fine):
+    """The code nearest the target, at rest and at -10 mV and +10 mV of vctl."""
+    return [Step("start", band, fine, settle=4),
+            Step("rest", band, fine, settle=1, count=8, span=2e-9),
+            Step("minus10mv", band, fine, offset=-OFFSET, settle=3, count=8, span=2e-9),
+            Step("plus10mv", band, fine, offset=OFFSET, settle=3, count=8, span=2e-9)]
+
+
+def schedule(walk, speed, step):
+    """(start, window start, end) of every step. Lengths sit off whole multiples of the time step, so that
+    no code edge lands within rounding of a time point."""
+    times, start = [], 0.0
+    for item in walk:
+        period = speed.period(item.band, item.fine)
+        settle = max(item.settle * period, item.hold)
+        length = settle + max(MARGIN * (item.count + 1) * period, item.span)
+        length = (math.ceil(length / step) + 0.2137) * step
+        times.append((start, start + settle, start + length))
+        start += length
+    return times
+
+
+def bit_source(name, values, times, vdd):
+    """PWL source of one code bit through its source resistance: values[i] holds from the start of step i."""
+    points = [(0.0, values[0] * vdd)]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            at = times[index][0]
+            points += [(at, values[index - 1] * vdd), (at + EDGE, values[index] * vdd)]
+    text = " ".join(f"{time:.9e} {level:g}" for time, level in points)
+    return [f"v{name} {name}_src vss pwl({text})", f"r{name} {name}_src {name} {SOURCE_OHMS:g}"]
+
+
+def control_source(walk, times, vdd):
+    """vctl at its rest point, moved by the offset of each gain step, through the loop resistor."""
+    levels = [vdd - REST + item.offset for item in walk]
+    points = [(0.0, levels[0])]
+    for index in range(1, len(walk)):
+        if levels[index] != levels[index - 1]:
+            at = times[index][0]
+            points += [(at, levels[index - 1]), (at + EDGE, levels[index])]
+    text = " ".join(f"{time:.9e} {level:.6f}" for time, level in points)
+    return [f"vrest rest vss pwl({text})", "rctl rest vctl 10k"]
+
+
+def deck(walk, times, header, netlist, vdd, step):
+    lines = ["* DCO oscillator bench", header.rstrip(), f".include {netlist}", f".options {OPTIONS}", ""]
+
+    # Supply, with the DCO on its own source for its power
+    lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0", "vdco vdd_dco vdd 0"]
+    lines += control_source(walk, times, vdd)
+
+    # Start the ring once the codes are set
+    lines += ["ven en_src vss pwl(0 0 20.3p 0 35.6p {vdd})", "ren en_src en 1k", ""]
+
+    # Codes
+    for bit in reversed(range(5)):
+        lines += bit_source(f"band{bit}", [(item.band >> bit) & 1 for item in walk], times, vdd)
+    for bit in reversed(range(10)):
+        lines += bit_source(f"fine{bit}", [(item.fine >> bit) & 1 for item in walk], times, vdd)
+    ports = " ".join([*(f"band{bit}" for bit in reversed(range(5))), *(f"fine{bit}" for bit in reversed(range(10)))])
+    lines += ["", f"xdco vctl {ports} en out vdd_dco vss dco", ""]
+
+    # Load of the output buffer's first stage and the two inverters that it drives
+    lines += ["nloadp load out vdd vdd pmos_rvt l=20n nfin=2", "nloadn load out vss vss nmos_lvt l=20n nfin=4",
+              "nfbp feedback load vdd vdd pmos_rvt l=20n nfin=3", "nfbn feedback load vss vss nmos_rvt l=20n nfin=4",
+              "nckp clock load vdd vdd pmos_rvt l=20n nfin=4", "nckn clock load vss vss nmos_rvt l=20n nfin=5",
+              "cwload load vss {0.15f*wire}", "cwfeedback feedback vss {0.15f*wire}", "cwclock clock vss {0.15f*wire}", ""]
+
+    stop = times[-1][2]
+    lines += [".save v(out) i(vdco)", f".tran {step:.6g} {stop:.9e} 0 {step:.6g}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", "wrdata wave.txt v(out) i(vdco)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def window_frequency(time, out, start, stop):
+    """Frequency of the whole cycles of out inside [start, stop], between rising crossings of its mid-swing.
+    Returns (frequency, whole cycles)."""
+    time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
+        raise measure.MeasureError(f"the window from {start:.4e} s to {stop:.4e} s holds too few points")
+    high, low = np.max(out[inside]), np.min(out[inside])
+    if high - low < 0.2:
+        raise measure.MeasureError(f"out swings by {high - low:.3f} V in the window from {start:.4e} s")
+    edges = measure.crossings(time[inside], out[inside], (high + low) / 2, "rise")
+    if edges.size < 2:
+        raise measure.MeasureError(f"the window from {start:.4e} s holds fewer than two rising edges")
+    return (edges.size - 1) / (edges[-1] - edges[0]), edges.size - 1
+
+
+def frequencies(time, out, walk, times):
+    """{step name: frequency}. Every window must hold its step's count of whole cycles."""
+    found = {}
+    for item, (_, settled, stop) in zip(walk, times):
+        frequency, cycles = window_frequency(time, out, settled, stop)
+        if cycles < item.count:
+            raise BenchError(f"{item.name} held {cycles} whole cycles in its window, fewer than {item.count}")
+        found[item.name] = frequency
+    return found
+
+
+def overlaps(found):
+    """Overlap of each band with the next, in %: its top against the next band's bottom."""
+    return [100 * (found[f"band{band}_fine{FULL}"] / found[f"band{band + 1}_fine0"] - 1) for band in range(TOP)]
+
+
+def fine_steps(found):
+    """{label: change in %} of each measured fine step, against the lower code's frequency."""
+    result = {}
+    for band in (0, TOP):
+        for low, high in CARRIES + [LAST] * (band == TOP):
+            before, after = found[f"band{band}_carry_fine{low}"], found[f"band{band}_carry_fine{high}"]
+            result[f"band{band}_fine{low}_to_{high}"] = 100 * (after / before - 1)
+    return result
+
+
+def gain(low, high):
+    """Kv/f in 1/V from the frequencies at -10 mV and +10 mV of vctl. A lower vctl gives a higher frequency."""
+    return (low - high) / (2 * OFFSET) / ((low + high) / 2)
+
+
+def fine_shape(found, band):
+    """(code, share) points of the fine curve measured at the carries of band: the share of the band's span in
+    log frequency that each code reaches."""
+    low, high = found[f"band{band}_fine0"], found[f"band{band}_fine{FULL}"]
+    points = [(0.0, 0.0)]
+    for first, second in CARRIES:
+        middle = math.sqrt(found[f"band{band}_carry_fine{first}"] * found[f"band{band}_carry_fine{second}"])
+        points.append(((first + second) / 2, math.log(middle / low) / math.log(high / low)))
+    return points + [(float(FULL), 1.0)]
+
+
+def target_code(found, target=TARGET_HZ):
+    """(band, fine) of the band whose range holds the target nearest its middle on a log scale, or None.
+
+    The fine code follows the shape of the fine curve measured in the nearer of the top and bottom bands.
+    """
+    best = None
+    for band in range(BANDS):
+        low, high = found[f"band{band}_fine0"], found[f"band{band}_fine{FULL}"]
+        if low < target < high:
+            share = math.log(target / low) / math.log(high / low)
+            if best is None or abs(share - 0.5) < abs(best[1] - 0.5):
+                best = (band, share)
+    if best is None:
+        return None
+    band, share = best
+    codes, shares = zip(*fine_shape(found, TOP if band >= BANDS // 2 else 0))
+    if any(later <= earlier for earlier, later in zip(shares, shares[1:])):
+        raise BenchError(f"the fine curve of band {TOP if band >= BANDS // 2 else 0} does not rise at every carry")
+    return band, int(round(np.interp(share, shares, codes)))
+
+
+def figures(found):
+    """The bench's figures, the label of the largest fine step, and the fine steps."""
+    overlap = overlaps(found)
+    changes = fine_steps(found)
+    least = int(np.argmin(overlap))
+    largest = max(changes, key=lambda name: abs(changes[name]))
+    result = {
+        "fmin_ghz": found["band0_fine0"] / 1e9,
+        "fmax_ghz": found[f"band{TOP}_fine{FULL}"] / 1e9,
+        "overlap_min_pct": overlap[least],
+        "overlap_min_band": least,
+        "fine_step_max_pct": abs(changes[largest]),
+        "fine_step_min_pct": min(changes.values()),
+        "bands_rising": int(all(found[f"band{band + 1}_fine0"] > found[f"band{band}_fine0"] for band in range(TOP))),
+    }
+    for band in GAIN_BANDS:
+        result[f"kv_over_f_band{band}"] = gain(found[f"band{band}_fine{MIDDLE}_vctl_minus10mv"], found[f"band{band}_fine{MIDDLE}_vctl_plus10mv"])
+    return result, largest, changes
+
+
+class Bench:
+
+    def __init__(self, header, netlist, vdd, folder):
+        self.header, self.netlist, self.vdd, self.folder = header, netlist, vdd, Path(folder)
+        self.points = 0
+
+    def run(self, name, walk, speed, step):
+        """Run one walk; returns ({step name: frequency}, waveform, schedule)."""
+        times = schedule(walk, speed, step)
+        print(f"osc: running {name}, {len(walk)} steps over {times[-1][2] * 1e9:.1f} ns at a time step of {step * 1e12:.3g} ps", flush=True)
+        spice.run(deck(walk, times, self.header, self.netlist, self.vdd, step), self.folder, name, minutes=60)
+        table = measure.read_table(self.folder / "wave.txt", ["time", "v(out)", "i(vdco)"])
+        (self.folder / "wave.txt").rename(self.folder / f"{name}.txt")
+        self.points += table["time"].size
+        return frequencies(table["time"], table["v(out)"], walk, times), table, times
+
+
+def setting(arguments):
+    """(corner, header, netlist, folder) from signoff's environment, or from the arguments when run by hand."""
+    corner = spice.corner_from_environment()
+    if corner:
+        return corner, Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+    corner = dict(spice.corners()[arguments.corner])
+    if arguments.temp is not None:
+        corner["temp"] = arguments.temp
+    wire = arguments.wire or corner["params"]["wire"]
+    folder = Path(arguments.out or ROOT / "build" / "osc" / f"{corner['name']}_{corner['temp']:g}_wire{wire:g}")
+    return corner, spice.header(corner, wire), arguments.netlist, folder
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DCO band edges, fine carries and gain in one transient")
+    parser.add_argument("--corner", default="tt", help="corner when run by hand")
+    parser.add_argument("--temp", type=float, help="temperature when run by hand")
+    parser.add_argument("--wire", type=float, help="wire load factor when run by hand")
+    parser.add_argument("--netlist", default=str(ROOT / "circuits" / "dco.sp"), help="DCO netlist when run by hand")
+    parser.add_argument("--cycle-steps", type=float, default=CYCLE_STEPS, help="time steps per period of the top band")
+    parser.add_argument("--out", help="run folder when run by hand")
+    arguments = parser.parse_args()
+
+    corner, header, netlist, folder = setting(arguments)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = Bench(header, netlist, corner["vdd"], folder)
+
+    try:
+        # Find the speed of this corner at both ends of the range
+        found, _, _ = bench.run("speed", speed_steps(), GUESS, SPEED_STEP)
+        speed = Speed(1 / found["top"], 1 / found["bottom"])
+        print(f"osc: periods of {speed.top * 1e12:.1f} ps at the top and {speed.bottom * 1e12:.1f} ps at the bottom", flush=True)
+
+        # Walk the band edges, the carries and the gain steps, a group of bands at a time
+        found = {}
+        for index, bands in enumerate(SEGMENTS):
+            walk = walk_steps(bands)
+            step = min(speed.period(item.band, item.fine) for item in walk) / arguments.cycle_steps
+            part, _, _ = bench.run(f"walk{index + 1}", walk, speed, step)
+            for item in walk[1:]:
+                found[item.name] = part[item.name]
+                print(f"osc: {item.name} runs at {part[item.name] / 1e9:.6f} GHz", flush=True)
+        result, largest, changes = figures(found)
+        for name, change in changes.items():
+            print(f"osc: fine step {name} changes the frequency by {change:+.5f}%", flush=True)
+        print(f"osc: the largest fine step is {largest}, the least overlap lies above band {result['overlap_min_band']}", flush=True)
+
+        # Measure the code nearest 5 GHz, its gain and its power
+        code = target_code(found)
+        if code is None:
+            print(f"osc: no band holds {TARGET_HZ / 1e9:g} GHz", flush=True)
+        else:
+            walk = point_steps(*code)
+            near, table, times = bench.run("target", walk, speed, speed.period(*code) / arguments.cycle_steps)
+            power = measure.power_mw(table["time"], table["i(vdco)"], corner["vdd"], times[1][1], times[1][2])
+            result |= {"target_band": code[0], "target_fine": code[1], "target_ghz": near["rest"] / 1e9,
+                       "kv_over_f_target": gain(near["minus10mv"], near["plus10mv"]), "power_target_uw": power * 1e3}
+    except (measure.MeasureError, spice.SimulationError) as error:
+        raise SystemExit(f"osc: {error}") from None
+    except BenchError as error:
+        raise SystemExit(f"osc: {error}, so the period model is too fast for this corner") from None
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result |= {"points": bench.points, "cpu_s": used.ru_utime + used.ru_stime}
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
