@@ -166,11 +166,12 @@ def deck(walk, times, header, netlist, vdd, step):
     ports = " ".join([*(f"band{bit}" for bit in reversed(range(5))), *(f"fine{bit}" for bit in reversed(range(10)))])
     lines += ["", f"xdco vctl {ports} en out vdd_dco vss dco", ""]
 
-    # Load of the output buffer's first stage and the two inverters that it drives
+    # Load of the output buffer's first stage
+    # The two inverters that it drives are a capacitor of their mean gate charge over a swing (0.65 to 2.85 fF
+    # in an ac run at tt). Built as inverters with bare outputs, they switched in a few ps, and at time
+    # steps of 8 ps and more the runs stopped with "Timestep too small".
     lines += ["nloadp load out vdd vdd pmos_rvt l=20n nfin=2", "nloadn load out vss vss nmos_lvt l=20n nfin=4",
-              "nfbp feedback load vdd vdd pmos_rvt l=20n nfin=3", "nfbn feedback load vss vss nmos_rvt l=20n nfin=4",
-              "nckp clock load vdd vdd pmos_rvt l=20n nfin=4", "nckn clock load vss vss nmos_rvt l=20n nfin=5",
-              "cwload load vss {0.15f*wire}", "cwfeedback feedback vss {0.15f*wire}", "cwclock clock vss {0.15f*wire}", ""]
+              "cwload load vss {0.15f*wire}", "cfanout load vss 1.2f", ""]
 
     stop = times[-1][2]
     lines += [".save v(out) i(vdco)", f".tran {step:.6g} {stop:.9e} 0 {step:.6g}", ".control", "set wr_singlescale",
