@@ -37,7 +37,7 @@ SPEED_STEP = 3e-12
 EDGE = 15.3e-12
 SOURCE_OHMS = 1e3
 # Step lengths are stretched by this much over the period model
-MARGIN = 1.2
+MARGIN = 1.12
 # The fine bank's span in coarse units, for the period model
 FINE_UNITS = 4.0
 OPTIONS = "method=trap rshunt=1e10"
@@ -53,7 +53,8 @@ class Step:
     band: int
     fine: int
     offset: float = 0.0
-    # Cycles before the window, and at least this long after a band change
+    # Cycles before the window, and at least this many periods of the top band, since the code buffers
+    # and the bleed resistors settle about as fast as the ring runs at each corner
     settle: float = 1.5
     hold: float = 0.0
     # Whole cycles the window must hold, and its least length
@@ -80,22 +81,25 @@ class Speed:
 GUESS = Speed(300e-12, 1.6e-9)
 
 
-def walk_steps(bands=range(BANDS), edge_settle=1.5, edge_hold=0.9e-9, edge_count=2, carry_hold=3e-9, carry_span=4.5e-9, gain_hold=1.5e-9,
-               gain_span=1.5e-9):
-    """The codes that one run walks, in order, from the first band of bands."""
+def walk_steps(bands=range(BANDS)):
+    """The codes that one run walks, in order, from the first band of bands.
+
+    Edge steps wait out the slew of the band and code buffers, and carries the settling of the open coarse
+    switches' nodes through their bleed resistors (0.46 ns at tt). The numerical error of a crossing time scales
+    with the time step, which scales with the period, so the carry windows are counted in cycles.
+    """
     walk = [Step("start", bands[0], 0 if bands[0] % 2 == 0 else FULL, settle=4)]
     for band in bands:
         # Snake through the bands, so that only one of band and fine moves at a time
         for fine in ((0, FULL) if band % 2 == 0 else (FULL, 0)):
-            walk.append(Step(f"band{band}_fine{fine}", band, fine, settle=edge_settle, hold=edge_hold, count=edge_count))
+            walk.append(Step(f"band{band}_fine{fine}", band, fine, settle=1.5, hold=5, count=2))
         if band in (0, TOP):
             for low, high in CARRIES + [LAST] * (band == TOP):
                 for fine in (low, high):
-                    walk.append(Step(f"band{band}_carry_fine{fine}", band, fine, hold=carry_hold, count=4, span=carry_span))
+                    walk.append(Step(f"band{band}_carry_fine{fine}", band, fine, hold=16, count=24 if band == TOP else 5))
         if band in GAIN_BANDS:
             for offset, sign in ((-OFFSET, "minus"), (OFFSET, "plus")):
-                walk.append(Step(f"band{band}_fine{MIDDLE}_vctl_{sign}10mv", band, MIDDLE, offset=offset, hold=gain_hold, count=4,
-                                 span=gain_span))
+                walk.append(Step(f"band{band}_fine{MIDDLE}_vctl_{sign}10mv", band, MIDDLE, offset=offset, hold=8, count=4, span=1.5e-9))
     return walk
 
 
@@ -117,7 +121,7 @@ def schedule(walk, speed, step):
     times, start = [], 0.0
     for item in walk:
         period = speed.period(item.band, item.fine)
-        settle = max(item.settle * period, item.hold)
+        settle = max(item.settle * period, item.hold * speed.top)
         length = settle + max(MARGIN * (item.count + 1) * period, item.span)
         length = (math.ceil(length / step) + 0.2137) * step
         times.append((start, start + settle, start + length))
@@ -301,18 +305,28 @@ def setting(arguments):
     if corner:
         return corner, Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
     corner = dict(spice.corners()[arguments.corner])
+    corner["params"] = dict(corner["params"])
     if arguments.temp is not None:
         corner["temp"] = arguments.temp
+    if arguments.vdd is not None:
+        corner["vdd"] = arguments.vdd
+    for pair in arguments.param:
+        name, value = pair.split("=")
+        if name not in corner["params"]:
+            raise SystemExit(f"osc: the corner has no parameter {name}")
+        corner["params"][name] = float(value)
     wire = arguments.wire or corner["params"]["wire"]
     folder = Path(arguments.out or ROOT / "build" / "osc" / f"{corner['name']}_{corner['temp']:g}_wire{wire:g}")
     return corner, spice.header(corner, wire), arguments.netlist, folder
 
 
 def main():
-    parser = argparse.ArgumentParser(description="DCO band edges, fine carries and gain in one transient")
+    parser = argparse.ArgumentParser(description="DCO band edges, major carries and gain, a group of bands a run")
     parser.add_argument("--corner", default="tt", help="corner when run by hand")
     parser.add_argument("--temp", type=float, help="temperature when run by hand")
+    parser.add_argument("--vdd", type=float, help="supply when run by hand")
     parser.add_argument("--wire", type=float, help="wire load factor when run by hand")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE of a corner parameter when run by hand, such as cfactor=1.15")
     parser.add_argument("--netlist", default=str(ROOT / "circuits" / "dco.sp"), help="DCO netlist when run by hand")
     parser.add_argument("--cycle-steps", type=float, default=CYCLE_STEPS, help="time steps per period of the top band")
     parser.add_argument("--out", help="run folder when run by hand")
