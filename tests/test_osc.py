@@ -1,6 +1,7 @@
 # Oscillator bench measurements
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 import osc  # noqa: E402
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "osc.py"
 
 
 def clock(frequency, duration, step=1e-12, high=0.6, edge=10e-12):
@@ -200,3 +203,13 @@ def test_walk_holds_every_band_edge_and_carry():
     for band in (0, osc.TOP):
         for low, high in osc.CARRIES:
             assert names.index(f"band{band}_carry_fine{high}") == names.index(f"band{band}_carry_fine{low}") + 1
+
+
+# Runs
+
+def test_a_run_without_its_netlist_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(SCRIPT), "--netlist", str(tmp_path / "absent.sp"), "--out", str(tmp_path / "run")],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "osc:" in done.stderr
+    assert "cpu_s" not in done.stdout
