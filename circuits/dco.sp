@@ -4,9 +4,9 @@
 
 * ring supply
 * The fixed path carries part of the ring current. It gains strength when cold while the header loses it, which
-* holds Kv/f within 0.46 to 1.25 per V over the corners (0.35 to 1.67 with the header alone).
+* holds Kv/f within 0.52 to 1.24 per V over the corners (0.35 to 1.67 with the header alone).
 Nhdr vring vctl vdd vdd pmos_slvt l=20n nfin=64 $ with the fixed path, Kv/f near 0.9 per V at tt and the rest point
-Nfix vring vss vdd vdd pmos_rvt l=20n nfin=35 $ about half the drop at the rest point, strong inversion
+Nfix vring vss vdd vdd pmos_rvt l=20n nfin=35 $ always on and in strong inversion, sized with the header for the Kv/f spread
 
 * enable buffer
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1

@@ -1,115 +1,188 @@
 # DCO
 
-The DCO is a three-stage ring that runs from a PMOS header. The header (pmos_slvt, nfin 55) connects vdd to the ring's own supply, and its gate is vctl. At the rest point (vctl = vdd - 0.35 V) it drops only about 50 mV, so the ring is lightly starved and most of the range comes from the capacitor banks. The first two stages are inverters and the third is a NOR that takes the enable. The stages use l = 40n to keep flicker noise down, at nfin 17. The output port out is the second stage's output, so its swing is the header's drain voltage (about 0.65 V at tt), not vdd.
+The DCO is a three-stage ring with a coarse and a fine capacitor bank. The first two stages are inverters and the third is a NOR that takes the enable. Every stage uses l = 40n, which keeps flicker noise down, at nfin 85. The output port out is the second stage's output, so it swings from 0 to the ring supply vring, not to vdd.
 
-The coarse bank puts binary capacitors of 1.45 fF × 2^k on every ring node, each through an NMOS switch to ground that is sized with its capacitor. A resistor of 320 kΩ / 2^k holds the node between capacitor and switch near ground while the switch is open. The fine bank sits on the first ring node (a) only. Bit k is one nmos_slvt varactor of 2^k fins, with its gate on the ring node and its source and drain on code net k. When a bit is set, its code net is at vdd and the varactor stays depleted, so a higher code switches less capacitance onto the ring. Every code net is driven by a second inverter sized with its varactor (3 fins per 16 varactor fins from bit 4 up, and 1, 1, 1 and 2 fins for bits 0 to 3). Every digital input is first buffered by a kit-sized inverter.
+The ring runs from vring, which two PMOS devices connect to vdd. The header (pmos_slvt, nfin 64) has its gate on vctl. Beside it, a fixed path (pmos_rvt, nfin 35) has its gate at vss and is always on. At the rest point (vctl = vdd - 0.35 V) the two together drop about 90 mV (the high level of out at tt, ss and ff), so the ring is lightly starved and most of the range comes from the banks. The header sits near its threshold, so it gains strength with temperature, while the fixed path is in strong inversion and loses strength. The fixed path therefore narrows the spread of Kv/f over temperature (see Design failures).
 
-The block contains 81 transistors, 12 capacitors, 12 resistors and the wire capacitors.
+The coarse bank has five binary bits. Bit k puts a capacitor of 4.75 fF x 2^k on each of the three ring nodes, each through an NMOS switch of 20 x 2^k fins to ground. A resistor of 96 kOhm / 2^k holds the node between capacitor and switch near ground while the switch is open (0.46 ns with its capacitor). A fixed capacitor of 3.75 fF on each ring node sets the top of the range and with it the fine step. A set band bit opens its switches, so band codes count up in frequency.
+
+The fine bank has ten binary bits on the first ring node (a). Bit k is an nmos_slvt varactor of 4 x 2^k fins, with its gate on the ring node and its source and drain on code net k. A set bit drives its code net to vdd, the varactor stays depleted, and the frequency rises. Every code net has its own driver inverter of 2^k fins, a quarter of its varactor. The code nets sag with the ring swing through their varactors, and equal ratios make every bit lose the same share of its weight, so the weights stay binary at every corner and both wire loads.
+
+Every digital input is first buffered by an inverter of the kit's INVx1 size. The block contains 87 transistors, 18 capacitors, 15 resistors and the wire capacitors.
+
+The stages, the banks and the header were scaled together to five times the first cut, which drew 0.12 mW at 5 GHz. The ring now draws 0.47 mW at 5 GHz at tt, as the jitter budget asks (see Power and jitter).
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | vctl | in, analog | Header gate. A lower vctl gives a higher frequency (rest point vdd - 0.35 V) |
-| band3 to band0 | in | Coarse code, MSB first. A higher code gives a higher frequency |
+| band4 to band0 | in | Coarse code, MSB first. A higher code gives a higher frequency |
 | fine9 to fine0 | in | Fine code, MSB first. A higher code gives a higher frequency |
 | en | in | High runs the ring. Low stops it with out low |
-| out | out | Ring node for the clock buffer, swing from 0 to the header's drain voltage |
+| out | out | Ring node for the clock buffer, swing from 0 to vring |
 | vdd, vss | supply | |
 
 The sign follows the loop sign table of the architecture. The pump sinks current from vctl when div lags, vctl falls and the ring speeds up.
 
 While en is low, the NOR's series PMOS is open and a small NMOS holds the third node low, so the first node is high and out is low. This is a valid state of a running ring, so the ring starts within the first cycle when en rises. Every run of the osc bench starts from this state.
 
-## Measured figures
+## Figures
 
-All figures below come from benches/osc.sp at tt (0.70 V, 25 °C, wire = 1), with vctl held at vdd - 0.35 V through 10 kΩ and out loaded by a kit-sized inverter and an inverter of nfin 6. The bench walks 49 code steps in one transient. Each step is settled for 5 cycles and measured over 10 cycles (band edges and gain), 16 cycles (carries in band 0) or 40 cycles (carries in band 15). A design run at tt that held band 15, fine 511 for five consecutive 40-cycle windows gave frequencies within 0.0005% of each other.
+All figures come from schematics (ideal R and C, 0.15 fF of wire on every net) and from the osc bench (`scripts/osc.py`, bench `osc`), at commit 38f9b3a of the bench, on the circuit of commit 2e61a70 (later commits changed only its comments). The corner runs are `signoff sim signoff/pll.toml osc --corner C` for C in tt, ss and ff, which runs each corner at -40 and 125 °C and at wire 1 and 2. The tt run at 25 °C and the crossings were started by hand with `scripts/osc.py` and its `--corner`, `--temp`, `--vdd` and `--param` options.
 
-| Figure | Value | Target |
-|---|---|---|
-| fmin_ghz (band 0, fine 0) | 2.225 | at most 2.25 |
-| fmax_ghz (band 15, fine 1023) | 8.145 | at least 7.3 |
-| overlap_min_pct | 14.90 | at least 5.5 |
-| fine_step_max_pct (band 15, fine 1022 to 1023) | 0.0407 | at most 0.045 |
-| fine_step_min_pct (smallest measured step) | 0.0122 | above 0 (monotonic) |
-| kv_over_f_band0 (1/V, fine 512) | 0.933 | 0.5 to 2 |
-| kv_over_f_band8 (1/V, fine 512) | 0.929 | 0.5 to 2 |
-| kv_over_f_band15 (1/V, fine 512) | 0.842 | 0.5 to 2 |
-| power_uw at 5.16 GHz (band 11, fine 1023) | 118 | at most 1500 |
+| Figure | Limit of the specification | Design target | Worst measured | Where |
+|---|---|---|---|---|
+| fmin_ghz (band 0, fine 0) | at most 3.0 | at most 2.85 | 2.627 | ff, -40 °C, wire 1 |
+| fmax_ghz (band 31, fine 1023) | at least 5.0 | at least 5.25 | 5.491 | ss, 125 °C, wire 2 |
+| overlap_min_pct | at least 5 | at least 5.5 at ss | 7.65 (bands 0 and 1) | ss, 125 °C, wire 1 |
+| fine_step_max_pct | at most 0.05 | at most 0.045 at ff | 0.0414 (band 31, 1022 to 1023) | ff, -40 °C, wire 2 |
+| fine_step_min_pct (smallest carry) | above 0 | above 0 | 0.0086 (band 0) | ss, 125 °C, wire 1 and 2 |
+| Kv/f (1/V) | | at least 0.4 at every corner and band | 0.52 (band 31) to 1.24 (band 0) | 125 °C and -40 °C |
 
-The fine steps measured at the carries are listed below. A regular step in band 15 is about 0.03% at mid-scale and 0.04% at the top of the code, so the carries come out at about 0.4 to 0.5 LSB. The low bits carry slightly more than their binary share, because their code nets move less with the ring swing than those of the upper bits.
+The least overlap lies above band 0 in every run, and every band's bottom lies above the one below it (bands_rising = 1).
+
+### Corners
+
+Every row below is one run. Kv/f is the frequency change for vctl at -10 mV and +10 mV from the rest point, divided by 20 mV and the mean frequency, at fine 512. The 5 GHz code is the band whose range holds 5 GHz nearest its middle, with the fine code placed on the fine curve measured at the carries. The bench measures the frequency, Kv/f and the power of the DCO's supply pin at that code. The CPU time is that of the whole run.
+
+| Corner, temperature, wire | fmin (GHz) | fmax (GHz) | Least overlap (%) | Largest fine step (%) | Smallest carry (%) | Kv/f in bands 0, 16, 31 | 5 GHz code (band, fine) | f there (GHz) | Kv/f there | Power there (uW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 25 °C, 1 | 1.646 | 7.511 | 11.24 | 0.0329 | 0.0118 | 0.90, 0.91, 0.83 | 28, 497 | 5.001 | 0.87 | 466 | 179 |
+| tt, -40 °C, 1 | 1.747 | 7.871 | 11.80 | 0.0386 | 0.0118 | 1.21, 1.21, 1.14 | 27, 596 | 4.996 | 1.19 | 502 | 204 |
+| tt, -40 °C, 2 | 1.746 | 7.722 | 11.86 | 0.0352 | 0.0120 | 1.21, 1.21, 1.14 | 27, 638 | 4.997 | 1.19 | 502 | 158 |
+| tt, 125 °C, 1 | 1.587 | 7.422 | 10.66 | 0.0293 | 0.0110 | 0.60, 0.62, 0.52 | 28, 559 | 5.013 | 0.58 | 446 | 191 |
+| tt, 125 °C, 2 | 1.586 | 7.267 | 10.71 | 0.0294 | 0.0109 | 0.60, 0.61, 0.53 | 28, 605 | 5.012 | 0.58 | 446 | 144 |
+| ss, -40 °C, 1 | 1.136 | 5.819 | 8.31 | 0.0292 | 0.0097 | 1.19, 1.20, 1.12 | 31, 475 | 4.996 | 1.13 | 314 | 172 |
+| ss, -40 °C, 2 | 1.135 | 5.699 | 8.36 | 0.0293 | 0.0090 | 1.19, 1.20, 1.13 | 31, 554 | 4.996 | 1.13 | 314 | 180 |
+| ss, 125 °C, 1 | 1.043 | 5.620 | 7.65 | 0.0268 | 0.0086 | 0.60, 0.62, 0.52 | 31, 503 | 4.994 | 0.52 | 280 | 169 |
+| ss, 125 °C, 2 | 1.042 | 5.491 | 7.70 | 0.0268 | 0.0086 | 0.60, 0.62, 0.52 | 31, 616 | 4.989 | 0.53 | 282 | 178 |
+| ff, -40 °C, 1 | 2.627 | 10.359 | 16.91 | 0.0411 | 0.0155 | 1.24, 1.24, 1.16 | 20, 607 | 5.004 | 1.24 | 772 | 170 |
+| ff, -40 °C, 2 | 2.625 | 10.178 | 16.97 | 0.0414 | 0.0158 | 1.24, 1.24, 1.17 | 20, 623 | 5.003 | 1.24 | 773 | 165 |
+| ff, 125 °C, 1 | 2.379 | 9.578 | 14.94 | 0.0331 | 0.0141 | 0.61, 0.62, 0.53 | 22, 679 | 5.031 | 0.62 | 686 | 183 |
+| ff, 125 °C, 2 | 2.377 | 9.398 | 15.00 | 0.0331 | 0.0135 | 0.61, 0.62, 0.53 | 23, 526 | 5.036 | 0.61 | 686 | 159 |
+
+The ring runs faster cold than hot at every corner: 1.60 times its speed at tt and 25 °C in band 0 at ff and -40 °C, and 0.73 times in the top band at ss and 125 °C with wire 2. Doubling the wire load lowers fmax by 1.7 to 2.3% and changes the largest fine step by -0.0034 to +0.0003 points, because every bank sits on driven nets or ring nodes that are large against 0.15 fF. At ss the 5 GHz code lies in the top band, 8.9% below its top at 125 °C with wire 2.
+
+Kv/f depends mostly on temperature. It is 0.52 to 0.62 per V at 125 °C and 1.12 to 1.24 per V at -40 °C at every process corner, and 6 to 16% lower in the top band than in bands 0 and 16. The pump reaches G = 0.27 at its largest code (63 uA) if Kv/f is at least 0.27 / (63 uA x 10 kOhm x rfactor), that is 0.37 at ss, 0.43 at tt and 0.50 at ff. At ff and 125 °C the top band's 0.53 leaves 5%. The bands that hold 3 to 5 GHz there lie between band 0 and band 23, where the bench measured 0.61 to 0.62 (bands 0 and 16 and the 5 GHz code).
+
+### Bands at tt
+
+The tt run at 25 °C with wire 1, vctl at the rest point.
+
+| Band | Fine 0 (GHz) | Fine 1023 (GHz) | Overlap with the next band (%) |
+|---|---|---|---|
+| 0 | 1.646 | 1.869 | 11.24 |
+| 1 | 1.680 | 1.913 | 11.36 |
+| 2 | 1.717 | 1.959 | 11.61 |
+| 3 | 1.755 | 2.007 | 11.68 |
+| 4 | 1.797 | 2.060 | 12.02 |
+| 5 | 1.839 | 2.114 | 12.15 |
+| 6 | 1.885 | 2.172 | 12.44 |
+| 7 | 1.931 | 2.231 | 12.45 |
+| 8 | 1.984 | 2.300 | 12.90 |
+| 9 | 2.037 | 2.367 | 13.04 |
+| 10 | 2.094 | 2.441 | 13.32 |
+| 11 | 2.154 | 2.519 | 13.45 |
+| 12 | 2.220 | 2.605 | 13.90 |
+| 13 | 2.287 | 2.693 | 14.06 |
+| 14 | 2.361 | 2.790 | 14.45 |
+| 15 | 2.437 | 2.891 | 14.36 |
+| 16 | 2.528 | 3.014 | 15.04 |
+| 17 | 2.620 | 3.133 | 15.20 |
+| 18 | 2.719 | 3.266 | 15.66 |
+| 19 | 2.824 | 3.406 | 15.68 |
+| 20 | 2.944 | 3.569 | 16.30 |
+| 21 | 3.069 | 3.738 | 16.44 |
+| 22 | 3.211 | 3.932 | 16.90 |
+| 23 | 3.363 | 4.143 | 16.61 |
+| 24 | 3.552 | 4.399 | 17.61 |
+| 25 | 3.740 | 4.662 | 17.59 |
+| 26 | 3.965 | 4.974 | 18.13 |
+| 27 | 4.210 | 5.317 | 17.64 |
+| 28 | 4.520 | 5.747 | 18.28 |
+| 29 | 4.859 | 6.219 | 17.54 |
+| 30 | 5.291 | 6.813 | 17.26 |
+| 31 | 5.810 | 7.511 | |
+
+The fine steps measured at the carries in the same run are listed below. A step grows along the code, because the varactors of the upper bits see a larger share of the swing once the lower bits are depleted.
 
 | Band | Step | Change (%) |
 |---|---|---|
-| 0 | 255 to 256 | 0.0138 |
-| 0 | 511 to 512 | 0.0154 |
-| 15 | 15 to 16 | 0.0122 |
-| 15 | 255 to 256 | 0.0145 |
-| 15 | 511 to 512 | 0.0137 |
-| 15 | 1022 to 1023 | 0.0407 |
+| 0 | 255 to 256 | 0.0118 |
+| 0 | 511 to 512 | 0.0124 |
+| 0 | 767 to 768 | 0.0135 |
+| 31 | 255 to 256 | 0.0221 |
+| 31 | 511 to 512 | 0.0229 |
+| 31 | 767 to 768 | 0.0287 |
+| 31 | 1022 to 1023 | 0.0329 |
 
-## Bands at tt
+### Crossings
 
-Frequencies from benches/osc.sp at tt, vctl at the rest point.
+These runs cross fast transistors with slow passives and the reverse, and take ff to 125 °C at the low supply. All are at wire 1.
 
-| Band | Fine 0 (GHz) | Fine 1023 (GHz) |
+| Crossing | fmin (GHz) | fmax (GHz) | Least overlap (%) | Largest fine step (%) | Smallest carry (%) | Kv/f in bands 0, 16, 31 | 5 GHz code (band, fine) | Kv/f there | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, -40 °C, rfactor = cfactor = 1.15 | 2.147 | 10.005 | 13.67 | 0.0418 | 0.0130 | 1.25, 1.25, 1.16 | 23, 649 | 1.24 | 220 |
+| ff, 125 °C, rfactor = cfactor = 1.15 | 1.938 | 9.226 | 12.15 | 0.0333 | 0.0123 | 0.62, 0.62, 0.53 | 25, 561 | 0.61 | 211 |
+| ss, -40 °C, rfactor = cfactor = 0.85 | 1.411 | 6.063 | 10.87 | 0.0265 | 0.0113 | 1.18, 1.21, 1.13 | 30, 671 | 1.15 | 208 |
+| ss, 125 °C, rfactor = cfactor = 0.85 | 1.298 | 5.902 | 9.72 | 0.0269 | 0.0102 | 0.59, 0.62, 0.51 | 30, 773 | 0.55 | 204 |
+| ff, 125 °C, 0.665 V | 2.017 | 8.154 | 14.49 | 0.0332 | 0.0136 | 0.60, 0.61, 0.52 | 26, 533 | 0.58 | 186 |
+
+Every crossing meets every limit and design target. The ff crossing with slow passives has the least overlap that ff reaches, 12.15%, well above the 5.5% target. With fast passives at ss the loop resistor is 8.5 kOhm, so G = 0.27 needs Kv/f of at least 0.50. The top band gives 0.51 there, and the 5 GHz code 0.55.
+
+## Power and jitter
+
+The ring's power was set from the jitter budget before its range. The first cut drew 0.118 mW at 5 GHz, and its thermal floor gives 1.57 ps (1 to 125 MHz) through the loop at tt, which ss and the 7 MHz end of the bandwidth window raise by 1.46 and 1.12 times. The floor falls as 1/sqrt(P). At 0.466 mW it comes to 0.79 ps at tt and about 1.29 ps at ss and 7 MHz (the ring draws 0.60 times its tt power at ss and 125 °C, against the 0.63 that the factor 1.46 assumes). The ring's share of the jitter row is 3.37 ps there, so a real ring may lie 2.6 times above its thermal floor (the first cut left 1.3 times). These are estimates scaled from the figures above, not simulations. The model's jitter row will give the ring's own figure from its impulse sensitivity and device noise. The kit's model cards have no noise parameters of their own, so BSIM-CMG's defaults will apply there.
+
+The ring draws 0.28 to 0.77 mW at 5 GHz over the corners, against the 13 mW of the whole PLL's power row. The power is the mean current of the DCO's supply pin times vdd over the rest window of the target run, so it includes the code buffers and drivers.
+
+At ss and -40 °C the header's gate draws 0.24 uA from vctl (a development run of the bench's first walk), which the loop resistor turns into 2.4 mV.
+
+## The oscillator bench
+
+`scripts/osc.py` is a command bench. signoff runs it once for every corner, temperature and wire load of the rows (12 runs), and it builds its own decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Run by hand, it takes a corner from the locked limits and any of `--temp`, `--vdd`, `--wire` and `--param cfactor=1.15`.
+
+The bench drives every code bit from a PWL source with 15 ps edges through 1 kOhm, and vctl from a PWL source through 10 kOhm. The DCO drives the output buffer's first inverter (nmos_lvt nfin 4, pmos_rvt nfin 2), whose output carries 1.2 fF for the two inverters that it drives (their mean gate charge over a swing, from an ac run at tt that gave 0.65 to 2.85 fF). It runs these transients:
+
+| Run | Content |
+|---|---|
+| speed | Band 31 at fine 1023 and band 0 at fine 0 at a fixed step of 3 ps, to find the periods at both ends of the range |
+| walk1 | Bands 0 to 10: edges, the carries of band 0 and the gain steps of band 0 |
+| walk2 | Bands 11 to 22: edges and the gain steps of band 16 |
+| walk3 | Bands 23 to 31: edges, the carries of band 31 and its last step, and its gain steps |
+| target | The code nearest 5 GHz at rest, at -10 mV and at +10 mV |
+
+The walks snake through the bands, so that only one of band and fine moves at each step. The carries are 255 to 256, 511 to 512 and 767 to 768 in bands 0 and 31, and 1022 to 1023 in band 31. Step lengths come from a period model fitted to the speed run, linear in the switched capacitance, with a margin of 12%. Each window measures whole cycles between rising crossings of out at mid-swing. The bench fails if a window holds fewer whole cycles than its count, if out does not swing, or if ngspice reports any error.
+
+| Step | Settle | Window |
 |---|---|---|
-| 0 | 2.225 | 2.653 |
-| 1 | 2.308 | 2.765 |
-| 2 | 2.407 | 2.899 |
-| 3 | 2.505 | 3.034 |
-| 4 | 2.635 | 3.213 |
-| 5 | 2.756 | 3.380 |
-| 6 | 2.903 | 3.586 |
-| 7 | 3.053 | 3.797 |
-| 8 | 3.277 | 4.115 |
-| 9 | 3.475 | 4.399 |
-| 10 | 3.727 | 4.763 |
-| 11 | 3.997 | 5.155 |
-| 12 | 4.389 | 5.729 |
-| 13 | 4.794 | 6.322 |
-| 14 | 5.366 | 7.153 |
-| 15 | 6.068 | 8.145 |
+| Band edge | 1.5 cycles, at least 5 periods of the top band | 2 cycles |
+| Carry | 16 periods of the top band | 24 cycles in band 31, 5 in band 0 |
+| Gain | 8 periods of the top band | 4 cycles, at least 1.5 ns |
 
-Kv/f is the frequency change for vctl at -10 mV and +10 mV from the rest point, divided by 20 mV and the mean frequency. It is nearly the same in every band, as the loop design assumes.
+Each walk runs at a time step of 1/50 of the period of its fastest code, so the slow bands do not pay for the fast ones. One step for every band would cost 1.8 times as much. The settling times were read from cycle-by-cycle periods at a 1 ps step at ss and 125 °C: a band change settles within 0.05% after three cycles, a change of every fine bit within 0.1% after about 0.9 ns and 0.01% after 1.1 ns, and the open switches' nodes leave a tail of 0.5% that decays with 0.55 ns (the bleed resistors at ss), which the carries wait out. The settle times are given in periods of the top band because the buffers and the bleed resistors scale with the corner's speed, and the carry windows in cycles because the numerical error of a crossing scales with the time step.
 
-## Using the bench
+The time step was chosen against runs at 180 steps a period, at ss, 125 °C, wire 2 and at ff, -40 °C, wire 1, with the same schedule. At 50 steps the frequencies were 0.015 to 0.11% low, the overlaps within 0.1 points, the fine steps within 0.0022% (8% of the smallest step in band 31 at ff), Kv/f within 0.2%, and fmax, fmin and the largest fine step within 0.2%, 0.05% and 1.8%. The finer runs took 551 s and 559 s of CPU.
 
-You run the bench as a plain deck after the corner header. Its control block first runs step 1 alone, measures its period, and stretches the whole schedule by the ratio to the tt period when the ring is slower than at tt. A faster ring keeps the tt schedule. If any measured window runs past the end of its step, the bench prints no figures and names the step. At tt the bench took 7 min 40 s of CPU, which is well over the 3-minute aim. The required content alone (32 band edges of 15 cycles and the carries) needs about 200 ns of simulated time, and each ps of the transient costs about 1.6 ms with 85 transistors.
-
-## Corners
-
-The same bench was run at ss (0.665 V, 125 °C, rfactor = cfactor = 1.15, wire = 1) and at tt with wire = 2. It took 15 min 16 s of CPU at ss, because the schedule stretches with the slower ring, and 11 min 13 s at tt with wire = 2. Both runs used the bench before the change to its schedule described below, which does not alter a run whose schedule is stretched.
-
-| Figure | tt | ss | tt, wire = 2 | Limit of the specification |
-|---|---|---|---|---|
-| fmin_ghz | 2.225 | 1.436 | 2.216 | at most 3.0 |
-| fmax_ghz | 8.145 | 6.114 | 7.586 | at least 5.0 |
-| overlap_min_pct | 14.90 | 6.80 (bands 14 and 15) | 14.64 | at least 5.0 |
-| fine_step_max_pct | 0.0407 | 0.0352 | 0.0417 | at most 0.05 |
-| fine_step_min_pct | 0.0122 | 0.0061 (band 15, 15 to 16) | 0.0128 | |
-| kv_over_f_band0 | 0.933 | 0.517 | 0.933 | |
-| kv_over_f_band8 | 0.929 | 0.522 | 0.930 | |
-| kv_over_f_band15 | 0.842 | 0.448 | 0.858 | |
-
-At ss Kv/f falls to about half its tt value and drops just below 0.5 per volt in band 15, because the header has less gate drive at the lower supply and higher threshold. The pump trim is meant to absorb this spread. The carry from 15 to 16 in band 15 shrinks to about 0.25 LSB, which is the thinnest monotonicity margin seen so far. The doubled wire load lowers fmax by 7% and leaves the carries at 0.013% to 0.018%, so the fine weights hold with the wire on the driven code nets.
-
-At ff (0.735 V, -40 °C, 0.85) the bench failed: it printed no figures, because 8 of the 9 top-band windows ran past their steps. The step frequencies it printed before the check show the range and the overlap, but they are not sign-off figures. Band 0 at fine 0 ran at 3.452 GHz, which is above the specification's 3.0 GHz limit for the lowest frequency, so the range misses at ff. Band 15 at fine 0 ran at 7.83 GHz and band 14 at fine 1023 at 10.12 GHz. The ring is about 55% faster at ff than at tt in band 0, while the bank spread over corners had been expected to be about 30%. Either the bands must move down (more coarse capacitance) or the ring must slow less at ff, and the bench must then be run again at ff.
-
-The schedule failure came from the bench. It scaled every window by the speed of band 0, and at ff the top band gains less speed than band 0. The bench now never shrinks the schedule below its tt length. All ff frequencies printed were above their tt values, so the tt windows fit at ff, but this version of the bench has not been run at ff.
-
-## Not run
-
-The crossings and the opposite temperatures have not been run, so those rows of the specification stay open for this block. The power was measured at the block's supply pin in the osc bench, not in the loop.
+Every sign-off run took 61,400 to 61,900 time points and 144 to 204 s of CPU, against the plan's 5 minutes. The CPU time varies with the load of the machine, since the point counts agree within 1%. A run at ss, 125 °C, wire 2 spends 4,300 points in the speed run, 12,600, 10,700 and 31,900 in the walks and 2,300 in the target run, at about 3 ms a point. Nine tenths of that is the loading of the BSIM-CMG devices (ngspice's own accounting of a development run).
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
-| A pmos_rvt header at 0.35 V of gate drive left the ring at 0.46 V and 4.6 GHz in the top band | rvt threshold too close to the gate drive, so the ring was heavily starved | pmos_slvt header, which leaves about 50 mV across it |
-| With a kit-sized inverter driving each code net, the frequency fell by 13% at the 511 to 512 carry in band 15 (design run at tt) | the code inverter's 2.8 kΩ against the 512-fin varactor lets the code net follow the ring swing, which shrinks the large bits' capacitance | second inverter per bit, sized with its varactor |
-| With that driver at 3 fins for bits 0 to 3, every major carry was only 0.05 LSB | the small bits had stronger drivers per fin than the upper bits, so they lost less of their weight | drivers of 1, 1, 1 and 2 fins for bits 0 to 3, which brought the carries to 0.4 to 0.5 LSB |
-| The frequency at a fixed code in band 15 crept down by 0.04% over 40 ns | the node between an open coarse switch and its capacitor floated and settled slowly through the switch's leakage | bleed resistors to ground on these nodes, after which repeated windows agree within 0.0005% |
-| The first bench printed no figures | vectors computed before a second transient are not visible in the new plot | the threshold and stretch are kept as control variables, and the schedule vectors are made before the first run |
-| At ff the bench printed no figures, with 8 top-band windows past their steps | the schedule was scaled by the speed of band 0, which rises more at ff than the top band | the schedule is never shrunk below its tt length (not yet rerun at ff) |
-| At ff the lowest frequency is 3.45 GHz, above the 3.0 GHz limit | the ring speeds up by about 55% at ff in band 0 | open |
+| A pmos_rvt header at 0.35 V of gate drive left the ring at 0.46 V and 4.6 GHz in the top band | rvt threshold too close to the gate drive, so the ring was heavily starved | pmos_slvt header |
+| With a kit-sized inverter driving each code net, the frequency fell by 13% at the 511 to 512 carry in band 15 of the first cut (tt) | the code inverter's 2.8 kOhm against the 512-fin varactor lets the code net follow the ring swing, which shrinks the large bits' weight | a driver inverter per bit, sized with its varactor |
+| In the first cut the frequency at a fixed code crept down by 0.04% over 40 ns | the node between an open coarse switch and its capacitor floated and settled slowly through the switch's leakage | bleed resistors on these nodes |
+| The first cut's lowest frequency was 3.45 GHz at ff and -40 °C, above the 3.0 GHz limit | the ring ran 1.55 times its tt speed at ff in band 0, against the 1.3 that the range had assumed | 32 bands sized from corner runs at both temperature ends: fmin is now 2.63 GHz there |
+| The first cut's overlap at ss fell to 6.8% between bands 14 and 15, with a fine step near the limit at ff | 16 bands over a span of 3.7:1 leave each band too wide for the fine bank | fifth coarse bit |
+| With the header alone, Kv/f ran from 0.35 per V (ss, 125 °C, band 31) to 1.67 per V (ff, -40 °C) in development runs of trial netlists, below the 0.43 that lets the pump reach G = 0.27 | the header at 0.35 V of gate drive is near threshold, so its strength rises steeply with temperature and the ring is least starved when hot | fixed pmos_rvt path beside a smaller header, which gives 0.52 to 1.24 per V. Shrinking the header alone raised the lowest value to 0.81 per V but took the highest to 3.55 per V |
+| A first 32-band cut with 8.5 fF of fixed load on each ring node reached only 4.92 GHz at ss, 125 °C, wire 2 (trial netlist) | the top band at ss ran 0.70 times its tt speed, where the fixed load had been sized for 0.72 | 3.75 fF, with the ring and banks scaled to five times the first cut |
+| The 511 to 512 carry of band 31 fell by 0.007% at ss, 125 °C, wire 2 (trial netlist at a 1 ps step) | drivers of 3 fins per 16 varactor fins from bit 4 up and more for bits 0 to 3 let the upper code nets sag more at ss, so bit 9 weighed less than bits 0 to 8 | every driver a quarter of its varactor, after which every carry rises at every corner |
+| The operating point of the bench failed at ff and -40 °C (trial netlist) | Newton's method did not converge at the stopped ring's operating point | the bench's decks set rshunt = 1e10 (70 pA at most through any node) |
+| Bench runs at time steps of 8 to 13 ps stopped with "Timestep too small" at node vctl, also with gear integration and other tolerances, and passed at 4 ps | the two inverters behind the output buffer's first stage had bare outputs, which switch in a few ps. Without them the same runs passed at 8 and 12 ps | a 1.2 fF capacitor for those inverters |
+| The deck of the first cut took 15 minutes of CPU at ss for 16 bands, and printed no figures at ff | its schedule was stretched by the speed of band 0 at a fixed 1 ps step | the present bench: a speed run, its own step for each group of bands, and windows counted in cycles |
+
+## Not run
+
+The closed loop has not been run with this DCO, since the loop bench still drives four band bits. No run has mismatch, and the ring's phase noise has not been simulated. The crossings were run once, outside CI, at wire 1 alone.
