@@ -30,7 +30,7 @@ LAST = (FULL - 1, FULL)
 # Each group of bands runs as its own transient, at a time step sized to its fastest code, because
 # one step for every band costs 1.8 times as much
 SEGMENTS = [range(0, 11), range(11, 23), range(23, BANDS)]
-# Time steps per period of the fastest code in a run, and the fixed step of the speed run (see the DCO note)
+# Time steps per period of the fastest code in a run, and the fixed step of the speed run
 CYCLE_STEPS = 50
 SPEED_STEP = 3e-12
 # Code edges through 1 kOhm
@@ -205,7 +205,7 @@ def frequencies(time, out, walk, times):
     for item, (_, settled, stop) in zip(walk, times):
         frequency, cycles = window_frequency(time, out, settled, stop)
         if cycles < item.count:
-            raise BenchError(f"{item.name} held {cycles} whole cycles in its window, fewer than {item.count}")
+            raise BenchError(f"{item.name} held {cycles} whole cycles in its window, fewer than {item.count}, so the period model is too fast")
         found[item.name] = frequency
     return found
 
@@ -328,7 +328,7 @@ def main():
     parser.add_argument("--wire", type=float, help="wire load factor when run by hand")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE of a corner parameter when run by hand, such as cfactor=1.15")
     parser.add_argument("--netlist", default=str(ROOT / "circuits" / "dco.sp"), help="DCO netlist when run by hand")
-    parser.add_argument("--cycle-steps", type=float, default=CYCLE_STEPS, help="time steps per period of the top band")
+    parser.add_argument("--cycle-steps", type=float, default=CYCLE_STEPS, help="time steps per period of the fastest code in each run")
     parser.add_argument("--out", help="run folder when run by hand")
     arguments = parser.parse_args()
 
@@ -369,10 +369,10 @@ def main():
     except (measure.MeasureError, spice.SimulationError) as error:
         raise SystemExit(f"osc: {error}") from None
     except BenchError as error:
-        raise SystemExit(f"osc: {error}, so the period model is too fast for this corner") from None
+        raise SystemExit(f"osc: {error}") from None
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result |= {"points": bench.points, "cpu_s": used.ru_utime + used.ru_stime}
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    result |= {"points": bench.points, "cpu_s": sum(part.ru_utime + part.ru_stime for part in used)}
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
