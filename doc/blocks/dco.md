@@ -1,8 +1,8 @@
 # DCO
 
-The DCO is a three-stage ring with a coarse and a fine capacitor bank. The first two stages are inverters and the third is a NOR that takes the enable. Every stage uses l = 40n, which keeps flicker noise down, at nfin 85. The output port out is the second stage's output, so it swings from 0 to the ring supply vring, not to vdd.
+The DCO is a three-stage ring with a coarse and a fine capacitor bank. The first two stages are inverters and the third is a NOR that takes the enable. Every stage uses l = 40n, which keeps flicker noise down, at nfin 85 (170 for the NOR's two series PMOS devices). The output port out is the second stage's output, so it swings from 0 to the ring supply vring, not to vdd.
 
-The ring runs from vring, which two PMOS devices connect to vdd. The header (pmos_slvt, nfin 64) has its gate on vctl. Beside it, a fixed path (pmos_rvt, nfin 35) has its gate at vss and is always on. At the rest point (vctl = vdd - 0.35 V) the two together drop about 90 mV (the high level of out at tt, ss and ff), so the ring is lightly starved and most of the range comes from the banks. The header sits near its threshold, so it gains strength with temperature, while the fixed path is in strong inversion and loses strength. The fixed path therefore narrows the spread of Kv/f over temperature (see Design failures).
+The ring runs from vring, which two PMOS devices connect to vdd. The header (pmos_slvt, nfin 64) has its gate on vctl. Beside it, a fixed path (pmos_rvt, nfin 35) has its gate at vss and is always on. At the rest point (vctl = vdd - 0.35 V) the two together drop about 90 mV (the high level of out in band 0, in development runs at tt, ss and ff), so the ring is lightly starved and most of the range comes from the banks. The header sits near its threshold, so it gains strength with temperature, while the fixed path is in strong inversion and loses strength. The fixed path therefore narrows the spread of Kv/f over temperature (see Design failures).
 
 The coarse bank has five binary bits. Bit k puts a capacitor of 4.75 fF x 2^k on each of the three ring nodes, each through an NMOS switch of 20 x 2^k fins to ground. A resistor of 96 kOhm / 2^k holds the node between capacitor and switch near ground while the switch is open (0.46 ns with its capacitor). A fixed capacitor of 3.75 fF on each ring node sets the top of the range and with it the fine step. A set band bit opens its switches, so band codes count up in frequency.
 
@@ -133,7 +133,7 @@ Every crossing meets every limit and design target. The ff crossing with slow pa
 
 ## Power and jitter
 
-The ring's power was set from the jitter budget before its range. The first cut drew 0.118 mW at 5 GHz, and its thermal floor gives 1.57 ps (1 to 125 MHz) through the loop at tt, which ss and the 7 MHz end of the bandwidth window raise by 1.46 and 1.12 times. The floor falls as 1/sqrt(P). At 0.466 mW it comes to 0.79 ps at tt and about 1.29 ps at ss and 7 MHz (the ring draws 0.60 times its tt power at ss and 125 °C, against the 0.63 that the factor 1.46 assumes). The ring's share of the jitter row is 3.37 ps there, so a real ring may lie 2.6 times above its thermal floor (the first cut left 1.3 times). These are estimates scaled from the figures above, not simulations. The model's jitter row will give the ring's own figure from its impulse sensitivity and device noise. The kit's model cards have no noise parameters of their own, so BSIM-CMG's defaults will apply there.
+The ring's power was set from the jitter budget, in the same step as its range. The first cut drew 0.118 mW at 5 GHz, and its thermal floor gives 1.57 ps (1 to 125 MHz) through the loop at tt, which ss and the 7 MHz end of the bandwidth window raise by 1.46 and 1.12 times. The floor falls as 1/sqrt(P). At 0.466 mW it comes to 0.79 ps at tt. At ss and 125 °C the ring draws 0.60 times its tt power (the factor 1.46 assumed 0.63), which raises the floor by 1.49 times, so it comes to 1.32 ps at ss and 7 MHz. The ring's share of the jitter row is 3.37 ps there, so a real ring may lie 2.5 times above its thermal floor (the first cut left 1.3 times). These are estimates scaled from the figures above, not simulations. The model's jitter row will give the ring's own figure from its impulse sensitivity and device noise. The kit's model cards have no noise parameters of their own, so BSIM-CMG's defaults will apply there.
 
 The ring draws 0.28 to 0.77 mW at 5 GHz over the corners, against the 13 mW of the whole PLL's power row. The power is the mean current of the DCO's supply pin times vdd over the rest window of the target run, so it includes the code buffers and drivers.
 
@@ -161,7 +161,7 @@ The walks snake through the bands, so that only one of band and fine moves at ea
 | Carry | 16 periods of the top band | 24 cycles in band 31, 5 in band 0 |
 | Gain | 8 periods of the top band | 4 cycles, at least 1.5 ns |
 
-Each walk runs at a time step of 1/50 of the period of its fastest code, so the slow bands do not pay for the fast ones. One step for every band would cost 1.8 times as much. The settling times were read from cycle-by-cycle periods at a 1 ps step at ss and 125 °C: a band change settles within 0.05% after three cycles, a change of every fine bit within 0.1% after about 0.9 ns and 0.01% after 1.1 ns, and the open switches' nodes leave a tail of 0.5% that decays with 0.55 ns (the bleed resistors at ss), which the carries wait out. The settle times are given in periods of the top band because the buffers and the bleed resistors scale with the corner's speed, and the carry windows in cycles because the numerical error of a crossing scales with the time step.
+Each walk runs at a time step of 1/50 of the period of its fastest code, so the slow bands do not pay for the fast ones. One transient over every band at the step of the top band would take 1.8 times as many time points on the same schedule. The settling times were read from cycle-by-cycle periods in a development run at a 1 ps step at ss, 125 °C and wire 2: a band change settles within 0.05% after three cycles, a change of every fine bit within 0.1% after about 0.9 ns and 0.01% after 1.1 ns, and the open switches' nodes leave a tail of 0.5% that decays with 0.55 ns (the bleed resistors at ss), which the carries wait out. The settle times are given in periods of the top band because the buffers and the bleed resistors scale with the corner's speed, and the carry windows in cycles because the numerical error of a crossing scales with the time step.
 
 The time step was chosen against runs at 180 steps a period (about 1 ps in the top band), at ss, 125 °C, wire 2 and at ff, -40 °C, wire 1, with the same schedule. Against them the sign-off runs at 50 steps had frequencies 0.015 to 0.11% low, overlaps within 0.1 points, fine steps within 0.0009% at ss and 0.0022% at ff (8% of the smallest step in band 31 there), and Kv/f within 0.3%. fmin, fmax and the largest fine step came within 0.05%, 0.11% and 1.8%. The finer runs took 495 s and 559 s of CPU.
 
