@@ -165,7 +165,7 @@ Each walk runs at a time step of 1/50 of the period of its fastest code, so the 
 
 The time step was chosen against runs at 180 steps a period (about 1 ps in the top band), at ss, 125 °C, wire 2 and at ff, -40 °C, wire 1, with the same schedule. Against them the sign-off runs at 50 steps had frequencies 0.015 to 0.11% low, overlaps within 0.1 points, fine steps within 0.0009% at ss and 0.0022% at ff (8% of the smallest step in band 31 there), and Kv/f within 0.3%. fmin, fmax and the largest fine step came within 0.05%, 0.11% and 1.8%. The finer runs took 495 s and 559 s of CPU.
 
-Every sign-off run took 61,400 to 61,900 time points and 144 to 204 s of ngspice's CPU, against the plan's 5 minutes (the script's own second is counted in cpu_s from commit f96df0a on). The point counts agree within 1%, so the spread of the CPU time comes from the load of the machine, which other runs shared. A run at ss, 125 °C, wire 2 spends 4,300 points in the speed run, 12,600, 10,700 and 31,900 in the walks and 2,300 in the target run, at about 3 ms a point. Nine tenths of that is the loading of the BSIM-CMG devices (ngspice's own accounting of a development run).
+Every sign-off run took 61,400 to 61,900 time points and 144 to 204 s of ngspice's CPU, against the plan's 5 minutes (the script's own second is counted in cpu_s from commit f96df0a on). The ss corner, run again on commit f96df0a, gave the same figures to the last printed digit in 180 to 208 s. The point counts agree within 1%, so the spread of the CPU time comes from the load of the machine, which other runs shared. A run at ss, 125 °C, wire 2 spends 4,300 points in the speed run, 12,600, 10,700 and 31,900 in the walks and 2,300 in the target run, at about 3 ms a point. Nine tenths of that is the loading of the BSIM-CMG devices (ngspice's own accounting of a development run).
 
 ## Design failures
 
