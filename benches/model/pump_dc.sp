@@ -3,6 +3,10 @@ Pump current against code, forced up and down, for the model fit
 .include header.spice
 .include cells.spice
 
+* 10 GOhm on every node, because the cascode source of a DAC bit that is off floats and stalls
+* the operating point at ff
+.options rshunt=1e10
+
 Vdd_cp vdd_cp 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 
