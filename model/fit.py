@@ -517,7 +517,10 @@ def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
     # Walk the fine bank and vctl in the band nearest the target
     shape_band = min(range(top + 1), key=lambda band: abs(rough(band, 512) - 1 / target_hz))
     more, steps_shape, lines_shape = _walk(runner, "dco_operating", dco_ports, operating_plan(shape_band), rough, vcm, vdd, step)
-    table += more
+
+    # Take the operating band from its own walk alone. The two walks differ by up to 0.07% in one band at
+    # ss, which mixed into one fit reversed the 511 to 512 carry and moved Kv/f by several per cent.
+    table = [row for row in table if row["band"] != shape_band] + more
     (runner.folder / "dco_points.json").write_text(json.dumps(table, indent=1) + "\n")
 
     dco = fit_dco(bits, shape_band, *sort_points(table, bits, shape_band, spare))
