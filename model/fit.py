@@ -217,6 +217,9 @@ def dco_deck(dco_ports, steps, vcm, vdd, stop, step):
               "Voe oe vss 0", "Xbuf out oe clk_out clk_fb vdd vss outbuf", "Cload clk_out vss 30f",
               "Nfb_p fb_load clk_fb vdd vdd pmos_rvt l=20n nfin=6", "Nfb_n fb_load clk_fb vss vss nmos_rvt l=20n nfin=6",
               "Cw_fb_load fb_load vss {0.15f*wire}",
+              "* the load inverter's own fanout; with a bare output it switched in a few ps, and runs at 3 ps",
+              "* steps stopped with Timestep too small at ff",
+              "Cfb_fanout fb_load vss 1.2f",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.3g} {stop:.6e} 0 {step:.3g}", "wrdata dco_wave.txt v(out)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
