@@ -1,0 +1,283 @@
+# Logic bench cases around the model
+
+import functools
+import math
+import traceback
+
+import cocotb
+
+import variants
+from harness import (AUTO_RECAL, CTRL, DIVN, ENABLE, ICP, STATE_NAMES, TRIMDN, TRIMUP, Bench, Results,
+                     load_parameters, mean_frequency)
+from model import blocks
+
+# Cycles allowed for each wait. A cold start is budgeted at 1250 (5 us), a relock at 250 (1 us).
+COLD_LIMIT = 2000
+RELOCK_LIMIT = 1000
+# Frequency over the 64 cycles after lock, and the mean phase error there
+FREQUENCY_TOLERANCE = 1e-4
+PHASE_TOLERANCE_S = 15e-12
+
+
+class Checks:
+    """Named checks of one case, printed as they are made."""
+
+    def __init__(self, name):
+        self.name = name
+        self.items = []
+
+    def __call__(self, what, passed, detail=""):
+        passed = bool(passed)
+        self.items.append({"check": what, "passed": passed, "detail": detail})
+        print(f"  {self.name}: {'pass' if passed else 'FAIL'}  {what}{'  (' + detail + ')' if detail else ''}",
+              flush=True)
+        return passed
+
+    @property
+    def passed(self):
+        return bool(self.items) and all(item["passed"] for item in self.items)
+
+
+def case(checks):
+    """A logic bench case: checks states what it checks. The case passes when every check passes."""
+    def wrap(body):
+        @cocotb.test()
+        @functools.wraps(body)
+        async def run(dut):
+            name = body.__name__
+            print(f"case {name}: {checks}", flush=True)
+            record = Checks(name)
+            error = None
+            try:
+                await body(dut, record)
+            except Exception as exception:  # a crash is a failed case, with its cause printed
+                error = f"{type(exception).__name__}: {exception}"
+                traceback.print_exc()
+                record("ran to the end", False, error)
+            passed = record.passed
+            print(f"case {name}: {'pass' if passed else 'fail'}", flush=True)
+            Results().add({"case": name, "checks": checks, "passed": passed, "items": record.items, "error": error})
+            assert passed, f"case {name} failed"
+        return run
+    return wrap
+
+
+async def cold_start(bench, check, ratio, limit=COLD_LIMIT):
+    """Program and enable as software does, then wait for lock and judge it. Returns the lock record."""
+    enabled = await bench.configure(ratio)
+    locked = await bench.until(lambda record: record.lock, limit)
+    if not check(f"lock declared at N = {ratio} within {limit} cycles", locked is not None):
+        return None
+    cycles = locked.cycle - enabled
+    early_oe = [record.cycle for record in bench.since(enabled) if record.oe and record.cycle < locked.cycle]
+    check("oe low until lock is declared", not early_oe, f"lock after {cycles} cycles"
+          + (f", oe high at cycle {early_oe[0] - enabled}" if early_oe else ""))
+    await judge_lock(bench, check, ratio, locked)
+    return locked
+
+
+async def judge_lock(bench, check, ratio, locked):
+    """oe follows lock, the ring runs at N f_ref and the phase error is small over the next 64 cycles."""
+    await bench.cycles(66)
+    after = [record for record in bench.since(locked.cycle + 1)][:64]
+    check("oe raised one cycle after lock", after[0].oe == 1 and all(record.oe for record in after))
+    hertz = mean_frequency(after)
+    wanted = ratio * bench.parameters["reference_hz"]
+    check(f"ring at {ratio} x f_ref", abs(hertz / wanted - 1) < FREQUENCY_TOLERANCE,
+          f"{(hertz / wanted - 1) * 1e6:+.1f} ppm")
+    errors = [record.phase_error_s for record in after]
+    mean = sum(errors) / len(errors)
+    check("mean phase error within 15 ps", math.isfinite(mean) and abs(mean) < PHASE_TOLERANCE_S,
+          f"{mean * 1e12:+.2f} ps")
+    band = locked.band & bench.band_mask
+    check(f"band {locked.band} reaches the target", blocks.target_fine(bench.parameters, band, wanted) is not None)
+    status = await bench.status()
+    check("STATUS reads locked with cal_done and no lol", status["state"] == 5 and status["lock"]
+          and status["cal_done"] and not status["lol"] and not status["cal_fail"],
+          f"state {STATE_NAMES.get(status['state'], status['state'])}, lol {status['lol']}")
+
+
+async def relock(bench, check, ratio, limit=RELOCK_LIMIT):
+    """Write DIVN and wait until lock is declared again. Returns (write cycle, lock record)."""
+    written = await bench.write(DIVN, ratio)
+    locked = await bench.until(lambda record: record.lock and record.cycle > written + 1, limit)
+    check(f"lock declared again at N = {ratio} within {limit} cycles", locked is not None,
+          f"after {locked.cycle - written} cycles" if locked else "")
+    return written, locked
+
+
+def seen(records, predicate):
+    return any(predicate(record) for record in records)
+
+
+def first(records, predicate):
+    return next((record for record in records if predicate(record)), None)
+
+
+@case("cold start at N = 12: lock declared, oe low until then, ring at N f_ref, STATUS locked")
+async def cold_start_n12(dut, check):
+    bench = Bench(dut, load_parameters(), seed=12)
+    await bench.start()
+    await cold_start(bench, check, 12)
+
+
+@case("cold start at N = 16: lock declared, oe low until then, ring at N f_ref, STATUS locked")
+async def cold_start_n16(dut, check):
+    bench = Bench(dut, load_parameters(), seed=16)
+    await bench.start()
+    await cold_start(bench, check, 16)
+
+
+@case("cold start at N = 20: lock declared, oe low until then, ring at N f_ref, STATUS locked")
+async def cold_start_n20(dut, check):
+    bench = Bench(dut, load_parameters(), seed=20)
+    await bench.start()
+    await cold_start(bench, check, 20)
+
+
+@case("N from 16 to 17 and back in lock with auto_recal: no loss of lock, no recalibration, oe and pump code held (DR-07)")
+async def ratio_step(dut, check):
+    bench = Bench(dut, load_parameters(), seed=3)
+    await bench.start()
+    locked = await cold_start(bench, check, 16)
+    if locked is None:
+        return
+    code = locked.icp
+    for ratio in (17, 16):
+        written, again = await relock(bench, check, ratio)
+        if again is None:
+            return
+        between = [record for record in bench.since(written) if record.cycle <= again.cycle]
+        check("no recalibration and pump code held", all(record.pfd_en and record.icp == code for record in between))
+        check("oe held high", all(record.oe for record in between))
+        await judge_lock(bench, check, ratio, again)
+
+
+@case("DIVN written in the middle of the band search: the search restarts and the calibration ends locked at the new N (DR-08)")
+async def divn_in_search(dut, check):
+    bench = Bench(dut, load_parameters(), seed=4)
+    await bench.start()
+    enabled = await bench.configure(16)
+    searching = await bench.until(lambda record: record.osc_en, 100)
+    await bench.cycles(200)
+    check("still in the band search at the write", not seen(bench.since(searching.cycle), lambda record: record.cp_en))
+    written = await bench.write(DIVN, 19)
+    await bench.cycles(3)
+    restart = first(bench.since(written), lambda record: record.band == 16 and not record.cp_en)
+    check("the band search restarts from band 16", restart is not None)
+    locked = await bench.until(lambda record: record.lock, COLD_LIMIT)
+    if not check("lock declared at N = 19", locked is not None):
+        return
+    after = [record for record in bench.since(written) if record.cycle < locked.cycle]
+    check("a whole trim follows the restarted search", seen(after, lambda record: record.force_up)
+          and seen(after, lambda record: record.force_dn), f"lock {locked.cycle - enabled} cycles after enable")
+    check("oe low until lock", not seen(after, lambda record: record.oe))
+    await judge_lock(bench, check, 19, locked)
+
+
+@case("DIVN written between the two trim points: the calibration restarts at the new N and trims as a clean start does (DR-08)")
+async def divn_in_trim(dut, check):
+    parameters = load_parameters()
+    bench = Bench(dut, parameters, seed=5)
+    await bench.start()
+    locked = await cold_start(bench, check, 15)
+    if locked is None:
+        return
+    clean = locked.icp
+    clean_counts = (await bench.read(TRIMUP), await bench.read(TRIMDN))
+
+    await bench.start()
+    await bench.configure(16)
+    down = await bench.until(lambda record: record.force_dn, COLD_LIMIT)
+    if not check("the trim's down point is reached", down is not None):
+        return
+    await bench.cycles(100)
+    written = await bench.write(DIVN, 15)
+    locked = await bench.until(lambda record: record.lock, COLD_LIMIT)
+    if not check("lock declared at N = 15", locked is not None):
+        return
+    after = [record for record in bench.since(written) if record.cycle < locked.cycle]
+    search = first(after, lambda record: record.osc_en and not record.cp_en and record.band == 16)
+    check("the band search restarts", search is not None)
+    retrim = search and [record for record in after if record.cycle > search.cycle]
+    check("both trim points are taken again", bool(retrim) and seen(retrim, lambda record: record.force_up)
+          and seen(retrim, lambda record: record.force_dn))
+    counts = (await bench.read(TRIMUP), await bench.read(TRIMDN))
+    check("pump code within one of a clean start at N = 15", abs(locked.icp - clean) <= 1,
+          f"{locked.icp} from counts {counts[0]}/{counts[1]}, clean {clean} from {clean_counts[0]}/{clean_counts[1]}")
+    await judge_lock(bench, check, 15, locked)
+
+
+@case("target 0.5% above the mid-scale of a band: the band kept reaches the target and the loop locks (DR-04)")
+async def target_above_band(dut, check):
+    parameters, band = variants.above_mid_scale(load_parameters(), 16, 0.005)
+    bench = Bench(dut, parameters, seed=6)
+    await bench.start()
+    locked = await cold_start(bench, check, 16)
+    if locked is not None:
+        check(f"band {band} or the one above it kept", (locked.band & bench.band_mask) in (band, band + 1),
+              f"band {locked.band & bench.band_mask}")
+
+
+@case("N from 16 to 19 in lock: the band search runs again without a trim, pump code held, oe low until lock (DR-13, DR-05)")
+async def ratio_jump(dut, check):
+    bench = Bench(dut, load_parameters(), seed=7)
+    await bench.start()
+    locked = await cold_start(bench, check, 16)
+    if locked is None:
+        return
+    code = locked.icp
+    written, again = await relock(bench, check, 19, COLD_LIMIT)
+    if again is None:
+        return
+    between = [record for record in bench.since(written + 2) if record.cycle < again.cycle]
+    check("a band search runs", seen(between, lambda record: record.osc_en and not record.pfd_en))
+    check("no trim, pump code held", not seen(between, lambda record: record.force_up or record.force_dn)
+          and again.icp == code, f"code {again.icp}, before {code}")
+    check("oe low until lock", not seen(between, lambda record: record.oe))
+    await judge_lock(bench, check, 19, again)
+
+
+@case("trim at N = 12, then DIVN to 20 and back to 12: the pump code is held and the loop locks at each (DR-05)")
+async def pump_code_held(dut, check):
+    bench = Bench(dut, load_parameters(), seed=8)
+    await bench.start()
+    locked = await cold_start(bench, check, 12)
+    if locked is None:
+        return
+    code = locked.icp
+    for ratio in (20, 12):
+        written, again = await relock(bench, check, ratio, COLD_LIMIT)
+        if again is None:
+            return
+        between = [record for record in bench.since(written) if record.cycle <= again.cycle]
+        check(f"pump code {code} held at N = {ratio}", all(record.icp == code for record in between)
+              and not seen(between, lambda record: record.force_up or record.force_dn))
+        await judge_lock(bench, check, ratio, again)
+
+
+async def impossible(bench, check, ratio):
+    enabled = await bench.configure(ratio)
+    await bench.cycles(COLD_LIMIT)
+    status = await bench.status()
+    records = bench.since(enabled)
+    check("cal_fail raised, state calibration failed", status["cal_fail"] and status["state"] == 6,
+          f"state {STATE_NAMES.get(status['state'], status['state'])}")
+    check("lock never declared", not seen(records, lambda record: record.lock) and not status["lock"])
+    check("oe low throughout", not seen(records, lambda record: record.oe))
+    check("pump and PFD off after the failure", not bench.history[-1].cp_en and not bench.history[-1].pfd_en)
+    check("no trim", not seen(records, lambda record: record.force_up or record.force_dn))
+
+
+@case("target 2% above the top of the ring's range at N = 20: cal_fail, oe low, never locked")
+async def calibration_fails_high(dut, check):
+    bench = Bench(dut, variants.beyond_range(load_parameters(), 20, 0.02), seed=9)
+    await bench.start()
+    await impossible(bench, check, 20)
+
+
+@case("target 2% below the bottom of the ring's range at N = 12: cal_fail, oe low, never locked")
+async def calibration_fails_low(dut, check):
+    bench = Bench(dut, variants.beyond_range(load_parameters(), 12, -0.02), seed=10)
+    await bench.start()
+    await impossible(bench, check, 12)
