@@ -23,6 +23,7 @@ class Runs:
         self.seed = int(os.environ.get("PLL_SEED", "1"))
         self.locked_at = None
         self.started = set()
+        self.unlocked = set()
 
     async def cold_start(self, ratio):
         """Reset, program and enable at N; lock is timed from the CTRL write. The pump code and band
@@ -37,6 +38,8 @@ class Runs:
             entry["trimmed"] = settled(bench, trimmed, ratio)
         self.add(entry, enabled, locked, ratio)
         self.started.add(ratio)
+        if locked is None:
+            self.unlocked.add(ratio)
 
     async def change(self, ratio, run, limit):
         """Write DIVN from lock; lock is timed from the write."""
@@ -70,13 +73,17 @@ async def closed_runs(dut):
     steps = list(range(bottom + 1, top + 1)) + list(range(top - 1, bottom - 1, -1))
     previous = bottom
     for ratio in steps:
-        if runs.locked_at != previous:
+        if runs.locked_at != previous and previous not in runs.unlocked:
             await runs.cold_start(previous)
-        await runs.change(ratio, "relock", RELOCK_LIMIT)
+        if runs.locked_at == previous:
+            await runs.change(ratio, "relock", RELOCK_LIMIT)
+        else:
+            runs.results.add({"run": "relock", "from": previous, "ratio": ratio, "limit": RELOCK_LIMIT, "cycles": None,
+                              "note": "no lock at the start"})
         previous = ratio
 
     # Trim at the bottom, then jump to the top and back with the pump code held
-    if runs.locked_at != bottom:
+    if runs.locked_at != bottom and bottom not in runs.unlocked:
         await runs.cold_start(bottom)
     for ratio in (top, bottom):
         if runs.locked_at is None:
