@@ -60,7 +60,7 @@ def read_results(path, expected):
     return results
 
 
-def simulate(root, folder, module, environment, log_name):
+def simulate(root, folder, module, environment, log_name, module_folder=None):
     """Build pll_ctrl with Icarus and run a cocotb module on it in folder. Raises BenchError when it can't run."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -78,32 +78,38 @@ def simulate(root, folder, module, environment, log_name):
     try:
         runner.build(sources=sources, hdl_toplevel="pll_ctrl", build_dir=folder / "sim", build_args=["-g2012"],
                      timescale=("1ps", "1ps"), always=True, log_file=folder / "compile.log")
-    except (subprocess.CalledProcessError, OSError) as error:
+    except (subprocess.CalledProcessError, OSError, SystemExit) as error:
         raise BenchError(f"the compile failed ({error}); see {folder / 'compile.log'}") from None
 
     # Run the module; its cases write their results themselves. The runner hands its own sys.path
-    # to the simulator's Python, so the bench's folder goes there.
-    for path in (str(root), str(root / BENCH)):
+    # to the simulator's Python, so the bench's folder goes there. Under pytest the runner judges the
+    # cases itself and exits, so the bench hides pytest from it and judges them from its own results.
+    os.environ.pop("PYTEST_CURRENT_TEST", None)
+    for path in (str(root), str(root / BENCH), str(module_folder or root / BENCH)):
         if path not in sys.path:
             sys.path.insert(0, path)
     try:
         runner.test(test_module=module, hdl_toplevel="pll_ctrl", build_dir=folder / "sim", test_dir=folder,
                     extra_env=environment, seed=1, results_xml=str(folder / "results.xml"),
                     log_file=folder / log_name)
-    except (subprocess.CalledProcessError, OSError) as error:
+    except (subprocess.CalledProcessError, OSError, SystemExit) as error:
         raise BenchError(f"the simulation failed ({error}); see {folder / log_name}") from None
 
 
-def run(root, folder, fit):
+def run(root, folder, fit, cases):
+    folder.mkdir(parents=True, exist_ok=True)
     results = folder / "cases.jsonl"
     results.unlink(missing_ok=True)
-    expected = declared_cases(root / BENCH / f"{CASES}.py")
+    if not cases.is_file():
+        raise BenchError(f"the case module {cases} is missing")
+    expected = declared_cases(cases)
     if not expected:
         raise BenchError("the case module declares no case")
     if not fit.is_file():
         raise BenchError(f"the fit {fit} is missing")
     print(f"logic: {len(expected)} cases on the fit {fit.name}", flush=True)
-    simulate(root, folder, CASES, {"PLL_PARAMETERS": str(fit), "PLL_RESULTS": str(results)}, "cases.log")
+    simulate(root, folder, cases.stem, {"PLL_PARAMETERS": str(fit), "PLL_RESULTS": str(results)}, "cases.log",
+             cases.parent)
     return [read_results(results, expected)[name] for name in expected]
 
 
@@ -117,13 +123,14 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=ROOT, help="project root holding rtl/ and tb/")
     parser.add_argument("--fit", type=Path, help="parameters.json of a fit (default: the committed tt fit)")
     parser.add_argument("--out", type=Path, help="run folder (default: $SIGNOFF_DIR or build/logic)")
+    parser.add_argument("--cases", type=Path, help="case module (default: the bench's own)")
     arguments = parser.parse_args(argv)
     root = arguments.root.resolve()
     folder = (arguments.out or Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "logic")).resolve()
     fit = (arguments.fit or root / FIT).resolve()
 
     try:
-        results = run(root, folder, fit)
+        results = run(root, folder, fit, (arguments.cases or root / BENCH / f"{CASES}.py").resolve())
     except (BenchError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
