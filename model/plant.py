@@ -14,7 +14,7 @@ CONTROLS = ("bias_en", "osc_en", "pfd_en", "cp_en", "force_up", "force_dn", "ban
 class Plant:
     """The analog core at one corner, one reference cycle at a time."""
 
-    def __init__(self, parameters: dict, ratio: int, seed: int = 0):
+    def __init__(self, parameters: dict, ratio: int, seed: int = 0, pfd_falling=False):
         check(parameters)
         self.parameters = parameters
         self.reference_period = 1 / parameters["reference_hz"]
@@ -30,6 +30,11 @@ class Plant:
         self.high = blocks.high_cycles(ratio >> 2, ratio & 3)
         self.count = float(np.random.default_rng(seed).uniform(0, ratio))
         self.div = self.count < self.high
+
+        # With pfd_falling the PFD's enable passes a flop on the falling edge of ref, so a change of pfd_en
+        # after a reference edge reaches the PFD half a period later
+        self.pfd_falling = pfd_falling
+        self.pfd_before = False
 
         self.bias_time = 0.0
         self.up = self.down = False
@@ -50,6 +55,7 @@ class Plant:
         self.count = (self.ratio - hertz * phase_error_s) % self.ratio
         self.div = self.count < self.high
         self.bias_time = self.parameters["bias"]["settle_s"]
+        self.pfd_before = True
         self.up = False
         self.down = phase_error_s < 0
         self.decision = int(phase_error_s < 0)
@@ -82,7 +88,9 @@ class Plant:
         share = _share(parameters, band)
 
         # PFD: the reference edge sets up, and both flops clear together
-        enabled = bool(settings["pfd_en"])
+        after = bool(settings["pfd_en"])
+        enabled = self.pfd_before if self.pfd_falling else after
+        self.pfd_before = after
         late, self.late_pulse = (self.late_pulse if enabled else 0.0), 0.0
         if enabled:
             self.up = True
@@ -98,6 +106,11 @@ class Plant:
         for index in range(SUBSTEPS):
             begin = index * step
             v = self.network.v
+
+            # A delayed enable reaches the PFD at the falling edge, and a disable clears it there
+            if index == SUBSTEPS // 2 and enabled != after:
+                enabled = after
+                self.up = self.down = False
 
             # Predict this sub-step's divided edges from the frequency at its start, then correct them
             # once from the mean frequency that the pump's pulses give

@@ -71,6 +71,7 @@ module pll_ctrl (
     logic        fine_sat;
     logic        decision;
 
+    logic        pfd_enable;
     logic        oe_locked;
     logic        lol;
     logic        cal_done;
@@ -145,7 +146,9 @@ module pll_ctrl (
         .counter_start, .counter_abort, .counter_log2,
         .fine_int, .fine_sat, .decision, .ki_lock,
         .integral_enable, .integral_restart, .fine_init, .ki_start, .ki_floor,
-        .bias_en, .osc_en, .pfd_en, .cp_en, .force_up, .force_dn,
+        .bias_en, .osc_en,
+        .pfd_en                 (pfd_enable),
+        .cp_en, .force_up, .force_dn,
         .band, .icp,
         .oe                     (oe_locked),
         .lock, .lol, .cal_done, .cal_fail, .state_code,
@@ -167,6 +170,15 @@ module pll_ctrl (
         .fine_sat,
         .decision
     );
+
+    // Release the PFD on the falling edge of ref. Released at a rising edge, it
+    // takes a div edge that led by less than a period for a lag of the rest of
+    // the period and drives the ring the wrong way until it slips a cycle, while
+    // the sampler drives the fine code the right way. Half a period from the
+    // reference edges it reads the nearer edge.
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) pfd_en <= 1'b0;
+        else            pfd_en <= pfd_enable;
 
     assign oe = oe_locked || force_oe;
 

@@ -4,8 +4,13 @@
 
 module pll_trim #(
     parameter logic [5:0] IcpCal     = 6'd6,
-    // Target gain G = Icp R Kv / f in units of 1/1024 (0.21)
-    parameter int         GainTarget = 215
+    // Target of the measured gain (up - down) / (up + down), scaled to the
+    // code, in units of 1/1024. The forced points sit about 60 mV either side
+    // of rest, where the ring's frequency bends, so the measured gain reads
+    // 1.33 times the loop's small-signal G (model fits at tt and ff), and the
+    // pump gives 5% less current per code at the trimmed code than at code 6.
+    // 301 (0.294) therefore sets G = 0.21.
+    parameter int         GainTarget = 301
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -277,11 +277,11 @@ module tb_pll_sequencer;
         return distance <= nearest + 1.0 / 64.0;
     endfunction
 
-    // The trim's code from its counts, with the constant of the RTL (6 x 215 / 1024)
+    // The trim's code from its counts, with the constant of the RTL (6 x 301 / 1024)
     function automatic int trim_code(input int up, input int down);
         real code;
         if (up <= down) return 63;
-        code = 1290.0 / 1024.0 * real'(up + down) / real'(up - down);
+        code = 1806.0 / 1024.0 * real'(up + down) / real'(up - down);
         code = $floor(code + 0.5);
         if (code > 63.0) return 63;
         if (code < 1.0) return 1;
@@ -329,7 +329,8 @@ module tb_pll_sequencer;
         read_register(8'h14, data);
         $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
         expect_value("pump code", data, trim_code(up_count, down_count));
-        expect_true("pump code within 20 to 23", data >= 20 && data <= 23);
+        // The trim's target carries the real ring's bend, 1.40 times G = 0.21 on this linear plant
+        expect_true("pump code within 28 to 31", data >= 28 && data <= 31);
         expect_true("up count near 256 x 0.995 x 1.06", up_count >= 268 && up_count <= 272);
         expect_true("down count near 256 x 0.995 x 0.94", down_count >= 238 && down_count <= 241);
         $display("  cycles from the enable write: oscillator %0d, trim %0d, acquisition %0d, lock %0d",
@@ -620,11 +621,15 @@ module tb_pll_sequencer;
         #100;
         expect_value("bias_en", bias_en, 0);
         expect_value("osc_en", osc_en, 0);
-        expect_value("pfd_en", pfd_en, 0);
         expect_value("cp_en", cp_en, 0);
         expect_value("oe", oe, 0);
         expect_value("lock", lock, 0);
         expect_value("state", dut.sequencer.state_code, 0);
+        // pfd_en leaves on the falling edge
+        expect_value("pfd_en before the falling edge", pfd_en, 1);
+        @(negedge clk);
+        #100;
+        expect_value("pfd_en", pfd_en, 0);
         end_case();
 
         $display("%0d passed, %0d failed", passed, failed);

@@ -39,7 +39,7 @@ module tb_pll_trim;
     int failed = 0;
     int case_errors = 0;
 
-    pll_trim dut (
+    pll_trim #(.GainTarget(215)) dut (
         .clk, .rst_n, .start, .abort,
         .counter_idle, .counter_done, .counter_value, .counter_start,
         .force_up, .force_down, .done, .code, .count_up, .count_down

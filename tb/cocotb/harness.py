@@ -131,7 +131,7 @@ class Bench:
         await ReadOnly()
 
         outputs = self.outputs()
-        self.plant = Plant(self.parameters, 4 * outputs["m"] + outputs["a"], seed=self.seed)
+        self.plant = Plant(self.parameters, 4 * outputs["m"] + outputs["a"], seed=self.seed, pfd_falling=True)
         self.history = []
         self.driver = cocotb.start_soon(self._drive())
         await Timer(1, "ps")
@@ -152,7 +152,9 @@ class Bench:
             await RisingEdge(dut.ref_clk)
             await ReadOnly()
             outputs = self.outputs()
-            controls = dict(outputs, band=outputs["band"] & self.band_mask)
+
+            # pfd_en leaves on the falling edge, so the plant takes the value that the port will show then
+            controls = dict(outputs, band=outputs["band"] & self.band_mask, pfd_en=int(self.dut.pfd_enable.value))
             result = self.plant.cycle(controls)
             self.history.append(Record(self.cycle, outputs, result))
 
