@@ -31,9 +31,14 @@ class Runs:
         bench = self.bench
         await bench.start(seed=self.seed + ratio)
         enabled = await bench.configure(ratio)
-        locked = await bench.until(lambda record: record.lock, COLD_LIMIT)
+
+        # A band search that finds no band ends the wait, since lock can't follow
+        failed = bench.dut.cal_fail
+        locked = await bench.until(lambda record: record.lock or int(failed.value), COLD_LIMIT)
+        if locked is not None and not locked.lock:
+            locked = None
         trimmed = next((record for record in bench.since(enabled) if record.pfd_en), None)
-        entry = {"run": "cold_start", "ratio": ratio, "limit": COLD_LIMIT}
+        entry = {"run": "cold_start", "ratio": ratio, "limit": COLD_LIMIT, "cal_fail": int(failed.value)}
         if trimmed is not None:
             entry["trimmed"] = settled(bench, trimmed, ratio)
         self.add(entry, enabled, locked, ratio)
