@@ -16,7 +16,7 @@ BENCH = "tb/cocotb"
 SOURCES = "rtl/pll_ctrl.f"
 CASES = "logic_cases"
 # The committed tt fit that the cases run on (written by model.fit)
-FIT = "tb/cocotb/fit_tt.json"
+FIT = "tb/cocotb/model_fit_tt.json"
 
 CASE_LINE = re.compile(r"^@case\(|^async def (\w+)\(dut, check\):", re.M)
 

@@ -25,7 +25,7 @@ The first argument is the N to start at, and each further one is written to DIVN
 
 | Option | Effect |
 |---|---|
-| `--fit PATH` | parameters.json of a fit (model bench or `python -m model.fit`); default the committed tt fit `tb/cocotb/fit_tt.json` |
+| `--fit PATH` | parameters.json of a fit (model bench or `python -m model.fit`); default the committed tt fit `tb/cocotb/model_fit_tt.json` |
 | `--band-step LSB` | CALCFG band step in place of the one computed from the fit |
 | `--no-auto-recal` | Leave CTRL.auto_recal clear |
 | `--lock-cycles N` | Reference cycles to wait for lock (default 2500, 10 us) |

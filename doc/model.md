@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (`model/`) is the PLL as a sampled loop at the reference rate of 250 MHz. Its analog parameters come from block benches that the model bench runs at the corner in hand, through the corner's header and the netlists of the cells that signoff writes, and the divider's high time follows from the swallow counter's logic. The model carries the proportional path (PFD, pump, R and C2, the ring's header and its frequency against vctl and code), the divider's waveform, the sampler with its offset, and, for its own runs, the integral path of the logic. The controller will later drive the same plant from cocotb.
+The loop model (`model/`) is the PLL as a sampled loop at the reference rate of 250 MHz. Its analog parameters come from block benches that the model bench runs at the corner in hand, through the corner's header and the netlists of the cells that signoff writes, and the divider's high time follows from the swallow counter's logic. The model carries the proportional path (PFD, pump, R and C2, the ring's header and its frequency against vctl and code), the divider's waveform, the sampler with its offset, and, for its own runs, the integral path of the logic. The model bench also closes the controller (`rtl/pll_ctrl.sv` in Icarus, driven from cocotb) around the same plant, and that closed loop gives the cold-start, relock, bandwidth and peaking rows.
 
 ## Equations
 
@@ -8,7 +8,7 @@ The loop model (`model/`) is the PLL as a sampled loop at the reference rate of 
 
 The plant advances one reference period T = 4 ns at a time, in 80 sub-steps of h = 50 ps. The controls that the logic holds after a reference edge apply for the whole period that follows it.
 
-The PFD sets up at the reference edge and dn at each rising edge of div, and clears both as soon as both are set. It is held clear while pfd_en is low. Its reset pulse and its balance (within 0.2 ps, PFD note) are not modelled. While up is set the pump sinks I_up(icp)(1 + a_up v) from vctl, and while dn is set it sources I_dn(icp)(1 + a_dn v), where v is vctl less vcm. force_up and force_dn add the same currents for the whole period. Neither flows until the bias has been enabled for its settling time, or while cp_en is low. The pulses are integrated exactly over each sub-step, which gives the sub-step's mean current ī.
+The PFD sets up at the reference edge and dn at each rising edge of div, and clears both as soon as both are set. It is held clear while pfd_en is low. The controller changes pfd_en on the falling edge of ref, so in the closed runs (`Plant(..., pfd_falling=True)`) a change of pfd_en after a reference edge reaches the PFD half a period later: the first reference edge after it rises is the next one, and it clears both flops when it falls. Its reset pulse and its balance (within 0.2 ps, PFD note) are not modelled. While up is set the pump sinks I_up(icp)(1 + a_up v) from vctl, and while dn is set it sources I_dn(icp)(1 + a_dn v), where v is vctl less vcm. force_up and force_dn add the same currents for the whole period. Neither flows until the bias has been enabled for its settling time, or while cp_en is low. The pulses are integrated exactly over each sub-step, which gives the sub-step's mean current ī.
 
 The pump drives R to vcm and C2 to ground, and the ring sees vctl through the header pole τh. Both are discretised by the bilinear transform on the sub-step, with the input held over it:
 
@@ -149,9 +149,46 @@ The fit was run by hand at ff and ss with wire 1 (`python -m model.fit --corner 
 
 At ss the sampler's failure is the one that stops the transistor loop there (sampler note), so the model bench fails at ss until the sampler is mended. At ff the model disagrees with the transistor loop, which chose pump code 21 and settled in 160 ns, after the lock window. That run was not compared cycle by cycle, and the cause was not looked into.
 
+## Closed loop with the controller
+
+After the fit the model bench builds `rtl/pll_ctrl.sv` with Icarus through cocotb's runner and runs `tb/cocotb/model_runs.py` on the fitted plant. The harness is the logic bench's (logic note): one call of `Plant.cycle` at every reference edge with the controller's outputs, `early` and div driven back from the plant's answer, and registers written over APB as software writes them (CALCFG with the band step computed from the fit, DIVN, then CTRL with enable and auto_recal, LOOPCFG at reset). The runs follow one another in this order, and the start at each N takes divider phase seed 1 + N:
+
+1. A cold start at N = 12.
+2. From lock, DIVN stepped by one up to 20 and back down to 12, each step timed from lock. A step whose start is not locked is first given a cold start at its own N.
+3. From lock at 12, DIVN 20 and then 12, with the pump code of the trim at 12 held (DR-05).
+4. Cold starts at the other N.
+
+| Figure | How it is formed |
+|---|---|
+| cold_start_us | Longest cold start, from the edge that completes the CTRL write to the first edge after which lock reads high. A run without lock counts as its limit of 2500 cycles (10 us), and one that ends in cal_fail stops there |
+| relock_us | Longest relock after a change of one, band steps included, from the edge that completes the DIVN write to lock. A run without lock counts as its limit of 500 cycles (2 us) |
+| bandwidth_mhz | Printed twice, lowest and then highest, over every band and pump code that a trim set or a run locked at, from `model.analysis.bandwidth` |
+| peaking_db | Highest peaking over the same settings |
+| cold_start_worst_n, relock_worst_from_n, relock_worst_to_n | Where the worst case was met |
+| unlocked_runs, closed_runs | Runs that never locked, and all timed runs |
+| bandwidth_low_band, bandwidth_low_icp, bandwidth_high_band, bandwidth_high_icp | The settings of the two bandwidth ends |
+
+The model's rows come from this closed loop at the corner of the fit, on the schematic. Runs of `signoff sim signoff/pll.toml model --corner tt -j 1` and `--corner ff -j 1` at commit c995eba:
+
+| Figure | tt | tt, wire 2 | ff | ff, wire 2 |
+|---|---|---|---|---|
+| Cold starts, N and cycles | 12 to 20, 1180 to 1210 | 12 to 20, 1181 to 1221 | 15 to 20, 1177 to 1293. 12 to 14 end in cal_fail | 15 to 20, 1177 to 1281. 12 to 14 end in cal_fail |
+| cold_start_us (row 5 us) | 4.84 at N = 19, met | 4.884 at N = 14, met | 10 (the limit), missed | 10, missed |
+| Relocks after a change of one | 15 of 16 lock in 216 to 253 cycles, 12 to 13 does not | 15 of 16 in 217 to 261 cycles, 12 to 13 does not | 10 of 16 in 219 to 243 cycles, the six steps from or to 12 to 14 do not | 10 of 16 in 214 to 234 cycles |
+| relock_us (row 1 us, stretch 0.5 us) | 2 (the limit), missed | 2, missed | 2, missed | 2, missed |
+| Trim at 12, DIVN 20 and back, cycles to lock | 617, 640 | 624, 611 | not run, no lock at 12 | not run |
+| Pump codes set by the trim | 22, 23 | 22, 23 | 19, 20 | 19, 20 |
+| bandwidth_mhz (row 7 to 13 MHz) | 9.37 to 9.86, met | 9.39 to 9.88, met | 9.01 to 9.56, met | 9.01 to 9.56, met |
+| peaking_db (row 1.5 dB) | 0, met | 0, met | 0, met | 0, met |
+| cpu_s of the bench | 257.6 | 264.6 | 294.2 | 303.7 |
+
+The relocks that fail and the cold start at ff and N = 15 (5.17 us) are design failures of the controller around this plant, described in the logic note. At ff the 16-band DCO starts at 3.56 GHz (3.55 GHz at wire 2), so N = 12 to 14 have no band, the search ends in cal_fail as it must, and the steps to or from them cannot relock. That is the DCO's range at ff (DR-20, DR-28), which the 32-band DCO is to mend.
+
+ss was not run through the closed loop. `signoff sim signoff/pll.toml model --corner ss --at wire=1` at commit d85dcb2 stopped in the fit, at the sampler bench (no switching point between -7.9 and +10.3 ps after a lag), as before.
+
 ## Plant interface
 
-`model.plant.Plant(parameters, ratio, seed=0)` holds the analog core at one corner. `seed` sets the divider's starting phase. `cycle(controls)` is called once at every reference rising edge with the logic's outputs as they hold after that edge.
+`model.plant.Plant(parameters, ratio, seed=0, pfd_falling=False)` holds the analog core at one corner. `seed` sets the divider's starting phase, and `pfd_falling` delays a change of pfd_en to the falling edge of ref, as the controller launches it. `cycle(controls)` is called once at every reference rising edge with the logic's outputs as they hold after that edge.
 
 | Control | Meaning in the plant |
 |---|---|
@@ -178,7 +215,8 @@ At ss the sampler's failure is the one that stops the transistor loop there (sam
 
 | Command | What it does |
 |---|---|
-| `signoff sim signoff/pll.toml model --corner tt` | Runs the block benches and the fit at tt, at both wire loads, and prints the figures below |
+| `signoff sim signoff/pll.toml model --corner tt -j 1` | Runs the block benches, the fit and the closed runs at tt, at both wire loads one after the other, and prints the figures below |
+| `.venv/bin/python scripts/model_bench.py --parameters DIR/parameters.json` | The model's figures and the closed runs on an earlier fit, without ngspice |
 | `SIGNOFF_NETLIST=cells.spice .venv/bin/python -m model.fit --corner tt --out DIR` | The fit alone, with a netlist of bias, cp, dco, outbuf and bbpd; writes DIR/parameters.json |
 | `.venv/bin/python -m model.run DIR/parameters.json` | The model run from the loop bench's start, cycle by cycle, and a sweep of the start gain, the preset offset and G |
 
@@ -196,18 +234,19 @@ From Python, `model.fit.fit(header, netlist, folder, corner, step=2e-12, target_
 | icp21_up_ua, icp21_down_ua, icp21_mismatch_pct, g_icp21_5ghz | Pump at code 21 and its G in the 5 GHz band |
 | icp_g021_5ghz, g_g021_5ghz, bandwidth_g021_mhz, peaking_g021_db | The code that an exact trim would choose for G = 0.21, and the model's bandwidth and peaking there |
 | model_locked, model_settle_ns, model_final_error_ps, model_icp | The model run from the loop bench's start, judged by the loop bench's lock test |
-| runs, cpu_s | ngspice runs, and the CPU time of the bench with them |
+| cold_start_us, relock_us, bandwidth_mhz, peaking_db and the figures beside them | The closed runs with the controller (above) |
+| runs, cpu_s | ngspice runs, and the CPU time of the bench with them and with the simulator |
 
 ## Cost
 
-The bench costs 241 s of CPU at tt and 247 s at tt with wire 2 (the run above). By-hand runs at tt put about 220 s of it in the three DCO runs (scout, bands and the operating band), 21 s in the sampler, 17 s in the pump and 3 s in the bias. The DCO runs are set by their length, 95 ns of the ring at a 2 ps step at tt, rather than by their points. The model's own evaluation takes about a second.
+The bench costs 258 s of CPU at tt, 265 s at tt with wire 2, 294 s at ff and 304 s at ff with wire 2 (the closed-loop runs above). Before the closed runs it cost 241 s and 247 s at tt. By-hand runs at tt put about 220 s of it in the three DCO runs (scout, bands and the operating band), 21 s in the sampler, 17 s in the pump and 3 s in the bias. The DCO runs are set by their length, 95 ns of the ring at a 2 ps step at tt, rather than by their points. The model's own evaluation takes about a second. The closed runs take about 41 s at tt (27 runs, about 20,000 reference cycles at about 2 ms each, most of it in `Plant.cycle`). At ff they took about 70 s in the runs above, most of it waiting 2500 cycles at each N whose search had failed. A run now stops at cal_fail, and the closed runs on the ff fit then took 27 s (`scripts/model_bench.py --parameters` at commit d85dcb2, a development run).
 
 ## Not done yet
 
-- The rows cold_start, relock, bandwidth and peaking are not printed. The pump code that sets the bandwidth is chosen by the controller's trim, so these rows come once the controller is closed around the plant in cocotb. The bench prints the bandwidth and peaking at the code that an exact trim would choose (bandwidth_g021_mhz, peaking_g021_db), which no row reads.
+- The relock row is missed at tt and ff, and cold start at ff (logic note).
 - jitter comes with the noise estimate.
-- The planted fault "ripple capacitor entered in pF" (`tests/faults/ripple_cap_pf.patch`) has no [[fault]] entry yet. It lands with the bandwidth row.
-- Only tt was run through signoff, at both wire loads. ff and ss were run by hand at wire 1 (above), and the bench fails at ss on the sampler. The doubled wire load was not run at ff or ss.
+- tt and ff were run through signoff at both wire loads. The bench fails at ss on the sampler, so no closed-loop figure exists there, and the trim's target (logic note) has not been checked at ss.
+- The ring's frequency against vctl is measured only to ±80 mV, and the plant holds it at the ends. The proportional path's reach above vcm, which decides whether a ratio step up slips, therefore rests on that hold.
 - The agreement with the transistor loop has been computed only against a trajectory read off a plot (see above).
 - The band bank misses the two check bands by up to 0.7% in frequency, so a band that the fit did not measure can be off by about a tenth of a band step. Only the band nearest 5 GHz is measured closely.
 - The header's delay scatters by about ±10 ps between the four vctl steps, which is its resolution here. The fitted value is the mean.

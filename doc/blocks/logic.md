@@ -31,10 +31,10 @@ The controller `pll_ctrl` holds the APB register block, the start-up sequencer, 
 | early | in | 1 | Sampler decision, high when div leads |
 | div | in | 1 | Divided clock |
 | bias_en, osc_en | out | 1 each | Bias and ring enables |
-| pfd_en | out | 1 | PFD enable, low holds both flops reset |
+| pfd_en | out | 1 | PFD enable, low holds both flops reset. It changes on the falling edge of ref |
 | cp_en | out | 1 | Pump enable |
 | force_up, force_dn | out | 1 each | Pump forced for the trim (up sinks from vctl, so the ring speeds up) |
-| band | out | 5 | Coarse code, higher is faster |
+| band | out | 5 | Coarse code, higher is faster. With a 16-band DCO band[4] is left unconnected |
 | fine | out | 10 | Fine code from the modulator, higher is faster |
 | icp | out | 6 | Pump code, Icp = icp x 1 uA |
 | m, a | out | 3, 2 | Program and swallow counts, N = 4 m + a |
@@ -72,18 +72,18 @@ To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer 
 1. Bias wait. bias_en rises and the sequencer waits 25 cycles (100 ns).
 2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule.
 3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by an eight-cycle division.
-4. Acquisition. The PFD and the pump (at the trimmed code) are enabled, the integral path starts from fine code 512 at the acquisition gain, and cal_done is set.
+4. Acquisition. The PFD and the pump (at the trimmed code) are enabled, the integral path starts from fine code 512 at the acquisition gain, and cal_done is set. pfd_en passes a flop on the falling edge of ref, so the PFD is released half a period away from the reference edges and takes the nearer divided edge as its first (see the design failures).
 5. Lock. Lock is declared, and oe rises, once the gain has reached its lock value and the integer fine code has stayed within the lock tolerance of one value for a whole lock window, provided that the last counting window matched its length within one. Counting windows of the lock length run back to back in acquisition.
 
 The trim sets the code from G_cal = (up - down) / (up + down), which is Icp R Kv/f at code 6. It equals (up - down) / (2 x count) with count taken as the mean of the two counts, so the spread of the ring's speed at the calibration point cancels:
 
-code = round(6 x 0.21 / G_cal), clamped to 1..63
+code = round(6 x 0.294 / G_cal), clamped to 1..63
 
-The RTL uses 6 x 215/1024 = 1.2598 for 6 x 0.21 and rounds halves up. Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
+The forced points lie about 60 mV either side of vcm, where the ring's frequency bends (it rises 3.8% at -63 mV and falls 10.8% at +63 mV in the tt fit), so G_cal reads 1.33 times the loop's small-signal G at code 6 in the fits at tt and ff. The pump also gives about 5% less current per code at the trimmed code than at code 6 (DR-22). The target is therefore 0.21 x 1.40 = 0.294, which the RTL holds as 6 x 301/1024 = 1.7637 (parameter GainTarget of `pll_trim`), and it rounds halves up. The factor has not been checked at ss, where the fit does not run yet. Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
 
 A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
-The timing below was measured in `tb_pll_sequencer` at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
+The timing below was measured in `tb_pll_sequencer` (at commit d06cf0d) at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
 
 | Step | Cycles, measured | Plan |
 |---|---|---|
@@ -93,9 +93,9 @@ The timing below was measured in `tb_pll_sequencer` at N = 16, with the target 0
 | Band search with the seventh count | 486 | |
 | Trim | 537 | 528 (2 x 264) |
 | CTRL write to acquisition | 982 (3.93 us) | 985 (3.94 us) |
-| Acquisition to lock declared | 213 (0.85 us) | 137 (0.55 us), without a lock window |
+| Acquisition to lock declared | 193 (0.77 us) | 137 (0.55 us), without a lock window |
 
-Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after the gain reaches 1/16 LSB, and in this plant lock came 66 cycles after it. The plan's cold-start budget of 4.49 us ends with the acquisition and holds no lock window.
+Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after the gain reaches 1/16 LSB, and in this plant lock came 66 cycles after it. The trim counts of the run were 270 and 239, which give code 29 in this plant, whose proportional path is linear (G = icp x 0.01). The plan's cold-start budget of 4.49 us ends with the acquisition and holds no lock window.
 
 ## Ratio changes
 
@@ -111,7 +111,7 @@ The DIVN value passes to m and a through a handshake (DR-18). The pair is held o
 
 Whenever the fine code saturates in acquisition, the band steps by one toward the target and the fine code moves by the CALCFG band step the other way, clamped to 0..1023. Both codes change on the same edge, the integral gain restarts at its acquisition value, and further saturation is ignored for 3 cycles. When no band is left, the saturation shows in STATUS.fine_sat and, while lock is declared, is a loss of lock.
 
-In the testbench plant a change from N = 16 to 17 in lock stepped band 9 to 10 and declared lock again 298 cycles after the write, with no band search and no loss of lock.
+In the testbench plant a change from N = 16 to 17 in lock stepped band 9 to 10 and declared lock again 271 cycles after the write, with no band search and no loss of lock (commit d06cf0d). Around the model the same change takes 226 to 235 cycles (see the cocotb bench below).
 
 ## Loss of lock
 
@@ -189,9 +189,9 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | tb_pll_integral | Reset value, sign and 8 LSB steps, two-cycle latency, a decision taken on the falling edge and one that changes 1 ps before a rising edge, gain halving to 1/16 LSB and to a ki_floor of 4, sigma-delta average over 64 cycles, saturation at both ends without wrap, ki_start, restart, hold, asynchronous reset, no unknown output | 15 passed |
 | tb_pll_ratio | Reset ratio. 80 writes between 15 and 16 at phases swept across the divided cycle, with a behavioural pulse-swallow divider that reads m and a at its terminal count through wires of 50 to 1000 ps, giving no mixed load, no divided cycle other than 15 or 16 and a handshake within 6 cycles. Writes on consecutive cycles. A write while div is stopped | 4 passed (1699 terminal counts) |
 | tb_pll_lock | No lock above the lock gain. Lock 64 to 66 cycles after the lock gain. A gain dip or 3 LSB of wander restarts the window, and 2 LSB does not. Counts of 63 and 65 hold lock, and 62 and 66 never declare it. Before lock a run of 200 and a saturated code do nothing. In lock a run of 63 passes and one of 64 fires. A DIVN write drops lock, disarms, restarts the steady run and forgets the last count. A count two off and a saturated code fire in lock | 13 passed |
-| tb_pll_trim | Codes for known counts (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 258/254 and 60000/59999 give 63), counts in the reverse order or equal give 63, one window forced up and one forced down with 3 settling cycles each, abort | 6 passed |
+| tb_pll_trim | Codes for known counts, with GainTarget set to its first value of 215 (0.21) so that the hand values stand (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 258/254 and 60000/59999 give 63), counts in the reverse order or equal give 63, one window forced up and one forced down with 3 settling cycles each, abort | 6 passed |
 | tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
-| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 21, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump giving 63. Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration. Manual mode. Disable | 17 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump giving 63. Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration. Manual mode. Disable | 17 passed |
 
 Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case.
 
@@ -214,9 +214,50 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 
 All three were run at commit 3330d6f. The reset bench has no transistor corner, so it states `no_corners`.
 
+## Testbench around the model
+
+`tb/cocotb/` runs `pll_ctrl` in Icarus under cocotb 2.0.1 (which supports Icarus 11 and later and Python 3.6.2 to 3.13) and closes it around the loop model's plant, `model.plant.Plant`, at the corner of a fit. The same harness (`tb/cocotb/harness.py`) serves the logic bench, the model bench's closed runs (model note) and the bring-up script (`doc/bringup.md`).
+
+ref_clk runs at 250 MHz. After every rising edge the harness reads the controller's outputs and calls `Plant.cycle` once with them. It drives `early` 22 ps after the edge and drives div's transitions at the times that the plant returns, rounded to 1 ps and kept at least 1 ps from the reference edges. The plant takes pfd_en from the internal `pfd_enable`, the value that the port will show at the next falling edge, and releases the PFD there. Registers are written over APB as software writes them: CALCFG with the band step, DIVN, then CTRL with enable and auto_recal. LOOPCFG keeps its reset value.
+
+The band step is computed from the fit, as bring-up software would. For each pair of adjacent bands whose mid-scale lies between 3 and 5 GHz it takes 1023 less the fine code at which the upper band runs at the lower band's frequency at code 1023, and it writes the median (275 LSB in the tt fit).
+
+The DCO of the present circuits has 16 bands, and band[4] is left unconnected, so codes b and b + 16 run the same ring band. The harness passes band mod 16 to the plant (the band count comes from the fit). The search's first trial, code 16, then runs ring band 0, which is always slower than 3 GHz at tt and is kept, and the search goes on over the four low bits in its six counts. BAND reads 16 more than the ring band. One hazard remains: a fine code saturating low at code 16 would step to code 15, the top ring band. That can happen only where ring band 0 reaches a target, which at ff (band 0 starts at 3.56 GHz) means a target above 3.56 GHz in band 0. It did not happen in the runs below, and the 32-band DCO removes it.
+
+### Cases
+
+The logic bench (`scripts/logic_bench.py`, sign-off bench `logic`) runs the cases of `tb/cocotb/logic_cases.py` on the committed tt fit `tb/cocotb/model_fit_tt.json` (written by `model.fit` through `signoff sim signoff/pll.toml model --corner tt` at commit 7250d3f; neither the circuits nor the fit have changed since, and a new fit must replace it when they do). Each case states what it checks, prints every check with pass or fail, and passes only when all its checks pass. A case that raises fails with the exception as its cause. The bench prints `case NAME: pass` or `fail` with the failed checks, then `failures`, `cases` and `cpu_s`. It exits non-zero when Icarus or cocotb is missing, the compile fails, the simulator fails, or the results file lacks a declared case or holds a garbled one. A failing case stays in the list.
+
+Every cold start is judged by the same lock checks: lock declared within 2000 cycles of the CTRL write, oe low until then, oe high from the next cycle for 64 cycles, the ring's mean frequency over those 64 cycles within 100 ppm of N f_ref, the mean phase error there within 15 ps, a band in which N f_ref lies within the fine code's reach, and STATUS reading locked with cal_done and neither lol nor cal_fail.
+
+| Case | What it checks |
+|---|---|
+| cold_start_n12, cold_start_n16, cold_start_n20 | A cold start at N = 12, 16 and 20, with the lock checks (DR-09) |
+| ratio_step | From lock at 16, DIVN 17 and then 16 with auto_recal set (DR-07): lock again within 1000 cycles, the PFD on and the pump code held throughout, oe held high, no lol, and the lock checks at each N |
+| divn_in_search | DIVN 19 written 200 cycles into the band search of a start at 16 (DR-08): the search restarts from band 16, a whole trim follows, oe stays low, and the lock checks at 19 |
+| divn_in_trim | A clean start at 15 for reference, then a start at 16 with DIVN 15 written 100 cycles into the trim's down point (DR-08): the search restarts, both trim points are taken again, the pump code lies within one of the reference's, and the lock checks at 15 |
+| target_above_band | The fit's ring slowed so that 4 GHz lies 0.5% above the mid-scale of the band nearest it (DR-04): the lock checks, and that band or the one above it kept |
+| ratio_jump | From lock at 16, DIVN 19 (DR-13): a band search runs, no trim and the pump code held, oe low until lock, and the lock checks at 19 |
+| pump_code_held | Trim at 12, then DIVN 20 and back to 12 (DR-05): the pump code held and no forced point in either change, and the lock checks at each N |
+| calibration_fails_high | The fit's ring slowed so that 5 GHz lies 2% above its top, N = 20: after 2000 cycles STATUS shows cal_fail and state 6, lock was never declared, oe stayed low, the pump and PFD are off and no trim ran |
+| calibration_fails_low | The same with the ring sped up so that 3 GHz lies 2% below its bottom, N = 12 |
+
+### Results
+
+| Run | Command | Result | CPU |
+|---|---|---|---|
+| Logic bench | `signoff sim signoff/pll.toml model logic --corner tt -j 1` at commit c995eba | failures 0, cases 11, rows logic_bench and logic_cases met | cpu_s 55.4 |
+| Logic bench on a copy of commit d85dcb2 | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 11 | cpu_s 43.1 |
+| The same copy with `tests/faults/band_search_sign.patch` | same | failures 11, cases 11, row logic_bench missed | cpu_s 54.8 |
+| Logic bench tests | `.venv/bin/python -m pytest -q tests/test_logic_bench.py` | 18 passed | 3.5 s |
+
+With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
+
+Around the model the controller's own timings at tt are a cold start of 1180 to 1210 cycles (4.72 to 4.84 us) over N = 12 to 20, and relocks of 216 to 253 cycles after a change of one, except from 12 to 13 (model note).
+
 ## What was not run
 
-No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop bench. The controller has not run against the project's model. The plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. The cocotb bench around the model comes later. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
+No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop bench. The controller has run against the model's plant only at tt and ff, because the fit stops at ss on the sampler. The plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
 
 ## Design failures
 
@@ -234,6 +275,18 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | After a DIVN step of one the gain fell to 4 LSB at once, and the slew ran at half speed (116 instead of 232 LSB in 40 cycles) | The integral path restarted at the write, and the alternating decisions from before the new ratio took effect counted as a sign change | The restart waits for the handshake and 4 more cycles: relock in 298 instead of 356 cycles in the testbench plant |
 | A restarted band search kept the settling length of the count before it, and its first count settled for one cycle after a new fine code (found by reading the code) | The settling length was set only when a count ended | The start sets the longer settling, because it loads fine code 512 |
 | The first sequence testbench counted 62, 39 and 30 divided cycles in 64-cycle windows in lock | The testbench's div generator skipped an edge that fell within 0.5 ps of a reference edge | Half-cycles taken in order, an edge on a reference edge moved 1 ps after it |
+| Around the model (cocotb bench, tt fit) a DIVN write during the band search at N = 19 ended with no lock in 2000 cycles, and one during the trim at N = 15 declared lock with the ring 1.9% slow, which loss of lock then ended. The fine code ran 150 to 200 LSB the wrong way in the first 20 cycles of acquisition | pfd_en rose on a rising edge of ref, so a divided edge that led that edge was lost. The PFD took the next reference edge as a lag of nearly a whole period and drove the ring faster until it slipped a cycle, while the sampler read the lead and the integral path stepped the code down at 8 LSB a cycle. The lock detector's count check (64 plus or minus one) could not see 1.9% | pfd_en passes a flop on the falling edge of ref, so the PFD takes the nearer divided edge first. Both cases pass, and every cold start at tt and ff that has a band locks (commit d06cf0d) |
+| The trim set pump code 16 at tt and 14 at ff (G = 0.15), and the bandwidth came to 6.3 to 7.0 MHz against 7 to 13 MHz (model bench, tt and ff) | The target assumed a ring linear in vctl over the forced points, about 60 mV either side of vcm, where the frequency rises 3.8% and falls 10.8% (tt fit), so G_cal read 1.33 times the small-signal G. The pump's current per code also falls by about 5% from code 6 to the trimmed code | Target 0.294 (GainTarget 301): codes 22 and 23 at tt and 19 and 20 at ff, 9.0 to 9.9 MHz (commit d06cf0d). Not checked at ss |
+| A DIVN step from 12 to 13 does not relock around the model at tt, tt with wire 2, or ff (relock run of the model bench) | The new ratio needs the ring 8.3% faster, and the proportional path reaches about 4.5% at the end of the measured vctl range. The lag grows past the divided clock's low time within about 12 cycles, the sampler then reads div high and takes it for a lead, the gain halves at each of these false sign changes, and the loop settles into a steady slip 3% slow. The other steps up, of 7.7% or less, relock | Open. Candidates are a fine-code step on a ratio change (software would give its size in LSB), more reach of the proportional path above vcm (the fit measures the ring only to 80 mV, where the model holds it), or a slew in the known direction without halving |
+| Relocks after a change of one take 214 to 261 cycles (0.86 to 1.04 us) where they succeed, at or over the 1 us row (model bench, tt and ff) | Lock needs the gain at 1/16 LSB, reached about 170 cycles after the write through seven halvings, then a steady run of one 64-cycle window | Open. The schedule of DR-02 settles in 137 cycles without the window, so the window alone takes the budget. A shorter window weakens the false-lock guard, which already passed 1.9% before the PFD fix |
+| The cold start at ff and N = 15 took 1293 cycles (5.17 us, row 5 us) | N f_ref lies just above ring band 0, so the search adds the seventh count at fine code 0 (68 cycles) | Open. It goes with the DCO's range at ff: with 16 bands N = 12 to 14 lie below band 0 there and end in cal_fail (DR-20, DR-28) |
+
+## Notes on cocotb 2.0.1
+
+- The Python runner passes its own `sys.path` to the simulator as PYTHONPATH and ignores the PYTHONPATH given in `extra_env`, so the bench puts its folder on `sys.path` before it calls the runner.
+- Under pytest (PYTEST_CURRENT_TEST set) the runner judges the tests itself and calls `sys.exit` when one fails. The bench removes that variable and judges the cases from its own results file.
+- A second `Clock` started on ref_clk within one test runs beside the first, and the controller then sees edges of both. A test therefore keeps one Bench and starts it again for each run.
+- A failed simulator run raises `SystemExit` from the runner, not `CalledProcessError`.
 
 ## Notes on Icarus 13
 
