@@ -287,3 +287,34 @@ def test_start_with_an_absolute_fine_code_needs_no_target():
     assert codes["fine"] == 500 and codes["target"] is None
     with pytest.raises(ValueError):
         run.resolve(model_cases.parameters(), {"ratio": 16, "band": 0, "fine_offset": -12, "icp": 20})
+
+
+def _released(error):
+    """The preset start with the PFD off before it, released at the falling edge of this cycle."""
+    plant = Plant(model_cases.parameters(), 16, pfd_falling=True)
+    plant.preset(None, error, BAND, FINE)
+    plant.pfd_before = False
+    return plant
+
+
+def test_pfd_released_at_the_falling_edge_takes_the_nearer_edge():
+    # A div edge 1 ns after the reference edge comes before the release and is missed, so no pulse flows
+    early = _released(1e-9).cycle(CONTROLS)
+    assert early["vctl"] == pytest.approx(0.35, abs=1e-9)
+
+    # One 3 ns after it comes after the release and reads as a lead: dn until the next reference edge
+    # raises vctl, where a rising-edge release would have taken it for a 3 ns lag and lowered it
+    late = _released(3e-9).cycle(CONTROLS)
+    rising = Plant(model_cases.parameters(), 16)
+    rising.preset(None, 3e-9, BAND, FINE)
+    assert late["vctl"] > 0.35 > rising.cycle(CONTROLS)["vctl"]
+
+
+def test_pfd_disabled_at_the_falling_edge_clears_there():
+    plant = Plant(model_cases.parameters(), 16, pfd_falling=True)
+    plant.preset(None, 3e-9, BAND, FINE)
+    held = dict(CONTROLS, pfd_en=0)
+    # Enabled for the first half, the reference edge's up pulse flows for 2 ns and then clears
+    first = plant.cycle(held)
+    assert first["vctl"] < 0.35
+    assert not plant.up and not plant.down
