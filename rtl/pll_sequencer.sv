@@ -105,6 +105,8 @@ module pll_sequencer (
     logic       saturated;
     logic       lock_last;
     logic       restart_pending;
+    logic       ratio_up;
+    logic       ratio_down;
     logic [2:0] restart_timer;
 
     logic       search_start;
@@ -264,6 +266,8 @@ module pll_sequencer (
             cal_fail         <= 1'b0;
             lock_last        <= 1'b0;
             restart_pending  <= 1'b0;
+            ratio_up         <= 1'b0;
+            ratio_down       <= 1'b0;
             restart_timer    <= '0;
         end else begin
             state      <= next_state;
@@ -316,8 +320,13 @@ module pll_sequencer (
                 integral_restart <= 1'b1;
                 fine_init        <= MidScale;
             end else if (lock_active && restart_pending && restart_timer == RatioLatency) begin
+                // Move the band with the ratio, keeping the fine code, because the
+                // proportional path alone reaches only about 4.5% above rest
                 integral_restart <= 1'b1;
                 fine_init        <= fine_int;
+                band_pending     <= 1'b1;
+                band_next        <= ratio_up && band_code != 5'd31 ? band_code + 5'd1 :
+                                    ratio_down && band_code != '0 ? band_code - 5'd1 : band_code;
             end else if (lock_active && fine_sat && holdoff == '0 && (step_up || step_down)) begin
                 // Move the band and the fine code together on the load edge
                 integral_restart <= 1'b1;
@@ -340,6 +349,8 @@ module pll_sequencer (
                 restart_timer <= restart_timer + 3'd1;
             end
             if (state == Acquire && ratio_step) begin
+                ratio_up        <= divn == divn_old + 5'd1;
+                ratio_down      <= divn + 5'd1 == divn_old;
                 restart_pending <= 1'b1;
                 restart_timer   <= '0;
             end
