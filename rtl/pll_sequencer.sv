@@ -320,13 +320,13 @@ module pll_sequencer (
                 integral_restart <= 1'b1;
                 fine_init        <= MidScale;
             end else if (lock_active && restart_pending && restart_timer == RatioLatency) begin
-                // Move the band with the ratio, keeping the fine code, because the
-                // proportional path alone reaches only about 4.5% above rest
+                // Move the fine code half a band step with the ratio, because the
+                // proportional path reaches only about 4.5% above rest, short of
+                // the 8.3% from N = 12 to 13, and a lag past div's low time reads
+                // as a lead
                 integral_restart <= 1'b1;
-                fine_init        <= fine_int;
-                band_pending     <= 1'b1;
-                band_next        <= ratio_up && band_code != 5'd31 ? band_code + 5'd1 :
-                                    ratio_down && band_code != '0 ? band_code - 5'd1 : band_code;
+                fine_init        <= ratio_up ? add_step(fine_int, band_step >> 1) :
+                                    ratio_down ? subtract_step(fine_int, band_step >> 1) : fine_int;
             end else if (lock_active && fine_sat && holdoff == '0 && (step_up || step_down)) begin
                 // Move the band and the fine code together on the load edge
                 integral_restart <= 1'b1;

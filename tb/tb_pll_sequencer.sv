@@ -164,23 +164,13 @@ module tb_pll_sequencer;
         counted_codes = {band, fine, icp, force_up, force_dn};
     end
 
-    // A band step in acquisition moves the fine code by the band step the other way,
-    // except the one that follows a ratio change of one, which keeps the fine code
+    // A band step in acquisition moves the fine code by the band step the other way
     int       band_steps = 0;
     int       band_step_errors = 0;
-    int       ratio_band_moves = 0;
     logic [4:0] band_before = 5'd16;
     int       fine_before = 512;
-    bit       ratio_move = 1'b0;
     always @(negedge clk) begin
-        // The restart's fine code may differ by the one step taken on its own edge
-        if (dut.sequencer.lock_active && dut.sequencer.restart_pending && dut.sequencer.restart_timer == 3'd4) ratio_move = 1'b1;
-        if ((dut.sequencer.state_code == 4'd4 || dut.sequencer.state_code == 4'd5) && band != band_before && ratio_move) begin
-            ratio_band_moves++;
-            ratio_move = 1'b0;
-            if (dut.fine_int > fine_before + 1 || dut.fine_int + 1 < fine_before) band_step_errors++;
-            if (band != band_before + 5'd1 && band + 5'd1 != band_before) band_step_errors++;
-        end else if ((dut.sequencer.state_code == 4'd4 || dut.sequencer.state_code == 4'd5) && band != band_before) begin
+        if ((dut.sequencer.state_code == 4'd4 || dut.sequencer.state_code == 4'd5) && band != band_before) begin
             band_steps++;
             if (band == band_before + 5'd1 && dut.fine_int != (fine_before > BandStep ? fine_before - BandStep : 0)) band_step_errors++;
             if (band + 5'd1 == band_before && dut.fine_int != (fine_before + BandStep > 1023 ? 1023 : fine_before + BandStep)) band_step_errors++;
@@ -317,6 +307,7 @@ module tb_pll_sequencer;
     logic [31:0] data;
     logic [31:0] status;
     int          up_count, down_count, held_icp, held_band, relock_start, trim_up_before, fine_start;
+    int          waited, restart_fine;
     bit          error;
 
     initial begin
@@ -497,14 +488,27 @@ module tb_pll_sequencer;
         lol_events = 0;
         band_steps = 0;
         band_step_errors = 0;
-        ratio_band_moves = 0;
         fine_start = dut.fine_int;
         write_register(8'h04, 32'd17);
         relock_start = cycle;
         @(posedge clk);
         #100;
         expect_value("lock just after the write", lock, 0);
-        repeat (39) @(posedge clk);
+
+        // The restart after the handshake moves the fine code half a band step up
+        waited = 1;
+        while (!dut.sequencer.integral_restart && waited < 39) begin
+            @(posedge clk);
+            #100;
+            waited++;
+        end
+        restart_fine = dut.fine_int;
+        @(posedge clk);
+        #100;
+        waited++;
+        $display("  restart %0d cycles after the write moves the fine code from %0d to %0d", waited - 1, restart_fine, dut.fine_int);
+        expect_true("fine code half a band step up at the restart", dut.fine_int >= restart_fine + 214 && dut.fine_int <= restart_fine + 216);
+        repeat (40 - waited) @(posedge clk);
         #100;
         $display("  fine code %0d to %0d in the 40 cycles after the write", fine_start, dut.fine_int);
         expect_true("fine code up by 150 LSB or more at the acquisition gain", dut.fine_int >= fine_start + 150);
@@ -513,8 +517,8 @@ module tb_pll_sequencer;
         expect_value("cycles in band search or trim", states_seen[2] + states_seen[3], 0);
         expect_value("pump code", icp, held_icp);
         expect_true("band stepped up", band > held_band);
-        expect_value("band moves with the ratio", ratio_band_moves, 1);
-        expect_value("band steps that did not move the fine code by 430 the other way, or by 0 with the ratio", band_step_errors, 0);
+        expect_true("band steps seen", band_steps >= 1);
+        expect_value("band steps that did not move the fine code by 430 the other way", band_step_errors, 0);
         expect_value("loss of lock events", lol_events, 0);
         expect_value("cycles with oe low", states_seen[4] > 0 && !oe, 0);
         expect_value("oe", oe, 1);
