@@ -17,7 +17,7 @@ from model import blocks, parameters as parameter_file  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 PERIOD_PS = 4000
-# The sampler's output moves this long after the reference edge (sampler note, tt)
+# The sampler's output moves this long after the reference edge at tt (DR-23)
 EARLY_DELAY_PS = 22
 
 CTRL, DIVN, STATUS, BAND, FINE, ICP, CALCFG, LOOPCFG, COUNT, TRIMUP, TRIMDN = range(0, 0x2C, 4)

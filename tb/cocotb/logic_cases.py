@@ -7,7 +7,7 @@ import traceback
 import cocotb
 
 import variants
-from harness import (AUTO_RECAL, CTRL, DIVN, ENABLE, ICP, STATE_NAMES, TRIMDN, TRIMUP, Bench, Results,
+from harness import (DIVN, STATE_NAMES, TRIMDN, TRIMUP, Bench, Results,
                      load_parameters, mean_frequency)
 from model import blocks
 

@@ -105,7 +105,7 @@ The DIVN value passes to m and a through a handshake (DR-18). The pair is held o
 |---|---|
 | Off, bias wait, manual | The value is taken and reaches m and a once div runs |
 | Band search, trim | The calibration restarts from the band search with the new N (DR-08) |
-| Acquisition or locked, N changed by one or not at all | Lock is dropped and loss of lock disarmed. The pump code, band and oe are held. The integral gain restarts at its acquisition value once the handshake has ended and 4 more cycles have passed, so that decisions on the new ratio reach the accumulator first |
+| Acquisition or locked, N changed by one or not at all | Lock is dropped and loss of lock disarmed. The pump code, band and oe are held. The integral gain restarts at its acquisition value once the handshake has ended and 4 more cycles have passed, so that decisions on the new ratio reach the accumulator first. At that restart the fine code moves by half the CALCFG band step in the direction of the change (up for a larger N), clamped to 0..1023 |
 | Acquisition or locked, N changed by more than one | A band search runs again without a trim, holding the pump code (DR-05, DR-13), and oe stays low until lock |
 | Calibration failed | A new calibration with trim starts |
 
@@ -277,8 +277,8 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | The first sequence testbench counted 62, 39 and 30 divided cycles in 64-cycle windows in lock | The testbench's div generator skipped an edge that fell within 0.5 ps of a reference edge | Half-cycles taken in order, an edge on a reference edge moved 1 ps after it |
 | Around the model (cocotb bench, tt fit) a DIVN write during the band search at N = 19 ended with no lock in 2000 cycles, and one during the trim at N = 15 declared lock with the ring 1.9% slow, which loss of lock then ended. The fine code ran 150 to 200 LSB the wrong way in the first 20 cycles of acquisition | pfd_en rose on a rising edge of ref, so a divided edge that led that edge was lost. The PFD took the next reference edge as a lag of nearly a whole period and drove the ring faster until it slipped a cycle, while the sampler read the lead and the integral path stepped the code down at 8 LSB a cycle. The lock detector's count check (64 plus or minus one) could not see 1.9% | pfd_en passes a flop on the falling edge of ref, so the PFD takes the nearer divided edge first. Both cases pass, and every cold start at tt and ff that has a band locks (commit d06cf0d) |
 | The trim set pump code 16 at tt and 14 at ff (G = 0.15), and the bandwidth came to 6.3 to 7.0 MHz against 7 to 13 MHz (model bench, tt and ff) | The target assumed a ring linear in vctl over the forced points, about 60 mV either side of vcm, where the frequency rises 3.8% and falls 10.8% (tt fit), so G_cal read 1.33 times the small-signal G. The pump's current per code also falls by about 5% from code 6 to the trimmed code | Target 0.294 (GainTarget 301): codes 22 and 23 at tt and 19 and 20 at ff, 9.0 to 9.9 MHz (commit d06cf0d). Not checked at ss |
-| A DIVN step from 12 to 13 does not relock around the model at tt, tt with wire 2, or ff (relock run of the model bench) | The new ratio needs the ring 8.3% faster, and the proportional path reaches about 4.5% at the end of the measured vctl range. The lag grows past the divided clock's low time within about 12 cycles, the sampler then reads div high and takes it for a lead, the gain halves at each of these false sign changes, and the loop settles into a steady slip 3% slow. The other steps up, of 7.7% or less, relock | Open. Candidates are a fine-code step on a ratio change (software would give its size in LSB), more reach of the proportional path above vcm (the fit measures the ring only to 80 mV, where the model holds it), or a slew in the known direction without halving |
-| Relocks after a change of one take 214 to 261 cycles (0.86 to 1.04 us) where they succeed, at or over the 1 us row (model bench, tt and ff) | Lock needs the gain at 1/16 LSB, reached about 170 cycles after the write through seven halvings, then a steady run of one 64-cycle window | Open. The schedule of DR-02 settles in 137 cycles without the window, so the window alone takes the budget. A shorter window weakens the false-lock guard, which already passed 1.9% before the PFD fix |
+| A DIVN step from 12 to 13 did not relock around the model at tt, tt with wire 2, or ff (relock run of the model bench, commit c995eba) | The new ratio needs the ring 8.3% faster, and the proportional path reaches about 4.5% at the end of the measured vctl range. The lag grew past the divided clock's low time within about 12 cycles, the sampler then read div high and took it for a lead, the gain halved at each of these false sign changes, and the loop settled into a steady slip 3% slow. The other steps up, of 7.7% or less, relocked | The restart after a change of one moves the fine code by half the CALCFG band step in the direction of the change, which is 2.5 to 5.5% with the 16-band DCO and leaves the proportional path at most about 5.5% to make up. Every step relocks at tt in 200 to 236 cycles (commit 2b6b045). Moving the band by one with the fine code kept was tried first: 12 to 13 relocked, but 19 to 20 took 316 cycles, because the top bands lie 11% apart and the fine code ran down to a saturation step |
+| Relocks after a change of one took 214 to 261 cycles (0.86 to 1.04 us) where they succeeded, at or over the 1 us row (model bench, tt and ff, commit c995eba) | Lock needs the gain at 1/16 LSB, reached about 170 cycles after the write through seven halvings, then a steady run of one 64-cycle window | The fine-code move above shortens the slew, and relock takes 200 to 236 cycles at tt (0.94 us at most). The margin is thin because the lock window alone takes 64 of the 250 cycles, and no step below the 0.5 us stretch row is in sight with this lock test |
 | The cold start at ff and N = 15 took 1293 cycles (5.17 us, row 5 us) | N f_ref lies just above ring band 0, so the search adds the seventh count at fine code 0 (68 cycles) | Open. It goes with the DCO's range at ff: with 16 bands N = 12 to 14 lie below band 0 there and end in cal_fail (DR-20, DR-28) |
 
 ## Notes on cocotb 2.0.1
