@@ -36,7 +36,7 @@ The script exits with 0 when every step locked, 2 when one did not, and 1 when t
 
 ## Example
 
-`scripts/bringup.py 16 17` on the committed tt fit (run at commit c995eba) printed:
+`scripts/bringup.py 16 17` on the committed tt fit (run at commit 0204034) printed:
 
 ```
 N 16: 1185 cycles (4.74 us)
@@ -44,7 +44,7 @@ N 16: 1185 cycles (4.74 us)
   BAND 25, FINE 587, ICP 22
   COUNT 64, TRIMUP 262, TRIMDN 223
   CTRL 0x3, DIVN 16, CALCFG 0x01130086, LOOPCFG 0x00002670
-N 17: 234 cycles (0.94 us)
+N 17: 215 cycles (0.86 us)
   STATUS 0x00000505: state locked, lock 1, lol 0, cal_done 1, cal_fail 0, fine_sat 0
   BAND 25, FINE 830, ICP 22
   COUNT 64, TRIMUP 262, TRIMDN 223

@@ -168,21 +168,24 @@ After the fit the model bench builds `rtl/pll_ctrl.sv` with Icarus through cocot
 | unlocked_runs, closed_runs | Runs that never locked, and all timed runs |
 | bandwidth_low_band, bandwidth_low_icp, bandwidth_high_band, bandwidth_high_icp | The settings of the two bandwidth ends |
 
-The model's rows come from this closed loop at the corner of the fit, on the schematic. Runs of `signoff sim signoff/pll.toml model --corner tt -j 1` and `--corner ff -j 1` at commit c995eba:
+The model's rows come from this closed loop at the corner of the fit, on the schematic. Runs of `signoff sim signoff/pll.toml model --corner tt -j 1` and `--corner ff -j 1` at commit 2b6b045:
 
 | Figure | tt | tt, wire 2 | ff | ff, wire 2 |
 |---|---|---|---|---|
 | Cold starts, N and cycles | 12 to 20, 1180 to 1210 | 12 to 20, 1181 to 1221 | 15 to 20, 1177 to 1293. 12 to 14 end in cal_fail | 15 to 20, 1177 to 1281. 12 to 14 end in cal_fail |
 | cold_start_us (row 5 us) | 4.84 at N = 19, met | 4.884 at N = 14, met | 10 (the limit), missed | 10, missed |
-| Relocks after a change of one | 15 of 16 lock in 216 to 253 cycles, 12 to 13 does not | 15 of 16 in 217 to 261 cycles, 12 to 13 does not | 10 of 16 in 219 to 243 cycles, the six steps from or to 12 to 14 do not | 10 of 16 in 214 to 234 cycles |
-| relock_us (row 1 us, stretch 0.5 us) | 2 (the limit), missed | 2, missed | 2, missed | 2, missed |
+| Relocks after a change of one | 16 of 16 in 200 to 236 cycles | 16 of 16 in 199 to 247 cycles | 10 of 16 in 208 to 230 cycles. The six steps from or to 12 to 14 do not lock | 10 of 16 in 207 to 227 cycles |
+| relock_us (row 1 us) | 0.944 from 13 to 12, met | 0.988 from 14 to 15, met | 2 (the limit), missed | 2, missed |
+| Stretch row of 0.5 us | missed | missed | missed | missed |
 | Trim at 12, DIVN 20 and back, cycles to lock | 617, 640 | 624, 611 | not run, no lock at 12 | not run |
 | Pump codes set by the trim | 22, 23 | 22, 23 | 19, 20 | 19, 20 |
 | bandwidth_mhz (row 7 to 13 MHz) | 9.37 to 9.86, met | 9.39 to 9.88, met | 9.01 to 9.56, met | 9.01 to 9.56, met |
 | peaking_db (row 1.5 dB) | 0, met | 0, met | 0, met | 0, met |
-| cpu_s of the bench | 257.6 | 264.6 | 294.2 | 303.7 |
+| cpu_s of the bench | 341.5 | 337.2 | 295.6 | 310.1 |
 
-The relocks that fail and the cold start at ff and N = 15 (5.17 us) are design failures of the controller around this plant, described in the logic note. At ff the 16-band DCO starts at 3.56 GHz (3.55 GHz at wire 2), so N = 12 to 14 have no band, the search ends in cal_fail as it must, and the steps to or from them cannot relock. That is the DCO's range at ff (DR-20, DR-28), which the 32-band DCO is to mend.
+At ff the 16-band DCO starts at 3.56 GHz (3.55 GHz at wire 2), so N = 12 to 14 have no band, the search ends in cal_fail as it must, and the steps to or from them cannot relock. That is the DCO's range at ff (DR-20, DR-28), which the 32-band DCO is to mend, and it alone fails the cold-start and relock rows at ff. The cold start at ff and N = 15 also takes 1293 cycles (5.17 us), over the row, because its target lies just above ring band 0 and the search adds its seventh count (logic note). The relock margin at tt is thin: 247 cycles against 250 with wire 2.
+
+Before the trim's target was corrected (commit d06cf0d), the trim set pump codes 15 and 16 at tt and 14 and 15 at ff, which gave 6.3 to 7.0 MHz. Before the ratio change moved the fine code (commit 2b6b045), a step from 12 to 13 never relocked at tt or ff (runs at commit c995eba).
 
 ss was not run through the closed loop. `signoff sim signoff/pll.toml model --corner ss --at wire=1` at commit d85dcb2 stopped in the fit, at the sampler bench (no switching point between -7.9 and +10.3 ps after a lag), as before.
 
@@ -239,12 +242,13 @@ From Python, `model.fit.fit(header, netlist, folder, corner, step=2e-12, target_
 
 ## Cost
 
-The bench costs 258 s of CPU at tt, 265 s at tt with wire 2, 294 s at ff and 304 s at ff with wire 2 (the closed-loop runs above). Before the closed runs it cost 241 s and 247 s at tt. By-hand runs at tt put about 220 s of it in the three DCO runs (scout, bands and the operating band), 21 s in the sampler, 17 s in the pump and 3 s in the bias. The DCO runs are set by their length, 95 ns of the ring at a 2 ps step at tt, rather than by their points. The model's own evaluation takes about a second. The closed runs take about 41 s at tt (27 runs, about 20,000 reference cycles at about 2 ms each, most of it in `Plant.cycle`). At ff they took about 70 s in the runs above, most of it waiting 2500 cycles at each N whose search had failed. A run now stops at cal_fail, and the closed runs on the ff fit then took 27 s (`scripts/model_bench.py --parameters` at commit d85dcb2, a development run).
+The bench costs 337 to 342 s of CPU at tt and 296 to 310 s at ff (the runs above, on a machine shared with other runs, where the same bench cost 258 and 265 s at tt at commit c995eba). Before the closed runs it cost 241 s and 247 s at tt. By-hand runs at tt put about 220 s of it in the three DCO runs (scout, bands and the operating band), 21 s in the sampler, 17 s in the pump and 3 s in the bias. The DCO runs are set by their length, 95 ns of the ring at a 2 ps step at tt, rather than by their points. The model's own evaluation takes about a second. The closed runs take about 41 s at tt (27 runs, about 20,000 reference cycles at about 2 ms each, most of it in `Plant.cycle`). At ff they took about 70 s at commit c995eba, most of it waiting 2500 cycles at each N whose search had failed. A run has stopped at cal_fail since commit d85dcb2, and the closed runs on the ff fit then took 27 s (`scripts/model_bench.py --parameters`, a development run).
 
 ## Not done yet
 
-- The relock row is missed at tt and ff, and cold start at ff (logic note).
+- The cold-start and relock rows are missed at ff, where N = 12 to 14 lie below the 16-band DCO's range and N = 15 takes a seventh count (logic note).
 - jitter comes with the noise estimate.
+- Each closed-loop start uses one divider phase (seed 1 + N), so cold starts and relocks are not run over all initial phases.
 - tt and ff were run through signoff at both wire loads. The bench fails at ss on the sampler, so no closed-loop figure exists there, and the trim's target (logic note) has not been checked at ss.
 - The ring's frequency against vctl is measured only to ±80 mV, and the plant holds it at the ends. The proportional path's reach above vcm, which decides whether a ratio step up slips, therefore rests on that hold.
 - The agreement with the transistor loop has been computed only against a trajectory read off a plot (see above).
@@ -253,7 +257,14 @@ The bench costs 258 s of CPU at tt, 265 s at tt with wire 2, 294 s at ff and 304
 
 ## Fault check by hand
 
-With `tests/faults/ripple_cap_pf.patch` applied to a copy of `circuits/cp.sp`, `network_ac.sp` read C2 = 150.0 pF (R unchanged at 10.12 kOhm). Put into the tt fit of commit 7b24727 (`tests/cases/model_parameters_tt.json`), the model's bandwidth at the code for G = 0.21 (23) fell from 9.83 MHz to 1.47 MHz with 19.1 dB of peaking, both outside the specification's rows, and the run from the loop bench's start did not lock within 300 ns.
+`tests/faults/ripple_cap_pf.patch` enters C2 in pF, and its [[fault]] entry holds it to the bandwidth row, which signoff reruns at every corner (about 5 minutes of CPU at tt and at ff, and a stop in the fit at ss). Run by hand on copies of commit 0204034 with `signoff sim signoff/pll.toml model --corner tt --at wire=1 -j 1`:
+
+| Copy | C2 read by the fit | Pump codes set by the trim | bandwidth_mhz | peaking_db | cpu_s |
+|---|---|---|---|---|---|
+| Clean | 153.8 fF | 22, 23 | 9.37 to 9.86, met | 0, met | 291.3 |
+| With the patch | 150.0 pF | 63 | 2.34 to 2.36, missed | 23.3, missed | 322.7 |
+
+With C2 a thousand times larger the forced pump moves vctl by almost nothing within the trim's window, so the trim reads a tiny gain and sets the top code, and the bandwidth falls to a quarter of the row's floor. Cold start was also missed (7.0 us at worst), and five relocks did not lock.
 
 ## Design failures
 

@@ -83,7 +83,7 @@ The forced points lie about 60 mV either side of vcm, where the ring's frequency
 
 A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
-The timing below was measured in `tb_pll_sequencer` (at commit d06cf0d) at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
+The timing below was measured in `tb_pll_sequencer` (at commit 2b6b045) at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
 
 | Step | Cycles, measured | Plan |
 |---|---|---|
@@ -111,7 +111,7 @@ The DIVN value passes to m and a through a handshake (DR-18). The pair is held o
 
 Whenever the fine code saturates in acquisition, the band steps by one toward the target and the fine code moves by the CALCFG band step the other way, clamped to 0..1023. Both codes change on the same edge, the integral gain restarts at its acquisition value, and further saturation is ignored for 3 cycles. When no band is left, the saturation shows in STATUS.fine_sat and, while lock is declared, is a loss of lock.
 
-In the testbench plant a change from N = 16 to 17 in lock stepped band 9 to 10 and declared lock again 271 cycles after the write, with no band search and no loss of lock (commit d06cf0d). Around the model the same change takes 226 to 235 cycles (see the cocotb bench below).
+In the testbench plant a change from N = 16 to 17 in lock stepped band 9 to 10 and declared lock again 244 cycles after the write, with no band search and no loss of lock (commit 2b6b045). Around the model at tt the same change takes 218 cycles (model note).
 
 ## Loss of lock
 
@@ -208,15 +208,15 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 
 | Run | Command | Result | CPU |
 |---|---|---|---|
-| RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh build/rtl` | all 64 cases passed, no lint warning, 4108 generic cells with 524 flops (46 on falling edges), no latch | 9.4 s |
+| RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh build/rtl` | all 64 cases passed, no lint warning, 4427 generic cells with 527 flops (47 on falling edges), no latch | 10.0 s |
 | Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.20 (1.9 s with signoff) |
 | Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 1.4 s |
 
-All three were run at commit 3330d6f. The reset bench has no transistor corner, so it states `no_corners`.
+The reset bench and its tests were run at commit 3330d6f, and the RTL tests again at commit 0204034 (RTL of commit 2b6b045), where the reset bench gave unknown_outputs 0 again (`scripts/reset_bench.py`, cpu_s 0.18). The reset bench has no transistor corner, so it states `no_corners`.
 
 ## Testbench around the model
 
-`tb/cocotb/` runs `pll_ctrl` in Icarus under cocotb 2.0.1 (which supports Icarus 11 and later and Python 3.6.2 to 3.13) and closes it around the loop model's plant, `model.plant.Plant`, at the corner of a fit. The same harness (`tb/cocotb/harness.py`) serves the logic bench, the model bench's closed runs (model note) and the bring-up script (`doc/bringup.md`).
+`tb/cocotb/` runs `pll_ctrl` in Icarus 13 under cocotb 2.0.1 (`requirements.txt`), a release that supports Icarus 11 and later and Python 3.6.2 to 3.13. Every run here used the Python 3.13 of the project's `.venv`, and no run was made with Python 3.11. The bench closes `pll_ctrl` around the loop model's plant, `model.plant.Plant`, at the corner of a fit. The same harness (`tb/cocotb/harness.py`) serves the logic bench, the model bench's closed runs (model note) and the bring-up script (`doc/bringup.md`).
 
 ref_clk runs at 250 MHz. After every rising edge the harness reads the controller's outputs and calls `Plant.cycle` once with them. It drives `early` 22 ps after the edge and drives div's transitions at the times that the plant returns, rounded to 1 ps and kept at least 1 ps from the reference edges. The plant takes pfd_en from the internal `pfd_enable`, the value that the port will show at the next falling edge, and releases the PFD there. Registers are written over APB as software writes them: CALCFG with the band step, DIVN, then CTRL with enable and auto_recal. LOOPCFG keeps its reset value.
 
@@ -246,14 +246,14 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 
 | Run | Command | Result | CPU |
 |---|---|---|---|
-| Logic bench | `signoff sim signoff/pll.toml model logic --corner tt -j 1` at commit c995eba | failures 0, cases 11, rows logic_bench and logic_cases met | cpu_s 55.4 |
-| Logic bench on a copy of commit d85dcb2 | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 11 | cpu_s 43.1 |
-| The same copy with `tests/faults/band_search_sign.patch` | same | failures 11, cases 11, row logic_bench missed | cpu_s 54.8 |
+| Logic bench | `signoff sim signoff/pll.toml model logic --corner tt -j 1` at commit 2b6b045 | failures 0, cases 11, rows logic_bench and logic_cases met | cpu_s 68.8 |
+| Logic bench on a copy of commit 0204034 | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 11 | cpu_s 64.7 |
+| The same copy with `tests/faults/band_search_sign.patch` | same | failures 11, cases 11, row logic_bench missed | cpu_s 72.1 |
 | Logic bench tests | `.venv/bin/python -m pytest -q tests/test_logic_bench.py` | 18 passed | 3.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
 
-Around the model the controller's own timings at tt are a cold start of 1180 to 1210 cycles (4.72 to 4.84 us) over N = 12 to 20, and relocks of 216 to 253 cycles after a change of one, except from 12 to 13 (model note).
+Around the model at tt the controller takes 1180 to 1210 cycles (4.72 to 4.84 us) for a cold start over N = 12 to 20, and 200 to 236 cycles to relock after every change of one (model note). The logic bench's CPU time varied from 43 to 69 s between runs on the shared machine.
 
 ## What was not run
 
