@@ -248,7 +248,7 @@ The bench costs 337 to 342 s of CPU at tt and 296 to 310 s at ff (the runs above
 
 - The cold-start and relock rows are missed at ff, where N = 12 to 14 lie below the 16-band DCO's range and N = 15 takes a seventh count (logic note).
 - jitter comes with the noise estimate.
-- Each closed-loop start uses one divider phase (seed 1 + N), so cold starts and relocks are not run over all initial phases.
+- Each closed-loop start uses one divider phase (seed 1 + N, or PLL_SEED + N when that variable is set), so cold starts and relocks are not run over all initial phases. Development runs with PLL_SEED 2 and 3 on the committed tt fit (`scripts/model_bench.py --parameters`, commit 3d17590) gave cold starts of at most 4.816 and 4.792 us, relocks of at most 0.944 us in both, and the same bandwidth and peaking.
 - tt and ff were run through signoff at both wire loads. The bench fails at ss on the sampler, so no closed-loop figure exists there, and the trim's target (logic note) has not been checked at ss.
 - The ring's frequency against vctl is measured only to ±80 mV, and the plant holds it at the ends. The proportional path's reach above vcm, which decides whether a ratio step up slips, therefore rests on that hold.
 - The agreement with the transistor loop has been computed only against a trajectory read off a plot (see above).
