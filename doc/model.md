@@ -154,13 +154,13 @@ At ss the sampler's failure is the one that stops the transistor loop there (sam
 After the fit the model bench builds `rtl/pll_ctrl.sv` with Icarus through cocotb's runner and runs `tb/cocotb/model_runs.py` on the fitted plant. The harness is the logic bench's (logic note): one call of `Plant.cycle` at every reference edge with the controller's outputs, `early` and div driven back from the plant's answer, and registers written over APB as software writes them (CALCFG with the band step computed from the fit, DIVN, then CTRL with enable and auto_recal, LOOPCFG at reset). The runs follow one another in this order, and the start at each N takes divider phase seed 1 + N:
 
 1. A cold start at N = 12.
-2. From lock, DIVN stepped by one up to 20 and back down to 12, each step timed from lock. A step whose start is not locked is first given a cold start at its own N.
+2. From lock, DIVN stepped by one up to 20 and back down to 12, each step timed from lock. A step whose start is not locked is first given a cold start at its own N, unless that cold start has already failed, and then the step counts as unlocked.
 3. From lock at 12, DIVN 20 and then 12, with the pump code of the trim at 12 held (DR-05).
 4. Cold starts at the other N.
 
 | Figure | How it is formed |
 |---|---|
-| cold_start_us | Longest cold start, from the edge that completes the CTRL write to the first edge after which lock reads high. A run without lock counts as its limit of 2500 cycles (10 us), and one that ends in cal_fail stops there |
+| cold_start_us | Longest cold start, from the edge that completes the CTRL write to the first edge after which lock reads high. A run without lock counts as its limit of 2500 cycles (10 us). One whose search ends in cal_fail counts the same, but its wait stops at the failure |
 | relock_us | Longest relock after a change of one, band steps included, from the edge that completes the DIVN write to lock. A run without lock counts as its limit of 500 cycles (2 us) |
 | bandwidth_mhz | Printed twice, lowest and then highest, over every band and pump code that a trim set or a run locked at, from `model.analysis.bandwidth` |
 | peaking_db | Highest peaking over the same settings |

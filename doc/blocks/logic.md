@@ -222,7 +222,7 @@ ref_clk runs at 250 MHz. After every rising edge the harness reads the controlle
 
 The band step is computed from the fit, as bring-up software would. For each pair of adjacent bands whose mid-scale lies between 3 and 5 GHz it takes 1023 less the fine code at which the upper band runs at the lower band's frequency at code 1023, and it writes the median (275 LSB in the tt fit).
 
-The DCO of the present circuits has 16 bands, and band[4] is left unconnected, so codes b and b + 16 run the same ring band. The harness passes band mod 16 to the plant (the band count comes from the fit). The search's first trial, code 16, then runs ring band 0, which is always slower than 3 GHz at tt and is kept, and the search goes on over the four low bits in its six counts. BAND reads 16 more than the ring band. One hazard remains: a fine code saturating low at code 16 would step to code 15, the top ring band. That can happen only where ring band 0 reaches a target, which at ff (band 0 starts at 3.56 GHz) means a target above 3.56 GHz in band 0. It did not happen in the runs below, and the 32-band DCO removes it.
+The DCO of the present circuits has 16 bands, and band[4] is left unconnected, so codes b and b + 16 run the same ring band. The harness passes band mod 16 to the plant (the band count comes from the fit), and BAND reads the code, not the ring band. The search's first trial, code 16, runs ring band 0. Where that is slower than N f_ref (every N at tt, N = 16 to 20 at ff) it is kept and the search goes on over codes 16 to 31, and where it is faster the search goes on over codes 0 to 15. Both halves address every ring band, so the search still ends in its six or seven counts. One hazard remains: a fine code that saturates low at code 16 steps to code 15, the top ring band. That needs a target in ring band 0 approached from above, which no run below met, and the 32-band DCO removes it.
 
 ### Cases
 
