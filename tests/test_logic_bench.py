@@ -138,3 +138,10 @@ def test_compile_failure_fails(tmp_path):
 def test_missing_fit_fails(tmp_path):
     done = run_script("--fit", tmp_path / "none.json", "--cases", CASES / "logic_cases_short.py", "--out", tmp_path)
     assert done.returncode != 0 and "missing" in done.stderr
+
+
+def test_missing_cocotb_fails(tmp_path):
+    # Without site-packages the interpreter has no cocotb, and the bench needs nothing else before it
+    done = subprocess.run([sys.executable, "-S", str(SCRIPT), "--cases", str(CASES / "logic_cases_short.py"), "--out",
+                           str(tmp_path)], capture_output=True, text=True, timeout=600)
+    assert done.returncode != 0 and "cocotb is not installed" in done.stderr

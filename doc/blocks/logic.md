@@ -249,7 +249,7 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Logic bench | `signoff sim signoff/pll.toml model logic --corner tt -j 1` at commit 2b6b045 | failures 0, cases 11, rows logic_bench and logic_cases met | cpu_s 68.8 |
 | Logic bench on a copy of commit 0204034 | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 11 | cpu_s 64.7 |
 | The same copy with `tests/faults/band_search_sign.patch` | same | failures 11, cases 11, row logic_bench missed | cpu_s 72.1 |
-| Logic bench tests | `.venv/bin/python -m pytest -q tests/test_logic_bench.py` | 18 passed | 3.5 s |
+| Logic bench tests | `.venv/bin/python -m pytest -q tests/test_logic_bench.py` | 19 passed | 3.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
 
