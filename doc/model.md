@@ -276,3 +276,5 @@ With C2 a thousand times larger the forced pump moves vctl by almost nothing wit
 - The first sampler bench used the kit's extracted inverters and a 4 ns conditioning cycle and took 43 s for four decisions. It now uses inverters of the same size in the deck and a 1 ns conditioning cycle (21 s for ten decisions).
 - The first bias bench, with the whole pump on vcm, aborted with "Timestep too small" at the enable edge, and cost 21 s once fixed. It now loads vcm with R and C2 and vbn with five pump units (3 s).
 - signoff writes its header and netlist as header.spice and cells.spice in the run folder, the names that the decks include, and the first bench stopped on copying a file onto itself.
+- The first closed runs made a new Bench for each start within one cocotb test, and each started its own clock on ref_clk. With two clocks the controller saw edges of both, and cold starts at N = 15, 18 and 19 seemed to fail. One Bench is now started again for each run.
+- The first closed runs waited 2500 cycles at each N whose band search had failed (N = 12 to 14 at ff), about 40 s of CPU for nothing. A run now stops at cal_fail.
