@@ -40,7 +40,7 @@ def load_parameters():
 def band_step_lsb(parameters):
     """CALCFG band step: the fine codes that one band moves the frequency, at the top of each band used.
 
-    It is the median over the bands whose mid-scale lies between 3 and 5 GHz of 1023 less the code in the
+    It is the median over the bands whose mid-scale lies between 2.9 and 5.1 GHz of 1023 less the code in the
     next band that gives the frequency of this band's code 1023.
     """
     bands = 1 << int(parameters["dco"]["band_bits"])
@@ -53,7 +53,7 @@ def band_step_lsb(parameters):
         if code is not None:
             steps.append(1023 - code)
     if not steps:
-        raise ValueError("no pair of bands between 3 and 5 GHz overlaps, so the fit gives no band step")
+        raise ValueError("no pair of bands between 2.9 and 5.1 GHz overlaps, so the fit gives no band step")
     steps.sort()
     return int(round(steps[len(steps) // 2]))
 

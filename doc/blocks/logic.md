@@ -220,7 +220,7 @@ The reset bench and its tests were run at commit 3330d6f, and the RTL tests agai
 
 ref_clk runs at 250 MHz. After every rising edge the harness reads the controller's outputs and calls `Plant.cycle` once with them. It drives `early` 22 ps after the edge and drives div's transitions at the times that the plant returns, rounded to 1 ps and kept at least 1 ps from the reference edges. The plant takes pfd_en from the internal `pfd_enable`, the value that the port will show at the next falling edge, and releases the PFD there. Registers are written over APB as software writes them: CALCFG with the band step, DIVN, then CTRL with enable and auto_recal. LOOPCFG keeps its reset value.
 
-The band step is computed from the fit, as bring-up software would. For each pair of adjacent bands whose mid-scale lies between 3 and 5 GHz it takes 1023 less the fine code at which the upper band runs at the lower band's frequency at code 1023, and it writes the median (275 LSB in the tt fit).
+The band step is computed from the fit, as bring-up software would. For each pair of adjacent bands whose mid-scale lies between 2.9 and 5.1 GHz it takes 1023 less the fine code at which the upper band runs at the lower band's frequency at code 1023, and it writes the median (275 LSB in the tt fit).
 
 The DCO of the present circuits has 16 bands, and band[4] is left unconnected, so codes b and b + 16 run the same ring band. The harness passes band mod 16 to the plant (the band count comes from the fit), and BAND reads the code, not the ring band. The search's first trial, code 16, runs ring band 0. Where that is slower than N f_ref (every N at tt, N = 16 to 20 at ff) it is kept and the search goes on over codes 16 to 31, and where it is faster the search goes on over codes 0 to 15. Both halves address every ring band, so the search still ends in its six or seven counts. One hazard remains: a fine code that saturates low at code 16 steps to code 15, the top ring band. That needs a target in ring band 0 approached from above, which no run below met, and the 32-band DCO removes it.
 
