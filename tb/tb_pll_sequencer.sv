@@ -277,11 +277,11 @@ module tb_pll_sequencer;
         return distance <= nearest + 1.0 / 64.0;
     endfunction
 
-    // The trim's code from its counts, with the constant of the RTL (6 x 215 / 1024)
+    // The trim's code from its counts, with the constant of the RTL (6 x 301 / 1024)
     function automatic int trim_code(input int up, input int down);
         real code;
         if (up <= down) return 63;
-        code = 1290.0 / 1024.0 * real'(up + down) / real'(up - down);
+        code = 1806.0 / 1024.0 * real'(up + down) / real'(up - down);
         code = $floor(code + 0.5);
         if (code > 63.0) return 63;
         if (code < 1.0) return 1;
@@ -307,6 +307,7 @@ module tb_pll_sequencer;
     logic [31:0] data;
     logic [31:0] status;
     int          up_count, down_count, held_icp, held_band, relock_start, trim_up_before, fine_start;
+    int          waited, restart_fine;
     bit          error;
 
     initial begin
@@ -329,7 +330,8 @@ module tb_pll_sequencer;
         read_register(8'h14, data);
         $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
         expect_value("pump code", data, trim_code(up_count, down_count));
-        expect_true("pump code within 20 to 23", data >= 20 && data <= 23);
+        // The trim's target carries the real ring's bend, 1.40 times G = 0.21 on this linear plant
+        expect_true("pump code within 28 to 31", data >= 28 && data <= 31);
         expect_true("up count near 256 x 0.995 x 1.06", up_count >= 268 && up_count <= 272);
         expect_true("down count near 256 x 0.995 x 0.94", down_count >= 238 && down_count <= 241);
         $display("  cycles from the enable write: oscillator %0d, trim %0d, acquisition %0d, lock %0d",
@@ -492,7 +494,21 @@ module tb_pll_sequencer;
         @(posedge clk);
         #100;
         expect_value("lock just after the write", lock, 0);
-        repeat (39) @(posedge clk);
+
+        // The restart after the handshake moves the fine code half a band step up
+        waited = 1;
+        while (!dut.sequencer.integral_restart && waited < 39) begin
+            @(posedge clk);
+            #100;
+            waited++;
+        end
+        restart_fine = dut.fine_int;
+        @(posedge clk);
+        #100;
+        waited++;
+        $display("  restart %0d cycles after the write moves the fine code from %0d to %0d", waited - 1, restart_fine, dut.fine_int);
+        expect_true("fine code half a band step up at the restart", dut.fine_int >= restart_fine + 214 && dut.fine_int <= restart_fine + 216);
+        repeat (40 - waited) @(posedge clk);
         #100;
         $display("  fine code %0d to %0d in the 40 cycles after the write", fine_start, dut.fine_int);
         expect_true("fine code up by 150 LSB or more at the acquisition gain", dut.fine_int >= fine_start + 150);
@@ -620,11 +636,15 @@ module tb_pll_sequencer;
         #100;
         expect_value("bias_en", bias_en, 0);
         expect_value("osc_en", osc_en, 0);
-        expect_value("pfd_en", pfd_en, 0);
         expect_value("cp_en", cp_en, 0);
         expect_value("oe", oe, 0);
         expect_value("lock", lock, 0);
         expect_value("state", dut.sequencer.state_code, 0);
+        // pfd_en leaves on the falling edge
+        expect_value("pfd_en before the falling edge", pfd_en, 1);
+        @(negedge clk);
+        #100;
+        expect_value("pfd_en", pfd_en, 0);
         end_case();
 
         $display("%0d passed, %0d failed", passed, failed);
