@@ -13,6 +13,9 @@ Nmn_div divb div vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 * which brings the switching point to between +0.2 and +1.2 ps (tt), about 1 ps behind the PFD's balance.
 Nmp_balance balance divb vdd vdd pmos_rvt l=20n nfin=6 $ sets the switching point
 Nmn_balance balance divb vss vss nmos_rvt l=20n nfin=6 $ sets the switching point
+* The dummy's output drives nothing. Bare, it switched in under a picosecond, and the whole PLL at ff
+* stopped with Timestep too small at 4 ps steps, so it carries the load of a small gate and its wire.
+Cbalance_load balance vss {1f*cfactor}
 
 * data stage, follows div while ref is low
 Nmp_sample sample divb vdd vdd pmos_rvt l=20n nfin=3 $ kit-sized
