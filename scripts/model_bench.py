@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from model import analysis, blocks, fit, run  # noqa: E402
+from model import noise  # noqa: E402
 import spice  # noqa: E402
 
 # G at the centre of the bandwidth window, as an exact trim would set it
@@ -85,6 +86,15 @@ def main():
     parameters = fit.fit(header, netlist, folder, corner, arguments.step)
     print("model: fitted, evaluating", flush=True)
     values = figures(parameters)
+
+    # Jitter by source: ring ISF and device noise on transistors, loop shaping and dither on the model
+    runner = fit.Runner(folder, header, netlist)
+    jitter, details = noise.estimate(runner, runner.folder / "cells.spice", parameters, corner)
+    noise.save(details, folder / "jitter.json")
+    for line in noise.table(details):
+        print(f"noise: {line}")
+    values |= jitter
+
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     values |= {"runs": parameters["runs"], "cpu_s": sum(usage.ru_utime + usage.ru_stime for usage in used)}
     for name, value in values.items():
