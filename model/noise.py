@@ -329,8 +329,14 @@ def corner_hz(ring):
 
 
 def table(details):
-    """Lines of the jitter by source, in ps, for every case."""
-    lines = [f"{'case':<14}" + "".join(f"{name:>12}" for name in SOURCES) + f"{'total':>10}"]
+    """Lines of the rings' kick runs and of the jitter by source, in ps, for every case."""
+    lines = []
+    for ratio, ring in details["rings"].items():
+        lines.append(f"ring at N = {ratio}: band {ring['band']}, fine {ring['fine']}, {1e-9 / ring['period_s']:.4f} GHz, "
+                     f"kick {ring['charge_c'] * 1e15:.3f} fC, largest shift {ring['largest_shift']:.2%} of a period, "
+                     f"fit residual {ring['residual_s'] * 1e15:.1f} fs, white {ring['white']:.4g} rad^2/s^2/Hz, "
+                     f"flicker {ring['flicker']:.4g} at 1 MHz, exponent {ring['exponent']:.3f}")
+    lines.append(f"{'case':<14}" + "".join(f"{name:>12}" for name in SOURCES) + f"{'total':>10}")
     for entry in details["cases"]:
         name = f"N={entry['ratio']} {entry['bandwidth_hz'] / 1e6:.0f} MHz"
         lines.append(f"{name:<14}" + "".join(f"{entry['rms_s'][source] * 1e12:12.3f}" for source in SOURCES)

@@ -205,9 +205,9 @@ def dbc(psd):
     return 10 * np.log10(np.asarray(psd) / 2)
 
 
-def measure(runner, netlist, dco_ports, band, fine, vcm, vdd, period_guess, name):
+def measure(runner, netlist, dco_ports, band, fine, vcm, vdd, period_guess, name, charge=None):
     """Kick the ring at one operating point, take its device noise at the bias points and combine them."""
-    kicked = isf.kick(runner, netlist, dco_ports, band, fine, vcm, vdd, period_guess, f"{name}_kicks")
+    kicked = isf.kick(runner, netlist, dco_ports, band, fine, vcm, vdd, period_guess, f"{name}_kicks", charge)
     carrier = 1 / kicked["period_s"]
 
     # The deck appends every spectrum to one raw file, so a file left from an earlier run must go first
