@@ -131,7 +131,10 @@ class Loop:
                 low = middle
             else:
                 high = middle
-        return (low + high) / 2
+        gain = (low + high) / 2
+        if self._crossing(gain) is None or abs(self.bandwidth(gain) / hertz - 1) > 1e-3:
+            raise NoiseEstimateError(f"no G from 0.01 to 0.9 gives a bandwidth of {hertz / 1e6:.1f} MHz")
+        return gain
 
 
 # Sources into vctl

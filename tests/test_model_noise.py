@@ -276,3 +276,25 @@ def test_worst_case_in_either_order():
     assert noise.worst([large, small]) is large
     with pytest.raises(noise.NoiseEstimateError):
         noise.worst([])
+
+
+# Dither and the pump's range
+
+def test_dither_is_the_band_rms_of_the_models_own_run():
+    parameters = model_cases.parameters()
+    rms, errors = noise.dither(parameters, 20, 0.2, settle=200, cycles=256)
+    assert rms == pytest.approx(noise.band_rms(errors, 250e6))
+    assert 0 < rms < 5e-12
+    assert noise.dither(parameters, 20, 0.2, settle=200, cycles=256)[0] == rms
+    with pytest.raises(ValueError):
+        noise.dither(parameters, 40, 0.2, settle=200, cycles=256)
+
+
+def test_bandwidth_and_pump_current_outside_their_range_fail():
+    parameters = model_cases.parameters(network__capacitance_f=0.0)
+    with pytest.raises(noise.NoiseEstimateError):
+        noise.Loop(parameters, 8).gain_for(200e6)
+    spectra = {"on": {4: (1e-24, 1e-25, 1.0), 63: (2e-23, 1e-24, 1.0)}}
+    assert noise.pump_on(parameters, spectra, 33.5e-6)[0] == pytest.approx(1e-24 + (2e-23 - 1e-24) * (33.5 - 4) / 59)
+    with pytest.raises(noise.NoiseEstimateError):
+        noise.pump_on(parameters, spectra, 80e-6)
