@@ -279,16 +279,34 @@ def worst(cases):
     return max(cases, key=lambda entry: entry["total_s"])
 
 
+def reachable(parameters):
+    """The ratios whose frequency some band reaches, and a note for each that none does."""
+    found, notes = [], []
+    for ratio in RATIOS:
+        try:
+            blocks.target_codes(parameters, ratio)
+            found.append(ratio)
+        except ValueError as error:
+            notes.append(f"N = {ratio} lies outside the fitted ring's range here ({error})")
+    return found, notes
+
+
 def estimate(runner, netlist, parameters, corner):
     """Ring phase noise at N = 12 and 20 on transistors, pump and bias noise, and the loop's jitter by source at
-    both ratios and both ends of the bandwidth window. Returns (figures, details)."""
+    both ratios and both ends of the bandwidth window. Returns (figures, details).
+
+    jitter_ps is the worst of all four cases. A ratio that no band reaches cannot be estimated, so jitter_ps is
+    then left out and the other ratio's figures are given alone, with a note."""
     before = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     dco_ports = fit.ports(netlist, "dco")
     vcm, vdd, temperature = parameters["bias"]["vcm_v"], float(corner["vdd"]), float(corner["temp"])
+    ratios, notes = reachable(parameters)
+    if not ratios:
+        raise NoiseEstimateError("; ".join(notes))
 
     # Ring at both ends of the range, then the pump and bias
     rings = {}
-    for ratio in RATIOS:
+    for ratio in ratios:
         band, fine = blocks.target_codes(parameters, ratio)
         fine = int(round(fine))
         print(f"noise: ring at N = {ratio}, band {band}, fine {fine}", flush=True)
@@ -301,7 +319,7 @@ def estimate(runner, netlist, parameters, corner):
     # Loop, both ratios and both ends of the bandwidth window
     frequencies = grid()
     cases = []
-    for ratio in RATIOS:
+    for ratio in ratios:
         for hertz in BANDWIDTHS_HZ:
             print(f"noise: loop at N = {ratio}, {hertz / 1e6:.0f} MHz", flush=True)
             cases.append(case(parameters, rings[ratio], spectra, ratio, hertz, temperature, vdd, frequencies))
@@ -309,8 +327,8 @@ def estimate(runner, netlist, parameters, corner):
 
     after = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cpu = sum(late.ru_utime + late.ru_stime - early.ru_utime - early.ru_stime for early, late in zip(before, after))
-    figures = {"jitter_ps": chosen["total_s"] * 1e12, "jitter_worst_n": chosen["ratio"],
-               "jitter_worst_bandwidth_mhz": chosen["bandwidth_hz"] / 1e6}
+    figures = {} if notes else {"jitter_ps": chosen["total_s"] * 1e12}
+    figures |= {"jitter_worst_n": chosen["ratio"], "jitter_worst_bandwidth_mhz": chosen["bandwidth_hz"] / 1e6}
     figures |= {f"jitter_{name}_ps": chosen["rms_s"][name] * 1e12 for name in SOURCES}
     for entry in cases:
         figures[f"jitter_n{entry['ratio']}_bw{entry['bandwidth_hz'] / 1e6:.0f}_ps"] = entry["total_s"] * 1e12
@@ -320,7 +338,7 @@ def estimate(runner, netlist, parameters, corner):
                     f"ring_power_n{ratio}_uw": ring["power_w"] * 1e6}
     figures["jitter_cpu_s"] = cpu
     details = {"rings": rings, "spectra": spectra, "cases": cases, "worst": chosen, "frequencies": frequencies,
-               "corner": corner}
+               "corner": corner, "notes": notes + ["jitter_ps is not printed, because it must cover every ratio"] * bool(notes)}
     return figures, details
 
 
@@ -333,7 +351,7 @@ def corner_hz(ring):
 
 def table(details):
     """Lines of the rings' kick runs and of the jitter by source, in ps, for every case."""
-    lines = []
+    lines = list(details["notes"])
     for ratio, ring in details["rings"].items():
         lines.append(f"ring at N = {ratio}: band {ring['band']}, fine {ring['fine']}, {1e-9 / ring['period_s']:.4f} GHz, "
                      f"kick {ring['charge_c'] * 1e15:.3f} fC, largest shift {ring['largest_shift']:.2%} of a period, "

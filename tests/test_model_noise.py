@@ -298,3 +298,11 @@ def test_bandwidth_and_pump_current_outside_their_range_fail():
     assert noise.pump_on(parameters, spectra, 33.5e-6)[0] == pytest.approx(1e-24 + (2e-23 - 1e-24) * (33.5 - 4) / 59)
     with pytest.raises(noise.NoiseEstimateError):
         noise.pump_on(parameters, spectra, 80e-6)
+
+
+def test_a_ratio_out_of_the_rings_range_is_named():
+    assert noise.reachable(model_cases.parameters()) == ([12, 20], [])
+    fast = model_cases.parameters(dco__period0_s=300e-12, dco__band_span_s=120e-12)
+    found, notes = noise.reachable(fast)
+    assert found == [20]
+    assert len(notes) == 1 and notes[0].startswith("N = 12 lies outside")
