@@ -97,10 +97,12 @@ def deck(dco_ports, band, fine, vcm, vdd, points, carrier_hz):
     four together. The noise is taken at 1 MHz (flicker) and at the carrier (white)."""
     bits = fit.band_bits(dco_ports)
     lines = ["Ring device noise at its bias points", ".include header.spice", ".include cells.spice",
-             "* KLU breaks the noise analysis, and source stepping finds these held points faster than gmin stepping",
-             ".options sparse gminsteps=0", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0", "Ven en vss {vdd}"]
-    lines += [f"Vband{bit} band{bit} vss {vdd * (band >> bit & 1):.6g}" for bit in range(bits)]
-    lines += [f"Vfine{bit} fine{bit} vss {vdd * (fine >> bit & 1):.6g}" for bit in range(10)]
+             "* KLU breaks the noise analysis. Source stepping alone finds no operating point at ff, so gmin stepping starts at once",
+             ".options sparse noopiter", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0", "Ven en_src vss {vdd}", "Ren en_src en 1k"]
+    for bit in range(bits):
+        lines += [f"Vband{bit} band{bit}_src vss {vdd * (band >> bit & 1):.6g}", f"Rband{bit} band{bit}_src band{bit} 1k"]
+    for bit in range(10):
+        lines += [f"Vfine{bit} fine{bit}_src vss {vdd * (fine >> bit & 1):.6g}", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
     lines += [f"Vctl vctl vss dc {vcm:.6g} ac 1", fit.dco_instance(dco_ports, "Xdco", {})]
     for node in isf.NODES:
         lines += [f"Vhold_{node} {isf.node_path(node)} vss 0", f"Hsense_{node} sense_{node} 0 Vhold_{node} 1"]
