@@ -22,12 +22,20 @@ POINTS = 10
 # the kicks of every node on 20 distinct phases.
 SPACING = 1 + 3 / 80
 SETTLE = 0.75
-WARM_UP = 2e-9
+# Warm-up before the kicks, and the fit of the crossings starts at 0.8 of it. The 32-band ring at ss and
+# 125 C is still 0.5 ps a period off its final period 1 ns after it starts.
+WARM_UP = 3e-9
+FIT_FROM = 0.8
+# Time constants of the warm-up's drift. The nodes behind open band switches drain through their bleed
+# resistors for a few ns (slowest at ss), which a polynomial over the run cannot follow.
+DECAYS = (0.3e-9, 0.6e-9, 1.2e-9)
 STEPS_PER_PERIOD = 200
 # Kick charge per fin driving out. A kick that shifts the ring by 0.2 to 2.5% of a period is linear within a
 # few percent and still far above the edge-time resolution.
 CHARGE_PER_FIN = 6e-18
 SHIFT_RANGE = (0.002, 0.025)
+# The crossings' fit residual, against the largest shift, above which the kicks are not resolved
+RESIDUAL_SHARE = 0.05
 # Kept off whole multiples of the time step, so that no breakpoint lands within rounding of a step
 EDGE_OFFSET = 0.0371e-12
 
@@ -135,13 +143,18 @@ def crossings_by_type(table, after):
     return found
 
 
-def kick_shifts(crossings, kicks, width, period, settle=SETTLE, end=None, degree=2):
+def drift_terms(time, first, span, decays=DECAYS):
+    """Smooth drift of the ring's phase: x^2 and x^3 over the run, and the decays of its warm-up."""
+    x = (time - first) / span
+    return [x ** 2, x ** 3, *(math.exp(-(time - first) / decay) for decay in decays)]
+
+
+def kick_shifts(crossings, kicks, width, period, settle=SETTLE, end=None, decays=DECAYS):
     """Shift of the ring's edges that each kick leaves, by one least-squares fit of every settled crossing.
 
-    Each crossing type (node and edge) has its own offset, all share the period and a drift of the form
-    d2 x^2 + ... in time, and each kick adds its shift to every crossing more than settle periods after its
-    start. Crossings inside that window, or within 2% of a period before a kick, and those of the last period,
-    are left out.
+    Each crossing type (node and edge) has its own offset, all share the period and a smooth drift (drift_terms),
+    and each kick adds its shift to every crossing more than settle periods after its start. Crossings inside
+    that window, or within 2% of a period before a kick, and those of the last period, are left out.
     Returns (shifts in s, kick phases in cycles after the rising edge of out, the fit's period, residual rms).
     """
     starts = np.array([time for _, time in kicks])
@@ -149,25 +162,25 @@ def kick_shifts(crossings, kicks, width, period, settle=SETTLE, end=None, degree
     first = min(times[0] for times in crossings.values())
     last = max(times[-1] for times in crossings.values()) if end is None else end
     span = last - first
-    columns = len(types) + 1 + degree + len(starts)
+    smooth = len(drift_terms(first, first, span, decays))
+    base = len(types) + 1 + smooth
     rows, targets = [], []
     for index, key in enumerate(types):
         for count, time in enumerate(crossings[key]):
             since = time - starts
             if np.any((since > -0.02 * period) & (since < settle * period)) or time > last - period:
                 continue
-            row = np.zeros(columns)
+            row = np.zeros(base + len(starts))
             row[index] = 1.0
             row[len(types)] = count
-            x = (time - first) / span
-            row[len(types) + 1:len(types) + 1 + degree] = [x ** (power + 2) for power in range(degree)]
-            row[len(types) + 1 + degree:] = since >= settle * period
+            row[len(types) + 1:base] = drift_terms(time, first, span, decays)
+            row[base:] = since >= settle * period
             rows.append(row)
             targets.append(time - first)
     rows, targets = np.array(rows), np.array(targets)
-    if rows.shape[0] < columns + 10:
+    if rows.shape[0] < rows.shape[1] + 10:
         raise IsfError(f"{rows.shape[0]} settled crossings cannot give {len(starts)} kick shifts")
-    crossed = rows[:, len(types) + 1 + degree:]
+    crossed = rows[:, base:]
     after = crossed.sum(axis=0)
     if after[0] == crossed.shape[0] or after[-1] == 0 or np.any(np.diff(after) == 0):
         raise IsfError("a kick has no settled crossing between it and the next one")
@@ -177,16 +190,14 @@ def kick_shifts(crossings, kicks, width, period, settle=SETTLE, end=None, degree
     solution /= scale
     residual = targets - rows @ solution
     fitted_period = solution[len(types)]
-    shifts = solution[len(types) + 1 + degree:]
+    shifts = solution[base:]
 
     # Phase of each kick's centre after the rising edge of out, as the fit places that edge
     offset = solution[types.index(("out", "rise"))]
-    drift = solution[len(types) + 1:len(types) + 1 + degree]
     phases = []
     for index, start in enumerate(starts):
         centre = start + width / 2
-        x = (centre - first) / span
-        moved = sum(coefficient * x ** (power + 2) for power, coefficient in enumerate(drift)) + shifts[:index].sum()
+        moved = float(np.dot(solution[len(types) + 1:base], drift_terms(centre, first, span, decays))) + shifts[:index].sum()
         phases.append(((centre - first - offset - moved) / fitted_period) % 1.0)
     return shifts, np.array(phases), fitted_period, float(np.sqrt(np.mean(residual ** 2)))
 
@@ -226,13 +237,13 @@ def bias_points(table, rising_out, before, period, count):
 
 def analyse(table, kicks, step, period_guess, charge, vdd, count=POINTS):
     """Sensitivities, bias points and figures from the waveforms of a kicked run."""
-    crossings = crossings_by_type(table, WARM_UP * 0.7)
+    crossings = crossings_by_type(table, WARM_UP * FIT_FROM)
     stop = table["time"][-1]
     shifts, kick_phases, period, residual = kick_shifts(crossings, kicks, kick_width(step), period_guess, end=stop)
 
     # Ring current over whole cycles before the first kick, from the DCO's own supply
     rising = crossings[("out", "rise")]
-    whole = rising[(rising > WARM_UP * 0.7) & (rising < kicks[0][1])]
+    whole = rising[(rising > WARM_UP * FIT_FROM) & (rising < kicks[0][1])]
     inside = (table["time"] >= whole[0]) & (table["time"] <= whole[-1])
     current = -np.trapezoid(table["i(vdco)"][inside], table["time"][inside]) / (whole[-1] - whole[0])
     if not current > 0:
@@ -259,11 +270,15 @@ def kick(runner, netlist, dco_ports, band, fine, vcm, vdd, period_guess, name, c
     for attempt in range(2):
         runner.deck(name, deck(dco_ports, band, fine, vcm, vdd, kicks, charge, step, stop))
         found = analyse(read(runner.folder), kicks, step, period_guess, charge, vdd)
+        largest = found["largest_shift"] * found["period_s"]
+        if found["residual_s"] > RESIDUAL_SHARE * largest:
+            raise IsfError(f"the crossings miss their fit by {found['residual_s'] * 1e15:.1f} fs rms, over "
+                           f"{RESIDUAL_SHARE:.0%} of the largest kick shift ({largest * 1e15:.0f} fs)")
         if SHIFT_RANGE[0] <= found["largest_shift"] <= SHIFT_RANGE[1]:
             return found | {"kicks": kicks, "step_s": step}
-        if attempt:
-            break
+        scale = 0.008 / found["largest_shift"]
+        if attempt or not 0.2 <= scale <= 5:
+            raise IsfError(f"the largest kick shift is {found['largest_shift']:.2%} of a period with a kick of "
+                           f"{charge * 1e15:.3f} fC, outside {SHIFT_RANGE[0]:.1%} to {SHIFT_RANGE[1]:.1%}")
         # Rescale the kick once, so that the largest shift lands at 0.8% of a period
-        charge *= 0.008 / max(found["largest_shift"], 1e-6)
-    raise IsfError(f"the largest kick shift is {found['largest_shift']:.2%} of a period, outside {SHIFT_RANGE[0]:.1%} "
-                   f"to {SHIFT_RANGE[1]:.1%}, with the kick charge rescaled once")
+        charge *= scale
