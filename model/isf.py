@@ -30,10 +30,10 @@ FIT_FROM = 0.8
 # resistors for a few ns (slowest at ss), which a polynomial over the run cannot follow.
 DECAYS = (0.3e-9, 0.6e-9, 1.2e-9)
 STEPS_PER_PERIOD = 200
-# Kick charge per fin driving out. A kick that shifts the ring by 0.2 to 2.5% of a period is linear within a
-# few percent and still far above the edge-time resolution.
-CHARGE_PER_FIN = 6e-18
-SHIFT_RANGE = (0.002, 0.025)
+# Kick charge per fin driving out. A kick that shifts the ring by 0.1 to 1.5% of a period is linear within a
+# few percent, and the fit's residual must stay far below its shift.
+CHARGE_PER_FIN = 3e-18
+SHIFT_RANGE = (0.001, 0.015)
 # The crossings' fit residual, against the largest shift, above which the kicks are not resolved
 RESIDUAL_SHARE = 0.05
 # Kept off whole multiples of the time step, so that no breakpoint lands within rounding of a step
@@ -130,16 +130,39 @@ def deck(dco_ports, band, fine, vcm, vdd, kicks, charge, step, stop):
 
 # Analysis
 
+def crossings(time, values, level, band):
+    """Rising and falling crossings of level, each counted once the waveform has passed level +- band, so that a
+    kick near mid-swing on a slow edge does not add a crossing: (rising times, falling times)."""
+    found = {"rise": [], "fall": []}
+    above = values[0] > level
+    for index in range(1, len(values)):
+        if not above and values[index] > level + band:
+            edge, above = "rise", True
+        elif above and values[index] < level - band:
+            edge, above = "fall", False
+        else:
+            continue
+        # The last crossing of level before the band was passed
+        last = index
+        while last > 0 and (values[last - 1] > level) == (edge == "rise"):
+            last -= 1
+        if last == 0:
+            continue
+        share = (level - values[last - 1]) / (values[last] - values[last - 1])
+        found[edge].append(time[last - 1] + share * (time[last] - time[last - 1]))
+    return np.array(found["rise"]), np.array(found["fall"])
+
+
 def crossings_by_type(table, after):
     """Rising and falling mid-swing crossings of a, out and c after a time: {(node, edge): times}."""
     found = {}
     late = table["time"] > after
     for node in ("a", "out", "c"):
         values = table[f"v({node_path(node)})"]
-        level = (values[late].max() + values[late].min()) / 2
-        for edge in ("rise", "fall"):
-            times = measure.crossings(table["time"], values, level, edge)
-            found[(node, edge)] = times[times > after]
+        high, low = values[late].max(), values[late].min()
+        rising, falling = crossings(table["time"], values, (high + low) / 2, 0.2 * (high - low))
+        found[(node, "rise")] = rising[rising > after]
+        found[(node, "fall")] = falling[falling > after]
     return found
 
 

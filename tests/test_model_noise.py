@@ -306,3 +306,14 @@ def test_a_ratio_out_of_the_rings_range_is_named():
     found, notes = noise.reachable(fast)
     assert found == [20]
     assert len(notes) == 1 and notes[0].startswith("N = 12 lies outside")
+
+
+def test_crossings_count_a_glitch_near_mid_swing_once():
+    time = np.linspace(0, 1, 11)
+    values = np.array([0.0, 0.2, 0.49, 0.51, 0.49, 0.8, 1.0, 0.6, 0.4, 0.0, 0.0])
+    # The rise counts at its last crossing of mid-swing, after the glitch
+    rising, falling = isf.crossings(time, values, 0.5, 0.2)
+    assert rising == pytest.approx([0.4 + 0.1 * 0.01 / 0.31])
+    assert falling == pytest.approx([0.75])
+    flat = isf.crossings(time, np.full(11, 0.5), 0.5, 0.2)
+    assert flat[0].size == 0 and flat[1].size == 0
