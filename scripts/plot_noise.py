@@ -51,7 +51,7 @@ def main():
     axes.semilogx(frequencies, phase_noise.dbc(free), "k--", linewidth=0.8, label="ring free-running")
 
     # Plot the dither's lines as a PSD at the periodogram's resolution
-    lines, psd = noise.periodogram(errors, 250e6)
+    lines, psd = noise.periodogram(errors, carrier / data["ratio"])
     inside = (lines >= noise.LOW_HZ) & (lines <= noise.HIGH_HZ) & (psd > 1e-6 * psd.max())
     axes.semilogx(lines[inside], to_dbc(psd[inside]), "o", markersize=3,
                   label=f"dither, model run, deterministic ({lines[1] / 1e3:.0f} kHz bins): {rms['dither']:.2f} ps")

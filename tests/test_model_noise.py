@@ -317,3 +317,14 @@ def test_crossings_count_a_glitch_near_mid_swing_once():
     assert falling == pytest.approx([0.75])
     flat = isf.crossings(time, np.full(11, 0.5), 0.5, 0.2)
     assert flat[0].size == 0 and flat[1].size == 0
+
+
+def test_plot_of_a_garbled_estimate_fails(tmp_path, monkeypatch):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import plot_noise
+    data = tmp_path / "jitter.json"
+    data.write_text('{"frequencies_hz": [1e6, 2e6]}')
+    monkeypatch.setattr(sys, "argv", ["plot_noise.py", str(data), str(tmp_path / "plot.png"), "--run", "test"])
+    with pytest.raises(SystemExit):
+        plot_noise.main()
+    assert not (tmp_path / "plot.png").exists()
