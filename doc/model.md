@@ -149,6 +149,155 @@ The fit was run by hand at ff and ss with wire 1 (`python -m model.fit --corner 
 
 At ss the sampler's failure is the one that stops the transistor loop there (sampler note), so the model bench fails at ss until the sampler is mended. At ff the model disagrees with the transistor loop, which chose pump code 21 and settled in 160 ns, after the lock window. That run was not compared cycle by cycle, and the cause was not looked into.
 
+## Jitter
+
+The jitter rows (jitter and jitter_2x) read `jitter_ps`, the integrated jitter from 1 to 125 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and this figure is an estimate. The ring's sensitivity to charge comes from kicks in a transient on transistors, the devices' noise from `.noise` at the ring's bias points, and the model's sampled loop shapes every source. The sampler and modulator dither comes from the model's own locked run. That run is noiseless, so the dither is a deterministic limit cycle and is reported as dither, never as random jitter. The kit's model cards set no noise parameters, so every device noise figure here comes from BSIM-CMG's default noise model.
+
+The model bench runs the estimate after the fit, at the same corner and wire load. The code is in `model/isf.py` (kicks), `model/phase_noise.py` (device noise and its combination with the ISF) and `model/noise.py` (the loop's sources, the dither and the cases).
+
+### Ring
+
+The ring runs at fixed codes, at the fit's target for N = 20 (near 5 GHz) and for N = 12 (near 3 GHz), with vctl at vcm through 100 Ohm. out is loaded by the output buffer's first stage and a 1.2 fF capacitor for the two inverters behind it. The whole buffer would cost 60% more CPU and differs only behind that stage. After a warm-up of 3 ns and two periods, one transient takes 80 triangular charge kicks, four time steps wide, 20 on each of the nodes a, out, c and vring. The kicks follow each other at 1 + 3/80 periods, so each node's kicks fall on 20 phases spread evenly over a cycle. The kick charge is 3 aC per fin that drives out (0.102 fC on the first-cut ring, 0.51 fC on the 32-band ring). The run is repeated once with a rescaled charge if the largest shift lies outside 0.1 to 1.5% of a period. The step is a 200th of a period, with trap integration.
+
+Every mid-swing crossing of a, out and c, rising and falling, from 2.4 ns on, enters one least-squares fit. A crossing counts once the node has passed 20% of its swing beyond mid-swing. Each kind of crossing has its own offset, all share the period and a smooth drift (quadratic and cubic in time, and decays of 0.3, 0.6 and 1.2 ns for the warm-up), and each kick adds its shift to every crossing more than 0.75 periods after it. Crossings inside that window are left out, and the run fails if the fit's residual exceeds 5% of the largest shift. The ISF of node n at the kick's phase θ, counted from the rising edge of out, is
+
+```
+h_n(θ) = -2π Δt / (T q)        rad/C, positive where charge into the node advances the ring
+```
+
+where Δt is the shift of the edges that the kick q leaves and T the period.
+
+`.noise` then runs at 10 bias points over one undisturbed cycle before the first kick, with a, out, c and vring held at their voltages from the transient and every other node free. For each device it gives the noise current into each held node, through a current-sensing source, at 1 MHz for the flicker part and at the carrier for the thermal part. One more analysis reads the current into all four held nodes together, which gives the sign with which a device's current enters each node (a PMOS of the ring takes its noise out of vring and puts it into its drain). With i_n the amplitude of a device's noise current into node n and s_n its sign, the free-running phase noise is Hajimiri's combination of the effective ISF, its mean square against thermal noise and its mean against flicker noise:
+
+```
+S_φ(f) = [ Σ_d mean_θ (Σ_n s_n h_n i_n,thermal)² + Σ_d (mean_θ Σ_n s_n h_n i_n,flicker)² (1 MHz / f)^γ ] / (2π f)²
+L(f)   = S_φ(f) / 2
+```
+
+γ follows from the flicker parts at 1 MHz and at the carrier, and is 1.00 with the default noise parameters.
+
+### Loop sources
+
+| Source | Where it acts | How it is found |
+|---|---|---|
+| Ring | ring phase, shaped by 1 - T | from its ISF and device noise, above |
+| Loop resistor | vctl, shaped by 1 - T | 4kT/R at the corner's temperature into the fitted R and C2, through the header pole and Kv = (Kv/f) f0 |
+| Pump and bias | vctl, shaped by 1 - T | `benches/model/pump_noise.sp`: the bias and pump with vctl held at vcm, read as the noise current into vctl with the pump idle (vcm's noise through R, present at all times) and with up and dn both on at codes 4 to 63 (the reset pulse of every cycle). What the pump adds while on is weighted by its on time of 50 ps a cycle, by the duty for the thermal part and by its square for the flicker part, at the current that gives the case's G |
+| Divider and PFD | reference phase, shaped by T | an upper estimate, not a simulation: kT/C of 0.3 fF on each of 12 switching nodes from the ring's output to the PFD's flop, over the slope of a 25 ps edge at the corner's supply, white from one divided edge to the next |
+| Reference | reference phase, shaped by T | -150 dBc/Hz at every offset |
+| Dither | output | the model's locked run at the case's N and G, with the integral path at its lock gain of 1/16 LSB: 300 cycles to settle, then the rms of the phase error from 1 to 125 MHz over 1024 cycles (Hann-windowed periodogram) |
+
+The on time of 50 ps covers the PFD's reset pulse (23.7 ps at ff to 43.5 ps at ss, PFD and sampler note) and the few ps of the limit cycle. T is the model's jitter transfer (Sampled-loop transfer, above) with H(z) scaled to the case's G, since H is proportional to Icp Kv/f. Each source's output timing PSD, its phase noise divided by (2π N f_ref)², is integrated from 1 to 125 MHz, and the sources add in RSS.
+
+The estimate runs four cases: N = 12 and 20, each with G set so that the bandwidth is 7 MHz and 13 MHz, the ends of the window that the trim can leave (G = 0.159 and 0.271 at tt). `jitter_ps` is the largest total of the four, and each source's share in that case is printed beside it. The log lists the kick runs and the whole table. If no band reaches one of the two ratios, that ratio cannot be estimated, so `jitter_ps` is left out (the row then reads no value) and the other ratio's figures are printed with a note.
+
+### Results
+
+Every figure below is an estimate from schematics and the model, with BSIM-CMG's default noise parameters, in ps rms from 1 to 125 MHz. The model bench runs are `signoff sim signoff/pll.toml model --corner CORNER` on commit d7e886e, with the circuits of main. The development runs used the same code by hand (`python -m model.fit` and `python -m model.noise`). At ss the fit stops on both rings (below), so the ss runs bypassed its check that the fine codes move the period in order. The 32-band ring is the DCO of commit f352c3e in a scratch netlist with the other cells of main, and has not landed. The CPU of the development runs was measured while another run shared the machine.
+
+| Run | Ring | Worst case | Ring | Loop resistor | Pump and bias | Divider and PFD | Reference | Dither | jitter_ps | CPU of the estimate |
+|---|---|---|---|---|---|---|---|---|---|---|
+| model bench, tt | first cut | N = 20, 7 MHz | 1.92 | 0.88 | 2.35 | 0.13 | 0.09 | 0.96 | 3.31 | 145 s |
+| model bench, tt, wire 2 | first cut | N = 20, 7 MHz | 1.89 | 0.88 | 2.36 | 0.13 | 0.09 | 1.42 | 3.46 | 132 s |
+| model bench, ff | first cut | N = 20, 7 MHz | 1.23 | 1.01 | 2.45 | 0.11 | 0.09 | 1.27 | not printed, 3.19 at N = 20 | 80 s |
+| model bench, ff, wire 2 | first cut | N = 20, 7 MHz | 1.22 | 1.01 | 2.45 | 0.11 | 0.09 | 1.40 | not printed, 3.23 at N = 20 | 77 s |
+| development, ss | first cut | N = 20, 7 MHz | 3.18 | 0.63 | 1.86 | 0.15 | 0.09 | 1.42 | 4.00 | 161 s |
+| development, tt | 32 bands | N = 20, 7 MHz | 0.98 | 0.84 | 2.26 | 0.13 | 0.09 | 1.36 | 2.94 | 153 s |
+| development, ss | 32 bands | N = 20, 7 MHz | 1.86 | 0.67 | 1.99 | 0.15 | 0.09 | 1.01 | 2.98 | 179 s |
+| development, ff | 32 bands | N = 20, 7 MHz | 0.64 | 0.87 | 2.13 | 0.11 | 0.09 | 1.02 | 2.60 | 156 s |
+
+At ff the first-cut ring reaches no band at 3 GHz, so N = 12 cannot be estimated there and `jitter_ps` is not printed. The table gives N = 20 alone.
+
+The four cases of the model bench run at tt:
+
+| Case | Ring | Loop resistor | Pump and bias | Divider and PFD | Reference | Dither | Total |
+|---|---|---|---|---|---|---|---|
+| N = 12, 7 MHz | 1.67 | 0.89 | 2.39 | 0.13 | 0.09 | 1.22 | 3.29 |
+| N = 12, 13 MHz | 1.33 | 0.70 | 1.89 | 0.18 | 0.12 | 0.77 | 2.54 |
+| N = 20, 7 MHz | 1.92 | 0.88 | 2.35 | 0.13 | 0.09 | 0.96 | 3.31 |
+| N = 20, 13 MHz | 1.53 | 0.69 | 1.86 | 0.18 | 0.12 | 0.84 | 2.66 |
+
+The ring's free-running phase noise, at the same runs:
+
+| Run | Ring | L(1 MHz) near 5 GHz | L(1 MHz) near 3 GHz | Flicker corner near 5 GHz | Power near 5 GHz |
+|---|---|---|---|---|---|
+| model bench, tt | first cut | -80.6 dBc/Hz | -86.1 dBc/Hz | 0.18 MHz | 116.6 uW |
+| model bench, tt, wire 2 | first cut | -80.7 dBc/Hz | -86.1 dBc/Hz | 0.19 MHz | 116.9 uW |
+| model bench, ff | first cut | -84.0 dBc/Hz | | 0.35 MHz | 199.2 uW |
+| development, ss | first cut | -76.7 dBc/Hz | -82.7 dBc/Hz | 0.08 MHz | 70.6 uW |
+| development, tt | 32 bands | -86.4 dBc/Hz | -91.5 dBc/Hz | 0.24 MHz | 466.8 uW |
+| development, ss | 32 bands | -81.4 dBc/Hz | -88.1 dBc/Hz | 0.07 MHz | 279.0 uW |
+| development, ff | 32 bands | -89.2 dBc/Hz | -94.2 dBc/Hz | 0.58 MHz | 789.9 uW |
+
+The power is that of the DCO's supply at the kick run's codes, with the code drivers. `doc/phase_noise_by_source.png` plots the model bench run at tt by source at the output (generated by `scripts/plot_noise.py` from the run's `jitter.json`).
+
+Against the budget at ss and 7 MHz (3.85 ps in all):
+
+| Source | Budget | First cut, ss | 32 bands, ss |
+|---|---|---|---|
+| Ring | 3.37 | 3.18 | 1.86 |
+| Loop resistor | 1.3 | 0.63 | 0.67 |
+| Sampler and modulator dither | 1.1 | 1.42 | 1.01 |
+| Pump and bias | 0.5 | 1.86 | 1.99 |
+| Divider and PFD | 0.5 | 0.15 (upper estimate) | 0.15 (upper estimate) |
+| Reference | 0.1 | 0.09 | 0.09 |
+| Total | 3.85 | 4.00 | 2.98 |
+
+Pump and bias exceed their share in every run, by 3.7 to 4.9 times. Nearly all of it is vcm's noise, 36 nV/√Hz at 1 MHz at tt, which reaches vctl through R as the resistor's own noise does, at about 7 times its power. The bias core gives 72% of it (nmn_core_a 27%, nmp_core_a 23%, nmp_core_b 22%), its degeneration resistor 12% and the vcm reference 14% (nmp_ref and nmn_ref_sink). The pump's own noise during its on time adds about 2%. This is open, in the bias block. The dither exceeds its share of 1.1 ps in five of the eight runs, by up to 1.42 ps (N = 20, 7 MHz).
+
+### Checks of the method
+
+| Check | Run | Result |
+|---|---|---|
+| Kick size | first cut, tt, N = 20, kicks of 0.102, 0.204 and 0.408 fC (development runs, code of commit 5a9bc06) | thermal coefficient 5.81, 5.82 and 5.99e5 rad²/s²/Hz, flicker 1.07, 1.11 and 1.14e5. The smallest was kept |
+| ISF resolution | the same ring, every second kick (10 phases) and every fourth (5) against all 20 (development run before commit 348e32c) | thermal 3.6% and 14% low, flicker 8.7% and 29% low |
+| Bias points | the same run, 10 points against 20 | thermal 0.9% lower, flicker 1.4% higher |
+| Frequency of the thermal part | the same run, thermal noise read at the carrier and at 1 MHz | 5.70e5 against 5.33e5 rad²/s²/Hz. The carrier is used, because the ISF's harmonics take the noise near the carrier's harmonics |
+| Mean ISF of vring | model bench run at tt, N = 20 | 3.19e13 rad/C from the kicks, 3.01e13 from 2π Kv / gm with the header's gm over the cycle from the same noise runs |
+| Loop resistor | pump noise run at tt | 1.609e-24 A²/Hz into the held vctl, against 4kT/R = 1.647e-24 for the netlist's 10 kOhm at 25 °C. vcm's output resistance takes the difference |
+| Thermal floor | model bench run at tt, N = 20 | the thermal part alone gives -81.3 dBc/Hz at 1 MHz, against about -82 dBc/Hz for 7.33 kT/P (f0/Δf)² at 0.12 mW (DR-24) |
+
+### Left out
+
+- Noise that modulates a capacitance is not in the frozen bias points. The band switches, their bleed resistors and the fine bank's code drivers reach the ring only through capacitors, and only their current at the carrier is in the thermal part.
+- The sampler's own noise, which would randomise decisions near lock, is left out. The dither is the noiseless limit cycle.
+- The output buffer after the feedback tap adds jitter that the loop does not see, and is left out. By the same kT/C rule over six stages it is about 0.3 ps an edge, of which 5% of the power falls from 1 to 125 MHz, so about 0.07 ps.
+- In the kick run vctl is driven through 100 Ohm, not through R and C2, so the header's gate does not follow vring.
+- The crossings of the specification's ranges were not run.
+
+### Figures and commands
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | Largest total of the four cases, left out where a ratio lies outside the ring's range |
+| jitter_worst_n, jitter_worst_bandwidth_mhz | The case it comes from |
+| jitter_ring_ps, jitter_resistor_ps, jitter_pump_bias_ps, jitter_divider_pfd_ps, jitter_reference_ps, jitter_dither_ps | Each source in that case |
+| jitter_n12_bw7_ps, jitter_n12_bw13_ps, jitter_n20_bw7_ps, jitter_n20_bw13_ps | Total of each case |
+| ring_pn_1mhz_n12_dbc, ring_pn_1mhz_n20_dbc | The ring's free-running L at 1 MHz |
+| ring_flicker_corner_n12_mhz, ring_flicker_corner_n20_mhz | Offset where its flicker and thermal parts are equal |
+| ring_power_n12_uw, ring_power_n20_uw | Power of the DCO's supply in the kick run |
+| jitter_cpu_s | CPU of the estimate, its ngspice runs included |
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/pll.toml model --corner tt` | The fit and the estimate at tt, both wire loads |
+| `SIGNOFF_NETLIST=cells.spice .venv/bin/python -m model.noise DIR/parameters.json --corner tt --out DIR` | The estimate alone from a fit, writes DIR/jitter.json |
+| `.venv/bin/python scripts/plot_noise.py DIR/jitter.json doc/phase_noise_by_source.png --run "RUN"` | The plot, titled with the run that made it |
+
+### Cost
+
+The estimate costs 145 s of CPU at tt and 132 s with wire 2 in the model bench runs above, and 77 to 80 s at ff, where N = 20 runs alone. At tt the kick runs took about 50 s (N = 12) and 60 s (N = 20), about 20,000 time points each, the 50 noise analyses of each ring about 12 s, the pump noise run 3 s and the model's four cases 11 s, most of it in the dither runs. The whole model bench now costs 360 s at tt and 374 s with wire 2.
+
+### Failures met
+
+- The first kick runs read each shift against a line through the warm-up's edges, and every kick came out 8 fs a period late, because the period was still settling. The shifts now come from one fit of all crossings with a drift.
+- On the 32-band ring at ss the period was still 0.5 ps off its final value 1.4 ns after the start, which a polynomial drift could not follow. The fit read the settling as kick shifts, rescaled the kick to 0.003 fC and still missed the crossings by 217 fs. The warm-up is 3 ns, the drift has decays, a residual over 5% of the largest shift fails the run, and the kick is rescaled at most fivefold.
+- A 1 fC kick on out at ss put a second mid-swing crossing on a slow edge, and the fit read a shift of 86 periods. Crossings now count only past 20% of the swing beyond mid-swing, and the kick is 3 aC per fin.
+- `noise` without a summary count gives no device's share, and `write` after it took the integrated plot. The deck writes plot noise1 and destroys the plots after each spectrum.
+- The operating point at a held bias point needs gmin stepping, because the varactors' internal nodes make the matrix singular. Source stepping alone was four times faster at tt, but at ff it found no point and fell back to a transient operating point of about 30 s an analysis, which failed. gmin stepping now starts at once.
+- Once the estimate needed N = 12, the model bench stopped at ff with "no band reaches 3.000 GHz". The ratio is now named and `jitter_ps` left out.
+- At ss the model fit stops on both rings: the fine bank's share at code 512 lies below that at 511, by 0.09% of the span on the first cut and 0.19% on the 32-band ring, so its codes do not move the period in order. The 32-band ring's own oscillator bench reads a positive smallest carry at ss, so the fit's reading was not looked into here. Open.
+
 ## Plant interface
 
 `model.plant.Plant(parameters, ratio, seed=0)` holds the analog core at one corner. `seed` sets the divider's starting phase. `cycle(controls)` is called once at every reference rising edge with the logic's outputs as they hold after that edge.
@@ -205,7 +354,7 @@ The bench costs 241 s of CPU at tt and 247 s at tt with wire 2 (the run above). 
 ## Not done yet
 
 - The rows cold_start, relock, bandwidth and peaking are not printed. The pump code that sets the bandwidth is chosen by the controller's trim, so these rows come once the controller is closed around the plant in cocotb. The bench prints the bandwidth and peaking at the code that an exact trim would choose (bandwidth_g021_mhz, peaking_g021_db), which no row reads.
-- jitter comes with the noise estimate.
+- jitter_ps is not printed at ff, where the first-cut ring reaches no band at 3 GHz, and the bench stops at ss in the fit (see Jitter).
 - The planted fault "ripple capacitor entered in pF" (`tests/faults/ripple_cap_pf.patch`) has no [[fault]] entry yet. It lands with the bandwidth row.
 - Only tt was run through signoff, at both wire loads. ff and ss were run by hand at wire 1 (above), and the bench fails at ss on the sampler. The doubled wire load was not run at ff or ss.
 - The agreement with the transistor loop has been computed only against a trajectory read off a plot (see above).
