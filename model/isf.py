@@ -112,7 +112,7 @@ def deck(dco_ports, band, fine, vcm, vdd, kicks, charge, step, stop):
     lines += [f"Vctl vctl_src vss {vcm:.6g}", "Rctl vctl_src vctl 100", fit.dco_instance(dco_ports, "Xdco", {"vdd": "vdd_dco"})]
 
     # The output buffer's first stage, and its two inverters as a capacitor of their mean gate charge. The
-    # whole buffer costs 40% more CPU and moves the ring's nodes by a gate capacitance behind that stage.
+    # whole buffer costs 60% more CPU and differs only behind that stage.
     lines += ["Nloadp load out vdd vdd pmos_rvt l=20n nfin=2", "Nloadn load out vss vss nmos_lvt l=20n nfin=4",
               "Cwload load vss {0.15f*wire}", "Cfanout load vss 1.2f"]
 

@@ -149,8 +149,9 @@ def combine(sensitivity, noise, phases, frequencies, white_at=-1):
 
     sensitivity: {node: (phases, ISF in rad/C)}; noise: [point][output] = {device: (white, flicker)}, per
     frequency; phases: the bias points' phases; frequencies: those of the noise, 1 MHz first. The flicker is
-    read at the first and the white at white_at, the carrier by default. The effective ISF of a device is the sum over the nodes it
-    reaches of the node's ISF times its noise current amplitude there, signed as it enters each node.
+    read at the first and the white at white_at, the carrier by default. The effective ISF of a device is the
+    sum over the nodes it reaches of the node's ISF times its noise current amplitude there, signed as it
+    enters each node.
 
     Returns (white, flicker, exponent, per-device shares), where S_phi(f) = (white + flicker (1 MHz / f)^exponent)
     / (2 pi f)^2 in rad^2/Hz, single-sided: white is the mean square of the effective ISF against white noise,
