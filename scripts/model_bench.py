@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from model import analysis, blocks, fit, parameters as parameter_file, run  # noqa: E402
+from model import analysis, blocks, fit, noise, parameters as parameter_file, run  # noqa: E402
 import logic_bench  # noqa: E402
 import spice  # noqa: E402
 
@@ -172,6 +172,17 @@ def main():
     except (logic_bench.BenchError, OSError) as error:
         raise SystemExit(f"model: {error}") from None
     values |= closed
+
+    # Jitter by source: ring ISF and device noise on transistors, loop shaping and dither on the model
+    if header and netlist:
+        runner = fit.Runner(folder, header, netlist)
+        jitter, details = noise.estimate(runner, runner.folder / "cells.spice", parameters, corner)
+        noise.save(details, folder / "jitter.json")
+        for line in noise.table(details):
+            print(f"noise: {line}")
+        values |= jitter
+    else:
+        print("model: no jitter estimate, because it simulates the ring and needs the cells' netlist", flush=True)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     values |= {"runs": parameters["runs"], "cpu_s": sum(usage.ru_utime + usage.ru_stime for usage in used)}
     for name, value in values.items():
