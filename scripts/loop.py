@@ -32,6 +32,8 @@ KI_START = 4
 # Preset fine code against its target. Left to the proportional path alone, 12 LSB (0.3%) would hold
 # the phase error near 55 ps, so a lock within 15 ps of zero shows that the integral path acted.
 FINE_OFFSET = -12
+# Largest time step. The run sits at it almost everywhere, so it sets the cost: 2 ps halves the 1 ps run
+STEP = "2p"
 
 
 def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
@@ -58,8 +60,9 @@ def bits(name, width, value):
 class Deck:
     """The whole PLL deck: pll_core, its reference, its logic and its loads."""
 
-    def __init__(self, corner, header, netlist, folder, behavioural=()):
+    def __init__(self, corner, header, netlist, folder, behavioural=(), step=STEP):
         self.corner, self.header, self.netlist, self.folder = corner, header, netlist, Path(folder)
+        self.step = step
         self.behavioural = set(behavioural)
         self.vdd = corner["vdd"]
 
@@ -85,7 +88,7 @@ class Deck:
         path.write_text("* Development models chosen for this run\n" + "".join(body) + "\n".join(models) + "\n")
         return path
 
-    def text(self, codes, stop, reference=(), logic=True, force=None, pfd=True, save=(), step="1p"):
+    def text(self, codes, stop, reference=(), logic=True, force=None, pfd=True, save=()):
         """One run. codes: band, fine, icp, n. reference: the rising edges of the reference source, or none.
 
         The PFD is enabled 1.5 ns before the first reference edge, so that divided edges alone never set it.
@@ -126,7 +129,7 @@ class Deck:
         # runs side by side then exhaust the memory
         wanted = SAVED + list(save)
         lines.append(".save " + " ".join(wanted))
-        lines.append(f".tran {step} {stop:.6e} 0 {step}")
+        lines.append(f".tran {self.step} {stop:.6e} 0 {self.step}")
         lines.append(".control")
         lines.append("set wr_singlescale")
         lines.append("set wr_vecnames")
@@ -340,6 +343,7 @@ def main():
     parser.add_argument("--ki-start", type=int, default=KI_START, help="acquisition gain as a right shift of 8 LSB")
     parser.add_argument("--loop-gain", type=float, default=LOOP_GAIN, help="proportional gain per reference cycle")
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
+    parser.add_argument("--step", default=STEP, help="largest time step of every run")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
@@ -360,7 +364,7 @@ def main():
         raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
 
     # Choose the codes from the blocks at this corner
-    deck = Deck(corner, header, netlist, folder, behavioural)
+    deck = Deck(corner, header, netlist, folder, behavioural, arguments.step)
     bench = Bench(deck, folder)
     codes, found = bench.choose(arguments.ki_start, arguments.loop_gain)
     print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, Kv/f {found['kvf_per_v']:.3f} per V", flush=True)
