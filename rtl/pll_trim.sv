@@ -1,0 +1,137 @@
+// Pump trim
+
+`timescale 1ps / 1ps
+
+module pll_trim #(
+    parameter logic [5:0] IcpCal     = 6'd6,
+    // Target gain G = Icp R Kv / f in units of 1/1024 (0.21)
+    parameter int         GainTarget = 215
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic        counter_idle,
+    input  logic        counter_done,
+    input  logic [15:0] counter_value,
+    output logic        counter_start,
+    output logic        force_up,
+    output logic        force_down,
+    output logic        done,
+    output logic [5:0]  code,
+    output logic [15:0] count_up,
+    output logic [15:0] count_down
+);
+
+    localparam int          Settle = 3;
+    localparam logic [33:0] Scale  = 34'(IcpCal) * 34'(GainTarget);
+
+    typedef enum logic [3:0] {
+        Idle, SettleUp, MeasureUp, SettleDown, MeasureDown, Prepare, Divide, Finish
+    } phase_t;
+
+    phase_t      phase;
+    logic [2:0]  timer;
+    logic [2:0]  quotient_bit;
+    logic [33:0] remainder;
+    logic [33:0] divisor;
+    logic [5:0]  quotient;
+
+    logic [16:0] sum;
+    logic [16:0] difference;
+    logic [33:0] numerator;
+
+    assign counter_start = (phase == SettleUp || phase == SettleDown) && timer == 3'(Settle) && counter_idle
+                           && !abort && !start;
+
+    // Round half up: (Scale x sum + 512 x difference) / (1024 x difference)
+    assign sum        = {1'b0, count_up} + {1'b0, count_down};
+    assign difference = {1'b0, count_up} - {1'b0, count_down};
+    assign numerator  = Scale * 34'(sum) + (34'(difference) << 9);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            phase        <= Idle;
+            timer        <= '0;
+            force_up     <= 1'b0;
+            force_down   <= 1'b0;
+            done         <= 1'b0;
+            code         <= '0;
+            count_up     <= '0;
+            count_down   <= '0;
+            quotient_bit <= '0;
+            remainder    <= '0;
+            divisor      <= '0;
+            quotient     <= '0;
+        end else begin
+            done      <= 1'b0;
+
+            if (abort) begin
+                phase      <= Idle;
+                force_up   <= 1'b0;
+                force_down <= 1'b0;
+            end else if (start) begin
+                phase      <= SettleUp;
+                timer      <= '0;
+                force_up   <= 1'b1;
+                force_down <= 1'b0;
+            end else begin
+                case (phase)
+                    SettleUp: begin
+                        if (timer != 3'(Settle)) timer <= timer + 3'd1;
+                        else if (counter_idle)    phase <= MeasureUp;
+                    end
+
+                    // Turn the pump round once the div domain has stopped counting
+                    MeasureUp: if (counter_done) begin
+                        count_up   <= counter_value;
+                        force_up   <= 1'b0;
+                        force_down <= 1'b1;
+                        timer      <= '0;
+                        phase      <= SettleDown;
+                    end
+
+                    SettleDown: begin
+                        if (timer != 3'(Settle)) timer <= timer + 3'd1;
+                        else if (counter_idle)    phase <= MeasureDown;
+                    end
+
+                    MeasureDown: if (counter_done) begin
+                        count_down <= counter_value;
+                        force_down <= 1'b0;
+                        phase      <= Prepare;
+                    end
+
+                    // Divide by restoring, one quotient bit a cycle. A quotient of
+                    // 64 or more leaves every bit set, which is the clamp to 63.
+                    Prepare: begin
+                        remainder    <= numerator;
+                        divisor      <= 34'(difference) << 15;
+                        quotient     <= count_up > count_down ? 6'd0 : 6'd63;
+                        quotient_bit <= 3'd5;
+                        if (count_up > count_down) phase <= Divide;
+                        else                       phase <= Finish;
+                    end
+
+                    Divide: begin
+                        divisor <= divisor >> 1;
+                        if (remainder >= divisor) begin
+                            remainder              <= remainder - divisor;
+                            quotient[quotient_bit] <= 1'b1;
+                        end
+                        quotient_bit <= quotient_bit - 3'd1;
+                        if (quotient_bit == '0) phase <= Finish;
+                    end
+
+                    Finish: begin
+                        code  <= quotient == '0 ? 6'd1 : quotient;
+                        done  <= 1'b1;
+                        phase <= Idle;
+                    end
+
+                    default: phase <= Idle;
+                endcase
+            end
+        end
+
+endmodule
