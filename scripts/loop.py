@@ -1,7 +1,6 @@
 # Closed-loop bench on transistors
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -12,8 +11,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from model import blocks, compare, fit  # noqa: E402
 
 ROOT = spice.ROOT
 REFERENCE_HZ = 250e6
@@ -22,18 +23,20 @@ RATIO = 20
 TARGET_HZ = RATIO * REFERENCE_HZ
 # Proportional gain per reference cycle, near the 10 MHz bandwidth; at 0.21 the bang-bang swings outlast the run
 LOOP_GAIN = 0.23
-RESISTOR = 10e3
-PUMP_UNIT = 1e-6
 # The vectors that the bench saves and reads
 SAVED = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))]
 # Acquisition gain as a right shift of 8 LSB: 0.5 LSB for a start from preset codes, where 8 LSB is for a cold start.
 # Every halving costs a swing of about 2 (1/G + 1) cycles whatever the gain, so a start near lock starts low.
 KI_START = 4
-# Preset fine code against its target. Left to the proportional path alone, 12 LSB (0.3%) would hold
-# the phase error near 55 ps, so a lock within 15 ps of zero shows that the integral path acted.
-FINE_OFFSET = -12
-# Largest time step. The run sits at it almost everywhere, so it sets the cost: 2 ps halves the 1 ps run
-STEP = "2p"
+# Preset fine code against its target. Left to the proportional path alone, 6 LSB (0.15%) would hold
+# the phase error near 27 ps, so a lock within 15 ps of zero shows that the integral path acted.
+FINE_OFFSET = -6
+# Run length: the settling, then the lock test's 40 cycles. Each 4 ns costs about 25 s of CPU at the step below
+STOP = 236e-9
+# Phase error at the first reference edge, div lagging
+START_ERROR = 100e-12
+# Largest time step, s. The run sits at it almost everywhere, so it sets the cost
+STEP = 3.5e-12
 
 
 def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
@@ -51,6 +54,15 @@ def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
         points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     points = [(time, level) for time, level in points if time <= stop]
     return "pwl(" + " ".join(f"{time:.10e} {level:g}" for time, level in points) + ")"
+
+
+def core_ports():
+    """Port list of pll_core, from its .subckt line and continuations."""
+    text = (ROOT / "circuits" / "pll_core.sp").read_text()
+    found = re.search(r"(?mi)^\.subckt\s+pll_core\s+(.*(?:\n\+.*)*)", text)
+    if not found:
+        raise SystemExit("loop: circuits/pll_core.sp has no pll_core subcircuit")
+    return found[1].replace("\n+", " ").split()
 
 
 def bits(name, width, value):
@@ -97,7 +109,8 @@ class Deck:
         m_value, a_value = codes["n"] >> 2, codes["n"] & 3
         controls = {"en": 1, "osc_en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
                     "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
-        controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", 4, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
+        band_width = sum(1 for port in core_ports() if re.fullmatch(r"band\d+", port))
+        controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", band_width, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
         # A 10 GOhm shunt on every node lets the operating point converge with the divider's dynamic nodes.
         # It leaks 70 pA at most, far below any current of the loop. KLU runs this deck 25% faster.
         lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap rshunt=1e10 klu"]
@@ -119,7 +132,7 @@ class Deck:
         lines += ["rref ref_source ref_a 200", "xref1 0 vio ref_a ref_b INVx1_ASAP7_75t_R", "xref2 0 vio ref_b ref INVx2_ASAP7_75t_R"]
 
         # Core
-        names = " ".join(["ref", *controls_order()])
+        names = " ".join("0" if port == "vss" else port for port in core_ports())
         lines.append(f"xpll {names} pll_core")
         lines.append("cload clk_out 0 30f")
 
@@ -129,7 +142,7 @@ class Deck:
         # runs side by side then exhaust the memory
         wanted = SAVED + list(save)
         lines.append(".save " + " ".join(wanted))
-        lines.append(f".tran {self.step} {stop:.6e} 0 {self.step}")
+        lines.append(f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}")
         lines.append(".control")
         lines.append("set wr_singlescale")
         lines.append("set wr_vecnames")
@@ -173,13 +186,6 @@ class Deck:
         return lines
 
 
-def controls_order():
-    order = ["en", "osc_en", "pfd_en", "cp_en", "force_up", "force_dn", *(f"icp{bit}" for bit in reversed(range(6))),
-             *(f"band{bit}" for bit in reversed(range(4))), *(f"fine{bit}" for bit in reversed(range(10))),
-             "m2", "m1", "m0", "a1", "a0", "oe", "early", "div", "clk_out", "vctl", "vdd", "0"]
-    return order
-
-
 def fine_code(table, level):
     code = np.zeros(len(table["time"]), dtype=int)
     for bit in range(10):
@@ -215,50 +221,23 @@ class Bench:
         window = table["time"] > stop - 1.5e-9
         return measure.frequency(late), float(np.mean(table["v(vctl)"][window]))
 
-    def choose(self, ki_start, loop_gain):
-        """Band and fine code for the target, and the pump code that sets the loop gain."""
-        codes = {"band": 8, "fine": 512, "icp": 4, "n": RATIO, "ki_start": ki_start}
-        low, high = 0, 15
-        tried = {}
-        while low <= high:
-            codes["band"] = (low + high) // 2
-            frequency, rest = self.free_run(f"band{codes['band']}", codes)
-            tried[codes["band"]] = frequency
-            print(f"loop: band {codes['band']} at fine 512 runs at {frequency / 1e9:.4f} GHz", flush=True)
-            if frequency < TARGET_HZ:
-                low = codes["band"] + 1
-            else:
-                high = codes["band"] - 1
-        band = min(tried, key=lambda key: abs(tried[key] - TARGET_HZ))
-        codes["band"] = band
-        codes["fine"] = 256
-        below, _ = self.free_run("fine256", codes)
-        codes["fine"] = 768
-        above, _ = self.free_run("fine768", codes)
-        slope = (above - below) / 512
-        if slope <= 0:
-            raise SystemExit(f"loop: the fine code does not raise the frequency in band {band} ({below:.4e} to {above:.4e} Hz)")
-        fine = round(256 + (TARGET_HZ - below) / slope)
-        if not 32 <= fine <= 991:
-            raise SystemExit(f"loop: no band holds {TARGET_HZ / 1e9} GHz with fine code margin (band {band} needs {fine})")
-        codes["fine"] = fine
-        up = self.free_run("force_up", codes, force="up")
-        down = self.free_run("force_dn", codes, force="dn")
-        rfactor = self.deck.corner["params"]["rfactor"]
-        icp, gain = measure.pump_code(up, down, TARGET_HZ, loop_gain, RESISTOR * rfactor, PUMP_UNIT)
-        codes["icp"] = icp
-        return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine, "slope": slope}
-
-    def refine(self, codes, slope):
-        """Measure the ring at the chosen fine code and correct the code for the residual error.
-
-        The fine bank is not linear between codes 256 and 768, so the interpolated code can miss by tens
-        of LSB, which would add to the preset offset or spoil a start in lock.
+    def choose(self, parameters, ki_start, loop_gain):
+        """Codes for the target from the model's fit at this corner, with the fine code corrected by one
+        open-loop run of the whole core, whose ring sees the clock buffer and the divider as its load.
         """
+        band, fine = blocks.target_codes(parameters, RATIO)
+        icp = blocks.pump_code_for(parameters, band, loop_gain)
+        codes = {"band": band, "fine": round(fine), "icp": icp, "n": RATIO, "ki_start": ki_start}
+        share = blocks.fine_step_share(parameters, band, codes["fine"])
         frequency, _ = self.free_run("fine_check", codes)
-        fine = round(codes["fine"] + (TARGET_HZ - frequency) / slope)
-        print(f"loop: fine {codes['fine']} runs at {frequency / 1e9:.5f} GHz, corrected to {fine}", flush=True)
-        return dict(codes, fine=min(1023, max(0, fine)))
+        corrected = round(codes["fine"] + (TARGET_HZ / frequency - 1) / share)
+        print(f"loop: band {band}, fine {codes['fine']} runs at {frequency / 1e9:.5f} GHz, corrected to {corrected}", flush=True)
+        if not 32 <= corrected <= 991:
+            raise SystemExit(f"loop: band {band} holds {TARGET_HZ / 1e9} GHz only at fine code {corrected}, without margin")
+        codes["fine"] = corrected
+        found = {"kvf_per_v": blocks.kvf(parameters, band), "loop_gain": blocks.loop_gain(parameters, icp, band),
+                 "fine_lsb_pct": share * 100, "fine_model": fine}
+        return codes, found
 
     def phase_probe(self, codes, name):
         """Divided edges of the free-running ring, and the reference path's delay, with the PFD held off."""
@@ -338,19 +317,23 @@ def main():
     parser = argparse.ArgumentParser(description="Closed-loop PLL run on transistors")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     parser.add_argument("--behavioural", default="", help="blocks to replace by development models, comma-separated")
-    parser.add_argument("--stop", type=float, default=300e-9)
+    parser.add_argument("--stop", type=float, default=STOP)
     parser.add_argument("--sign", action="store_true", help="start in lock and step the reference by +20 ps and -20 ps")
     parser.add_argument("--ki-start", type=int, default=KI_START, help="acquisition gain as a right shift of 8 LSB")
     parser.add_argument("--loop-gain", type=float, default=LOOP_GAIN, help="proportional gain per reference cycle")
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
-    parser.add_argument("--step", default=STEP, help="largest time step of every run")
+    parser.add_argument("--start-error", type=float, default=START_ERROR, help="phase error at the first edge, s, positive when div lags")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step of every run, in s")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner["name"])
     folder.mkdir(parents=True, exist_ok=True)
 
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner)
+    header_path = Path(os.environ.get("SIGNOFF_HEADER") or folder / "corner_header.spice")
+    if "SIGNOFF_HEADER" not in os.environ:
+        header_path.write_text(spice.header(corner))
+    header = header_path.read_text()
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise SystemExit("loop: SIGNOFF_NETLIST is not set; run this bench through signoff")
@@ -363,17 +346,15 @@ def main():
     if status != 0:
         raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
 
-    # Choose the codes from the blocks at this corner
+    # Fit the model's blocks at this corner, then choose the codes from it
     deck = Deck(corner, header, netlist, folder, behavioural, arguments.step)
     bench = Bench(deck, folder)
-    codes, found = bench.choose(arguments.ki_start, arguments.loop_gain)
-    print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, Kv/f {found['kvf_per_v']:.3f} per V", flush=True)
-    figures = {"kvf_per_v": found["kvf_per_v"], "fine_lsb_pct": found["fine_lsb_pct"], "band": codes["band"],
-               "fine_target": codes["fine"], "icp_code": codes["icp"]}
-
-    # Measure the ring once more at the interpolated code, so the preset offset is the one intended
-    codes = bench.refine(codes, found["slope"])
-    figures["fine_target"] = codes["fine"]
+    print("loop: fitting the model's blocks", flush=True)
+    parameters = fit.fit(header_path, netlist, folder / "model", corner, step=arguments.step)
+    codes, found = bench.choose(parameters, arguments.ki_start, arguments.loop_gain)
+    print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, G {found['loop_gain']:.3f}", flush=True)
+    figures = {"kvf_per_v": found["kvf_per_v"], "loop_gain": found["loop_gain"], "fine_lsb_pct": found["fine_lsb_pct"],
+               "band": codes["band"], "fine_target": codes["fine"], "fine_model": found["fine_model"], "icp_code": codes["icp"]}
 
     if arguments.sign:
         # Step the reference in lock: div lags by 20 ps from cycle 3, then leads by 20 ps from cycle 13
@@ -385,9 +366,13 @@ def main():
     else:
         # Start with the fine code off its target, so the integral path must act
         offset = arguments.offset
-        table = bench.closed(codes, "closed", arguments.stop, offset=offset)
+        table = bench.closed(codes, "closed", arguments.stop, start_error=arguments.start_error, offset=offset)
         loop_figures, rows = analyse(table, corner["vdd"], arguments.stop)
         figures |= loop_figures | {"fine_preset": codes["fine"] + offset}
+
+        # Run the model from the same start and compare the phase-step responses
+        start = {"ratio": RATIO, "band": codes["band"], "icp": codes["icp"], "fine_offset": offset, "ki_start": arguments.ki_start}
+        figures["model_error_pct"] = compare.agreement_pct(parameters, start, rows[:, 1])
 
     np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="time_s,phase_error_s,vctl_v,fine_code,early", comments="")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -177,19 +177,3 @@ def read_table(path, wanted):
             raise MeasureError(f"{path} has no column {name}")
         found[name] = rows[:, names.index(name.lower())]
     return found
-
-
-def pump_code(up, down, target_hz, loop_gain, resistor, unit, most=63):
-    """Pump code that sets G = Icp R Kv/f, from two forced points (frequency, vctl): up, then down.
-
-    Forcing the pump up lowers vctl and speeds the ring. Points in the other order, or with no gain,
-    mean a sign error in the chain, and raise. Returns (code, Kv/f in 1/V).
-    """
-    (fast, fast_vctl), (slow, slow_vctl) = up, down
-    if not all(map(math.isfinite, (fast, fast_vctl, slow, slow_vctl))) or min(fast, slow) <= 0:
-        raise MeasureError("a forced point holds no finite frequency")
-    if not (fast > slow and fast_vctl < slow_vctl):
-        raise MeasureError("forcing the pump up did not lower vctl and speed the ring")
-    gain = (fast - slow) / (slow_vctl - fast_vctl) / target_hz
-    code = round(loop_gain / (resistor * gain) / unit)
-    return min(most, max(1, code)), gain

@@ -194,33 +194,6 @@ def test_garbled_or_missing_tables_raise():
         measure.read_table(CASES / "wrdata_clock.txt", ["time", "v(ref)"])
 
 
-# Pump code from two forced points
-
-def test_pump_code_of_a_known_gain():
-    # Kv/f of 1 per V: 80 mV of vctl moves 5 GHz by 0.4 GHz, so G = 0.21 needs 21 uA through 10 kOhm.
-    code, gain = measure.pump_code((5.2e9, 0.31), (4.8e9, 0.39), 5e9, 0.21, 10e3, 1e-6)
-    assert gain == pytest.approx(1.0)
-    assert code == 21
-    code, gain = measure.pump_code((5.1e9, 0.31), (4.9e9, 0.39), 5e9, 0.21, 10e3, 1e-6)
-    assert gain == pytest.approx(0.5) and code == 42
-
-
-def test_pump_code_refuses_points_in_the_wrong_order():
-    with pytest.raises(measure.MeasureError):
-        measure.pump_code((4.8e9, 0.39), (5.2e9, 0.31), 5e9, 0.21, 10e3, 1e-6)
-    with pytest.raises(measure.MeasureError):
-        measure.pump_code((5.2e9, 0.39), (4.8e9, 0.31), 5e9, 0.21, 10e3, 1e-6)
-    with pytest.raises(measure.MeasureError):
-        measure.pump_code((5.0e9, 0.31), (5.0e9, 0.39), 5e9, 0.21, 10e3, 1e-6)
-
-
-def test_pump_code_is_clipped_and_needs_numbers():
-    code, _ = measure.pump_code((5.01e9, 0.31), (4.99e9, 0.39), 5e9, 0.21, 10e3, 1e-6)
-    assert code == 63
-    with pytest.raises(measure.MeasureError):
-        measure.pump_code((math.nan, 0.31), (4.8e9, 0.39), 5e9, 0.21, 10e3, 1e-6)
-
-
 # Sign run: step change and trend
 
 def test_step_change_of_a_known_step_in_both_directions():
