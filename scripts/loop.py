@@ -21,16 +21,17 @@ REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 20
 TARGET_HZ = RATIO * REFERENCE_HZ
-# Proportional gain per reference cycle, near the 10 MHz bandwidth; at 0.21 the bang-bang swings outlast the run
-LOOP_GAIN = 0.23
+# Proportional gain per reference cycle, inside the trim's window of 0.16 to 0.27. Nearer its top the
+# proportional path damps the bang-bang swings, which fit the lock test's 40 cycles within 10 ps
+LOOP_GAIN = 0.26
 # The vectors that the bench saves and reads
 SAVED = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))]
-# Acquisition gain as a right shift of 8 LSB: 0.5 LSB for a start from preset codes, where 8 LSB is for a cold start.
+# Acquisition gain as a right shift of 8 LSB: 0.25 LSB for a start from preset codes, where 8 LSB is for a cold start.
 # Every halving costs a swing of about 2 (1/G + 1) cycles whatever the gain, so a start near lock starts low.
-KI_START = 4
-# Preset fine code against its target. Left to the proportional path alone, 6 LSB (0.15%) would hold
-# the phase error near 27 ps, so a lock within 15 ps of zero shows that the integral path acted.
-FINE_OFFSET = -6
+KI_START = 5
+# Preset fine code against its target. Left to the proportional path alone, 5 LSB (about 0.12%) would hold
+# the phase error near 18 ps at G = 0.26, so a lock within 15 ps of zero shows that the integral path acted.
+FINE_OFFSET = -5
 # Run length: the settling, then the lock test's 40 cycles. Each 4 ns costs about 25 s of CPU at the step below
 STOP = 236e-9
 # Phase error at the first reference edge, div lagging
