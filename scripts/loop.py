@@ -37,7 +37,7 @@ STOP = 236e-9
 # Phase error at the first reference edge, div lagging
 START_ERROR = 100e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
-STEP = 3.5e-12
+STEP = 4e-12
 
 
 def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
@@ -101,15 +101,14 @@ class Deck:
         path.write_text("* Development models chosen for this run\n" + "".join(body) + "\n".join(models) + "\n")
         return path
 
-    def text(self, codes, stop, reference=(), logic=True, force=None, pfd=True, save=()):
+    def text(self, codes, stop, reference=(), logic=True, pfd=True, save=()):
         """One run. codes: band, fine, icp, n. reference: the rising edges of the reference source, or none.
 
         The PFD is enabled 1.5 ns before the first reference edge, so that divided edges alone never set it.
         """
         vdd = self.vdd
         m_value, a_value = codes["n"] >> 2, codes["n"] & 3
-        controls = {"en": 1, "osc_en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
-                    "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
+        controls = {"en": 1, "osc_en": 1, "pfd_en": int(pfd), "cp_en": 1, "force_up": 0, "force_dn": 0, "oe": 1}
         band_width = sum(1 for port in core_ports() if re.fullmatch(r"band\d+", port))
         controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", band_width, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
         # A 10 GOhm shunt on every node lets the operating point converge with the divider's dynamic nodes.
@@ -209,35 +208,19 @@ class Bench:
         (self.folder / "wave.txt").rename(self.folder / f"{name}.txt")
         return table
 
-    def free_run(self, name, codes, force=None):
-        """Output frequency and mean vctl over the last 1.5 ns of an open-loop run.
-
-        The core starts at its operating point, so a code needs 3 ns. A forced pump moves vctl with the
-        loop filter's 1.5 ns time constant, so a forced run lasts 5 ns.
-        """
-        stop = 5e-9 if force else 3e-9
-        table = self.simulate(name, self.deck.text(codes, stop, (), logic=False, force=force, pfd=False))
-        edges = measure.crossings(table["time"], table["v(clk_out)"], self.deck.vdd / 2)
-        late = edges[edges > stop - 1.5e-9]
-        window = table["time"] > stop - 1.5e-9
-        return measure.frequency(late), float(np.mean(table["v(vctl)"][window]))
-
     def choose(self, parameters, ki_start, loop_gain):
-        """Codes for the target from the model's fit at this corner, with the fine code corrected by one
-        open-loop run of the whole core, whose ring sees the clock buffer and the divider as its load.
+        """Codes for the target from the model's fit at this corner.
+
+        The fit measures the ring late in long runs. A check of the whole core within its first 3 ns read
+        the ring 0.26% slow at ss, 12 LSB of fine code, while the ring was still settling after its start.
         """
         band, fine = blocks.target_codes(parameters, RATIO)
         icp = blocks.pump_code_for(parameters, band, loop_gain)
         codes = {"band": band, "fine": round(fine), "icp": icp, "n": RATIO, "ki_start": ki_start}
-        share = blocks.fine_step_share(parameters, band, codes["fine"])
-        frequency, _ = self.free_run("fine_check", codes)
-        corrected = round(codes["fine"] + (TARGET_HZ / frequency - 1) / share)
-        print(f"loop: band {band}, fine {codes['fine']} runs at {frequency / 1e9:.5f} GHz, corrected to {corrected}", flush=True)
-        if not 32 <= corrected <= 991:
-            raise SystemExit(f"loop: band {band} holds {TARGET_HZ / 1e9} GHz only at fine code {corrected}, without margin")
-        codes["fine"] = corrected
+        if not 32 <= codes["fine"] <= 991:
+            raise SystemExit(f"loop: band {band} holds {TARGET_HZ / 1e9} GHz only at fine code {codes['fine']}, without margin")
         found = {"kvf_per_v": blocks.kvf(parameters, band), "loop_gain": blocks.loop_gain(parameters, icp, band),
-                 "fine_lsb_pct": share * 100, "fine_model": fine}
+                 "fine_lsb_pct": blocks.fine_step_share(parameters, band, codes["fine"]) * 100}
         return codes, found
 
     def phase_probe(self, codes, name):
@@ -355,7 +338,7 @@ def main():
     codes, found = bench.choose(parameters, arguments.ki_start, arguments.loop_gain)
     print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, G {found['loop_gain']:.3f}", flush=True)
     figures = {"kvf_per_v": found["kvf_per_v"], "loop_gain": found["loop_gain"], "fine_lsb_pct": found["fine_lsb_pct"],
-               "band": codes["band"], "fine_target": codes["fine"], "fine_model": found["fine_model"], "icp_code": codes["icp"]}
+               "band": codes["band"], "fine_target": codes["fine"], "icp_code": codes["icp"]}
 
     if arguments.sign:
         # Step the reference in lock: div lags by 20 ps from cycle 3, then leads by 20 ps from cycle 13
