@@ -36,6 +36,8 @@ FINE_OFFSET = -5
 STOP = 236e-9
 # Phase error at the first reference edge, div lagging
 START_ERROR = 100e-12
+# The ring's enable rises between 50 and 70.3 ps of every run
+OSCILLATOR_START = 60e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
 STEP = 4e-12
 
@@ -224,29 +226,46 @@ class Bench:
         return codes, found
 
     def phase_probe(self, codes, name):
-        """Divided edges of the free-running ring, and the reference path's delay, with the PFD held off."""
+        """The free-running core at the preset codes with the PFD held off: its first divided edge after 6 ns,
+        the reference path's delay, and the ring's frequency from 3 to 10 ns.
+
+        The ring settles within 3 ns of its start. Before that it ran up to 0.36% slow at ss.
+        """
         probe_at = 3e-9
         table = self.simulate(f"{name}_phase", self.deck.text(codes, 10e-9, [probe_at], logic=False, pfd=False))
-        reference = measure.crossings(table["time"], table["v(ref)"], self.deck.vdd / 2)
-        divided = measure.crossings(table["time"], table["v(div)"], self.deck.vdd / 2)
+        level = self.deck.vdd / 2
+        reference = measure.crossings(table["time"], table["v(ref)"], level)
+        divided = measure.crossings(table["time"], table["v(div)"], level)
+        output = measure.crossings(table["time"], table["v(clk_out)"], level)
         later = divided[divided > 6e-9]
         if reference.size < 1 or later.size < 1:
             raise SystemExit("loop: the phase probe found no reference edge or no divided edge after 6 ns")
-        return later[0], reference[0] - probe_at
+        return later[0], reference[0] - probe_at, measure.frequency(output[output > probe_at])
 
-    def closed(self, codes, name, stop, start_error=100e-12, offset=0, steps=()):
+    def closed(self, codes, share, name, stop, start_error=100e-12, offset=0, steps=()):
         """Run the loop from preset codes, vctl at vcm and a phase error of start_error (div lagging).
 
-        steps: (cycle, shift) pairs that move every reference edge from that cycle on by shift.
+        The probe's frequency corrects the target code first, because the fit's ring can miss the whole
+        core's by several LSB (8 at ss with doubled wire), which would spoil a start near lock. The
+        divided edge is then moved by the change of frequency since the ring's start.
+        share: the fractional frequency step of one fine LSB. steps: (cycle, shift) pairs that move every
+        reference edge from that cycle on by shift. Returns (table, the target code as corrected).
         """
         preset = dict(codes, fine=codes["fine"] + offset)
-        divided, path = self.phase_probe(preset, name)
+        divided, path, frequency = self.phase_probe(preset, name)
+        target = round(preset["fine"] + (TARGET_HZ / frequency - 1) / share)
+        print(f"loop: fine {preset['fine']} runs at {frequency / 1e9:.5f} GHz, so the target is {target}", flush=True)
+        if not 32 <= target <= 991:
+            raise SystemExit(f"loop: band {codes['band']} holds {TARGET_HZ / 1e9} GHz only at fine code {target}, without margin")
+        moved = target + offset - preset["fine"]
+        preset["fine"] += moved
+        divided -= (divided - OSCILLATOR_START) * moved * share
         first = divided - start_error - path
         count = int((stop - first) / PERIOD) + 1
         edges = first + PERIOD * np.arange(count)
         for cycle, shift in steps:
             edges[cycle:] += shift
-        return self.simulate(name, self.deck.text(preset, stop, edges, logic=True))
+        return self.simulate(name, self.deck.text(preset, stop, edges, logic=True)), target
 
 
 def analyse(table, vdd, stop, window=40):
@@ -337,22 +356,23 @@ def main():
     parameters = fit.fit(header_path, netlist, folder / "model", corner, step=arguments.step)
     codes, found = bench.choose(parameters, arguments.ki_start, arguments.loop_gain)
     print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, G {found['loop_gain']:.3f}", flush=True)
+    share = found["fine_lsb_pct"] / 100
     figures = {"kvf_per_v": found["kvf_per_v"], "loop_gain": found["loop_gain"], "fine_lsb_pct": found["fine_lsb_pct"],
-               "band": codes["band"], "fine_target": codes["fine"], "icp_code": codes["icp"]}
+               "band": codes["band"], "fine_fit": codes["fine"], "icp_code": codes["icp"]}
 
     if arguments.sign:
         # Step the reference in lock: div lags by 20 ps from cycle 3, then leads by 20 ps from cycle 13
         first, second = 3, 13
         stop = 16e-9 + 26 * PERIOD
-        table = bench.closed(codes, "sign", stop, start_error=0, steps=[(first, -20e-12), (second, 40e-12)])
+        table, figures["fine_target"] = bench.closed(codes, share, "sign", stop, start_error=0, steps=[(first, -20e-12), (second, 40e-12)])
         _, rows = analyse(table, corner["vdd"], stop, window=10)
         figures |= sign_figures(rows, first, second)
     else:
         # Start with the fine code off its target, so the integral path must act
         offset = arguments.offset
-        table = bench.closed(codes, "closed", arguments.stop, start_error=arguments.start_error, offset=offset)
+        table, figures["fine_target"] = bench.closed(codes, share, "closed", arguments.stop, start_error=arguments.start_error, offset=offset)
         loop_figures, rows = analyse(table, corner["vdd"], arguments.stop)
-        figures |= loop_figures | {"fine_preset": codes["fine"] + offset}
+        figures |= loop_figures | {"fine_preset": figures["fine_target"] + offset}
 
         # Run the model from the same start and compare the phase-step responses
         start = {"ratio": RATIO, "band": codes["band"], "icp": codes["icp"], "fine_offset": offset, "ki_start": arguments.ki_start}
