@@ -1,7 +1,6 @@
 # Closed-loop bench on transistors
 
 import argparse
-import math
 import os
 import re
 import resource
@@ -12,26 +11,35 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from model import blocks, compare, fit  # noqa: E402
 
 ROOT = spice.ROOT
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 RATIO = 20
 TARGET_HZ = RATIO * REFERENCE_HZ
-# Proportional gain per reference cycle, near the 10 MHz bandwidth; at 0.21 the bang-bang swings outlast the run
-LOOP_GAIN = 0.23
-RESISTOR = 10e3
-PUMP_UNIT = 1e-6
+# Proportional gain per reference cycle, inside the trim's window of 0.16 to 0.27. Nearer its top the
+# proportional path damps the bang-bang swings, which fit the lock test's 40 cycles within 10 ps
+LOOP_GAIN = 0.26
 # The vectors that the bench saves and reads
 SAVED = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))]
-# Acquisition gain as a right shift of 8 LSB: 0.5 LSB for a start from preset codes, where 8 LSB is for a cold start.
+# Acquisition gain as a right shift of 8 LSB: 0.25 LSB for a start from preset codes, where 8 LSB is for a cold start.
 # Every halving costs a swing of about 2 (1/G + 1) cycles whatever the gain, so a start near lock starts low.
-KI_START = 4
-# Preset fine code against its target. Left to the proportional path alone, 12 LSB (0.3%) would hold
-# the phase error near 55 ps, so a lock within 15 ps of zero shows that the integral path acted.
-FINE_OFFSET = -12
+KI_START = 5
+# Preset fine code against its target. Left to the proportional path alone, 5 LSB (about 0.12%) would hold
+# the phase error near 18 ps at G = 0.26, so a lock within 15 ps of zero shows that the integral path acted.
+FINE_OFFSET = -5
+# Run length: the settling, then the lock test's 40 cycles. Each 4 ns costs about 25 s of CPU at the step below
+STOP = 236e-9
+# Phase error at the first reference edge, div lagging
+START_ERROR = 100e-12
+# The ring's enable rises between 50 and 70.3 ps of every run
+OSCILLATOR_START = 60e-12
+# Largest time step, s. The run sits at it almost everywhere, so it sets the cost
+STEP = 4e-12
 
 
 def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
@@ -51,6 +59,15 @@ def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
     return "pwl(" + " ".join(f"{time:.10e} {level:g}" for time, level in points) + ")"
 
 
+def core_ports():
+    """Port list of pll_core, from its .subckt line and continuations."""
+    text = (ROOT / "circuits" / "pll_core.sp").read_text()
+    found = re.search(r"(?mi)^\.subckt\s+pll_core\s+(.*(?:\n\+.*)*)", text)
+    if not found:
+        raise SystemExit("loop: circuits/pll_core.sp has no pll_core subcircuit")
+    return found[1].replace("\n+", " ").split()
+
+
 def bits(name, width, value):
     return [(f"{name}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
 
@@ -58,8 +75,9 @@ def bits(name, width, value):
 class Deck:
     """The whole PLL deck: pll_core, its reference, its logic and its loads."""
 
-    def __init__(self, corner, header, netlist, folder, behavioural=()):
+    def __init__(self, corner, header, netlist, folder, behavioural=(), step=STEP):
         self.corner, self.header, self.netlist, self.folder = corner, header, netlist, Path(folder)
+        self.step = step
         self.behavioural = set(behavioural)
         self.vdd = corner["vdd"]
 
@@ -85,16 +103,16 @@ class Deck:
         path.write_text("* Development models chosen for this run\n" + "".join(body) + "\n".join(models) + "\n")
         return path
 
-    def text(self, codes, stop, reference=(), logic=True, force=None, pfd=True, save=(), step="1p"):
+    def text(self, codes, stop, reference=(), logic=True, pfd=True, save=()):
         """One run. codes: band, fine, icp, n. reference: the rising edges of the reference source, or none.
 
         The PFD is enabled 1.5 ns before the first reference edge, so that divided edges alone never set it.
         """
         vdd = self.vdd
         m_value, a_value = codes["n"] >> 2, codes["n"] & 3
-        controls = {"en": 1, "osc_en": 1, "pfd_en": int(pfd and force is None), "cp_en": 1,
-                    "force_up": int(force == "up"), "force_dn": int(force == "dn"), "oe": 1}
-        controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", 4, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
+        controls = {"en": 1, "osc_en": 1, "pfd_en": int(pfd), "cp_en": 1, "force_up": 0, "force_dn": 0, "oe": 1}
+        band_width = sum(1 for port in core_ports() if re.fullmatch(r"band\d+", port))
+        controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", band_width, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
         # A 10 GOhm shunt on every node lets the operating point converge with the divider's dynamic nodes.
         # It leaks 70 pA at most, far below any current of the loop. KLU runs this deck 25% faster.
         lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap rshunt=1e10 klu"]
@@ -116,7 +134,7 @@ class Deck:
         lines += ["rref ref_source ref_a 200", "xref1 0 vio ref_a ref_b INVx1_ASAP7_75t_R", "xref2 0 vio ref_b ref INVx2_ASAP7_75t_R"]
 
         # Core
-        names = " ".join(["ref", *controls_order()])
+        names = " ".join("0" if port == "vss" else port for port in core_ports())
         lines.append(f"xpll {names} pll_core")
         lines.append("cload clk_out 0 30f")
 
@@ -126,7 +144,7 @@ class Deck:
         # runs side by side then exhaust the memory
         wanted = SAVED + list(save)
         lines.append(".save " + " ".join(wanted))
-        lines.append(f".tran {step} {stop:.6e} 0 {step}")
+        lines.append(f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}")
         lines.append(".control")
         lines.append("set wr_singlescale")
         lines.append("set wr_vecnames")
@@ -170,13 +188,6 @@ class Deck:
         return lines
 
 
-def controls_order():
-    order = ["en", "osc_en", "pfd_en", "cp_en", "force_up", "force_dn", *(f"icp{bit}" for bit in reversed(range(6))),
-             *(f"band{bit}" for bit in reversed(range(4))), *(f"fine{bit}" for bit in reversed(range(10))),
-             "m2", "m1", "m0", "a1", "a0", "oe", "early", "div", "clk_out", "vctl", "vdd", "0"]
-    return order
-
-
 def fine_code(table, level):
     code = np.zeros(len(table["time"]), dtype=int)
     for bit in range(10):
@@ -199,88 +210,62 @@ class Bench:
         (self.folder / "wave.txt").rename(self.folder / f"{name}.txt")
         return table
 
-    def free_run(self, name, codes, force=None):
-        """Output frequency and mean vctl over the last 1.5 ns of an open-loop run.
+    def choose(self, parameters, ki_start, loop_gain):
+        """Codes for the target from the model's fit at this corner.
 
-        The core starts at its operating point, so a code needs 3 ns. A forced pump moves vctl with the
-        loop filter's 1.5 ns time constant, so a forced run lasts 5 ns.
+        The fit measures the ring late in long runs. A check of the whole core within its first 3 ns read
+        the ring 0.26% slow at ss, 12 LSB of fine code, while the ring was still settling after its start.
         """
-        stop = 5e-9 if force else 3e-9
-        table = self.simulate(name, self.deck.text(codes, stop, (), logic=False, force=force, pfd=False))
-        edges = measure.crossings(table["time"], table["v(clk_out)"], self.deck.vdd / 2)
-        late = edges[edges > stop - 1.5e-9]
-        window = table["time"] > stop - 1.5e-9
-        return measure.frequency(late), float(np.mean(table["v(vctl)"][window]))
-
-    def choose(self, ki_start, loop_gain):
-        """Band and fine code for the target, and the pump code that sets the loop gain."""
-        codes = {"band": 8, "fine": 512, "icp": 4, "n": RATIO, "ki_start": ki_start}
-        low, high = 0, 15
-        tried = {}
-        while low <= high:
-            codes["band"] = (low + high) // 2
-            frequency, rest = self.free_run(f"band{codes['band']}", codes)
-            tried[codes["band"]] = frequency
-            print(f"loop: band {codes['band']} at fine 512 runs at {frequency / 1e9:.4f} GHz", flush=True)
-            if frequency < TARGET_HZ:
-                low = codes["band"] + 1
-            else:
-                high = codes["band"] - 1
-        band = min(tried, key=lambda key: abs(tried[key] - TARGET_HZ))
-        codes["band"] = band
-        codes["fine"] = 256
-        below, _ = self.free_run("fine256", codes)
-        codes["fine"] = 768
-        above, _ = self.free_run("fine768", codes)
-        slope = (above - below) / 512
-        if slope <= 0:
-            raise SystemExit(f"loop: the fine code does not raise the frequency in band {band} ({below:.4e} to {above:.4e} Hz)")
-        fine = round(256 + (TARGET_HZ - below) / slope)
-        if not 32 <= fine <= 991:
-            raise SystemExit(f"loop: no band holds {TARGET_HZ / 1e9} GHz with fine code margin (band {band} needs {fine})")
-        codes["fine"] = fine
-        up = self.free_run("force_up", codes, force="up")
-        down = self.free_run("force_dn", codes, force="dn")
-        rfactor = self.deck.corner["params"]["rfactor"]
-        icp, gain = measure.pump_code(up, down, TARGET_HZ, loop_gain, RESISTOR * rfactor, PUMP_UNIT)
-        codes["icp"] = icp
-        return codes, {"kvf_per_v": gain, "fine_lsb_pct": slope / TARGET_HZ * 100, "band": band, "fine_locked": fine, "slope": slope}
-
-    def refine(self, codes, slope):
-        """Measure the ring at the chosen fine code and correct the code for the residual error.
-
-        The fine bank is not linear between codes 256 and 768, so the interpolated code can miss by tens
-        of LSB, which would add to the preset offset or spoil a start in lock.
-        """
-        frequency, _ = self.free_run("fine_check", codes)
-        fine = round(codes["fine"] + (TARGET_HZ - frequency) / slope)
-        print(f"loop: fine {codes['fine']} runs at {frequency / 1e9:.5f} GHz, corrected to {fine}", flush=True)
-        return dict(codes, fine=min(1023, max(0, fine)))
+        band, fine = blocks.target_codes(parameters, RATIO)
+        icp = blocks.pump_code_for(parameters, band, loop_gain)
+        codes = {"band": band, "fine": round(fine), "icp": icp, "n": RATIO, "ki_start": ki_start}
+        if not 32 <= codes["fine"] <= 991:
+            raise SystemExit(f"loop: band {band} holds {TARGET_HZ / 1e9} GHz only at fine code {codes['fine']}, without margin")
+        found = {"kvf_per_v": blocks.kvf(parameters, band), "loop_gain": blocks.loop_gain(parameters, icp, band),
+                 "fine_lsb_pct": blocks.fine_step_share(parameters, band, codes["fine"]) * 100}
+        return codes, found
 
     def phase_probe(self, codes, name):
-        """Divided edges of the free-running ring, and the reference path's delay, with the PFD held off."""
+        """The free-running core at the preset codes with the PFD held off: its first divided edge after 6 ns,
+        the reference path's delay, and the ring's frequency from 3 to 10 ns.
+
+        The ring settles within 3 ns of its start. Before that it ran up to 0.36% slow at ss.
+        """
         probe_at = 3e-9
         table = self.simulate(f"{name}_phase", self.deck.text(codes, 10e-9, [probe_at], logic=False, pfd=False))
-        reference = measure.crossings(table["time"], table["v(ref)"], self.deck.vdd / 2)
-        divided = measure.crossings(table["time"], table["v(div)"], self.deck.vdd / 2)
+        level = self.deck.vdd / 2
+        reference = measure.crossings(table["time"], table["v(ref)"], level)
+        divided = measure.crossings(table["time"], table["v(div)"], level)
+        output = measure.crossings(table["time"], table["v(clk_out)"], level)
         later = divided[divided > 6e-9]
         if reference.size < 1 or later.size < 1:
             raise SystemExit("loop: the phase probe found no reference edge or no divided edge after 6 ns")
-        return later[0], reference[0] - probe_at
+        return later[0], reference[0] - probe_at, measure.frequency(output[output > probe_at])
 
-    def closed(self, codes, name, stop, start_error=100e-12, offset=0, steps=()):
+    def closed(self, codes, share, name, stop, start_error=100e-12, offset=0, steps=()):
         """Run the loop from preset codes, vctl at vcm and a phase error of start_error (div lagging).
 
-        steps: (cycle, shift) pairs that move every reference edge from that cycle on by shift.
+        The probe's frequency corrects the target code first, because the fit's ring can miss the whole
+        core's by several LSB (8 at ss with doubled wire), which would spoil a start near lock. The
+        divided edge is then moved by the change of frequency since the ring's start.
+        share: the fractional frequency step of one fine LSB. steps: (cycle, shift) pairs that move every
+        reference edge from that cycle on by shift. Returns (table, the target code as corrected).
         """
         preset = dict(codes, fine=codes["fine"] + offset)
-        divided, path = self.phase_probe(preset, name)
+        divided, path, frequency = self.phase_probe(preset, name)
+        target = round(preset["fine"] + (TARGET_HZ / frequency - 1) / share)
+        print(f"loop: fine {preset['fine']} runs at {frequency / 1e9:.5f} GHz, so the target is {target}", flush=True)
+        if not 32 <= target <= 991:
+            raise SystemExit(f"loop: band {codes['band']} holds {TARGET_HZ / 1e9} GHz only at fine code {target}, without margin")
+        moved = target + offset - preset["fine"]
+        preset["fine"] += moved
+        divided -= (divided - OSCILLATOR_START) * moved * share
         first = divided - start_error - path
         count = int((stop - first) / PERIOD) + 1
         edges = first + PERIOD * np.arange(count)
         for cycle, shift in steps:
             edges[cycle:] += shift
-        return self.simulate(name, self.deck.text(preset, stop, edges, logic=True))
+        return self.simulate(name, self.deck.text(preset, stop, edges, logic=True)), target
 
 
 def analyse(table, vdd, stop, window=40):
@@ -335,18 +320,23 @@ def main():
     parser = argparse.ArgumentParser(description="Closed-loop PLL run on transistors")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
     parser.add_argument("--behavioural", default="", help="blocks to replace by development models, comma-separated")
-    parser.add_argument("--stop", type=float, default=300e-9)
+    parser.add_argument("--stop", type=float, default=STOP)
     parser.add_argument("--sign", action="store_true", help="start in lock and step the reference by +20 ps and -20 ps")
     parser.add_argument("--ki-start", type=int, default=KI_START, help="acquisition gain as a right shift of 8 LSB")
     parser.add_argument("--loop-gain", type=float, default=LOOP_GAIN, help="proportional gain per reference cycle")
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
+    parser.add_argument("--start-error", type=float, default=START_ERROR, help="phase error at the first edge, s, positive when div lags")
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step of every run, in s")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner["name"])
     folder.mkdir(parents=True, exist_ok=True)
 
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner)
+    header_path = Path(os.environ.get("SIGNOFF_HEADER") or folder / "corner_header.spice")
+    if "SIGNOFF_HEADER" not in os.environ:
+        header_path.write_text(spice.header(corner))
+    header = header_path.read_text()
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
         raise SystemExit("loop: SIGNOFF_NETLIST is not set; run this bench through signoff")
@@ -359,31 +349,34 @@ def main():
     if status != 0:
         raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
 
-    # Choose the codes from the blocks at this corner
-    deck = Deck(corner, header, netlist, folder, behavioural)
+    # Fit the model's blocks at this corner, then choose the codes from it
+    deck = Deck(corner, header, netlist, folder, behavioural, arguments.step)
     bench = Bench(deck, folder)
-    codes, found = bench.choose(arguments.ki_start, arguments.loop_gain)
-    print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, Kv/f {found['kvf_per_v']:.3f} per V", flush=True)
-    figures = {"kvf_per_v": found["kvf_per_v"], "fine_lsb_pct": found["fine_lsb_pct"], "band": codes["band"],
-               "fine_target": codes["fine"], "icp_code": codes["icp"]}
-
-    # Measure the ring once more at the interpolated code, so the preset offset is the one intended
-    codes = bench.refine(codes, found["slope"])
-    figures["fine_target"] = codes["fine"]
+    print("loop: fitting the model's blocks", flush=True)
+    parameters = fit.fit(header_path, netlist, folder / "model", corner, step=arguments.step)
+    codes, found = bench.choose(parameters, arguments.ki_start, arguments.loop_gain)
+    print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, G {found['loop_gain']:.3f}", flush=True)
+    share = found["fine_lsb_pct"] / 100
+    figures = {"kvf_per_v": found["kvf_per_v"], "loop_gain": found["loop_gain"], "fine_lsb_pct": found["fine_lsb_pct"],
+               "band": codes["band"], "fine_fit": codes["fine"], "icp_code": codes["icp"]}
 
     if arguments.sign:
         # Step the reference in lock: div lags by 20 ps from cycle 3, then leads by 20 ps from cycle 13
         first, second = 3, 13
         stop = 16e-9 + 26 * PERIOD
-        table = bench.closed(codes, "sign", stop, start_error=0, steps=[(first, -20e-12), (second, 40e-12)])
+        table, figures["fine_target"] = bench.closed(codes, share, "sign", stop, start_error=0, steps=[(first, -20e-12), (second, 40e-12)])
         _, rows = analyse(table, corner["vdd"], stop, window=10)
         figures |= sign_figures(rows, first, second)
     else:
         # Start with the fine code off its target, so the integral path must act
         offset = arguments.offset
-        table = bench.closed(codes, "closed", arguments.stop, offset=offset)
+        table, figures["fine_target"] = bench.closed(codes, share, "closed", arguments.stop, start_error=arguments.start_error, offset=offset)
         loop_figures, rows = analyse(table, corner["vdd"], arguments.stop)
-        figures |= loop_figures | {"fine_preset": codes["fine"] + offset}
+        figures |= loop_figures | {"fine_preset": figures["fine_target"] + offset}
+
+        # Run the model from the same start and compare the phase-step responses
+        start = {"ratio": RATIO, "band": codes["band"], "icp": codes["icp"], "fine_offset": offset, "ki_start": arguments.ki_start}
+        figures["model_error_pct"] = compare.agreement_pct(parameters, start, rows[:, 1])
 
     np.savetxt(folder / "cycles.csv", rows, delimiter=",", header="time_s,phase_error_s,vctl_v,fine_code,early", comments="")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
