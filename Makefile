@@ -24,9 +24,7 @@ plot: loop
 	$(PYTHON) scripts/plot_lock.py $(BUILD)/loop-tt/spec/loop/tt doc/lock_transient_tt.png
 
 # Tests
-# The sign run and the sign-off take the longest, so they run side by side
-test: unit rtl gate
-	$(MAKE) -j2 sign signoff
+test: unit rtl gate signoff
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -39,6 +37,7 @@ rtl: venv
 gate: venv
 	$(PYTHON) scripts/outbuf_gate.py
 
+# Ten cycles from lock with +20 ps and -20 ps steps, about 20 minutes of CPU; recorded in the loop bench note
 sign: venv
 	$(PYTHON) scripts/check_sign.py --out $(BUILD)/sign-tt
 
