@@ -40,6 +40,10 @@ START_ERROR = 100e-12
 OSCILLATOR_START = 60e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
 STEP = 4e-12
+# Trapezoidal integration blended towards backward Euler (0.5 is pure trapezoidal). At the 4 ps step the
+# kit inverters that drive ref and div ring from point to point by a few mV, and at ff a PFD reset on
+# top of that ringing aborted the run ("Timestep too small"); 0.4 damps the ringing
+XMU = 0.4
 
 
 def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
@@ -75,9 +79,9 @@ def bits(name, width, value):
 class Deck:
     """The whole PLL deck: pll_core, its reference, its logic and its loads."""
 
-    def __init__(self, corner, header, netlist, folder, behavioural=(), step=STEP):
+    def __init__(self, corner, header, netlist, folder, behavioural=(), step=STEP, xmu=XMU):
         self.corner, self.header, self.netlist, self.folder = corner, header, netlist, Path(folder)
-        self.step = step
+        self.step, self.xmu = step, xmu
         self.behavioural = set(behavioural)
         self.vdd = corner["vdd"]
 
@@ -115,7 +119,7 @@ class Deck:
         controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", band_width, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
         # A 10 GOhm shunt on every node lets the operating point converge with the divider's dynamic nodes.
         # It leaks 70 pA at most, far below any current of the loop. KLU runs this deck 25% faster.
-        lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap rshunt=1e10 klu"]
+        lines = [f"* PLL loop at {self.corner['name']}", self.models(), f".options method=trap xmu={self.xmu:g} rshunt=1e10 klu"]
 
         # Supply and static controls
         lines.append(f"vdd vdd 0 {vdd}")
@@ -327,6 +331,7 @@ def main():
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
     parser.add_argument("--start-error", type=float, default=START_ERROR, help="phase error at the first edge, s, positive when div lags")
     parser.add_argument("--step", type=float, default=STEP, help="largest time step of every run, in s")
+    parser.add_argument("--xmu", type=float, default=XMU, help="trapezoidal blend of the loop runs, 0.5 for pure trapezoidal")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
@@ -350,7 +355,7 @@ def main():
         raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
 
     # Fit the model's blocks at this corner, then choose the codes from it
-    deck = Deck(corner, header, netlist, folder, behavioural, arguments.step)
+    deck = Deck(corner, header, netlist, folder, behavioural, arguments.step, arguments.xmu)
     bench = Bench(deck, folder)
     print("loop: fitting the model's blocks", flush=True)
     parameters = fit.fit(header_path, netlist, folder / "model", corner, step=arguments.step)
