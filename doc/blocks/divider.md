@@ -29,7 +29,9 @@ The swallow counter runs on the rising edge of the prescaler output. The prescal
 
 The program counter is a three-flop Johnson counter (q1 q2 q3) that steps through 100, 110, 111, 011 and 001. State 001 is the terminal count. At the next edge the counter enters 100 for M = 5, 110 for M = 4 or 111 for M = 3, so a divided cycle lasts exactly M prescaler cycles. The swallow counter (s1 s0) is loaded with A on the same edge and then counts down to zero and stays there. mc is high while s is not zero, so the first A prescaler cycles divide by 5 and one divided cycle is 5A + 4(M − A) = 4M + A input cycles.
 
-M and A are read only in the terminal state, on the same edge, so a new N takes effect at the start of the next divided cycle and never shortens the cycle in progress. The ratio inputs must be stable around the prescaler rising edge that ends the terminal state, because a change that reaches the flops on that edge can be taken in part. That edge is one flop delay ahead of the rising edge of div, so inputs that the logic changes on the reference edge in lock arrive well after it. The width of this window was not measured.
+M and A are read only in the terminal state, on the same edge, so a new N takes effect at the start of the next divided cycle and never shortens the cycle in progress. The counter has no register of its own for the ratio. Each bit goes from its input buffer into the next-state logic of its flop (m2 and m0 into q2, m1 into q3, a1 into s1, a0 into s0) and is taken as it stands at the prescaler rising edge that ends the terminal state, called the terminal edge below. If the M bits and the A bits reach the counter on different sides of that edge, one divided cycle runs with old M and new A or with new M and old A. Between 15 and 16 that cycle is 12 (M = 3, A = 0) or 19 (M = 4, A = 3).
+
+Every ratio bit must therefore settle before the terminal edge that follows a change. The controller loads M and A on the falling edge of div (DR-18), which leaves the low time of div, less the lead of the terminal edge, for the register delay and the skew of the wiring. The low time is at least 7.94 input cycles at every N (1.59 ns at 5 GHz), and the terminal edge leads the rising edge of div by 30 ps at tt and 49 ps at ss with wire = 2. A bit that reaches its flop on the terminal edge itself can be taken in part, and the width of this window was not measured.
 
 div is q1 through a static inverter. q1 rises when the counter leaves the terminal state and stays high for the first prescaler cycle (M = 3), two cycles (M = 4) or three cycles (M = 5). The high time is therefore 33% to 60% of the period, as listed below. A duty cycle closer to one half at M = 3 would need a flop on the other edge of the prescaler output and was left out to save devices.
 
@@ -67,11 +69,33 @@ The table comes from divider_ratio.sp at tt (0.70 V, 25 °C, wire = 1) with a 5 
 | Prescaler supply current at 5 GHz | 10.9 µA dividing by 4, 12.9 µA by 5 | prescaler_fmax.sp, ss, wire = 2 |
 | Divider supply current at 5 GHz | 13.1 to 15.9 µA (11 µW at most) | divider_ratio.sp, tt, wire = 1 |
 | N = 15 to 16 and 16 to 15 | every divided cycle 15 or 16, none shorter | divider_switch.sp, tt, wire = 1 |
+| N = 15 to 16 and 16 to 15, M and A 100 or 500 ps apart, 50 ps after the falling edge of div | every divided cycle 15 or 16 | divider_skew.sp, tt, wire = 1, and ss, wire = 2 |
+| The same, centred on the terminal edge | one cycle of 12 or 19 at each change | divider_skew.sp, tt, wire = 1, and ss, wire = 2 |
 | Devices | prescaler 37, swallow 99, divider 136 | netlists |
 
 The frequency sweep steps the clock through 3, 5, 5.5, 6 GHz and then every 1 GHz up to 16 GHz, and a frequency counts as working when both moduli divide within 0.5% of 4 and 5 over five output cycles, after 20 clock cycles of settling.
 
 The change bench starts at N = 15, changes to 16 at 8 ns and back to 15 at 17 ns, and moves both changes by 0 to 2.75 ns in six steps of 550 ps, which covers one divided cycle. All five ratio inputs move at each change. The cycles measured from 3 ns on were 15 16 16 16 15 15 with no shift and 15 15 16 16 16 15 with each of the other five shifts.
+
+The skew bench (divider_skew.sp) moves the M bits and the A bits apart. It changes N from 15 to 16 and back twice, with the A bits first in the first pair of changes and the M bits first in the second. The later group follows the earlier one by 100 ps, or by 500 ps, which is half a prescaler cycle at divide by 5. Each change is placed either 50 ps after the falling edge of div, where the registers clocked by that edge place it, or with its two groups centred on the terminal edge, which is the worst case. A short run at N = 15 first finds the edges of div and the terminal edge, and the changes are placed from these and from the expected cycle lengths. The bench prints nine divided cycles from the cycle of the first change on, the bits at each terminal edge that ends a change's cycle, and bad_cycles, the number of cycles over all four runs that are neither 15 nor 16. It was run on the circuits of commit 6bb9fc1 with a time step of at most 1 ps (0.5 ps in the other divider benches).
+
+| Placement | Skew | Cycles at tt, wire = 1 | Cycles at ss, wire = 2 |
+|---|---|---|---|
+| 50 ps after the falling edge of div | 100 ps | 15 16 16 15 15 16 16 15 15 | 15 16 16 15 15 16 16 15 15 |
+| 50 ps after the falling edge of div | 500 ps | 15 16 16 15 15 16 16 15 15 | 15 16 16 15 15 16 16 15 15 |
+| Centred on the terminal edge | 100 ps | 15 12 16 19 15 19 16 12 15 | 15 12 16 19 15 19 16 12 15 |
+| Centred on the terminal edge | 500 ps | 15 12 16 19 15 19 16 12 15 | 15 12 16 19 15 19 16 12 15 |
+
+The four changes act on the second, fourth, sixth and eighth cycles. After the falling edge of div every cycle is 15 or 16 with either order and either skew. Centred on the terminal edge, each change gives one cycle of the mixed ratio and the new N in the cycle after it, and bad_cycles is 8 at both corners, all from these two runs. The bits at the terminal edge and the counter state 100 ps after the following rising edge of div show that the counter took the earlier group and not the later one. q3 enters as m1 (1 for M = 3, 0 for M = 4), and s1 s0 is loaded with A. The readings were the same at both corners and both skews.
+
+| Change | First group | m1, a0 at the terminal edge | q3, s1 s0 after it | Cycle |
+|---|---|---|---|---|
+| 15 to 16 | A | 1, 0 | 1, 00 | 12 (M = 3, A = 0) |
+| 16 to 15 | A | 0, 1 | 0, 11 | 19 (M = 4, A = 3) |
+| 15 to 16 | M | 0, 1 | 0, 11 | 19 (M = 4, A = 3) |
+| 16 to 15 | M | 1, 0 | 1, 00 | 12 (M = 3, A = 0) |
+
+The mixed cycle is the counter working as designed on inputs that break the rule above, so the fix lies in the timing of the inputs and not in the counter. With the registers on the falling edge of div, a skew of half a prescaler cycle still leaves about 1 ns before the terminal edge at N = 16.
 
 | Deck | Corner | CPU time |
 |---|---|---|
@@ -79,15 +103,18 @@ The change bench starts at N = 15, changes to 16 at 8 ns and back to 15 at 17 ns
 | prescaler_fmax.sp | ss, wire = 2 | 299 s |
 | divider_ratio.sp | tt, wire = 1 | 1198 s |
 | divider_switch.sp | tt, wire = 1 | 759 s |
+| divider_skew.sp | tt, wire = 1 | 583 s |
+| divider_skew.sp | ss, wire = 2 | 586 s |
 
 These CPU times were taken while other ngspice runs shared the machine.
 
 ## What was not run
 
-The divider benches (ratio, high time and the change of N) were run at tt with wire = 1 only. The ff corner, tt with wire = 2, ss for the swallow counter and the crossings were not run. The swallow counter holds its state on dynamic nodes for up to one prescaler half-cycle (about 1 ns with N = 12), and its hold at ss and 125 °C at the lowest clock of 3 GHz has not been checked. Mismatch was not run. The sampling window of m2 to a0 around the terminal edge was not measured.
+The ratio, high time and change benches were run at tt with wire = 1 only. The skew bench was run at tt with wire = 1 and at ss (0.665 V, 125 °C) with wire = 2. The ff corner and tt with wire = 2 were not run for any divider bench, and the crossings were not run. The skew bench changes N only between 15 and 16, moves the three M bits as one group and the two A bits as one group, and places each change at two points only. Skew within the M bits or within the A bits, other pairs of N and a sweep of the change across the low time of div were not run. The sampling window of m2 to a0 around the terminal edge was not measured. The swallow counter holds its state on dynamic nodes for up to one prescaler half-cycle (about 1 ns with N = 12), and its hold at ss and 125 °C at the lowest clock of 3 GHz has not been checked. Mismatch was not run.
 
 ## Design failures
 
 - The first prescaler bench stopped at the operating point with NaN on every node (timestep too small). The flop ring has no DC solution, and nodes that only off devices touch float. The fix is the `.ic` line in each subcircuit and `uic` in the benches.
 - The first frequency sweep read 3.6 to 3.8 instead of 4 at every frequency and gave a highest working frequency of 0. It counted output edges from the start from zero, where the first edges are not yet periodic. The sweep now waits 20 clock cycles before it measures.
 - The first run of the change bench printed no cycle counts, because the ngspice control language has no round(). It now uses floor(x + 0.5).
+- The first run of the skew bench set none of its change times, because the ngspice control language does not expand `$&` on an indexed vector. Each time now passes through a scalar before it is given to alterparam.
