@@ -102,8 +102,10 @@ def deck(dco_ports, band, fine, vcm, vdd, kicks, charge, step, stop):
     """One transient of the DCO at fixed codes, loaded as in the loop, with triangular charge kicks."""
     bits = fit.band_bits(dco_ports)
     width = kick_width(step)
+    # A 10 GOhm shunt on every node, because the operating point failed at ff with doubled wire (the
+    # varactors' inner nodes float); it leaks 70 pA at most
     lines = ["Ring kicks for the impulse sensitivity", ".include header.spice", ".include cells.spice",
-             ".options method=trap", "Vsup vdd 0 {vdd}", "Vdco vdd_dco 0 {vdd}", "Vgnd vss 0 0",
+             ".options method=trap rshunt=1e10", "Vsup vdd 0 {vdd}", "Vdco vdd_dco 0 {vdd}", "Vgnd vss 0 0",
              "Ven en_src vss pwl(0 0 20.3p 0 35.6p {vdd})", "Ren en_src en 1k"]
     for bit in range(bits):
         lines += [f"Vband{bit} band{bit}_src vss {vdd * (band >> bit & 1):.6g}", f"Rband{bit} band{bit}_src band{bit} 1k"]

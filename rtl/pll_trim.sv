@@ -5,14 +5,13 @@
 module pll_trim #(
     parameter logic [5:0] IcpCal     = 6'd6,
     // Target of the measured gain (up - down) / (up + down), scaled to the
-    // code, in units of 1/1024. The forced points sit about 60 mV either side
-    // of rest, where the 32-band ring's frequency is close to linear in vctl:
-    // with a target of 301 the model bench's trims chose pump codes 33 at tt
-    // and ff and 38 to 41 at ss, where G = 0.21 needs 23 and 26, so the
-    // measured gain reads about 0.98 times the loop's small-signal G at tt and
-    // ff and 0.92 at ss. 210 (0.205) therefore sets G near 0.21, the middle of
-    // the bandwidth window, at tt and ff, and near 0.22 at ss.
-    parameter int         GainTarget = 210
+    // code, in units of 1/1024. Over the forced points, about 60 mV either
+    // side of rest, the 32-band ring is close to linear in vctl, and the
+    // measured gain reads 0.98 times the loop's small-signal G at tt and ff
+    // and 0.92 at ss (model fits). 225 (0.22) sets G near 0.22 at tt and ff
+    // and 0.24 at ss. Lower targets leave relock at the edge of its 1 us,
+    // higher ones take the bandwidth at ss past 13 MHz.
+    parameter int         GainTarget = 225
 ) (
     input  logic        clk,
     input  logic        rst_n,

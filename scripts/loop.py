@@ -36,22 +36,18 @@ FINE_OFFSET = -5
 STOP = 236e-9
 # Phase error at the first reference edge, div lagging
 START_ERROR = 100e-12
-# The ring's enable rises between 50 and 70.3 ps of every run
+# The ring's enable rises between 50 and 70.3173 ps of every run
 OSCILLATOR_START = 60e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
 STEP = 4e-12
-# Trapezoidal integration blended towards backward Euler (0.5 is pure trapezoidal). At the 4 ps step the
-# kit inverters that drive ref and div ring from point to point by a few mV, and at ff a PFD reset on
-# top of that ringing aborted the run ("Timestep too small"); 0.4 damps the ringing
-XMU = 0.4
 
 
-def reference_wave(edges, stop, vdd, edge=20.3e-12, high=PERIOD / 2 + 0.41e-12):
+def reference_wave(edges, stop, vdd, edge=20.3173e-12, high=PERIOD / 2 + 0.4119e-12):
     """A PWL clock, high from each rising edge for about half a period, or a steady low.
 
     ngspice steps by exactly tmax from each breakpoint, and it aborts ("Timestep too small") where it
-    lands within rounding of the next one. So no two breakpoints may lie a whole number of picoseconds
-    apart, which the edge of 20.3 ps and the high time of 2000.41 ps ensure.
+    lands within rounding of the next one. So no two breakpoints may lie a whole number of steps apart,
+    which the edge of 20.3173 ps and the high time of 2000.4119 ps ensure.
     """
     if len(edges) == 0:
         return "0"
@@ -79,9 +75,9 @@ def bits(name, width, value):
 class Deck:
     """The whole PLL deck: pll_core, its reference, its logic and its loads."""
 
-    def __init__(self, corner, header, netlist, folder, behavioural=(), step=STEP, xmu=XMU):
+    def __init__(self, corner, header, netlist, folder, behavioural=(), step=STEP):
         self.corner, self.header, self.netlist, self.folder = corner, header, netlist, Path(folder)
-        self.step, self.xmu = step, xmu
+        self.step = step
         self.behavioural = set(behavioural)
         self.vdd = corner["vdd"]
 
@@ -119,17 +115,17 @@ class Deck:
         controls |= dict(bits("icp", 6, codes["icp"]) + bits("band", band_width, codes["band"]) + bits("m", 3, m_value) + bits("a", 2, a_value))
         # A 10 GOhm shunt on every node lets the operating point converge with the divider's dynamic nodes.
         # It leaks 70 pA at most, far below any current of the loop. KLU runs this deck 25% faster.
-        lines = [f"* PLL loop at {self.corner['name']}", self.models(), f".options method=trap xmu={self.xmu:g} rshunt=1e10 klu"]
+        lines = [f"* PLL loop at {self.corner['name']}", self.models(), ".options method=trap rshunt=1e10 klu"]
 
         # Supply and static controls
         lines.append(f"vdd vdd 0 {vdd}")
         lines.append(f"vio vio 0 {vdd}")
         for name, level in controls.items():
             if name == "osc_en":
-                lines.append(f"v_{name} {name} 0 pwl(0 0 50p 0 70.3p {vdd})")
+                lines.append(f"v_{name} {name} 0 pwl(0 0 50p 0 70.3173p {vdd})")
             elif name == "pfd_en" and level and len(reference):
-                start = reference[0] - 1.5e-9
-                lines.append(f"v_{name} {name} 0 pwl(0 0 {start:.10e} 0 {start + 20.3e-12:.10e} {vdd})")
+                start = reference[0] - 1.5013e-9
+                lines.append(f"v_{name} {name} 0 pwl(0 0 {start:.10e} 0 {start + 20.3173e-12:.10e} {vdd})")
             else:
                 lines.append(f"v_{name} {name} 0 {vdd * level}")
 
@@ -162,16 +158,17 @@ class Deck:
         vdd = self.vdd
         half = vdd / 2
         # A single threshold, because an unknown state between two thresholds reads as a second clock edge
-        # Every path's delays must also sum off whole picoseconds. The bridge into the logic fires on an
-        # analog time point, which lies a whole number of 1 ps steps after a breakpoint, so a sum such as
-        # 3.3 + 60.4 + 1.3 ps put the fine code's edges within rounding of a time point, and runs aborted.
-        lines = [f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=3.3p fall_delay=3.3p)",
-                 f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15.3p t_fall=15.3p)",
-                 ".model flip d_inverter(rise_delay=1.17p fall_delay=1.17p)"]
+        # Every delay has four decimals of a picosecond. The bridges fire on analog time points, which lie
+        # a whole number of steps after a breakpoint, and d_cosim asks for a one-step breakpoint at each
+        # output. Where sums of delays met a time point within rounding (3.3 + 60.4 + 1.3 ps at a 1 ps
+        # step, 15.3 - 3.3 ps at 4 ps), that breakpoint came 5e-24 s after it and the run aborted.
+        lines = [f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=3.3137p fall_delay=3.3137p)",
+                 f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15.3377p t_fall=15.3377p)",
+                 ".model flip d_inverter(rise_delay=1.1713p fall_delay=1.1713p)"]
         # Sampler decision back through a kit inverter
         lines += ["xearly 0 vio early early_b INVx1_ASAP7_75t_R", "cearly early_b 0 0.15f"]
         run_level = vdd if running else 0
-        lines += [f"vrun run 0 pwl(0 0 1n 0 1.0203n {run_level})"]
+        lines += [f"vrun run 0 pwl(0 0 1n 0 1.0203173n {run_level})"]
         fine_init = bits("init", 10, codes["fine"])
         gain = bits("kistart", 3, codes.get("ki_start", 0))
         for name, level in fine_init + gain:
@@ -184,7 +181,7 @@ class Deck:
         outputs = [f"q_fine{bit}" for bit in reversed(range(10))] + [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
         lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
         # Name the logic relative to the run folder, because ngspice lowercases the whole path
-        lines.append('.model integral d_cosim(simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4p)')
+        lines.append('.model integral d_cosim(simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4291p)')
         for bit in range(10):
             lines.append(f"aflip{bit} q_fine{bit} q_fine{bit}_b flip")
             lines.append(f"aout{bit} [q_fine{bit}_b] [fine{bit}_n] to_circuit")
@@ -331,7 +328,6 @@ def main():
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
     parser.add_argument("--start-error", type=float, default=START_ERROR, help="phase error at the first edge, s, positive when div lags")
     parser.add_argument("--step", type=float, default=STEP, help="largest time step of every run, in s")
-    parser.add_argument("--xmu", type=float, default=XMU, help="trapezoidal blend of the loop runs, 0.5 for pure trapezoidal")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
@@ -355,7 +351,7 @@ def main():
         raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
 
     # Fit the model's blocks at this corner, then choose the codes from it
-    deck = Deck(corner, header, netlist, folder, behavioural, arguments.step, arguments.xmu)
+    deck = Deck(corner, header, netlist, folder, behavioural, arguments.step)
     bench = Bench(deck, folder)
     print("loop: fitting the model's blocks", flush=True)
     parameters = fit.fit(header_path, netlist, folder / "model", corner, step=arguments.step)

@@ -277,11 +277,11 @@ module tb_pll_sequencer;
         return distance <= nearest + 1.0 / 64.0;
     endfunction
 
-    // The trim's code from its counts, with the constant of the RTL (6 x 210 / 1024)
+    // The trim's code from its counts, with the constant of the RTL (6 x 225 / 1024)
     function automatic int trim_code(input int up, input int down);
         real code;
         if (up <= down) return 63;
-        code = 1260.0 / 1024.0 * real'(up + down) / real'(up - down);
+        code = 1350.0 / 1024.0 * real'(up + down) / real'(up - down);
         code = $floor(code + 0.5);
         if (code > 63.0) return 63;
         if (code < 1.0) return 1;

@@ -1,6 +1,5 @@
 # Bring-up script: report lines and whole sessions
 
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -36,14 +35,12 @@ def test_report_of_a_failed_calibration():
     assert "lock 0, lol 0, cal_done 0, cal_fail 1" in lines[1]
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_session_locks_at_16(tmp_path):
     done = run_script(16, "--out", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert "state locked, lock 1" in done.stdout and "ICP 22" in done.stdout and "DIVN 16" in done.stdout
+    assert "state locked, lock 1" in done.stdout and "ICP 24" in done.stdout and "DIVN 16" in done.stdout
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_refused_ratio_fails(tmp_path):
     done = run_script(25, "--out", tmp_path)
     assert done.returncode == 1 and "PSLVERR" in done.stderr

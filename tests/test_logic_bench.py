@@ -109,7 +109,6 @@ def test_band_step_without_overlap_fails():
 
 # Whole runs
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_short_cases_give_known_counts(tmp_path):
     done = run_script("--cases", CASES / "logic_cases_short.py", "--out", tmp_path)
     assert done.returncode == 0, done.stderr
@@ -123,7 +122,6 @@ def test_missing_icarus_fails(tmp_path):
     assert done.returncode != 0 and "iverilog is not installed" in done.stderr
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_compile_failure_fails(tmp_path):
     root = tmp_path / "project"
     for folder in ("rtl", "tb", "model"):

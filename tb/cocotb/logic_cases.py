@@ -5,6 +5,7 @@ import math
 import traceback
 
 import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 import variants
 from harness import (DIVN, STATE_NAMES, TRIMDN, TRIMUP, Bench, Results,
@@ -281,3 +282,57 @@ async def calibration_fails_low(dut, check):
     bench = Bench(dut, variants.beyond_range(load_parameters(), 12, -0.02), seed=10)
     await bench.start()
     await impossible(bench, check, 12)
+
+
+@case("decision latency in lock at N = 16: each decision moves the accumulator two reference cycles after its edge (DR-23)")
+async def decision_latency(dut, check):
+    bench = Bench(dut, load_parameters(), seed=11)
+    await bench.start()
+    locked = await cold_start(bench, check, 16)
+    if locked is None:
+        return
+
+    # Sample the accumulator after each of 64 edges
+    accumulator = {}
+    for _ in range(64):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        accumulator[bench.cycle] = int(dut.integral.accumulator.value)
+    await Timer(1, "ps")
+    early = {record.cycle: record.early for record in bench.history}
+
+    # Count the steps whose sign follows the decision taken each number of cycles before
+    def agreeing(latency):
+        steps = [(accumulator[cycle + latency] - accumulator[cycle + latency - 1], early[cycle])
+                 for cycle in early if cycle + latency in accumulator and cycle + latency - 1 in accumulator]
+        steps = [(step, decision) for step, decision in steps if step != 0]
+        return sum((step < 0) == bool(decision) for step, decision in steps), len(steps)
+
+    counts = {latency: agreeing(latency) for latency in (1, 2, 3)}
+    matched, total = counts[2]
+    check("accumulator moves on at least 32 of the 64 edges", total >= 32, f"{total} steps")
+    check("every step two cycles after a decision follows its sign", total > 0 and matched == total,
+          ", ".join(f"latency {latency}: {found} of {count}" for latency, (found, count) in counts.items()))
+
+
+@case("bad register writes in lock: DIVN 11 and 21, a missing and a misaligned address answer PSLVERR and change nothing")
+async def bad_writes(dut, check):
+    bench = Bench(dut, load_parameters(), seed=12)
+    await bench.start()
+    locked = await cold_start(bench, check, 16)
+    if locked is None:
+        return
+
+    # Write each bad value and address
+    start = bench.cycle
+    for address, data in ((DIVN, 11), (DIVN, 21), (0x2C, 16), (DIVN + 2, 12)):
+        _, error, _ = await bench.transfer(True, address, data)
+        check(f"PSLVERR on writing {data} to 0x{address:02x}", error == 1)
+    check("DIVN still reads 16", await bench.read(DIVN) == 16)
+
+    # Check that the loop never noticed
+    records = bench.since(start)
+    check("lock and oe held, divider unchanged", all(record.lock and record.oe for record in records)
+          and len({(record.m, record.a) for record in records}) == 1)
+    status = await bench.status()
+    check("STATUS reads locked with no lol", status["state"] == 5 and status["lock"] and not status["lol"])
