@@ -19,62 +19,62 @@ First review
      - The trim let force_up raise vctl, the gate of a PMOS header, so up slowed the ring. The loop ran to a rail and the trim difference came out negative.
      - serious
      - up sinks current from vctl. One sign table runs from the PFD to the accumulator, and codes count up in frequency.
-     - ``make sign`` (ten-cycle transistor run with +20 ps and -20 ps steps). The loop bench sets its pump code from two forced points and stops when forcing up fails to lower vctl and speed the ring; that arithmetic is tested with its points in both orders in ``tests/test_measure.py``. The logic's own trim comes later, with its test.
+     - ``make sign`` (ten-cycle transistor run with +20 ps and -20 ps steps), and the lock rows at every corner, since a correction of the wrong sign cannot settle within 15 ps of zero from a 100 ps start. ``tb/tb_pll_trim.sv`` checks that counts in the wrong order, or equal, give pump code 63.
    * - DR-02
      - The integral gain fell from 8 to 1/16 LSB in one step, so relock took about 2 us and cold start 5.1 to 5.6 us, and the run-length lock test never passed.
      - serious
      - The gain halves at every sign change, one retiming flop, and lock is judged on the fine code's stability.
-     - Icarus testbench of the integral path (halving sequence). Model relock and cold-start rows come with the model (later).
+     - Icarus testbench of the integral path (halving sequence), and the model bench's cold-start and relock rows at every corner and both wire loads.
    * - DR-03
      - Nine binary fine bits could not meet overlap, fine step and range together, and wire load bent the binary weights at wire = 2.
      - serious
      - Ten fine bits whose weights stay exact at both wire loads (fine devices sized by fins on a driven net), 5.5% overlap and 0.045% step as sizing targets.
-     - Oscillator bench (``benches/osc.sp``) at tt. The sign-off runs over corners, temperatures and wire = 2 come with the osc bench entry (later).
+     - The oscillator bench's fine-step and overlap rows at every corner, both temperature ends and both wire loads.
    * - DR-04
      - The binary band search could end on a band that cannot reach the target, so the fine code saturated and the loop never locked.
      - serious
      - Count the neighbouring band and keep the nearer, and step the band on fine saturation in any acquisition.
-     - Comes with the band search logic and the model (later).
+     - The band search's neighbour count (``tb/tb_pll_sequencer.sv``), the logic bench case with the target 0.5% above the next band's mid-scale, and the model bench's cold starts. The sweep of the target across one band with every initial phase is not run yet (``model_div_waveform`` in ``signoff/pending``).
    * - DR-05
      - Scaling the pump code by N or by the band ratio moved the bandwidth outside 7 to 13 MHz.
      - serious
      - The pump code is held on ratio changes and band steps.
-     - Comes with the trim logic and the model (later).
+     - The logic bench case that trims at N = 12 and moves DIVN to 20 and back with the pump code held, and the model bench's bandwidth and peaking rows, judged at every band and pump code that a trim or a lock of its runs reached.
    * - DR-06
      - The bandwidth was centred at 11.2 MHz, leaving 13% of margin.
      - serious
      - G = 0.21, which gives 9.6 MHz, and a pump step of 1 uA.
-     - The loop bench sets the pump code from the measured ring gain. It aims at G = 0.23 (about 10 MHz, inside the 0.16 to 0.27 window), because at 0.21 the transistor loop settled after the lock test's window (loop bench note). The bandwidth row comes with the model (later).
+     - The model bench's bandwidth row at every corner. The trim aims at G = 0.21 (GainTarget 210 in ``rtl/pll_trim.sv``). The loop bench runs at G = 0.26 (about 12 MHz), inside the window, because it settles there well inside the lock test's window.
    * - DR-07
      - Loss of lock fired on a legal ratio change, and auto_recal then broke the relock row.
      - serious
      - Loss of lock is armed only while lock is declared, a DIVN write disarms it, and the run limit is 64.
-     - Comes with the lock detector (later).
+     - The logic bench case that moves N from 16 to 17 and back in lock with auto_recal on (no loss of lock, no recalibration), ``tb/tb_pll_lock.sv``, and the model bench's relock row.
    * - DR-08
      - A DIVN write during the trim corrupted the pump code.
      - serious
      - A DIVN write during the band search or trim restarts the calibration.
-     - Comes with the sequencer and its cocotb cases (later).
+     - The logic bench cases that write DIVN in the middle of the band search and of the trim.
    * - DR-09
      - The fabric was clocked during calibration, at up to 70% over its frequency.
      - serious
      - A glitch-free gate takes oe on the low phase of the ring clock, and oe rises only at lock.
-     - ``make gate`` (oe toggled at seeded random phases, no pulse under 40% of the period). The oe sequencing comes with the logic (later).
+     - ``make gate`` (oe toggled at seeded random phases, no pulse under 40% of the period), and the check in every logic bench cold start that oe stays low until lock is declared.
    * - DR-10
      - CI exceeded the 30-minute aim.
      - minor
      - The osc bench walks band edges and major carries only, and the loop run is 300 ns.
-     - CPU time of the loop run is recorded in the loop bench notes.
+     - The CPU time that every bench prints, recorded in the block notes and the loop bench note, and the whole CI time in ``doc/ci_time.md``.
    * - DR-11
      - The tuning range missed 5.0 GHz at ss.
      - serious
      - A typical range of at least 2.25 to 7.3 GHz.
-     - Oscillator bench at tt. The range rows over corners come with the osc bench entry (later).
+     - The oscillator bench's range rows at every corner, both temperature ends and both wire loads.
    * - DR-12
      - The loop resistor and the sampler dither exceeded their jitter shares.
      - minor
      - The budget carries the larger values.
-     - Comes with the jitter estimate of the model (later).
+     - The model bench's jitter row, with every source printed beside the total.
 
 Second review
 -------------
@@ -94,22 +94,22 @@ These cases were found by reading the plan, without simulation.
      - A write from N = 12 to 20 slips cycles. The gain halves to 1/16 LSB within about 15 cycles, the fine code stays within the lock tolerance, and lock is declared near 3.3 GHz.
      - serious
      - Lock is declared and held only while the divided-cycle count over a window matches the reference count within one, and a DIVN change of more than one reruns the band search.
-     - Not built yet: comes with the lock detector and its logic bench case.
+     - ``tb/tb_pll_lock.sv`` (a count two off does not declare lock) and the logic bench case that moves N from 16 to 19 in lock and reruns the band search.
    * - DR-14
      - With div high for one prescaler cycle, a divided edge that leads by more than its high time is sampled low, so the sampler reports the wrong direction and the band steps away from the target.
      - serious
      - div is high for about half its period at every N, and the model samples the div waveform rather than the sign of the phase error.
-     - The divider's ratio bench records the high time at every N: 34 to 39% of the period for N = 12 to 15 and 50 to 60% for N = 16 to 20 at tt, which tolerates a lead of at least 1.36 ns. A duty cycle nearer one half at M = 3 needs one more flop and was left out. The model's part comes with the model (later).
+     - The divider's ratio bench records the high time at every N: 34 to 39% of the period for N = 12 to 15 and 50 to 60% for N = 16 to 20 at tt, which tolerates a lead of at least 1.36 ns. The model samples the div waveform (``model/plant.py``). Cold starts over every initial phase are not run yet (``model_div_waveform`` in ``signoff/pending``).
    * - DR-15
      - The PFD had no enable, so its pulses cancel about half the forced current during the pump trim and the trim doubles the pump code.
      - serious
      - The PFD has its own enable (en), which holds both flops reset, apart from the pump's en.
-     - The PFD bench; the loop bench's forced runs hold the PFD disabled. A forced point on transistors with ref and div running comes with the trim (later).
+     - The PFD bench, and a forced pump point on transistors with ref and div running and the PFD disabled (``scripts/forced_point.py``, pump note), which moved the forced current by at most 0.006%.
    * - DR-16
      - The agreement figure, an RMS difference over the whole run divided by the initial step, passes a model whose loop gain is off by a factor of two.
      - serious
      - Divide the RMS difference by the RMS of the transistor response about its final value, both over the first 15 cycles.
-     - Not built yet: comes with the model comparison.
+     - The agreement rows, with the figure's arithmetic tested in ``tests/test_model_loop.py``.
    * - DR-17
      - The lock row passes with the integral path frozen, because the proportional path alone holds a constant phase offset.
      - serious
@@ -119,4 +119,80 @@ These cases were found by reading the plan, without simulation.
      - The swallow counter can load a mixture of old and new M and A bits at a ratio change, and divide by 28 once.
      - serious
      - M and A pass together through a handshake into registers clocked by the falling edge of div.
-     - Not built yet: comes with the register block and a 15 to 16 run with skewed bits.
+     - ``tb/tb_pll_ratio.sv`` (15 to 16 and back at swept phases, no mixed load), and ``benches/divider_skew.sp`` on transistors at tt and at ss with wire = 2: with the M and A bits 100 ps and 500 ps apart, loaded just after the falling edge of div, every divided cycle is 15 or 16 (divider note). Bits that straddle the terminal edge give one cycle of 12 or 19, which the registers on the falling edge of div prevent.
+
+
+Review of the first closed loop and of the revised plan
+--------------------------------------------------------
+
+These cases were found from the first closed loops on transistors, DC sweeps of the bias and pump, and a reading of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-19
+     - At ss and 125 C the sampler's evaluate node leaked up while ref was high, the hold node discharged, and every decision read div-lags, so the fine code ran away and ss never locked.
+     - serious
+     - rvt devices in the evaluate node's pull-up and a keeper on the hold node (sampler note).
+     - The project's row ``sampler_sign`` (decisions at +20 and -20 ps read 2 ns after the edge, at -40 and 125 C at every corner, at most 0 wrong), and the lock rows at ss.
+   * - DR-20
+     - Band 0 at full fine load ran at 3.45 GHz at ff, above the 3.0 GHz limit.
+     - serious
+     - The range was moved and widened from the measured corner spread, with a fifth coarse bit (DR-28).
+     - The oscillator bench's range, overlap and fine-step rows at every corner, both temperature ends and both wire loads.
+   * - DR-21
+     - The whole transistor loop cost 63 to 80 minutes of CPU a corner, and six runs took 84 of CI's 120 minutes.
+     - serious
+     - A 4 ps step with the settled figures compared against smaller steps, a start that settles well inside the lock window, codes taken from the corner's block fits with no open-loop runs of the whole core, and the sign run moved to ``make sign``.
+     - The CPU time that the loop bench prints at every corner (loop bench note), the bench's 40-minute limit, and the whole CI time (``doc/ci_time.md``).
+   * - DR-22
+     - The pump DAC's current per code fell from 1.48 to 1.00 uA at ss and 125 C as the code rose, because its drain followed pgate.
+     - serious
+     - A cascoded DAC whose drain voltage is held by a common-gate device with a replica in the bias (pump note).
+     - The project's rows ``pump_scaling`` and ``pump_scaling_2x`` (trim scaling error at most 2.5% over the codes the trim can choose, at every corner), and the model bench's bandwidth row after trim.
+   * - DR-23
+     - The logic retimed the sampler's decision on the rising edge of ref that changes it.
+     - serious
+     - The decision is retimed on the falling edge of ref, then registered on the rising edge, which keeps two cycles of latency.
+     - ``tb/tb_pll_integral.sv`` (two-cycle latency, a decision on the falling edge), the logic bench case that checks the latency in lock against the model, and the flow's hold slack with the decision's input delay (``flow_bench`` in ``signoff/pending``).
+   * - DR-24
+     - The ring drew 0.12 mW at 5 GHz against the 1.5 mW that its jitter share assumed.
+     - minor
+     - The ring's power was set with its range (DR-29), and the jitter is estimated by source.
+     - The model bench's jitter row, with every source printed beside the total.
+   * - DR-25
+     - The fitted proportional gain of the first loop runs did not follow the pump code.
+     - minor
+     - The model takes Kv/f, R, C2 and the pump's current against code from block benches at the corner, and the loop bench compares it with the transistor run at the code in use.
+     - The agreement rows at every corner and both wire loads. The loop bench note explains G at the code in use.
+   * - DR-26
+     - CI's time was counted as CPU over cores, and the mismatch bench was far over its share.
+     - serious
+     - The loop rows open the locked file so their runs start first, the mismatch bench is held to about 7 minutes of CPU a corner, and the sampler fault fails a short row.
+     - The CPU time of every bench (block notes) and the whole CI time (``doc/ci_time.md``).
+   * - DR-27
+     - A confirming count at the chosen pump code would take cold start to 5.26 us, and the pump cannot be forced that far.
+     - serious
+     - No confirming count. The DAC is made linear instead (DR-22).
+     - The project's pump scaling rows, and the model bench's cold-start row.
+   * - DR-28
+     - Sixteen bands could not give the range with 5% overlap at ss.
+     - serious
+     - 32 bands (band[4:0]) and a five-bit BAND field, with the band search of six counts.
+     - The oscillator bench's rows at every corner, both temperature ends and both wire loads, and the logic bench's cold starts at N = 12, 16 and 20.
+   * - DR-29
+     - The jitter budget still assumed a 1.5 mW ring, and the ring was to be resized last.
+     - serious
+     - The ring's power was set with its range, five times the first ring's (0.47 mW at 5 GHz at tt), from a first jitter estimate at ss.
+     - The model bench's jitter row at every corner and both wire loads.
+   * - DR-30
+     - The sampler-swap fault could not fail the static phase error row.
+     - serious
+     - The mismatch bench searches from the side where div lags, a seed inverted at the window's ends takes the window's end, and the fault fails the short row ``sampler_sign``.
+     - The ``[[fault]]`` entry ``tests/faults/sampler_swapped.patch``, which must fail ``sampler_sign``, and the search's tests in ``tests/test_pfd_mismatch.py``.

@@ -168,26 +168,24 @@ After the fit the model bench builds `rtl/pll_ctrl.sv` with Icarus through cocot
 | unlocked_runs, closed_runs | Runs that never locked, and all timed runs |
 | bandwidth_low_band, bandwidth_low_icp, bandwidth_high_band, bandwidth_high_icp | The settings of the two bandwidth ends |
 
-The model's rows come from this closed loop at the corner of the fit, on the schematic. Runs of `signoff sim signoff/pll.toml model --corner tt -j 1` and `--corner ff -j 1` at commit 2b6b045:
+The model's rows come from this closed loop at the corner of the fit, on the schematic. The table below holds the closed runs with the trim's present target (GainTarget 225), made by `scripts/model_bench.py --parameters` on the fits that `signoff sim signoff/pll.toml model --corner tt` and `--corner ss,ff` wrote on the circuits of commit 6bb9fc1, the 32-band ring. The fit at ff with wire 2 stopped in the ring's kick run (see the failures below), so that column is empty until the next whole run.
 
-| Figure | tt | tt, wire 2 | ff | ff, wire 2 |
-|---|---|---|---|---|
-| Cold starts, N and cycles | 12 to 20, 1180 to 1210 | 12 to 20, 1181 to 1221 | 15 to 20, 1177 to 1293. 12 to 14 end in cal_fail | 15 to 20, 1177 to 1281. 12 to 14 end in cal_fail |
-| cold_start_us (row 5 us) | 4.84 at N = 19, met | 4.884 at N = 14, met | 10 (the limit), missed | 10, missed |
-| Relocks after a change of one | 16 of 16 in 200 to 236 cycles | 16 of 16 in 199 to 247 cycles | 10 of 16 in 208 to 230 cycles. The six steps from or to 12 to 14 do not lock | 10 of 16 in 207 to 227 cycles |
-| relock_us (row 1 us) | 0.944 from 13 to 12, met | 0.988 from 14 to 15, met | 2 (the limit), missed | 2, missed |
-| Stretch row of 0.5 us | missed | missed | missed | missed |
-| Trim at 12, DIVN 20 and back, cycles to lock | 617, 640 | 624, 611 | not run, no lock at 12 | not run |
-| Pump codes set by the trim | 22, 23 | 22, 23 | 19, 20 | 19, 20 |
-| bandwidth_mhz (row 7 to 13 MHz) | 9.37 to 9.86, met | 9.39 to 9.88, met | 9.01 to 9.56, met | 9.01 to 9.56, met |
-| peaking_db (row 1.5 dB) | 0, met | 0, met | 0, met | 0, met |
-| cpu_s of the bench | 341.5 | 337.2 | 295.6 | 310.1 |
+| Figure | tt | tt, wire 2 | ss | ss, wire 2 | ff |
+|---|---|---|---|---|---|
+| Cold starts, N = 12 to 20, cycles | 1165 to 1188 | 1175 to 1202 | 1179 to 1214 | 1176 to 1213 | 1166 to 1184 |
+| cold_start_us (row 5 us) | 4.752, met | 4.808, met | 4.856, met | 4.852, met | 4.736, met |
+| Relocks after a change of one, 16 of 16, cycles | 202 to 242 | 199 to 245 | 198 to 223 | 191 to 243 | 205 to 239 |
+| relock_us (row 1 us) | 0.968, met | 0.98, met | 0.892, met | 0.972, met | 0.956, met |
+| Stretch row of 0.5 us | missed | missed | missed | missed | missed |
+| Trim at 12, DIVN 20 and back, cycles to lock | 607, 632 | 616, 624 | 635, 626 | 636, 607 | 602, 608 |
+| Pump codes set by the trim or held at lock | 23 to 26 | 23 to 25 | 28 to 31 | 27 to 30 | 24, 25 |
+| bandwidth_mhz (row 7 to 13 MHz) | 9.54 to 11.02, met | 9.58 to 10.59, met | 10.72 to 12.13, met | 10.39 to 11.93, met | 9.91 to 10.44, met |
+| peaking_db (row 1.5 dB) | 0, met | 0, met | 0, met | 0, met | 0, met |
+| cpu_s of the closed runs alone | 43.3 | 53.8 | 50.0 | 48.2 | 52.6 |
 
-At ff the 16-band DCO starts at 3.56 GHz (3.55 GHz at wire 2), so N = 12 to 14 have no band, the search ends in cal_fail as it must, and the steps to or from them cannot relock. That is the DCO's range at ff (DR-20, DR-28), which the 32-band DCO is to mend, and it alone fails the cold-start and relock rows at ff. The cold start at ff and N = 15 also takes 1293 cycles (5.17 us), over the row, because its target lies just above ring band 0 and the search adds its seventh count (logic note). The relock margin at tt is thin: 247 cycles against 250 with wire 2.
+The relock margin is about 2%. Lock needs the integral gain at 1/16 LSB, reached through seven halvings whose half swings last about 2 (1/G + 1) cycles, and then one 64-cycle lock window, so relock falls with G while the bandwidth rises with it. The trim's target is set between the two (logic note). With GainTarget 210 the same fits gave 8.6 to 11.2 MHz and relocks of up to 0.996 us, and with the first target of 301, 13.6 to 17.3 MHz (model bench runs of commits 6bb9fc1 and 1f52750).
 
-Before the trim's target was corrected (commit d06cf0d), the trim set pump codes 15 and 16 at tt and 14 and 15 at ff, which gave 6.3 to 7.0 MHz. Before the ratio change moved the fine code (commit 2b6b045), a step from 12 to 13 never relocked at tt or ff (runs at commit c995eba).
-
-ss was not run through the closed loop. `signoff sim signoff/pll.toml model --corner ss --at wire=1` at commit d85dcb2 stopped in the fit, at the sampler bench (no switching point between -7.9 and +10.3 ps after a lag), as before.
+On the 16-band DCO the ff corner started at 3.56 GHz, so N = 12 to 14 had no band and ended in cal_fail, and the steps to or from them could not relock (runs at commit 2b6b045). The 32-band ring reaches every N at every corner.
 
 ## Jitter
 
@@ -335,6 +333,7 @@ The estimate costs 145 s of CPU at tt and 132 s with wire 2 in the model bench r
 - A 1 fC kick on out at ss put a second mid-swing crossing on a slow edge, and the fit read a shift of 86 periods. Crossings now count only past 20% of the swing beyond mid-swing, and the kick is 3 aC per fin.
 - `noise` without a summary count gives no device's share, and `write` after it took the integrated plot. The deck writes plot noise1 and destroys the plots after each spectrum.
 - The operating point at a held bias point needs gmin stepping, because the varactors' internal nodes make the matrix singular. Source stepping alone was four times faster at tt, but at ff it found no point and fell back to a transient operating point of about 30 s an analysis, which failed. gmin stepping now starts at once.
+- At ff with wire 2 the kick run at N = 12 stopped at its operating point (gmin and source stepping failed, the varactors' inner nodes singular), which stopped the whole model bench there (clean-clone CI check of commit 1f52750, and `signoff sim` at commit 6bb9fc1). The kick deck now puts a 10 GOhm shunt on every node (`.options rshunt=1e10`), and the failing deck then ran in 58 s of CPU.
 - Once the estimate needed N = 12, the model bench stopped at ff with "no band reaches 3.000 GHz". The ratio is now named and `jitter_ps` left out.
 - At ss the model fit stops on both rings: the fine bank's share at code 512 lies below that at 511, by 0.09% of the span on the first cut and 0.19% on the 32-band ring, so its codes do not move the period in order. The 32-band ring's own oscillator bench reads a positive smallest carry at ss, so the fit's reading was not looked into here. Open.
 
@@ -395,7 +394,6 @@ The bench costs 337 to 342 s of CPU at tt and 296 to 310 s at ff (the runs above
 
 ## Not done yet
 
-- The cold-start and relock rows are missed at ff, where N = 12 to 14 lie below the 16-band DCO's range and N = 15 takes a seventh count (logic note).
 - Each closed-loop start uses one divider phase (seed 1 + N, or PLL_SEED + N when that variable is set), so cold starts and relocks are not run over all initial phases. Development runs with PLL_SEED 2 and 3 on the committed tt fit (`scripts/model_bench.py --parameters`, commit 3d17590) gave cold starts of at most 4.816 and 4.792 us, relocks of at most 0.944 us in both, and the same bandwidth and peaking.
 - tt and ff were run through signoff at both wire loads. The bench fails at ss on the sampler, so no closed-loop figure exists there, and the trim's target (logic note) has not been checked at ss.
 - The ring's frequency against vctl is measured only to ±80 mV, and the plant holds it at the ends. The proportional path's reach above vcm, which decides whether a ratio step up slips, therefore rests on that hold.

@@ -77,9 +77,9 @@ To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer 
 
 The trim sets the code from G_cal = (up - down) / (up + down), which is Icp R Kv/f at code 6. It equals (up - down) / (2 x count) with count taken as the mean of the two counts, so the spread of the ring's speed at the calibration point cancels:
 
-code = round(6 x 0.294 / G_cal), clamped to 1..63
+code = round(6 x 0.22 / G_cal), clamped to 1..63
 
-The forced points lie about 60 mV either side of vcm, where the ring's frequency bends (it rises 3.8% at -63 mV and falls 10.8% at +63 mV in the tt fit), so G_cal reads 1.33 times the loop's small-signal G at code 6 in the fits at tt and ff. The pump also gives about 5% less current per code at the trimmed code than at code 6 (DR-22). The target is therefore 0.21 x 1.40 = 0.294, which the RTL holds as 6 x 301/1024 = 1.7637 (parameter GainTarget of `pll_trim`), and it rounds halves up. The factor has not been checked at ss, where the fit does not run yet. Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
+The forced points lie about 60 mV either side of vcm. Over that span the 32-band ring's frequency is close to linear in vctl, and with the cascoded pump DAC the current per code hardly changes from code 6 to the trimmed code, so G_cal reads 0.98 times the loop's small-signal G at tt and ff and 0.92 at ss. These factors come from the model bench's trims around the fits of the 32-band ring, which chose pump codes 33 at tt and ff and 38 to 41 at ss with the first target of 0.294, where G = 0.21 needs codes 23 and 26. The RTL holds the target as 6 x 225/1024 = 1.3184 (parameter GainTarget of `pll_trim`), and it rounds halves up. It sets G near 0.22 at tt and ff and 0.24 at ss, which puts the bandwidth at 9.5 to 12.1 MHz over the three corners. A target of 210 gave 8.6 to 11.2 MHz but relocks of up to 0.996 us, at the edge of the 1 us row (see the model note). Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
 
 A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
@@ -99,7 +99,7 @@ Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after 
 
 ## Ratio changes
 
-The DIVN value passes to m and a through a handshake (DR-18). The pair is held on the reference side while a request toggle crosses into the div domain through two flops on the falling edge of div. Both fields then load on one falling edge of div, and an acknowledge toggle returns through two flops on ref. The swallow counter reads m and a at its terminal count, just ahead of the rising edge of div, so the fields have been steady for at least the high time of div (34% of its period at N = 15). A write that arrives while a pair is in flight is sent once the acknowledge returns. The handshake needs a running div, so a write made while the ring is off completes once the band search starts.
+The DIVN value passes to m and a through a handshake (DR-18). The pair is held on the reference side while a request toggle crosses into the div domain through two flops on the falling edge of div. Both fields then load on one falling edge of div, and an acknowledge toggle returns through two flops on ref. The swallow counter reads m and a at its terminal count, just ahead of the rising edge of div, so the fields have been steady for the low time of div less the terminal edge's lead, at least 7.94 input cycles at every N (1.59 ns at 5 GHz, divider note). A write that arrives while a pair is in flight is sent once the acknowledge returns. The handshake needs a running div, so a write made while the ring is off completes once the band search starts.
 
 | State when DIVN is written | Effect |
 |---|---|
@@ -226,7 +226,7 @@ The DCO of the present circuits has 16 bands, and band[4] is left unconnected, s
 
 ### Cases
 
-The logic bench (`scripts/logic_bench.py`, sign-off bench `logic`) runs the cases of `tb/cocotb/logic_cases.py` on the committed tt fit `tb/cocotb/model_fit_tt.json` (written by `model.fit` through `signoff sim signoff/pll.toml model --corner tt` at commit 7250d3f; neither the circuits nor the fit have changed since, and a new fit must replace it when they do). Each case states what it checks, prints every check with pass or fail, and passes only when all its checks pass. A case that raises fails with the exception as its cause. The bench prints `case NAME: pass` or `fail` with the failed checks, then `failures`, `cases` and `cpu_s`. It exits non-zero when Icarus or cocotb is missing, the compile fails, the simulator fails, or the results file lacks a declared case or holds a garbled one. A failing case stays in the list.
+The logic bench (`scripts/logic_bench.py`, sign-off bench `logic`) runs the cases of `tb/cocotb/logic_cases.py` on the committed tt fit `tb/cocotb/model_fit_tt.json` (the `parameters.json` that `model.fit` wrote in `signoff sim signoff/pll.toml model --corner tt` on the circuits of commit 6bb9fc1, the 32-band ring; a new fit must replace it whenever a circuit changes). Each case states what it checks, prints every check with pass or fail, and passes only when all its checks pass. A case that raises fails with the exception as its cause. The bench prints `case NAME: pass` or `fail` with the failed checks, then `failures`, `cases` and `cpu_s`. It exits non-zero when Icarus or cocotb is missing, the compile fails, the simulator fails, or the results file lacks a declared case or holds a garbled one. A failing case stays in the list.
 
 Every cold start is judged by the same lock checks: lock declared within 2000 cycles of the CTRL write, oe low until then, oe high from the next cycle for 64 cycles, the ring's mean frequency over those 64 cycles within 100 ppm of N f_ref, the mean phase error there within 15 ps, a band in which N f_ref lies within the fine code's reach, and STATUS reading locked with cal_done and neither lol nor cal_fail.
 
@@ -279,7 +279,9 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | The trim set pump code 16 at tt and 14 at ff (G = 0.15), and the bandwidth came to 6.3 to 7.0 MHz against 7 to 13 MHz (model bench, tt and ff) | The target assumed a ring linear in vctl over the forced points, about 60 mV either side of vcm, where the frequency rises 3.8% and falls 10.8% (tt fit), so G_cal read 1.33 times the small-signal G. The pump's current per code also falls by about 5% from code 6 to the trimmed code | Target 0.294 (GainTarget 301): codes 22 and 23 at tt and 19 and 20 at ff, 9.0 to 9.9 MHz (commit d06cf0d). Not checked at ss |
 | A DIVN step from 12 to 13 did not relock around the model at tt, tt with wire 2, or ff (relock run of the model bench, commit c995eba) | The new ratio needs the ring 8.3% faster, and the proportional path reaches about 4.5% at the end of the measured vctl range. The lag grew past the divided clock's low time within about 12 cycles, the sampler then read div high and took it for a lead, the gain halved at each of these false sign changes, and the loop settled into a steady slip 3% slow. The other steps up, of 7.7% or less, relocked | The restart after a change of one moves the fine code by half the CALCFG band step in the direction of the change, which is 2.5 to 5.5% with the 16-band DCO and leaves the proportional path at most about 5.5% to make up. Every step relocks at tt in 200 to 236 cycles (commit 2b6b045). Moving the band by one with the fine code kept was tried first: 12 to 13 relocked, but 19 to 20 took 316 cycles, because the top bands lie 11% apart and the fine code ran down to a saturation step |
 | Relocks after a change of one took 214 to 261 cycles (0.86 to 1.04 us) where they succeeded, at or over the 1 us row (model bench, tt and ff, commit c995eba) | Lock needs the gain at 1/16 LSB, reached about 170 cycles after the write through seven halvings, then a steady run of one 64-cycle window | The fine-code move above shortens the slew, and relock takes 200 to 236 cycles at tt (0.94 us at most). The margin is thin because the lock window alone takes 64 of the 250 cycles, and no step below the 0.5 us stretch row is in sight with this lock test |
-| The cold start at ff and N = 15 took 1293 cycles (5.17 us, row 5 us) | N f_ref lies just above ring band 0, so the search adds the seventh count at fine code 0 (68 cycles) | Open. It goes with the DCO's range at ff: with 16 bands N = 12 to 14 lie below band 0 there and end in cal_fail (DR-20, DR-28) |
+| On the 32-band ring the trim set pump codes 33 at tt and ff and 38 to 41 at ss, and the bandwidth came to 13.6 to 17.3 MHz against 7 to 13 MHz at every corner (model bench runs of commit 1f52750) | The target of 0.294 carried the first ring's bend of 1.33 and the first DAC's 5% droop. The 32-band ring is close to linear over the forced points, and the cascoded DAC does not droop | Target 0.205 (GainTarget 210): 8.6 to 11.2 MHz at tt and ss (model bench runs of commit 6bb9fc1) |
+| With GainTarget 210 the relocks took up to 249 cycles (0.996 us) at tt with wire 2, ss with wire 2 and ff, against the 1 us row (same runs) | The lower G lengthens each half swing of the bang-bang acquisition, about 2 (1/G + 1) cycles, through its seven halvings | GainTarget 225: relock at most 0.98 us and bandwidth 9.5 to 12.1 MHz (`scripts/model_bench.py --parameters` on the fits of those runs). A feed-forward of a whole band step in place of half cut the tt relock to 0.952 us but took the ss relock to 1.08 us, because the CALCFG band step, read at the top of a band, is 457 LSB at ss and 114 at ff against 230 at tt, so it was left at half |
+| The cold start at ff and N = 15 took 1293 cycles (5.17 us, row 5 us) on the 16-band DCO | N f_ref lay just above ring band 0, so the search added the seventh count at fine code 0 | The 32-band ring covers every N at ff with bands to spare, and cold starts take 4.74 to 4.88 us at every corner (model bench runs of commit 6bb9fc1) |
 
 ## Notes on cocotb 2.0.1
 
