@@ -119,6 +119,7 @@ module pll_sequencer (
     logic       trim_start;
     logic       trim_counter_start;
     logic       trim_done;
+    logic       trim_fail;
     logic [5:0] trim_code;
     logic       lock_counter_start;
     logic       lock_active;
@@ -161,6 +162,8 @@ module pll_sequencer (
                     end else if (state == BandSearch && search_done) begin
                         if (full) next_state = Trim;
                         else      next_state = Acquire;
+                    end else if (state == Trim && trim_done && trim_fail) begin
+                        next_state = Failed;
                     end else if (state == Trim && trim_done) begin
                         next_state = Acquire;
                     end
@@ -298,12 +301,13 @@ module pll_sequencer (
             // Keep the searched band
             if (state == BandSearch && next_state != BandSearch) band_code <= search_band;
 
-            if (search_fail && state == BandSearch) cal_fail <= 1'b1;
+            if (search_fail && state == BandSearch)      cal_fail <= 1'b1;
+            if (trim_done && trim_fail && state == Trim) cal_fail <= 1'b1;
             if (next_state == Acquire && state != Acquire) cal_done <= 1'b1;
 
             // Pump code
             if (trim_start)                  icp <= IcpCal;
-            if (trim_done && state == Trim)  icp <= trim_code;
+            if (trim_done && !trim_fail && state == Trim) icp <= trim_code;
 
             // Codes written in manual mode
             if (manual && band_write) band_code <= code_value[4:0];
@@ -390,6 +394,7 @@ module pll_sequencer (
         .force_up,
         .force_down    (force_dn),
         .done          (trim_done),
+        .fail          (trim_fail),
         .code          (trim_code),
         .count_up      (trim_up),
         .count_down    (trim_down)

@@ -24,6 +24,7 @@ module pll_trim #(
     output logic        force_up,
     output logic        force_down,
     output logic        done,
+    output logic        fail,
     output logic [5:0]  code,
     output logic [15:0] count_up,
     output logic [15:0] count_down
@@ -46,6 +47,7 @@ module pll_trim #(
     logic [16:0] sum;
     logic [16:0] difference;
     logic [33:0] numerator;
+    logic        usable;
 
     assign counter_start = (phase == SettleUp || phase == SettleDown) && timer == 3'(Settle) && counter_idle
                            && !abort && !start;
@@ -55,6 +57,12 @@ module pll_trim #(
     assign difference = {1'b0, count_up} - {1'b0, count_down};
     assign numerator  = Scale * 34'(sum) + (34'(difference) << 9);
 
+    // Refuse a difference below 1/64 of the sum, 8 counts at a window of 256.
+    // A right pump gives about 27 there, with 2 of quantisation, and anything
+    // below the floor would have clamped to 63 anyway. An equal or reversed
+    // pair means a pump with no gain or the wrong sign, which no code can mend.
+    assign usable = count_up > count_down && (23'(difference) << 6) >= 23'(sum);
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phase        <= Idle;
@@ -62,6 +70,7 @@ module pll_trim #(
             force_up     <= 1'b0;
             force_down   <= 1'b0;
             done         <= 1'b0;
+            fail         <= 1'b0;
             code         <= '0;
             count_up     <= '0;
             count_down   <= '0;
@@ -74,10 +83,12 @@ module pll_trim #(
 
             if (abort) begin
                 phase      <= Idle;
+                fail       <= 1'b0;
                 force_up   <= 1'b0;
                 force_down <= 1'b0;
             end else if (start) begin
                 phase      <= SettleUp;
+                fail       <= 1'b0;
                 timer      <= '0;
                 force_up   <= 1'b1;
                 force_down <= 1'b0;
@@ -113,10 +124,11 @@ module pll_trim #(
                     Prepare: begin
                         remainder    <= numerator;
                         divisor      <= 34'(difference) << 15;
-                        quotient     <= count_up > count_down ? 6'd0 : 6'd63;
+                        quotient     <= '0;
                         quotient_bit <= 3'd5;
-                        if (count_up > count_down) phase <= Divide;
-                        else                       phase <= Finish;
+                        fail         <= !usable;
+                        if (usable) phase <= Divide;
+                        else        phase <= Finish;
                     end
 
                     Divide: begin
@@ -129,8 +141,9 @@ module pll_trim #(
                         if (quotient_bit == '0) phase <= Finish;
                     end
 
+                    // Keep the old code after a refused pair
                     Finish: begin
-                        code  <= quotient == '0 ? 6'd1 : quotient;
+                        if (!fail) code <= quotient == '0 ? 6'd1 : quotient;
                         done  <= 1'b1;
                         phase <= Idle;
                     end

@@ -288,6 +288,32 @@ module tb_pll_sequencer;
         return int'(code);
     endfunction
 
+    // A refused trim: counts read back, the failed state held, everything off
+    task automatic expect_trim_failure(input bit reversed);
+        logic [31:0] value;
+        int          up, down;
+        read_register(8'h24, value);
+        up = value;
+        read_register(8'h28, value);
+        down = value;
+        $display("  trim counts up %0d, down %0d", up, down);
+        if (reversed) expect_true("up count below down count", up < down);
+        else expect_true("counts within 2 of each other", up - down <= 2 && down - up <= 2);
+        repeat (500) @(posedge clk);
+        read_register(8'h08, value);
+        expect_value("STATUS.cal_fail", value[3], 1);
+        expect_value("STATUS.cal_done", value[2], 0);
+        expect_value("STATUS.state", value[11:8], 6);
+        expect_value("cp_en", cp_en, 0);
+        expect_value("pfd_en", pfd_en, 0);
+        expect_value("force_up", force_up, 0);
+        expect_value("force_dn", force_dn, 0);
+        expect_value("oe", oe, 0);
+        expect_value("lock", lock, 0);
+        expect_value("cycles in acquisition or lock", states_seen[4] + states_seen[5], 0);
+        expect_value("windows counted, six in the search and two in the trim", gate_lengths.size(), 8);
+    endtask
+
     function automatic string band_list();
         string text;
         text = "";
@@ -330,8 +356,8 @@ module tb_pll_sequencer;
         read_register(8'h14, data);
         $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
         expect_value("pump code", data, trim_code(up_count, down_count));
-        // The trim's target carries the real ring's bend, 1.40 times G = 0.21 on this linear plant
-        expect_true("pump code within 28 to 31", data >= 28 && data <= 31);
+        // Target 6 x 225 / 1024 on this linear plant, G = 0.22
+        expect_true("pump code within 21 to 23", data >= 21 && data <= 23);
         expect_true("up count near 256 x 0.995 x 1.06", up_count >= 268 && up_count <= 272);
         expect_true("down count near 256 x 0.995 x 0.94", down_count >= 238 && down_count <= 241);
         $display("  cycles from the enable write: oscillator %0d, trim %0d, acquisition %0d, lock %0d",
@@ -367,20 +393,21 @@ module tb_pll_sequencer;
         $display("  bands counted:%s", band_list());
         end_case();
 
-        // Trim in reverse
-        begin_case("a trim whose up count falls below its down count takes pump code 63");
+        // Trim in reverse or without gain
+        begin_case("a trim whose up count falls below its down count fails: cal_fail, pump and PFD off, oe low, no lock");
         fresh_start(0.995);
         pump_sign = -1.0;
-        start_controller(32'h1);
-        wait_for("pfd_en", WatchPfd, 2000);
-        read_register(8'h24, data);
-        up_count = data;
-        read_register(8'h28, data);
-        down_count = data;
-        read_register(8'h14, data);
-        $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
-        expect_true("up count below down count", up_count < down_count);
-        expect_value("pump code", data, 63);
+        start_controller(32'h3);
+        wait_state(6, 2000);
+        expect_trim_failure(1);
+        end_case();
+
+        begin_case("a pump with no gain gives equal counts and fails the trim the same way");
+        fresh_start(0.995);
+        pump_sign = 0.0;
+        start_controller(32'h3);
+        wait_state(6, 2000);
+        expect_trim_failure(0);
         end_case();
 
         // Ends of the range

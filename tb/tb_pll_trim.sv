@@ -15,6 +15,7 @@ module tb_pll_trim;
     logic        force_up;
     logic        force_down;
     logic        done;
+    logic        fail;
     logic [5:0]  code;
     logic [15:0] count_up;
     logic [15:0] count_down;
@@ -42,7 +43,7 @@ module tb_pll_trim;
     pll_trim #(.GainTarget(215)) dut (
         .clk, .rst_n, .start, .abort,
         .counter_idle, .counter_done, .counter_value, .counter_start,
-        .force_up, .force_down, .done, .code, .count_up, .count_down
+        .force_up, .force_down, .done, .fail, .code, .count_up, .count_down
     );
 
     always #(Period / 2) clk = ~clk;
@@ -85,9 +86,14 @@ module tb_pll_trim;
 
     `include "pll_tb_cases.svh"
 
-    // One trim with the given counts, expecting the given code
+    // One trim with the given counts, expecting the given code, or a refusal for Refused
+    localparam int Refused = -1;
+
     task automatic trim(input int up, input int down, input int expected);
         int waited;
+        int code_before;
+        bit finished;
+        code_before = code;
         answers[0] = up;
         answers[1] = down;
         answer_index = 0;
@@ -103,9 +109,17 @@ module tb_pll_trim;
             @(posedge clk);
             waited++;
         end
+        finished = done;
         #100;
-        $display("  up %0d, down %0d: code %0d", up, down, code);
-        expect_value("code", code, expected);
+        $display("  up %0d, down %0d: code %0d, fail %0d", up, down, code, fail);
+        expect_value("done within 1000 cycles", finished, 1);
+        if (expected == Refused) begin
+            expect_value("fail", fail, 1);
+            expect_value("code kept after a refusal", code, code_before);
+        end else begin
+            expect_value("fail", fail, 0);
+            expect_value("code", code, expected);
+        end
         expect_value("count_up", count_up, up);
         expect_value("count_down", count_down, down);
         expect_value("windows with the pump forced up", windows_up, 1);
@@ -118,7 +132,8 @@ module tb_pll_trim;
     endtask
 
     initial begin
-        $display("pll_trim testbench, code = round(6 x 215/1024 x (up + down) / (up - down)), clamped to 1..63");
+        $display("pll_trim testbench, code = round(6 x 215/1024 x (up + down) / (up - down)), clamped to 1..63,");
+        $display("refused when up - down < (up + down) / 64");
         #10 rst_n = 1'b0;
         repeat (3) @(posedge clk);
         rst_n = 1'b1;
@@ -139,14 +154,24 @@ module tb_pll_trim;
         end_case();
 
         begin_case("a quotient of 64 or more takes 63");
-        trim(258, 254, 63);
-        trim(60000, 59999, 63);
+        trim(260, 252, 63);
+        trim(261, 252, 63);
+        trim(60000, 58000, 63);
         trim(263, 250, 50);
         end_case();
 
-        begin_case("counts in the other order, or equal, take 63");
-        trim(240, 270, 63);
-        trim(256, 256, 63);
+        begin_case("a difference below 1/64 of the sum is refused, and the code kept");
+        trim(270, 240, 21);
+        trim(259, 252, Refused);
+        trim(258, 254, Refused);
+        trim(60000, 59000, Refused);
+        trim(60000, 59999, Refused);
+        end_case();
+
+        begin_case("counts in the other order, or equal, are refused");
+        trim(240, 270, Refused);
+        trim(256, 256, Refused);
+        trim(300, 200, 6);
         end_case();
 
         begin_case("abort in the middle stops the forcing");
@@ -165,6 +190,7 @@ module tb_pll_trim;
         expect_value("force_down", force_down, 0);
         repeat (400) @(posedge clk);
         expect_value("done after abort", done, 0);
+        expect_value("fail after abort", fail, 0);
         counter_phase = 0;
         end_case();
 

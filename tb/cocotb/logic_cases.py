@@ -284,6 +284,33 @@ async def calibration_fails_low(dut, check):
     await impossible(bench, check, 12)
 
 
+async def refused_trim(bench, check, ratio):
+    enabled = await bench.configure(ratio)
+    await bench.cycles(COLD_LIMIT)
+    status = await bench.status()
+    records = bench.since(enabled)
+    counts = (await bench.read(TRIMUP), await bench.read(TRIMDN))
+    check("a whole trim ran", seen(records, lambda record: record.force_up)
+          and seen(records, lambda record: record.force_dn), f"counts {counts[0]}/{counts[1]}")
+    check("cal_fail raised, state calibration failed, no cal_done", status["cal_fail"] and status["state"] == 6
+          and not status["cal_done"], f"state {STATE_NAMES.get(status['state'], status['state'])}")
+    check("lock never declared", not seen(records, lambda record: record.lock) and not status["lock"])
+    check("oe low throughout", not seen(records, lambda record: record.oe))
+    check("PFD never enabled", not seen(records, lambda record: record.pfd_en))
+    last = bench.history[-1]
+    check("pump off and unforced after the failure", not last.cp_en and not last.force_up and not last.force_dn)
+
+
+@case("a loop gain of the wrong sign, then a pump with 2% of its current, at N = 16: the trim fails with cal_fail, "
+      "oe low, never locked, pump and PFD off")
+async def trim_fails(dut, check):
+    bench = Bench(dut, variants.reversed_control(load_parameters()), seed=13)
+    await bench.start()
+    await refused_trim(bench, check, 16)
+    await bench.start(parameters=variants.scaled_pump(load_parameters(), 0.02), seed=14)
+    await refused_trim(bench, check, 16)
+
+
 @case("decision latency in lock at N = 16: each decision moves the accumulator two reference cycles after its edge (DR-23)")
 async def decision_latency(dut, check):
     bench = Bench(dut, load_parameters(), seed=11)

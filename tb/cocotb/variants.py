@@ -40,3 +40,23 @@ def beyond_range(parameters, ratio, share):
     else:
         factor = blocks.frequency(parameters, 0, 0) * (1 + share) / hertz
     return scaled_ring(parameters, factor)
+
+
+def scaled_pump(parameters, factor):
+    """The fit with the pump's current at every code multiplied by factor."""
+    scaled = copy.deepcopy(parameters)
+    pump = scaled["pump"]
+    for key in ("up_a", "down_a"):
+        pump[key] = [current * factor for current in pump[key]]
+    return scaled
+
+
+def reversed_control(parameters):
+    """The fit with the ring's response to vctl reversed, which the loop sees as a pump of the wrong sign.
+
+    The pump's currents can't go negative in a fit, so the sign is turned round at the ring instead.
+    """
+    reversed_fit = copy.deepcopy(parameters)
+    dco = reversed_fit["dco"]
+    dco["vctl_shares"] = [-share for share in dco["vctl_shares"]]
+    return reversed_fit
