@@ -65,6 +65,9 @@ module pll_sequencer (
     localparam logic [5:0] IcpCal     = 6'd6;
     localparam logic [9:0] MidScale   = 10'd512;
     localparam logic [9:0] FineTop    = 10'd1023;
+    // Trim windows below 256 cycles leave the count difference within a few
+    // counts of its quantisation, and the code then spreads over 15 to 63
+    localparam logic [3:0] TrimLog2Floor = 4'd8;
     // Cycles from the ratio handshake's end to the first decision on the new
     // ratio at the accumulator: the divided cycle, the sampler and two flops
     localparam logic [2:0] RatioLatency = 3'd4;
@@ -288,7 +291,7 @@ module pll_sequencer (
             // Take the settings at the start of a calibration
             if (start_search) begin
                 band_log2      <= clamp_log2(band_log2_setting);
-                trim_log2      <= clamp_log2(trim_log2_setting);
+                trim_log2      <= trim_log2_setting < TrimLog2Floor ? TrimLog2Floor : clamp_log2(trim_log2_setting);
                 band_step      <= band_step_setting;
                 ki_start       <= ki_acquire_setting;
                 ki_floor       <= ki_lock_setting;

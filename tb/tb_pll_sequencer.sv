@@ -609,12 +609,12 @@ module tb_pll_sequencer;
         end_case();
 
         // Settings
-        begin_case("CALCFG written in lock takes effect at the next calibration");
+        begin_case("CALCFG written in lock takes effect at the next calibration, with trim windows of 256 or more");
         fresh_start(0.995);
         start_controller(32'h1);
         wait_for("lock", WatchLock, 4000);
         gate_lengths.delete();
-        write_register(8'h18, (BandStep << 16) | (7 << 4) | 5);
+        write_register(8'h18, (BandStep << 16) | (2 << 4) | 5);
         write_register(8'h1c, 32'h0000_2570);
         repeat (300) @(posedge clk);
         expect_value("lock windows of 64 cycles before the next calibration", gate_lengths[1], 64);
@@ -625,8 +625,24 @@ module tb_pll_sequencer;
         wait_for("lock", WatchLock, 4000);
         repeat (100) @(posedge clk);
         expect_value("band-search windows", gate_lengths[0], 32);
-        expect_value("trim windows", gate_lengths[6], 128);
+        expect_value("trim windows with log2 W_t = 2 raised to 8", gate_lengths[6], 256);
         expect_value("lock windows", gate_lengths[gate_lengths.size() - 1], 32);
+        write_register(8'h18, (BandStep << 16) | (7 << 4) | 5);
+        write_register(8'h00, 32'h0);
+        repeat (3) @(posedge clk);
+        gate_lengths.delete();
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_value("trim windows with log2 W_t = 7 raised to 8", gate_lengths[6], 256);
+        write_register(8'h18, (BandStep << 16) | (9 << 4) | 5);
+        write_register(8'h00, 32'h0);
+        repeat (3) @(posedge clk);
+        gate_lengths.delete();
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 5000);
+        expect_value("trim windows with log2 W_t = 9", gate_lengths[6], 512);
+        read_register(8'h18, data);
+        expect_value("CALCFG reads back as written", data, (BandStep << 16) | (9 << 4) | 5);
         end_case();
 
         // Manual mode
