@@ -127,8 +127,11 @@ module pll_sequencer (
     logic       lock_counter_start;
     logic       lock_active;
 
-    // Classify a DIVN write
-    assign ratio_step = divn_write && (divn == divn_old || divn == divn_old + 5'd1 || divn + 5'd1 == divn_old);
+    // Classify a DIVN write. Only a change of one or none from a declared lock
+    // is a step, because the band and the feed-forward hold for the ratio of
+    // that lock. A second write before lock would be judged against a ratio
+    // the loop never reached, so it searches the bands again.
+    assign ratio_step = divn_write && lock && (divn == divn_old || divn == divn_old + 5'd1 || divn + 5'd1 == divn_old);
     assign ratio_jump = divn_write && !ratio_step;
 
     // Choose the next state

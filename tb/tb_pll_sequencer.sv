@@ -572,7 +572,37 @@ module tb_pll_sequencer;
         expect_value("TRIMUP unchanged", data, trim_up_before);
         end_case();
 
-        // Loss of lock
+        begin_case("two changes of one a few cycles apart in lock: a band search without trim, then lock at the new N");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        held_icp = icp;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        write_register(8'h04, 32'd17);
+        write_register(8'h04, 32'd18);
+        relock_start = cycle;
+        wait_for("lock", WatchLock, 1000);
+        $display("  lock at 18 again %0d cycles after the second write", lock_cycle - relock_start);
+        expect_true("band search seen", states_seen[2] > 400);
+        expect_value("cycles in trim", states_seen[3], 0);
+        expect_value("pump code", icp, held_icp);
+        expect_value("4 M + A", 4 * m + a, 18);
+        expect_true("band within one count of the nearest", band_acceptable(band, 18));
+        repeat (100) @(posedge clk);
+        foreach (states_seen[i]) states_seen[i] = 0;
+        write_register(8'h04, 32'd17);
+        repeat (20) @(posedge clk);
+        write_register(8'h04, 32'd16);
+        relock_start = cycle;
+        wait_for("lock", WatchLock, 1000);
+        $display("  lock at 16 again %0d cycles after the second write", lock_cycle - relock_start);
+        expect_true("band search seen", states_seen[2] > 400);
+        expect_value("cycles in trim", states_seen[3], 0);
+        expect_value("4 M + A", 4 * m + a, 16);
+        expect_true("band within one count of the nearest", band_acceptable(band, 16));
+        end_case();
+
         begin_case("a 3% frequency step in lock fires loss of lock: sticky lol, oe low, no recalibration");
         fresh_start(0.995);
         start_controller(32'h1);

@@ -239,6 +239,28 @@ async def ratio_jump(dut, check):
     await judge_lock(bench, check, 19, again)
 
 
+@case("two changes of one written back to back in lock, 14 to 13 to 12, 12 to 13 to 14, 14 to 15 to 16 and "
+      "16 to 17 to 18: each pair runs a band search without trim and locks at its second N within 1000 cycles")
+async def back_to_back_ratio(dut, check):
+    bench = Bench(dut, load_parameters(), seed=15)
+    await bench.start()
+    locked = await cold_start(bench, check, 14)
+    if locked is None:
+        return
+    code = locked.icp
+    for first_ratio, second_ratio in ((13, 12), (13, 14), (15, 16), (17, 18)):
+        await bench.write(DIVN, first_ratio)
+        written, again = await relock(bench, check, second_ratio)
+        if again is None:
+            return
+        between = [record for record in bench.since(written) if record.cycle < again.cycle]
+        check(f"a band search runs for N = {second_ratio}", seen(between, lambda record: record.osc_en
+                                                                  and not record.pfd_en))
+        check("no trim, pump code held", not seen(between, lambda record: record.force_up or record.force_dn)
+              and again.icp == code, f"code {again.icp}, before {code}")
+        await judge_lock(bench, check, second_ratio, again)
+
+
 @case("trim at N = 12, then DIVN to 20 and back to 12: the pump code is held and the loop locks at each (DR-05)")
 async def pump_code_held(dut, check):
     bench = Bench(dut, load_parameters(), seed=8)
