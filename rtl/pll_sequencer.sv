@@ -71,6 +71,10 @@ module pll_sequencer (
     // Cycles from the ratio handshake's end to the first decision on the new
     // ratio at the accumulator: the divided cycle, the sampler and two flops
     localparam logic [2:0] RatioLatency = 3'd4;
+    // Twice the 1 us relock budget. A lag that passes div's high time reads
+    // as a lead and can hold the loop off frequency with no loss of lock,
+    // because loss of lock is disarmed after a DIVN write.
+    localparam logic [8:0] RelockLimit  = 9'd500;
 
     typedef enum logic [3:0] {
         Off        = 4'd0,
@@ -126,6 +130,10 @@ module pll_sequencer (
     logic [5:0] trim_code;
     logic       lock_counter_start;
     logic       lock_active;
+    logic       lock_lost;
+    logic       relock_armed;
+    logic [8:0] relock_timer;
+    logic       relock_expired;
 
     // Classify a DIVN write. Only a change of one or none from a declared lock
     // is a step, because the band and the feed-forward hold for the ratio of
@@ -183,9 +191,9 @@ module pll_sequencer (
                         next_state   = BandSearch;
                         full_next    = 1'b0;
                         start_search = 1'b1;
-                    end else if (lol && auto_recal) begin
+                    end else if (relock_expired || (lol && auto_recal)) begin
                         next_state   = BandSearch;
-                        full_next    = 1'b1;
+                        full_next    = auto_recal;
                         start_search = 1'b1;
                     end
                 end
@@ -210,6 +218,10 @@ module pll_sequencer (
             endcase
         end
     end
+
+    // Watch for a relock after a DIVN write
+    assign relock_expired = state == Acquire && relock_armed && !lock && relock_timer == RelockLimit;
+    assign lol            = lock_lost || relock_expired;
 
     // Share the counter among its users
     assign search_start  = start_search;
@@ -278,6 +290,8 @@ module pll_sequencer (
             ratio_up         <= 1'b0;
             ratio_down       <= 1'b0;
             restart_timer    <= '0;
+            relock_armed     <= 1'b0;
+            relock_timer     <= '0;
         end else begin
             state      <= next_state;
             full       <= full_next;
@@ -365,6 +379,12 @@ module pll_sequencer (
                 restart_timer   <= '0;
             end
 
+            // Arm the watchdog at a DIVN write, time only acquisition without lock
+            if (enable && !manual && divn_write) relock_armed <= 1'b1;
+            else if (!enable || manual || lock)  relock_armed <= 1'b0;
+            if (divn_write || state != Acquire || !relock_armed) relock_timer <= '0;
+            else if (relock_timer != RelockLimit)               relock_timer <= relock_timer + 9'd1;
+
             // oe rises at lock and falls on loss of lock or outside acquisition
             if (next_state != Acquire || lol) oe <= 1'b0;
             else if (lock && !lock_last)       oe <= 1'b1;
@@ -421,7 +441,7 @@ module pll_sequencer (
         .counter_value,
         .counter_start (lock_counter_start),
         .lock,
-        .lol
+        .lol           (lock_lost)
     );
 
     function automatic logic [3:0] clamp_log2(input logic [3:0] log2);

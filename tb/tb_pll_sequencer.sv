@@ -51,6 +51,7 @@ module tb_pll_sequencer;
     real  pump_sign = 1.0;
     real  disturbance = 1.0;
     bit   dead = 1'b0;
+    bit   sampler_inverted = 1'b0;
     real  phase_start = 0.0;
     real  time_start = 0.0;
     real  rate = 0.0;
@@ -76,7 +77,7 @@ module tb_pll_sequencer;
         lead = phase - $floor(phase);
         if (lead > 0.5) lead = lead - 1.0;
         phase_error = -lead;
-        early <= #50 div;
+        early <= #50 div ^ sampler_inverted;
         advance = 0.0;
         if (osc_en && !dead) begin
             advance = ring_frequency() / real'(4 * m + a) * Period * 1.0e-12;
@@ -186,6 +187,7 @@ module tb_pll_sequencer;
         pump_sign = 1.0;
         disturbance = 1.0;
         dead = 1'b0;
+        sampler_inverted = 1'b0;
         forced_oe = 1'b0;
         @(posedge clk);
         #100 rst_n = 1'b0;
@@ -312,6 +314,39 @@ module tb_pll_sequencer;
         expect_value("lock", lock, 0);
         expect_value("cycles in acquisition or lock", states_seen[4] + states_seen[5], 0);
         expect_value("windows counted, six in the search and two in the trim", gate_lengths.size(), 8);
+    endtask
+
+    // A DIVN step of one whose sampler then reads every lag as a lead, until the bands are searched again
+    task automatic expect_relock_watchdog(input bit recalibrate);
+        logic [31:0] value;
+        int          written, searched, held;
+        held = icp;
+        lol_events = 0;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        write_register(8'h04, 32'd17);
+        written = cycle;
+        sampler_inverted = 1'b1;
+        while (dut.sequencer.state_code != 4'd2 && cycle - written < 1000) @(posedge clk);
+        searched = cycle;
+        sampler_inverted = 1'b0;
+        #100;
+        $display("  band search %0d cycles after the write, %0d cycles in lock", searched - written, states_seen[5]);
+        expect_value("state", dut.sequencer.state_code, 2);
+        expect_true("band search 500 to 503 cycles after the write", searched - written >= 500 && searched - written <= 503);
+        expect_value("loss of lock events", lol_events, 1);
+        expect_value("oe", oe, 0);
+        read_register(8'h08, value);
+        expect_value("STATUS.lol", value[1], 1);
+        wait_for("lock", WatchLock, 3000);
+        $display("  lock again %0d cycles after the search began", lock_cycle - searched);
+        if (recalibrate) expect_true("trim seen", states_seen[3] > 500);
+        else begin
+            expect_value("cycles in trim", states_seen[3], 0);
+            expect_value("pump code", icp, held);
+        end
+        expect_value("4 M + A", 4 * m + a, 17);
+        expect_true("band within one count of the nearest", band_acceptable(band, 17));
+        expect_value("oe", oe, 1);
     endtask
 
     function automatic string band_list();
@@ -603,6 +638,24 @@ module tb_pll_sequencer;
         expect_true("band within one count of the nearest", band_acceptable(band, 16));
         end_case();
 
+        // Relock watchdog
+        begin_case("a change of one that never relocks: lol 500 cycles after the write, then a band search without trim");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        expect_relock_watchdog(0);
+        end_case();
+
+        begin_case("the same with auto_recal: lol, then a new calibration with trim");
+        fresh_start(0.995);
+        start_controller(32'h3);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        expect_relock_watchdog(1);
+        end_case();
+
+        // Loss of lock
         begin_case("a 3% frequency step in lock fires loss of lock: sticky lol, oe low, no recalibration");
         fresh_start(0.995);
         start_controller(32'h1);
