@@ -58,5 +58,6 @@ BAND reads 25 because the DCO of the present circuits has 16 bands and ignores b
 | What STATUS shows | Meaning | What you do |
 |---|---|---|
 | state calibration failed, cal_fail 1 | No band reaches N f_ref. The pump and PFD are off and oe stays low. COUNT holds the last count at the end of the range | Check N against the DCO's range at the corner, then write DIVN or clear and set CTRL.enable |
+| state calibration failed, cal_fail 1, cal_done 0, TRIMUP not above TRIMDN by 1/64 of their sum | The trim found a pump of the wrong sign or with almost no gain. The pump and PFD are off and oe stays low | Check the pump and the ring's control input, then write DIVN or clear and set CTRL.enable |
 | state acquisition, cal_done 1, lock 0 | Calibrated, but the loop has not settled | Wait longer. If it still does not lock, clear and set CTRL.enable to calibrate again |
-| lol 1 | Loss of lock since the flag was last cleared. With auto_recal a new calibration has run | Write 1 to STATUS bit 1 to clear it |
+| lol 1 | Loss of lock since the flag was last cleared, or no lock within 500 cycles of a DIVN write. The bands have been searched again, with a trim when auto_recal is set | Write 1 to STATUS bit 1 to clear it |

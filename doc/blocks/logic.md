@@ -59,7 +59,7 @@ Every register is 32 bits wide at a word address. Bits not listed read 0 and ign
 | 0x24 | TRIMUP | 15:0 count with the pump forced up | 0 | read |
 | 0x28 | TRIMDN | 15:0 count with the pump forced down | 0 | read |
 
-The two ki fields are right shifts of 8 LSB a cycle, so 0 is 8 LSB and 7 is 1/16 LSB. The log2 fields are clamped to 2..12 when they are taken. PSLVERR answers a DIVN write of any 32-bit value outside 12 to 20 (that value is not taken) and any transfer to an address outside the map or off a word boundary (a read of such an address returns 0). Writes to STATUS other than the lol bit, and to COUNT, TRIMUP and TRIMDN, are ignored without an error. Read data is captured in the setup phase.
+The two ki fields are right shifts of 8 LSB a cycle, so 0 is 8 LSB and 7 is 1/16 LSB. The log2 fields are clamped to 2..12 when they are taken, and log2 W_t is raised to at least 8, because shorter trim windows leave the count difference within a few counts of its quantisation (the code spread over 15 to 63 at W_t = 32). CALCFG reads back the value written. PSLVERR answers a DIVN write of any 32-bit value outside 12 to 20 (that value is not taken) and any transfer to an address outside the map or off a word boundary (a read of such an address returns 0). Writes to STATUS other than the lol bit, and to COUNT, TRIMUP and TRIMDN, are ignored without an error. Read data is captured in the setup phase.
 
 The STATUS state field reads 0 off, 1 bias wait, 2 band search, 3 trim, 4 acquisition, 5 locked, 6 calibration failed and 7 manual.
 
@@ -71,7 +71,7 @@ To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer 
 
 1. Bias wait. bias_en rises and the sequencer waits 25 cycles (100 ns).
 2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule.
-3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by an eight-cycle division.
+3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by an eight-cycle division, or the calibration fails when the counts are refused (see below).
 4. Acquisition. The PFD and the pump (at the trimmed code) are enabled, the integral path starts from fine code 512 at the acquisition gain, and cal_done is set. pfd_en passes a flop on the falling edge of ref, so the PFD is released half a period away from the reference edges and takes the nearer divided edge as its first (see the design failures).
 5. Lock. Lock is declared, and oe rises, once the gain has reached its lock value and the integer fine code has stayed within the lock tolerance of one value for a whole lock window, provided that the last counting window matched its length within one. Counting windows of the lock length run back to back in acquisition.
 
@@ -79,9 +79,9 @@ The trim sets the code from G_cal = (up - down) / (up + down), which is Icp R Kv
 
 code = round(6 x 0.22 / G_cal), clamped to 1..63
 
-The forced points lie about 60 mV either side of vcm. Over that span the 32-band ring's frequency is close to linear in vctl, and with the cascoded pump DAC the current per code hardly changes from code 6 to the trimmed code, so G_cal reads 0.98 times the loop's small-signal G at tt and ff and 0.92 at ss. These factors come from the model bench's trims around the fits of the 32-band ring, which chose pump codes 33 at tt and ff and 38 to 41 at ss with the first target of 0.294, where G = 0.21 needs codes 23 and 26. The RTL holds the target as 6 x 225/1024 = 1.3184 (parameter GainTarget of `pll_trim`), and it rounds halves up. It sets G near 0.22 at tt and ff and 0.24 at ss, which puts the bandwidth at 9.5 to 12.1 MHz over the three corners. A target of 210 gave 8.6 to 11.2 MHz but relocks of up to 0.996 us, at the edge of the 1 us row (see the model note). Equal counts, or an up count below the down count (a pump whose sign is wrong), give code 63. The pump code is then held through ratio changes and band steps, and only a new trim changes it.
+The forced points lie about 60 mV either side of vcm. Over that span the 32-band ring's frequency is close to linear in vctl, and with the cascoded pump DAC the current per code hardly changes from code 6 to the trimmed code, so G_cal reads 0.98 times the loop's small-signal G at tt and ff and 0.92 at ss. These factors come from the model bench's trims around the fits of the 32-band ring, which chose pump codes 33 at tt and ff and 38 to 41 at ss with the first target of 0.294, where G = 0.21 needs codes 23 and 26. The RTL holds the target as 6 x 225/1024 = 1.3184 (parameter GainTarget of `pll_trim`), and it rounds halves up. It sets G near 0.22 at tt and ff and 0.24 at ss, which puts the bandwidth at 9.5 to 12.1 MHz over the three corners. A target of 210 gave 8.6 to 11.2 MHz but relocks of up to 0.996 us, at the edge of the 1 us row (see the model note). The trim refuses its counts unless the up count exceeds the down count by at least 1/64 of their sum, which is 8 counts at the default W_t of 256. A working pump gives about 27 there, with 2 counts of quantisation, and a difference below the floor would give more than code 63 anyway. Equal counts mean a pump with no gain, and an up count below the down count means a loop of the wrong sign. At tt the old clamp to code 63 gave G = -0.57 (an unstable loop) for a reversed pump, and G = 0.5 to 0.64 for equal counts. A refused trim fails the calibration like a failed band search (below), and the pump code stays at 6. Otherwise the pump code is held through ratio changes and band steps, and only a new trim changes it.
 
-A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
+A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. A refused trim ends in the same state, with TRIMUP and TRIMDN holding its counts. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
 The timing below was measured in `tb_pll_sequencer` (at commit 2b6b045) at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
 
@@ -105,9 +105,11 @@ The DIVN value passes to m and a through a handshake (DR-18). The pair is held o
 |---|---|
 | Off, bias wait, manual | The value is taken and reaches m and a once div runs |
 | Band search, trim | The calibration restarts from the band search with the new N (DR-08) |
-| Acquisition or locked, N changed by one or not at all | Lock is dropped and loss of lock disarmed. The pump code, band and oe are held. The integral gain restarts at its acquisition value once the handshake has ended and 4 more cycles have passed, so that decisions on the new ratio reach the accumulator first. At that restart the fine code moves by half the CALCFG band step in the direction of the change (up for a larger N), clamped to 0..1023 |
-| Acquisition or locked, N changed by more than one | A band search runs again without a trim, holding the pump code (DR-05, DR-13), and oe stays low until lock |
+| Locked, N changed by one or not at all | Lock is dropped and loss of lock disarmed. The pump code, band and oe are held. The integral gain restarts at its acquisition value once the handshake has ended and 4 more cycles have passed, so that decisions on the new ratio reach the accumulator first. At that restart the fine code moves by half the CALCFG band step in the direction of the change (up for a larger N), clamped to 0..1023 |
+| Locked, N changed by more than one, or acquisition before lock with any value | A band search runs again without a trim, holding the pump code (DR-05, DR-13), and oe stays low until lock |
 | Calibration failed | A new calibration with trim starts |
+
+A write is classified against the ratio of the last lock only while lock is declared. Two changes of one a few cycles apart (16 to 17 to 18) therefore search the bands for the second ratio, which around the model at tt takes about 620 cycles to lock. Before, the second write was judged against the first, got one half-band feed-forward for a net change of two, and never locked again.
 
 Whenever the fine code saturates in acquisition, the band steps by one toward the target and the fine code moves by the CALCFG band step the other way, clamped to 0..1023. Both codes change on the same edge, the integral gain restarts at its acquisition value, and further saturation is ignored for 3 cycles. When no band is left, the saturation shows in STATUS.fine_sat and, while lock is declared, is a loss of lock.
 
@@ -115,7 +117,7 @@ In the testbench plant a change from N = 16 to 17 in lock stepped band 9 to 10 a
 
 ## Loss of lock
 
-Loss of lock is armed only while lock is declared (DR-07). It fires on a run of 64 equal decisions, on a saturated fine code with no band left, and on a counting window that misses its length by more than one (DR-13). It lowers lock and oe and sets the sticky STATUS.lol. With CTRL.auto_recal set, a new calibration with trim starts. Without it, acquisition goes on, and lock can be declared again with fresh evidence, which raises oe again. A DIVN write drops lock without firing loss of lock and disarms it until lock is declared again.
+Loss of lock is armed only while lock is declared (DR-07). It fires on a run of 64 equal decisions, on a saturated fine code with no band left, and on a counting window that misses its length by more than one (DR-13). It lowers lock and oe and sets the sticky STATUS.lol. With CTRL.auto_recal set, a new calibration with trim starts. Without it, acquisition goes on, and lock can be declared again with fresh evidence, which raises oe again. A DIVN write drops lock without firing loss of lock and disarms it until lock is declared again. The write arms a relock watchdog instead, which counts the cycles spent in acquisition without lock. When it reaches 500 (2 us, twice the relock budget), lol is raised as for a loss of lock and the bands are searched again, with a trim when CTRL.auto_recal is set and without one otherwise. A declared lock, a cleared CTRL.enable or manual mode disarms it, and each further write restarts the count.
 
 ## Other modes
 
@@ -189,11 +191,11 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | tb_pll_integral | Reset value, sign and 8 LSB steps, two-cycle latency, a decision taken on the falling edge and one that changes 1 ps before a rising edge, gain halving to 1/16 LSB and to a ki_floor of 4, sigma-delta average over 64 cycles, saturation at both ends without wrap, ki_start, restart, hold, asynchronous reset, no unknown output | 15 passed |
 | tb_pll_ratio | Reset ratio. 80 writes between 15 and 16 at phases swept across the divided cycle, with a behavioural pulse-swallow divider that reads m and a at its terminal count through wires of 50 to 1000 ps, giving no mixed load, no divided cycle other than 15 or 16 and a handshake within 6 cycles. Writes on consecutive cycles. A write while div is stopped | 4 passed (1699 terminal counts) |
 | tb_pll_lock | No lock above the lock gain. Lock 64 to 66 cycles after the lock gain. A gain dip or 3 LSB of wander restarts the window, and 2 LSB does not. Counts of 63 and 65 hold lock, and 62 and 66 never declare it. Before lock a run of 200 and a saturated code do nothing. In lock a run of 63 passes and one of 64 fires. A DIVN write drops lock, disarms, restarts the steady run and forgets the last count. A count two off and a saturated code fire in lock | 13 passed |
-| tb_pll_trim | Codes for known counts, with GainTarget set to its first value of 215 (0.21) so that the hand values stand (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 258/254 and 60000/59999 give 63), counts in the reverse order or equal give 63, one window forced up and one forced down with 3 settling cycles each, abort | 6 passed |
+| tb_pll_trim | Codes for known counts, with GainTarget set to its first value of 215 (0.21) so that the hand values stand (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 260/252, 261/252 and 60000/58000 give 63), a difference below 1/64 of the sum refused with the code kept (259/252, 258/254, 60000/59000, 60000/59999), counts in the reverse order or equal refused, one window forced up and one forced down with 3 settling cycles each, abort | 7 passed |
 | tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
-| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump giving 63. Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration. Manual mode. Disable | 17 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable | 21 passed |
 
-Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case.
+Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case. At commit 236dd05 the sequence testbench was also run with the floor on log2 W_t removed, and the CALCFG case failed (trim windows of 4 and 128 cycles). The other alterations were not run again on the present RTL.
 
 | Testbench | Alterations caught |
 |---|---|
@@ -209,6 +211,8 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 | Run | Command | Result | CPU |
 |---|---|---|---|
 | RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh build/rtl` | all 64 cases passed, no lint warning, 4427 generic cells with 527 flops (47 on falling edges), no latch | 10.0 s |
+| RTL tests, lint and synthesis at commit 236dd05 | `bash scripts/run_rtl_tests.sh build/rtl` | all 69 cases passed (15, 4, 13, 7, 9 and 21), no lint warning, 4503 generic cells, no latch | |
+| Reset bench at commit 236dd05 | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.26 |
 | Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.20 (1.9 s with signoff) |
 | Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 1.4 s |
 
@@ -241,6 +245,10 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | pump_code_held | Trim at 12, then DIVN 20 and back to 12 (DR-05): the pump code held and no forced point in either change, and the lock checks at each N |
 | calibration_fails_high | The fit's ring slowed so that 5 GHz lies 2% above its top, N = 20: after 2000 cycles STATUS shows cal_fail and state 6, lock was never declared, oe stayed low, the pump and PFD are off and no trim ran |
 | calibration_fails_low | The same with the ring sped up so that 3 GHz lies 2% below its bottom, N = 12 |
+| trim_fails | At N = 16, the fit with the ring's response to vctl reversed (a loop gain of the wrong sign, because a fit's pump currents can't be negative), then the fit with the pump at 2% of its current: a whole trim runs, then cal_fail and state 6 without cal_done, lock never declared, oe low, the PFD never enabled, and the pump off and unforced |
+| back_to_back_ratio | From lock at 14, DIVN written twice a transfer apart: 13 then 12, 13 then 14, 15 then 16, 17 then 18. Each pair must run a band search without trim, hold the pump code and lock at the second N within 1000 cycles, with the lock checks |
+| decision_latency | In lock at 16, each decision moves the accumulator two reference cycles after its edge (DR-23) |
+| bad_writes | In lock at 16, DIVN 11 and 21, an unmapped and a misaligned address answer PSLVERR, and lock, oe and the divider are untouched |
 
 ### Results
 
@@ -250,8 +258,14 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Logic bench on a copy of commit 0204034 | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 11 | cpu_s 64.7 |
 | The same copy with `tests/faults/band_search_sign.patch` | same | failures 11, cases 11, row logic_bench missed | cpu_s 72.1 |
 | Logic bench tests | `.venv/bin/python -m pytest -q tests/test_logic_bench.py` | 19 passed | 3.5 s |
+| Logic bench at commit 236dd05 | `.venv/bin/python scripts/logic_bench.py` | failures 0, cases 15 | cpu_s 86.6, beside a model bench run |
+| The same cases with the write classified against the previous DIVN value, as before commit 9459ef4 | `scripts/logic_bench.py --root` on a copy | failures 1, cases 15 (back_to_back_ratio: no lock at 12 within 1000 cycles of 14 to 13 to 12) | cpu_s 61.3 |
+| Model bench closed runs at commit 236dd05 | `SIGNOFF_DIR=build/model_tt .venv/bin/python scripts/model_bench.py --parameters tb/cocotb/model_fit_tt.json` | cold_start_us 4.752, relock_us 0.968, bandwidth_mhz 9.54 to 11.02, peaking_db 0, unchanged by the four fixes | cpu_s 56.6 |
+| Logic, bring-up and reset bench tests at commit 236dd05 | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_bringup.py tests/test_reset_bench.py` | 37 passed | 14.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
+
+No logic bench case covers the relock watchdog. Inverting the sampler's decisions after a step of one, which stalls the testbench plant, does not stall the model's plant, whose proportional path relocked 13 to 12 at tt in 275 cycles regardless, and no fit at 125 C is committed to run the real case. The watchdog is covered by `tb_pll_sequencer` alone.
 
 Around the model at tt the controller takes 1180 to 1210 cycles (4.72 to 4.84 us) for a cold start over N = 12 to 20, and 200 to 236 cycles to relock after every change of one (model note). The logic bench's CPU time varied from 43 to 69 s between runs on the shared machine.
 
@@ -282,6 +296,10 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | On the 32-band ring the trim set pump codes 33 at tt and ff and 38 to 41 at ss, and the bandwidth came to 13.6 to 17.3 MHz against 7 to 13 MHz at every corner (model bench runs of commit 1f52750) | The target of 0.294 carried the first ring's bend of 1.33 and the first DAC's 5% droop. The 32-band ring is close to linear over the forced points, and the cascoded DAC does not droop | Target 0.205 (GainTarget 210): 8.6 to 11.2 MHz at tt and ss (model bench runs of commit 6bb9fc1) |
 | With GainTarget 210 the relocks took up to 249 cycles (0.996 us) at tt with wire 2, ss with wire 2 and ff, against the 1 us row (same runs) | The lower G lengthens each half swing of the bang-bang acquisition, about 2 (1/G + 1) cycles, through its seven halvings | GainTarget 225: relock at most 0.98 us and bandwidth 9.5 to 12.1 MHz (`scripts/model_bench.py --parameters` on the fits of those runs). A feed-forward of a whole band step in place of half cut the tt relock to 0.952 us but took the ss relock to 1.08 us, because the CALCFG band step, read at the top of a band, is 457 LSB at ss and 114 at ff against 230 at tt, so it was left at half |
 | The cold start at ff and N = 15 took 1293 cycles (5.17 us, row 5 us) on the 16-band DCO | N f_ref lay just above ring band 0, so the search added the seventh count at fine code 0 | The 32-band ring covers every N at ff with bands to spare, and cold starts take 4.74 to 4.88 us at every corner (model bench runs of commit 6bb9fc1) |
+| The trim gave pump code 63 for equal counts or for an up count below the down count, and the sequencer set cal_done and went on to acquisition with no flag. At tt a reversed pump at code 63 gives G = -0.57 (an unstable loop), and equal counts give G = 0.5 to 0.64 (31 to 45 MHz against 13 MHz) | The division clamped every quotient of 64 or more, including the cases with no quotient at all | The trim refuses a difference below 1/64 of the sum (8 counts at W_t = 256), and the calibration fails with cal_fail, state 6, pump and PFD off and oe low (commit 40c7a78). `tb_pll_trim`, `tb_pll_sequencer` and the logic bench case trim_fails cover it |
+| CALCFG took log2 W_t down to 2, and at W_t = 32 the trim's code ranged from about 15 to 56 and at 16 could reach 63 | The count difference of a short window lies within a few counts of its quantisation | The sequencer raises log2 W_t to at least 8 when it takes CALCFG, as it already clamps the log2 fields (commit 33b177a) |
+| Two changes of one a few cycles apart (16 to 17 to 18, 14 to 13 to 12, 12 to 13 to 14) never locked again around the model at tt | Each write was classified against the register's previous value, so a net change of two got one half-band feed-forward and no band search | A write is a step only while lock is declared, and any other write in acquisition searches the bands again without trim. The pairs lock in about 620 cycles (commit 9459ef4, logic bench case back_to_back_ratio, which fails on the old classification) |
+| A change from 13 to 12 at 125 C (tt and ff fits) never locked again, and the controller stayed in acquisition with no flag | The phase excursion passed div's high time, the sampler read the lag as a lead and the loop settled 3.3% fast. Loss of lock is disarmed after a DIVN write, so nothing ended the acquisition | A relock watchdog raises lol 500 cycles after a write that has not locked and searches the bands again, with a trim under auto_recal (commit 236dd05). Covered in `tb_pll_sequencer` only, and not run around a fit at 125 C |
 
 ## Notes on cocotb 2.0.1
 
