@@ -65,9 +65,16 @@ module pll_sequencer (
     localparam logic [5:0] IcpCal     = 6'd6;
     localparam logic [9:0] MidScale   = 10'd512;
     localparam logic [9:0] FineTop    = 10'd1023;
+    // Trim windows below 256 cycles leave the count difference within a few
+    // counts of its quantisation, and the code then spreads over 15 to 63
+    localparam logic [3:0] TrimLog2Floor = 4'd8;
     // Cycles from the ratio handshake's end to the first decision on the new
     // ratio at the accumulator: the divided cycle, the sampler and two flops
     localparam logic [2:0] RatioLatency = 3'd4;
+    // Twice the 1 us relock budget. A lag that passes div's high time reads
+    // as a lead and can hold the loop off frequency with no loss of lock,
+    // because loss of lock is disarmed after a DIVN write.
+    localparam logic [8:0] RelockLimit  = 9'd500;
 
     typedef enum logic [3:0] {
         Off        = 4'd0,
@@ -119,12 +126,20 @@ module pll_sequencer (
     logic       trim_start;
     logic       trim_counter_start;
     logic       trim_done;
+    logic       trim_fail;
     logic [5:0] trim_code;
     logic       lock_counter_start;
     logic       lock_active;
+    logic       lock_lost;
+    logic       relock_armed;
+    logic [8:0] relock_timer;
+    logic       relock_expired;
 
-    // Classify a DIVN write
-    assign ratio_step = divn_write && (divn == divn_old || divn == divn_old + 5'd1 || divn + 5'd1 == divn_old);
+    // Classify a DIVN write. Only a change of one or none from a declared lock
+    // is a step, because the band and the feed-forward hold for the ratio of
+    // that lock. A second write before lock would be judged against a ratio
+    // the loop never reached, so it searches the bands again.
+    assign ratio_step = divn_write && lock && (divn == divn_old || divn == divn_old + 5'd1 || divn + 5'd1 == divn_old);
     assign ratio_jump = divn_write && !ratio_step;
 
     // Choose the next state
@@ -161,6 +176,8 @@ module pll_sequencer (
                     end else if (state == BandSearch && search_done) begin
                         if (full) next_state = Trim;
                         else      next_state = Acquire;
+                    end else if (state == Trim && trim_done && trim_fail) begin
+                        next_state = Failed;
                     end else if (state == Trim && trim_done) begin
                         next_state = Acquire;
                     end
@@ -174,9 +191,9 @@ module pll_sequencer (
                         next_state   = BandSearch;
                         full_next    = 1'b0;
                         start_search = 1'b1;
-                    end else if (lol && auto_recal) begin
+                    end else if (relock_expired || (lol && auto_recal)) begin
                         next_state   = BandSearch;
-                        full_next    = 1'b1;
+                        full_next    = auto_recal;
                         start_search = 1'b1;
                     end
                 end
@@ -201,6 +218,10 @@ module pll_sequencer (
             endcase
         end
     end
+
+    // Watch for a relock after a DIVN write
+    assign relock_expired = state == Acquire && relock_armed && !lock && relock_timer == RelockLimit;
+    assign lol            = lock_lost || relock_expired;
 
     // Share the counter among its users
     assign search_start  = start_search;
@@ -269,6 +290,8 @@ module pll_sequencer (
             ratio_up         <= 1'b0;
             ratio_down       <= 1'b0;
             restart_timer    <= '0;
+            relock_armed     <= 1'b0;
+            relock_timer     <= '0;
         end else begin
             state      <= next_state;
             full       <= full_next;
@@ -285,7 +308,7 @@ module pll_sequencer (
             // Take the settings at the start of a calibration
             if (start_search) begin
                 band_log2      <= clamp_log2(band_log2_setting);
-                trim_log2      <= clamp_log2(trim_log2_setting);
+                trim_log2      <= trim_log2_setting < TrimLog2Floor ? TrimLog2Floor : clamp_log2(trim_log2_setting);
                 band_step      <= band_step_setting;
                 ki_start       <= ki_acquire_setting;
                 ki_floor       <= ki_lock_setting;
@@ -298,12 +321,13 @@ module pll_sequencer (
             // Keep the searched band
             if (state == BandSearch && next_state != BandSearch) band_code <= search_band;
 
-            if (search_fail && state == BandSearch) cal_fail <= 1'b1;
+            if (search_fail && state == BandSearch)      cal_fail <= 1'b1;
+            if (trim_done && trim_fail && state == Trim) cal_fail <= 1'b1;
             if (next_state == Acquire && state != Acquire) cal_done <= 1'b1;
 
             // Pump code
             if (trim_start)                  icp <= IcpCal;
-            if (trim_done && state == Trim)  icp <= trim_code;
+            if (trim_done && !trim_fail && state == Trim) icp <= trim_code;
 
             // Codes written in manual mode
             if (manual && band_write) band_code <= code_value[4:0];
@@ -355,6 +379,12 @@ module pll_sequencer (
                 restart_timer   <= '0;
             end
 
+            // Arm the watchdog at a DIVN write, time only acquisition without lock
+            if (enable && !manual && divn_write) relock_armed <= 1'b1;
+            else if (!enable || manual || lock)  relock_armed <= 1'b0;
+            if (divn_write || state != Acquire || !relock_armed) relock_timer <= '0;
+            else if (relock_timer != RelockLimit)               relock_timer <= relock_timer + 9'd1;
+
             // oe rises at lock and falls on loss of lock or outside acquisition
             if (next_state != Acquire || lol) oe <= 1'b0;
             else if (lock && !lock_last)       oe <= 1'b1;
@@ -390,6 +420,7 @@ module pll_sequencer (
         .force_up,
         .force_down    (force_dn),
         .done          (trim_done),
+        .fail          (trim_fail),
         .code          (trim_code),
         .count_up      (trim_up),
         .count_down    (trim_down)
@@ -410,7 +441,7 @@ module pll_sequencer (
         .counter_value,
         .counter_start (lock_counter_start),
         .lock,
-        .lol
+        .lol           (lock_lost)
     );
 
     function automatic logic [3:0] clamp_log2(input logic [3:0] log2);

@@ -51,6 +51,7 @@ module tb_pll_sequencer;
     real  pump_sign = 1.0;
     real  disturbance = 1.0;
     bit   dead = 1'b0;
+    bit   sampler_inverted = 1'b0;
     real  phase_start = 0.0;
     real  time_start = 0.0;
     real  rate = 0.0;
@@ -76,7 +77,7 @@ module tb_pll_sequencer;
         lead = phase - $floor(phase);
         if (lead > 0.5) lead = lead - 1.0;
         phase_error = -lead;
-        early <= #50 div;
+        early <= #50 div ^ sampler_inverted;
         advance = 0.0;
         if (osc_en && !dead) begin
             advance = ring_frequency() / real'(4 * m + a) * Period * 1.0e-12;
@@ -186,6 +187,7 @@ module tb_pll_sequencer;
         pump_sign = 1.0;
         disturbance = 1.0;
         dead = 1'b0;
+        sampler_inverted = 1'b0;
         forced_oe = 1'b0;
         @(posedge clk);
         #100 rst_n = 1'b0;
@@ -288,6 +290,65 @@ module tb_pll_sequencer;
         return int'(code);
     endfunction
 
+    // A refused trim: counts read back, the failed state held, everything off
+    task automatic expect_trim_failure(input bit reversed);
+        logic [31:0] value;
+        int          up, down;
+        read_register(8'h24, value);
+        up = value;
+        read_register(8'h28, value);
+        down = value;
+        $display("  trim counts up %0d, down %0d", up, down);
+        if (reversed) expect_true("up count below down count", up < down);
+        else expect_true("counts within 2 of each other", up - down <= 2 && down - up <= 2);
+        repeat (500) @(posedge clk);
+        read_register(8'h08, value);
+        expect_value("STATUS.cal_fail", value[3], 1);
+        expect_value("STATUS.cal_done", value[2], 0);
+        expect_value("STATUS.state", value[11:8], 6);
+        expect_value("cp_en", cp_en, 0);
+        expect_value("pfd_en", pfd_en, 0);
+        expect_value("force_up", force_up, 0);
+        expect_value("force_dn", force_dn, 0);
+        expect_value("oe", oe, 0);
+        expect_value("lock", lock, 0);
+        expect_value("cycles in acquisition or lock", states_seen[4] + states_seen[5], 0);
+        expect_value("windows counted, six in the search and two in the trim", gate_lengths.size(), 8);
+    endtask
+
+    // A DIVN step of one whose sampler then reads every lag as a lead, until the bands are searched again
+    task automatic expect_relock_watchdog(input bit recalibrate);
+        logic [31:0] value;
+        int          written, searched, held;
+        held = icp;
+        lol_events = 0;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        write_register(8'h04, 32'd17);
+        written = cycle;
+        sampler_inverted = 1'b1;
+        while (dut.sequencer.state_code != 4'd2 && cycle - written < 1000) @(posedge clk);
+        searched = cycle;
+        sampler_inverted = 1'b0;
+        #100;
+        $display("  band search %0d cycles after the write, %0d cycles in lock", searched - written, states_seen[5]);
+        expect_value("state", dut.sequencer.state_code, 2);
+        expect_true("band search 500 to 503 cycles after the write", searched - written >= 500 && searched - written <= 503);
+        expect_value("loss of lock events", lol_events, 1);
+        expect_value("oe", oe, 0);
+        read_register(8'h08, value);
+        expect_value("STATUS.lol", value[1], 1);
+        wait_for("lock", WatchLock, 3000);
+        $display("  lock again %0d cycles after the search began", lock_cycle - searched);
+        if (recalibrate) expect_true("trim seen", states_seen[3] > 500);
+        else begin
+            expect_value("cycles in trim", states_seen[3], 0);
+            expect_value("pump code", icp, held);
+        end
+        expect_value("4 M + A", 4 * m + a, 17);
+        expect_true("band within one count of the nearest", band_acceptable(band, 17));
+        expect_value("oe", oe, 1);
+    endtask
+
     function automatic string band_list();
         string text;
         text = "";
@@ -330,8 +391,8 @@ module tb_pll_sequencer;
         read_register(8'h14, data);
         $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
         expect_value("pump code", data, trim_code(up_count, down_count));
-        // The trim's target carries the real ring's bend, 1.40 times G = 0.21 on this linear plant
-        expect_true("pump code within 28 to 31", data >= 28 && data <= 31);
+        // Target 6 x 225 / 1024 on this linear plant, G = 0.22
+        expect_true("pump code within 21 to 23", data >= 21 && data <= 23);
         expect_true("up count near 256 x 0.995 x 1.06", up_count >= 268 && up_count <= 272);
         expect_true("down count near 256 x 0.995 x 0.94", down_count >= 238 && down_count <= 241);
         $display("  cycles from the enable write: oscillator %0d, trim %0d, acquisition %0d, lock %0d",
@@ -367,20 +428,21 @@ module tb_pll_sequencer;
         $display("  bands counted:%s", band_list());
         end_case();
 
-        // Trim in reverse
-        begin_case("a trim whose up count falls below its down count takes pump code 63");
+        // Trim in reverse or without gain
+        begin_case("a trim whose up count falls below its down count fails: cal_fail, pump and PFD off, oe low, no lock");
         fresh_start(0.995);
         pump_sign = -1.0;
-        start_controller(32'h1);
-        wait_for("pfd_en", WatchPfd, 2000);
-        read_register(8'h24, data);
-        up_count = data;
-        read_register(8'h28, data);
-        down_count = data;
-        read_register(8'h14, data);
-        $display("  trim counts up %0d, down %0d, pump code %0d", up_count, down_count, data);
-        expect_true("up count below down count", up_count < down_count);
-        expect_value("pump code", data, 63);
+        start_controller(32'h3);
+        wait_state(6, 2000);
+        expect_trim_failure(1);
+        end_case();
+
+        begin_case("a pump with no gain gives equal counts and fails the trim the same way");
+        fresh_start(0.995);
+        pump_sign = 0.0;
+        start_controller(32'h3);
+        wait_state(6, 2000);
+        expect_trim_failure(0);
         end_case();
 
         // Ends of the range
@@ -545,6 +607,54 @@ module tb_pll_sequencer;
         expect_value("TRIMUP unchanged", data, trim_up_before);
         end_case();
 
+        begin_case("two changes of one a few cycles apart in lock: a band search without trim, then lock at the new N");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        held_icp = icp;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        write_register(8'h04, 32'd17);
+        write_register(8'h04, 32'd18);
+        relock_start = cycle;
+        wait_for("lock", WatchLock, 1000);
+        $display("  lock at 18 again %0d cycles after the second write", lock_cycle - relock_start);
+        expect_true("band search seen", states_seen[2] > 400);
+        expect_value("cycles in trim", states_seen[3], 0);
+        expect_value("pump code", icp, held_icp);
+        expect_value("4 M + A", 4 * m + a, 18);
+        expect_true("band within one count of the nearest", band_acceptable(band, 18));
+        repeat (100) @(posedge clk);
+        foreach (states_seen[i]) states_seen[i] = 0;
+        write_register(8'h04, 32'd17);
+        repeat (20) @(posedge clk);
+        write_register(8'h04, 32'd16);
+        relock_start = cycle;
+        wait_for("lock", WatchLock, 1000);
+        $display("  lock at 16 again %0d cycles after the second write", lock_cycle - relock_start);
+        expect_true("band search seen", states_seen[2] > 400);
+        expect_value("cycles in trim", states_seen[3], 0);
+        expect_value("4 M + A", 4 * m + a, 16);
+        expect_true("band within one count of the nearest", band_acceptable(band, 16));
+        end_case();
+
+        // Relock watchdog
+        begin_case("a change of one that never relocks: lol 500 cycles after the write, then a band search without trim");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        expect_relock_watchdog(0);
+        end_case();
+
+        begin_case("the same with auto_recal: lol, then a new calibration with trim");
+        fresh_start(0.995);
+        start_controller(32'h3);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        expect_relock_watchdog(1);
+        end_case();
+
         // Loss of lock
         begin_case("a 3% frequency step in lock fires loss of lock: sticky lol, oe low, no recalibration");
         fresh_start(0.995);
@@ -582,12 +692,12 @@ module tb_pll_sequencer;
         end_case();
 
         // Settings
-        begin_case("CALCFG written in lock takes effect at the next calibration");
+        begin_case("CALCFG written in lock takes effect at the next calibration, with trim windows of 256 or more");
         fresh_start(0.995);
         start_controller(32'h1);
         wait_for("lock", WatchLock, 4000);
         gate_lengths.delete();
-        write_register(8'h18, (BandStep << 16) | (7 << 4) | 5);
+        write_register(8'h18, (BandStep << 16) | (2 << 4) | 5);
         write_register(8'h1c, 32'h0000_2570);
         repeat (300) @(posedge clk);
         expect_value("lock windows of 64 cycles before the next calibration", gate_lengths[1], 64);
@@ -598,8 +708,24 @@ module tb_pll_sequencer;
         wait_for("lock", WatchLock, 4000);
         repeat (100) @(posedge clk);
         expect_value("band-search windows", gate_lengths[0], 32);
-        expect_value("trim windows", gate_lengths[6], 128);
+        expect_value("trim windows with log2 W_t = 2 raised to 8", gate_lengths[6], 256);
         expect_value("lock windows", gate_lengths[gate_lengths.size() - 1], 32);
+        write_register(8'h18, (BandStep << 16) | (7 << 4) | 5);
+        write_register(8'h00, 32'h0);
+        repeat (3) @(posedge clk);
+        gate_lengths.delete();
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_value("trim windows with log2 W_t = 7 raised to 8", gate_lengths[6], 256);
+        write_register(8'h18, (BandStep << 16) | (9 << 4) | 5);
+        write_register(8'h00, 32'h0);
+        repeat (3) @(posedge clk);
+        gate_lengths.delete();
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 5000);
+        expect_value("trim windows with log2 W_t = 9", gate_lengths[6], 512);
+        read_register(8'h18, data);
+        expect_value("CALCFG reads back as written", data, (BandStep << 16) | (9 << 4) | 5);
         end_case();
 
         // Manual mode

@@ -239,6 +239,28 @@ async def ratio_jump(dut, check):
     await judge_lock(bench, check, 19, again)
 
 
+@case("two changes of one written back to back in lock, 14 to 13 to 12, 12 to 13 to 14, 14 to 15 to 16 and "
+      "16 to 17 to 18: each pair runs a band search without trim and locks at its second N within 1000 cycles")
+async def back_to_back_ratio(dut, check):
+    bench = Bench(dut, load_parameters(), seed=15)
+    await bench.start()
+    locked = await cold_start(bench, check, 14)
+    if locked is None:
+        return
+    code = locked.icp
+    for first_ratio, second_ratio in ((13, 12), (13, 14), (15, 16), (17, 18)):
+        await bench.write(DIVN, first_ratio)
+        written, again = await relock(bench, check, second_ratio)
+        if again is None:
+            return
+        between = [record for record in bench.since(written) if record.cycle < again.cycle]
+        check(f"a band search runs for N = {second_ratio}", seen(between, lambda record: record.osc_en
+                                                                  and not record.pfd_en))
+        check("no trim, pump code held", not seen(between, lambda record: record.force_up or record.force_dn)
+              and again.icp == code, f"code {again.icp}, before {code}")
+        await judge_lock(bench, check, second_ratio, again)
+
+
 @case("trim at N = 12, then DIVN to 20 and back to 12: the pump code is held and the loop locks at each (DR-05)")
 async def pump_code_held(dut, check):
     bench = Bench(dut, load_parameters(), seed=8)
@@ -282,6 +304,33 @@ async def calibration_fails_low(dut, check):
     bench = Bench(dut, variants.beyond_range(load_parameters(), 12, -0.02), seed=10)
     await bench.start()
     await impossible(bench, check, 12)
+
+
+async def refused_trim(bench, check, ratio):
+    enabled = await bench.configure(ratio)
+    await bench.cycles(COLD_LIMIT)
+    status = await bench.status()
+    records = bench.since(enabled)
+    counts = (await bench.read(TRIMUP), await bench.read(TRIMDN))
+    check("a whole trim ran", seen(records, lambda record: record.force_up)
+          and seen(records, lambda record: record.force_dn), f"counts {counts[0]}/{counts[1]}")
+    check("cal_fail raised, state calibration failed, no cal_done", status["cal_fail"] and status["state"] == 6
+          and not status["cal_done"], f"state {STATE_NAMES.get(status['state'], status['state'])}")
+    check("lock never declared", not seen(records, lambda record: record.lock) and not status["lock"])
+    check("oe low throughout", not seen(records, lambda record: record.oe))
+    check("PFD never enabled", not seen(records, lambda record: record.pfd_en))
+    last = bench.history[-1]
+    check("pump off and unforced after the failure", not last.cp_en and not last.force_up and not last.force_dn)
+
+
+@case("a loop gain of the wrong sign, then a pump with 2% of its current, at N = 16: the trim fails with cal_fail, "
+      "oe low, never locked, pump and PFD off")
+async def trim_fails(dut, check):
+    bench = Bench(dut, variants.reversed_control(load_parameters()), seed=13)
+    await bench.start()
+    await refused_trim(bench, check, 16)
+    await bench.start(parameters=variants.scaled_pump(load_parameters(), 0.02), seed=14)
+    await refused_trim(bench, check, 16)
 
 
 @case("decision latency in lock at N = 16: each decision moves the accumulator two reference cycles after its edge (DR-23)")
