@@ -196,3 +196,59 @@ These cases were found from the first closed loops on transistors, DC sweeps of 
      - serious
      - The mismatch bench searches from the side where div lags, a seed inverted at the window's ends takes the window's end, and the fault fails the short row ``sampler_sign``.
      - The ``[[fault]]`` entry ``tests/faults/sampler_swapped.patch``, which must fail ``sampler_sign``, and the search's tests in ``tests/test_pfd_mismatch.py``.
+
+
+Review of the changes built since
+---------------------------------
+
+The trim target for the 32-band ring, the ratio feed-forward, the release of pfd_en on the falling edge of ref, the response to a wrong-way trim and the loop bench's step and integration were worked through on the model and the logic (commit 6bb9fc1), with the fits of the 32-band ring at tt, ss and ff and at tt and ff at 125 C, and with short schematic runs of the DCO. The cases below are the faults it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-1
+     - A change from N = 13 to 12 never relocked around the fits at 125 C (tt and ff). The divided edge led by more than div's high time at N = 12 before the feed-forward arrived, the sampler read the lead as a lag, and the loop settled 3.3% fast. Loss of lock is disarmed after a DIVN write, so the controller stayed in acquisition with no flag.
+     - serious
+     - A relock watchdog: 500 cycles of acquisition without lock after a DIVN write raise lol and start a band search (with trim under auto_recal).
+     - ``tb/tb_pll_sequencer.sv`` (a plant that never relocks reaches the band search). No logic bench case, because no fit at 125 C is committed and the model plant at tt relocks. The feed-forward itself is still half the CALCFG band step, which is 114 to 457 LSB over the corners against the 1/N that a change needs (open, ``ratio_feed_forward`` in ``signoff/pending``).
+   * - R-2
+     - Two DIVN writes of one a few cycles apart (16, 17, 18) never relocked at tt, because each write was classified against the register's last value and a net change of two got one feed-forward and no band search.
+     - serious
+     - A write counts as a change of one only while lock is declared. Any other write reruns the band search without trim.
+     - Logic bench case ``back_to_back_ratio`` (relock at 12 in 609 to 624 cycles) and ``tb/tb_pll_sequencer.sv``.
+   * - R-3
+     - Cold starts at ss over 27 divider phases took up to 1300 cycles (5.2 us) against the 5 us row, while the model bench's one phase a N gave 4.88 us.
+     - serious
+     - Open. Acquisition after the band search takes 241 to 302 cycles at ss, against the plan's 137.
+     - ``model_div_waveform`` in ``signoff/pending`` (cold starts over every initial phase).
+   * - R-4
+     - A wrong-way trim (up count at or below down count) gave pump code 63 and cal_done: G = -0.57 at tt with a reversed pump, an unstable loop, and G 0.5 to 0.64 (31 to 45 MHz) with equal counts.
+     - serious
+     - The trim is refused unless the up count beats the down count by 1/64 of their sum. The sequencer then sets cal_fail, turns the pump and PFD off and keeps oe low.
+     - ``tb/tb_pll_trim.sv``, ``tb/tb_pll_sequencer.sv`` and the logic bench case ``trim_fails``.
+   * - R-5
+     - The logic bench's committed fit was the 16-band one, on which the trim chose a loop below 7 MHz.
+     - minor
+     - The fit of the 32-band ring at tt is committed.
+     - The logic bench on ``tb/cocotb/model_fit_tt.json``.
+   * - R-6
+     - The trim's comment and the logic note still gave the first target and the first ring's bend.
+     - minor
+     - Rewritten from the 32-band figures.
+     - Read.
+   * - R-7
+     - CALCFG took a trim window down to 4 cycles, where the counts give codes from 15 to 63.
+     - minor
+     - log2 W_t is raised to at least 8 where it is copied into the sequencer.
+     - ``tb/tb_pll_sequencer.sv``.
+   * - R-8
+     - The loop bench's trapezoidal blend xmu = 0.4 ran the ring 0.86% fast (37 LSB), and 4 ps with pure trapezoidal integration runs it 0.10% slow, against 1 ps.
+     - minor
+     - The blend was removed. The phase probe measures the whole core's frequency at the run's own step and corrects the target code, and the 4 ps step is compared with a 2 ps run at tt in the loop bench note.
+     - The loop bench note's step comparison, and the agreement rows.
