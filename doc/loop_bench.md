@@ -1,16 +1,19 @@
 # Loop bench
 
-The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the whole PLL on transistors at one corner. It takes the corner's header and the cells from signoff, measures the blocks that it needs, and then runs the closed loop at N = 20 for 300 ns with a time step of at most 1 ps.
+The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the whole PLL on transistors at one corner and wire load: every analog block, the divider and the output buffer, with the integral path of the logic in `d_cosim`. It takes the corner's header and the cells from signoff, fits the model's blocks at that corner, and runs the closed loop at N = 20 for 236 ns with a time step of at most 4 ps. `signoff run` runs it at tt, ss and ff with wire = 1 and wire = 2, and the lock, spur, power and agreement rows read its figures.
 
 ## Sequence
 
 1. The integral path is compiled for `d_cosim` (Icarus) into the run folder.
-2. Open-loop runs of the whole core (PFD off, pump idle, bias settled at the operating point) find the band whose mid-scale frequency lies nearest 5 GHz by a binary search over the four band bits. Two more runs at fine codes 256 and 768 give the fine slope, from which the fine code for 5 GHz is interpolated.
-3. Two runs with the pump forced up and then down give the ring gain Kv/f from the shift of vctl and of the frequency. They also check the sign chain: forcing up must lower vctl and speed the ring, or the bench stops. The pump code is set so that G = Icp R Kv/f = 0.23, which puts the bandwidth near 10 MHz.
-4. A phase probe runs the preset core with the PFD off and one reference edge, and finds the time of a divided edge and the delay of the reference path.
-5. The closed loop starts from the preset codes with the fine code 12 LSB below its target, vctl at vcm, and the first reference edge placed 100 ps ahead of the divided edge. The integral path starts at 0.5 LSB a cycle (`ki_start` = 4) and halves its gain at every sign change. The PFD is enabled 1.5 ns before the first reference edge.
+2. The model's block fits run at the corner (`model.fit`, the same benches as the model bench): the DCO's bands and fine bank around the operating point, the ring's Kv/f against vctl, the pump's current against code, R and C2 as simulated, and the sampler. No figure is typed in, and none is read from another bench.
+3. From the fit, the band whose range holds 5 GHz nearest mid-scale and its fine code are chosen, and the pump code that gives a proportional gain G = Icp R Kv/f = 0.26 in that band.
+4. A phase probe runs the core for 10 ns at the preset codes with the PFD off and one reference edge. It gives the time of a divided edge, the delay of the reference path, and the ring's frequency from 3 to 10 ns, which corrects the fit's fine code for 5 GHz.
+5. The closed loop starts from the corrected codes with the fine code 5 LSB below its target, vctl at vcm, and the first reference edge placed 100 ps ahead of the divided edge (div lags). The integral path starts at 0.25 LSB a cycle (`ki_start` = 5) and halves its gain at every sign change. The PFD is enabled 1.5 ns before the first reference edge.
+6. The model runs from the same start with the corner's fits, and the bench prints its agreement with the transistor run.
 
-The reference enters from a PWL source with 20 ps edges through 200 Ohm into an INVx1 and an INVx2 of the kit. The fine code leaves the logic through `dac_bridge` elements and kit INVx1 inverters, and the sampler's decision enters it through a kit INVx1 and an `adc_bridge`. clk_out drives 30 fF.
+The reference enters from a PWL source with 20.3 ps edges through 200 Ohm into an INVx1 and an INVx2 of the kit. The fine code leaves the logic through `dac_bridge` elements and kit INVx1 inverters, and the sampler's decision enters it through a kit INVx1 and an `adc_bridge`. clk_out drives 30 fF.
+
+Left to the proportional path alone, the 5 LSB offset (about 0.12% of the frequency) would hold the phase error near 18 ps at G = 0.26, so a final error within 15 ps shows that the integral path acted (DR-17).
 
 ## Figures
 
@@ -20,44 +23,94 @@ The reference enters from a PWL source with 20 ps edges through 200 Ohm into an 
 | settle_ns | Time from the first reference edge to the first cycle after which the phase error stays within 10 ps of its final value |
 | spur_dbc | Reference spur of clk_out over the last 40 cycles, from the phase modulation of its edges at 250 MHz |
 | power_mw | Mean power from the core's supply over the last 40 cycles. The reference inverters, the boundary inverters and the logic are on a separate supply and are not included |
-| initial_error_ps, final_error_ps | Phase error (divided edge less reference edge, positive when div lags) at the first cycle and over the last ten |
-| kvf_per_v, icp_code, band, fine_target, fine_preset | The measured ring gain and the codes chosen from it |
-| cpu_s, runs | CPU time of all the ngspice runs of the bench, and their count |
+| initial_error_ps, final_error_ps, error_spread_ps | Phase error (divided edge less reference edge, positive when div lags) at the first cycle, its mean over the last ten, and its spread over the last 40 |
+| model_error_pct | RMS difference of the model's and the run's phase errors over the first 15 cycles, over the RMS of the run's response about its final value in the same cycles (DR-16) |
+| kvf_per_v, loop_gain, fine_lsb_pct | The fitted ring gain in the chosen band, G at the chosen pump code, and the fine step there |
+| band, icp_code, fine_target, fine_preset | The chosen codes, the target as the phase probe corrected it, and the start |
+| cpu_s, runs | CPU time of every simulation of the bench (fit, probe and closed run), and their count |
 
 The phase error is measured between the reference and divided clocks at the PFD's inputs. The spur is a noiseless estimate: it holds the deterministic ripple only.
 
-## Sign run
+## Step
 
-The bench `sign` (`make sign`, which runs `signoff sim signoff/pll.toml sign --corner tt` and checks the figures with `scripts/check_sign.py`) presets the codes at the measured target with no phase error, moves every reference edge 20 ps earlier from cycle 3 (div lags) and 40 ps later from cycle 13 (div leads by 20 ps), and checks the sign of the correction at vctl and at the fine code. vctl is judged over the cycle after each step against the two before it. The fine code is judged by the change across a straight-line fit over the eight cycles that follow the logic's two-cycle latency, because the modulator toggles the code by one LSB and can hide a drift of a fraction of an LSB a cycle over fewer cycles.
+The run sits at its largest step almost everywhere (about 3.6 Newton iterations a point, with the loading of the BSIM-CMG devices taking most of the time), so the step sets its cost: about 22 ms of CPU a time point for the whole PLL on this machine under load. 236 ns at 4 ps is 59,000 points, 22 to 26 minutes with the fit and the probe. At 2 ps the same run takes 38 to 40 minutes, over the 30 minutes that a corner may take, and at 1 ps over an hour.
 
-With the present gains (development run at tt on the circuits and logic of commit a655923, with its cycles measured again by the fit of commit 77a1588), vctl fell by 1.23 mV after the lagging step and rose by 2.49 mV after the leading step, and the fine code drifted by +2.25 LSB and -1.25 LSB. The run took 2058 s of CPU. The clean-clone CI check of commit 4cf72f5 gave the same figures and passed (2034 s). In the clean-clone CI check of commit 077c425, with the integral path starting at 2 LSB, vctl moved by -0.91 and +2.10 mV and the code by +2 and -4 LSB (2082 s).
+On the present circuits a whole run at 2 ps was compared with the 4 ps run at tt (`signoff sim` of a copy of the configuration with `--step 2e-12`, on the loop bench of commit 3a13486, against run 6):
+
+| Wire | Step | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 2 ps | 1 | 60 | +1.07 ps | 10.51 ps | -63.85 dBc | 0.67158 mW | 1.0 | 2376 s |
+| 1 | 4 ps | 1 | 52 | +1.58 ps | 8.07 ps | -63.79 dBc | 0.67156 mW | 6.9 | 1441 s |
+| 2 | 2 ps | 1 | 56 | +1.02 ps | 8.22 ps | -62.04 dBc | 0.67867 mW | 1.6 | 2310 s |
+| 2 | 4 ps | 1 | 48 | +1.82 ps | 7.28 ps | -64.49 dBc | 0.67859 mW | 7.0 | 1395 s |
+
+The lock verdict, the final error (within 0.8 ps) and the power (within 0.01%) agree. The settling time differs by two cycles, not one, and the spur at wire 2 by 2.4 dB, not 1 dB, so 4 ps does not meet every part of the agreement that the step was to show. Both figures depend on where the bang-bang limit cycle happens to stand: settle_ns is the first cycle after which the error stays within 10 ps, and a swing of a picosecond moves it by a cycle, while the spur is the deterministic ripple of that limit cycle. On the first circuits (commit 0314441) the 1 ps and 2 ps runs at tt already differed by 1.3 dB in spur, and 2.5 ps and 3 ps runs by 3.1 and 3.3 dB, with settling within a cycle at every step:
+
+| Step | locked | settle_ns | Final error | Spur | CPU |
+|---|---|---|---|---|---|
+| 1 ps | 1 | 112 | -0.3 ps | -64.3 dBc | about 63 min |
+| 2 ps | 1 | 108 | -0.53 ps | -63.0 dBc | 3159 s |
+| 2.5 ps | 1 | 116 | -0.77 ps | -61.2 dBc | 2520 s |
+| 3 ps | 1 | 112 | -1.55 ps | -67.6 dBc | 2252 s |
+
+(clean-clone CI check of commit 4cf72f5 for 1 ps, development runs on its circuits for the others, from 12 LSB below the target over 300 ns). Every step leaves the spur more than 25 dB inside its row and the settling well inside the lock window, and only 4 ps fits the budget, so the bench uses 4 ps and the disagreement stays listed in `signoff/pending` (`loop_step`). A 3 ps run on the present circuits was not made.
+
+The start was chosen so that every corner settles well inside the window: 5 LSB below the target, so that the proportional path alone would leave about 18 ps and the lock test sees the integral path act, a phase error of 100 ps, and the integral path at 0.25 LSB a cycle, because every halving of its gain costs a half swing of about 2 (1/G + 1) cycles whatever the gain. With the 12 LSB offset and 0.5 LSB of the first runs, tt settled in 112 ns of a 300 ns run.
+
 
 ## Transistor runs
 
-The present bench locks the loop at tt. The table lists the development runs (`signoff sim` of a copy of the configuration with the bench's options as variables, on the circuits and logic of commit a655923) that chose the integral path's start gain, the pump code and the preset offset. The bench's defaults are those of the first row.
+The bench's runs on the present circuits and logic are `signoff sim signoff/pll.toml loop --corner tt,ss` on commit 9f7352d (run 6) and `--corner ff` on the same loop bench, that of commit 3a13486 (run 5). Every corner settles within 56 ns, well inside the 76 ns that the lock test's 40-cycle window leaves in the 59 cycles of the run.
 
-| Corner | ki_start (gain) | G target, pump code | Preset offset | locked | settle_ns | Final error | Spur | Power | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 (0.5 LSB) | 0.23, 25 | -12 LSB | 1 | 112 | -0.3 ps | -64.3 dBc | 0.311 mW | 73 min |
-| tt | 4 (0.5 LSB) | 0.25, 27 | -12 LSB | 1 | 112 | -1.3 ps | -64.2 dBc | 0.314 mW | 74 min |
-| tt | 4 (0.5 LSB) | 0.23, 25 | -8 LSB | 1 | 80 | -2.0 ps | -61.4 dBc | 0.312 mW | 74 min |
-| tt | 4 (0.5 LSB) | 0.25, 27 | -8 LSB | 1 | 76 | -0.8 ps | -61.8 dBc | 0.315 mW | 72 min |
-| ss | 4 (0.5 LSB) | 0.23, 35 | -12 LSB | 0 | 256 | -80.1 ps | -34.4 dBc | 0.276 mW | 73 min |
-| ff | 4 (0.5 LSB) | 0.23, 21 | -12 LSB | 0 | 160 | +0.7 ps | -55.4 dBc | 0.406 mW | 75 min |
+| Corner | Wire | locked | settle_ns | Final error | Spread, last 40 cycles | Spur | Power | Band, pump code, G | Target, preset | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 52 | +1.58 ps | 8.07 ps | -63.8 dBc | 0.672 mW | 28, 29, 0.262 | 489, 484 | 6.9 | 1441 s |
+| tt | 2 | 1 | 48 | +1.82 ps | 7.28 ps | -64.5 dBc | 0.679 mW | 28, 29, 0.263 | 530, 525 | 7.0 | 1395 s |
+| ss | 1 | 1 | 56 | +0.89 ps | 10.99 ps | -73.5 dBc | 0.485 mW | 31, 32, 0.258 | 526, 521 | 1.5 | 1333 s |
+| ss | 2 | 1 | 48 | +0.29 ps | 7.31 ps | -65.3 dBc | 0.493 mW | 31, 32, 0.260 | 642, 637 | 8.8 | 1323 s |
+| ff | 1 | stopped | | | | | | 20, 29, 0.263 | 527 | | |
+| ff | 2 | 1 | 48 | +2.78 ps | 9.09 ps | -63.0 dBc | 1.021 mW | 20, 29, 0.263 | 545, 540 | 6.6 | 1571 s |
 
-The clean-clone CI check of commit 4cf72f5 (`signoff run`, bench `loop`, the present defaults) repeated the tt, ss and ff rows to the digit, and added the doubled wire load: tt locked (settle_ns = 100, final error -1.9 ps, spur -65.2 dBc, 0.317 mW), ff locked (108 ns, 0.0 ps, -61.4 dBc, 0.413 mW), and ss failed as at wire 1 (final error -77.9 ps, spur -33.6 dBc). Each corner run took 62 to 65 minutes of CPU there.
+These are development runs. The clean-clone CI check whose figures the README gives repeats them. The CPU times were taken with seven to nine runs sharing the eight cores, so a run alone takes less. The ff run with wire 1 stops with "Timestep too small" (see the failures below), and its rows stay open in `signoff/pending`.
 
-The plot `doc/lock_transient_tt.png` is from the first row. At ff the loop converged to +0.7 ps but settled 20 ns after the window that the lock test leaves. At ss the sampler failed (see below), so the fine code climbed from 789 to 825 while div led by up to 87 ps.
+The power row reads the core's supply at 5 GHz: 0.49 to 1.02 mW against the 13 mW limit. The ring draws most of it (0.47 mW at tt, DCO note).
 
-Earlier runs started the integral path at 2 LSB with G = 0.21. In the clean-clone CI check of commit 077c425 the tt run converged but settled in 224 ns (locked = 0), and a run of commit a5b772a settled in 228 ns (locked = 0, final error +3.7 ps, spur -57.1 dBc, power 0.307 mW, 79 minutes of CPU).
+### Runs on the way
 
-## Development runs
+| Run | Change | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 |
+|---|---|---|---|---|---|---|---|
+| run 2, commit 344ee5a | codes from the fit, no probe correction | locked, 52 ns, 1568 s | locked, 48 ns | locked, 72 ns | not locked: the fit's target was 8 LSB low, the error swung by 31 ps | stopped at 10.59 ns | locked, 48 ns |
+| run 4, commit 6bb9fc1 | probe correction, trapezoidal blend xmu = 0.4 | locked, 44 ns, agreement 16.2% | locked, 40 ns, 16.5% | not locked: a swing of 11.1 ps after 92 ns, agreement 38.3% | locked, 32 ns, 31.0% | probe stopped at 5.03 ns | stopped at 86.5 ns |
+| runs 5 and 6, commits 3a13486 and 9f7352d | pure trapezoidal, delays off the 4 ps grid | the table above | | | | stopped (run 5, same bench) | locked (run 5) |
 
-The loop was first closed with every block replaced by its development model (`benches/behavioural/development_models.sp`: B-source and XSPICE models with the ports of the transistor blocks), through `signoff sim benches/behavioural/development.toml loop --corner tt`. The integral path ran in `d_cosim` as it does in the transistor run. With the integral path starting at 2 LSB and the fine code 12 LSB below its target, the loop locked (locked = 1, settle_ns = 108, final phase error 0.9 ps). With a start at 1 LSB (`-D KI=3`) it settled in 100 ns. These runs check the bench, the logic and its bridges, not the circuits, and give no sign-off figure.
+The blend xmu = 0.4 damped the ring and ran it 0.86% fast at 4 ps (37 LSB, development run of the DCO at tt against 1 ps), and the model's agreement fell to 16 to 38%. It was removed.
 
-The development models were then replaced by the transistor blocks. The first whole-transistor run stopped at its operating point, and a run with the transistor blocks and the development divider converged, which located the cause in the divider (see below).
+
+
+## Agreement with the model
+
+The bench runs the model from the run's own start (the corner's fits, the same codes, G, fine offset, start gain and first phase error) and prints `model_error_pct`, the RMS difference over the first 15 cycles divided by the RMS of the transistor response about its final value over the same cycles (DR-16). It came to 1.5 to 8.8% at every corner that ran, against the 20% row.
+
+The proportional gain at the code in use comes from the block fits alone: Kv/f from the DCO runs at the chosen band, R and C2 from the network's AC run, and the pump current at the chosen code from the pump's DC sweep (DR-25). The fitted G is 0.258 to 0.263 at pump codes 29 (tt, ff) and 32 (ss), and the model with that G follows the transistor response within 9% of its RMS, so the gain at the code in use is explained by the blocks. The first loop runs fitted G = 0.20 at codes 22 and 25 because their forced-point measurement read the ring over 60 mV of vctl, where the first ring bent, and the first DAC's current per code fell with the code (DR-22). Neither holds for the 32-band ring and the cascoded DAC.
+
+
+
+## Sign run
+
+`make sign` runs bench `sign` at tt (`scripts/check_sign.py`). It presets the codes at the target with no phase error, moves every reference edge 20 ps earlier from cycle 3 (div lags) and 40 ps later from cycle 13 (div leads by 20 ps), and checks the sign of the correction at vctl and at the fine code. vctl is judged over the cycle after each step against the two before it, and the fine code by a straight-line fit over the eight cycles that follow the logic's two-cycle latency, because the modulator toggles the code by one LSB and can hide a slow drift. The sign run left `make test`, because the lock row now shows the sign at every corner: a loop whose correction has the wrong sign cannot settle within 15 ps of zero from a 100 ps start.
+
+The sign run at 4 ps on the present circuits (`make sign` at commit 0997fd2, development run) passed: after the lagging step vctl fell by 1.43 mV and the fine code rose by 0.42 LSB over the eight fitted cycles, and after the leading step vctl rose by 2.85 mV and the code fell by 0.33 LSB. It took 892 s of CPU. On the first circuits at 1 ps (clean-clone CI check of commit 4cf72f5) it gave -1.23 and +2.49 mV, +2.25 and -1.25 LSB, in 2034 s.
 
 ## Design failures
+
+- At ff with wire 1 the run stops with "Timestep too small" (a step of 5e-24 s, "cause unrecorded"), while every other corner, ff with wire 2 among them, runs to the end. The step is cut to 5e-24 s from a state near an edge, with no device named. The place moves with each change and stays near a switching event: 10.59 ns in the closed run (a PFD reset after the first reference edge; run 2), 5.03 ns in the phase probe as ref falls and the sampler precharges (runs 4 and 5), and 4.98 ns in the closed run as pfd_en rises once gmin was raised to 10 pS, which let the probe through (run 7, a development run with `gmin=1e-11`). Trials of the failing decks alone also failed with a 0.5 ps first step, 3 ps and 4.1 ps steps, ITL4 = 50, RELTOL 2e-3, gear integration, xmu = 0.3 and without KLU, and ran past the failing point with a 2 ps step (to 11.5 ns; a whole run at 2 ps would take about 45 minutes of CPU, over the 30 that a corner may take), with a 10 times stronger shunt (which would drain the divider's dynamic nodes) and with gear in the probe alone. The lock, spur and agreement rows at ff stay open with these attempts. The specification's two-run form (a settling run with behavioural oscillator and divider, then ten transistor cycles from lock with the right count and sign) is the fallback for this corner, and is not built.
+- The trapezoidal blend xmu = 0.4, tried against the ff failure, ran the ring 0.86% fast at a 4 ps step and took the model's agreement to 16 to 38% (run 4), and the ss run missed the lock test by a swing of 11.1 ps. It was removed.
+- At 4 ps the ring runs about 0.1% slow against 1 ps (4.4 LSB at tt), and the fit's target code, made from block runs at the same step, still missed the whole core's by up to 8 LSB (ss with wire 2, run 2, not locked). The phase probe now measures the core at the preset codes from 3 to 10 ns and corrects the target before the closed run.
+- An early check of the whole core within its first 3 ns read the ring 0.26% slow at ss, 12 LSB, while the ring was still settling after its start, and the ss runs started that far off (development runs with that check). The probe reads the frequency from 3 ns on.
+- With a 4 ps step the run stopped at ff where the sampler's balance dummy, whose output had no load, switched within a step (sampler note). The dummy's output now carries 1 fF.
+- After the move to 4 ps, events of the logic's bridges and `d_cosim` could fall within rounding of an analog time point, because the delays summed to whole steps (15.3 - 3.3 ps = 12 ps = 3 steps). d_cosim asks for a one-step breakpoint at each output, which then lay 5e-24 s ahead. Every delay and PWL corner of the deck now has four decimals of a picosecond.
+
+### Earlier failures
 
 - With the PFD enabled and no reference edge yet, every divided edge set the dn flop and the pump charged vctl. The open-loop runs then measured the ring at a wrong vctl, and the phase probe no longer matched the closed run. The PFD is now held off in the open-loop runs and enabled 1.5 ns before the first reference edge.
 - The integral path stepped twice on some reference edges. The `adc_bridge` into the logic had two thresholds, and the unknown state between them reached Icarus as a second rising edge (0 to X, then X to 1). The bridge now has a single threshold at vdd/2.
@@ -73,4 +126,5 @@ The development models were then replaced by the transistor blocks. The first wh
 - The fitted proportional gain was 0.20 at pump codes 22 and 25 and 0.215 at code 27 (runs of the table above and of a5b772a), so the loop's gain grows less than in proportion to the pump code. This was not looked into further.
 - The first development runs in a folder named with capitals stopped at once: ngspice lowercases the deck, the quoted path of the logic for `d_cosim` included, and Icarus could not open it. The deck now names the logic relative to the run folder, where ngspice runs.
 - The sign run with the integral path starting at 0.5 LSB failed its check on the leading step: the fine code stood at the same value four cycles apart (464), although it fell by about 0.2 LSB a cycle, because the modulator toggles it by one LSB. The fine code is now judged by a straight-line fit over eight cycles (-1.25 LSB in the same run).
-- At ss (0.665 V, 125 C) the sampler's output rises after a reference edge on which div leads, but falls again 1.24 ns later, while ref is still high, so the retiming flop reads div-lags at the next edge (closed run of the ss row above, edges at 270.8 and 274.8 ns). The cause is the evaluate node, which is held low by its charge alone while ref is high, beside the two slvt PMOS devices of its pull-up that leak at 125 C. Once it has risen part of the way, the slvt pull-down of the hold stage, chosen for its low threshold, discharges the hold node. A run of `benches/bbpd_offset.sp` with the ss header and three added measures of internal nodes shows it: 1.5 ns after a reference edge on which div leads by 100 ps, the evaluate node stands at 0.265 V (0.023 V at tt) and the hold node at 0.065 V, and every decision read 0.5 ns before the next edge is div-lags, whatever the skew. This is still open. The evaluate node needs a keeper (for example a weak NMOS to ground gated by the hold node) or rvt devices in its pull-up, and either changes the tt loop, so the fix waits for its own runs.
+- At ss (0.665 V, 125 C) the sampler's output rises after a reference edge on which div leads, but falls again 1.24 ns later, while ref is still high, so the retiming flop reads div-lags at the next edge (closed run of the ss row above, edges at 270.8 and 274.8 ns). The cause is the evaluate node, which is held low by its charge alone while ref is high, beside the two slvt PMOS devices of its pull-up that leak at 125 C. Once it has risen part of the way, the slvt pull-down of the hold stage, chosen for its low threshold, discharges the hold node. A run of `benches/bbpd_offset.sp` with the ss header and three added measures of internal nodes shows it: 1.5 ns after a reference edge on which div leads by 100 ps, the evaluate node stands at 0.265 V (0.023 V at tt) and the hold node at 0.065 V, and every decision read 0.5 ns before the next edge is div-lags, whatever the skew. The data device of the evaluate pull-up is now rvt and a keeper holds the hold node (DR-19, sampler note), and ss locks at both wire loads (run 6).
+

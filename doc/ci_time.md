@@ -1,0 +1,26 @@
+# CI time
+
+`.ci/run` installs the Python environment, runs the unit tests, the logic testbenches with lint and synthesis, the reset test and the output-gate test, and then `signoff run signoff/pll.toml` on the machine's 8 cores. signoff starts the runs in the order of the locked rows, so the six loop runs start first. The other benches fill the remaining cores, and the planted faults follow every other check, each on a quarter of the cores, rerunning its own row.
+
+## Cost of each bench
+
+| Bench | Runs in CI | CPU a run | Run that measured it |
+|---|---|---|---|
+| loop | 6 (3 corners, 2 wire loads) | 22 to 26 min; the ff run with wire 1 stops after about 7 min | development runs 5 and 6 (loop bench note) |
+| model | 6 | 530 to 600 s, of which the fit takes 320 to 400 s, the closed runs with the controller about 50 s and the jitter estimate the rest | `signoff sim` at commit 6bb9fc1 (model note) |
+| pfd | 6 | 413 to 456 s | commit e314a42 (PFD and sampler note) |
+| osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 144 to 208 s | commit 38f9b3a (DCO note) |
+| sampler | 6 (3 corners, 2 temperatures) | 18 to 23 s | commit e314a42 (PFD and sampler note) |
+| pump | 6 | 40 to 56 s | commit cb1125a (pump note) |
+| logic | 1 | 43 to 87 s | commits 3d17590 to 236dd05 (logic note) |
+| reset | 1 | under 1 s | commit 236dd05 (logic note) |
+| Unit tests, logic testbenches, gate test | 1 each | about 40 s, 30 s and 20 s | this machine |
+| sign (`make sign`, not in CI) | 1 | 892 s | development run at commit 0997fd2 (loop bench note) |
+
+The CPU times were taken with other runs sharing the machine, so they are upper bounds.
+
+## Whole CI
+
+The whole `.ci/run` is timed on a clean clone of the repository with an empty HOME. The result of the last such run is given here with its commit.
+
+CI_RESULT
