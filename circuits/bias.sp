@@ -28,7 +28,7 @@ Nmn_unit_cascode vbn vbn unit_drain vss nmos_slvt l=40n nfin=5 $ five cascode un
 
 * vcm, a PMOS Vsg below vdd, buffered by a follower in a shunt loop
 Nmn_ref_sink vcm_drive ngate vss vss nmos_slvt l=40n nfin=2 $ 5 uA through the reference
-Nmp_ref vcm_drive vcm vdd vdd pmos_rvt l=40n nfin=7 $ Vsg near 0.35 V at 5 uA, same flavour as the ring header, long for loop gain
+Nmp_ref vcm_drive vcm vdd vdd pmos_rvt l=40n nfin=7 $ rvt for a Vsg near 0.35 V at 5 uA, which sets vcm; long for loop gain
 Nmn_follow vdd vcm_drive vcm vss nmos_slvt l=20n nfin=16 $ wide for low output resistance and low Vgs
 Nmn_vcm_sink vcm ngate vss vss nmos_slvt l=40n nfin=12 $ 30 uA standing current, sets how much vcm can sink
 Cvcm vcm vss {1p*cfactor}

@@ -36,22 +36,22 @@ The script exits with 0 when every step locked, 2 when one did not, and 1 when t
 
 ## Example
 
-`scripts/bringup.py 16 17` on the committed tt fit (run at commit 0204034) printed:
+`scripts/bringup.py 16 17` on the committed tt fit of the 32-band ring (on the RTL of commit 3a13486) printed:
 
 ```
-N 16: 1185 cycles (4.74 us)
+N 16: 1183 cycles (4.73 us)
   STATUS 0x00000505: state locked, lock 1, lol 0, cal_done 1, cal_fail 0, fine_sat 0
-  BAND 25, FINE 587, ICP 22
-  COUNT 64, TRIMUP 262, TRIMDN 223
-  CTRL 0x3, DIVN 16, CALCFG 0x01130086, LOOPCFG 0x00002670
-N 17: 215 cycles (0.86 us)
+  BAND 24, FINE 596, ICP 24
+  COUNT 64, TRIMUP 263, TRIMDN 236
+  CTRL 0x3, DIVN 16, CALCFG 0x00e60086, LOOPCFG 0x00002670
+N 17: 212 cycles (0.85 us)
   STATUS 0x00000505: state locked, lock 1, lol 0, cal_done 1, cal_fail 0, fine_sat 0
-  BAND 25, FINE 830, ICP 22
-  COUNT 64, TRIMUP 262, TRIMDN 223
-  CTRL 0x3, DIVN 17, CALCFG 0x01130086, LOOPCFG 0x00002670
+  BAND 24, FINE 863, ICP 24
+  COUNT 64, TRIMUP 263, TRIMDN 236
+  CTRL 0x3, DIVN 17, CALCFG 0x00e60086, LOOPCFG 0x00002670
 ```
 
-BAND reads 25 because the DCO of the present circuits has 16 bands and ignores band[4], so code 25 runs ring band 9 (logic note). The figures are the model's at tt, from a schematic fit.
+The trim's counts 263 and 236 give pump code round(6 x 225/1024 x 499/27) = 24. The change to 17 moved the fine code first by half the band step of 230 LSB (CALCFG bits 25:16 hold 0xe6), and the integral path took it the rest of the way to 863 in the same band. The figures are the model's at tt, from a schematic fit.
 
 ## When it does not lock
 
