@@ -120,16 +120,7 @@ def run_figures(parameters, runs):
         for key in ("trimmed", "lock"):
             if key in entry:
                 settings.add((entry[key]["band"], entry[key]["icp"]))
-    if not settings:
-        raise logic_bench.BenchError("no run reached the end of its trim")
-    bandwidths = {setting: analysis.bandwidth(parameters, setting[1], setting[0]) for setting in sorted(settings)}
-    peakings = {setting: analysis.peaking(parameters, setting[1], setting[0]) for setting in sorted(settings)}
-    low = min(bandwidths, key=bandwidths.get)
-    high = max(bandwidths, key=bandwidths.get)
-    for (band, code), hertz in bandwidths.items():
-        print(f"model: band {band} pump code {code}: bandwidth {hertz / 1e6:.2f} MHz, peaking {peakings[band, code]:.2f} dB")
-
-    return {
+    summary = {
         "cold_start_us": duration(worst_cold) * 1e6,
         "cold_start_worst_n": worst_cold["ratio"],
         "relock_us": duration(worst_relock) * 1e6,
@@ -137,6 +128,20 @@ def run_figures(parameters, runs):
         "relock_worst_to_n": worst_relock["ratio"],
         "unlocked_runs": sum(entry["cycles"] is None for entry in runs),
         "closed_runs": len(runs),
+    }
+
+    # Report no closed loop as a bandwidth of 0 and no peaking, so that both rows fail
+    if not settings:
+        print("model: no run reached the end of its trim, so no loop closed: bandwidth 0, no peaking", flush=True)
+        return summary, (0.0,)
+    bandwidths = {setting: analysis.bandwidth(parameters, setting[1], setting[0]) for setting in sorted(settings)}
+    peakings = {setting: analysis.peaking(parameters, setting[1], setting[0]) for setting in sorted(settings)}
+    low = min(bandwidths, key=bandwidths.get)
+    high = max(bandwidths, key=bandwidths.get)
+    for (band, code), hertz in bandwidths.items():
+        print(f"model: band {band} pump code {code}: bandwidth {hertz / 1e6:.2f} MHz, peaking {peakings[band, code]:.2f} dB")
+
+    return summary | {
         "bandwidth_low_band": low[0],
         "bandwidth_low_icp": low[1],
         "bandwidth_high_band": high[0],

@@ -55,6 +55,12 @@ def test_peaking_is_the_largest():
     assert values["peaking_db"] > 10 and low < 7
 
 
+def test_failed_calibrations_give_no_loop():
+    values, bandwidths = model_bench.run_figures(FIT, model_bench.read_runs(CASES / "closed_runs_cal_fail.jsonl"))
+    assert bandwidths == (0.0,) and "peaking_db" not in values
+    assert values["cold_start_us"] == pytest.approx(10.0) and values["unlocked_runs"] == 4
+
+
 @pytest.mark.parametrize("name", ["unfinished", "garbled"])
 def test_bad_runs_fail(name):
     with pytest.raises(logic_bench.BenchError):
