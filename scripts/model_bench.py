@@ -179,13 +179,18 @@ def main():
     values |= closed
 
     # Jitter by source: ring ISF and device noise on transistors, loop shaping and dither on the model
+    # Leave jitter_ps unprinted where the loop has no estimate, so that its row alone fails
     if header and netlist:
         runner = fit.Runner(folder, header, netlist)
-        jitter, details = noise.estimate(runner, runner.folder / "cells.spice", parameters, corner)
-        noise.save(details, folder / "jitter.json")
-        for line in noise.table(details):
-            print(f"noise: {line}")
-        values |= jitter
+        try:
+            jitter, details = noise.estimate(runner, runner.folder / "cells.spice", parameters, corner)
+        except noise.NoiseEstimateError as error:
+            print(f"model: no jitter estimate: {error}", flush=True)
+        else:
+            noise.save(details, folder / "jitter.json")
+            for line in noise.table(details):
+                print(f"noise: {line}")
+            values |= jitter
     else:
         print("model: no jitter estimate, because it simulates the ring and needs the cells' netlist", flush=True)
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
