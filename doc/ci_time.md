@@ -6,7 +6,7 @@
 
 | Bench | Runs in CI | CPU a run | Run that measured it |
 |---|---|---|---|
-| loop | 6 (3 corners, 2 wire loads) | 22 to 26 min; the ff run with wire 1 stops after about 7 min | development runs 5 and 6 (loop bench note) |
+| loop | 6 (3 corners, 2 wire loads) | 22 to 27 min; the ff run with wire 1 stops in its phase probe, after its fit | development runs 5 and 6 (loop bench note) |
 | model | 6 | 530 to 600 s, of which the fit takes 320 to 400 s, the closed runs with the controller about 50 s and the jitter estimate the rest | `signoff sim` at commit 6bb9fc1 (model note) |
 | pfd | 6 | 413 to 456 s | commit e314a42 (PFD and sampler note) |
 | osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 144 to 208 s | commit 38f9b3a (DCO note) |
@@ -28,4 +28,4 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | 2f4d9b3 | 3124 s (52 min) | about 480 s | 1993 s | 653 s | failed: the planted C2 fault stopped the model bench with an error instead of failing its row (model note), every other check as expected |
 CI_NEXT
 
-In the spec phase the six loop runs start first and take 22 to 27 minutes each, while the oscillator, mismatch and model runs take the other two cores. The ff run with wire 1 stops after about 7 minutes, and its core goes to the other benches. The last model runs end about 33 minutes in. Of the faults, the C2 fault reruns the model bench at tt, ss and ff on two cores, two runs and then one, about 11 minutes, and the sampler and band-search faults end within it.
+In the spec phase the six loop runs start first and take 22 to 27 minutes each, while the oscillator, mismatch and model runs take the other two cores. The ff run with wire 1 stops in its phase probe after its fit, and its core goes to the other benches. The last model runs end about 33 minutes in. Of the faults, the C2 fault reruns the model bench at tt, ss and ff on two cores, two runs and then one, about 11 minutes, and the sampler and band-search faults end within it.

@@ -71,7 +71,7 @@ The bench's runs on the present circuits and logic are `signoff sim signoff/pll.
 | ff | 1 | stopped | | | | | | 20, 29, 0.263 | 527 | | |
 | ff | 2 | 1 | 48 | +2.78 ps | 9.09 ps | -63.0 dBc | 1.021 mW | 20, 29, 0.263 | 545, 540 | 6.6 | 1571 s |
 
-These are development runs. The clean-clone CI check whose figures the README gives repeats them. The CPU times were taken with seven to nine runs sharing the eight cores, so a run alone takes less. The ff run with wire 1 stops with "Timestep too small" (see the failures below), and its rows stay open in `signoff/pending`.
+These are development runs. The clean-clone CI check of commit 2f4d9b3 (`signoff run`) repeated every figure to the last printed digit, in 1353, 1381, 1313, 1290 and 1591 s of CPU for tt, tt with wire 2, ss, ss with wire 2 and ff with wire 2. The CPU times were taken with seven to nine runs sharing the eight cores, so a run alone takes less. The ff run with wire 1 stops with "Timestep too small" (see the failures below), and its rows stay open in `signoff/pending`.
 
 The power row reads the core's supply at 5 GHz: 0.49 to 1.02 mW against the 13 mW limit. The ring draws most of it (0.47 mW at tt, DCO note).
 

@@ -333,7 +333,7 @@ The estimate costs 145 s of CPU at tt and 132 s with wire 2 in the model bench r
 - A 1 fC kick on out at ss put a second mid-swing crossing on a slow edge, and the fit read a shift of 86 periods. Crossings now count only past 20% of the swing beyond mid-swing, and the kick is 3 aC per fin.
 - `noise` without a summary count gives no device's share, and `write` after it took the integrated plot. The deck writes plot noise1 and destroys the plots after each spectrum.
 - The operating point at a held bias point needs gmin stepping, because the varactors' internal nodes make the matrix singular. Source stepping alone was four times faster at tt, but at ff it found no point and fell back to a transient operating point of about 30 s an analysis, which failed. gmin stepping now starts at once.
-- Once the trim refused a difference of counts below 1/64 of their sum (design review R-4), the planted fault with C2 at 150 pF no longer gave a figure. vctl then barely moves during the forced windows, every calibration failed, and the bench stopped with "no run reached the end of its trim", which signoff counts as an error, not as a caught fault (clean-clone CI check of commit 2f4d9b3). A set of runs in which every calibration failed now reports no closed loop: bandwidth_mhz = 0 and no peaking_db, so that both rows fail.
+- Once the trim refused a difference of counts below 1/64 of their sum (design review R-4), the planted fault with C2 at 150 pF no longer gave a figure. vctl then barely moves during the forced windows, every calibration failed, and the bench stopped with "no run reached the end of its trim", which signoff counts as an error, not as a caught fault (clean-clone CI check of commit 2f4d9b3). A set of runs in which every calibration failed now reports no closed loop: bandwidth_mhz = 0 and no peaking_db, so that both rows fail. The jitter estimate then stopped the bench too, because no G gives a 7 MHz loop with that C2, so a loop with no estimate now leaves jitter_ps unprinted and only its row fails. With the fault applied, `signoff sim signoff/pll.toml model --corner tt` on commit aea53f1 gave bandwidth 0 MHz, cold start 10 us and relock 2 us (the limits of runs that never lock), and no peaking or jitter, at both wire loads.
 - At ff with wire 2 the kick run at N = 12 stopped at its operating point (gmin and source stepping failed, the varactors' inner nodes singular), which stopped the whole model bench there (clean-clone CI check of commit 1f52750, and `signoff sim` at commit 6bb9fc1). The kick deck now puts a 10 GOhm shunt on every node (`.options rshunt=1e10`), and the failing deck then ran in 58 s of CPU.
 - Once the estimate needed N = 12, the model bench stopped at ff with "no band reaches 3.000 GHz". The ratio is now named and `jitter_ps` left out.
 - At ss the model fit stops on both rings: the fine bank's share at code 512 lies below that at 511, by 0.09% of the span on the first cut and 0.19% on the 32-band ring, so its codes do not move the period in order. The 32-band ring's own oscillator bench reads a positive smallest carry at ss, so the fit's reading was not looked into here. Open.
