@@ -36,15 +36,15 @@ At ff with wire 1 the run stops with "Timestep too small" near a switching edge,
 
 The model bench (`scripts/model_bench.py`, bench `model`) fits the blocks at the corner and closes the controller around the model: cold starts at every N, relocks after every change of one, a trim at N = 12 with DIVN moved to 20 and back, and the bandwidth and peaking at every band and pump code that a trim or a lock reached. The figures are from `scripts/model_bench.py --parameters` on the fits of `signoff sim signoff/pll.toml model` (circuits of commit 6bb9fc1) with the trim target of commit 3a13486, and the jitter from the whole bench runs of commit 6bb9fc1 (`doc/model.md`).
 
-| Row | Limit | tt | tt, wire 2 | ss | ss, wire 2 | ff |
-|---|---|---|---|---|---|---|
-| Cold start (model) | 5 us | 4.752 us | 4.808 us | 4.856 us | 4.852 us | 4.736 us |
-| Relock after N +- 1 (model) | 1 us | 0.968 us | 0.980 us | 0.892 us | 0.972 us | 0.956 us |
-| Bandwidth after trim (model) | 7 to 13 MHz | 9.54 to 11.02 | 9.58 to 10.59 | 10.72 to 12.13 | 10.39 to 11.93 | 9.91 to 10.44 |
-| Peaking (model) | 1.5 dB | 0 | 0 | 0 | 0 | 0 |
-| Integrated jitter, 1 to 125 MHz (model with transistor noise) | 5 ps | 2.85 ps | 2.87 ps | 3.07 ps | 2.99 ps | 2.60 ps |
+| Row | Limit | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 |
+|---|---|---|---|---|---|---|---|
+| Cold start (model) | 5 us | 4.752 us | 4.808 us | 4.856 us | 4.852 us | 4.736 us | 4.772 us |
+| Relock after N +- 1 (model) | 1 us | 0.968 us | 0.980 us | 0.892 us | 0.972 us | 0.956 us | 0.984 us |
+| Bandwidth after trim (model) | 7 to 13 MHz | 9.54 to 11.02 | 9.58 to 10.59 | 10.72 to 12.13 | 10.39 to 11.93 | 9.91 to 10.44 | 9.91 to 10.89 |
+| Peaking (model) | 1.5 dB | 0 | 0 | 0 | 0 | 0 | 0 |
+| Integrated jitter, 1 to 125 MHz (model with transistor noise) | 5 ps | 2.85 ps | 2.87 ps | 3.07 ps | 2.99 ps | 2.60 ps | 2.70 ps |
 
-The fit at ff with wire 2 stopped in the ring's kick run before the fix of commit 3a13486, so that column comes from the sign-off run only. Every noise figure uses BSIM-CMG's default noise parameters, because the kit's model cards set none. Cold starts and relocks are run from one divider phase each, and a sweep of phases at ss found cold starts of up to 5.2 us (`signoff/pending`, `model_div_waveform`). The relock margin is about 2% (see `doc/blocks/logic.md`).
+The clean-clone CI check of commit 1d65e36 (`signoff run`) gave every figure of this table to the digits shown, and the ff column with wire 2, whose fit had stopped in the ring's kick run before the fix of commit 3a13486. Every noise figure uses BSIM-CMG's default noise parameters, because the kit's model cards set none. Cold starts and relocks are run from one divider phase each, and a sweep of phases at ss found cold starts of up to 5.2 us (`signoff/pending`, `model_div_waveform`). The relock margin is about 2% (see `doc/blocks/logic.md`).
 
 ### Block rows
 
@@ -74,7 +74,7 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, Verilator, 
 | `make test` | Runs the unit tests, the logic testbenches with lint and synthesis check, the reset test, the output-gate test and `signoff run signoff/pll.toml` |
 | `make sign` | Runs the sign run of the loop at tt (reference steps of +20 and -20 ps from lock) and checks each correction's sign |
 
-`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, signoff and the kit, and calls `make test`. The whole run takes under an hour on 8 cores, and `doc/ci_time.md` records its time and the cost of every bench.
+`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, signoff and the kit, and calls `make test`. The whole run took 51.6 minutes on 8 cores in the clean-clone check of commit 1d65e36, and `doc/ci_time.md` records every CI time and the cost of every bench.
 
 `scripts/bringup.py` programs the controller through the model as software would (`doc/bringup.md`).
 

@@ -21,11 +21,12 @@ The CPU times were taken with other runs sharing the machine, so they are upper 
 
 ## Whole CI
 
-The whole `.ci/run` is timed on a clean clone of the repository with an empty HOME. The result of the last such run is given here with its commit.
+The whole `.ci/run` is timed on a clean clone of the repository with an empty HOME. Each run is listed with its commit.
 
-| Commit | Whole `.ci/run` | Set-up, unit tests, logic testbenches, reset and gate tests | signoff: spec | signoff: faults | Result |
-|---|---|---|---|---|---|
-| 2f4d9b3 | 3124 s (52 min) | about 480 s | 1993 s | 653 s | failed: the planted C2 fault stopped the model bench with an error instead of failing its row (model note), every other check as expected |
-CI_NEXT
+| Commit | Whole `.ci/run` | signoff: spec, as it prints | signoff: faults, as it prints | Result |
+|---|---|---|---|---|
+| 2f4d9b3 | 3124 s (52 min) | 1993 s | 653 s | failed: the planted C2 fault stopped the model bench with an error instead of failing its row (model note), every other check as expected |
+| aea53f1 | 3516 s (58.6 min), with a two-core model run of the C2 fault sharing the machine for its first 17 minutes | 2480 s | 938 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught |
+| 1d65e36 | 3093 s (51.6 min), nothing else running | 2163 s | 840 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught |
 
-In the spec phase the six loop runs start first and take 22 to 27 minutes each, while the oscillator, mismatch and model runs take the other two cores. The ff run with wire 1 stops in its phase probe after its fit, and its core goes to the other benches. The last model runs end about 33 minutes in. Of the faults, the C2 fault reruns the model bench at tt, ss and ff on two cores, two runs and then one, about 11 minutes, and the sampler and band-search faults end within it.
+In the spec phase the six loop runs start first and take 22 to 27 minutes each, while the oscillator, mismatch and model runs take the other two cores. The ff run with wire 1 stops in its phase probe after its fit, and its core goes to the other benches. The last model runs end about 33 minutes in. Of the faults, the C2 fault reruns the model bench at tt, ss and ff on two cores, two runs and then one, 11 to 16 minutes, and the sampler and band-search faults end within it.
