@@ -159,9 +159,8 @@ class Deck:
         half = vdd / 2
         # A single threshold, because an unknown state between two thresholds reads as a second clock edge
         # Every delay has four decimals of a picosecond. The bridges fire on analog time points, which lie
-        # a whole number of steps after a breakpoint, and d_cosim asks for a one-step breakpoint at each
-        # output. Where sums of delays met a time point within rounding (3.3 + 60.4 + 1.3 ps at a 1 ps
-        # step, 15.3 - 3.3 ps at 4 ps), that breakpoint came 5e-24 s after it and the run aborted.
+        # a whole number of steps after a breakpoint, and a sum of delays that met a time point within
+        # rounding (3.3 + 60.4 + 1.3 ps at a 1 ps step) aborted the run with "Timestep too small".
         lines = [f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} rise_delay=3.3137p fall_delay=3.3137p)",
                  f".model to_circuit dac_bridge(out_low=0 out_high={vdd} out_undef={half} t_rise=15.3377p t_fall=15.3377p)",
                  ".model flip d_inverter(rise_delay=1.1713p fall_delay=1.1713p)"]

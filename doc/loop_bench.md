@@ -108,7 +108,7 @@ The sign run at 4 ps on the present circuits (`make sign` at commit 0997fd2, dev
 - At 4 ps the ring runs about 0.1% slow against 1 ps (4.4 LSB at tt), and the fit's target code, made from block runs at the same step, still missed the whole core's by up to 8 LSB (ss with wire 2, run 2, not locked). The phase probe now measures the core at the preset codes from 3 to 10 ns and corrects the target before the closed run.
 - An early check of the whole core within its first 3 ns read the ring 0.26% slow at ss, 12 LSB, while the ring was still settling after its start, and the ss runs started that far off (development runs with that check). The probe reads the frequency from 3 ns on.
 - With a 4 ps step the run stopped at ff where the sampler's balance dummy, whose output had no load, switched within a step (sampler note). The dummy's output now carries 1 fF.
-- After the move to 4 ps, events of the logic's bridges and `d_cosim` could fall within rounding of an analog time point, because the delays summed to whole steps (15.3 - 3.3 ps = 12 ps = 3 steps). d_cosim asks for a one-step breakpoint at each output, which then lay 5e-24 s ahead. Every delay and PWL corner of the deck now has four decimals of a picosecond.
+- Suspecting the bridges and `d_cosim` behind the ff stop (15.3 - 3.3 ps is exactly three 4 ps steps), every delay and PWL corner of the deck was given four decimals of a picosecond (run 5). The ff probe still stopped at the same place, so this was not the cause there. The change was kept, because it keeps every sum of delays off the step grid at no cost.
 
 ### Earlier failures
 
