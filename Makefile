@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all venv loop plot test unit sign gate rtl signoff crossings wire-figures loop-crossings margin-table clean
+.PHONY: all venv loop plot test unit sign gate rtl signoff crossings wire-figures loop-crossings datasheet clean
 
 all: plot
 
@@ -63,10 +63,11 @@ loop-crossings: venv
 	    --out $(BUILD)/loop-crossings/$$corner-wire$$wire > $(BUILD)/loop-crossings-$$corner-wire$$wire.log 2>&1 & \
 	done; done; wait; grep -H "locked\|settle_ns\|spur_dbc\|cpu_s" $(BUILD)/loop-crossings/*/spec/loop/*/command.log
 
-# Margin table of doc/ from one signoff run: make margin-table RUN=build/signoff/pll LABEL="..."
+# Datasheet's margin table and tuning curves from one signoff run: make datasheet RUN=build/signoff/pll LABEL="..."
 RUN ?= $(BUILD)/signoff/pll
-margin-table: venv
-	$(PYTHON) scripts/margin_table.py $(RUN) --label "$(LABEL)" --out doc/margin_table.md
+datasheet: venv
+	$(PYTHON) scripts/margin_table.py $(RUN) --label "$(LABEL)" --into doc/datasheet.md
+	$(PYTHON) scripts/plot_tuning.py $(RUN) doc/tuning_curves.png --label "osc bench of $(LABEL)"
 
 clean:
 	rm -rf $(BUILD)

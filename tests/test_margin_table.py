@@ -42,3 +42,21 @@ def test_garbled_values_fail():
 def test_missing_values_fail():
     with pytest.raises(FileNotFoundError):
         margin_table.build(CASES / "margin_limits.toml", CASES / "no_such_run")
+
+
+def test_table_goes_between_the_markers(tmp_path):
+    document = tmp_path / "sheet.md"
+    document.write_text(f"# Sheet\n\n## Figures\n\n{margin_table.BEGIN}\nold table\n{margin_table.END}\n\n## Plots\n")
+    assert margin_table.main([str(CASES / "margin_run"), "--label", "case run", "--config",
+                              str(CASES / "margin_limits.toml"), "--into", str(document)]) == 0
+    text = document.read_text()
+    assert "old table" not in text and "case run" in text and "| spur |" in text
+    assert text.startswith("# Sheet\n\n## Figures\n\n") and text.endswith(f"{margin_table.END}\n\n## Plots\n")
+
+
+def test_document_without_markers_fails(tmp_path):
+    document = tmp_path / "sheet.md"
+    document.write_text("# Sheet\n")
+    assert margin_table.main([str(CASES / "margin_run"), "--label", "case run", "--config",
+                              str(CASES / "margin_limits.toml"), "--into", str(document)]) == 1
+    assert document.read_text() == "# Sheet\n"
