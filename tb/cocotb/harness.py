@@ -85,6 +85,7 @@ class Bench:
         self.plant = None
         self.driver = None
         self.clock = None
+        self.released = False
 
     @property
     def cycle(self):
@@ -108,6 +109,7 @@ class Bench:
         if self.driver is not None:
             self.driver.cancel()
             self.driver = None
+        self.released = False
         for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "early", "div"):
             getattr(dut, name).value = 0
         dut.rst_n.value = 0
@@ -135,6 +137,7 @@ class Bench:
         self.history = []
         self.driver = cocotb.start_soon(self._drive())
         await Timer(1, "ps")
+        self.released = True
 
     def outputs(self):
         values = {}
@@ -172,6 +175,8 @@ class Bench:
     # APB, as software drives it
     async def transfer(self, write, address, data=0):
         """One APB transfer. Returns (read data, PSLVERR, cycle of the edge that completes it)."""
+        if not self.released:
+            raise RuntimeError(f"{'write to' if write else 'read of'} 0x{address:02x} before reset is released")
         dut = self.dut
         await RisingEdge(dut.ref_clk)
         await Timer(100, "ps")
