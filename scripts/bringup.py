@@ -129,8 +129,11 @@ def describe(entry, total):
         if entry["met"]:
             return [head + f"{flag} after {cycles_text(entry['cycles'])} from the {entry['origin']} write, "
                     f"{entry['waited']} cycles waited"]
-        reason = "cal_fail set" if entry["status"] >> 3 & 1 else f"not set within {entry['limit']} cycles"
-        return [head + f"no {flag}, {reason} after {cycles_text(entry['waited'])} of waiting",
+        if entry["status"] >> 3 & 1:
+            missed = f"no {flag}, cal_fail set after {cycles_text(entry['waited'])} of waiting"
+        else:
+            missed = f"no {flag} in {cycles_text(entry['waited'])} of waiting (limit {entry['limit']})"
+        return [head + missed,
                 " " * len(head) + registers_text(entry["registers"])]
     if name == "read":
         return [head + registers_text(entry["registers"])]
