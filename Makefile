@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all venv loop plot test unit sign gate rtl signoff crossings wire-figures loop-crossings margin-table clean
+.PHONY: all venv loop plot test unit sign gate rtl flow signoff crossings wire-figures loop-crossings margin-table clean
 
 all: plot
 
@@ -40,6 +40,10 @@ gate: venv
 # Ten cycles from lock with +20 ps and -20 ps steps, about 20 minutes of CPU; recorded in the loop bench note
 sign: venv
 	$(PYTHON) scripts/check_sign.py --out $(BUILD)/sign-tt
+
+# Stock OpenROAD flow of the controller and its slack at the slow and fast corners, one core
+flow: venv
+	$(PYTHON) scripts/flow.py --out $(BUILD)/flow
 
 signoff: venv
 	signoff run signoff/pll.toml
