@@ -63,7 +63,7 @@ The figures below come from the routed design of the RTL at commit 32a373d, thro
 | cell_count | | 5587 | 537 flip-flops, 547 tie cells, 182 repair buffers, 115 clock buffers and inverters |
 | area_um2, utilisation_pct | | 668, 43 | standard cells, core of 0.43 utilisation |
 
-The same flow on the same RTL gave the same figures in an earlier development run, whose routing also ended after four iterations at 0. The slowest path is the div side, so the reference paths keep over 0.8 ns at both corners. The early input, read in extra sessions on the same routed design with the bench's timing script, has 1.70 ns (slow) and 1.65 ns (fast) of setup slack and 1.84 ns (slow) and 1.93 ns (fast) of hold slack at its retiming flop, the margin on both sides that DR-23 asks for. The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload.
+The same flow on the same RTL gave the same figures in an earlier development run, whose routing also ended after four iterations at 0. The tightest setup paths are on the div side, and the reference domain keeps over 0.8 ns of setup slack at both corners. The early input, read in extra sessions on the same routed design with the bench's timing script, has 1.70 ns (slow) and 1.65 ns (fast) of setup slack and 1.84 ns (slow) and 1.93 ns (fast) of hold slack at its retiming flop, the margin on both sides that DR-23 asks for. The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload.
 
 The bench took 2284 s of wall time and 2269 s of CPU on one core. Detailed routing alone took 1763 s of it and global routing 209 s, while the stages up to the clock tree took 2.5 minutes. Each timing session takes about 6 s.
 
