@@ -78,4 +78,4 @@ Applied with `patch -p1` to a copy of commit 32a373d and run through `scripts/fl
 | Failure | Cause | Fix |
 |---|---|---|
 | The flow's synthesis stopped with a syntax error at line 126 of `pll_counter.sv` (`return 13'd1 << clamped;`) | Yosys' own Verilog reader does not take a return statement that begins with a sized constant, which slang and Icarus read | SYNTH_HDL_FRONTEND = slang, the reader that `scripts/run_rtl_tests.sh` already uses |
-| The flow takes 38 minutes of wall time on one core, against the 10 minutes that the plan gave bench `flow`, and the planted fault runs it once more | Detailed routing takes 29 minutes. Its first iteration on one core takes 8.5 minutes and leaves 1108 violations, most of them end-of-line keep-out and spacing on M2 and M3, which three more iterations clear | Open. A trial at 30% utilisation and a density of 0.40 was stopped during detailed routing, to free its core, and gave no figure |
+| The flow takes 38 minutes of wall time on one core, against the 10 minutes that the plan gave bench `flow`, and the planted fault runs it once more | Detailed routing takes 29 minutes. Its first iteration on one core takes 8.5 minutes and leaves 1108 violations, most of them end-of-line keep-out and spacing on M2 and M3, which three more iterations clear | Open. A development run at 30% utilisation and a density of 0.40 took 9.9 minutes for the first iteration and left 1053 violations, so it was stopped there, since a sparser floorplan does not shorten routing |
