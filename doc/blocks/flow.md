@@ -71,7 +71,7 @@ The bench took 2284 s of wall time and 2269 s of CPU on one core. Detailed routi
 
 `tests/faults/flow_period_ns.patch` writes the reference period as 4, in ns, where the flow takes ps. ref_clk then runs at 4 ps, and the row setup_slack must fail.
 
-Applied with `patch -p1` to a copy of commit 32a373d and run through `scripts/flow.py` by hand (development run), the flow still routed with 0 violations, but repair grew the design to 7297 cells and 821 um^2, and the bench printed setup_slack_ns = -2.2676 (slow) and -1.0842 (fast), and hold_slack_ns = -0.1641, so both slack rows fail. That run took 2820 s of wall time and 2799 s of CPU. FAULT_SIGNOFF_PLACEHOLDER
+Applied with `patch -p1` to a copy of commit 32a373d and run through `scripts/flow.py` by hand (development run), the flow still routed with 0 violations, but repair grew the design to 7297 cells and 821 um^2, and the bench printed setup_slack_ns = -2.2676 (slow) and -1.0842 (fast), and hold_slack_ns = -0.1641, so both slack rows fail. That run took 2820 s of wall time and 2799 s of CPU. In the development sign-off run named under Results, signoff planted the patch in its own copy and reported it caught by spec:setup_slack at -2.2676 ns, with the same figures, after 2890 s of wall time and 2860 s of CPU for the bench.
 
 ## Design failures
 
