@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all venv loop plot test unit sign gate rtl signoff crossings wire-figures loop-crossings datasheet clean
+.PHONY: all venv loop plot test unit sign gate rtl signoff crossings wire-figures loop-crossings cold-fits cold-sweep datasheet clean
 
 all: plot
 
@@ -62,6 +62,25 @@ loop-crossings: venv
 	  signoff sim benches/crossings.toml loop --corner $$corner --at wire=$$wire \
 	    --out $(BUILD)/loop-crossings/$$corner-wire$$wire > $(BUILD)/loop-crossings-$$corner-wire$$wire.log 2>&1 & \
 	done; done; wait; grep -H "locked\|settle_ns\|spur_dbc\|cpu_s" $(BUILD)/loop-crossings/*/spec/loop/*/command.log
+
+# Outside CI: model fits at tt, ss and ff with both wire loads, then cold starts at every N from
+# COLD_PHASES divider phases on each fit (model note); about 15 CPU minutes a fit for the sweep
+COLD_CORNERS ?= tt ss ff
+COLD_PHASES ?= 32
+COLD_JOBS ?= 3
+COLD_DIR := $(BUILD)/cold-fits
+COLD_FITS ?= tt_committed=tb/cocotb/model_fit_tt.json \
+  $(foreach corner,$(COLD_CORNERS),$(corner)=$(COLD_DIR)/$(corner)/spec/model/$(corner)/parameters.json \
+  $(corner)_wire_2=$(COLD_DIR)/$(corner)/spec/model/$(corner)_wire_2/parameters.json)
+cold-fits: venv
+	mkdir -p $(COLD_DIR)
+	for corner in $(COLD_CORNERS); do \
+	  signoff sim signoff/pll.toml model --corner $$corner -j 1 --out $(COLD_DIR)/$$corner > $(COLD_DIR)/$$corner.log 2>&1 & \
+	done; wait; grep -H "cold_start_us\|cpu_s" $(COLD_DIR)/*/spec/model/*/command.log
+
+cold-sweep: venv
+	$(PYTHON) scripts/cold_sweep.py $(foreach fit,$(COLD_FITS),--fit $(fit)) --phases $(COLD_PHASES) \
+	  --jobs $(COLD_JOBS) --out $(BUILD)/cold-sweep
 
 # Datasheet's margin table and tuning curves from one signoff run: make datasheet RUN=build/signoff/pll LABEL="..."
 RUN ?= $(BUILD)/signoff/pll

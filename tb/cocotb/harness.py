@@ -90,11 +90,12 @@ class Bench:
     def cycle(self):
         return int(get_sim_time("ps")) // PERIOD_PS
 
-    async def start(self, parameters=None, seed=None):
+    async def start(self, parameters=None, seed=None, phase=None):
         """Reset the controller with the clock running, then hand its outputs to a fresh plant.
 
-        A test keeps one Bench and starts it again for each run, because a second clock on ref_clk would
-        fight the first.
+        The divider starts at a phase drawn from the seed, or at phase, a fraction of its first divided cycle
+        (0 just after a rising edge of div). A test keeps one Bench and starts it again for each run, because
+        a second clock on ref_clk would fight the first.
         """
         dut = self.dut
         if parameters is not None:
@@ -132,6 +133,8 @@ class Bench:
 
         outputs = self.outputs()
         self.plant = Plant(self.parameters, 4 * outputs["m"] + outputs["a"], seed=self.seed, pfd_falling=True)
+        if phase is not None:
+            set_divider_phase(self.plant, phase)
         self.history = []
         self.driver = cocotb.start_soon(self._drive())
         await Timer(1, "ps")
@@ -234,6 +237,15 @@ class Bench:
 
     def since(self, cycle):
         return [record for record in self.history if record.cycle >= cycle]
+
+
+def set_divider_phase(plant, phase):
+    """Place a fresh plant's divider at phase, a fraction of its divided cycle counted from div's rise."""
+    if not 0 <= phase < 1:
+        raise ValueError(f"divider phase {phase} is outside 0 to 1")
+    plant.count = phase * plant.ratio
+    plant.div = plant.count < plant.high
+    plant.before_level = plant.div
 
 
 def mean_frequency(records):
