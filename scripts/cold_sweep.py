@@ -34,6 +34,22 @@ def phases(count):
     return [index / count for index in range(count)]
 
 
+def stride(count):
+    """Step of the acquisition phase from one start to the next: the integer nearest count / golden ratio
+    squared that shares no factor with count, so that the pairs spread over both phases (a rank-1 lattice)."""
+    step = max(1, round(count * 0.381966))
+    while math.gcd(step, count) != 1:
+        step += 1
+    return step
+
+
+def phase_pairs(count):
+    """(initial divider phase, phase at the PFD's release) of each start: both run over count even steps."""
+    initial = phases(count)
+    step = stride(count)
+    return [(phase, initial[index * step % count]) for index, phase in enumerate(initial)]
+
+
 def ratios(text):
     """'12-20' or '12,16,20' as a list of N."""
     try:
@@ -62,6 +78,8 @@ def read_starts(path):
         if not isinstance(entry, dict) or entry.get("run") != "cold_start" \
                 or not isinstance(entry.get("ratio"), int) or not isinstance(entry.get("limit"), int) \
                 or not isinstance(entry.get("phase"), (int, float)) or not 0 <= entry["phase"] < 1 \
+                or not (entry.get("acquire_phase") is None or isinstance(entry["acquire_phase"], (int, float))
+                        and 0 <= entry["acquire_phase"] < 1) \
                 or not (entry.get("cycles") is None or isinstance(entry["cycles"], int)) \
                 or not isinstance(entry.get("events"), dict):
             raise SweepError(f"garbled cold start in {path}: {str(entry)[:200]}")
@@ -99,7 +117,8 @@ def summarise(starts):
     """Worst start, distribution, the split of time over the steps, and the coverage of acquisition phases."""
     if not starts:
         raise SweepError("no cold start to summarise")
-    worst = max(starts, key=lambda entry: (duration_cycles(entry), -entry["ratio"], -entry["phase"]))
+    worst = max(starts, key=lambda entry: (duration_cycles(entry), -entry["ratio"], -entry["phase"],
+                                           -(entry.get("acquire_phase") or 0)))
     times = [duration_cycles(entry) for entry in starts]
     row_cycles = round(ROW_US / REFERENCE_PERIOD_US)
     summary = {
@@ -110,6 +129,7 @@ def summarise(starts):
         "worst_cycles": duration_cycles(worst),
         "worst_n": worst["ratio"],
         "worst_phase": worst["phase"],
+        "worst_acquire_phase": worst.get("acquire_phase"),
         "median_cycles": percentile(times, 0.5),
         "p90_cycles": percentile(times, 0.9),
         "best_cycles": min(times),
@@ -137,13 +157,16 @@ def summarise(starts):
     return summary
 
 
-def worker(fit, ratio, count, folder):
+def worker(fit, ratio, count, folder, aligned=True):
     """One N on one fit, in its own run folder."""
     folder.mkdir(parents=True, exist_ok=True)
     results = folder / "starts.jsonl"
     results.unlink(missing_ok=True)
+    pairs = phase_pairs(count)
     environment = {"PLL_PARAMETERS": str(fit), "PLL_RESULTS": str(results), "PLL_RATIOS": str(ratio),
-                   "PLL_PHASES": ",".join(f"{phase:.6f}" for phase in phases(count))}
+                   "PLL_PHASES": ",".join(f"{initial:.6f}" for initial, _ in pairs)}
+    if aligned:
+        environment["PLL_ACQUIRE_PHASES"] = ",".join(f"{acquire:.6f}" for _, acquire in pairs)
     logic_bench.simulate(ROOT, folder, MODULE, environment, "starts.log")
     starts = read_starts(results)
     if len(starts) != count:
@@ -152,10 +175,12 @@ def worker(fit, ratio, count, folder):
     (folder / "cpu.json").write_text(json.dumps({"cpu_s": sum(usage.ru_utime + usage.ru_stime for usage in used)}))
 
 
-def run_worker(fit, ratio, count, folder):
+def run_worker(fit, ratio, count, folder, aligned=True):
     """The worker as its own process, so that each has one simulator and one run folder."""
     command = [sys.executable, str(Path(__file__).resolve()), "--worker", "--fit", f"worker={fit}",
                "--ratios", str(ratio), "--phases", str(count), "--out", str(folder)]
+    if not aligned:
+        command.append("--initial-only")
     with (folder.parent / f"{folder.name}.log").open("w") as log:
         done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     return done.returncode
@@ -178,7 +203,9 @@ def parse_fits(items):
 def report(label, summary, cpu):
     split = summary.get("worst_split")
     print(f"cold_sweep: {label}: {summary['starts']} starts, worst {summary['worst_us']:.3f} us "
-          f"({summary['worst_cycles']} cycles) at N {summary['worst_n']} phase {summary['worst_phase']:.4f}, "
+          f"({summary['worst_cycles']} cycles) at N {summary['worst_n']} phase {summary['worst_phase']:.4f}"
+          + ("" if summary["worst_acquire_phase"] is None else f" released at {summary['worst_acquire_phase']:.4f}")
+          + f", "
           f"median {summary['median_cycles']}, 90% {summary['p90_cycles']}, best {summary['best_cycles']} cycles, "
           f"{summary['over_row']} over {ROW_US:g} us, {summary['unlocked']} unlocked, cpu {cpu:.0f} s", flush=True)
     if split:
@@ -192,6 +219,8 @@ def main(argv=None):
     parser.add_argument("--ratios", default="12-20", help="N as 12-20 or 12,16,20")
     parser.add_argument("--jobs", type=int, default=3, help="workers at once, one simulator each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cold-sweep", help="run folder")
+    parser.add_argument("--initial-only", action="store_true",
+                        help="leave the divider where the calibration brings it, without placing it at the PFD's release")
     parser.add_argument("--worker", action="store_true", help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
 
@@ -200,7 +229,7 @@ def main(argv=None):
         values = ratios(arguments.ratios)
         phases(arguments.phases)
         if arguments.worker:
-            worker(fits["worker"], values[0], arguments.phases, arguments.out.resolve())
+            worker(fits["worker"], values[0], arguments.phases, arguments.out.resolve(), not arguments.initial_only)
             return 0
     except (SweepError, logic_bench.BenchError, OSError, KeyError) as error:
         print(f"cold_sweep: {error}", file=sys.stderr)
@@ -214,7 +243,8 @@ def main(argv=None):
     print(f"cold_sweep: {len(units)} workers of {arguments.phases} phases, {arguments.jobs} at once", flush=True)
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = {pool.submit(run_worker, fits[label], ratio, arguments.phases, folder): (label, ratio, folder)
+        futures = {pool.submit(run_worker, fits[label], ratio, arguments.phases, folder, not arguments.initial_only):
+                   (label, ratio, folder)
                    for label, ratio, folder in units}
         for future in concurrent.futures.as_completed(futures):
             label, ratio, folder = futures[future]

@@ -28,6 +28,14 @@ def test_phases_spread_over_one_cycle():
         cold_sweep.phases(0)
 
 
+def test_phase_pairs_cover_both_phases():
+    assert cold_sweep.stride(32) == 13 and cold_sweep.stride(4) == 3 and cold_sweep.stride(34) == 13
+    assert cold_sweep.phase_pairs(4) == [(0.0, 0.0), (0.25, 0.75), (0.5, 0.5), (0.75, 0.25)]
+    pairs = cold_sweep.phase_pairs(32)
+    assert sorted(acquire for _, acquire in pairs) == cold_sweep.phases(32)
+    assert [initial for initial, _ in pairs] == cold_sweep.phases(32)
+
+
 def test_ratios():
     assert cold_sweep.ratios("12-20") == list(range(12, 21))
     assert cold_sweep.ratios("12,16,20") == [12, 16, 20]
@@ -100,6 +108,19 @@ def test_missing_fit_fails(tmp_path):
     assert cold_sweep.main(["--fit", "no label", "--out", str(tmp_path)]) == 1
 
 
+@pytest.mark.parametrize("phase", [0.25, 0.75])
+def test_aligned_divider_rises_at_its_phase(phase):
+    band, fine = 12, 512
+    plant = Plant(FIT, 20)
+    plant.bias_time = 1e-6
+    hertz = 1 / plant.periods[band][fine]
+    harness.align_divider(plant, phase, hertz)
+    controls = dict(bias_en=1, osc_en=1, pfd_en=0, cp_en=0, force_up=0, force_dn=0, band=band, fine=fine, icp=21,
+                    m=5, a=0)
+    rises = [when for when, level in plant.cycle(controls)["div_edges"] if level]
+    assert rises[0] == pytest.approx(phase * plant.reference_period, abs=2e-12)
+
+
 def test_divider_phase():
     plant = Plant(FIT, 16)
     harness.set_divider_phase(plant, 0.5)
@@ -108,3 +129,5 @@ def test_divider_phase():
     assert plant.count == 0.0 and plant.div and plant.before_level
     with pytest.raises(ValueError):
         harness.set_divider_phase(plant, 1.0)
+    with pytest.raises(ValueError):
+        harness.align_divider(plant, 0.5, 0.0)

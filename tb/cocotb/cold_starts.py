@@ -19,10 +19,10 @@ def listed(name, convert):
     return [convert(item) for item in text.split(",")]
 
 
-async def cold_start(bench, ratio, phase):
+async def cold_start(bench, ratio, phase, acquire_phase=None):
     """One cold start from a divider phase, with the cycle of every step of the sequence."""
     dut = bench.dut
-    await bench.start(seed=1 + ratio, phase=phase)
+    await bench.start(seed=1 + ratio, phase=phase, acquire_phase=acquire_phase)
     enabled = await bench.configure(ratio)
 
     # Follow the sequencer's state and the integral gain at every edge
@@ -57,7 +57,7 @@ async def cold_start(bench, ratio, phase):
     if locked is not None:
         events["lock"] = locked.cycle - enabled
 
-    entry = {"run": "cold_start", "ratio": ratio, "phase": phase, "limit": COLD_LIMIT,
+    entry = {"run": "cold_start", "ratio": ratio, "phase": phase, "acquire_phase": acquire_phase, "limit": COLD_LIMIT,
              "cycles": None if locked is None else locked.cycle - enabled, "cal_fail": int(dut.cal_fail.value),
              "events": events, "searches": sum(state == SEARCH for _, state in states),
              "gain_restarts": max(0, len(rises) - 1)}
@@ -86,15 +86,20 @@ async def cold_start(bench, ratio, phase):
 
 @cocotb.test()
 async def cold_sweep(dut):
-    """Cold starts at every listed N from every listed divider phase."""
+    """Cold starts at every listed N from every listed divider phase, each paired with the listed phase at
+    which the PFD is released."""
     bench = Bench(dut, load_parameters())
     results = Results()
     ratios = listed("PLL_RATIOS", int)
     phases = listed("PLL_PHASES", float)
+    acquire = listed("PLL_ACQUIRE_PHASES", float) if os.environ.get("PLL_ACQUIRE_PHASES") else [None] * len(phases)
+    if len(acquire) != len(phases):
+        raise RuntimeError("PLL_PHASES and PLL_ACQUIRE_PHASES differ in length")
     for ratio in ratios:
-        for phase in phases:
-            entry = await cold_start(bench, ratio, phase)
+        for phase, acquire_phase in zip(phases, acquire):
+            entry = await cold_start(bench, ratio, phase, acquire_phase)
             results.add(entry)
             outcome = f"lock after {entry['cycles']} cycles" if entry["cycles"] is not None else "no lock"
-            print(f"cold start at N {ratio} from phase {phase:.4f}: {outcome}", flush=True)
+            aligned = "" if acquire_phase is None else f", PFD released at phase {acquire_phase:.4f}"
+            print(f"cold start at N {ratio} from phase {phase:.4f}{aligned}: {outcome}", flush=True)
     results.add({"run": "end"})

@@ -85,17 +85,20 @@ class Bench:
         self.plant = None
         self.driver = None
         self.clock = None
+        self.acquire_phase = None
 
     @property
     def cycle(self):
         return int(get_sim_time("ps")) // PERIOD_PS
 
-    async def start(self, parameters=None, seed=None, phase=None):
+    async def start(self, parameters=None, seed=None, phase=None, acquire_phase=None):
         """Reset the controller with the clock running, then hand its outputs to a fresh plant.
 
         The divider starts at a phase drawn from the seed, or at phase, a fraction of its first divided cycle
-        (0 just after a rising edge of div). A test keeps one Bench and starts it again for each run, because
-        a second clock on ref_clk would fight the first.
+        (0 just after a rising edge of div). With acquire_phase, the divider is moved once more on the edge
+        before the PFD is first released, so that its next rising edge follows that edge by acquire_phase
+        reference periods. A test keeps one Bench and starts it again for each run, because a second clock on
+        ref_clk would fight the first.
         """
         dut = self.dut
         if parameters is not None:
@@ -136,6 +139,7 @@ class Bench:
         if phase is not None:
             set_divider_phase(self.plant, phase)
         self.history = []
+        self.acquire_phase = acquire_phase
         self.driver = cocotb.start_soon(self._drive())
         await Timer(1, "ps")
 
@@ -158,6 +162,9 @@ class Bench:
 
             # pfd_en leaves on the falling edge, so the plant takes the value that the port will show then
             controls = dict(outputs, band=outputs["band"] & self.band_mask, pfd_en=int(self.dut.pfd_enable.value))
+            if self.acquire_phase is not None and controls["pfd_en"] and self.history:
+                align_divider(self.plant, self.acquire_phase, self.history[-1].frequency_hz)
+                self.acquire_phase = None
             result = self.plant.cycle(controls)
             self.history.append(Record(self.cycle, outputs, result))
 
@@ -246,6 +253,20 @@ def set_divider_phase(plant, phase):
     plant.count = phase * plant.ratio
     plant.div = plant.count < plant.high
     plant.before_level = plant.div
+
+
+def align_divider(plant, phase, frequency_hz):
+    """Move the divider so that its next rising edge comes phase reference periods after this edge, with the
+    ring at frequency_hz. Its level and the sampler's view of the last period follow the new state."""
+    if not 0 <= phase < 1:
+        raise ValueError(f"acquisition phase {phase} is outside 0 to 1")
+    if not frequency_hz > 0:
+        raise ValueError(f"can't place the divider with the ring at {frequency_hz} Hz")
+    plant.count = (plant.ratio - phase * plant.reference_period * frequency_hz) % plant.ratio
+    plant.div = plant.count < plant.high
+    plant.before = []
+    plant.before_level = plant.div
+    plant.late_pulse = 0.0
 
 
 def mean_frequency(records):
