@@ -97,6 +97,10 @@ The timing below was measured in `tb_pll_sequencer` (at commit 2b6b045) at N = 1
 
 Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after the gain reaches 1/16 LSB, and in this plant lock came 66 cycles after it. The trim counts of the run were 270 and 239, which give code 29 in this plant, whose proportional path is linear (G = icp x 0.01). The plan's cold-start budget of 4.49 us ends with the acquisition and holds no lock window.
 
+## Cold start over divider phases
+
+Proposal for the first attempt, written before the RTL changes. The sweep of cold starts over divider phases (`make cold-sweep`, model note) missed the 5 us row at ss, with 1277 cycles (5.11 us) at N = 17, and the traces show why. Acquisition begins with the decision left over from the trim, and the PFD then pulls in a phase error of up to half a reference period, so the first sampler decisions follow the phase transient rather than the frequency error. Each change of sign halves the gain, so the fine code is down to 4 or 2 LSB a cycle before it has moved toward its target, and the slew of 200 to 400 LSB that follows takes 100 to 140 cycles. The change holds the integral path for a few cycles (AcquireHold, a parameter of `pll_sequencer`) each time acquisition begins after a band search. The accumulator and the gain are held, and the restart has already cleared the decision history, so neither the trim's stale decision nor the phase transient counts as a sign change. The proportional path pulls in the phase alone during the hold. Relocks after a change of one, band steps and the lock detector are unchanged, and so are the lock window and tolerance, W_b and W_t.
+
 ## Ratio changes
 
 The DIVN value passes to m and a through a handshake (DR-18). The pair is held on the reference side while a request toggle crosses into the div domain through two flops on the falling edge of div. Both fields then load on one falling edge of div, and an acknowledge toggle returns through two flops on ref. The swallow counter reads m and a at its terminal count, just ahead of the rising edge of div, so the fields have been steady for the low time of div less the terminal edge's lead, at least 7.94 input cycles at every N (1.59 ns at 5 GHz, divider note). A write that arrives while a pair is in flight is sent once the acknowledge returns. The handshake needs a running div, so a write made while the ring is off completes once the band search starts.
