@@ -137,6 +137,14 @@ def summarise(starts):
     split = segments(worst)
     if split is not None:
         summary["worst_split"] = split
+
+    # The slowest start that locked, which an unlocked one would hide
+    locked = [entry for entry in starts if entry["cycles"] is not None]
+    if locked:
+        slowest = max(locked, key=lambda entry: (entry["cycles"], -entry["ratio"], -entry["phase"],
+                                                 -(entry.get("acquire_phase") or 0)))
+        summary |= {"worst_locked_cycles": slowest["cycles"], "worst_locked_n": slowest["ratio"],
+                    "worst_locked_phase": slowest["phase"], "worst_locked_acquire_phase": slowest.get("acquire_phase")}
     summary["worst_by_n"] = {str(ratio): max(duration_cycles(entry) for entry in starts if entry["ratio"] == ratio)
                              for ratio in sorted({entry["ratio"] for entry in starts})}
 
@@ -210,6 +218,9 @@ def report(label, summary, cpu):
           f"{summary['over_row']} over {ROW_US:g} us, {summary['unlocked']} unlocked, cpu {cpu:.0f} s", flush=True)
     if split:
         print(f"cold_sweep: {label}: worst start " + ", ".join(f"{name} {split[name]}" for name in SEGMENTS), flush=True)
+    if summary["unlocked"] and "worst_locked_cycles" in summary:
+        print(f"cold_sweep: {label}: slowest start that locked {summary['worst_locked_cycles']} cycles at "
+              f"N {summary['worst_locked_n']} phase {summary['worst_locked_phase']:.4f}", flush=True)
 
 
 def main(argv=None):
@@ -221,6 +232,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cold-sweep", help="run folder")
     parser.add_argument("--initial-only", action="store_true",
                         help="leave the divider where the calibration brings it, without placing it at the PFD's release")
+    parser.add_argument("--summary-only", action="store_true", help="summarise the results already in --out")
     parser.add_argument("--worker", action="store_true", help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
 
@@ -237,10 +249,12 @@ def main(argv=None):
 
     # One worker a fit and N, at most jobs at once
     out = arguments.out.resolve()
-    units = [(label, ratio, out / label / f"n{ratio}") for label in fits for ratio in values]
+    units = [] if arguments.summary_only else [(label, ratio, out / label / f"n{ratio}") for label in fits
+                                               for ratio in values]
     for _, _, folder in units:
         folder.mkdir(parents=True, exist_ok=True)
-    print(f"cold_sweep: {len(units)} workers of {arguments.phases} phases, {arguments.jobs} at once", flush=True)
+    if units:
+        print(f"cold_sweep: {len(units)} workers of {arguments.phases} phases, {arguments.jobs} at once", flush=True)
     failed = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {pool.submit(run_worker, fits[label], ratio, arguments.phases, folder, not arguments.initial_only):
@@ -264,7 +278,7 @@ def main(argv=None):
             print(f"cold_sweep: {label}: {error}", file=sys.stderr)
             failed.append((label, None))
             continue
-        summaries[label] = summarise(starts) | {"cpu_s": cpu, "fit": str(fits[label]), "phases": arguments.phases}
+        summaries[label] = summarise(starts) | {"cpu_s": cpu, "fit": str(fits[label]), "phases": len(starts) // len(values)}
         report(label, summaries[label], cpu)
     (out / "summary.json").write_text(json.dumps(summaries, indent=1) + "\n")
     if failed:

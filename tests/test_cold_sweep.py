@@ -56,6 +56,7 @@ def test_unlocked_start_counts_as_its_limit():
     assert summary["worst_us"] == pytest.approx(10.0) and summary["worst_n"] == 13
     assert summary["unlocked"] == 1 and summary["over_row"] == 2 and summary["starts"] == 4
     assert summary["median_cycles"] == 1200 and summary["p90_cycles"] == 2500 and summary["best_cycles"] == 1100
+    assert (summary["worst_locked_cycles"], summary["worst_locked_n"], summary["worst_locked_phase"]) == (1300, 12, 0.5)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
