@@ -99,7 +99,11 @@ Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after 
 
 ## Cold start over divider phases
 
+Proposal for the second attempt, written before the RTL changes. At ss the bands lie about 9.6% apart, so the ring at mid-scale in the kept band can be up to 6% off its target once the counts' quantisation is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale runs 6.0% fast). That is beyond what the proportional path can hold at ss. The phase slips from the first cycle of acquisition, leads beyond div's high time read as lags (DR-14), and the integral path then settles into a slipping state 4.6% fast that never locks (one start in 32 at N = 15, two with the first attempt's hold). The change starts the fine code where the band search's last two counts put the target, by linear interpolation between the kept band and its neighbour, instead of at mid-scale. With c the kept band's count, c' the neighbour's and S the CALCFG band step, the start is 512 + S (W_b - c) / |c' - c|, clamped to half a band step either side. The quotient is formed in five cycles by a restoring division after the neighbour count, so the search takes five cycles longer. The trim still runs at mid-scale, the counts and their windows are unchanged, and the hold of the first attempt is kept.
+
 Proposal for the first attempt, written before the RTL changes. The sweep of cold starts over divider phases (`make cold-sweep`, model note) missed the 5 us row at ss, with 1277 cycles (5.11 us) at N = 17, and the traces show why. Acquisition begins with the decision left over from the trim, and the PFD then pulls in a phase error of up to half a reference period, so the first sampler decisions follow the phase transient rather than the frequency error. Each change of sign halves the gain, so the fine code is down to 4 or 2 LSB a cycle before it has moved toward its target, and the slew of 200 to 400 LSB that follows takes 100 to 140 cycles. The change holds the integral path for a few cycles (AcquireHold, a parameter of `pll_sequencer`) each time acquisition begins after a band search. The accumulator and the gain are held, and the restart has already cleared the decision history, so neither the trim's stale decision nor the phase transient counts as a sign change. The proportional path pulls in the phase alone during the hold. Relocks after a change of one, band steps and the lock detector are unchanged, and so are the lock window and tolerance, W_b and W_t.
+
+Result of the first attempt (AcquireHold = 8), from `scripts/cold_sweep.py --ratios 15,17` on a copy of commit 2e8deb5 with the change, on the ss fit. The worst start that locked fell from 1261 to 1219 cycles at N = 15 and from 1277 to 1209 cycles at N = 17, and acquisition took 140 to 157 cycles where it had taken 132 to 216. At N = 15 two of the 32 starts never locked, where one had before, so the attempt failed the row on its own. In both the ring was about 6% fast at mid-scale, and during the hold the phase lead grew by about 20 ps a cycle, because the proportional path could not hold that error (the model note's sweep section has the traces' run).
 
 ## Ratio changes
 
