@@ -8,6 +8,7 @@ module pll_band_search (
     input  logic        start,
     input  logic        abort,
     input  logic [3:0]  log2_window,
+    input  logic [9:0]  band_step,
     input  logic        ratio_idle,
     input  logic        counter_idle,
     input  logic        counter_done,
@@ -16,6 +17,7 @@ module pll_band_search (
     output logic [4:0]  band,
     output logic [9:0]  fine,
     output logic        fine_load,
+    output logic [9:0]  fine_start,
     output logic        done,
     output logic        fail
 );
@@ -28,7 +30,10 @@ module pll_band_search (
     localparam int         RatioTimeout = 63;
     localparam logic [9:0] MidScale     = 10'd512;
 
-    typedef enum logic [1:0] {Idle, WaitRatio, Settling, Measure} phase_t;
+    // Fraction bits of the interpolation between the last two counts
+    localparam int         FractionBits = 5;
+
+    typedef enum logic [2:0] {Idle, WaitRatio, Settling, Measure, Divide} phase_t;
     typedef enum logic [1:0] {Binary, Neighbour, TopEnd, BottomEnd} step_t;
 
     phase_t      phase;
@@ -47,6 +52,15 @@ module pll_band_search (
     logic [15:0] chosen_count;
     logic        end_reached;
 
+    logic [15:0] offset;
+    logic [15:0] spacing;
+    logic        faster;
+    logic [16:0] remainder;
+    logic [16:0] doubled;
+    logic [2:0]  steps;
+    logic [15:0] product;
+    logic [15:0] move;
+
     assign target        = 16'd1 << log2_window;
     assign counter_start = phase == Settling && timer == settle && counter_idle && !abort && !start;
 
@@ -60,6 +74,12 @@ module pll_band_search (
 
     // Check the end band with its fine code at the end toward the target
     assign end_reached = step == TopEnd ? counter_value >= target : counter_value <= target;
+
+    // Interpolate the target between the kept band and its neighbour:
+    // offset / spacing of a band step, at most a half, by restoring division.
+    // Each quotient bit adds the band step into the product as it is formed.
+    assign doubled = remainder << 1;
+    assign move    = product >> FractionBits;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -76,6 +96,13 @@ module pll_band_search (
             fine_load   <= 1'b0;
             done        <= 1'b0;
             fail        <= 1'b0;
+            fine_start  <= MidScale;
+            offset      <= '0;
+            spacing     <= '0;
+            faster      <= 1'b0;
+            remainder   <= '0;
+            product     <= '0;
+            steps       <= '0;
         end else begin
             fine_load <= 1'b0;
             done      <= 1'b0;
@@ -88,11 +115,12 @@ module pll_band_search (
                 step      <= Binary;
                 bit_index <= 3'd4;
                 result    <= '0;
-                band      <= 5'd16;
-                fine      <= MidScale;
-                fine_load <= 1'b1;
-                settle    <= SettleFine;
-                timer     <= '0;
+                band       <= 5'd16;
+                fine       <= MidScale;
+                fine_load  <= 1'b1;
+                fine_start <= MidScale;
+                settle     <= SettleFine;
+                timer      <= '0;
             end else begin
                 case (phase)
                     // Let a new ratio reach the divider
@@ -140,11 +168,14 @@ module pll_band_search (
                                     fine_load <= 1'b1;
                                     settle    <= SettleFine;
                                 end else begin
-                                    phase     <= Idle;
+                                    phase     <= Divide;
                                     band      <= chosen_band;
-                                    fine      <= MidScale;
-                                    fine_load <= 1'b1;
-                                    done      <= 1'b1;
+                                    offset    <= distance(chosen_count, target);
+                                    spacing   <= distance(counter_value, trial_count);
+                                    faster    <= chosen_count < target;
+                                    remainder <= {1'b0, distance(chosen_count, target)};
+                                    product   <= '0;
+                                    steps     <= '0;
                                 end
                             end
 
@@ -160,10 +191,42 @@ module pll_band_search (
                         endcase
                     end
 
+                    // One quotient bit a cycle, then start the fine code at
+                    // the interpolated target, never beyond half a band step
+                    Divide: begin
+                        if (spacing == '0 || offset == '0) begin
+                            phase      <= Idle;
+                            fine_start <= MidScale;
+                            fine       <= MidScale;
+                            fine_load  <= 1'b1;
+                            done       <= 1'b1;
+                        end else if (steps != 3'(FractionBits)) begin
+                            steps <= steps + 3'd1;
+                            if (doubled >= {1'b0, spacing}) begin
+                                remainder <= doubled - {1'b0, spacing};
+                                product   <= (product << 1) + 16'(band_step);
+                            end else begin
+                                remainder <= doubled;
+                                product   <= product << 1;
+                            end
+                        end else begin
+                            phase      <= Idle;
+                            fine_start <= faster ? MidScale + 10'(half(move, band_step)) :
+                                                   MidScale - 10'(half(move, band_step));
+                            fine       <= MidScale;
+                            fine_load  <= 1'b1;
+                            done       <= 1'b1;
+                        end
+                    end
+
                     default: phase <= Idle;
                 endcase
             end
         end
+
+    function automatic logic [15:0] half(input logic [15:0] value, input logic [9:0] step_size);
+        return value > 16'(step_size >> 1) ? 16'(step_size >> 1) : value;
+    endfunction
 
     function automatic logic [15:0] distance(input logic [15:0] value, input logic [15:0] reference);
         return value > reference ? value - reference : reference - value;

@@ -75,6 +75,11 @@ module pll_sequencer (
     // as a lead and can hold the loop off frequency with no loss of lock,
     // because loss of lock is disarmed after a DIVN write.
     localparam logic [8:0] RelockLimit  = 9'd500;
+    // Hold the accumulator this long when acquisition follows a band search,
+    // while the PFD pulls in a phase error of up to half a period. Decisions
+    // taken then follow the phase transient and the trim's stale decision,
+    // and each sign change among them would halve the gain before the slew.
+    localparam logic [3:0] AcquireHold  = 4'd8;
 
     typedef enum logic [3:0] {
         Off        = 4'd0,
@@ -120,6 +125,7 @@ module pll_sequencer (
     logic       search_counter_start;
     logic [4:0] search_band;
     logic [9:0] search_fine;
+    logic [9:0] search_fine_start;
     logic       search_fine_load;
     logic       search_done;
     logic       search_fail;
@@ -134,6 +140,7 @@ module pll_sequencer (
     logic       relock_armed;
     logic [8:0] relock_timer;
     logic       relock_expired;
+    logic [3:0] hold_timer;
 
     // Classify a DIVN write. Only a change of one or none from a declared lock
     // is a step, because the band and the feed-forward hold for the ratio of
@@ -292,6 +299,7 @@ module pll_sequencer (
             restart_timer    <= '0;
             relock_armed     <= 1'b0;
             relock_timer     <= '0;
+            hold_timer       <= '0;
         end else begin
             state      <= next_state;
             full       <= full_next;
@@ -303,7 +311,11 @@ module pll_sequencer (
             osc_en          <= next_state != Off && next_state != BiasWait;
             pfd_en          <= next_state == Acquire || next_state == Manual;
             cp_en           <= next_state == Trim || next_state == Acquire || next_state == Manual;
-            integral_enable <= next_state == Acquire;
+            integral_enable <= next_state == Acquire && state == Acquire && hold_timer == '0;
+
+            // Time the hold at the start of acquisition
+            if (next_state == Acquire && state != Acquire) hold_timer <= AcquireHold;
+            else if (hold_timer != '0)                    hold_timer <= hold_timer - 4'd1;
 
             // Take the settings at the start of a calibration
             if (start_search) begin
@@ -342,7 +354,7 @@ module pll_sequencer (
                 fine_init        <= search_fine;
             end else if (next_state == Acquire && state != Acquire) begin
                 integral_restart <= 1'b1;
-                fine_init        <= MidScale;
+                fine_init        <= search_fine_start;
             end else if (lock_active && restart_pending && restart_timer == RatioLatency) begin
                 // Move the fine code half a band step with the ratio, because the
                 // proportional path reaches only about 4.5% above rest, short of
@@ -397,6 +409,7 @@ module pll_sequencer (
         .start         (search_start),
         .abort         (state == BandSearch && next_state != BandSearch),
         .log2_window   (band_log2),
+        .band_step,
         .ratio_idle,
         .counter_idle,
         .counter_done,
@@ -405,6 +418,7 @@ module pll_sequencer (
         .band          (search_band),
         .fine          (search_fine),
         .fine_load     (search_fine_load),
+        .fine_start    (search_fine_start),
         .done          (search_done),
         .fail          (search_fail)
     );

@@ -158,6 +158,27 @@ module tb_pll_sequencer;
         last_gate = dut.counter.gate;
     end
 
+    // Band-search counts, the fine code that acquisition starts from, and the
+    // cycles for which the accumulator then holds
+    int  search_counts[$];
+    int  start_fine = -1;
+    int  hold_cycles = -1;
+    int  hold_timer = -1;
+    always @(posedge clk) begin
+        if (dut.counter_done && dut.sequencer.state_code == 4'd2) search_counts.push_back(dut.counter_value);
+        if (dut.integral_restart && dut.sequencer.state_code == 4'd4 && hold_timer < 0 && hold_cycles < 0) begin
+            start_fine = dut.fine_init;
+            hold_timer = 0;
+        end else if (hold_timer >= 0) begin
+            if (dut.integral_enable) begin
+                hold_cycles = hold_timer;
+                hold_timer = -1;
+            end else begin
+                hold_timer++;
+            end
+        end
+    end
+
     // Codes must not move while the div domain counts a calibration window
     always @(negedge clk or posedge div) begin
         if (dut.counter.gate_sync && counting && {band, fine, icp, force_up, force_dn} != counted_codes) codes_moved++;
@@ -197,6 +218,10 @@ module tb_pll_sequencer;
         write_register(8'h18, (BandStep << 16) | (8 << 4) | 6);
         counted_bands.delete();
         gate_lengths.delete();
+        search_counts.delete();
+        start_fine = -1;
+        hold_cycles = -1;
+        hold_timer = -1;
         foreach (states_seen[i]) states_seen[i] = 0;
         oe_without_lock = 0;
         oe_outside_acquisition = 0;
@@ -280,6 +305,32 @@ module tb_pll_sequencer;
     endfunction
 
     // The trim's code from its counts, with the constant of the RTL (6 x 225 / 1024)
+    // Start between the last two counts: 512 + step (64 - kept) / |other - kept|,
+    // in 1/32 of a step rounded down, at most half a step
+    function automatic int expected_start(input int trial, input int neighbour);
+        int kept, other, offset, spacing, quotient, move;
+        kept = (neighbour > 64 ? neighbour - 64 : 64 - neighbour) < (trial > 64 ? trial - 64 : 64 - trial) ? neighbour : trial;
+        other = kept == neighbour && kept != trial ? trial : neighbour;
+        offset = kept > 64 ? kept - 64 : 64 - kept;
+        spacing = other > kept ? other - kept : kept - other;
+        if (offset == 0 || spacing == 0) return 512;
+        quotient = offset * 32 / spacing;
+        if (quotient > 31) quotient = 31;
+        move = quotient * BandStep / 32;
+        if (move > BandStep / 2) move = BandStep / 2;
+        return kept < 64 ? 512 + move : 512 - move;
+    endfunction
+
+    task automatic check_start();
+        int trial, neighbour;
+        trial = search_counts[search_counts.size() - 2];
+        neighbour = search_counts[search_counts.size() - 1];
+        $display("  last counts %0d and %0d, acquisition starts at fine code %0d after a hold of %0d cycles",
+                 trial, neighbour, start_fine, hold_cycles);
+        expect_value("fine code at the start of acquisition", start_fine, expected_start(trial, neighbour));
+        expect_value("cycles that the accumulator holds", hold_cycles, 8);
+    endtask
+
     function automatic int trim_code(input int up, input int down);
         real code;
         if (up <= down) return 63;
@@ -412,6 +463,7 @@ module tb_pll_sequencer;
         expect_value("oe high outside acquisition", oe_outside_acquisition, 0);
         expect_value("lock outside acquisition", lock_outside_acquisition, 0);
         expect_value("code changes inside a counted window", codes_moved, 0);
+        check_start();
         expect_value("band-search windows of 64 cycles", gate_lengths[0], 64);
         expect_value("trim windows of 256 cycles", gate_lengths[6], 256);
         repeat (300) @(posedge clk);
@@ -426,6 +478,26 @@ module tb_pll_sequencer;
         wait_for("lock", WatchLock, 4000);
         expect_value("band", dut.sequencer.band_code, 10);
         $display("  bands counted:%s", band_list());
+        check_start();
+        end_case();
+
+        // Target well off mid-scale
+        begin_case("target 1.5% above band 9 at mid-scale: acquisition starts above mid-scale, between the last two counts");
+        fresh_start(0.985);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_value("band", dut.sequencer.band_code, 9);
+        check_start();
+        expect_true("start above mid-scale", start_fine > 512);
+        end_case();
+
+        begin_case("target 1.2% below band 9 at mid-scale: acquisition starts below mid-scale");
+        fresh_start(1.012);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_value("band", dut.sequencer.band_code, 9);
+        check_start();
+        expect_true("start below mid-scale", start_fine < 512);
         end_case();
 
         // Trim in reverse or without gain
