@@ -12,8 +12,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 import logic_bench  # noqa: E402
+from model import analysis, parameters as parameter_file  # noqa: E402
 
 MODULE = "cold_starts"
 REFERENCE_PERIOD_US = 0.004
@@ -165,6 +166,17 @@ def summarise(starts):
     return summary
 
 
+def trim_loops(parameters, starts):
+    """Bandwidth and peaking at every band and pump code that a trim set over the starts."""
+    settings = sorted({(entry["trimmed"]["band"], entry["trimmed"]["icp"]) for entry in starts if "trimmed" in entry})
+    if not settings:
+        return {}
+    bandwidths = [analysis.bandwidth(parameters, icp, band) / 1e6 for band, icp in settings]
+    peakings = [analysis.peaking(parameters, icp, band) for band, icp in settings]
+    return {"trim_settings": len(settings), "trim_bandwidth_mhz": [min(bandwidths), max(bandwidths)],
+            "trim_peaking_db": max(peakings), "trim_icp": [min(icp for _, icp in settings), max(icp for _, icp in settings)]}
+
+
 def worker(fit, ratio, count, folder, aligned=True):
     """One N on one fit, in its own run folder."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -218,6 +230,11 @@ def report(label, summary, cpu):
           f"{summary['over_row']} over {ROW_US:g} us, {summary['unlocked']} unlocked, cpu {cpu:.0f} s", flush=True)
     if split:
         print(f"cold_sweep: {label}: worst start " + ", ".join(f"{name} {split[name]}" for name in SEGMENTS), flush=True)
+    if "trim_bandwidth_mhz" in summary:
+        low, high = summary["trim_bandwidth_mhz"]
+        print(f"cold_sweep: {label}: {summary['trim_settings']} trimmed settings, pump codes "
+              f"{summary['trim_icp'][0]} to {summary['trim_icp'][1]}, bandwidth {low:.2f} to {high:.2f} MHz, "
+              f"peaking {summary['trim_peaking_db']:.2f} dB", flush=True)
     if summary["unlocked"] and "worst_locked_cycles" in summary:
         print(f"cold_sweep: {label}: slowest start that locked {summary['worst_locked_cycles']} cycles at "
               f"N {summary['worst_locked_n']} phase {summary['worst_locked_phase']:.4f}", flush=True)
@@ -278,7 +295,9 @@ def main(argv=None):
             print(f"cold_sweep: {label}: {error}", file=sys.stderr)
             failed.append((label, None))
             continue
-        summaries[label] = summarise(starts) | {"cpu_s": cpu, "fit": str(fits[label]), "phases": len(starts) // len(values)}
+        summaries[label] = summarise(starts) | {"cpu_s": cpu, "fit": str(fits[label]),
+                                                "phases": len(starts) // len(values)}
+        summaries[label] |= trim_loops(parameter_file.load(fits[label]), starts)
         report(label, summaries[label], cpu)
     (out / "summary.json").write_text(json.dumps(summaries, indent=1) + "\n")
     if failed:

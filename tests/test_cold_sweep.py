@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts"), str(ROOT / "tb" / "cocotb")]
 import cold_sweep  # noqa: E402
 import harness  # noqa: E402
-from model import parameters as parameter_file  # noqa: E402
+from model import analysis, parameters as parameter_file  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 FIT = parameter_file.load(CASES / "model_parameters_tt.json")
@@ -132,3 +132,17 @@ def test_divider_phase():
         harness.set_divider_phase(plant, 1.0)
     with pytest.raises(ValueError):
         harness.align_divider(plant, 0.5, 0.0)
+
+
+def test_bandwidth_over_trimmed_settings():
+    starts = known()
+    for entry, (band, icp) in zip(starts, [(12, 23), (12, 16), (12, 23), (9, 30)]):
+        entry["trimmed"] = {"band": band, "icp": icp}
+    loops = cold_sweep.trim_loops(FIT, starts)
+    assert loops["trim_settings"] == 3 and loops["trim_icp"] == [16, 30]
+    low, high = loops["trim_bandwidth_mhz"]
+    assert low == pytest.approx(analysis.bandwidth(FIT, 16, 12) / 1e6)
+    assert high == pytest.approx(analysis.bandwidth(FIT, 30, 9) / 1e6) and high > 1.5 * low
+    assert loops["trim_peaking_db"] == pytest.approx(max(analysis.peaking(FIT, icp, band)
+                                                         for band, icp in [(12, 23), (12, 16), (9, 30)]))
+    assert cold_sweep.trim_loops(FIT, known()) == {}

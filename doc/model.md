@@ -187,6 +187,38 @@ The relock margin is about 2%. Lock needs the integral gain at 1/16 LSB, reached
 
 On the 16-band DCO the ff corner started at 3.56 GHz, so N = 12 to 14 had no band and ended in cal_fail, and the steps to or from them could not relock (runs at commit 2b6b045). The 32-band ring reaches every N at every corner.
 
+## Cold starts over divider phases
+
+The closed runs above take one divider phase a start, so their cold-start figure is not the worst over phases. `make cold-sweep` runs cold starts at every N from many phases, outside CI, on the committed tt fit and on the fits that `make cold-fits` makes (`signoff sim signoff/pll.toml model` at tt, ss and ff, each with both wire loads). `scripts/cold_sweep.py` gives each fit and N its own worker in its own run folder, which runs `tb/cocotb/cold_starts.py` on `rtl/pll_ctrl.sv` in Icarus under cocotb with the harness of the closed runs, at most `COLD_JOBS` (3) at once. Each start is timed as in the closed runs, from the edge that completes the CTRL write to lock, and a start without lock counts as its limit of 2500 cycles. The sweep prints each fit's summary and writes it to `build/cold-sweep/summary.json`, with every start and its acquisition trace in the workers' `starts.jsonl`.
+
+### Phases
+
+Each start sets two phases. The divider starts at phase k/K of its first divided cycle, and on the reference edge before the PFD is first released it is moved so that its next rising edge follows that edge by (13k mod K)/K of a reference period. k runs from 0 to K - 1 with K = 32, so each phase takes every value of a grid of 1/32, and the pairs spread over both (a rank-1 lattice). The second phase is set because the first alone leaves part of the reference period unreached. The band search waits for the ratio handshake, which runs on div's edges, so the calibration shifts by whole reference cycles as the initial phase moves. On the committed tt fit, 32 initial phases alone left 6 to 7 of 16 bins of the phase at the PFD's release empty at N = 12 to 14 (development run on commit a111e86). The model cannot predict that phase anyway, because the calibration lasts about 1000 reference cycles and a ring 60 ppm off its fit moves it by a whole divided cycle. With both phases set, every bin of 250 ps holds 9 to 27 of the 288 starts of a fit.
+
+Thirty-two phases put 125 ps between neighbouring release phases, where the proportional path moves the phase by 200 to 400 ps a cycle in the first cycles of acquisition. {{DENSE}}
+
+### Results
+
+The sweep was run on the five fits below, with the controller of commit fa0cd3a (before the changes of the logic note's section on cold starts) and of commit 775440a (with them). No tt fit with wire 2 exists at the present circuits, so that column is missing. The ss and ff fits are the `parameters.json` of `signoff sim signoff/pll.toml model --corner ss -j 1` and `--corner ff -j 1` on commit fa0cd3a (circuits unchanged since), whose own closed runs repeated the cold-start figures of the table above (4.856, 4.852, 4.736 and 4.772 us). All figures are from the model fitted to schematics.
+
+{{TABLE}}
+
+Over 5 us counts the starts that missed the row, unlocked runs included. The lock window is the time from the last rise of the integral gain to its lock value to the declared lock, and it was 65 cycles in every start of every fit.
+
+### What sets the worst case
+
+The steps before acquisition take 982 to 1003 cycles in every start (bias wait 26, band search 417 to 440, trim 536 to 538), and the lock window 65, so the 5 us row leaves acquisition about 200 cycles. Acquisition is what varies, and the traces show three causes, all set by the phase at which the PFD is released and the fine code's distance from its target at mid-scale.
+
+- The integral path starts from the decision that the sampler made during the trim. When the first decision of acquisition differs, which is a matter of the phase, it counts as a sign change and the gain drops to 4 LSB at once.
+- The PFD then pulls in a phase error of up to half a period, and while it does the sampler reports the sign of the phase, not of the frequency error. A release on the wrong side of the target gives one more sign change within about six cycles. In the slowest start that locked at ss (N = 19, 1298 cycles, initial phase 0.344 released at 0.469) both happened within the first six cycles, and the fine code then slewed 300 LSB to its target at 2 LSB a cycle, which took about 150 cycles.
+- At ss the bands lie about 9.6% apart, so the ring at mid-scale can be 6% from its target once the count's quantisation of one in 64 is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale is 6.0% fast). The proportional path cannot hold that at ss. The phase slips from the first cycle, leads beyond div's high time read as lags (DR-14), and the integral path settles in a slipping state about 4.6% fast, where the lock detector's count check refuses lock. Such a start never locks, and nothing ends it, because the relock watchdog is armed only by a DIVN write. This happened in 1 of 288 starts at ss and 8 at ss with wire 2 (N = 15, 18 and 20), all with the ring fast at mid-scale.
+
+The logic note's section on cold starts records the attempts that followed. {{AFTER}}
+
+### Cost
+
+{{COST}}
+
 ## Jitter
 
 The jitter rows (jitter and jitter_2x) read `jitter_ps`, the integrated jitter from 1 to 125 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and this figure is an estimate. The ring's sensitivity to charge comes from kicks in a transient on transistors, the devices' noise from `.noise` at the ring's bias points, and the model's sampled loop shapes every source. The sampler and modulator dither comes from the model's own locked run. That run is noiseless, so the dither is a deterministic limit cycle and is reported as dither, never as random jitter. The kit's model cards set no noise parameters, so every device noise figure here comes from BSIM-CMG's default noise model.
@@ -395,7 +427,7 @@ The bench costs 337 to 342 s of CPU at tt and 296 to 310 s at ff (the runs above
 
 ## Not done yet
 
-- Each closed-loop start uses one divider phase (seed 1 + N, or PLL_SEED + N when that variable is set), so cold starts and relocks are not run over all initial phases. Development runs with PLL_SEED 2 and 3 on the committed tt fit (`scripts/model_bench.py --parameters`, commit 3d17590) gave cold starts of at most 4.816 and 4.792 us, relocks of at most 0.944 us in both, and the same bandwidth and peaking.
+- Each closed-loop start of the model bench uses one divider phase (seed 1 + N, or PLL_SEED + N when that variable is set). Cold starts over 32 phases at every N are run outside CI by `make cold-sweep` (above). Relocks are not swept over phases.
 - tt and ff were run through signoff at both wire loads. The bench fails at ss on the sampler, so no closed-loop figure exists there, and the trim's target (logic note) has not been checked at ss.
 - The ring's frequency against vctl is measured only to ±80 mV, and the plant holds it at the ends. The proportional path's reach above vcm, which decides whether a ratio step up slips, therefore rests on that hold.
 - jitter_ps has not been run through signoff on the 32-band DCO. Development runs of the estimate on that ring gave 2.94 ps at tt, 2.98 ps at ss and 2.60 ps at ff (see Jitter).

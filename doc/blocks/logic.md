@@ -70,9 +70,9 @@ CALCFG and LOOPCFG are copied into the sequencer at the start of every band sear
 To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer then runs the following steps.
 
 1. Bias wait. bias_en rises and the sequencer waits 25 cycles (100 ns).
-2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule.
+2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule. A five-cycle division then finds where the target lies between the last two counts (see acquisition).
 3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by an eight-cycle division, or the calibration fails when the counts are refused (see below).
-4. Acquisition. The PFD and the pump (at the trimmed code) are enabled, the integral path starts from fine code 512 at the acquisition gain, and cal_done is set. pfd_en passes a flop on the falling edge of ref, so the PFD is released half a period away from the reference edges and takes the nearer divided edge as its first (see the design failures).
+4. Acquisition. The PFD and the pump (at the trimmed code) are enabled and cal_done is set. The integral path starts at the acquisition gain from the fine code 512 + S (W_b - c) / |c' - c|, where c is the kept band's count, c' the other of the last two counts and S the CALCFG band step. The fraction is formed in steps of 1/32 rounded down and clamped to half a band step, and a count equal to W_b or two equal counts give 512. The accumulator then holds for 8 cycles (localparam AcquireHold of `pll_sequencer`), so that the PFD pulls in the phase before any decision is taken. pfd_en passes a flop on the falling edge of ref, so the PFD is released half a period away from the reference edges and takes the nearer divided edge as its first (see the design failures).
 5. Lock. Lock is declared, and oe rises, once the gain has reached its lock value and the integer fine code has stayed within the lock tolerance of one value for a whole lock window, provided that the last counting window matched its length within one. Counting windows of the lock length run back to back in acquisition.
 
 The trim sets the code from G_cal = (up - down) / (up + down), which is Icp R Kv/f at code 6. It equals (up - down) / (2 x count) with count taken as the mean of the two counts, so the spread of the ring's speed at the calibration point cancels:
@@ -83,25 +83,25 @@ The forced points lie about 60 mV either side of vcm. Over that span the 32-band
 
 A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. A refused trim ends in the same state, with TRIMUP and TRIMDN holding its counts. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
-The timing below was measured in `tb_pll_sequencer` (at commit 2b6b045) at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
+The timing below was measured in `tb_pll_sequencer` (at commit 775440a) at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
 
 | Step | Cycles, measured | Plan |
 |---|---|---|
 | CTRL write to bias_en | 2 | |
 | Bias wait | 25 | 25 |
-| Band search, six counts, with the ratio handshake | 418 | 432 (6 x 72) |
-| Band search with the seventh count | 486 | |
+| Band search, six counts, with the ratio handshake and the division | 424 | 432 (6 x 72) |
+| Band search with the seventh count | 488 | |
 | Trim | 537 | 528 (2 x 264) |
-| CTRL write to acquisition | 982 (3.93 us) | 985 (3.94 us) |
-| Acquisition to lock declared | 193 (0.77 us) | 137 (0.55 us), without a lock window |
+| CTRL write to acquisition | 988 (3.95 us) | 985 (3.94 us) |
+| Acquisition to lock declared | 212 (0.85 us) | 137 (0.55 us), without a lock window |
 
-Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after the gain reaches 1/16 LSB, and in this plant lock came 66 cycles after it. The trim counts of the run were 270 and 239, which give code 29 in this plant, whose proportional path is linear (G = icp x 0.01). The plan's cold-start budget of 4.49 us ends with the acquisition and holds no lock window.
+Lock cannot be declared earlier than one lock window (64 cycles, 0.26 us) after the gain reaches 1/16 LSB. The trim counts of the run were 270 and 239, which give code 22 in this plant, whose proportional path is linear (G = icp x 0.01). Its last two band counts were 63 and 67, so acquisition started at fine code 619, where the target lies at 562. A count's quantisation of one in 64 is 160 LSB in this plant, which is why the start missed by more than mid-scale would have, and why acquisition took 212 cycles against 193 at commit 2b6b045. The plan's cold-start budget of 4.49 us ends with the acquisition and holds no lock window.
 
 ## Cold start over divider phases
 
 Proposal for the second attempt, written before the RTL changes. At ss the bands lie about 9.6% apart, so the ring at mid-scale in the kept band can be up to 6% off its target once the counts' quantisation is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale runs 6.0% fast). That is beyond what the proportional path can hold at ss. The phase slips from the first cycle of acquisition, leads beyond div's high time read as lags (DR-14), and the integral path then settles into a slipping state 4.6% fast that never locks (one start in 32 at N = 15, two with the first attempt's hold). The change starts the fine code where the band search's last two counts put the target, by linear interpolation between the kept band and its neighbour, instead of at mid-scale. With c the kept band's count, c' the neighbour's and S the CALCFG band step, the start is 512 + S (W_b - c) / |c' - c|, clamped to half a band step either side. The quotient is formed in five cycles by a restoring division after the neighbour count, so the search takes five cycles longer. The trim still runs at mid-scale, the counts and their windows are unchanged, and the hold of the first attempt is kept.
 
-Proposal for the first attempt, written before the RTL changes. The sweep of cold starts over divider phases (`make cold-sweep`, model note) missed the 5 us row at ss, with 1277 cycles (5.11 us) at N = 17, and the traces show why. Acquisition begins with the decision left over from the trim, and the PFD then pulls in a phase error of up to half a reference period, so the first sampler decisions follow the phase transient rather than the frequency error. Each change of sign halves the gain, so the fine code is down to 4 or 2 LSB a cycle before it has moved toward its target, and the slew of 200 to 400 LSB that follows takes 100 to 140 cycles. The change holds the integral path for a few cycles (AcquireHold, a parameter of `pll_sequencer`) each time acquisition begins after a band search. The accumulator and the gain are held, and the restart has already cleared the decision history, so neither the trim's stale decision nor the phase transient counts as a sign change. The proportional path pulls in the phase alone during the hold. Relocks after a change of one, band steps and the lock detector are unchanged, and so are the lock window and tolerance, W_b and W_t.
+Proposal for the first attempt, written before the RTL changes. The sweep of cold starts over divider phases (`make cold-sweep`, model note) missed the 5 us row at ss, with 1277 cycles (5.11 us) at N = 17 in the part then run (the whole sweep later gave 1298 cycles at N = 19 and one start that never locked), and the traces show why. Acquisition begins with the decision left over from the trim, and the PFD then pulls in a phase error of up to half a reference period, so the first sampler decisions follow the phase transient rather than the frequency error. Each change of sign halves the gain, so the fine code is down to 4 or 2 LSB a cycle before it has moved toward its target, and the slew of 200 to 400 LSB that follows takes 100 to 140 cycles. The change holds the integral path for a few cycles (AcquireHold, a localparam of `pll_sequencer`) each time acquisition begins after a band search. The accumulator and the gain are held, and the restart has already cleared the decision history, so neither the trim's stale decision nor the phase transient counts as a sign change. The proportional path pulls in the phase alone during the hold. Relocks after a change of one, band steps and the lock detector are unchanged, and so are the lock window and tolerance, W_b and W_t.
 
 Result of the first attempt (AcquireHold = 8), from `scripts/cold_sweep.py --ratios 15,17` on a copy of commit 2e8deb5 with the change, on the ss fit. The worst start that locked fell from 1261 to 1219 cycles at N = 15 and from 1277 to 1209 cycles at N = 17, and acquisition took 140 to 157 cycles where it had taken 132 to 216. At N = 15 two of the 32 starts never locked, where one had before, so the attempt failed the row on its own. In both the ring was about 6% fast at mid-scale, and during the hold the phase lead grew by about 20 ps a cycle, because the proportional path could not hold that error (the model note's sweep section has the traces' run).
 
