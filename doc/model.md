@@ -199,25 +199,57 @@ Thirty-two phases put 125 ps between neighbouring release phases, where the prop
 
 ### Results
 
-The sweep was run on the five fits below, with the controller of commit fa0cd3a (before the changes of the logic note's section on cold starts) and of commit 775440a (with them). No tt fit with wire 2 exists at the present circuits, so that column is missing. The ss and ff fits are the `parameters.json` of `signoff sim signoff/pll.toml model --corner ss -j 1` and `--corner ff -j 1` on commit fa0cd3a (circuits unchanged since), whose own closed runs repeated the cold-start figures of the table above (4.856, 4.852, 4.736 and 4.772 us). All figures are from the model fitted to schematics.
+The sweep was run with `scripts/cold_sweep.py --phases 32` on the five fits below, with the controller of commit fa0cd3a (before the changes of the logic note's section on cold starts) and of commit 775440a (with them). No tt fit with wire 2 exists at the present circuits, so that column is missing. The ss and ff fits are the `parameters.json` of `signoff sim signoff/pll.toml model --corner ss -j 1` and `--corner ff -j 1` on commit fa0cd3a (circuits unchanged since), whose own closed runs repeated the cold-start figures of the table above (4.856, 4.852, 4.736 and 4.772 us). All figures are from the model fitted to schematics.
 
-{{TABLE}}
+| Controller | Fit | Unlocked | Over 5 us | Worst start | Slowest that locked: cycles (N, initial phase, release phase) | Median, 90% | Acquisition, cycles | CPU of the sweep |
+|---|---|---|---|---|---|---|---|---|
+| fa0cd3a | tt (committed fit) | 0 | 0 | 4.836 us | 1209 (16, 0.188, 0.438) | 1183, 1193 | 109 to 162 | 715 s |
+| fa0cd3a | ss | 1 | 10 | 10.000 us | 1298 (19, 0.344, 0.469) | 1195, 1235 | 95 to 238 | 715 s |
+| fa0cd3a | ss, wire 2 | 8 | 8 | 10.000 us | 1248 (15, 0.281, 0.656) | 1190, 1214 | 105 to 191 | 734 s |
+| fa0cd3a | ff | 0 | 0 | 4.784 us | 1196 (13, 0.188, 0.438) | 1175, 1184 | 98 to 145 | 672 s |
+| fa0cd3a | ff, wire 2 | 0 | 0 | 4.844 us | 1211 (12, 0.344, 0.469) | 1178, 1188 | 105 to 161 | 613 s |
+| 775440a | tt (committed fit) | 0 | 0 | 4.780 us | 1195 (17, 0.344, 0.469) | 1182, 1189 | 105 to 135 | 700 s |
+| 775440a | ss | 0 | 0 | 4.852 us | 1213 (19, 0.500, 0.500) | 1188, 1198 | 102 to 144 | 750 s |
+| 775440a | ss, wire 2 | 0 | 0 | 4.836 us | 1209 (20, 0.500, 0.500) | 1183, 1196 | 95 to 146 | 679 s |
+| 775440a | ff | 0 | 0 | 4.760 us | 1190 (14, 0.031, 0.406) | 1177, 1183 | 107 to 134 | 766 s |
+| 775440a | ff, wire 2 | 0 | 0 | 4.784 us | 1196 (12, 0.344, 0.469) | 1179, 1186 | 103 to 145 | 805 s |
 
 Over 5 us counts the starts that missed the row, unlocked runs included. The lock window is the time from the last rise of the integral gain to its lock value to the declared lock, and it was 65 cycles in every start of every fit.
 
 ### What sets the worst case
 
-The steps before acquisition take 982 to 1003 cycles in every start (bias wait 26, band search 417 to 440, trim 536 to 538), and the lock window 65, so the 5 us row leaves acquisition about 200 cycles. Acquisition is what varies, and the traces show three causes, all set by the phase at which the PFD is released and the fine code's distance from its target at mid-scale.
+Before the change the steps ahead of acquisition took 980 to 1001 cycles in every start (bias wait 26, band search 417 to 438, trim 536 to 538), and the lock window 65, so the 5 us row left acquisition about 185 cycles. Acquisition is what varies, and the traces show three causes, all set by the phase at which the PFD is released and the fine code's distance from its target at mid-scale.
 
 - The integral path starts from the decision that the sampler made during the trim. When the first decision of acquisition differs, which is a matter of the phase, it counts as a sign change and the gain drops to 4 LSB at once.
 - The PFD then pulls in a phase error of up to half a period, and while it does the sampler reports the sign of the phase, not of the frequency error. A release on the wrong side of the target gives one more sign change within about six cycles. In the slowest start that locked at ss (N = 19, 1298 cycles, initial phase 0.344 released at 0.469) both happened within the first six cycles, and the fine code then slewed 300 LSB to its target at 2 LSB a cycle, which took about 150 cycles.
 - At ss the bands lie about 9.6% apart, so the ring at mid-scale can be 6% from its target once the count's quantisation of one in 64 is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale is 6.0% fast). The proportional path cannot hold that at ss. The phase slips from the first cycle, leads beyond div's high time read as lags (DR-14), and the integral path settles in a slipping state about 4.6% fast, where the lock detector's count check refuses lock. Such a start never locks, and nothing ends it, because the relock watchdog is armed only by a DIVN write. This happened in 1 of 288 starts at ss and 8 at ss with wire 2 (N = 15, 18 and 20), all with the ring fast at mid-scale.
 
-The logic note's section on cold starts records the attempts that followed. {{AFTER}}
+The logic note's section on cold starts records the attempts that followed. The second, kept in commit 775440a, starts the fine code between the band search's last two counts and holds the accumulator for the first 8 cycles of acquisition. With it every start of every fit locked within 1213 cycles (4.852 us), and acquisition took 95 to 146 cycles where it had taken 95 to 238.
+
+The worst start is now at ss with N = 19, released at half a period. The interpolated start lay 97 LSB above the target (2.4% fast), and the release put div 1.8 ns late, on the side opposite the frequency error. The hold pulled the lag down to 0.19 ns, so two more decisions of the wrong sign followed the hold and then the first sign change, and the code slewed 130 LSB at 4 LSB a cycle before the six remaining halvings. That start's band search also took 441 cycles, the longest of the sweep, because the wait for the ratio handshake and the return of each count move with div's edges (band searches took 418 to 442 cycles over all starts).
+
+The trims of the sweep set pump codes that the model bench's one phase a start did not reach, because a trim count can move by one with the phase. Over all 288 starts of each fit the bandwidth at the trimmed settings spans 9.54 to 11.02 MHz at tt, 10.91 to 12.61 MHz at ss, 10.56 to 12.55 MHz at ss with wire 2, 9.91 to 10.93 MHz at ff and 9.47 to 10.92 MHz at ff with wire 2, with no peaking, the same with either controller. The ss end of 12.61 MHz lies 3% inside the 13 MHz row, where the model bench's closed runs gave 12.13 MHz.
+
+### The model bench's rows with the change
+
+The model bench's own closed runs, one phase a start, were run again with the controller of commit 775440a. At tt they come from `signoff sim signoff/pll.toml model --corner tt -j 1` (whole bench, both wire loads, 435 and 431 s of CPU). At ss and ff they come from `scripts/model_bench.py --parameters` on the fits of the sweep, which the whole bench made on the same circuits at commit fa0cd3a. The whole bench was not run at ss and ff with this controller. The rows before the change are the whole bench's own runs at commit fa0cd3a for ss and ff, and the table of the closed runs above for tt.
+
+| Figure (row) | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| cold_start_us (5 us) | 4.764 | 4.772 | 4.816 | 4.796 | 4.740 | 4.740 |
+| Before the change | 4.752 | 4.808 | 4.856 | 4.852 | 4.736 | 4.772 |
+| relock_us (1 us) | 0.968 | 0.980 | 0.892 | 0.972 | 0.956 | 0.984 |
+| Before the change | 0.968 | 0.980 | 0.892 | 0.972 | 0.956 | 0.984 |
+| bandwidth_mhz (7 to 13 MHz) | 9.54 to 11.02 | 9.60 to 10.59 | 10.72 to 11.79 | 10.39 to 12.35 | 9.91 to 10.44 | 9.91 to 10.89 |
+| Before the change | 9.54 to 11.02 | 9.58 to 10.59 | 10.72 to 12.13 | 10.39 to 11.93 | 9.91 to 10.44 | 9.91 to 10.89 |
+| peaking_db (1.5 dB) | 0 | 0 | 0 | 0 | 0 | 0 |
+| cpu_s of the closed runs | | | 49.0 | 46.3 | 45.5 | 44.6 |
+
+The relocks do not pass through the changed steps and did not move. The bandwidth's ends at ss moved because the trims of these runs fell on other counts, and both stay within the range that the sweep's trims span (above).
 
 ### Cost
 
-{{COST}}
+A start costs about 2.1 to 2.8 s of CPU, nearly all of it in the plant's Python, so a fit's 288 starts cost 613 to 805 s and the sweep of five fits about 62 CPU minutes, about 21 minutes on three cores. The fits of `make cold-fits` cost 462 to 532 s of CPU a corner and wire load, with the model bench's own closed runs and jitter estimate. All CPU times were taken on the shared machine while other runs were going on.
 
 ## Jitter
 
