@@ -224,9 +224,9 @@ Before the change the steps ahead of acquisition took 980 to 1001 cycles in ever
 - The PFD then pulls in a phase error of up to half a period, and while it does the sampler reports the sign of the phase, not of the frequency error. A release on the wrong side of the target gives one more sign change within about six cycles. In the slowest start that locked at ss (N = 19, 1298 cycles, initial phase 0.344 released at 0.469) both happened within the first six cycles, and the fine code then slewed 300 LSB to its target at 2 LSB a cycle, which took about 150 cycles.
 - At ss the bands lie about 9.6% apart, so the ring at mid-scale can be 6% from its target once the count's quantisation of one in 64 is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale is 6.0% fast). The proportional path cannot hold that at ss. The phase slips from the first cycle, leads beyond div's high time read as lags (DR-14), and the integral path settles in a slipping state about 4.6% fast, where the lock detector's count check refuses lock. Such a start never locks, and nothing ends it, because the relock watchdog is armed only by a DIVN write. This happened in 1 of 288 starts at ss and 8 at ss with wire 2 (N = 15, 18 and 20), all with the ring fast at mid-scale.
 
-The logic note's section on cold starts records the attempts that followed. The second, kept in commit 775440a, starts the fine code between the band search's last two counts and holds the accumulator for the first 8 cycles of acquisition. With it every start of every fit locked within 1213 cycles (4.852 us), and acquisition took 95 to 146 cycles where it had taken 95 to 238.
+The logic note's section on cold starts records the attempts that followed. The second, kept in commit 775440a, starts the fine code between the band search's last two counts and holds the accumulator for the first 8 cycles of acquisition. With it every start of every fit locked within 1213 cycles (4.852 us), and acquisition took 95 to 146 cycles where it had taken 95 to 238. At the start of acquisition the ring at rest lay within 2.5% of its target in every start (fit's frequency at the starting code against N f_ref), where mid-scale had put it up to 6.2% off at ss.
 
-The worst start is now at ss with N = 19, released at half a period. The interpolated start lay 97 LSB above the target (2.4% fast), and the release put div 1.8 ns late, on the side opposite the frequency error. The hold pulled the lag down to 0.19 ns, so two more decisions of the wrong sign followed the hold and then the first sign change, and the code slewed 130 LSB at 4 LSB a cycle before the six remaining halvings. That start's band search also took 441 cycles, the longest of the sweep, because the wait for the ratio handshake and the return of each count move with div's edges (band searches took 418 to 442 cycles over all starts).
+The worst start is now at ss with N = 19, released at half a period. The interpolated start lay 97 LSB above the target (2.4% fast), and the release put div 1.8 ns late, on the side opposite the frequency error. The hold pulled the lag down to 0.19 ns, but four steps of the wrong sign (32 LSB) still followed it before the first sign change, and the code then slewed about 150 LSB at 4 LSB a cycle before the six remaining halvings. That start's band search also took 441 cycles, the longest of the sweep, because the wait for the ratio handshake and the return of each count move with div's edges (band searches took 418 to 442 cycles over all starts).
 
 The trims of the sweep set pump codes that the model bench's one phase a start did not reach, because a trim count can move by one with the phase. Over all 288 starts of each fit the bandwidth at the trimmed settings spans 9.54 to 11.02 MHz at tt, 10.91 to 12.61 MHz at ss, 10.56 to 12.55 MHz at ss with wire 2, 9.91 to 10.93 MHz at ff and 9.47 to 10.92 MHz at ff with wire 2, with no peaking, the same with either controller. The ss end of 12.61 MHz lies 3% inside the 13 MHz row, where the model bench's closed runs gave 12.13 MHz.
 
@@ -249,7 +249,7 @@ The relocks do not pass through the changed steps and did not move. The bandwidt
 
 ### Cost
 
-A start costs about 2.1 to 2.8 s of CPU, nearly all of it in the plant's Python, so a fit's 288 starts cost 613 to 805 s and the sweep of five fits about 62 CPU minutes, about 21 minutes on three cores. The fits of `make cold-fits` cost 462 to 532 s of CPU a corner and wire load, with the model bench's own closed runs and jitter estimate. All CPU times were taken on the shared machine while other runs were going on.
+A start costs about 2.1 to 2.8 s of CPU, nearly all of it in the plant's Python, so a fit's 288 starts cost 613 to 805 s and the sweep of five fits about 62 CPU minutes, about 21 minutes on three cores. The fits of `make cold-fits` cost 431 to 532 s of CPU a corner and wire load, with the model bench's own closed runs and jitter estimate. All CPU times were taken on the shared machine while other runs were going on.
 
 ## Jitter
 

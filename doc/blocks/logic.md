@@ -215,7 +215,7 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | tb_pll_lock | No lock above the lock gain. Lock 64 to 66 cycles after the lock gain. A gain dip or 3 LSB of wander restarts the window, and 2 LSB does not. Counts of 63 and 65 hold lock, and 62 and 66 never declare it. Before lock a run of 200 and a saturated code do nothing. In lock a run of 63 passes and one of 64 fires. A DIVN write drops lock, disarms, restarts the steady run and forgets the last count. A count two off and a saturated code fire in lock | 13 passed |
 | tb_pll_trim | Codes for known counts, with GainTarget set to its first value of 215 (0.21) so that the hand values stand (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 260/252, 261/252 and 60000/58000 give 63), a difference below 1/64 of the sum refused with the code kept (259/252, 258/254, 60000/59000, 60000/59999), counts in the reverse order or equal refused, one window forced up and one forced down with 3 settling cycles each, abort | 7 passed |
 | tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
-| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable | 21 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable. The fine code at the start of acquisition against the interpolation between the last two band counts, above and below mid-scale, and the 8 cycles of hold | 23 passed |
 
 Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case. At commit 236dd05 the sequence testbench was also run with the floor on log2 W_t removed, and the CALCFG case failed (trim windows of 4 and 128 cycles). The other alterations were not run again on the present RTL.
 
@@ -235,6 +235,8 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 | RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh build/rtl` | all 64 cases passed, no lint warning, 4427 generic cells with 527 flops (47 on falling edges), no latch | 10.0 s |
 | RTL tests, lint and synthesis at commit 236dd05 | `bash scripts/run_rtl_tests.sh build/rtl` | all 69 cases passed (15, 4, 13, 7, 9 and 21), no lint warning, 4503 generic cells, no latch | |
 | Reset bench at commit 236dd05 | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.26 |
+| RTL tests, lint and synthesis at commit 775440a | `bash scripts/run_rtl_tests.sh build/rtl` | all 71 cases passed (15, 4, 13, 7, 9 and 23), no lint warning, 5272 generic cells with 620 flops, no latch | 8.4 s |
+| Reset bench at commit 775440a | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.16 |
 | Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.20 (1.9 s with signoff) |
 | Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 1.4 s |
 
@@ -283,6 +285,8 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Logic bench at commit 236dd05 | `.venv/bin/python scripts/logic_bench.py` | failures 0, cases 15 | cpu_s 86.6, beside a model bench run |
 | The same cases with the write classified against the previous DIVN value, as before commit 9459ef4 | `scripts/logic_bench.py --root` on a copy | failures 1, cases 15 (back_to_back_ratio: no lock at 12 within 1000 cycles of 14 to 13 to 12) | cpu_s 61.3 |
 | Model bench closed runs at commit 236dd05 | `SIGNOFF_DIR=build/model_tt .venv/bin/python scripts/model_bench.py --parameters tb/cocotb/model_fit_tt.json` | cold_start_us 4.752, relock_us 0.968, bandwidth_mhz 9.54 to 11.02, peaking_db 0, unchanged by the four fixes | cpu_s 56.6 |
+| Logic bench at commit 775440a | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 51.7 |
+| Unit tests at commit 775440a | `.venv/bin/python -m pytest -q tests` | 308 passed | 21 s |
 | Logic, bring-up and reset bench tests at commit 236dd05 | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_bringup.py tests/test_reset_bench.py` | 37 passed | 14.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
@@ -322,6 +326,8 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | CALCFG took log2 W_t down to 2, and at W_t = 32 the trim's code ranged from about 15 to 56 and at 16 could reach 63 | The count difference of a short window lies within a few counts of its quantisation | The sequencer raises log2 W_t to at least 8 when it takes CALCFG, as it already clamps the log2 fields (commit 33b177a) |
 | Two changes of one a few cycles apart (16 to 17 to 18, 14 to 13 to 12, 12 to 13 to 14) never locked again around the model at tt | Each write was classified against the register's previous value, so a net change of two got one half-band feed-forward and no band search | A write is a step only while lock is declared, and any other write in acquisition searches the bands again without trim. The pairs lock in about 620 cycles (commit 9459ef4, logic bench case back_to_back_ratio, which fails on the old classification) |
 | A change from 13 to 12 at 125 C (tt and ff fits) never locked again, and the controller stayed in acquisition with no flag | The phase excursion passed div's high time, the sampler read the lag as a lead and the loop settled 3.3% fast. Loss of lock is disarmed after a DIVN write, so nothing ended the acquisition | A relock watchdog raises lol 500 cycles after a write that has not locked and searches the bands again, with a trim under auto_recal (commit 236dd05). Covered in `tb_pll_sequencer` only, and not run around a fit at 125 C |
+| Cold starts over 32 divider phases took up to 1298 cycles (5.19 us) at ss, against the 5 us row (`scripts/cold_sweep.py`, controller of commit fa0cd3a) | Acquisition began with the trim's stale decision, and the PFD's pull-in of up to half a period gave a second sign change, so the gain fell to 2 LSB before a slew of about 300 LSB | The accumulator holds for 8 cycles at the start of acquisition, and the fine code starts between the last two band counts: at most 1213 cycles (4.852 us) over every fit (commit 775440a) |
+| At ss, 1 of 288 cold starts never locked, and 8 with wire 2 (same sweep) | The ring ran up to 6% fast at mid-scale, beyond the proportional path's reach, the phase slipped, leads beyond div's high time read as lags, and the integral path settled in a slipping state 4.6% fast. The count check refused lock, and nothing ended the acquisition, because the relock watchdog is armed only by a DIVN write | With the interpolated start the ring at rest lay within 2.5% of its target at the start of acquisition in every start of the sweep, against 6.2% at mid-scale before, and no start stayed unlocked (commit 775440a). A watchdog for cold starts is open |
 
 ## Notes on cocotb 2.0.1
 
