@@ -195,11 +195,11 @@ The closed runs above take one divider phase a start, so their cold-start figure
 
 Each start sets two phases. The divider starts at phase k/K of its first divided cycle, and on the reference edge before the PFD is first released it is moved so that its next rising edge follows that edge by (13k mod K)/K of a reference period. k runs from 0 to K - 1 with K = 32, so each phase takes every value of a grid of 1/32, and the pairs spread over both (a rank-1 lattice). The second phase is set because the first alone leaves part of the reference period unreached. The band search waits for the ratio handshake, which runs on div's edges, so the calibration shifts by whole reference cycles as the initial phase moves. On the committed tt fit, 32 initial phases alone left 6 to 7 of 16 bins of the phase at the PFD's release empty at N = 12 to 14 (development run on commit a111e86). The model cannot predict that phase anyway, because the calibration lasts about 1000 reference cycles and a ring 60 ppm off its fit moves it by a whole divided cycle. With both phases set, every bin of 250 ps holds 9 to 27 of the 288 starts of a fit.
 
-Thirty-two phases put 125 ps between neighbouring release phases, where the proportional path moves the phase by 200 to 400 ps a cycle in the first cycles of acquisition. {{DENSE}}
+Thirty-two phases put 125 ps between neighbouring release phases, where the proportional path moves the phase by 200 to 400 ps a cycle in the first cycles of acquisition. A sweep of 128 phases at the worst N and fit after the change (ss, N = 19, controller of commit 775440a, 340 s of CPU) found no start slower than the 32-phase sweep's worst of 1213 cycles, which both grids contain (initial and release phase 0.5). Its next slowest starts took 1211 and 1210 cycles, against 1210 and 1209 in the 32-phase sweep, so 32 phases come within a few cycles of the worst there.
 
 ### Results
 
-The sweep was run with `scripts/cold_sweep.py --phases 32` on the five fits below, with the controller of commit fa0cd3a (before the changes of the logic note's section on cold starts) and of commit 775440a (with them). No tt fit with wire 2 exists at the present circuits, so that column is missing. The ss and ff fits are the `parameters.json` of `signoff sim signoff/pll.toml model --corner ss -j 1` and `--corner ff -j 1` on commit fa0cd3a (circuits unchanged since), whose own closed runs repeated the cold-start figures of the table above (4.856, 4.852, 4.736 and 4.772 us). All figures are from the model fitted to schematics.
+The sweep was run with `scripts/cold_sweep.py --phases 32` on the fits below, with the controller of commit fa0cd3a (before the changes of the logic note's section on cold starts) and of commit 775440a (with them). The tt fit with wire 2 is the one that `signoff sim signoff/pll.toml model --corner tt` wrote at commit 775440a, and it was swept with that controller only. The ss and ff fits are the `parameters.json` of `signoff sim signoff/pll.toml model --corner ss -j 1` and `--corner ff -j 1` on commit fa0cd3a (circuits unchanged since), whose own closed runs repeated the cold-start figures of the table above (4.856, 4.852, 4.736 and 4.772 us). All figures are from the model fitted to schematics.
 
 | Controller | Fit | Unlocked | Over 5 us | Worst start | Slowest that locked: cycles (N, initial phase, release phase) | Median, 90% | Acquisition, cycles | CPU of the sweep |
 |---|---|---|---|---|---|---|---|---|
@@ -213,6 +213,7 @@ The sweep was run with `scripts/cold_sweep.py --phases 32` on the five fits belo
 | 775440a | ss, wire 2 | 0 | 0 | 4.836 us | 1209 (20, 0.500, 0.500) | 1183, 1196 | 95 to 146 | 679 s |
 | 775440a | ff | 0 | 0 | 4.760 us | 1190 (14, 0.031, 0.406) | 1177, 1183 | 107 to 134 | 766 s |
 | 775440a | ff, wire 2 | 0 | 0 | 4.784 us | 1196 (12, 0.344, 0.469) | 1179, 1186 | 103 to 145 | 805 s |
+| 775440a | tt, wire 2 | 0 | 0 | 4.788 us | 1197 (15, 0.500, 0.500) | 1183, 1191 | 110 to 137 | 698 s |
 
 Over 5 us counts the starts that missed the row, unlocked runs included. The lock window is the time from the last rise of the integral gain to its lock value to the declared lock, and it was 65 cycles in every start of every fit.
 
@@ -228,7 +229,7 @@ The logic note's section on cold starts records the attempts that followed. The 
 
 The worst start is now at ss with N = 19, released at half a period. The interpolated start lay 97 LSB above the target (2.4% fast), and the release put div 1.8 ns late, on the side opposite the frequency error. The hold pulled the lag down to 0.19 ns, but four steps of the wrong sign (32 LSB) still followed it before the first sign change, and the code then slewed about 150 LSB at 4 LSB a cycle before the six remaining halvings. That start's band search also took 441 cycles, the longest of the sweep, because the wait for the ratio handshake and the return of each count move with div's edges (band searches took 418 to 442 cycles over all starts).
 
-The trims of the sweep set pump codes that the model bench's one phase a start did not reach, because a trim count can move by one with the phase. Over all 288 starts of each fit the bandwidth at the trimmed settings spans 9.54 to 11.02 MHz at tt, 10.91 to 12.61 MHz at ss, 10.56 to 12.55 MHz at ss with wire 2, 9.91 to 10.93 MHz at ff and 9.47 to 10.92 MHz at ff with wire 2, with no peaking, the same with either controller. The ss end of 12.61 MHz lies 3% inside the 13 MHz row, where the model bench's closed runs gave 12.13 MHz.
+The trims of the sweep set pump codes that the model bench's one phase a start did not reach, because a trim count can move by one with the phase. Over all 288 starts of each fit the bandwidth at the trimmed settings spans 9.54 to 11.02 MHz at tt (9.59 to 10.63 MHz with wire 2), 10.91 to 12.61 MHz at ss, 10.56 to 12.55 MHz at ss with wire 2, 9.91 to 10.93 MHz at ff and 9.47 to 10.92 MHz at ff with wire 2, with no peaking, the same with either controller. The ss end of 12.61 MHz lies 3% inside the 13 MHz row, where the model bench's closed runs gave 12.13 MHz.
 
 ### The model bench's rows with the change
 
