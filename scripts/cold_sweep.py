@@ -168,13 +168,15 @@ def summarise(starts):
 
 def trim_loops(parameters, starts):
     """Bandwidth and peaking at every band and pump code that a trim set over the starts."""
-    settings = sorted({(entry["trimmed"]["band"], entry["trimmed"]["icp"]) for entry in starts if "trimmed" in entry})
+    settings = sorted({(entry["trimmed"]["band"], entry["trimmed"]["icp"])
+                       for entry in starts if "trimmed" in entry})
     if not settings:
         return {}
     bandwidths = [analysis.bandwidth(parameters, icp, band) / 1e6 for band, icp in settings]
     peakings = [analysis.peaking(parameters, icp, band) for band, icp in settings]
+    codes = [icp for _, icp in settings]
     return {"trim_settings": len(settings), "trim_bandwidth_mhz": [min(bandwidths), max(bandwidths)],
-            "trim_peaking_db": max(peakings), "trim_icp": [min(icp for _, icp in settings), max(icp for _, icp in settings)]}
+            "trim_peaking_db": max(peakings), "trim_icp": [min(codes), max(codes)]}
 
 
 def worker(fit, ratio, count, folder, aligned=True):
@@ -229,7 +231,8 @@ def report(label, summary, cpu):
           f"median {summary['median_cycles']}, 90% {summary['p90_cycles']}, best {summary['best_cycles']} cycles, "
           f"{summary['over_row']} over {ROW_US:g} us, {summary['unlocked']} unlocked, cpu {cpu:.0f} s", flush=True)
     if split:
-        print(f"cold_sweep: {label}: worst start " + ", ".join(f"{name} {split[name]}" for name in SEGMENTS), flush=True)
+        steps = ", ".join(f"{name} {split[name]}" for name in SEGMENTS)
+        print(f"cold_sweep: {label}: worst start {steps}", flush=True)
     if "trim_bandwidth_mhz" in summary:
         low, high = summary["trim_bandwidth_mhz"]
         print(f"cold_sweep: {label}: {summary['trim_settings']} trimmed settings, pump codes "
@@ -248,7 +251,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="workers at once, one simulator each")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "cold-sweep", help="run folder")
     parser.add_argument("--initial-only", action="store_true",
-                        help="leave the divider where the calibration brings it, without placing it at the PFD's release")
+                        help="leave the divider where the calibration brings it, not placed at the PFD's release")
     parser.add_argument("--summary-only", action="store_true", help="summarise the results already in --out")
     parser.add_argument("--worker", action="store_true", help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
