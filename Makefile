@@ -64,7 +64,7 @@ loop-crossings: venv
 	done; done; wait; grep -H "locked\|settle_ns\|spur_dbc\|cpu_s" $(BUILD)/loop-crossings/*/spec/loop/*/command.log
 
 # Outside CI: model fits at tt, ss and ff with both wire loads, then cold starts at every N from
-# COLD_PHASES divider phases on each fit (model note); about 15 CPU minutes a fit for the sweep
+# COLD_PHASES divider phases on each fit (model note); about 12 CPU minutes a fit for the sweep
 COLD_CORNERS ?= tt ss ff
 COLD_PHASES ?= 32
 COLD_JOBS ?= 3

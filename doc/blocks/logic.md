@@ -105,7 +105,7 @@ Proposal for the first attempt, written before the RTL changes. The sweep of col
 
 Result of the first attempt (AcquireHold = 8), from `scripts/cold_sweep.py --ratios 15,17` on a copy of commit 2e8deb5 with the change, on the ss fit. The worst start that locked fell from 1261 to 1219 cycles at N = 15 and from 1277 to 1209 cycles at N = 17, and acquisition took 140 to 157 cycles where it had taken 132 to 216. At N = 15 two of the 32 starts never locked, where one had before, so the attempt failed the row on its own. In both the ring was about 6% fast at mid-scale, and during the hold the phase lead grew by about 20 ps a cycle, because the proportional path could not hold that error (the model note's sweep section has the traces' run).
 
-Result of the second attempt (the interpolated start with the hold of the first), commit 775440a. On a copy with the change, `scripts/cold_sweep.py --ratios 15,17` on the ss fit gave no unlocked start and a worst of 1209 cycles. The whole sweep (`scripts/cold_sweep.py --phases 32` on six fits, model note) then gave the figures below, and the change was kept. The band search takes 6 cycles longer (424 against 418 cycles in `tb_pll_sequencer`). In the testbench's own plant, whose count quantisation is 160 LSB, the interpolated start missed by 57 LSB where mid-scale would have missed by 50, and acquisition took 212 cycles against 193. The synthesis check's generic cell count rose from 4503 to 5272, most of it the division's registers and comparators.
+Result of the second attempt (the interpolated start with the hold of the first), commit 775440a. On a copy with the change, `scripts/cold_sweep.py --ratios 15,17` on the ss fit gave no unlocked start and a worst of 1209 cycles. The whole sweep (`scripts/cold_sweep.py --phases 32` on six fits, model note) then gave the figures below, and the change was kept. The band search takes 6 cycles longer (424 against 418 cycles in `tb_pll_sequencer`). In the testbench's own plant, whose count quantisation is 160 LSB, the interpolated start missed by 57 LSB where mid-scale would have missed by 50, and acquisition took 212 cycles against 193. The synthesis check's generic cell count rose from 4503 to 5272, most of it the division's registers and arithmetic.
 
 | Fit | Worst cold start before, 288 starts | After | Unlocked before, after |
 |---|---|---|---|
