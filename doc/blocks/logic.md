@@ -116,7 +116,7 @@ Result of the second attempt (the interpolated start with the hold of the first)
 | ff, wire 2 | 4.844 us | 4.784 us | 0, 0 |
 | tt, wire 2 (fit of commit 775440a) | not run | 4.788 us | not run, 0 |
 
-Before the change was kept these checks were run: `bash scripts/run_rtl_tests.sh build/rtl` passed 71 cases (tb_pll_sequencer 23, with the new checks of the start and the hold) with no lint warning and no latch, `scripts/reset_bench.py` gave unknown_outputs 0 at 21 points, `pytest -q tests` passed 308 tests, and `signoff sim signoff/pll.toml logic --corner tt` passed its 15 cases (cpu_s 51.7). The model bench at tt (`signoff sim signoff/pll.toml model --corner tt`, both wire loads) met every row, and its closed runs on the ss and ff fits (`scripts/model_bench.py --parameters`) kept relock, bandwidth and peaking within their rows, with the relocks unchanged (model note, cold starts over divider phases). The whole model bench was not run at ss and ff with this controller.
+Before the change was kept these checks were run: `bash scripts/run_rtl_tests.sh build/rtl` passed 71 cases (tb_pll_sequencer 23, with the new checks of the start and the hold) with no lint warning and no latch, `scripts/reset_bench.py` gave unknown_outputs 0 at 21 points, `pytest -q tests` passed 308 tests, and `signoff sim signoff/pll.toml logic --corner tt` passed its 15 cases (cpu_s 51.7). The model bench (`signoff sim signoff/pll.toml model` at tt, ss and ff, both wire loads each) met every row of the model, the stretch row aside, and its relocks did not move (model note, cold starts over divider phases).
 
 No third attempt was needed. The worst start now leaves 3% of the row, at ss with the PFD released half a period from the divided edge on the side opposite the frequency error. A start that never locks can still not end itself, because the relock watchdog is armed only by a DIVN write. No sweep start met that state after the change, but nothing in the logic ends it.
 
