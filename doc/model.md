@@ -233,7 +233,7 @@ The trims of the sweep set pump codes that the model bench's one phase a start d
 
 ### The model bench's rows with the change
 
-The model bench's own closed runs, one phase a start, were run again with the controller of commit 775440a. At tt they come from `signoff sim signoff/pll.toml model --corner tt -j 1` (whole bench, both wire loads, 435 and 431 s of CPU). At ss and ff they come from `scripts/model_bench.py --parameters` on the fits of the sweep, which the whole bench made on the same circuits at commit fa0cd3a. The whole bench was then run at ss and ff too (`signoff sim signoff/pll.toml model --corner ss -j 2` and `--corner ff -j 1` at commit fbf70e0, the controller of 775440a), and every figure below came out the same to the digits shown, with every row of the model met (the stretch row of 0.5 us missed, as before) and jitter of 3.07, 2.99, 2.60 and 2.70 ps, at 408, 413, 353 and 415 s of CPU. The rows before the change are the whole bench's own runs at commit fa0cd3a for ss and ff, and the table of the closed runs above for tt.
+The model bench's own closed runs, one phase a start, were run again with the controller of commit 775440a. At tt they come from `signoff sim signoff/pll.toml model --corner tt -j 1` (whole bench, both wire loads, 435 and 431 s of CPU). At ss and ff they come from `scripts/model_bench.py --parameters` on the fits of the sweep, which the whole bench made on the same circuits at commit fa0cd3a. The whole bench was then run at ss and ff too (`signoff sim signoff/pll.toml model --corner ss -j 2` and `--corner ff -j 1`, with the RTL and circuits of commit 775440a), and every figure below came out the same to the digits shown, with every row of the model met (the stretch row of 0.5 us missed, as before) and jitter of 3.07, 2.99, 2.60 and 2.70 ps, at 408, 413, 353 and 415 s of CPU. The rows before the change are the whole bench's own runs at commit fa0cd3a for ss and ff, and the table of the closed runs above for tt.
 
 | Figure (row) | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 |
 |---|---|---|---|---|---|---|
