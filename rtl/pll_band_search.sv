@@ -29,6 +29,7 @@ module pll_band_search (
     localparam logic [5:0] SettleFine   = 6'd3;
     localparam int         RatioTimeout = 63;
     localparam logic [9:0] MidScale     = 10'd512;
+    localparam logic [9:0] HalfScale    = 10'd511;
 
     // Fraction bits of the interpolation between the last two counts
     localparam int         FractionBits = 5;
@@ -55,6 +56,7 @@ module pll_band_search (
     logic [15:0] offset;
     logic [15:0] spacing;
     logic        faster;
+    logic        end_band;
     logic [16:0] remainder;
     logic [16:0] doubled;
     logic [2:0]  steps;
@@ -78,6 +80,8 @@ module pll_band_search (
     // Interpolate the target between the kept band and its neighbour:
     // offset / spacing of a band step, at most a half, by restoring division.
     // Each quotient bit adds the band step into the product as it is formed.
+    // At an end band the two counts are one band at mid-scale and at its end
+    // code, so the scale and the limit are the 511 codes between them.
     assign doubled = remainder << 1;
     assign move    = product >> FractionBits;
 
@@ -100,6 +104,7 @@ module pll_band_search (
             offset      <= '0;
             spacing     <= '0;
             faster      <= 1'b0;
+            end_band    <= 1'b0;
             remainder   <= '0;
             product     <= '0;
             steps       <= '0;
@@ -162,8 +167,9 @@ module pll_band_search (
 
                             Neighbour: begin
                                 if (chosen_band == '0 && chosen_count > target) begin
-                                    step      <= BottomEnd;
-                                    band      <= '0;
+                                    step        <= BottomEnd;
+                                    trial_count <= chosen_count;
+                                    band        <= '0;
                                     fine      <= '0;
                                     fine_load <= 1'b1;
                                     settle    <= SettleFine;
@@ -173,18 +179,30 @@ module pll_band_search (
                                     offset    <= distance(chosen_count, target);
                                     spacing   <= distance(counter_value, trial_count);
                                     faster    <= chosen_count < target;
+                                    end_band  <= 1'b0;
                                     remainder <= {1'b0, distance(chosen_count, target)};
                                     product   <= '0;
                                     steps     <= '0;
                                 end
                             end
 
+                            // Interpolate between mid-scale and the end code
                             TopEnd, BottomEnd: begin
-                                phase     <= Idle;
-                                fine      <= MidScale;
-                                fine_load <= 1'b1;
-                                done      <= end_reached;
-                                fail      <= !end_reached;
+                                if (end_reached) begin
+                                    phase     <= Divide;
+                                    offset    <= distance(trial_count, target);
+                                    spacing   <= distance(counter_value, trial_count);
+                                    faster    <= step == TopEnd;
+                                    end_band  <= 1'b1;
+                                    remainder <= {1'b0, distance(trial_count, target)};
+                                    product   <= '0;
+                                    steps     <= '0;
+                                end else begin
+                                    phase     <= Idle;
+                                    fine      <= MidScale;
+                                    fine_load <= 1'b1;
+                                    fail      <= 1'b1;
+                                end
                             end
 
                             default: phase <= Idle;
@@ -193,6 +211,7 @@ module pll_band_search (
 
                     // One quotient bit a cycle, then start the fine code at
                     // the interpolated target, never beyond half a band step
+                    // (or the end code at an end band)
                     Divide: begin
                         if (spacing == '0 || offset == '0) begin
                             phase      <= Idle;
@@ -204,15 +223,14 @@ module pll_band_search (
                             steps <= steps + 3'd1;
                             if (doubled >= {1'b0, spacing}) begin
                                 remainder <= doubled - {1'b0, spacing};
-                                product   <= (product << 1) + 16'(band_step);
+                                product   <= (product << 1) + 16'(end_band ? HalfScale : band_step);
                             end else begin
                                 remainder <= doubled;
                                 product   <= product << 1;
                             end
                         end else begin
                             phase      <= Idle;
-                            fine_start <= faster ? MidScale + 10'(half(move, band_step)) :
-                                                   MidScale - 10'(half(move, band_step));
+                            fine_start <= faster ? MidScale + 10'(limited(move)) : MidScale - 10'(limited(move));
                             fine       <= MidScale;
                             fine_load  <= 1'b1;
                             done       <= 1'b1;
@@ -224,8 +242,10 @@ module pll_band_search (
             end
         end
 
-    function automatic logic [15:0] half(input logic [15:0] value, input logic [9:0] step_size);
-        return value > 16'(step_size >> 1) ? 16'(step_size >> 1) : value;
+    function automatic logic [15:0] limited(input logic [15:0] value);
+        logic [15:0] limit;
+        limit = end_band ? 16'(HalfScale) : 16'(band_step >> 1);
+        return value > limit ? limit : value;
     endfunction
 
     function automatic logic [15:0] distance(input logic [15:0] value, input logic [15:0] reference);

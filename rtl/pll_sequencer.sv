@@ -349,12 +349,14 @@ module pll_sequencer (
             integral_restart <= 1'b0;
             band_pending     <= 1'b0;
             holdoff          <= holdoff == '0 ? '0 : holdoff - 2'd1;
-            if (search_fine_load) begin
-                integral_restart <= 1'b1;
-                fine_init        <= search_fine;
-            end else if (next_state == Acquire && state != Acquire) begin
+            // A search without trim loads mid-scale on the edge that ends it,
+            // so the start of acquisition takes precedence over that load
+            if (next_state == Acquire && state != Acquire) begin
                 integral_restart <= 1'b1;
                 fine_init        <= search_fine_start;
+            end else if (search_fine_load) begin
+                integral_restart <= 1'b1;
+                fine_init        <= search_fine;
             end else if (lock_active && restart_pending && restart_timer == RatioLatency) begin
                 // Move the fine code half a band step with the ratio, because the
                 // proportional path reaches only about 4.5% above rest, short of

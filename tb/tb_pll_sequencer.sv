@@ -304,32 +304,61 @@ module tb_pll_sequencer;
         return distance <= nearest + 1.0 / 64.0;
     endfunction
 
-    // The trim's code from its counts, with the constant of the RTL (6 x 225 / 1024)
-    // Start between the last two counts: 512 + step (64 - kept) / |other - kept|,
-    // in 1/32 of a step rounded down, at most half a step
-    function automatic int expected_start(input int trial, input int neighbour);
-        int kept, other, offset, spacing, quotient, move;
-        kept = (neighbour > 64 ? neighbour - 64 : 64 - neighbour) < (trial > 64 ? trial - 64 : 64 - trial) ? neighbour : trial;
-        other = kept == neighbour && kept != trial ? trial : neighbour;
-        offset = kept > 64 ? kept - 64 : 64 - kept;
+    // Start between the last two counts: 512 + step (window - kept) / |other - kept|,
+    // in 1/32 of a step rounded down, at most half a step. At an end band the
+    // counts are mid-scale then the end code, and the step and limit are 511.
+    function automatic int expected_start(input int trial, input int neighbour, input int window,
+                                          input int step, input bit end_band);
+        int kept, other, offset, spacing, quotient, move, limit;
+        if (end_band) begin
+            kept = trial;
+            other = neighbour;
+            step = 511;
+            limit = 511;
+        end else begin
+            kept = (neighbour > window ? neighbour - window : window - neighbour) <
+                   (trial > window ? trial - window : window - trial) ? neighbour : trial;
+            other = kept == neighbour && kept != trial ? trial : neighbour;
+            limit = step / 2;
+        end
+        offset = kept > window ? kept - window : window - kept;
         spacing = other > kept ? other - kept : kept - other;
         if (offset == 0 || spacing == 0) return 512;
         quotient = offset * 32 / spacing;
         if (quotient > 31) quotient = 31;
-        move = quotient * BandStep / 32;
-        if (move > BandStep / 2) move = BandStep / 2;
-        return kept < 64 ? 512 + move : 512 - move;
+        move = quotient * step / 32;
+        if (move > limit) move = limit;
+        return kept < window ? 512 + move : 512 - move;
     endfunction
 
-    task automatic check_start();
+    // Forget the last start before a new search
+    task automatic watch_start();
+        search_counts.delete();
+        start_fine = -1;
+        hold_cycles = -1;
+        hold_timer = -1;
+    endtask
+
+    task automatic check_start_with(input int window, input int step, input bit end_band);
         int trial, neighbour;
+        if (search_counts.size() < 2 || start_fine < 0) begin
+            case_errors++;
+            $display("  no search or no start of acquisition seen (%0d counts, start %0d)", search_counts.size(), start_fine);
+            return;
+        end
         trial = search_counts[search_counts.size() - 2];
         neighbour = search_counts[search_counts.size() - 1];
         $display("  last counts %0d and %0d, acquisition starts at fine code %0d after a hold of %0d cycles",
                  trial, neighbour, start_fine, hold_cycles);
-        expect_value("fine code at the start of acquisition", start_fine, expected_start(trial, neighbour));
+        expect_value("fine code at the start of acquisition", start_fine, expected_start(trial, neighbour, window, step, end_band));
         expect_value("cycles that the accumulator holds", hold_cycles, 8);
     endtask
+
+    task automatic check_start();
+        check_start_with(64, BandStep, 1'b0);
+    endtask
+
+    // The trim's code from its counts, with the constant of the RTL (6 x 225 / 1024)
 
     function automatic int trim_code(input int up, input int down);
         real code;
@@ -380,6 +409,7 @@ module tb_pll_sequencer;
         while (dut.sequencer.state_code != 4'd2 && cycle - written < 1000) @(posedge clk);
         searched = cycle;
         sampler_inverted = 1'b0;
+        watch_start();
         #100;
         $display("  band search %0d cycles after the write, %0d cycles in lock", searched - written, states_seen[5]);
         expect_value("state", dut.sequencer.state_code, 2);
@@ -398,6 +428,7 @@ module tb_pll_sequencer;
         expect_value("4 M + A", 4 * m + a, 17);
         expect_true("band within one count of the nearest", band_acceptable(band, 17));
         expect_value("oe", oe, 1);
+        check_start();
     endtask
 
     function automatic string band_list();
@@ -500,6 +531,42 @@ module tb_pll_sequencer;
         expect_true("start below mid-scale", start_fine < 512);
         end_case();
 
+        begin_case("both last counts below the target: the start moves up by half a band step at most");
+        fresh_start(0.985);
+        start_controller(32'h1);
+        while (counted_bands.size() < 5) @(posedge clk);
+        while (band != 5'd10) @(posedge clk);
+        // Slow the ring 6% for the neighbour's count only
+        disturbance = 0.94;
+        while (search_counts.size() < 6) @(posedge clk);
+        disturbance = 1.0;
+        wait_for("lock", WatchLock, 4000);
+        expect_bands(" 16 8 12 10 9 10");
+        expect_true("both counts below 64", search_counts[4] < 64 && search_counts[5] < 64);
+        check_start();
+        expect_value("start half a band step above mid-scale", start_fine, 512 + BandStep / 2);
+        end_case();
+
+        begin_case("W_b = 128 and a band step of 1023: the start scales with both");
+        fresh_start(0.985);
+        write_register(8'h18, (1023 << 16) | (8 << 4) | 7);
+        gate_lengths.delete();
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 5000);
+        expect_value("band-search windows", gate_lengths[0], 128);
+        check_start_with(128, 1023, 1'b0);
+        expect_true("start above mid-scale", start_fine > 512);
+        end_case();
+
+        begin_case("a band step of 0 starts at mid-scale");
+        fresh_start(0.985);
+        write_register(8'h18, (0 << 16) | (8 << 4) | 6);
+        start_controller(32'h1);
+        wait_for("lock", WatchLock, 5000);
+        check_start_with(64, 0, 1'b0);
+        expect_value("start at mid-scale", start_fine, 512);
+        end_case();
+
         // Trim in reverse or without gain
         begin_case("a trim whose up count falls below its down count fails: cal_fail, pump and PFD off, oe low, no lock");
         fresh_start(0.995);
@@ -526,6 +593,9 @@ module tb_pll_sequencer;
         $display("  cycles in band search %0d", states_seen[2]);
         expect_value("band", band, 0);
         expect_value("code changes inside a counted window", codes_moved, 0);
+        // The target lies near fine code 221, beyond half a band step
+        check_start_with(64, BandStep, 1'b1);
+        expect_true("start between 150 and 296", start_fine >= 150 && start_fine <= 296);
         end_case();
 
         begin_case("target 6.5% below band 0 at mid-scale: cal_fail, pump off, oe low, no lock");
@@ -552,6 +622,9 @@ module tb_pll_sequencer;
         expect_bands(" 16 24 28 30 31 32");
         expect_value("band", band, 31);
         expect_value("code changes inside a counted window", codes_moved, 0);
+        // The target lies near fine code 821, beyond half a band step
+        check_start_with(64, BandStep, 1'b1);
+        expect_true("start between 790 and 900", start_fine >= 790 && start_fine <= 900);
         end_case();
 
         begin_case("target 7.5% above band 31 at mid-scale: cal_fail");
@@ -666,6 +739,7 @@ module tb_pll_sequencer;
         trim_up_before = data;
         foreach (states_seen[i]) states_seen[i] = 0;
         oe_outside_acquisition = 0;
+        watch_start();
         write_register(8'h04, 32'd12);
         wait_state(2, 5);
         expect_value("oe during the search", oe, 0);
@@ -677,6 +751,34 @@ module tb_pll_sequencer;
         expect_value("oe high outside acquisition", oe_outside_acquisition, 0);
         read_register(8'h24, data);
         expect_value("TRIMUP unchanged", data, trim_up_before);
+        check_start();
+        end_case();
+
+        begin_case("a change of one before lock, then 17 to 13 in lock: each search without trim starts between its last two counts");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        wait_for("acquisition", WatchPfd, 2000);
+        repeat (20) @(posedge clk);
+        expect_value("lock before the write", lock, 0);
+        foreach (states_seen[i]) states_seen[i] = 0;
+        watch_start();
+        write_register(8'h04, 32'd17);
+        wait_state(2, 5);
+        wait_for("lock", WatchLock, 3000);
+        expect_true("band search seen", states_seen[2] > 400);
+        expect_value("cycles in trim", states_seen[3], 0);
+        expect_value("4 M + A", 4 * m + a, 17);
+        check_start();
+        expect_true("start away from mid-scale", start_fine != 512);
+        repeat (100) @(posedge clk);
+        watch_start();
+        write_register(8'h04, 32'd13);
+        wait_state(2, 5);
+        wait_for("lock", WatchLock, 3000);
+        expect_value("4 M + A", 4 * m + a, 13);
+        expect_true("band within one count of the nearest", band_acceptable(band, 13));
+        check_start();
+        expect_true("start away from mid-scale", start_fine != 512);
         end_case();
 
         begin_case("two changes of one a few cycles apart in lock: a band search without trim, then lock at the new N");
