@@ -214,6 +214,10 @@ The sweep was run with `scripts/cold_sweep.py --phases 32` on the fits below, wi
 | 775440a | ff | 0 | 0 | 4.760 us | 1190 (14, 0.031, 0.406) | 1177, 1183 | 107 to 134 | 766 s |
 | 775440a | ff, wire 2 | 0 | 0 | 4.784 us | 1196 (12, 0.344, 0.469) | 1179, 1186 | 103 to 145 | 805 s |
 | 775440a | tt, wire 2 | 0 | 0 | 4.788 us | 1197 (15, 0.500, 0.500) | 1183, 1191 | 110 to 137 | 698 s |
+| cea15be | ss | 0 | 0 | 4.852 us | 1213 (19, 0.500, 0.500) | 1188, 1198 | 102 to 144 | 850 s |
+| cea15be | ss, wire 2 | 0 | 0 | 4.804 us | 1201 (17, 0.500, 0.500) | 1183, 1191 | 94 to 138 | 893 s |
+
+Commit cea15be starts acquisition between the counts of an end band as well (logic note, searches without trim and end bands). It was swept on the ss fits only (`--jobs 2`). At ss with wire 2 every start at N = 20 ends on band 31, and the worst there fell from 1209 to 1200 cycles. At ss 30 of the 32 starts at N = 20 count exactly 64 in band 31, which still starts at 512, but the division that the end count now runs moved their lock by -6 to +14 cycles (most by one). Every start at the other N took the same number of cycles as before. At ss with wire 2 the starts at N = 20 moved by -35 to +6 cycles.
 
 Over 5 us counts the starts that missed the row, unlocked runs included. The lock window is the time from the last rise of the integral gain to its lock value to the declared lock, and it was 65 cycles in every start of every fit.
 

@@ -72,7 +72,7 @@ To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer 
 1. Bias wait. bias_en rises and the sequencer waits 25 cycles (100 ns).
 2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule. A five-cycle division then finds where the target lies between the last two counts (see acquisition).
 3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by an eight-cycle division, or the calibration fails when the counts are refused (see below).
-4. Acquisition. The PFD and the pump (at the trimmed code) are enabled and cal_done is set. The integral path starts at the acquisition gain from the fine code 512 + S (W_b - c) / |c' - c|, where c is the kept band's count, c' the other of the last two counts and S the CALCFG band step. The fraction is formed in steps of 1/32 rounded down and clamped to half a band step, and a count equal to W_b or two equal counts give 512. The accumulator then holds for 8 cycles (localparam AcquireHold of `pll_sequencer`), so that the PFD pulls in the phase before any decision is taken. pfd_en passes a flop on the falling edge of ref, so the PFD is released half a period away from the reference edges and takes the nearer divided edge as its first (see the design failures).
+4. Acquisition. The PFD and the pump (at the trimmed code) are enabled and cal_done is set. The integral path starts at the acquisition gain from the fine code 512 + S (W_b - c) / |c' - c|, where c is the kept band's count, c' the other of the last two counts and S the CALCFG band step. The fraction is formed in steps of 1/32 rounded down and clamped to half a band step, and a count equal to W_b or two equal counts give 512. At an end band the two counts are that band at mid-scale (c) and at its end code (c'), and 511 takes the place of S and of the clamp (see below). Every band search sets this start, with or without a trim after it. The accumulator then holds for 8 cycles (localparam AcquireHold of `pll_sequencer`), so that the PFD pulls in the phase before any decision is taken. pfd_en passes a flop on the falling edge of ref, so the PFD is released half a period away from the reference edges and takes the nearer divided edge as its first (see the design failures).
 5. Lock. Lock is declared, and oe rises, once the gain has reached its lock value and the integer fine code has stayed within the lock tolerance of one value for a whole lock window, provided that the last counting window matched its length within one. Counting windows of the lock length run back to back in acquisition.
 
 The trim sets the code from G_cal = (up - down) / (up + down), which is Icp R Kv/f at code 6. It equals (up - down) / (2 x count) with count taken as the mean of the two counts, so the spread of the ring's speed at the calibration point cancels:
@@ -81,7 +81,7 @@ code = round(6 x 0.22 / G_cal), clamped to 1..63
 
 The forced points lie about 60 mV either side of vcm. Over that span the 32-band ring's frequency is close to linear in vctl, and with the cascoded pump DAC the current per code hardly changes from code 6 to the trimmed code, so G_cal reads 0.98 times the loop's small-signal G at tt and ff and 0.92 at ss. These factors come from the model bench's trims around the fits of the 32-band ring, which chose pump codes 33 at tt and ff and 38 to 41 at ss with the first target of 0.294, where G = 0.21 needs codes 23 and 26. The RTL holds the target as 6 x 225/1024 = 1.3184 (parameter GainTarget of `pll_trim`), and it rounds halves up. It sets G near 0.22 at tt and ff and 0.24 at ss, which puts the bandwidth at 9.5 to 12.1 MHz over the three corners. A target of 210 gave 8.6 to 11.2 MHz but relocks of up to 0.996 us, at the edge of the 1 us row (see the model note). The trim refuses its counts unless the up count exceeds the down count by at least 1/64 of their sum, which is 8 counts at the default W_t of 256. A working pump gives about 27 there, with 2 counts of quantisation, and a difference below the floor would give more than code 63 anyway. Equal counts mean a pump with no gain, and an up count below the down count means a loop of the wrong sign. At tt the old clamp to code 63 gave G = -0.57 (an unstable loop) for a reversed pump, and G = 0.5 to 0.64 for equal counts. A refused trim fails the calibration like a failed band search (below), and the pump code stays at 6. Otherwise the pump code is held through ratio changes and band steps, and only a new trim changes it.
 
-A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. A refused trim ends in the same state, with TRIMUP and TRIMDN holding its counts. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
+A count at an end of the range is added where the target lies beyond the end band. When the last trial band is 31 and it counted at or below W_b, the sixth count is band 31 again with fine code 1023. When the nearer band is 0 and it counted above W_b, a seventh count takes band 0 with fine code 0. These counts settle for 3 cycles, because a new fine code passes two registers on its way out. When the end count reaches the target, the five-cycle division interpolates between the two counts of the end band, so acquisition starts at 512 + 511 (W_b - c) / (c' - c) at the top and 512 - 511 (c - W_b) / (c - c') at the bottom. With the target 3% above band 31 in `tb_pll_sequencer` (counts 62 and 65) the start is 847, where the loop settles near 821. If the target is still beyond the count, the search has found no band: cal_fail is set, the state reads 6, the pump and the PFD stay off, oe stays low and lock is never declared. The ring keeps running at the last band, so you can read COUNT. A refused trim ends in the same state, with TRIMUP and TRIMDN holding its counts. The failed state ends when you clear CTRL.enable or write DIVN, which starts a new calibration with trim.
 
 The timing below was measured in `tb_pll_sequencer` (at commit 775440a) at N = 16, with the target 0.5% above band 9 at mid-scale, a band step of 4.3%, a fine LSB of 0.01% and G = icp x 0.01. That plant is the testbench's own, not the model.
 
@@ -90,7 +90,7 @@ The timing below was measured in `tb_pll_sequencer` (at commit 775440a) at N = 1
 | CTRL write to bias_en | 2 | |
 | Bias wait | 25 | 25 |
 | Band search, six counts, with the ratio handshake and the division | 424 | 432 (6 x 72) |
-| Band search with the seventh count | 488 | |
+| Band search with the seventh count | 493 at commit cea15be, 487 before | |
 | Trim | 537 | 528 (2 x 264) |
 | CTRL write to acquisition | 988 (3.95 us) | 985 (3.94 us) |
 | Acquisition to lock declared | 212 (0.85 us) | 137 (0.55 us), without a lock window |
@@ -120,6 +120,25 @@ Before the change was kept these checks were run: `bash scripts/run_rtl_tests.sh
 
 No third attempt was needed. The worst start now leaves 3% of the row, at ss with the PFD released half a period from the divided edge on the side opposite the frequency error. A start that never locks can still not end itself, because the relock watchdog is armed only by a DIVN write. No sweep start met that state after the change, but nothing in the logic ends it.
 
+### Searches without trim and end bands
+
+Two gaps in commit 775440a were found by reading the RTL after the sweep. First, a band search that goes straight to acquisition (a change of N by more than one, any DIVN write before lock, or the relock watchdog without auto_recal) started at mid-scale. The search raises its mid-scale load on the same edge as done, and the sequencer gave that load precedence over the start of acquisition. In `tb_pll_sequencer` a change from 17 to 12 in lock counted 66 and 63 and should have started at 646, and a change of one before lock counted 65 and 63 and should have started at 297, but both started at 512. Second, a search that ended on band 31 or band 0 after its end count started at mid-scale, because only the neighbour count led to the division. With the target 3% above band 31 the counts were 62 and 65 and the loop settles near 821.
+
+Both are fixed in commit cea15be. The start of acquisition now takes precedence over the search's load, and an end count that reaches the target goes through the same division, over the 511 codes between mid-scale and the end code. The search with an end count takes 6 cycles longer (493 against 487 cycles in `tb_pll_sequencer`). `tb_pll_sequencer` now checks the start after every kind of search (27 cases), and on the RTL of commit 775440a five of them fail: both end bands, 17 to 12, the writes before lock and 17 to 13, and the relock watchdog without auto_recal. The case with both last counts below the target passes on both, since that path did not change.
+
+Ratio jumps around the model on the ss fit with wire 2 show the effect of the first gap. The runs used a cocotb module outside the repository that locks at the first N from 32 divider phases (seed 1 + N), writes the second N, places the divider at 32 release phases as the cold-start sweep does, and waits up to 2500 cycles for lock (one process, each run's CPU below).
+
+| Jump | Relock, commit 775440a | Relock, commit cea15be |
+|---|---|---|
+| 13 to 15 | 630 to 2066 cycles, 2 of 32 searched the bands again | 591 to 633 cycles |
+| 16 to 18 | 640 to 2093 cycles, 1 of 32 searched again | 619 to 636 cycles |
+| 18 to 20 | 625 to 2091 cycles, 1 of 32 searched again | 619 to 633 cycles |
+| CPU | 451 s | 443 s |
+
+In the four slow jumps acquisition began at mid-scale, the loop fell into the slipping state described above, and the relock watchdog ended it after 500 cycles with a second search. With the fix every jump started from its interpolated code (288 for 13 to 15 and 624 for 16 to 18, and 575 for 18 to 20, which now ends on band 31 at the top) and none searched again.
+
+The cold-start sweep was run again with the controller of commit cea15be on the ss fits (`scripts/cold_sweep.py --phases 32 --jobs 2`, 850 and 893 s of CPU). At ss every start at N = 12 to 19 took the same number of cycles as with commit 775440a. At N = 20 thirty of the 32 starts end on band 31 with a count of exactly 64, which still gives 512, the other two now start at 575, and the worst there is 1199 cycles against 1198. At ss with wire 2 every start at N = 20 ends on band 31 and now starts at 575 to 639 instead of 512, and the slowest start there fell from 1209 to 1200 cycles. The worst of that fit is now 1201 cycles (4.804 us) at N = 17, and acquisition took 94 to 138 cycles against 95 to 146. No start of either fit was unlocked or over 5 us.
+
 ## Ratio changes
 
 The DIVN value passes to m and a through a handshake (DR-18). The pair is held on the reference side while a request toggle crosses into the div domain through two flops on the falling edge of div. Both fields then load on one falling edge of div, and an acknowledge toggle returns through two flops on ref. The swallow counter reads m and a at its terminal count, just ahead of the rising edge of div, so the fields have been steady for the low time of div less the terminal edge's lead, at least 7.94 input cycles at every N (1.59 ns at 5 GHz, divider note). A write that arrives while a pair is in flight is sent once the acknowledge returns. The handshake needs a running div, so a write made while the ring is off completes once the band search starts.
@@ -129,7 +148,7 @@ The DIVN value passes to m and a through a handshake (DR-18). The pair is held o
 | Off, bias wait, manual | The value is taken and reaches m and a once div runs |
 | Band search, trim | The calibration restarts from the band search with the new N (DR-08) |
 | Locked, N changed by one or not at all | Lock is dropped and loss of lock disarmed. The pump code, band and oe are held. The integral gain restarts at its acquisition value once the handshake has ended and 4 more cycles have passed, so that decisions on the new ratio reach the accumulator first. At that restart the fine code moves by half the CALCFG band step in the direction of the change (up for a larger N), clamped to 0..1023 |
-| Locked, N changed by more than one, or acquisition before lock with any value | A band search runs again without a trim, holding the pump code (DR-05, DR-13), and oe stays low until lock |
+| Locked, N changed by more than one, or acquisition before lock with any value | A band search runs again without a trim, holding the pump code (DR-05, DR-13), and acquisition starts from the interpolated fine code as after a cold start. oe stays low until lock |
 | Calibration failed | A new calibration with trim starts |
 
 A write is classified against the ratio of the last lock only while lock is declared. Two changes of one a few cycles apart (16 to 17 to 18) therefore search the bands for the second ratio, which around the model at tt takes about 620 cycles to lock. Before, the second write was judged against the first, got one half-band feed-forward for a net change of two, and never locked again.
@@ -216,7 +235,7 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | tb_pll_lock | No lock above the lock gain. Lock 64 to 66 cycles after the lock gain. A gain dip or 3 LSB of wander restarts the window, and 2 LSB does not. Counts of 63 and 65 hold lock, and 62 and 66 never declare it. Before lock a run of 200 and a saturated code do nothing. In lock a run of 63 passes and one of 64 fires. A DIVN write drops lock, disarms, restarts the steady run and forgets the last count. A count two off and a saturated code fire in lock | 13 passed |
 | tb_pll_trim | Codes for known counts, with GainTarget set to its first value of 215 (0.21) so that the hand values stand (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 260/252, 261/252 and 60000/58000 give 63), a difference below 1/64 of the sum refused with the code kept (259/252, 258/254, 60000/59000, 60000/59999), counts in the reverse order or equal refused, one window forced up and one forced down with 3 settling cycles each, abort | 7 passed |
 | tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
-| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable. The fine code at the start of acquisition against the interpolation between the last two band counts, above and below mid-scale, and the 8 cycles of hold | 23 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable. The fine code at the start of acquisition against the interpolation between the last two band counts, with the 8 cycles of hold, after every kind of search: with trim above and below mid-scale, without trim after 17 to 12 in lock, after a change of one before lock and 17 to 13 in lock, and after the relock watchdog with and without auto_recal. The start at both end bands (847 at the top, 257 at the bottom, each beyond half a band step), with W_b = 128 and a band step of 1023, with a band step of 0 (mid-scale), and with both last counts below the target (the ring slowed 6% for the neighbour's count), which gives half a band step up | 27 passed |
 
 Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case. At commit 236dd05 the sequence testbench was also run with the floor on log2 W_t removed, and the CALCFG case failed (trim windows of 4 and 128 cycles). The other alterations were not run again on the present RTL.
 
@@ -238,6 +257,8 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 | Reset bench at commit 236dd05 | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.26 |
 | RTL tests, lint and synthesis at commit 775440a | `bash scripts/run_rtl_tests.sh build/rtl` | all 71 cases passed (15, 4, 13, 7, 9 and 23), no lint warning, 5272 generic cells with 620 flops, no latch | 8.4 s |
 | Reset bench at commit 775440a | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.16 |
+| RTL tests, lint and synthesis at commit cea15be | `bash scripts/run_rtl_tests.sh build/rtl` | all 75 cases passed (15, 4, 13, 7, 9 and 27), no lint warning, 5292 generic cells, no latch | 8.9 s |
+| Reset bench at commit cea15be | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.17 |
 | Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.20 (1.9 s with signoff) |
 | Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 1.4 s |
 
@@ -288,6 +309,8 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Model bench closed runs at commit 236dd05 | `SIGNOFF_DIR=build/model_tt .venv/bin/python scripts/model_bench.py --parameters tb/cocotb/model_fit_tt.json` | cold_start_us 4.752, relock_us 0.968, bandwidth_mhz 9.54 to 11.02, peaking_db 0, unchanged by the four fixes | cpu_s 56.6 |
 | Logic bench at commit 775440a | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 51.7 |
 | Unit tests at commit 775440a | `.venv/bin/python -m pytest -q tests` | 308 passed | 21 s |
+| Logic bench at commit cea15be | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 49.2 |
+| Unit tests at commit cea15be | `.venv/bin/python -m pytest -q tests` | 309 passed | 23 s |
 | Logic, bring-up and reset bench tests at commit 236dd05 | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_bringup.py tests/test_reset_bench.py` | 37 passed | 14.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
@@ -329,6 +352,8 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | A change from 13 to 12 at 125 C (tt and ff fits) never locked again, and the controller stayed in acquisition with no flag | The phase excursion passed div's high time, the sampler read the lag as a lead and the loop settled 3.3% fast. Loss of lock is disarmed after a DIVN write, so nothing ended the acquisition | A relock watchdog raises lol 500 cycles after a write that has not locked and searches the bands again, with a trim under auto_recal (commit 236dd05). Covered in `tb_pll_sequencer` only, and not run around a fit at 125 C |
 | Cold starts over 32 divider phases took up to 1298 cycles (5.19 us) at ss, against the 5 us row (`scripts/cold_sweep.py`, controller of commit fa0cd3a) | Acquisition began with the trim's stale decision, and the PFD's pull-in of up to half a period gave a second sign change, so the gain fell to 2 LSB before a slew of about 300 LSB | The accumulator holds for 8 cycles at the start of acquisition, and the fine code starts between the last two band counts: at most 1213 cycles (4.852 us) over every fit (commit 775440a) |
 | At ss, 1 of 288 cold starts never locked, and 8 with wire 2 (same sweep) | The ring ran up to 6% fast at mid-scale, beyond the proportional path's reach, the phase slipped, leads beyond div's high time read as lags, and the integral path settled in a slipping state 4.6% fast. The count check refused lock, and nothing ended the acquisition, because the relock watchdog is armed only by a DIVN write | With the interpolated start the ring at rest lay within 2.5% of its target at the start of acquisition in every start of the sweep, against 6.2% at mid-scale before, and no start stayed unlocked (commit 775440a). A watchdog for cold starts is open |
+| A band search without trim (a change of N by more than one, a DIVN write before lock, the relock watchdog without auto_recal) started acquisition at mid-scale. Around the model at ss with wire 2, 4 of 96 ratio jumps (13 to 15, 16 to 18 and 18 to 20 over 32 phases) took 2066 to 2093 cycles (controller of commit 775440a) | The search loads fine code 512 on the edge that raises done, and the sequencer gave that load precedence over the start of acquisition. `tb_pll_sequencer` checked the start only after a trim | The start of acquisition takes precedence. Every jump relocked within 636 cycles (commit cea15be, section on searches without trim and end bands) |
+| A search that ended on band 31 or band 0 started acquisition at mid-scale, up to half the fine range from the target | Only the neighbour count led to the division | An end count that reaches the target is interpolated over the 511 codes between mid-scale and the end code (commit cea15be) |
 
 ## Notes on cocotb 2.0.1
 
