@@ -170,9 +170,9 @@ module pll_band_search (
                                     step        <= BottomEnd;
                                     trial_count <= chosen_count;
                                     band        <= '0;
-                                    fine      <= '0;
-                                    fine_load <= 1'b1;
-                                    settle    <= SettleFine;
+                                    fine        <= '0;
+                                    fine_load   <= 1'b1;
+                                    settle      <= SettleFine;
                                 end else begin
                                     phase     <= Divide;
                                     band      <= chosen_band;
