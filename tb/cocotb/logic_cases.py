@@ -9,7 +9,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 import variants
 from harness import (DIVN, STATE_NAMES, TRIMDN, TRIMUP, Bench, Results,
-                     load_parameters, mean_frequency)
+                     band_step_lsb, load_parameters, mean_frequency)
 from model import blocks
 
 # Cycles allowed for each wait. A cold start is budgeted at 1250 (5 us), a relock at 250 (1 us).
@@ -98,10 +98,17 @@ async def judge_lock(bench, check, ratio, locked):
           f"state {STATE_NAMES.get(status['state'], status['state'])}, lol {status['lol']}")
 
 
-async def relock(bench, check, ratio, limit=RELOCK_LIMIT):
-    """Write DIVN and wait until lock is declared again. Returns (write cycle, lock record)."""
+async def relock(bench, check, ratio, limit=RELOCK_LIMIT, watch=None):
+    """Write DIVN and wait until lock is declared again, showing each record to watch. Returns (write cycle,
+    lock record)."""
     written = await bench.write(DIVN, ratio)
-    locked = await bench.until(lambda record: record.lock and record.cycle > written + 1, limit)
+
+    def relocked(record):
+        if watch is not None:
+            watch(record)
+        return record.lock and record.cycle > written + 1
+
+    locked = await bench.until(relocked, limit)
     check(f"lock declared again at N = {ratio} within {limit} cycles", locked is not None,
           f"after {locked.cycle - written} cycles" if locked else "")
     return written, locked
@@ -220,7 +227,54 @@ async def target_above_band(dut, check):
               f"band {locked.band & bench.band_mask}")
 
 
-@case("N from 16 to 19 in lock: the band search runs again without a trim, pump code held, oe low until lock (DR-13, DR-05)")
+def interpolated_start(kept, other, window, step):
+    """512 + step (window - kept) / |other - kept| in 1/32 of the step rounded down, at most half a step."""
+    offset, spacing = abs(window - kept), abs(other - kept)
+    if offset == 0 or spacing == 0:
+        return 512
+    move = min(min(offset * 32 // spacing, 31) * step // 32, step // 2)
+    return 512 + move if kept < window else 512 - move
+
+
+class StartWatch:
+    """The band-search counts, the first fine code loaded in acquisition and the cycles held after it."""
+
+    def __init__(self, dut):
+        self.sequencer = dut.sequencer
+        self.counts = []
+        self.start = None
+        self.held = None
+        self.waited = 0
+
+    def __call__(self, record):
+        state = int(self.sequencer.state_code.value)
+        if state == 2 and int(self.sequencer.counter_done.value):
+            self.counts.append(int(self.sequencer.counter_value.value))
+        if self.start is None:
+            if state == 4 and int(self.sequencer.integral_restart.value):
+                self.start = int(self.sequencer.fine_init.value)
+        elif self.held is None:
+            if int(self.sequencer.integral_enable.value):
+                self.held = self.waited
+            else:
+                self.waited += 1
+
+    def judge(self, check, step, window=64):
+        if len(self.counts) < 2 or self.start is None:
+            check("band-search counts and a start of acquisition seen", False,
+                  f"{len(self.counts)} counts, start {self.start}")
+            return
+        trial, neighbour = self.counts[-2:]
+        nearer = abs(neighbour - window) < abs(trial - window)
+        kept, other = (neighbour, trial) if nearer else (trial, neighbour)
+        expected = interpolated_start(kept, other, window, step)
+        check("acquisition starts between the last two counts", self.start == expected,
+              f"counts {trial} and {neighbour}, start {self.start}, expected {expected}")
+        check("the accumulator holds 8 cycles", self.held == 8, f"held {self.held}")
+
+
+@case("N from 16 to 19 in lock: the band search runs again without a trim, pump code held, oe low until lock, "
+      "acquisition starts between the last two counts and holds 8 cycles (DR-13, DR-05)")
 async def ratio_jump(dut, check):
     bench = Bench(dut, load_parameters(), seed=7)
     await bench.start()
@@ -228,9 +282,11 @@ async def ratio_jump(dut, check):
     if locked is None:
         return
     code = locked.icp
-    written, again = await relock(bench, check, 19, COLD_LIMIT)
+    watch = StartWatch(dut)
+    written, again = await relock(bench, check, 19, COLD_LIMIT, watch)
     if again is None:
         return
+    watch.judge(check, band_step_lsb(bench.parameters))
     between = [record for record in bench.since(written + 2) if record.cycle < again.cycle]
     check("a band search runs", seen(between, lambda record: record.osc_en and not record.pfd_en))
     check("no trim, pump code held", not seen(between, lambda record: record.force_up or record.force_dn)
@@ -240,7 +296,8 @@ async def ratio_jump(dut, check):
 
 
 @case("two changes of one written back to back in lock, 14 to 13 to 12, 12 to 13 to 14, 14 to 15 to 16 and "
-      "16 to 17 to 18: each pair runs a band search without trim and locks at its second N within 1000 cycles")
+      "16 to 17 to 18: each pair runs a band search without trim, starts acquisition between the search's last "
+      "two counts and locks at its second N within 1000 cycles")
 async def back_to_back_ratio(dut, check):
     bench = Bench(dut, load_parameters(), seed=15)
     await bench.start()
@@ -250,9 +307,11 @@ async def back_to_back_ratio(dut, check):
     code = locked.icp
     for first_ratio, second_ratio in ((13, 12), (13, 14), (15, 16), (17, 18)):
         await bench.write(DIVN, first_ratio)
-        written, again = await relock(bench, check, second_ratio)
+        watch = StartWatch(dut)
+        written, again = await relock(bench, check, second_ratio, watch=watch)
         if again is None:
             return
+        watch.judge(check, band_step_lsb(bench.parameters))
         between = [record for record in bench.since(written) if record.cycle < again.cycle]
         check(f"a band search runs for N = {second_ratio}", seen(between, lambda record: record.osc_en
                                                                   and not record.pfd_en))
