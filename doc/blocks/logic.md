@@ -124,7 +124,7 @@ No third attempt was needed. The worst start now leaves 3% of the row, at ss wit
 
 Two gaps in commit 775440a were found by reading the RTL after the sweep. First, a band search that goes straight to acquisition (a change of N by more than one, any DIVN write before lock, or the relock watchdog without auto_recal) started at mid-scale. The search raises its mid-scale load on the same edge as done, and the sequencer gave that load precedence over the start of acquisition. In `tb_pll_sequencer` a change from 17 to 12 in lock counted 66 and 63 and should have started at 646, and a change of one before lock counted 65 and 63 and should have started at 297, but both started at 512. Second, a search that ended on band 31 or band 0 after its end count started at mid-scale, because only the neighbour count led to the division. With the target 3% above band 31 the counts were 62 and 65 and the loop settles near 821.
 
-Both are fixed in commit cea15be. The start of acquisition now takes precedence over the search's load, and an end count that reaches the target goes through the same division, over the 511 codes between mid-scale and the end code. The search with an end count takes 6 cycles longer (493 against 487 cycles in `tb_pll_sequencer`). `tb_pll_sequencer` now checks the start after every kind of search (27 cases), and on the RTL of commit 775440a five of them fail: both end bands, 17 to 12, the writes before lock and 17 to 13, and the relock watchdog without auto_recal. The case with both last counts below the target passes on both, since that path did not change.
+Both are fixed in commit cea15be. The start of acquisition now takes precedence over the search's load, and an end count that reaches the target goes through the same division, over the 511 codes between mid-scale and the end code. The search with an end count takes 6 cycles longer (493 against 487 cycles in `tb_pll_sequencer`). `tb_pll_sequencer` now checks the start after every kind of search (27 cases), and on the RTL of commit 775440a five of them fail: both end bands, 17 to 12, the writes before lock and 17 to 13, and the relock watchdog without auto_recal. The case with both last counts below the target passes on both, since that path did not change. The logic bench's cases ratio_jump and back_to_back_ratio check the start and the hold around the model too. In ratio_jump the search at N = 19 counts 64 and gives 512 either way, and back_to_back_ratio fails on the old controller (results below).
 
 Ratio jumps around the model on the ss fit with wire 2 show the effect of the first gap. The runs used a cocotb module outside the repository that locks at the first N from 32 divider phases (seed 1 + N), writes the second N, places the divider at 32 release phases as the cold-start sweep does, and waits up to 2500 cycles for lock (one process, each run's CPU below).
 
@@ -287,12 +287,12 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | divn_in_search | DIVN 19 written 200 cycles into the band search of a start at 16 (DR-08): the search restarts from band 16, a whole trim follows, oe stays low, and the lock checks at 19 |
 | divn_in_trim | A clean start at 15 for reference, then a start at 16 with DIVN 15 written 100 cycles into the trim's down point (DR-08): the search restarts, both trim points are taken again, the pump code lies within one of the reference's, and the lock checks at 15 |
 | target_above_band | The fit's ring slowed so that 4 GHz lies 0.5% above the mid-scale of the band nearest it (DR-04): the lock checks, and that band or the one above it kept |
-| ratio_jump | From lock at 16, DIVN 19 (DR-13): a band search runs, no trim and the pump code held, oe low until lock, and the lock checks at 19 |
+| ratio_jump | From lock at 16, DIVN 19 (DR-13): a band search runs, no trim and the pump code held, oe low until lock, acquisition starts at the code interpolated from the search's last two counts and holds 8 cycles, and the lock checks at 19 |
 | pump_code_held | Trim at 12, then DIVN 20 and back to 12 (DR-05): the pump code held and no forced point in either change, and the lock checks at each N |
 | calibration_fails_high | The fit's ring slowed so that 5 GHz lies 2% above its top, N = 20: after 2000 cycles STATUS shows cal_fail and state 6, lock was never declared, oe stayed low, the pump and PFD are off and no trim ran |
 | calibration_fails_low | The same with the ring sped up so that 3 GHz lies 2% below its bottom, N = 12 |
 | trim_fails | At N = 16, the fit with the ring's response to vctl reversed (a loop gain of the wrong sign, because a fit's pump currents can't be negative), then the fit with the pump at 2% of its current: a whole trim runs, then cal_fail and state 6 without cal_done, lock never declared, oe low, the PFD never enabled, and the pump off and unforced |
-| back_to_back_ratio | From lock at 14, DIVN written twice a transfer apart: 13 then 12, 13 then 14, 15 then 16, 17 then 18. Each pair must run a band search without trim, hold the pump code and lock at the second N within 1000 cycles, with the lock checks |
+| back_to_back_ratio | From lock at 14, DIVN written twice a transfer apart: 13 then 12, 13 then 14, 15 then 16, 17 then 18. Each pair must run a band search without trim, hold the pump code, start acquisition at the interpolated code with the hold of 8 cycles, and lock at the second N within 1000 cycles, with the lock checks |
 | decision_latency | In lock at 16, each decision moves the accumulator two reference cycles after its edge (DR-23) |
 | bad_writes | In lock at 16, DIVN 11 and 21, an unmapped and a misaligned address answer PSLVERR, and lock, oe and the divider are untouched |
 
@@ -311,6 +311,8 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Unit tests at commit 775440a | `.venv/bin/python -m pytest -q tests` | 308 passed | 21 s |
 | Logic bench at commit cea15be | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 49.2 |
 | Unit tests at commit cea15be | `.venv/bin/python -m pytest -q tests` | 309 passed | 23 s |
+| Logic bench with the checks of the start, commit ce5b492 | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 44.5 |
+| The same cases on the controller of commit 54d37f0 | `scripts/logic_bench.py --root` on a copy | failures 1, cases 15 (back_to_back_ratio: the four searches started at 512 where the counts gave 583, 455, 583 and 569) | cpu_s 72.5 |
 | Logic, bring-up and reset bench tests at commit 236dd05 | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_bringup.py tests/test_reset_bench.py` | 37 passed | 14.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
