@@ -250,6 +250,8 @@ The model bench's own closed runs, one phase a start, were run again with the co
 | peaking_db (1.5 dB) | 0 | 0 | 0 | 0 | 0 | 0 |
 | cpu_s of the closed runs | | | 49.0 | 46.3 | 45.5 | 44.6 |
 
+The whole bench was run again at ss with the controller of commit cea15be, which interpolates at the end bands (`signoff sim signoff/pll.toml model --corner ss -j 2`, 434 and 445 s of CPU). Every row of the model was met, the stretch row aside, and every figure above came out the same except cold_start_us at ss with wire 2, 4.768 us against 4.796 us, both at N = 20, whose search ends on band 31 on that fit. Jitter was 3.07 and 2.99 ps again. tt and ff were not run again with that controller.
+
 The relocks do not pass through the changed steps and did not move. The bandwidth's ends at ss moved because the trims of these runs fell on other counts, and both stay within the range that the sweep's trims span (above).
 
 ### Cost
