@@ -135,7 +135,7 @@ Ratio jumps around the model on the ss fit with wire 2 show the effect of the fi
 | 18 to 20 | 625 to 2091 cycles, 1 of 32 searched again | 619 to 633 cycles |
 | CPU | 451 s | 443 s |
 
-In the four slow jumps acquisition began at mid-scale, the loop fell into the slipping state described above, and the relock watchdog ended it after 500 cycles with a second search. With the fix every jump started from its interpolated code (288 for 13 to 15 and 624 for 16 to 18, and 575 for 18 to 20, which now ends on band 31 at the top) and none searched again.
+With commit 775440a every jump began acquisition at mid-scale. In the four slow ones the loop had not locked 500 cycles after the write, so the relock watchdog raised lol and the bands were searched again. Their traces were not read. With the fix every jump started from its interpolated code (288 for 13 to 15 and 624 for 16 to 18, and 575 for 18 to 20, which now ends on band 31 at the top) and none searched again.
 
 The cold-start sweep was run again with the controller of commit cea15be on the ss fits (`scripts/cold_sweep.py --phases 32 --jobs 2`, 850 and 893 s of CPU). At ss every start at N = 12 to 19 took the same number of cycles as with commit 775440a. At N = 20 thirty of the 32 starts end on band 31 with a count of exactly 64, which still gives 512, the other two now start at 575, and the worst there is 1199 cycles against 1198. At ss with wire 2 every start at N = 20 ends on band 31 and now starts at 575 to 639 instead of 512, and the slowest start there fell from 1209 to 1200 cycles. The worst of that fit is now 1201 cycles (4.804 us) at N = 17, and acquisition took 94 to 138 cycles against 95 to 146. No start of either fit was unlocked or over 5 us. The model bench at ss (`signoff sim signoff/pll.toml model --corner ss -j 2`, commit cea15be) met every row of the model, the stretch row aside, with the same figures as at commit 775440a except the cold start at ss with wire 2, 4.768 us against 4.796 us (model note).
 
