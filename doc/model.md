@@ -187,6 +187,77 @@ The relock margin is about 2%. Lock needs the integral gain at 1/16 LSB, reached
 
 On the 16-band DCO the ff corner started at 3.56 GHz, so N = 12 to 14 had no band and ended in cal_fail, and the steps to or from them could not relock (runs at commit 2b6b045). The 32-band ring reaches every N at every corner.
 
+## Cold starts over divider phases
+
+The closed runs above take one divider phase a start, so their cold-start figure is not the worst over phases. `make cold-sweep` runs cold starts at every N from many phases, outside CI, on the committed tt fit and on the fits that `make cold-fits` makes (`signoff sim signoff/pll.toml model` at tt, ss and ff, each with both wire loads). `scripts/cold_sweep.py` gives each fit and N its own worker in its own run folder, which runs `tb/cocotb/cold_starts.py` on `rtl/pll_ctrl.sv` in Icarus under cocotb with the harness of the closed runs, at most `COLD_JOBS` (3) at once. Each start is timed as in the closed runs, from the edge that completes the CTRL write to lock, and a start without lock counts as its limit of 2500 cycles. The sweep prints each fit's summary and writes it to `build/cold-sweep/summary.json`, with every start and its acquisition trace in the workers' `starts.jsonl`.
+
+### Phases
+
+Each start sets two phases. The divider starts at phase k/K of its first divided cycle, and on the reference edge before the PFD is first released it is moved so that its next rising edge follows that edge by (13k mod K)/K of a reference period. k runs from 0 to K - 1 with K = 32, so each phase takes every value of a grid of 1/32, and the pairs spread over both (a rank-1 lattice). The second phase is set because the first alone leaves part of the reference period unreached. The band search waits for the ratio handshake, which runs on div's edges, so the calibration shifts by whole reference cycles as the initial phase moves. On the committed tt fit, 32 initial phases alone left 6 to 7 of 16 bins of the phase at the PFD's release empty at N = 12 to 14 (development run on commit a111e86). The model cannot predict that phase anyway, because the calibration lasts about 1000 reference cycles and a ring 60 ppm off its fit moves it by a whole divided cycle. With both phases set, every bin of 250 ps holds 9 to 27 of the 288 starts of a fit.
+
+Thirty-two phases put 125 ps between neighbouring release phases, where the proportional path moves the phase by 200 to 400 ps a cycle in the first cycles of acquisition. A sweep of 128 phases at the worst N and fit after the change (ss, N = 19, controller of commit 775440a, 340 s of CPU) found no start slower than the 32-phase sweep's worst of 1213 cycles, which both grids contain (initial and release phase 0.5). Its next slowest starts took 1211 and 1210 cycles, against 1210 and 1209 in the 32-phase sweep, so 32 phases come within a few cycles of the worst there.
+
+### Results
+
+The sweep was run with `scripts/cold_sweep.py --phases 32` on the fits below, with the controller of commit fa0cd3a (before the changes of the logic note's section on cold starts) and of commit 775440a (with them). The tt fit with wire 2 is the one that `signoff sim signoff/pll.toml model --corner tt` wrote at commit 775440a, and it was swept with that controller only. The ss and ff fits are the `parameters.json` of `signoff sim signoff/pll.toml model --corner ss -j 1` and `--corner ff -j 1` on commit fa0cd3a (circuits unchanged since), whose own closed runs repeated the cold-start figures of the table above (4.856, 4.852, 4.736 and 4.772 us). All figures are from the model fitted to schematics.
+
+| Controller | Fit | Unlocked | Over 5 us | Worst start | Slowest that locked: cycles (N, initial phase, release phase) | Median, 90% | Acquisition, cycles | CPU of the sweep |
+|---|---|---|---|---|---|---|---|---|
+| fa0cd3a | tt (committed fit) | 0 | 0 | 4.836 us | 1209 (16, 0.188, 0.438) | 1183, 1193 | 109 to 162 | 715 s |
+| fa0cd3a | ss | 1 | 10 | 10.000 us | 1298 (19, 0.344, 0.469) | 1195, 1235 | 95 to 238 | 715 s |
+| fa0cd3a | ss, wire 2 | 8 | 8 | 10.000 us | 1248 (15, 0.281, 0.656) | 1190, 1214 | 105 to 191 | 734 s |
+| fa0cd3a | ff | 0 | 0 | 4.784 us | 1196 (13, 0.188, 0.438) | 1175, 1184 | 98 to 145 | 672 s |
+| fa0cd3a | ff, wire 2 | 0 | 0 | 4.844 us | 1211 (12, 0.344, 0.469) | 1178, 1188 | 105 to 161 | 613 s |
+| 775440a | tt (committed fit) | 0 | 0 | 4.780 us | 1195 (17, 0.344, 0.469) | 1182, 1189 | 105 to 135 | 700 s |
+| 775440a | ss | 0 | 0 | 4.852 us | 1213 (19, 0.500, 0.500) | 1188, 1198 | 102 to 144 | 750 s |
+| 775440a | ss, wire 2 | 0 | 0 | 4.836 us | 1209 (20, 0.500, 0.500) | 1183, 1196 | 95 to 146 | 679 s |
+| 775440a | ff | 0 | 0 | 4.760 us | 1190 (14, 0.031, 0.406) | 1177, 1183 | 107 to 134 | 766 s |
+| 775440a | ff, wire 2 | 0 | 0 | 4.784 us | 1196 (12, 0.344, 0.469) | 1179, 1186 | 103 to 145 | 805 s |
+| 775440a | tt, wire 2 | 0 | 0 | 4.788 us | 1197 (15, 0.500, 0.500) | 1183, 1191 | 110 to 137 | 698 s |
+| cea15be | ss | 0 | 0 | 4.852 us | 1213 (19, 0.500, 0.500) | 1188, 1198 | 102 to 144 | 850 s |
+| cea15be | ss, wire 2 | 0 | 0 | 4.804 us | 1201 (17, 0.500, 0.500) | 1183, 1191 | 94 to 138 | 893 s |
+
+Commit cea15be starts acquisition between the counts of an end band as well (logic note, searches without trim and end bands). It was swept on the ss fits only (`--jobs 2`). At ss with wire 2 every start at N = 20 ends on band 31, and the worst there fell from 1209 to 1200 cycles. At ss 30 of the 32 starts at N = 20 count exactly 64 in band 31, which still starts at 512, but the division that the end count now runs moved their lock by -6 to +14 cycles (most by one). Every start at the other N took the same number of cycles as before. At ss with wire 2 the starts at N = 20 moved by -35 to +6 cycles.
+
+Over 5 us counts the starts that missed the row, unlocked runs included. The lock window is the time from the last rise of the integral gain to its lock value to the declared lock, and it was 65 cycles in every start of every fit.
+
+### What sets the worst case
+
+Before the change the steps ahead of acquisition took 980 to 1001 cycles in every start (bias wait 26, band search 417 to 438, trim 536 to 538), and the lock window 65, so the 5 us row left acquisition about 185 cycles. Acquisition is what varies, and the traces show three causes, all set by the phase at which the PFD is released and the fine code's distance from its target at mid-scale.
+
+- The integral path starts from the decision that the sampler made during the trim. When the first decision of acquisition differs, which is a matter of the phase, it counts as a sign change and the gain drops to 4 LSB at once.
+- The PFD then pulls in a phase error of up to half a period, and while it does the sampler reports the sign of the phase, not of the frequency error. A release on the wrong side of the target gives one more sign change within about six cycles. In the slowest start that locked at ss (N = 19, 1298 cycles, initial phase 0.344 released at 0.469) both happened within the first six cycles, and the fine code then slewed 300 LSB to its target at 2 LSB a cycle, which took about 150 cycles.
+- At ss the bands lie about 9.6% apart, so the ring at mid-scale can be 6% from its target once the count's quantisation of one in 64 is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale is 6.0% fast). The proportional path cannot hold that at ss. The phase slips from the first cycle, leads beyond div's high time read as lags (DR-14), and the integral path settles in a slipping state about 4.6% fast, where the lock detector's count check refuses lock. Such a start never locks, and nothing ends it, because the relock watchdog is armed only by a DIVN write. This happened in 1 of 288 starts at ss and 8 at ss with wire 2 (N = 15, 18 and 20), all with the ring fast at mid-scale.
+
+The logic note's section on cold starts records the attempts that followed. The second, kept in commit 775440a, starts the fine code between the band search's last two counts and holds the accumulator for the first 8 cycles of acquisition. With it every start of every fit locked within 1213 cycles (4.852 us), and acquisition took 95 to 146 cycles where it had taken 95 to 238. At the start of acquisition the ring at rest lay within 2.5% of its target in every start (fit's frequency at the starting code against N f_ref), where mid-scale had put it up to 6.2% off at ss.
+
+The worst start is now at ss with N = 19, released at half a period. The interpolated start lay 97 LSB above the target (2.4% fast), and the release put div 1.8 ns late, on the side opposite the frequency error. The hold pulled the lag down to 0.19 ns, but four steps of the wrong sign (32 LSB) still followed it before the first sign change, and the code then slewed about 150 LSB at 4 LSB a cycle before the six remaining halvings. That start's band search also took 441 cycles, the longest of the sweep, because the wait for the ratio handshake and the return of each count move with div's edges (band searches took 418 to 442 cycles over all starts).
+
+The trims of the sweep set pump codes that the model bench's one phase a start did not reach, because a trim count can move by one with the phase. Over all 288 starts of each fit the bandwidth at the trimmed settings spans 9.54 to 11.02 MHz at tt (9.59 to 10.63 MHz with wire 2), 10.91 to 12.61 MHz at ss, 10.56 to 12.55 MHz at ss with wire 2, 9.91 to 10.93 MHz at ff and 9.47 to 10.92 MHz at ff with wire 2, with no peaking, the same with either controller. The ss end of 12.61 MHz lies 3% inside the 13 MHz row, where the model bench's closed runs gave 12.13 MHz.
+
+### The model bench's rows with the change
+
+The model bench's own closed runs, one phase a start, were run again with the controller of commit 775440a. At tt they come from `signoff sim signoff/pll.toml model --corner tt -j 1` (whole bench, both wire loads, 435 and 431 s of CPU). At ss and ff they come from `scripts/model_bench.py --parameters` on the fits of the sweep, which the whole bench made on the same circuits at commit fa0cd3a. The whole bench was then run at ss and ff too (`signoff sim signoff/pll.toml model --corner ss -j 2` and `--corner ff -j 1`, with the RTL and circuits of commit 775440a), and every figure below came out the same to the digits shown, with every row of the model met (the stretch row of 0.5 us missed, as before) and jitter of 3.07, 2.99, 2.60 and 2.70 ps, at 408, 413, 353 and 415 s of CPU. The rows before the change are the whole bench's own runs at commit fa0cd3a for ss and ff, and the table of the closed runs above for tt.
+
+| Figure (row) | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 |
+|---|---|---|---|---|---|---|
+| cold_start_us (5 us) | 4.764 | 4.772 | 4.816 | 4.796 | 4.740 | 4.740 |
+| Before the change | 4.752 | 4.808 | 4.856 | 4.852 | 4.736 | 4.772 |
+| relock_us (1 us) | 0.968 | 0.980 | 0.892 | 0.972 | 0.956 | 0.984 |
+| Before the change | 0.968 | 0.980 | 0.892 | 0.972 | 0.956 | 0.984 |
+| bandwidth_mhz (7 to 13 MHz) | 9.54 to 11.02 | 9.60 to 10.59 | 10.72 to 11.79 | 10.39 to 12.35 | 9.91 to 10.44 | 9.91 to 10.89 |
+| Before the change | 9.54 to 11.02 | 9.58 to 10.59 | 10.72 to 12.13 | 10.39 to 11.93 | 9.91 to 10.44 | 9.91 to 10.89 |
+| peaking_db (1.5 dB) | 0 | 0 | 0 | 0 | 0 | 0 |
+| cpu_s of the closed runs | | | 49.0 | 46.3 | 45.5 | 44.6 |
+
+The whole bench was run again at ss with the controller of commit cea15be, which interpolates at the end bands (`signoff sim signoff/pll.toml model --corner ss -j 2`, 434 and 445 s of CPU). Every row of the model was met, the stretch row aside, and every figure above came out the same except cold_start_us at ss with wire 2, 4.768 us against 4.796 us, both at N = 20, whose search ends on band 31 on that fit. Jitter was 3.07 and 2.99 ps again. tt and ff were not run again with that controller.
+
+The relocks do not pass through the changed steps and did not move. The bandwidth's ends at ss moved because the trims of these runs fell on other counts, and both stay within the range that the sweep's trims span (above).
+
+### Cost
+
+A start costs about 2.1 to 2.8 s of CPU, nearly all of it in the plant's Python, so a fit's 288 starts cost 613 to 805 s and the sweep of five fits about 62 CPU minutes, about 21 minutes on three cores. The fits of `make cold-fits` cost 431 to 532 s of CPU a corner and wire load, with the model bench's own closed runs and jitter estimate. All CPU times were taken on the shared machine while other runs were going on.
+
 ## Jitter
 
 The jitter rows (jitter and jitter_2x) read `jitter_ps`, the integrated jitter from 1 to 125 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so no simulated waveform carries random jitter, and this figure is an estimate. The ring's sensitivity to charge comes from kicks in a transient on transistors, the devices' noise from `.noise` at the ring's bias points, and the model's sampled loop shapes every source. The sampler and modulator dither comes from the model's own locked run. That run is noiseless, so the dither is a deterministic limit cycle and is reported as dither, never as random jitter. The kit's model cards set no noise parameters, so every device noise figure here comes from BSIM-CMG's default noise model.
@@ -395,7 +466,7 @@ The bench costs 337 to 342 s of CPU at tt and 296 to 310 s at ff (the runs above
 
 ## Not done yet
 
-- Each closed-loop start uses one divider phase (seed 1 + N, or PLL_SEED + N when that variable is set), so cold starts and relocks are not run over all initial phases. Development runs with PLL_SEED 2 and 3 on the committed tt fit (`scripts/model_bench.py --parameters`, commit 3d17590) gave cold starts of at most 4.816 and 4.792 us, relocks of at most 0.944 us in both, and the same bandwidth and peaking.
+- Each closed-loop start of the model bench uses one divider phase (seed 1 + N, or PLL_SEED + N when that variable is set). Cold starts over 32 phases at every N are run outside CI by `make cold-sweep` (above). Relocks are not swept over phases.
 - tt and ff were run through signoff at both wire loads. The bench fails at ss on the sampler, so no closed-loop figure exists there, and the trim's target (logic note) has not been checked at ss.
 - The ring's frequency against vctl is measured only to ±80 mV, and the plant holds it at the ends. The proportional path's reach above vcm, which decides whether a ratio step up slips, therefore rests on that hold.
 - jitter_ps has not been run through signoff on the 32-band DCO. Development runs of the estimate on that ring gave 2.94 ps at tt, 2.98 ps at ss and 2.60 ps at ff (see Jitter).
