@@ -41,9 +41,10 @@ gate: venv
 sign: venv
 	$(PYTHON) scripts/check_sign.py --out $(BUILD)/sign-tt
 
-# Stock OpenROAD flow of the controller and its slack at the slow and fast corners, one core
+# Outside CI: the controller's flow with its three rows and its planted fault, each about 40 minutes of CPU.
+# The other locked rows have no bench in benches/flow.toml and are listed as failed there.
 flow: venv
-	$(PYTHON) scripts/flow.py --out $(BUILD)/flow
+	signoff run benches/flow.toml --only spec,faults -j 2 --out $(BUILD)/signoff/flow
 
 signoff: venv
 	signoff run signoff/pll.toml
