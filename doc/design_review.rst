@@ -34,7 +34,7 @@ First review
      - The binary band search could end on a band that cannot reach the target, so the fine code saturated and the loop never locked.
      - serious
      - Count the neighbouring band and keep the nearer, and step the band on fine saturation in any acquisition.
-     - The band search's neighbour count (``tb/tb_pll_sequencer.sv``), the logic bench case with the target 0.5% above the next band's mid-scale, and the model bench's cold starts. The sweep of the target across one band with every initial phase is not run yet (``model_div_waveform`` in ``signoff/pending``).
+     - The band search's neighbour count (``tb/tb_pll_sequencer.sv``), the logic bench case with the target 0.5% above the next band's mid-scale, and the model bench's cold starts. Cold starts over 32 divider phases at every N are swept by ``make cold-sweep`` outside CI (R-3).
    * - DR-05
      - Scaling the pump code by N or by the band ratio moved the bandwidth outside 7 to 13 MHz.
      - serious
@@ -99,7 +99,7 @@ These cases were found by reading the plan, without simulation.
      - With div high for one prescaler cycle, a divided edge that leads by more than its high time is sampled low, so the sampler reports the wrong direction and the band steps away from the target.
      - serious
      - div is high for about half its period at every N, and the model samples the div waveform rather than the sign of the phase error.
-     - The divider's ratio bench records the high time at every N: 34 to 39% of the period for N = 12 to 15 and 50 to 60% for N = 16 to 20 at tt, which tolerates a lead of at least 1.36 ns. The model samples the div waveform (``model/plant.py``). Cold starts over every initial phase are not run yet (``model_div_waveform`` in ``signoff/pending``).
+     - The divider's ratio bench records the high time at every N: 34 to 39% of the period for N = 12 to 15 and 50 to 60% for N = 16 to 20 at tt, which tolerates a lead of at least 1.36 ns. The model samples the div waveform (``model/plant.py``). Cold starts over 32 divider phases at every N are swept by ``make cold-sweep`` outside CI (R-3). Relocks are run from one phase each (``model_div_waveform`` in ``signoff/pending``).
    * - DR-15
      - The PFD had no enable, so its pulses cancel about half the forced current during the pump trim and the trim doubles the pump code.
      - serious
@@ -160,7 +160,7 @@ These cases were found from the first closed loops on transistors, DC sweeps of 
      - The logic retimed the sampler's decision on the rising edge of ref that changes it.
      - serious
      - The decision is retimed on the falling edge of ref, then registered on the rising edge, which keeps two cycles of latency.
-     - ``tb/tb_pll_integral.sv`` (two-cycle latency, a decision on the falling edge), the logic bench case that checks the latency in lock against the model, and the flow's hold slack with the decision's input delay (``flow_bench`` in ``signoff/pending``).
+     - ``tb/tb_pll_integral.sv`` (two-cycle latency, a decision on the falling edge), the logic bench case that checks the latency in lock against the model, and the flow's hold slack with the decision's input delay, which bench ``flow`` times outside CI (``make flow``): 1.84 ns at the slow corner and 1.93 ns at the fast one on the RTL of commit 32a373d (flow note).
    * - DR-24
      - The ring drew 0.12 mW at 5 GHz against the 1.5 mW that its jitter share assumed.
      - minor
@@ -225,8 +225,8 @@ The trim target for the 32-band ring, the ratio feed-forward, the release of pfd
    * - R-3
      - Cold starts at ss over 27 divider phases took up to 1300 cycles (5.2 us) against the 5 us row, while the model bench's one phase a N gave 4.88 us.
      - serious
-     - Open. Acquisition after the band search takes 241 to 302 cycles at ss, against the plan's 137.
-     - ``model_div_waveform`` in ``signoff/pending`` (cold starts over every initial phase).
+     - Acquisition after a band search starts the fine code between the search's last two counts and holds the accumulator for 8 cycles (commit 775440a, mended after the review below in commit cea15be). A sweep over 32 initial and 32 release phases at every N then gave at most 4.852 us on the tt, ss and ff fits with both wire loads, with no start left unlocked (model note).
+     - ``make cold-sweep`` outside CI (``scripts/cold_sweep.py``, ``tests/test_cold_sweep.py``), and the start and hold checks of ``tb/tb_pll_sequencer.sv``. Relocks are still run from one phase each (``model_div_waveform`` in ``signoff/pending``).
    * - R-4
      - A wrong-way trim (up count at or below down count) gave pump code 63 and cal_done: G = -0.57 at tt with a reversed pump, an unstable loop, and G 0.5 to 0.64 (31 to 45 MHz) with equal counts.
      - serious
@@ -252,3 +252,36 @@ The trim target for the 32-band ring, the ratio feed-forward, the release of pfd
      - minor
      - The blend was removed. The phase probe measures the whole core's frequency at the run's own step and corrects the target code, and the 4 ps step is compared with a 2 ps run at tt in the loop bench note.
      - The loop bench note's step comparison, and the agreement rows.
+
+
+Review of the cold-start change
+-------------------------------
+
+The change of commit 775440a (an interpolated fine start after the band search and an 8-cycle hold of the accumulator) was worked through by reading the RTL, with testbench plants of its own in Icarus, a unit bench of the band search against count tables, and sweeps of cold starts and ratio jumps around the ss fits. The cases below are the faults it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-9
+     - The interpolated start was lost in every band search without a trim: locked at N = 16 and DIVN written to 13, the search formed 646 but the integral path was loaded with 512, because the search's mid-scale load came first in the sequencer. Around the ss fit with wire 2, 4 of 96 ratio jumps (13 to 15, 16 to 18, 18 to 20, 32 phases each) took 2066 to 2093 cycles and a second band search.
+     - serious
+     - The start-of-acquisition load is taken ahead of the search's mid-scale load (commit cea15be). The same jumps then relocked in 591 to 636 cycles, with no second search.
+     - ``tb/tb_pll_sequencer.sv`` (17 to 12 in lock, a write of one before lock, the relock watchdog with and without auto_recal), and the logic bench case ``back_to_back_ratio``, which fails on the RTL of commit 54d37f0.
+   * - R-10
+     - A search that ended on an end band started at mid-scale: with the target 3% above band 31 at mid-scale, the start was 512 and lock came at fine 821.
+     - minor
+     - The search interpolates over the end band's two counts with 511 in place of the band step (commit cea15be). The start there is now 847.
+     - ``tb/tb_pll_sequencer.sv`` (both end bands: 847 and 257).
+   * - R-11
+     - The tests checked the start only after a trim, with W_b = 64 and a band step of 430, and the logic bench checked neither the start nor the hold.
+     - minor
+     - Cases added for W_b = 128 with a band step of 1023, a band step of 0, both last counts below the target, and the searches above.
+     - ``tb/tb_pll_sequencer.sv`` (27 cases) and the logic bench cases ``ratio_jump`` and ``back_to_back_ratio``.
+
+A cold start that falls into the slipping state (the ring beyond the proportional path's reach) is never ended, because the relock watchdog is armed only by a DIVN write. No start of the sweeps since commit 775440a met it, and it stays open (``cold_start_watchdog`` in ``signoff/pending``).

@@ -82,11 +82,13 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, Verilator, 
 | `make crossings` | Outside CI: runs each block's shortest bench at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C and 0.665 V, and each process corner with passives at the opposite end), at both wire loads, through `signoff sim benches/crossings.toml` |
 | `make wire-figures` | Outside CI: the same benches at tt with wire 1 and 2, for the wire-load figures of the block notes |
 | `make loop-crossings` | Outside CI: the whole transistor loop at the two worst crossings, at both wire loads (`doc/loop_bench.md`) |
+| `make flow` | Outside CI: the controller's stock OpenROAD flow on asap7 with its three locked rows (routing violations, setup and hold slack at the kit's slow and fast corners with 5% derate) and its planted fault, through `signoff run benches/flow.toml --only spec,faults`, about 40 minutes of CPU each (`doc/blocks/flow.md`) |
+| `make cold-fits`, `make cold-sweep` | Outside CI: model fits at tt, ss and ff with both wire loads, then cold starts at every N over 32 divider phases on each fit (`doc/model.md`) |
 | `make datasheet RUN=build/signoff/pll LABEL="..."` | Writes the datasheet's margin table from `spec/values.csv` of one sign-off run, and its tuning curves from the run's oscillator logs |
 
 `.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, signoff and the kit, and calls `make test`. The whole run took 39.3 minutes on 8 cores in the clean-clone check of commit 851d19d, and `doc/ci_time.md` records every CI time and the cost of every bench.
 
-`scripts/bringup.py` programs the controller through the model as software would (`doc/bringup.md`).
+`scripts/bringup.py` programs the controller through the model as software would, and reports each step as it runs (`doc/bringup.md`). For example, `.venv/bin/python scripts/bringup.py 16 17` resets the controller, writes CALCFG, DIVN and CTRL, waits for cal_done and lock, reads the registers, then changes N to 17 and waits for lock again. Its tests run in `make test`.
 
 ## Repository
 

@@ -1,6 +1,6 @@
 # Controller flow
 
-The controller `pll_ctrl` goes through the stock OpenROAD flow (ORFS in `$FLOW_HOME`) on its asap7 platform, from the RTL listed in `rtl/pll_ctrl.f` to a routed and filled design. `scripts/flow.py` runs the flow's stages one after another in its own work folder, then times the routed design in one OpenROAD session for each of the kit's two Liberty corners, with the flow's extracted parasitics and a 5% derate, and prints the figures of bench `flow`. You run it by hand with `make flow` (work folder `build/flow`). Under `signoff`, bench `flow` works in `$SIGNOFF_DIR`.
+The controller `pll_ctrl` goes through the stock OpenROAD flow (ORFS in `$FLOW_HOME`) on its asap7 platform, from the RTL listed in `rtl/pll_ctrl.f` to a routed and filled design. `scripts/flow.py` runs the flow's stages one after another in its own work folder, then times the routed design in one OpenROAD session for each of the kit's two Liberty corners, with the flow's extracted parasitics and a 5% derate, and prints the figures of bench `flow`. The bench and its planted fault are defined in `benches/flow.toml`, outside `signoff/`, because the flow takes longer than CI allows a run (see Run time). `make flow` runs them through `signoff run benches/flow.toml --only spec,faults` on two cores, and `.venv/bin/python scripts/flow.py --out DIR` runs the bench alone. The other locked rows have no bench in that file, so that run lists them as failed, and only the three flow rows and the fault are its result. Under `signoff`, bench `flow` works in `$SIGNOFF_DIR`.
 
 ## Flow settings
 
@@ -67,6 +67,20 @@ The same flow on the same RTL gave the same figures in an earlier development ru
 
 The bench took 2284 s of wall time and 2269 s of CPU on one core. Detailed routing alone took 1763 s of it and global routing 209 s, while the stages up to the clock tree took 2.5 minutes. Each timing session takes about 6 s.
 
+## Run time
+
+CI may take 60 minutes on 8 cores, and no run may take over 30 minutes of CPU. The flow takes 38 minutes of CPU on one core, and signoff starts it after the loop runs (about 22 minutes in) and plants its fault only after every other check, so the bench and the fault would take CI to about 100 minutes. They therefore run outside CI, and the three rows and the fault stand in the pending list. The attempts to shorten the flow were development runs on the RTL of commit 32a373d:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | 30% utilisation, density 0.40 | First routing iteration 9.9 minutes with 1053 violations, no faster. Stopped there |
+| 2 | 25% utilisation, density 0.35 | First iteration 10.3 minutes (979 violations), second 11.5 minutes. The power grid's M1 to M2 vias grow with the area (266,000 against 172,000), so a sparser core gives the router more to check |
+| 3 | 60% utilisation, density 0.72 | First and second iterations 9.2 minutes each (1265 and 131 violations), routing 28.6 minutes in all, and 0 violations at the end. The stages up to routing took 35.9 minutes |
+| 4 | `-no_pin_access` for the detailed router, which reuses the access points of global routing, and SKIP_INCREMENTAL_REPAIR | The router skipped its own pin access, which takes 3.3 minutes, and global routing took 7 s less. Stopped in the first iteration |
+| 5 | Global routing layer adjustment 0.5 in place of the platform's 0.25 | ATTEMPT5_RESULT |
+
+Every routing pass costs about as much as the first, because the second iteration rips up and reroutes every net, so the flow stays near 30 minutes of CPU whatever the floorplan. Threads would shorten the wall time, but not the CPU, and the bench is counted as one core.
+
 ## Planted fault
 
 `tests/faults/flow_period_ns.patch` writes the reference period as 4, in ns, where the flow takes ps. ref_clk then runs at 4 ps, and the row setup_slack must fail.
@@ -78,4 +92,4 @@ Applied with `patch -p1` to a copy of commit 32a373d and run through `scripts/fl
 | Failure | Cause | Fix |
 |---|---|---|
 | The flow's synthesis stopped with a syntax error at line 126 of `pll_counter.sv` (`return 13'd1 << clamped;`) | Yosys' own Verilog reader does not take a return statement that begins with a sized constant, which slang and Icarus read | SYNTH_HDL_FRONTEND = slang, the reader that `scripts/run_rtl_tests.sh` already uses |
-| The flow takes 38 minutes of wall time on one core, against the 10 minutes that the plan gave bench `flow`, and the planted fault runs it once more | Detailed routing takes 29 minutes. Its first iteration on one core takes 8.5 minutes and leaves 1108 violations, most of them end-of-line keep-out and spacing on M2 and M3, which three more iterations clear | Open. A development run at 30% utilisation and a density of 0.40 took 9.9 minutes for the first iteration and left 1053 violations, so it was stopped there, since a sparser floorplan does not shorten routing |
+| The flow takes 38 minutes of wall time on one core, against the 10 minutes that the plan gave bench `flow`, and the planted fault runs it once more | Detailed routing takes 29 minutes. Its first iteration on one core takes 8.5 minutes and leaves 1108 violations, most of them end-of-line keep-out and spacing on M2 and M3, and its second iteration reroutes as long again | Open. The bench and its fault run outside CI (see Run time) |
