@@ -77,7 +77,7 @@ CI may take 60 minutes on 8 cores, and no run may take over 30 minutes of CPU. T
 | 2 | 25% utilisation, density 0.35 | First iteration 10.3 minutes (979 violations), second 11.5 minutes. The power grid's M1 to M2 vias grow with the area (266,000 against 172,000), so a sparser core gives the router more to check |
 | 3 | 60% utilisation, density 0.72 | First and second iterations 9.2 minutes each (1265 and 131 violations), routing 28.6 minutes in all, and 0 violations at the end. The stages up to routing took 35.9 minutes |
 | 4 | `-no_pin_access` for the detailed router, which reuses the access points of global routing, and SKIP_INCREMENTAL_REPAIR | The router skipped its own pin access, which takes 3.3 minutes, and global routing took 7 s less. Stopped in the first iteration |
-| 5 | Global routing layer adjustment 0.5 in place of the platform's 0.25 | ATTEMPT5_RESULT |
+| 5 | Global routing layer adjustment 0.5 in place of the platform's 0.25, given as FASTROUTE_TCL on make's command line | Not taken: global routing derated every layer exactly as before, and the first iteration again left 1265 violations, after 9.2 minutes of CPU. Not repeated |
 
 Every routing pass costs about as much as the first, because the second iteration rips up and reroutes every net, so the flow stays near 30 minutes of CPU whatever the floorplan. Threads would shorten the wall time, but not the CPU, and the bench is counted as one core.
 
