@@ -71,9 +71,9 @@ module pll_sequencer (
     // Cycles from the ratio handshake's end to the first decision on the new
     // ratio at the accumulator: the divided cycle, the sampler and two flops
     localparam logic [2:0] RatioLatency = 3'd4;
-    // Twice the 1 us relock budget. A lag that passes div's high time reads
-    // as a lead and can hold the loop off frequency with no loss of lock,
-    // because loss of lock is disarmed after a DIVN write.
+    // Twice the 1 us relock budget. A phase error that passes div's high time
+    // reads the wrong way and can hold the loop off frequency, and loss of
+    // lock is armed only in lock, so nothing else ends such an acquisition.
     localparam logic [8:0] RelockLimit  = 9'd500;
     // Hold the accumulator this long when acquisition follows a band search,
     // while the PFD pulls in a phase error of up to half a period. Decisions
@@ -226,7 +226,7 @@ module pll_sequencer (
         end
     end
 
-    // Watch for a relock after a DIVN write
+    // Watch for lock after a DIVN write or a calibration
     assign relock_expired = state == Acquire && relock_armed && !lock && relock_timer == RelockLimit;
     assign lol            = lock_lost || relock_expired;
 
@@ -393,9 +393,12 @@ module pll_sequencer (
                 restart_timer   <= '0;
             end
 
-            // Arm the watchdog at a DIVN write, time only acquisition without lock
-            if (enable && !manual && divn_write) relock_armed <= 1'b1;
-            else if (!enable || manual || lock)  relock_armed <= 1'b0;
+            // Arm the watchdog at a DIVN write and at the start of acquisition,
+            // time only acquisition without lock
+            if ((enable && !manual && divn_write) || (next_state == Acquire && state != Acquire))
+                relock_armed <= 1'b1;
+            else if (!enable || manual || lock)
+                relock_armed <= 1'b0;
             if (divn_write || state != Acquire || !relock_armed) relock_timer <= '0;
             else if (relock_timer != RelockLimit)               relock_timer <= relock_timer + 9'd1;
 

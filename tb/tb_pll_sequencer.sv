@@ -431,6 +431,66 @@ module tb_pll_sequencer;
         check_start();
     endtask
 
+    // An acquisition after a good calibration whose sampler reads every lag as a
+    // lead, until the watchdog searches the bands again
+    task automatic expect_acquisition_watchdog(input bit recalibrate);
+        logic [31:0] value;
+        int          entered, searched, held, settled;
+        settled = 0;
+        while (pfd_en && settled < 4000) begin
+            @(posedge clk);
+            settled++;
+        end
+        wait_for("acquisition", WatchPfd, 4000);
+        entered = acquire_cycle;
+        held = icp;
+        sampler_inverted = 1'b1;
+        lol_events = 0;
+        foreach (states_seen[i]) states_seen[i] = 0;
+        while (dut.sequencer.state_code != 4'd2 && cycle - entered < 1000) @(posedge clk);
+        searched = cycle;
+        sampler_inverted = 1'b0;
+        #100;
+        $display("  band search %0d cycles into acquisition, %0d cycles in lock", searched - entered, states_seen[5]);
+        expect_value("state", dut.sequencer.state_code, 2);
+        expect_true("band search 500 to 503 cycles into acquisition", searched - entered >= 500 && searched - entered <= 503);
+        expect_value("cycles in lock", states_seen[5], 0);
+        expect_value("loss of lock events", lol_events, 1);
+        expect_value("oe", oe, 0);
+        read_register(8'h08, value);
+        expect_value("STATUS.lol", value[1], 1);
+        foreach (states_seen[i]) states_seen[i] = 0;
+        watch_start();
+        wait_for("lock", WatchLock, 3000);
+        $display("  lock again %0d cycles after the search began", lock_cycle - searched);
+        if (recalibrate) expect_true("trim seen", states_seen[3] > 500);
+        else begin
+            expect_value("cycles in trim", states_seen[3], 0);
+            expect_value("pump code", icp, held);
+        end
+        expect_value("loss of lock events", lol_events, 1);
+        expect_value("oe", oe, 1);
+        check_start();
+    endtask
+
+    // Stop an acquisition that cannot lock before the watchdog expires
+    task automatic expect_watchdog_cleared(input logic [31:0] control, input int state);
+        logic [31:0] value;
+        wait_for("acquisition", WatchPfd, 4000);
+        sampler_inverted = 1'b1;
+        lol_events = 0;
+        repeat (300) @(posedge clk);
+        write_register(8'h00, control);
+        repeat (400) @(posedge clk);
+        #100;
+        sampler_inverted = 1'b0;
+        expect_value("state", dut.sequencer.state_code, state);
+        expect_value("watchdog armed", dut.sequencer.relock_armed, 0);
+        expect_value("loss of lock events", lol_events, 0);
+        read_register(8'h08, value);
+        expect_value("STATUS.lol", value[1], 0);
+    endtask
+
     function automatic string band_list();
         string text;
         text = "";
@@ -827,6 +887,61 @@ module tb_pll_sequencer;
         wait_for("lock", WatchLock, 4000);
         repeat (100) @(posedge clk);
         expect_relock_watchdog(1);
+        end_case();
+
+        begin_case("a cold start that never locks after a good calibration: lol 500 cycles into acquisition, then a search without trim");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        expect_acquisition_watchdog(0);
+        expect_true("band within one count of the nearest", band_acceptable(band, 16));
+        end_case();
+
+        begin_case("the same with auto_recal: lol, then a new calibration with trim");
+        fresh_start(0.995);
+        start_controller(32'h3);
+        expect_acquisition_watchdog(1);
+        expect_true("band within one count of the nearest", band_acceptable(band, 16));
+        end_case();
+
+        begin_case("loss of lock with auto_recal whose new acquisition never locks: lol again 500 cycles into it");
+        fresh_start(0.995);
+        start_controller(32'h3);
+        wait_for("lock", WatchLock, 4000);
+        repeat (100) @(posedge clk);
+        disturbance = 1.03;
+        wait_state(2, 200);
+        write_register(8'h08, 32'h2);
+        expect_acquisition_watchdog(1);
+        end_case();
+
+        begin_case("a cold start that locks is not affected: lock held 600 cycles, no lol and no new search");
+        fresh_start(0.995);
+        start_controller(32'h3);
+        wait_for("lock", WatchLock, 4000);
+        expect_value("watchdog armed in lock", dut.sequencer.relock_armed, 0);
+        foreach (states_seen[i]) states_seen[i] = 0;
+        repeat (600) @(posedge clk);
+        #100;
+        $display("  lock %0d cycles into acquisition, held to %0d", lock_cycle - acquire_cycle, cycle - acquire_cycle);
+        expect_value("lock", lock, 1);
+        expect_value("oe", oe, 1);
+        expect_value("cycles in lock", states_seen[5], 600);
+        expect_value("loss of lock events", lol_events, 0);
+        read_register(8'h08, status);
+        expect_value("STATUS.lol", status[1], 0);
+        expect_value("STATUS.state", status[11:8], 5);
+        end_case();
+
+        begin_case("manual mode and a cleared CTRL.enable in an acquisition that cannot lock: no lol");
+        fresh_start(0.995);
+        start_controller(32'h1);
+        expect_watchdog_cleared(32'h5, 7);
+        write_register(8'h00, 32'h1);
+        wait_for("lock", WatchLock, 4000);
+        expect_value("loss of lock events", lol_events, 0);
+        fresh_start(0.995);
+        start_controller(32'h1);
+        expect_watchdog_cleared(32'h0, 0);
         end_case();
 
         // Loss of lock
