@@ -61,7 +61,7 @@ Every register is 32 bits wide at a word address. Bits not listed read 0 and ign
 
 The two ki fields are right shifts of 8 LSB a cycle, so 0 is 8 LSB and 7 is 1/16 LSB. The log2 fields are clamped to 2..12 when they are taken, and log2 W_t is raised to at least 8, because shorter trim windows leave the count difference within a few counts of its quantisation (the code spread over 15 to 63 at W_t = 32). CALCFG reads back the value written. PSLVERR answers a DIVN write of any 32-bit value outside 12 to 20 (that value is not taken) and any transfer to an address outside the map or off a word boundary (a read of such an address returns 0). Writes to STATUS other than the lol bit, and to COUNT, TRIMUP and TRIMDN, are ignored without an error. Read data is captured in the setup phase.
 
-The STATUS state field reads 0 off, 1 bias wait, 2 band search, 3 trim, 4 acquisition, 5 locked, 6 calibration failed and 7 manual.
+The STATUS state field reads 0 off, 1 bias wait, 2 band search, 3 trim, 4 acquisition, 5 locked, 6 calibration failed and 7 manual. STATUS.lol is set by a loss of lock and by an acquisition that has not locked 500 cycles after it began or after a DIVN write (see loss of lock). State 4 with cal_done set and lock low therefore lasts at most 500 cycles before a new band search, unless a loss of lock without auto_recal has already set lol. A lol that is set again after you clear it means that the acquisitions keep failing.
 
 CALCFG and LOOPCFG are copied into the sequencer at the start of every band search, so a write takes effect at the next calibration. Set the band step from the DCO's measured band step before you enable the PLL. Its reset value of 256 LSB is a placeholder.
 
@@ -118,7 +118,7 @@ Result of the second attempt (the interpolated start with the hold of the first)
 
 Before the change was kept these checks were run: `bash scripts/run_rtl_tests.sh build/rtl` passed 71 cases (tb_pll_sequencer 23, with the new checks of the start and the hold) with no lint warning and no latch, `scripts/reset_bench.py` gave unknown_outputs 0 at 21 points, `pytest -q tests` passed 308 tests, and `signoff sim signoff/pll.toml logic --corner tt` passed its 15 cases (cpu_s 51.7). The model bench (`signoff sim signoff/pll.toml model` at tt, ss and ff, both wire loads each) met every row of the model, the stretch row aside, and its relocks did not move (model note, cold starts over divider phases).
 
-No third attempt was needed. The worst start now leaves 3% of the row, at ss with the PFD released half a period from the divided edge on the side opposite the frequency error. A start that never locks can still not end itself, because the relock watchdog is armed only by a DIVN write. No sweep start met that state after the change, but nothing in the logic ends it.
+No third attempt was needed. The worst start now leaves 3% of the row, at ss with the PFD released half a period from the divided edge on the side opposite the frequency error. With commit 775440a a start that never locked could still not end itself, because the relock watchdog was armed only by a DIVN write. No sweep start met that state after the change. Since commit cde9ada the watchdog is armed at every start of acquisition, so such a start raises lol 500 cycles into acquisition and searches the bands again (see loss of lock).
 
 ### Searches without trim and end bands
 
@@ -159,7 +159,11 @@ In the testbench plant a change from N = 16 to 17 in lock stepped band 9 to 10 a
 
 ## Loss of lock
 
-Loss of lock is armed only while lock is declared (DR-07). It fires on a run of 64 equal decisions, on a saturated fine code with no band left, and on a counting window that misses its length by more than one (DR-13). It lowers lock and oe and sets the sticky STATUS.lol. With CTRL.auto_recal set, a new calibration with trim starts. Without it, acquisition goes on, and lock can be declared again with fresh evidence, which raises oe again. A DIVN write drops lock without firing loss of lock and disarms it until lock is declared again. The write arms a relock watchdog instead, which counts the cycles spent in acquisition without lock. When it reaches 500 (2 us, twice the relock budget), lol is raised as for a loss of lock and the bands are searched again, with a trim when CTRL.auto_recal is set and without one otherwise. A declared lock, a cleared CTRL.enable or manual mode disarms it, and each further write restarts the count.
+Loss of lock is armed only while lock is declared (DR-07). It fires on a run of 64 equal decisions, on a saturated fine code with no band left, and on a counting window that misses its length by more than one (DR-13). It lowers lock and oe and sets the sticky STATUS.lol. With CTRL.auto_recal set, a new calibration with trim starts. Without it, acquisition goes on, and lock can be declared again with fresh evidence, which raises oe again. A DIVN write drops lock without firing loss of lock and disarms it until lock is declared again.
+
+Before lock, a relock watchdog takes its place. It is armed at every start of acquisition, which follows a cold start's calibration, a recalibration after loss of lock or a band search after a DIVN write, and by a DIVN write in lock. It counts the cycles spent in acquisition without lock. When it reaches 500 (2 us, twice the relock budget), lol is raised as for a loss of lock and the bands are searched again, with a trim when CTRL.auto_recal is set and without one otherwise. The acquisition after that search is watched again. A declared lock, a cleared CTRL.enable or manual mode disarms it, and each further write restarts the count. A loss of lock without auto_recal leaves acquisition running with the watchdog disarmed, because lol is already set.
+
+Up to commit 75ec3f6 only a DIVN write armed the watchdog, so a cold start whose acquisition never locked stayed there with no flag. The slipping state of the cold-start sweep is such a case, with the ring beyond the proportional path's reach at ss (see cold start over divider phases). A cold start reaches acquisition about 1000 cycles after the CTRL write (988 in `tb_pll_sequencer`), so a start that the watchdog ends has already missed the 5 us row, and no cold start that meets the row is changed. The sweep of commit cea15be on the ss fit with wire 2 spent 94 to 138 cycles in acquisition before the lock window of 64, well inside the 500.
 
 ## Other modes
 
@@ -235,7 +239,7 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | tb_pll_lock | No lock above the lock gain. Lock 64 to 66 cycles after the lock gain. A gain dip or 3 LSB of wander restarts the window, and 2 LSB does not. Counts of 63 and 65 hold lock, and 62 and 66 never declare it. Before lock a run of 200 and a saturated code do nothing. In lock a run of 63 passes and one of 64 fires. A DIVN write drops lock, disarms, restarts the steady run and forgets the last count. A count two off and a saturated code fire in lock | 13 passed |
 | tb_pll_trim | Codes for known counts, with GainTarget set to its first value of 215 (0.21) so that the hand values stand (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 260/252, 261/252 and 60000/58000 give 63), a difference below 1/64 of the sum refused with the code kept (259/252, 258/254, 60000/59000, 60000/59999), counts in the reverse order or equal refused, one window forced up and one forced down with 3 settling cycles each, abort | 7 passed |
 | tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
-| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable. The fine code at the start of acquisition against the interpolation between the last two band counts, with the 8 cycles of hold, after every kind of search: with trim above and below mid-scale, without trim after 17 to 12 in lock, after a change of one before lock and 17 to 13 in lock, and after the relock watchdog with and without auto_recal. The start at both end bands (847 at the top, 257 at the bottom, each beyond half a band step), with W_b = 128 and a band step of 1023, with a band step of 0 (mid-scale), and with both last counts below the target (the ring slowed 6% for the neighbour's count), which gives half a band step up | 27 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. A cold start whose sampler reads every lag as a lead once acquisition begins after a good calibration, giving lol and a search 500 to 503 cycles into acquisition, without trim and with the pump code held, or with a trim under auto_recal, then lock. The same for the acquisition that follows a loss of lock under auto_recal. A cold start that locks, held 600 cycles in lock under auto_recal with no lol, no new search and the watchdog disarmed. Manual mode and a cleared CTRL.enable 300 cycles into an acquisition that cannot lock, with no lol 400 cycles later. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable. The fine code at the start of acquisition against the interpolation between the last two band counts, with the 8 cycles of hold, after every kind of search: with trim above and below mid-scale, without trim after 17 to 12 in lock, after a change of one before lock and 17 to 13 in lock, and after the relock watchdog with and without auto_recal. The start at both end bands (847 at the top, 257 at the bottom, each beyond half a band step), with W_b = 128 and a band step of 1023, with a band step of 0 (mid-scale), and with both last counts below the target (the ring slowed 6% for the neighbour's count), which gives half a band step up | 32 passed |
 
 Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case. At commit 236dd05 the sequence testbench was also run with the floor on log2 W_t removed, and the CALCFG case failed (trim windows of 4 and 128 cycles). The other alterations were not run again on the present RTL.
 
@@ -259,6 +263,9 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 | Reset bench at commit 775440a | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.16 |
 | RTL tests, lint and synthesis at commit cea15be | `bash scripts/run_rtl_tests.sh build/rtl` | all 75 cases passed (15, 4, 13, 7, 9 and 27), no lint warning, 5292 generic cells, no latch | 8.9 s |
 | Reset bench at commit cea15be | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.17 |
+| RTL tests, lint and synthesis at commit cde9ada | `bash scripts/run_rtl_tests.sh build/rtl` | all 80 cases passed (15, 4, 13, 7, 9 and 32), no lint warning, 5291 generic cells, no latch | 13.2 s |
+| The new sequence testbench cases on the RTL of commit 75ec3f6, from a development copy of the testbench of commit cde9ada whose case after loss of lock also checked the band | `iverilog -g2012` and `vvp` by hand | 29 passed, 3 failed: both cold starts that never lock and the acquisition after loss of lock stayed in acquisition for 1000 cycles with no lol | 4.2 s |
+| Reset bench at commit cde9ada | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.15 |
 | Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.20 (1.9 s with signoff) |
 | Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 1.4 s |
 
@@ -312,18 +319,20 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Logic bench at commit cea15be | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 49.2 |
 | Unit tests at commit cea15be | `.venv/bin/python -m pytest -q tests` | 309 passed | 23 s |
 | Logic bench with the checks of the start, commit ce5b492 | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 44.5 |
+| Logic bench with the watchdog armed at every start of acquisition, commit cde9ada | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 84.1, beside other runs |
+| Unit tests at commit cde9ada | `.venv/bin/python -m pytest -q tests` | 360 passed | 38.7 s |
 | The same cases on the controller of commit 54d37f0 | `scripts/logic_bench.py --root` on a copy | failures 1, cases 15 (back_to_back_ratio: the four searches started at 512 where the counts gave 583, 455, 583 and 569) | cpu_s 72.5 |
 | Logic, bring-up and reset bench tests at commit 236dd05 | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_bringup.py tests/test_reset_bench.py` | 37 passed | 14.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
 
-No logic bench case covers the relock watchdog. Inverting the sampler's decisions after a step of one, which stalls the testbench plant, does not stall the model's plant, whose proportional path relocked 13 to 12 at tt in 275 cycles regardless, and no fit at 125 C is committed to run the real case. The watchdog is covered by `tb_pll_sequencer` alone.
+No logic bench case covers the relock watchdog. Inverting the sampler's decisions after a step of one, which stalls the testbench plant, does not stall the model's plant, whose proportional path relocked 13 to 12 at tt in 275 cycles regardless, and no fit at 125 C is committed to run the real case. The watchdog is covered by `tb_pll_sequencer` alone, for DIVN writes and for cold starts alike. No logic bench case relied on a cold start staying in acquisition without lock, because every cold start of the cases locks within the 2000 cycles of its lock checks, which require lol low, and the cases that fail their calibration never reach acquisition.
 
 Around the model at tt the controller takes 1180 to 1210 cycles (4.72 to 4.84 us) for a cold start over N = 12 to 20, and 200 to 236 cycles to relock after every change of one (model note). The logic bench's CPU time varied from 43 to 69 s between runs on the shared machine.
 
 ## What was not run
 
-No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop bench. The controller has run against the model's plant only at tt and ff, because the fit stops at ss on the sampler. The plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
+No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop bench. The controller of commit cde9ada was not run in the model bench, the cold-start sweep or the flow, and the planted fault `band_search_sign` was not run with it. The controller has run against the model's plant only at tt and ff, because the fit stops at ss on the sampler. The plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
 
 ## Design failures
 
@@ -353,7 +362,7 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | Two changes of one a few cycles apart (16 to 17 to 18, 14 to 13 to 12, 12 to 13 to 14) never locked again around the model at tt | Each write was classified against the register's previous value, so a net change of two got one half-band feed-forward and no band search | A write is a step only while lock is declared, and any other write in acquisition searches the bands again without trim. The pairs lock in about 620 cycles (commit 9459ef4, logic bench case back_to_back_ratio, which fails on the old classification) |
 | A change from 13 to 12 at 125 C (tt and ff fits) never locked again, and the controller stayed in acquisition with no flag | The phase excursion passed div's high time, the sampler read the lag as a lead and the loop settled 3.3% fast. Loss of lock is disarmed after a DIVN write, so nothing ended the acquisition | A relock watchdog raises lol 500 cycles after a write that has not locked and searches the bands again, with a trim under auto_recal (commit 236dd05). Covered in `tb_pll_sequencer` only, and not run around a fit at 125 C |
 | Cold starts over 32 divider phases took up to 1298 cycles (5.19 us) at ss, against the 5 us row (`scripts/cold_sweep.py`, controller of commit fa0cd3a) | Acquisition began with the trim's stale decision, and the PFD's pull-in of up to half a period gave a second sign change, so the gain fell to 2 LSB before a slew of about 300 LSB | The accumulator holds for 8 cycles at the start of acquisition, and the fine code starts between the last two band counts: at most 1213 cycles (4.852 us) over every fit (commit 775440a) |
-| At ss, 1 of 288 cold starts never locked, and 8 with wire 2 (same sweep) | The ring ran up to 6% fast at mid-scale, beyond the proportional path's reach, the phase slipped, leads beyond div's high time read as lags, and the integral path settled in a slipping state 4.6% fast. The count check refused lock, and nothing ended the acquisition, because the relock watchdog is armed only by a DIVN write | With the interpolated start the ring at rest lay within 2.5% of its target at the start of acquisition in every start of the sweep, against 6.2% at mid-scale before, and no start stayed unlocked (commit 775440a). A watchdog for cold starts is open |
+| At ss, 1 of 288 cold starts never locked, and 8 with wire 2 (same sweep) | The ring ran up to 6% fast at mid-scale, beyond the proportional path's reach, the phase slipped, leads beyond div's high time read as lags, and the integral path settled in a slipping state 4.6% fast. The count check refused lock, and nothing ended the acquisition, because the relock watchdog was armed only by a DIVN write | With the interpolated start the ring at rest lay within 2.5% of its target at the start of acquisition in every start of the sweep, against 6.2% at mid-scale before, and no start stayed unlocked (commit 775440a). The relock watchdog is armed at every start of acquisition, so such a start raises lol 500 cycles into acquisition and searches the bands again (commit cde9ada, `tb_pll_sequencer`). Not run around the model, where no start meets the state |
 | A band search without trim (a change of N by more than one, a DIVN write before lock, the relock watchdog without auto_recal) started acquisition at mid-scale. Around the model at ss with wire 2, 4 of 96 ratio jumps (13 to 15, 16 to 18 and 18 to 20 over 32 phases) took 2066 to 2093 cycles (controller of commit 775440a) | The search loads fine code 512 on the edge that raises done, and the sequencer gave that load precedence over the start of acquisition. `tb_pll_sequencer` checked the start only after a trim | The start of acquisition takes precedence. Every jump relocked within 636 cycles (commit cea15be, section on searches without trim and end bands) |
 | A search that ended on band 31 or band 0 started acquisition at mid-scale, up to half the fine range from the target | Only the neighbour count led to the division | An end count that reaches the target is interpolated over the 511 codes between mid-scale and the end code (commit cea15be) |
 
