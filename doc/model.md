@@ -227,7 +227,7 @@ Before the change the steps ahead of acquisition took 980 to 1001 cycles in ever
 
 - The integral path starts from the decision that the sampler made during the trim. When the first decision of acquisition differs, which is a matter of the phase, it counts as a sign change and the gain drops to 4 LSB at once.
 - The PFD then pulls in a phase error of up to half a period, and while it does the sampler reports the sign of the phase, not of the frequency error. A release on the wrong side of the target gives one more sign change within about six cycles. In the slowest start that locked at ss (N = 19, 1298 cycles, initial phase 0.344 released at 0.469) both happened within the first six cycles, and the fine code then slewed 300 LSB to its target at 2 LSB a cycle, which took about 150 cycles.
-- At ss the bands lie about 9.6% apart, so the ring at mid-scale can be 6% from its target once the count's quantisation of one in 64 is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale is 6.0% fast). The proportional path cannot hold that at ss. The phase slips from the first cycle, leads beyond div's high time read as lags (DR-14), and the integral path settles in a slipping state about 4.6% fast, where the lock detector's count check refuses lock. Such a start never locks, and nothing ends it, because the relock watchdog is armed only by a DIVN write. This happened in 1 of 288 starts at ss and 8 at ss with wire 2 (N = 15, 18 and 20), all with the ring fast at mid-scale.
+- At ss the bands lie about 9.6% apart, so the ring at mid-scale can be 6% from its target once the count's quantisation of one in 64 is added (a tie of 3 counts at N = 15 keeps band 29, whose mid-scale is 6.0% fast). The proportional path cannot hold that at ss. The phase slips from the first cycle, leads beyond div's high time read as lags (DR-14), and the integral path settles in a slipping state about 4.6% fast, where the lock detector's count check refuses lock. Such a start never locks, and on the RTL of that sweep nothing ended it, because the relock watchdog was armed only by a DIVN write (it is armed at every start of acquisition since commit cde9ada, logic note). This happened in 1 of 288 starts at ss and 8 at ss with wire 2 (N = 15, 18 and 20), all with the ring fast at mid-scale.
 
 The logic note's section on cold starts records the attempts that followed. The second, kept in commit 775440a, starts the fine code between the band search's last two counts and holds the accumulator for the first 8 cycles of acquisition. With it every start of every fit locked within 1213 cycles (4.852 us), and acquisition took 95 to 146 cycles where it had taken 95 to 238. At the start of acquisition the ring at rest lay within 2.5% of its target in every start (fit's frequency at the starting code against N f_ref), where mid-scale had put it up to 6.2% off at ss.
 
