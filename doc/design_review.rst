@@ -284,4 +284,4 @@ The change of commit 775440a (an interpolated fine start after the band search a
      - Cases added for W_b = 128 with a band step of 1023, a band step of 0, both last counts below the target, and the searches above.
      - ``tb/tb_pll_sequencer.sv`` (27 cases) and the logic bench cases ``ratio_jump`` and ``back_to_back_ratio``.
 
-A cold start that falls into the slipping state (the ring beyond the proportional path's reach) is never ended, because the relock watchdog is armed only by a DIVN write. No start of the sweeps since commit 775440a met it, and it stays open (``cold_start_watchdog`` in ``signoff/pending``).
+A cold start that falls into the slipping state (the ring beyond the proportional path's reach) was never ended, because the relock watchdog was armed only by a DIVN write. No start of the sweeps since commit 775440a met it. Since commit cde9ada the watchdog is armed at every start of acquisition, so such a start raises lol 500 cycles into acquisition and searches again, covered by ``tb/tb_pll_sequencer.sv`` (a cold start that never locks, with and without auto_recal, and a normal cold start that must not be disturbed).

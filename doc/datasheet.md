@@ -108,7 +108,7 @@ Every register is 32 bits wide at a word address. A read of an unused bit return
 | | | 3 | force_oe | 0 | RW | Hold oe high whatever the lock state |
 | DIVN | 0x04 | 4:0 | n | 16 | RW | Ratio N, 12 to 20 |
 | STATUS | 0x08 | 0 | lock | 0 | R | Lock declared |
-| | | 1 | lol | 0 | R, W1C | Loss of lock since last cleared, or no lock within 500 cycles of a DIVN write |
+| | | 1 | lol | 0 | R, W1C | Loss of lock since last cleared, or no lock within 500 cycles of the start of acquisition or of a DIVN write |
 | | | 2 | cal_done | 0 | R | Band search and trim finished |
 | | | 3 | cal_fail | 0 | R | No band reaches N f_ref, or the trim found no usable pump gain |
 | | | 4 | fine_sat | 0 | R | Fine code at 0 or 1023 |
@@ -133,7 +133,7 @@ BAND, FINE and ICP read the codes that the controller drives. CALCFG and LOOPCFG
 
 After CTRL.enable is set, the controller waits 25 reference cycles for the bias, then searches the band. The search is binary over the five band bits, with the fine code at mid-scale and vctl at its rest point, each step counting divided cycles over 64 reference cycles. It then counts the neighbouring band on the side of the target and keeps the nearer of the two, and sets the fine code where a line through the last two counts meets the target, within half a band step of mid-scale. The trim follows. With the PFD off, the pump is forced to each side at code 6, the divided cycles are counted over 256 reference cycles at each point, and the pump code is set from the difference, so that the loop gain hits its target whatever the resistor, the bias current and the ring's gain. In acquisition the PFD runs at once and the integral path after 8 cycles, so that the proportional path pulls in the phase before the first decision counts. The integral gain starts at 8 LSB a cycle and halves at every sign change of the sampler's decisions until it reaches 1/16 LSB, and lock is declared once the fine code has held within ±2 LSB for 64 cycles. oe rises in the next cycle.
 
-When you write DIVN with a change of one, oe stays high and the loop relocks without a calibration. The fine code moves first by half the band step, and if it saturates the band steps by one. A larger change runs the band search again, with the pump code held and oe low until lock, and acquisition again starts from the interpolated fine code. Loss of lock (64 decisions of one sign, or a saturated fine code with no band left) lowers oe and sets STATUS.lol, and with auto_recal set starts a new calibration.
+When you write DIVN with a change of one, oe stays high and the loop relocks without a calibration. The fine code moves first by half the band step, and if it saturates the band steps by one. A larger change runs the band search again, with the pump code held and oe low until lock, and acquisition again starts from the interpolated fine code. Loss of lock (64 decisions of one sign, or a saturated fine code with no band left) lowers oe and sets STATUS.lol, and with auto_recal set starts a new calibration. An acquisition that has not locked 500 cycles after it began, or after a DIVN write, sets STATUS.lol too and searches the bands again, with a trim when auto_recal is set.
 
 ## Bring-up
 
@@ -249,7 +249,6 @@ The power row of the specification is judged at tt against 13 mW on the analog c
 
 - At ff with wire 1 the whole transistor loop stops with "Timestep too small" in ngspice, a Newton step that diverges in the BSIM-CMG model near a switching edge. The lock, spur and agreement rows have no figure there. Every block bench runs at that corner, and the model rows are met there.
 - The cold-start row is judged in CI from one divider phase a start. Outside CI, `make cold-sweep` runs every N over 32 initial and 32 release phases on the tt, ss and ff fits with both wire loads, and the worst start there is 4.852 µs (ss, model note). Relocks are simulated from one phase each.
-- A cold start that falls into a slipping state, with the ring beyond the proportional path's reach, would stay in acquisition without a flag, because the relock watchdog is armed only by a DIVN write. No start of the sweeps met it.
 - The controller's OpenROAD flow and its planted fault run outside CI (`make flow`), because the flow takes 38 minutes of CPU on one core.
 - The model's fit of the top band's fine weights is off at ss with fast passives and wire 2, where its agreement with the transistor loop is 94%. The loop itself locks there.
 
