@@ -16,6 +16,8 @@
 | reset | 1 | under 1 s | commit 236dd05 (logic note) |
 | Unit tests, logic testbenches, gate test | 1 each | about 40 s, 30 s and 20 s | this machine |
 | sign (`make sign`, not in CI) | 1 | 892 s | development run at commit 0997fd2 (loop bench note) |
+| flow (`make flow`, not in CI) | 1, and once more for its planted fault | 2269 s on one core, 2860 s with the fault's period | development sign-off run on the RTL of commit 32a373d (flow note) |
+| cold-start sweep (`make cold-sweep`, not in CI) | 1 a fit, 6 fits | 613 to 893 s a fit | runs at commits fa0cd3a and cea15be (model note) |
 
 The CPU times were taken with other runs sharing the machine, so they are upper bounds.
 
@@ -34,5 +36,7 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 In the spec phase the six loop runs start first and take 22 to 27 minutes each, while the oscillator, mismatch and model runs take the other two cores. The ff run with wire 1 stops in its phase probe after its fit, and its core goes to the other benches. The last model runs end about 33 minutes in. Of the faults, the C2 fault reruns the model bench at tt, ss and ff on two cores, two runs and then one, 11 to 16 minutes, and the sampler and band-search faults end within it.
 
 ## Runs outside CI
+
+The controller's OpenROAD flow is the one bench of the specification that runs outside CI. It takes 38 minutes of CPU on one core, over the 30 minutes that a run may take, and signoff would start it after the loop runs and plant its fault after every other check, which would take CI to about 100 minutes. `make flow` runs it with its fault through `benches/flow.toml` (flow note).
 
 The crossing and wire-load targets run each block's shortest bench through `signoff sim benches/crossings.toml`, and the crossing driver prints each run's CPU time. In the runs on the circuits of commit 01f213f (block notes) a run took 153 to 178 s (osc), 23 to 25 s (sampler), 34 to 58 s (pump), 106 to 142 s (pfd_skew.sp), 58 to 81 s (bbpd_offset.sp), 142 to 163 s (cp_lock.sp) and 1222 to 1427 s (divider_ratio.sp). The bias, pump DC, buffer and prescaler decks ran before the driver counted CPU, so their cost at the crossings was not recorded. `make crossings` holds 88 runs, an estimated 6 hours of CPU from these counts and the earlier costs in the block notes, of which the ratio deck takes about 3, and `make loop-crossings` four loop runs of 1189 to 1742 s each.
