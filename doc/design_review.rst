@@ -285,3 +285,33 @@ The change of commit 775440a (an interpolated fine start after the band search a
      - ``tb/tb_pll_sequencer.sv`` (27 cases) and the logic bench cases ``ratio_jump`` and ``back_to_back_ratio``.
 
 A cold start that falls into the slipping state (the ring beyond the proportional path's reach) was never ended, because the relock watchdog was armed only by a DIVN write. No start of the sweeps since commit 775440a met it. Since commit cde9ada the watchdog is armed at every start of acquisition, so such a start raises lol 500 cycles into acquisition and searches again, covered by ``tb/tb_pll_sequencer.sv`` (a cold start that never locks, with and without auto_recal, and a normal cold start that must not be disturbed).
+
+Review of the watchdog change
+-----------------------------
+
+The change of commit cde9ada (the relock watchdog armed at every start of acquisition) was worked through by reading the sequencer and with a testbench of its own around the sequence testbench's plant, including copies with the watchdog's limit moved to 210 to 213 cycles. The cases below are what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-12
+     - Under auto_recal, a DIVN write in the cycle that the watchdog expires raised lol but searched without a trim, because the ratio jump is taken ahead of the expiry. A loss of lock in the same cycle as a write behaves alike.
+     - minor
+     - Open. The next acquisition is watched, so the trim follows at worst one 500-cycle wait later.
+     - ``watchdog_write_expiry`` in ``signoff/pending``.
+   * - R-13
+     - An acquisition that never locks is retried for ever: without auto_recal a band search every 920 cycles (3.7 us), with it a search and trim every 1460 cycles (5.8 us), with cal_fail never set.
+     - minor
+     - Kept, and stated in the datasheet and the bring-up guide: lol stays set and the search repeats until the loop locks or you clear CTRL.enable.
+     - The reviewer's runs only. No testbench case counts the repeats.
+   * - R-14
+     - After a loss of lock without auto_recal, acquisition goes on unwatched, as the architecture asks, so a loop that never relocks then stays in state 4 with lol clear once you have cleared it.
+     - minor
+     - Kept, and stated in the datasheet and the bring-up guide: STATUS.lock is the flag to watch in that case.
+     - The reviewer's runs only.

@@ -107,4 +107,4 @@ The trim's counts 263 and 236 give pump code round(6 x 225/1024 x 499/27) = 24. 
 | state calibration failed, cal_fail 1 | No band reaches N f_ref. The pump and PFD are off and oe stays low. COUNT holds the last count at the end of the range | Check N against the DCO's range at the corner, then write DIVN or clear and set CTRL.enable |
 | state calibration failed, cal_fail 1, cal_done 0, TRIMUP not above TRIMDN by 1/64 of their sum | The trim found a pump of the wrong sign or with almost no gain. The pump and PFD are off and oe stays low | Check the pump and the ring's control input, then write DIVN or clear and set CTRL.enable |
 | state acquisition, cal_done 1, lock 0 | Calibrated, but the loop has not settled. After 500 cycles of acquisition without lock the controller sets lol and searches the bands again | Wait. If lol is set and it still does not lock, check N against the DCO's range at the corner, then clear and set CTRL.enable |
-| lol 1 | Loss of lock since the flag was last cleared, or no lock within 500 cycles of the start of acquisition or of a DIVN write. The bands have been searched again, with a trim when auto_recal is set | Write 1 to STATUS bit 1 to clear it (step `clear-lol`) |
+| lol 1 | Loss of lock since the flag was last cleared, or no lock within 500 cycles of the start of acquisition or of a DIVN write. The bands have been searched again, with a trim when auto_recal is set | Write 1 to STATUS bit 1 to clear it (step `clear-lol`). A lol that returns means the acquisitions keep failing, and the search repeats every few microseconds until the loop locks or you clear CTRL.enable. After a loss of lock without auto_recal the acquisition is not watched again, so poll STATUS.lock |

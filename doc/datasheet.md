@@ -133,7 +133,7 @@ BAND, FINE and ICP read the codes that the controller drives. CALCFG and LOOPCFG
 
 After CTRL.enable is set, the controller waits 25 reference cycles for the bias, then searches the band. The search is binary over the five band bits, with the fine code at mid-scale and vctl at its rest point, each step counting divided cycles over 64 reference cycles. It then counts the neighbouring band on the side of the target and keeps the nearer of the two, and sets the fine code where a line through the last two counts meets the target, within half a band step of mid-scale. The trim follows. With the PFD off, the pump is forced to each side at code 6, the divided cycles are counted over 256 reference cycles at each point, and the pump code is set from the difference, so that the loop gain hits its target whatever the resistor, the bias current and the ring's gain. In acquisition the PFD runs at once and the integral path after 8 cycles, so that the proportional path pulls in the phase before the first decision counts. The integral gain starts at 8 LSB a cycle and halves at every sign change of the sampler's decisions until it reaches 1/16 LSB, and lock is declared once the fine code has held within ±2 LSB for 64 cycles. oe rises in the next cycle.
 
-When you write DIVN with a change of one, oe stays high and the loop relocks without a calibration. The fine code moves first by half the band step, and if it saturates the band steps by one. A larger change runs the band search again, with the pump code held and oe low until lock, and acquisition again starts from the interpolated fine code. Loss of lock (64 decisions of one sign, or a saturated fine code with no band left) lowers oe and sets STATUS.lol, and with auto_recal set starts a new calibration. An acquisition that has not locked 500 cycles after it began, or after a DIVN write, sets STATUS.lol too and searches the bands again, with a trim when auto_recal is set.
+When you write DIVN with a change of one, oe stays high and the loop relocks without a calibration. The fine code moves first by half the band step, and if it saturates the band steps by one. A larger change runs the band search again, with the pump code held and oe low until lock, and acquisition again starts from the interpolated fine code. Loss of lock (64 decisions of one sign, or a saturated fine code with no band left) lowers oe and sets STATUS.lol, and with auto_recal set starts a new calibration. An acquisition that has not locked 500 cycles after it began, or after a DIVN write, sets STATUS.lol too and searches the bands again, with a trim when auto_recal is set. The search repeats, about every 3.7 µs without auto_recal and every 5.8 µs with it, until the loop locks or you clear CTRL.enable, and cal_fail is not set by it. After a loss of lock without auto_recal, acquisition goes on without the watchdog, so STATUS.lock is then the flag to watch.
 
 ## Bring-up
 
