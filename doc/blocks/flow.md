@@ -67,6 +67,20 @@ The same flow on the same RTL gave the same figures in an earlier development ru
 
 The bench took 2284 s of wall time and 2269 s of CPU on one core. Detailed routing alone took 1763 s of it and global routing 209 s, while the stages up to the clock tree took 2.5 minutes. Each timing session takes about 6 s.
 
+### After the cold-start change
+
+`make flow` on a clean clone of commit 6b3d9ac, whose controller holds the interpolated fine start of the cold-start change (commits 775440a and cea15be, logic note), gave the figures below. It ran beside a CI check that took the other cores, so its times are upper bounds. The RTL of the present watchdog (commit cde9ada) differs from it in the arming of one register and was not taken through the flow.
+
+| Figure | Limit | Value |
+|---|---|---|
+| route_violations | 0 | 0, after four iterations (1377, 84, 28, 0) |
+| setup_slack_ns | at least 0 | 0.0966, at the slow corner (fast corner 0.2253) |
+| hold_slack_ns | at least 0 | 0.0277, at the fast corner (slow corner 0.0607) |
+| power_slow_mw, power_fast_mw | | 0.499, 0.787 |
+| cell_count | | 6654 |
+| area_um2, utilisation_pct | | 799, 44 |
+| wall_s, cpu_s | | 2876, 2605 (detailed routing 35.5 minutes of wall time) |
+
 ## Run time
 
 CI may take 60 minutes on 8 cores, and no run may take over 30 minutes of CPU. The flow takes 38 minutes of CPU on one core, and signoff starts it after the loop runs (about 22 minutes in) and plants its fault only after every other check, so the bench and the fault would take CI to about 100 minutes. They therefore run outside CI, and the three rows and the fault stand in the pending list. The attempts to shorten the flow were development runs on the RTL of commit 32a373d:
