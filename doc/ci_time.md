@@ -16,7 +16,7 @@
 | reset | 1 | under 1 s | commit 236dd05 (logic note) |
 | Unit tests, logic testbenches, gate test | 1 each | about 40 s, 30 s and 20 s | this machine |
 | sign (`make sign`, not in CI) | 1 | 892 s | development run at commit 0997fd2 (loop bench note) |
-| flow (`make flow`, not in CI) | 1, and once more for its planted fault | 2269 s on one core, 2860 s with the fault's period | development sign-off run on the RTL of commit 32a373d (flow note) |
+| flow (`make flow`, not in CI) | 1, and once more for its planted fault | 2269 s on one core, 2860 s with the fault's period; 2605 s after the cold-start change | development sign-off run on the RTL of commit 32a373d, and `make flow` on commit 6b3d9ac (flow note) |
 | cold-start sweep (`make cold-sweep`, not in CI) | 1 a fit, 6 fits | 613 to 893 s a fit | runs at commits fa0cd3a and cea15be (model note) |
 
 The CPU times were taken with other runs sharing the machine, so they are upper bounds.
