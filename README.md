@@ -34,17 +34,21 @@ At ff with wire 1 the run stops with "Timestep too small" near a switching edge,
 
 ### Model rows
 
-The model bench (`scripts/model_bench.py`, bench `model`) fits the blocks at the corner and closes the controller around the model: cold starts at every N, relocks after every change of one, a trim at N = 12 with DIVN moved to 20 and back, and the bandwidth and peaking at every band and pump code that a trim or a lock reached. The figures are from `scripts/model_bench.py --parameters` on the fits of `signoff sim signoff/pll.toml model` (circuits of commit 6bb9fc1) with the trim target of commit 3a13486, and the jitter from the whole bench runs of commit 6bb9fc1 (`doc/model.md`).
+The model bench (`scripts/model_bench.py`, bench `model`) fits the blocks at the corner and closes the controller around the model: cold starts at every N, relocks after every change of one, a trim at N = 12 with DIVN moved to 20 and back, and the bandwidth and peaking at every band and pump code that a trim or a lock reached. The figures are those of the clean-clone CI check of commit d36e284 (`signoff run`, `doc/model.md`), on the controller with the interpolated fine start and the acquisition hold of the cold-start change.
 
 | Row | Limit | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 |
 |---|---|---|---|---|---|---|---|
-| Cold start (model) | 5 us | 4.752 us | 4.808 us | 4.856 us | 4.852 us | 4.736 us | 4.772 us |
+| Cold start (model) | 5 us | 4.764 us | 4.772 us | 4.816 us | 4.768 us | 4.740 us | 4.740 us |
 | Relock after N +- 1 (model) | 1 us | 0.968 us | 0.980 us | 0.892 us | 0.972 us | 0.956 us | 0.984 us |
-| Bandwidth after trim (model) | 7 to 13 MHz | 9.54 to 11.02 | 9.58 to 10.59 | 10.72 to 12.13 | 10.39 to 11.93 | 9.91 to 10.44 | 9.91 to 10.89 |
+| Bandwidth after trim (model) | 7 to 13 MHz | 9.54 to 11.02 | 9.60 to 10.59 | 10.72 to 11.79 | 10.39 to 12.35 | 9.91 to 10.44 | 9.91 to 10.89 |
 | Peaking (model) | 1.5 dB | 0 | 0 | 0 | 0 | 0 | 0 |
 | Integrated jitter, 1 to 125 MHz (model with transistor noise) | 5 ps | 2.85 ps | 2.87 ps | 3.07 ps | 2.99 ps | 2.60 ps | 2.70 ps |
 
-The clean-clone CI check of commit 1d65e36 (`signoff run`) gave every figure of this table to the digits shown, and the ff column with wire 2, whose fit had stopped in the ring's kick run before the fix of commit 3a13486. Every noise figure uses BSIM-CMG's default noise parameters, because the kit's model cards set none. Cold starts and relocks are run from one divider phase each, and a sweep of phases at ss found cold starts of up to 5.2 us (`signoff/pending`, `model_div_waveform`). The relock margin is about 2% (see `doc/blocks/logic.md`).
+Every noise figure uses BSIM-CMG's default noise parameters, because the kit's model cards set none. The bench runs each start from one divider phase. Outside CI, `make cold-sweep` runs every N over 32 divider phases on the tt, ss and ff fits with both wire loads, and its worst cold start is 4.852 us (ss, commit cea15be). Relocks are run from one phase each (`signoff/pending`, `model_div_waveform`). The relock margin is about 2% (see `doc/blocks/logic.md`).
+
+### Logic flow
+
+The controller goes through the kit's stock OpenROAD flow (`flow/`, `scripts/flow.py`, `doc/blocks/flow.md`). The flow takes about 40 minutes of CPU on one core, over the 30 minutes that CI allows a run, so bench `flow` and its planted fault run outside CI with `make flow`, and the three rows stand in `signoff/pending`. On commit 6b3d9ac it routed with 0 violations, and gave +0.0966 ns of setup slack (slow corner) and +0.0277 ns of hold slack (fast corner) with a 5% derate. The controller draws 0.499 to 0.787 mW (vectorless, slow and fast corners).
 
 ### Block rows
 
@@ -66,7 +70,7 @@ The block notes in `doc/blocks/` hold every corner, temperature and wire load, t
 
 Outside CI, `make crossings` ran each block's shortest bench at the crossings of the specification's ranges (slow transistors at -40 °C, fast transistors at 125 °C and 0.665 V, and each process corner with passives at the opposite end), at both wire loads: 88 runs on the circuits of commit 01f213f, every one of which ran, with every block working and every row of the osc, sampler and pump benches met. `make wire-figures` gives each block's key figure at tt with wire 1 and 2 (the ring's fmax 7.51 to 7.36 GHz, the prescaler's highest frequency 24 to 16 GHz, the PFD's reset pulse 31.5 to 38.8 ps, the buffer's rise into 30 fF 14.66 to 14.74 ps). The whole loop ran at the two worst crossings (`make loop-crossings`) and locks at both, at both wire loads. With fast passives at ss and wire 2 it first settled 16 ns after the lock window opened, because the bench's start was 9 LSB off, and locked in 56 ns once the bench probed a large correction twice. The model's agreement there is 94%, because the model's fit of the top band's fine weights is wrong at that crossing, and that case stays on the pending list (`doc/loop_bench.md`). The block notes hold every figure with its run.
 
-The datasheet's table gives every row at every corner, at wire 1 and wire 2 side by side, with its margin in percent, generated by `scripts/margin_table.py` from the values of one sign-off run. The tightest rows there are cold start (2.9% at ss), relock (1.6% at ff with wire 2) and the bandwidth's upper end (6.7% at ss), all from the model.
+The datasheet's table gives every row at every corner, at wire 1 and wire 2 side by side, with its margin in percent, generated by `scripts/margin_table.py` from the values of one sign-off run. The tightest rows there are relock (1.6% at ff with wire 2), cold start (3.7% at ss) and the bandwidth's upper end (5.0% at ss with wire 2), all from the model.
 
 The rows of the specification that are not met yet, and the parts not built yet, stand with their reasons in `signoff/pending`, which every sign-off run prints.
 
