@@ -90,7 +90,7 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, Verilator, 
 | `make cold-fits`, `make cold-sweep` | Outside CI: model fits at tt, ss and ff with both wire loads, then cold starts at every N over 32 divider phases on each fit (`doc/model.md`) |
 | `make datasheet RUN=build/signoff/pll LABEL="..."` | Writes the datasheet's margin table from `spec/values.csv` of one sign-off run, and its tuning curves from the run's oscillator logs |
 
-`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, signoff and the kit, and calls `make test`. The whole run took 39.3 minutes on 8 cores in the clean-clone check of commit 851d19d, and `doc/ci_time.md` records every CI time and the cost of every bench.
+`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, signoff and the kit, and calls `make test`. The whole run took 52.6 minutes on 8 cores in the clean-clone check of commit d36e284, with a flow run outside CI sharing the machine (39.3 minutes with nothing else running at commit 851d19d), and `doc/ci_time.md` records every CI time and the cost of every bench.
 
 `scripts/bringup.py` programs the controller through the model as software would, and reports each step as it runs (`doc/bringup.md`). For example, `.venv/bin/python scripts/bringup.py 16 17` resets the controller, writes CALCFG, DIVN and CTRL, waits for cal_done and lock, reads the registers, then changes N to 17 and waits for lock again. Its tests run in `make test`.
 

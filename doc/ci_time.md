@@ -33,6 +33,7 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | 2b06179 | 2397 s (40.0 min), nothing else running | 1660 s | 639 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught; the loop runs took 1076 to 1306 s of CPU and gave the figures of run 6 to the last printed digit |
 | 851d19d | 2356 s (39.3 min), nothing else running | 1638 s | 653 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught, spec/values.csv identical to that of 2b06179; CPU a run: loop 1090 to 1309 s, model 331 to 440 s, pfd 299 to 351 s, osc 120 to 181 s, sampler 11 to 14 s, pump 33 to 43 s, logic 47 s |
 | 6b3d9ac | 3035 s (50.6 min), with `make flow` (two cores) sharing the machine throughout | 2129 s | 825 s | green: SIGNOFF OPEN, every failure on the pending list (the flow rows among them, their bench outside CI), three faults caught; spec/values.csv equals that of 851d19d except the model's cold start and bandwidth rows, which the cold-start change of commit 775440a moved; CPU a run: loop 1258 to 1498 s, model 355 to 457 s, pfd 337 to 449 s, osc 136 to 186 s, sampler 12 to 25 s, pump 26 to 62 s, logic 62 s, reset under 1 s |
+| d36e284 | 3153 s (52.6 min), with the planted fault of `make flow` (one core) sharing the machine throughout | 2258 s | 810 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught; spec/values.csv identical to that of 6b3d9ac; CPU a run: loop 1304 to 1550 s, model 424 to 526 s, pfd 352 to 427 s, osc 143 to 204 s, sampler 16 to 23 s, pump 46 to 61 s, logic 70 s, reset under 1 s |
 
 In the spec phase the six loop runs start first and take 22 to 27 minutes each, while the oscillator, mismatch and model runs take the other two cores. The ff run with wire 1 stops in its phase probe after its fit, and its core goes to the other benches. The last model runs end about 33 minutes in. Of the faults, the C2 fault reruns the model bench at tt, ss and ff on two cores, two runs and then one, 11 to 16 minutes, and the sampler and band-search faults end within it.
 
