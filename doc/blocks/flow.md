@@ -81,6 +81,8 @@ The bench took 2284 s of wall time and 2269 s of CPU on one core. Detailed routi
 | area_um2, utilisation_pct | | 799, 44 |
 | wall_s, cpu_s | | 2876, 2605 (detailed routing 35.5 minutes of wall time) |
 
+The planted fault of the same `make flow` was not judged. Its flow, with the reference period at 4 ps, grows the design under repair and shared the machine with the CI check, so it was still routing when signoff's 60-minute time-out for the fault's run stopped it (3773 s of CPU by then), and signoff reported the fault as an error. `benches/flow.toml` now sets patience = 2, which doubles every time-out. That setting has not been run yet.
+
 ## Run time
 
 CI may take 60 minutes on 8 cores, and no run may take over 30 minutes of CPU. The flow takes 38 minutes of CPU on one core, and signoff starts it after the loop runs (about 22 minutes in) and plants its fault only after every other check, so the bench and the fault would take CI to about 100 minutes. They therefore run outside CI, and the three rows and the fault stand in the pending list. The attempts to shorten the flow were development runs on the RTL of commit 32a373d:
