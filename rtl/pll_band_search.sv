@@ -53,7 +53,6 @@ module pll_band_search (
     logic [15:0] chosen_count;
     logic        end_reached;
 
-    logic [15:0] offset;
     logic [15:0] spacing;
     logic        faster;
     logic        end_band;
@@ -78,7 +77,8 @@ module pll_band_search (
     assign end_reached = step == TopEnd ? counter_value >= target : counter_value <= target;
 
     // Interpolate the target between the kept band and its neighbour:
-    // offset / spacing of a band step, at most a half, by restoring division.
+    // the offset from the target (the first remainder) / spacing of a band
+    // step, at most a half, by restoring division.
     // Each quotient bit adds the band step into the product as it is formed.
     // At an end band the two counts are one band at mid-scale and at its end
     // code, so the scale and the limit are the 511 codes between them.
@@ -101,7 +101,6 @@ module pll_band_search (
             done        <= 1'b0;
             fail        <= 1'b0;
             fine_start  <= MidScale;
-            offset      <= '0;
             spacing     <= '0;
             faster      <= 1'b0;
             end_band    <= 1'b0;
@@ -176,7 +175,6 @@ module pll_band_search (
                                 end else begin
                                     phase     <= Divide;
                                     band      <= chosen_band;
-                                    offset    <= distance(chosen_count, target);
                                     spacing   <= distance(counter_value, trial_count);
                                     faster    <= chosen_count < target;
                                     end_band  <= 1'b0;
@@ -190,7 +188,6 @@ module pll_band_search (
                             TopEnd, BottomEnd: begin
                                 if (end_reached) begin
                                     phase     <= Divide;
-                                    offset    <= distance(trial_count, target);
                                     spacing   <= distance(counter_value, trial_count);
                                     faster    <= step == TopEnd;
                                     end_band  <= 1'b1;
@@ -213,7 +210,7 @@ module pll_band_search (
                     // the interpolated target, never beyond half a band step
                     // (or the end code at an end band)
                     Divide: begin
-                        if (spacing == '0 || offset == '0) begin
+                        if (spacing == '0 || (steps == '0 && remainder == '0)) begin
                             phase      <= Idle;
                             fine_start <= MidScale;
                             fine       <= MidScale;

@@ -141,6 +141,7 @@ module pll_sequencer (
     logic [8:0] relock_timer;
     logic       relock_expired;
     logic [3:0] hold_timer;
+    logic       acquire_start;
 
     // Classify a DIVN write. Only a change of one or none from a declared lock
     // is a step, because the band and the feed-forward hold for the ratio of
@@ -225,6 +226,9 @@ module pll_sequencer (
             endcase
         end
     end
+
+    // Enter acquisition
+    assign acquire_start = next_state == Acquire && state != Acquire;
 
     // Watch for lock after a DIVN write or a calibration
     assign relock_expired = state == Acquire && relock_armed && !lock && relock_timer == RelockLimit;
@@ -314,8 +318,8 @@ module pll_sequencer (
             integral_enable <= next_state == Acquire && state == Acquire && hold_timer == '0;
 
             // Time the hold at the start of acquisition
-            if (next_state == Acquire && state != Acquire) hold_timer <= AcquireHold;
-            else if (hold_timer != '0)                    hold_timer <= hold_timer - 4'd1;
+            if (acquire_start)         hold_timer <= AcquireHold;
+            else if (hold_timer != '0) hold_timer <= hold_timer - 4'd1;
 
             // Take the settings at the start of a calibration
             if (start_search) begin
@@ -335,7 +339,7 @@ module pll_sequencer (
 
             if (search_fail && state == BandSearch)      cal_fail <= 1'b1;
             if (trim_done && trim_fail && state == Trim) cal_fail <= 1'b1;
-            if (next_state == Acquire && state != Acquire) cal_done <= 1'b1;
+            if (acquire_start) cal_done <= 1'b1;
 
             // Pump code
             if (trim_start)                  icp <= IcpCal;
@@ -351,7 +355,7 @@ module pll_sequencer (
             holdoff          <= holdoff == '0 ? '0 : holdoff - 2'd1;
             // A search without trim loads mid-scale on the edge that ends it,
             // so the start of acquisition takes precedence over that load
-            if (next_state == Acquire && state != Acquire) begin
+            if (acquire_start) begin
                 integral_restart <= 1'b1;
                 fine_init        <= search_fine_start;
             end else if (search_fine_load) begin
@@ -395,7 +399,7 @@ module pll_sequencer (
 
             // Arm the watchdog at a DIVN write and at the start of acquisition,
             // time only acquisition without lock
-            if ((enable && !manual && divn_write) || (next_state == Acquire && state != Acquire))
+            if ((enable && !manual && divn_write) || acquire_start)
                 relock_armed <= 1'b1;
             else if (!enable || manual || lock)
                 relock_armed <= 1'b0;

@@ -15,6 +15,11 @@ WAITS = {"wait-cal": ("cal_done", 2), "wait-lock": ("lock", 0)}
 CAL_FAIL = 3
 
 
+def state_name(status):
+    state = status >> 8 & 15
+    return STATE_NAMES.get(state, str(state))
+
+
 class Session:
     """Software's steps on the bench, each logged to the progress file as soon as it is done."""
 
@@ -33,7 +38,7 @@ class Session:
 
     async def registers(self):
         values = {name: await self.bench.read(address) for name, address in REGISTERS.items()}
-        values["state"] = STATE_NAMES.get(values["STATUS"] >> 8 & 15, str(values["STATUS"] >> 8 & 15))
+        values["state"] = state_name(values["STATUS"])
         return values
 
     async def reset(self):
@@ -76,7 +81,7 @@ class Session:
                 break
         entry = {"flag": flag, "met": met, "status": status, "waited": waited, "limit": self.limit,
                  "origin": self.origin[0], "cycles": self.bench.cycle - self.origin[1],
-                 "state": STATE_NAMES.get(status >> 8 & 15, str(status >> 8 & 15))}
+                 "state": state_name(status)}
         if not met:
             entry["registers"] = await self.registers()
         return entry
