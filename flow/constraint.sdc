@@ -11,12 +11,15 @@ create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 set div_period 1150
 create_clock -name div -period $div_period [get_ports div]
 
-# The counter's gate and the ratio request cross to div through two-flop
-# synchronisers, and the result, the ratio and both acknowledges come back the
-# same way, with every bus held steady until its toggle has crossed. No edge of
-# one clock has a fixed relation to the other, so the clocks are declared
-# asynchronous and no path between them is timed.
-set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks div]
+# Every crossing is a toggle taken by a two-flop synchroniser, or a bus held
+# steady until its toggle has crossed (M and A into div, the count into ref).
+# No edge of one clock has a fixed relation to the other, so each direction is
+# held to one period of the receiving clock without clock latency, which times
+# the held buses against their toggles, and hold is not checked between them.
+set_max_delay -ignore_clock_latency -from [get_clocks ref_clk] -to [get_clocks div] $div_period
+set_max_delay -ignore_clock_latency -from [get_clocks div] -to [get_clocks ref_clk] $ref_period
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks div]
+set_false_path -hold -from [get_clocks div] -to [get_clocks ref_clk]
 
 # Drive and load
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]

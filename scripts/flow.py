@@ -18,6 +18,8 @@ CONFIG = "flow/config.mk"
 CONSTRAINTS = "flow/constraint.sdc"
 DESIGN = "pll_ctrl"
 STAGES = ("synth", "floorplan", "place", "cts", "route", "finish")
+# Threads of the route stage; the other stages keep the configuration's one
+ROUTE_THREADS = 4
 DERATE_EARLY = 0.95
 DERATE_LATE = 1.05
 
@@ -106,6 +108,15 @@ def parse_route_violations(metrics):
         raise FlowError(f"the routing metrics have no {key}")
     value = metrics[key]
     if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise FlowError(f"the routing metrics give {key} = {value!r}")
+    return value
+
+
+def parse_wirelength(metrics):
+    """Return the routed wirelength in um from the detailed router's metrics."""
+    key = "detailedroute__route__wirelength"
+    value = metrics.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
         raise FlowError(f"the routing metrics give {key} = {value!r}")
     return value
 
@@ -200,7 +211,14 @@ def tail(path, count=20):
         return f"({path} could not be read)"
 
 
-def run_flow(flow_home, root, folder):
+def stage_settings(stage, route_threads):
+    """Return make's command-line settings for one stage of the flow."""
+    if stage == "route":
+        return [f"NUM_CORES={route_threads}"]
+    return []
+
+
+def run_flow(flow_home, root, folder, route_threads):
     work = folder / "orfs"
     if work.exists():
         shutil.rmtree(work)
@@ -209,9 +227,10 @@ def run_flow(flow_home, root, folder):
     # Run the stock flow stage by stage
     for stage in STAGES:
         started = time.monotonic()
-        print(f"flow: {stage}", flush=True)
+        settings = stage_settings(stage, route_threads)
+        print(f"flow: {stage} {' '.join(settings)}".rstrip(), flush=True)
         log = folder / f"make_{stage}.log"
-        code = run_logged(make_command(flow_home, root, work, stage), log)
+        code = run_logged(make_command(flow_home, root, work, *settings, stage), log)
         if code != 0:
             print(tail(log), flush=True)
             raise FlowError(f"the flow's {stage} stage failed with code {code} (log {log})")
@@ -279,6 +298,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", type=Path, default=ROOT)
     parser.add_argument("--out", type=Path, default=None, help="run folder (default $SIGNOFF_DIR or build/flow)")
+    parser.add_argument("--route-threads", type=int, default=ROUTE_THREADS, help="threads of the route stage")
     arguments = parser.parse_args()
     root = arguments.root.resolve()
     folder = arguments.out or Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "flow")
@@ -288,13 +308,17 @@ def main():
 
     try:
         flow_home = check_tools()
-        work = run_flow(flow_home, root, folder)
+        if arguments.route_threads < 1:
+            raise FlowError(f"the route stage needs at least one thread, not {arguments.route_threads}")
+        work = run_flow(flow_home, root, folder, arguments.route_threads)
         logs = work / "logs" / "asap7" / DESIGN / "base"
         reports = work / "reports" / "asap7" / DESIGN / "base"
         results = work / "results" / "asap7" / DESIGN / "base"
 
         # Read the router, the area and the power
-        violations = parse_route_violations(read_metrics(logs / "5_2_route.json"))
+        route_metrics = read_metrics(logs / "5_2_route.json")
+        violations = parse_route_violations(route_metrics)
+        wirelength = parse_wirelength(route_metrics)
         final_log = logs / "6_report.log"
         if not final_log.is_file():
             raise FlowError("the flow left no 6_report.log")
@@ -320,6 +344,7 @@ def main():
     hold_corner, hold_worst = worst(hold)
     print(f"flow: worst setup at {setup_corner}, worst hold at {hold_corner}")
     print(f"route_violations = {violations}")
+    print(f"wirelength_um = {wirelength:.0f}")
     for corner in CORNER_LIBRARIES:
         print(f"setup_slack_{corner}_ns = {setup[corner] / 1000:.4f}")
         print(f"hold_slack_{corner}_ns = {hold[corner] / 1000:.4f}")
