@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := build
 
-.PHONY: all venv loop plot test unit sign gate rtl flow signoff crossings wire-figures loop-crossings cold-fits cold-sweep datasheet clean
+.PHONY: all venv loop plot test unit sign gate rtl signoff crossings wire-figures loop-crossings cold-fits cold-sweep datasheet clean
 
 all: plot
 
@@ -40,11 +40,6 @@ gate: venv
 # Ten cycles from lock with +20 ps and -20 ps steps, about 20 minutes of CPU; recorded in the loop bench note
 sign: venv
 	$(PYTHON) scripts/check_sign.py --out $(BUILD)/sign-tt
-
-# Outside CI: the controller's flow with its three rows and its planted fault, each about 40 minutes of CPU.
-# The other locked rows have no bench in benches/flow.toml and are listed as failed there.
-flow: venv
-	signoff run benches/flow.toml --only spec,faults -j 2 --out $(BUILD)/signoff/flow
 
 signoff: venv
 	signoff run signoff/pll.toml

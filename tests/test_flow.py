@@ -65,6 +65,28 @@ def test_bad_route_metrics_fail(name):
         flow.parse_route_violations(json.loads(read(name)))
 
 
+def test_route_wirelength():
+    assert flow.parse_wirelength(json.loads(read("flow_route_clean.json"))) == 25112
+
+
+@pytest.mark.parametrize("value", [None, "ERR", 0, -5, True, float("nan")])
+def test_bad_route_wirelength_fails(value):
+    metrics = {"detailedroute__route__drc_errors": 0}
+    if value is not None:
+        metrics["detailedroute__route__wirelength"] = value
+    with pytest.raises(flow.FlowError):
+        flow.parse_wirelength(metrics)
+
+
+# Threads
+
+def test_only_the_route_stage_takes_threads():
+    assert flow.stage_settings("route", 4) == ["NUM_CORES=4"]
+    assert flow.stage_settings("route", 1) == ["NUM_CORES=1"]
+    for stage in ("synth", "floorplan", "place", "cts", "finish"):
+        assert flow.stage_settings(stage, 4) == []
+
+
 def test_missing_metrics_file_fails(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.read_metrics(tmp_path / "5_2_route.json")
@@ -147,3 +169,18 @@ def test_failed_flow_stage_fails(tmp_path):
     assert done.returncode != 0
     assert "synth stage failed" in done.stdout
     assert "setup_slack_ns" not in done.stdout
+
+
+def test_route_stage_alone_gets_the_threads(tmp_path):
+    home = tmp_path / "orfs"
+    (home / "platforms" / "asap7").mkdir(parents=True)
+    (home / "platforms" / "asap7" / "config.mk").write_text("")
+    record = tmp_path / "threads.txt"
+    stages = " ".join(flow.STAGES)
+    (home / "Makefile").write_text(f"{stages}:\n\t@echo $@ $(NUM_CORES) >> {record}\n")
+    environment = {key: value for key, value in os.environ.items() if key != "NUM_CORES"}
+    done = run_script(tmp_path, dict(environment, FLOW_HOME=str(home)))
+    assert done.returncode != 0
+    assert "5_2_route.json" in done.stdout
+    lines = record.read_text().split("\n")
+    assert lines[:-1] == ["synth", "floorplan", "place", "cts", "route 4", "finish"]
