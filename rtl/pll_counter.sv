@@ -28,7 +28,6 @@ module pll_counter (
     phase_t      phase;
     logic        gate;
     logic [12:0] remaining;
-    logic [5:0]  timer;
     logic        done_sync;
     logic        done_seen;
     logic        returned;
@@ -36,23 +35,21 @@ module pll_counter (
     logic        gate_meta;
     logic        gate_sync;
     logic [15:0] running;
-    logic [15:0] result;
     logic        done_toggle;
 
     assign idle     = phase == Idle;
     assign returned = done_sync != done_seen;
 
     // The result is valid with done, in the cycle the toggle arrives
-    assign done  = phase == Wait && !abort && (returned || timer == 6'(Timeout - 1));
-    assign value = returned ? result : '0;
+    assign done  = phase == Wait && !abort && (returned || remaining == 13'(Timeout - 1));
+    assign value = returned ? running : '0;
 
-    // Open the gate for 2^log2_window cycles, then wait for the result
+    // Open the gate for 2^log2_window cycles, then wait for the result. The
+    // window's down-count ends at zero and goes on as the time-out's up-count.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phase     <= Idle;
             gate      <= 1'b0;
-            remaining <= '0;
-            timer     <= '0;
             done_seen <= 1'b0;
             count     <= '0;
         end else begin
@@ -61,27 +58,22 @@ module pll_counter (
                 Idle: begin
                     done_seen <= done_sync;
                     if (start && !abort) begin
-                        phase     <= Open;
-                        gate      <= 1'b1;
-                        remaining <= window(log2_window) - 13'd1;
+                        phase <= Open;
+                        gate  <= 1'b1;
                     end
                 end
                 Open: begin
                     done_seen <= done_sync;
-                    timer     <= '0;
                     if (abort) begin
                         phase <= Drain;
                         gate  <= 1'b0;
                     end else if (remaining == '0) begin
                         phase <= Wait;
                         gate  <= 1'b0;
-                    end else begin
-                        remaining <= remaining - 13'd1;
                     end
                 end
                 Wait, Drain: begin
-                    timer <= timer + 6'd1;
-                    if (returned || timer == 6'(Timeout - 1)) begin
+                    if (returned || remaining == 13'(Timeout - 1)) begin
                         done_seen <= done_sync;
                         phase     <= Idle;
                     end else if (abort) begin
@@ -92,25 +84,31 @@ module pll_counter (
             endcase
         end
 
-    // Count in the div domain, and close the window on the edge that
-    // takes the gate's fall out of the synchroniser
+    // Time the window and the wait without reset, since the window's length
+    // is loaded as the gate opens
+    always_ff @(posedge clk)
+        case (phase)
+            Idle:    remaining <= window(log2_window) - 13'd1;
+            Open:    remaining <= abort || remaining == '0 ? '0 : remaining - 13'd1;
+            default: remaining <= remaining + 13'd1;
+        endcase
+
+    // Count in the div domain, and close the window on the edge that takes
+    // the gate's fall out of the synchroniser. The count then holds as the
+    // result until the next gate clears it.
     always_ff @(negedge div or negedge div_rst_n)
         if (!div_rst_n) begin
             gate_meta   <= 1'b0;
             gate_sync   <= 1'b0;
             running     <= '0;
-            result      <= '0;
             done_toggle <= 1'b0;
         end else begin
             gate_meta <= gate;
             gate_sync <= gate_meta;
             if (gate_sync) begin
                 if (running != 16'hffff) running <= running + 16'd1;
-                if (!gate_meta) begin
-                    result      <= running != 16'hffff ? running + 16'd1 : running;
-                    done_toggle <= ~done_toggle;
-                end
-            end else begin
+                if (!gate_meta) done_toggle <= ~done_toggle;
+            end else if (gate_meta) begin
                 running <= '0;
             end
         end

@@ -77,6 +77,9 @@ module pll_regs (
     assign pslverr     = access && (!mapped || (pwrite && paddr == AddressDivn && !ratio_legal));
     assign write       = access && pwrite && !pslverr;
 
+    // Drive read data in the access phase
+    assign prdata = access && !pwrite ? read_value : '0;
+
     always_comb
         case (paddr)
             AddressCtrl:    read_value = {28'd0, force_oe, manual, auto_recal, enable};
@@ -95,13 +98,11 @@ module pll_regs (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            prdata         <= '0;
             enable         <= 1'b0;
             auto_recal     <= 1'b0;
             manual         <= 1'b0;
             force_oe       <= 1'b0;
             divn           <= ResetRatio;
-            divn_old       <= ResetRatio;
             divn_write     <= 1'b0;
             band_log2      <= 4'd6;
             trim_log2      <= 4'd8;
@@ -113,7 +114,6 @@ module pll_regs (
             band_write     <= 1'b0;
             fine_write     <= 1'b0;
             icp_write      <= 1'b0;
-            code_value     <= '0;
             lol_sticky     <= 1'b0;
         end else begin
             divn_write <= 1'b0;
@@ -121,29 +121,16 @@ module pll_regs (
             fine_write <= 1'b0;
             icp_write  <= 1'b0;
 
-            // Capture read data in the setup phase
-            if (psel && !penable && !pwrite) prdata <= read_value;
-
             if (write) begin
                 case (paddr)
                     AddressCtrl: {force_oe, manual, auto_recal, enable} <= pwdata[3:0];
                     AddressDivn: begin
-                        divn_old   <= divn;
                         divn       <= pwdata[4:0];
                         divn_write <= 1'b1;
                     end
-                    AddressBand: begin
-                        band_write <= 1'b1;
-                        code_value <= pwdata[9:0];
-                    end
-                    AddressFine: begin
-                        fine_write <= 1'b1;
-                        code_value <= pwdata[9:0];
-                    end
-                    AddressIcp: begin
-                        icp_write  <= 1'b1;
-                        code_value <= pwdata[9:0];
-                    end
+                    AddressBand: band_write <= 1'b1;
+                    AddressFine: fine_write <= 1'b1;
+                    AddressIcp:  icp_write  <= 1'b1;
                     AddressCalcfg: {band_step, trim_log2, band_log2} <= {pwdata[25:16], pwdata[7:4], pwdata[3:0]};
                     AddressLoopcfg: begin
                         ki_acquire     <= pwdata[2:0];
@@ -159,5 +146,13 @@ module pll_regs (
             if (write && paddr == AddressStatus && pwdata[1]) lol_sticky <= 1'b0;
             if (lol_event)                                     lol_sticky <= 1'b1;
         end
+
+    // Keep the old ratio and the written code without reset, because each is
+    // loaded in the cycle before the pulse that reads it
+    always_ff @(posedge clk)
+        if (write && paddr == AddressDivn) divn_old <= divn;
+
+    always_ff @(posedge clk)
+        if (write && (paddr == AddressBand || paddr == AddressFine || paddr == AddressIcp)) code_value <= pwdata[9:0];
 
 endmodule

@@ -65,15 +65,15 @@ def test_controller_has_no_unknown_output(tmp_path):
     assert "unknown_outputs = 0" in result.stdout.splitlines()
 
 
-def test_register_without_reset_gives_32_unknown_bits(tmp_path):
+def test_register_without_reset_gives_6_unknown_bits(tmp_path):
     root = copy_project(tmp_path / "project")
-    registers = root / "rtl" / "pll_regs.sv"
-    text = registers.read_text()
-    assert "            prdata         <= '0;\n" in text
-    registers.write_text(text.replace("            prdata         <= '0;\n", "", 1))
+    sequencer = root / "rtl" / "pll_sequencer.sv"
+    text = sequencer.read_text()
+    assert "            icp              <= 6'd21;\n" in text
+    sequencer.write_text(text.replace("            icp              <= 6'd21;\n", "", 1))
     result = run_script(root, tmp_path / "run")
     assert result.returncode == 0, result.stderr
-    assert "unknown_outputs = 32" in result.stdout.splitlines()
+    assert "unknown_outputs = 6" in result.stdout.splitlines()
 
 
 def test_missing_icarus_fails(tmp_path):
