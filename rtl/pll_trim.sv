@@ -39,23 +39,25 @@ module pll_trim #(
 
     phase_t      phase;
     logic [2:0]  timer;
-    logic [2:0]  quotient_bit;
-    logic [33:0] remainder;
-    logic [33:0] divisor;
-    logic [5:0]  quotient;
+    logic [15:0] remainder;
 
     logic [16:0] sum;
     logic [16:0] difference;
-    logic [33:0] numerator;
+    logic [23:0] dividend;
     logic        usable;
+    logic        clamped;
+    logic [16:0] shifted;
+    logic        subtract;
 
     assign counter_start = (phase == SettleUp || phase == SettleDown) && timer == 3'(Settle) && counter_idle
                            && !abort && !start;
 
-    // Round half up: (Scale x sum + 512 x difference) / (1024 x difference)
+    // Round half up: (Scale x sum + 512 x difference) / (1024 x difference).
+    // The quotient's 1024 is taken from the dividend, whose low bits cannot
+    // change it.
     assign sum        = {1'b0, count_up} + {1'b0, count_down};
     assign difference = {1'b0, count_up} - {1'b0, count_down};
-    assign numerator  = Scale * 34'(sum) + (34'(difference) << 9);
+    assign dividend   = 24'((Scale * 34'(sum) + (34'(difference) << 9)) >> 10);
 
     // Refuse a difference below 1/64 of the sum, 8 counts at a window of 256.
     // A right pump gives about 27 there, with 2 of quantisation, and anything
@@ -63,23 +65,27 @@ module pll_trim #(
     // pair means a pump with no gain or the wrong sign, which no code can mend.
     assign usable = count_up > count_down && (23'(difference) << 6) >= 23'(sum);
 
+    // Clamp a quotient of 64 or more to 63, and keep the division's six
+    // cycles so that the trim lasts as long either way
+    assign clamped = 18'(dividend >> 6) >= 18'(difference);
+
+    // Restoring step. The remainder stays below the difference, which fits
+    // in 16 bits once the pair is usable, and the code register shifts out
+    // the dividend's low bits as the quotient bits shift in.
+    assign shifted  = {remainder, code[5]};
+    assign subtract = shifted >= difference;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            phase        <= Idle;
-            timer        <= '0;
-            force_up     <= 1'b0;
-            force_down   <= 1'b0;
-            done         <= 1'b0;
-            fail         <= 1'b0;
-            code         <= '0;
-            count_up     <= '0;
-            count_down   <= '0;
-            quotient_bit <= '0;
-            remainder    <= '0;
-            divisor      <= '0;
-            quotient     <= '0;
+            phase      <= Idle;
+            force_up   <= 1'b0;
+            force_down <= 1'b0;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+            count_up   <= '0;
+            count_down <= '0;
         end else begin
-            done      <= 1'b0;
+            done <= 1'b0;
 
             if (abort) begin
                 phase      <= Idle;
@@ -89,29 +95,21 @@ module pll_trim #(
             end else if (start) begin
                 phase      <= SettleUp;
                 fail       <= 1'b0;
-                timer      <= '0;
                 force_up   <= 1'b1;
                 force_down <= 1'b0;
             end else begin
                 case (phase)
-                    SettleUp: begin
-                        if (timer != 3'(Settle)) timer <= timer + 3'd1;
-                        else if (counter_idle)    phase <= MeasureUp;
-                    end
+                    SettleUp: if (timer == 3'(Settle) && counter_idle) phase <= MeasureUp;
 
                     // Turn the pump round once the div domain has stopped counting
                     MeasureUp: if (counter_done) begin
                         count_up   <= counter_value;
                         force_up   <= 1'b0;
                         force_down <= 1'b1;
-                        timer      <= '0;
                         phase      <= SettleDown;
                     end
 
-                    SettleDown: begin
-                        if (timer != 3'(Settle)) timer <= timer + 3'd1;
-                        else if (counter_idle)    phase <= MeasureDown;
-                    end
+                    SettleDown: if (timer == 3'(Settle) && counter_idle) phase <= MeasureDown;
 
                     MeasureDown: if (counter_done) begin
                         count_down <= counter_value;
@@ -119,31 +117,15 @@ module pll_trim #(
                         phase      <= Prepare;
                     end
 
-                    // Divide by restoring, one quotient bit a cycle. A quotient of
-                    // 64 or more leaves every bit set, which is the clamp to 63.
                     Prepare: begin
-                        remainder    <= numerator;
-                        divisor      <= 34'(difference) << 15;
-                        quotient     <= '0;
-                        quotient_bit <= 3'd5;
-                        fail         <= !usable;
+                        fail <= !usable;
                         if (usable) phase <= Divide;
                         else        phase <= Finish;
                     end
 
-                    Divide: begin
-                        divisor <= divisor >> 1;
-                        if (remainder >= divisor) begin
-                            remainder              <= remainder - divisor;
-                            quotient[quotient_bit] <= 1'b1;
-                        end
-                        quotient_bit <= quotient_bit - 3'd1;
-                        if (quotient_bit == '0) phase <= Finish;
-                    end
+                    Divide: if (timer == '0) phase <= Finish;
 
-                    // Keep the old code after a refused pair
                     Finish: begin
-                        if (!fail) code <= quotient == '0 ? 6'd1 : quotient;
                         done  <= 1'b1;
                         phase <= Idle;
                     end
@@ -151,6 +133,28 @@ module pll_trim #(
                     default: phase <= Idle;
                 endcase
             end
+        end
+
+    // Time the settling, divide and set the code, without reset, since each
+    // is loaded before it is read. A refused pair keeps the old code, and
+    // the code is valid only with done.
+    always_ff @(posedge clk)
+        if (start || phase == MeasureUp || phase == MeasureDown) begin
+            timer <= '0;
+        end else if (phase == SettleUp || phase == SettleDown) begin
+            if (timer != 3'(Settle)) timer <= timer + 3'd1;
+        end else if (phase == Prepare) begin
+            timer     <= 3'd5;
+            remainder <= dividend[21:6];
+            if (usable) code <= clamped ? 6'd63 : dividend[5:0];
+        end else if (phase == Divide) begin
+            timer <= timer - 3'd1;
+            if (!clamped) begin
+                remainder <= subtract ? 16'(shifted - difference) : shifted[15:0];
+                code      <= {code[4:0], subtract};
+            end
+        end else if (phase == Finish && !fail && code == '0) begin
+            code <= 6'd1;
         end
 
 endmodule
