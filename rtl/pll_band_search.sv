@@ -29,6 +29,7 @@ module pll_band_search (
     localparam logic [5:0] SettleFine   = 6'd3;
     localparam int         RatioTimeout = 63;
     localparam logic [9:0] MidScale     = 10'd512;
+    localparam logic [9:0] FineTop      = 10'd1023;
     localparam logic [9:0] HalfScale    = 10'd511;
 
     // Fraction bits of the interpolation between the last two counts
@@ -40,27 +41,26 @@ module pll_band_search (
     phase_t      phase;
     step_t       step;
     logic [2:0]  bit_index;
-    logic [4:0]  result;
-    logic [4:0]  trial_band;
+    logic        went_up;
     logic [15:0] trial_count;
     logic [5:0]  timer;
     logic [5:0]  settle;
 
     logic [15:0] target;
     logic        keep;
+    logic [4:0]  trial_band;
     logic        neighbour_nearer;
     logic [4:0]  chosen_band;
     logic [15:0] chosen_count;
     logic        end_reached;
 
-    logic [15:0] spacing;
     logic        faster;
     logic        end_band;
-    logic [16:0] remainder;
+    logic [15:0] remainder;
     logic [16:0] doubled;
-    logic [2:0]  steps;
-    logic [15:0] product;
-    logic [15:0] move;
+    logic [14:0] product;
+    logic        divided;
+    logic [9:0]  move;
 
     assign target        = 16'd1 << log2_window;
     assign counter_start = phase == Settling && timer == settle && counter_idle && !abort && !start;
@@ -70,6 +70,7 @@ module pll_band_search (
 
     // Compare the neighbour with the last trial, ties to the trial
     assign neighbour_nearer = distance(counter_value, target) < distance(trial_count, target);
+    assign trial_band       = went_up ? band - 5'd1 : band + 5'd1;
     assign chosen_band      = neighbour_nearer ? band : trial_band;
     assign chosen_count     = neighbour_nearer ? counter_value : trial_count;
 
@@ -78,35 +79,23 @@ module pll_band_search (
 
     // Interpolate the target between the kept band and its neighbour:
     // the offset from the target (the first remainder) / spacing of a band
-    // step, at most a half, by restoring division.
+    // step, at most a half, by restoring division. The spacing takes the
+    // place of the trial count, which the division no longer needs.
     // Each quotient bit adds the band step into the product as it is formed.
     // At an end band the two counts are one band at mid-scale and at its end
     // code, so the scale and the limit are the 511 codes between them.
-    assign doubled = remainder << 1;
-    assign move    = product >> FractionBits;
+    assign doubled    = {remainder, 1'b0};
+    assign divided    = trial_count == '0 || (bit_index == '0 && remainder == '0) || bit_index == 3'(FractionBits);
+    assign move       = limited(product >> FractionBits, end_band ? HalfScale : band_step >> 1);
+    assign fine_start = faster ? MidScale + move : MidScale - move;
 
+    // Step the search
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            phase       <= Idle;
-            step        <= Binary;
-            bit_index   <= '0;
-            result      <= '0;
-            trial_band  <= '0;
-            trial_count <= '0;
-            timer       <= '0;
-            settle      <= Settle;
-            band        <= 5'd16;
-            fine        <= MidScale;
-            fine_load   <= 1'b0;
-            done        <= 1'b0;
-            fail        <= 1'b0;
-            fine_start  <= MidScale;
-            spacing     <= '0;
-            faster      <= 1'b0;
-            end_band    <= 1'b0;
-            remainder   <= '0;
-            product     <= '0;
-            steps       <= '0;
+            phase     <= Idle;
+            fine_load <= 1'b0;
+            done      <= 1'b0;
+            fail      <= 1'b0;
         end else begin
             fine_load <= 1'b0;
             done      <= 1'b0;
@@ -116,87 +105,29 @@ module pll_band_search (
                 phase <= Idle;
             end else if (start) begin
                 phase     <= WaitRatio;
-                step      <= Binary;
-                bit_index <= 3'd4;
-                result    <= '0;
-                band       <= 5'd16;
-                fine       <= MidScale;
-                fine_load  <= 1'b1;
-                fine_start <= MidScale;
-                settle     <= SettleFine;
-                timer      <= '0;
+                fine_load <= 1'b1;
             end else begin
                 case (phase)
                     // Let a new ratio reach the divider
-                    WaitRatio: begin
-                        timer <= timer + 6'd1;
-                        if (ratio_idle || timer == 6'(RatioTimeout)) begin
-                            phase <= Settling;
-                            timer <= 6'd1;
-                        end
-                    end
+                    WaitRatio: if (ratio_idle || timer == 6'(RatioTimeout)) phase <= Settling;
 
-                    Settling: begin
-                        if (timer != settle)   timer <= timer + 6'd1;
-                        else if (counter_idle) phase <= Measure;
-                    end
+                    Settling: if (timer == settle && counter_idle) phase <= Measure;
 
                     Measure: if (counter_done) begin
-                        phase  <= Settling;
-                        timer  <= 6'd1;
-                        settle <= Settle;
+                        phase <= Settling;
                         case (step)
-                            Binary: begin
-                                if (keep) result <= band;
-                                trial_band  <= band;
-                                trial_count <= counter_value;
-                                if (bit_index != '0) begin
-                                    band      <= (keep ? band : result) | (5'd1 << (bit_index - 3'd1));
-                                    bit_index <= bit_index - 3'd1;
-                                end else if (keep && band == 5'd31) begin
-                                    step      <= TopEnd;
-                                    fine      <= 10'd1023;
-                                    fine_load <= 1'b1;
-                                    settle    <= SettleFine;
-                                end else begin
-                                    step <= Neighbour;
-                                    band <= keep ? band + 5'd1 : band - 5'd1;
-                                end
-                            end
+                            Binary: if (bit_index == '0 && keep && band == 5'd31) fine_load <= 1'b1;
 
                             Neighbour: begin
-                                if (chosen_band == '0 && chosen_count > target) begin
-                                    step        <= BottomEnd;
-                                    trial_count <= chosen_count;
-                                    band        <= '0;
-                                    fine        <= '0;
-                                    fine_load   <= 1'b1;
-                                    settle      <= SettleFine;
-                                end else begin
-                                    phase     <= Divide;
-                                    band      <= chosen_band;
-                                    spacing   <= distance(counter_value, trial_count);
-                                    faster    <= chosen_count < target;
-                                    end_band  <= 1'b0;
-                                    remainder <= {1'b0, distance(chosen_count, target)};
-                                    product   <= '0;
-                                    steps     <= '0;
-                                end
+                                if (chosen_band == '0 && chosen_count > target) fine_load <= 1'b1;
+                                else                                            phase     <= Divide;
                             end
 
-                            // Interpolate between mid-scale and the end code
                             TopEnd, BottomEnd: begin
                                 if (end_reached) begin
-                                    phase     <= Divide;
-                                    spacing   <= distance(counter_value, trial_count);
-                                    faster    <= step == TopEnd;
-                                    end_band  <= 1'b1;
-                                    remainder <= {1'b0, distance(trial_count, target)};
-                                    product   <= '0;
-                                    steps     <= '0;
+                                    phase <= Divide;
                                 end else begin
                                     phase     <= Idle;
-                                    fine      <= MidScale;
                                     fine_load <= 1'b1;
                                     fail      <= 1'b1;
                                 end
@@ -206,32 +137,10 @@ module pll_band_search (
                         endcase
                     end
 
-                    // One quotient bit a cycle, then start the fine code at
-                    // the interpolated target, never beyond half a band step
-                    // (or the end code at an end band)
-                    Divide: begin
-                        if (spacing == '0 || (steps == '0 && remainder == '0)) begin
-                            phase      <= Idle;
-                            fine_start <= MidScale;
-                            fine       <= MidScale;
-                            fine_load  <= 1'b1;
-                            done       <= 1'b1;
-                        end else if (steps != 3'(FractionBits)) begin
-                            steps <= steps + 3'd1;
-                            if (doubled >= {1'b0, spacing}) begin
-                                remainder <= doubled - {1'b0, spacing};
-                                product   <= (product << 1) + 16'(end_band ? HalfScale : band_step);
-                            end else begin
-                                remainder <= doubled;
-                                product   <= product << 1;
-                            end
-                        end else begin
-                            phase      <= Idle;
-                            fine_start <= faster ? MidScale + 10'(limited(move)) : MidScale - 10'(limited(move));
-                            fine       <= MidScale;
-                            fine_load  <= 1'b1;
-                            done       <= 1'b1;
-                        end
+                    Divide: if (divided) begin
+                        phase     <= Idle;
+                        fine_load <= 1'b1;
+                        done      <= 1'b1;
                     end
 
                     default: phase <= Idle;
@@ -239,10 +148,104 @@ module pll_band_search (
             end
         end
 
-    function automatic logic [15:0] limited(input logic [15:0] value);
-        logic [15:0] limit;
-        limit = end_band ? 16'(HalfScale) : 16'(band_step >> 1);
-        return value > limit ? limit : value;
+    // Keep the codes, counts and the division without reset, since a start
+    // loads or clears each before it is read
+    always_ff @(posedge clk)
+        if (start) begin
+            step      <= Binary;
+            bit_index <= 3'd4;
+            band      <= 5'd16;
+            fine      <= MidScale;
+            settle    <= SettleFine;
+            timer     <= '0;
+            product   <= '0;
+        end else if (!abort) begin
+            case (phase)
+                WaitRatio: begin
+                    timer <= timer + 6'd1;
+                    if (ratio_idle || timer == 6'(RatioTimeout)) timer <= 6'd1;
+                end
+
+                Settling: if (timer != settle) timer <= timer + 6'd1;
+
+                Measure: if (counter_done) begin
+                    timer  <= 6'd1;
+                    settle <= Settle;
+                    case (step)
+                        // Clear the trial bit of a band that ran fast, and try the next bit
+                        Binary: begin
+                            trial_count <= counter_value;
+                            if (bit_index != '0) begin
+                                band      <= (keep ? band : band & ~(5'd1 << bit_index)) | (5'd1 << (bit_index - 3'd1));
+                                bit_index <= bit_index - 3'd1;
+                            end else if (keep && band == 5'd31) begin
+                                step   <= TopEnd;
+                                fine   <= FineTop;
+                                settle <= SettleFine;
+                            end else begin
+                                step    <= Neighbour;
+                                band    <= keep ? band + 5'd1 : band - 5'd1;
+                                went_up <= keep;
+                            end
+                        end
+
+                        Neighbour: begin
+                            if (chosen_band == '0 && chosen_count > target) begin
+                                step        <= BottomEnd;
+                                trial_count <= chosen_count;
+                                band        <= '0;
+                                fine        <= '0;
+                                settle      <= SettleFine;
+                            end else begin
+                                band        <= chosen_band;
+                                trial_count <= distance(counter_value, trial_count);
+                                faster      <= chosen_count < target;
+                                end_band    <= 1'b0;
+                                remainder   <= distance(chosen_count, target);
+                                product     <= '0;
+                            end
+                        end
+
+                        TopEnd, BottomEnd: begin
+                            if (end_reached) begin
+                                trial_count <= distance(counter_value, trial_count);
+                                faster      <= step == TopEnd;
+                                end_band    <= 1'b1;
+                                remainder   <= distance(trial_count, target);
+                                product     <= '0;
+                            end else begin
+                                fine <= MidScale;
+                            end
+                        end
+
+                        default: ;
+                    endcase
+                end
+
+                // Form one quotient bit a cycle, then start the fine code at
+                // the interpolated target, never beyond half a band step (or
+                // the end code at an end band)
+                Divide: begin
+                    if (divided) begin
+                        fine <= MidScale;
+                    end else begin
+                        bit_index <= bit_index + 3'd1;
+                        if (doubled >= {1'b0, trial_count}) begin
+                            remainder <= 16'(doubled - {1'b0, trial_count});
+                            product   <= (product << 1) + 15'(end_band ? HalfScale : band_step);
+                        end else begin
+                            remainder <= doubled[15:0];
+                            product   <= product << 1;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+
+    function automatic logic [9:0] limited(input logic [14:0] value, input logic [9:0] limit);
+        return value > 15'(limit) ? limit : value[9:0];
     endfunction
 
     function automatic logic [15:0] distance(input logic [15:0] value, input logic [15:0] reference);
