@@ -93,7 +93,7 @@ module pll_sequencer (
 
     state_t     state;
     state_t     next_state;
-    logic [4:0] bias_timer;
+    logic [8:0] timer;
     logic       full;
     logic       full_next;
     logic       start_search;
@@ -105,7 +105,7 @@ module pll_sequencer (
     logic [3:0] lock_tolerance;
 
     logic [4:0] band_code;
-    logic [4:0] band_next;
+    logic       band_up;
     logic       band_pending;
     logic [1:0] holdoff;
     logic       ratio_step;
@@ -115,7 +115,6 @@ module pll_sequencer (
     logic       step_up;
     logic       step_down;
     logic       saturated;
-    logic       lock_last;
     logic       restart_pending;
     logic       ratio_up;
     logic       ratio_down;
@@ -136,9 +135,9 @@ module pll_sequencer (
     logic [5:0] trim_code;
     logic       lock_counter_start;
     logic       lock_active;
+    logic       band_move;
     logic       lock_lost;
     logic       relock_armed;
-    logic [8:0] relock_timer;
     logic       relock_expired;
     logic [3:0] hold_timer;
     logic       acquire_start;
@@ -162,7 +161,7 @@ module pll_sequencer (
             case (state)
                 Off: next_state = BiasWait;
 
-                BiasWait: if (bias_timer == 5'(BiasCycles - 1)) begin
+                BiasWait: if (timer == 9'(BiasCycles - 1)) begin
                     if (manual) begin
                         next_state = Manual;
                     end else begin
@@ -231,7 +230,7 @@ module pll_sequencer (
     assign acquire_start = next_state == Acquire && state != Acquire;
 
     // Watch for lock after a DIVN write or a calibration
-    assign relock_expired = state == Acquire && relock_armed && !lock && relock_timer == RelockLimit;
+    assign relock_expired = state == Acquire && relock_armed && !lock && timer == RelockLimit;
     assign lol            = lock_lost || relock_expired;
 
     // Share the counter among its users
@@ -266,6 +265,7 @@ module pll_sequencer (
     assign step_up   = at_top && band_code != 5'd31;
     assign step_down = at_bottom && band_code != '0;
     assign saturated = state == Acquire && fine_sat && !(step_up || step_down);
+    assign band_move = lock_active && fine_sat && holdoff == '0 && (step_up || step_down);
 
     assign band = state == BandSearch ? search_band : band_code;
 
@@ -273,16 +273,7 @@ module pll_sequencer (
         if (!rst_n) begin
             state            <= Off;
             full             <= 1'b1;
-            bias_timer       <= '0;
-            band_log2        <= 4'd6;
-            trim_log2        <= 4'd8;
-            band_step        <= 10'd256;
-            ki_start         <= 3'd0;
-            ki_floor         <= 3'd7;
-            lock_log2        <= 4'd6;
-            lock_tolerance   <= 4'd2;
             band_code        <= 5'd16;
-            band_next        <= 5'd16;
             band_pending     <= 1'b0;
             holdoff          <= '0;
             icp              <= 6'd21;
@@ -296,19 +287,12 @@ module pll_sequencer (
             oe               <= 1'b0;
             cal_done         <= 1'b0;
             cal_fail         <= 1'b0;
-            lock_last        <= 1'b0;
             restart_pending  <= 1'b0;
-            ratio_up         <= 1'b0;
-            ratio_down       <= 1'b0;
             restart_timer    <= '0;
             relock_armed     <= 1'b0;
-            relock_timer     <= '0;
-            hold_timer       <= '0;
         end else begin
-            state      <= next_state;
-            full       <= full_next;
-            lock_last  <= lock;
-            bias_timer <= state == BiasWait ? bias_timer + 5'd1 : '0;
+            state <= next_state;
+            full  <= full_next;
 
             // Enables follow the next state
             bias_en         <= next_state != Off;
@@ -317,21 +301,10 @@ module pll_sequencer (
             cp_en           <= next_state == Trim || next_state == Acquire || next_state == Manual;
             integral_enable <= next_state == Acquire && state == Acquire && hold_timer == '0;
 
-            // Time the hold at the start of acquisition
-            if (acquire_start)         hold_timer <= AcquireHold;
-            else if (hold_timer != '0) hold_timer <= hold_timer - 4'd1;
-
-            // Take the settings at the start of a calibration
+            // Clear the flags at the start of a calibration
             if (start_search) begin
-                band_log2      <= clamp_log2(band_log2_setting);
-                trim_log2      <= trim_log2_setting < TrimLog2Floor ? TrimLog2Floor : clamp_log2(trim_log2_setting);
-                band_step      <= band_step_setting;
-                ki_start       <= ki_acquire_setting;
-                ki_floor       <= ki_lock_setting;
-                lock_log2      <= clamp_log2(lock_log2_setting);
-                lock_tolerance <= lock_tolerance_setting;
-                cal_done       <= 1'b0;
-                cal_fail       <= 1'b0;
+                cal_done <= 1'b0;
+                cal_fail <= 1'b0;
             end
 
             // Keep the searched band
@@ -369,18 +342,17 @@ module pll_sequencer (
                 integral_restart <= 1'b1;
                 fine_init        <= ratio_up ? add_step(fine_int, band_step >> 1) :
                                     ratio_down ? subtract_step(fine_int, band_step >> 1) : fine_int;
-            end else if (lock_active && fine_sat && holdoff == '0 && (step_up || step_down)) begin
+            end else if (band_move) begin
                 // Move the band and the fine code together on the load edge
                 integral_restart <= 1'b1;
                 band_pending     <= 1'b1;
                 holdoff          <= 2'd3;
-                band_next        <= step_up ? band_code + 5'd1 : band_code - 5'd1;
                 fine_init        <= step_up ? subtract_step(fine_int, band_step) : add_step(fine_int, band_step);
             end else if (manual && fine_write) begin
                 integral_restart <= 1'b1;
                 fine_init        <= code_value;
             end
-            if (band_pending) band_code <= band_next;
+            if (band_pending) band_code <= band_up ? band_code + 5'd1 : band_code - 5'd1;
 
             // Restart the gain once decisions on the new ratio reach the
             // accumulator, because earlier ones would halve it at once
@@ -391,8 +363,6 @@ module pll_sequencer (
                 restart_timer <= restart_timer + 3'd1;
             end
             if (state == Acquire && ratio_step) begin
-                ratio_up        <= divn == divn_old + 5'd1;
-                ratio_down      <= divn + 5'd1 == divn_old;
                 restart_pending <= 1'b1;
                 restart_timer   <= '0;
             end
@@ -403,13 +373,45 @@ module pll_sequencer (
                 relock_armed <= 1'b1;
             else if (!enable || manual || lock)
                 relock_armed <= 1'b0;
-            if (divn_write || state != Acquire || !relock_armed) relock_timer <= '0;
-            else if (relock_timer != RelockLimit)               relock_timer <= relock_timer + 9'd1;
 
-            // oe rises at lock and falls on loss of lock or outside acquisition
+            // oe rises at lock and falls on loss of lock or outside acquisition.
+            // Lock is already low in the cycle after either, so its level can
+            // stand for its rising edge.
             if (next_state != Acquire || lol) oe <= 1'b0;
-            else if (lock && !lock_last)       oe <= 1'b1;
+            else if (lock)                     oe <= 1'b1;
         end
+
+    // Keep the settings, step directions and timers without reset, since
+    // each is loaded before it is read
+    always_ff @(posedge clk) begin
+        // Take the settings at the start of a calibration
+        if (start_search) begin
+            band_log2      <= clamp_log2(band_log2_setting);
+            trim_log2      <= trim_log2_setting < TrimLog2Floor ? TrimLog2Floor : clamp_log2(trim_log2_setting);
+            band_step      <= band_step_setting;
+            ki_start       <= ki_acquire_setting;
+            ki_floor       <= ki_lock_setting;
+            lock_log2      <= clamp_log2(lock_log2_setting);
+            lock_tolerance <= lock_tolerance_setting;
+        end
+
+        // Time the hold at the start of acquisition
+        if (acquire_start)         hold_timer <= AcquireHold;
+        else if (hold_timer != '0) hold_timer <= hold_timer - 4'd1;
+
+        // Time the bias wait, then acquisition without lock for the watchdog.
+        // The timer clears in the off state, which always precedes the wait.
+        if (state == BiasWait)                                    timer <= timer + 9'd1;
+        else if (divn_write || state != Acquire || !relock_armed) timer <= '0;
+        else if (timer != RelockLimit)                            timer <= timer + 9'd1;
+
+        // Note the direction of a ratio step and of a band step
+        if (state == Acquire && ratio_step) begin
+            ratio_up   <= divn == divn_old + 5'd1;
+            ratio_down <= divn + 5'd1 == divn_old;
+        end
+        if (band_move) band_up <= step_up;
+    end
 
     assign state_code = state == Acquire && lock ? 4'd5 : state;
 
