@@ -19,7 +19,13 @@ module pll_band_search (
     output logic        fine_load,
     output logic [9:0]  fine_start,
     output logic        done,
-    output logic        fail
+    output logic        fail,
+    output logic        divide_load,
+    output logic        divide_step,
+    output logic [15:0] divide_dividend,
+    output logic [15:0] divide_divisor,
+    input  logic        divide_bit,
+    input  logic        divide_zero
 );
 
     // The gate reaches the div domain about two cycles later, so the ring has
@@ -56,8 +62,6 @@ module pll_band_search (
 
     logic        faster;
     logic        end_band;
-    logic [15:0] remainder;
-    logic [16:0] doubled;
     logic [14:0] product;
     logic        divided;
     logic [9:0]  move;
@@ -79,15 +83,23 @@ module pll_band_search (
 
     // Interpolate the target between the kept band and its neighbour:
     // the offset from the target (the first remainder) / spacing of a band
-    // step, at most a half, by restoring division. The spacing takes the
-    // place of the trial count, which the division no longer needs.
+    // step, at most a half, by restoring division in the trim, which is idle
+    // meanwhile. The spacing takes the place of the trial count, which the
+    // division no longer needs.
     // Each quotient bit adds the band step into the product as it is formed.
     // At an end band the two counts are one band at mid-scale and at its end
     // code, so the scale and the limit are the 511 codes between them.
-    assign doubled    = {remainder, 1'b0};
-    assign divided    = trial_count == '0 || (bit_index == '0 && remainder == '0) || bit_index == 3'(FractionBits);
+    assign divided    = trial_count == '0 || (bit_index == '0 && divide_zero) || bit_index == 3'(FractionBits);
     assign move       = limited(product >> FractionBits, end_band ? HalfScale : band_step >> 1);
     assign fine_start = faster ? MidScale + move : MidScale - move;
+
+    // Load the offset on entry to the division, then step once a cycle
+    assign divide_load     = phase == Measure && counter_done && !abort && !start &&
+                             ((step == Neighbour && !(chosen_band == '0 && chosen_count > target)) ||
+                              ((step == TopEnd || step == BottomEnd) && end_reached));
+    assign divide_dividend = step == Neighbour ? distance(chosen_count, target) : distance(trial_count, target);
+    assign divide_divisor  = trial_count;
+    assign divide_step     = phase == Divide && !divided && !abort && !start;
 
     // Step the search
     always_ff @(posedge clk or negedge rst_n)
@@ -201,7 +213,6 @@ module pll_band_search (
                                 trial_count <= distance(counter_value, trial_count);
                                 faster      <= chosen_count < target;
                                 end_band    <= 1'b0;
-                                remainder   <= distance(chosen_count, target);
                                 product     <= '0;
                             end
                         end
@@ -211,7 +222,6 @@ module pll_band_search (
                                 trial_count <= distance(counter_value, trial_count);
                                 faster      <= step == TopEnd;
                                 end_band    <= 1'b1;
-                                remainder   <= distance(trial_count, target);
                                 product     <= '0;
                             end else begin
                                 fine <= MidScale;
@@ -230,13 +240,7 @@ module pll_band_search (
                         fine <= MidScale;
                     end else begin
                         bit_index <= bit_index + 3'd1;
-                        if (doubled >= {1'b0, trial_count}) begin
-                            remainder <= 16'(doubled - {1'b0, trial_count});
-                            product   <= (product << 1) + 15'(end_band ? HalfScale : band_step);
-                        end else begin
-                            remainder <= doubled[15:0];
-                            product   <= product << 1;
-                        end
+                        product   <= (product << 1) + (divide_bit ? 15'(end_band ? HalfScale : band_step) : '0);
                     end
                 end
 

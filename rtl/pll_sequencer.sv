@@ -99,7 +99,7 @@ module pll_sequencer (
     logic       start_search;
 
     logic [3:0] band_log2;
-    logic [3:0] trim_log2;
+    logic [2:0] trim_log2;
     logic [9:0] band_step;
     logic [3:0] lock_log2;
     logic [3:0] lock_tolerance;
@@ -129,6 +129,12 @@ module pll_sequencer (
     logic       search_done;
     logic       search_fail;
     logic       trim_start;
+    logic       divide_load;
+    logic       divide_step;
+    logic [15:0] divide_dividend;
+    logic [15:0] divide_divisor;
+    logic       divide_bit;
+    logic       divide_zero;
     logic       trim_counter_start;
     logic       trim_done;
     logic       trim_fail;
@@ -247,7 +253,7 @@ module pll_sequencer (
             end
             Trim: begin
                 counter_start = trim_counter_start;
-                counter_log2  = trim_log2;
+                counter_log2  = {1'b1, trim_log2};
             end
             Acquire: begin
                 counter_start = lock_counter_start;
@@ -384,10 +390,11 @@ module pll_sequencer (
     // Keep the settings, step directions and timers without reset, since
     // each is loaded before it is read
     always_ff @(posedge clk) begin
-        // Take the settings at the start of a calibration
+        // Take the settings at the start of a calibration. The trim's log2
+        // lies in 8..12, so its top bit is not kept.
         if (start_search) begin
             band_log2      <= clamp_log2(band_log2_setting);
-            trim_log2      <= trim_log2_setting < TrimLog2Floor ? TrimLog2Floor : clamp_log2(trim_log2_setting);
+            trim_log2      <= 3'(trim_log2_setting < TrimLog2Floor ? TrimLog2Floor : clamp_log2(trim_log2_setting));
             band_step      <= band_step_setting;
             ki_start       <= ki_acquire_setting;
             ki_floor       <= ki_lock_setting;
@@ -431,7 +438,8 @@ module pll_sequencer (
         .fine_load     (search_fine_load),
         .fine_start    (search_fine_start),
         .done          (search_done),
-        .fail          (search_fail)
+        .fail          (search_fail),
+        .divide_load, .divide_step, .divide_dividend, .divide_divisor, .divide_bit, .divide_zero
     );
 
     pll_trim #(.IcpCal(IcpCal)) trim (
@@ -448,7 +456,13 @@ module pll_sequencer (
         .fail          (trim_fail),
         .code          (trim_code),
         .count_up      (trim_up),
-        .count_down    (trim_down)
+        .count_down    (trim_down),
+        .search_load     (divide_load),
+        .search_step     (divide_step),
+        .search_dividend (divide_dividend),
+        .search_divisor  (divide_divisor),
+        .search_bit      (divide_bit),
+        .search_zero     (divide_zero)
     );
 
     pll_lock lock_detector (

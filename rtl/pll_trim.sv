@@ -27,7 +27,16 @@ module pll_trim #(
     output logic        fail,
     output logic [5:0]  code,
     output logic [15:0] count_up,
-    output logic [15:0] count_down
+    output logic [15:0] count_down,
+
+    // The band search borrows the division while the trim is idle. The
+    // defaults leave it unused where the trim stands alone.
+    input  logic        search_load     = 1'b0,
+    input  logic        search_step     = 1'b0,
+    input  logic [15:0] search_dividend = '0,
+    input  logic [15:0] search_divisor  = '0,
+    output logic        search_bit,
+    output logic        search_zero
 );
 
     localparam int          Settle = 3;
@@ -46,6 +55,7 @@ module pll_trim #(
     logic [23:0] dividend;
     logic        usable;
     logic        clamped;
+    logic [16:0] divisor;
     logic [16:0] shifted;
     logic        subtract;
 
@@ -71,9 +81,14 @@ module pll_trim #(
 
     // Restoring step. The remainder stays below the difference, which fits
     // in 16 bits once the pair is usable, and the code register shifts out
-    // the dividend's low bits as the quotient bits shift in.
-    assign shifted  = {remainder, code[5]};
-    assign subtract = shifted >= difference;
+    // the dividend's low bits as the quotient bits shift in. The band
+    // search shifts in zeros.
+    assign divisor  = search_step ? {1'b0, search_divisor} : difference;
+    assign shifted  = {remainder, search_step ? 1'b0 : code[5]};
+    assign subtract = shifted >= divisor;
+
+    assign search_bit  = subtract;
+    assign search_zero = remainder == '0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -139,7 +154,11 @@ module pll_trim #(
     // is loaded before it is read. A refused pair keeps the old code, and
     // the code is valid only with done.
     always_ff @(posedge clk)
-        if (start || phase == MeasureUp || phase == MeasureDown) begin
+        if (search_load) begin
+            remainder <= search_dividend;
+        end else if (search_step) begin
+            remainder <= subtract ? 16'(shifted - divisor) : shifted[15:0];
+        end else if (start || phase == MeasureUp || phase == MeasureDown) begin
             timer <= '0;
         end else if (phase == SettleUp || phase == SettleDown) begin
             if (timer != 3'(Settle)) timer <= timer + 3'd1;
@@ -150,7 +169,7 @@ module pll_trim #(
         end else if (phase == Divide) begin
             timer <= timer - 3'd1;
             if (!clamped) begin
-                remainder <= subtract ? 16'(shifted - difference) : shifted[15:0];
+                remainder <= subtract ? 16'(shifted - divisor) : shifted[15:0];
                 code      <= {code[4:0], subtract};
             end
         end else if (phase == Finish && !fail && code == '0) begin
