@@ -100,17 +100,20 @@ module pll_counter (
         if (!div_rst_n) begin
             gate_meta   <= 1'b0;
             gate_sync   <= 1'b0;
-            running     <= '0;
             done_toggle <= 1'b0;
         end else begin
             gate_meta <= gate;
             gate_sync <= gate_meta;
-            if (gate_sync) begin
-                if (running != 16'hffff) running <= running + 16'd1;
-                if (!gate_meta) done_toggle <= ~done_toggle;
-            end else if (gate_meta) begin
-                running <= '0;
-            end
+            if (gate_sync && !gate_meta) done_toggle <= ~done_toggle;
+        end
+
+    // Keep the count without reset, since every window clears it first and
+    // the reference side reads it only after its toggle
+    always_ff @(negedge div)
+        if (gate_sync) begin
+            if (running != 16'hffff) running <= running + 16'd1;
+        end else if (gate_meta) begin
+            running <= '0;
         end
 
     // Return the result

@@ -90,37 +90,43 @@ module pll_integral (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            loaded          <= 1'b0;
-            accumulator     <= '0;
-            gain_shift      <= '0;
-            last_decision   <= 1'b0;
-            have_decision   <= 1'b0;
-            modulator_error <= '0;
-            fine_code       <= '0;
-            fine_sat        <= 1'b0;
+            loaded        <= 1'b0;
+            gain_shift    <= '0;
+            have_decision <= 1'b0;
+            fine_sat      <= 1'b0;
         end else begin
-            loaded      <= 1'b1;
-            accumulator <= next_accumulator;
+            loaded <= 1'b1;
 
             if (load) begin
-                gain_shift      <= ki_start;
-                have_decision   <= 1'b0;
-                modulator_error <= '0;
-                fine_code       <= fine_init;
-                fine_sat        <= 1'b0;
+                gain_shift    <= ki_start;
+                have_decision <= 1'b0;
+                fine_sat      <= 1'b0;
             end else begin
                 if (enable) begin
                     gain_shift    <= next_shift;
-                    last_decision <= decision;
                     have_decision <= 1'b1;
                 end
-                fine_sat        <= enable && clipped;
-                modulator_error <= modulator_sum[5:0];
-
-                // Hold the top code instead of wrapping to zero
-                if (modulator_sum[6] && next_integer != 10'd1023) fine_code <= next_integer + 10'd1;
-                else                                              fine_code <= next_integer;
+                fine_sat <= enable && clipped;
             end
+        end
+    end
+
+    // Keep the accumulator, the modulator and the last decision without
+    // reset, because the first edge after reset loads them, and the outputs
+    // show fine_init until then
+    always_ff @(posedge clk) begin
+        accumulator <= next_accumulator;
+
+        if (load) begin
+            modulator_error <= '0;
+            fine_code       <= fine_init;
+        end else begin
+            if (enable) last_decision <= decision;
+            modulator_error <= modulator_sum[5:0];
+
+            // Hold the top code instead of wrapping to zero
+            if (modulator_sum[6] && next_integer != 10'd1023) fine_code <= next_integer + 10'd1;
+            else                                              fine_code <= next_integer;
         end
     end
 

@@ -35,6 +35,9 @@ module pll_lock (
     logic [9:0]  wander;
     logic        settled;
     logic        run_out;
+    logic        restart;
+    logic        missed;
+    logic        lost;
 
     assign target        = 16'd1 << log2_window;
     assign counter_start = active && !waiting && counter_idle;
@@ -43,68 +46,69 @@ module pll_lock (
     assign settled       = 16'(steady) >= target;
     assign run_out       = run >= 7'(RunLimit);
 
+    // Restart the steady run around the present code, and judge lock
+    assign restart = !ki_lock || wander > 10'(tolerance);
+    assign missed  = waiting && counter_done && lock && !matched;
+    assign lost    = lock && (run_out || saturated);
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            waiting       <= 1'b0;
-            matched_last  <= 1'b0;
-            steady        <= '0;
-            centre        <= '0;
-            run           <= '0;
-            last_decision <= 1'b0;
-            lock          <= 1'b0;
-            lol           <= 1'b0;
+            centre <= '0;
+            lock   <= 1'b0;
+            lol    <= 1'b0;
         end else begin
             lol <= 1'b0;
 
             if (!active) begin
-                waiting      <= 1'b0;
-                matched_last <= 1'b0;
-                steady       <= '0;
-                lock         <= 1'b0;
-                run          <= '0;
+                lock <= 1'b0;
             end else begin
-                // Time the steady run, restarting it around the present code
-                if (!ki_lock || wander > 10'(tolerance)) begin
-                    centre <= fine_int;
-                    steady <= '0;
-                end else if (!settled) begin
-                    steady <= steady + 13'd1;
-                end
-
-                // Judge each counting window
-                if (counter_start) waiting <= 1'b1;
-                if (waiting && counter_done) begin
-                    waiting      <= 1'b0;
-                    matched_last <= matched;
-                    if (lock && !matched) begin
-                        lock   <= 1'b0;
-                        lol    <= 1'b1;
-                        steady <= '0;
-                    end
-                end
+                if (restart) centre <= fine_int;
 
                 if (!lock && settled && matched_last) lock <= 1'b1;
 
-                // Count a same-sign run while armed
-                last_decision <= decision;
-                if (!lock || decision != last_decision) run <= 7'd1;
-                else if (!run_out)                        run <= run + 7'd1;
-
                 // Loss of lock needs fresh evidence before lock is declared again
-                if (lock && (run_out || saturated)) begin
-                    lock         <= 1'b0;
-                    lol          <= 1'b1;
-                    matched_last <= 1'b0;
-                    steady       <= '0;
+                if (missed || lost) begin
+                    lock <= 1'b0;
+                    lol  <= 1'b1;
                 end
 
                 // A ratio change drops lock, disarms, and restarts both checks
                 if (clear) begin
-                    lock         <= 1'b0;
-                    lol          <= 1'b0;
-                    matched_last <= 1'b0;
-                    steady       <= '0;
+                    lock <= 1'b0;
+                    lol  <= 1'b0;
                 end
+            end
+        end
+
+    // Keep the run, the window and the evidence without reset, since the
+    // inactive detector clears them, and it is inactive in reset
+    always_ff @(posedge clk)
+        if (!active) begin
+            waiting      <= 1'b0;
+            matched_last <= 1'b0;
+            steady       <= '0;
+            run          <= '0;
+        end else begin
+            // Time the steady run
+            if (restart)       steady <= '0;
+            else if (!settled) steady <= steady + 13'd1;
+
+            // Judge each counting window
+            if (counter_start) waiting <= 1'b1;
+            if (waiting && counter_done) begin
+                waiting      <= 1'b0;
+                matched_last <= matched;
+            end
+
+            // Count a same-sign run while armed
+            last_decision <= decision;
+            if (!lock || decision != last_decision) run <= 7'd1;
+            else if (!run_out)                        run <= run + 7'd1;
+
+            if (missed) steady <= '0;
+            if (lost || clear) begin
+                matched_last <= 1'b0;
+                steady       <= '0;
             end
         end
 
