@@ -1,6 +1,6 @@
 # Logic
 
-The controller `pll_ctrl` holds the APB register block, the start-up sequencer, the frequency counter, the integral path and the lock detector. It runs on the 250 MHz reference clock, except for the frequency counter and the divider's M and A registers, which run on the falling edge of div. Every flop has an asynchronous reset to a constant, and reset is released on the second clock edge of its own domain. The design is plain synthesisable SystemVerilog, one module a file, and `rtl/pll_ctrl.f` lists the files in compile order.
+The controller `pll_ctrl` holds the APB register block, the start-up sequencer, the frequency counter, the integral path and the lock detector. It runs on the 250 MHz reference clock, except for the frequency counter and the divider's M and A registers, which run on the falling edge of div. Every flop that could reach an output or steer the sequence before it is first loaded has an asynchronous reset to a constant, and reset is released on the second clock edge of its own domain. Registers that are always loaded or cleared before they are read have no reset (see controller size). The design is plain synthesisable SystemVerilog, one module a file, and `rtl/pll_ctrl.f` lists the files in compile order.
 
 | File | Module | Function |
 |---|---|---|
@@ -8,7 +8,7 @@ The controller `pll_ctrl` holds the APB register block, the start-up sequencer, 
 | pll_regs.sv | pll_regs | APB register block |
 | pll_sequencer.sv | pll_sequencer | State machine, codes, enables, band steps, oe, calibration flags |
 | pll_band_search.sv | pll_band_search | Binary band search, neighbour count and end-of-range counts |
-| pll_trim.sv | pll_trim | Forced pump points and the pump code division |
+| pll_trim.sv | pll_trim | Forced pump points, the pump code division, and the divider that the band search borrows |
 | pll_lock.sv | pll_lock | Lock declaration and loss of lock |
 | pll_counter.sv | pll_counter | Divided cycles over a window of reference cycles |
 | pll_ratio.sv | pll_ratio | DIVN to M and A handshake into the div domain |
@@ -59,7 +59,7 @@ Every register is 32 bits wide at a word address. Bits not listed read 0 and ign
 | 0x24 | TRIMUP | 15:0 count with the pump forced up | 0 | read |
 | 0x28 | TRIMDN | 15:0 count with the pump forced down | 0 | read |
 
-The two ki fields are right shifts of 8 LSB a cycle, so 0 is 8 LSB and 7 is 1/16 LSB. The log2 fields are clamped to 2..12 when they are taken, and log2 W_t is raised to at least 8, because shorter trim windows leave the count difference within a few counts of its quantisation (the code spread over 15 to 63 at W_t = 32). CALCFG reads back the value written. PSLVERR answers a DIVN write of any 32-bit value outside 12 to 20 (that value is not taken) and any transfer to an address outside the map or off a word boundary (a read of such an address returns 0). Writes to STATUS other than the lol bit, and to COUNT, TRIMUP and TRIMDN, are ignored without an error. Read data is captured in the setup phase.
+The two ki fields are right shifts of 8 LSB a cycle, so 0 is 8 LSB and 7 is 1/16 LSB. The log2 fields are clamped to 2..12 when they are taken, and log2 W_t is raised to at least 8, because shorter trim windows leave the count difference within a few counts of its quantisation (the code spread over 15 to 63 at W_t = 32). CALCFG reads back the value written. PSLVERR answers a DIVN write of any 32-bit value outside 12 to 20 (that value is not taken) and any transfer to an address outside the map or off a word boundary (a read of such an address returns 0). Writes to STATUS other than the lol bit, and to COUNT, TRIMUP and TRIMDN, are ignored without an error. Read data is driven from the registers in the access phase, so a read returns the value at the end of the transfer, and prdata reads 0 outside the access phase of a read.
 
 The STATUS state field reads 0 off, 1 bias wait, 2 band search, 3 trim, 4 acquisition, 5 locked, 6 calibration failed and 7 manual. STATUS.lol is set by a loss of lock and by an acquisition that has not locked 500 cycles after it began or after a DIVN write (see loss of lock). State 4 with cal_done set and lock low therefore lasts at most 500 cycles before a new band search, unless a loss of lock without auto_recal has already set lol. A lol that is set again after you clear it means that the acquisitions keep failing.
 
@@ -70,7 +70,7 @@ CALCFG and LOOPCFG are copied into the sequencer at the start of every band sear
 To start the PLL you write CALCFG and DIVN, then set CTRL.enable. The sequencer then runs the following steps.
 
 1. Bias wait. bias_en rises and the sequencer waits 25 cycles (100 ns).
-2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule. A five-cycle division then finds where the target lies between the last two counts (see acquisition).
+2. Band search. osc_en rises, the PFD and the pump stay off so that vctl rests at vcm, and the fine code is 512. The search first waits until the new M and A have reached the divider (at most 63 cycles, so a stopped divider cannot hang it). Each count then takes one settling cycle (three for the first, which follows the load of fine code 512), a window of W_b cycles and the return of the result. A binary search over the five band bits keeps every trial band whose count is at most W_b. The band next to the last trial band, on the side of the target, is counted next, and the band whose count is nearer W_b is kept (a tie keeps the trial band). Six counts are the rule. A five-cycle division then finds where the target lies between the last two counts (see acquisition). It runs in the trim's divider, which is idle during the search.
 3. Trim. The pump is enabled at code 6 with the PFD off and force_up high. After 3 settling cycles the divided cycles are counted over W_t. Once that result has returned, force_dn replaces force_up, and the count is repeated after 3 more settling cycles. The pump code is then set by an eight-cycle division, or the calibration fails when the counts are refused (see below).
 4. Acquisition. The PFD and the pump (at the trimmed code) are enabled and cal_done is set. The integral path starts at the acquisition gain from the fine code 512 + S (W_b - c) / |c' - c|, where c is the kept band's count, c' the other of the last two counts and S the CALCFG band step. The fraction is formed in steps of 1/32 rounded down and clamped to half a band step, and a count equal to W_b or two equal counts give 512. At an end band the two counts are that band at mid-scale (c) and at its end code (c'), and 511 takes the place of S and of the clamp (see below). Every band search sets this start, with or without a trim after it. The accumulator then holds for 8 cycles (localparam AcquireHold of `pll_sequencer`), so that the PFD pulls in the phase before any decision is taken. pfd_en passes a flop on the falling edge of ref, so the PFD is released half a period away from the reference edges and takes the nearer divided edge as its first (see the design failures).
 5. Lock. Lock is declared, and oe rises, once the gain has reached its lock value and the integer fine code has stayed within the lock tolerance of one value for a whole lock window, provided that the last counting window matched its length within one. Counting windows of the lock length run back to back in acquisition.
@@ -173,7 +173,7 @@ CTRL.force_oe raises oe in any state. Clearing CTRL.enable turns every enable of
 
 ## Frequency counter
 
-The counter opens a gate on ref for exactly 2^log2 cycles. The gate crosses into the div domain through two flops, and divided cycles are counted on the falling edge of div while the synchronised gate is high. Because both edges of the gate pass the same two flops, the count is within one of the divided cycles in the window. The div side closes the window on the edge that takes the gate's fall, stores the count and toggles a flag. The flag returns through two flops on ref, and the count is read in the cycle the flag arrives, by which time it has been steady for two reference cycles. A result that has not returned 32 cycles after the gate closed reads 0, so a stopped ring gives zero counts and a failed band search. The sequencer aborts a window in flight when it changes state, and the counter then waits for that window's flag before it opens a new one.
+The counter opens a gate on ref for exactly 2^log2 cycles. The gate crosses into the div domain through two flops, and divided cycles are counted on the falling edge of div while the synchronised gate is high. Because both edges of the gate pass the same two flops, the count is within one of the divided cycles in the window. The div side closes the window on the edge that takes the gate's fall and toggles a flag, and the count then holds until the next window clears it. The flag returns through two flops on ref, and the count is read in the cycle the flag arrives, by which time it has been steady for two reference cycles. A result that has not returned 32 cycles after the gate closed reads 0, so a stopped ring gives zero counts and a failed band search. The sequencer aborts a window in flight when it changes state, and the counter then waits for that window's flag before it opens a new one.
 
 ## Integral path
 
@@ -197,7 +197,7 @@ The integral path turns the sampler's decisions into the DCO fine code. It conta
 
 `early` is taken on the falling edge of ref, which leaves about 2 ns of setup and hold from the edge that moves it whatever insertion delay the clock tree adds (DR-23). It then passes one register on the rising edge, so a decision made at rising edge k moves the accumulator at edge k+2, the latency that the loop design assumes. A decision that changes after the falling edge waits one more cycle. The gain is kept in units of 1/64 LSB and starts at 512 >> ki_start. Every sign change of the retimed decisions halves it until the shift reaches ki_floor, so the sequence from a cold start is 8, 4, 2, 1, 1/2, 1/4, 1/8 and 1/16 LSB. The step taken on the edge that sees a sign change already uses the halved gain. The first decision after reset or restart never counts as a change.
 
-The accumulator saturates at 0 and at 65535 and never wraps. The modulator adds the fraction to its error register on every edge, and its carry is added to the integer part to form `fine`. With a held code the sum of `fine` over 64 cycles equals the accumulator in units of 1/64 LSB. At an integer part of 1023 with the carry set, `fine` holds 1023 instead of wrapping. In reset every register takes a constant, and `fine` and `fine_int` show `fine_init` through a multiplexer until the first edge after release loads it.
+The accumulator saturates at 0 and at 65535 and never wraps. The modulator adds the fraction to its error register on every edge, and its carry is added to the integer part to form `fine`. With a held code the sum of `fine` over 64 cycles equals the accumulator in units of 1/64 LSB. At an integer part of 1023 with the carry set, `fine` holds 1023 instead of wrapping. In reset the gain, the decision flags and fine_sat take a constant. The accumulator, the modulator's error and the dithered code have no reset, and `fine` and `fine_int` show `fine_init` through a multiplexer until the first edge after release loads them.
 
 ## Co-simulation in ngspice
 
@@ -228,6 +228,61 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 
 `benches/behavioural/cosim_integral.sp` runs the wrapper for 1 us with `early` changing 100 ps after each rising edge. When the deck was added (commit 3e147d7, on the first integral path with rising-edge retiming and no ki_start pins), it was run at tt for 1 us at a maximum step of 1 ps, and all seven figures equalled their hand values: fine_int_down 512, fine_int_up 552, ki_lock_up 0, fine_int_final 559, fine_average 559.875, ki_lock_final 1, fine_sat_final 0. That run cost 452.8 s of user and 28.4 s of system CPU, and the same deck without `d_cosim` 468.6 s and 3.3 s, so `d_cosim` adds about 0.1 s a reference cycle. The deck has not been run since the ki_start pins were added or since the retiming moved to the falling edge. Its `early` changes 100 ps after the rising edge, where the latency is two cycles with either retiming, so the same figures are expected.
 
+## Controller size
+
+The controller has 433 flip-flops, against 606 at commit a138b01, and 206 of them have an asynchronous reset, against all 606 before. In the ASAP7 flow every asynchronously reset flop is the kit's set/reset flop with a tie cell on its unused pin, so a register without reset saves that flop type and its tie cell even where it stays a flop. The counts come from Yosys generic synthesis:
+
+```
+yosys -p "read_slang -f rtl/pll_ctrl.f --top pll_ctrl; synth -top pll_ctrl -flatten; stat"
+```
+
+Count both the `$_DFF*` and the `$_SDFF*` cells. A flop that has no reset but is cleared by logic maps to `$_SDFF*`, and 94 of the 433 are of that kind, so the `$_DFF*` cells alone read 339. Each flop is given to the module of the source line in its `src` attribute, a synchroniser is counted with the module that instantiates it, and the row of pll_ctrl holds pfd_en and the two reset synchronisers. The same synthesis gives 4987 generic cells, against 5311 before.
+
+| Module | Flops at a138b01 | Flops now | With asynchronous reset now |
+|---|---|---|---|
+| pll_regs | 87 | 61 | 46 |
+| pll_sequencer | 99 | 89 | 42 |
+| pll_band_search | 118 | 62 | 7 |
+| pll_trim | 127 | 68 | 43 |
+| pll_lock | 35 | 35 | 12 |
+| pll_counter | 78 | 56 | 27 |
+| pll_ratio | 16 | 16 | 16 |
+| pll_integral | 41 | 41 | 8 |
+| pll_ctrl | 5 | 5 | 5 |
+| Total | 606 | 433 | 206 |
+
+| Change | Flops saved | Why the behaviour holds |
+|---|---|---|
+| prdata is driven from the read multiplexer in the access phase of a read | 26 (pll_regs) | APB takes read data at the end of the access phase, which now shows the register's value at that time rather than one cycle earlier |
+| The counter's div-side count holds once the window closes and is cleared by the next gate, in place of a separate result register | 16 (pll_counter) | The reference side reads the count after its toggle has returned and before it opens the next window |
+| The time-out after a window counts on in the window's down-counter, which ends at 0 | 6 (pll_counter) | The window and the wait never overlap |
+| The trim divides by the count difference itself, with a 16-bit remainder and the code register, which shifts the dividend's low bits out as the quotient bits go in. The dividend is taken in units of 1024, and a quotient of 64 or more is found in the preparing cycle | 59 (pll_trim) | The same quotient in the same 8 cycles. The 34-bit shifting divisor and remainder held bits that never reach a 6-bit code |
+| The band search borrows the trim's remainder, comparator and subtractor for its interpolation | 17 (pll_band_search) | The search and the trim never run together. The trim's new inputs default to idle, so its own testbench instantiates it unchanged |
+| The search keeps its spacing in the trial count and its step count in the bit index, and derives its kept bits and its last trial band from the band in trial | 28 (pll_band_search) | The trial count is not read once the division starts. The kept bits are the trial band with its trial bit cleared, and the last trial band is one away from the neighbour |
+| The search's start code is formed from the product when the sequencer takes it, and the product is 15 bits wide | 11 (pll_band_search) | The product holds from the end of the division until the next search. 31 x 1023 fits in 15 bits |
+| The bias wait and the relock watchdog share one 9-bit timer | 5 (pll_sequencer) | The wait ends before acquisition can begin, and the timer clears in the off state that precedes every wait |
+| A band step keeps its direction in one bit in place of the next band | 4 (pll_sequencer) | The band moves one cycle after the step is decided, and it cannot change in between |
+| oe rises on the level of lock, and the delayed copy of lock goes | 1 (pll_sequencer) | Lock is already low in the cycle after anything that lowers oe |
+
+Registers that are loaded or cleared before they are read have lost their reset. They are the old DIVN value and the manual code in pll_regs, the window counter and the div-side count in pll_counter, the trim's timer, remainder and code, all of the band search but its phase and its done, fail and load pulses, the sequencer's copies of CALCFG and LOOPCFG, its timers and its step directions, the lock detector's runs and window flags, and the integral path's accumulator, modulator error and dithered code. The sequencer keeps the trim window's log2 in 3 bits, because the floor of 8 sets its top bit, which Yosys stops finding constant once the copy has no reset value of 8. The trim's code is unknown until the first trim is accepted, and the sequencer reads it only then.
+
+Every copy of CALCFG and LOOPCFG in the sequencer stays. Each differs from its register whenever you write the register during a calibration or in acquisition, and CALCFG must read back as written, so the register cannot hold the clamped value either. Replacing the old DIVN value by flags set at the write would save at most 4 flops, and only by letting a second write change the direction of a ratio step's restart that is already pending, so it was left.
+
+No path on div got longer, because the counter's div side lost the result register and its incrementer. On ref three paths changed. prdata now runs from paddr through the read multiplexer to the port, within the 1.6 ns that the APB input and output delays of 1.2 ns leave. The trim's preparing cycle forms the dividend (a 34-bit multiplication by 1350 and an addition) and compares it with the difference, where it used to register the product. The band search's quotient bit comes from the trim's 17-bit comparator and goes into the 15-bit product adder in the same cycle. None of them has been timed, because this RTL has not been through the flow.
+
+Each step was compared with the RTL of commit a138b01 in Icarus, in side-by-side testbenches that are not kept in the repository. The new trim matched the old one on 6000 random count pairs (2955 refused, 301 clamped to 63), and the new band search matched the old one on 20000 searches with random counts, windows, band steps and aborts (13353 done, 7913 of them with a start off mid-scale, 6214 failed, 444 aborted). Four runs of the whole controller, around a behavioural ring with random APB traffic, resets and changes of the ring, covered 22.5 million half cycles in every state, 1.37 million of them locked, and matched at every half cycle in every output, the state, the flags and the counter's done. The differences seen were all expected. In the runs of the search and the trim alone, the search's band before its first start and the trim's code before its first accepted trim are unknown where they were 16 and 0, and the sequencer reads neither then. In the whole controller, read data differed only where FINE, STATUS or COUNT changed between the setup and the access phase (42 of 11005 reads).
+
+| Run, RTL of commit 043baa5 | Command | Result | CPU |
+|---|---|---|---|
+| RTL tests, lint and synthesis | `bash scripts/run_rtl_tests.sh /tmp/rtl-shrink-build/rtl` | all 80 cases passed (15, 4, 13, 7, 9 and 32), no lint warning, 4987 generic cells, no latch | 6.0 s |
+| Reset bench | `.venv/bin/python scripts/reset_bench.py --out /tmp/rtl-shrink-build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.12 |
+| Logic bench | `SIGNOFF_DIR=/tmp/rtl-shrink-build/logic .venv/bin/python scripts/logic_bench.py` | failures 0, cases 15 | cpu_s 31.8 |
+| Logic bench with `tests/faults/band_search_sign.patch` applied to a copy | `scripts/logic_bench.py --out` in the copy | failures 14, cases 15 (trim_fails passes) | cpu_s 35.6 |
+| Unit tests of the benches | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_reset_bench.py tests/test_bringup.py tests/test_cold_sweep.py` | 85 passed | 11.1 s |
+| All unit tests | `.venv/bin/python -m pytest -q tests` | 360 passed | 19.2 s |
+
+The unit test of the reset bench used to remove the reset of prdata, which is now combinational, and it now removes the reset of the pump code, which gives 6 unknown output bits.
+
 ## Verification
 
 `make rtl` runs `scripts/run_rtl_tests.sh`, which compiles and runs every testbench below in Icarus, lints both top levels with Verilator (`-Wall`, with empty pin connections allowed) and synthesises `pll_ctrl` with Yosys (`read_slang`, `synth`, `check -assert`). The script fails on a compile error or warning, a missing summary line, any failed case, a lint warning, a slang error or warning, or any latch cell. It then runs the reset test. Each testbench prints its cases as it runs and ends with `N passed, M failed`.
@@ -252,7 +307,7 @@ Each testbench was also run against altered copies of the RTL at commit 9c8eb57,
 | tb_pll_sequencer | The band search comparing the count with the wrong sign, the neighbour counted on the wrong side, the farther band kept, no end count at the top, a trim after a ratio jump, oe raised at cal_done, auto_recal ignored, a band step that keeps the fine code or moves the band a cycle early, a DIVN write during the search ignored, a search after every ratio change, a bias wait of 20, the pump left on after a failed search, the gain restarted right after a DIVN write, a write to clear lol ignored |
 | tb_pll_regs | DIVN limits of 11 and 21, the upper DIVN bits ignored, no error for an unmapped address, manual writes taken outside manual mode, PSLVERR outside the access phase |
 
-The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbench `tb/tb_pll_reset.sv`). It drives every input, asserts reset at 1 ps with both clocks running, in the middle of a calibration, and with div stopped and an APB read of an unmapped address under way, and reads all 68 output bits at 21 points in reset and after release. It prints `unknown_outputs`, the number of output bits that were x or z at any point, for the row reset_unknown. The script fails when Icarus is missing, the compile fails, vvp fails or its log lacks the completion line or holds inconsistent counts. Its tests in `tests/test_reset_bench.py` read known logs and run the bench on the design and on a copy whose `prdata` has no reset value, which gives exactly 32.
+The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbench `tb/tb_pll_reset.sv`). It drives every input, asserts reset at 1 ps with both clocks running, in the middle of a calibration, and with div stopped and an APB read of an unmapped address under way, and reads all 68 output bits at 21 points in reset and after release. It prints `unknown_outputs`, the number of output bits that were x or z at any point, for the row reset_unknown. The script fails when Icarus is missing, the compile fails, vvp fails or its log lacks the completion line or holds inconsistent counts. Its tests in `tests/test_reset_bench.py` read known logs and run the bench on the design and on a copy whose pump code `icp` has no reset value, which gives exactly 6.
 
 | Run | Command | Result | CPU |
 |---|---|---|---|
@@ -334,6 +389,8 @@ Around the model at tt the controller takes 1180 to 1210 cycles (4.72 to 4.84 us
 
 No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop bench. The controller of commit cde9ada was not run in the model bench, the cold-start sweep or the flow, and the planted fault `band_search_sign` was not run with it. The controller has run against the model's plant only at tt and ff, because the fit stops at ss on the sampler. The plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
 
+The smaller controller (RTL of commit 043baa5) was run only in the checks of controller size. It was not taken through the flow, the model bench, the cold-start sweep, the loop bench or the `d_cosim` deck, so its timing and its flow cell count, area and power are open. The integral path's co-simulation wrapper was compiled with `scripts/build_cosim.sh` and linted, and not run.
+
 ## Design failures
 
 | Failure | Cause | Fix |
@@ -365,6 +422,7 @@ No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop b
 | At ss, 1 of 288 cold starts never locked, and 8 with wire 2 (same sweep) | The ring ran up to 6% fast at mid-scale, beyond the proportional path's reach, the phase slipped, leads beyond div's high time read as lags, and the integral path settled in a slipping state 4.6% fast. The count check refused lock, and nothing ended the acquisition, because the relock watchdog was armed only by a DIVN write | With the interpolated start the ring at rest lay within 2.5% of its target at the start of acquisition in every start of the sweep, against 6.2% at mid-scale before, and no start stayed unlocked (commit 775440a). The relock watchdog is armed at every start of acquisition, so such a start raises lol 500 cycles into acquisition and searches the bands again (commit cde9ada, `tb_pll_sequencer`). Not run around the model, where no start meets the state |
 | A band search without trim (a change of N by more than one, a DIVN write before lock, the relock watchdog without auto_recal) started acquisition at mid-scale. Around the model at ss with wire 2, 4 of 96 ratio jumps (13 to 15, 16 to 18 and 18 to 20 over 32 phases) took 2066 to 2093 cycles (controller of commit 775440a) | The search loads fine code 512 on the edge that raises done, and the sequencer gave that load precedence over the start of acquisition. `tb_pll_sequencer` checked the start only after a trim | The start of acquisition takes precedence. Every jump relocked within 636 cycles (commit cea15be, section on searches without trim and end bands) |
 | A search that ended on band 31 or band 0 started acquisition at mid-scale, up to half the fine range from the target | Only the neighbour count led to the division | An end count that reaches the target is interpolated over the 511 codes between mid-scale and the end code (commit cea15be) |
+| Once the band search's start code was formed by a continuous assignment, the start after the first search following reset stayed unknown in the side-by-side run against the old search (found before the testbenches were run) | The function that limits the move read end_band and the band step from the module instead of from its arguments, and Icarus evaluates a continuous assignment again only when an argument changes. end_band was still unknown when the product was cleared, and setting it later did not reach the start | The limit is passed to the function as an argument, and the 20000 searches then matched (commit ed88fc4) |
 
 ## Notes on cocotb 2.0.1
 
