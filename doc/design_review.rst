@@ -315,3 +315,28 @@ The change of commit cde9ada (the relock watchdog armed at every start of acquis
      - minor
      - Kept, and stated in the datasheet and the bring-up guide: STATUS.lock is the flag to watch in that case.
      - The reviewer's runs only.
+
+Review of the finished design
+-----------------------------
+
+The landed design was read as a whole before tape-out, and the findings below are those that the flow's move into CI repairs. The others of that review (DR-31 to DR-37, DR-39 to DR-45, DR-47 and DR-48) come with the parts that repair them, and stand in ``signoff/pending`` under ``review_findings`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-38
+     - The flow routed on one thread (detailed routing 1763 of 2284 s) and ran outside CI, so its three rows and its planted fault were judged on no landing. The fault, a 4 ps reference period, grew the design to 7297 cells and ran past signoff's 60-minute time-out. Every one of the controller's 606 flip-flops was the kit's set/reset flop with its own tie cell.
+     - serious
+     - Bench ``flow`` is in ``signoff/pll.toml``, with the route stage on four threads. The fault in CI is the sampler decision's input delay without ``-clock_fall``, whose flow costs no more than the clean one, and the ns fault is planted at release only. Registers written before use lost their reset, the band search and the trim share one divider, and prdata is driven in the access phase.
+     - The three flow rows and the planted fault in every CI run. The one and four thread runs compared in the flow note. Every logic testbench, the reset test and the logic bench, unchanged, on the smaller controller.
+   * - DR-46
+     - CI's time with the flow was estimated, not measured. signoff counts the flow as one worker, so three of its four route threads compete with the loop runs.
+     - minor
+     - The whole CI was timed on a clean clone with the flow in it.
+     - The clean-clone CI time and each bench's cost in the CI time note.
