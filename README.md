@@ -48,7 +48,7 @@ Every noise figure uses BSIM-CMG's default noise parameters, because the kit's m
 
 ### Logic flow
 
-The controller goes through the kit's stock OpenROAD flow (`flow/`, `scripts/flow.py`, `doc/blocks/flow.md`). The flow takes about 40 minutes of CPU on one core, over the 30 minutes that CI allows a run, so bench `flow` and its planted fault run outside CI with `make flow`, and the three rows stand in `signoff/pending`. On commit 6b3d9ac it routed with 0 violations, and gave +0.0966 ns of setup slack (slow corner) and +0.0277 ns of hold slack (fast corner) with a 5% derate. The controller draws 0.499 to 0.787 mW (vectorless, slow and fast corners).
+The controller goes through the kit's stock OpenROAD flow in every CI run (bench `flow`, `flow/`, `scripts/flow.py`, `doc/blocks/flow.md`), with its route stage on four threads. In the clean-clone CI check of commit 8fc5e5e it routed with 0 violations, and gave +0.0800 ns of setup slack (slow corner) and +0.0221 ns of hold slack (fast corner) with a 5% derate, in 806 s of wall time beside the loop runs. The controller has 433 flip-flops (206 with an asynchronous reset) and 5454 cells in 650 µm², and draws 0.259 to 0.399 mW (vectorless, slow and fast corners). The planted slip in its constraints, the sampler decision's input delay taken from the rising edge, CI_FAULT_SENTENCE
 
 ### Block rows
 
@@ -76,7 +76,7 @@ The rows of the specification that are not met yet, and the parts not built yet,
 
 ## Using it
 
-You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project's sign-off is `signoff run signoff/pll.toml`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. The project's sign-off is `signoff run signoff/pll.toml`, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -86,11 +86,10 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, Verilator, 
 | `make crossings` | Outside CI: runs each block's shortest bench at the crossings of the specification's ranges (ss at -40 °C, ff at 125 °C and 0.665 V, and each process corner with passives at the opposite end), at both wire loads, through `signoff sim benches/crossings.toml` |
 | `make wire-figures` | Outside CI: the same benches at tt with wire 1 and 2, for the wire-load figures of the block notes |
 | `make loop-crossings` | Outside CI: the whole transistor loop at the two worst crossings, at both wire loads (`doc/loop_bench.md`) |
-| `make flow` | Outside CI: the controller's stock OpenROAD flow on asap7 with its three locked rows (routing violations, setup and hold slack at the kit's slow and fast corners with 5% derate) and its planted fault, through `signoff run benches/flow.toml --only spec,faults`, about 40 minutes of CPU each (`doc/blocks/flow.md`) |
 | `make cold-fits`, `make cold-sweep` | Outside CI: model fits at tt, ss and ff with both wire loads, then cold starts at every N over 32 divider phases on each fit (`doc/model.md`) |
 | `make datasheet RUN=build/signoff/pll LABEL="..."` | Writes the datasheet's margin table from `spec/values.csv` of one sign-off run, and its tuning curves from the run's oscillator logs |
 
-`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, signoff and the kit, and calls `make test`. The whole run took 52.6 minutes on 8 cores in the clean-clone check of commit d36e284, with a flow run outside CI sharing the machine (39.3 minutes with nothing else running at commit 851d19d), and `doc/ci_time.md` records every CI time and the cost of every bench.
+`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, OpenROAD with its flow scripts, signoff and the kit, and calls `make test`. The whole run took 52.6 minutes on 8 cores in the clean-clone check of commit d36e284, with a flow run outside CI sharing the machine (39.3 minutes with nothing else running at commit 851d19d), and `doc/ci_time.md` records every CI time and the cost of every bench.
 
 `scripts/bringup.py` programs the controller through the model as software would, and reports each step as it runs (`doc/bringup.md`). For example, `.venv/bin/python scripts/bringup.py 16 17` resets the controller, writes CALCFG, DIVN and CTRL, waits for cal_done and lock, reads the registers, then changes N to 17 and waits for lock again. Its tests run in `make test`.
 

@@ -76,7 +76,20 @@ The stages before routing took 130 s and the final stage and both timing session
 
 ## Controller size
 
-SIZE_PLACEHOLDER
+The controller was made smaller (logic note, controller size), from 606 flip-flops, every one the kit's set/reset flop with a tie cell on its unused pin, to 433, of which 206 keep an asynchronous reset. Both figures below come from the bench on four route threads with the present constraints, before on the RTL of commit a138b01 and after on that of commit 2ef927f (development runs, each from synthesis in its own folder). The cell counts by kind were read from each final database with `report_cell_usage`.
+
+| Figure | Before (a138b01) | After (2ef927f) |
+|---|---|---|
+| Flip-flops | 606 set/reset (DFFASRHQNx1) | 206 set/reset, 227 without reset (DFFHQx4, DFFLQx4) |
+| Tie cells | 616 | 216 |
+| cell_count (standard cells other than fill and tap) | 6605 | 5454 |
+| area_um2, utilisation_pct | 791, 44 | 650, 42 |
+| power_slow_mw, power_fast_mw (vectorless) | 0.930, 1.480 | 0.259, 0.399 |
+| route_violations, iterations | 0 (1511, 156, 74, 0) | 0 (1125, 102, 93, 1, 1, 0) |
+| wirelength_um | 19612 | 17870 |
+| setup_slack_ns | 0.0953 (slow) | 0.0800 (slow) |
+| hold_slack_ns | 0.0273 (fast) | 0.0221 (fast) |
+| wall_s, cpu_s | 488, 1251 | 475, 1177 |
 
 ## Planted faults
 

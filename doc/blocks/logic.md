@@ -268,7 +268,7 @@ Registers that are loaded or cleared before they are read have lost their reset.
 
 Every copy of CALCFG and LOOPCFG in the sequencer stays. Each differs from its register whenever you write the register during a calibration or in acquisition, and CALCFG must read back as written, so the register cannot hold the clamped value either. Replacing the old DIVN value by flags set at the write would save at most 4 flops, and only by letting a second write change the direction of a ratio step's restart that is already pending, so it was left.
 
-No path on div got longer, because the counter's div side lost the result register and its incrementer. On ref three paths changed. prdata now runs from paddr through the read multiplexer to the port, within the 1.6 ns that the APB input and output delays of 1.2 ns leave. The trim's preparing cycle forms the dividend (a 34-bit multiplication by 1350 and an addition) and compares it with the difference, where it used to register the product. The band search's quotient bit comes from the trim's 17-bit comparator and goes into the 15-bit product adder in the same cycle. None of them has been timed, because this RTL has not been through the flow.
+No path on div got longer, because the counter's div side lost the result register and its incrementer. On ref three paths changed. prdata now runs from paddr through the read multiplexer to the port, within the 1.6 ns that the APB input and output delays of 1.2 ns leave. The trim's preparing cycle forms the dividend (a 34-bit multiplication by 1350 and an addition) and compares it with the difference, where it used to register the product. The band search's quotient bit comes from the trim's 17-bit comparator and goes into the 15-bit product adder in the same cycle. In the flow on the merged RTL (commit 2ef927f, development run of bench `flow`, flow note) they keep 1.11 ns (paddr to prdata), 1.09 ns (into the trim's remainder) and 1.40 ns (the count from div into the remainder) of setup slack at the kit's slow corner with the 5% derate, and the worst setup path is still the output `a[0]` on div, at 0.080 ns.
 
 Each step was compared with the RTL of commit a138b01 in Icarus, in side-by-side testbenches that are not kept in the repository. The new trim matched the old one on 6000 random count pairs (2955 refused, 301 clamped to 63), and the new band search matched the old one on 20000 searches with random counts, windows, band steps and aborts (13353 done, 7913 of them with a start off mid-scale, 6214 failed, 444 aborted). Four runs of the whole controller, around a behavioural ring with random APB traffic, resets and changes of the ring, covered 22.5 million half cycles in every state, 1.37 million of them locked, and matched at every half cycle in every output, the state, the flags and the counter's done. The differences seen were all expected. In the runs of the search and the trim alone, the search's band before its first start and the trim's code before its first accepted trim are unknown where they were 16 and 0, and the sequencer reads neither then. In the whole controller, read data differed only where FINE, STATUS or COUNT changed between the setup and the access phase (42 of 11005 reads).
 
