@@ -340,3 +340,29 @@ The landed design was read as a whole before tape-out, and the findings below ar
      - minor
      - The whole CI was timed on a clean clone with the flow in it.
      - The clean-clone CI time and each bench's cost in the CI time note.
+
+Review of the smaller controller
+--------------------------------
+
+The change of commits f88264f to 043baa5 (606 to 433 flip-flops) was compared in Icarus with the RTL of commit a138b01, cycle by cycle on every output, STATUS field and count: random APB traffic, resets and plant changes over about 29.6 million half cycles, every unreset flop set to random values at power-up and at each reset, 7853 cold starts with one action placed on each cycle around the bias wait, the search, the trim, acquisition and lock, and the generic gate netlist from an unknown state. No output differed, and no unknown reached an output or STATUS. The cases below are what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R-15
+     - With the pump reversed, a DIVN write whose pulse fell in the cycle that the refused trim ended restarted the calibration, which then locked with lock, cal_done and cal_fail all read as 1 until the next search. The same RTL at commit a138b01 did the same, so the change did not bring it.
+     - minor
+     - cal_fail is set only on entry to the failed state, so a restart in the same cycle keeps it clear.
+     - ``tb/tb_pll_sequencer.sv``, case "a DIVN write as a refused trim ends", which sweeps the write over ten cycles, needs one to land in the cycle of the refusal, and fails on the RTL before the fix.
+   * - R-16
+     - The reset test reads the outputs at 21 points within about 330 cycles of the first release, so an unknown that first surfaced at the first trim, acquisition or lock would pass it. 227 flops now have no reset.
+     - minor
+     - None in the reset test. The side-by-side runs above found no unknown on any output through to lock.
+     - ``reset_window`` in ``signoff/pending``.
+

@@ -316,8 +316,8 @@ module pll_sequencer (
             // Keep the searched band
             if (state == BandSearch && next_state != BandSearch) band_code <= search_band;
 
-            if (search_fail && state == BandSearch)      cal_fail <= 1'b1;
-            if (trim_done && trim_fail && state == Trim) cal_fail <= 1'b1;
+            // Set the failure only on entry to Failed, so a restart in the same cycle keeps it clear
+            if (next_state == Failed && state != Failed) cal_fail <= 1'b1;
             if (acquire_start) cal_done <= 1'b1;
 
             // Pump code

@@ -129,6 +129,7 @@ module tb_pll_sequencer;
     bit  forced_oe = 1'b0;
     logic last_oe = 1'b0, last_lock = 1'b0, last_osc = 1'b0, last_force = 1'b0, last_pfd = 1'b0, last_gate = 1'b0;
     int  lol_events = 0;
+    int  refusal_writes = 0;
     int  codes_moved = 0;
     bit  counting = 1'b0;
     logic [22:0] counted_codes;
@@ -201,6 +202,10 @@ module tb_pll_sequencer;
         band_before = band;
         fine_before = dut.fine_int;
     end
+
+    // Count DIVN writes that land in the cycle of a refused trim's end
+    always @(posedge clk)
+        if (dut.sequencer.divn_write && dut.sequencer.trim_done && dut.sequencer.trim_fail) refusal_writes++;
 
     // Case set-up
     task automatic fresh_start(input real band_nine_value);
@@ -741,6 +746,27 @@ module tb_pll_sequencer;
         down_count = data;
         read_register(8'h14, data);
         expect_value("pump code from the new trim", data, trim_code(up_count, down_count));
+        end_case();
+
+        // Sweep the write across the cycle that the refused trim ends in, 266 cycles after force_dn rises
+        begin_case("a DIVN write as a refused trim ends restarts the calibration, which locks with cal_fail clear");
+        refusal_writes = 0;
+        for (int delay = 255; delay < 265; delay++) begin
+            fresh_start(0.995);
+            pump_sign = -1.0;
+            start_controller(32'h1);
+            wait_for("force_dn", WatchForceDn, 2000);
+            repeat (delay) @(posedge clk);
+            write_register(8'h04, 32'd15);
+            pump_sign = 1.0;
+            wait_for("lock", WatchLock, 5000);
+            read_register(8'h08, data);
+            $display("  write started %0d cycles after force_dn: lock %0d, cal_done %0d, cal_fail %0d", delay, data[0],
+                     data[2], data[3]);
+            expect_value("STATUS.cal_fail", data[3], 0);
+            expect_value("STATUS.cal_done", data[2], 1);
+        end
+        expect_true("a write landed in the cycle of the refusal", refusal_writes > 0);
         end_case();
 
         // Ratio changes in lock

@@ -423,6 +423,7 @@ The smaller controller (RTL of commit 043baa5) was run only in the checks of con
 | A band search without trim (a change of N by more than one, a DIVN write before lock, the relock watchdog without auto_recal) started acquisition at mid-scale. Around the model at ss with wire 2, 4 of 96 ratio jumps (13 to 15, 16 to 18 and 18 to 20 over 32 phases) took 2066 to 2093 cycles (controller of commit 775440a) | The search loads fine code 512 on the edge that raises done, and the sequencer gave that load precedence over the start of acquisition. `tb_pll_sequencer` checked the start only after a trim | The start of acquisition takes precedence. Every jump relocked within 636 cycles (commit cea15be, section on searches without trim and end bands) |
 | A search that ended on band 31 or band 0 started acquisition at mid-scale, up to half the fine range from the target | Only the neighbour count led to the division | An end count that reaches the target is interpolated over the 511 codes between mid-scale and the end code (commit cea15be) |
 | Once the band search's start code was formed by a continuous assignment, the start after the first search following reset stayed unknown in the side-by-side run against the old search (found before the testbenches were run) | The function that limits the move read end_band and the band step from the module instead of from its arguments, and Icarus evaluates a continuous assignment again only when an argument changes. end_band was still unknown when the product was cleared, and setting it later did not reach the start | The limit is passed to the function as an argument, and the 20000 searches then matched (commit ed88fc4) |
+| A DIVN write whose restart landed in the cycle that a refused trim ended left STATUS.cal_fail set through the new calibration, so lock, cal_done and cal_fail read 1 together until the next search (found by the review of the smaller controller, present at commit a138b01 too) | The flags were cleared on the restart, and a later assignment in the same block set cal_fail from the trim's refusal, which won | cal_fail is set only on entry to the failed state. The sequence testbench sweeps the write over ten cycles around the trim's end, needs at least one to coincide, and checks cal_fail clear after lock |
 
 ## Notes on cocotb 2.0.1
 
