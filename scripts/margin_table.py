@@ -79,13 +79,18 @@ def from_log(run, figure, place):
 
 
 def margin_pct(value, low, high):
-    """Least margin to the row's limits, in percent of each limit's size; negative when missed."""
+    """Least margin to the row's limits, in percent of each limit's size; negative when missed.
+    A limit of zero has no size, so its margin is the signed distance in the row's own unit."""
     margins = []
     if low is not None:
-        margins.append((value - low) / abs(low) * 100)
+        margins.append((value - low) / abs(low) * 100 if low else value)
     if high is not None:
         margins.append((high - value) / abs(high) * 100 if high else (-value if value else 0.0))
     return min(margins)
+
+
+def zero_limit(row):
+    return row.get("min") == 0 or row.get("max") == 0
 
 
 def worst(values, low, high):
@@ -113,7 +118,7 @@ def cell(row, run, values, place):
         note = "bench log (signoff: not measured)" if value is not None else "no value in this run"
     if value is None:
         return "—", "—", note
-    if row["figure"] in FLAGS:
+    if row["figure"] in FLAGS or zero_limit(row):
         return f"{value:g}", "met" if margin_pct(value, low, high) >= 0 else "missed", note
     return f"{value:.4g}", f"{margin_pct(value, low, high):.1f}", note
 

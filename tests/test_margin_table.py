@@ -18,6 +18,20 @@ def test_margin_known_answers():
     assert margin_table.margin_pct(14.0, 7.0, 13.0) == pytest.approx(-100 / 13)
 
 
+def test_zero_limit_gives_the_signed_distance():
+    assert margin_table.margin_pct(0.08, 0.0, None) == pytest.approx(0.08)
+    assert margin_table.margin_pct(-0.341, 0.0, None) == pytest.approx(-0.341)
+    assert margin_table.margin_pct(3.0, None, 0.0) == pytest.approx(-3.0)
+    assert margin_table.worst([0.08, -0.341], 0.0, None) == -0.341
+    assert margin_table.worst([-0.341, 0.08], 0.0, None) == -0.341
+
+
+def test_zero_limit_row_reads_met_or_missed(tmp_path):
+    row = {"name": "setup_slack", "figure": "flow.setup_slack_ns", "min": 0, "unit": "ns"}
+    assert margin_table.cell(row, tmp_path, {("setup_slack", "tt"): [0.08]}, "tt")[:2] == ("0.08", "met")
+    assert margin_table.cell(row, tmp_path, {("setup_slack", "tt"): [-0.341]}, "tt")[:2] == ("-0.341", "missed")
+
+
 def test_worst_in_both_orders():
     assert margin_table.worst([12.0, 7.7], 7.0, 13.0) == 12.0
     assert margin_table.worst([7.7, 12.0], 7.0, 13.0) == 12.0

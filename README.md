@@ -48,7 +48,7 @@ Every noise figure uses BSIM-CMG's default noise parameters, because the kit's m
 
 ### Logic flow
 
-The controller goes through the kit's stock OpenROAD flow in every CI run (bench `flow`, `flow/`, `scripts/flow.py`, `doc/blocks/flow.md`), with its route stage on four threads. In the clean-clone CI check of commit 8fc5e5e it routed with 0 violations, and gave +0.0800 ns of setup slack (slow corner) and +0.0221 ns of hold slack (fast corner) with a 5% derate, in 806 s of wall time beside the loop runs. The controller has 433 flip-flops (206 with an asynchronous reset) and 5454 cells in 650 µm², and draws 0.259 to 0.399 mW (vectorless, slow and fast corners). The planted slip in its constraints, the sampler decision's input delay taken from the rising edge, CI_FAULT_SENTENCE
+The controller goes through the kit's stock OpenROAD flow in every CI run (bench `flow`, `flow/`, `scripts/flow.py`, `doc/blocks/flow.md`), with its route stage on four threads. In the clean-clone CI check of commit 8fc5e5e it routed with 0 violations, and gave +0.0800 ns of setup slack (slow corner) and +0.0221 ns of hold slack (fast corner) with a 5% derate, in 806 s of wall time beside the loop runs. The controller has 433 flip-flops (206 with an asynchronous reset) and 5454 cells in 650 µm², and draws 0.259 to 0.399 mW (vectorless, slow and fast corners). The planted slip in its constraints, the sampler decision's input delay taken from the rising edge, was caught in the same run by the setup row at -0.341 ns, and its flow took 538 s.
 
 ### Block rows
 

@@ -4,22 +4,24 @@
 
 ## Cost of each bench
 
-| Bench | Runs in CI | CPU a run | Run that measured it |
+The CPU time of each run, as each bench printed it in the clean-clone CI check of commit 8fc5e5e, with the other runs sharing the machine.
+
+| Bench | Runs in CI | CPU a run | Wall time |
 |---|---|---|---|
-| loop | 6 (3 corners, 2 wire loads) | 22 to 27 min; the ff run with wire 1 stops in its phase probe, after its fit | development runs 5 and 6 (loop bench note) |
-| model | 6 | 530 to 600 s, of which the fit takes 320 to 400 s, the closed runs with the controller about 50 s and the jitter estimate the rest | `signoff sim` at commit 6bb9fc1 (model note) |
-| pfd | 6 | 413 to 456 s | commit e314a42 (PFD and sampler note) |
-| osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 144 to 208 s | commit 38f9b3a (DCO note) |
-| sampler | 6 (3 corners, 2 temperatures) | 18 to 23 s | commit e314a42 (PFD and sampler note) |
-| pump | 6 | 40 to 56 s | commit cb1125a (pump note) |
-| logic | 1 | 43 to 87 s | commits 3d17590 to 236dd05 (logic note) |
-| reset | 1 | under 1 s | commit 236dd05 (logic note) |
-| Unit tests, logic testbenches, gate test | 1 each | about 40 s, 30 s and 20 s | this machine |
+| flow | 1, and once more for its planted fault | 1306 s (fault 1325 s) | 806 s (fault 538 s); 475 to 488 s alone |
+| loop | 6 (3 corners, 2 wire loads) | 733 to 850 s; the ff run with wire 1 stops in its phase probe, after its fit | |
+| model | 6 | 215 to 268 s | |
+| pfd | 6 | 185 to 219 s | |
+| osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 84 to 103 s | |
+| sampler | 6 (3 corners, 2 temperatures) | 8.3 to 10.3 s | |
+| pump | 6 | 20 to 27 s | |
+| logic | 1 | 33 s | |
+| reset | 1 | 0.12 s | |
+| Unit tests, logic testbenches, gate test | 1 each | about 20 s, 10 s and 20 s | |
 | sign (`make sign`, not in CI) | 1 | 892 s | development run at commit 0997fd2 (loop bench note) |
-| flow (`make flow`, not in CI) | 1, and once more for its planted fault | 2269 s on one core, 2860 s with the fault's period; 2605 s after the cold-start change | development sign-off run on the RTL of commit 32a373d, and `make flow` on commit 6b3d9ac (flow note) |
 | cold-start sweep (`make cold-sweep`, not in CI) | 1 a fit, 6 fits | 613 to 893 s a fit | runs at commits fa0cd3a and cea15be (model note) |
 
-The CPU times were taken with other runs sharing the machine, so they are upper bounds.
+The same benches took 1.5 to 2 times as much CPU in the checks of earlier sessions (the loop 1304 to 1550 s at commit d36e284), on the same circuits, so the machine of this check was faster. The flow counts as one of signoff's workers, and its route stage runs four threads for about five minutes beside the loop runs.
 
 ## Whole CI
 
@@ -34,11 +36,12 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | 851d19d | 2356 s (39.3 min), nothing else running | 1638 s | 653 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught, spec/values.csv identical to that of 2b06179; CPU a run: loop 1090 to 1309 s, model 331 to 440 s, pfd 299 to 351 s, osc 120 to 181 s, sampler 11 to 14 s, pump 33 to 43 s, logic 47 s |
 | 6b3d9ac | 3035 s (50.6 min), with `make flow` (two cores) sharing the machine throughout | 2129 s | 825 s | green: SIGNOFF OPEN, every failure on the pending list (the flow rows among them, their bench outside CI), three faults caught; spec/values.csv equals that of 851d19d except the model's cold start and bandwidth rows, which the cold-start change of commit 775440a moved; CPU a run: loop 1258 to 1498 s, model 355 to 457 s, pfd 337 to 449 s, osc 136 to 186 s, sampler 12 to 25 s, pump 26 to 62 s, logic 62 s, reset under 1 s |
 | d36e284 | 3153 s (52.6 min), with the planted fault of `make flow` (one core) sharing the machine throughout | 2258 s | 810 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught; spec/values.csv identical to that of 6b3d9ac; CPU a run: loop 1304 to 1550 s, model 424 to 526 s, pfd 352 to 427 s, osc 143 to 204 s, sampler 16 to 23 s, pump 46 to 61 s, logic 70 s, reset under 1 s |
+| 8fc5e5e | 2344 s (39.1 min), with a review's Icarus runs on two cores sharing the machine for most of its run | 1565 s | 727 s | green: SIGNOFF OPEN, every failure on the pending list (the ff loop with wire 1), four faults caught (the flow's by spec:setup_slack at -0.341 ns), the ns fault not planted (release only); the flow rows met (0 violations, +0.0800 ns, +0.0221 ns); every other value of spec/values.csv equal to the datasheet's figures of commit d36e284 |
 
-In the spec phase the six loop runs start first and take 22 to 27 minutes each, while the oscillator, mismatch and model runs take the other two cores. The ff run with wire 1 stops in its phase probe after its fit, and its core goes to the other benches. The last model runs end about 33 minutes in. Of the faults, the C2 fault reruns the model bench at tt, ss and ff on two cores, two runs and then one, 11 to 16 minutes, and the sampler and band-search faults end within it.
+In the spec phase the flow and the six loop runs start first. In the check of commit 8fc5e5e the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 13.4 minutes in. The loop runs took 12 to 14 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 26 minutes. In the fault phase the flow's fault took 9 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
 
 ## Runs outside CI
 
-The controller's OpenROAD flow is the one bench of the specification that runs outside CI. It takes 38 minutes of CPU on one core, over the 30 minutes that a run may take, and signoff would start it after the loop runs and plant its fault after every other check, which would take CI to about 100 minutes. `make flow` runs it with its fault through `benches/flow.toml` (flow note).
+Every bench of the specification runs in CI. The planted reference period in ns runs only with `signoff run signoff/pll.toml --release`, because its flow grows the design (flow note).
 
 The crossing and wire-load targets run each block's shortest bench through `signoff sim benches/crossings.toml`, and the crossing driver prints each run's CPU time. In the runs on the circuits of commit 01f213f (block notes) a run took 153 to 178 s (osc), 23 to 25 s (sampler), 34 to 58 s (pump), 106 to 142 s (pfd_skew.sp), 58 to 81 s (bbpd_offset.sp), 142 to 163 s (cp_lock.sp) and 1222 to 1427 s (divider_ratio.sp). The bias, pump DC, buffer and prescaler decks ran before the driver counted CPU, so their cost at the crossings was not recorded. `make crossings` holds 88 runs, an estimated 6 hours of CPU from these counts and the earlier costs in the block notes, of which the ratio deck takes about 3, and `make loop-crossings` four loop runs of 1189 to 1742 s each.
