@@ -323,6 +323,10 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 | Reset bench at commit cde9ada | `.venv/bin/python scripts/reset_bench.py --out build/reset` | unknown_outputs 0 at 21 points | cpu_s 0.15 |
 | Reset bench | `signoff sim signoff/pll.toml reset --corner tt` | unknown_outputs 0 at 21 points, row reset_unknown met | cpu_s 0.20 (1.9 s with signoff) |
 | Reset bench tests | `.venv/bin/python -m pytest -q tests/test_reset_bench.py` | 13 passed | 1.4 s |
+| RTL tests, lint and synthesis at commit 07cdf66 (the smaller controller with the cal_fail fix) | `bash scripts/run_rtl_tests.sh` | all 81 cases passed (15, 4, 13, 7, 9 and 33), no lint warning, 4975 generic cells, no latch | |
+| The same sequence testbench on the sequencer of commit 05ec698, before the fix | `iverilog -g2012` and `vvp` by hand | 32 passed, 1 failed: the case of the DIVN write as a refused trim ends read cal_fail 1 after lock for a write started 262 cycles after force_dn | |
+| Reset bench at commit 07cdf66 | `.venv/bin/python scripts/reset_bench.py` | unknown_outputs 0 at 21 points | cpu_s 0.13 |
+| Logic bench at commit 07cdf66 | `scripts/logic_bench.py` with `SIGNOFF_DIR` set | failures 0, cases 15 | cpu_s 31.6 |
 
 The reset bench and its tests were run at commit 3330d6f, and the RTL tests again at commit 0204034 (RTL of commit 2b6b045), where the reset bench gave unknown_outputs 0 again (`scripts/reset_bench.py`, cpu_s 0.18). The reset bench has no transistor corner, so it states `no_corners`.
 
