@@ -1,23 +1,23 @@
 # CI time
 
-`.ci/run` installs the Python environment, runs the unit tests, the logic testbenches with lint and synthesis, the reset test and the output-gate test, and then `signoff run signoff/pll.toml` on the machine's 8 cores. signoff starts the runs in the order of the locked rows, so the six loop runs start first. The other benches fill the remaining cores, and the planted faults follow every other check, each on a quarter of the cores, rerunning its own row.
+`.ci/run` installs the Python environment, runs the unit tests, the logic testbenches with lint and synthesis, the reset test and the output-gate test, and then `signoff run signoff/pll.toml` on the machine's 8 cores. signoff starts the runs in the order of the locked rows, so the flow and the six loop runs start first. The other benches fill the remaining cores, and the planted faults follow every other check, each on a quarter of the cores, rerunning its own row.
 
 ## Cost of each bench
 
-The CPU time of each run, as each bench printed it in the clean-clone CI check of commit 8fc5e5e, with the other runs sharing the machine.
+The CPU time of each run, as each bench printed it in the clean-clone CI check of commit 0f74362, with the other runs sharing the machine.
 
 | Bench | Runs in CI | CPU a run | Wall time |
 |---|---|---|---|
-| flow | 1, and once more for its planted fault | 1306 s (fault 1325 s) | 806 s (fault 538 s); 475 to 488 s alone |
-| loop | 6 (3 corners, 2 wire loads) | 733 to 850 s; the ff run with wire 1 stops in its phase probe, after its fit | |
-| model | 6 | 215 to 268 s | |
-| pfd | 6 | 185 to 219 s | |
-| osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 84 to 103 s | |
-| sampler | 6 (3 corners, 2 temperatures) | 8.3 to 10.3 s | |
-| pump | 6 | 20 to 27 s | |
+| flow | 1, and once more for its planted fault | 1187 s (fault 1388 s) | 596 s (fault 555 s); 475 to 488 s alone |
+| loop | 6 (3 corners, 2 wire loads) | 712 to 874 s; the ff run with wire 1 stops in its phase probe, after its fit | |
+| model | 6 | 227 to 268 s | |
+| pfd | 6 | 215 to 226 s | |
+| osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 81 to 103 s | |
+| sampler | 6 (3 corners, 2 temperatures) | 8.2 to 10.9 s | |
+| pump | 6 | 23 to 34 s | |
 | logic | 1 | 33 s | |
 | reset | 1 | 0.12 s | |
-| Unit tests, logic testbenches, gate test | 1 each | about 20 s, 10 s and 20 s | |
+| Unit tests, logic testbenches, gate test | 1 each | 17 s (371 tests), about 10 s and 20 s | |
 | sign (`make sign`, not in CI) | 1 | 892 s | development run at commit 0997fd2 (loop bench note) |
 | cold-start sweep (`make cold-sweep`, not in CI) | 1 a fit, 6 fits | 613 to 893 s a fit | runs at commits fa0cd3a and cea15be (model note) |
 
@@ -37,8 +37,9 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | 6b3d9ac | 3035 s (50.6 min), with `make flow` (two cores) sharing the machine throughout | 2129 s | 825 s | green: SIGNOFF OPEN, every failure on the pending list (the flow rows among them, their bench outside CI), three faults caught; spec/values.csv equals that of 851d19d except the model's cold start and bandwidth rows, which the cold-start change of commit 775440a moved; CPU a run: loop 1258 to 1498 s, model 355 to 457 s, pfd 337 to 449 s, osc 136 to 186 s, sampler 12 to 25 s, pump 26 to 62 s, logic 62 s, reset under 1 s |
 | d36e284 | 3153 s (52.6 min), with the planted fault of `make flow` (one core) sharing the machine throughout | 2258 s | 810 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught; spec/values.csv identical to that of 6b3d9ac; CPU a run: loop 1304 to 1550 s, model 424 to 526 s, pfd 352 to 427 s, osc 143 to 204 s, sampler 16 to 23 s, pump 46 to 61 s, logic 70 s, reset under 1 s |
 | 8fc5e5e | 2344 s (39.1 min), with a review's Icarus runs on two cores sharing the machine for most of its run | 1565 s | 727 s | green: SIGNOFF OPEN, every failure on the pending list (the ff loop with wire 1), four faults caught (the flow's by spec:setup_slack at -0.341 ns), the ns fault not planted (release only); the flow rows met (0 violations, +0.0800 ns, +0.0221 ns); every other value of spec/values.csv equal to the datasheet's figures of commit d36e284 |
+| 0f74362 | 1972 s (32.9 min), nothing else running | 1236 s | 680 s | green: SIGNOFF OPEN, every failure on the pending list (the ff loop with wire 1), four faults caught (the flow's by spec:setup_slack at -0.3426 ns), the ns fault not planted (release only); the flow rows met (0 violations, +0.0851 ns, +0.0247 ns); every other value of spec/values.csv equal to that of 8fc5e5e |
 
-In the spec phase the flow and the six loop runs start first. In the check of commit 8fc5e5e the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 13.4 minutes in. The loop runs took 12 to 14 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 26 minutes. In the fault phase the flow's fault took 9 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
+In the spec phase the flow and the six loop runs start first. In the check of commit 0f74362 the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 10 minutes in. The loop runs took 12 to 15 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 21 minutes. In the fault phase the flow's fault took 9 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
 
 ## Runs outside CI
 

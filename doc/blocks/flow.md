@@ -54,22 +54,22 @@ A missing report or metric, a line that does not parse, an infinite slack (nothi
 
 ## Results
 
-The figures below come from bench `flow` in the clean-clone CI check of commit 8fc5e5e (`signoff run signoff/pll.toml`, whole), on the RTL of the smaller controller (merged at commit 2ef927f). The development run on that RTL, in its own folder with the machine otherwise idle, gave every figure to the last printed digit. Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
+The figures below come from bench `flow` in the clean-clone CI check of commit 0f74362 (`signoff run signoff/pll.toml`, whole), on the RTL of the smaller controller with the cal_fail fix of commit 07cdf66 (logic note). Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
-| route_violations | 0 | 0 | detailed router, after six iterations (1125, 102, 93, 1, 1, 0) |
-| setup_slack_ns | at least 0 | 0.0800 | slow corner, the output `a[0]` on div |
-| hold_slack_ns | at least 0 | 0.0221 | fast corner |
-| setup_slack_fast_ns, hold_slack_slow_ns | | 0.2220, 0.0498 | |
-| power_slow_mw, power_fast_mw | | 0.259, 0.399 | whole controller, vectorless |
-| cell_count, area_um2, utilisation_pct | | 5454, 650, 42 | |
-| wirelength_um | | 17870 | |
-| wall_s, cpu_s | | 806, 1306 | beside the six loop runs and the other benches |
+| route_violations | 0 | 0 | detailed router, after four iterations (1062, 100, 73, 0) |
+| setup_slack_ns | at least 0 | 0.0851 | slow corner, the output `a[0]` on div |
+| hold_slack_ns | at least 0 | 0.0247 | fast corner, removal at `counter.gate_meta` after the div reset synchroniser |
+| setup_slack_fast_ns, hold_slack_slow_ns | | 0.2246, 0.0521 | |
+| power_slow_mw, power_fast_mw | | 0.412, 0.648 | whole controller, vectorless |
+| cell_count, area_um2, utilisation_pct | | 5470, 650, 42 | 206 set/reset flip-flops, 227 without reset, 216 tie cells |
+| wirelength_um | | 18039 | |
+| wall_s, cpu_s | | 596, 1187 | beside the six loop runs and the other benches |
 
-In the reference domain the worst setup path keeps 0.86 ns, at the output `pfd_en`, and the new combinational read path from `paddr` to `prdata` 1.11 ns. The early input keeps 1.71 ns (slow) and 1.66 ns (fast) of setup slack and 1.83 ns and 1.92 ns of hold slack at its retiming flop on the falling edge, the margin on both sides that DR-23 asks for. These path figures were read with the bench's timing script on the routed design of the development run. The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload (see "Earlier runs").
+In the reference domain the worst setup path keeps 0.86 ns, at the output `pfd_en`, and the combinational read path from `paddr` to `prdata` 1.09 ns. The crossings keep 0.93 ns (ref to div, `ratio.held` into `ratio.a`) and 1.50 ns (div to ref, the count into the band search's product). The early input keeps 1.70 ns (slow) and 1.66 ns (fast) of setup slack and 1.83 ns and 1.92 ns of hold slack at its retiming flop on the falling edge, the margin on both sides that DR-23 asks for. These path figures were read with the bench's timing script on the routed design of the same run. The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload (see "Earlier runs").
 
-The bench took 806 s of wall time in CI, against 475 s alone, because its four route threads shared the machine with the loop runs. Its planted fault took 538 s.
+The planted fault of the same check was caught by spec:setup_slack at -0.3426 ns (fast corner, -0.2892 ns at the slow one), after 555 s of wall time and 1388 s of CPU. The check of commit 8fc5e5e, on the RTL before the cal_fail fix, gave 0 violations, 0.0800 ns and 0.0221 ns, in 806 s, and caught the fault at -0.341 ns.
 
 ## Route threads
 
