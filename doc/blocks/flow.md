@@ -34,7 +34,7 @@ The flow's output (databases, GDS, reports and logs) stays in the work folder an
 | m, a | output delay 230 ps max, 0 min, on div | They leave on the falling edge of div and the swallow counter takes them near the rising edge, so they have half a period less 20% of the period (345 ps) |
 | rst_n | false path | Asynchronous reset, which reaches only the two reset synchronisers. The released resets are timed as recovery and removal in each domain |
 
-Until commit a138b01 the two clocks were declared asynchronous, so no path between them was timed. The maximum delays replaced that declaration. Timed with either set of constraints, the routed design of the one-thread run below gave the same worst slack at both corners. Its crossings have 930 ps to spare from ref to div (`ratio.held` into `ratio.a`) and 966 ps from div to ref (the count into the band search's remainder) at the slow corner.
+Until commit a138b01 the two clocks were declared asynchronous, so no path between them was timed. The maximum delays replaced that declaration. Timed with either set of constraints, the routed design of the four-thread run under "Route threads" gave the same worst slack at both corners. Its crossings have 930 ps to spare from ref to div (`ratio.held` into `ratio.a`) and 966 ps from div to ref (the count into the band search's remainder) at the slow corner.
 
 ## Bench figures
 
@@ -108,7 +108,7 @@ The controller was made smaller (logic note, controller size), from 606 flip-flo
 
 ## Planted faults
 
-`tests/faults/flow_early_rising.patch` writes the input delay of `early` without `-clock_fall`. The delay then counts from the rising edge of ref_clk, so the decision arrives 400 ps after the falling edge that retimes it, and setup fails on a path from a port to a flop that repair cannot shorten. The fault's flow therefore costs no more than the clean one. signoff plants it in every CI run and expects spec:setup_slack to fail. Timed by the bench's own timing script with the patched constraints on the routed design of the one-thread run above, the path had -0.304 ns of setup slack at the slow corner and -0.345 ns at the fast one.
+`tests/faults/flow_early_rising.patch` writes the input delay of `early` without `-clock_fall`. The delay then counts from the rising edge of ref_clk, so the decision arrives 400 ps after the falling edge that retimes it, and setup fails on a path from a port to a flop that repair cannot shorten. The fault's flow therefore costs no more than the clean one. signoff plants it in every CI run and expects spec:setup_slack to fail. Timed by the bench's own timing script with the patched constraints on the routed design of the four-thread run under "Route threads", the path had -0.304 ns of setup slack at the slow corner and -0.345 ns at the fast one.
 
 `tests/faults/flow_period_ns.patch` writes the reference period as 4, in ns, where the flow takes ps, so ref_clk runs at 4 ps. Repair then grows the design (7297 cells on the RTL of commit 32a373d), and its flow takes longer than the clean one, so it is planted only by `signoff run signoff/pll.toml --release`. In a development sign-off run on the RTL of commit 32a373d it was caught by spec:setup_slack at -2.2676 ns. Its run on commit 6b3d9ac, one thread, passed signoff's 60-minute time-out and was not judged. It has not been run with four route threads.
 
