@@ -38,6 +38,7 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | d36e284 | 3153 s (52.6 min), with the planted fault of `make flow` (one core) sharing the machine throughout | 2258 s | 810 s | green: SIGNOFF OPEN, every failure on the pending list, three faults caught; spec/values.csv identical to that of 6b3d9ac; CPU a run: loop 1304 to 1550 s, model 424 to 526 s, pfd 352 to 427 s, osc 143 to 204 s, sampler 16 to 23 s, pump 46 to 61 s, logic 70 s, reset under 1 s |
 | 8fc5e5e | 2344 s (39.1 min), with a review's Icarus runs on two cores sharing the machine for most of its run | 1565 s | 727 s | green: SIGNOFF OPEN, every failure on the pending list (the ff loop with wire 1), four faults caught (the flow's by spec:setup_slack at -0.341 ns), the ns fault not planted (release only); the flow rows met (0 violations, +0.0800 ns, +0.0221 ns); every other value of spec/values.csv equal to the datasheet's figures of commit d36e284 |
 | 0f74362 | 1972 s (32.9 min), nothing else running | 1236 s | 680 s | green: SIGNOFF OPEN, every failure on the pending list (the ff loop with wire 1), four faults caught (the flow's by spec:setup_slack at -0.3426 ns), the ns fault not planted (release only); the flow rows met (0 violations, +0.0851 ns, +0.0247 ns); every other value of spec/values.csv equal to that of 8fc5e5e |
+| 20474fe | 1808 s (30.1 min), nothing else running | 1134 s | 616 s | green: SIGNOFF OPEN as for 0f74362, four faults caught, spec/values.csv identical to that of 0f74362; the flow took 582 s of wall time; the commits after 0f74362 change only docs |
 
 In the spec phase the flow and the six loop runs start first. In the check of commit 0f74362 the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 10 minutes in. The loop runs took 12 to 15 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 21 minutes. In the fault phase the flow's fault took 9 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
 
