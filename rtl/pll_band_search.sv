@@ -58,6 +58,7 @@ module pll_band_search (
     logic        neighbour_nearer;
     logic [4:0]  chosen_band;
     logic [15:0] chosen_count;
+    logic        below_bottom;
     logic        end_reached;
 
     logic        faster;
@@ -78,6 +79,9 @@ module pll_band_search (
     assign chosen_band      = neighbour_nearer ? band : trial_band;
     assign chosen_count     = neighbour_nearer ? counter_value : trial_count;
 
+    // Band 0 still runs fast, so count it again at fine code 0
+    assign below_bottom = chosen_band == '0 && chosen_count > target;
+
     // Check the end band with its fine code at the end toward the target
     assign end_reached = step == TopEnd ? counter_value >= target : counter_value <= target;
 
@@ -95,7 +99,7 @@ module pll_band_search (
 
     // Load the offset on entry to the division, then step once a cycle
     assign divide_load     = phase == Measure && counter_done && !abort && !start &&
-                             ((step == Neighbour && !(chosen_band == '0 && chosen_count > target)) ||
+                             ((step == Neighbour && !below_bottom) ||
                               ((step == TopEnd || step == BottomEnd) && end_reached));
     assign divide_dividend = step == Neighbour ? distance(chosen_count, target) : distance(trial_count, target);
     assign divide_divisor  = trial_count;
@@ -131,7 +135,7 @@ module pll_band_search (
                             Binary: if (bit_index == '0 && keep && band == 5'd31) fine_load <= 1'b1;
 
                             Neighbour: begin
-                                if (chosen_band == '0 && chosen_count > target) fine_load <= 1'b1;
+                                if (below_bottom) fine_load <= 1'b1;
                                 else                                            phase     <= Divide;
                             end
 
@@ -202,7 +206,7 @@ module pll_band_search (
                         end
 
                         Neighbour: begin
-                            if (chosen_band == '0 && chosen_count > target) begin
+                            if (below_bottom) begin
                                 step        <= BottomEnd;
                                 trial_count <= chosen_count;
                                 band        <= '0;

@@ -160,11 +160,16 @@ def test_script_with_a_flow_home_without_the_platform_fails(tmp_path):
     assert "asap7" in done.stdout
 
 
-def test_failed_flow_stage_fails(tmp_path):
+def fake_flow_home(tmp_path, makefile):
     home = tmp_path / "orfs"
     (home / "platforms" / "asap7").mkdir(parents=True)
     (home / "platforms" / "asap7" / "config.mk").write_text("")
-    (home / "Makefile").write_text("synth:\n\t@echo synthesis broke\n\t@exit 2\n")
+    (home / "Makefile").write_text(makefile)
+    return home
+
+
+def test_failed_flow_stage_fails(tmp_path):
+    home = fake_flow_home(tmp_path, "synth:\n\t@echo synthesis broke\n\t@exit 2\n")
     done = run_script(tmp_path, dict(os.environ, FLOW_HOME=str(home)))
     assert done.returncode != 0
     assert "synth stage failed" in done.stdout
@@ -172,12 +177,9 @@ def test_failed_flow_stage_fails(tmp_path):
 
 
 def test_route_stage_alone_gets_the_threads(tmp_path):
-    home = tmp_path / "orfs"
-    (home / "platforms" / "asap7").mkdir(parents=True)
-    (home / "platforms" / "asap7" / "config.mk").write_text("")
     record = tmp_path / "threads.txt"
     stages = " ".join(flow.STAGES)
-    (home / "Makefile").write_text(f"{stages}:\n\t@echo $@ $(NUM_CORES) >> {record}\n")
+    home = fake_flow_home(tmp_path, f"{stages}:\n\t@echo $@ $(NUM_CORES) >> {record}\n")
     environment = {key: value for key, value in os.environ.items() if key != "NUM_CORES"}
     done = run_script(tmp_path, dict(environment, FLOW_HOME=str(home)))
     assert done.returncode != 0
