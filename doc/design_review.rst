@@ -160,7 +160,7 @@ These cases were found from the first closed loops on transistors, DC sweeps of 
      - The logic retimed the sampler's decision on the rising edge of ref that changes it.
      - serious
      - The decision is retimed on the falling edge of ref, then registered on the rising edge, which keeps two cycles of latency.
-     - ``tb/tb_pll_integral.sv`` (two-cycle latency, a decision on the falling edge), the logic bench case that checks the latency in lock against the model, and the flow's hold slack with the decision's input delay, which bench ``flow`` times in every CI run: 1.83 ns at the slow corner and 1.92 ns at the fast one in the clean-clone CI check of commit 0f74362 (flow note).
+     - ``tb/tb_pll_integral.sv`` (two-cycle latency, a decision on the falling edge), the logic bench case that checks the latency in lock against the model, and the flow's hold slack with the decision's input delay, which bench ``flow`` times in every CI run: 1.84 ns at the slow corner and 1.93 ns at the fast one in the clean-clone CI check of commit ed55c52 (flow note).
    * - DR-24
      - The ring drew 0.12 mW at 5 GHz against the 1.5 mW that its jitter share assumed.
      - minor

@@ -48,7 +48,7 @@ Every noise figure uses BSIM-CMG's default noise parameters, because the kit's m
 
 ### Logic flow
 
-The controller goes through the kit's stock OpenROAD flow in every CI run (bench `flow`, `flow/`, `scripts/flow.py`, `doc/blocks/flow.md`), with its route stage on four threads. In the clean-clone CI check of commit 0f74362 it routed with 0 violations, and gave +0.0851 ns of setup slack (slow corner) and +0.0247 ns of hold slack (fast corner) with a 5% derate, in 596 s of wall time beside the loop runs. The controller has 433 flip-flops (206 with an asynchronous reset) and 5470 cells in 650 µm², and draws 0.412 to 0.648 mW (vectorless, slow and fast corners). The planted slip in its constraints, the sampler decision's input delay taken from the rising edge, was caught in the same run by the setup row at -0.3426 ns, and its flow took 555 s.
+The controller goes through the kit's stock OpenROAD flow in every CI run (bench `flow`, `flow/`, `scripts/flow.py`, `doc/blocks/flow.md`), with its route stage on four threads. In the clean-clone CI check of commit ed55c52 it routed with 0 violations, and gave +0.0818 ns of setup slack (slow corner) and +0.0247 ns of hold slack (fast corner) with a 5% derate, in 571 s of wall time beside the loop runs. The controller has 433 flip-flops (206 with an asynchronous reset) and 5448 cells in 645 µm², and draws 0.758 to 1.200 mW (vectorless, slow and fast corners, an estimate that moves far more than the logic does, flow note). The planted slip in its constraints, the sampler decision's input delay taken from the rising edge, was caught in the same run by the setup row at -0.3431 ns, and its flow took 463 s.
 
 ### Block rows
 
@@ -61,8 +61,8 @@ The controller goes through the kit's stock OpenROAD flow in every CI run (bench
 | Static phase error, 50 seeds of 20 mV mismatch, mean + 3 sigma (schematic) | at most 15 ps | 4.51 ps | ss, wire 2 | bench `pfd`, commit e314a42 |
 | Sampler decisions of the wrong sign at +-20 ps, -40 and 125 C (schematic) | 0 | 0 | every corner | bench `sampler`, commit e314a42 |
 | Pump trim scaling error, codes 12 to 63 (schematic) | at most 2.5% | 1.18% | ss | bench `pump`, commit cb1125a |
-| Logic bench failures, cases (logic simulation around the model) | 0, at least 6 | 0 failures in 15 cases | committed tt fit | bench `logic` (`scripts/logic_bench.py`), clean-clone CI check of commit 0f74362 |
-| Unknown outputs after reset (logic simulation) | 0 | 0 at 21 points | | bench `reset` (`scripts/reset_bench.py`), clean-clone CI check of commit 0f74362 |
+| Logic bench failures, cases (logic simulation around the model) | 0, at least 6 | 0 failures in 15 cases | committed tt fit | bench `logic` (`scripts/logic_bench.py`), clean-clone CI check of commit ed55c52 |
+| Unknown outputs after reset (logic simulation) | 0 | 0 at 21 points | | bench `reset` (`scripts/reset_bench.py`), clean-clone CI check of commit ed55c52 |
 
 The block notes in `doc/blocks/` hold every corner, temperature and wire load, the crossings where they were run, the CPU time of each bench and the design failures met on the way. `doc/model.md` describes the model, its fits and the jitter estimate by source (plotted in `doc/phase_noise_by_source.png`). `doc/design_review.rst` lists every review finding with the test that covers it.
 
@@ -89,7 +89,7 @@ You need this machine's tools: ngspice 45 with OSDI, Icarus Verilog, Verilator, 
 | `make cold-fits`, `make cold-sweep` | Outside CI: model fits at tt, ss and ff with both wire loads, then cold starts at every N over 32 divider phases on each fit (`doc/model.md`) |
 | `make datasheet RUN=build/signoff/pll LABEL="..."` | Writes the datasheet's margin table from `spec/values.csv` of one sign-off run, and its tuning curves from the run's oscillator logs |
 
-`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, OpenROAD with its flow scripts, signoff and the kit, and calls `make test`. The whole run, the flow and its planted fault included, took 32.9 minutes on 8 cores in the clean-clone check of commit 0f74362, and `doc/ci_time.md` records every CI time and the cost of every bench.
+`.ci/run` installs what the tests need (make and python3-venv from Debian, Python packages from PyPI into `.venv`), checks that the machine provides ngspice, Icarus, Verilator, Yosys, OpenROAD with its flow scripts, signoff and the kit, and calls `make test`. The whole run, the flow and its planted fault included, took 30.1 minutes on 8 cores in the clean-clone check of commit ed55c52, and `doc/ci_time.md` records every CI time and the cost of every bench.
 
 `scripts/bringup.py` programs the controller through the model as software would, and reports each step as it runs (`doc/bringup.md`). For example, `.venv/bin/python scripts/bringup.py 16 17` resets the controller, writes CALCFG, DIVN and CTRL, waits for cal_done and lock, reads the registers, then changes N to 17 and waits for lock again. Its tests run in `make test`.
 

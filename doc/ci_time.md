@@ -4,24 +4,24 @@
 
 ## Cost of each bench
 
-The CPU time of each run, as each bench printed it in the clean-clone CI check of commit 0f74362, with the other runs sharing the machine.
+The CPU time of each run, as each bench printed it in the clean-clone CI check of commit ed55c52, with the other runs sharing the machine.
 
 | Bench | Runs in CI | CPU a run | Wall time |
 |---|---|---|---|
-| flow | 1, and once more for its planted fault | 1187 s (fault 1388 s) | 596 s (fault 555 s); 475 to 488 s alone |
-| loop | 6 (3 corners, 2 wire loads) | 712 to 874 s; the ff run with wire 1 stops in its phase probe, after its fit | |
-| model | 6 | 227 to 268 s | |
-| pfd | 6 | 215 to 226 s | |
-| osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 81 to 103 s | |
-| sampler | 6 (3 corners, 2 temperatures) | 8.2 to 10.9 s | |
-| pump | 6 | 23 to 34 s | |
-| logic | 1 | 33 s | |
+| flow | 1, and once more for its planted fault | 1111 s (fault 1147 s) | 571 s (fault 463 s); 475 to 488 s alone |
+| loop | 6 (3 corners, 2 wire loads) | 599 to 729 s; the ff run with wire 1 stops in its phase probe, after its fit | |
+| model | 6 | 183 to 229 s | |
+| pfd | 6 | 161 to 193 s | |
+| osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 78 to 93 s | |
+| sampler | 6 (3 corners, 2 temperatures) | 7.9 to 9.4 s | |
+| pump | 6 | 18 to 22 s | |
+| logic | 1 | 29 s | |
 | reset | 1 | 0.12 s | |
-| Unit tests, logic testbenches, gate test | 1 each | 17 s (371 tests), about 10 s and 20 s | |
+| Unit tests, logic testbenches, gate test | 1 each | 22 s (371 tests), about 10 s and 20 s | |
 | sign (`make sign`, not in CI) | 1 | 892 s | development run at commit 0997fd2 (loop bench note) |
 | cold-start sweep (`make cold-sweep`, not in CI) | 1 a fit, 6 fits | 613 to 893 s a fit | runs at commits fa0cd3a and cea15be (model note) |
 
-The same benches took 1.5 to 2 times as much CPU in the checks of earlier sessions (the loop 1304 to 1550 s at commit d36e284), on the same circuits, so the machine of this check was faster. The flow counts as one of signoff's workers, and its route stage runs four threads for about five minutes beside the loop runs.
+The same benches took 1.5 to 2 times as much CPU in the checks of earlier sessions (the loop 1304 to 1550 s at commit d36e284, 599 to 729 s here), on the same circuits, so the machine of this check was faster. The flow counts as one of signoff's workers, and its route stage runs four threads for about five minutes beside the loop runs.
 
 ## Whole CI
 
@@ -39,8 +39,9 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | 8fc5e5e | 2344 s (39.1 min), with a review's Icarus runs on two cores sharing the machine for most of its run | 1565 s | 727 s | green: SIGNOFF OPEN, every failure on the pending list (the ff loop with wire 1), four faults caught (the flow's by spec:setup_slack at -0.341 ns), the ns fault not planted (release only); the flow rows met (0 violations, +0.0800 ns, +0.0221 ns); every other value of spec/values.csv equal to the datasheet's figures of commit d36e284 |
 | 0f74362 | 1972 s (32.9 min), nothing else running | 1236 s | 680 s | green: SIGNOFF OPEN, every failure on the pending list (the ff loop with wire 1), four faults caught (the flow's by spec:setup_slack at -0.3426 ns), the ns fault not planted (release only); the flow rows met (0 violations, +0.0851 ns, +0.0247 ns); every other value of spec/values.csv equal to that of 8fc5e5e |
 | 20474fe | 1808 s (30.1 min), nothing else running | 1134 s | 616 s | green: SIGNOFF OPEN as for 0f74362, four faults caught, spec/values.csv identical to that of 0f74362; the flow took 582 s of wall time; the commits after 0f74362 change only docs |
+| ed55c52 | 1808 s (30.1 min), nothing else running | 1045 s | 706 s | green: SIGNOFF OPEN as for 0f74362, four faults caught (the flow's at -0.3431 ns); the flow rows met (0 violations, +0.0818 ns, +0.0247 ns) on a band search that Yosys proves equivalent but maps to 41 fewer cells; every other value of spec/values.csv equal to that of 0f74362 |
 
-In the spec phase the flow and the six loop runs start first. In the check of commit 0f74362 the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 10 minutes in. The loop runs took 12 to 15 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 21 minutes. In the fault phase the flow's fault took 9 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
+In the spec phase the flow and the six loop runs start first. In the check of commit ed55c52 the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 10 minutes in. The loop runs took 10 to 12 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 17 minutes. In the fault phase the flow's fault took 8 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
 
 ## Runs outside CI
 

@@ -54,22 +54,29 @@ A missing report or metric, a line that does not parse, an infinite slack (nothi
 
 ## Results
 
-The figures below come from bench `flow` in the clean-clone CI check of commit 0f74362 (`signoff run signoff/pll.toml`, whole), on the RTL of the smaller controller with the cal_fail fix of commit 07cdf66 (logic note). Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
+The figures below come from bench `flow` in the clean-clone CI check of commit ed55c52 (`signoff run signoff/pll.toml`, whole), on the RTL of the smaller controller with the cal_fail fix (logic note). Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
-| route_violations | 0 | 0 | detailed router, after four iterations (1062, 100, 73, 0) |
-| setup_slack_ns | at least 0 | 0.0851 | slow corner, the output `a[0]` on div |
-| hold_slack_ns | at least 0 | 0.0247 | fast corner, removal at `counter.gate_meta` after the div reset synchroniser |
-| setup_slack_fast_ns, hold_slack_slow_ns | | 0.2246, 0.0521 | |
-| power_slow_mw, power_fast_mw | | 0.412, 0.648 | whole controller, vectorless |
-| cell_count, area_um2, utilisation_pct | | 5470, 650, 42 | 206 set/reset flip-flops, 227 without reset, 216 tie cells |
-| wirelength_um | | 18039 | |
-| wall_s, cpu_s | | 596, 1187 | beside the six loop runs and the other benches |
+| route_violations | 0 | 0 | detailed router, after six iterations (1001, 78, 51, 1, 1, 0) |
+| setup_slack_ns | at least 0 | 0.0818 | slow corner, the output `m[1]` on div |
+| hold_slack_ns | at least 0 | 0.0247 | fast corner, into `ratio.request_synchroniser` |
+| setup_slack_fast_ns, hold_slack_slow_ns | | 0.2229, 0.0547 | |
+| power_slow_mw, power_fast_mw | | 0.758, 1.200 | whole controller, vectorless |
+| cell_count, area_um2, utilisation_pct | | 5448, 645, 42 | 206 set/reset flip-flops, 227 without reset, 216 tie cells |
+| wirelength_um | | 17483 | |
+| wall_s, cpu_s | | 571, 1111 | beside the six loop runs and the other benches |
 
-In the reference domain the worst setup path keeps 0.86 ns, at the output `pfd_en`, and the combinational read path from `paddr` to `prdata` 1.09 ns. The crossings keep 0.93 ns (ref to div, `ratio.held` into `ratio.a`) and 1.50 ns (div to ref, the count into the band search's product). The early input keeps 1.70 ns (slow) and 1.66 ns (fast) of setup slack and 1.83 ns and 1.92 ns of hold slack at its retiming flop on the falling edge, the margin on both sides that DR-23 asks for. These path figures were read with the bench's timing script on the routed design of the same run. The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload (see "Earlier runs").
+In the reference domain the worst setup path keeps 0.87 ns, at the output `pfd_en`, and the combinational read path from `paddr` to `prdata` 1.10 ns. The crossings keep 0.93 ns (ref to div, `ratio.held` into `ratio.m`) and 1.54 ns (div to ref, the count into the band search's product). The early input keeps 1.70 ns (slow) and 1.65 ns (fast) of setup slack and 1.84 ns and 1.93 ns of hold slack at its retiming flop on the falling edge, the margin on both sides that DR-23 asks for. These path figures were read with the bench's timing script on the routed design of the same run. The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload (see "Earlier runs").
 
-The planted fault of the same check was caught by spec:setup_slack at -0.3426 ns (fast corner, -0.2892 ns at the slow one), after 555 s of wall time and 1388 s of CPU. The check of commit 8fc5e5e, on the RTL before the cal_fail fix, gave 0 violations, 0.0800 ns and 0.0221 ns, in 806 s, and caught the fault at -0.341 ns.
+The planted fault of the same check was caught by spec:setup_slack at -0.3431 ns (fast corner, -0.2918 ns at the slow one), after 463 s of wall time and 1147 s of CPU.
+
+Commit ed55c52 names one condition of the band search once where it was written three times. Yosys proves the module equivalent to the one before, but synthesis maps it to 41 fewer generic cells, so the routed design differs. The checks of the two commits before it gave, on the same logic:
+
+| Check | route_violations | setup_slack_ns | hold_slack_ns | cell_count | power_slow_mw | Flow wall time | Fault caught at |
+|---|---|---|---|---|---|---|---|
+| 0f74362 (cal_fail fix) | 0 | 0.0851 | 0.0247 | 5470 | 0.412 | 596 s | -0.3426 ns |
+| 8fc5e5e (before the cal_fail fix) | 0 | 0.0800 | 0.0221 | 5454 | 0.259 | 806 s | -0.341 ns |
 
 ## Route threads
 
@@ -127,7 +134,7 @@ These figures come from flows on one thread with the two clocks declared asynchr
 | wall_s, cpu_s | 2284, 2269 | 2876, 2605 (sharing the machine with CI) |
 | Run | development sign-off run | `make flow` on a clean clone |
 
-The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload. It moves far more than the logic does. The flow on the RTL of commit a138b01 gives 0.930 mW (slow) and 1.480 mW (fast), against 0.499 and 0.787 mW on that of 6b3d9ac, although only 21 lines of the sequencer and band search differ and the cell count fell by 49. The combinational part alone went from 0.180 to 0.604 mW at the slow corner. The same routed design gives the same power under either set of constraints, so the change is in how the default activity propagates through the new logic. The cause was not traced further.
+The power is a vectorless estimate, with OpenSTA's default activity on the inputs, and is not a simulated workload. It moves far more than the logic does. The flow on the RTL of commit a138b01 gives 0.930 mW (slow) and 1.480 mW (fast), against 0.499 and 0.787 mW on that of 6b3d9ac, although only 21 lines of the sequencer and band search differ and the cell count fell by 49. The combinational part alone went from 0.180 to 0.604 mW at the slow corner. The same routed design gives the same power under either set of constraints, so the change is in how the default activity propagates through the new logic. The cause was not traced further. Commit ed55c52 shows the same, since its band search is proven equivalent to the one before, and yet the vectorless power went from 0.412 to 0.758 mW at the slow corner.
 
 ## Design failures
 

@@ -327,6 +327,9 @@ The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbenc
 | The same sequence testbench on the sequencer of commit 05ec698, before the fix | `iverilog -g2012` and `vvp` by hand | 32 passed, 1 failed: the case of the DIVN write as a refused trim ends read cal_fail 1 after lock for a write started 262 cycles after force_dn | |
 | Reset bench at commit 07cdf66 | `.venv/bin/python scripts/reset_bench.py` | unknown_outputs 0 at 21 points | cpu_s 0.13 |
 | Logic bench at commit 07cdf66 | `scripts/logic_bench.py` with `SIGNOFF_DIR` set | failures 0, cases 15 | cpu_s 31.6 |
+| Band search of commit ed55c52 (the bottom-end test named once) against that of 2dddc43 | Yosys `equiv_make`, `equiv_simple -seq 2`, `equiv_induct`, `equiv_status -assert` | equivalent, 173 of 173 cells proven | |
+| RTL tests, lint and synthesis at commit ed55c52 | `bash scripts/run_rtl_tests.sh` | all 81 cases passed, no lint warning, 4934 generic cells (433 flops), no latch | |
+| Reset bench and logic bench at commit ed55c52 | `scripts/reset_bench.py`, `scripts/logic_bench.py` | unknown_outputs 0 at 21 points; failures 0, cases 15 | cpu_s 0.09, 37.2 |
 
 The reset bench and its tests were run at commit 3330d6f, and the RTL tests again at commit 0204034 (RTL of commit 2b6b045), where the reset bench gave unknown_outputs 0 again (`scripts/reset_bench.py`, cpu_s 0.18). The reset bench has no transistor corner, so it states `no_corners`.
 
