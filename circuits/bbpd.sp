@@ -15,7 +15,7 @@ Nmp_balance balance divb vdd vdd pmos_rvt l=20n nfin=6 $ sets the switching poin
 Nmn_balance balance divb vss vss nmos_rvt l=20n nfin=6 $ sets the switching point
 * The dummy's output drives nothing. Bare, it switched in under a picosecond, and the whole PLL at ff
 * stopped with Timestep too small at 4 ps steps, so it carries the load of a small gate and its wire.
-Cbalance_load balance vss {1f*cfactor}
+Cbalance_load balance vss 1f $ a small gate's input, so no passive spread
 
 * data stage, follows div while ref is low
 Nmp_sample sample divb vdd vdd pmos_rvt l=20n nfin=3 $ kit-sized

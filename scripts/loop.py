@@ -75,6 +75,11 @@ def bits(name, width, value):
     return [(f"{name}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
 
 
+# The controller's div clock enters its clock tree at one BUFx16f_ASAP7_75t_R (routed flow), whose pin A
+# is 2.34, 2.18 and 2.60 fF in the kit's TT, SS and FF Liberty files
+DIV_CLOCK_PIN = {"tt": 2.34, "ss": 2.18, "ff": 2.60}
+
+
 class Deck:
     """The whole PLL deck: pll_core, its reference, its logic and its loads."""
 
@@ -140,6 +145,7 @@ class Deck:
         names = " ".join("0" if port == "vss" else port for port in core_ports())
         lines.append(f"xpll {names} pll_core")
         lines.append("cload clk_out 0 30f")
+        lines.append(f"cdiv_clock div 0 {DIV_CLOCK_PIN[self.corner['process']]}f")
 
         # Logic: the integral path through bridges and kit inverters
         lines += self.logic(codes, logic)
