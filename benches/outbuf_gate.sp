@@ -29,10 +29,6 @@ Nload_n load clk_fb 0 0 nmos_rvt l=20n nfin=3
 Nload_p load clk_fb vdd vdd pmos_rvt l=20n nfin=3
 Cload load 0 0.5f
 
-* Start the enable flop disabled
-* The flop has no reset. Without this the operating point can leave it enabled for the first ring cycle.
-.ic v(xbuffer.master)={vdd} v(xbuffer.slave)=0
-
 .options method=trap
 
 .control

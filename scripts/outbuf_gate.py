@@ -20,6 +20,9 @@ TOGGLES = 20
 EDGE = 20e-12
 SHORTEST_SHARE = 0.4
 
+# Highest clk_out allowed, as a share of vdd, from the start until oe first rises
+START_SHARE = 0.1
+
 # Leave this many ring cycles before the first toggle and between toggles
 LEAD_CYCLES = 3
 GAP_CYCLES = (3, 7)
@@ -96,6 +99,22 @@ def stray_pulses(rise_times, oe_time, oe_value, threshold, window):
     return stray
 
 
+def start_peak(time, value, oe_time, oe_value, threshold):
+    """Highest value of a waveform from the start until oe first crosses threshold."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    oe_time = np.asarray(oe_time, dtype=float)
+    oe_value = np.asarray(oe_value, dtype=float)
+    if oe_value[0] > threshold:
+        raise ValueError("oe starts high")
+    crossed = np.nonzero(oe_value > threshold)[0]
+    end = oe_time[crossed[0]] if crossed.size else oe_time[-1]
+    inside = time <= end
+    if not np.any(inside):
+        raise ValueError("no sample before oe rises")
+    return float(value[inside].max()), float(end)
+
+
 def rising_edges(time, value, threshold):
     """Interpolated times of the rising crossings of threshold."""
     time = np.asarray(time, dtype=float)
@@ -134,7 +153,7 @@ def oe_source(times, vdd):
     return "Voe oe_source 0 PWL(" + " ".join(points) + ")"
 
 
-def build_deck(frequency, toggles, stop, corner, wire=None):
+def build_deck(frequency, toggles, stop, corner, wire=None, ring_start="low"):
     """The committed bench with its frequency, oe toggles, stop time and circuit path filled in."""
     title, body = DECK.read_text().split("\n", 1)
     replacements = [
@@ -143,6 +162,11 @@ def build_deck(frequency, toggles, stop, corner, wire=None):
         (r"(?m)^\.csparam stop=.*$", f".csparam stop={stop:.6e}"),
         (r"(?m)^Voe .*$", oe_source(toggles, corner["vdd"])),
     ]
+
+    # Start the ring in its high phase by swapping the levels of its pulse
+    if ring_start == "high":
+        replacements.append((r"(?m)^Vring ring_source 0 PULSE\(0 \{ringtop\} ",
+                             "Vring ring_source 0 PULSE({ringtop} 0 "))
     for pattern, line in replacements:
         body, count = re.subn(pattern, lambda _: line, body)
         if count != 1:
@@ -158,6 +182,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire", type=float, help="wire load factor in place of the corner's")
     parser.add_argument("--folder", type=Path, help="run folder (default build/outbuf_gate/CORNER_FREQUENCYg)")
+    parser.add_argument("--ring-start", choices=("low", "high"), default="low",
+                        help="phase of the ring at the start, with oe low")
     parser.add_argument("--sweep", type=float, nargs=2, metavar=("FIRST", "LAST"),
                         help="step the toggles evenly over these phases of the ring cycle instead")
     args = parser.parse_args(argv)
@@ -166,6 +192,7 @@ def main(argv=None):
     period = 1.0 / frequency
     corner = spice.corners()[args.corner]
     suffix = f"_wire{args.wire:g}" if args.wire else ""
+    suffix += "_start_high" if args.ring_start == "high" else ""
     folder = args.folder or ROOT / "build" / "outbuf_gate" / f"{args.corner}_{args.frequency:g}g{suffix}"
     vdd = corner["vdd"]
 
@@ -179,8 +206,8 @@ def main(argv=None):
     stop = toggles[-1] + TAIL_CYCLES * period
     load = f", wire {args.wire:g}" if args.wire else ""
     print(f"outbuf_gate: {args.corner}{load}, {args.frequency:g} GHz, {TOGGLES} oe toggles with {pattern}, "
-          f"{stop * 1e9:.2f} ns", flush=True)
-    deck = build_deck(frequency, toggles, stop, corner, args.wire)
+          f"ring starting {args.ring_start}, {stop * 1e9:.2f} ns", flush=True)
+    deck = build_deck(frequency, toggles, stop, corner, args.wire, args.ring_start)
 
     # Run it
     print(f"outbuf_gate: running ngspice in {folder}", flush=True)
@@ -207,6 +234,18 @@ def main(argv=None):
     time, clk_out, highs, lows = waveforms["clk_out"]
     _, _, fb_highs, fb_lows = waveforms["clk_fb"]
     oe_time, oe = waveforms["oe"]
+
+    # Check that the gate starts closed, with no initial condition in the bench
+    try:
+        peak, first_rise = start_peak(time, clk_out, oe_time, oe, threshold)
+    except ValueError as error:
+        print(f"outbuf_gate: FAIL, start: {error}")
+        return 1
+    start_limit = START_SHARE * vdd
+    print(f"start_peak_mv = {peak * 1e3:.2f}")
+    if peak > start_limit:
+        failures.append(f"clk_out reached {peak * 1e3:.0f} mV before oe first rose at {first_rise * 1e9:.3f} ns, "
+                        f"over {start_limit * 1e3:.0f} mV")
 
     if highs.size == 0:
         failures.append("clk_out gave no pulse")

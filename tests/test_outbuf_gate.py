@@ -164,3 +164,50 @@ def test_swept_toggles_step_evenly_through_the_phases():
     phases = (times / period) % 1.0
     assert phases == pytest.approx([0.7, 0.75, 0.8, 0.85, 0.9])
     assert np.diff(times) == pytest.approx([4.05 * period] * 4)
+
+
+# Start with oe low
+
+def test_start_peak_stops_where_oe_first_rises():
+    time = np.arange(0.0, 1e-9, 1 * PS)
+    value = np.where((time > 100 * PS) & (time < 200 * PS), 0.7, 0.0)
+    value = np.where(time > 600 * PS, 0.7, value)
+    oe_time = np.array([0.0, 400e-12, 420e-12, 1e-9])
+    oe_value = np.array([0.0, 0.0, 0.7, 0.7])
+    peak, end = outbuf_gate.start_peak(time, value, oe_time, oe_value, 0.35)
+    assert peak == pytest.approx(0.7)
+    assert end == pytest.approx(420e-12)
+
+
+def test_start_peak_ignores_pulses_after_oe_rises():
+    time = np.arange(0.0, 1e-9, 1 * PS)
+    value = np.where(time > 600 * PS, 0.7, 0.01)
+    oe_time = np.array([0.0, 400e-12, 420e-12, 1e-9])
+    oe_value = np.array([0.0, 0.0, 0.7, 0.7])
+    peak, _ = outbuf_gate.start_peak(time, value, oe_time, oe_value, 0.35)
+    assert peak == pytest.approx(0.01)
+
+
+def test_start_peak_catches_a_runt_below_half_swing():
+    time = np.arange(0.0, 1e-9, 1 * PS)
+    value = 0.2 * np.exp(-(((time - 150 * PS) / (20 * PS)) ** 2))
+    oe_time = np.array([0.0, 400e-12, 420e-12, 1e-9])
+    oe_value = np.array([0.0, 0.0, 0.7, 0.7])
+    peak, _ = outbuf_gate.start_peak(time, value, oe_time, oe_value, 0.35)
+    assert peak > outbuf_gate.START_SHARE * 0.7
+
+
+def test_start_peak_refuses_oe_high_at_the_start():
+    time = np.arange(0.0, 1e-9, 1 * PS)
+    with pytest.raises(ValueError, match="starts high"):
+        outbuf_gate.start_peak(time, np.zeros_like(time), np.array([0.0, 1e-9]), np.array([0.7, 0.7]), 0.35)
+
+
+def test_ring_can_start_high(monkeypatch):
+    corner = {"process": "tt", "vdd": 0.7, "temp": 27, "params": {"rfactor": 1, "cfactor": 1, "wire": 1}}
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    low = outbuf_gate.build_deck(5e9, [1e-9], 2e-9, corner)
+    high = outbuf_gate.build_deck(5e9, [1e-9], 2e-9, corner, ring_start="high")
+    assert "PULSE(0 {ringtop} " in low
+    assert "PULSE({ringtop} 0 " in high
+    assert ".ic" not in high
