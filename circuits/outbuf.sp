@@ -25,6 +25,22 @@ Nmn_oe oeb oe vss vss nmos_rvt l=20n nfin=3 $ kit INVx1 size
 Nmp_oe oeb oe vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1 size
 Cw_oeb oeb vss {0.15f*wire}
 
+* Time how long oe has been low
+* The reset asserts about 1.4 ns after oe falls, later than the flop disables the gate at the
+* slowest ring clock, so in operation it only confirms the flop. It releases within a few gates of oe rising.
+Nmp_hold hold oeb vdd vdd pmos_rvt l=20n nfin=3 $ recharges the timing capacitor in tens of ps
+Nmn_hold discharge oeb vss vss nmos_rvt l=20n nfin=1 $ current set by the resistor
+Cw_discharge discharge vss {0.15f*wire}
+Rhold hold discharge {500k*rfactor} $ 2 ns with its capacitor, over the 0.44 ns period at 2.25 GHz
+Chold hold vss {4f*cfactor}
+Cw_hold hold vss {0.15f*wire}
+Nmn_late late hold vss vss nmos_rvt l=20n nfin=1 $ squares the slow timing edge
+Nmp_late late hold vdd vdd pmos_rvt l=20n nfin=1 $ squares the slow timing edge
+Cw_late late vss {0.15f*wire}
+Nmn_lateb lateb late vss vss nmos_rvt l=20n nfin=1 $ drives one reset gate
+Nmp_lateb lateb late vdd vdd pmos_rvt l=20n nfin=1 $ drives one reset gate
+Cw_lateb lateb vss {0.15f*wire}
+
 * Sample oe on the falling clock edge
 * The master is open while ck is high and the slave while ck is low, so en moves only
 * early in the low phase. A late master decision then has most of the low phase to resolve.
@@ -52,6 +68,11 @@ Nmp_sk slavek slaveb vdd vdd pmos_rvt l=20n nfin=1 $ keeper, weaker than the sla
 Cw_slavek slavek vss {0.15f*wire}
 Nmn_tsk slavek ck slave vss nmos_rvt l=20n nfin=1 $ keeper path, conducts while ck is high
 Nmp_tsk slavek ckb slave vdd pmos_rvt l=20n nfin=1 $ keeper path, conducts while ck is high
+
+* Reset both latches to the disabled state
+* Both stages are reset so that the gate starts closed in either phase of a stopped ring.
+Nmp_rm master lateb vdd vdd pmos_rvt l=20n nfin=2 $ overrides the one-fin master keeper
+Nmn_rs slave late vss vss nmos_rvt l=20n nfin=2 $ overrides the one-fin slave keeper
 
 * Restore the enable polarity
 Nmn_en en slaveb vss vss nmos_rvt l=20n nfin=2 $ drives one NAND input
