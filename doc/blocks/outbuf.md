@@ -6,6 +6,8 @@ The ring node swings from 0 to the starved ring supply, which sits 50 to 150 mV 
 
 The gate is a static master-slave flop on the falling edge of the restored clock, followed by a NAND and a three-stage tapered chain (nfin 5/5, 12/14, 36/40). The master follows the buffered oe while the clock is high and the slave passes it while the clock is low. The enable into the NAND therefore changes only at the start of a low phase, when the NAND output is already held off, so clk_out always carries whole high phases. If oe changes right at the sampling edge, the master has most of the low phase to settle before the next rising edge.
 
+Both latches are reset to the disabled state once oe has been low for about 1.4 ns at tt. A 500 kOhm resistor and a 4 fF capacitor time the low enable, and two inverters square the slow edge into late and lateb, which drive a two-fin PMOS on the master and a two-fin NMOS on the slave. The delay is longer than one period of the slowest ring clock (0.44 ns at 2.25 GHz) plus the flop delay, so in operation the reset asserts only after the flop has already closed the gate and never cuts a pulse. When oe rises, the 3-fin PMOS recharges the capacitor and the reset releases within a few gate delays, before the master can pass the new enable. At power-up oe is low, so the operating point holds both latches reset and the gate starts closed in either phase of the ring.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -77,16 +79,28 @@ The script writes benches/outbuf_gate.sp with 20 toggles of oe at seeded random 
 | tt, wire 2, 5 GHz | 100.9 | 98.9 | 51 | 80.0 | 25 | pass |
 | tt, 5 GHz, sweep 0.755 to 0.785 | 100.7 | 99.1 | 38 | 80.0 | 17 | pass |
 
+The gate test also fails if clk_out rises above 10% of vdd from the start of the run until oe first rises, and the benches carry no initial condition. The runs below are `python3 scripts/outbuf_gate.py` with the options shown. The first row ran on the circuit of commit 1edfd88, which has no reset, and the others on commit a870e63. CPU is the user time of the whole run.
+
+| Run | Commit | Peak before oe rises (mV) | Shortest pulse (ps) | Shortest gap (ps) | CPU (s) | Result |
+|---|---|---|---|---|---|---|
+| tt, 5 GHz | 1edfd88 | 714 | 100.64 | 99.06 | 12.7 | fail |
+| tt, 5 GHz | a870e63 | 0.01 | 100.64 | 99.07 | 13.0 | pass |
+| tt, 5 GHz, --ring-start high | a870e63 | 0.01 | 100.66 | 99.07 | 13.0 | pass |
+| ss, 5 GHz | a870e63 | 0.02 | 100.83 | 98.79 | 12.4 | pass |
+| ff, 5 GHz | a870e63 | 0.01 | 100.64 | 99.12 | 12.2 | pass |
+
+The characterization figures and the older gate rows above predate the reset and were not rerun on commit a870e63.
+
 The sweep steps oe by 0.3 ps across the sampling edge. Within it, the first enabled pulse moves by one whole cycle between two adjacent toggles, and every pulse stays between 100.69 and 100.78 ps wide. The same test run on a copy of the buffer with oe wired straight to the NAND (not committed) failed with a 5.8 ps pulse at tt and 5 GHz, so the test detects a missing gate.
 
 ## Limitations
 
-The flop has no reset. Until the first falling edge of in, the enable holds whatever state the flop powered up in, so one full-width pulse can appear on clk_out while the ring starts with oe low. Both benches start the flop in its disabled state with an initial condition. The ring model in the benches is an ideal trapezoid, not the oscillator itself, and no noise, jitter or mismatch analysis was run. The characterization bench ran at ss and ff with wire = 2 only at the crossings above, and the gate test was not run at ss or ff at 3 or 7 GHz.
+The gate starts closed only if oe has been low for the reset delay (about 1.4 ns at tt) before the ring starts, and a high pulse on oe much shorter than the recharge time of the timing capacitor shortens the next delay. The ring model in the benches is an ideal trapezoid, not the oscillator itself, and no noise, jitter or mismatch analysis was run. The characterization bench ran at ss and ff with wire = 2 only at the crossings above, and the gate test was not run at ss or ff at 3 or 7 GHz.
 
 ## Design failures
 
 - The first output stage (nfin 20/20 after 3/3 and 8/8) gave a 27.9 ps rise and a 22.2 ps fall into 30 fF at tt. The PMOS of this kit is weaker than the NMOS at equal fins, and the stage was too small. The chain was resized to 5/5, 12/14 and 36/40, which gives 14.7 and 13.0 ps.
 - After that resize the duty cycle of clk_out was 53.6% at 5 GHz and 55.0% at 7 GHz at tt, because the falling path was 7 ps slower than the rising one. The weak PMOS of the restoring inverter and the lone NAND pull-up both sit in the falling path. A 5:4 NMOS in the clock inverter, three-fin NAND pull-ups and a 36-fin final NMOS brought it to 50.4% and 50.5%.
 - The first characterization bench gave negative falling delays at 5 and 7 GHz. Its measures started at a fixed time and caught the falling edge of clk_out left from the previous cycle, because the 48 ps delay is a large part of the period. Each measure now starts from the edge of in that causes it.
-- Without an initial condition, the operating point left the flop enabled, and clk_out gave a 0.70 V pulse in the first cycle with oe low. This is the missing reset described under Limitations.
+- Without an initial condition, the operating point left the flop enabled, and clk_out gave a 0.70 V pulse in the first cycle with oe low. The flop had no reset. Both latches are now reset once oe has been low for longer than a ring period, which the gate test checks from the start of every run. A reset on the slave while oe and the clock are both low was not used, because oe falling just before a rising edge would pull the enable low inside the high phase and cut the pulse.
 - A deck written as the corner header followed by the bench lost its title line, because ngspice takes the first line of a deck as the title. The bench title was then read as a device line and the run aborted. The gate script puts the bench title first and the header after it.
