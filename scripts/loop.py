@@ -40,6 +40,9 @@ START_ERROR = 100e-12
 OSCILLATOR_START = 60e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
 STEP = 4e-12
+# At ff with wire 1 a Newton iteration diverged to NaN in one 4 ps step and the run stopped, so the fast
+# corner takes 2 ps, which its runs hold within their CPU budget (loop bench note, the ff stop)
+CORNER_STEP = {"ff": 2e-12}
 # A larger probe correction is measured again at the corrected code, because the fit's fine step at one code
 # missed a 29 LSB correction in the top band by 4 LSB (ss with fast passives and wire 2)
 RECHECK_LSB = 16
@@ -343,10 +346,13 @@ def main():
     parser.add_argument("--loop-gain", type=float, default=LOOP_GAIN, help="proportional gain per reference cycle")
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
     parser.add_argument("--start-error", type=float, default=START_ERROR, help="phase error at the first edge, s, positive when div lags")
-    parser.add_argument("--step", type=float, default=STEP, help="largest time step of every run, in s")
+    parser.add_argument("--step", type=float, help="largest time step of every run, in s (4 ps, 2 ps at ff)")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]
+    if arguments.step is None:
+        arguments.step = CORNER_STEP.get(corner["process"], STEP)
+    print(f"loop: largest time step {arguments.step * 1e12:g} ps", flush=True)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / corner["name"])
     folder.mkdir(parents=True, exist_ok=True)
 
