@@ -366,3 +366,31 @@ The change of commits f88264f to 043baa5 (606 to 433 flip-flops) was compared in
      - None in the reset test. The side-by-side runs above found no unknown on any output through to lock.
      - ``reset_window`` in ``signoff/pending``.
 
+Repairs of the finished design, first part
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-48
+     - The output gate's flop had no reset, and without an initial condition the first ring cycle gave a 0.70 V pulse on clk_out with oe low (714 mV in the gate test on commit 1edfd88).
+     - serious
+     - Both latches of the flop are reset once oe has been low for about 1.4 ns (an RC estimate, not measured), after the flop has already closed the gate, so the reset never cuts a pulse short.
+     - ``scripts/outbuf_gate.py`` with no initial condition, failing on any clk_out level above 10% of vdd before oe rises, at tt, ss and ff (outbuf note). The buffer bench and the crossings were not rerun.
+   * - DR-31
+     - 40 devices at l=40n, which the kit cannot draw.
+     - serious
+     - Not repaired in bias.sp, cp.sp or dco.sp yet. The steering pump with stacked gates exists on branch ``pump`` at tt only.
+     - ``tests/test_gate_length.py``, which lists bias.sp, cp.sp and dco.sp as misses, and their rows in ``signoff/pending``.
+   * - DR-36, DR-35, DR-37, DR-47
+     - See the review.
+     - serious, minor
+     - Open.
+     - ``review_findings``, ``vctl_range`` and ``pump_unused_inputs`` in ``signoff/pending``.
+

@@ -117,6 +117,17 @@ With both loads in, `signoff sim signoff/pll.toml loop --corner ff --at wire=1` 
 
 against 52 ns, +1.58 ps, 8.07 ps, -63.8 dBc, 0.672 mW, 6.9% and 1441 s without them (run 6). `signoff sim signoff/pll.toml sampler --corner ff` on the same commit gave sign_errors = 0 at -40 and 125 C (16.4 and 18.5 s of CPU). The pump, pfd, osc and model benches were not run with the loads.
 
+### The ff stop, fifth attempt
+
+With the largest step at 2 ps, the ff runs pass. `signoff sim signoff/pll.toml loop --corner ff --at wire=1` on a copy of commit 3e05bb3 with `--step 2e-12` locked (settle_ns 60, final error -2.66 ps, spur -61.4 dBc, model_error_pct 4.81, 869 s of CPU alone). Since commit 35de9df the bench takes 2 ps at ff and 4 ps elsewhere. `signoff sim signoff/pll.toml loop --corner ff` on that commit gave:
+
+| Corner | Wire | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ff | 1 | 1 | 60 | -2.20 ps | 12.01 ps | -61.1 dBc | 1.014 mW | 4.8 | 885 s |
+| ff | 2 | 1 | 60 | -2.04 ps | 12.44 ps | -64.3 dBc | 1.022 mW | 7.9 | 872 s |
+
+These runs ran beside two others on the eight cores. A 2 ps run at tt with wire 1 on the copy of 3e05bb3 locked in 919 s of CPU (settle_ns 60, final error -3.51 ps, spur -65.2 dBc, model_error_pct 6.46), so 2 ps at every corner may now fit the 30 CPU minutes a corner may take. That change waits for a CI time measured with it (`loop_step` in `signoff/pending`).
+
 ## Crossings
 
 The block runs at the crossings of the specification's ranges (block notes) showed two crossings as the worst for the loop. With fast passives at ss (0.665 V, 125 °C, rfactor = cfactor = 0.85) the pump's scaling error and mismatch are largest (1.89% and 1.45%), the PFD's reset pulse longest (54 ps with wire 2) and Kv/f at the 5 GHz code lowest (0.50 per V with wire 2, in the top band). Fast transistors at 125 °C and 0.665 V come next in the pump's errors (1.85% and 0.90%), with the most leakage on the sampler's dynamic nodes. `make loop-crossings` ran the whole loop bench at both, at wire 1 and wire 2 (`signoff sim benches/crossings.toml loop --corner C --at wire=W`, development runs on the circuits and loop bench of commit c13caca, whose circuits are those of commit 01f213f).
