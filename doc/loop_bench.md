@@ -128,6 +128,12 @@ With the largest step at 2 ps, the ff runs pass. `signoff sim signoff/pll.toml l
 
 These runs ran beside two others on the eight cores. A 2 ps run at tt with wire 1 on the copy of 3e05bb3 locked in 919 s of CPU (settle_ns 60, final error -3.51 ps, spur -65.2 dBc, model_error_pct 6.46), so 2 ps at every corner may now fit the 30 CPU minutes a corner may take. That change waits for a CI time measured with it (`loop_step` in `signoff/pending`).
 
+### A carry at ss with wire 2
+
+The clean-clone CI check of commit f289821 (`signoff run`) missed `agreement_2x` at ss with wire 2, at 22.65% against the 20% row, and every other row of that run held. `signoff sim signoff/pll.toml loop --corner ss --at wire=2` on commit c832528 repeated the figure (model_error_pct 22.6478, locked in 48 ns, final error -5.08 ps, spur -71.7 dBc, 532 s of CPU). The probe moved the fine target from 635 to 642, so the run started at 637 and its integral path crossed the carry from 639 to 640 in cycle 11. The phase error then moved by 15 ps in one reference cycle (+8.30 to -6.73 ps), where the cycles before and after it moved by 1 to 2 ps. At this corner's fine step (0.0213%, 0.85 ps a cycle for one LSB) that is about 18 LSB, the size of the fine bank's carry glitch in the design review (DR-32), which the ring's repair takes.
+
+With those 15 ps added back to the cycles after the carry, the same comparison gives 14.1%, so the carry alone takes the run over the row. The rest of the miss is the model converging more slowly than the transistors from the first cycles on (16.5 ps against 8.3 ps of error at cycle 11). The earlier runs at this corner started at other codes, crossed no carry of that size, and gave 8.8%. The row stays open in `signoff/pending` until the ring's fine bank holds at its carries.
+
 ## Crossings
 
 The block runs at the crossings of the specification's ranges (block notes) showed two crossings as the worst for the loop. With fast passives at ss (0.665 V, 125 °C, rfactor = cfactor = 0.85) the pump's scaling error and mismatch are largest (1.89% and 1.45%), the PFD's reset pulse longest (54 ps with wire 2) and Kv/f at the 5 GHz code lowest (0.50 per V with wire 2, in the top band). Fast transistors at 125 °C and 0.665 V come next in the pump's errors (1.85% and 0.90%), with the most leakage on the sampler's dynamic nodes. `make loop-crossings` ran the whole loop bench at both, at wire 1 and wire 2 (`signoff sim benches/crossings.toml loop --corner C --at wire=W`, development runs on the circuits and loop bench of commit c13caca, whose circuits are those of commit 01f213f).
