@@ -18,7 +18,7 @@ Both latches are reset to the disabled state once oe has been low for about 1.4 
 | clk_fb | output | Ungated clock to the prescaler, in phase with in, sized for about nfin 6 of gate |
 | vdd, vss | supply | 0.7 V and ground |
 
-When oe rises, the first pulse of clk_out comes from the ring cycle after the next falling edge of in. When oe falls, the ring cycle that is high at that moment completes, and at most one more follows. The buffer contains 38 transistors (182 fins).
+When oe rises, the first pulse of clk_out comes from the ring cycle after the next falling edge of in. When oe falls, the ring cycle that is high at that moment completes, and at most one more follows. The buffer contains 46 transistors (194 fins), a 500 kOhm resistor and a 4 fF capacitor.
 
 ## Measured figures
 
@@ -46,7 +46,7 @@ The duty cycle depends on how far the ring supply sits below vdd. With the same 
 
 ### Wire load and crossings
 
-At tt, doubling the wire load slows the 5 GHz edge into 30 fF from 14.66 to 14.74 ps (rising) and from 12.96 to 13.03 ps (falling), and adds 3.8 ps of delay. The runs below are `make wire-figures` and `make crossings`, development runs of the same bench on the circuits of commit 01f213f. Their CPU time was not recorded, because they predate the driver's CPU count.
+At tt, doubling the wire load slows the 5 GHz edge into 30 fF from 14.66 to 14.74 ps (rising) and from 12.96 to 13.03 ps (falling), and adds 3.8 ps of delay. The runs below are `make wire-figures` and `make crossings` of the bench on the circuits of commit 655b1a4, with the flop reset (`scripts/crossings.py --block outbuf` at tt, tt with wire 2, ss, ff and the eight crossings, 9 to 12 s of CPU a run). Every figure of the tables above and below came out as on the circuits of commit 01f213f, before the reset, to the digits printed.
 
 | Crossing, wire | Delay, rising (ps) | clk_out rise (ps) | clk_out fall (ps) | Duty at 5 and 7 GHz (%) | Power at 5 GHz (uW) | clk_out peak, oe low (mV) |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ At tt, doubling the wire load slows the 5 GHz edge into 30 fF from 14.66 to 14.7
 | ff, 0.735 V, -40 °C, passives 1.15, 1 | 36.5 | 9.7 | 9.2 | 50.4, 50.5 | 123 | 0.009 |
 | same, 2 | 39.1 | 9.8 | 9.2 | 50.4, 50.5 | 126 | 0.011 |
 
-The buffer holds no passive of its own beyond its load, so the crossings of passives repeat the ss and ff corners. Its slowest edge is the 22.8 ps rise at ss and 125 °C with wire 2, over the 20 ps aim, as at the ss corner.
+The reset's resistor and capacitor act only while oe is low, so the crossings of passives repeat the ss and ff corners to the last digit. Its slowest edge is the 22.8 ps rise at ss and 125 °C with wire 2, over the 20 ps aim, as at the ss corner.
 
 ## Output gate test
 
@@ -89,7 +89,7 @@ The gate test also fails if clk_out rises above 10% of vdd from the start of the
 | ss, 5 GHz | a870e63 | 0.02 | 100.83 | 98.79 | 12.4 | pass |
 | ff, 5 GHz | a870e63 | 0.01 | 100.64 | 99.12 | 12.2 | pass |
 
-The characterization figures and the older gate rows above predate the reset and were not rerun on commit a870e63.
+The older gate rows above predate the reset and were not rerun on commit a870e63. The characterization bench was rerun with the reset at every corner and crossing (previous section).
 
 The sweep steps oe by 0.3 ps across the sampling edge. Within it, the first enabled pulse moves by one whole cycle between two adjacent toggles, and every pulse stays between 100.69 and 100.78 ps wide. The same test run on a copy of the buffer with oe wired straight to the NAND (not committed) failed with a 5.8 ps pulse at tt and 5 GHz, so the test detects a missing gate.
 
