@@ -167,6 +167,65 @@ let calibration_pct = 100 * (($dn_point - $dn_point_vcm - up_first_v + up_point_
 let vcm_shift_mv = ($dn_point_vcm - up_point_vcm) * 1e3
 echo "calibration_sum_pct = $&calibration_pct"
 echo "calibration_vcm_shift_mv = $&vcm_shift_mv"
+
+* balance against vctl at codes 21 and 63
+* vctl is swept 250 mV either side of vcm with the pump forced each way. The range ends where the
+* up and down currents first differ by 2% of their mean, going out from vcm on each side.
+alter vforce_up dc = 0
+alter vforce_dn dc = 0
+let low = $vcm_v - 0.25
+let high = $vcm_v + 0.25
+set low = $&low
+set high = $&high
+foreach code 21 63
+  let code = $code
+  let bit = 0
+  while bit < 6
+    let level = (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))) * $supply
+    alter vicp$&bit dc = $&level
+    let bit = bit + 1
+  end
+
+  * sink with force_up, then source with force_dn
+  alter vforce_up dc = $supply
+  dc vhold $low $high 1m
+  let sunk = -i(vhold) - (v(vctl) - v(vcm)) / $rloop
+  set sink_plot = $curplot
+  alter vforce_up dc = 0
+  alter vforce_dn dc = $supply
+  dc vhold $low $high 1m
+  alter vforce_dn dc = 0
+  let sourced = i(vhold) + (v(vctl) - v(vcm)) / $rloop
+  let sunk = {$sink_plot}.sunk
+  let balance = 200 * (sunk - sourced) / (sunk + sourced)
+  let deviation = v(vctl) - v(vcm)
+
+  * walk out from the point nearest vcm
+  let centre = 250
+  let index = centre
+  while (index < length(balance) - 1) & (abs(balance[index]) < 2)
+    let index = index + 1
+  end
+  let edge_high = deviation[index] * 1e3
+  let index = centre
+  while (index > 0) & (abs(balance[index]) < 2)
+    let index = index - 1
+  end
+  let edge_low = deviation[index] * 1e3
+  echo "range_low_c{$code}_mv = $&edge_low"
+  echo "range_high_c{$code}_mv = $&edge_high"
+
+  * samples for the fit, every 20 mV
+  let index = 10
+  while index < length(balance)
+    let offset = deviation[index] * 1e3
+    let value = balance[index]
+    let up = sunk[index] * 1e6
+    let down = sourced[index] * 1e6
+    echo "balance_point $code $&offset $&value $&up $&down"
+    let index = index + 20
+  end
+end
 .endc
 
 .end

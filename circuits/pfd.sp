@@ -41,14 +41,33 @@ Nmp_dly2 resetb reset vdd vdd pmos_rvt l=20n nfin=3 $ drives four flop gates
 Nmn_dly2 resetb reset vss vss nmos_rvt l=20n nfin=3 $ drives four flop gates
 
 * output buffers
-Nmp_upb upb set_up vdd vdd pmos_rvt l=20n nfin=3 $ drives one pump inverter
-Nmn_upb upb set_up vss vss nmos_rvt l=20n nfin=3 $ drives one pump inverter
-Nmp_up up upb vdd vdd pmos_rvt l=20n nfin=3 $ drives one pump inverter
-Nmn_up up upb vss vss nmos_rvt l=20n nfin=3 $ drives one pump inverter
-Nmp_dnb dnb set_dn vdd vdd pmos_rvt l=20n nfin=3 $ drives one pump inverter
-Nmn_dnb dnb set_dn vss vss nmos_rvt l=20n nfin=3 $ drives one pump inverter
-Nmp_dn dn dnb vdd vdd pmos_rvt l=20n nfin=3 $ drives one pump inverter
-Nmn_dn dn dnb vss vss nmos_rvt l=20n nfin=3 $ drives one pump inverter
+* Each output passes two stages, so up and upb (dn and dnb) switch together at the pump's steering
+* switches. upb takes a transmission gate that is always on in place of the first inverter of up, and a
+* pair of small cross-coupled inverters pulls the two outputs into step.
+Nmp_up_n up_n set_up vdd vdd pmos_rvt l=20n nfin=3 $ INVx1 size
+Nmn_up_n up_n set_up vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
+Nmp_up up up_n vdd vdd pmos_rvt l=20n nfin=3 $ drives one pump gate
+Nmn_up up up_n vss vss nmos_rvt l=20n nfin=3 $ drives one pump gate
+Nmn_up_pass up_pass vdd set_up vss nmos_rvt l=20n nfin=3 $ always on, stands in for the inverter of up_n
+Nmp_up_pass up_pass vss set_up vdd pmos_rvt l=20n nfin=3 $ always on
+Nmp_upb upb up_pass vdd vdd pmos_rvt l=20n nfin=3 $ drives one pump gate
+Nmn_upb upb up_pass vss vss nmos_rvt l=20n nfin=3 $ drives one pump gate
+Nmp_up_align up upb vdd vdd pmos_rvt l=20n nfin=1 $ cross-coupled pair, aligns up with upb
+Nmn_up_align up upb vss vss nmos_rvt l=20n nfin=1
+Nmp_upb_align upb up vdd vdd pmos_rvt l=20n nfin=1 $ aligns upb with up
+Nmn_upb_align upb up vss vss nmos_rvt l=20n nfin=1
+Nmp_dn_n dn_n set_dn vdd vdd pmos_rvt l=20n nfin=3 $ as up
+Nmn_dn_n dn_n set_dn vss vss nmos_rvt l=20n nfin=3
+Nmp_dn dn dn_n vdd vdd pmos_rvt l=20n nfin=3
+Nmn_dn dn dn_n vss vss nmos_rvt l=20n nfin=3
+Nmn_dn_pass dn_pass vdd set_dn vss nmos_rvt l=20n nfin=3 $ as up_pass
+Nmp_dn_pass dn_pass vss set_dn vdd pmos_rvt l=20n nfin=3
+Nmp_dnb dnb dn_pass vdd vdd pmos_rvt l=20n nfin=3
+Nmn_dnb dnb dn_pass vss vss nmos_rvt l=20n nfin=3
+Nmp_dn_align dn dnb vdd vdd pmos_rvt l=20n nfin=1 $ as up_align
+Nmn_dn_align dn dnb vss vss nmos_rvt l=20n nfin=1
+Nmp_dnb_align dnb dn vdd vdd pmos_rvt l=20n nfin=1
+Nmn_dnb_align dnb dn vss vss nmos_rvt l=20n nfin=1
 
 * wire load
 Cw_refb refb vss {0.15f*wire}
@@ -67,8 +86,12 @@ Cw_reset_n reset_n vss {0.15f*wire}
 Cw_reset_gate reset_gate vss {0.15f*wire}
 Cw_reset reset vss {0.15f*wire}
 Cw_resetb resetb vss {0.15f*wire}
+Cw_up_n up_n vss {0.15f*wire}
+Cw_up_pass up_pass vss {0.15f*wire}
 Cw_upb upb vss {0.15f*wire}
 Cw_up up vss {0.15f*wire}
+Cw_dn_n dn_n vss {0.15f*wire}
+Cw_dn_pass dn_pass vss {0.15f*wire}
 Cw_dnb dnb vss {0.15f*wire}
 Cw_dn dn vss {0.15f*wire}
 
