@@ -11,6 +11,8 @@ Nmn out in vss vss nmos_rvt l=20n nfin=3
 
 .param period=4n edge=15p cycles=16 skew=0
 .param final_cycle={1n+(cycles-1)*period-1n}
+* the wire factor, printed so that the log names its load
+.param wire_factor={wire}
 
 * supplies; the PFD's is ramped from zero, because the operating point of its dynamic nodes can fail
 Vdd_cp vdd_cp 0 {vdd}
@@ -66,8 +68,9 @@ Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vct
 .meas tran dnb_rise_lead_ps param='dnb_rise_lead*1e12'
 .meas tran dnb_fall_lead_ps param='dnb_fall_lead*1e12'
 
-* supply currents
+* supply currents and the wire factor
 .meas tran idd_cp_ua avg par('-i(vdd_cp)*1e6') from={1n+(cycles-8)*period} to={1n+cycles*period}
 .meas tran idd_bias_ua avg par('-i(vdd_bias)*1e6') from={1n+(cycles-8)*period} to={1n+cycles*period}
+.meas tran wire_load param='wire_factor'
 
 .end

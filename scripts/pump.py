@@ -19,6 +19,9 @@ TRIM_CODES = range(12, 64)
 CODES = range(1, 64)
 # Every operating point takes about 0.45 s of CPU, so the judged run sweeps only the codes it needs
 JUDGED_CODES = [CALIBRATION_CODE, *TRIM_CODES]
+# Input pair of the dummy buffer, and the threshold shift given to each side for its offset
+BUFFER_PAIR = ("Nmn_buffer_vctl", "Nmn_buffer_dummy")
+BUFFER_SHIFT_V = 0.02
 
 
 class ScalingError(ValueError):
@@ -74,6 +77,40 @@ def deck(header, netlist, codes=JUDGED_CODES):
     return "\n".join(lines + control) + "\n"
 
 
+def with_buffer_shift(netlist, shift):
+    """The netlist with the dummy buffer's input pair at +shift and -shift of threshold (delvtrand)."""
+    lines = netlist.splitlines()
+    for device, volts in zip(BUFFER_PAIR, (shift, -shift)):
+        found = [index for index, line in enumerate(lines) if line.split() and line.split()[0].lower() == device.lower()]
+        if len(found) != 1:
+            raise ScalingError(f"the netlist holds {len(found)} devices named {device}")
+        line = lines[found[0]].split("$")[0].rstrip()
+        if "delvtrand" in line.lower():
+            raise ScalingError(f"{device} already has a delvtrand")
+        lines[found[0]] = f"{line} delvtrand={volts:g}"
+    return "\n".join(lines) + "\n"
+
+
+def lock_deck(header):
+    """benches/cp_lock.sp with the corner's header in place of its includes, reading the cells from cells.spice."""
+    lines = (ROOT / "benches" / "cp_lock.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return "\n".join([lines[0], header.rstrip(), ".include cells.spice", *body]) + "\n"
+
+
+def buffer_offsets(header, netlist, folder):
+    """Lock bench runs with the buffer's pair nominal and shifted either way: {shift: (offset mV, charge fC)}."""
+    results = {}
+    for shift in (0.0, BUFFER_SHIFT_V, -BUFFER_SHIFT_V):
+        run_folder = Path(folder) / f"buffer_{shift * 1e3:+.0f}mv"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "cells.spice").write_text(with_buffer_shift(netlist, shift) if shift else netlist)
+        print(f"pump: lock bench with the buffer pair at {shift * 1e3:+.0f} mV a side", flush=True)
+        figures = spice.measures(spice.run(lock_deck(header), run_folder, "lock", minutes=15))
+        results[shift] = (figures["dummy_offset_mv"], figures["net_charge_fc"])
+    return results
+
+
 def currents(figures, codes=JUDGED_CODES):
     """{direction: {code: current in uA}} from the log's figures. A missing or non-positive current raises."""
     table = {"up": {}, "down": {}}
@@ -114,6 +151,43 @@ def judge(table):
     return figures
 
 
+def buffer_figures(header, folder):
+    """Offset of the dummy buffer and the net charge in lock, nominal and with its pair shifted either way."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        netlist = "".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in ("bias", "pfd", "cp"))
+    results = buffer_offsets(header, netlist, folder)
+    figures = {}
+    for shift, name in ((0.0, "nominal"), (BUFFER_SHIFT_V, "plus"), (-BUFFER_SHIFT_V, "minus")):
+        figures[f"buffer_offset_{name}_mv"], figures[f"net_charge_{name}_fc"] = results[shift]
+    spread = figures["buffer_offset_plus_mv"] - figures["buffer_offset_minus_mv"]
+    figures["charge_per_offset_fc_per_mv"] = (figures["net_charge_plus_fc"] - figures["net_charge_minus_fc"]) / spread
+    return figures
+
+
+def scaling_figures(header, folder, place, every_code=False):
+    """Forced currents of the codes, and the trim's scaling error from the calibration code."""
+    # Sweep the codes
+    codes = CODES if every_code else JUDGED_CODES
+    print(f"pump: sweeping {len(codes)} codes from {codes[0]} to {codes[-1]} at {place}", flush=True)
+    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST"), codes), folder, "scaling", minutes=10)
+    table = currents(spice.measures(log), codes)
+
+    # Judge the trim's scaling from the calibration code
+    figures = judge(table)
+    for direction in ("up", "down"):
+        print(f"pump: {direction} scales within {figures[f'scaling_{direction}_pct']:.2f}% of code/{CALIBRATION_CODE}, "
+              f"worst at code {figures[f'scaling_{direction}_code']}", flush=True)
+    for code in (CALIBRATION_CODE, 21, 63):
+        figures[f"iup_c{code}_ua"] = table["up"][code]
+        figures[f"idn_c{code}_ua"] = table["down"][code]
+    if every_code:
+        for code in codes:
+            print(f"pump: code {code:2d} up {table['up'][code]:8.3f} uA down {table['down'][code]:8.3f} uA", flush=True)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Pump current against code, and the trim's scaling error")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
@@ -121,6 +195,8 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature in C when run outside signoff, for the crossings")
     parser.add_argument("--vdd", type=float, help="supply in V when run outside signoff, for the crossings")
     parser.add_argument("--table", action="store_true", help="sweep every code from 1 to 63 and print its current")
+    parser.add_argument("--buffer", action="store_true",
+                        help="in place of the sweep, the lock bench with the dummy buffer's pair shifted by +-20 mV a side")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or dict(spice.corners()[arguments.corner])
@@ -137,23 +213,10 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner, wire)
     started = clock.time()
 
-    # Sweep the codes
-    codes = CODES if arguments.table else JUDGED_CODES
-    print(f"pump: sweeping {len(codes)} codes from {codes[0]} to {codes[-1]} at {corner['name']}, wire {wire:g}", flush=True)
-    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST"), codes), folder, "scaling", minutes=10)
-    table = currents(spice.measures(log), codes)
-
-    # Judge the trim's scaling from the calibration code
-    figures = judge(table)
-    for direction in ("up", "down"):
-        print(f"pump: {direction} scales within {figures[f'scaling_{direction}_pct']:.2f}% of code/{CALIBRATION_CODE}, "
-              f"worst at code {figures[f'scaling_{direction}_code']}", flush=True)
-    for code in (CALIBRATION_CODE, 21, 63):
-        figures[f"iup_c{code}_ua"] = table["up"][code]
-        figures[f"idn_c{code}_ua"] = table["down"][code]
-    if arguments.table:
-        for code in codes:
-            print(f"pump: code {code:2d} up {table['up'][code]:8.3f} uA down {table['down'][code]:8.3f} uA", flush=True)
+    if arguments.buffer:
+        figures = buffer_figures(header, folder)
+    else:
+        figures = scaling_figures(header, folder, f"{corner['name']}, wire {wire:g}", arguments.table)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures |= {"cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started}
