@@ -17,8 +17,10 @@ Xen_drive en_src en vdd_drive 0 inverter
 Xbias en vbn vcm vdd_bias 0 bias
 
 * one pump unit on vbn under its cascode, as on a DAC bit, drain at the pump's working point
-Nmn_unit_test test_source vbn 0 0 nmos_rvt l=40n nfin=1
-Nmn_cascode_test test_drain vbn test_source 0 nmos_slvt l=40n nfin=1
+Nmn_cascode_test_top test_drain vbn test_cascode_mid 0 nmos_slvt l=20n nfin=1
+Nmn_cascode_test_bottom test_cascode_mid vbn test_source 0 nmos_slvt l=20n nfin=1
+Nmn_unit_test_top test_source vbn test_unit_mid 0 nmos_rvt l=20n nfin=1
+Nmn_unit_test_bottom test_unit_mid vbn 0 0 nmos_rvt l=20n nfin=1
 Vunit test_drain 0 {vdd-0.35}
 
 * 10 GOhm on every node, because the cascode source of the vbn unit floats while the block is off

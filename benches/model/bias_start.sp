@@ -12,7 +12,8 @@ Ren en_src en 1k
 Xbias en vbn vcm vdd_bias 0 bias
 
 * five pump units on vbn at the pump's drain voltage, and the loop filter on vcm
-Nunit unit_drain vbn 0 0 nmos_rvt l=40n nfin=5
+Nunit_top unit_drain vbn unit_mid 0 nmos_rvt l=20n nfin=5
+Nunit_bottom unit_mid vbn 0 0 nmos_rvt l=20n nfin=5
 Vunit unit_drain 0 {vdd-0.35}
 Rload vcm vctl {10k*rfactor}
 Cload vctl 0 {150f*cfactor}
