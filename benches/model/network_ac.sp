@@ -35,6 +35,10 @@ Xdco vctl vdd_dco 0 dco_tied
 * 1 A of test current into vctl, so that v(vctl) reads as the impedance
 Itest 0 vctl dc 0 ac 1
 
+* Shunt every node with 10 GOhm so that the operating point converges with the steering pump's
+* buffer and amplifiers; it moves the admittance at vctl by under 1e-6 of R's.
+.options rshunt=1e10
+
 .control
 op
 let vctl_v = v(vctl)
