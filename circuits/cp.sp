@@ -109,12 +109,12 @@ Nmp_pgate_off pgate en_on vdd vdd pmos_rvt l=20n nfin=1 $ holds the sources off 
 Cpgate pgate vdd {200f*cfactor}
 
 * sink side, gate driven by the error amplifier
-Nmn_sink_upper sink_drain ngate sink_stack vss nmos_rvt l=20n nfin=24 $ stacked, so ngate spans a range where the amplifier has gain
-Nmn_sink_lower sink_stack ngate vss vss nmos_rvt l=20n nfin=24
+Nmn_sink_upper sink_drain ngate sink_stack vss nmos_rvt l=20n nfin=32 $ stacked, so ngate spans a range where the amplifier has gain
+Nmn_sink_lower sink_stack ngate vss vss nmos_rvt l=20n nfin=32
 Nmn_sink_steer vctl up_steer sink_drain vss nmos_slvt l=20n nfin=8 $ from vctl while up is high
 Nmn_sink_spill dummy up_spill sink_drain vss nmos_slvt l=20n nfin=8 $ from the dummy node otherwise
-Nmn_replica_upper replica_bottom ngate replica_stack vss nmos_rvt l=20n nfin=24 $ same as the sink
-Nmn_replica_lower replica_stack ngate vss vss nmos_rvt l=20n nfin=24
+Nmn_replica_upper replica_bottom ngate replica_stack vss nmos_rvt l=20n nfin=32 $ same as the sink
+Nmn_replica_lower replica_stack ngate vss vss nmos_rvt l=20n nfin=32
 Nmn_replica_sw replica en_on replica_bottom vss nmos_slvt l=20n nfin=8 $ same as Nmn_sink_steer, on while enabled
 Nmn_ngate_off ngate en_n vss vss nmos_rvt l=20n nfin=1 $ holds the sinks off while disabled
 Cngate ngate vss {200f*cfactor}
@@ -152,7 +152,7 @@ Nmn_buffer_vctl buffer_mirror vctl buffer_tail vss nmos_slvt l=20n nfin=8 $ non-
 Nmn_buffer_dummy dummy dummy buffer_tail vss nmos_slvt l=20n nfin=8 $ output fed back to the inverting input
 Nmp_buffer_mirror buffer_mirror buffer_mirror vdd vdd pmos_rvt l=20n nfin=8 $ rvt, so the mirror node sits near vctl
 Nmp_buffer_load dummy buffer_mirror vdd vdd pmos_rvt l=20n nfin=8 $ same as Nmp_buffer_mirror
-Nmn_buffer_tail buffer_tail ngate vss vss nmos_rvt l=20n nfin=24 $ one gate where the sink has two
+Nmn_buffer_tail buffer_tail ngate vss vss nmos_rvt l=20n nfin=32 $ one gate where the sink has two
 Cdummy dummy vss {20f*cfactor}
 
 * loop filter
