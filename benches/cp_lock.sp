@@ -14,9 +14,10 @@ Nmn out in vss vss nmos_rvt l=20n nfin=3
 * the wire factor, printed so that the log names its load
 .param wire_factor={wire}
 
-* supplies; the PFD's is ramped from zero, because the operating point of its dynamic nodes can fail
-Vdd_cp vdd_cp 0 {vdd}
-Vdd_bias vdd_bias 0 {vdd}
+* supplies, ramped from zero, because the operating point fails at ff and -40 C with the clocks' drivers
+* powered ("trouble with node ref"), also with the PFD's supply ramped alone
+Vdd_cp vdd_cp 0 pwl(0 0 100p {vdd})
+Vdd_bias vdd_bias 0 pwl(0 0 100p {vdd})
 Vdd_pfd vdd_pfd 0 pwl(0 0 100p {vdd})
 
 * ref and div with equal edges, each through a kit-sized inverter

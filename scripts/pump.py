@@ -8,6 +8,7 @@ import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
@@ -22,6 +23,8 @@ JUDGED_CODES = [CALIBRATION_CODE, *TRIM_CODES]
 # Input pair of the dummy buffer, and the threshold shift given to each side for its offset
 BUFFER_PAIR = ("Nmn_buffer_vctl", "Nmn_buffer_dummy")
 BUFFER_SHIFT_V = 0.02
+# Knee widths tried by the balance fit, in mV
+KNEE_WIDTHS_MV = np.arange(4.0, 80.5, 0.5)
 
 
 class ScalingError(ValueError):
@@ -151,6 +154,60 @@ def judge(table):
     return figures
 
 
+def balance_points(log):
+    """{code: (deviations in mV, balance in %)} from the balance_point lines of a cp_dc log."""
+    points = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0] == "balance_point":
+            code, deviation, balance = int(words[1]), float(words[2]), float(words[3])
+            points.setdefault(code, ([], []))
+            points[code][0].append(deviation)
+            points[code][1].append(balance)
+    if not points:
+        raise ScalingError("the log holds no balance_point lines")
+    return {code: (np.array(deviations), np.array(balances)) for code, (deviations, balances) in points.items()}
+
+
+def knee_fit(deviations, balances, low_mv, high_mv):
+    """Balance in % against vctl - vcm in mV between the 2% edges, as b0 + b1 x + a_low exp((low - x)/w_low) +
+    a_high exp((x - high)/w_high). An edge at the sweep's end keeps its knee, which then gives the balance there.
+    Returns the terms and the rms residual."""
+    inside = (deviations >= low_mv - 1) & (deviations <= high_mv + 1)
+    x, y = deviations[inside], balances[inside]
+    knees = ["low", "high"]
+    if len(x) < 2 + 2 * len(knees):
+        raise ScalingError(f"only {len(x)} balance points lie between the edges")
+    best = None
+    for widths in np.array(np.meshgrid(KNEE_WIDTHS_MV, KNEE_WIDTHS_MV)).reshape(2, -1).T:
+        columns = [np.ones_like(x), x]
+        for side, width in zip(knees, widths):
+            columns.append(np.exp((low_mv - x) / width) if side == "low" else np.exp((x - high_mv) / width))
+        matrix = np.column_stack(columns)
+        terms, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+        residual = float(np.sqrt(np.mean((matrix @ terms - y) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, terms, widths)
+    residual, terms, widths = best
+    fit = {"b0_pct": terms[0], "b1_pct_per_mv": terms[1], "rms_pct": residual}
+    for index, (side, width) in enumerate(zip(knees, widths)):
+        fit[f"a_{side}_pct"] = terms[2 + index]
+        fit[f"w_{side}_mv"] = width
+    return fit
+
+
+def range_figures(log):
+    """Edges of the 2% balance and the knee fit at each code of a cp_dc log."""
+    figures = spice.figures(log)
+    result = {}
+    for code, (deviations, balances) in sorted(balance_points(log).items()):
+        low, high = figures[f"range_low_c{code}_mv"], figures[f"range_high_c{code}_mv"]
+        result[f"range_low_c{code}_mv"], result[f"range_high_c{code}_mv"] = low, high
+        for name, value in knee_fit(deviations, balances, low, high).items():
+            result[f"fit_c{code}_{name}"] = value
+    return result
+
+
 def buffer_figures(header, folder):
     """Offset of the dummy buffer and the net charge in lock, nominal and with its pair shifted either way."""
     if "SIGNOFF_NETLIST" in os.environ:
@@ -195,9 +252,15 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature in C when run outside signoff, for the crossings")
     parser.add_argument("--vdd", type=float, help="supply in V when run outside signoff, for the crossings")
     parser.add_argument("--table", action="store_true", help="sweep every code from 1 to 63 and print its current")
+    parser.add_argument("--fit", type=Path, metavar="LOG", help="fit the balance sweep of a cp_dc run's log, run nothing")
     parser.add_argument("--buffer", action="store_true",
                         help="in place of the sweep, the lock bench with the dummy buffer's pair shifted by +-20 mV a side")
     arguments = parser.parse_args()
+
+    if arguments.fit:
+        for name, value in range_figures(arguments.fit.read_text()).items():
+            print(f"{name} = {value:.6g}")
+        return
 
     corner = spice.corner_from_environment() or dict(spice.corners()[arguments.corner])
     # Move a corner to a crossing
