@@ -1,6 +1,6 @@
 # Charge pump
 
-The charge pump (`circuits/cp.sp`) drives the loop's control voltage vctl from the PFD pulses and contains the loop filter (10 kOhm from vctl to vcm, 150 fF from vctl to vss). It has 78 transistors. Its current is set by a 6-bit DAC whose output is exactly proportional to the code, so the pump trim can measure the loop gain at a small code and scale it to any other.
+The charge pump (`circuits/cp.sp`) drives the loop's control voltage vctl from the PFD pulses and contains the loop filter (10 kOhm from vctl to vcm, 150 fF from vctl to vss). It steers currents that never switch off: its source and sink run all the time, and each PFD pulse turns its current into vctl, while between pulses both currents flow into a dummy node that a unity-gain buffer holds at vctl. Its current is set by a 6-bit DAC whose output is exactly proportional to the code, so the pump trim can measure the loop gain at a small code and scale it to any other. The pump has 117 transistors, every gate at 20 nm. A device that needs a long gate is a series stack of two 20 nm gates whose inner node carries its own wire load.
 
 ```
 .subckt cp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd vss
@@ -8,9 +8,9 @@ The charge pump (`circuits/cp.sp`) drives the loop's control voltage vctl from t
 
 | Port | Direction | Function |
 |---|---|---|
-| up, upb | in | PFD up pulse and its complement. While up is high the pump sinks Icp from vctl, so vctl falls and the ring speeds up. Only upb is used inside |
-| dn, dnb | in | PFD down pulse and its complement. While dn is high the pump sources Icp into vctl, so vctl rises. Only dn is used inside |
-| icp5 to icp0 | in | Binary pump code, Icp = code x 1.05 uA at tt (1.25 uA at ss, 0.97 uA at ff) |
+| up, upb | in | PFD up pulse and its complement. While up is high the pump sinks Icp from vctl, so vctl falls and the ring speeds up. Each drives one gate of the sink's steering drivers |
+| dn, dnb | in | PFD down pulse and its complement. While dn is high the pump sources Icp into vctl, so vctl rises. Each drives one gate of the source's steering drivers |
+| icp5 to icp0 | in | Binary pump code, Icp = code x 0.88 uA at tt with the present bias block (see the DAC below) |
 | en | in | High enables the pump. Low gives no current in either direction |
 | force_up, force_dn | in | Hold the pump as if up or dn were high, for the trim |
 | vbn | in | Unit gate voltage from the bias block, also the gate of every DAC cascode |
@@ -22,86 +22,132 @@ The charge pump (`circuits/cp.sp`) drives the loop's control voltage vctl from t
 
 ### DAC
 
-Bit k of the DAC is 2^k unit devices (`nmos_rvt l=40n nfin=1`) under a cascode of 2^k fins of `nmos_slvt l=40n`, whose gate is vbn. The bias block builds vbn from five of the same units under a 5-fin cascode of the same kind, so every unit in the pump and in the bias block carries the same current at the same gate voltage and the same drain voltage, about 0.135 V at tt. The DAC's current is then exactly proportional to the code, whatever the voltage on the DAC's output node. Each bit gate is driven from vbn by an inverter, so a selected bit sees exactly vbn and no switch sits in series with the unit devices. A PMOS pass device feeds vbn to the bit drivers and the cascode gates while the pump is enabled, and an NMOS pulls them to vss otherwise.
+Bit k of the DAC is 2^k unit fins of `nmos_rvt` under a cascode of 2^k fins of `nmos_slvt`, whose gate is vbn. Unit and cascode are each a stack of two 20 nm gates, the form that the bias block uses for the five units that make vbn, so every unit in the pump and in the bias block carries the same current at the same gate voltage and the same drain voltage. The DAC's current is then exactly proportional to the code, whatever the voltage on the DAC's output node. Each bit gate is driven from vbn by an inverter, so a selected bit sees exactly vbn and no switch sits in series with the unit devices. A PMOS pass device feeds vbn to the bit drivers and the cascode gates while the pump is enabled, and an NMOS pulls them to vss otherwise.
 
-### Source side
+The current per unit depends on the bias block matching this form. With the bias block of this branch, whose unit is still a single l=40n device, a stacked pump unit carries 0.88 uA at tt (18.45 uA at code 21). With the stacked bias of commit af8c714 on the bias branch it carries 1.07 uA (22.48 uA at code 21, scaling error 0.56%, development run of `scripts/pump.py` at tt with that bias block).
 
-The DAC current flows in a PMOS reference (Nmp_ref), whose gate pgate is driven by a reference amplifier so that the reference drain (node dac) sits at vcm. The source device and the replica source share pgate, and all three have identical switches at their sources, so the source device carries the DAC current exactly whenever vctl is at vcm, which is where the loop rests and where the trim's figure is taken. Away from vcm the source current follows the output conductance of the source device, by about 4.5% over 80 mV.
+### Source, sink and replica
 
-Note that the reference amplifier compares dac with vcm and not with vctl. Compared with vctl, it copied the current within 0.4% over the whole compliance range, but its input range ends about 0.18 V below vdd, and a forced source current then latched vctl near vdd (see the design failures below).
+The DAC current flows in a PMOS reference (Nmp_ref), whose gate pgate is driven by a reference amplifier so that node dac sits at vcm. The source device and the replica source share pgate. The reference drain reaches dac through a switch that is on, of the same size as a steering switch, so the reference sees the same drop as the source, and the source carries the DAC current exactly whenever vctl is at vcm, which is where the loop rests and where the trim's figure is taken.
 
-### Sink side and matching
+The replica branch copies the output branch with its switches on: replica source, a PMOS switch, node replica, an NMOS switch and the replica sink. The error amplifier sets the gate of both sinks (ngate) so that node replica equals vctl. The replica sink then carries the source's current at the voltage of vctl, so the sink copies the source at any vctl, and the up and down currents match until the amplifiers run out of range (see the balance against vctl below). The sinks are stacks of two 20 nm gates at 32 fins, which keeps ngate between 0.27 and 0.40 V over codes 6 to 63 at ss, where the amplifier has gain. The amplifier outputs pgate and ngate each carry an ideal 200 fF capacitor, which keeps the gates steady against the pulses and sets the dominant pole of each loop. Both amplifier tails return to their own inverter (amp_return), so that en_n, which gates the reference and replica switches, carries no current and stays at vss.
 
-The error amplifier sets the gate of the sink devices (ngate) so that the replica drain equals vctl. The replica source and sink then carry equal currents at the voltage of vctl, so the sink copies the source at any vctl and the up and down currents match across the compliance range. The amplifier outputs pgate and ngate each carry an ideal 200 fF capacitor, which keeps the gates steady against the pulses and sets the dominant pole of each loop. Both amplifier tails return to their own inverter (amp_return), so that en_n, which gates the always-on switches, carries no current and stays at vss.
+Note that the reference amplifier compares dac with vcm and not with vctl. Compared with vctl, dac would follow vctl out of the amplifier's input range near vdd - 0.18 V, and a forced source current latched vctl near vdd (see the design failures below).
 
-While the sink is forced, the sink device forms a positive loop through the loop resistor, against the negative loop through the replica. The replica loop wins because the replica drain impedance is well above 10 kOhm, and the forced-point bench shows the forced sink settling at tt, ss and ff. Keep the sink and replica devices at l=20n or longer to hold that margin.
+### Steering
 
-### Switches
+Each current passes one of two `slvt` switches of 8 fins: into vctl while its pulse or its force input is high, into the dummy node otherwise. Four drivers set the switches, and each merges the side's force input, so a forced current passes exactly the switch that a pulse does.
 
-The output devices are switched at their sources, so vctl only sees the drains of the two output devices and never a switch. The pulse and the force input of each side drive one switch through a NAND2 (sink) or a NOR2 (source), so a forced current passes exactly the switch that a pulse does, and each internal node carries one switch. Only upb and dn are used, because each needs exactly one inversion to reach the active level of its switch. The sink pulse is therefore driven one PFD inverter earlier than the source pulse, which shifts the two pulses but keeps their widths.
+| Driver | Gate | Inputs | Switch it drives |
+|---|---|---|---|
+| up_steer | NAND2 | upb, force_up_n | Nmn_sink_steer, sink into vctl, high while up or force_up |
+| up_spill | NOR2 | up, force_up_on | Nmn_sink_spill, sink into the dummy node |
+| dn_steer | NOR2 | dn, force_dn_on | Nmp_source_steer, source into vctl, low while dn or force_dn |
+| dn_spill | NAND2 | dnb, force_dn_n | Nmp_source_spill, source into the dummy node |
 
-While a switch is open, its side's internal node (source_top or sink_bottom) keeps leaking charge through the output device for the rest of the reference cycle. The source side adds charge to vctl and the sink side removes it, and the two cancel in lock only for the present sizes: 24 lvt fins with a 16-fin switch on the source side, 24 fins of l=40n with a 16-fin switch on the sink side. If you resize either side, resize both and rerun the lock bench.
+Every PFD output drives exactly one gate, and a pulse and its complement each pass one gate on the way to their switches, so the two switches of a side change together. A skew of one inverter between them would cost about 0.26 fC a cycle against the spur budget of 0.4 fC, so the PFD gives up and upb (dn and dnb) through two stages each and aligns them (PFD note). In lock a pulse and its complement cross vdd/2 within 0.7 ps of each other.
+
+### Dummy node and buffer
+
+The dummy node carries 20 fF (scaled by cfactor) and a five-transistor buffer in unity gain: an `slvt` input pair of 8 fins with vctl on the non-inverting side, an `rvt` mirror of 8 fins, and a tail of 32 `rvt` fins with a single gate on ngate. The tail has one gate on ngate where the sink has two, so the buffer's current follows the pump's current at every code and corner and exceeds it, and the buffer can take a whole forced current. Between pulses the source and sink currents both reach the dummy node and cancel, so in lock the buffer carries almost nothing. While the pump is forced, the dummy node takes the other side's whole current, and the buffer then holds it within 30 to 220 mV of vctl (largest at code 63, development operating points at ss and ff). The forced current into vctl does not see that, since the other side's switch into vctl is held off with its full gate drive.
+
+At every pulse the two switch nodes (source_drain and sink_drain) move from the dummy level to vctl and back, so an offset of the buffer leaves their charge on vctl. The lock bench measures about 0.7 to 1.25 aC for each millivolt of offset (below), and the buffer's pair sets the offset.
 
 ## Results
 
-Every figure below comes from the schematic (ideal R and C, 0.15 fF of wire on every net unless wire 2 is stated), with the bias block included. A positive up current is sunk from vctl, and a positive down current is sourced into it. Mismatch is (up - down) over their mean.
+Every figure below comes from the schematic (ideal R and C, 0.15 fF of wire on every net unless wire 2 is stated), with the bias block of this branch included. A positive up current is sunk from vctl, and a positive down current is sourced into it. Mismatch and balance are (up - down) over their mean.
 
 ### Scaling against the calibration code
 
-The trim forces the pump at the calibration code 6 and scales the code linearly to set the loop gain, so the figure is the trim's own error, the largest |I(k)/I(6) / (k/6) - 1| over the codes that the trim can choose (12 to 63), with vctl held at vcm. The sign-off bench `pump` (`scripts/pump.py`, a command bench on the bias and cp cells) sweeps code 6 and codes 12 to 63, forcing up and down at each. The rows pump_scaling and pump_scaling_2x hold it to 2.5% at every corner. The figures below come from `signoff sim -j 1 signoff/pll.toml pump --corner tt,ss,ff` at commit cb1125a.
+The trim forces the pump at the calibration code 6 and scales the code linearly to set the loop gain, so the figure is the trim's own error, the largest |I(k)/I(6) / (k/6) - 1| over the codes that the trim can choose (12 to 63), with vctl held at vcm. The sign-off bench `pump` (`scripts/pump.py`, a command bench on the bias and cp cells) sweeps code 6 and codes 12 to 63, forcing up and down at each. The rows pump_scaling and pump_scaling_2x hold it to 2.5% at every corner. The figures below come from `signoff sim signoff/pll.toml pump --corner C` at commit 616419d, which runs both wire loads.
 
-| Corner | Up (%) | Down (%) | Worst code | CPU (s) |
-|---|---|---|---|---|
-| tt | 0.57 | 0.30 | 63 | 51 |
-| ss | 1.18 | 0.68 | 63 | 42 |
-| ff | 0.52 | 0.29 | 63 | 55 |
-| tt, wire 2 | 0.57 | 0.30 | 63 | 51 |
-| ss, wire 2 | 1.18 | 0.68 | 63 | 41 |
-| ff, wire 2 | 0.52 | 0.29 | 63 | 40 |
+| Corner | Up (%) | Down (%) | Worst code | Up current at codes 6, 21, 63 (uA) | CPU, wire 1 and 2 (s) |
+|---|---|---|---|---|---|
+| tt | 0.59 | 0.32 | 63 | 5.29, 18.45, 55.24 | 36, 41 |
+| ss | 1.13 | 0.60 | 63 | 6.32, 21.96, 65.58 | 35, 34 |
+| ff | 0.64 | 0.37 | 63 | 4.89, 17.05, 51.01 | 46, 49 |
 
-The doubled wire load changes only capacitance, so its DC figures equal those at wire 1. The same script run outside sign-off at two crossings (development runs at commit cb1125a) gives 0.27% up and 0.19% down at ss and -40 C, and 1.84% up and 0.86% down at ff and 125 C with 0.665 V. The remaining error grows with the code because the two amplifiers have a gain of a few tens, so their input offsets move by a few millivolts as pgate and ngate move with the current.
+The doubled wire load changes only capacitance, so every DC figure at wire 2 equals the one at wire 1. The remaining error grows with the code because the two amplifiers have a gain of a few tens, so their input offsets move by a few millivolts as pgate and ngate move with the current.
 
-### DC currents and compliance
+### DC currents
 
-`benches/cp_dc.sp` holds vctl with a source at vcm - 80 mV, vcm and vcm + 80 mV, forces the pump up or down, and removes the loop resistor current. It then sweeps the held vctl from 0 to vdd with the pump forced at code 6, as in the trim, and finds where the holding source carries no current, which is where vctl settles with the loop resistor alone. Each forced point must be found once. The figures come from development runs at commit cb1125a.
+`benches/cp_dc.sp` holds vctl with a source at vcm - 80 mV, vcm and vcm + 80 mV, forces the pump up or down, and removes the loop resistor current. It then sweeps the held vctl from 0 to vdd with the pump forced at code 6, as in the trim, and finds where the holding source carries no current, which is where vctl settles with the loop resistor alone. Each forced point must be found once, and was at every corner. The figures come from `signoff sim benches/crossings.toml cp_dc --corner C` at commit 616419d (12 to 17 s of CPU a run).
 
 | Corner | Code | vcm - 80 mV | vcm | vcm + 80 mV | Largest mismatch (%) |
 |---|---|---|---|---|---|
-| tt | 21 | 23.01, 23.00 | 22.04, 22.03 | 21.04, 21.04 | 0.04 |
-| tt | 63 | 67.93, 67.97 | 65.95, 66.02 | 63.58, 63.72 | 0.23 |
-| ss | 21 | 27.16, 27.15 | 26.37, 26.37 | 25.42, 25.44 | 0.09 |
-| ss | 63 | 80.88, 81.08 | 78.58, 78.81 | 74.48, 75.09 | 0.81 |
-| ss, -40 C | 21 | 15.52, 15.52 | 14.84, 14.85 | 14.16, 14.18 | 0.14 |
-| ss, -40 C | 63 | 45.73, 45.77 | 44.47, 44.52 | 43.09, 43.17 | 0.18 |
-| ff | 21 | 21.84, 21.83 | 20.48, 20.47 | 19.16, 19.16 | 0.05 |
-| ff | 63 | 63.81, 63.83 | 61.30, 61.34 | 58.71, 58.77 | 0.11 |
+| tt | 21 | 19.29, 19.28 | 18.45, 18.45 | 17.48, 17.48 | 0.07 |
+| tt | 63 | 56.93, 56.94 | 55.24, 55.27 | 52.65, 52.75 | 0.20 |
+| ss | 21 | 22.66, 22.63 | 21.96, 21.95 | 21.02, 21.00 | 0.14 |
+| ss | 63 | 68.38, 68.41 | 65.58, 65.67 | 60.05, 60.51 | 0.76 |
+| ff | 21 | 18.25, 18.23 | 17.05, 17.04 | 15.76, 15.75 | 0.09 |
+| ff | 63 | 53.15, 53.15 | 51.01, 51.03 | 48.27, 48.31 | 0.10 |
+| ss, passives 0.85 | 21 | 32.30, 32.23 | 31.52, 31.51 | 30.31, 30.34 | 0.19 |
+| ss, passives 0.85 | 63 | 97.95, 98.87 | 93.74, 94.19 | 85.18, 85.94 | 0.94 |
+| ff, passives 1.15 | 21 | 12.90, 12.88 | 11.91, 11.90 | 10.93, 10.90 | 0.25 |
+| ff, passives 1.15 | 63 | 37.52, 37.51 | 35.63, 35.63 | 33.45, 33.45 | 0.04 |
 
-Each current pair is up, then down, in uA.
+Each current pair is up, then down, in uA. The rows with passives at 0.85 and 1.15 are the crossings ss_fast_rc and ff_slow_rc of benches/crossings.toml.
 
-| Figure at code 6 | tt | ss | ss, -40 C | ff |
-|---|---|---|---|---|
-| vctl forced up, found once at (V) | 0.279 | 0.226 | 0.241 | 0.314 |
-| vctl forced down, found once at (V) | 0.407 | 0.406 | 0.339 | 0.414 |
-| Calibration sum against twice the current at vcm (%) | +0.34 | +0.10 | +0.25 | +0.52 |
-| Shift of vcm between the two forced points (mV) | 1.5 | 6.0 | 0.7 | 0.5 |
-| Idle pump supply current (uA) | 50.1 | 58.1 | 32.7 | 48.3 |
-| CPU time of the bench (s) | 7.3 | 9.8 | 11.4 | 9.9 |
+| Figure at code 6 | tt | ss | ff | ss, passives 0.85 | ff, passives 1.15 |
+|---|---|---|---|---|---|
+| vctl forced up, found once at (V) | 0.290 | 0.242 | 0.323 | 0.202 | 0.339 |
+| vctl forced down, found once at (V) | 0.397 | 0.392 | 0.407 | 0.363 | 0.418 |
+| vcm (V) | 0.346 | 0.321 | 0.367 | 0.286 | 0.380 |
+| Calibration sum against twice the current at vcm (%) | +0.21 | -0.04 | +0.38 | -0.12 | +0.41 |
+| Shift of vcm between the two forced points (mV) | 1.2 | 5.0 | 0.4 | 6.8 | 0.3 |
+| Idle pump supply current (uA) | 95.6 | 108.4 | 91.2 | 141.2 | 65.1 |
 
-The calibration sum is the sum of the two forced currents at the points where vctl settles, which is what the trim measures, against twice the current at vcm, which is what the loop sees in lock. The shift of vcm is kept out of it. It comes from the output resistance of the vcm buffer in the bias block (384 Ohm at ss), which the forced currents see in series with the loop resistor, so at ss the trim reads 3.4% more loop resistance than the loop has in lock. Note that the forced-up point at ss lies 96 mV below vcm, outside the 80 mV compliance window. The forced currents there follow the compliance slope, and the calibration sum above includes that.
+The calibration sum is the sum of the two forced currents at the points where vctl settles, which is what the trim measures, against twice the current at vcm, which is what the loop sees in lock. The shift of vcm is kept out of it. It comes from the output resistance of the vcm buffer in the bias block (384 Ohm at ss), which the forced currents see in series with the loop resistor. The idle supply current now includes the source and sink, which run all the time, and the dummy buffer.
+
+### Balance against vctl
+
+The same bench sweeps the held vctl from vcm - 250 mV to vcm + 250 mV in 1 mV steps at codes 21 and 63, forced each way, and walks out from vcm on each side to the first point where the up and down currents differ by 2% of their mean. That point ends the range that the model may use in place of its clamp at vcm +/- 80 mV. Within it the balance in % is fitted, with x = vctl - vcm in mV and the edges x_low and x_high, by
+
+b(x) = b0 + b1 x + a_low exp((x_low - x)/w_low) + a_high exp((x - x_high)/w_high)
+
+from the samples that the bench prints every 20 mV (`scripts/pump.py --fit` on the bench's log, which tries knee widths from 4 to 80 mV). An edge marked beyond -245 mV lies past the sweep's end, and its knee then gives the balance there. The runs are those of the DC currents above.
+
+| Corner | Code | x_low (mV) | x_high (mV) | b0 (%) | b1 (% per V) | a_low (%), w_low (mV) | a_high (%), w_high (mV) | rms of the fit (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 21 | beyond -245 | +173 | +0.046 | -0.32 | +0.83, 25.0 | -2.19, 19.5 | 0.004 |
+| tt | 63 | beyond -245 | +136 | -0.058 | -0.41 | +0.99, 30.5 | -1.56, 21.5 | 0.009 |
+| ss | 21 | -218 | +231 | +0.226 | +1.29 | +2.07, 43.0 | -2.12, 80.0 | 0.176 |
+| ss | 63 | -198 | +105 | -0.115 | -0.91 | -2.00, 15.0 | -1.74, 25.0 | 0.005 |
+| ff | 21 | beyond -245 | beyond +245 | +0.092 | +0.65 | +0.32, 80.0 | -1.19, 58.5 | 0.043 |
+| ff | 63 | beyond -245 | +159 | -0.042 | -0.50 | +0.45, 18.0 | -1.99, 15.5 | 0.007 |
+| ss, passives 0.85 | 21 | -191 | +151 | -0.004 | -0.39 | +1.96, 45.5 | -1.81, 22.0 | 0.017 |
+| ss, passives 0.85 | 63 | -104 | +111 | -0.401 | +1.48 | -1.35, 24.0 | -1.69, 34.0 | 0.005 |
+| ff, passives 1.15 | 21 | beyond -245 | +149 | +0.133 | -0.03 | +0.30, 5.0 | +2.07, 25.5 | 0.011 |
+| ff, passives 1.15 | 63 | beyond -245 | +169 | +0.010 | -0.28 | +0.18, 18.5 | -2.05, 17.0 | 0.002 |
+
+The range holds vcm +/- 80 mV at 0.665 V with at least 24 mV to spare, at ss 125 C (sign-off corner ss) and at ff -40 C (sign-off corner ff), and at both crossings with the passives at the other end. It is narrowest at code 63 with fast passives at ss (94 uA), from -104 to +111 mV. Each knee term falls by a factor e for every w mV inside its edge, so two knee widths inside an edge the balance is within about 0.3% of its linear part. Above vcm the balance breaks where the source and its replica leave saturation and the error amplifier holds the replica less tightly at vctl (4.6 mV off at vcm + 80 mV at ss and code 63, in a development operating point). Below vcm it breaks first at the largest currents, where the sinks run out of headroom: 24 fins in place of 32 put the low edge at -72 mV at code 63 with fast passives at ss (see the design failures). At ss and code 21 the balance swings to -1.39% at +194 mV and back to +2.6% at +232 mV before it breaks, so its fit is loose there (rms 0.18%). The model should take the edges at the code in use.
 
 ### Net charge in lock
 
-`benches/cp_lock.sp` pulses up and dn together for 35 ps at 250 MHz, rebuilt through kit-sized inverters from 15 ps edges, at code 21, and takes the net charge per cycle from the mean loop resistor current over the last eight of 16 cycles. The figures come from development runs on the circuits of commit c145f85, whose netlists later commits change only in comments.
+`benches/cp_lock.sp` drives the PFD itself with ref and div from equal 15 ps edges through kit-sized inverters at 250 MHz, so up and dn pulse together for the PFD's reset width, at code 21, and takes the net charge per cycle from the mean loop resistor current over the last eight of 16 cycles. Every supply ramps from zero over 100 ps. The figures come from `signoff sim benches/crossings.toml cp_lock --corner C --at wire=W` at commit feef18e.
 
-| Figure | tt | ss | ff | tt, wire 2 |
+| Corner, wire | Net charge per cycle (fC) | up and dn width at vdd/2 (ps) | upb against up at the rise and the fall (ps) | dummy - vctl (mV) | Pump supply current (uA) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt, 1 | -0.0057 | 35.63, 35.59 | -0.44, +0.20 | -0.55 | 96.1 | 111 |
+| tt, 2 | -0.0061 | 43.99, 43.94 | -0.27, +0.39 | -0.55 | 96.2 | 116 |
+| ss, 1 | -0.0067 | 48.89, 48.85 | -0.67, +0.21 | -0.31 | 108.7 | 112 |
+| ss, 2 | -0.0062 | 61.37, 61.32 | -0.40, +0.49 | -0.31 | 108.8 | 111 |
+| ff, 1 | -0.0045 | 26.94, 26.90 | -0.35, +0.20 | -0.33 | 91.7 | 112 |
+| ff, 2 | -0.0049 | 32.58, 32.53 | -0.25, +0.34 | -0.34 | 91.8 | 107 |
+
+The skew columns give the time by which the crossing of up follows that of upb, first where up rises and upb falls, then where up falls and upb rises. dn and dnb stay within 0.65 ps of each other in the same way. The vctl ripple over the last cycle is below 0.3 uV at every corner, since both currents reach vctl together. For scale, the same bench at tt with div 100 ps late gives -1.83 fC a cycle, and 100 ps early +1.81 fC (development runs at commit ad3de0e).
+
+### Buffer offset under mismatch
+
+`scripts/pump.py --buffer --corner C` runs the lock bench three times, with the buffer's input pair nominal and with a threshold shift (delvtrand) of +20 mV on Nmn_buffer_vctl and -20 mV on Nmn_buffer_dummy, and the reverse. Its offset is the mean of dummy - vctl over the last eight cycles. The figures come from commit feef18e at wire 1.
+
+| Corner | Offset, nominal / +20 / -20 mV a side (mV) | Net charge, nominal / + / - (fC) | Charge per mV of offset (aC) | CPU (s) |
 |---|---|---|---|---|
-| Net charge per cycle (fC) | 0.025 | 0.090 | 0.013 | 0.029 |
-| vctl ripple, peak to peak (mV) | 0.82 | 1.13 | 0.78 | 0.81 |
-| up and dn width at vdd/2 (ps) | 35.2, 35.3 | 35.5, 35.6 | 35.0, 35.2 | 35.2, 35.3 |
-| Pump supply current (uA) | 50.8 | 58.7 | 49.0 | 50.8 |
-| CPU time (s) | 148 | 161 | 133 | 122 |
+| tt | -0.55 / +35.5 / -36.7 | -0.006 / +0.031 / -0.041 | 1.00 | 350 |
+| ss | -0.31 / +34.5 / -35.3 | -0.007 / +0.019 / -0.031 | 0.72 | 356 |
+| ff | -0.33 / +35.9 / -36.6 | -0.004 / +0.043 / -0.048 | 1.25 | 355 |
 
-For scale, the same bench at tt with dn held low gives -0.97 fC per cycle from the up pulse alone.
+A shift of 20 mV a side (40 mV between the pair) gives an offset of 35 to 37 mV. At 3 sigma of the pair's difference (85 mV at 20 mV a device) the offset reaches about 78 mV, which leaves up to 0.10 fC a cycle (ff), and with the net charge above the pump stays under 0.11 fC of the spur budget's 0.4 fC. The PFD's own balance under mismatch adds to this (PFD note).
 
 ### Forced point with the clocks running
 
@@ -109,101 +155,20 @@ For scale, the same bench at tt with dn held low gives -0.97 fC per cycle from t
 
 | Corner, direction | Quiet (uA) | Running (uA) | Change (%) | vctl shift (mV) | Quiet drift (mV) | Largest up, dn (mV) | vctl ripple (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt, up | 6.667 | 6.666 | -0.004 | +0.003 | +0.008 | 0.20, 0.16 | 0.44 | 273 |
-| tt, down | 6.000 | 6.000 | +0.001 | +0.001 | +0.012 | 0.16, 0.20 | 0.60 | 271 |
-| ss, up | 7.937 | 7.936 | -0.006 | +0.006 | +0.007 | 0.38, 0.35 | 0.25 | 318 |
-| ff, up | 6.256 | 6.257 | +0.001 | 0.000 | -0.002 | 0.25, 0.20 | 0.77 | 346 |
+| tt, up | 5.548 | 5.548 | -0.010 | +0.006 | +0.016 | 0.13, 0.11 | 0.75 | 142 |
+| tt, down | 5.046 | 5.046 | +0.010 | +0.005 | -0.002 | 0.11, 0.13 | 0.64 | 141 |
 
-The figures come from development runs of `scripts/forced_point.py` on the circuits of commit c145f85, at wire 1. The quiet drift is the change of the mean vctl between the two halves of the quiet window, which shows that the forced point had settled before the clocks started. The ripple was read in the running window only, and its source was not separated (the ring's kickback through the gate of its header is the likely one). The forced currents differ from those at vcm (6.32 uA at tt) because vctl settles 60 to 96 mV away from vcm, where the pump follows its compliance slope, and at ss vcm itself moves (see the DC results).
-
-The forced current reaches vctl undisturbed by the running clocks. This bench costs four to six CPU minutes a corner, almost all of it in the ring, and the PFD's own bench (`benches/pfd_skew.sp`) already shows up and dn below 0.4 mV while en is low. A sign-off row is not recommended. The pump row already holds the forced currents' scaling at every corner.
+`scripts/forced_point.py` still instantiates the DCO with four band bits, which the present five-bit DCO refuses ("Too few parameters for subcircuit"). The figures above come from a copy of it at commit feef18e with band4 added and the ring at band 16, fine 512, run outside the repository at wire 1. The quiet drift is the change of the mean vctl between the two halves of the quiet window, which shows that the forced point had settled before the clocks started. The forced currents differ from those at vcm (5.29 uA at tt) because vctl settles 51 to 56 mV away from vcm, where the pump follows its slope against vctl. While the pump is forced, the dummy node carries the other side's whole current through the buffer, and the forced current into vctl still moved by 0.01% at most when the clocks started. On the source-switched pump (commit c145f85) the same bench moved it by at most 0.006% at tt, ss and ff. ss and ff were not run on the steering pump.
 
 ### Current per code
 
-The current of every code, with vctl held at vcm, from `scripts/pump.py --table` at each corner (development runs at commit cb1125a, 40 to 56 s of CPU each). The trim's model fit measures the current itself, so this table only tells you what to expect.
-
-| Code | tt up | tt down | ss up | ss down | ff up | ff down |
-|---|---|---|---|---|---|---|
-| 1 | 1.06 | 1.05 | 1.29 | 1.27 | 0.98 | 0.98 |
-| 2 | 2.12 | 2.11 | 2.55 | 2.53 | 1.96 | 1.96 |
-| 3 | 3.17 | 3.16 | 3.80 | 3.79 | 2.94 | 2.93 |
-| 4 | 4.22 | 4.21 | 5.06 | 5.05 | 3.92 | 3.91 |
-| 5 | 5.27 | 5.26 | 6.32 | 6.30 | 4.89 | 4.88 |
-| 6 | 6.32 | 6.31 | 7.57 | 7.56 | 5.87 | 5.86 |
-| 7 | 7.37 | 7.36 | 8.83 | 8.81 | 6.84 | 6.83 |
-| 8 | 8.42 | 8.40 | 10.09 | 10.07 | 7.82 | 7.81 |
-| 9 | 9.46 | 9.45 | 11.34 | 11.32 | 8.79 | 8.78 |
-| 10 | 10.51 | 10.50 | 12.59 | 12.58 | 9.77 | 9.76 |
-| 11 | 11.56 | 11.55 | 13.84 | 13.83 | 10.74 | 10.73 |
-| 12 | 12.61 | 12.60 | 15.10 | 15.09 | 11.72 | 11.71 |
-| 13 | 13.66 | 13.65 | 16.35 | 16.34 | 12.69 | 12.68 |
-| 14 | 14.70 | 14.70 | 17.60 | 17.59 | 13.66 | 13.65 |
-| 15 | 15.75 | 15.74 | 18.85 | 18.84 | 14.64 | 14.63 |
-| 16 | 16.80 | 16.80 | 20.12 | 20.11 | 15.61 | 15.60 |
-| 17 | 17.85 | 17.84 | 21.37 | 21.36 | 16.59 | 16.58 |
-| 18 | 18.90 | 18.89 | 22.62 | 22.61 | 17.56 | 17.55 |
-| 19 | 19.94 | 19.94 | 23.87 | 23.86 | 18.53 | 18.52 |
-| 20 | 20.99 | 20.99 | 25.12 | 25.12 | 19.50 | 19.50 |
-| 21 | 22.04 | 22.03 | 26.37 | 26.37 | 20.48 | 20.47 |
-| 22 | 23.08 | 23.08 | 27.62 | 27.62 | 21.45 | 21.44 |
-| 23 | 24.13 | 24.13 | 28.87 | 28.87 | 22.42 | 22.42 |
-| 24 | 25.18 | 25.18 | 30.13 | 30.14 | 23.40 | 23.39 |
-| 25 | 26.22 | 26.23 | 31.38 | 31.39 | 24.37 | 24.36 |
-| 26 | 27.27 | 27.27 | 32.62 | 32.64 | 25.34 | 25.34 |
-| 27 | 28.32 | 28.32 | 33.87 | 33.89 | 26.31 | 26.31 |
-| 28 | 29.36 | 29.37 | 35.13 | 35.15 | 27.29 | 27.29 |
-| 29 | 30.41 | 30.42 | 36.37 | 36.39 | 28.26 | 28.26 |
-| 30 | 31.46 | 31.46 | 37.62 | 37.64 | 29.23 | 29.23 |
-| 31 | 32.50 | 32.51 | 38.86 | 38.89 | 30.20 | 30.20 |
-| 32 | 33.55 | 33.56 | 40.14 | 40.17 | 31.18 | 31.18 |
-| 33 | 34.60 | 34.61 | 41.38 | 41.41 | 32.15 | 32.15 |
-| 34 | 35.65 | 35.66 | 42.63 | 42.67 | 33.12 | 33.13 |
-| 35 | 36.69 | 36.70 | 43.87 | 43.91 | 34.09 | 34.10 |
-| 36 | 37.74 | 37.75 | 45.13 | 45.17 | 35.07 | 35.07 |
-| 37 | 38.78 | 38.80 | 46.37 | 46.41 | 36.04 | 36.05 |
-| 38 | 39.83 | 39.85 | 47.61 | 47.67 | 37.01 | 37.02 |
-| 39 | 40.87 | 40.89 | 48.85 | 48.91 | 37.98 | 37.99 |
-| 40 | 41.92 | 41.94 | 50.12 | 50.18 | 38.96 | 38.97 |
-| 41 | 42.97 | 42.99 | 51.35 | 51.42 | 39.93 | 39.94 |
-| 42 | 44.01 | 44.04 | 52.60 | 52.67 | 40.90 | 40.91 |
-| 43 | 45.06 | 45.08 | 53.84 | 53.91 | 41.87 | 41.88 |
-| 44 | 46.10 | 46.13 | 55.09 | 55.17 | 42.85 | 42.86 |
-| 45 | 47.15 | 47.18 | 56.33 | 56.41 | 43.82 | 43.83 |
-| 46 | 48.19 | 48.22 | 57.57 | 57.66 | 44.79 | 44.80 |
-| 47 | 49.24 | 49.27 | 58.80 | 58.90 | 45.76 | 45.77 |
-| 48 | 50.29 | 50.33 | 60.08 | 60.18 | 46.74 | 46.75 |
-| 49 | 51.33 | 51.37 | 61.31 | 61.42 | 47.71 | 47.72 |
-| 50 | 52.38 | 52.42 | 62.55 | 62.67 | 48.68 | 48.70 |
-| 51 | 53.42 | 53.46 | 63.78 | 63.91 | 49.65 | 49.67 |
-| 52 | 54.47 | 54.51 | 65.03 | 65.16 | 50.62 | 50.64 |
-| 53 | 55.51 | 55.55 | 66.26 | 66.40 | 51.59 | 51.61 |
-| 54 | 56.56 | 56.60 | 67.50 | 67.65 | 52.56 | 52.59 |
-| 55 | 57.60 | 57.65 | 68.73 | 68.88 | 53.53 | 53.56 |
-| 56 | 58.65 | 58.70 | 69.99 | 70.15 | 54.51 | 54.53 |
-| 57 | 59.69 | 59.74 | 71.21 | 71.38 | 55.48 | 55.51 |
-| 58 | 60.74 | 60.79 | 72.45 | 72.63 | 56.45 | 56.48 |
-| 59 | 61.78 | 61.83 | 73.67 | 73.86 | 57.42 | 57.45 |
-| 60 | 62.83 | 62.88 | 74.92 | 75.11 | 58.40 | 58.42 |
-| 61 | 63.87 | 63.93 | 76.14 | 76.34 | 59.36 | 59.39 |
-| 62 | 64.91 | 64.97 | 77.37 | 77.58 | 60.34 | 60.37 |
-| 63 | 65.95 | 66.02 | 78.58 | 78.81 | 61.30 | 61.34 |
-
-### Wire load and crossings
-
-The pump's DC figures do not move with the wire load: at tt the largest up-down mismatch over codes 21 and 63 and vctl at vcm and +-80 mV stays 0.23% (benches/cp_dc.sp). Its net charge in lock, from benches/cp_lock.sp at code 21, goes from 0.025 to 0.029 fC a cycle. Both come from `make wire-figures`, and the crossings below from `make crossings`, development runs on the circuits of commit 01f213f. The scaling error is the trim's, from bench pump at code 6 against codes 12 to 63, up and down.
-
-| Crossing | Scaling error (%) | Largest mismatch, DC (%) | Up current at codes 21 and 63 (uA) | vcm output resistance (Ohm) | Net charge in lock, wire 1 and 2 (fC) |
-|---|---|---|---|---|---|
-| ss, 0.665 V, -40 C, passives 1.15 | 0.27 | 0.18 | 14.8, 44.5 | 79 | 0.019, 0.023 |
-| ff, 0.665 V, 125 C, passives 0.85 | 1.85 | 0.90 | 35.2, 104.9 | 211 | 0.076, 0.081 |
-| ss, 0.665 V, 125 C, passives 0.85 | 1.89 | 1.45 | 38.6, 114.0 | 360 | 0.129, 0.153 |
-| ff, 0.735 V, -40 C, passives 1.15 | 0.59 | 0.16 | 14.0, 41.9 | 46 | 0.012, 0.014 |
-
-Every figure is the same at wire 1 and wire 2 except the net charge. The scaling error stays inside the 2.5% of the pump_scaling row at every crossing. It is largest where the bias runs hot with fast passives, since the currents are then 1.7 times those of tt and the amplifiers' offsets move further with pgate and ngate. The largest net charge, 0.15 fC a cycle with fast passives at ss and wire 2, is under the 0.4 fC of the spur budget. The currents span 14 to 114 uA at code 21 and 63 over the crossings, against 22 and 66 uA at tt, which the trim takes up. A pump run took 34 to 58 s of CPU, and a lock run 144 to 163 s. The DC runs predate the crossing driver's CPU count.
+`scripts/pump.py --table` prints the current of every code from 1 to 63 with vctl held at vcm. The trim's model fit measures the currents itself, and the unit current moves when the bias block's stacked unit lands (see the DAC above), so no table is kept here. At tt the up current is 5.29 uA at code 6, 18.45 uA at code 21 and 55.24 uA at code 63 with the bias block of this branch.
 
 ## Corners run
 
-The scaling bench ran at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), each at wire 1 and 2, and at the crossings ss at -40 C and ff at 125 C with 0.665 V. The DC bench ran at tt, ss, ss at -40 C and ff, at wire 1. The lock bench ran at tt, ss and ff at wire 1, and at tt with wire 2. The forced-point bench ran forced up at tt, ss and ff and forced down at tt, at wire 1. The scaling, DC and lock benches also ran at the four crossings and at tt, each at wire 1 and 2 (above). Not run: mismatch (no seeds were drawn for the pump), the forced-point bench at wire 2 and at the crossings, and the lock bench at ss and ff with wire 2.
+The scaling bench ran at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), each at wire 1 and 2. The DC bench, with its balance sweep, ran at tt, ss, ff and the crossings ss_fast_rc and ff_slow_rc, at wire 1. The lock bench ran at tt, ss and ff at wire 1 and 2, and the buffer-offset runs at tt, ss and ff at wire 1. The forced-point bench ran forced up and down at tt, at wire 1.
+
+Not run on the steering pump: the crossings ss_cold and ff_hot_low, the lock bench at any crossing, mismatch of any device other than the buffer's input pair (no seeds were drawn for the pump), the model benches benches/model/pump_dc.sp and pump_noise.sp, and the whole loop.
 
 ## Design failures
 
@@ -213,8 +178,11 @@ The scaling bench ran at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15) a
 - The current per code fell as the code rose (DR-22). The DAC drain sat on the PMOS reference diode, so it fell from 0.39 V at code 6 to 0.19 V at code 63 (tt), while the bias unit's drain sat at 0.35 V, and the diode's source-drain voltage rose from 0.29 V to 0.40 V while the source device saw vdd - vctl. The two effects were about equal, and the pump bench gave 13.8% up and 13.2% down at tt, and about 26% at ss (development runs on the circuits of commit 0314441). Fixed with a cascode on every bit with its replica in the bias block, and the reference drain held by an amplifier.
 - The two amplifier tails returned to en_n, whose 4 uA lifted en_n by 12 mV. The always-on switches of the reference and replica then dropped more than the pulse switches, which cost 0.5% of up/down balance. Fixed with a separate inverter for the tails.
 - With the reference at rvt nfin=16 and 12-fin switches, pgate fell to 0.14 V at code 63 at ss, the reference amplifier ran out of output range, and the up current scaled within 4.8% at ss. The reference, source and replica became lvt and the switches grew to 16 fins.
-- With the sink at l=20n, ngate sat at 0.26 V at code 6 at ss, only 0.1 V above the error amplifier's tail, the amplifier lost gain, and the up current scaled within 1.24% at ss. The sink and replica became l=40n nfin=24, which gave 0.91%.
-- Larger output devices (32 lvt fins with 24-fin switches, and a separate force switch beside each pulse switch) raised the net charge in lock from 0.033 fC to 0.127 fC at tt and 0.276 fC at ss, because each open switch leaves its internal node draining through the output device for the rest of the cycle. Sharing one switch between the pulse and force inputs alone gave 0.118 fC at tt. With the source side back at 24 fins as well, the two sides' tail charges cancel to 0.025 fC at tt and 0.090 fC at ss.
+- With the sink at l=20n, ngate sat at 0.26 V at code 6 at ss, only 0.1 V above the error amplifier's tail, the amplifier lost gain, and the up current scaled within 1.24% at ss. The sink and replica became l=40n nfin=24, which gave 0.91%, and are now stacks of two 20 nm gates (DR-31).
+- Larger output devices (32 lvt fins with 24-fin switches, and a separate force switch beside each pulse switch) raised the net charge in lock of the source-switched pump from 0.033 fC to 0.127 fC at tt and 0.276 fC at ss, because each open switch left its internal node draining through the output device for the rest of the cycle. The two sides' tail charges cancelled only at one pair of sizes, and with fast passives at ss and wire 2 they left 0.153 fC (DR-36). The steering pump keeps both devices on, so no node drains into vctl between pulses.
 - With the reference amplifier holding dac at vctl, the forced-point bench at tt started with vctl at 0.65 V, the ring stopped, and 30.7 uA forced down at code 6. Above about 0.52 V the amplifier's input pair left saturation, pgate fell and the source current rose to 40 to 60 uA, which meets the loop resistor line a second time. The reference amplifier now compares dac with vcm, and the DC bench checks that each forced point of the trim is found once over 0 to vdd.
 - The operating points of the scaling, DC, forced-point and start-up benches failed at ff, because the cascode source of a bit that is off, and of the bias unit while the bias block is off, floats. The benches set a 10 GOhm shunt on every node, which leaks 40 pA at most.
-- The pump uses only upb and dn of the PFD, so up and dnb drive nothing but their wire. At each PFD reset they switch within one 4 ps step, and at ff with wire 1 runs of the whole PLL stopped there with "Timestep too small" (loop note, The ff stop). Open. An INVx1-sized dummy on each inside the pump, its own output loaded with 1 fF·cfactor (commit a1fdb9d), removed those stops and left tt locked, and was withdrawn while a later stop of the same run is open. The pump's own benches were not run with it.
+- The source-switched pump used only upb and dn of the PFD, so up and dnb drove nothing but their wire and switched within one 4 ps step at each PFD reset, and at ff with wire 1 runs of the whole PLL stopped there with "Timestep too small" (loop note, The ff stop). In the steering pump every PFD output drives one gate (DR-36). The whole loop has not been run on it.
+- The PFD gave upb one inverter ahead of up, which the source-switched pump absorbed by using only one of each pair. A steering pump needs both at once, and one inverter of skew would leave about 0.26 fC a cycle (DR-47). Each PFD output now passes two stages.
+- With the sinks and replica at 24 stacked fins, the sinks ran out of headroom at code 63 with fast passives at ss (94 uA): the balance stood at -0.85% at vcm and broke 2% at vcm - 72 mV, short of the 80 mV compliance (cp_dc at commit ad3de0e, crossing ss_fast_rc). At 32 fins the edge lies at -104 mV, at 40 fins at -122 mV, and in the same crossing the low edge at code 21 moved from -217 to -191 and -183 mV, because ngate sits lower at small codes. 32 fins was kept.
+- The lock bench's operating point failed at ff (0.735 V, -40 C) with "trouble with node ref", with only the PFD's supply ramped, and also with the PFD's enable ramped with it. Every supply of the bench now ramps from zero over 100 ps, and tt moved by under 0.0001 fC.

@@ -15,7 +15,7 @@ The PFD (circuits/pfd.sp) contains two resettable TSPC flops with their data tie
 | dnb | out | Complement of dn |
 | vdd, vss | supply | |
 
-The block has 36 transistors. The outputs upb and dnb are taken from the set nodes through one inverter, and up and dn through a second one, so upb leads up by one inverter delay. Both sides are built the same way, so this does not move the balance of up against dn.
+The block has 52 transistors. The pump steers each of its currents with a pulse and its complement, so up and upb (dn and dnb) must change together (DR-47). Each output therefore passes two stages from its set node: up and dn two inverters, upb and dnb a transmission gate that is always on and an inverter. A pair of 1-fin cross-coupled inverters between up and upb, and another between dn and dnb, pulls each pair into step. In the pump's lock bench the two of a pair cross vdd/2 within 0.7 ps of each other at tt, ss and ff at both wire loads (pump note).
 
 ## Sampler
 
@@ -124,45 +124,45 @@ With nominal devices the sampler switches 0.3 to 1.3 ps behind the PFD's balance
 
 ### Static phase error under mismatch
 
-From `signoff sim signoff/pll.toml pfd --corner C` on commit e314a42 (bench pfd), which runs both wire loads. All figures in ps.
+From `signoff sim signoff/pll.toml pfd --corner C` on commit feef18e (bench pfd), which runs both wire loads. All figures in ps.
 
 | Corner | Wire | static_error_ps | Mean | Sigma | balance_error_ps | Balance mean, sigma | sampler_to_pfd_ps | Window ends | Decisions | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 2.20 | -0.04 | 0.72 | 6.24 | -0.70, 1.85 | 6.35 | 0 | 392 | 445 s |
-| tt | 2 | 3.08 | +0.83 | 0.75 | 7.22 | -0.68, 2.18 | 8.30 | 0 | 375 | 428 s |
-| ss | 1 | 3.20 | -0.20 | 1.00 | 9.01 | -0.88, 2.71 | 9.02 | 0 | 405 | 456 s |
-| ss | 2 | 4.51 | +1.18 | 1.11 | 10.62 | -0.92, 3.23 | 11.99 | 0 | 387 | 437 s |
-| ff | 1 | 1.79 | -0.08 | 0.57 | 4.23 | -0.51, 1.24 | 4.44 | 0 | 392 | 440 s |
-| ff | 2 | 2.35 | +0.51 | 0.61 | 4.88 | -0.50, 1.46 | 5.65 | 0 | 371 | 413 s |
+| tt | 1 | 2.69 | +0.32 | 0.79 | 7.32 | -0.62, 2.23 | 8.41 | 0 | 378 | 211 s |
+| tt | 2 | 3.99 | +1.20 | 0.93 | 8.92 | -0.67, 2.75 | 10.85 | 0 | 387 | 223 s |
+| ss | 1 | 3.70 | +0.40 | 1.10 | 10.47 | -0.78, 3.23 | 11.76 | 0 | 392 | 231 s |
+| ss | 2 | 5.68 | +1.76 | 1.31 | 12.99 | -0.90, 4.03 | 15.74 | 0 | 394 | 227 s |
+| ff | 1 | 2.28 | +0.29 | 0.66 | 5.14 | -0.48, 1.55 | 6.15 | 0 | 372 | 212 s |
+| ff | 2 | 2.79 | +0.82 | 0.66 | 6.16 | -0.52, 1.88 | 7.58 | 0 | 376 | 214 s |
 
-The static phase error meets the specification's 15 ps and the plan's budget of 8 ps at every corner and wire load, with 4.51 ps at most (ss, wire 2). No seed reached a window end and none was run again.
+The static phase error meets the specification's 15 ps and the plan's budget of 8 ps at every corner and wire load, with 5.68 ps at most (ss, wire 2). No seed reached a window end and none was run again. The PFD's new output stages add devices to the netlist, so every seed now draws a different set of shifts for the sampler too. On the PFD of commit e314a42 the same bench gave 2.20 to 4.51 ps, with 10.62 ps of balance error at ss and wire 2. The runs do not separate the new draws from the added devices.
 
-The PFD's balance spreads two to three times as widely as the sampler's switching point. In lock the pump therefore sees a standing difference of up and dn of up to 12 ps at 3 sigma (ss, wire 2), which is 0.25 fC a cycle at 21 uA, under the spur budget's 0.4 fC. The PFD was not changed for it.
+The PFD's balance spreads two to three times as widely as the sampler's switching point. In lock the pump therefore sees a standing difference of up and dn of up to 13 ps at 3 sigma (ss, wire 2), which is 0.29 fC a cycle at 22 uA. With the dummy buffer's offset at 3 sigma (0.06 fC at ss) and the pump's net charge in lock (0.007 fC), the sum is 0.35 fC, under the spur budget's 0.4 fC but with little to spare. The PFD was not changed for it.
 
 ### PFD
 
-These figures come from benches/pfd_skew.sp on the circuits of commit 0314441. The sampler there had the same input inverters as now, so it loaded ref and div alike. The PFD has not changed since.
+The tt figures come from `signoff sim benches/crossings.toml pfd_skew --corner tt` at commit feef18e (76 s of CPU). The ss and ff figures come from the same deck on the circuits of commit 0314441, before up and upb got two stages each, and were not run again. The reset pulses at ss and ff below are the pulse widths of the pump's lock bench at commit feef18e, which drives the PFD with equal edges.
 
 | Figure | Value | Corner |
 |---|---|---|
-| Reset pulse, equal edges | 31.5 ps | tt |
-| Reset pulse, equal edges | 43.5 ps | ss |
-| Reset pulse, equal edges (below the tt window of 25 to 40 ps, as expected at ff) | 23.7 ps | ff |
-| up - dn at -100, 0, +100 ps skew | -99.91, +0.16, +100.39 ps | tt |
+| Reset pulse, equal edges | 36.1 ps | tt |
+| Reset pulse, equal edges (lock bench, wire 1 and 2) | 48.9, 61.4 ps | ss |
+| Reset pulse, equal edges (lock bench, wire 1 and 2) | 26.9, 32.6 ps | ff |
+| up - dn at -100, 0, +100 ps skew | -100.55, +0.02, +100.63 ps | tt |
 | up - dn at -100, 0, +100 ps skew | -99.96, +0.17, +100.51 ps | ss |
 | up - dn at -100, 0, +100 ps skew | -99.91, +0.15, +100.32 ps | ff |
-| Largest deviation of up - dn from the skew, -100 to +100 ps | 0.43 ps (tt), 0.59 ps (ss), 0.34 ps (ff) | tt, ss, ff |
-| up, dn while en is low | 0.30 mV (tt), 0.26 mV (ss), 0.36 mV (ff) | tt, ss, ff |
-| PFD balance (skew where up = dn), nominal devices | -0.16 ps | tt |
+| Largest deviation of up - dn from the skew, -100 to +100 ps | 0.66 ps (tt), 0.59 ps (ss), 0.34 ps (ff) | tt, ss, ff |
+| up, dn while en is low | 0.11 mV (tt), 0.26 mV (ss), 0.36 mV (ff) | tt, ss, ff |
+| PFD balance (skew where up = dn), nominal devices | -0.16 ps (before the output change) | tt |
 | Largest skew answered correctly (ref leading), with div held at a constant skew in a run outside the repository | between 3920 and 3940 ps (98% of 2π) | tt |
 
-The slope of up - dn against skew is 1.00 over the whole sweep, and the pulse widths change by the 20 ps step in every cycle with no flat region near zero. Across the sweep the pulse of the lagging side stays at 29.8 to 30.2 ps (tt).
+The slope of up - dn against skew is 1.00 over the whole sweep, and the pulse widths change by the 20 ps step in every cycle with no flat region near zero. Across the sweep the pulse of the lagging side stays at 32.7 to 33.8 ps (tt). The reset pulse is 4.6 ps longer at tt than before the output change (31.5 ps), because each set node now drives two stages, and at ss it lies above the tt window of 25 to 40 ps, as it did before (43.5 ps).
 
 At a constant skew of 3920 ps the PFD gave an up pulse of 3950 ps in every cycle. At 3940 ps the ref edge fell into the reset that the div edge had started, so the PFD read div as leading by 60 ps. The negative side was not run and is expected to be the same because the two sides are built alike.
 
 ### Wire load and crossings
 
-At tt, doubling the wire load lengthens the PFD's reset pulse from 31.5 to 38.8 ps (benches/pfd_skew.sp, `make wire-figures`) and moves the sampler's switching point under mismatch from a mean of +0.15 ps (sigma 0.66 ps, |mean| + 3 sigma 2.13 ps) to +0.95 ps (sigma 0.74 ps, 3.17 ps), from bench pfd in the clean-clone CI check of commit 1d65e36. The sampler's clock to output rises from 23.7 to 29.0 ps (benches/bbpd_offset.sp). The benches below ran at the crossings of the specification's ranges through `make crossings`, development runs on the circuits of commit 01f213f with the supply ramp of the two decks described under design failures.
+The figures of this section come from the PFD before up and upb got two stages each, and were not run again. At tt, doubling the wire load lengthened the PFD's reset pulse from 31.5 to 38.8 ps (benches/pfd_skew.sp, `make wire-figures`) and moves the sampler's switching point under mismatch from a mean of +0.15 ps (sigma 0.66 ps, |mean| + 3 sigma 2.13 ps) to +0.95 ps (sigma 0.74 ps, 3.17 ps), from bench pfd in the clean-clone CI check of commit 1d65e36. The sampler's clock to output rises from 23.7 to 29.0 ps (benches/bbpd_offset.sp). The benches below ran at the crossings of the specification's ranges through `make crossings`, development runs on the circuits of commit 01f213f with the supply ramp of the two decks described under design failures.
 
 | Crossing, wire | Reset pulse (ps) | up - dn at -100, 0, +100 ps (ps) | Sampler sign_errors | Sampler clock to output, rising (ps) | early 60 ps after a zero-skew edge (of vdd) | CPU: pfd_skew, bbpd_offset, sampler (s) |
 |---|---|---|---|---|---|---|
@@ -198,3 +198,4 @@ Both blocks work at every crossing and both wire loads. The sampler bench (bench
 | 4 ps runs of the whole PLL stop with "Timestep too small" at ff with wire 1, one place being the sampler as ref falls (loop note, The ff stop) | While ref is high and div low, sample floats about 85 mV above vdd, and when ref falls refb kicks it to 0.87 V and it falls by 0.8 V in about 6 ps. With the wire load of sample doubled, six of six probe runs went on, where the present sampler stopped in four | Open. A second wire load of 0.15 fF·cfactor on sample (commit 1feeeb2) passed the sign bench at ff and was withdrawn with the loop's other fix while a later stop is open |
 | The operating point of some mismatch seeds did not converge, and a run at a 3 ps step stopped with "Timestep too small" at ff | Dynamic nodes with several states, and the kit cells' parasitic networks | The mismatch bench ramps the supply from zero and runs at 2 ps, and runs a seed that stops once more at 1.8 ps |
 | The operating point of benches/pfd_skew.sp and benches/bbpd_offset.sp failed at ss and -40 C and at ff and -40 C with passives at 1.15 ("trouble with node ref"), at both wire loads (first crossing runs) | The TSPC and sampler nodes have several DC states, and Newton's method did not settle on one from the full supply | Both decks ramp vdd from zero over 100 ps, as the mismatch bench does. The tt figures did not move, except the PFD's output while en is low, which reads 0.12 mV in place of 0.30 mV |
+| upb and dnb led up and dn by one inverter, about 0.26 fC a cycle at 21 uA if the pump steers with both (DR-47) | The complements came from the set nodes through one inverter and the pulses through two, which did not matter while the pump used one output of each pair | Two stages on every output, a transmission gate that is always on in place of the complement's first inverter, and 1-fin cross-coupled inverters on each pair. The pairs now cross within 0.7 ps, and the reset pulse at tt grew from 31.5 to 36.1 ps with the added load on the set nodes |
