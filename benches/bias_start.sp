@@ -60,6 +60,14 @@ echo "settle_ns = $&settle_ns"
 let vcm_off = v(vcm)[0]
 echo "vcm_disabled_v = $&vcm_off"
 
+* bypass of the vcm filter, and what the filter still has to settle through 10 MOhm
+let half = v(vdd_bias)[last] / 2
+meas tran bypass_end when v(xbias.bypass)=half fall=1
+let bypass_ns = (bypass_end - 5e-9) * 1e9
+let quiet_offset_mv = (v(xbias.ngate_quiet)[last] - v(xbias.ngate)[last]) * 1e3
+echo "bypass_ns = $&bypass_ns"
+echo "quiet_offset_mv = $&quiet_offset_mv"
+
 .endc
 
 .end

@@ -35,14 +35,47 @@ Nmn_unit_top unit_drain vbn unit_mid vss nmos_rvt l=20n nfin=5 $ five unit devic
 Nmn_unit_bottom unit_mid vbn vss vss nmos_rvt l=20n nfin=5
 
 * vcm, a PMOS Vsg below vdd, buffered by a follower in a shunt loop
-Nmn_ref_sink_top vcm_drive ngate ref_sink_mid vss nmos_slvt l=20n nfin=2 $ 5 uA through the reference
-Nmn_ref_sink_bottom ref_sink_mid ngate vss vss nmos_slvt l=20n nfin=2
-Nmp_ref_top vcm_drive vcm ref_mid vdd pmos_rvt l=20n nfin=8 $ rvt for a Vsg near 0.35 V at 5 uA, which sets vcm; stacked for loop gain
-Nmp_ref_bottom ref_mid vcm vdd vdd pmos_rvt l=20n nfin=8
+* The reference runs at four core currents to lower its own noise, which sets the floor on vcm once ngate is filtered.
+Nmn_ref_sink_top vcm_drive ngate_quiet ref_sink_mid vss nmos_slvt l=20n nfin=64 $ four times Nmn_core_b with a quarter of its resistor, 20 uA
+Nmn_ref_sink_bottom ref_sink_mid ngate_quiet ref_degen vss nmos_slvt l=20n nfin=64
+Rref_degen ref_degen vss {5k*rfactor}
+Nmp_ref_top vcm_drive vcm ref_mid vdd pmos_rvt l=20n nfin=32 $ rvt for a Vsg near 0.35 V, which sets vcm
+Nmp_ref_bottom ref_mid vcm vdd vdd pmos_rvt l=20n nfin=32
 Nmn_follow vdd vcm_drive vcm vss nmos_slvt l=20n nfin=16 $ wide for low output resistance and low Vgs
-Nmn_vcm_sink_top vcm ngate vcm_sink_mid vss nmos_slvt l=20n nfin=12 $ 30 uA standing current, sets how much vcm can sink
-Nmn_vcm_sink_bottom vcm_sink_mid ngate vss vss nmos_slvt l=20n nfin=12
+Nmn_vcm_sink_top vcm ngate_quiet vcm_sink_mid vss nmos_slvt l=20n nfin=12 $ 30 uA standing current, sets how much vcm can sink
+Nmn_vcm_sink_bottom vcm_sink_mid ngate_quiet vss vss nmos_slvt l=20n nfin=12
 Cvcm vcm vss {1p*cfactor}
+
+* filtered gate of the vcm sinks, corner 8 kHz
+* A 1 MOhm, 0.5 pF filter would add more noise at 1 MHz than it removes, so both values are large.
+Rfilter ngate ngate_quiet {10meg*rfactor}
+Cfilter ngate_quiet vss {2p*cfactor}
+
+* precharge of the filter during the bias wait
+* An eightfold copy of the core's diode charges Cfilter, because ngate itself cannot start the core with 2 pF on it.
+* The switches form a tee whose middle is held at ngate afterwards, so the open switch next to the filter has no
+* voltage across it and cannot leak through 10 MOhm.
+Nmp_copy_top copy_mid pgate vdd vdd pmos_slvt l=20n nfin=32 $ eight times Nmp_core_b
+Nmp_copy_bottom copy_source pgate copy_mid vdd pmos_slvt l=20n nfin=32
+Nmp_copy_switch ngate_copy copy_gate copy_source vdd pmos_slvt l=20n nfin=32
+Nmn_copy_top ngate_copy ngate_copy copy_diode_mid vss nmos_slvt l=20n nfin=15 $ 15 rather than 16 fins centres the copy on ngate over the corners
+Nmn_copy_bottom copy_diode_mid ngate_copy vss vss nmos_slvt l=20n nfin=15
+Nmn_bypass_copy ngate_copy bypass bypass_mid vss nmos_slvt l=20n nfin=16
+Nmn_bypass_quiet bypass_mid bypass ngate_quiet vss nmos_slvt l=20n nfin=16
+Nmn_hold bypass_mid bypass_n ngate vss nmos_slvt l=20n nfin=2
+
+* The copy turns off over about 20 ns after the bypass opens; a sharp edge kicks pgate and vbn by 7 mV.
+Rcopy_gate bypass_n copy_gate {2meg*rfactor}
+Ccopy_gate copy_gate vss {10f*cfactor}
+
+* bypass timing, from en through an RC delay
+Rdelay en_on delay {750k*rfactor}
+Cdelay delay vss {100f*cfactor}
+Nmn_delay_reset delay en_n vss vss nmos_rvt l=20n nfin=1 $ empties the delay at once while disabled
+Nmp_bypass bypass delay vdd vdd pmos_rvt l=20n nfin=1
+Nmn_bypass bypass delay vss vss nmos_rvt l=20n nfin=1
+Nmp_bypass_n bypass_n bypass vdd vdd pmos_rvt l=20n nfin=1
+Nmn_bypass_n bypass_n bypass vss vss nmos_rvt l=20n nfin=1
 
 * wire load
 Cw_en_n en_n vss {0.15f*wire}
@@ -61,8 +94,19 @@ Cw_unit_drain unit_drain vss {0.15f*wire}
 Cw_unit_mid unit_mid vss {0.15f*wire}
 Cw_vcm_drive vcm_drive vss {0.15f*wire}
 Cw_ref_sink_mid ref_sink_mid vss {0.15f*wire}
+Cw_ref_degen ref_degen vss {0.15f*wire}
 Cw_ref_mid ref_mid vss {0.15f*wire}
 Cw_vcm vcm vss {0.15f*wire}
 Cw_vcm_sink_mid vcm_sink_mid vss {0.15f*wire}
+Cw_ngate_quiet ngate_quiet vss {0.15f*wire}
+Cw_copy_mid copy_mid vss {0.15f*wire}
+Cw_copy_source copy_source vss {0.15f*wire}
+Cw_copy_gate copy_gate vss {0.15f*wire}
+Cw_ngate_copy ngate_copy vss {0.15f*wire}
+Cw_copy_diode_mid copy_diode_mid vss {0.15f*wire}
+Cw_bypass_mid bypass_mid vss {0.15f*wire}
+Cw_delay delay vss {0.15f*wire}
+Cw_bypass bypass vss {0.15f*wire}
+Cw_bypass_n bypass_n vss {0.15f*wire}
 
 .ends bias

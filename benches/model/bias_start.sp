@@ -20,7 +20,7 @@ Cload vctl 0 {150f*cfactor}
 
 .options method=trap
 .control
-tran 5p 40n 0 5p
+tran 5p 100n 0 5p
 
 * settling, the last time that vcm or vbn lies outside 2 mV of its final value
 let last = length(time) - 1
