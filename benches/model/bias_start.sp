@@ -18,7 +18,8 @@ Vunit unit_drain 0 {vdd-0.35}
 Rload vcm vctl {10k*rfactor}
 Cload vctl 0 {150f*cfactor}
 
-.options method=trap
+* Gear integration, because trap stalls at the enable edge at ff (timestep too small on en)
+.options method=gear
 .control
 tran 5p 100n 0 5p
 

@@ -27,7 +27,7 @@ vcm is the source-gate voltage of a `pmos_rvt` stack below vdd, so it tracks the
 
 Noise on vcm reaches vctl through the loop resistor, so the gate of the vcm sinks is a filtered copy of the core's NMOS gate (ngate_quiet, 10 MOhm and 2 pF, corner 8 kHz). Above the corner the core's noise no longer reaches vcm. What remains is the noise of the reference leg itself, which falls with its current. The reference therefore runs at 20 uA: its sink is four times the core's degenerated device with a quarter of its resistor, and the PMOS stack has 32 fins. The degeneration also keeps the sink's own noise current low.
 
-The filter would take about 20 us to settle from the core, so it is precharged during the bias wait. While en is low, and for an RC delay after en rises, the filter node is connected to a diode of its own that an eightfold copy of the core current feeds. When the delay ends, the two series switches of that path open and the middle node between them is held at ngate. The open switch next to the filter then has no voltage across it, so it cannot leak into the 10 MOhm resistor. The copy's current source turns off over about 20 ns, because a sharp edge kicks pgate and vbn. The copy matches ngate only to within a few millivolts, and that residue (quiet offset below) settles through the filter afterwards, with a time constant of 20 to 26 us.
+The filter would take about 20 us to settle from the core, so it is precharged during the bias wait. While en is low, and for an RC delay after en rises, the filter node is connected to a diode of its own that an eightfold copy of the core current feeds. When the delay ends, the two series switches of that path open and the middle node between them is held at ngate. The open switch next to the filter then has no voltage across it, so it cannot leak into the 10 MOhm resistor. The copy's current source turns off over about 20 ns, because a sharp edge kicks pgate and vbn. The copy matches ngate only to within a few millivolts, and that residue (quiet offset below) settles through the filter afterwards, with a time constant of 14 to 26 us over the passive corners.
 
 | Corner | Bypass after en (ns) |
 |---|---|
@@ -114,4 +114,4 @@ The pump and bias took 4.6 times their 0.5 ps share before and take 1.04 times i
 - With the bypass switch across the filter resistor, the 2 pF loaded ngate itself, and the 0.2 uA of the start-up resistor raised it by only 6.5 mV in 35 ns, so the core did not start during the bypass. The filter is now precharged from a copy of the core's diode instead.
 - A single bypass switch between the copy's diode and the filter leaked once the copy turned off, and the filter node sat 21 mV below ngate at tt and 199 mV below it at ff with 125 C (operating point, 10 GOhm shunt on). The tee of two switches with its middle held at ngate brings this under 0.01 mV without the shunt. The bench's 10 GOhm shunt alone moves the node by about 0.5 mV at its operating point, which a 150 ns run does not show.
 - Turning the copy's current source off with a sharp edge kicked vbn by 7 mV at the end of the bypass, which counted as unsettled. An RC of 2 MOhm and 10 fF on its gate brings the kick under 0.2 mV.
-- With a diode of 16 fins, exactly eight times the core's, the copy settled 3 to 5 mV below ngate, and with 14 fins 3 to 11 mV above it. 15 fins leave -0.2 to +2.9 mV over the corners. This residue settles through the filter after the bypass and moves vcm by up to about 2 mV over the next 20 to 30 us, during the band search and trim of a cold start (open, small against the trim's 60 mV steps).
+- With a diode of 16 fins, exactly eight times the core's, the copy settled 3 to 5 mV below ngate, and with 14 fins 3 to 11 mV above it. 15 fins leave -0.2 to +2.9 mV over the corners. This residue settles through the filter after the bypass and moves vcm by up to about 2 mV (estimated from the operating point) over the next 15 to 30 us, during the band search and trim of a cold start (open, small against the trim's 60 mV steps).
