@@ -18,9 +18,10 @@ Vunit unit_drain 0 {vdd-0.35}
 Rload vcm vctl {10k*rfactor}
 Cload vctl 0 {150f*cfactor}
 
-.options method=trap
+* Gear integration, because trap stalls at the enable edge at ff (timestep too small on en)
+.options method=gear
 .control
-tran 5p 40n 0 5p
+tran 5p 100n 0 5p
 
 * settling, the last time that vcm or vbn lies outside 2 mV of its final value
 let last = length(time) - 1
