@@ -61,7 +61,7 @@ The figures come from `benches/bias_start.sp`, with en rising at 5 ns through an
 | Supply current (uA) | 73.0 | 87.6 | 48.2 | 72.1 |
 | vcm while disabled (V) | 0.49 | 0.45 | 0.47 | 0.52 |
 
-The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15), ss at -40 C (0.665 V, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), all at wire = 1. A run takes about 45 s of CPU at tt (development runs of the same deck). The output resistance of vcm was not measured again after the changes (the pump's DC bench gave 42 to 384 Ohm over the corners before them).
+The corners are tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15), ss at -40 C (0.665 V, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), all at wire = 1. A run takes 60 s of CPU at tt (signoff sim and ngspice together, timed once on commit 1b9b0cd). The output resistance of vcm was not measured again after the changes (the pump's DC bench gave 42 to 384 Ohm over the corners before them).
 
 ### Wire load and crossings
 
@@ -99,7 +99,22 @@ After, commit 2b48e09:
 | N = 20, 7 MHz | 0.977 | 0.870 | 0.518 | 0.127 | 0.088 | 1.006 | 1.736 |
 | N = 20, 13 MHz | 0.777 | 0.688 | 0.439 | 0.175 | 0.121 | 0.685 | 1.336 |
 
-The pump and bias took 4.6 times their 0.5 ps share before and take 1.04 times it after, at the 7 MHz end. In a development run of the model's pump noise deck at tt (commit 2b48e09), the reference PMOS stack gives 63% of the bias noise current into vctl at 1 MHz, the reference sink's resistor 27%, its devices 5% and the filter resistor 4%. Note that the estimate takes the white level of the bias noise at 1 MHz over the whole band, so the filter resistor counts for more there than it would with its roll-off.
+After the changes at ss (commit d2c0d4e, circuits of 2b48e09, 262 s of CPU) and ff (commit 1b9b0cd, 245 s of CPU), with the same command at those corners:
+
+| Case | Corner | Ring | Resistor | Pump and bias | Divider and PFD | Reference | Dither | Total |
+|---|---|---|---|---|---|---|---|---|
+| N = 12, 7 MHz | ss | 1.404 | 0.712 | 0.436 | 0.153 | 0.087 | 0.970 | 1.908 |
+| N = 12, 13 MHz | ss | 1.130 | 0.564 | 0.370 | 0.207 | 0.118 | 0.647 | 1.486 |
+| N = 20, 7 MHz | ss | 1.833 | 0.695 | 0.427 | 0.153 | 0.087 | 1.274 | 2.383 |
+| N = 20, 13 MHz | ss | 1.477 | 0.551 | 0.362 | 0.207 | 0.118 | 0.845 | 1.840 |
+| N = 12, 7 MHz | ff | 0.584 | 0.904 | 0.534 | 0.108 | 0.089 | 0.866 | 1.487 |
+| N = 12, 13 MHz | ff | 0.457 | 0.715 | 0.457 | 0.149 | 0.123 | 0.475 | 1.092 |
+| N = 20, 7 MHz | ff | 0.641 | 0.900 | 0.532 | 0.108 | 0.089 | 1.209 | 1.728 |
+| N = 20, 13 MHz | ff | 0.503 | 0.712 | 0.455 | 0.149 | 0.123 | 0.415 | 1.085 |
+
+The ss and ff corners were not run before the changes.
+
+At tt the pump and bias took 4.6 times their 0.5 ps share before and take 1.04 times it after, at the 7 MHz end. After the changes they take 0.87 times it at ss and 1.07 times it at ff. In a development run of the model's pump noise deck at tt (commit 2b48e09), the reference PMOS stack gives 63% of the bias noise current into vctl at 1 MHz, the reference sink's resistor 27%, its devices 5% and the filter resistor 4%. Note that the estimate takes the white level of the bias noise at 1 MHz over the whole band, so the filter resistor counts for more there than it would with its roll-off.
 
 ## Design failures
 
