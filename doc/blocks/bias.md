@@ -130,3 +130,4 @@ At tt the pump and bias took 4.6 times their 0.5 ps share before and take 1.04 t
 - A single bypass switch between the copy's diode and the filter leaked once the copy turned off, and the filter node sat 21 mV below ngate at tt and 199 mV below it at ff with 125 C (operating point, 10 GOhm shunt on). The tee of two switches with its middle held at ngate brings this under 0.01 mV without the shunt. The bench's 10 GOhm shunt alone moves the node by about 0.5 mV at its operating point, which a 150 ns run does not show.
 - Turning the copy's current source off with a sharp edge kicked vbn by 7 mV at the end of the bypass, which counted as unsettled. An RC of 2 MOhm and 10 fF on its gate brings the kick under 0.2 mV.
 - With a diode of 16 fins, exactly eight times the core's, the copy settled 3 to 5 mV below ngate, and with 14 fins 3 to 11 mV above it. 15 fins leave -0.2 to +2.9 mV over the corners. This residue settles through the filter after the bypass and moves vcm by up to about 2 mV (estimated from the operating point) over the next 15 to 30 us, during the band search and trim of a cold start (open, small against the trim's 60 mV steps).
+- The model's bias deck stalled at the enable edge at ff with trapezoidal integration once the filter was added (timestep too small on en). It now uses Gear integration, which gives the same vcm and settling at tt to the printed digits.
