@@ -319,7 +319,7 @@ The change of commit cde9ada (the relock watchdog armed at every start of acquis
 Review of the finished design
 -----------------------------
 
-The landed design was read as a whole before tape-out, and the findings below are those that the flow's move into CI repairs. The others of that review (DR-31 to DR-37, DR-39 to DR-45, DR-47 and DR-48) come with the parts that repair them, and stand in ``signoff/pending`` under ``review_findings`` until then.
+The landed design was read as a whole before tape-out, and the findings below are those that the flow's move into CI repairs. The others of that review stand in the table of repairs below, each with the part that repairs it or the pending row that holds it.
 
 .. list-table::
    :header-rows: 1
@@ -366,8 +366,10 @@ The change of commits f88264f to 043baa5 (606 to 433 flip-flops) was compared in
      - None in the reset test. The side-by-side runs above found no unknown on any output through to lock.
      - ``reset_window`` in ``signoff/pending``.
 
-Repairs of the finished design, first part
-------------------------------------------
+Repairs of the finished design
+------------------------------
+
+The findings DR-31 to DR-48 of the review of the finished design, as they stand after the bias and pump repair. Figures of the whole loop come from the loop runs named in the loop bench note.
 
 .. list-table::
    :header-rows: 1
@@ -378,19 +380,58 @@ Repairs of the finished design, first part
      - Severity
      - Fix
      - Covered by
+   * - DR-31
+     - 40 devices at l=40n, which the kit cannot draw (rule GATE.W.1): 11 in bias.sp, 22 in cp.sp, 7 in dco.sp.
+     - serious
+     - Every long device in bias.sp and cp.sp is a series stack of two 20 nm gates with a wired and loaded inner node, and both blocks were resized (bias and pump notes). The ring's 7 devices come with the ring's repair.
+     - ``tests/test_gate_length.py``, which lists only dco.sp as a miss, with ``gate_length_dco`` in ``signoff/pending``. The pump rows, the bias start-up at every crossing and the loop runs at every corner on the stacked blocks.
+   * - DR-32
+     - The fine code glitches at its major carries. The ss loop with wire 2 of commit c832528 crossed 639 to 640 and moved 15 ps in one cycle, and the ff loop with wire 1 on the steering pump dithers across 511 and 512 and misses the lock test (loop bench note).
+     - serious
+     - Open. The ring's repair takes it (unary upper bits, drivers of equal delay).
+     - ``pll:spec:lock`` and ``pll:spec:agreement_2x`` in ``signoff/pending`` while they miss.
+   * - DR-33, DR-34, DR-39, DR-40, DR-42 to DR-45
+     - See the review.
+     - serious, minor
+     - Open. The loop model's bandwidth, peaking and relock work takes them.
+     - ``review_findings`` in ``signoff/pending``.
+   * - DR-35
+     - A ratio change moves the fine code by half a band step, and the model clamps vctl at vcm ± 80 mV, a range no bench had measured.
+     - serious
+     - The pump's side is done: its DC bench finds where the up/down balance breaks by 2% at ss (125 C, 0.665 V), ff (-40 C) and both crossings with passives at the other end, with a fit of the balance between the edges (pump note). The range holds vcm ± 80 mV with at least 24 mV to spare. The model's use of it and the feed-forward come with the loop model's work.
+     - ``benches/cp_dc.sp`` with ``scripts/pump.py --fit``. ``vctl_range`` and ``ratio_feed_forward`` in ``signoff/pending``.
+   * - DR-36
+     - The pump, switched at its sources, leaked into vctl between pulses (0.153 fC a cycle at ss with fast passives and wire 2), and up and dnb drove nothing.
+     - serious
+     - A steering pump: source and sink stay on, each current is steered into vctl or into a dummy node that a five-transistor buffer holds at vctl, and every PFD output drives one gate.
+     - The pump's lock bench at tt, ss and ff with both wire loads, -0.0045 to -0.0067 fC a cycle, the spur rows and the whole loop at every corner (loop bench note).
+   * - DR-37
+     - Noise on vcm took 3.7 to 4.9 times the pump and bias share of the jitter budget.
+     - serious
+     - The vcm sinks take a filtered copy of the core's gate (10 MOhm, 2 pF, 8 kHz), precharged from a copy of the core's diode during the bias wait, and the reference leg runs at 20 uA. A 1 MOhm, 0.5 pF filter was tried and did not lower the estimate (bias note).
+     - The jitter estimate by source before and after (bias note), 2.26 ps before and 0.52 ps after at tt, N = 20, 7 MHz. The bias start-up at every crossing, 15.7 to 34.8 ns. ``bias_vcm_noise`` in ``signoff/pending`` while the share stays above 0.5 ps.
+   * - DR-38
+     - Repaired with the flow's move into CI (above).
+     - serious
+     - See above.
+     - See above.
+   * - DR-41
+     - See the review.
+     - serious
+     - Open. The record's own work takes it.
+     - ``review_findings`` in ``signoff/pending``.
+   * - DR-46
+     - CI's time with the flow was estimated, and the stacked devices add to the loop runs.
+     - minor
+     - One loop corner (ff with wire 2) was timed on the stacked pump before the rest ran: 1113 s of CPU against 872 s before, while six other runs shared the machine (loop bench note). The clean-clone CI check is timed in the CI time note.
+     - The CI time note.
+   * - DR-47
+     - The steering pump's timing and its dummy buffer could each spend the 0.4 fC spur budget.
+     - minor
+     - Every PFD output passes two stages, with a pass gate in place of the complement's first inverter and small cross-coupled inverters on each pair, and the pairs cross within 0.7 ps. The buffer's offset under ±20 mV a side of its pair is 35 to 37 mV, which leaves up to 0.10 fC a cycle at 3 sigma (pump note).
+     - The pump's lock bench and ``scripts/pump.py --buffer`` at tt, ss and ff, and the spur rows of the loop.
    * - DR-48
      - The output gate's flop had no reset, and without an initial condition the first ring cycle gave a 0.70 V pulse on clk_out with oe low (714 mV in the gate test on commit 1edfd88).
      - serious
      - Both latches of the flop are reset once oe has been low for about 1.4 ns (an RC estimate, not measured), after the flop has already closed the gate, so the reset never cuts a pulse short.
-     - ``scripts/outbuf_gate.py`` with no initial condition, failing on any clk_out level above 10% of vdd before oe rises, at tt, ss and ff (outbuf note). The buffer bench and the crossings were not rerun.
-   * - DR-31
-     - 40 devices at l=40n, which the kit cannot draw.
-     - serious
-     - Not repaired in bias.sp, cp.sp or dco.sp yet. The steering pump with stacked gates exists on branch ``pump`` at tt only.
-     - ``tests/test_gate_length.py``, which lists bias.sp, cp.sp and dco.sp as misses, and their rows in ``signoff/pending``.
-   * - DR-36, DR-35, DR-37, DR-47
-     - See the review.
-     - serious, minor
-     - Open.
-     - ``review_findings``, ``vctl_range`` and ``pump_unused_inputs`` in ``signoff/pending``.
-
+     - ``scripts/outbuf_gate.py`` with no initial condition, failing on any clk_out level above 10% of vdd before oe rises, at tt, ss and ff, and the buffer bench at every corner and crossing (outbuf note).

@@ -128,6 +128,42 @@ With the largest step at 2 ps, the ff runs pass. `signoff sim signoff/pll.toml l
 
 These runs ran beside two others on the eight cores. A 2 ps run at tt with wire 1 on the copy of 3e05bb3 locked in 919 s of CPU (settle_ns 60, final error -3.51 ps, spur -65.2 dBc, model_error_pct 6.46), so 2 ps at every corner may now fit the 30 CPU minutes a corner may take. That change waits for a CI time measured with it (`loop_step` in `signoff/pending`).
 
+### The steering pump and the stacked bias
+
+The loop was run on the steering pump, the PFD with two stages on every output and the stacked bias with its filtered vcm, at every corner and both wire loads (`signoff sim signoff/pll.toml loop --corner C --at wire=W` on commit 9603ac6, six runs beside the model bench on the eight cores, tt and ss at 4 ps, ff at 2 ps):
+
+| Corner | Wire | Band, fine target | Pump code | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 28, 511 | 27 | 0 | 144 | -2.63 ps | 42.34 ps | -46.8 dBc | 0.739 mW | 15.3 | 813 s |
+| tt | 2 | 28, 551 | 27 | 1 | 56 | -3.97 ps | 8.21 ps | -60.9 dBc | 0.742 mW | 10.9 | 804 s |
+| ss | 1 | 31, 550 | 32 | 1 | 52 | -5.99 ps | 9.52 ps | -63.6 dBc | 0.557 mW | 15.4 | 726 s |
+| ss | 2 | 31, 666 | 31 | 1 | 44 | -6.37 ps | 5.43 ps | -62.7 dBc | 0.562 mW | 23.0 | 702 s |
+| ff | 1 | 20, 545 | 26 | 1 | 60 | -3.07 ps | 9.57 ps | -62.5 dBc | 1.078 mW | 7.3 | 1324 s |
+| ff | 2 | 20, 562 | 26 | 1 | 56 | -2.35 ps | 8.76 ps | -57.7 dBc | 1.085 mW | 12.7 | 1278 s |
+
+The ff run with wire 1 locks on the steering pump, as it did at a 2 ps step on the switched pump. The pump's every output now drives a gate, so the bare PFD outputs are gone as a cause of that stop.
+
+Before the rest ran, one corner was timed on the stacked netlists (DR-46). The ff run with wire 2 on the steering pump and the stacked bias without its filter (commit e1bfe3b) locked in 1113 s of CPU beside six other runs, against 872 s on the switched pump, so the larger pump and the stacks cost about a quarter more. The first attempt at it stopped in the model fit, because the operating point of the network deck did not converge with the steering pump at ff and ss. That deck now shunts every node with 10 GOhm, as the pump's own decks do.
+
+#### The carry at 511
+
+At tt with wire 1 the probe put the fine target at 511, and the run does not lock. Its fine code reached 511 in cycle 20, and every step between 511 and 512 that followed moved the phase by 12 to 18 ps in one reference cycle, where one LSB moves it by about 0.9 ps. The error swung to -42.6 ps, and the code settled at 510 and 511 only after 144 ns, too late for the lock test's last 40 cycles. This is the case of the design review's DR-32 (a part that dithers between 511 and 512 in band 28 at tt), which the ring's repair takes.
+
+The same carry stopped the ff run with wire 1 on an earlier merge (commit feed2a1, the stacked bias without its filter), whose target was 511 as well. There the error moved by 10 to 21 ps at each crossing, and the run ended with a final error of 20.65 ps and a spur of -35.9 dBc. With the filtered bias, vcm and the fits moved and the ff target is 545. The lock rows at tt with wire 1 are open in `signoff/pending` until the ring holds at its carries. No attempt was made at the cause here, since it lies in the ring's fine bank.
+
+#### Agreement on the steering pump
+
+The model's agreement worsened on the new pump at every corner (1.5 to 8.8% at tt, ss and ff with wire 2 in the figures above, 7.3 to 23.0% now), and ss with wire 2 misses the 20% row with no large carry in its first cycles (codes 661 to 665). The transistors converge faster than the model from the first cycle on:
+
+| Corner, wire | Error taken off in the first cycle, run and model | Error at cycle 10, run and model |
+|---|---|---|
+| tt, 2 | 19.2%, 18.1% | 12.1 ps, 17.6 ps |
+| ss, 1 | 19.0%, 16.9% | 8.1 ps, 16.1 ps |
+| ss, 2 | 19.4%, 16.7% | 3.8 ps, 15.8 ps |
+| ff, 1 | 19.7%, 18.7% | 14.7 ps, 18.5 ps |
+
+These are the model's runs from the loop bench's own start, evaluated again outside the bench on the parameters that each run fitted. The pump's lock bench at tt gives the charge that its current and the phase error predict (-1.83 fC for div 100 ps late at 18.45 uA, pump note), so the pump's own transfer does not explain the difference, and its cause was not found. It stays in `signoff/pending` under agreement_2x.
+
 ### A carry at ss with wire 2
 
 The clean-clone CI check of commit f289821 (`signoff run`) missed `agreement_2x` at ss with wire 2, at 22.65% against the 20% row, and every other row of that run held. `signoff sim signoff/pll.toml loop --corner ss --at wire=2` on commit c832528 repeated the figure (model_error_pct 22.6478, locked in 48 ns, final error -5.08 ps, spur -71.7 dBc, 532 s of CPU). The probe moved the fine target from 635 to 642, so the run started at 637 and its integral path crossed the carry from 639 to 640 in cycle 11. The phase error then moved by 15 ps in one reference cycle (+8.30 to -6.73 ps), where the cycles before and after it moved by 1 to 2 ps. At this corner's fine step (0.0213%, 0.85 ps a cycle for one LSB) that is about 18 LSB, the size of the fine bank's carry glitch in the design review (DR-32), which the ring's repair takes.
