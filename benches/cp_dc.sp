@@ -48,6 +48,10 @@ Itest 0 vcm 0
 * the operating point at ff; it leaks 40 pA at most
 .options rshunt=1e10
 
+* A tighter relative tolerance, because at the default an operating point of the steering pump
+* can stop a few millivolts off on ngate
+.options reltol=1e-4
+
 * corner values read back as node voltages
 Vrfactor rfactor_node 0 {rfactor}
 Rrfactor rfactor_node 0 1meg

@@ -13,6 +13,7 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 RESISTOR = 10e3
+SETTLE = "tran 0.2n 60n"
 # Calibration code of the trim: about 6 uA, which moves vctl by about 60 mV through 10 kOhm at tt
 CALIBRATION_CODE = 6
 # Codes that the trim can choose: G from 0.16 to 0.27, Kv/f from 0.4 to 1.0 per V, R within 15%
@@ -56,6 +57,10 @@ def deck(header, netlist, codes=JUDGED_CODES):
     # stalls the operating point. It leaks 40 pA at most, against 1 uA a code.
     lines.append(".options rshunt=1e10")
 
+    # Each point is read at the end of a short transient from its operating point, because at ss the
+    # operating point at code 12 stopped 3.6 mV off on ngate and read 7% more sink current than the
+    # circuit settles to within 100 ns. A tighter tolerance made the operating point fail at ff.
+
     # Idle point sets the held vctl. The first guess of vctl pushes current through the loop resistor
     # and moves vcm, so the idle point is taken twice.
     control = [".control", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle", "op", "let vcm_idle = v(vcm)",
@@ -70,11 +75,13 @@ def deck(header, netlist, codes=JUDGED_CODES):
             if level != state[bit]:
                 control.append(f"alter vicp{bit} dc = $supply" if level else f"alter vicp{bit} dc = 0")
                 state[bit] = level
-        control += ["alter vforce_dn dc = 0", "alter vforce_up dc = $supply", "op",
-                    "let current = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6",
+        control += ["alter vforce_dn dc = 0", "alter vforce_up dc = $supply", SETTLE,
+                    "let settled = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    "let current = settled[length(settled) - 1]",
                     f'echo "iup_c{code}_ua = $&current"',
-                    "alter vforce_up dc = 0", "alter vforce_dn dc = $supply", "op",
-                    "let current = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    "alter vforce_up dc = 0", "alter vforce_dn dc = $supply", SETTLE,
+                    "let settled = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    "let current = settled[length(settled) - 1]",
                     f'echo "idn_c{code}_ua = $&current"']
     control += ["alter vforce_dn dc = 0", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"

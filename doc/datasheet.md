@@ -248,7 +248,9 @@ The power row of the specification is judged at tt against 13 mW on the analog c
 
 ## Limitations
 
-- At ff with wire 1 the whole transistor loop stops with "Timestep too small" in ngspice, a Newton step that diverges in the BSIM-CMG model near a switching edge. The lock, spur and agreement rows have no figure there. Every block bench runs at that corner, and the model rows are met there.
+- The fine code glitches at its major carries, because the bits' drivers settle in order of size (design review DR-32). On the steering pump and stacked bias (commit 9603ac6, loop bench note) the transistor loop at tt with wire 1 sits on the carry from 511 to 512, each crossing moves the phase by 12 to 18 ps, and the run does not pass its lock test. A part whose code sits on such a carry, or crosses one as it warms, sees the same steps. The ring's repair takes it.
+- The model converges more slowly than the transistor loop on the steering pump, and its agreement at ss with wire 2 is 23.0% against the 20% row (loop bench note).
+- At ff the transistor loop runs at a 2 ps step, because a 4 ps Newton step diverged at wire 1 (loop bench note).
 - The cold-start row is judged in CI from one divider phase a start. Outside CI, `make cold-sweep` runs every N over 32 initial and 32 release phases on the tt, ss and ff fits with both wire loads, and the worst start there is 4.852 µs (ss, model note). Relocks are simulated from one phase each.
 - The model's fit of the top band's fine weights is off at ss with fast passives and wire 2, where its agreement with the transistor loop is 94%. The loop itself locks there.
 

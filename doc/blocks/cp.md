@@ -164,6 +164,40 @@ A shift of 20 mV a side (40 mV between the pair) gives an offset of 35 to 37 mV.
 
 `scripts/pump.py --table` prints the current of every code from 1 to 63 with vctl held at vcm. The trim's model fit measures the currents itself, and the unit current moves when the bias block's stacked unit lands (see the DAC above), so no table is kept here. At tt the up current is 5.29 uA at code 6, 18.45 uA at code 21 and 55.24 uA at code 63 with the bias block of this branch.
 
+## On the stacked bias
+
+The tables above were taken with the pump's own branch, whose bias unit still had long gates. With the stacked and filtered bias (commit 9603ac6) a unit carries 1.07 uA at tt, 1.23 uA at ss and 1.03 uA at ff, and the figures move as below.
+
+The scaling bench reads each point at the end of a 60 ns transient from its operating point. At ss the operating point at code 12 stopped 3.6 mV off on ngate and read 15.98 uA up against 14.84 uA down, 7.09% off the scaling, and a transient from that point settled to 14.86 uA within 100 ns. A relative tolerance of 1e-4 found the right point at ss but made the operating point fail at ff, so the bench settles in time instead (about 40 s more CPU a run). The DC bench keeps its operating points, with the tolerance at 1e-4, which works there at every corner it runs.
+
+| Corner | Scaling up, down (%) | Up current at codes 6, 21, 63 (uA) | CPU, wire 1 and 2 (s) |
+|---|---|---|---|
+| tt | 0.57, 0.30 | 6.44, 22.48, 67.28 | 114, 113 |
+| ss | 1.27, 0.65 | 7.46, 25.95, 77.34 | 101, 102 |
+| ff | 0.61, 0.35 | 6.24, 21.75, 65.09 | 125, 126 |
+
+These come from `signoff sim signoff/pll.toml pump --corner C` on the bench of this change. The balance edges of the DC bench (`signoff sim benches/crossings.toml cp_dc --corner C`, then `scripts/pump.py --fit`) and vcm's output resistance, which the DC bench prints, are:
+
+| Corner | Code 21: low, high edge (mV) | Code 63: low, high edge (mV) | Current at code 63 (uA) | vcm output resistance (Ohm) |
+|---|---|---|---|---|
+| tt | beyond -245, +154 | beyond -245, +127 | 67.3 | 103 |
+| ss | -226, +147 | -180, +90 | 77.3 | 412 |
+| ff | beyond -245, +181 | beyond -245, +151 | 65.1 | 35 |
+| ss, passives 0.85 | -213, +142 | -50, +99 | 114.7 | 375 |
+| ff, passives 1.15 | beyond -245, +157 | beyond -245, +154 | 43.8 | 39 |
+
+At ss (125 C, 0.665 V) and at ff (-40 C) the range holds vcm ± 80 mV at both codes. With fast passives at ss the unit current rises to 1.82 uA, and at code 63 (115 uA) the sinks run out of headroom 50 mV below vcm, short of the 80 mV. At code 21 the range there reaches -213 mV. Which code the trim chooses at that crossing was not run on these circuits, and at the sign-off ss corner the loop chose codes 31 and 32. vcm's output resistance at ss is 412 Ohm, where 384 Ohm was measured before the stacks.
+
+The lock bench (`signoff sim benches/crossings.toml cp_lock --corner C --at wire=W`) gives:
+
+| Corner | Net charge, wire 1 and 2 (fC a cycle) | dummy - vctl (mV) | up width, wire 1 and 2 (ps) |
+|---|---|---|---|
+| tt | +0.0031, +0.0033 | -1.46 | 35.6, 44.0 |
+| ss | +0.0923, +0.0927 | -1.78 | 48.9, 61.4 |
+| ff | -0.0067, -0.0068 | -1.07 | 26.9, 32.6 |
+
+The net charge at ss grew from -0.0067 fC to +0.092 fC with the larger unit current, a quarter of the 0.4 fC budget, and its cause was not looked into. The buffer's offset accounts for about 0.002 fC of it. The loop runs at ss meet their spur rows at -62.7 to -63.6 dBc (loop bench note).
+
 ## Corners run
 
 The scaling bench ran at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), each at wire 1 and 2. The DC bench, with its balance sweep, ran at tt, ss, ff and the crossings ss_fast_rc and ff_slow_rc, at wire 1. The lock bench ran at tt, ss and ff at wire 1 and 2, and the buffer-offset runs at tt, ss and ff at wire 1. The forced-point bench ran forced up and down at tt, at wire 1.
@@ -186,3 +220,4 @@ Not run on the steering pump: the crossings ss_cold and ff_hot_low, the lock ben
 - The PFD gave upb one inverter ahead of up, which the source-switched pump absorbed by using only one of each pair. A steering pump needs both at once, and one inverter of skew would leave about 0.26 fC a cycle (DR-47). Each PFD output now passes two stages.
 - With the sinks and replica at 24 stacked fins, the sinks ran out of headroom at code 63 with fast passives at ss (94 uA): the balance stood at -0.85% at vcm and broke 2% at vcm - 72 mV, short of the 80 mV compliance (cp_dc at commit ad3de0e, crossing ss_fast_rc). At 32 fins the edge lies at -104 mV, at 40 fins at -122 mV, and in the same crossing the low edge at code 21 moved from -217 to -191 and -183 mV, because ngate sits lower at small codes. 32 fins was kept.
 - The lock bench's operating point failed at ff (0.735 V, -40 C) with "trouble with node ref", with only the PFD's supply ramped, and also with the PFD's enable ramped with it. Every supply of the bench now ramps from zero over 100 ps, and tt moved by under 0.0001 fC.
+- At ss the scaling bench's operating point at code 12 stopped 3.6 mV off on ngate, where a transient settles, and read 7.09% of scaling error. The bench now reads every point at the end of a 60 ns transient from its operating point (section on the stacked bias).
