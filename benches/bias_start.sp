@@ -17,8 +17,10 @@ Xen_drive en_src en vdd_drive 0 inverter
 Xbias en vbn vcm vdd_bias 0 bias
 
 * one pump unit on vbn under its cascode, as on a DAC bit, drain at the pump's working point
-Nmn_unit_test test_source vbn 0 0 nmos_rvt l=40n nfin=1
-Nmn_cascode_test test_drain vbn test_source 0 nmos_slvt l=40n nfin=1
+Nmn_cascode_test_top test_drain vbn test_cascode_mid 0 nmos_slvt l=20n nfin=1
+Nmn_cascode_test_bottom test_cascode_mid vbn test_source 0 nmos_slvt l=20n nfin=1
+Nmn_unit_test_top test_source vbn test_unit_mid 0 nmos_rvt l=20n nfin=1
+Nmn_unit_test_bottom test_unit_mid vbn 0 0 nmos_rvt l=20n nfin=1
 Vunit test_drain 0 {vdd-0.35}
 
 * 10 GOhm on every node, because the cascode source of the vbn unit floats while the block is off
@@ -57,6 +59,14 @@ echo "idd_bias_ua = $&idd_ua"
 echo "settle_ns = $&settle_ns"
 let vcm_off = v(vcm)[0]
 echo "vcm_disabled_v = $&vcm_off"
+
+* bypass of the vcm filter, and what the filter still has to settle through 10 MOhm
+let half = v(vdd_bias)[last] / 2
+meas tran bypass_end when v(xbias.bypass)=half fall=1
+let bypass_ns = (bypass_end - 5e-9) * 1e9
+let quiet_offset_mv = (v(xbias.ngate_quiet)[last] - v(xbias.ngate)[last]) * 1e3
+echo "bypass_ns = $&bypass_ns"
+echo "quiet_offset_mv = $&quiet_offset_mv"
 
 .endc
 

@@ -8,10 +8,12 @@ import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
 RESISTOR = 10e3
+SETTLE = "tran 0.2n 60n"
 # Calibration code of the trim: about 6 uA, which moves vctl by about 60 mV through 10 kOhm at tt
 CALIBRATION_CODE = 6
 # Codes that the trim can choose: G from 0.16 to 0.27, Kv/f from 0.4 to 1.0 per V, R within 15%
@@ -19,6 +21,11 @@ TRIM_CODES = range(12, 64)
 CODES = range(1, 64)
 # Every operating point takes about 0.45 s of CPU, so the judged run sweeps only the codes it needs
 JUDGED_CODES = [CALIBRATION_CODE, *TRIM_CODES]
+# Input pair of the dummy buffer, and the threshold shift given to each side for its offset
+BUFFER_PAIR = ("Nmn_buffer_vctl", "Nmn_buffer_dummy")
+BUFFER_SHIFT_V = 0.02
+# Knee widths tried by the balance fit, in mV
+KNEE_WIDTHS_MV = np.arange(4.0, 80.5, 0.5)
 
 
 class ScalingError(ValueError):
@@ -50,6 +57,10 @@ def deck(header, netlist, codes=JUDGED_CODES):
     # stalls the operating point. It leaks 40 pA at most, against 1 uA a code.
     lines.append(".options rshunt=1e10")
 
+    # Each point is read at the end of a short transient from its operating point, because at ss the
+    # operating point at code 12 stopped 3.6 mV off on ngate and read 7% more sink current than the
+    # circuit settles to within 100 ns. A tighter tolerance made the operating point fail at ff.
+
     # Idle point sets the held vctl. The first guess of vctl pushes current through the loop resistor
     # and moves vcm, so the idle point is taken twice.
     control = [".control", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle", "op", "let vcm_idle = v(vcm)",
@@ -64,14 +75,50 @@ def deck(header, netlist, codes=JUDGED_CODES):
             if level != state[bit]:
                 control.append(f"alter vicp{bit} dc = $supply" if level else f"alter vicp{bit} dc = 0")
                 state[bit] = level
-        control += ["alter vforce_dn dc = 0", "alter vforce_up dc = $supply", "op",
-                    "let current = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6",
+        control += ["alter vforce_dn dc = 0", "alter vforce_up dc = $supply", SETTLE,
+                    "let settled = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    "let current = settled[length(settled) - 1]",
                     f'echo "iup_c{code}_ua = $&current"',
-                    "alter vforce_up dc = 0", "alter vforce_dn dc = $supply", "op",
-                    "let current = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    "alter vforce_up dc = 0", "alter vforce_dn dc = $supply", SETTLE,
+                    "let settled = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6",
+                    "let current = settled[length(settled) - 1]",
                     f'echo "idn_c{code}_ua = $&current"']
     control += ["alter vforce_dn dc = 0", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
+
+
+def with_buffer_shift(netlist, shift):
+    """The netlist with the dummy buffer's input pair at +shift and -shift of threshold (delvtrand)."""
+    lines = netlist.splitlines()
+    for device, volts in zip(BUFFER_PAIR, (shift, -shift)):
+        found = [index for index, line in enumerate(lines) if line.split() and line.split()[0].lower() == device.lower()]
+        if len(found) != 1:
+            raise ScalingError(f"the netlist holds {len(found)} devices named {device}")
+        line = lines[found[0]].split("$")[0].rstrip()
+        if "delvtrand" in line.lower():
+            raise ScalingError(f"{device} already has a delvtrand")
+        lines[found[0]] = f"{line} delvtrand={volts:g}"
+    return "\n".join(lines) + "\n"
+
+
+def lock_deck(header):
+    """benches/cp_lock.sp with the corner's header in place of its includes, reading the cells from cells.spice."""
+    lines = (ROOT / "benches" / "cp_lock.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return "\n".join([lines[0], header.rstrip(), ".include cells.spice", *body]) + "\n"
+
+
+def buffer_offsets(header, netlist, folder):
+    """Lock bench runs with the buffer's pair nominal and shifted either way: {shift: (offset mV, charge fC)}."""
+    results = {}
+    for shift in (0.0, BUFFER_SHIFT_V, -BUFFER_SHIFT_V):
+        run_folder = Path(folder) / f"buffer_{shift * 1e3:+.0f}mv"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "cells.spice").write_text(with_buffer_shift(netlist, shift) if shift else netlist)
+        print(f"pump: lock bench with the buffer pair at {shift * 1e3:+.0f} mV a side", flush=True)
+        figures = spice.measures(spice.run(lock_deck(header), run_folder, "lock", minutes=15))
+        results[shift] = (figures["dummy_offset_mv"], figures["net_charge_fc"])
+    return results
 
 
 def currents(figures, codes=JUDGED_CODES):
@@ -114,6 +161,97 @@ def judge(table):
     return figures
 
 
+def balance_points(log):
+    """{code: (deviations in mV, balance in %)} from the balance_point lines of a cp_dc log."""
+    points = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 6 and words[0] == "balance_point":
+            code, deviation, balance = int(words[1]), float(words[2]), float(words[3])
+            points.setdefault(code, ([], []))
+            points[code][0].append(deviation)
+            points[code][1].append(balance)
+    if not points:
+        raise ScalingError("the log holds no balance_point lines")
+    return {code: (np.array(deviations), np.array(balances)) for code, (deviations, balances) in points.items()}
+
+
+def knee_fit(deviations, balances, low_mv, high_mv):
+    """Balance in % against vctl - vcm in mV between the 2% edges, as b0 + b1 x + a_low exp((low - x)/w_low) +
+    a_high exp((x - high)/w_high). An edge at the sweep's end keeps its knee, which then gives the balance there.
+    Returns the terms and the rms residual."""
+    inside = (deviations >= low_mv - 1) & (deviations <= high_mv + 1)
+    x, y = deviations[inside], balances[inside]
+    knees = ["low", "high"]
+    if len(x) < 2 + 2 * len(knees):
+        raise ScalingError(f"only {len(x)} balance points lie between the edges")
+    best = None
+    for widths in np.array(np.meshgrid(KNEE_WIDTHS_MV, KNEE_WIDTHS_MV)).reshape(2, -1).T:
+        columns = [np.ones_like(x), x]
+        for side, width in zip(knees, widths):
+            columns.append(np.exp((low_mv - x) / width) if side == "low" else np.exp((x - high_mv) / width))
+        matrix = np.column_stack(columns)
+        terms, *_ = np.linalg.lstsq(matrix, y, rcond=None)
+        residual = float(np.sqrt(np.mean((matrix @ terms - y) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, terms, widths)
+    residual, terms, widths = best
+    fit = {"b0_pct": terms[0], "b1_pct_per_mv": terms[1], "rms_pct": residual}
+    for index, (side, width) in enumerate(zip(knees, widths)):
+        fit[f"a_{side}_pct"] = terms[2 + index]
+        fit[f"w_{side}_mv"] = width
+    return fit
+
+
+def range_figures(log):
+    """Edges of the 2% balance and the knee fit at each code of a cp_dc log."""
+    figures = spice.figures(log)
+    result = {}
+    for code, (deviations, balances) in sorted(balance_points(log).items()):
+        low, high = figures[f"range_low_c{code}_mv"], figures[f"range_high_c{code}_mv"]
+        result[f"range_low_c{code}_mv"], result[f"range_high_c{code}_mv"] = low, high
+        for name, value in knee_fit(deviations, balances, low, high).items():
+            result[f"fit_c{code}_{name}"] = value
+    return result
+
+
+def buffer_figures(header, folder):
+    """Offset of the dummy buffer and the net charge in lock, nominal and with its pair shifted either way."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    else:
+        netlist = "".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in ("bias", "pfd", "cp"))
+    results = buffer_offsets(header, netlist, folder)
+    figures = {}
+    for shift, name in ((0.0, "nominal"), (BUFFER_SHIFT_V, "plus"), (-BUFFER_SHIFT_V, "minus")):
+        figures[f"buffer_offset_{name}_mv"], figures[f"net_charge_{name}_fc"] = results[shift]
+    spread = figures["buffer_offset_plus_mv"] - figures["buffer_offset_minus_mv"]
+    figures["charge_per_offset_fc_per_mv"] = (figures["net_charge_plus_fc"] - figures["net_charge_minus_fc"]) / spread
+    return figures
+
+
+def scaling_figures(header, folder, place, every_code=False):
+    """Forced currents of the codes, and the trim's scaling error from the calibration code."""
+    # Sweep the codes
+    codes = CODES if every_code else JUDGED_CODES
+    print(f"pump: sweeping {len(codes)} codes from {codes[0]} to {codes[-1]} at {place}", flush=True)
+    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST"), codes), folder, "scaling", minutes=10)
+    table = currents(spice.measures(log), codes)
+
+    # Judge the trim's scaling from the calibration code
+    figures = judge(table)
+    for direction in ("up", "down"):
+        print(f"pump: {direction} scales within {figures[f'scaling_{direction}_pct']:.2f}% of code/{CALIBRATION_CODE}, "
+              f"worst at code {figures[f'scaling_{direction}_code']}", flush=True)
+    for code in (CALIBRATION_CODE, 21, 63):
+        figures[f"iup_c{code}_ua"] = table["up"][code]
+        figures[f"idn_c{code}_ua"] = table["down"][code]
+    if every_code:
+        for code in codes:
+            print(f"pump: code {code:2d} up {table['up'][code]:8.3f} uA down {table['down'][code]:8.3f} uA", flush=True)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description="Pump current against code, and the trim's scaling error")
     parser.add_argument("--corner", default="tt", help="corner when run outside signoff")
@@ -121,7 +259,15 @@ def main():
     parser.add_argument("--temp", type=float, help="temperature in C when run outside signoff, for the crossings")
     parser.add_argument("--vdd", type=float, help="supply in V when run outside signoff, for the crossings")
     parser.add_argument("--table", action="store_true", help="sweep every code from 1 to 63 and print its current")
+    parser.add_argument("--fit", type=Path, metavar="LOG", help="fit the balance sweep of a cp_dc run's log, run nothing")
+    parser.add_argument("--buffer", action="store_true",
+                        help="in place of the sweep, the lock bench with the dummy buffer's pair shifted by +-20 mV a side")
     arguments = parser.parse_args()
+
+    if arguments.fit:
+        for name, value in range_figures(arguments.fit.read_text()).items():
+            print(f"{name} = {value:.6g}")
+        return
 
     corner = spice.corner_from_environment() or dict(spice.corners()[arguments.corner])
     # Move a corner to a crossing
@@ -137,23 +283,10 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text() if "SIGNOFF_HEADER" in os.environ else spice.header(corner, wire)
     started = clock.time()
 
-    # Sweep the codes
-    codes = CODES if arguments.table else JUDGED_CODES
-    print(f"pump: sweeping {len(codes)} codes from {codes[0]} to {codes[-1]} at {corner['name']}, wire {wire:g}", flush=True)
-    log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST"), codes), folder, "scaling", minutes=10)
-    table = currents(spice.measures(log), codes)
-
-    # Judge the trim's scaling from the calibration code
-    figures = judge(table)
-    for direction in ("up", "down"):
-        print(f"pump: {direction} scales within {figures[f'scaling_{direction}_pct']:.2f}% of code/{CALIBRATION_CODE}, "
-              f"worst at code {figures[f'scaling_{direction}_code']}", flush=True)
-    for code in (CALIBRATION_CODE, 21, 63):
-        figures[f"iup_c{code}_ua"] = table["up"][code]
-        figures[f"idn_c{code}_ua"] = table["down"][code]
-    if arguments.table:
-        for code in codes:
-            print(f"pump: code {code:2d} up {table['up'][code]:8.3f} uA down {table['down'][code]:8.3f} uA", flush=True)
+    if arguments.buffer:
+        figures = buffer_figures(header, folder)
+    else:
+        figures = scaling_figures(header, folder, f"{corner['name']}, wire {wire:g}", arguments.table)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures |= {"cpu_s": used.ru_utime + used.ru_stime, "wall_s": clock.time() - started}
