@@ -6,6 +6,10 @@ Pump and bias noise into vctl, idle and with both sources on, for the jitter est
 * KLU breaks the noise analysis
 .options sparse
 
+* 10 GOhm on every node, because the operating point with the steering pump failed at ff without it;
+* each adds 4kT/R = 1.7e-30 A^2/Hz of noise current, far below the pump's own
+.options rshunt=1e10
+
 Vdd_cp vdd_cp 0 {vdd}
 Vdd_bias vdd_bias 0 {vdd}
 

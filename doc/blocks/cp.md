@@ -221,3 +221,4 @@ Not run on the steering pump: the crossings ss_cold and ff_hot_low, the lock ben
 - With the sinks and replica at 24 stacked fins, the sinks ran out of headroom at code 63 with fast passives at ss (94 uA): the balance stood at -0.85% at vcm and broke 2% at vcm - 72 mV, short of the 80 mV compliance (cp_dc at commit ad3de0e, crossing ss_fast_rc). At 32 fins the edge lies at -104 mV, at 40 fins at -122 mV, and in the same crossing the low edge at code 21 moved from -217 to -191 and -183 mV, because ngate sits lower at small codes. 32 fins was kept.
 - The lock bench's operating point failed at ff (0.735 V, -40 C) with "trouble with node ref", with only the PFD's supply ramped, and also with the PFD's enable ramped with it. Every supply of the bench now ramps from zero over 100 ps, and tt moved by under 0.0001 fC.
 - At ss the scaling bench's operating point at code 12 stopped 3.6 mV off on ngate, where a transient settles, and read 7.09% of scaling error. The bench now reads every point at the end of a 60 ns transient from its operating point (section on the stacked bias).
+- The model's pump noise deck and network deck failed their operating points at ff (network also at ss) with the steering pump, which stopped the model fit; the first clean-clone CI check of commit 7e95f0e lost every model row at ff that way. Both decks now shunt every node with 10 GOhm, as the pump's own decks do.
