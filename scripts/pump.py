@@ -13,6 +13,9 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 RESISTOR = 10e3
+# Each point is read at the end of a short transient from its operating point, because at ss the
+# operating point at code 12 stopped 3.6 mV off on ngate and read 7% more sink current than the
+# circuit settles to within 100 ns. A tighter tolerance made the operating point fail at ff.
 SETTLE = "tran 0.2n 60n"
 # Calibration code of the trim: about 6 uA, which moves vctl by about 60 mV through 10 kOhm at tt
 CALIBRATION_CODE = 6
@@ -56,10 +59,6 @@ def deck(header, netlist, codes=JUDGED_CODES):
     # Give every node a 10 GOhm shunt, because the cascode source of a bit that is off floats and
     # stalls the operating point. It leaks 40 pA at most, against 1 uA a code.
     lines.append(".options rshunt=1e10")
-
-    # Each point is read at the end of a short transient from its operating point, because at ss the
-    # operating point at code 12 stopped 3.6 mV off on ngate and read 7% more sink current than the
-    # circuit settles to within 100 ns. A tighter tolerance made the operating point fail at ff.
 
     # Idle point sets the held vctl. The first guess of vctl pushes current through the loop resistor
     # and moves vcm, so the idle point is taken twice.

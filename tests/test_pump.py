@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
@@ -112,3 +113,17 @@ def test_deck_sets_every_code_once():
     steps = [line for line in control.splitlines() if line.startswith("alter vicp")]
     assert steps[:4] == ["alter vicp0 dc = $supply", "alter vicp2 dc = $supply", "alter vicp0 dc = 0",
                          "alter vicp1 dc = $supply"]
+
+
+def test_knee_fit_recovers_a_known_balance():
+    x = np.arange(-200.0, 151.0, 5.0)
+    y = 0.1 + 0.002 * x + 0.8 * np.exp((-200 - x) / 20.0) - 1.5 * np.exp((x - 150) / 30.0)
+    fit = pump.knee_fit(x, y, -200.0, 150.0)
+    assert fit["w_low_mv"] == 20.0 and fit["w_high_mv"] == 30.0
+    assert abs(fit["b0_pct"] - 0.1) < 1e-6 and abs(fit["a_high_pct"] + 1.5) < 1e-6
+    assert fit["rms_pct"] < 1e-9
+
+
+def test_balance_points_refuses_a_log_without_them():
+    with pytest.raises(pump.ScalingError):
+        pump.balance_points("range_low_c21_mv = -200\nbalance_point 21 garbled\n")
