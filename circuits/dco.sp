@@ -1,6 +1,6 @@
 * Banded ring DCO
 
-.subckt dco vctl band4 band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 en out vdd vss
+.subckt dco vctl band4 band3 band2 band1 band0 unit14 unit13 unit12 unit11 unit10 unit9 unit8 unit7 unit6 unit5 unit4 unit3 unit2 unit1 unit0 fine5 fine4 fine3 fine2 fine1 fine0 en out vdd vss
 
 * ring supply
 * The fixed path carries part of the ring current. It gains strength when cold while the header loses it, which
@@ -132,29 +132,95 @@ Ndp5 code5 fineb5 vdd vdd pmos_rvt l=20n nfin=32
 Ndn5 code5 fineb5 vss vss nmos_rvt l=20n nfin=32
 Nvar5 code5 a code5 vss nmos_slvt l=20n nfin=128
 
-Nfp6 fineb6 fine6 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
-Nfn6 fineb6 fine6 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp6 code6 fineb6 vdd vdd pmos_rvt l=20n nfin=64
-Ndn6 code6 fineb6 vss vss nmos_rvt l=20n nfin=64
-Nvar6 code6 a code6 vss nmos_slvt l=20n nfin=256
+Nup0 unitb0 unit0 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
+Nun0 unitb0 unit0 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
+Ndpu0 ucode0 unitb0 vdd vdd pmos_rvt l=20n nfin=64 $ a quarter of its varactor
+Ndnu0 ucode0 unitb0 vss vss nmos_rvt l=20n nfin=64
+Nvaru0 ucode0 a ucode0 vss nmos_slvt l=20n nfin=256 $ 64 LSB, as bit 6 was
 
-Nfp7 fineb7 fine7 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
-Nfn7 fineb7 fine7 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp7 code7 fineb7 vdd vdd pmos_rvt l=20n nfin=128
-Ndn7 code7 fineb7 vss vss nmos_rvt l=20n nfin=128
-Nvar7 code7 a code7 vss nmos_slvt l=20n nfin=512
+Nup1 unitb1 unit1 vdd vdd pmos_rvt l=20n nfin=3
+Nun1 unitb1 unit1 vss vss nmos_rvt l=20n nfin=3
+Ndpu1 ucode1 unitb1 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu1 ucode1 unitb1 vss vss nmos_rvt l=20n nfin=64
+Nvaru1 ucode1 a ucode1 vss nmos_slvt l=20n nfin=256
 
-Nfp8 fineb8 fine8 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
-Nfn8 fineb8 fine8 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp8 code8 fineb8 vdd vdd pmos_rvt l=20n nfin=256
-Ndn8 code8 fineb8 vss vss nmos_rvt l=20n nfin=256
-Nvar8 code8 a code8 vss nmos_slvt l=20n nfin=1024
+Nup2 unitb2 unit2 vdd vdd pmos_rvt l=20n nfin=3
+Nun2 unitb2 unit2 vss vss nmos_rvt l=20n nfin=3
+Ndpu2 ucode2 unitb2 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu2 ucode2 unitb2 vss vss nmos_rvt l=20n nfin=64
+Nvaru2 ucode2 a ucode2 vss nmos_slvt l=20n nfin=256
 
-Nfp9 fineb9 fine9 vdd vdd pmos_rvt l=20n nfin=3 $ kit INVx1
-Nfn9 fineb9 fine9 vss vss nmos_rvt l=20n nfin=3 $ kit INVx1
-Ndp9 code9 fineb9 vdd vdd pmos_rvt l=20n nfin=512
-Ndn9 code9 fineb9 vss vss nmos_rvt l=20n nfin=512
-Nvar9 code9 a code9 vss nmos_slvt l=20n nfin=2048
+Nup3 unitb3 unit3 vdd vdd pmos_rvt l=20n nfin=3
+Nun3 unitb3 unit3 vss vss nmos_rvt l=20n nfin=3
+Ndpu3 ucode3 unitb3 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu3 ucode3 unitb3 vss vss nmos_rvt l=20n nfin=64
+Nvaru3 ucode3 a ucode3 vss nmos_slvt l=20n nfin=256
+
+Nup4 unitb4 unit4 vdd vdd pmos_rvt l=20n nfin=3
+Nun4 unitb4 unit4 vss vss nmos_rvt l=20n nfin=3
+Ndpu4 ucode4 unitb4 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu4 ucode4 unitb4 vss vss nmos_rvt l=20n nfin=64
+Nvaru4 ucode4 a ucode4 vss nmos_slvt l=20n nfin=256
+
+Nup5 unitb5 unit5 vdd vdd pmos_rvt l=20n nfin=3
+Nun5 unitb5 unit5 vss vss nmos_rvt l=20n nfin=3
+Ndpu5 ucode5 unitb5 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu5 ucode5 unitb5 vss vss nmos_rvt l=20n nfin=64
+Nvaru5 ucode5 a ucode5 vss nmos_slvt l=20n nfin=256
+
+Nup6 unitb6 unit6 vdd vdd pmos_rvt l=20n nfin=3
+Nun6 unitb6 unit6 vss vss nmos_rvt l=20n nfin=3
+Ndpu6 ucode6 unitb6 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu6 ucode6 unitb6 vss vss nmos_rvt l=20n nfin=64
+Nvaru6 ucode6 a ucode6 vss nmos_slvt l=20n nfin=256
+
+Nup7 unitb7 unit7 vdd vdd pmos_rvt l=20n nfin=3
+Nun7 unitb7 unit7 vss vss nmos_rvt l=20n nfin=3
+Ndpu7 ucode7 unitb7 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu7 ucode7 unitb7 vss vss nmos_rvt l=20n nfin=64
+Nvaru7 ucode7 a ucode7 vss nmos_slvt l=20n nfin=256
+
+Nup8 unitb8 unit8 vdd vdd pmos_rvt l=20n nfin=3
+Nun8 unitb8 unit8 vss vss nmos_rvt l=20n nfin=3
+Ndpu8 ucode8 unitb8 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu8 ucode8 unitb8 vss vss nmos_rvt l=20n nfin=64
+Nvaru8 ucode8 a ucode8 vss nmos_slvt l=20n nfin=256
+
+Nup9 unitb9 unit9 vdd vdd pmos_rvt l=20n nfin=3
+Nun9 unitb9 unit9 vss vss nmos_rvt l=20n nfin=3
+Ndpu9 ucode9 unitb9 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu9 ucode9 unitb9 vss vss nmos_rvt l=20n nfin=64
+Nvaru9 ucode9 a ucode9 vss nmos_slvt l=20n nfin=256
+
+Nup10 unitb10 unit10 vdd vdd pmos_rvt l=20n nfin=3
+Nun10 unitb10 unit10 vss vss nmos_rvt l=20n nfin=3
+Ndpu10 ucode10 unitb10 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu10 ucode10 unitb10 vss vss nmos_rvt l=20n nfin=64
+Nvaru10 ucode10 a ucode10 vss nmos_slvt l=20n nfin=256
+
+Nup11 unitb11 unit11 vdd vdd pmos_rvt l=20n nfin=3
+Nun11 unitb11 unit11 vss vss nmos_rvt l=20n nfin=3
+Ndpu11 ucode11 unitb11 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu11 ucode11 unitb11 vss vss nmos_rvt l=20n nfin=64
+Nvaru11 ucode11 a ucode11 vss nmos_slvt l=20n nfin=256
+
+Nup12 unitb12 unit12 vdd vdd pmos_rvt l=20n nfin=3
+Nun12 unitb12 unit12 vss vss nmos_rvt l=20n nfin=3
+Ndpu12 ucode12 unitb12 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu12 ucode12 unitb12 vss vss nmos_rvt l=20n nfin=64
+Nvaru12 ucode12 a ucode12 vss nmos_slvt l=20n nfin=256
+
+Nup13 unitb13 unit13 vdd vdd pmos_rvt l=20n nfin=3
+Nun13 unitb13 unit13 vss vss nmos_rvt l=20n nfin=3
+Ndpu13 ucode13 unitb13 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu13 ucode13 unitb13 vss vss nmos_rvt l=20n nfin=64
+Nvaru13 ucode13 a ucode13 vss nmos_slvt l=20n nfin=256
+
+Nup14 unitb14 unit14 vdd vdd pmos_rvt l=20n nfin=3
+Nun14 unitb14 unit14 vss vss nmos_rvt l=20n nfin=3
+Ndpu14 ucode14 unitb14 vdd vdd pmos_rvt l=20n nfin=64
+Ndnu14 ucode14 unitb14 vss vss nmos_rvt l=20n nfin=64
+Nvaru14 ucode14 a ucode14 vss nmos_slvt l=20n nfin=256
 
 * wire load
 Cw_vring vring vss {0.15f*wire}
@@ -189,19 +255,41 @@ Cw_fineb2 fineb2 vss {0.15f*wire}
 Cw_fineb3 fineb3 vss {0.15f*wire}
 Cw_fineb4 fineb4 vss {0.15f*wire}
 Cw_fineb5 fineb5 vss {0.15f*wire}
-Cw_fineb6 fineb6 vss {0.15f*wire}
-Cw_fineb7 fineb7 vss {0.15f*wire}
-Cw_fineb8 fineb8 vss {0.15f*wire}
-Cw_fineb9 fineb9 vss {0.15f*wire}
 Cw_code0 code0 vss {0.15f*wire}
 Cw_code1 code1 vss {0.15f*wire}
 Cw_code2 code2 vss {0.15f*wire}
 Cw_code3 code3 vss {0.15f*wire}
 Cw_code4 code4 vss {0.15f*wire}
 Cw_code5 code5 vss {0.15f*wire}
-Cw_code6 code6 vss {0.15f*wire}
-Cw_code7 code7 vss {0.15f*wire}
-Cw_code8 code8 vss {0.15f*wire}
-Cw_code9 code9 vss {0.15f*wire}
+Cw_unitb0 unitb0 vss {0.15f*wire}
+Cw_ucode0 ucode0 vss {0.15f*wire}
+Cw_unitb1 unitb1 vss {0.15f*wire}
+Cw_ucode1 ucode1 vss {0.15f*wire}
+Cw_unitb2 unitb2 vss {0.15f*wire}
+Cw_ucode2 ucode2 vss {0.15f*wire}
+Cw_unitb3 unitb3 vss {0.15f*wire}
+Cw_ucode3 ucode3 vss {0.15f*wire}
+Cw_unitb4 unitb4 vss {0.15f*wire}
+Cw_ucode4 ucode4 vss {0.15f*wire}
+Cw_unitb5 unitb5 vss {0.15f*wire}
+Cw_ucode5 ucode5 vss {0.15f*wire}
+Cw_unitb6 unitb6 vss {0.15f*wire}
+Cw_ucode6 ucode6 vss {0.15f*wire}
+Cw_unitb7 unitb7 vss {0.15f*wire}
+Cw_ucode7 ucode7 vss {0.15f*wire}
+Cw_unitb8 unitb8 vss {0.15f*wire}
+Cw_ucode8 ucode8 vss {0.15f*wire}
+Cw_unitb9 unitb9 vss {0.15f*wire}
+Cw_ucode9 ucode9 vss {0.15f*wire}
+Cw_unitb10 unitb10 vss {0.15f*wire}
+Cw_ucode10 ucode10 vss {0.15f*wire}
+Cw_unitb11 unitb11 vss {0.15f*wire}
+Cw_ucode11 ucode11 vss {0.15f*wire}
+Cw_unitb12 unitb12 vss {0.15f*wire}
+Cw_ucode12 ucode12 vss {0.15f*wire}
+Cw_unitb13 unitb13 vss {0.15f*wire}
+Cw_ucode13 ucode13 vss {0.15f*wire}
+Cw_unitb14 unitb14 vss {0.15f*wire}
+Cw_ucode14 ucode14 vss {0.15f*wire}
 
 .ends dco

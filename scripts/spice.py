@@ -15,6 +15,24 @@ FATAL = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
                    re.M)
 
 
+# Fine code of the DCO
+# The upper four bits reach the ring as 15 equal units, each from a flop of its own, so that a major
+# carry switches one unit and the six binary bits instead of every bit of the bank.
+FINE_TOP = 1023
+FINE_BINARY = 6
+FINE_UNITS = 15
+FINE_PORTS = [*(f"unit{unit}" for unit in reversed(range(FINE_UNITS))), *(f"fine{bit}" for bit in reversed(range(FINE_BINARY)))]
+
+
+def fine_levels(code):
+    """{port: 0 or 1} of the DCO's fine ports for a fine code from 0 to 1023."""
+    code = int(code)
+    if not 0 <= code <= FINE_TOP:
+        raise ValueError(f"fine code {code} is outside 0 to {FINE_TOP}")
+    levels = {f"fine{bit}": code >> bit & 1 for bit in range(FINE_BINARY)}
+    levels |= {f"unit{unit}": int(code >> FINE_BINARY > unit) for unit in range(FINE_UNITS)}
+    return levels
+
 class SimulationError(RuntimeError):
     pass
 
