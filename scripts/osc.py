@@ -165,9 +165,9 @@ def deck(walk, times, header, netlist, vdd, step):
     # Codes
     for bit in reversed(range(5)):
         lines += bit_source(f"band{bit}", [(item.band >> bit) & 1 for item in walk], times, vdd)
-    for bit in reversed(range(10)):
-        lines += bit_source(f"fine{bit}", [(item.fine >> bit) & 1 for item in walk], times, vdd)
-    ports = " ".join([*(f"band{bit}" for bit in reversed(range(5))), *(f"fine{bit}" for bit in reversed(range(10)))])
+    for port in spice.FINE_PORTS:
+        lines += bit_source(port, [spice.fine_levels(item.fine)[port] for item in walk], times, vdd)
+    ports = " ".join([*(f"band{bit}" for bit in reversed(range(5))), *spice.FINE_PORTS])
     lines += ["", f"xdco vctl {ports} en out vdd_dco vss dco", ""]
 
     # Load of the output buffer's first stage
