@@ -54,11 +54,11 @@ def ports(netlist, name):
 
 def band_bits(dco_ports):
     bands = sorted(int(port[4:]) for port in dco_ports if re.fullmatch(r"band\d+", port))
-    fines = sorted(int(port[4:]) for port in dco_ports if re.fullmatch(r"fine\d+", port))
     if not bands or bands != list(range(len(bands))):
         raise FitError(f"the DCO's band ports are not band0 up to bandN: {dco_ports}")
-    if fines != list(range(10)):
-        raise FitError(f"the DCO does not have fine0 to fine9: {dco_ports}")
+    missing = [port for port in spice.FINE_PORTS if port not in dco_ports]
+    if missing:
+        raise FitError(f"the DCO lacks the fine ports {missing}: {dco_ports}")
     missing = {"vctl", "en", "out", "vdd", "vss"} - set(dco_ports)
     if missing:
         raise FitError(f"the DCO lacks the ports {sorted(missing)}")
@@ -208,9 +208,9 @@ def dco_deck(dco_ports, steps, vcm, vdd, stop, step):
     for bit in range(bits):
         levels = [vdd * (band >> bit & 1) for band, *_ in steps]
         lines += [f"Vband{bit} band{bit}_src vss {wave(levels, CODE_EDGE)}", f"Rband{bit} band{bit}_src band{bit} 1k"]
-    for bit in range(10):
-        levels = [vdd * (fine >> bit & 1) for _, fine, *_ in steps]
-        lines += [f"Vfine{bit} fine{bit}_src vss {wave(levels, CODE_EDGE)}", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
+    for port in spice.FINE_PORTS:
+        levels = [vdd * spice.fine_levels(fine)[port] for _, fine, *_ in steps]
+        lines += [f"V{port} {port}_src vss {wave(levels, CODE_EDGE)}", f"R{port} {port}_src {port} 1k"]
     lines += [f"Vctl vctl_src vss {wave([vcm + offset for _, _, offset, *_ in steps], VCTL_EDGE)}", "Rctl vctl_src vctl 100"]
     lines.append(dco_instance(dco_ports, "Xdco", {}))
     lines += ["* the clock buffer with its output gated off, and the prescaler's clock input on clk_fb",
@@ -574,8 +574,9 @@ def fit(header, netlist, folder, corner, step=2e-12, target_hz=5e9):
     runner = Runner(folder, header, netlist)
     dco_ports = ports(netlist, "dco")
     bits = band_bits(dco_ports)
-    tied = {port: ("vss" if port.startswith("band") or port.startswith("fine") or port == "en" else port) for port in dco_ports}
-    tied["fine9"] = tied[f"band{bits - 1}"] = "vdd"
+    tied = {port: ("vss" if port.startswith("band") or port == "en" else port) for port in dco_ports}
+    tied |= {port: "vdd" if level else "vss" for port, level in spice.fine_levels(512).items()}
+    tied[f"band{bits - 1}"] = "vdd"
     (runner.folder / "dco_tied.spice").write_text(
         "* DCO with mid-scale codes and the ring stopped, as the load of vctl\n"
         ".subckt dco_tied vctl vdd vss\n" + dco_instance(dco_ports, "Xdco", tied) + "\n.ends dco_tied\n")

@@ -109,8 +109,8 @@ def deck(dco_ports, band, fine, vcm, vdd, kicks, charge, step, stop):
              "Ven en_src vss pwl(0 0 20.3p 0 35.6p {vdd})", "Ren en_src en 1k"]
     for bit in range(bits):
         lines += [f"Vband{bit} band{bit}_src vss {vdd * (band >> bit & 1):.6g}", f"Rband{bit} band{bit}_src band{bit} 1k"]
-    for bit in range(10):
-        lines += [f"Vfine{bit} fine{bit}_src vss {vdd * (fine >> bit & 1):.6g}", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
+    for port, level in fit.spice.fine_levels(fine).items():
+        lines += [f"V{port} {port}_src vss {vdd * level:.6g}", f"R{port} {port}_src {port} 1k"]
     lines += [f"Vctl vctl_src vss {vcm:.6g}", "Rctl vctl_src vctl 100", fit.dco_instance(dco_ports, "Xdco", {"vdd": "vdd_dco"})]
 
     # The output buffer's first stage, and its two inverters as a capacitor of their mean gate charge. The

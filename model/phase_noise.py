@@ -101,8 +101,8 @@ def deck(dco_ports, band, fine, vcm, vdd, points, carrier_hz):
              ".options sparse noopiter", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0", "Ven en_src vss {vdd}", "Ren en_src en 1k"]
     for bit in range(bits):
         lines += [f"Vband{bit} band{bit}_src vss {vdd * (band >> bit & 1):.6g}", f"Rband{bit} band{bit}_src band{bit} 1k"]
-    for bit in range(10):
-        lines += [f"Vfine{bit} fine{bit}_src vss {vdd * (fine >> bit & 1):.6g}", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
+    for port, level in fit.spice.fine_levels(fine).items():
+        lines += [f"V{port} {port}_src vss {vdd * level:.6g}", f"R{port} {port}_src {port} 1k"]
     lines += [f"Vctl vctl vss dc {vcm:.6g} ac 1", fit.dco_instance(dco_ports, "Xdco", {})]
     for node in isf.NODES:
         lines += [f"Vhold_{node} {isf.node_path(node)} vss 0", f"Hsense_{node} sense_{node} 0 Vhold_{node} 1"]

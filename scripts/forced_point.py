@@ -57,7 +57,7 @@ def deck(header, netlist, code=6, skew=150e-12, direction="up", band=16, fine=51
     levels = {"en": 1, "pfd_en": 0, "force_up": direction == "up", "force_dn": direction == "down"}
     levels |= {f"icp{bit}": (code >> bit) & 1 for bit in range(6)}
     levels |= {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
-    levels |= {f"fine{bit}": (fine >> bit) & 1 for bit in range(10)}
+    levels |= spice.fine_levels(fine)
     for name, level in levels.items():
         lines.append(f"R{name} {'high' if level else 'low'} {name} 1k")
     # The ring starts from a kick on its enable
@@ -68,7 +68,7 @@ def deck(header, netlist, code=6, skew=150e-12, direction="up", band=16, fine=51
     lines.append("Xpfd ref div pfd_en up upb dn dnb vdd 0 pfd")
     lines.append("Xbbpd ref div early vdd 0 bbpd")
     lines.append("Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd 0 cp")
-    fine_ports = " ".join(f"fine{bit}" for bit in reversed(range(10)))
+    fine_ports = " ".join(spice.FINE_PORTS)
     lines.append(f"Xdco vctl band4 band3 band2 band1 band0 {fine_ports} osc_en ring vdd 0 dco")
     lines += ["Xload_ring ring ring_load vdd 0 inverter", "Xload_early early early_load vdd 0 inverter"]
 

@@ -25,7 +25,7 @@ TARGET_HZ = RATIO * REFERENCE_HZ
 # proportional path damps the bang-bang swings, which fit the lock test's 40 cycles within 10 ps
 LOOP_GAIN = 0.26
 # The vectors that the bench saves and reads
-SAVED = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v(fine{bit})" for bit in range(10))]
+SAVED = ["v(ref)", "v(div)", "v(early)", "v(vctl)", "v(clk_out)", "i(vdd)", *(f"v({port})" for port in spice.FINE_PORTS)]
 # Acquisition gain as a right shift of 8 LSB: 0.25 LSB for a start from preset codes, where 8 LSB is for a cold start.
 # Every halving costs a swing of about 2 (1/G + 1) cycles whatever the gain, so a start near lock starts low.
 KI_START = 5
@@ -189,21 +189,26 @@ class Deck:
         lines.append("aclock [" + " ".join(inputs) + "] [" + " ".join(f"d_{index}" for index in range(len(inputs))) + "] to_logic")
         lines.append("adecision d_3 d_early flip")
         vector = ["d_0", "d_1", "d_2", "d_early", *(f"d_{index}" for index in range(4, len(inputs)))]
-        outputs = [f"q_fine{bit}" for bit in reversed(range(10))] + [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
+        outputs = [f"q_unit{unit}" for unit in reversed(range(spice.FINE_UNITS))] + [f"q_fine{bit}" for bit in reversed(range(10))]
+        outputs += [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
         lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
         # Name the logic relative to the run folder, because ngspice lowercases the whole path
         lines.append('.model integral d_cosim(simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4291p)')
-        for bit in range(10):
-            lines.append(f"aflip{bit} q_fine{bit} q_fine{bit}_b flip")
-            lines.append(f"aout{bit} [q_fine{bit}_b] [fine{bit}_n] to_circuit")
-            lines.append(f"xfine{bit} 0 vio fine{bit}_n fine{bit} INVx1_ASAP7_75t_R")
+        # Each fine port from a flop of its own, a kit inverter standing in for the flop's output stage
+        for port in spice.FINE_PORTS:
+            lines.append(f"aflip_{port} q_{port} q_{port}_b flip")
+            lines.append(f"aout_{port} [q_{port}_b] [{port}_n] to_circuit")
+            lines.append(f"x_{port} 0 vio {port}_n {port} INVx1_ASAP7_75t_R")
         return lines
 
 
 def fine_code(table, level):
+    """The fine code that the DCO's ports hold: the binary bits and 64 for every unit that is set."""
     code = np.zeros(len(table["time"]), dtype=int)
-    for bit in range(10):
+    for bit in range(spice.FINE_BINARY):
         code += (table[f"v(fine{bit})"] > level).astype(int) << bit
+    for unit in range(spice.FINE_UNITS):
+        code += (table[f"v(unit{unit})"] > level).astype(int) << spice.FINE_BINARY
     return code
 
 

@@ -42,7 +42,7 @@ def test_unphysical_values_fail():
 # Netlist ports
 
 def test_band_bits_from_the_port_list(tmp_path):
-    fine = " ".join(f"fine{bit}" for bit in reversed(range(10)))
+    fine = " ".join(fit.spice.FINE_PORTS)
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f"* cells\n.subckt dco vctl band4 band3 band2\n+ band1 band0 {fine} en out vdd vss\n.ends dco\n")
     assert fit.band_bits(fit.ports(netlist, "dco")) == 5
