@@ -3,19 +3,20 @@
 `timescale 1ps / 1ps
 
 module pll_integral (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       enable,
-    input  logic       early,
-    input  logic [9:0] fine_init,
-    input  logic [2:0] ki_start,
-    input  logic [2:0] ki_floor,
-    input  logic       restart,
-    output logic [9:0] fine,
-    output logic [9:0] fine_int,
-    output logic       ki_lock,
-    output logic       fine_sat,
-    output logic       decision
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        early,
+    input  logic [9:0]  fine_init,
+    input  logic [2:0]  ki_start,
+    input  logic [2:0]  ki_floor,
+    input  logic        restart,
+    output logic [9:0]  fine,
+    output logic [14:0] fine_unit,
+    output logic [9:0]  fine_int,
+    output logic        ki_lock,
+    output logic        fine_sat,
+    output logic        decision
 );
 
     // Gain in units of 1/64 LSB, 512 shifted right once per sign change
@@ -30,6 +31,7 @@ module pll_integral (
     logic [15:0] accumulator;
     logic [5:0]  modulator_error;
     logic [9:0]  fine_code;
+    (* keep *) logic [14:0] unit_code;
 
     logic        load;
     logic        sign_change;
@@ -40,6 +42,12 @@ module pll_integral (
     logic [15:0] next_accumulator;
     logic [6:0]  modulator_sum;
     logic [9:0]  next_integer;
+    logic [9:0]  next_code;
+
+    // Thermometer of the top four code bits, unit k high above k
+    function automatic logic [14:0] units(input logic [3:0] top);
+        for (int k = 0; k < 15; k++) units[k] = top > k[3:0];
+    endfunction
 
     // Retime the sampler decision on the falling edge, 2 ns from the edge
     // that moves it whatever the clock tree adds, then pass it to the rising
@@ -88,6 +96,11 @@ module pll_integral (
     assign modulator_sum = {1'b0, modulator_error} + {1'b0, next_accumulator[5:0]};
     assign next_integer  = next_accumulator[15:6];
 
+    // Hold the top code instead of wrapping to zero
+    assign next_code = load                                             ? fine_init :
+                       (modulator_sum[6] && next_integer != 10'd1023) ? next_integer + 10'd1 :
+                                                                        next_integer;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             loaded        <= 1'b0;
@@ -117,23 +130,26 @@ module pll_integral (
     always_ff @(posedge clk) begin
         accumulator <= next_accumulator;
 
+        fine_code <= next_code;
+
+        // Load the units from the next code on the same edge as the binary
+        // bits. Decoding the code after its flops would let a carry glitch
+        // other units.
+        unit_code <= units(next_code[9:6]);
+
         if (load) begin
             modulator_error <= '0;
-            fine_code       <= fine_init;
         end else begin
             if (enable) last_decision <= decision;
             modulator_error <= modulator_sum[5:0];
-
-            // Hold the top code instead of wrapping to zero
-            if (modulator_sum[6] && next_integer != 10'd1023) fine_code <= next_integer + 10'd1;
-            else                                              fine_code <= next_integer;
         end
     end
 
     // Show fine_init until the first edge after reset loads it, because a
     // register cannot take a reset value from a port.
-    assign fine     = loaded ? fine_code : fine_init;
-    assign fine_int = loaded ? accumulator[15:6] : fine_init;
-    assign ki_lock  = gain_shift >= ki_floor;
+    assign fine      = loaded ? fine_code : fine_init;
+    assign fine_unit = loaded ? unit_code : units(fine_init[9:6]);
+    assign fine_int  = loaded ? accumulator[15:6] : fine_init;
+    assign ki_lock   = gain_shift >= ki_floor;
 
 endmodule

@@ -6,7 +6,7 @@
 // Icarus shim maps the first node of a d_cosim port to the top bit.
 module pll_integral_cosim (
     input  logic [17:0] pins_in,
-    output logic [21:0] pins_out
+    output logic [36:0] pins_out
 );
 
     pll_integral core (
@@ -19,6 +19,7 @@ module pll_integral_cosim (
         .ki_floor  (3'd7),
         .fine_init (pins_in[9:0]),
         .fine      (pins_out[21:12]),
+        .fine_unit (pins_out[36:22]),
         .fine_int  (pins_out[11:2]),
         .ki_lock   (pins_out[1]),
         .fine_sat  (pins_out[0]),
