@@ -50,35 +50,63 @@ Ain [clk_a rst_a enable_a early_a restart_a restart_a restart_a restart_a
 
 * Integral path, input {clk, rst_n, enable, early, restart, ki_start[2:0], fine_init[9:0]}
 * ki_start is held at 0 (8 LSB), from the same grounded source as restart
-* and output {fine[9:0], fine_int[9:0], ki_lock, fine_sat}, top bit first
+* and output {fine_unit[14:0], fine[9:0], fine_int[9:0], ki_lock, fine_sat}, top bit first
 Aintegral [clk_d rst_d enable_d early_d restart_d kistart2_d kistart1_d kistart0_d
 + init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d]
-+ [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ [unit14_d unit13_d unit12_d unit11_d unit10_d unit9_d unit8_d unit7_d
++ unit6_d unit5_d unit4_d unit3_d unit2_d unit1_d unit0_d
++ fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d] integral
 .model integral d_cosim simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4p
 
 * Bridges out of the logic
+Aunit [unit14_d unit13_d unit12_d unit11_d unit10_d unit9_d unit8_d unit7_d
++ unit6_d unit5_d unit4_d unit3_d unit2_d unit1_d unit0_d]
++ [unit14_a unit13_a unit12_a unit11_a unit10_a unit9_a unit8_a unit7_a
++ unit6_a unit5_a unit4_a unit3_a unit2_a unit1_a unit0_a] to_supply
 Afine [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d]
 + [fine9_a fine8_a fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a] to_supply
 Aobserve [int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d]
 + [int9_a int8_a int7_a int6_a int5_a int4_a int3_a int2_a int1_a int0_a lock_a sat_a] to_supply
 .model to_supply dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p
 
-* Fine bank inputs, one kit inverter and 0.5 fF a bit
-Xload9 fine9_a bank9 vdd 0 inv_x1
-Xload8 fine8_a bank8 vdd 0 inv_x1
-Xload7 fine7_a bank7 vdd 0 inv_x1
-Xload6 fine6_a bank6 vdd 0 inv_x1
+* Fine bank inputs, the 15 units and the six binary bits, one kit inverter and 0.5 fF each
+Xunit14 unit14_a bank_unit14 vdd 0 inv_x1
+Xunit13 unit13_a bank_unit13 vdd 0 inv_x1
+Xunit12 unit12_a bank_unit12 vdd 0 inv_x1
+Xunit11 unit11_a bank_unit11 vdd 0 inv_x1
+Xunit10 unit10_a bank_unit10 vdd 0 inv_x1
+Xunit9 unit9_a bank_unit9 vdd 0 inv_x1
+Xunit8 unit8_a bank_unit8 vdd 0 inv_x1
+Xunit7 unit7_a bank_unit7 vdd 0 inv_x1
+Xunit6 unit6_a bank_unit6 vdd 0 inv_x1
+Xunit5 unit5_a bank_unit5 vdd 0 inv_x1
+Xunit4 unit4_a bank_unit4 vdd 0 inv_x1
+Xunit3 unit3_a bank_unit3 vdd 0 inv_x1
+Xunit2 unit2_a bank_unit2 vdd 0 inv_x1
+Xunit1 unit1_a bank_unit1 vdd 0 inv_x1
+Xunit0 unit0_a bank_unit0 vdd 0 inv_x1
 Xload5 fine5_a bank5 vdd 0 inv_x1
 Xload4 fine4_a bank4 vdd 0 inv_x1
 Xload3 fine3_a bank3 vdd 0 inv_x1
 Xload2 fine2_a bank2 vdd 0 inv_x1
 Xload1 fine1_a bank1 vdd 0 inv_x1
 Xload0 fine0_a bank0 vdd 0 inv_x1
-Cbank9 bank9 0 0.5f
-Cbank8 bank8 0 0.5f
-Cbank7 bank7 0 0.5f
-Cbank6 bank6 0 0.5f
+Cunit14 bank_unit14 0 0.5f
+Cunit13 bank_unit13 0 0.5f
+Cunit12 bank_unit12 0 0.5f
+Cunit11 bank_unit11 0 0.5f
+Cunit10 bank_unit10 0 0.5f
+Cunit9 bank_unit9 0 0.5f
+Cunit8 bank_unit8 0 0.5f
+Cunit7 bank_unit7 0 0.5f
+Cunit6 bank_unit6 0 0.5f
+Cunit5 bank_unit5 0 0.5f
+Cunit4 bank_unit4 0 0.5f
+Cunit3 bank_unit3 0 0.5f
+Cunit2 bank_unit2 0 0.5f
+Cunit1 bank_unit1 0 0.5f
+Cunit0 bank_unit0 0 0.5f
 Cbank5 bank5 0 0.5f
 Cbank4 bank4 0 0.5f
 Cbank3 bank3 0 0.5f
@@ -91,13 +119,20 @@ Bfine fine_code 0 V = (512*v(fine9_a) + 256*v(fine8_a) + 128*v(fine7_a) + 64*v(f
 + + 32*v(fine5_a) + 16*v(fine4_a) + 8*v(fine3_a) + 4*v(fine2_a) + 2*v(fine1_a) + v(fine0_a)) / {vdd}
 Bint int_code 0 V = (512*v(int9_a) + 256*v(int8_a) + 128*v(int7_a) + 64*v(int6_a)
 + + 32*v(int5_a) + 16*v(int4_a) + 8*v(int3_a) + 4*v(int2_a) + 2*v(int1_a) + v(int0_a)) / {vdd}
+* Code the bank sees, 64 a unit plus the binary bits
+Bdco dco_code 0 V = (64*(v(unit14_a) + v(unit13_a) + v(unit12_a) + v(unit11_a) + v(unit10_a)
++ + v(unit9_a) + v(unit8_a) + v(unit7_a) + v(unit6_a) + v(unit5_a) + v(unit4_a) + v(unit3_a)
++ + v(unit2_a) + v(unit1_a) + v(unit0_a)) + 32*v(fine5_a) + 16*v(fine4_a) + 8*v(fine3_a)
++ + 4*v(fine2_a) + 2*v(fine1_a) + v(fine0_a)) / {vdd}
+Bmismatch code_mismatch 0 V = abs(v(dco_code) - v(fine_code))
 Block lock_level 0 V = v(lock_a) / {vdd}
 Bsat sat_level 0 V = v(sat_a) / {vdd}
 
 .tran 1p 1000n 0 1p
-.save v(fine_code) v(int_code) v(lock_level) v(sat_level)
+.save v(fine_code) v(dco_code) v(code_mismatch) v(int_code) v(lock_level) v(sat_level)
 
-* Expected by hand: 600 - 11 * 8 = 512, then 512 + 10 * 4 = 552, then 559 + 56/64
+* Expected by hand: 600 - 11 * 8 = 512, then 512 + 10 * 4 = 552, then 559 + 56/64,
+* and the units and binary bits equal to the binary code throughout
 .meas tran fine_int_down find v(int_code) at=57n
 .meas tran fine_int_up find v(int_code) at=97n
 .meas tran ki_lock_up find v(lock_level) at=97n
@@ -105,5 +140,7 @@ Bsat sat_level 0 V = v(sat_a) / {vdd}
 .meas tran fine_average avg v(fine_code) from=724n to=980n
 .meas tran ki_lock_final find v(lock_level) at=999n
 .meas tran fine_sat_final find v(sat_level) at=999n
+.meas tran dco_average avg v(dco_code) from=724n to=980n
+.meas tran unit_mismatch max v(code_mismatch) from=1n to=999n
 
 .end
