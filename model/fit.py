@@ -463,7 +463,10 @@ def operating_plan(band):
     """Points of the second DCO run, in the band nearest the target: the fine bank, vctl steps there and
     back for the header, and the ring's curve over the pump's compliance."""
     points = [(band, 0, 0.0, 2, 6), (band, FINE_TOP, 0.0, 2, 6)]
-    points += [(band, code, 0.0, 2, 6) for code in fine_codes() + list(SHAPE_CHECKS) if code not in (0, 512, FINE_TOP)]
+    # Walk the codes upwards, so that 512 follows 511 by one code. After a jump of hundreds of codes the
+    # period still drifted by 3 LSB over the six cycles that follow, which reversed the 511 to 512 step.
+    codes = sorted(set(fine_codes()) | set(SHAPE_CHECKS))
+    points += [(band, code, 0.0, 2 if code - 1 in codes else 6, 6) for code in codes if code not in (0, FINE_TOP)]
     points += [(band, 512, offset, 2, 6) for offset in HEADER_OFFSETS]
     points += [(band, 512, offset, 2, 6) for offset in CURVE_OFFSETS]
     return points
