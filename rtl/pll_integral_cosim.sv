@@ -4,10 +4,14 @@
 
 // One vector each way, because vlnggen reorders scalar ports and the
 // Icarus shim maps the first node of a d_cosim port to the top bit.
+// Keep each vector within 32 pins: with 37 output pins a 30 ns deck ran for
+// over 5 minutes where 32 pins took 16 s.
 module pll_integral_cosim (
     input  logic [17:0] pins_in,
-    output logic [36:0] pins_out
+    output logic [31:0] pins_out
 );
+
+    logic [9:0] fine;
 
     pll_integral core (
         .clk       (pins_in[17]),
@@ -18,12 +22,15 @@ module pll_integral_cosim (
         .ki_start  (pins_in[12:10]),
         .ki_floor  (3'd7),
         .fine_init (pins_in[9:0]),
-        .fine      (pins_out[21:12]),
-        .fine_unit (pins_out[36:22]),
-        .fine_int  (pins_out[11:2]),
-        .ki_lock   (pins_out[1]),
-        .fine_sat  (pins_out[0]),
+        .fine      (fine),
+        .fine_unit (pins_out[31:17]),
+        .fine_int  (pins_out[10:1]),
+        .ki_lock   (pins_out[0]),
+        .fine_sat  (),
         .decision  ()
     );
+
+    // The bank takes the low six bits, the units carry the rest
+    assign pins_out[16:11] = fine[5:0];
 
 endmodule

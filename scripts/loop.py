@@ -189,8 +189,9 @@ class Deck:
         lines.append("aclock [" + " ".join(inputs) + "] [" + " ".join(f"d_{index}" for index in range(len(inputs))) + "] to_logic")
         lines.append("adecision d_3 d_early flip")
         vector = ["d_0", "d_1", "d_2", "d_early", *(f"d_{index}" for index in range(4, len(inputs)))]
-        outputs = [f"q_unit{unit}" for unit in reversed(range(spice.FINE_UNITS))] + [f"q_fine{bit}" for bit in reversed(range(10))]
-        outputs += [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock", "q_sat"]
+        outputs = [f"q_unit{unit}" for unit in reversed(range(spice.FINE_UNITS))]
+        outputs += [f"q_fine{bit}" for bit in reversed(range(spice.FINE_BINARY))]
+        outputs += [f"q_int{bit}" for bit in reversed(range(10))] + ["q_ki_lock"]
         lines.append(f"alogic [{' '.join(vector)}] [{' '.join(outputs)}] integral")
         # Name the logic relative to the run folder, because ngspice lowercases the whole path
         lines.append('.model integral d_cosim(simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4291p)')

@@ -50,13 +50,13 @@ Ain [clk_a rst_a enable_a early_a restart_a restart_a restart_a restart_a
 
 * Integral path, input {clk, rst_n, enable, early, restart, ki_start[2:0], fine_init[9:0]}
 * ki_start is held at 0 (8 LSB), from the same grounded source as restart
-* and output {fine_unit[14:0], fine[9:0], fine_int[9:0], ki_lock, fine_sat}, top bit first
+* and output {fine_unit[14:0], fine[5:0], fine_int[9:0], ki_lock}, top bit first, 32 pins at most
 Aintegral [clk_d rst_d enable_d early_d restart_d kistart2_d kistart1_d kistart0_d
 + init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d]
 + [unit14_d unit13_d unit12_d unit11_d unit10_d unit9_d unit8_d unit7_d
 + unit6_d unit5_d unit4_d unit3_d unit2_d unit1_d unit0_d
-+ fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
-+ int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d] integral
++ fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d] integral
 .model integral d_cosim simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4p
 
 * Bridges out of the logic
@@ -64,10 +64,10 @@ Aunit [unit14_d unit13_d unit12_d unit11_d unit10_d unit9_d unit8_d unit7_d
 + unit6_d unit5_d unit4_d unit3_d unit2_d unit1_d unit0_d]
 + [unit14_a unit13_a unit12_a unit11_a unit10_a unit9_a unit8_a unit7_a
 + unit6_a unit5_a unit4_a unit3_a unit2_a unit1_a unit0_a] to_supply
-Afine [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d]
-+ [fine9_a fine8_a fine7_a fine6_a fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a] to_supply
-Aobserve [int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d]
-+ [int9_a int8_a int7_a int6_a int5_a int4_a int3_a int2_a int1_a int0_a lock_a sat_a] to_supply
+Afine [fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d]
++ [fine5_a fine4_a fine3_a fine2_a fine1_a fine0_a] to_supply
+Aobserve [int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d]
++ [int9_a int8_a int7_a int6_a int5_a int4_a int3_a int2_a int1_a int0_a lock_a] to_supply
 .model to_supply dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=15p t_fall=15p
 
 * Fine bank inputs, the 15 units and the six binary bits, one kit inverter and 0.5 fF each
@@ -114,33 +114,24 @@ Cbank2 bank2 0 0.5f
 Cbank1 bank1 0 0.5f
 Cbank0 bank0 0 0.5f
 
-* Codes read back as numbers
-Bfine fine_code 0 V = (512*v(fine9_a) + 256*v(fine8_a) + 128*v(fine7_a) + 64*v(fine6_a)
-+ + 32*v(fine5_a) + 16*v(fine4_a) + 8*v(fine3_a) + 4*v(fine2_a) + 2*v(fine1_a) + v(fine0_a)) / {vdd}
-Bint int_code 0 V = (512*v(int9_a) + 256*v(int8_a) + 128*v(int7_a) + 64*v(int6_a)
-+ + 32*v(int5_a) + 16*v(int4_a) + 8*v(int3_a) + 4*v(int2_a) + 2*v(int1_a) + v(int0_a)) / {vdd}
-* Code the bank sees, 64 a unit plus the binary bits
-Bdco dco_code 0 V = (64*(v(unit14_a) + v(unit13_a) + v(unit12_a) + v(unit11_a) + v(unit10_a)
+* Codes read back as numbers, the fine code as the bank sees it, 64 a unit plus the binary bits
+Bfine fine_code 0 V = (64*(v(unit14_a) + v(unit13_a) + v(unit12_a) + v(unit11_a) + v(unit10_a)
 + + v(unit9_a) + v(unit8_a) + v(unit7_a) + v(unit6_a) + v(unit5_a) + v(unit4_a) + v(unit3_a)
 + + v(unit2_a) + v(unit1_a) + v(unit0_a)) + 32*v(fine5_a) + 16*v(fine4_a) + 8*v(fine3_a)
 + + 4*v(fine2_a) + 2*v(fine1_a) + v(fine0_a)) / {vdd}
-Bmismatch code_mismatch 0 V = abs(v(dco_code) - v(fine_code))
+Bint int_code 0 V = (512*v(int9_a) + 256*v(int8_a) + 128*v(int7_a) + 64*v(int6_a)
++ + 32*v(int5_a) + 16*v(int4_a) + 8*v(int3_a) + 4*v(int2_a) + 2*v(int1_a) + v(int0_a)) / {vdd}
 Block lock_level 0 V = v(lock_a) / {vdd}
-Bsat sat_level 0 V = v(sat_a) / {vdd}
 
 .tran 1p 1000n 0 1p
-.save v(fine_code) v(dco_code) v(code_mismatch) v(int_code) v(lock_level) v(sat_level)
+.save v(fine_code) v(int_code) v(lock_level)
 
-* Expected by hand: 600 - 11 * 8 = 512, then 512 + 10 * 4 = 552, then 559 + 56/64,
-* and the units and binary bits equal to the binary code throughout
+* Expected by hand: 600 - 11 * 8 = 512, then 512 + 10 * 4 = 552, then 559 + 56/64
 .meas tran fine_int_down find v(int_code) at=57n
 .meas tran fine_int_up find v(int_code) at=97n
 .meas tran ki_lock_up find v(lock_level) at=97n
 .meas tran fine_int_final find v(int_code) at=999n
 .meas tran fine_average avg v(fine_code) from=724n to=980n
 .meas tran ki_lock_final find v(lock_level) at=999n
-.meas tran fine_sat_final find v(sat_level) at=999n
-.meas tran dco_average avg v(dco_code) from=724n to=980n
-.meas tran unit_mismatch max v(code_mismatch) from=1n to=999n
 
 .end
