@@ -23,8 +23,8 @@ PLAIN = (500, 501)
 CARRIES = [(15, 16), (31, 32), *((64 * unit - 1, 64 * unit) for unit in range(1, spice.FINE_UNITS + 1))]
 
 # Settled window after each step, and the time a code move of more than one step is given to settle
-WINDOW = 1.6e-9
-MOVE = 1.6e-9
+WINDOW = 1.2e-9
+MOVE = 1.2e-9
 START = 3e-9
 CYCLE_STEPS = 50
 # The ideal code edges before the kit inverters, as fast as the loop bench's bridges
@@ -48,14 +48,14 @@ class State:
     settle: float
 
 
-def walk(pairs=(PLAIN, *CARRIES)):
+def walk(pairs=(PLAIN, *CARRIES), start=START):
     """The fine codes that one run holds, in order: each pair stepped up by one code and back."""
     states = []
     for low, high in pairs:
         if states:
             states.append(State(f"move_{low}", low, False, MOVE))
         else:
-            states.append(State(f"start_{low}", low, False, START))
+            states.append(State(f"start_{low}", low, False, start))
         states.append(State(f"{low}_to_{high}", high, True, REFERENCE))
         states.append(State(f"{high}_to_{low}", low, True, REFERENCE))
     return states
@@ -274,6 +274,7 @@ def main():
     parser.add_argument("--band", type=int, help="band to use in place of the speed probe's choice")
     parser.add_argument("--cycle-steps", type=float, default=CYCLE_STEPS, help="time steps per period at the target")
     parser.add_argument("--window", type=float, default=WINDOW * 1e9, help="settled window after each step, in ns")
+    parser.add_argument("--start", type=float, default=START * 1e9, help="settling time of the first code in ns, which moves the ring's phase at every step")
     parser.add_argument("--pairs", help="comma-separated LOW/HIGH code pairs in place of the full list, the plain pair first")
     parser.add_argument("--out", help="run folder when run by hand")
     arguments = parser.parse_args()
@@ -292,7 +293,7 @@ def main():
         print(f"carry: periods of {speed.top * 1e12:.1f} ps at the top and {speed.bottom * 1e12:.1f} ps at the bottom, band {band}", flush=True)
 
         # Step the fine code across each carry and back
-        states = walk(pairs)
+        states = walk(pairs, arguments.start * 1e-9)
         times = schedule(states, step, arguments.window * 1e-9)
         print(f"carry: running {len(states)} states over {times[-1][2] * 1e9:.1f} ns at a time step of {step * 1e12:.3g} ps", flush=True)
         spice.run(deck(states, times, band, header, netlist, corner["vdd"], step), folder, "steps", minutes=30)
