@@ -24,13 +24,18 @@ CARRIES = [(15, 16), (31, 32), *((64 * unit - 1, 64 * unit) for unit in range(1,
 
 # Settled window after each step, and the time a code move of more than one step is given to settle
 WINDOW = 1.2e-9
-MOVE = 1.2e-9
-START = 3e-9
+MOVE = 2e-9
+# The ring starts with the coarse bank's open switch nodes still settling through their bleed resistors,
+# about 0.6 ns at ss
+START = 5e-9
 CYCLE_STEPS = 50
 # The ideal code edges before the kit inverters, as fast as the loop bench's bridges
 EDGE = 15.3e-12
-# A window whose edges stray further than this from a straight line holds a ring that has not settled
-RESIDUAL_LIMIT = 0.2e-12
+# A window whose frequency drifts by more than this share of its step's change holds a ring that has not settled
+DRIFT_LIMIT = 0.5
+# The operating point at ff and -40 C failed with the default solver, with trouble at vctl, once the kit
+# inverters drove the code ports. KLU finds it, as it does for the loop deck.
+OPTIONS = osc.OPTIONS + " klu"
 # A one-code step below this share of the frequency means a code port that never reached the ring
 STEP_LEAST = 1e-5
 
@@ -49,9 +54,12 @@ class State:
 
 
 def walk(pairs=(PLAIN, *CARRIES), start=START):
-    """The fine codes that one run holds, in order: each pair stepped up by one code and back."""
+    """The fine codes that one run holds, in order: each pair stepped up by one code and back.
+
+    The pairs are taken in order of code, so that the move between them switches one unit or a few binary bits.
+    """
     states = []
-    for low, high in pairs:
+    for low, high in sorted(pairs):
         if states:
             states.append(State(f"move_{low}", low, False, MOVE))
         else:
@@ -100,7 +108,7 @@ def code_source(port, levels, times, vdd):
 
 def deck(states, times, band, header, netlist, vdd, step):
     stop = times[-1][2]
-    lines = ["* DCO carry glitch bench", header.rstrip(), f".include {netlist}", f".options {osc.OPTIONS}", ""]
+    lines = ["* DCO carry glitch bench", header.rstrip(), f".include {netlist}", f".options {OPTIONS}", ""]
 
     # Supply and vctl at its rest point
     lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
@@ -157,10 +165,11 @@ def rising_edges(time, value, level):
 
 @dataclasses.dataclass
 class Line:
-    """Edge index against time, fitted over a settled window: index = offset + frequency * time."""
+    """Edge index against time, fitted over a settled window: index = offset + frequency * time. drift is the
+    change of frequency across the window in a quadratic fit."""
     offset: float
     frequency: float
-    residual: float
+    drift: float
 
     def phase(self, time):
         return self.offset + self.frequency * time
@@ -172,8 +181,9 @@ def fit(edges, start, stop):
     if index.size < 4:
         raise BenchError(f"the window from {start * 1e9:.3f} ns to {stop * 1e9:.3f} ns holds {index.size} rising edges, fewer than 4")
     frequency, offset = np.polyfit(edges[index], index.astype(float), 1)
-    residual = np.max(np.abs(index - (offset + frequency * edges[index]))) / frequency
-    return Line(offset, frequency, residual)
+    middle = (start + stop) / 2
+    curve = np.polyfit(edges[index] - middle, index.astype(float), 2)[0]
+    return Line(offset, frequency, 2 * curve * (stop - start))
 
 
 def glitch(before, after, at, cycle=REFERENCE):
@@ -201,8 +211,8 @@ def check_edges(edges):
 
 
 def steps(time, out, states, times):
-    """{state name: (glitch in LSB, fine step in %, largest fit residual in s)} of every measured step, and
-    {state name: settled frequency}."""
+    """{state name: (glitch in LSB, fine step in %, window drift as a share of the step)} of every measured
+    step, and {state name: settled frequency}."""
     time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
     running = time >= times[0][1]
     if np.count_nonzero(running) < 8:
@@ -221,8 +231,9 @@ def steps(time, out, states, times):
             continue
         before, after = lines[index - 1], lines[index]
         at = times[index][0] + EDGE / 2
-        change = 100 * (after.frequency / before.frequency - 1)
-        found[state.name] = (glitch(before, after, at), change, max(before.residual, after.residual))
+        change = after.frequency - before.frequency
+        lsb = glitch(before, after, at)
+        found[state.name] = (lsb, 100 * change / before.frequency, max(abs(before.drift), abs(after.drift)) / abs(change))
     return found, settled
 
 
@@ -232,13 +243,16 @@ def figures(found, plain=PLAIN):
     if not carries or len(plain_names & found.keys()) != 2:
         raise BenchError("the run lacks the plain step or every carry")
     worst = max(carries, key=lambda name: abs(carries[name][0]))
-    return {
+    result = {
         "glitch_lsb": abs(carries[worst][0]),
         "glitch_plain_lsb": max(abs(found[name][0]) for name in plain_names),
         "fine_step_min_pct": min(abs(value[1]) for value in found.values()),
         "fine_step_max_pct": max(abs(value[1]) for value in found.values()),
-        "residual_max_ps": max(value[2] for value in found.values()) * 1e12,
-    }, worst
+        "drift_max_pct": 100 * max(value[2] for value in found.values()),
+    }
+    if result["drift_max_pct"] > 100 * DRIFT_LIMIT:
+        raise BenchError(f"a window's frequency drifts by {result['drift_max_pct']:.0f}% of its step, so the ring had not settled")
+    return result, worst
 
 
 def speed_probe(header, netlist, vdd, folder):
@@ -301,18 +315,15 @@ def main():
         (folder / "wave.txt").rename(folder / "steps.txt")
         points += table["time"].size
         found, settled = steps(table["time"], table["v(out)"], states, times)
-        result, worst = figures(found, pairs[0])
+        for name, (lsb, change, drift) in found.items():
+            print(f"carry: step {name} glitches by {lsb:+.4f} LSB, fine step {change:+.5f}%, window drift {100 * drift:.1f}% of the step", flush=True)
+        result, worst = figures(found, pairs[0] if arguments.pairs else PLAIN)
     except (measure.MeasureError, spice.SimulationError, BenchError) as error:
         raise SystemExit(f"carry: {error}") from None
 
-    for name, (lsb, change, residual) in found.items():
-        print(f"carry: step {name} glitches by {lsb:+.4f} LSB, fine step {change:+.5f}%, fit residual {residual * 1e12:.3f} ps", flush=True)
     print(f"carry: the worst carry is {worst}", flush=True)
     codes = sorted((state.code, settled[state.name]) for state in states)
     result |= {"band": band, "f_low_ghz": codes[0][1] / 1e9, "f_high_ghz": codes[-1][1] / 1e9}
-    if result["residual_max_ps"] > RESIDUAL_LIMIT * 1e12:
-        raise SystemExit(f"carry: a window's edges stray {result['residual_max_ps']:.3f} ps from a straight line, so the ring had not settled")
-
     if not all(math.isfinite(value) for value in result.values()):
         raise SystemExit(f"carry: a figure is not a number: {result}")
 

@@ -14,15 +14,20 @@ SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "carry.py"
 STEP = 4e-12
 
 
-def ring(states, times, frequencies, delay=0.0, kick=0.0, step=STEP, high=0.7):
+def ring(states, times, frequencies, delay=0.0, kick=0.0, tail=0.0, step=STEP, high=0.7):
     """A smooth ring wave whose frequency changes to frequencies[state] delay after each state starts, with
-    kick cycles of phase added at each change."""
+    kick cycles of phase added at each change. With a tail, the frequency creeps the last step again with that
+    time constant."""
     time = np.arange(0.0, times[-1][2], step)
     rate = np.full(time.size, frequencies[states[0].code])
     phase_kick = np.zeros(time.size)
-    for state, (start, _, _) in zip(states[1:], times[1:]):
+    for previous, state, (start, _, _) in zip(states, states[1:], times[1:]):
         at = start + carry.EDGE / 2 + delay
         rate[time >= at] = frequencies[state.code]
+        if tail:
+            later = time >= at
+            change = frequencies[state.code] - frequencies[previous.code]
+            rate[later] -= change * np.exp(-(time[later] - at) / tail)
         phase_kick[time >= at] += kick
     phase = np.concatenate([[0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(time))]) + phase_kick
     return time, high / 2 * (1 - np.cos(2 * np.pi * phase))
@@ -65,8 +70,8 @@ def test_a_phase_kick_reads_against_the_step():
 
 
 def test_glitch_of_known_lines():
-    before = carry.Line(offset=0.0, frequency=5e9, residual=0.0)
-    after = carry.Line(offset=-1e6 * 10e-9 - 1e6 * 1e-9, frequency=5.001e9, residual=0.0)
+    before = carry.Line(offset=0.0, frequency=5e9, drift=0.0)
+    after = carry.Line(offset=-1e6 * 10e-9 - 1e6 * 1e-9, frequency=5.001e9, drift=0.0)
     # The change took effect at 11 ns for a step at 10 ns, 1 ns late
     assert carry.glitch(before, after, 10e-9) == pytest.approx(0.25, rel=1e-9)
 
@@ -141,6 +146,23 @@ def test_a_step_without_a_change_fails():
     time, out = ring(states, times, {500: 5e9, 501: 5e9})
     with pytest.raises(carry.BenchError, match="no LSB"):
         carry.steps(time, out, states, times)
+
+
+def test_a_ring_that_settles_within_the_windows_passes():
+    states = carry.walk()
+    times = carry.schedule(states, STEP)
+    time, out = ring(states, times, frequencies(), tail=0.2e-9)
+    result, _ = carry.figures(carry.steps(time, out, states, times)[0])
+    assert result["drift_max_pct"] < 20
+
+
+def test_a_ring_still_settling_in_a_window_fails():
+    states = carry.walk()
+    times = carry.schedule(states, STEP)
+    time, out = ring(states, times, frequencies(), tail=1.5e-9)
+    found, _ = carry.steps(time, out, states, times)
+    with pytest.raises(carry.BenchError, match="not settled"):
+        carry.figures(found)
 
 
 def test_a_run_without_the_plain_step_fails():
