@@ -31,8 +31,10 @@ START = 5e-9
 CYCLE_STEPS = 50
 # The ideal code edges before the kit inverters, as fast as the loop bench's bridges
 EDGE = 15.3e-12
-# A window whose frequency drifts by more than this share of its step's change holds a ring that has not settled
-DRIFT_LIMIT = 0.5
+# A window whose frequency drifts by more than its step's change holds a ring that has not settled. The
+# limit is loose because the time grid beats with the period (about 0.004 ps of period error over some six
+# cycles at 4 ps), which reads as up to 40% of a step in a 1.2 ns window of a settled ring.
+DRIFT_LIMIT = 1.0
 # The operating point at ff and -40 C failed with the default solver, with trouble at vctl, once the kit
 # inverters drove the code ports. KLU finds it, as it does for the loop deck.
 OPTIONS = osc.OPTIONS + " klu"

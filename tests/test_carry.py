@@ -156,11 +156,17 @@ def test_a_ring_that_settles_within_the_windows_passes():
     assert result["drift_max_pct"] < 20
 
 
+def test_drift_of_a_frequency_ramp():
+    # Edges of a ring whose frequency rises by 2 MHz a ns, read over a 1.2 ns window
+    ramp = 2e6 / 1e-9
+    index = np.arange(40)
+    edges = (-5e9 + np.sqrt(25e18 + 2 * ramp * index)) / ramp
+    line = carry.fit(edges, 2e-9, 3.2e-9)
+    assert line.drift == pytest.approx(ramp * 1.2e-9, rel=0.02)
+
+
 def test_a_ring_still_settling_in_a_window_fails():
-    states = carry.walk()
-    times = carry.schedule(states, STEP)
-    time, out = ring(states, times, frequencies(), tail=1.5e-9)
-    found, _ = carry.steps(time, out, states, times)
+    found = {"500_to_501": (0.1, 0.02, 0.1), "501_to_500": (0.1, -0.02, 0.1), "31_to_32": (0.3, 0.02, 1.5)}
     with pytest.raises(carry.BenchError, match="not settled"):
         carry.figures(found)
 
