@@ -35,9 +35,6 @@ EDGE = 15.3e-12
 # limit is loose because the time grid beats with the period (about 0.004 ps of period error over some six
 # cycles at 4 ps), which reads as up to 40% of a step in a 1.2 ns window of a settled ring.
 DRIFT_LIMIT = 1.0
-# The operating point at ff and -40 C failed with the default solver, with trouble at vctl, once the kit
-# inverters drove the code ports. KLU finds it, as it does for the loop deck.
-OPTIONS = osc.OPTIONS + " klu"
 # A one-code step below this share of the frequency means a code port that never reached the ring
 STEP_LEAST = 1e-5
 
@@ -110,14 +107,16 @@ def code_source(port, levels, times, vdd):
 
 def deck(states, times, band, header, netlist, vdd, step):
     stop = times[-1][2]
-    lines = ["* DCO carry glitch bench", header.rstrip(), f".include {netlist}", f".options {OPTIONS}", ""]
+    lines = ["* DCO carry glitch bench", header.rstrip(), f".include {netlist}", f".options {osc.OPTIONS}", ""]
 
     # Supply and vctl at its rest point
-    lines += ["vsup vdd 0 {vdd}", "vgnd vss 0 0"]
+    # Ramp the supply from zero, because with the kit inverters on the code ports the operating point at ff
+    # and -40 C failed at vctl, with the default solver and with KLU, for some starting codes
+    lines += ["vsup vdd 0 pwl(0 0 50.3p {vdd})", "vgnd vss 0 0"]
     lines += osc.control_source([osc.Step("rest", band, states[0].code)], [(0.0, 0.0, stop)], vdd)
 
-    # Start the ring once the codes are set
-    lines += ["ven en_src vss pwl(0 0 20.3p 0 35.6p {vdd})", "ren en_src en 1k", ""]
+    # Start the ring once the supply and codes are up
+    lines += ["ven en_src vss pwl(0 0 100.3p 0 115.6p {vdd})", "ren en_src en 1k", ""]
 
     # Band held, fine code through the kit inverters
     for bit in reversed(range(5)):
