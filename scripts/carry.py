@@ -31,10 +31,9 @@ START = 5e-9
 CYCLE_STEPS = 50
 # The ideal code edges before the kit inverters, as fast as the loop bench's bridges
 EDGE = 15.3e-12
-# A window whose frequency drifts by more than its step's change holds a ring that has not settled. The
-# limit is loose because the time grid beats with the period (about 0.004 ps of period error over some six
-# cycles at 4 ps), which reads as up to 40% of a step in a 1.2 ns window of a settled ring.
-DRIFT_LIMIT = 1.0
+# The low code of each pair must run at the same frequency before the step up and after the step back, within
+# this share of the step, or the window after the move held a ring that had not settled
+RETURN_LIMIT = 0.5
 # A one-code step below this share of the frequency means a code port that never reached the ring
 STEP_LEAST = 1e-5
 
@@ -166,11 +165,9 @@ def rising_edges(time, value, level):
 
 @dataclasses.dataclass
 class Line:
-    """Edge index against time, fitted over a settled window: index = offset + frequency * time. drift is the
-    change of frequency across the window in a quadratic fit."""
+    """Edge index against time, fitted over a settled window: index = offset + frequency * time."""
     offset: float
     frequency: float
-    drift: float
 
     def phase(self, time):
         return self.offset + self.frequency * time
@@ -182,9 +179,7 @@ def fit(edges, start, stop):
     if index.size < 4:
         raise BenchError(f"the window from {start * 1e9:.3f} ns to {stop * 1e9:.3f} ns holds {index.size} rising edges, fewer than 4")
     frequency, offset = np.polyfit(edges[index], index.astype(float), 1)
-    middle = (start + stop) / 2
-    curve = np.polyfit(edges[index] - middle, index.astype(float), 2)[0]
-    return Line(offset, frequency, 2 * curve * (stop - start))
+    return Line(offset, frequency)
 
 
 def glitch(before, after, at, cycle=REFERENCE):
@@ -212,8 +207,9 @@ def check_edges(edges):
 
 
 def steps(time, out, states, times):
-    """{state name: (glitch in LSB, fine step in %, window drift as a share of the step)} of every measured
-    step, and {state name: settled frequency}."""
+    """{state name: (glitch in LSB, fine step in %, return error as a share of the step)} of every measured
+    step, and {state name: settled frequency}. The return error is the change of the pair's low code's
+    frequency between the window before the step up and the window after the step back."""
     time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
     running = time >= times[0][1]
     if np.count_nonzero(running) < 8:
@@ -234,7 +230,11 @@ def steps(time, out, states, times):
         at = times[index][0] + EDGE / 2
         change = after.frequency - before.frequency
         lsb = glitch(before, after, at)
-        found[state.name] = (lsb, 100 * change / before.frequency, max(abs(before.drift), abs(after.drift)) / abs(change))
+        if states[index - 1].measured:
+            first, last = lines[index - 2], lines[index]
+        else:
+            first, last = lines[index - 1], lines[index + 1]
+        found[state.name] = (lsb, 100 * change / before.frequency, abs(last.frequency - first.frequency) / abs(change))
     return found, settled
 
 
@@ -249,10 +249,10 @@ def figures(found, plain=PLAIN):
         "glitch_plain_lsb": max(abs(found[name][0]) for name in plain_names),
         "fine_step_min_pct": min(abs(value[1]) for value in found.values()),
         "fine_step_max_pct": max(abs(value[1]) for value in found.values()),
-        "drift_max_pct": 100 * max(value[2] for value in found.values()),
+        "return_max_pct": 100 * max(value[2] for value in found.values()),
     }
-    if result["drift_max_pct"] > 100 * DRIFT_LIMIT:
-        raise BenchError(f"a window's frequency drifts by {result['drift_max_pct']:.0f}% of its step, so the ring had not settled")
+    if result["return_max_pct"] > 100 * RETURN_LIMIT:
+        raise BenchError(f"a pair's low code came back {result['return_max_pct']:.0f}% of its step away, so the ring had not settled after a move")
     return result, worst
 
 
@@ -316,8 +316,8 @@ def main():
         (folder / "wave.txt").rename(folder / "steps.txt")
         points += table["time"].size
         found, settled = steps(table["time"], table["v(out)"], states, times)
-        for name, (lsb, change, drift) in found.items():
-            print(f"carry: step {name} glitches by {lsb:+.4f} LSB, fine step {change:+.5f}%, window drift {100 * drift:.1f}% of the step", flush=True)
+        for name, (lsb, change, error) in found.items():
+            print(f"carry: step {name} glitches by {lsb:+.4f} LSB, fine step {change:+.5f}%, return error {100 * error:.1f}% of the step", flush=True)
         result, worst = figures(found, pairs[0] if arguments.pairs else PLAIN)
     except (measure.MeasureError, spice.SimulationError, BenchError) as error:
         raise SystemExit(f"carry: {error}") from None

@@ -70,8 +70,8 @@ def test_a_phase_kick_reads_against_the_step():
 
 
 def test_glitch_of_known_lines():
-    before = carry.Line(offset=0.0, frequency=5e9, drift=0.0)
-    after = carry.Line(offset=-1e6 * 10e-9 - 1e6 * 1e-9, frequency=5.001e9, drift=0.0)
+    before = carry.Line(offset=0.0, frequency=5e9)
+    after = carry.Line(offset=-1e6 * 10e-9 - 1e6 * 1e-9, frequency=5.001e9)
     # The change took effect at 11 ns for a step at 10 ns, 1 ns late
     assert carry.glitch(before, after, 10e-9) == pytest.approx(0.25, rel=1e-9)
 
@@ -153,19 +153,20 @@ def test_a_ring_that_settles_within_the_windows_passes():
     times = carry.schedule(states, STEP)
     time, out = ring(states, times, frequencies(), tail=0.2e-9)
     result, _ = carry.figures(carry.steps(time, out, states, times)[0])
-    assert result["drift_max_pct"] < 20
+    assert result["return_max_pct"] < 5
 
 
-def test_drift_of_a_frequency_ramp():
-    # Edges of a ring whose frequency rises by 2 MHz a ns, read over a 1.2 ns window
-    ramp = 2e6 / 1e-9
-    index = np.arange(40)
-    edges = (-5e9 + np.sqrt(25e18 + 2 * ramp * index)) / ramp
-    line = carry.fit(edges, 2e-9, 3.2e-9)
-    assert line.drift == pytest.approx(ramp * 1.2e-9, rel=0.02)
+def test_a_ring_still_settling_after_its_moves_fails():
+    # A 1 ns tail leaves the window after each move of 16 to 64 codes still creeping
+    states = carry.walk()
+    times = carry.schedule(states, STEP)
+    time, out = ring(states, times, frequencies(), tail=1e-9)
+    found, _ = carry.steps(time, out, states, times)
+    with pytest.raises(carry.BenchError, match="not settled"):
+        carry.figures(found)
 
 
-def test_a_ring_still_settling_in_a_window_fails():
+def test_a_step_that_does_not_return_fails():
     found = {"500_to_501": (0.1, 0.02, 0.1), "501_to_500": (0.1, -0.02, 0.1), "31_to_32": (0.3, 0.02, 1.5)}
     with pytest.raises(carry.BenchError, match="not settled"):
         carry.figures(found)
