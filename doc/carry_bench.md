@@ -49,7 +49,7 @@ The return error checks that the window after each move had settled. The curvatu
 
 ## Runs
 
-Every figure below comes from `signoff sim signoff/pll.toml carry --corner C --out /tmp/carry-runs/C` for C in tt, ss and ff, which runs each corner at wire 1 and wire 2, on commit 6714dfc of the bench and the DCO of commit 3ba8b63 (five fine binary bits and fifteen units, each port behind an INVx1 in the DCO, the unit drivers of 64 fins). These are schematic runs.
+Every figure below comes from `signoff sim signoff/pll.toml carry --corner C --out /tmp/carry-runs/C` for C in tt, ss and ff, which runs each corner at wire 1 and wire 2, on commit 6714dfc of the bench and the DCO of commit 3ba8b63 (six binary fine bits and fifteen units, each port behind an INVx1 in the DCO, the unit drivers of 64 fins). These are schematic runs.
 
 | Corner, wire | Band | f at fine 15 to 960 (GHz) | glitch_lsb | Worst step (signed LSB) | glitch_plain_lsb | Fine step (%) | return_max_pct | Points | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|
