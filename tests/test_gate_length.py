@@ -10,8 +10,7 @@ DRAWN = 20e-9
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # Files with long gates still in them, each listed in signoff/pending until its repair lands
-KNOWN_MISSES = {
-                "dco.sp": "the ring's 7 l=40n stage devices (pending row gate_length_dco)"}
+KNOWN_MISSES = {}
 
 
 def value(text):
