@@ -33,9 +33,9 @@ Nn3b cn out vss vss nmos_lvt l=20n nfin=86
 Nn4 c enb vss vss nmos_rvt l=20n nfin=2 $ only holds c low while stopped
 
 * fixed load
-Cfix_a a vss {1.5f*cfactor} $ more widens the top bands' overlap at ss, less raises fmax
-Cfix_out out vss {1.5f*cfactor}
-Cfix_c c vss {1.5f*cfactor}
+Cfix_a a vss {2.25f*cfactor} $ more widens the top bands' overlap at ss, less raises fmax
+Cfix_out out vss {2.25f*cfactor}
+Cfix_c c vss {2.25f*cfactor}
 
 * coarse bank, band k switches 2^k units onto every ring node
 * The bleed resistors hold an open switch's node near ground. Left floating, that node drifts for tens
