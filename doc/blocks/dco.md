@@ -1,16 +1,16 @@
 # DCO
 
-The DCO is a three-stage ring with a coarse and a fine capacitor bank. The first two stages are inverters and the third is a NOR that takes the enable. Every stage uses l = 40n, which keeps flicker noise down, at nfin 85 (170 for the NOR's two series PMOS devices). The output port out is the second stage's output, so it swings from 0 to the ring supply vring, not to vdd.
+The DCO is a three-stage ring with a coarse and a fine capacitor bank. The first two stages are inverters and the third is a NOR that takes the enable. Every stage device is a stack of two 20 nm lvt gates in series, with the inner node wired like every other net, because the kit draws no other gate length (design review, DR-31). The inverters' devices have nfin 86, and the NOR's two series PMOS devices nfin 172. The output port out is the second stage's output, so it swings from 0 to the ring supply vring, not to vdd.
 
-The ring runs from vring, which two PMOS devices connect to vdd. The header (pmos_slvt, nfin 64) has its gate on vctl. Beside it, a fixed path (pmos_rvt, nfin 35) has its gate at vss and is always on. At the rest point (vctl = vdd - 0.35 V) the two together drop about 90 mV (the high level of out in band 0, in development runs at tt, ss and ff), so the ring is lightly starved and most of the range comes from the banks. The header sits near its threshold, so it gains strength with temperature, while the fixed path is in strong inversion and loses strength. The fixed path therefore narrows the spread of Kv/f over temperature (see Design failures).
+The ring runs from vring, which two PMOS devices connect to vdd. The header (pmos_slvt, nfin 68) has its gate on vctl. Beside it, a fixed path (pmos_rvt, nfin 25) has its gate at vss and is always on. At the rest point (vctl = vdd - 0.35 V) the two together drop 115 mV at tt and 25 °C, and 92 to 140 mV over the corners (the high level of out in band 0 in the speed runs of the corner runs and the tt run at 25 °C), so the ring is lightly starved and most of the range comes from the banks. The header sits near its threshold, so it gains strength with temperature, while the fixed path is in strong inversion and loses strength. The fixed path therefore narrows the spread of Kv/f over temperature (see Design failures).
 
-The coarse bank has five binary bits. Bit k puts a capacitor of 4.75 fF x 2^k on each of the three ring nodes, each through an NMOS switch of 20 x 2^k fins to ground. A resistor of 96 kOhm / 2^k holds the node between capacitor and switch near ground while the switch is open (0.46 ns with its capacitor). A fixed capacitor of 3.75 fF on each ring node sets the top of the range and with it the fine step. A set band bit opens its switches, so band codes count up in frequency.
+The coarse bank has five binary bits. Bit k puts a capacitor of 4.25 fF x 2^k on each of the three ring nodes, each through an NMOS switch of 20 x 2^k fins to ground. A resistor of 96 kOhm / 2^k holds the node between capacitor and switch near ground while the switch is open (0.41 ns with its capacitor). A fixed capacitor of 2.25 fF on each ring node sets the top of the range. A set band bit opens its switches, so band codes count up in frequency.
 
-The fine bank has ten binary bits on the first ring node (a). Bit k is an nmos_slvt varactor of 4 x 2^k fins, with its gate on the ring node and its source and drain on code net k. A set bit drives its code net to vdd, the varactor stays depleted, and the frequency rises. Every code net has its own driver inverter of 2^k fins, a quarter of its varactor. The code nets sag with the ring swing through their varactors, and equal ratios make every bit lose the same share of its weight, so the weights stay binary at every corner and both wire loads.
+The fine bank sits on the first ring node (a). Its six binary bits (fine5 to fine0) are nmos_slvt varactors of 4 x 2^k fins, and its 15 units (unit14 to unit0) are varactors of 256 fins, 64 LSB each. A varactor has its gate on the ring node and its source and drain on a code net of its own. A set bit drives its code net to vdd, the varactor stays depleted, and the frequency rises. Fine code c sets bits 0 to 5 from its low six bits and units 0 to (c >> 6) - 1 (`fine_levels` in `scripts/spice.py`), so a major carry such as 511 to 512 switches one unit on and the six binary bits off.
 
-Every digital input is first buffered by an inverter of the kit's INVx1 size. The block contains 87 transistors, 18 capacitors, 15 resistors and the wire capacitors.
+Every code net has its own driver inverter of a quarter of its varactor's fins (1 to 32 fins for the bits, 64 for a unit). The code nets sag with the ring swing through their varactors, and equal ratios make every bit lose the same share of its weight, so the weights stay binary at every corner and both wire loads. Each port drives an input inverter of 7 PMOS and 6 NMOS fins, and every input inverter drives 64 fins of gate on each side: a unit's driver, or a bit's driver and a pad of gate capacitors (PMOS and NMOS devices with source, drain and bulk on their rail) of 64 - 2^k fins. The delay from a port to its code net is therefore the same for every bit and every unit (see Equal-delay code drivers).
 
-The stages, the banks and the header were scaled together to five times the first cut, which drew 0.12 mW at 5 GHz. The ring now draws 0.47 mW at 5 GHz at tt, as the jitter budget asks (see Power and jitter).
+The block contains 161 transistors (14 stacked stage devices, the stop device, header and fixed path, 2 in the enable buffer, 25 in the coarse bank and 117 in the fine bank, of which 12 are pads), 18 capacitors, 15 resistors and the wire capacitors. The ring draws 0.467 mW at 5 GHz at tt, as the jitter budget asks (see Power and jitter).
 
 ## Ports
 
@@ -18,29 +18,30 @@ The stages, the banks and the header were scaled together to five times the firs
 |---|---|---|
 | vctl | in, analog | Header gate. A lower vctl gives a higher frequency (rest point vdd - 0.35 V) |
 | band4 to band0 | in | Coarse code, MSB first. A higher code gives a higher frequency |
-| fine9 to fine0 | in | Fine code, MSB first. A higher code gives a higher frequency |
+| unit14 to unit0 | in | Fine code above bit 5, one port for each unit of 64 LSB. Units switch on from unit0 up |
+| fine5 to fine0 | in | Fine code bits 5 to 0 |
 | en | in | High runs the ring. Low stops it with out low |
 | out | out | Ring node for the clock buffer, swing from 0 to vring |
 | vdd, vss | supply | |
 
-The sign follows the loop sign table of the architecture. The pump sinks current from vctl when div lags, vctl falls and the ring speeds up.
+Every band, unit and fine port presents one inverter's gate (3 fins for the band ports, 7 and 6 fins for the fine ports). The sign follows the loop sign table of the architecture. The pump sinks current from vctl when div lags, vctl falls and the ring speeds up.
 
 While en is low, the NOR's series PMOS is open and a small NMOS holds the third node low, so the first node is high and out is low. This is a valid state of a running ring, so the ring starts within the first cycle when en rises. Every run of the osc bench starts from this state.
 
 ## Figures
 
-All figures come from schematics (ideal R and C, 0.15 fF of wire on every net) and from the osc bench (`scripts/osc.py`, bench `osc`), at commit 38f9b3a of the bench, on the circuit of commit 2e61a70 (later commits changed only its comments). The corner runs are `signoff sim signoff/pll.toml osc --corner C` for C in tt, ss and ff, which runs each corner at -40 and 125 °C and at wire 1 and 2. The tt run at 25 °C and the crossings were started by hand with `scripts/osc.py` and its `--corner`, `--temp`, `--vdd` and `--param` options.
+All figures come from schematics (ideal R and C, 0.15 fF of wire on every net) and from the osc bench (`scripts/osc.py`, bench `osc`) on the circuit and bench of commit fd94bb6. The corner runs are `signoff sim signoff/pll.toml osc --corner tt,ss,ff -j 4`, which runs each corner at -40 and 125 °C and at wire 1 and 2. The tt runs at 25 °C are `scripts/osc.py --corner tt` with and without `--wire 2`.
 
 | Figure | Limit of the specification | Design target | Worst measured | Where |
 |---|---|---|---|---|
-| fmin_ghz (band 0, fine 0) | at most 3.0 | at most 2.85 | 2.627 | ff, -40 °C, wire 1 |
-| fmax_ghz (band 31, fine 1023) | at least 5.0 | at least 5.25 | 5.491 | ss, 125 °C, wire 2 |
-| overlap_min_pct | at least 5 | at least 5.5 at ss | 7.65 (bands 0 and 1) | ss, 125 °C, wire 1 |
-| fine_step_max_pct | at most 0.05 | at most 0.045 at ff | 0.0414 (band 31, 1022 to 1023) | ff, -40 °C, wire 2 |
-| fine_step_min_pct (smallest carry) | above 0 | above 0 | 0.0086 (band 0) | ss, 125 °C, wire 1 and 2 |
-| Kv/f (1/V) | | at least 0.4 at every corner and band | 0.52 (band 31) to 1.24 (band 0) | 125 °C and -40 °C |
+| fmin_ghz (band 0, fine 0) | at most 3.0 | at most 2.85 | 2.708 | ff, -40 °C, wire 1 |
+| fmax_ghz (band 31, fine 1023) | at least 5.0 | at least 5.25 | 5.509 | ss, 125 °C, wire 2 |
+| overlap_min_pct | at least 5 | at least 5.5 at ss | 5.95 (bands 30 and 31) | ss, 125 °C, wire 1 |
+| fine_step_max_pct | at most 0.05 | at most 0.045 at ff | 0.0316 (band 31, 1022 to 1023) | ff, -40 °C, wire 2 |
+| fine_step_min_pct (smallest carry) | above 0 | above 0 | 0.0079 (band 0) | ss, 125 °C, wire 1 |
+| Kv/f (1/V) | | at least 0.4 at every corner and band | 0.55 (band 31) to 1.46 (band 16) | ff, 125 °C and ss, -40 °C |
 
-The least overlap lies above band 0 in every run, and every band's bottom lies above the one below it (bands_rising = 1).
+Every band's bottom lies above the one below it in every run (bands_rising = 1).
 
 ### Corners
 
@@ -48,23 +49,23 @@ Every row below is one run. Kv/f is the frequency change for vctl at -10 mV and 
 
 | Corner, temperature, wire | fmin (GHz) | fmax (GHz) | Least overlap (%) | Largest fine step (%) | Smallest carry (%) | Kv/f in bands 0, 16, 31 | 5 GHz code (band, fine) | f there (GHz) | Kv/f there | Power there (uW) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt, 25 °C, 1 | 1.646 | 7.511 | 11.24 | 0.0329 | 0.0118 | 0.90, 0.91, 0.83 | 28, 497 | 5.001 | 0.87 | 466 | 179 |
-| tt, -40 °C, 1 | 1.747 | 7.871 | 11.80 | 0.0386 | 0.0118 | 1.21, 1.21, 1.14 | 27, 596 | 4.996 | 1.19 | 502 | 204 |
-| tt, -40 °C, 2 | 1.746 | 7.722 | 11.86 | 0.0352 | 0.0120 | 1.21, 1.21, 1.14 | 27, 638 | 4.997 | 1.19 | 502 | 158 |
-| tt, 125 °C, 1 | 1.587 | 7.422 | 10.66 | 0.0293 | 0.0110 | 0.60, 0.62, 0.52 | 28, 559 | 5.013 | 0.58 | 446 | 191 |
-| tt, 125 °C, 2 | 1.586 | 7.267 | 10.71 | 0.0294 | 0.0109 | 0.60, 0.61, 0.53 | 28, 605 | 5.012 | 0.58 | 446 | 144 |
-| ss, -40 °C, 1 | 1.136 | 5.819 | 8.31 | 0.0292 | 0.0097 | 1.19, 1.20, 1.12 | 31, 475 | 4.996 | 1.13 | 314 | 172 |
-| ss, -40 °C, 2 | 1.135 | 5.699 | 8.36 | 0.0293 | 0.0090 | 1.19, 1.20, 1.13 | 31, 554 | 4.996 | 1.13 | 314 | 180 |
-| ss, 125 °C, 1 | 1.043 | 5.620 | 7.65 | 0.0268 | 0.0086 | 0.60, 0.62, 0.52 | 31, 503 | 4.994 | 0.52 | 280 | 169 |
-| ss, 125 °C, 2 | 1.042 | 5.491 | 7.70 | 0.0268 | 0.0086 | 0.60, 0.62, 0.52 | 31, 616 | 4.989 | 0.53 | 282 | 178 |
-| ff, -40 °C, 1 | 2.627 | 10.359 | 16.91 | 0.0411 | 0.0155 | 1.24, 1.24, 1.16 | 20, 607 | 5.004 | 1.24 | 772 | 170 |
-| ff, -40 °C, 2 | 2.625 | 10.178 | 16.97 | 0.0414 | 0.0158 | 1.24, 1.24, 1.17 | 20, 623 | 5.003 | 1.24 | 773 | 165 |
-| ff, 125 °C, 1 | 2.379 | 9.578 | 14.94 | 0.0331 | 0.0141 | 0.61, 0.62, 0.53 | 22, 679 | 5.031 | 0.62 | 686 | 183 |
-| ff, 125 °C, 2 | 2.377 | 9.398 | 15.00 | 0.0331 | 0.0135 | 0.61, 0.62, 0.53 | 23, 526 | 5.036 | 0.61 | 686 | 159 |
+| tt, 25 °C, 1 | 1.818 | 7.303 | 9.95 | 0.0243 | 0.0109 | 1.03, 1.04, 0.93 | 27, 650 | 5.000 | 1.00 | 467 | 149 |
+| tt, -40 °C, 1 | 1.901 | 7.636 | 10.40 | 0.0273 | 0.0107 | 1.41, 1.41, 1.29 | 26, 725 | 4.998 | 1.39 | 490 | 165 |
+| tt, -40 °C, 2 | 1.900 | 7.499 | 10.45 | 0.0261 | 0.0107 | 1.41, 1.41, 1.30 | 27, 476 | 4.997 | 1.36 | 490 | 178 |
+| tt, 125 °C, 1 | 1.761 | 7.100 | 8.86 | 0.0235 | 0.0097 | 0.68, 0.69, 0.58 | 28, 396 | 5.002 | 0.63 | 461 | 153 |
+| tt, 125 °C, 2 | 1.760 | 6.970 | 9.52 | 0.0231 | 0.0097 | 0.68, 0.69, 0.59 | 28, 456 | 5.003 | 0.63 | 462 | 164 |
+| ss, -40 °C, 1 | 1.303 | 5.978 | 7.50 | 0.0230 | 0.0089 | 1.45, 1.46, 1.34 | 30, 651 | 4.992 | 1.38 | 331 | 159 |
+| ss, -40 °C, 2 | 1.302 | 5.862 | 7.53 | 0.0231 | 0.0088 | 1.45, 1.46, 1.34 | 30, 726 | 4.993 | 1.39 | 332 | 152 |
+| ss, 125 °C, 1 | 1.212 | 5.622 | 5.95 | 0.0211 | 0.0079 | 0.69, 0.71, 0.60 | 31, 327 | 4.992 | 0.59 | 306 | 152 |
+| ss, 125 °C, 2 | 1.211 | 5.509 | 6.59 | 0.0211 | 0.0085 | 0.69, 0.71, 0.61 | 31, 473 | 4.994 | 0.61 | 306 | 148 |
+| ff, -40 °C, 1 | 2.708 | 9.476 | 14.44 | 0.0307 | 0.0132 | 1.36, 1.36, 1.23 | 20, 628 | 5.002 | 1.35 | 717 | 181 |
+| ff, -40 °C, 2 | 2.706 | 9.323 | 14.50 | 0.0316 | 0.0134 | 1.36, 1.35, 1.23 | 20, 647 | 5.000 | 1.35 | 717 | 160 |
+| ff, 125 °C, 1 | 2.508 | 8.735 | 12.00 | 0.0260 | 0.0125 | 0.66, 0.66, 0.55 | 22, 655 | 5.021 | 0.65 | 676 | 172 |
+| ff, 125 °C, 2 | 2.506 | 8.591 | 12.63 | 0.0267 | 0.0126 | 0.66, 0.66, 0.55 | 22, 685 | 5.019 | 0.65 | 676 | 145 |
 
-The ring runs faster cold than hot at every corner: 1.60 times its speed at tt and 25 °C in band 0 at ff and -40 °C, and 0.73 times in the top band at ss and 125 °C with wire 2. Doubling the wire load lowers fmax by 1.7 to 2.3% and changes the largest fine step by -0.0034 to +0.0003 points, because every bank sits on driven nets or ring nodes that are large against 0.15 fF. At ss the 5 GHz code lies in the top band, 8.9% below its top at 125 °C with wire 2.
+The ring runs faster cold than hot at every corner: 1.49 times its speed at tt and 25 °C in band 0 at ff and -40 °C, and 0.75 times in the top band at ss and 125 °C with wire 2 (1.60 and 0.73 for the ring of commit 2e61a70). Doubling the wire load lowers fmax by 1.6 to 2.0% and changes the largest fine step by -0.0012 to +0.0013 points, because every bank sits on driven nets or ring nodes that are large against 0.15 fF. At ss and 125 °C the 5 GHz code lies in the top band, 9.4% below its top with wire 2.
 
-Kv/f depends mostly on temperature. It is 0.52 to 0.62 per V at 125 °C and 1.12 to 1.24 per V at -40 °C at every process corner, and 6 to 16% lower in the top band than in bands 0 and 16. The pump reaches G = 0.27 at its largest code (63 uA) if Kv/f is at least 0.27 / (63 uA x 10 kOhm x rfactor), that is 0.37 at ss, 0.43 at tt and 0.50 at ff. At ff and 125 °C the top band's 0.53 leaves 5%. The bands that hold 3 to 5 GHz there lie between band 0 and band 23, where the bench measured 0.61 to 0.62 (bands 0 and 16 and the 5 GHz code).
+Kv/f depends mostly on temperature. It is 0.55 to 0.71 per V at 125 °C and 1.23 to 1.46 per V at -40 °C at every process corner, and 8 to 17% lower in the top band than in bands 0 and 16. The pump reaches G = 0.27 at its largest code (63 uA) if Kv/f is at least 0.27 / (63 uA x 10 kOhm x rfactor), that is 0.37 at ss, 0.43 at tt and 0.50 at ff. At ff and 125 °C the top band's 0.55 leaves 9%, and the 5 GHz code (band 22) has 0.65. At -40 °C the pump needs 17 to 24 uA at the 5 GHz code for G = 0.27, against 21 to 26 uA for the ring of commit 2e61a70.
 
 ### Bands at tt
 
@@ -72,79 +73,111 @@ The tt run at 25 °C with wire 1, vctl at the rest point.
 
 | Band | Fine 0 (GHz) | Fine 1023 (GHz) | Overlap with the next band (%) |
 |---|---|---|---|
-| 0 | 1.646 | 1.869 | 11.24 |
-| 1 | 1.680 | 1.913 | 11.36 |
-| 2 | 1.717 | 1.959 | 11.61 |
-| 3 | 1.755 | 2.007 | 11.68 |
-| 4 | 1.797 | 2.060 | 12.02 |
-| 5 | 1.839 | 2.114 | 12.15 |
-| 6 | 1.885 | 2.172 | 12.44 |
-| 7 | 1.931 | 2.231 | 12.45 |
-| 8 | 1.984 | 2.300 | 12.90 |
-| 9 | 2.037 | 2.367 | 13.04 |
-| 10 | 2.094 | 2.441 | 13.32 |
-| 11 | 2.154 | 2.519 | 13.45 |
-| 12 | 2.220 | 2.605 | 13.90 |
-| 13 | 2.287 | 2.693 | 14.06 |
-| 14 | 2.361 | 2.790 | 14.45 |
-| 15 | 2.437 | 2.891 | 14.36 |
-| 16 | 2.528 | 3.014 | 15.04 |
-| 17 | 2.620 | 3.133 | 15.20 |
-| 18 | 2.719 | 3.266 | 15.66 |
-| 19 | 2.824 | 3.406 | 15.68 |
-| 20 | 2.944 | 3.569 | 16.30 |
-| 21 | 3.069 | 3.738 | 16.44 |
-| 22 | 3.211 | 3.932 | 16.90 |
-| 23 | 3.363 | 4.143 | 16.61 |
-| 24 | 3.552 | 4.399 | 17.61 |
-| 25 | 3.740 | 4.662 | 17.59 |
-| 26 | 3.965 | 4.974 | 18.13 |
-| 27 | 4.210 | 5.317 | 17.64 |
-| 28 | 4.520 | 5.747 | 18.28 |
-| 29 | 4.859 | 6.219 | 17.54 |
-| 30 | 5.291 | 6.813 | 17.26 |
-| 31 | 5.810 | 7.511 | |
+| 0 | 1.818 | 2.040 | 9.95 |
+| 1 | 1.855 | 2.085 | 10.01 |
+| 2 | 1.896 | 2.135 | 10.21 |
+| 3 | 1.937 | 2.185 | 10.20 |
+| 4 | 1.983 | 2.241 | 10.49 |
+| 5 | 2.029 | 2.297 | 10.55 |
+| 6 | 2.078 | 2.358 | 10.78 |
+| 7 | 2.128 | 2.420 | 10.69 |
+| 8 | 2.186 | 2.491 | 11.11 |
+| 9 | 2.242 | 2.561 | 11.15 |
+| 10 | 2.304 | 2.637 | 11.38 |
+| 11 | 2.368 | 2.717 | 11.38 |
+| 12 | 2.439 | 2.806 | 11.73 |
+| 13 | 2.511 | 2.895 | 11.78 |
+| 14 | 2.590 | 2.993 | 12.10 |
+| 15 | 2.670 | 3.095 | 11.59 |
+| 16 | 2.773 | 3.220 | 12.39 |
+| 17 | 2.865 | 3.338 | 12.39 |
+| 18 | 2.970 | 3.471 | 12.71 |
+| 19 | 3.079 | 3.609 | 12.51 |
+| 20 | 3.208 | 3.769 | 12.96 |
+| 21 | 3.337 | 3.934 | 12.92 |
+| 22 | 3.484 | 4.121 | 13.20 |
+| 23 | 3.640 | 4.322 | 12.78 |
+| 24 | 3.832 | 4.567 | 13.36 |
+| 25 | 4.029 | 4.813 | 13.10 |
+| 26 | 4.255 | 5.101 | 13.32 |
+| 27 | 4.502 | 5.414 | 12.51 |
+| 28 | 4.812 | 5.800 | 12.77 |
+| 29 | 5.143 | 6.215 | 11.81 |
+| 30 | 5.558 | 6.723 | 11.28 |
+| 31 | 6.041 | 7.303 |  |
 
 The fine steps measured at the carries in the same run are listed below. A step grows along the code, because the varactors of the upper bits see a larger share of the swing once the lower bits are depleted.
 
 | Band | Step | Change (%) |
 |---|---|---|
-| 0 | 255 to 256 | 0.0118 |
-| 0 | 511 to 512 | 0.0124 |
-| 0 | 767 to 768 | 0.0135 |
-| 31 | 255 to 256 | 0.0221 |
-| 31 | 511 to 512 | 0.0229 |
-| 31 | 767 to 768 | 0.0287 |
-| 31 | 1022 to 1023 | 0.0329 |
+| 0 | 255 to 256 | 0.0109 |
+| 0 | 511 to 512 | 0.0111 |
+| 0 | 767 to 768 | 0.0123 |
+| 31 | 255 to 256 | 0.0155 |
+| 31 | 511 to 512 | 0.0181 |
+| 31 | 767 to 768 | 0.0211 |
+| 31 | 1022 to 1023 | 0.0243 |
 
 ### Wire load at tt
 
-At tt and 25 °C, doubling the wire load takes fmax from 7.511 to 7.361 GHz (-2.0%), and Kv/f at the 5 GHz code from 0.869 to 0.870 per V. The 5 GHz code moves from fine 497 to fine 538 in band 28, and the ring's power there from 466 to 467 uW (development runs of `make wire-figures` on the circuits of commit 01f213f).
+At tt and 25 °C, doubling the wire load takes fmax from 7.303 to 7.170 GHz (-1.8%), and Kv/f at the 5 GHz code from 1.003 to 1.008 per V. The 5 GHz code moves from fine 650 to fine 703 in band 27, and the ring's power there stays at 467 uW (the tt runs at 25 °C, above).
 
 ### Crossings
 
-These runs cross slow transistors with the cold end, fast transistors with the hot end at the low supply, and each process corner with passives at the opposite end. They come from `make crossings` (`scripts/crossings.py`, which runs `signoff sim benches/crossings.toml osc` at each crossing, pinned to its temperature and wire load), development runs on the circuits of commit 01f213f.
+These runs cross slow transistors with the cold end, fast transistors with the hot end at the low supply, and each process corner with passives at the opposite end. They come from `.venv/bin/python scripts/crossings.py --block dco --jobs 4`, which runs `signoff sim benches/crossings.toml osc` at each crossing, pinned to its temperature and wire load, on the circuit of commit fd94bb6.
 
-| Crossing, wire | fmin (GHz) | fmax (GHz) | Least overlap (%) | Largest fine step (%) | Smallest carry (%) | Kv/f in bands 0, 16, 31 | 5 GHz code (band, fine) | Kv/f there | Power there (uW) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 0.665 V, -40 °C, passives 1.15, 1 | 1.136 | 5.819 | 8.31 | 0.0292 | 0.0097 | 1.19, 1.20, 1.12 | 31, 475 | 1.13 | 314 | 171 |
-| same, 2 | 1.135 | 5.699 | 8.36 | 0.0293 | 0.0090 | 1.19, 1.20, 1.13 | 31, 554 | 1.13 | 314 | 175 |
-| ff, 0.665 V, 125 °C, passives 0.85, 1 | 2.017 | 8.154 | 14.49 | 0.0333 | 0.0136 | 0.60, 0.61, 0.52 | 26, 533 | 0.58 | 482 | 174 |
-| same, 2 | 2.016 | 7.998 | 14.54 | 0.0332 | 0.0138 | 0.60, 0.61, 0.52 | 26, 564 | 0.58 | 483 | 165 |
-| ss, 0.665 V, 125 °C, passives 0.85, 1 | 1.298 | 5.902 | 9.72 | 0.0269 | 0.0102 | 0.59, 0.62, 0.51 | 30, 773 | 0.55 | 279 | 156 |
-| same, 2 | 1.297 | 5.757 | 10.01 | 0.0264 | 0.0104 | 0.59, 0.62, 0.51 | 31, 363 | 0.50 | 275 | 154 |
-| ff, 0.735 V, -40 °C, passives 1.15, 1 | 2.147 | 10.005 | 13.67 | 0.0418 | 0.0130 | 1.25, 1.25, 1.16 | 23, 649 | 1.24 | 773 | 153 |
-| same, 2 | 2.146 | 9.835 | 13.72 | 0.0397 | 0.0126 | 1.25, 1.25, 1.16 | 23, 677 | 1.24 | 773 | 178 |
+| Crossing, wire | fmin (GHz) | fmax (GHz) | Least overlap (%) | Largest fine step (%) | Smallest carry (%) | Kv/f in bands 0, 16, 31 | 5 GHz code (band, fine) | f there (GHz) | Kv/f there | Power there (uW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0.665 V, -40 °C, passives 1.15, 1 | 1.303 | 5.978 | 7.50 | 0.0230 | 0.0089 | 1.45, 1.46, 1.34 | 30, 651 | 4.992 | 1.38 | 331 | 162 |
+| same, 2 | 1.302 | 5.862 | 7.53 | 0.0231 | 0.0088 | 1.45, 1.46, 1.34 | 30, 726 | 4.993 | 1.39 | 332 | 160 |
+| ff, 0.665 V, 125 °C, passives 0.85, 1 | 2.230 | 7.789 | 12.35 | 0.0260 | 0.0119 | 0.64, 0.64, 0.54 | 25, 577 | 5.011 | 0.61 | 499 | 142 |
+| same, 2 | 2.228 | 7.659 | 12.71 | 0.0258 | 0.0118 | 0.64, 0.64, 0.54 | 25, 614 | 5.010 | 0.62 | 499 | 152 |
+| ss, 0.665 V, 125 °C, passives 0.85, 1 | 1.494 | 5.804 | 7.98 | 0.0212 | 0.0098 | 0.69, 0.72, 0.60 | 30, 665 | 4.999 | 0.64 | 306 | 175 |
+| same, 2 | 1.493 | 5.684 | 8.67 | 0.0214 | 0.0093 | 0.69, 0.72, 0.61 | 30, 759 | 5.001 | 0.65 | 305 | 162 |
+| ff, 0.735 V, -40 °C, passives 1.15, 1 | 2.226 | 9.239 | 12.06 | 0.0313 | 0.0122 | 1.38, 1.36, 1.23 | 23, 668 | 5.002 | 1.35 | 717 | 193 |
+| same, 2 | 2.224 | 9.091 | 12.11 | 0.0309 | 0.0119 | 1.38, 1.36, 1.24 | 23, 702 | 5.003 | 1.36 | 717 | 188 |
 
-Every crossing meets every row of the specification and every design target. The slow crossing at -40 °C is the sign-off ss corner's cold run, since that corner already carries passives at 1.15, and it repeats those figures. The tightest case is ss with fast passives and wire 2. There 5 GHz lies in the top band, 13% below its top, and Kv/f at that code is 0.50 per V, the lowest of any run. With the loop resistor at 8.5 kOhm the pump then needs 64 uA for G = 0.27. The bias's current rises with its fast resistor at this crossing, so the pump gives 114 uA at code 63 and reaches 64 uA near code 35 (pump note).
+Every crossing meets every row of the specification and every design target. The slow crossing at -40 °C is the sign-off ss corner's cold run, since that corner already carries passives at 1.15, and it repeats those figures. Kv/f at the 5 GHz code is lowest with fast transistors at 125 °C and 0.665 V (0.61 per V in band 25). With fast passives at ss the 5 GHz code lies in band 30 at 0.64 per V, where the pump needs 0.50 per V for G = 0.27 with the loop resistor at 8.5 kOhm.
+
+## Equal-delay code drivers
+
+A code change reaches the ring through one input inverter and one driver in every bit and every unit. The input inverters are identical and each sees the same 64 fins of gate, so they switch together. Each driver then charges its own varactor, and since every driver is a quarter of its varactor, every code net slews at about the same rate. What is left is the wire on each code net, which weighs most on the smallest varactors, so bits 0 and 1 arrive last.
+
+At a major carry the six binary bits and one unit move in opposite directions, so a difference between a code net's rise and fall delays shows up as skew. The input inverter has 7 PMOS fins to 6 NMOS fins, which sets the rise and fall of the code nets equal at tt within 1.5 ps. In trial netlists with 6 to 6 fins the bits led a unit by up to 2.7 ps at the 512 to 511 carry at tt, and with the kit's INVx1 (3 to 3 fins) by up to 7.0 ps.
+
+The skew was measured in a short deck outside the project: the DCO at band 28 and the rest point with the osc bench's load, every port driven from a 15.3 ps edge through 1 kOhm, the ring running, and a 0.5 ps time step. The code steps 448, 575, 448, 511, 512, 511 at 2 ns intervals. The table gives the arrival of each bit's code net at mid-swing against unit 7's, positive when the bit arrives later, and unit 7's own arrival after the middle of the source's edge. The phase moved is the integral of the code's departure from an instant change at unit 7's arrival, over the 4 ns reference cycle, in LSB. A positive value is a phase lead.
+
+| Corner, temperature, wire | Carry | Bits 5, 4, 3, 2, 1, 0 against unit 7 (ps) | Unit 7 after the source edge (ps) | Phase moved (LSB) |
+|---|---|---|---|---|
+| tt, 25 °C, 1 | 511 to 512 | -0.87, -0.92, -0.76, -0.36, +0.43, +1.85 | 22.5 | -0.012 |
+| tt, 25 °C, 1 | 512 to 511 | +0.20, +0.25, +0.44, +0.83, +1.58, +2.96 | 22.5 | -0.006 |
+| ss, 125 °C, 1 | 511 to 512 | +1.88, +1.76, +1.97, +2.56, +3.73, +5.82 | 26.6 | +0.032 |
+| ss, 125 °C, 1 | 512 to 511 | -1.09, -1.02, -0.72, -0.07, +1.16, +3.38 | 28.4 | +0.013 |
+| ss, 125 °C, 2 | 511 to 512 | -0.57, -0.55, -0.05, +1.08, +3.13, +6.62 | 28.9 | -0.003 |
+| ss, 125 °C, 2 | 512 to 511 | -0.89, -0.66, -0.11, +0.98, +3.01, +6.63 | 29.7 | +0.006 |
+| ff, -40 °C, 1 | 511 to 512 | -1.45, -1.46, -1.33, -1.04, -0.48, +0.54 | 18.9 | -0.021 |
+| ff, -40 °C, 1 | 512 to 511 | +1.41, +1.42, +1.55, +1.85, +2.43, +3.47 | 17.6 | -0.024 |
+
+Bits 2 to 5, which carry 60 of the 63 LSB, lie within 2.6 ps of the unit in every run. Bit 0 lags by up to 6.6 ps with wire 2, which moves the phase by 0.002 LSB. The largest phase moved by a carry is 0.032 LSB, against the project's 0.5 LSB. When every bit and unit moves the same way (448 to 575 and back), the bits lie within -0.9 to +7.7 ps of the unit and the phase moves by at most 0.010 LSB. The ports' own edges, through 1 kOhm into the input inverter, reach mid-swing 0.49 to 0.64 ps after the source's, the same in every bit to 0.01 ps.
+
+The same deck on the circuit of commit 3ba8b63, where each bit had a kit INVx1 pre-driver and the drivers of 2^k fins, gave the skews below. The binary bits switched 9 to 42 ps ahead of the unit, and a carry moved the phase by up to 0.51 LSB. At ff and -40 °C that circuit's operating point did not converge in this deck.
+
+| Corner, temperature, wire | Carry | Bits 5, 4, 3, 2, 1, 0 against unit 7 (ps) | Unit 7 after the source edge (ps) | Phase moved (LSB) |
+|---|---|---|---|---|
+| tt, 25 °C, 1 | 511 to 512 | -12.5, -20.1, -24.0, -26.0, -26.7, -26.6 | 36.9 | -0.27 |
+| tt, 25 °C, 1 | 512 to 511 | -14.5, -21.4, -25.0, -26.8, -27.5, -27.2 | 38.7 | +0.30 |
+| ss, 125 °C, 1 | 511 to 512 | -9.5, -20.5, -26.0, -28.7, -29.7, -29.4 | 42.1 | -0.26 |
+| ss, 125 °C, 1 | 512 to 511 | -26.9, -35.0, -39.2, -41.1, -41.7, -41.0 | 54.0 | +0.51 |
+
+No run here has mismatch, so the skew that threshold offsets add to these figures is not known.
 
 ## Power and jitter
 
-The ring's power was set from the jitter budget, in the same step as its range. The first cut drew 0.118 mW at 5 GHz, and its thermal floor gives 1.57 ps (1 to 125 MHz) through the loop at tt, which ss and the 7 MHz end of the bandwidth window raise by 1.46 and 1.12 times. The floor falls as 1/sqrt(P). At 0.466 mW it comes to 0.79 ps at tt. At ss and 125 °C the ring draws 0.60 times its tt power (the factor 1.46 assumed 0.63), which raises the floor by 1.49 times, so it comes to 1.32 ps at ss and 7 MHz. The ring's share of the jitter row is 3.37 ps there, so a real ring may lie 2.5 times above its thermal floor (the first cut left 1.3 times). These are estimates scaled from the figures above, not simulations. The model's jitter row will give the ring's own figure from its impulse sensitivity and device noise. The kit's model cards have no noise parameters of their own, so BSIM-CMG's defaults will apply there.
+The ring's power was set from the jitter budget, in the same step as its range. The first cut drew 0.118 mW at 5 GHz, and its thermal floor gives 1.57 ps (1 to 125 MHz) through the loop at tt, which ss and the 7 MHz end of the bandwidth window raise by 1.46 and 1.12 times. The floor falls as 1/sqrt(P). At 0.467 mW it comes to 0.79 ps at tt. At ss and 125 °C the ring draws 0.66 times its tt power (the factor 1.46 assumed 0.63), which raises the floor by 1.43 times, so it comes to 1.27 ps at ss and 7 MHz. The ring's share of the jitter row is 3.37 ps there, so a real ring may lie 2.7 times above its thermal floor. These are estimates scaled from the figures above, not simulations. The model's jitter row will give the ring's own figure from its impulse sensitivity and device noise. The kit's model cards have no noise parameters of their own, so BSIM-CMG's defaults will apply there.
 
-The ring draws 0.28 to 0.77 mW at 5 GHz over the corners, against the 13 mW of the whole PLL's power row. The power is the mean current of the DCO's supply pin times vdd over the rest window of the target run, so it includes the code buffers and drivers.
+The ring draws 0.31 to 0.72 mW at 5 GHz over the corners, against the 13 mW of the whole PLL's power row. The power is the mean current of the DCO's supply pin times vdd over the rest window of the target run, so it includes the code buffers and drivers.
 
-At ss and -40 °C the header's gate draws 0.24 uA from vctl (a development run of the bench's first walk), which the loop resistor turns into 2.4 mV.
+The header's gate current was measured on the ring of commit 2e61a70 only (0.24 uA at ss and -40 °C, which the loop resistor turns into 2.4 mV). The header has grown from 64 to 68 fins since.
 
 ## The oscillator bench
 
@@ -168,11 +201,11 @@ The walks snake through the bands, so that only one of band and fine moves at ea
 | Carry | 16 periods of the top band | 24 cycles in band 31, 5 in band 0 |
 | Gain | 8 periods of the top band | 4 cycles, at least 1.5 ns |
 
-Each walk runs at a time step of 1/50 of the period of its fastest code, so the slow bands do not pay for the fast ones. One transient over every band at the step of the top band would take 1.8 times as many time points on the same schedule. The settling times were read from cycle-by-cycle periods in a development run at a 1 ps step at ss, 125 °C and wire 2: a band change settles within 0.05% after three cycles, a change of every fine bit within 0.1% after about 0.9 ns and 0.01% after 1.1 ns, and the open switches' nodes leave a tail of 0.5% that decays with 0.55 ns (the bleed resistors at ss), which the carries wait out. The settle times are given in periods of the top band because the buffers and the bleed resistors scale with the corner's speed, and the carry windows in cycles because the numerical error of a crossing scales with the time step.
+Each walk runs at a time step of 1/50 of the period of its fastest code, so the slow bands do not pay for the fast ones. One transient over every band at the step of the top band would take 1.8 times as many time points on the same schedule. The settling times were read from cycle-by-cycle periods in a development run on the ring of commit 2e61a70 (l = 40n stages) at a 1 ps step at ss, 125 °C and wire 2: a band change settles within 0.05% after three cycles, a change of every fine bit within 0.1% after about 0.9 ns and 0.01% after 1.1 ns, and the open switches' nodes leave a tail of 0.5% that decays with 0.55 ns (the bleed resistors at ss), which the carries wait out. The settle times are given in periods of the top band because the buffers and the bleed resistors scale with the corner's speed, and the carry windows in cycles because the numerical error of a crossing scales with the time step.
 
-The time step was chosen against runs at 180 steps a period (about 1 ps in the top band), at ss, 125 °C, wire 2 and at ff, -40 °C, wire 1, with the same schedule. Against them the sign-off runs at 50 steps had frequencies 0.015 to 0.11% low, overlaps within 0.1 points, fine steps within 0.0009% at ss and 0.0022% at ff (8% of the smallest step in band 31 there), and Kv/f within 0.3%. fmin, fmax and the largest fine step came within 0.05%, 0.11% and 1.8%. The finer runs took 495 s and 559 s of CPU.
+The time step was chosen on the ring of commit 2e61a70 against runs at 180 steps a period (about 1 ps in the top band), at ss, 125 °C, wire 2 and at ff, -40 °C, wire 1, with the same schedule. That comparison was not repeated on the stacked ring. Against them the sign-off runs at 50 steps had frequencies 0.015 to 0.11% low, overlaps within 0.1 points, fine steps within 0.0009% at ss and 0.0022% at ff (8% of the smallest step in band 31 there), and Kv/f within 0.3%. fmin, fmax and the largest fine step came within 0.05%, 0.11% and 1.8%. The finer runs took 495 s and 559 s of CPU.
 
-Every sign-off run took 61,400 to 61,900 time points and 144 to 204 s of ngspice's CPU, against the plan's 5 minutes (the script's own second is counted in cpu_s from commit f96df0a on). The ss corner, run again on commit f96df0a, gave the same figures to the last printed digit in 180 to 208 s. The point counts agree within 1%, so the spread of the CPU time comes from the load of the machine, which other runs shared. A run at ss, 125 °C, wire 2 spends 4,300 points in the speed run, 12,600, 10,700 and 31,900 in the walks and 2,300 in the target run, at about 3 ms a point. Nine tenths of that is the loading of the BSIM-CMG devices (ngspice's own accounting of a development run).
+Every corner run of the stacked ring took 61,000 to 61,400 time points and 145 to 181 s of CPU (the CPU column of the Corners table), against the plan's 5 minutes. The ring of commit 2e61a70 took 144 to 204 s. The stacked ring has 161 transistors where that ring had 87, and a tt run at 25 °C took 149 s against 132 s for the ring of commit 3ba8b63 in the same conditions, so the extra devices cost about 13% of CPU. Nine tenths of a run is the loading of the BSIM-CMG devices (ngspice's own accounting of a development run on the earlier ring).
 
 ## Design failures
 
@@ -181,15 +214,22 @@ Every sign-off run took 61,400 to 61,900 time points and 144 to 204 s of ngspice
 | A pmos_rvt header at 0.35 V of gate drive left the ring at 0.46 V and 4.6 GHz in the top band | rvt threshold too close to the gate drive, so the ring was heavily starved | pmos_slvt header |
 | With a kit-sized inverter driving each code net, the frequency fell by 13% at the 511 to 512 carry in band 15 of the first cut (tt) | the code inverter's 2.8 kOhm against the 512-fin varactor lets the code net follow the ring swing, which shrinks the large bits' weight | a driver inverter per bit, sized with its varactor |
 | In the first cut the frequency at a fixed code crept down by 0.04% over 40 ns | the node between an open coarse switch and its capacitor floated and settled slowly through the switch's leakage | bleed resistors on these nodes |
-| The first cut's lowest frequency was 3.45 GHz at ff and -40 °C, above the 3.0 GHz limit | the ring ran 1.55 times its tt speed at ff in band 0, against the 1.3 that the range had assumed | 32 bands sized from corner runs at both temperature ends: fmin is now 2.63 GHz there |
+| The first cut's lowest frequency was 3.45 GHz at ff and -40 °C, above the 3.0 GHz limit | the ring ran 1.55 times its tt speed at ff in band 0, against the 1.3 that the range had assumed | 32 bands sized from corner runs at both temperature ends, which gave 2.63 GHz there |
 | The first cut's overlap at ss fell to 6.8% between bands 14 and 15, with a fine step near the limit at ff | 16 bands over a span of 3.7:1 leave each band too wide for the fine bank | fifth coarse bit |
-| With the header alone, Kv/f ran from 0.35 per V (ss, 125 °C, band 31) to 1.67 per V (ff, -40 °C) in development runs of trial netlists, below the 0.43 that lets the pump reach G = 0.27 | the header at 0.35 V of gate drive is near threshold, so its strength rises steeply with temperature and the ring is least starved when hot | fixed pmos_rvt path beside a smaller header, which gives 0.52 to 1.24 per V. Shrinking the header alone raised the lowest value to 0.81 per V but took the highest to 3.55 per V |
+| With the header alone, Kv/f ran from 0.35 per V (ss, 125 °C, band 31) to 1.67 per V (ff, -40 °C) in development runs of trial netlists, below the 0.43 that lets the pump reach G = 0.27 | the header at 0.35 V of gate drive is near threshold, so its strength rises steeply with temperature and the ring is least starved when hot | fixed pmos_rvt path beside a smaller header, which gave 0.52 to 1.24 per V. Shrinking the header alone raised the lowest value to 0.81 per V but took the highest to 3.55 per V |
 | A first 32-band cut with 8.5 fF of fixed load on each ring node reached only 4.92 GHz at ss, 125 °C, wire 2 (trial netlist) | the top band at ss ran 0.70 times its tt speed, where the fixed load had been sized for 0.72 | 3.75 fF, with the ring and banks scaled to five times the first cut |
 | The 511 to 512 carry of band 31 fell by 0.007% at ss, 125 °C, wire 2 (trial netlist at a 1 ps step) | drivers of 3 fins per 16 varactor fins from bit 4 up and more for bits 0 to 3 let the upper code nets sag more at ss, so bit 9 weighed less than bits 0 to 8 | every driver a quarter of its varactor, after which every carry rises at every corner |
 | The operating point of the bench failed at ff and -40 °C (trial netlist) | Newton's method did not converge at the stopped ring's operating point | the bench's decks set rshunt = 1e10 (70 pA at most through any node) |
 | Bench runs at time steps of 8 to 13 ps stopped with "Timestep too small" at node vctl, also with gear integration and other tolerances, and passed at 4 ps | the two inverters behind the output buffer's first stage had bare outputs, which switch in a few ps. Without them the same runs passed at 8 and 12 ps | a 1.2 fF capacitor for those inverters |
 | The deck of the first cut took 15 minutes of CPU at ss for 16 bands, and printed no figures at ff | its schedule was stretched by the speed of band 0 at a fixed 1 ps step | the present bench: a speed run, its own step for each group of bands, and windows counted in cycles |
+| Every stage device had l = 40n, which the kit cannot draw (design rule GATE.W.1, DR-31). The models simulated it, so every figure of the ring rested on devices that do not exist | a long gate was taken for flicker noise, and nothing checked the length | every stage device is a stack of two 20 nm gates with its inner node wired and loaded, and the gate length test fails on any other length in circuits/ |
+| With rvt stacks at the old sizes the top band ran at 5.50 GHz at tt and 25 °C (7.51 before), and stacks of 180 fins with a larger header reached 7.51 GHz only at 0.74 mW (development speed runs of trial netlists) | two 20 nm rvt gates in series give less current per fin than the 40 nm model, and the inner node adds capacitance, so more of the ring's charge goes into its own devices | lvt stacks, which reached 7.57 GHz at 0.50 mW with 85 fins and the header and fixed path as they were |
+| With lvt stacks and the old header and fixed path, Kv/f fell to 0.34 per V (ff, 125 °C, band 31, trial netlist) | an lvt stage runs further above its threshold, so its speed follows vring less closely, and Kv/f fell to about two thirds | fixed path from 35 to 25 fins and header from 64 to 68 fins, which starves the ring a little more (115 mV at tt and 25 °C, about 90 mV before) and gives 0.55 to 1.46 per V |
+| The first lvt cut's least overlap was 5.04% at ss, 125 °C, wire 2 (trial netlist) | the fine bank's span in the top bands was smaller against the band step than with the 40 nm stages, and a smaller fixed load raised fmax without widening the fine span | coarse unit from 4.75 to 4.25 fF and fixed load 2.25 fF: 5.95% at ss with wire 1 and 6.59% with wire 2, with fmin 2.71 GHz at ff and -40 °C |
+| The fine code glitched at its major carries. In band 28 at tt a toggle between 511 and 512 moved the phase by 17 to 55 LSB in each 4 ns cycle (design review, DR-32) | every bit had a kit INVx1 pre-driver and a driver of a quarter of its varactor, so the bits settled in order of size, bit 9's driver of 1024 fins last. With 15 units of 64 LSB (commit ea73995) the six binary bits still switched 9 to 42 ps ahead of a unit, up to 0.51 LSB of phase at a carry | unary upper bits, and equal input inverters that each drive 64 fins of driver and pad, so every code net arrives within 2.6 ps of a unit for bits 2 to 5 and a carry moves at most 0.032 LSB |
+| A taper of four stages from each port (3, 8 and 22 fins before the driver) stopped every osc run with "Timestep too small" at node vctl (trial netlist) | its inner nets carried little load and switched within a few ps, and those of all 21 chains switched together at a change of every fine bit, at the walks' time steps of 5.4 to 11.9 ps | one input inverter and a pad of gate capacitors, whose nets switch no faster than the code nets |
+| With the kit's INVx1 as the input inverter, the binary bits arrived up to 7.0 ps ahead of a unit at the 512 to 511 carry at tt (trial netlist) | the code nets fell more slowly than they rose, and at a carry the bits and the unit move in opposite directions | 7 PMOS to 6 NMOS fins in the input inverter |
 
 ## Not run
 
-No run has mismatch. The ring's phase noise is estimated in the model's jitter row from its impulse sensitivity and device noise (model note), not from a transient with noise sources.
+No run has mismatch. The arrival skew was measured at tt, 25 °C, at ss, 125 °C with both wire loads and at ff, -40 °C with wire 1, not at the other temperature of each corner. The loop, pump and model benches were not run on this ring, so the pump codes, the model's fits and the loop's figures in their notes still come from the ring of commit 2e61a70. The ring's phase noise is estimated in the model's jitter row from its impulse sensitivity and device noise (model note), not from a transient with noise sources.
