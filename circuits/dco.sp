@@ -107,7 +107,7 @@ Rbl4c sw4c vss {6k*rfactor}
 * major carries at ss.
 * Every port drives the same input inverter, and every input inverter drives 64 fins of gate: a unit's driver,
 * or a bit's driver and a pad of gate capacitors for the rest. The code nets then change together, so a major
-* carry moves the phase no more than a step of one code. A taper of four stages gave sharper edges, but its
+* carry moves the phase by a few hundredths of an LSB at most. A taper of four stages gave sharper edges, but its
 * inner nets switched within a few ps and stopped the osc bench with "Timestep too small".
 Nfp0 fineb0 fine0 vdd vdd pmos_rvt l=20n nfin=7 $ 7 to 6 fins balance the code nets' rise and fall, in every bit and unit
 Nfn0 fineb0 fine0 vss vss nmos_rvt l=20n nfin=6
@@ -115,7 +115,7 @@ Ndp0 code0 fineb0 vdd vdd pmos_rvt l=20n nfin=1 $ a quarter of its varactor, in 
 Ndn0 code0 fineb0 vss vss nmos_rvt l=20n nfin=1
 Npadp0 vdd fineb0 vdd vdd pmos_rvt l=20n nfin=63 $ with the driver, the 64 fins of a unit's driver
 Npadn0 vss fineb0 vss vss nmos_rvt l=20n nfin=63
-Nvar0 code0 a code0 vss nmos_slvt l=20n nfin=4 $ unit, slvt inverts over most of the swing
+Nvar0 code0 a code0 vss nmos_slvt l=20n nfin=4 $ one LSB, slvt inverts over most of the swing
 
 Nfp1 fineb1 fine1 vdd vdd pmos_rvt l=20n nfin=7
 Nfn1 fineb1 fine1 vss vss nmos_rvt l=20n nfin=6

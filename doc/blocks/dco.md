@@ -30,7 +30,7 @@ While en is low, the NOR's series PMOS is open and a small NMOS holds the third 
 
 ## Figures
 
-All figures come from schematics (ideal R and C, 0.15 fF of wire on every net) and from the osc bench (`scripts/osc.py`, bench `osc`) on the circuit and bench of commit fd94bb6. The corner runs are `signoff sim signoff/pll.toml osc --corner tt,ss,ff -j 4`, which runs each corner at -40 and 125 °C and at wire 1 and 2. The tt runs at 25 °C are `scripts/osc.py --corner tt` with and without `--wire 2`.
+All figures come from schematics (ideal R and C, 0.15 fF of wire on every net) and from the osc bench (`scripts/osc.py`, bench `osc`) on the circuit and bench of commit fd94bb6 (later commits changed only the circuit's comments). The corner runs are `signoff sim signoff/pll.toml osc --corner tt,ss,ff -j 4`, which runs each corner at -40 and 125 °C and at wire 1 and 2. The tt runs at 25 °C are `scripts/osc.py --corner tt` with and without `--wire 2`.
 
 | Figure | Limit of the specification | Design target | Worst measured | Where |
 |---|---|---|---|---|
