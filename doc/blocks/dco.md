@@ -143,7 +143,7 @@ Every crossing meets every row of the specification and every design target. The
 
 A code change reaches the ring through one input inverter and one driver in every bit and every unit. The input inverters are identical and each sees the same 64 fins of gate, so they switch together. Each driver then charges its own varactor, and since every driver is a quarter of its varactor, every code net slews at about the same rate. What is left is the wire on each code net, which weighs most on the smallest varactors, so bits 0 and 1 arrive last.
 
-At a major carry the six binary bits and one unit move in opposite directions, so a difference between a code net's rise and fall delays shows up as skew. The input inverter has 7 PMOS fins to 6 NMOS fins, which sets the rise and fall of the code nets equal at tt within 1.5 ps. In trial netlists with 6 to 6 fins the bits led a unit by up to 2.7 ps at the 512 to 511 carry at tt, and with the kit's INVx1 (3 to 3 fins) by up to 7.0 ps.
+At a major carry the six binary bits and one unit move in opposite directions, so a difference between a code net's rise and fall delays shows up as skew. The input inverter has 7 PMOS fins to 6 NMOS fins, which sets the rise and fall of the code nets equal at tt and 25 °C within 1.5 ps. In trial netlists with 6 to 6 fins the bits led a unit by up to 2.7 ps at the 512 to 511 carry at tt, and with the kit's INVx1 (3 to 3 fins) by up to 7.0 ps.
 
 The skew was measured in a short deck outside the project: the DCO at band 28 and the rest point with the osc bench's load, every port driven from a 15.3 ps edge through 1 kOhm, the ring running, and a 0.5 ps time step. The code steps 448, 575, 448, 511, 512, 511 at 2 ns intervals. The table gives the arrival of each bit's code net at mid-swing against unit 7's, positive when the bit arrives later, and unit 7's own arrival after the middle of the source's edge. The phase moved is the integral of the code's departure from an instant change at unit 7's arrival, over the 4 ns reference cycle, in LSB. A positive value is a phase lead.
 
@@ -151,14 +151,22 @@ The skew was measured in a short deck outside the project: the DCO at band 28 an
 |---|---|---|---|---|
 | tt, 25 °C, 1 | 511 to 512 | -0.87, -0.92, -0.76, -0.36, +0.43, +1.85 | 22.5 | -0.012 |
 | tt, 25 °C, 1 | 512 to 511 | +0.20, +0.25, +0.44, +0.83, +1.58, +2.96 | 22.5 | -0.006 |
+| tt, -40 °C, 1 | 511 to 512 | -2.68, -2.72, -2.57, -2.20, -1.48, -0.21 | 23.2 | -0.041 |
+| tt, -40 °C, 1 | 512 to 511 | +1.61, +1.64, +1.80, +2.12, +2.76, +3.94 | 21.1 | -0.028 |
+| tt, 125 °C, 1 | 511 to 512 | +0.67, +0.57, +0.73, +1.18, +2.07, +3.67 | 22.6 | +0.012 |
+| tt, 125 °C, 1 | 512 to 511 | -0.75, -0.69, -0.48, -0.03, +0.83, +2.39 | 23.8 | +0.009 |
+| ss, -40 °C, 1 | 511 to 512 | -1.61, -1.67, -1.49, -1.01, -0.08, +1.59 | 26.2 | -0.023 |
+| ss, -40 °C, 1 | 512 to 511 | -0.90, -0.92, -0.72, -0.21, +0.77, +2.52 | 25.8 | +0.012 |
 | ss, 125 °C, 1 | 511 to 512 | +1.88, +1.76, +1.97, +2.56, +3.73, +5.82 | 26.6 | +0.032 |
 | ss, 125 °C, 1 | 512 to 511 | -1.09, -1.02, -0.72, -0.07, +1.16, +3.38 | 28.4 | +0.013 |
 | ss, 125 °C, 2 | 511 to 512 | -0.57, -0.55, -0.05, +1.08, +3.13, +6.62 | 28.9 | -0.003 |
 | ss, 125 °C, 2 | 512 to 511 | -0.89, -0.66, -0.11, +0.98, +3.01, +6.63 | 29.7 | +0.006 |
 | ff, -40 °C, 1 | 511 to 512 | -1.45, -1.46, -1.33, -1.04, -0.48, +0.54 | 18.9 | -0.021 |
 | ff, -40 °C, 1 | 512 to 511 | +1.41, +1.42, +1.55, +1.85, +2.43, +3.47 | 17.6 | -0.024 |
+| ff, 125 °C, 1 | 511 to 512 | -1.75, -1.83, -1.72, -1.39, -0.71, +0.52 | 21.4 | -0.026 |
+| ff, 125 °C, 1 | 512 to 511 | +1.33, +1.40, +1.55, +1.87, +2.46, +3.58 | 20.1 | -0.023 |
 
-Bits 2 to 5, which carry 60 of the 63 LSB, lie within 2.6 ps of the unit in every run. Bit 0 lags by up to 6.6 ps with wire 2, which moves the phase by 0.002 LSB. The largest phase moved by a carry is 0.032 LSB, against the project's 0.5 LSB. When every bit and unit moves the same way (448 to 575 and back), the bits lie within -0.9 to +7.7 ps of the unit and the phase moves by at most 0.010 LSB. The ports' own edges, through 1 kOhm into the input inverter, reach mid-swing 0.49 to 0.64 ps after the source's, the same in every bit to 0.01 ps.
+Bits 2 to 5, which carry 60 of the 63 LSB, lie within 2.8 ps of the unit in every run. Bit 0 lags by up to 6.6 ps with wire 2, which moves the phase by 0.002 LSB. The largest phase moved by a carry is 0.041 LSB (tt, -40 °C), against the project's 0.5 LSB. The balance of rise and fall shifts with corner and temperature, so the sign of the skew at a carry differs from run to run. When every bit and unit moves the same way (448 to 575 and back), the bits lie within -0.9 to +7.7 ps of the unit and the phase moves by at most 0.010 LSB. The ports' own edges, through 1 kOhm into the input inverter, reach mid-swing 0.49 to 0.64 ps after the source's, the same in every bit to 0.01 ps.
 
 The same deck on the circuit of commit 3ba8b63, where each bit had a kit INVx1 pre-driver and the drivers of 2^k fins, gave the skews below. The binary bits switched 9 to 42 ps ahead of the unit, and a carry moved the phase by up to 0.51 LSB. At ff and -40 °C that circuit's operating point did not converge in this deck.
 
@@ -226,10 +234,10 @@ Every corner run of the stacked ring took 61,000 to 61,400 time points and 145 t
 | With rvt stacks at the old sizes the top band ran at 5.50 GHz at tt and 25 °C (7.51 before), and stacks of 180 fins with a larger header reached 7.51 GHz only at 0.74 mW (development speed runs of trial netlists) | two 20 nm rvt gates in series give less current per fin than the 40 nm model, and the inner node adds capacitance, so more of the ring's charge goes into its own devices | lvt stacks, which reached 7.57 GHz at 0.50 mW with 85 fins and the header and fixed path as they were |
 | With lvt stacks and the old header and fixed path, Kv/f fell to 0.34 per V (ff, 125 °C, band 31, trial netlist) | an lvt stage runs further above its threshold, so its speed follows vring less closely, and Kv/f fell to about two thirds | fixed path from 35 to 25 fins and header from 64 to 68 fins, which starves the ring a little more (115 mV at tt and 25 °C, about 90 mV before) and gives 0.55 to 1.46 per V |
 | The first lvt cut's least overlap was 5.04% at ss, 125 °C, wire 2 (trial netlist) | the fine bank's span in the top bands was smaller against the band step than with the 40 nm stages, and a smaller fixed load raised fmax without widening the fine span | coarse unit from 4.75 to 4.25 fF and fixed load 2.25 fF: 5.95% at ss with wire 1 and 6.59% with wire 2, with fmin 2.71 GHz at ff and -40 °C |
-| The fine code glitched at its major carries. In band 28 at tt a toggle between 511 and 512 moved the phase by 17 to 55 LSB in each 4 ns cycle (design review, DR-32) | every bit had a kit INVx1 pre-driver and a driver of a quarter of its varactor, so the bits settled in order of size, bit 9's driver of 1024 fins last. With 15 units of 64 LSB (commit ea73995) the six binary bits still switched 9 to 42 ps ahead of a unit, up to 0.51 LSB of phase at a carry | unary upper bits, and equal input inverters that each drive 64 fins of driver and pad, so every code net arrives within 2.6 ps of a unit for bits 2 to 5 and a carry moves at most 0.032 LSB |
+| The fine code glitched at its major carries. In band 28 at tt a toggle between 511 and 512 moved the phase by 17 to 55 LSB in each 4 ns cycle (design review, DR-32) | every bit had a kit INVx1 pre-driver and a driver of a quarter of its varactor, so the bits settled in order of size, bit 9's driver of 1024 fins last. With 15 units of 64 LSB (commit ea73995) the six binary bits still switched 9 to 42 ps ahead of a unit, up to 0.51 LSB of phase at a carry | unary upper bits, and equal input inverters that each drive 64 fins of driver and pad, so every code net arrives within 2.8 ps of a unit for bits 2 to 5 and a carry moves at most 0.041 LSB |
 | A taper of four stages from each port (3, 8 and 22 fins before the driver) stopped every osc run with "Timestep too small" at node vctl (trial netlist) | its inner nets carried little load and switched within a few ps, and those of all 21 chains switched together at a change of every fine bit, at the walks' time steps of 5.4 to 11.9 ps | one input inverter and a pad of gate capacitors, whose nets switch no faster than the code nets |
 | With the kit's INVx1 as the input inverter, the binary bits arrived up to 7.0 ps ahead of a unit at the 512 to 511 carry at tt (trial netlist) | the code nets fell more slowly than they rose, and at a carry the bits and the unit move in opposite directions | 7 PMOS to 6 NMOS fins in the input inverter |
 
 ## Not run
 
-No run has mismatch. The arrival skew was measured at tt, 25 °C, at ss, 125 °C with both wire loads and at ff, -40 °C with wire 1, not at the other temperature of each corner. The loop, pump and model benches were not run on this ring, so the pump codes, the model's fits and the loop's figures in their notes still come from the ring of commit 2e61a70. The ring's phase noise is estimated in the model's jitter row from its impulse sensitivity and device noise (model note), not from a transient with noise sources.
+No run has mismatch. The arrival skew was measured at both temperature ends of every corner and at tt and 25 °C with wire 1, and with wire 2 only at ss and 125 °C. The loop, pump and model benches were not run on this ring, so the pump codes, the model's fits and the loop's figures in their notes still come from the ring of commit 2e61a70. The ring's phase noise is estimated in the model's jitter row from its impulse sensitivity and device noise (model note), not from a transient with noise sources.
