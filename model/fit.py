@@ -23,8 +23,10 @@ import spice  # noqa: E402
 
 FINE_TOP = 1023
 # Fine codes that give the fine bank's knots, and codes held back to check the fit
-FINE_KNOTS = (255, 511, 512, 767)
-SHAPE_CHECKS = (127, 895)
+# The knots lie on both sides of every unit boundary, so each unit's own weight and the curvature along
+# the code are measured, and the binary bits' weights shape the codes between them.
+FINE_KNOTS = tuple(sorted(code for unit in range(1, 16) for code in (64 * unit - 1, 64 * unit)))
+SHAPE_CHECKS = (100, 900)
 # vctl offsets from rest: Kv/f in three bands, steps there and back for the header's delay, and the
 # ring's curve over the pump's compliance in one band
 KV_OFFSETS = (-0.02, 0.02)

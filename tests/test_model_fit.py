@@ -123,7 +123,7 @@ def test_fine_bank_of_a_linear_ring_gives_binary_weights_and_no_drift():
     span, knots, weights = fit.fit_fine_bank(_fine_periods(lambda value: value))
     assert span == pytest.approx(60e-12)
     assert weights == pytest.approx([2 ** bit / 1023 for bit in range(10)], rel=1e-9)
-    assert [correction for _, correction in knots] == pytest.approx([0.0] * 6, abs=1e-12)
+    assert [correction for _, correction in knots] == pytest.approx([0.0] * len(knots), abs=1e-12)
 
 
 def test_fine_bank_knots_carry_the_drift_of_bits_set_together():
@@ -134,6 +134,17 @@ def test_fine_bank_knots_carry_the_drift_of_bits_set_together():
     for code in (255, 511, 512, 767):
         assert float(parameters.fine_share(code, weights, knots)) == pytest.approx(share(code / 1023), abs=1e-9)
     assert float(parameters.fine_share(300, weights, knots)) == pytest.approx(share(300 / 1023), abs=3e-3)
+
+
+def test_fine_bank_with_steps_that_grow_along_the_code_holds_every_code_within_one_lsb():
+    # Steps 36% larger at the top than at the bottom, as the unit bank measured in band 31
+    def share(value):
+        return (value + 0.18 * value ** 2) / 1.18
+    span, knots, weights = fit.fit_fine_bank(_fine_periods(share))
+    codes = np.arange(1024)
+    fitted = parameters.fine_share(codes, weights, knots)
+    assert np.max(np.abs(fitted - share(codes / 1023))) * 1023 < 1.0
+    assert np.all(np.diff(fitted) > 0)
 
 
 def test_fine_bank_that_slows_the_ring_or_runs_out_of_order_fails():
