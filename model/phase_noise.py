@@ -97,8 +97,10 @@ def deck(dco_ports, band, fine, vcm, vdd, points, carrier_hz):
     four together. The noise is taken at 1 MHz (flicker) and at the carrier (white)."""
     bits = fit.band_bits(dco_ports)
     lines = ["Ring device noise at its bias points", ".include header.spice", ".include cells.spice",
-             "* KLU breaks the noise analysis. Source stepping alone finds no operating point at ff, so gmin stepping starts at once",
-             ".options sparse noopiter", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0", "Ven en_src vss {vdd}", "Ren en_src en 1k"]
+             "* KLU breaks the noise analysis. Source stepping alone finds no operating point at ff, so gmin stepping starts at once.",
+             "* The stacked ring's operating point failed at ff with wire 2 without a 10 GOhm shunt on every node, whose own",
+             "* noise lies far below the devices'",
+             ".options sparse noopiter rshunt=1e10", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0", "Ven en_src vss {vdd}", "Ren en_src en 1k"]
     for bit in range(bits):
         lines += [f"Vband{bit} band{bit}_src vss {vdd * (band >> bit & 1):.6g}", f"Rband{bit} band{bit}_src band{bit} 1k"]
     for port, level in fit.spice.fine_levels(fine).items():

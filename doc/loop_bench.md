@@ -170,6 +170,28 @@ The clean-clone CI check of commit f289821 (`signoff run`) missed `agreement_2x`
 
 With those 15 ps added back to the cycles after the carry, the same comparison gives 14.1%, so the carry alone takes the run over the row. The rest of the miss is the model converging more slowly than the transistors from the first cycles on (16.5 ps against 8.3 ps of error at cycle 11). The earlier runs at this corner started at other codes, crossed no carry of that size, and gave 8.8%. The row stays open in `signoff/pending` until the ring's fine bank holds at its carries.
 
+### The ring with a unit bank
+
+The ring was repaired for the kit and for its carries (DCO note): every stage device is a stack of two 20 nm gates, the fine bank's upper four bits are 15 equal units of 64 LSB, each driven by a flop of the controller's own, and every fine port has a driver of the same delay. The loop was run on it at every corner and both wire loads (`signoff sim signoff/pll.toml loop --corner tt,ss,ff -j 6` on commit 1cd9834, six runs beside the carry and model benches on the eight cores, tt and ss at 4 ps, ff at 2 ps):
+
+| Corner | Wire | Band, fine target | Pump code | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 27, 665 | 24 | 1 | 52 | -3.90 ps | 5.58 ps | -61.9 dBc | 0.727 mW | 15.5 | 930 s |
+| tt | 2 | 27, 719 | 24 | 1 | 52 | -3.66 ps | 6.78 ps | -63.2 dBc | 0.733 mW | 14.0 | 924 s |
+| ss | 1 | 31, 400 | 27 | 1 | 44 | -5.37 ps | 6.12 ps | -66.4 dBc | 0.565 mW | 14.3 | 849 s |
+| ss | 2 | 31, 540 | 27 | 1 | 44 | -5.54 ps | 5.88 ps | -61.7 dBc | 0.571 mW | 16.7 | 833 s |
+| ff | 1 | 20, 542 | 25 | 1 | 56 | -2.65 ps | 8.97 ps | -63.3 dBc | 1.023 mW | 10.7 | 1547 s |
+| ff | 2 | 20, 563 | 25 | 1 | 56 | -3.24 ps | 7.33 ps | -59.6 dBc | 1.031 mW | 13.4 | 1527 s |
+
+Every run locks, and the agreement holds the 20% row at every corner, ss with wire 2 included (16.7%, against 23.0% on the binary bank). The ring's lvt stacks moved every fine target off the carry at 511, so these runs alone do not show the carry. The ff runs took 1527 to 1547 s of CPU against the 1800 s that a loop run may take, with nine runs sharing the eight cores (DR-46), against 1278 to 1324 s on the old ring.
+
+The interim step of this repair, the unit bank with the old ring and an INVx1 in front of each unit, was run at tt first to test the new code path. Its first attempt stopped in the model's DCO fit, because the fit walked from fine 895 straight to 512, and the period was still drifting by 3 LSB there, which put 512 below 511. The fit now walks the codes upwards, with 512 after 511. Its second attempt ran for over 30 minutes of CPU in the 10 ns phase probe: the co-simulation vector had grown to 37 output pins, and with more than 32 pins the Icarus shim slowed a 30 ns deck from 16 s to over 5 minutes. The vector now carries the 15 units, the six binary bits, fine_int and ki_lock, 32 pins.
+
+#### A fine target on a unit boundary
+
+To place the fine target on a major carry, the tt run was repeated with the wire load at 1.72, which moves the target up the code (`signoff sim signoff/pll.toml loop --corner tt --at wire=1.72` on commit 290f0e8, outside CI). The probe put the target at 704, on the boundary between 703 (ten units and all six binary bits) and 704 (eleven units).
+CARRYLOOP
+
 ## Crossings
 
 The block runs at the crossings of the specification's ranges (block notes) showed two crossings as the worst for the loop. With fast passives at ss (0.665 V, 125 °C, rfactor = cfactor = 0.85) the pump's scaling error and mismatch are largest (1.89% and 1.45%), the PFD's reset pulse longest (54 ps with wire 2) and Kv/f at the 5 GHz code lowest (0.50 per V with wire 2, in the top band). Fast transistors at 125 °C and 0.665 V come next in the pump's errors (1.85% and 0.90%), with the most leakage on the sampler's dynamic nodes. `make loop-crossings` ran the whole loop bench at both, at wire 1 and wire 2 (`signoff sim benches/crossings.toml loop --corner C --at wire=W`, development runs on the circuits and loop bench of commit c13caca, whose circuits are those of commit 01f213f).
