@@ -190,7 +190,7 @@ The interim step of this repair, the unit bank with the old ring and an INVx1 in
 #### A fine target on a unit boundary
 
 To place the fine target on a major carry, the tt run was repeated with the wire load at 1.72, which moves the target up the code (`signoff sim signoff/pll.toml loop --corner tt --at wire=1.72` on commit 290f0e8, outside CI). The probe put the target at 704, on the boundary between 703 (ten units and all six binary bits) and 704 (eleven units).
-The run locks (settle_ns 52, final error -3.12 ps, spread 7.36 ps over the last 40 cycles, spur -64.8 dBc, model_error_pct 11.9, 1022 s of CPU). Its fine code reached 704 in cycle 19 and crossed the boundary between 703 and 704 eleven times in the 58 cycles, six of them in the last 40. The phase error moved by -0.91 to +0.95 ps in the cycle after a crossing and by at most 1.16 ps from one cycle to the next over the last 40, against 12 to 18 ps at each crossing of 511 and 512 on the binary bank. The spur at this carry is 2.9 dB lower than at the tt run's own target of 665, inside the -40 dBc row by 24.8 dB.
+The run locks (settle_ns 52, final error -3.12 ps, spread 7.36 ps over the last 40 cycles, spur -64.8 dBc, model_error_pct 11.9, 1022 s of CPU). Its fine code reached 704 in cycle 19 and crossed the boundary between 703 and 704 eleven times in the 58 cycles, six of them in the last 40. The phase error moved by -0.91 to +0.95 ps in the cycle after a crossing and by at most 1.16 ps from one cycle to the next over the last 40, against 12 to 18 ps at each crossing of 511 and 512 on the binary bank. The spur at this carry is 2.9 dB lower than at the tt run's own target of 665, 29.8 dB inside the -35 dBc row.
 
 ## Crossings
 
