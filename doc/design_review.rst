@@ -369,7 +369,7 @@ The change of commits f88264f to 043baa5 (606 to 433 flip-flops) was compared in
 Repairs of the finished design
 ------------------------------
 
-The findings DR-31 to DR-48 of the review of the finished design, as they stand after the bias and pump repair. Figures of the whole loop come from the loop runs named in the loop bench note.
+The findings DR-31 to DR-48 of the review of the finished design, as they stand after the bias, pump and ring repairs. Figures of the whole loop come from the loop runs named in the loop bench note.
 
 .. list-table::
    :header-rows: 1
@@ -383,13 +383,13 @@ The findings DR-31 to DR-48 of the review of the finished design, as they stand 
    * - DR-31
      - 40 devices at l=40n, which the kit cannot draw (rule GATE.W.1): 11 in bias.sp, 22 in cp.sp, 7 in dco.sp.
      - serious
-     - Every long device in bias.sp and cp.sp is a series stack of two 20 nm gates with a wired and loaded inner node, and both blocks were resized (bias and pump notes). The ring's 7 devices come with the ring's repair.
-     - ``tests/test_gate_length.py``, which lists only dco.sp as a miss, with ``gate_length_dco`` in ``signoff/pending``. The pump rows, the bias start-up at every crossing and the loop runs at every corner on the stacked blocks.
+     - Every long device is a series stack of two 20 nm gates with a wired and loaded inner node, and the blocks were resized (bias, pump and DCO notes). The ring's stacks are lvt, because rvt stacks needed 1.55 times the power for the same top frequency.
+     - ``tests/test_gate_length.py``, with no known miss. The pump rows, the bias start-up at every crossing, the osc bench at every corner, temperature end and wire load and its crossings, and the loop runs at every corner on the stacked blocks.
    * - DR-32
-     - The fine code glitches at its major carries. The ss loop with wire 2 of commit c832528 crossed 639 to 640 and moved 15 ps in one cycle, and the ff loop with wire 1 on the steering pump dithers across 511 and 512 and misses the lock test (loop bench note).
+     - The fine code glitches at its major carries. The ss loop with wire 2 of commit c832528 crossed 639 to 640 and moved 15 ps in one cycle, and the tt loop with wire 1 on the steering pump dithered across 511 and 512 and missed the lock test (loop bench note).
      - serious
-     - Open. The ring's repair takes it (unary upper bits, drivers of equal delay).
-     - ``pll:spec:lock`` and ``pll:spec:agreement_2x`` in ``signoff/pending`` while they miss.
+     - The fine bank's upper four bits are 15 equal units of 64 LSB, each loaded from a flop of the controller's own on the edge that loads the binary code, and every port drives an equal input inverter with 64 fins of gate behind it, so every code net arrives within a few ps (DCO note). The carry bench measures 0.54 to 1.21 LSB against the 0.5 LSB row, down from 3.9 to 14.1 LSB with an INVx1 in front of each unit. The residue depends on the ring's phase at the step, a charge kick through the varactors rather than skew.
+     - Bench ``carry`` with rows ``carry_glitch`` and ``carry_glitch_2x`` at every corner, in ``signoff/pending`` while they miss. The tt loop run with its fine target on the 703/704 boundary, which locks and moves at most 0.95 ps at a crossing (loop bench note).
    * - DR-33, DR-34, DR-39, DR-40, DR-42 to DR-45
      - See the review.
      - serious, minor
@@ -423,7 +423,7 @@ The findings DR-31 to DR-48 of the review of the finished design, as they stand 
    * - DR-46
      - CI's time with the flow was estimated, and the stacked devices add to the loop runs.
      - minor
-     - One loop corner (ff with wire 2) was timed on the stacked pump before the rest ran: 1113 s of CPU against 872 s before, while six other runs shared the machine (loop bench note). The clean-clone CI check is timed in the CI time note.
+     - One loop corner (ff with wire 2) was timed on the stacked pump before the rest ran: 1113 s of CPU against 872 s before, while six other runs shared the machine (loop bench note). On the stacked ring the osc run takes 149 s at tt against 132 s, and the ff loop runs 1527 to 1547 s against the 1800 s cap with nine runs on the eight cores. The clean-clone CI check is timed in the CI time note.
      - The CI time note.
    * - DR-47
      - The steering pump's timing and its dummy buffer could each spend the 0.4 fC spur budget.
@@ -435,3 +435,49 @@ The findings DR-31 to DR-48 of the review of the finished design, as they stand 
      - serious
      - Both latches of the flop are reset once oe has been low for about 1.4 ns (an RC estimate, not measured), after the flop has already closed the gate, so the reset never cuts a pulse short.
      - ``scripts/outbuf_gate.py`` with no initial condition, failing on any clk_out level above 10% of vdd before oe rises, at tt, ss and ff, and the buffer bench at every corner and crossing (outbuf note).
+
+Review of the ring repair
+-------------------------
+
+One reviewer who had no part in the ring's repair read the specification, the plan, DR-31 and DR-32, and the change (the ring, the code map, the controller's unit flops, the loop's code path, the carry bench and the model's fit), ran the carry bench at tt with wire 1, six short mismatch decks of its own on the DCO, and numpy copies of the fine-bank fit. It ran no loop, model or flow bench. Each finding below was read against the numbers it cites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15-1
+     - The carry bench gives 0.98 LSB at tt with wire 1 (191 to 192), against the 0.5 LSB row, and the plain step 0.29 LSB. The DCO note's 0.041 LSB was computed from code-net arrival times, not measured on the ring's phase.
+     - serious
+     - Open. The bench measures 0.54 to 1.21 LSB at every corner and wire load, and the residue depends on the ring's phase at the step (DR-32 above).
+     - Bench ``carry``, with ``pll:spec:carry_glitch`` and ``pll:spec:carry_glitch_2x`` in ``signoff/pending``.
+   * - R15-2
+     - A 3-sigma offset (60 mV) on one unit's varactor took the 511 to 512 step from 1 to 20.8 LSB. Scaled linearly to every unit and bit at 20 mV a sigma, 45% of unit boundaries step backwards, and a backward step of 2 LSB or more holds one sign of phase error long enough to fire loss of lock.
+     - serious
+     - Open. A binary range wider than a unit and its mismatch, with the controller moving a unit only when the binary code leaves a window, and varactors built from small cells.
+     - ``fine_unit_mismatch`` in ``signoff/pending``. No bench draws mismatch on the varactors yet.
+   * - R15-3
+     - The unit outputs had no output delay in the flow's constraints, and nothing bounds the skew among the 21 code ports, which the carry and loop benches switch at once.
+     - serious
+     - The flow's constraints give ``fine_unit[*]`` the codes' 20% output budget (flow note). The flow note reports the units arriving 517 to 557 ps after the reference edge at the slow corner, a spread that would move the phase by up to 0.64 LSB at a carry (64 LSB times 40 ps over 4 ns), and no check bounds it.
+     - The flow in CI for the budget. ``code_port_skew`` in ``signoff/pending`` for the spread.
+   * - R15-4
+     - The model's fine map held bits 6 to 9 as binary weights with knots at 255, 511, 512 and 767 only, and on a curve whose steps grow 36% along the code it missed by up to 8.8 LSB and put -7.8 LSB steps at 255/256 and 767/768.
+     - serious
+     - The fit takes knots on both sides of every unit boundary, so each unit's weight and the curvature are measured, and the held-back checks moved to 100 and 900.
+     - ``tests/test_model_fit.py``, which holds that curve within one LSB at every code with every step rising. The model bench at every corner on the ring.
+   * - R15-5
+     - The carry bench's plain step reads 0.07 to 0.29 LSB, each step lands at one ring phase, and the figure is absolute rather than against the plain step.
+     - minor
+     - Open. The figure stays absolute, as the row is written, and the plain step is printed beside it.
+     - The carry bench note.
+   * - R15-6
+     - With Kv/f at 1.38 to 1.46 per V when cold, G = 0.21 needs 13 to 15 uA, where a 1 uA DAC step is 3.3 to 3.8% of G against the 2.5% share of the bandwidth budget.
+     - minor
+     - Open. The loop model's bandwidth work takes it with the trim's rounding.
+     - ``trim_step_cold`` in ``signoff/pending``.
+
