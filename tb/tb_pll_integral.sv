@@ -16,6 +16,7 @@ module tb_pll_integral;
     logic [2:0] ki_start = 3'd0;
     logic [2:0] ki_floor = 3'd7;
     logic [9:0] fine;
+    logic [14:0] fine_unit;
     logic [9:0] fine_int;
     logic       ki_lock;
     logic       fine_sat;
@@ -26,12 +27,29 @@ module tb_pll_integral;
     int case_errors = 0;
     int unknown_cycles = 0;
     int dither_misses = 0;
+    int unit_mismatches = 0;
+    int unit_steps = 0;
+    int carries = 0;
+    logic [14:0] units_before;
+    int top_before;
     bit reset_seen = 1'b0;
 
     pll_integral dut (
         .clk, .rst_n, .enable, .early, .fine_init, .ki_start, .ki_floor, .restart,
-        .fine, .fine_int, .ki_lock, .fine_sat, .decision
+        .fine, .fine_unit, .fine_int, .ki_lock, .fine_sat, .decision
     );
+
+    // Thermometer of the top four code bits, counted here apart from the RTL
+    function automatic logic [14:0] thermometer(input logic [9:0] code);
+        thermometer = '0;
+        for (int unit = 0; unit < 15; unit++) thermometer[unit] = int'(code[9:6]) > unit;
+    endfunction
+
+    // Icarus 13 miscounts $countones of an expression, so count the bits here
+    function automatic int changed_units(input logic [14:0] now, input logic [14:0] previous);
+        changed_units = 0;
+        for (int unit = 0; unit < 15; unit++) if (now[unit] !== previous[unit]) changed_units++;
+    endfunction
 
     always #(Period / 2) clk = ~clk;
 
@@ -43,6 +61,19 @@ module tb_pll_integral;
             unknown_cycles++;
         if (reset_seen && rst_n && fine != fine_int && !(fine == fine_int + 10'd1))
             dither_misses++;
+    end
+
+    // Check the units 1 ps after both clock edges, and that each change moves
+    // as many units as the top four bits move, one at a carry
+    always @(clk) begin
+        #1;
+        if (reset_seen) begin
+            if (fine_unit !== thermometer(fine)) unit_mismatches++;
+            if (^units_before !== 1'bx && changed_units(fine_unit, units_before) != (top_before > fine[9:6] ? top_before - fine[9:6] : fine[9:6] - top_before))
+                unit_steps++;
+        end
+        units_before = fine_unit;
+        top_before = fine[9:6];
     end
 
     `include "pll_tb_cases.svh"
@@ -85,6 +116,8 @@ module tb_pll_integral;
     endtask
 
     int expected;
+    logic [14:0] units_before_case;
+    logic [9:0]  fine_before_case;
     int alternating[12] = '{31488, 31744, 31616, 31680, 31648, 31664, 31656, 31660,
                             31656, 31660, 31656, 31660};
     int floor4[8] = '{31488, 31744, 31616, 31680, 31648, 31680, 31648, 31680};
@@ -100,6 +133,7 @@ module tb_pll_integral;
         #(Settle);
         reset_seen = 1'b1;
         expect_value("fine in reset", fine, 600);
+        expect_value("fine_unit in reset", fine_unit, 15'h01ff);
         expect_value("fine_int in reset", fine_int, 600);
         expect_value("ki_lock in reset", ki_lock, 0);
         expect_value("fine_sat in reset", fine_sat, 0);
@@ -109,6 +143,7 @@ module tb_pll_integral;
         next_cycle();
         expect_code(600 * 64);
         expect_value("fine after release", fine, 600);
+        expect_value("fine_unit after release", fine_unit, 15'h01ff);
         end_case();
 
         // Sign and gain
@@ -346,10 +381,33 @@ module tb_pll_integral;
         expect_code(769 * 64);
         end_case();
 
+        // Carry between 511 and 512
+        begin_case("the dither across 511 and 512 moves unit 7 alone");
+        ki_start = 3'd7;
+        prepare(1'b0, 511);
+        enable = 1'b1;
+        for (int i = 0; i < 40; i++) begin
+            units_before_case = fine_unit;
+            fine_before_case = fine;
+            next_cycle();
+            if (fine[9:6] != fine_before_case[9:6]) begin
+                carries++;
+                expect_value("units changed at a carry", fine_unit ^ units_before_case, 15'h0080);
+                expect_value("fine_unit", fine_unit, fine == 512 ? 15'h00ff : 15'h007f);
+            end
+        end
+        expect_true("the code dithered across 512", carries >= 4);
+        $display("  %0d carries across 512", carries);
+        ki_start = 3'd0;
+        enable = 1'b0;
+        end_case();
+
         // Whole-run checks
         begin_case("no unknown output and fine within one LSB above fine_int");
         expect_value("cycles with an unknown output", unknown_cycles, 0);
         expect_value("cycles with fine outside fine_int or fine_int + 1", dither_misses, 0);
+        expect_value("edges with fine_unit unequal to the thermometer of fine[9:6]", unit_mismatches, 0);
+        expect_value("edges moving more or fewer units than the top four bits", unit_steps, 0);
         end_case();
 
         $display("%0d passed, %0d failed", passed, failed);

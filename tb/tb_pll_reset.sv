@@ -6,7 +6,7 @@ module tb_pll_reset;
 
     localparam int Period    = 4000;
     localparam int DivPeriod = 3700;
-    localparam int Width     = 68;
+    localparam int Width     = 83;
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -24,6 +24,7 @@ module tb_pll_reset;
     logic        bias_en, osc_en, pfd_en, cp_en, force_up, force_dn, oe, lock;
     logic [4:0]  band;
     logic [9:0]  fine;
+    logic [14:0] fine_unit;
     logic [5:0]  icp;
     logic [2:0]  m;
     logic [1:0]  a;
@@ -35,11 +36,11 @@ module tb_pll_reset;
     pll_ctrl dut (
         .ref_clk(clk), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .early, .div, .bias_en, .osc_en, .pfd_en, .cp_en, .force_up, .force_dn,
-        .band, .fine, .icp, .m, .a, .oe, .lock
+        .band, .fine, .fine_unit, .icp, .m, .a, .oe, .lock
     );
 
     assign outputs = {prdata, pready, pslverr, bias_en, osc_en, pfd_en, cp_en, force_up, force_dn,
-                      band, fine, icp, m, a, oe, lock};
+                      band, fine, fine_unit, icp, m, a, oe, lock};
 
     always #(Period / 2) clk = ~clk;
 
@@ -50,17 +51,18 @@ module tb_pll_reset;
 
     // Name an output bit by its place in the vector
     function automatic string bit_name(input int index);
-        if (index >= 36) return $sformatf("prdata[%0d]", index - 36);
-        if (index == 35) return "pready";
-        if (index == 34) return "pslverr";
-        if (index == 33) return "bias_en";
-        if (index == 32) return "osc_en";
-        if (index == 31) return "pfd_en";
-        if (index == 30) return "cp_en";
-        if (index == 29) return "force_up";
-        if (index == 28) return "force_dn";
-        if (index >= 23) return $sformatf("band[%0d]", index - 23);
-        if (index >= 13) return $sformatf("fine[%0d]", index - 13);
+        if (index >= 51) return $sformatf("prdata[%0d]", index - 51);
+        if (index == 50) return "pready";
+        if (index == 49) return "pslverr";
+        if (index == 48) return "bias_en";
+        if (index == 47) return "osc_en";
+        if (index == 46) return "pfd_en";
+        if (index == 45) return "cp_en";
+        if (index == 44) return "force_up";
+        if (index == 43) return "force_dn";
+        if (index >= 38) return $sformatf("band[%0d]", index - 38);
+        if (index >= 28) return $sformatf("fine[%0d]", index - 28);
+        if (index >= 13) return $sformatf("fine_unit[%0d]", index - 13);
         if (index >= 7)  return $sformatf("icp[%0d]", index - 7);
         if (index >= 4)  return $sformatf("m[%0d]", index - 4);
         if (index >= 2)  return $sformatf("a[%0d]", index - 2);

@@ -24,6 +24,7 @@ module tb_pll_sequencer;
     logic        bias_en, osc_en, pfd_en, cp_en, force_up, force_dn, oe, lock;
     logic [4:0]  band;
     logic [9:0]  fine;
+    logic [14:0] fine_unit;
     logic [5:0]  icp;
     logic [2:0]  m;
     logic [1:0]  a;
@@ -35,7 +36,7 @@ module tb_pll_sequencer;
     pll_ctrl dut (
         .ref_clk(clk), .rst_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
         .early, .div, .bias_en, .osc_en, .pfd_en, .cp_en, .force_up, .force_dn,
-        .band, .fine, .icp, .m, .a, .oe, .lock
+        .band, .fine, .fine_unit, .icp, .m, .a, .oe, .lock
     );
 
     `include "pll_tb_cases.svh"
@@ -132,7 +133,7 @@ module tb_pll_sequencer;
     int  refusal_writes = 0;
     int  codes_moved = 0;
     bit  counting = 1'b0;
-    logic [22:0] counted_codes;
+    logic [37:0] counted_codes;
 
     always @(posedge clk) begin
         cycle++;
@@ -182,9 +183,9 @@ module tb_pll_sequencer;
 
     // Codes must not move while the div domain counts a calibration window
     always @(negedge clk or posedge div) begin
-        if (dut.counter.gate_sync && counting && {band, fine, icp, force_up, force_dn} != counted_codes) codes_moved++;
+        if (dut.counter.gate_sync && counting && {band, fine, fine_unit, icp, force_up, force_dn} != counted_codes) codes_moved++;
         counting = dut.counter.gate_sync && (dut.sequencer.state_code == 4'd2 || dut.sequencer.state_code == 4'd3);
-        counted_codes = {band, fine, icp, force_up, force_dn};
+        counted_codes = {band, fine, fine_unit, icp, force_up, force_dn};
     end
 
     // A band step in acquisition moves the fine code by the band step the other way
@@ -201,6 +202,22 @@ module tb_pll_sequencer;
         end
         band_before = band;
         fine_before = dut.fine_int;
+    end
+
+    // Units unequal to the thermometer of the fine code's top four bits
+    int         unit_mismatches = 0;
+    int         unit_checks = 0;
+    logic [3:0] fine_top;
+    always @(negedge clk) begin
+        if (rst_n && ^{fine, fine_unit} !== 1'bx) begin
+            unit_checks++;
+            fine_top = fine[9:6];
+            for (int unit = 0; unit < 15; unit++)
+                if (fine_unit[unit] != (int'(fine_top) > unit)) begin
+                    unit_mismatches++;
+                    break;
+                end
+        end
     end
 
     // Count DIVN writes that land in the cycle of a refused trim's end
@@ -1086,6 +1103,12 @@ module tb_pll_sequencer;
         @(negedge clk);
         #100;
         expect_value("pfd_en", pfd_en, 0);
+        end_case();
+
+        begin_case("fine_unit is the thermometer of fine[9:6] in every case");
+        expect_value("cycles with fine_unit unequal to the thermometer", unit_mismatches, 0);
+        expect_true("units checked", unit_checks > 1000);
+        $display("  %0d cycles checked", unit_checks);
         end_case();
 
         $display("%0d passed, %0d failed", passed, failed);
