@@ -14,6 +14,7 @@ export SDC_FILE := $(FLOW_CONFIG_DIR)/constraint.sdc
 
 # Yosys' own Verilog reader stops on the counter's window function, so take slang
 export SYNTH_HDL_FRONTEND = slang
+export SYNTH_CANONICALIZE_TCL = $(FLOW_CONFIG_DIR)/canonicalize.tcl
 
 # Map at the slow library, repair at both
 export CORNER = WC

@@ -45,6 +45,12 @@ set analog_outputs [get_ports {bias_en osc_en pfd_en cp_en force_up force_dn ban
 set_output_delay -clock ref_clk -max [expr {0.2 * $ref_period}] $analog_outputs
 set_output_delay -clock ref_clk -min 0 $analog_outputs
 
+# The DCO's fine units, on the same budget. They sit apart from the list
+# above, which a planted fault's patch takes as its context.
+set fine_units [get_ports {fine_unit[*]}]
+set_output_delay -clock ref_clk -max [expr {0.2 * $ref_period}] $fine_units
+set_output_delay -clock ref_clk -min 0 $fine_units
+
 # M and A leave on the falling edge of div, and the swallow counter takes them
 # near the rising edge, so they get half a period less 20%
 set_output_delay -clock div -max [expr {0.2 * $div_period}] [get_ports {m[*] a[*]}]

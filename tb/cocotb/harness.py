@@ -25,8 +25,9 @@ ENABLE, AUTO_RECAL, MANUAL, FORCE_OE = 1, 2, 4, 8
 STATE_NAMES = {0: "off", 1: "bias wait", 2: "band search", 3: "trim", 4: "acquisition", 5: "locked",
                6: "calibration failed", 7: "manual"}
 
-OUTPUTS = ("bias_en", "osc_en", "pfd_en", "cp_en", "force_up", "force_dn", "band", "fine", "icp", "m", "a",
-           "oe", "lock")
+OUTPUTS = ("bias_en", "osc_en", "pfd_en", "cp_en", "force_up", "force_dn", "band", "fine", "fine_unit", "icp", "m",
+           "a", "oe", "lock")
+FINE_UNITS = 15
 
 
 def load_parameters():
@@ -153,6 +154,12 @@ class Bench:
             if not value.is_resolvable:
                 raise RuntimeError(f"{name} is unknown ({value}) at {get_sim_time('ps')} ps")
             values[name] = int(value)
+
+        # Stop on units that disagree with the binary code the plant is given
+        units = sum(1 << unit for unit in range(FINE_UNITS) if values["fine"] >> 6 > unit)
+        if values["fine_unit"] != units:
+            raise RuntimeError(f"fine_unit is {values['fine_unit']:#06x} with fine at {values['fine']} "
+                               f"at {get_sim_time('ps')} ps")
         return values
 
     async def _drive(self):
