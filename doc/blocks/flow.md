@@ -9,6 +9,7 @@ The controller `pll_ctrl` goes through the stock OpenROAD flow (ORFS in `$FLOW_H
 | Setting | Value | Reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | Yosys' own Verilog reader stops with a syntax error at the window function of `pll_counter.sv`, which slang reads |
+| SYNTH_CANONICALIZE_TCL | `flow/canonicalize.tcl` | Sets `keep` on the flops of the integral path's `fine_code` and `unit_code` right after the design is read. Unit 7 of the DCO's fine bank loads the same value as fine[9], and without the attribute `opt_merge` folds the two into one flop, so unit 7 would lose the flop of its own that DR-32 asks for |
 | CORNER | WC | Synthesis maps against the slow library. The platform's default is the fast one |
 | CORNERS | slow fast | Placement, tree and routing repairs see both corners |
 | SLOW_LIB_FILES, FAST_LIB_FILES | `$(WC_NLDM_LIB_FILES)`, `$(BC_NLDM_LIB_FILES)` | The kit's slow (0.63 V, 100 °C) and fast (0.77 V) NLDM libraries, RVT |
@@ -30,7 +31,7 @@ The flow's output (databases, GDS, reports and logs) stays in the work folder an
 | psel, penable, pwrite, paddr, pwdata | input delay 1200 ps max, 200 ps min, on ref_clk | 30% of the period for the APB master and its wire |
 | prdata, pready, pslverr | output delay 1200 ps max, 0 min, on ref_clk | 30% of the period |
 | early | input delay 2400 ps max, 2020 ps min, on the falling edge of ref_clk | The sampler's decision moves 20 to 60 ps after the rising edge and is retimed on the falling edge (DR-23). From the falling edge that is half a period plus the clock to output, with 400 ps allowed for a decision that resolves slowly near zero skew |
-| bias_en, osc_en, pfd_en, cp_en, force_up, force_dn, band, fine, icp, oe, lock | output delay 800 ps max, 0 min, on ref_clk | Codes and enables settle within 80% of the period. pfd_en leaves on the falling edge, so it has 1200 ps |
+| bias_en, osc_en, pfd_en, cp_en, force_up, force_dn, band, fine, fine_unit, icp, oe, lock | output delay 800 ps max, 0 min, on ref_clk | Codes and enables settle within 80% of the period. pfd_en leaves on the falling edge, so it has 1200 ps. fine_unit is constrained on lines of its own, because the planted fault `flow_early_rising` takes the list of the others as its patch context |
 | m, a | output delay 230 ps max, 0 min, on div | They leave on the falling edge of div and the swallow counter takes them near the rising edge, so they have half a period less 20% of the period (345 ps) |
 | rst_n | false path | Asynchronous reset, which reaches only the two reset synchronisers. The released resets are timed as recovery and removal in each domain |
 

@@ -35,7 +35,8 @@ The controller `pll_ctrl` holds the APB register block, the start-up sequencer, 
 | cp_en | out | 1 | Pump enable |
 | force_up, force_dn | out | 1 each | Pump forced for the trim (up sinks from vctl, so the ring speeds up) |
 | band | out | 5 | Coarse code, higher is faster. With a 16-band DCO band[4] is left unconnected |
-| fine | out | 10 | Fine code from the modulator, higher is faster |
+| fine | out | 10 | Fine code from the modulator, higher is faster. The DCO takes fine[5:0], and fine[9:6] is left for observation |
+| fine_unit | out | 15 | The DCO's 15 equal fine units (DR-32). Unit k is high while fine[9:6] is above k |
 | icp | out | 6 | Pump code, Icp = icp x 1 uA |
 | m, a | out | 3, 2 | Program and swallow counts, N = 4 m + a |
 | oe | out | 1 | Output enable of the clock buffer |
@@ -189,7 +190,8 @@ The integral path turns the sampler's decisions into the DCO fine code. It conta
 | ki_start | in | 3 | Gain after reset or restart, as a right shift of 8 LSB |
 | ki_floor | in | 3 | Lock gain, the shift at which the halving stops (7 is 1/16 LSB) |
 | restart | in | 1 | One-cycle pulse that loads fine_init and sets the gain back to ki_start |
-| fine | out | 10 | Dithered code to the DCO |
+| fine | out | 10 | Dithered code, binary |
+| fine_unit | out | 15 | Thermometer of fine[9:6], one flop a unit |
 | fine_int | out | 10 | Integer part of the accumulator |
 | ki_lock | out | 1 | High while the gain shift is at or past ki_floor |
 | fine_sat | out | 1 | High after an update that was clipped at 0 or at 1023 + 63/64 |
@@ -199,6 +201,8 @@ The integral path turns the sampler's decisions into the DCO fine code. It conta
 
 The accumulator saturates at 0 and at 65535 and never wraps. The modulator adds the fraction to its error register on every edge, and its carry is added to the integer part to form `fine`. With a held code the sum of `fine` over 64 cycles equals the accumulator in units of 1/64 LSB. At an integer part of 1023 with the carry set, `fine` holds 1023 instead of wrapping. In reset the gain, the decision flags and fine_sat take a constant. The accumulator, the modulator's error and the dithered code have no reset, and `fine` and `fine_int` show `fine_init` through a multiplexer until the first edge after release loads them.
 
+The DCO's fine bank takes the upper four bits of the code as 15 equal units and the lower six bits in binary (DR-32). Each unit has a flop of its own, loaded on the same edge as the binary code with the thermometer of the next code's top four bits, so no decoder follows the flops. A carry such as 511 to 512 therefore moves unit 7 and bits 0 to 5 and nothing else. `fine_unit` shows the thermometer of `fine_init` through the same multiplexer as `fine` until the first edge loads it. Unit 7 loads the same value as fine[9], and synthesis would merge the two flops, so the flow keeps both registers apart (flow note, flow settings).
+
 ## Co-simulation in ngspice
 
 The loop bench runs `pll_integral` inside the transistor deck through the XSPICE `d_cosim` model with Icarus (`simulation="ivlng"`). `rtl/pll_integral_cosim.sv` wraps it with one input vector and one output vector, because Verilator's `vlnggen` reorders scalar ports. The Icarus shim maps the first node inside a `d_cosim` bracket to the top bit of the vector, so you list the nodes in the order of the concatenation. The wrapper ties ki_floor to 7 and leaves `decision` open, so its pins and its behaviour are those of the integral path before the controller was added.
@@ -206,7 +210,7 @@ The loop bench runs `pll_integral` inside the transistor deck through the XSPICE
 | Vector | Bits, first node first |
 |---|---|
 | pins_in[17:0] | clk, rst_n, enable, early, restart, ki_start[2] down to ki_start[0], fine_init[9] down to fine_init[0] |
-| pins_out[21:0] | fine[9] down to fine[0], fine_int[9] down to fine_int[0], ki_lock, fine_sat |
+| pins_out[36:0] | fine_unit[14] down to fine_unit[0], fine[9] down to fine[0], fine_int[9] down to fine_int[0], ki_lock, fine_sat |
 
 Build the VVP file into a folder of your choice with `scripts/build_cosim.sh BUILD_DIR`, which runs `iverilog -g2012 -s pll_integral_cosim -o BUILD_DIR/pll_integral_cosim.vvp rtl/pll_integral.sv rtl/pll_integral_cosim.sv`. The model and instance lines are:
 
@@ -214,7 +218,9 @@ Build the VVP file into a folder of your choice with `scripts/build_cosim.sh BUI
 .model integral d_cosim simulation="ivlng" sim_args=["pll_integral_cosim.vvp"] delay=60.4p
 Aintegral [clk_d rst_d enable_d early_d restart_d kistart2_d kistart1_d kistart0_d
 + init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d]
-+ [fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ [unit14_d unit13_d unit12_d unit11_d unit10_d unit9_d unit8_d unit7_d
++ unit6_d unit5_d unit4_d unit3_d unit2_d unit1_d unit0_d
++ fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
 + int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d] integral
 ```
 
@@ -289,14 +295,14 @@ The unit test of the reset bench used to remove the reset of prdata, which is no
 
 | Testbench | What it checks | Result |
 |---|---|---|
-| tb_pll_integral | Reset value, sign and 8 LSB steps, two-cycle latency, a decision taken on the falling edge and one that changes 1 ps before a rising edge, gain halving to 1/16 LSB and to a ki_floor of 4, sigma-delta average over 64 cycles, saturation at both ends without wrap, ki_start, restart, hold, asynchronous reset, no unknown output | 15 passed |
+| tb_pll_integral | Reset value, sign and 8 LSB steps, two-cycle latency, a decision taken on the falling edge and one that changes 1 ps before a rising edge, gain halving to 1/16 LSB and to a ki_floor of 4, sigma-delta average over 64 cycles, saturation at both ends without wrap, ki_start, restart, hold, asynchronous reset, no unknown output. fine_unit in reset and 1 ps after every clock edge against the thermometer of fine[9:6], with as many units moving on each edge as the top four bits move, and the dither across 511 and 512 moving unit 7 alone | 16 passed (7 carries across 512) |
 | tb_pll_ratio | Reset ratio. 80 writes between 15 and 16 at phases swept across the divided cycle, with a behavioural pulse-swallow divider that reads m and a at its terminal count through wires of 50 to 1000 ps, giving no mixed load, no divided cycle other than 15 or 16 and a handshake within 6 cycles. Writes on consecutive cycles. A write while div is stopped | 4 passed (1699 terminal counts) |
 | tb_pll_lock | No lock above the lock gain. Lock 64 to 66 cycles after the lock gain. A gain dip or 3 LSB of wander restarts the window, and 2 LSB does not. Counts of 63 and 65 hold lock, and 62 and 66 never declare it. Before lock a run of 200 and a saturated code do nothing. In lock a run of 63 passes and one of 64 fires. A DIVN write drops lock, disarms, restarts the steady run and forgets the last count. A count two off and a saturated code fire in lock | 13 passed |
 | tb_pll_trim | Codes for known counts, with GainTarget set to its first value of 215 (0.21) so that the hand values stand (270/240 gives 21, 270/239 gives 21, 271/241 gives 22, 300/200 gives 6, 2000/100 gives 1, 262/250 gives 54, 263/250 gives 50, 260/252, 261/252 and 60000/58000 give 63), a difference below 1/64 of the sum refused with the code kept (259/252, 258/254, 60000/59000, 60000/59999), counts in the reverse order or equal refused, one window forced up and one forced down with 3 settling cycles each, abort | 7 passed |
 | tb_pll_regs | Reset value of every register, field masks, DIVN 12 to 20 taken and moving m and a, DIVN 0, 11, 21, 31, 0x110 and 0x80000010 refused with PSLVERR, six unmapped or unaligned addresses, read-only registers, BAND, FINE and ICP written only in manual mode, enables and oe at rest, PSLVERR low outside the access phase | 9 passed |
-| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. A cold start whose sampler reads every lag as a lead once acquisition begins after a good calibration, giving lol and a search 500 to 503 cycles into acquisition, without trim and with the pump code held, or with a trim under auto_recal, then lock. The same for the acquisition that follows a loss of lock under auto_recal. A cold start that locks, held 600 cycles in lock under auto_recal with no lol, no new search and the watchdog disarmed. Manual mode and a cleared CTRL.enable 300 cycles into an acquisition that cannot lock, with no lol 400 cycles later. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable. The fine code at the start of acquisition against the interpolation between the last two band counts, with the 8 cycles of hold, after every kind of search: with trim above and below mid-scale, without trim after 17 to 12 in lock, after a change of one before lock and 17 to 13 in lock, and after the relock watchdog with and without auto_recal. The start at both end bands (847 at the top, 257 at the bottom, each beyond half a band step), with W_b = 128 and a band step of 1023, with a band step of 0 (mid-scale), and with both last counts below the target (the ring slowed 6% for the neighbour's count), which gives half a band step up | 32 passed |
+| tb_pll_sequencer | The whole controller around a behavioural plant (ring frequency from band, fine and the forced pump, div from its phase, proportional correction of G = icp x 0.01 a cycle, the sampler reading div's level). A cold start with a bias wait of 25 cycles, bands counted 16 8 12 10 9 10, trim counts 270 and 239 giving code 29, windows of 64 and 256, no code change inside a counted window, lock held 300 cycles and oe only at lock. A target 0.5% below band 10. A reversed pump and a pump with no gain failing the trim (cal_fail, state 6, pump and PFD off, oe low, no acquisition). Both ends of the range reached and missed (cal_fail, pump off, oe low, no lock). A ring that never runs. DIVN writes during the search and the trim. N from 16 to 17 in lock (a band step of exactly 430 LSB, pump code and oe held, no loss of lock, the gain at 8 LSB). N from 17 to 12 (a search without trim). Two changes of one a few cycles apart (16 to 17 to 18, then 17 to 16), each ending in a search without trim and lock. A step of one whose sampler then reads every lag as a lead, giving lol and a search 500 to 503 cycles after the write, with and without auto_recal. A cold start whose sampler reads every lag as a lead once acquisition begins after a good calibration, giving lol and a search 500 to 503 cycles into acquisition, without trim and with the pump code held, or with a trim under auto_recal, then lock. The same for the acquisition that follows a loss of lock under auto_recal. A cold start that locks, held 600 cycles in lock under auto_recal with no lol, no new search and the watchdog disarmed. Manual mode and a cleared CTRL.enable 300 cycles into an acquisition that cannot lock, with no lol 400 cycles later. Loss of lock with and without auto_recal, and write 1 to clear. CALCFG and LOOPCFG taking effect at the next calibration, with log2 W_t of 2 and 7 raised to 8 and 9 taken. Manual mode. Disable. The fine code at the start of acquisition against the interpolation between the last two band counts, with the 8 cycles of hold, after every kind of search: with trim above and below mid-scale, without trim after 17 to 12 in lock, after a change of one before lock and 17 to 13 in lock, and after the relock watchdog with and without auto_recal. The start at both end bands (847 at the top, 257 at the bottom, each beyond half a band step), with W_b = 128 and a band step of 1023, with a band step of 0 (mid-scale), and with both last counts below the target (the ring slowed 6% for the neighbour's count), which gives half a band step up. fine_unit against the thermometer of fine[9:6] on every cycle of every case | 34 passed (79423 cycles of fine_unit) |
 
-Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case. At commit 236dd05 the sequence testbench was also run with the floor on log2 W_t removed, and the CALCFG case failed (trim windows of 4 and 128 cycles). The other alterations were not run again on the present RTL.
+Each testbench was also run against altered copies of the RTL at commit 9c8eb57, and every alteration below failed at least one case. At commit 236dd05 the sequence testbench was also run with the floor on log2 W_t removed, and the CALCFG case failed (trim windows of 4 and 128 cycles). The other alterations were not run again on the present RTL. The integral testbench of commit 3878859 was run against the RTL of commit 0571207 with the units loaded from the accumulator's integer part before the modulator's carry, and two cases failed (the dither across 512 and the whole-run unit checks).
 
 | Testbench | Alterations caught |
 |---|---|
@@ -307,7 +313,7 @@ Each testbench was also run against altered copies of the RTL at commit 9c8eb57,
 | tb_pll_sequencer | The band search comparing the count with the wrong sign, the neighbour counted on the wrong side, the farther band kept, no end count at the top, a trim after a ratio jump, oe raised at cal_done, auto_recal ignored, a band step that keeps the fine code or moves the band a cycle early, a DIVN write during the search ignored, a search after every ratio change, a bias wait of 20, the pump left on after a failed search, the gain restarted right after a DIVN write, a write to clear lol ignored |
 | tb_pll_regs | DIVN limits of 11 and 21, the upper DIVN bits ignored, no error for an unmapped address, manual writes taken outside manual mode, PSLVERR outside the access phase |
 
-The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbench `tb/tb_pll_reset.sv`). It drives every input, asserts reset at 1 ps with both clocks running, in the middle of a calibration, and with div stopped and an APB read of an unmapped address under way, and reads all 68 output bits at 21 points in reset and after release. It prints `unknown_outputs`, the number of output bits that were x or z at any point, for the row reset_unknown. The script fails when Icarus is missing, the compile fails, vvp fails or its log lacks the completion line or holds inconsistent counts. Its tests in `tests/test_reset_bench.py` read known logs and run the bench on the design and on a copy whose pump code `icp` has no reset value, which gives exactly 6.
+The reset test is the sign-off bench `reset` (`scripts/reset_bench.py`, testbench `tb/tb_pll_reset.sv`). It drives every input, asserts reset at 1 ps with both clocks running, in the middle of a calibration, and with div stopped and an APB read of an unmapped address under way, and reads all 83 output bits at 21 points in reset and after release. It prints `unknown_outputs`, the number of output bits that were x or z at any point, for the row reset_unknown. The script fails when Icarus is missing, the compile fails, vvp fails or its log lacks the completion line or holds inconsistent counts. Its tests in `tests/test_reset_bench.py` read known logs and run the bench on the design and on a copy whose pump code `icp` has no reset value, which gives exactly 6.
 
 | Run | Command | Result | CPU |
 |---|---|---|---|
@@ -431,6 +437,7 @@ The smaller controller (RTL of commit 043baa5) was run only in the checks of con
 | A search that ended on band 31 or band 0 started acquisition at mid-scale, up to half the fine range from the target | Only the neighbour count led to the division | An end count that reaches the target is interpolated over the 511 codes between mid-scale and the end code (commit cea15be) |
 | Once the band search's start code was formed by a continuous assignment, the start after the first search following reset stayed unknown in the side-by-side run against the old search (found before the testbenches were run) | The function that limits the move read end_band and the band step from the module instead of from its arguments, and Icarus evaluates a continuous assignment again only when an argument changes. end_band was still unknown when the product was cleared, and setting it later did not reach the start | The limit is passed to the function as an argument, and the 20000 searches then matched (commit ed88fc4) |
 | A DIVN write whose restart landed in the cycle that a refused trim ended left STATUS.cal_fail set through the new calibration, so lock, cal_done and cal_fail read 1 together until the next search (found by the review of the smaller controller, present at commit a138b01 too) | The flags were cleared on the restart, and a later assignment in the same block set cal_fail from the trim's refusal, which won | cal_fail is set only on entry to the failed state. The sequence testbench sweeps the write over ten cycles around the trim's end, needs at least one to coincide, and checks cal_fail clear after lock |
+| Generic Yosys synthesis of the integral path kept 40 plain flops where the RTL has 41 (16 accumulator, 10 code and 15 unit bits) | Unit 7 and fine[9] load the same value, so `opt_merge` folded them into one flop, and unit 7 would have shared its flop and its load with the observation port. A `keep` attribute in the RTL does not reach the flops through `read_slang` | The flow marks the flops of `fine_code` and `unit_code` with `keep` before synthesis (flow note). Marking `unit_code` alone kept the unit and dropped fine[9]'s flop instead |
 
 ## Notes on cocotb 2.0.1
 
@@ -447,6 +454,7 @@ The smaller controller (RTL of commit 043baa5) was run only in the checks of con
 - `fork ... join_none` in an automatic task gives every forked process the last call's arguments. The sequence testbench's divider is one process that waits for its next half-cycle or for the plant's update.
 - `wait` on a queue's size never wakes. Poll it on the clock instead.
 - `$isunknown` of a concatenation is true inside an `if`. Test each bit with `=== 1'bx` and `=== 1'bz`.
+- `$countones` of an expression gave 5 for `15'h01ff ^ 15'h01ff` inside a comparison. The integral testbench counts the changed units in a loop.
 
 ## Notes on d_cosim
 
