@@ -124,7 +124,7 @@ Bdco dco_code 0 V = (64*(v(unit14_a) + v(unit13_a) + v(unit12_a) + v(unit11_a) +
 + + v(unit9_a) + v(unit8_a) + v(unit7_a) + v(unit6_a) + v(unit5_a) + v(unit4_a) + v(unit3_a)
 + + v(unit2_a) + v(unit1_a) + v(unit0_a)) + 32*v(fine5_a) + 16*v(fine4_a) + 8*v(fine3_a)
 + + 4*v(fine2_a) + 2*v(fine1_a) + v(fine0_a)) / {vdd}
-Bmismatch code_mismatch 0 V = abs(v(dco_code) - v(fine_code))
+Bmismatch code_mismatch 0 V = v(dco_code) - v(fine_code)
 Block lock_level 0 V = v(lock_a) / {vdd}
 Bsat sat_level 0 V = v(sat_a) / {vdd}
 
@@ -141,6 +141,7 @@ Bsat sat_level 0 V = v(sat_a) / {vdd}
 .meas tran ki_lock_final find v(lock_level) at=999n
 .meas tran fine_sat_final find v(sat_level) at=999n
 .meas tran dco_average avg v(dco_code) from=724n to=980n
-.meas tran unit_mismatch max v(code_mismatch) from=1n to=999n
+.meas tran unit_excess max v(code_mismatch) from=1n to=999n
+.meas tran unit_shortfall min v(code_mismatch) from=1n to=999n
 
 .end
