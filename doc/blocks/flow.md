@@ -55,6 +55,21 @@ A missing report or metric, a line that does not parse, an infinite slack (nothi
 
 ## Results
 
+The controller now drives the DCO's 15 fine units from flops of their own (DR-32, logic note). The figures below come from one development run of bench `flow` on commit c977186 (`signoff sim signoff/pll.toml flow --out DIR`, four route threads, sharing the machine with other benches). Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
+
+| Figure | Limit | Value | Where |
+|---|---|---|---|
+| route_violations | 0 | 0 | detailed router, after six iterations (1104, 109, 53, 1, 1, 0) |
+| setup_slack_ns | at least 0 | 0.0850 | slow corner, the output `m[0]` on div |
+| hold_slack_ns | at least 0 | 0.0247 | fast corner, into `ratio.request_synchroniser` |
+| setup_slack_fast_ns, hold_slack_slow_ns | | 0.2248, 0.0470 | |
+| power_slow_mw, power_fast_mw | | 0.281, 0.436 | whole controller, vectorless |
+| cell_count, area_um2, utilisation_pct | | 5524, 659, 42 | 448 flip-flops (206 set/reset, 242 without reset), 216 tie cells |
+| wirelength_um | | 17912 | |
+| wall_s, cpu_s | | 623, 1221 | |
+
+The 15 unit outputs arrive 517 to 557 ps after the reference edge at the slow corner and 149 ps or more after it at the fast one, so they keep at least 2.64 ns of setup slack and 0.149 ns of hold slack. fine[9] arrives at 537 ps at the slow corner, beside unit 7 at 537 ps. The synthesised netlist holds all 10 code flops and all 15 unit flops. These figures were read with the bench's timing script and `report_checks` to the `fine_unit` ports on the routed design of the same run. Against the CI check of commit ed55c52 below, the design has 15 more flops and 76 more cells, and the worst setup and hold paths are of the same kinds (an `m` output on div, and the ratio request synchroniser). The planted faults were not run on this RTL.
+
 The figures below come from bench `flow` in the clean-clone CI check of commit ed55c52 (`signoff run signoff/pll.toml`, whole), on the RTL of the smaller controller with the cal_fail fix (logic note). Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
 
 | Figure | Limit | Value | Where |
