@@ -9,6 +9,7 @@ The controller `pll_ctrl` goes through the stock OpenROAD flow (ORFS in `$FLOW_H
 | Setting | Value | Reason |
 |---|---|---|
 | SYNTH_HDL_FRONTEND | slang | Yosys' own Verilog reader stops with a syntax error at the window function of `pll_counter.sv`, which slang reads |
+| SYNTH_CANONICALIZE_TCL | `flow/canonicalize.tcl` | Sets `keep` on the flops of the integral path's `fine_code` and `unit_code` right after the design is read. Unit 7 of the DCO's fine bank loads the same value as fine[9], and without the attribute `opt_merge` folds the two into one flop, so unit 7 would lose the flop of its own that DR-32 asks for |
 | CORNER | WC | Synthesis maps against the slow library. The platform's default is the fast one |
 | CORNERS | slow fast | Placement, tree and routing repairs see both corners |
 | SLOW_LIB_FILES, FAST_LIB_FILES | `$(WC_NLDM_LIB_FILES)`, `$(BC_NLDM_LIB_FILES)` | The kit's slow (0.63 V, 100 °C) and fast (0.77 V) NLDM libraries, RVT |
@@ -30,7 +31,7 @@ The flow's output (databases, GDS, reports and logs) stays in the work folder an
 | psel, penable, pwrite, paddr, pwdata | input delay 1200 ps max, 200 ps min, on ref_clk | 30% of the period for the APB master and its wire |
 | prdata, pready, pslverr | output delay 1200 ps max, 0 min, on ref_clk | 30% of the period |
 | early | input delay 2400 ps max, 2020 ps min, on the falling edge of ref_clk | The sampler's decision moves 20 to 60 ps after the rising edge and is retimed on the falling edge (DR-23). From the falling edge that is half a period plus the clock to output, with 400 ps allowed for a decision that resolves slowly near zero skew |
-| bias_en, osc_en, pfd_en, cp_en, force_up, force_dn, band, fine, icp, oe, lock | output delay 800 ps max, 0 min, on ref_clk | Codes and enables settle within 80% of the period. pfd_en leaves on the falling edge, so it has 1200 ps |
+| bias_en, osc_en, pfd_en, cp_en, force_up, force_dn, band, fine, fine_unit, icp, oe, lock | output delay 800 ps max, 0 min, on ref_clk | Codes and enables settle within 80% of the period. pfd_en leaves on the falling edge, so it has 1200 ps. fine_unit is constrained on lines of its own, because the planted fault `flow_early_rising` takes the list of the others as its patch context |
 | m, a | output delay 230 ps max, 0 min, on div | They leave on the falling edge of div and the swallow counter takes them near the rising edge, so they have half a period less 20% of the period (345 ps) |
 | rst_n | false path | Asynchronous reset, which reaches only the two reset synchronisers. The released resets are timed as recovery and removal in each domain |
 
@@ -53,6 +54,21 @@ The bench prints the figures below. The slack rows take the worse of the two cor
 A missing report or metric, a line that does not parse, an infinite slack (nothing timed), a failed stage or a timing session that reports an error ends the bench with a non-zero exit and a message, and no slack is printed.
 
 ## Results
+
+The controller now drives the DCO's 15 fine units from flops of their own (DR-32, logic note). The figures below come from one development run of bench `flow` on commit c977186 (`signoff sim signoff/pll.toml flow --out DIR`, four route threads, sharing the machine with other benches). Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
+
+| Figure | Limit | Value | Where |
+|---|---|---|---|
+| route_violations | 0 | 0 | detailed router, after six iterations (1104, 109, 53, 1, 1, 0) |
+| setup_slack_ns | at least 0 | 0.0850 | slow corner, the output `m[0]` on div |
+| hold_slack_ns | at least 0 | 0.0247 | fast corner, into `ratio.request_synchroniser` |
+| setup_slack_fast_ns, hold_slack_slow_ns | | 0.2248, 0.0470 | |
+| power_slow_mw, power_fast_mw | | 0.281, 0.436 | whole controller, vectorless |
+| cell_count, area_um2, utilisation_pct | | 5524, 659, 42 | 448 flip-flops (206 set/reset, 242 without reset), 216 tie cells |
+| wirelength_um | | 17912 | |
+| wall_s, cpu_s | | 623, 1221 | |
+
+The 15 unit outputs arrive 517 to 557 ps after the reference edge at the slow corner and 149 ps or more after it at the fast one, so they keep at least 2.64 ns of setup slack and 0.149 ns of hold slack. fine[9] arrives at 537 ps at the slow corner, beside unit 7 at 537 ps. The synthesised netlist holds all 10 code flops and all 15 unit flops. These figures were read with the bench's timing script and `report_checks` to the `fine_unit` ports on the routed design of the same run. Against the CI check of commit ed55c52 below, the design has 15 more flops and 76 more cells, and the worst setup and hold paths are of the same kinds (an `m` output on div, and the ratio request synchroniser). The planted faults were not run on this RTL.
 
 The figures below come from bench `flow` in the clean-clone CI check of commit ed55c52 (`signoff run signoff/pll.toml`, whole), on the RTL of the smaller controller with the cal_fail fix (logic note). Every slack is from the flow's extracted parasitics of the routed layout, timed by OpenSTA.
 
