@@ -210,7 +210,7 @@ The loop bench runs `pll_integral` inside the transistor deck through the XSPICE
 | Vector | Bits, first node first |
 |---|---|
 | pins_in[17:0] | clk, rst_n, enable, early, restart, ki_start[2] down to ki_start[0], fine_init[9] down to fine_init[0] |
-| pins_out[36:0] | fine_unit[14] down to fine_unit[0], fine[9] down to fine[0], fine_int[9] down to fine_int[0], ki_lock, fine_sat |
+| pins_out[31:0] | fine_unit[14] down to fine_unit[0], fine[5] down to fine[0], fine_int[9] down to fine_int[0], ki_lock |
 
 Build the VVP file into a folder of your choice with `scripts/build_cosim.sh BUILD_DIR`, which runs `iverilog -g2012 -s pll_integral_cosim -o BUILD_DIR/pll_integral_cosim.vvp rtl/pll_integral.sv rtl/pll_integral_cosim.sv`. The model and instance lines are:
 
@@ -220,9 +220,11 @@ Aintegral [clk_d rst_d enable_d early_d restart_d kistart2_d kistart1_d kistart0
 + init9_d init8_d init7_d init6_d init5_d init4_d init3_d init2_d init1_d init0_d]
 + [unit14_d unit13_d unit12_d unit11_d unit10_d unit9_d unit8_d unit7_d
 + unit6_d unit5_d unit4_d unit3_d unit2_d unit1_d unit0_d
-+ fine9_d fine8_d fine7_d fine6_d fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
-+ int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d sat_d] integral
++ fine5_d fine4_d fine3_d fine2_d fine1_d fine0_d
++ int9_d int8_d int7_d int6_d int5_d int4_d int3_d int2_d int1_d int0_d lock_d] integral
 ```
+
+Keep each vector within 32 pins. With 37 output pins (the whole binary code and fine_sat beside the units) a 30 ns run of the deck below took over 5 minutes of CPU where the 32-pin vector takes 16 s, and the loop's 10 ns phase probe ran for over 30 minutes. The DCO takes only fine[5:0] and the units, and fine_sat is read from the controller's registers, not in a loop run.
 
 ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library folder, so the model needs no `lib_args`. Every SystemVerilog file carries `` `timescale 1ps / 1ps``, because the shim advances VVP in ticks of the time unit.
 
