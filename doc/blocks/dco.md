@@ -241,3 +241,39 @@ Every corner run of the stacked ring took 61,000 to 61,400 time points and 145 t
 ## Not run
 
 No run has mismatch. The arrival skew was measured at both temperature ends of every corner and at tt and 25 °C with wire 1, and with wire 2 only at ss and 125 °C. The loop, pump and model benches were not run on this ring, so the pump codes, the model's fits and the loop's figures in their notes still come from the ring of commit 2e61a70. The ring's phase noise is estimated in the model's jitter row from its impulse sensitivity and device noise (model note), not from a transient with noise sources.
+
+## Carry glitch, third attempt
+
+This attempt tried to bring the carry bench's glitch under the 0.5 LSB of row carry_glitch by changing only the fine bank's input inverters. It did not succeed, and the circuit is unchanged. At tt the circuit of commit 1cd9834 gives 0.98 LSB with wire 1 (`signoff sim signoff/pll.toml carry --corner tt`). Its 30 unit steps glitch by -0.32 LSB on average going up and +0.17 LSB going down, so the ring gains phase at a carry in both directions, and each step scatters by about ±0.6 LSB about that mean with the ring's phase at the switching instant.
+
+### Trials
+
+Every trial is one run of `.venv/bin/python scripts/carry.py --corner tt --wire 1 --netlist CELLS --out DIR` on the bench of commit 1cd9834, where CELLS is the tt cells netlist that signoff writes for bench `carry`, with the change applied to every bit and every unit alike. The first row is the signoff run above. The edge columns come from a short deck outside the project: the DCO in band 28 at the rest point with the carry bench's load, the ports driven through the kit's INVx1 from 15.3 ps edges, fine 511 to 512 and back at a 1 ps step, read on the time grid. The edge is unit 7's code net from 10 to 90% of the supply at 511 to 512. The lead is how much earlier the falling code net crosses mid-swing than the rising one (bit 5 falls and unit 7 rises at 511 to 512, the reverse at 512 to 511).
+
+| Input inverter (PMOS to NMOS fins) | Edge (ps) | Lead at 511 to 512, 512 to 511 (ps) | Unit 7 at mid-swing after the port's edge (ps) | glitch_lsb | Mean going up, down (LSB) | Unit steps over 0.5 LSB | glitch_plain_lsb | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 7 to 6 (present) | 8 | +2, +3 | 37 | 0.98 | -0.32, +0.17 | 6 of 30 | 0.29 | 214 |
+| 7 to 6, 60 fF on its output | 24 | 0, +2 | 150 | 3.29 | -1.54, +1.27 | 28 of 30 | 0.06 | 234 |
+| 7 to 6, 300 fF on its output | 77 | -16, +25 | 567 | 7.89 | -5.70, +6.05 | 30 of 30 | 0.27 | 228 |
+| 14 to 12 | 5 | +2, +4 | 34 | 1.09 | -0.31, +0.14 | 10 of 30 | 0.26 | 225 |
+| 4 to 3 | 13 | +5, +5 | 48 | 1.93 | -0.48, +0.27 | 12 of 30 | 0.10 | 224 |
+| 6 to 6 | 9 | -1, 0 | 36 | 0.88 | -0.26, +0.17 | 6 of 30 | 0.29 | 252 |
+| 6 to 7 | 8 | -2, -2 | 35 | 1.40 | -0.17, +0.15 | 8 of 30 | 0.21 | 262 |
+| 9 to 5 | 9 | +8, +9 | 40 | 2.87 | -0.58, +0.16 | 19 of 30 | 0.17 | 229 |
+| 12 to 4 | 11 | +16, +17 | 46 | 4.92 | -0.96, +0.18 | 24 of 30 | 0.11 | 240 |
+
+### Slower edges
+
+A capacitor on every input inverter's output slows the code nets, but only by a third of what it slows that output, because the driver's gain sharpens the edge again. The glitch grows with the edge, and every step up glitches negative and every step down positive, so the ring gains phase in both directions. This is the sign of a fine bank that briefly holds less capacitance than at either code. A varactor loses its inversion layer once its code net has risen part of the way, and regains it only near the bottom of a fall, so while a unit rises and the binary bits fall the bank holds fewer inverted fins than at either end. That dip does not depend on the ring's phase, so spreading the edge over a ring period cannot average it away, and it lasts as long as the edge. The mean of about 6 LSB with 300 fF equals the whole 64 LSB swap missing for 0.37 ns, against 77 ps edges and 16 to 25 ps of skew. The slow input edges also put the driver's switching threshold into the skew, which is why the lead reaches 25 ps there.
+
+### Skew and edge rate
+
+Moving the ratio of the input inverter away from 7 to 6 shifts the falling nets against the rising ones by about 1 ps per fin. Every shift of more than 2 ps widened the scatter of both signs (9 to 5 and 12 to 4 with falls leading, 6 to 7 with falls lagging). A sharper edge at the same lead (14 to 12, 5 ps) did not lower the worst step, and a softer one (4 to 3, 13 ps) raised it. The best trial, 6 to 6 at 0.88 LSB, lies within what the ring's phase alone moves a single run (one step moved by 2.8 LSB when the start moved by 50 ps, see the carry bench note), so it was not adopted. The present ratio is at the skew's optimum, and the residue near 1 LSB does not come from the skew.
+
+### Charge balance
+
+A unit has 256 varactor fins and the six binary bits 252, so a carry leaves 4 fins of code net moving with the unit. These are exactly bit 0's 4 fins, which carry the step's one LSB, so they cannot be balanced without changing the weights. They move the same charge into node a as the plain step (500 to 501 switches bit 0 alone), which glitches by 0.06 to 0.29 LSB in the trials above. No trial was run for this.
+
+### Outcome
+
+No change to the input inverters meets the row at tt. Near the balance of rise and fall, the residue is the opposite movement of about 64 LSB of varactor at one instant, which the bank's C-V curve and the ring's phase turn into up to about 1 LSB. Bringing it under 0.5 LSB will need a change outside the drivers, for example a bank in which a one-code step never moves opposite varactors of a unit's size. No trial ran at ss, at ff or with wire 2, and the osc bench was not run, because the circuit is unchanged.
