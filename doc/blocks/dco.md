@@ -264,11 +264,11 @@ Every trial is one run of `.venv/bin/python scripts/carry.py --corner tt --wire 
 
 ### Slower edges
 
-A capacitor on every input inverter's output slows the code nets, but only by a third of what it slows that output, because the driver's gain sharpens the edge again. The glitch grows with the edge, and every step up glitches negative and every step down positive, so the ring gains phase in both directions. This is the sign of a fine bank that briefly holds less capacitance than at either code. A varactor loses its inversion layer once its code net has risen part of the way, and regains it only near the bottom of a fall, so while a unit rises and the binary bits fall the bank holds fewer inverted fins than at either end. That dip does not depend on the ring's phase, so spreading the edge over a ring period cannot average it away, and it lasts as long as the edge. The mean of about 6 LSB with 300 fF equals the whole 64 LSB swap missing for 0.37 ns, against 77 ps edges and 16 to 25 ps of skew. The slow input edges also put the driver's switching threshold into the skew, which is why the lead reaches 25 ps there.
+A capacitor on every input inverter's output slows the code nets, though far less than it delays them (77 ps edges after 567 ps with 300 fF), because the driver sharpens the edge again. The glitch grows with the edge, and every step up glitches negative and every step down positive, so the ring gains phase in both directions. This is the sign of a fine bank that briefly holds less capacitance than at either code. The likely cause is the varactor's C-V curve, which was not probed: a varactor loses its inversion layer once its code net has risen part of the way, and regains it only near the bottom of a fall, so while a unit rises and the binary bits fall the bank holds fewer inverted fins than at either end. That dip does not depend on the ring's phase, so spreading the edge over a ring period cannot average it away, and it lasts as long as the edge. The mean of about 6 LSB with 300 fF equals the whole 64 LSB swap missing for 0.37 ns, against 77 ps edges and 16 to 25 ps of skew. With the slow input edges the driver's switching threshold also enters the skew, which likely explains the lead of up to 25 ps there.
 
 ### Skew and edge rate
 
-Moving the ratio of the input inverter away from 7 to 6 shifts the falling nets against the rising ones by about 1 ps per fin. Every shift of more than 2 ps widened the scatter of both signs (9 to 5 and 12 to 4 with falls leading, 6 to 7 with falls lagging). A sharper edge at the same lead (14 to 12, 5 ps) did not lower the worst step, and a softer one (4 to 3, 13 ps) raised it. The best trial, 6 to 6 at 0.88 LSB, lies within what the ring's phase alone moves a single run (one step moved by 2.8 LSB when the start moved by 50 ps, see the carry bench note), so it was not adopted. The present ratio is at the skew's optimum, and the residue near 1 LSB does not come from the skew.
+Moving the ratio of the input inverter away from 7 to 6 shifts the falling nets against the rising ones by about 2 ps for each fin of difference between PMOS and NMOS. Every shift of more than 2 ps widened the scatter of both signs (9 to 5 and 12 to 4 with falls leading, 6 to 7 with falls lagging). A sharper edge at the same lead (14 to 12, 5 ps) did not lower the worst step, and a softer one (4 to 3, 13 ps) raised it. The best trial, 6 to 6 at 0.88 LSB, lies within what the ring's phase alone moves a single run (on an earlier circuit one step moved by 2.8 LSB when the start moved by 50 ps, Carry glitch bench, section Phase at the step), so it was not adopted. Run again with the start 50 ps later (`--start 5.05`), 7 to 6 gave 0.74 LSB (means -0.13 and +0.22, 4 unit steps over 0.5 LSB, plain 0.08, 226 s) and 6 to 6 gave 1.12 LSB (means -0.19 and +0.17, 4 over 0.5 LSB, plain 0.08, 228 s), so the order of the two reverses with the phase. The present ratio is at the skew's optimum, and the residue near 1 LSB does not come from the skew.
 
 ### Charge balance
 
