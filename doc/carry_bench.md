@@ -62,6 +62,18 @@ Every figure below comes from `signoff sim signoff/pll.toml carry --corner C --o
 
 The present DCO misses both rows at every corner, and by the most at ss. The misses come from the unit boundaries, where one unit turns on while six binary bits turn off. Each unit's INVx1 inside the DCO drives 128 fins of driver gate, twice what bit 5's drives and 64 times bit 0's, so the unit likely settles after the binary bits and for a moment the bank holds the code 63 away (inferred from the sizes, since the internal nodes were not probed). Over the 30 unit steps of a run, 14 to 29 exceed 0.5 LSB, and their mean magnitude is 1.0 to 1.9 LSB at tt and ff and 4.4 to 4.6 LSB at ss. The binary carries 15/16 and 31/32 stay within 0.42 LSB except at ss with wire 2 (2.41 LSB) and ff with wire 2 (0.68 LSB). The plain step glitches by 0.05 to 0.27 LSB. In the edge times of a development run at tt, most of it is a kick at the instant of the step, from the charge that the switched bit couples into the ring node, so a carry cannot be expected to do better than that.
 
+### On the repaired ring
+
+The DCO with equal-delay drivers on every fine port (DCO note, commit 1cd9834) gave these figures (`signoff sim signoff/pll.toml carry --corner C` for C in tt, ss and ff on commit 1cd9834, beside the loop runs):
+
+| Corner | glitch_lsb, wire 1 | glitch_lsb, wire 2 | glitch_plain_lsb, wire 1 and 2 | CPU (s), wire 1 and 2 |
+|---|---|---|---|---|
+| tt | 0.98 (191 to 192) | 0.73 | 0.29, 0.20 | 214, 218 |
+| ss | 1.21 | 1.00 | 0.19, 0.20 | 210, 206 |
+| ff | 0.55 | 0.54 | 0.08, 0.07 | 228, 231 |
+
+The unit boundaries now scatter from -0.98 to +0.53 LSB at tt with wire 1, with both signs, and the binary carries 15/16 and 31/32 read 0.14 to 0.17 LSB there. Every figure is six to twelve times smaller than on the first cut, and every run still misses the 0.5 LSB row, so `carry_glitch` and `carry_glitch_2x` stay in `signoff/pending`. The third attempt at the residue, slower and skewed code edges at tt, is in the DCO note.
+
 ## Phase at the step
 
 A step's glitch depends on where in the ring's cycle the code lands, and the schedule sets that phase without aiming it. To see how much, the tt run at wire 1 was repeated by hand with the start 50 ps and 100 ps later, a quarter and a half of a period, so that every step lands at another phase (`.venv/bin/python scripts/carry.py --netlist CELLS --start 5.05`, and `--start 5.1`, where CELLS is the netlist that signoff wrote for the tt run, on commit 6714dfc).
