@@ -234,7 +234,7 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | d_cosim | delay 60.4 ps | Clock to QN of DFFHQNx1 in the kit's TT Liberty is 50 to 65 ps at 20 ps of clock slew and 0.7 to 2.9 fF of load |
 | dac_bridge out of the logic | 0 to vdd, 15 ps edges | Edge of a small driver |
 
-`benches/behavioural/cosim_integral.sp` runs the wrapper for 1 us with `early` changing 100 ps after each rising edge. When the deck was added (commit 3e147d7, on the first integral path with rising-edge retiming and no ki_start pins), it was run at tt for 1 us at a maximum step of 1 ps, and all seven figures equalled their hand values: fine_int_down 512, fine_int_up 552, ki_lock_up 0, fine_int_final 559, fine_average 559.875, ki_lock_final 1, fine_sat_final 0. That run cost 452.8 s of user and 28.4 s of system CPU, and the same deck without `d_cosim` 468.6 s and 3.3 s, so `d_cosim` adds about 0.1 s a reference cycle. The deck has not been run since the ki_start pins were added or since the retiming moved to the falling edge. Its `early` changes 100 ps after the rising edge, where the latency is two cycles with either retiming, so the same figures are expected.
+`benches/behavioural/cosim_integral.sp` runs the wrapper for 1 us with `early` changing 100 ps after each rising edge. When the deck was added (commit 3e147d7, on the first integral path with rising-edge retiming and no ki_start pins), it was run at tt for 1 us at a maximum step of 1 ps, and all seven figures equalled their hand values: fine_int_down 512, fine_int_up 552, ki_lock_up 0, fine_int_final 559, fine_average 559.875, ki_lock_final 1, fine_sat_final 0. That run cost 452.8 s of user and 28.4 s of system CPU, and the same deck without `d_cosim` 468.6 s and 3.3 s, so `d_cosim` adds about 0.1 s a reference cycle. The deck has not been run since the ki_start pins were added or since the retiming moved to the falling edge. Its `early` changes 100 ps after the rising edge, where the latency is two cycles with either retiming, so the same figures are expected. They are not what it gives now. Run by hand at tt on the 22-pin vector of commit f488f59 and again on the 32-pin vector of the unit bank, the deck gave the same six figures both times: fine_int_down 568, fine_int_up 588, ki_lock_up 0, fine_int_final 596, fine_average 596.5625 and ki_lock_final 1 (and fine_sat_final 0 on the first, which the second no longer carries). The first run took 250 s of user CPU. So the 32-pin vector behaves as the earlier one did, and the hand values above need working again for the present start gain, which was not done.
 
 ## Controller size
 
