@@ -131,8 +131,10 @@ Bsat sat_level 0 V = v(sat_a) / {vdd}
 .tran 1p 1000n 0 1p
 .save v(fine_code) v(dco_code) v(code_mismatch) v(int_code) v(lock_level) v(sat_level)
 
-* Expected by hand: 600 - 11 * 8 = 512, then 512 + 10 * 4 = 552, then 559 + 56/64,
-* and the units and binary bits equal to the binary code throughout
+* Expected by hand. The retimed decision leaves reset at 0, so the first step
+* is 8 up and the second halves the gain: 608 - 10 * 4 = 568 at 57 ns, then
+* 568 + 10 * 2 = 588 at 97 ns, then 596 + 36/64 at the 1/16 LSB floor. The
+* code the bank sees equals the binary code throughout.
 .meas tran fine_int_down find v(int_code) at=57n
 .meas tran fine_int_up find v(int_code) at=97n
 .meas tran ki_lock_up find v(lock_level) at=97n

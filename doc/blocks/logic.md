@@ -205,12 +205,13 @@ The DCO's fine bank takes the upper four bits of the code as 15 equal units and 
 
 ## Co-simulation in ngspice
 
-The loop bench runs `pll_integral` inside the transistor deck through the XSPICE `d_cosim` model with Icarus (`simulation="ivlng"`). `rtl/pll_integral_cosim.sv` wraps it with one input vector and one output vector, because Verilator's `vlnggen` reorders scalar ports. The Icarus shim maps the first node inside a `d_cosim` bracket to the top bit of the vector, so you list the nodes in the order of the concatenation. The wrapper ties ki_floor to 7 and leaves `decision` open, so its pins and its behaviour are those of the integral path before the controller was added.
+The loop bench runs `pll_integral` inside the transistor deck through the XSPICE `d_cosim` model with Icarus (`simulation="ivlng"`). `rtl/pll_integral_cosim.sv` wraps it with vector ports only, because Verilator's `vlnggen` reorders scalar ports. The Icarus shim maps the first node inside a `d_cosim` bracket to the top bit of the first port, and the ports follow one another in the order of declaration, so you list the nodes in the order of the concatenation {fine_unit, fine, fine_int, ki_lock, fine_sat}. The shim keeps 32 bits of a port, so the 37 outputs leave on two ports. The wrapper ties ki_floor to 7 and leaves `decision` open, so its pins and its behaviour are those of the integral path before the controller was added.
 
 | Vector | Bits, first node first |
 |---|---|
 | pins_in[17:0] | clk, rst_n, enable, early, restart, ki_start[2] down to ki_start[0], fine_init[9] down to fine_init[0] |
-| pins_out[36:0] | fine_unit[14] down to fine_unit[0], fine[9] down to fine[0], fine_int[9] down to fine_int[0], ki_lock, fine_sat |
+| pins_unit[14:0] | fine_unit[14] down to fine_unit[0] |
+| pins_out[21:0] | fine[9] down to fine[0], fine_int[9] down to fine_int[0], ki_lock, fine_sat |
 
 Build the VVP file into a folder of your choice with `scripts/build_cosim.sh BUILD_DIR`, which runs `iverilog -g2012 -s pll_integral_cosim -o BUILD_DIR/pll_integral_cosim.vvp rtl/pll_integral.sv rtl/pll_integral_cosim.sv`. The model and instance lines are:
 
@@ -232,7 +233,22 @@ ngspice finds the shim (`ivlng`), `ivlng.vpi` and `libvvp` in its own library fo
 | d_cosim | delay 60.4 ps | Clock to QN of DFFHQNx1 in the kit's TT Liberty is 50 to 65 ps at 20 ps of clock slew and 0.7 to 2.9 fF of load |
 | dac_bridge out of the logic | 0 to vdd, 15 ps edges | Edge of a small driver |
 
-`benches/behavioural/cosim_integral.sp` runs the wrapper for 1 us with `early` changing 100 ps after each rising edge. When the deck was added (commit 3e147d7, on the first integral path with rising-edge retiming and no ki_start pins), it was run at tt for 1 us at a maximum step of 1 ps, and all seven figures equalled their hand values: fine_int_down 512, fine_int_up 552, ki_lock_up 0, fine_int_final 559, fine_average 559.875, ki_lock_final 1, fine_sat_final 0. That run cost 452.8 s of user and 28.4 s of system CPU, and the same deck without `d_cosim` 468.6 s and 3.3 s, so `d_cosim` adds about 0.1 s a reference cycle. The deck has not been run since the ki_start pins were added or since the retiming moved to the falling edge. Its `early` changes 100 ps after the rising edge, where the latency is two cycles with either retiming, so the same figures are expected.
+`benches/behavioural/cosim_integral.sp` runs the wrapper for 1 us with `early` changing 100 ps after each rising edge, and loads each of the 15 units and the six binary bits with a kit inverter and 0.5 fF, as the fine bank's inputs. It reads back the binary code and the code that the bank sees (64 a unit plus the binary bits), and measures their difference at both extremes.
+
+The retimed decision leaves reset at 0, so the first step after reset goes up by 8 LSB and the next one, down, already halves the gain. The figures therefore differ from those of the first integral path (512, 552 and 559.875 when the deck was added at commit 3e147d7). The deck was run at tt for 1 us at a maximum step of 1 ps on commit a9f184b (the deck with the wrapper's vector split in two ports, the header of `scripts/spice.py` for tt and `ngspice -b` in the folder of the VVP file), and every figure equalled its hand value.
+
+| Figure | Hand value | Run |
+|---|---|---|
+| fine_int_down (57 ns) | 608 - 10 x 4 = 568 | 568 |
+| fine_int_up (97 ns) | 568 + 10 x 2 = 588 | 588 |
+| ki_lock_up | 0 | 0 |
+| fine_int_final | 596 | 596 |
+| fine_average, 724 to 980 ns | 596 + 36/64 = 596.5625 | 596.5625 |
+| dco_average, 724 to 980 ns | 596.5625 | 596.5625 |
+| unit_excess, unit_shortfall | 0, 0 | 3.4e-13, -1.1e-13 |
+| ki_lock_final, fine_sat_final | 1, 0 | 1, 0 |
+
+That run cost 456.5 s of user and 18.5 s of system CPU (8 min 6 s of wall time). A 100 ns run of the deck and the RTL of commit 3ba8b63, before the units, gave the same 568 and 588, so the change of figures came with the reset of the retimed decision and not with the units.
 
 ## Controller size
 
@@ -390,6 +406,8 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Logic bench with the watchdog armed at every start of acquisition, commit cde9ada | `signoff sim signoff/pll.toml logic --corner tt` | failures 0, cases 15, rows logic_bench and logic_cases met | cpu_s 84.1, beside other runs |
 | Unit tests at commit cde9ada | `.venv/bin/python -m pytest -q tests` | 360 passed | 38.7 s |
 | The same cases on the controller of commit 54d37f0 | `scripts/logic_bench.py --root` on a copy | failures 1, cases 15 (back_to_back_ratio: the four searches started at 512 where the counts gave 583, 455, 583 and 569) | cpu_s 72.5 |
+| Logic bench with the fine units, commit c977186 | `signoff sim signoff/pll.toml logic --out DIR` | failures 0, cases 15, rows logic_bench and logic_cases met, and no cycle with fine_unit unequal to the thermometer of fine[9:6] (the harness stops on one) | cpu_s 32.2 |
+| RTL tests and reset test with the fine units, commit 3878859 | `bash scripts/run_rtl_tests.sh DIR`, `.venv/bin/python scripts/reset_bench.py --out DIR` | every testbench passed, both tops lint clean, 4977 generic cells and no latch, unknown_outputs 0 over 21 checks | |
 | Logic, bring-up and reset bench tests at commit 236dd05 | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_bringup.py tests/test_reset_bench.py` | 37 passed | 14.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
@@ -403,6 +421,8 @@ Around the model at tt the controller takes 1180 to 1210 cycles (4.72 to 4.84 us
 No ngspice run was made with this RTL, neither the `d_cosim` deck nor the loop bench. The controller of commit cde9ada was not run in the model bench, the cold-start sweep or the flow, and the planted fault `band_search_sign` was not run with it. The controller has run against the model's plant only at tt and ff, because the fit stops at ss on the sampler. The plant in `tb_pll_sequencer` is the testbench's own, and its timings are not figures of the specification's rows. Synthesis was generic Yosys only, with no mapping to the kit's cells and no timing analysis, and no Verilator library was built with `vlnggen`. The simulations treat every synchroniser as two ideal flops, so metastability is not modelled.
 
 The smaller controller (RTL of commit 043baa5) was run only in the checks of controller size. It was not taken through the flow, the model bench, the cold-start sweep, the loop bench or the `d_cosim` deck, so its timing and its flow cell count, area and power are open. The integral path's co-simulation wrapper was compiled with `scripts/build_cosim.sh` and linted, and not run.
+
+The fine units (commits 0571207 to a9f184b) were run in the RTL tests, the reset test, the logic bench, the `d_cosim` deck and one flow (flow note). They were not run in the loop bench, the model bench or the cold-start sweep, and no planted fault was run with them. The generic synthesis of `scripts/run_rtl_tests.sh` does not set the `keep` attribute of the flow, so its cell count has unit 7 merged with fine[9].
 
 ## Design failures
 
@@ -438,6 +458,7 @@ The smaller controller (RTL of commit 043baa5) was run only in the checks of con
 | Once the band search's start code was formed by a continuous assignment, the start after the first search following reset stayed unknown in the side-by-side run against the old search (found before the testbenches were run) | The function that limits the move read end_band and the band step from the module instead of from its arguments, and Icarus evaluates a continuous assignment again only when an argument changes. end_band was still unknown when the product was cleared, and setting it later did not reach the start | The limit is passed to the function as an argument, and the 20000 searches then matched (commit ed88fc4) |
 | A DIVN write whose restart landed in the cycle that a refused trim ended left STATUS.cal_fail set through the new calibration, so lock, cal_done and cal_fail read 1 together until the next search (found by the review of the smaller controller, present at commit a138b01 too) | The flags were cleared on the restart, and a later assignment in the same block set cal_fail from the trim's refusal, which won | cal_fail is set only on entry to the failed state. The sequence testbench sweeps the write over ten cycles around the trim's end, needs at least one to coincide, and checks cal_fail clear after lock |
 | Generic Yosys synthesis of the integral path kept 40 plain flops where the RTL has 41 (16 accumulator, 10 code and 15 unit bits) | Unit 7 and fine[9] load the same value, so `opt_merge` folded them into one flop, and unit 7 would have shared its flop and its load with the observation port. A `keep` attribute in the RTL does not reach the flops through `read_slang` | The flow marks the flops of `fine_code` and `unit_code` with `keep` before synthesis (flow note). Marking `unit_code` alone kept the unit and dropped fine[9]'s flop instead |
+| The co-simulation deck with the 37-bit output vector did not reach 0.2 ns of simulated time in 60 s, and its 1 us run was stopped after 40 minutes with no output | The Icarus shim handles a port as one 32-bit word, and its bit loop does not end for a wider port | The units leave on a 15-bit port of their own, declared ahead of the 22-bit one, so the node order of the deck is unchanged. The first 30 ns then gave the same fine code as the deck before the units (commit a9f184b) |
 
 ## Notes on cocotb 2.0.1
 
@@ -459,6 +480,7 @@ The smaller controller (RTL of commit 043baa5) was run only in the checks of con
 ## Notes on d_cosim
 
 - `d_cosim` opens the `sim_args` file relative to the working directory of ngspice, not the folder of the deck. When the file is missing, the log shows `Unable to open input file` and two warnings about mismatched input and output counts, and the run goes on with every output at 0 and exit status 0. Fail the bench on that line.
+- The Icarus shim stores a port's value in one 32-bit word, and its loop over the changed bits of an output starts from `1 << (bits - 1)`. A port wider than 32 bits never leaves that loop, so ngspice hangs without a message once that port changes. Keep every port at 32 bits or fewer.
 - At time 0 `d_cosim` sets every output to 0, and the Verilog values reach the bridges one `delay` later. The operating point is therefore solved with a fine code of 0 whatever `fine_init` is.
 - The shim writes 0 to every Verilog input when VVP starts, and the levels of the deck at time 0 are applied on top of that before VVP runs. Hold `rst_n` low at time 0, or at least over one clock edge.
 - The model is called on every accepted time step and hands control to the VVP thread and back each time, so its cost grows with the number of time steps, not with the activity of the logic.
