@@ -407,7 +407,7 @@ Every cold start is judged by the same lock checks: lock declared within 2000 cy
 | Unit tests at commit cde9ada | `.venv/bin/python -m pytest -q tests` | 360 passed | 38.7 s |
 | The same cases on the controller of commit 54d37f0 | `scripts/logic_bench.py --root` on a copy | failures 1, cases 15 (back_to_back_ratio: the four searches started at 512 where the counts gave 583, 455, 583 and 569) | cpu_s 72.5 |
 | Logic bench with the fine units, commit c977186 | `signoff sim signoff/pll.toml logic --out DIR` | failures 0, cases 15, rows logic_bench and logic_cases met, and no cycle with fine_unit unequal to the thermometer of fine[9:6] (the harness stops on one) | cpu_s 32.2 |
-| RTL tests and reset test with the fine units, commit 3878859 | `bash scripts/run_rtl_tests.sh DIR`, `.venv/bin/python scripts/reset_bench.py --out DIR` | every testbench passed, both tops lint clean, 4977 generic cells and no latch, unknown_outputs 0 over 21 checks | |
+| RTL tests and reset test with the fine units, commit 6cd60fd | `bash scripts/run_rtl_tests.sh DIR`, `.venv/bin/python scripts/reset_bench.py --out DIR` | every testbench passed, both tops lint clean, 4977 generic cells and no latch, unknown_outputs 0 over 21 checks | |
 | Logic, bring-up and reset bench tests at commit 236dd05 | `.venv/bin/python -m pytest -q tests/test_logic_bench.py tests/test_bringup.py tests/test_reset_bench.py` | 37 passed | 14.5 s |
 
 With the band search's comparison reversed every case fails: the cold starts never lock, and the impossible targets end in acquisition instead of cal_fail. The first runs of the bench, before the two fixes below, failed divn_in_search and divn_in_trim.
