@@ -205,7 +205,7 @@ The DCO's fine bank takes the upper four bits of the code as 15 equal units and 
 
 ## Co-simulation in ngspice
 
-The loop bench runs `pll_integral` inside the transistor deck through the XSPICE `d_cosim` model with Icarus (`simulation="ivlng"`). `rtl/pll_integral_cosim.sv` wraps it with vector ports only, because Verilator's `vlnggen` reorders scalar ports. The Icarus shim maps the first node inside a `d_cosim` bracket to the top bit of the first port, and the ports follow one another in the order of declaration, so you list the nodes in the order of the concatenation {fine_unit, fine, fine_int, ki_lock, fine_sat}. The shim keeps 32 bits of a port, so the 37 outputs leave on two ports. The wrapper ties ki_floor to 7 and leaves `decision` open, so its pins and its behaviour are those of the integral path before the controller was added.
+The loop bench runs `pll_integral` inside the transistor deck through the XSPICE `d_cosim` model with Icarus (`simulation="ivlng"`). `rtl/pll_integral_cosim.sv` wraps it with vector ports only, because Verilator's `vlnggen` reorders scalar ports. The Icarus shim maps the first node inside a `d_cosim` bracket to the top bit of the first port, and the ports follow one another in the order of declaration, so you list the nodes in the order of the concatenation {fine_unit, fine[5:0], fine_int, ki_lock}. The shim keeps 32 bits of a port, so the output vector carries what the loop bench needs in 32 pins: the DCO takes fine[5:0] and the units, and fine[9:6] and fine_sat stay inside. The wrapper ties ki_floor to 7 and leaves `decision` open, so its pins and its behaviour are those of the integral path before the controller was added.
 
 | Vector | Bits, first node first |
 |---|---|
@@ -457,7 +457,7 @@ The fine units (commits 0571207 to a9f184b) were run in the RTL tests, the reset
 | Once the band search's start code was formed by a continuous assignment, the start after the first search following reset stayed unknown in the side-by-side run against the old search (found before the testbenches were run) | The function that limits the move read end_band and the band step from the module instead of from its arguments, and Icarus evaluates a continuous assignment again only when an argument changes. end_band was still unknown when the product was cleared, and setting it later did not reach the start | The limit is passed to the function as an argument, and the 20000 searches then matched (commit ed88fc4) |
 | A DIVN write whose restart landed in the cycle that a refused trim ended left STATUS.cal_fail set through the new calibration, so lock, cal_done and cal_fail read 1 together until the next search (found by the review of the smaller controller, present at commit a138b01 too) | The flags were cleared on the restart, and a later assignment in the same block set cal_fail from the trim's refusal, which won | cal_fail is set only on entry to the failed state. The sequence testbench sweeps the write over ten cycles around the trim's end, needs at least one to coincide, and checks cal_fail clear after lock |
 | Generic Yosys synthesis of the integral path kept 40 plain flops where the RTL has 41 (16 accumulator, 10 code and 15 unit bits) | Unit 7 and fine[9] load the same value, so `opt_merge` folded them into one flop, and unit 7 would have shared its flop and its load with the observation port. A `keep` attribute in the RTL does not reach the flops through `read_slang` | The flow marks the flops of `fine_code` and `unit_code` with `keep` before synthesis (flow note). Marking `unit_code` alone kept the unit and dropped fine[9]'s flop instead |
-| The co-simulation deck with the 37-bit output vector did not reach 0.2 ns of simulated time in 60 s, and its 1 us run was stopped after 40 minutes with no output | The Icarus shim handles a port as one 32-bit word, and its bit loop does not end for a wider port | The units leave on a 15-bit port of their own, declared ahead of the 22-bit one, so the node order of the deck is unchanged. The first 30 ns then gave the same fine code as the deck before the units (commit a9f184b) |
+| The co-simulation deck with the 37-bit output vector did not reach 0.2 ns of simulated time in 60 s, and its 1 us run was stopped after 40 minutes with no output | The Icarus shim handles a port as one 32-bit word, and its bit loop does not end for a wider port | The output vector holds 32 pins: the units, fine[5:0], fine_int and ki_lock. A development wrapper with the units on a 15-bit port of their own ahead of the 22-bit vector also ran (commit a9f184b), and the 32-pin vector was kept, since the loop runs of the ring's repair ran on it |
 
 ## Notes on cocotb 2.0.1
 
