@@ -4,14 +4,17 @@
 
 // One vector each way, because vlnggen reorders scalar ports and the
 // Icarus shim maps the first node of a d_cosim port to the top bit.
-// Keep each vector within 32 pins: with 37 output pins a 30 ns deck ran for
-// over 5 minutes where 32 pins took 16 s.
+// Keep each vector within 32 pins, because the shim holds a port in one 32-bit
+// word and hangs once a wider port changes.
 module pll_integral_cosim (
     input  logic [17:0] pins_in,
     output logic [31:0] pins_out
 );
 
+    // The units carry the top four bits, which stay inside
+    /* verilator lint_off UNUSEDSIGNAL */
     logic [9:0] fine;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     pll_integral core (
         .clk       (pins_in[17]),
@@ -30,7 +33,7 @@ module pll_integral_cosim (
         .decision  ()
     );
 
-    // The bank takes the low six bits, the units carry the rest
+    // The bank takes the low six bits
     assign pins_out[16:11] = fine[5:0];
 
 endmodule
