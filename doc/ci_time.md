@@ -13,6 +13,7 @@ The CPU time of each run, as each bench printed it in the clean-clone CI check o
 | model | 6 | 183 to 229 s | |
 | pfd | 6 | 161 to 193 s | |
 | osc | 12 (3 corners, 2 temperatures, 2 wire loads) | 78 to 93 s | |
+| carry | 6 (3 corners, 2 wire loads) | 206 to 231 s on the repaired ring (development runs of commit 1cd9834, beside the loop runs) | |
 | sampler | 6 (3 corners, 2 temperatures) | 7.9 to 9.4 s | |
 | pump | 6 | 18 to 22 s | |
 | logic | 1 | 29 s | |

@@ -36,7 +36,7 @@ S(band)       = s0 + s1 A + s2 A²
 s(fine)       = Σ wj finej + c(fine)
 ```
 
-The band bank's weights vk come from each band bit set alone at fine 0, and q and r make the single bits add up to the top band and reproduce the band with all but the top bit set. Each fine weight wj is the bit's effect toggled beside the others at mid-scale (cleared from code 511, and the top bit set on 511), and the four low bits are measured together and split in binary. Bits set together move the period by more than the sum of their weights, so c corrects the share by the drift measured at codes 255, 511, 512 and 767, interpolated in code between them and zero at both ends. A and S are taken as measured in the bands where the fit measured both ends of the fine code. Both banks' steps therefore carry their measured nonlinearity, and the carry from 511 to 512 is measured.
+The band bank's weights vk come from each band bit set alone at fine 0, and q and r make the single bits add up to the top band and reproduce the band with all but the top bit set. Each fine weight wj is the bit's effect toggled beside the others at mid-scale (cleared from code 511, and the top bit set on 511), and the four low bits are measured together and split in binary. Bits set together move the period by more than the sum of their weights, so c corrects the share by the drift measured on both sides of every unit boundary (63 and 64 up to 959 and 960), interpolated in code between them and zero at both ends. The ring's upper four bits are 15 equal units of 64 LSB (DCO note), which the binary weights of bits 6 to 9 stand in for, and with a knot on each side of every boundary each unit's own weight and the curvature along the code are measured, while the six binary weights shape the codes inside a unit. A curve whose steps grow 36% along the code, as the unit bank's do in band 31, is held within one LSB at every code by this fit (`tests/test_model_fit.py`), where knots at 255, 511, 512 and 767 alone missed it by up to 8.8 LSB (design review, R15-4). A and S are taken as measured in the bands where the fit measured both ends of the fine code. Both banks' steps therefore carry their measured nonlinearity, and the carry from 511 to 512 is measured.
 
 The divider counts ring cycles. div rises after N = 4M + A of them and falls after H cycles, where H is the swallow counter's first M - 2 prescaler cycles, the first A of which count 5 (4 at N = 12, 12 at N = 20, as in the divider note). M and A are read at the terminal count, so a change takes effect at the next rising edge of div. Edge times are interpolated within the sub-step. The PFD takes the edges from a prediction at the sub-step's start, corrected once from the mean frequency that its pulses give.
 
@@ -78,7 +78,7 @@ The model bench (`scripts/model_bench.py`, bench `model` of `signoff/pll.toml`) 
 | R and C2 | `network_ac.sp`: bias, idle pump at code 21 and the DCO's header gate, 1 A of AC test current into vctl | R from the real part of the admittance at 1 MHz, C2 from its imaginary part at 100 MHz. The values at 10 MHz to 1 GHz are kept as a check |
 | Sampler offsets | `sampler.sp`: ref and div through 200 Ohm and two inverters, a 1 ns cycle that sets the previous decision, then a test edge with ref high for 2 ns. The decision is read 3.5 ns after the edge | Five bisections of the skew from -7.9 to +10.3 ps after a lag and after a lead, converted to the skew at the sampler's pins. A bound that never moves fails the fit |
 | Band bank, fine span, Kv/f | `dco_scout`, then `dco_bands`: every band bit alone, all but the top one and all together at fine 0, fine 1023 in the bottom, middle and top bands, Kv/f at ±20 mV in the bottom and top bands, two bands at fine 512 held back as checks | Period from a straight-line fit of the output's rising edges over six to eight cycles. After a band change the window waits 1.5 ns for the opened switches' nodes to drain |
-| Fine bank, header delay, curve against vctl | `dco_operating`, in the band whose mid-scale lies nearest 5 GHz: fine 0 and 1023, the codes of the fine weights and the knots (255, 383, 447, 479, 495, 496, 511, 512, 767), checks at 127 and 895, vctl steps of ±20 mV there and back, and vctl at ±40 and ±80 mV | The header delay is where the edge-time lines before and after each vctl step cross, less the time of the step. The crossing level is fixed while the ring's swing follows vctl, so each step down is averaged with the step back up |
+| Fine bank, header delay, curve against vctl | `dco_operating`, in the band whose mid-scale lies nearest 5 GHz: fine 0 and 1023, the codes of the fine weights (255, 383, 447, 479, 495, 496, 511, 1023) and the knots on both sides of every unit boundary (63 and 64, 127 and 128, up to 959 and 960), walked upwards so that each knot pair is one code apart, checks at 100 and 900, vctl steps of ±20 mV there and back, and vctl at ±40 and ±80 mV | The header delay is where the edge-time lines before and after each vctl step cross, less the time of the step. The crossing level is fixed while the ring's swing follows vctl, so each step down is averaged with the step back up |
 | Divider high time | none | The swallow counter's state sequence (divider note), exact in whole ring cycles. Its edge delays (0.06 of a cycle at tt) are left out |
 
 The DCO runs load the ring with the clock buffer (`outbuf`, oe low, 30 fF on clk_out and a six-fin inverter on clk_fb for the prescaler), feed every code bit through 1 kOhm with 15 ps edges, and drive vctl through 100 Ohm. They run at a largest step of 2 ps, which `--step` changes. The ring runs about 400 ppm slow at 2 ps against 1 ps at 7.2 GHz (development run on the circuits of commit 0314441), so a caller that needs the code for an exact frequency must fit at the step of its own runs.
