@@ -44,7 +44,7 @@ The model bench (`scripts/model_bench.py`, bench `model`) fits the blocks at the
 | Peaking (model) | 1.5 dB | 0 | 0 | 0 | 0 | 0 | 0 |
 | Integrated jitter, 1 to 125 MHz (model with transistor noise) | 5 ps | 2.85 ps | 2.87 ps | 3.07 ps | 2.99 ps | 2.60 ps | 2.70 ps |
 
-Every noise figure uses BSIM-CMG's default noise parameters, because the kit's model cards set none. The bench runs each start from one divider phase. Outside CI, `make cold-sweep` runs every N over 32 divider phases on the tt, ss and ff fits with both wire loads, and its worst cold start is 4.852 us (ss, commit cea15be). Relocks are run from one phase each (`signoff/pending`, `model_div_waveform`). The relock margin is about 2% (see `doc/blocks/logic.md`).
+Every noise figure uses BSIM-CMG's default noise parameters, because the kit's model cards set none. The bench runs each start from one divider phase. Outside CI, `make cold-sweep` runs every N over 32 divider phases on the tt, ss and ff fits with both wire loads, and its worst cold start is 4.852 us (ss, commit cea15be). Relocks are run from one phase each (`signoff/pending`, `model_div_waveform`). On the repaired ring the relock misses its 1 µs row by 1 to 4% at tt and ss (model bench of commit 290f0e8), and it stays in `signoff/pending`.
 
 ### Logic flow
 
@@ -54,10 +54,11 @@ The controller goes through the kit's stock OpenROAD flow in every CI run (bench
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| Lowest frequency, band 0 fine 0 (schematic) | at most 3.0 GHz | 2.627 GHz | ff, -40 C, wire 1 | bench `osc`, `signoff sim signoff/pll.toml osc --corner tt,ss,ff` at commit 38f9b3a |
-| Highest frequency, band 31 fine 1023 (schematic) | at least 5.0 GHz | 5.491 GHz | ss, 125 C, wire 2 | same |
-| Least overlap of adjacent bands (schematic) | at least 5% | 7.65% | ss, 125 C, wire 1 | same |
-| Largest fine step (schematic) | at most 0.05% | 0.0414% | ff, -40 C, wire 2 | same |
+| Lowest frequency, band 0 fine 0 (schematic) | at most 3.0 GHz | 2.708 GHz | ff, -40 C, wire 1 | bench `osc`, `signoff sim signoff/pll.toml osc --corner tt,ss,ff` at commit fd94bb6 (the repaired ring, DCO note) |
+| Highest frequency, band 31 fine 1023 (schematic) | at least 5.0 GHz | 5.509 GHz | ss, 125 C, wire 2 | same |
+| Least overlap of adjacent bands (schematic) | at least 5% | 5.95% | ss, 125 C, wire 1 | same |
+| Largest fine step (schematic) | at most 0.05% | 0.0316% | ff, -40 C, wire 2 | same |
+| Carry glitch, one code across a unit boundary (schematic, the project's own row) | at most 0.5 LSB | 1.21 LSB, unmet | ss, wire 1 | bench `carry`, `signoff sim signoff/pll.toml carry --corner tt,ss,ff` at commit 1cd9834 (carry bench note) |
 | Static phase error, 50 seeds of 20 mV mismatch, mean + 3 sigma (schematic) | at most 15 ps | 4.51 ps | ss, wire 2 | bench `pfd`, commit e314a42 |
 | Sampler decisions of the wrong sign at +-20 ps, -40 and 125 C (schematic) | 0 | 0 | every corner | bench `sampler`, commit e314a42 |
 | Pump trim scaling error, codes 12 to 63 (schematic) | at most 2.5% | 1.18% | ss | bench `pump`, commit cb1125a |
