@@ -166,7 +166,7 @@ The skew was measured in a short deck outside the project: the DCO at band 28 an
 | ff, 125 °C, 1 | 511 to 512 | -1.75, -1.83, -1.72, -1.39, -0.71, +0.52 | 21.4 | -0.026 |
 | ff, 125 °C, 1 | 512 to 511 | +1.33, +1.40, +1.55, +1.87, +2.46, +3.58 | 20.1 | -0.023 |
 
-Bits 2 to 5, which carry 60 of the 63 LSB, lie within 2.8 ps of the unit in every run. Bit 0 lags by up to 6.6 ps with wire 2, which moves the phase by 0.002 LSB. The largest phase moved by a carry is 0.041 LSB (tt, -40 °C), against the project's 0.5 LSB. The balance of rise and fall shifts with corner and temperature, so the sign of the skew at a carry differs from run to run. When every bit and unit moves the same way (448 to 575 and back), the bits lie within -0.9 to +7.7 ps of the unit and the phase moves by at most 0.010 LSB. The ports' own edges, through 1 kOhm into the input inverter, reach mid-swing 0.49 to 0.64 ps after the source's, the same in every bit to 0.01 ps.
+Bits 2 to 5, which carry 60 of the 63 LSB, lie within 2.8 ps of the unit in every run. Bit 0 lags by up to 6.6 ps with wire 2, which moves the phase by 0.002 LSB. The largest phase that this skew moves at a carry, weight times skew over 4 ns, is 0.041 LSB (tt, -40 °C). That is a figure computed from the arrival times, not a measurement of the ring's phase: bench `carry` measures 0.54 to 1.21 LSB over the corners on this circuit (carry bench note), against the project's 0.5 LSB, and the third attempt below traces the rest to something other than skew. The balance of rise and fall shifts with corner and temperature, so the sign of the skew at a carry differs from run to run. When every bit and unit moves the same way (448 to 575 and back), the bits lie within -0.9 to +7.7 ps of the unit and the phase moves by at most 0.010 LSB. The ports' own edges, through 1 kOhm into the input inverter, reach mid-swing 0.49 to 0.64 ps after the source's, the same in every bit to 0.01 ps.
 
 The same deck on the circuit of commit 3ba8b63, where each bit had a kit INVx1 pre-driver and the drivers of 2^k fins, gave the skews below. The binary bits switched 9 to 42 ps ahead of the unit, and a carry moved the phase by up to 0.51 LSB. At ff and -40 °C that circuit's operating point did not converge in this deck.
 
@@ -234,7 +234,7 @@ Every corner run of the stacked ring took 61,000 to 61,400 time points and 145 t
 | With rvt stacks at the old sizes the top band ran at 5.50 GHz at tt and 25 °C (7.51 before), and stacks of 180 fins with a larger header reached 7.51 GHz only at 0.74 mW (development speed runs of trial netlists) | two 20 nm rvt gates in series give less current per fin than the 40 nm model, and the inner node adds capacitance, so more of the ring's charge goes into its own devices | lvt stacks, which reached 7.57 GHz at 0.50 mW with 85 fins and the header and fixed path as they were |
 | With lvt stacks and the old header and fixed path, Kv/f fell to 0.34 per V (ff, 125 °C, band 31, trial netlist) | an lvt stage runs further above its threshold, so its speed follows vring less closely, and Kv/f fell to about two thirds | fixed path from 35 to 25 fins and header from 64 to 68 fins, which starves the ring a little more (115 mV at tt and 25 °C, about 90 mV before) and gives 0.55 to 1.46 per V |
 | The first lvt cut's least overlap was 5.04% at ss, 125 °C, wire 2 (trial netlist) | the fine bank's span in the top bands was smaller against the band step than with the 40 nm stages, and a smaller fixed load raised fmax without widening the fine span | coarse unit from 4.75 to 4.25 fF and fixed load 2.25 fF: 5.95% at ss with wire 1 and 6.59% with wire 2, with fmin 2.71 GHz at ff and -40 °C |
-| The fine code glitched at its major carries. In band 28 at tt a toggle between 511 and 512 moved the phase by 17 to 55 LSB in each 4 ns cycle (design review, DR-32) | every bit had a kit INVx1 pre-driver and a driver of a quarter of its varactor, so the bits settled in order of size, bit 9's driver of 1024 fins last. With 15 units of 64 LSB (commit ea73995) the six binary bits still switched 9 to 42 ps ahead of a unit, up to 0.51 LSB of phase at a carry | unary upper bits, and equal input inverters that each drive 64 fins of driver and pad, so every code net arrives within 2.8 ps of a unit for bits 2 to 5 and a carry moves at most 0.041 LSB |
+| The fine code glitched at its major carries. In band 28 at tt a toggle between 511 and 512 moved the phase by 17 to 55 LSB in each 4 ns cycle (design review, DR-32) | every bit had a kit INVx1 pre-driver and a driver of a quarter of its varactor, so the bits settled in order of size, bit 9's driver of 1024 fins last. With 15 units of 64 LSB (commit ea73995) the six binary bits still switched 9 to 42 ps ahead of a unit, up to 0.51 LSB of phase at a carry | unary upper bits, and equal input inverters that each drive 64 fins of driver and pad, so every code net arrives within 2.8 ps of a unit for bits 2 to 5, which the arrival times put at 0.041 LSB at a carry. The carry bench still measures 0.54 to 1.21 LSB, and row carry_glitch stays open (third attempt below) |
 | A taper of four stages from each port (3, 8 and 22 fins before the driver) stopped every osc run with "Timestep too small" at node vctl (trial netlist) | its inner nets carried little load and switched within a few ps, and those of all 21 chains switched together at a change of every fine bit, at the walks' time steps of 5.4 to 11.9 ps | one input inverter and a pad of gate capacitors, whose nets switch no faster than the code nets |
 | With the kit's INVx1 as the input inverter, the binary bits arrived up to 7.0 ps ahead of a unit at the 512 to 511 carry at tt (trial netlist) | the code nets fell more slowly than they rose, and at a carry the bits and the unit move in opposite directions | 7 PMOS to 6 NMOS fins in the input inverter |
 
