@@ -251,6 +251,7 @@ The power row of the specification is judged at tt against 13 mW on the analog c
 - A one-code step of the fine code across a unit boundary moves the ring's phase by up to 0.98 LSB at tt, 1.21 LSB at ss and 0.55 LSB at ff over the next reference cycle (bench `carry` on commit 1cd9834, carry bench note), against the project's own 0.5 LSB row. The transistor loop with its fine target on the boundary from 703 to 704 locks, and a crossing moves its phase error by at most 0.95 ps (loop bench note).
 - A change of N by one relocks in 1.012 to 1.044 µs at tt and ss in the model, against the 1 µs row (model bench of commit 290f0e8).
 - Mismatch of the fine units' varactors is not simulated. A reviewer's estimate puts backward steps at a large share of unit boundaries at 20 mV a sigma (design review, R15-2).
+- The model's agreement with the transistor loop at ss with wire 2 is 20.9% against the 20% row (clean-clone CI check of commit 782888b, loop bench note).
 - At ff the transistor loop runs at a 2 ps step, because a 4 ps Newton step diverged at wire 1 (loop bench note).
 - The cold-start row is judged in CI from one divider phase a start. Outside CI, `make cold-sweep` runs every N over 32 initial and 32 release phases on the tt, ss and ff fits with both wire loads, and the worst start there is 4.852 µs (ss, model note). Relocks are simulated from one phase each.
 - The model's fit of the top band's fine weights is off at ss with fast passives and wire 2, where its agreement with the transistor loop is 94%. The loop itself locks there.

@@ -183,7 +183,7 @@ The ring was repaired for the kit and for its carries (DCO note): every stage de
 | ff | 1 | 20, 542 | 25 | 1 | 56 | -2.65 ps | 8.97 ps | -63.3 dBc | 1.023 mW | 10.7 | 1547 s |
 | ff | 2 | 20, 563 | 25 | 1 | 56 | -3.24 ps | 7.33 ps | -59.6 dBc | 1.031 mW | 13.4 | 1527 s |
 
-Every run locks, and the agreement holds the 20% row at every corner, ss with wire 2 included (16.7%, against 23.0% on the binary bank). The ring's lvt stacks moved every fine target off the carry at 511, so these runs alone do not show the carry. The ff runs took 1527 to 1547 s of CPU against the 1800 s that a loop run may take, with nine runs sharing the eight cores (DR-46), against 1278 to 1324 s on the old ring.
+Every run locks, and in these runs the agreement holds the 20% row at every corner, ss with wire 2 included (16.7%, against 23.0% on the binary bank). These runs predate the model fit's knots at every unit boundary. The clean-clone CI check of commit 782888b, with those knots, locked at every corner with the same codes but one (ss with wire 2 started at 541 against 540) and gave model_error_pct 16.1, 17.1, 14.8, 20.9, 11.8 and 14.5 at tt, tt with wire 2, ss, ss with wire 2, ff and ff with wire 2, so agreement_2x misses again at ss with wire 2 and stays in `signoff/pending`. Its ff runs took 1712 and 1669 s of CPU, 95% of the 1800 s that a loop run may take. The ring's lvt stacks moved every fine target off the carry at 511, so these runs alone do not show the carry. The ff runs took 1527 to 1547 s of CPU against the 1800 s that a loop run may take, with nine runs sharing the eight cores (DR-46), against 1278 to 1324 s on the old ring.
 
 The interim step of this repair, the unit bank with the old ring and an INVx1 in front of each unit, was run at tt first to test the new code path. Its first attempt stopped in the model's DCO fit, because the fit walked from fine 895 straight to 512, and the period was still drifting by 3 LSB there, which put 512 below 511. The fit now walks the codes upwards, with 512 after 511. Its second attempt ran for over 30 minutes of CPU in the 10 ns phase probe: the co-simulation vector had grown to 37 output pins, and with more than 32 pins the Icarus shim slowed a 30 ns deck from 16 s to over 5 minutes. The vector now carries the 15 units, the six binary bits, fine_int and ki_lock, 32 pins.
 
