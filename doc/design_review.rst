@@ -423,7 +423,7 @@ The findings DR-31 to DR-48 of the review of the finished design, as they stand 
    * - DR-46
      - CI's time with the flow was estimated, and the stacked devices add to the loop runs.
      - minor
-     - One loop corner (ff with wire 2) was timed on the stacked pump before the rest ran: 1113 s of CPU against 872 s before, while six other runs shared the machine (loop bench note). On the stacked ring the osc run takes 149 s at tt against 132 s, and the ff loop runs 1527 to 1547 s against the 1800 s cap with nine runs on the eight cores. The clean-clone CI check is timed in the CI time note.
+     - One loop corner (ff with wire 2) was timed on the stacked pump before the rest ran: 1113 s of CPU against 872 s before, while six other runs shared the machine (loop bench note). On the stacked ring the osc run takes 149 s at tt against 132 s, and the ff loop runs 1527 to 1547 s against the 1800 s cap with nine runs on the eight cores, and 1669 to 1712 s in the clean-clone CI check of commit 782888b. The clean-clone CI check is timed in the CI time note.
      - The CI time note.
    * - DR-47
      - The steering pump's timing and its dummy buffer could each spend the 0.4 fC spur budget.
