@@ -43,6 +43,7 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | ed55c52 | 1808 s (30.1 min), nothing else running | 1045 s | 706 s | green: SIGNOFF OPEN as for 0f74362, four faults caught (the flow's at -0.3431 ns); the flow rows met (0 violations, +0.0818 ns, +0.0247 ns) on a band search that Yosys proves equivalent but maps to 41 fewer cells; every other value of spec/values.csv equal to that of 0f74362 |
 | fd27b28 | 2621 s (43.7 min), with a model bench at ff (one core) sharing the machine for its first 10 minutes | 1718 s | 851 s | green: SIGNOFF OPEN, every failure on the pending list (lock_tt and lock at tt with wire 1, agreement_2x at ss with wire 2), four faults caught; first check on the steering pump and stacked bias; CPU a run: loop 814 to 937 s at tt and ss (4 ps) and 1435 to 1451 s at ff (2 ps), model 278 to 299 s, pfd 215 to 265 s, osc 73 to 112 s, pump 109 to 143 s; the flow took 665 s of wall time and 1242 s of CPU |
 | 782888b | stopped in its fault phase after about 40 min, nothing else running | 2206 s | not finished | failed: agreement_2x at ss with wire 2 (20.94%), which this change had taken off the pending list on the strength of loop runs that predate the fine fit's knots at every unit boundary; every other failure on the pending list (relock, relock_2x, carry_glitch, carry_glitch_2x); first check on the repaired ring; every loop run locked; CPU a run: loop 869 to 990 s at tt and ss and 1669 to 1712 s at ff |
+| 0159ade | 3382 s (56.4 min), nothing else running | 2065 s | 1268 s | green: SIGNOFF OPEN, every failure on the pending list (agreement_2x at ss with wire 2, relock, relock_2x, carry_glitch, carry_glitch_2x), four faults caught; every loop run locked; CPU a run: loop 862 to 1566 s, model 429 to 479 s, carry 205 to 237 s, osc 128 to 159 s, pfd 192 to 214 s, pump 115 to 145 s |
 
 In the spec phase the flow and the six loop runs start first. In the check of commit ed55c52 the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 10 minutes in. The loop runs took 10 to 12 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 17 minutes. In the fault phase the flow's fault took 8 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
 
