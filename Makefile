@@ -41,8 +41,10 @@ gate: venv
 sign: venv
 	$(PYTHON) scripts/check_sign.py --out $(BUILD)/sign-tt
 
+# Sign-off, then the CPU of every run it made
 signoff: venv
 	signoff run signoff/pll.toml
+	$(PYTHON) scripts/ci_cpu.py $(BUILD)/signoff/pll
 
 # Outside CI: each block's shortest bench at the crossings of the specification's ranges, both wire loads
 JOBS ?= 6
