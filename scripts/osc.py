@@ -27,11 +27,13 @@ GAIN_BANDS = (0, 16, TOP)
 CARRIES = [(255, 256), (511, 512), (767, 768)]
 LAST = (FULL - 1, FULL)
 
-# Each group of bands runs as its own transient, at a time step sized to its fastest code, because
-# one step for every band costs 1.8 times as much
-SEGMENTS = [range(0, 11), range(11, 23), range(23, BANDS)]
-# Time steps per period of the fastest code in a run, and the fixed step of the speed run
-CYCLE_STEPS = 50
+# Each group of bands runs as its own transient, at a time step sized to its fastest code, so that the slow
+# bands do not pay for the fast ones
+SEGMENTS = [range(0, 3), range(3, 11), range(11, 17), range(17, 21), range(21, 25), range(25, 29), range(29, BANDS)]
+# Time steps per period of the fastest code in a walk. Half a step over a whole number puts that code's edges
+# at two alternating phases of the time grid, and a window of whole cycles averages them out.
+CYCLE_STEPS = 50.5
+# Fixed step of the speed run
 SPEED_STEP = 3e-12
 # Code edges through 1 kOhm
 EDGE = 15.3e-12
@@ -41,6 +43,25 @@ MARGIN = 1.12
 # The fine bank's span in coarse units, for the period model
 FINE_UNITS = 4.0
 OPTIONS = "method=trap rshunt=1e10"
+
+# Settling before a window, in periods of the top band, after a band change or a move to a band's far end, after
+# the band change into the top band, whose first code is also a carry, after a move of about 256 codes to a
+# carry, after a one-code step, and after a gain step's move of vctl
+EDGE_HOLD = 5
+ENTRY_HOLD = 10
+MOVE_HOLD = 16
+STEP_HOLD = 3
+GAIN_HOLD = 8
+# Whole cycles of a carry's window in the top and bottom bands, and cycles of the ring's start before the first code
+TOP_COUNT = 8
+BOTTOM_COUNT = 4
+START_CYCLES = 4
+# A band edge reads one period, from the first crossing of either direction once its window opens. The window
+# opens this many periods after the code has settled, so that the period read lies about where two whole cycles
+# from a rising crossing were centred, and holds this many periods beyond the one read for the wait to the first
+# crossing (out is high for 51 to 58% of a cycle)
+EDGE_LEAD = 0.5
+EDGE_WAIT = 0.6
 
 
 class BenchError(RuntimeError):
@@ -57,9 +78,10 @@ class Step:
     # and the bleed resistors settle about as fast as the ring runs at each corner
     settle: float = 1.5
     hold: float = 0.0
-    # Whole cycles the window must hold, and its least length
+    # Whole cycles the window must hold; a step without a window only settles
     count: int = 2
-    span: float = 0.0
+    # One period from a crossing of either direction, as for a band edge
+    single: bool = False
 
 
 @dataclasses.dataclass
@@ -79,40 +101,81 @@ class Speed:
 
 # Generous enough for every corner, for the speed run alone
 GUESS = Speed(300e-12, 1.6e-9)
+# The same for this bench's shorter speed run, whose bottom window holds one cycle: the slowest bottom measured
+# is 826 ps (ss, 125 C, wire 2)
+PROBE = Speed(300e-12, 1.0e-9)
+
+
+def edge_step(band, fine):
+    return Step(f"band{band}_fine{fine}", band, fine, hold=EDGE_HOLD, count=1, single=True)
+
+
+def band_steps(band):
+    """The codes of one band, in order: its two ends, then the carries and gain steps of the bands that have them.
+
+    The walk enters a band at the end where it left the last one and crosses to the other end, so that only one
+    of band and fine moves at a band change. Each pair of codes one apart follows a move of about 256 codes, which
+    the first of them waits out, so the second needs only the code's own edge. The gain steps follow fine 512 where
+    a carry leaves it. An end that is also a carry (1023 in the top band) takes the carry's wait and window, and
+    its partner follows it before the walk crosses the band.
+    """
+    entry, leave = (0, FULL) if band % 2 == 0 else (FULL, 0)
+    pairs = CARRIES + [LAST] * (band == TOP) if band in (0, TOP) else []
+    count = TOP_COUNT if band == TOP else BOTTOM_COUNT
+    # Every coarse switch is closed in band 0, so no bleed node is left to settle after a move
+    move = MOVE_HOLD if band else EDGE_HOLD
+    gains = [Step(f"band{band}_fine{MIDDLE}_vctl_{sign}10mv", band, MIDDLE, offset=offset, hold=GAIN_HOLD, count=3)
+             for offset, sign in ((-OFFSET, "minus"), (OFFSET, "plus"))] if band in GAIN_BANDS else []
+
+    shared = [pair for pair in pairs if entry in pair]
+    if shared:
+        partner = sum(shared[0]) - entry
+        steps = [Step(f"band{band}_fine{entry}", band, entry, hold=ENTRY_HOLD, count=count),
+                 Step(f"band{band}_fine{partner}", band, partner, hold=STEP_HOLD, count=count)]
+    else:
+        steps = [edge_step(band, entry)]
+    steps.append(edge_step(band, leave))
+    if not pairs:
+        steps += gains
+    for low, high in pairs:
+        if entry in (low, high):
+            continue
+        steps += [Step(f"band{band}_fine{low}", band, low, hold=move, count=count),
+                  Step(f"band{band}_fine{high}", band, high, hold=STEP_HOLD, count=count)]
+        if high == MIDDLE:
+            steps += gains
+    return steps
 
 
 def walk_steps(bands=range(BANDS)):
-    """The codes that one run walks, in order, from the first band of bands.
-
-    Edge steps wait out the slew of the band and code buffers, and carries the settling of the open coarse
-    switches' nodes through their bleed resistors (0.46 ns at tt). The numerical error of a crossing time scales
-    with the time step, which scales with the period, so the carry windows are counted in cycles.
-    """
-    walk = [Step("start", bands[0], 0 if bands[0] % 2 == 0 else FULL, settle=4)]
+    """The codes that one run walks, in order, after a start at the first band's entry code that is not measured."""
+    first = band_steps(bands[0])[0]
+    walk = [Step("start", first.band, first.fine, settle=START_CYCLES, count=0)]
     for band in bands:
-        # Snake through the bands, so that only one of band and fine moves at a time
-        for fine in ((0, FULL) if band % 2 == 0 else (FULL, 0)):
-            walk.append(Step(f"band{band}_fine{fine}", band, fine, settle=1.5, hold=5, count=2))
-        if band in (0, TOP):
-            for low, high in CARRIES + [LAST] * (band == TOP):
-                for fine in (low, high):
-                    walk.append(Step(f"band{band}_carry_fine{fine}", band, fine, hold=16, count=24 if band == TOP else 5))
-        if band in GAIN_BANDS:
-            for offset, sign in ((-OFFSET, "minus"), (OFFSET, "plus")):
-                walk.append(Step(f"band{band}_fine{MIDDLE}_vctl_{sign}10mv", band, MIDDLE, offset=offset, hold=8, count=4, span=1.5e-9))
+        walk += band_steps(band)
     return walk
 
 
+# The carry bench's speed probe
 def speed_steps():
     return [Step("top", TOP, FULL, settle=4, count=3), Step("bottom", 0, 0, settle=2, count=3)]
 
 
+def probe_steps():
+    """The speed run of this bench: one cycle at each end of the range, enough for the period model."""
+    return [Step("top", TOP, FULL, settle=4, count=1), Step("bottom", 0, 0, settle=1, count=1)]
+
+
 def point_steps(band, fine):
-    """The code nearest the target, at rest and at -10 mV and +10 mV of vctl."""
-    return [Step("start", band, fine, settle=4),
-            Step("rest", band, fine, settle=1, count=8, span=2e-9),
-            Step("minus10mv", band, fine, offset=-OFFSET, settle=3, count=8, span=2e-9),
-            Step("plus10mv", band, fine, offset=OFFSET, settle=3, count=8, span=2e-9)]
+    """The code nearest the target, at rest and at -10 mV and +10 mV of vctl.
+
+    The ring starts in a top band here, whose bleed nodes take several cycles after the start, so the rest window
+    waits longer than a walk's first code.
+    """
+    return [Step("start", band, fine, settle=8, count=0),
+            Step("rest", band, fine, settle=1, count=8),
+            Step("minus10mv", band, fine, offset=-OFFSET, settle=3, count=4),
+            Step("plus10mv", band, fine, offset=OFFSET, settle=3, count=4)]
 
 
 def schedule(walk, speed, step):
@@ -122,7 +185,9 @@ def schedule(walk, speed, step):
     for item in walk:
         period = speed.period(item.band, item.fine)
         settle = max(item.settle * period, item.hold * speed.top)
-        length = settle + max(MARGIN * (item.count + 1) * period, item.span)
+        if item.single:
+            settle += EDGE_LEAD * period
+        length = settle + (MARGIN * (item.count + (EDGE_WAIT if item.single else 1)) * period if item.count else 0.0)
         length = (math.ceil(length / step) + 0.2137) * step
         times.append((start, start + settle, start + length))
         start += length
@@ -183,27 +248,87 @@ def deck(walk, times, header, netlist, vdd, step):
     return "\n".join(lines) + "\n"
 
 
-def window_frequency(time, out, start, stop):
-    """Frequency of the whole cycles of out inside [start, stop], between rising crossings of its mid-swing.
-    Returns (frequency, whole cycles)."""
-    time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
+def cubic_crossings(time, value, level, edge="rise"):
+    """Times at which the waveform crosses level, each placed on the cubic through the two samples either side of
+    it. Crossings without two samples on each side are left out."""
+    measure.crossings(time, value, level, edge)
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    above = value >= level
+    at = np.nonzero((~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:]))[0]
+    at = at[(at >= 1) & (at + 2 < time.size)]
+    nodes = at[:, None] + np.arange(-1, 3)[None, :]
+    x, y = time[nodes] - time[at][:, None], value[nodes] - level
+
+    def cubic(point):
+        total = np.zeros_like(point)
+        for i in range(4):
+            term = y[:, i].copy()
+            for j in range(4):
+                if j != i:
+                    term *= (point - x[:, j]) / (x[:, i] - x[:, j])
+            total += term
+        return total
+
+    # Bisect between the two samples that bracket the crossing
+    low, high = np.zeros(at.size), x[:, 2].copy()
+    for _ in range(40):
+        middle = (low + high) / 2
+        below = np.sign(cubic(middle)) == np.sign(y[:, 1])
+        low, high = np.where(below, middle, low), np.where(below, high, middle)
+    return time[at] + (low + high) / 2
+
+
+def window_edges(time, out, start, stop, edge, fit):
+    """Crossings of out's mid-swing in [start, stop], found in the window's own swing: linear, or with fit on
+    the cubic through the samples around each."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 8:
         raise measure.MeasureError(f"the window from {start:.4e} s to {stop:.4e} s holds too few points")
     high, low = np.max(out[inside]), np.min(out[inside])
     if high - low < 0.2:
         raise measure.MeasureError(f"out swings by {high - low:.3f} V in the window from {start:.4e} s")
-    edges = measure.crossings(time[inside], out[inside], (high + low) / 2, "rise")
+    if not fit:
+        return measure.crossings(time[inside], out[inside], (high + low) / 2, edge)
+    first, last = np.nonzero(inside)[0][[0, -1]]
+    near = slice(max(first - 2, 0), last + 3)
+    edges = cubic_crossings(time[near], out[near], (high + low) / 2, edge)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def window_frequency(time, out, start, stop, fit=False):
+    """Frequency of the whole cycles of out inside [start, stop], from rising crossings of its mid-swing: the
+    first and last, or with fit a straight line through all of them. Returns (frequency, whole cycles)."""
+    time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
+    edges = window_edges(time, out, start, stop, "rise", fit)
     if edges.size < 2:
         raise measure.MeasureError(f"the window from {start:.4e} s holds fewer than two rising edges")
+    if fit:
+        return 1 / np.polyfit(np.arange(edges.size), edges, 1)[0], edges.size - 1
     return (edges.size - 1) / (edges[-1] - edges[0]), edges.size - 1
 
 
-def frequencies(time, out, walk, times):
-    """{step name: frequency}. Every window must hold its step's count of whole cycles."""
+def window_period(time, out, start, stop):
+    """Frequency of the first whole period of out inside [start, stop], from the first crossing of its mid-swing in
+    either direction to the next in the same direction. Returns (frequency, 1), or (0, 0) if none fits."""
+    time, out = np.asarray(time, dtype=float), np.asarray(out, dtype=float)
+    edges = [window_edges(time, out, start, stop, edge, True) for edge in ("rise", "fall")]
+    edges = [crossings for crossings in edges if crossings.size >= 2]
+    if not edges:
+        return 0.0, 0
+    first = min(edges, key=lambda crossings: crossings[0])
+    return 1 / (first[1] - first[0]), 1
+
+
+def frequencies(time, out, walk, times, fit=False):
+    """{step name: frequency} of every step with a window, which must hold the step's count of whole cycles."""
     found = {}
     for item, (_, settled, stop) in zip(walk, times):
-        frequency, cycles = window_frequency(time, out, settled, stop)
+        if not item.count:
+            continue
+        if item.single:
+            frequency, cycles = window_period(time, out, settled, stop)
+        else:
+            frequency, cycles = window_frequency(time, out, settled, stop, fit)
         if cycles < item.count:
             raise BenchError(f"{item.name} held {cycles} whole cycles in its window, fewer than {item.count}, so the period model is too fast")
         found[item.name] = frequency
@@ -220,7 +345,7 @@ def fine_steps(found):
     result = {}
     for band in (0, TOP):
         for low, high in CARRIES + [LAST] * (band == TOP):
-            before, after = found[f"band{band}_carry_fine{low}"], found[f"band{band}_carry_fine{high}"]
+            before, after = found[f"band{band}_fine{low}"], found[f"band{band}_fine{high}"]
             result[f"band{band}_fine{low}_to_{high}"] = 100 * (after / before - 1)
     return result
 
@@ -236,7 +361,7 @@ def fine_shape(found, band):
     low, high = found[f"band{band}_fine0"], found[f"band{band}_fine{FULL}"]
     points = [(0.0, 0.0)]
     for first, second in CARRIES:
-        middle = math.sqrt(found[f"band{band}_carry_fine{first}"] * found[f"band{band}_carry_fine{second}"])
+        middle = math.sqrt(found[f"band{band}_fine{first}"] * found[f"band{band}_fine{second}"])
         points.append(((first + second) / 2, math.log(middle / low) / math.log(high / low)))
     return points + [(float(FULL), 1.0)]
 
@@ -288,15 +413,19 @@ class Bench:
         self.header, self.netlist, self.vdd, self.folder = header, netlist, vdd, Path(folder)
         self.points = 0
 
-    def run(self, name, walk, speed, step):
+    def run(self, name, walk, speed, step, fit=True):
         """Run one walk; returns ({step name: frequency}, waveform, schedule)."""
         times = schedule(walk, speed, step)
         print(f"osc: running {name}, {len(walk)} steps over {times[-1][2] * 1e9:.1f} ns at a time step of {step * 1e12:.3g} ps", flush=True)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         spice.run(deck(walk, times, self.header, self.netlist, self.vdd, step), self.folder, name, minutes=60)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         table = measure.read_table(self.folder / "wave.txt", ["time", "v(out)", "i(vdco)"])
         (self.folder / "wave.txt").rename(self.folder / f"{name}.txt")
         self.points += table["time"].size
-        return frequencies(table["time"], table["v(out)"], walk, times), table, times
+        used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        print(f"osc: {name} took {table['time'].size} time points and {used:.1f} s of CPU", flush=True)
+        return frequencies(table["time"], table["v(out)"], walk, times, fit), table, times
 
 
 def setting(arguments):
@@ -338,7 +467,7 @@ def main():
 
     try:
         # Find the speed of this corner at both ends of the range
-        found, _, _ = bench.run("speed", speed_steps(), GUESS, SPEED_STEP)
+        found, _, _ = bench.run("speed", probe_steps(), PROBE, SPEED_STEP, fit=False)
         speed = Speed(1 / found["top"], 1 / found["bottom"])
         print(f"osc: periods of {speed.top * 1e12:.1f} ps at the top and {speed.bottom * 1e12:.1f} ps at the bottom", flush=True)
 
@@ -348,9 +477,9 @@ def main():
             walk = walk_steps(bands)
             step = min(speed.period(item.band, item.fine) for item in walk) / arguments.cycle_steps
             part, _, _ = bench.run(f"walk{index + 1}", walk, speed, step)
-            for item in walk[1:]:
-                found[item.name] = part[item.name]
-                print(f"osc: {item.name} runs at {part[item.name] / 1e9:.6f} GHz", flush=True)
+            for name, frequency in part.items():
+                found[name] = frequency
+                print(f"osc: {name} runs at {frequency / 1e9:.6f} GHz", flush=True)
         result, largest, changes = figures(found)
         for name, change in changes.items():
             print(f"osc: fine step {name} changes the frequency by {change:+.5f}%", flush=True)

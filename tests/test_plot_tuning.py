@@ -37,3 +37,18 @@ def test_missing_band_end_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(plot_tuning.TuningError, match="can't read"):
         plot_tuning.read_curves(tmp_path / "none.log")
+
+
+def test_reads_the_walk_of_the_oscillator_bench(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+    import osc
+
+    names = [item.name for bands in osc.SEGMENTS for item in osc.walk_steps(bands) if item.count]
+    lines = [f"osc: {name} runs at {1 + index * 0.01:.6f} GHz" for index, name in enumerate(names)]
+    log = tmp_path / "command.log"
+    log.write_text("\n".join(lines) + "\nfmin_ghz = 1\n")
+    curves = plot_tuning.read_curves(log)
+    assert len(curves) == osc.BANDS
+    assert [fine for fine, _ in curves[osc.TOP]] == [0, 255, 256, 511, 512, 767, 768, 1022, 1023]
+    assert [fine for fine, _ in curves[0]] == [0, 255, 256, 511, 512, 767, 768, 1023]
+    assert [fine for fine, _ in curves[16]] == [0, 1023]
