@@ -45,10 +45,8 @@ FINE_UNITS = 4.0
 OPTIONS = "method=trap rshunt=1e10"
 
 # Settling before a window, in periods of the top band, after a band change or a move to a band's far end, after
-# the band change into the top band, whose first code is also a carry, after a move of about 256 codes to a
-# carry, after a one-code step, and after a gain step's move of vctl
+# a move of about 256 codes to a carry, after a one-code step, and after a gain step's move of vctl
 EDGE_HOLD = 5
-ENTRY_HOLD = 10
 MOVE_HOLD = 16
 STEP_HOLD = 3
 GAIN_HOLD = 8
@@ -116,8 +114,7 @@ def band_steps(band):
     The walk enters a band at the end where it left the last one and crosses to the other end, so that only one
     of band and fine moves at a band change. Each pair of codes one apart follows a move of about 256 codes, which
     the first of them waits out, so the second needs only the code's own edge. The gain steps follow fine 512 where
-    a carry leaves it. An end that is also a carry (1023 in the top band) takes the carry's wait and window, and
-    its partner follows it before the walk crosses the band.
+    a carry leaves it, or the band's far end.
     """
     entry, leave = (0, FULL) if band % 2 == 0 else (FULL, 0)
     pairs = CARRIES + [LAST] * (band == TOP) if band in (0, TOP) else []
@@ -127,21 +124,12 @@ def band_steps(band):
     gains = [Step(f"band{band}_fine{MIDDLE}_vctl_{sign}10mv", band, MIDDLE, offset=offset, hold=GAIN_HOLD, count=3)
              for offset, sign in ((-OFFSET, "minus"), (OFFSET, "plus"))] if band in GAIN_BANDS else []
 
-    shared = [pair for pair in pairs if entry in pair]
-    if shared:
-        partner = sum(shared[0]) - entry
-        steps = [Step(f"band{band}_fine{entry}", band, entry, hold=ENTRY_HOLD, count=count),
-                 Step(f"band{band}_fine{partner}", band, partner, hold=STEP_HOLD, count=count)]
-    else:
-        steps = [edge_step(band, entry)]
-    steps.append(edge_step(band, leave))
+    steps = [edge_step(band, entry), edge_step(band, leave)]
     if not pairs:
         steps += gains
     for low, high in pairs:
-        if entry in (low, high):
-            continue
-        steps += [Step(f"band{band}_fine{low}", band, low, hold=move, count=count),
-                  Step(f"band{band}_fine{high}", band, high, hold=STEP_HOLD, count=count)]
+        steps += [Step(f"band{band}_carry_fine{low}", band, low, hold=move, count=count),
+                  Step(f"band{band}_carry_fine{high}", band, high, hold=STEP_HOLD, count=count)]
         if high == MIDDLE:
             steps += gains
     return steps
@@ -345,7 +333,7 @@ def fine_steps(found):
     result = {}
     for band in (0, TOP):
         for low, high in CARRIES + [LAST] * (band == TOP):
-            before, after = found[f"band{band}_fine{low}"], found[f"band{band}_fine{high}"]
+            before, after = found[f"band{band}_carry_fine{low}"], found[f"band{band}_carry_fine{high}"]
             result[f"band{band}_fine{low}_to_{high}"] = 100 * (after / before - 1)
     return result
 
@@ -361,7 +349,7 @@ def fine_shape(found, band):
     low, high = found[f"band{band}_fine0"], found[f"band{band}_fine{FULL}"]
     points = [(0.0, 0.0)]
     for first, second in CARRIES:
-        middle = math.sqrt(found[f"band{band}_fine{first}"] * found[f"band{band}_fine{second}"])
+        middle = math.sqrt(found[f"band{band}_carry_fine{first}"] * found[f"band{band}_carry_fine{second}"])
         points.append(((first + second) / 2, math.log(middle / low) / math.log(high / low)))
     return points + [(float(FULL), 1.0)]
 

@@ -31,7 +31,7 @@ def bands(bottom=2e9, ratio=1.05, step=1e-4):
         for code in (0, osc.FULL):
             found[f"band{band}_fine{code}"] = bottom * ratio ** band * (1 + step) ** code
         for code in (code for pair in osc.CARRIES + [osc.LAST] for code in pair):
-            found[f"band{band}_fine{code}"] = bottom * ratio ** band * (1 + step) ** code
+            found[f"band{band}_carry_fine{code}"] = bottom * ratio ** band * (1 + step) ** code
     for band in osc.GAIN_BANDS:
         found[f"band{band}_fine{osc.MIDDLE}_vctl_minus10mv"] = 3.01e9
         found[f"band{band}_fine{osc.MIDDLE}_vctl_plus10mv"] = 2.99e9
@@ -98,13 +98,13 @@ def test_range_ends():
 def test_largest_fine_step_by_size_and_a_falling_carry():
     found = bands()
     base = found["band0_fine0"]
-    found["band0_fine512"] = found["band0_fine511"] * 1.0006
+    found["band0_carry_fine512"] = found["band0_carry_fine511"] * 1.0006
     result, largest, _ = osc.figures(found)
     assert largest == "band0_fine511_to_512"
     assert result["fine_step_max_pct"] == pytest.approx(0.06)
     assert result["fine_step_min_pct"] == pytest.approx(0.01)
-    found["band0_fine512"] = found["band0_fine511"] * 0.9993
-    found[f"band{osc.TOP}_fine256"] = found[f"band{osc.TOP}_fine255"] * 1.0004
+    found["band0_carry_fine512"] = found["band0_carry_fine511"] * 0.9993
+    found[f"band{osc.TOP}_carry_fine256"] = found[f"band{osc.TOP}_carry_fine255"] * 1.0004
     result, largest, _ = osc.figures(found)
     assert largest == "band0_fine511_to_512"
     assert result["fine_step_max_pct"] == pytest.approx(0.07)
@@ -132,7 +132,7 @@ def test_target_code_takes_the_band_nearest_its_middle():
         found[f"band{band}_fine0"] = low
         found[f"band{band}_fine{osc.FULL}"] = high
         for code in (code for pair in osc.CARRIES for code in pair):
-            found[f"band{band}_fine{code}"] = low * (high / low) ** (code / osc.FULL)
+            found[f"band{band}_carry_fine{code}"] = low * (high / low) ** (code / osc.FULL)
     # 5 GHz lies in bands 14 to 16; band 15 spans 4.75 to 5.25 GHz, with 5 GHz nearest its middle
     band, fine = osc.target_code(found)
     assert band == 15
@@ -149,7 +149,7 @@ def test_target_code_follows_the_measured_fine_curve():
         # The upper half of the code gives three quarters of the span
         for code in (code for pair in osc.CARRIES for code in pair):
             share = code / osc.FULL / 2 if code < 512 else 0.25 + 0.75 * (code - 511.5) / 511.5
-            found[f"band{band}_fine{code}"] = low * 1.2 ** share
+            found[f"band{band}_carry_fine{code}"] = low * 1.2 ** share
     band = 23
     found[f"band{band}_fine0"], found[f"band{band}_fine{osc.FULL}"] = 4.5e9, 5.4e9
     assert osc.target_code(found) == (band, pytest.approx(511.5 + (math.log(5 / 4.5) / math.log(1.2) - 0.25) / 0.75 * 511.5, abs=3))
@@ -157,8 +157,8 @@ def test_target_code_follows_the_measured_fine_curve():
 
 def test_a_fine_curve_that_falls_fails():
     found = bands()
-    found[f"band{osc.TOP}_fine512"] = found[f"band{osc.TOP}_fine255"] * 0.999
-    found[f"band{osc.TOP}_fine511"] = found[f"band{osc.TOP}_fine255"] * 0.999
+    found[f"band{osc.TOP}_carry_fine512"] = found[f"band{osc.TOP}_carry_fine255"] * 0.999
+    found[f"band{osc.TOP}_carry_fine511"] = found[f"band{osc.TOP}_carry_fine255"] * 0.999
     found["band28_fine0"], found["band28_fine1023"] = 4.5e9, 5.5e9
     with pytest.raises(osc.BenchError):
         osc.target_code(found)
@@ -204,7 +204,7 @@ def test_walk_holds_every_band_edge_and_carry():
         assert f"band{band}_fine0" in names and f"band{band}_fine{osc.FULL}" in names
     for band in (0, osc.TOP):
         for low, high in osc.CARRIES + [osc.LAST] * (band == osc.TOP):
-            assert abs(names.index(f"band{band}_fine{high}") - names.index(f"band{band}_fine{low}")) == 1
+            assert names.index(f"band{band}_carry_fine{high}") == names.index(f"band{band}_carry_fine{low}") + 1
     for band in osc.GAIN_BANDS:
         assert names.index(f"band{band}_fine{osc.MIDDLE}_vctl_plus10mv") == names.index(f"band{band}_fine{osc.MIDDLE}_vctl_minus10mv") + 1
 
@@ -220,16 +220,17 @@ def test_walk_crosses_each_band_from_where_it_entered():
 
 
 def test_carries_wait_out_their_moves():
-    top = {item.fine: item for item in osc.band_steps(osc.TOP) if item.offset == 0}
-    # The top band's entry is also the high code of its last step, so it waits as a carry
-    assert (top[osc.FULL].hold, top[osc.FULL].count) == (osc.ENTRY_HOLD, osc.TOP_COUNT)
-    assert [item.fine for item in osc.band_steps(osc.TOP)[:3]] == [osc.FULL, osc.FULL - 1, 0]
+    top = {item.name: item for item in osc.band_steps(osc.TOP)}
+    # The top band is crossed first, as every band is, and its carries follow from fine 0 up
+    assert [item.fine for item in osc.band_steps(osc.TOP)[:3]] == [osc.FULL, 0, 255]
+    for low, high in osc.CARRIES + [osc.LAST]:
+        first, second = top[f"band{osc.TOP}_carry_fine{low}"], top[f"band{osc.TOP}_carry_fine{high}"]
+        assert (first.hold, second.hold, first.count) == (osc.MOVE_HOLD, osc.STEP_HOLD, osc.TOP_COUNT)
+    assert top[f"band{osc.TOP}_fine0"].single and not top[f"band{osc.TOP}_carry_fine255"].single
+    bottom = {item.name: item for item in osc.band_steps(0)}
     for low, high in osc.CARRIES:
-        assert (top[low].hold, top[high].hold) == (osc.MOVE_HOLD, osc.STEP_HOLD)
-    assert top[0].single and not top[255].single
-    bottom = {item.fine: item for item in osc.band_steps(0) if item.offset == 0}
-    for low, high in osc.CARRIES:
-        assert (bottom[low].hold, bottom[high].hold, bottom[low].count) == (osc.EDGE_HOLD, osc.STEP_HOLD, osc.BOTTOM_COUNT)
+        first, second = bottom[f"band0_carry_fine{low}"], bottom[f"band0_carry_fine{high}"]
+        assert (first.hold, second.hold, first.count) == (osc.EDGE_HOLD, osc.STEP_HOLD, osc.BOTTOM_COUNT)
     middle = [item.fine for item in osc.band_steps(16)]
     assert middle == [0, osc.FULL, osc.MIDDLE, osc.MIDDLE]
     assert [item.name for item in osc.band_steps(15)] == ["band15_fine1023", "band15_fine0"]
@@ -238,7 +239,7 @@ def test_carries_wait_out_their_moves():
 def test_gain_steps_follow_fine_512_in_the_carry_bands():
     for band in (0, osc.TOP):
         names = [item.name for item in osc.band_steps(band)]
-        assert names.index(f"band{band}_fine{osc.MIDDLE}_vctl_minus10mv") == names.index(f"band{band}_fine{osc.MIDDLE}") + 1
+        assert names.index(f"band{band}_fine{osc.MIDDLE}_vctl_minus10mv") == names.index(f"band{band}_carry_fine{osc.MIDDLE}") + 1
 
 
 def test_steps_without_a_window_only_settle():
