@@ -307,6 +307,16 @@ def window_period(time, out, start, stop):
     return 1 / (first[1] - first[0]), 1
 
 
+def cycle_power(time, out, current, volts, start, stop):
+    """Mean power in mW that the supply delivers over the whole cycles of out inside [start, stop], from its first
+    rising crossing of mid-swing to its last. The current comes in a few short pulses a cycle, so a window cut
+    mid-cycle would read a pulse more or less."""
+    edges = window_edges(np.asarray(time, dtype=float), np.asarray(out, dtype=float), start, stop, "rise", True)
+    if edges.size < 2:
+        raise measure.MeasureError(f"the power window from {start:.4e} s holds fewer than two rising edges")
+    return measure.power_mw(time, current, volts, edges[0], edges[-1])
+
+
 def frequencies(time, out, walk, times, fit=False):
     """{step name: frequency} of every step with a window, which must hold the step's count of whole cycles."""
     found = {}
@@ -480,7 +490,7 @@ def main():
         else:
             walk = point_steps(*code)
             near, table, times = bench.run("target", walk, speed, speed.period(*code) / arguments.cycle_steps)
-            power = measure.power_mw(table["time"], table["i(vdco)"], corner["vdd"], times[1][1], times[1][2])
+            power = cycle_power(table["time"], table["v(out)"], table["i(vdco)"], corner["vdd"], *times[1][1:])
             result |= {"target_band": code[0], "target_fine": code[1], "target_ghz": near["rest"] / 1e9,
                        "kv_over_f_target": gain(near["minus10mv"], near["plus10mv"]), "power_target_uw": power * 1e3}
     except (measure.MeasureError, spice.SimulationError) as error:

@@ -360,3 +360,15 @@ def test_cubic_crossings_reject_a_garbled_wave():
         osc.cubic_crossings(time, value, 0.0)
     with pytest.raises(measure.MeasureError):
         osc.cubic_crossings(time[::-1], value[::-1], 0.0)
+
+
+def test_power_over_whole_cycles():
+    # A pulsed supply current of 1.5 mA mean, 1.05 mW at 0.7 V, wherever the window ends
+    time, value = clock(4.0e9, 5e-9, step=0.1e-12)
+    current = -1e-3 * (1 - np.cos(2 * math.pi * 4.0e9 * time + 1.0)) ** 2
+    for stop in (3.01e-9, 3.1e-9, 3.2e-9):
+        assert osc.cycle_power(time, value, current, 0.7, 0.5e-9, stop) == pytest.approx(1.05, rel=1e-4)
+    # A window cut mid-cycle reads more or less
+    assert measure.power_mw(time, current, 0.7, 0.5e-9, 3.1e-9) != pytest.approx(1.05, rel=1e-2)
+    with pytest.raises(measure.MeasureError):
+        osc.cycle_power(time, value, current, 0.7, 0.5e-9, 0.7e-9)
