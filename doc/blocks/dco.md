@@ -30,7 +30,7 @@ While en is low, the NOR's series PMOS is open and a small NMOS holds the third 
 
 ## Figures
 
-All figures come from schematics (ideal R and C, 0.15 fF of wire on every net) and from the osc bench (`scripts/osc.py`, bench `osc`) on the circuit and bench of commit fd94bb6 (later commits changed only the circuit's comments). The corner runs are `signoff sim signoff/pll.toml osc --corner tt,ss,ff -j 4`, which runs each corner at -40 and 125 °C and at wire 1 and 2. The tt runs at 25 °C are `scripts/osc.py --corner tt` with and without `--wire 2`.
+All figures come from schematics (ideal R and C, 0.15 fF of wire on every net) and from the osc bench (`scripts/osc.py`, bench `osc`) on the circuit and bench of commit fd94bb6 (later commits changed only the circuit's comments). The corner runs are `signoff sim signoff/pll.toml osc --corner tt,ss,ff -j 4`, which runs each corner at -40 and 125 °C and at wire 1 and 2. The tt runs at 25 °C are `scripts/osc.py --corner tt` with and without `--wire 2`. The shorter bench of commit bd8ee6c reads the rows' figures within the changes listed under Cost and figures of the present bench.
 
 | Figure | Limit of the specification | Design target | Worst measured | Where |
 |---|---|---|---|---|
@@ -189,31 +189,113 @@ The header's gate current was measured on the ring of commit 2e61a70 only (0.24 
 
 ## The oscillator bench
 
-`scripts/osc.py` is a command bench. signoff runs it once for every corner, temperature and wire load of the rows (12 runs), and it builds its own decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Run by hand, it takes a corner from the locked limits and any of `--temp`, `--vdd`, `--wire` and `--param cfactor=1.15`.
+`scripts/osc.py` is a command bench. signoff runs it once for every corner, temperature and wire load of the rows (12 runs), and it builds its own decks from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. Run by hand, it takes a corner from the locked limits and any of `--temp`, `--vdd`, `--wire` and `--param cfactor=1.15`. It prints the time points and CPU time of each transient as it goes, and the total as `points` and `cpu_s`.
 
 The bench drives every code bit from a PWL source with 15 ps edges through 1 kOhm, and vctl from a PWL source through 10 kOhm. The DCO drives the output buffer's first inverter (nmos_lvt nfin 4, pmos_rvt nfin 2), whose output carries 1.2 fF for the two inverters that it drives (their mean gate charge over a swing, from an ac run at tt that gave 0.65 to 2.85 fF). It runs these transients:
 
 | Run | Content |
 |---|---|
-| speed | Band 31 at fine 1023 and band 0 at fine 0 at a fixed step of 3 ps, to find the periods at both ends of the range |
-| walk1 | Bands 0 to 10: edges, the carries of band 0 and the gain steps of band 0 |
-| walk2 | Bands 11 to 22: edges and the gain steps of band 16 |
-| walk3 | Bands 23 to 31: edges, the carries of band 31 and its last step, and its gain steps |
+| speed | Band 31 at fine 1023 and band 0 at fine 0 at a fixed step of 3 ps, one cycle each, for the period model |
+| walk1 to walk7 | Bands 0 to 2, 3 to 10, 11 to 16, 17 to 20, 21 to 24, 25 to 28 and 29 to 31: both ends of every band, the carries of bands 0 and 31, the last step of band 31, and the gain steps of bands 0, 16 and 31 |
 | target | The code nearest 5 GHz at rest, at -10 mV and at +10 mV |
 
-The walks snake through the bands, so that only one of band and fine moves at each step. The carries are 255 to 256, 511 to 512 and 767 to 768 in bands 0 and 31, and 1022 to 1023 in band 31. Step lengths come from a period model fitted to the speed run, linear in the switched capacitance, with a margin of 12%. Each window measures whole cycles between rising crossings of out at mid-swing. The bench fails if a window holds fewer whole cycles than its count, if out does not swing, or if ngspice reports any error.
+Each walk starts the ring at its first code and crosses every band from the end where it entered the band, so that only one of band and fine moves at a band change. After crossing band 0 or band 31, the walk steps through the carries from fine 255 up: 255 to 256, 511 to 512, 767 to 768, and 1022 to 1023 in band 31. The first code of each pair follows a move of about 256 codes, and the second is one code away. The gain steps follow fine 512 in bands 0 and 31, and the crossing of band 16. Step lengths come from a period model fitted to the speed run, linear in the switched capacitance, with a margin of 12%. The bench fails if a window holds fewer whole cycles than its count, if out does not swing, or if ngspice reports any error.
 
-| Step | Settle | Window |
+| Step | Settle, in cycles and periods of the top band | Window |
 |---|---|---|
-| Band edge | 1.5 cycles, at least 5 periods of the top band | 2 cycles |
-| Carry | 16 periods of the top band | 24 cycles in band 31, 5 in band 0 |
-| Gain | 8 periods of the top band | 4 cycles, at least 1.5 ns |
+| Start of a walk | 4 cycles | none |
+| Band edge | 1.5 cycles, at least 5 periods, then half a period more | one period |
+| Carry after a move | 16 periods (1.5 cycles in band 0) | 8 whole cycles in band 31, 4 in band 0 |
+| Carry after its one-code step | 1.5 cycles, at least 3 periods | the same |
+| Gain | 1.5 cycles, at least 8 periods | 3 whole cycles |
+| Target | 8 cycles from the start, then 1 cycle (rest) and 3 cycles (each vctl step) | 8 whole cycles at rest, 4 at each vctl step |
 
-Each walk runs at a time step of 1/50 of the period of its fastest code, so the slow bands do not pay for the fast ones. One transient over every band at the step of the top band would take 1.8 times as many time points on the same schedule. The settling times were read from cycle-by-cycle periods in a development run on the ring of commit 2e61a70 (l = 40n stages) at a 1 ps step at ss, 125 °C and wire 2: a band change settles within 0.05% after three cycles, a change of every fine bit within 0.1% after about 0.9 ns and 0.01% after 1.1 ns, and the open switches' nodes leave a tail of 0.5% that decays with 0.55 ns (the bleed resistors at ss), which the carries wait out. The settle times are given in periods of the top band because the buffers and the bleed resistors scale with the corner's speed, and the carry windows in cycles because the numerical error of a crossing scales with the time step.
+A band edge reads one period of out at mid-swing, from the first crossing in either direction after its window opens to the next in the same direction. Every other window fits a straight line through its rising crossings. Each crossing is placed on the cubic through the two samples on either side of it. The power at the 5 GHz code is the mean current of the DCO's supply pin times vdd over the whole cycles of the rest window.
 
-The time step was chosen on the ring of commit 2e61a70 against runs at 180 steps a period (about 1 ps in the top band), at ss, 125 °C, wire 2 and at ff, -40 °C, wire 1, with the same schedule. That comparison was not repeated on the stacked ring. Against them the sign-off runs at 50 steps had frequencies 0.015 to 0.11% low, overlaps within 0.1 points, fine steps within 0.0009% at ss and 0.0022% at ff (8% of the smallest step in band 31 there), and Kv/f within 0.3%. fmin, fmax and the largest fine step came within 0.05%, 0.11% and 1.8%. The finer runs took 495 s and 559 s of CPU.
+### Time step and windows
 
-Every corner run of the stacked ring took 61,000 to 61,400 time points and 145 to 181 s of CPU (the CPU column of the Corners table), against the plan's 5 minutes. The ring of commit 2e61a70 took 144 to 204 s. The stacked ring has 161 transistors where that ring had 87, and a tt run at 25 °C took 149 s against 132 s for the ring of commit 3ba8b63 in the same conditions, so the extra devices cost about 13% of CPU. Nine tenths of a run is the loading of the BSIM-CMG devices (ngspice's own accounting of a development run on the earlier ring).
+Each walk runs at a time step of 1/50.5 of the period of its fastest code, so the slow bands do not pay for the fast ones, and every frequency gets at least 50 steps a cycle. The extra half step matters for band 31. At exactly 50 steps, fine 1023 of band 31 ran at a whole number of steps a period, so its crossings drifted slowly across the time grid, and the grid's error did not average out within a window. The top band's last fine step then read up to 0.001% off in a 24-cycle window (ss, -40 °C, wire 2, against a reference run, below). With half a step more, the crossings fall alternately at two phases of the grid.
+
+The waits were read from cycle-by-cycle periods in the corner runs of commit c504025 (tt at both temperatures with wire 1, ss at both with wire 2, ff at -40 °C with wire 1). In band 0 every coarse switch is closed, so no bleed node is left floating, and every change of code there settled within its first cycle. A one-code step at a carry settled within two cycles in every band. A move of about 256 codes in band 31 leaves a tail that decays over about 1.5 cycles at tt and -40 °C, so the first code of each pair waits 16 periods, as before. Against the reference runs below, waits of 12 and 10 periods moved the top band's fine steps by up to 0.001% and 0.0016%.
+
+Band 31's fine steps were checked against reference runs of a development deck outside the project, built with the bench's own deck writer. The deck holds band 31 and walks fine 1023, 1022, 768, 767, 512, 511, 256 and 255, each code waiting 20 periods of the top band and then measured over 16 whole cycles at 150 steps a period. The bench's windows were sized from these runs and from the same deck at 50.5 steps a period with 40-cycle windows, cut to shorter windows after the bench's own waits. A fitted window of 8 cycles came within 0.00085% of the reference at tt and ff, -40 °C.
+
+| Corner, temperature, wire | Step | Reference (%) | Bench of commit c504025 (%) | Bench of commit bd8ee6c (%) |
+|---|---|---|---|---|
+| tt, -40 °C, 1 | 255 to 256 | 0.01722 | 0.01760 | 0.01718 |
+| | 511 to 512 | 0.01963 | 0.01890 | 0.01955 |
+| | 767 to 768 | 0.02265 | 0.02276 | 0.02249 |
+| | 1022 to 1023 | 0.02707 | 0.02726 | 0.02693 |
+| ss, -40 °C, 2 | 255 to 256 | 0.01612 | 0.01629 | 0.01662 |
+| | 511 to 512 | 0.01812 | 0.01794 | 0.01790 |
+| | 767 to 768 | 0.02073 | 0.02074 | 0.02084 |
+| | 1022 to 1023 | 0.02413 | 0.02309 | 0.02415 |
+| ff, -40 °C, 1 | 255 to 256 | 0.01803 | 0.01846 | 0.01816 |
+| | 511 to 512 | 0.02109 | 0.02054 | 0.02145 |
+| | 767 to 768 | 0.02535 | 0.02528 | 0.02505 |
+| | 1022 to 1023 | 0.03124 | 0.03075 | 0.03100 |
+
+The bench of commit c504025 came within 0.00104% of the reference, and the present bench within 0.0005%. The reference runs took 58,000 time points and 115 to 120 s of CPU each.
+
+A band edge used to read two whole cycles from the first rising crossing after its wait. One period read from the first crossing in either direction needs a window of 1.6 periods instead of 3, because out is high for 51 to 58% of a cycle. Its window opens half a period later than the old one, so that the period read lies about where the old two cycles were centred, and the settling tail gives nearly the same reading. Read both ways on the waveforms of the corner runs of commit c504025, the least overlap moved by at most 0.026 points, and fmin and fmax by at most 0.003%.
+
+The time step was first chosen on the ring of commit 2e61a70 against runs at 180 steps a period. The frequencies at 50 steps were 0.015 to 0.11% low, the same for neighbouring codes, so the overlaps and fine steps, which are ratios, hardly move. Because each walk now runs at 50.5 steps a period of its own fastest code, a band runs at fewer steps a period than in the three walks before, and fmin reads 0.02 to 0.03% lower.
+
+### Settling of the band edges
+
+A band edge in the top bands has not fully settled when its window opens. The coarse switches that a set band bit opens leave their nodes on 96 kOhm / 2^k bleed resistors, and these nodes follow a change of the ring's swing with about 0.55 ns at ss and 125 °C. A move of the fine code from 1023 to 0 leaves the largest tail, so the far end of an odd band reads low, and the overlap below that band reads high. The size of the tail depends on how long the ring stayed at the codes before and on its phase at the move.
+
+This was measured with a development deck outside the project (the bench's deck writer and window measurement of commit bd8ee6c, by hand, at ss and 125 °C), which walks band 30 at fine 0 and 1023 and band 31 at fine 1023 and 0 with the bench's own waits, and holds each far end for 40 cycles. The settled frequency is a line fitted over the cycles from 20 periods after the move.
+
+| Wire | Band 31 at fine 0, read as the bench reads it, against settled | Band 30 at fine 1023, the same | Least overlap, settled | Bench of commit c504025 | Bench of commit bd8ee6c |
+|---|---|---|---|---|---|
+| 1 | -0.06 to -0.27% | +0.02 to +0.03% | 5.75% | 5.95% (commit fd94bb6) | 5.84% |
+| 2 | -0.10 to -0.14% | +0.02 to +0.03% | 6.40% | 6.59% | 6.48% |
+
+The row is met in every case, but its margin at ss and 125 °C is about 0.75 points, not the 0.95 that the corner runs of commit fd94bb6 give. The present bench keeps the old waits, so the two benches share this error, and the change of the least overlap there between them (below) is the tail's dependence on the walk. A settled reading needs about 15 periods of the top band after a move to fine 0, or a walk that reaches every band edge by a band change alone. Neither was adopted here, because either costs CPU and moves the row's margin by about a fifth.
+
+### Cost and figures of the present bench
+
+Every run below is `signoff sim signoff/pll.toml osc --corner CORNER --at wire=W -j 1` (with `--at temp=-40` for ff), from the project's root, with other simulations sharing the machine. The tt runs of commit c504025 ran beside six other runs. The time points are exact, while the CPU time a point moved by up to about 30% with the load here.
+
+| Corner, temperature, wire | Time points, commit c504025 | CPU (s), commit c504025 | Time points, commit bd8ee6c | CPU (s), commit bd8ee6c |
+|---|---|---|---|---|
+| tt, -40 °C, 1 | 61,137 | 154.4 | 37,069 | 87.6 |
+| tt, 125 °C, 1 | 61,065 | 142.2 | 37,015 | 86.1 |
+| ss, -40 °C, 2 | 61,199 | 151.1 | 36,917 | 104.7 |
+| ss, 125 °C, 2 | 61,152 | 136.0 | 36,878 | 93.0 |
+| ff, -40 °C, 1 | 61,344 | 169.6 | 37,349 | 97.9 |
+
+A run now takes 40% fewer time points. Of a run at tt and -40 °C, the speed run takes 1,724 points, the seven walks 4,691, 4,010, 4,143, 2,396, 2,663, 3,066 and 12,515, and the target run 1,861. Band 31 alone takes about 10,000, mostly the waits and windows of its carries, and the band edges take about 17,000, more than half of that in their waits. The band edges' waits are what the old figures were read with (see Settling of the band edges), so they were kept. Loading the BSIM-CMG devices takes nine tenths of the CPU (ngspice's `rusage all` on a 3 ns run of the speed deck of commit c504025 gave 2.41 s of 2.60 s), so the CPU follows the time points. The corner runs of commit fd94bb6 took 61,000 to 61,400 points and 145 to 181 s (Corners table).
+
+The figures of the rows moved as below. The margin is the distance to the limit, and its change is given as a share of the old margin.
+
+| Corner, temperature, wire | Figure | Limit | Commit c504025 | Commit bd8ee6c | Change of the margin |
+|---|---|---|---|---|---|
+| tt, -40 °C, 1 | fmin_ghz | at most 3.0 | 1.90115 | 1.90069 | +0.04% |
+| | fmax_ghz | at least 5.0 | 7.63580 | 7.63568 | -0.005% |
+| | overlap_min_pct | at least 5 | 10.3983 | 10.3904 | -0.15% |
+| | fine_step_max_pct | at most 0.05 | 0.027258 | 0.026929 | +1.4% |
+| tt, 125 °C, 1 | fmin_ghz | | 1.76127 | 1.76075 | +0.04% |
+| | fmax_ghz | | 7.10003 | 7.10006 | +0.001% |
+| | overlap_min_pct | | 8.8628 | 8.8542 | -0.22% |
+| | fine_step_max_pct | | 0.023480 | 0.023306 | +0.65% |
+| ss, -40 °C, 2 | fmin_ghz | | 1.30234 | 1.30200 | +0.02% |
+| | fmax_ghz | | 5.86173 | 5.86208 | +0.04% |
+| | overlap_min_pct | | 7.5335 | 7.5372 | +0.14% |
+| | fine_step_max_pct | | 0.023092 | 0.024146 | -3.9% |
+| ss, 125 °C, 2 | fmin_ghz | | 1.21134 | 1.21097 | +0.02% |
+| | fmax_ghz | | 5.50933 | 5.50883 | -0.10% |
+| | overlap_min_pct | | 6.5931 | 6.4819 | -7.0% |
+| | fine_step_max_pct | | 0.021133 | 0.021015 | +0.41% |
+| ff, -40 °C, 1 | fmin_ghz | | 2.70776 | 2.70713 | +0.22% |
+| | fmax_ghz | | 9.47582 | 9.47647 | +0.01% |
+| | overlap_min_pct | | 14.4352 | 14.4259 | -0.10% |
+| | fine_step_max_pct | | 0.030745 | 0.031005 | -1.35% |
+
+No verdict changed. Every margin moved by less than 4% of its size, except the least overlap at ss and 125 °C, which moved by 7% with wire 2 and 11% with wire 1 (5.95 to 5.84%, `signoff sim signoff/pll.toml osc --corner ss --at wire=1 --at temp=125 -j 1` at commit bd8ee6c, 36,892 points and 81.6 s of CPU). There both benches read a band edge that has not settled, and the present one lies nearer the settled figure. The largest fine step at ss and -40 °C with wire 2 moved by 0.00105%, the error of the old bench against the reference above.
+
+The printed figures that are not rows moved too. The smallest carry moved by -0.00025 to +0.00034%. Kv/f in bands 0 and 16 moved by 0.21% at most, and in band 31 by +0.02 to +0.44%, because its gain steps now follow the carry at fine 512 instead of a move from 1023. At tt and -40 °C the 5 GHz code moved from band 26, fine 725 to band 27, fine 424, because 5 GHz lies almost equally deep in both bands, and Kv/f there from 1.387 to 1.350 per V. At every other corner it stayed in its band within 4 codes, with its frequency within 0.07% and Kv/f within 0.3%. The power at the 5 GHz code moved by -1.3 to +0.14%. The old figure came from a window that ended at any point of a cycle, and read a current pulse more or less: on the waveform of the old run at ss and -40 °C, the whole cycles of the same window give 327.7 uW, against the 332.1 uW printed and the 327.7 uW of the present bench.
 
 ## Design failures
 
@@ -237,6 +319,9 @@ Every corner run of the stacked ring took 61,000 to 61,400 time points and 145 t
 | The fine code glitched at its major carries. In band 28 at tt a toggle between 511 and 512 moved the phase by 17 to 55 LSB in each 4 ns cycle (design review, DR-32) | every bit had a kit INVx1 pre-driver and a driver of a quarter of its varactor, so the bits settled in order of size, bit 9's driver of 1024 fins last. With 15 units of 64 LSB (commit ea73995) the six binary bits still switched 9 to 42 ps ahead of a unit, up to 0.51 LSB of phase at a carry | unary upper bits, and equal input inverters that each drive 64 fins of driver and pad, so every code net arrives within 2.8 ps of a unit for bits 2 to 5, which the arrival times put at 0.041 LSB at a carry. The carry bench still measures 0.54 to 1.21 LSB, and row carry_glitch stays open (third attempt below) |
 | A taper of four stages from each port (3, 8 and 22 fins before the driver) stopped every osc run with "Timestep too small" at node vctl (trial netlist) | its inner nets carried little load and switched within a few ps, and those of all 21 chains switched together at a change of every fine bit, at the walks' time steps of 5.4 to 11.9 ps | one input inverter and a pad of gate capacitors, whose nets switch no faster than the code nets |
 | With the kit's INVx1 as the input inverter, the binary bits arrived up to 7.0 ps ahead of a unit at the 512 to 511 carry at tt (trial netlist) | the code nets fell more slowly than they rose, and at a carry the bits and the unit move in opposite directions | 7 PMOS to 6 NMOS fins in the input inverter |
+| The top band's last fine step read 0.00104% low at ss, -40 °C, wire 2, against a reference run at 150 steps a period | the walk's step was exactly 1/50 of the period of band 31 at fine 1023, so that code's crossings drifted slowly across the time grid and the grid's error did not average out in a 24-cycle window | 50.5 steps a period of each walk's fastest code, and a line fitted through crossings placed on a cubic |
+| The power at the 5 GHz code read 1.3% high at ss, -40 °C, wire 2 | the rest window ended at any point of a cycle, so it took in a current pulse more or less | power over the whole cycles of the window |
+| The least overlap reads about 0.2 points high at ss and 125 °C (5.95% against 5.75% settled, wire 1) | the far end of an odd top band is read while the bleed nodes of the open coarse switches still follow the move from fine 1023 to 0 | open: a wait of about 15 periods of the top band after that move, or a walk that reaches every band edge by a band change (see Settling of the band edges) |
 
 ## Not run
 
