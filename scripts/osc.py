@@ -157,8 +157,8 @@ def probe_steps():
 def point_steps(band, fine):
     """The code nearest the target, at rest and at -10 mV and +10 mV of vctl.
 
-    The ring starts in a top band here, whose bleed nodes take several cycles after the start, so the rest window
-    waits longer than a walk's first code.
+    The code lies in one of the upper bands, whose bleed nodes take several cycles to settle after the ring starts,
+    so the rest window waits longer than a walk's first code.
     """
     return [Step("start", band, fine, settle=8, count=0),
             Step("rest", band, fine, settle=1, count=8),
@@ -239,7 +239,9 @@ def deck(walk, times, header, netlist, vdd, step):
 def cubic_crossings(time, value, level, edge="rise"):
     """Times at which the waveform crosses level, each placed on the cubic through the two samples either side of
     it. Crossings without two samples on each side are left out."""
+    # Reject a garbled waveform
     measure.crossings(time, value, level, edge)
+
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
     above = value >= level
     at = np.nonzero((~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:]))[0]
