@@ -214,7 +214,7 @@ A band edge reads one period of out at mid-swing, from the first crossing in eit
 
 ### Time step and windows
 
-Each walk runs at a time step of 1/50.5 of the period of its fastest code, so the slow bands do not pay for the fast ones, and every frequency gets at least 50 steps a cycle. The extra half step matters for band 31. At exactly 50 steps, fine 1023 of band 31 ran at a whole number of steps a period, so its crossings drifted slowly across the time grid, and the grid's error did not average out within a window. The top band's last fine step then read up to 0.001% off in a 24-cycle window (ss, -40 °C, wire 2, against a reference run, below). With half a step more, the crossings fall alternately at two phases of the grid.
+Each walk runs at a time step of 1/50.5 of the period of its fastest code, so the slow bands do not pay for the fast ones, and every frequency gets at least 50 steps a cycle. The extra half step matters for band 31. At exactly 50 steps, fine 1023 of band 31 ran at a whole number of steps a period, so its crossings drifted slowly across the time grid, and the grid's error did not average out within a window. The top band's last fine step then read up to 0.001% off in a 24-cycle window (ss, -40 °C, wire 2, against a reference run, below). With half a step more, the crossings fall alternately at two phases of the grid. The slowest walk, bands 0 to 2 at ss and 125 °C, runs at 14.2 ps, above the 8 to 12 ps at which the bench once stopped with "Timestep too small" (Design failures). Every run listed under Cost and figures of the present bench ran through.
 
 The waits were read from cycle-by-cycle periods in the corner runs of commit c504025 (tt at both temperatures with wire 1, ss at both with wire 2, ff at -40 °C with wire 1). In band 0 every coarse switch is closed, so no bleed node is left floating, and every change of code there settled within its first cycle. A one-code step at a carry settled within two cycles in every band. A move of about 256 codes in band 31 leaves a tail that decays over about 1.5 cycles at tt and -40 °C, so the first code of each pair waits 16 periods, as before. Against the reference runs below, waits of 12 and 10 periods moved the top band's fine steps by up to 0.001% and 0.0016%.
 
@@ -266,7 +266,7 @@ Every run below is `signoff sim signoff/pll.toml osc --corner CORNER --at wire=W
 | ss, 125 °C, 2 | 61,152 | 136.0 | 36,878 | 93.0 |
 | ff, -40 °C, 1 | 61,344 | 169.6 | 37,349 | 97.9 |
 
-A run now takes 40% fewer time points. Of a run at tt and -40 °C, the speed run takes 1,724 points, the seven walks 4,691, 4,010, 4,143, 2,396, 2,663, 3,066 and 12,515, and the target run 1,861. Band 31 alone takes about 10,000, mostly the waits and windows of its carries, and the band edges take about 17,000, more than half of that in their waits. The band edges' waits are what the old figures were read with (see Settling of the band edges), so they were kept. Loading the BSIM-CMG devices takes nine tenths of the CPU (ngspice's `rusage all` on a 3 ns run of the speed deck of commit c504025 gave 2.41 s of 2.60 s), so the CPU follows the time points. The corner runs of commit fd94bb6 took 61,000 to 61,400 points and 145 to 181 s (Corners table).
+A run now takes 40% fewer time points. Because the load moves the CPU time, the two benches were also run by hand one after the other, `.venv/bin/python scripts/osc.py --corner tt --temp -40 --netlist CELLS --out DIR` with the cells netlist that signoff wrote for tt and with the scripts of each commit: the bench of commit c504025 took 139.9 s, that of commit 76ebb2d 90.5 s, and the first again 141.3 s, so a run costs about 35% less CPU. The seven walks and the target run start ngspice nine times, against five before, and each start costs 0.14 to 1.05 s. Of a run at tt and -40 °C, the speed run takes 1,724 points, the seven walks 4,691, 4,010, 4,143, 2,396, 2,663, 3,066 and 12,515, and the target run 1,861. Band 31 alone takes about 10,000, mostly the waits and windows of its carries, and the band edges take about 17,000, more than half of that in their waits. The band edges' waits are what the old figures were read with (see Settling of the band edges), so they were kept. Loading the BSIM-CMG devices takes nine tenths of the CPU (ngspice's `rusage all` on a 3 ns run of the speed deck of commit c504025 gave 2.41 s of 2.60 s), so the CPU follows the time points. The corner runs of commit fd94bb6 took 61,000 to 61,400 points and 145 to 181 s (Corners table).
 
 The figures of the rows moved as below. The margin is the distance to the limit, and its change is given as a share of the old margin.
 
