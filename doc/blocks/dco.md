@@ -216,7 +216,7 @@ A band edge reads one period of out at mid-swing, from the first crossing in eit
 
 Each walk runs at a time step of 1/50.5 of the period of its fastest code, so the slow bands do not pay for the fast ones, and every frequency gets at least 50 steps a cycle. The extra half step matters for band 31. At exactly 50 steps, fine 1023 of band 31 ran at a whole number of steps a period, so its crossings drifted slowly across the time grid, and the grid's error did not average out within a window. The top band's last fine step then read up to 0.001% off in a 24-cycle window (ss, -40 °C, wire 2, against a reference run, below). With half a step more, the crossings fall alternately at two phases of the grid. The slowest walk, bands 0 to 2 at ss and 125 °C, runs at 14.2 ps, above the 8 to 12 ps at which the bench once stopped with "Timestep too small" (Design failures). Every run listed under Cost and figures of the present bench ran through.
 
-The waits were read from cycle-by-cycle periods in the corner runs of commit c504025 (tt at both temperatures with wire 1, ss at both with wire 2, ff at -40 °C with wire 1). In band 0 every coarse switch is closed, so no bleed node is left floating, and every change of code there settled within its first cycle. A one-code step at a carry settled within two cycles in every band. A move of about 256 codes in band 31 leaves a tail that decays over about 1.5 cycles at tt and -40 °C, so the first code of each pair waits 16 periods, as before. Against the reference runs below, waits of 12 and 10 periods moved the top band's fine steps by up to 0.001% and 0.0016%.
+The waits were read from cycle-by-cycle periods in the corner runs of commit c504025 (tt at both temperatures with wire 1, ss at both with wire 2, ff at -40 °C with wire 1). In band 0 every coarse switch is closed, so no bleed node is left floating, and every change of code there settled within its first cycle. A one-code step at a carry settled within two cycles in every band. A move of about 256 codes in band 31 leaves a tail that decays over about 1.5 cycles at tt and -40 °C, so the first code of each pair waits 16 periods, as before. Against the reference run at tt and -40 °C below, waits of 12 and 10 periods moved the top band's fine steps by up to 0.001% and 0.0016%.
 
 Band 31's fine steps were checked against reference runs of a development deck outside the project, built with the bench's own deck writer. The deck holds band 31 and walks fine 1023, 1022, 768, 767, 512, 511, 256 and 255, each code waiting 20 periods of the top band and then measured over 16 whole cycles at 150 steps a period. The bench's windows were sized from these runs and from the same deck at 50.5 steps a period with 40-cycle windows, cut to shorter windows after the bench's own waits. A fitted window of 8 cycles came within 0.00085% of the reference at tt and ff, -40 °C.
 
@@ -235,7 +235,7 @@ Band 31's fine steps were checked against reference runs of a development deck o
 | | 767 to 768 | 0.02535 | 0.02528 | 0.02505 |
 | | 1022 to 1023 | 0.03124 | 0.03075 | 0.03100 |
 
-The bench of commit c504025 came within 0.00104% of the reference, and the present bench within 0.0005%. The reference runs took 58,000 time points and 115 to 120 s of CPU each.
+The bench of commit c504025 came within 0.00104% of the reference, and the present bench within 0.0005%. The reference runs took 57,100 to 58,400 time points, and the two that counted their CPU took 115 and 120 s.
 
 A band edge used to read two whole cycles from the first rising crossing after its wait. One period read from the first crossing in either direction needs a window of 1.6 periods instead of 3, because out is high for 51 to 58% of a cycle. Its window opens half a period later than the old one, so that the period read lies about where the old two cycles were centred, and the settling tail gives nearly the same reading. Read both ways on the waveforms of the corner runs of commit c504025, the least overlap moved by at most 0.026 points, and fmin and fmax by at most 0.003%.
 
@@ -245,7 +245,7 @@ The time step was first chosen on the ring of commit 2e61a70 against runs at 180
 
 A band edge in the top bands has not fully settled when its window opens. The coarse switches that a set band bit opens leave their nodes on 96 kOhm / 2^k bleed resistors, and these nodes follow a change of the ring's swing with about 0.55 ns at ss and 125 °C. A move of the fine code from 1023 to 0 leaves the largest tail, so the far end of an odd band reads low, and the overlap below that band reads high. The size of the tail depends on how long the ring stayed at the codes before and on its phase at the move.
 
-This was measured with a development deck outside the project (the bench's deck writer and window measurement of commit bd8ee6c, by hand, at ss and 125 °C), which walks band 30 at fine 0 and 1023 and band 31 at fine 1023 and 0 with the bench's own waits, and holds each far end for 40 cycles. The settled frequency is a line fitted over the cycles from 20 periods after the move.
+This was measured with a development deck outside the project (the bench's deck writer and window measurement of commit bd8ee6c, by hand, at ss and 125 °C), which walks band 30 at fine 0 and 1023 and band 31 at fine 1023 and 0 with the bench's own waits, and holds each far end for 40 cycles. The settled frequency is a line fitted over the cycles that follow the first 20 of each window.
 
 | Wire | Band 31 at fine 0, read as the bench reads it, against settled | Band 30 at fine 1023, the same | Least overlap, settled | Bench of commit c504025 | Bench of commit bd8ee6c |
 |---|---|---|---|---|---|
