@@ -28,10 +28,19 @@ APART = 0.1371e-12
 SETTLED = 0.12e-9
 # The decision is read, and the next skew set, this long before the next reference edge
 READ_AHEAD = 80e-12
-# Half width of the search window, bisection steps, largest time step
+# Half width of the search window, bisection steps
 WINDOW_PS = 10.0
 STEPS = 5
+# Time step. The default charge tolerance of 10 fC lies above every charge in these blocks, so the
+# truncation error never shortened the step, and the step had to be held at 2 ps throughout. At 10 aC the
+# truncation error sets it, at about 1.4 ps through each edge and up to 50 ps between edges (PFD note).
 STEP_PS = 2.0
+MAX_STEP_PS = 50.0
+CHARGE_TOLERANCE = 1e-17
+# The supply and enable ramps are given in 5 ps segments, because with a free step runs stopped with
+# "Timestep too small" near 70 ps, while vdd rose. Each segment's breakpoint holds the step short.
+RAMP = 100e-12
+RAMP_SEGMENT = 5e-12
 
 # Kinds of cycle in the search, as the deck's control script numbers them
 LAG_END, RESET, TEST = 0, 1, 2
@@ -192,7 +201,13 @@ def control(vdd, window, steps, cycles):
     ]
 
 
-def deck(header, netlist, vdd, window=WINDOW_PS, steps=STEPS, step=STEP_PS, options=""):
+def ramp(vdd, length=RAMP, segment=RAMP_SEGMENT):
+    """PWL points of a linear ramp from zero to vdd, with a corner every segment."""
+    count = round(length / segment)
+    return " ".join(["0 0", *(f"{index * segment:.4e} {vdd * index / count:.6g}" for index in range(1, count + 1))])
+
+
+def deck(header, netlist, vdd, window=WINDOW_PS, steps=STEPS, max_step=MAX_STEP_PS, options=""):
     """One seed's deck: the blocks on shared nets, driven and loaded as in the PLL."""
     cycles = 1 + 2 * steps
     stop = START + (cycles + 1) * PERIOD
@@ -202,8 +217,8 @@ def deck(header, netlist, vdd, window=WINDOW_PS, steps=STEPS, step=STEP_PS, opti
         f".include {netlist}",
         "",
         "* supply and enable, ramped from zero with the transient's own start",
-        f"vdd vdd 0 pwl(0 0 100p {vdd})",
-        f"ven en 0 pwl(0 0 100p {vdd})",
+        f"vdd vdd 0 pwl({ramp(vdd)})",
+        f"ven en 0 pwl({ramp(vdd)})",
         "",
         "* clocks through kit inverters, as the reference path of the PLL",
         f"vref_src ref_src 0 pulse(0 {vdd} {START:.7e} {EDGE:.6e} {EDGE:.6e} {HIGH:.6e} {PERIOD:.6e})",
@@ -226,8 +241,8 @@ def deck(header, netlist, vdd, window=WINDOW_PS, steps=STEPS, step=STEP_PS, opti
         "cload_early early_load 0 0.15f",
         "",
         # Start from zero: with some seeds the operating point of the dynamic nodes does not converge
-        f".options method=trap {options}".rstrip(),
-        f".tran {step}p {stop:.6e} 0 {step}p uic",
+        f".options method=trap chgtol={CHARGE_TOLERANCE:g} {options}".rstrip(),
+        f".tran {STEP_PS}p {stop:.6e} 0 {max_step}p uic",
         ".save time v(ref) v(div) v(up) v(dn) v(early)",
         "",
         *control(vdd, window, steps, cycles),
@@ -355,9 +370,9 @@ def run_seed(seed, header, netlist_text, folder, vdd, arguments):
     (seed_folder / "cells.sp").write_text(text)
 
     # A run can stop with "Timestep too small" where the kit cells' parasitic network meets a time
-    # point badly. Which step does so depends on the seed (2.9 ps stopped where 3.1 ps ran), so such
-    # a seed runs once more at a step 10% shorter.
-    step, reruns = arguments.step, 0
+    # point badly, and which step does so depends on the seed, so such a seed runs once more with its
+    # largest step 10% shorter.
+    step, reruns = arguments.max_step, 0
     while True:
         try:
             log = spice.run(deck(header, "cells.sp", vdd, arguments.window, arguments.steps, step, arguments.options),
@@ -367,7 +382,7 @@ def run_seed(seed, header, netlist_text, folder, vdd, arguments):
             if "Timestep too small" not in str(error) or reruns:
                 raise
             reruns, step = 1, round(step * 0.9, 3)
-            print(f"pfd: seed {seed} stopped (Timestep too small); running it again at a {step} ps step", flush=True)
+            print(f"pfd: seed {seed} stopped (Timestep too small); running it again with a largest step of {step} ps", flush=True)
     decisions = read_decisions(log)
     table = measure.read_table(seed_folder / "wave.txt", ["time", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(early)"])
     return seed_result(decisions, table, vdd, arguments.window, arguments.steps) + (len(decisions), len(drawn), reruns)
@@ -382,7 +397,7 @@ def main():
     parser.add_argument("--sigma", type=float, default=SIGMA_V * 1e3, help="threshold mismatch in mV")
     parser.add_argument("--window", type=float, default=WINDOW_PS, help="half width of the search window in ps")
     parser.add_argument("--steps", type=int, default=STEPS, help="bisection steps after both ends")
-    parser.add_argument("--step", type=float, default=STEP_PS, help="largest time step in ps")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP_PS, help="largest time step in ps")
     parser.add_argument("--options", default="", help="more ngspice options, for step studies")
     arguments = parser.parse_args()
 

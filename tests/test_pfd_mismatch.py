@@ -144,6 +144,26 @@ def test_a_search_that_skips_the_lag_end_fails():
         bench.seed_figure([bench.LAG_END], [0], [10.0])
 
 
+# Deck
+
+def test_ramp_is_linear_with_a_corner_every_segment():
+    words = bench.ramp(VDD).split()
+    times, levels = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+    assert times[0] == 0 and levels[0] == 0
+    assert times[-1] == pytest.approx(bench.RAMP) and levels[-1] == pytest.approx(VDD)
+    assert np.allclose(np.diff(times), bench.RAMP_SEGMENT)
+    assert np.allclose(levels, VDD * times / bench.RAMP, atol=1e-6)
+
+
+def test_deck_sets_the_step_and_its_charge_tolerance():
+    lines = bench.deck("* header", "cells.sp", VDD, max_step=18.0).splitlines()
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].split()[4] == "18.0p" and tran[0].endswith(" uic")
+    options = [line for line in lines if line.startswith(".options")]
+    assert options == [f".options method=trap chgtol={bench.CHARGE_TOLERANCE:g}"]
+    assert sum(line.startswith(("vdd vdd 0 pwl(0 0 ", "ven en 0 pwl(0 0 ")) for line in lines) == 2
+
+
 # Reading a run
 
 def test_decisions_are_read():
