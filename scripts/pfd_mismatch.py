@@ -36,6 +36,7 @@ STEPS = 5
 # truncation error sets it, at about 1.4 ps through each edge and up to 50 ps between edges (PFD note).
 STEP_PS = 2.0
 MAX_STEP_PS = 50.0
+RERUN_STEP_PS = 5.0
 CHARGE_TOLERANCE = 1e-17
 # The supply and enable ramps are given in 5 ps segments, because with a free step runs stopped with
 # "Timestep too small" near 70 ps, while vdd rose. Each segment's breakpoint holds the step short.
@@ -369,9 +370,9 @@ def run_seed(seed, header, netlist_text, folder, vdd, arguments):
     seed_folder.mkdir(parents=True, exist_ok=True)
     (seed_folder / "cells.sp").write_text(text)
 
-    # A run can stop with "Timestep too small" where the kit cells' parasitic network meets a time
-    # point badly, and which step does so depends on the seed, so such a seed runs once more with its
-    # largest step 10% shorter.
+    # A run can stop with "Timestep too small" where a long step after an edge meets the kit cells'
+    # parasitic network badly (seed 27 at tt, about 0.2 ns after a reference edge, with a largest step of
+    # 20 to 50 ps). Such a seed runs once more with its largest step at 5 ps.
     step, reruns = arguments.max_step, 0
     while True:
         try:
@@ -381,8 +382,8 @@ def run_seed(seed, header, netlist_text, folder, vdd, arguments):
         except spice.SimulationError as error:
             if "Timestep too small" not in str(error) or reruns:
                 raise
-            reruns, step = 1, round(step * 0.9, 3)
-            print(f"pfd: seed {seed} stopped (Timestep too small); running it again with a largest step of {step} ps", flush=True)
+            reruns, step = 1, min(step, RERUN_STEP_PS)
+            print(f"pfd: seed {seed} stopped (Timestep too small); running it again with a largest step of {step:g} ps", flush=True)
     decisions = read_decisions(log)
     table = measure.read_table(seed_folder / "wave.txt", ["time", "v(ref)", "v(div)", "v(up)", "v(dn)", "v(early)"])
     return seed_result(decisions, table, vdd, arguments.window, arguments.steps) + (len(decisions), len(drawn), reruns)
