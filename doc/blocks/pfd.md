@@ -50,7 +50,7 @@ Near the switching point the evaluate node is left partly charged and resolves t
 | Bench | Files | What it runs | CPU |
 |---|---|---|---|
 | sampler (row sampler_sign) | scripts/sampler_sign.py, benches/bbpd_sign.sp | Five 4 ns cycles, div at +100 ps, then +20, -20, -20 and +20 ps, so each sign is decided after each sign. early is read where ref falls and 3.98 ns after each edge. sign_errors counts the eight readings that are not within 30% of vdd of their rail | 18 to 23 s a run, two runs a corner (-40 and 125 C) |
-| pfd (rows static_phase_error, static_phase_error_2x) | scripts/pfd_mismatch.py | 50 mismatch seeds, 7 to 9 decisions each in 1 ns cycles | 6.9 to 7.6 minutes a corner and wire load |
+| pfd (rows static_phase_error, static_phase_error_2x) | scripts/pfd_mismatch.py | 50 mismatch seeds, 7 to 9 decisions each in 1 ns cycles | 104 to 150 s a corner and wire load |
 | Sweep, outside sign-off | scripts/bbpd_sweep.py | Each skew of a list decided after a div-lags and after a div-leads decision at the window ends (+20 and -20 ps), in 1 ns cycles, and the clock to output | about 1 minute |
 | PFD skew, outside sign-off | benches/pfd_skew.sp | div slips 20 ps a cycle from -100 to +100 ps in 4 ns cycles | 95 s (tt) |
 | Sampler offset, outside sign-off | benches/bbpd_offset.sp | Six 4 ns cycles, two of them at a set skew | 75 s (tt) |
@@ -73,20 +73,24 @@ The PFD's balance is read in the same cycles. In every cycle after the first it 
 | sampler_to_pfd_ps, sampler_to_pfd_mean_ps, sampler_to_pfd_sigma_ps | The same for the switching point less the balance |
 | window_ends | Seeds that took a window end |
 | decisions | Cycles run over all seeds |
-| reruns | Seeds run again at a shorter step (see below) |
+| reruns | Seeds run again with a shorter largest step (see below) |
 | cpu_s | CPU time of all the seeds' ngspice runs |
 
-The time step was chosen on ten seeds at each corner, against runs at 0.5 ps (development runs on the circuits of commit 315cc93).
+#### Time step
 
-| Corner | static_error_ps over ten seeds at 0.5 / 2 / 3 ps | Seeds whose switching point moved by a test step at 2 ps | CPU a seed at 0.5 / 2 / 3 ps |
+The truncation error sets the time step, with the charge tolerance at 10 aC (chgtol=1e-17) and a largest step of 50 ps. ngspice's default tolerance of 10 fC lies above every charge in these blocks, so with it the truncation error never shortened the step, and the bench used to hold a fixed 2 ps throughout (chosen on ten seeds at each corner against 0.5 ps, development runs on the circuits of commit 315cc93). At 10 aC the step falls to about 1.4 ps through each edge and grows to 50 ps between edges, where nothing moves. The supply and enable ramps are written in 5 ps segments, whose breakpoints hold the step short while vdd rises.
+
+The present step was compared with the fixed 2 ps and with a fixed 0.5 ps on seeds 1 to 10 at each corner with wire 1. These are development runs of each seed's deck as the bench writes it, with only the step changed (the fixed steps on the deck of commit c504025, the present step on the deck of commit 0bd904c), driven by a study script outside the repository.
+
+| Corner | Seeds whose switching point moved by a test step against 0.5 ps: fixed 2 ps / present | Largest change of a seed's PFD balance against 0.5 ps: fixed 2 ps / present | Newton iterations over the ten seeds: 0.5 ps / fixed 2 ps / present |
 |---|---|---|---|
-| tt | 2.82 / 2.92 / 2.90 | 1 | 33 / 8.5 / 6.6 s |
-| ss | 4.15 / 4.17 / 4.14 | 0 | 36 / 10.5 / 7.0 s |
-| ff | 2.50 / 2.44 / stopped | 2 | 33 / 9.0 / - |
+| tt | 1 / 0 | 0.118 / 0.023 ps | 355,042 / 96,980 / 54,804 |
+| ss | 1 / 0 | 0.085 / 0.048 ps | 363,988 / 103,106 / 49,668 |
+| ff | 5 / 0 | 0.085 / 0.018 ps | 358,482 / 96,403 / 62,778 |
 
-The seeds that moved at 2 ps have a switching point within 0.1 ps of a test skew. Every other switching point at 2 ps lies within 0.1 ps of its value at 0.5 ps. At 3 ps one seed at tt moved by a test step, and seed 3 at ff stopped with "Timestep too small". Steps of 4 and 5 ps, run with an earlier form of the search on three to five seeds, moved switching points by 0.4 to 0.8 ps. The bench therefore runs at 2 ps.
+Every seed that kept its test step lies within 0.035 ps of its figure at 0.5 ps with the present step, and within 0.043 ps with the fixed 2 ps. The present step takes 48 to 65% of the Newton iterations of the fixed 2 ps and agrees better with 0.5 ps. A tolerance of 20 or 30 aC saved another 15 to 22% but moved seed 3 at tt by a test step, as the fixed 2 ps does. A largest step of 20 ps in place of 50 ps gave every switching point and balance within 0.02 ps with 6% more iterations.
 
-Whether a run stops with "Timestep too small" depends on the step and the seed (at 2.9 ps seed 3 at ff stopped, at 3.1 ps it ran), and the kit cells' parasitic networks of 0.03 Ohm and 0.006 fF are the likely cause. A seed that stops so is run once more at 1.8 ps, and a second stop fails the bench. No seed needed it in the runs below.
+A long step can meet the kit cells' parasitic networks of 0.03 Ohm and 0.006 fF badly, and the run then stops with "Timestep too small". Seed 27 at tt stopped so about 0.2 ns after a reference edge with a largest step of 20, 30 and 50 ps, and ran at 10, 5 and 2 ps with the same figure within 0.002 ps. A seed that stops is therefore run once more with its largest step at 5 ps, and a second stop fails the bench. The reruns figure counts such seeds.
 
 ## Results
 
@@ -124,7 +128,20 @@ With nominal devices the sampler switches 0.3 to 1.3 ps behind the PFD's balance
 
 ### Static phase error under mismatch
 
-From `signoff sim signoff/pll.toml pfd --corner C` on commit feef18e (bench pfd), which runs both wire loads. All figures in ps.
+From `signoff sim signoff/pll.toml pfd --corner C --at wire=W -j 1` on commit 05861f9 (bench pfd, the step set by the truncation error). All figures in ps.
+
+| Corner | Wire | static_error_ps | Mean | Sigma | balance_error_ps | Balance mean, sigma | sampler_to_pfd_ps | Window ends | Decisions | Reruns | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 2.67 | +0.28 | 0.80 | 7.33 | -0.61, 2.24 | 8.36 | 0 | 385 | 1 | 117 s |
+| tt | 2 | 3.58 | +1.09 | 0.83 | 8.94 | -0.68, 2.75 | 10.81 | 0 | 385 | 0 | 115 s |
+| ss | 1 | 3.57 | +0.36 | 1.07 | 10.49 | -0.80, 3.23 | 11.78 | 0 | 392 | 1 | 104 s |
+| ss | 2 | 5.57 | +1.72 | 1.28 | 12.93 | -0.89, 4.01 | 15.62 | 0 | 393 | 0 | 105 s |
+| ff | 1 | 1.71 | -0.05 | 0.55 | 5.15 | -0.47, 1.56 | 5.55 | 0 | 388 | 1 | 134 s |
+| ff | 2 | 2.36 | +0.54 | 0.61 | 6.17 | -0.52, 1.88 | 7.16 | 0 | 366 | 1 | 150 s |
+
+The static phase error meets the specification's 15 ps and the plan's budget of 8 ps at every corner and wire load, with 5.57 ps at most (ss, wire 2). No seed reached a window end. Seed 27 (tt and ss, wire 1) and seed 31 (ff, both wire loads) stopped once and ran again with a largest step of 5 ps.
+
+With the fixed 2 ps step the same bench gave the figures below, from `signoff sim signoff/pll.toml pfd --corner C` on commit feef18e, which ran both wire loads. The runs of commit c504025 at tt with wire 1 (215 s), ss with wire 2 (208 s) and ff with wire 1 (187 s), with `--at wire=W -j 1`, repeated them to the printed digit.
 
 | Corner | Wire | static_error_ps | Mean | Sigma | balance_error_ps | Balance mean, sigma | sampler_to_pfd_ps | Window ends | Decisions | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -135,7 +152,9 @@ From `signoff sim signoff/pll.toml pfd --corner C` on commit feef18e (bench pfd)
 | ff | 1 | 2.28 | +0.29 | 0.66 | 5.14 | -0.48, 1.55 | 6.15 | 0 | 372 | 212 s |
 | ff | 2 | 2.79 | +0.82 | 0.66 | 6.16 | -0.52, 1.88 | 7.58 | 0 | 376 | 214 s |
 
-The static phase error meets the specification's 15 ps and the plan's budget of 8 ps at every corner and wire load, with 5.68 ps at most (ss, wire 2). No seed reached a window end and none was run again. The PFD's new output stages add devices to the netlist, so every seed now draws a different set of shifts for the sampler too. On the PFD of commit e314a42 the same bench gave 2.20 to 4.51 ps, with 10.62 ps of balance error at ss and wire 2. The runs do not separate the new draws from the added devices.
+The step moved static_error_ps by -0.02 ps at tt with wire 1, -0.41 ps at tt with wire 2, -0.13 and -0.12 ps at ss, and -0.57 and -0.43 ps at ff. The balance_error_ps figures moved by 0.07 ps at most, and sampler_to_pfd_ps by -0.05 to -0.60 ps, most at ff. The fixed 2 ps put switching points one test step of 0.625 ps high in 7 of the 30 study seeds, 5 of them at ff (time step above), and the means of the switching points fell by 0.03 to 0.34 ps, most at ff, so the present figures are the closer ones. The CPU of a run fell from 187 to 231 s (the runs above) to 104 to 150 s. No row's verdict changed.
+
+On the PFD of commit e314a42 the same bench gave 2.20 to 4.51 ps, with 10.62 ps of balance error at ss and wire 2. The PFD's later output stages add devices to the netlist, so every seed draws a different set of shifts for the sampler too, and the runs do not separate the new draws from the added devices.
 
 The PFD's balance spreads two to three times as widely as the sampler's switching point. In lock the pump therefore sees a standing difference of up and dn of up to 13 ps at 3 sigma (ss, wire 2), which is 0.29 fC a cycle at 22 uA. With the dummy buffer's offset at 3 sigma (0.06 fC at ss) and the pump's net charge in lock (0.007 fC), the sum is 0.35 fC, under the spur budget's 0.4 fC but with little to spare. The PFD was not changed for it.
 
@@ -197,5 +216,8 @@ Both blocks work at every crossing and both wire loads. The sampler bench (bench
 | With the rvt data device the switching point moved about +1 ps, to between +1.2 and +1.7 ps after a div-lags decision (tt) | The rvt device slows the charging of eval | The load-balance inverter was doubled to 6 fins per device, which delays sample (+0.15 to +0.64 ps) |
 | 4 ps runs of the whole PLL stop with "Timestep too small" at ff with wire 1, one place being the sampler as ref falls (loop note, The ff stop) | While ref is high and div low, sample floats about 85 mV above vdd, and when ref falls refb kicks it to 0.87 V and it falls by 0.8 V in about 6 ps. With the wire load of sample doubled, six of six probe runs went on, where the present sampler stopped in four | Open. A second wire load of 0.15 fF·cfactor on sample (commit 1feeeb2) passed the sign bench at ff and was withdrawn with the loop's other fix while a later stop is open |
 | The operating point of some mismatch seeds did not converge, and a run at a 3 ps step stopped with "Timestep too small" at ff | Dynamic nodes with several states, and the kit cells' parasitic networks | The mismatch bench ramps the supply from zero and runs at 2 ps, and runs a seed that stops once more at 1.8 ps |
+| With the step set by the truncation error, runs stopped with "Timestep too small" near 70 ps, while vdd rose: 1 of 30 study seeds at a charge tolerance of 10 aC, 22 of 30 at 30 aC | Long steps through the supply ramp | The supply and enable ramps are written in 5 ps segments, and no study seed stopped there afterwards |
+| Seed 27 at tt stopped with "Timestep too small" about 0.2 ns after a reference edge with a largest step of 20 to 50 ps | A long step after an edge, with "trouble with node ref_a" at the first kit inverter | A seed that stops runs once more with its largest step at 5 ps |
+| A seed that ran again failed the whole bench (first run of commit 7d3775f at tt) | The bench's message for the rerun quoted ngspice's "Timestep too small", and signoff reads those words in a bench's output as a failed simulation. The old message did the same, but no seed had needed a rerun | The message says "stopped with its time step at the least" |
 | The operating point of benches/pfd_skew.sp and benches/bbpd_offset.sp failed at ss and -40 C and at ff and -40 C with passives at 1.15 ("trouble with node ref"), at both wire loads (first crossing runs) | The TSPC and sampler nodes have several DC states, and Newton's method did not settle on one from the full supply | Both decks ramp vdd from zero over 100 ps, as the mismatch bench does. The tt figures did not move, except the PFD's output while en is low, which reads 0.12 mV in place of 0.30 mV |
 | upb and dnb led up and dn by one inverter, about 0.26 fC a cycle at 21 uA if the pump steers with both (DR-47) | The complements came from the set nodes through one inverter and the pulses through two, which did not matter while the pump used one output of each pair | Two stages on every output, a transmission gate that is always on in place of the complement's first inverter, and 1-fin cross-coupled inverters on each pair. The pairs now cross within 0.7 ps, and the reset pulse at tt grew from 31.5 to 36.1 ps with the added load on the set nodes |
