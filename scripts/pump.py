@@ -9,21 +9,38 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
 RESISTOR = 10e3
-# Each point is read at the end of a short transient from its operating point, because at ss the
-# operating point at code 12 stopped 3.6 mV off on ngate and read 7% more sink current than the
-# circuit settles to within 100 ns. A tighter tolerance made the operating point fail at ff.
-SETTLE = "tran 0.2n 60n"
+# Each direction runs as one transient that steps through the codes. Its first code settles for 60 ns from
+# the operating point, because at ss the operating point at code 12 stopped 3.6 mV off on ngate and read 7%
+# more sink current than the circuit settles to. Every later code settles from the one before, which rings
+# out to 0.005% within 30 ns at ss.
+FIRST_SETTLE = 60e-9
+SETTLE = 30e-9
+STEP = 0.2e-9
+EDGE = 20.3e-12
+# Code edges sit off whole time steps
+OFFSET = 0.37 * STEP
+# The code edges leave trap's step-to-step ringing of about 0.02% on the current at tt, so a reading is the
+# mean over the last 2 ns of its code, ten steps, in which the ringing cancels. It counts as settled when the
+# mean over the same span 5 ns earlier lies within 0.05% of it.
+READ_SPAN = 2e-9
+SETTLED_LAG = 5e-9
+SETTLED_SHARE = 5e-4
 # Calibration code of the trim: about 6 uA, which moves vctl by about 60 mV through 10 kOhm at tt
 CALIBRATION_CODE = 6
 # Codes that the trim can choose: G from 0.16 to 0.27, Kv/f from 0.4 to 1.0 per V, R within 15%
 TRIM_CODES = range(12, 64)
 CODES = range(1, 64)
-# Every operating point takes about 0.45 s of CPU, so the judged run sweeps only the codes it needs
 JUDGED_CODES = [CALIBRATION_CODE, *TRIM_CODES]
+DIRECTIONS = ("up", "down")
+# Forced current in uA, less what the loop resistor carries: sunk from vctl while forced up, sourced while down
+CURRENT = {"up": "(-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6", "down": "(i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6"}
+# Code inputs in the order of the deck's sources
+INPUTS = [*(f"icp{bit}" for bit in range(6)), "force_up", "force_dn"]
 # Input pair of the dummy buffer, and the threshold shift given to each side for its offset
 BUFFER_PAIR = ("Nmn_buffer_vctl", "Nmn_buffer_dummy")
 BUFFER_SHIFT_V = 0.02
@@ -35,6 +52,37 @@ class ScalingError(ValueError):
     pass
 
 
+def schedule(codes=JUDGED_CODES):
+    """[(code, start, end)] of one direction's run: each code from its edge to the point where it is read."""
+    rows, start = [], 0.0
+    for index, code in enumerate(codes):
+        end = OFFSET + FIRST_SETTLE if index == 0 else start + SETTLE
+        rows.append((code, start, end))
+        start = end
+    return rows
+
+
+def levels(code, direction):
+    """{input: 0 or 1} of the code inputs with the pump forced one way."""
+    found = {f"icp{bit}": code >> bit & 1 for bit in range(6)}
+    found |= {"force_up": int(direction == "up"), "force_dn": int(direction == "down")}
+    return found
+
+
+def pwl(input_name, rows, direction):
+    """The input's PWL points as an ngspice vector, in volts of $supply: its first code's level from time
+    zero, then an edge at the start of every code that changes it."""
+    values = [levels(code, direction)[input_name] for code, _, _ in rows]
+    volts = ["0", "$supply"]
+    points = [f"0 {volts[values[0]]}"]
+    for index in range(1, len(rows)):
+        if values[index] != values[index - 1]:
+            start = rows[index][1]
+            points += [f"{start:.6e} {volts[values[index - 1]]}", f"{start + EDGE:.6e} {volts[values[index]]}"]
+    points.append(f"{rows[-1][2]:.6e} {volts[values[-1]]}")
+    return "[ " + " ".join(points) + " ]"
+
+
 def deck(header, netlist, codes=JUDGED_CODES):
     """Forced up and down currents at vctl = vcm for every code, with the bias block on vbn and vcm."""
     lines = ["Pump DAC scaling", header.rstrip(), f".include {netlist}" if netlist else
@@ -42,11 +90,11 @@ def deck(header, netlist, codes=JUDGED_CODES):
 
     # Supplies and inputs, each through 1 kOhm
     lines += ["Vdd_cp vdd_cp 0 {vdd}", "Vdd_bias vdd_bias 0 {vdd}", "Vhigh high 0 {vdd}", "Vlow low 0 0"]
-    levels = {"en": "high", "up": "low", "upb": "high", "dn": "low", "dnb": "high"}
-    for name, level in levels.items():
+    fixed = {"en": "high", "up": "low", "upb": "high", "dn": "low", "dnb": "high"}
+    for name, level in fixed.items():
         lines.append(f"R{name} {level} {name} 1k")
-    for name in ["force_up", "force_dn", *(f"icp{bit}" for bit in range(6))]:
-        lines += [f"V{name} {name}_source 0 0", f"R{name} {name}_source {name} 1k"]
+    for name in INPUTS:
+        lines += [f"V{name} {name}_source 0 pwl(0 0 1 0)", f"R{name} {name}_source {name} 1k"]
 
     # Blocks, with vctl held by a source
     lines.append("Xbias en vbn vcm vdd_bias 0 bias")
@@ -58,31 +106,25 @@ def deck(header, netlist, codes=JUDGED_CODES):
 
     # Give every node a 10 GOhm shunt, because the cascode source of a bit that is off floats and
     # stalls the operating point. It leaks 40 pA at most, against 1 uA a code.
-    lines.append(".options rshunt=1e10")
+    # The default charge tolerance of 10 fC is far above the charge on any node here, so the step would grow
+    # to its largest through a code edge, and runs stopped there with "Timestep too small" at tt and ff.
+    # At 1 aC the truncation error keeps the step short while the bit drivers switch.
+    lines.append(".options rshunt=1e10 chgtol=1e-18")
 
     # Idle point sets the held vctl. The first guess of vctl pushes current through the loop resistor
     # and moves vcm, so the idle point is taken twice.
-    control = [".control", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle", "op", "let vcm_idle = v(vcm)",
-               "alter vhold dc = vcm_idle", 'echo "vcm_v = $&vcm_idle"',
-               f"let rloop = {RESISTOR:g} * v(rfactor_node)", "set rloop = $&rloop", "let supply = v(vdd_cp)", "set supply = $&supply"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "op", "let vcm_idle = v(vcm)",
+               "alter vhold dc = vcm_idle", "op", "let vcm_idle = v(vcm)", "alter vhold dc = vcm_idle",
+               'echo "vcm_v = $&vcm_idle"', f"let rloop = {RESISTOR:g} * v(rfactor_node)", "set rloop = $&rloop",
+               "let supply = v(vdd_cp)", "set supply = $&supply"]
 
-    # Sweep the codes, forcing each direction in turn
-    state = {bit: 0 for bit in range(6)}
-    for code in codes:
-        for bit in range(6):
-            level = (code >> bit) & 1
-            if level != state[bit]:
-                control.append(f"alter vicp{bit} dc = $supply" if level else f"alter vicp{bit} dc = 0")
-                state[bit] = level
-        control += ["alter vforce_dn dc = 0", "alter vforce_up dc = $supply", SETTLE,
-                    "let settled = (-i(vhold) - (v(vctl) - v(vcm)) / $rloop) * 1e6",
-                    "let current = settled[length(settled) - 1]",
-                    f'echo "iup_c{code}_ua = $&current"',
-                    "alter vforce_up dc = 0", "alter vforce_dn dc = $supply", SETTLE,
-                    "let settled = (i(vhold) + (v(vctl) - v(vcm)) / $rloop) * 1e6",
-                    "let current = settled[length(settled) - 1]",
-                    f'echo "idn_c{code}_ua = $&current"']
-    control += ["alter vforce_dn dc = 0", ".endc", ".end"]
+    # Step through the codes, one run for each forced direction
+    rows = schedule(codes)
+    for direction in DIRECTIONS:
+        control += [f"alter @v{name}[pwl] = {pwl(name, rows, direction)}" for name in INPUTS]
+        control += [f"tran {STEP:g} {rows[-1][2]:.6e}", f"let current = {CURRENT[direction]}",
+                    f"wrdata {direction}.txt current", f'echo "{direction} run done"']
+    control += [".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
@@ -120,17 +162,47 @@ def buffer_offsets(header, netlist, folder):
     return results
 
 
-def currents(figures, codes=JUDGED_CODES):
-    """{direction: {code: current in uA}} from the log's figures. A missing or non-positive current raises."""
-    table = {"up": {}, "down": {}}
-    for direction, prefix in (("up", "iup"), ("down", "idn")):
-        for code in codes:
-            name = f"{prefix}_c{code}_ua"
-            if name not in figures:
-                raise ScalingError(f"{name} is missing from the run")
-            if not figures[name] > 0:
-                raise ScalingError(f"{name} = {figures[name]} is not a current in the forced direction")
-            table[direction][code] = figures[name]
+def mean(time, value, start, stop):
+    """Time average of a sampled waveform from start to stop, by the trapezoid rule."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    level = np.interp(grid, time, value)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def readings(time, current, rows, span=READ_SPAN, lag=SETTLED_LAG, share=SETTLED_SHARE):
+    """{code: current} read at the end of each code's hold. A code that had not settled, or that the run did
+    not reach, raises, and so does a current against the forced direction."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.size < 2 or time.shape != current.shape or not np.all(np.isfinite(current)) or np.any(np.diff(time) <= 0):
+        raise ScalingError("the run's current is not a finite waveform on a rising time axis")
+    found = {}
+    for code, start, end in rows:
+        if end > time[-1] * (1 + 1e-9):
+            raise ScalingError(f"the run ended at {time[-1] * 1e9:.2f} ns, before code {code} was read at {end * 1e9:.2f} ns")
+        if end - lag - span < start:
+            raise ScalingError(f"code {code} is held for {(end - start) * 1e9:.2f} ns, too short to judge its settling")
+        value = mean(time, current, end - span, end)
+        if not value > 0:
+            raise ScalingError(f"code {code} reads {value:g} uA, not a current in the forced direction")
+        earlier = mean(time, current, end - lag - span, end - lag)
+        if abs(value - earlier) > share * value:
+            raise ScalingError(f"code {code} moved by {100 * (value - earlier) / value:+.3f}% over its last "
+                               f"{lag * 1e9:g} ns, so it had not settled")
+        found[code] = value
+    return found
+
+
+def currents(folder, codes=JUDGED_CODES):
+    """{direction: {code: current in uA}} from the waveforms of both runs."""
+    rows = schedule(codes)
+    table = {}
+    for direction in DIRECTIONS:
+        try:
+            wave = measure.read_table(Path(folder) / f"{direction}.txt", ["time", "current"])
+        except measure.MeasureError as error:
+            raise ScalingError(str(error)) from None
+        table[direction] = readings(wave["time"], wave["current"], rows)
     return table
 
 
@@ -234,8 +306,13 @@ def scaling_figures(header, folder, place, every_code=False):
     # Sweep the codes
     codes = CODES if every_code else JUDGED_CODES
     print(f"pump: sweeping {len(codes)} codes from {codes[0]} to {codes[-1]} at {place}", flush=True)
+    for direction in DIRECTIONS:
+        (Path(folder) / f"{direction}.txt").unlink(missing_ok=True)
     log = spice.run(deck(header, os.environ.get("SIGNOFF_NETLIST"), codes), folder, "scaling", minutes=10)
-    table = currents(spice.measures(log), codes)
+    for direction in DIRECTIONS:
+        if f"{direction} run done" not in log:
+            raise ScalingError(f"the {direction} run did not finish")
+    table = currents(folder, codes)
 
     # Judge the trim's scaling from the calibration code
     figures = judge(table)
