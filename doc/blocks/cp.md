@@ -168,7 +168,7 @@ A shift of 20 mV a side (40 mV between the pair) gives an offset of 35 to 37 mV.
 
 The tables above were taken with the pump's own branch, whose bias unit still had long gates. With the stacked and filtered bias (commit 9603ac6) a unit carries 1.07 uA at tt, 1.23 uA at ss and 1.03 uA at ff, and the figures move as below.
 
-The scaling bench reads each point at the end of a 60 ns transient from its operating point. At ss the operating point at code 12 stopped 3.6 mV off on ngate and read 15.98 uA up against 14.84 uA down, 7.09% off the scaling, and a transient from that point settled to 14.86 uA within 100 ns. A relative tolerance of 1e-4 found the right point at ss but made the operating point fail at ff, so the bench settles in time instead (about 40 s more CPU a run). The DC bench keeps its operating points, with the tolerance at 1e-4, which works there at every corner it runs.
+At ss the operating point at code 12 stopped 3.6 mV off on ngate and read 15.98 uA up against 14.84 uA down, 7.09% off the scaling, and a transient from that point settled to 14.86 uA within 100 ns. A relative tolerance of 1e-4 found the right point at ss but made the operating point fail at ff, so the scaling bench settles in time instead (see the scaling bench below). The DC bench keeps its operating points, with the tolerance at 1e-4, which works there at every corner it runs.
 
 | Corner | Scaling up, down (%) | Up current at codes 6, 21, 63 (uA) | CPU, wire 1 and 2 (s) |
 |---|---|---|---|
@@ -176,7 +176,7 @@ The scaling bench reads each point at the end of a 60 ns transient from its oper
 | ss | 1.27, 0.65 | 7.46, 25.95, 77.34 | 101, 102 |
 | ff | 0.61, 0.35 | 6.24, 21.75, 65.09 | 125, 126 |
 
-These come from `signoff sim signoff/pll.toml pump --corner C` on the bench of this change. The balance edges of the DC bench (`signoff sim benches/crossings.toml cp_dc --corner C`, then `scripts/pump.py --fit`) and vcm's output resistance, which the DC bench prints, are:
+These come from `signoff sim signoff/pll.toml pump --corner C` on the bench of commit 1b626f5, which read every code from its own operating point. The balance edges of the DC bench (`signoff sim benches/crossings.toml cp_dc --corner C`, then `scripts/pump.py --fit`) and vcm's output resistance, which the DC bench prints, are:
 
 | Corner | Code 21: low, high edge (mV) | Code 63: low, high edge (mV) | Current at code 63 (uA) | vcm output resistance (Ohm) |
 |---|---|---|---|---|
@@ -197,6 +197,23 @@ The lock bench (`signoff sim benches/crossings.toml cp_lock --corner C --at wire
 | ff | -0.0067, -0.0068 | -1.07 | 26.9, 32.6 |
 
 The net charge at ss grew from -0.0067 fC to +0.092 fC with the larger unit current, a quarter of the 0.4 fC budget, and its cause was not looked into. The buffer's offset accounts for about 0.002 fC of it. The loop runs at ss meet their spur rows at -62.7 to -63.6 dBc (loop bench note).
+
+### Scaling bench
+
+The bench forces the pump one way and steps the code through 6 and 12 to 63 in a single transient, then does the same forced the other way. The first code of each transient settles for 60 ns from its operating point, as every code did when each had its own operating point and transient. Each later code follows the one before through 20.3 ps edges on the code inputs and settles for 30 ns, and its current is read as the mean over the last 2 ns, where trap's step-to-step ringing of about 0.02% of the current (tt) cancels. A code fails the bench if that mean differs by more than 0.05% from the mean over the same span 5 ns earlier. The step is at most 0.2 ns, as before, with the charge tolerance at 1 aC (chgtol=1e-18), so that the truncation error shortens it while the bit drivers switch.
+
+In a development run at ss on the circuits of commit c504025, which held every code for 40 ns (with 0.1 ns edges), the current after each code edge rang with a period of about 5 ns and stayed within 0.49% of its value at the end of the code after 15 ns, 0.10% after 20 ns, 0.025% after 25 ns and 0.005% after 30 ns. The step from 6 to 12 rings the longest. Two runs, one for each direction, replace 106 operating points and transients, and two operating points remain, with two more for the idle point.
+
+| Corner, wire | Scaling up, down (%) | Up current at codes 6, 21, 63 (uA) | Down current at codes 6, 21, 63 (uA) | CPU (s) |
+|---|---|---|---|---|
+| tt, 1 | 0.56984, 0.30291 | 6.4447, 22.479, 67.284 | 6.4329, 22.474, 67.341 | 35.4 |
+| tt, 2 | 0.56983, 0.30292 | 6.4447, 22.479, 67.284 | 6.4329, 22.474, 67.341 | 45.4 |
+| ss, 1 | 1.2704, 0.64723 | 7.4602, 25.948, 77.337 | 7.4340, 25.935, 77.552 | 37.1 |
+| ss, 2 | 1.2704, 0.64724 | 7.4602, 25.948, 77.337 | 7.4340, 25.935, 77.552 | 36.8 |
+| ff, 1 | 0.60507, 0.35008 | 6.2367, 21.749, 65.089 | 6.2242, 21.741, 65.126 | 35.9 |
+| ff, 2 | 0.60506, 0.35007 | 6.2367, 21.750, 65.090 | 6.2242, 21.741, 65.126 | 40.0 |
+
+These come from `signoff sim signoff/pll.toml pump --corner C --at wire=W -j 1` with the files of commit 3dbf2f5, run before that commit was made. The runs at tt and ss with wire 1, repeated on the commit, gave every figure above again in 34.5 and 34.0 s. The bench of commit c504025 gave at tt with wire 1 0.56989% up and 0.30300% down in 122.3 s, and at ss with wire 1 1.2701% up and 0.64684% down in 100.6 s, with every current at codes 6, 21 and 63 as above within 0.001 uA (runs of `signoff sim signoff/pll.toml pump --corner C --at wire=1`). The scaling moved by -0.00005 and -0.00009 percentage points at tt, and by +0.0003 and +0.0004 at ss, which is the residue of each code's settling from the one before: every current of both runs lies within 0.004% of the one read from its own operating point. No row's verdict changed.
 
 ## Corners run
 
@@ -220,5 +237,6 @@ Not run on the steering pump: the crossings ss_cold and ff_hot_low, the lock ben
 - The PFD gave upb one inverter ahead of up, which the source-switched pump absorbed by using only one of each pair. A steering pump needs both at once, and one inverter of skew would leave about 0.26 fC a cycle (DR-47). Each PFD output now passes two stages.
 - With the sinks and replica at 24 stacked fins, the sinks ran out of headroom at code 63 with fast passives at ss (94 uA): the balance stood at -0.85% at vcm and broke 2% at vcm - 72 mV, short of the 80 mV compliance (cp_dc at commit ad3de0e, crossing ss_fast_rc). At 32 fins the edge lies at -104 mV, at 40 fins at -122 mV, and in the same crossing the low edge at code 21 moved from -217 to -191 and -183 mV, because ngate sits lower at small codes. 32 fins was kept.
 - The lock bench's operating point failed at ff (0.735 V, -40 C) with "trouble with node ref", with only the PFD's supply ramped, and also with the PFD's enable ramped with it. Every supply of the bench now ramps from zero over 100 ps, and tt moved by under 0.0001 fC.
-- At ss the scaling bench's operating point at code 12 stopped 3.6 mV off on ngate, where a transient settles, and read 7.09% of scaling error. The bench now reads every point at the end of a 60 ns transient from its operating point (section on the stacked bias).
+- At ss the scaling bench's operating point at code 12 stopped 3.6 mV off on ngate, where a transient settles, and read 7.09% of scaling error. The bench now lets each code settle in a transient (scaling bench).
+- Stepping the code within one transient of the scaling bench stopped with "Timestep too small" at a code edge, at tt and at ff (at code 12 and at code 24 with wire 2), with 0.1 ns and 20 ps edges and with up to 500 Newton iterations a point. At the default charge tolerance of 10 fC the truncation error never shortened the step, which grew to 0.2 ns while the bit drivers switched. With the tolerance at 1 aC every corner and wire load ran.
 - The model's pump noise deck and network deck failed their operating points at ff (network also at ss) with the steering pump, which stopped the model fit; the first clean-clone CI check of commit 7e95f0e lost every model row at ff that way. Both decks now shunt every node with 10 GOhm, as the pump's own decks do.
