@@ -25,6 +25,11 @@ CARRIES = [(15, 16), (31, 32), *((64 * unit - 1, 64 * unit) for unit in range(1,
 # Settled window after each step, and the time a code move of more than one step is given to settle
 WINDOW = 1.2e-9
 MOVE = 2e-9
+# A measured one-code step is given 2.4 ns before its window. The glitch reads the settled line at the end
+# of the reference cycle, so the window need not wait for that edge, only for the ring to settle. A change
+# that takes effect up to 2.4 ns late, 0.6 LSB, still reads true, and at tt and ss windows 1.5 to 3 ns after
+# a step read the glitch of the window 4 ns after it within the scatter of the line fits (carry note).
+SETTLE = 2.4e-9
 # The ring starts with the coarse bank's open switch nodes still settling through their bleed resistors,
 # about 0.6 ns at ss
 START = 5e-9
@@ -62,8 +67,8 @@ def walk(pairs=(PLAIN, *CARRIES), start=START):
             states.append(State(f"move_{low}", low, False, MOVE))
         else:
             states.append(State(f"start_{low}", low, False, start))
-        states.append(State(f"{low}_to_{high}", high, True, REFERENCE))
-        states.append(State(f"{high}_to_{low}", low, True, REFERENCE))
+        states.append(State(f"{low}_to_{high}", high, True, SETTLE))
+        states.append(State(f"{high}_to_{low}", low, True, SETTLE))
     return states
 
 

@@ -50,6 +50,21 @@ def test_a_delayed_step_gives_its_share_of_the_cycle(delay):
         assert found[name][0] == pytest.approx(delay / carry.REFERENCE, abs=0.003)
 
 
+def test_a_change_later_than_the_settle_never_reads_below_the_row():
+    states = carry.walk([(500, 501)])
+    times = carry.schedule(states, STEP)
+    time, out = ring(states, times, {500: 5e9, 501: 5.001e9}, delay=2.2e-9)
+    found, _ = carry.steps(time, out, states, times)
+    assert found["500_to_501"][0] == pytest.approx(0.55, abs=0.005)
+    for delay in (3.0e-9, 4.5e-9):
+        time, out = ring(states, times, {500: 5e9, 501: 5.001e9}, delay=delay)
+        try:
+            found, _ = carry.steps(time, out, states, times)
+        except carry.BenchError:
+            continue
+        assert max(abs(value[0]) for value in found.values()) > 0.5
+
+
 def test_an_instant_step_gives_nothing():
     states = carry.walk([(500, 501)])
     times = carry.schedule(states, STEP)
