@@ -19,11 +19,11 @@ The fine code walks through these pairs in order of code, each stepped up by one
 | Part | Length |
 |---|---|
 | Start, before the first window | 5 ns |
-| Each measured step, before its window | 4 ns (one reference cycle) |
+| Each measured step, before its window | 2.4 ns |
 | Each move between pairs, before its window | 2 ns |
 | Settled window after every state | 1.2 ns |
 
-Because the pairs follow the code, each move between them switches one unit or a few binary bits. The 54 states take 247.8 ns at a fixed step of 4 ps, 50 steps a period at 5 GHz.
+Because the pairs follow the code, each move between them switches one unit or a few binary bits. The 54 states take 190.2 ns at a fixed step of 4 ps, 50 steps a period at 5 GHz.
 
 ## Figure
 
@@ -32,7 +32,7 @@ The rising crossings of out at mid-swing are found on the cubic through the two 
     moved   = phase_after(t0 + T) - phase_before(t0)
     glitch  = (f2 T - moved) / ((f2 - f1) T)
 
-where T = 4 ns, and both phases are read from the fitted lines. The numerator is the phase lost against an instant change, and the denominator is one LSB, the step's own fractional frequency change times T, both in cycles. A positive glitch means the change took effect late. A step that takes effect d late gives d / T, so 0.5 LSB is a delay of 2 ns, or a phase error of half what one code moves in a cycle.
+where T = 4 ns, and both phases are read from the fitted lines. The line after a step is fitted over its window, 2.4 to 3.6 ns after the step, and read at t0 + T, so the window need not wait for the end of the reference cycle, only for the ring to settle. Until commit 57a4233 each measured step held for the whole 4 ns before its window. The numerator is the phase lost against an instant change, and the denominator is one LSB, the step's own fractional frequency change times T, both in cycles. A positive glitch means the change took effect late. A step that takes effect d late gives d / T, so 0.5 LSB is a delay of 2 ns, or a phase error of half what one code moves in a cycle.
 
 | Figure | Meaning |
 |---|---|
@@ -44,6 +44,8 @@ where T = 4 ns, and both phases are read from the fitted lines. The numerator is
 | points, cpu_s | Time points of both runs, and the CPU time of the script and ngspice |
 
 Each step's glitch, fine step and return error are printed as the run goes. The bench exits non-zero, with a message and no figures, on a simulator error or abort, an unreadable or non-numeric waveform, a swing below 0.2 V, a lost or doubled edge (any period off the median by a factor of 1.6), a window with fewer than four edges, a step that moves the frequency by less than 0.001%, a return error above 50%, or a figure that is not a number.
+
+A change that takes effect up to 2.4 ns late (0.6 LSB) reads true. One that takes effect later falls into the window, and then reads above 0.5 LSB in one direction or stops the bench with a step of no LSB (unit tests on a model ring, delays of 3 and 4.5 ns), so such a design cannot pass the rows.
 
 The return error checks that the window after each move had settled. The curvature of a single window does not serve, because the time grid beats with the period: the crossing times carry about ±0.01 ps of error that repeats every five or six cycles, which a 1.2 ns window reads as a drift of up to 60% of a step at ff.
 
@@ -74,6 +76,34 @@ The DCO with equal-delay drivers on every fine port (DCO note, commit 1cd9834) g
 
 The unit boundaries now scatter from -0.98 to +0.53 LSB at tt with wire 1, with both signs, and the binary carries 15/16 and 31/32 read 0.14 to 0.17 LSB there. Every figure is six to twelve times smaller than on the first cut, and every run still misses the 0.5 LSB row, so `carry_glitch` and `carry_glitch_2x` stay in `signoff/pending`. The third attempt at the residue, slower and skewed code edges at tt, is in the DCO note.
 
+### Window after a step
+
+The 2.4 ns were chosen on the waveforms of the runs at tt and ss with wire 1 of commit c504025, whose windows started 4 ns after each step. Each step's glitch was read again with the line after the step fitted over a 1.2 ns window that starts earlier, against the glitch of the 4 ns window (development analysis of those runs' steps.txt).
+
+| Window start after the step | 0.5 ns | 1.0 ns | 1.5 ns | 2.0 ns | 2.4 ns | 3.0 ns |
+|---|---|---|---|---|---|---|
+| tt, rms / largest difference of the 36 glitches (LSB) | 0.027 / 0.072 | 0.032 / 0.086 | 0.038 / 0.107 | 0.039 / 0.117 | 0.038 / 0.119 | 0.037 / 0.114 |
+| ss, rms / largest difference of the 36 glitches (LSB) | 0.033 / 0.169 | 0.027 / 0.136 | 0.016 / 0.046 | 0.017 / 0.050 | 0.019 / 0.056 | 0.033 / 0.171 |
+
+From 1.5 ns on, the differences do not shrink as the window moves later, so they are the scatter of the line fits (a few % of a step in frequency, as below), and the ring has settled. At ss the windows at 0.5 and 1 ns still differ by up to 0.17 LSB on some steps. After a move of several codes the ring settles more slowly: the frequency of a window 0.5 ns after a move lies up to 24% of a step from the settled one at tt, and 13% at 1 ns, so the moves keep their 2 ns.
+
+### Runs on the shorter hold
+
+From `signoff sim signoff/pll.toml carry --corner C --at wire=W -j 1` on commit 57a4233. The earlier figures are those of the repaired ring above (commit 1cd9834), which the runs of commit c504025 at tt with wire 1 (229.6 s) and ss with wire 1 (219.5 s) repeated to the printed digit.
+
+| Corner, wire | Band | glitch_lsb, 2.4 ns hold (worst step) | glitch_lsb, 4 ns hold | glitch_plain_lsb, 2.4 ns / 4 ns | return_max_pct | Unit steps over 0.5 LSB | CPU (s), 2.4 ns / 4 ns |
+|---|---|---|---|---|---|---|---|
+| tt, 1 | 28 | 0.85 (191 to 192) | 0.98 (191 to 192) | 0.14 / 0.29 | 9.6 | 4 of 30 (6 of 30) | 161 / 230 |
+| tt, 2 | 28 | 1.16 (63 to 64) | 0.73 | 0.04 / 0.20 | 10.5 | 5 of 30 | 165 / 218 |
+| ss, 1 | 31 | 1.12 (960 to 959) | 1.21 (640 to 639) | 0.28 / 0.19 | 6.7 | 8 of 30 (6 of 30) | 152 / 219 |
+| ss, 2 | 31 | 1.11 (63 to 64) | 1.00 | 0.24 / 0.20 | 7.2 | 10 of 30 | 154 / 206 |
+| ff, 1 | 20 | 0.61 (127 to 128) | 0.55 | 0.06 / 0.08 | 3.5 | 2 of 30 | 172 / 228 |
+| ff, 2 | 21 | 0.57 (191 to 192) | 0.54 | 0.07 / 0.07 | 8.9 | 3 of 30 | 167 / 231 |
+
+The CPU at 4 ns is that of the runs of commit 1cd9834, and at tt and ss with wire 1 that of the runs of commit c504025. Each run holds 52,210 time points, 4,326 of them in the speed probe, against 66,610. The bands are the speed probe's choice, which the hold does not touch.
+
+Every run still misses the 0.5 LSB row, so no verdict changed and both rows stay in `signoff/pending`. The figures moved by -0.14 (tt, 1), +0.43 (tt, 2), -0.09 (ss, 1), +0.11 (ss, 2), +0.06 (ff, 1) and +0.03 LSB (ff, 2). The shorter hold moves the instant at which every later step lands in the ring's cycle, and a single step's glitch depends on that phase, by several LSB on the first cut (next section), so the worst of the 30 unit steps moves with it. Their distribution holds: the mean magnitude of the unit steps is 0.24 LSB against 0.28 at tt with wire 1, and 0.38 against 0.33 at ss with wire 1.
+
 ## Phase at the step
 
 A step's glitch depends on where in the ring's cycle the code lands, and the schedule sets that phase without aiming it. To see how much, the tt run at wire 1 was repeated by hand with the start 50 ps and 100 ps later, a quarter and a half of a period, so that every step lands at another phase (`.venv/bin/python scripts/carry.py --netlist CELLS --start 5.05`, and `--start 5.1`, where CELLS is the netlist that signoff wrote for the tt run, on commit 6714dfc).
@@ -88,7 +118,7 @@ A single step moves by several LSB with the phase, but the worst of the 30 unit 
 
 ## Cost
 
-Each run holds 66,610 time points, 4,326 in the speed probe and 62,284 in the steps, and took 186 to 226 s of CPU, against the 5 minutes that a run may take. The machine was shared with other runs throughout. Both wire loads of a corner run side by side, and signoff gives the bench 15 minutes.
+Each run holds 52,210 time points, 4,326 in the speed probe and 47,884 in the steps, and took 152 to 172 s of CPU (runs on the shorter hold above), against the 15 minutes that signoff gives the bench. With the 4 ns hold a run held 66,610 points and took 186 to 237 s. The machine was shared with other runs throughout.
 
 The settled windows were shortened from 2 ns to 1.2 ns to keep that margin. The crossing times scatter by 0.005 to 0.01 ps about each window's line, so six edges give the settled frequency to a few % of a step.
 
