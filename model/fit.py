@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import parameters as parameter_file
+from . import blocks, parameters as parameter_file
 from .network import REFERENCE_HZ
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +22,10 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 FINE_TOP = 1023
+# Pump codes of the DC sweep, interpolated between, and the codes whose current is also taken at vcm -+80 mV
+PUMP_CODES = (1, 2, 4, 6, 8, 11, 14, 17, 21, 25, 29, 32, 36, 40, 47, 55, 63)
+SLOPE_CODES = (8, 32, 63)
+SLOPE_MV = 80
 # Fine codes that give the fine bank's knots, and codes held back to check the fit
 # The knots lie on both sides of every unit boundary, so each unit's own weight and the curvature along
 # the code are measured, and the binary bits' weights shape the codes between them.
@@ -120,8 +124,66 @@ def _value(log, name):
 
 # Pump, bias and loop filter
 
+def pump_control(codes, slope_codes=SLOPE_CODES, idle=True):
+    """Control section of the pump_dc deck: the idle current once, then each code forced up and then down.
+
+    Every operating point of this deck needs gmin stepping (about 1100 iterations), while a DC sweep of the held
+    vctl moves from one point to the next in a few. So the idle current, which no code moves, is swept once
+    across vcm -+80 mV, each code of slope_codes is swept in each direction, and the other codes take one
+    operating point each.
+    """
+    lines = [".control", "op", "let vcm_v = v(vcm)", 'echo "vcm_v = $&vcm_v"', "let vbn_v = v(vbn)", 'echo "vbn_v = $&vbn_v"',
+             'set supply = "$&vdd_cp"', f"let low = vcm_v - {SLOPE_MV}e-3", f"let high = vcm_v + {SLOPE_MV}e-3",
+             'set vcm_v = "$&vcm_v"', 'set low = "$&low"', 'set high = "$&high"', "alter vhold dc = $vcm_v"]
+
+    def sweep(tag):
+        found = [f"dc vhold $low $high {SLOPE_MV}e-3", "let current = i(vhold)", "let count = length(current)",
+                 'echo "pump_sweep $&count"', "alter vhold dc = $vcm_v"]
+        for index, offset in enumerate((-SLOPE_MV, 0, SLOPE_MV)):
+            found += [f"let value = current[{index}]", f'echo "{tag.format(offset=offset)} $&value"']
+        return found
+
+    # Idle across the compliance
+    if idle:
+        lines += sweep("pump_idle {offset}")
+
+    # Each code, forced up and then down
+    state = [0] * 6
+    for code in sorted(set(codes) | set(slope_codes)):
+        for bit in range(6):
+            level = code >> bit & 1
+            if level != state[bit]:
+                lines.append(f"alter vicp{bit} dc = {'$supply' if level else 0}")
+                state[bit] = level
+        for force, mode in (("vforce_up", "up"), ("vforce_dn", "dn")):
+            lines.append(f"alter {force} dc = $supply")
+            if code in slope_codes:
+                lines += sweep(f"pump {code} {{offset}} {mode}")
+            else:
+                lines += ["op", "let value = i(vhold)", f'echo "pump {code} 0 {mode} $&value"']
+            lines.append(f"alter {force} dc = 0")
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def pump_deck(codes, slope_codes=SLOPE_CODES, idle=True):
+    """benches/model/pump_dc.sp with the control section that sweeps the codes."""
+    circuit = (BENCHES / "pump_dc.sp").read_text()
+    if not circuit.rstrip().endswith(".end"):
+        raise FitError("benches/model/pump_dc.sp does not end in .end")
+    return circuit.rstrip()[:-len(".end")] + pump_control(codes, slope_codes, idle) + "\n.end\n"
+
+
 def fit_pump(log):
     """Up and down currents against code, and their change with vctl, from the pump_dc lines."""
+    sweeps = [words[1] for words in (line.split() for line in log.splitlines()) if words and words[0] == "pump_sweep"]
+    if any(count != "3" for count in sweeps):
+        raise FitError(f"a sweep of the held vctl did not reach all its points: {sweeps}")
+    idle = {}
+    for offset, current in _lines(log, "pump_idle", 2):
+        try:
+            idle[int(offset)] = float(current)
+        except ValueError:
+            raise FitError(f"unreadable idle line: {offset} {current}") from None
     readings = {}
     for code, offset, mode, current in _lines(log, "pump", 4):
         try:
@@ -131,11 +193,11 @@ def fit_pump(log):
 
     def currents(code, offset):
         try:
-            idle, up, down = (readings[(code, offset, mode)] for mode in ("idle", "up", "dn"))
+            rest, up, down = idle[offset], readings[(code, offset, "up")], readings[(code, offset, "dn")]
         except KeyError:
             raise FitError(f"the pump bench lacks code {code} at {offset} mV") from None
         # ngspice's source current is positive into the source: up sinks, so it pulls the reading down
-        return idle - up, down - idle
+        return rest - up, down - rest
 
     codes = sorted({code for code, offset, _ in readings if offset == 0})
     table = [currents(code, 0) for code in codes]
@@ -145,9 +207,9 @@ def fit_pump(log):
     slope_codes = sorted({code for code, offset, _ in readings if offset != 0})
     slopes = {"up": [], "down": []}
     for code in slope_codes:
-        low, high, middle = currents(code, -80), currents(code, 80), currents(code, 0)
+        low, high, middle = currents(code, -SLOPE_MV), currents(code, SLOPE_MV), currents(code, 0)
         for index, key in enumerate(("up", "down")):
-            slopes[key].append((high[index] - low[index]) / (0.16 * middle[index]))
+            slopes[key].append((high[index] - low[index]) / (2 * SLOPE_MV * 1e-3 * middle[index]))
     return {"codes": codes, "up_a": [up for up, _ in table], "down_a": [down for _, down in table],
             "slope_codes": slope_codes, "up_slope_per_v": slopes["up"], "down_slope_per_v": slopes["down"]}
 
@@ -265,13 +327,16 @@ def read_edges(folder, vdd):
     return measure.crossings(table["time"], table["v(out)"], level)
 
 
-def fit_fine_bank(periods):
+def fit_fine_bank(periods, knot_codes=FINE_KNOTS):
     """Weights and knots of the fine bank from its periods by code: (span, knots, weights of the ten bits).
 
     Each group's weight is its effect beside the others at mid-scale (fine_context), scaled so that the
     weights add up to one. The knots are the drift of the measured share from the sum of the weights at
-    the codes of FINE_KNOTS and at both ends of the code.
+    knot_codes and at both ends of the code.
     """
+    missing = sorted({0, FINE_TOP, *knot_codes, *(code for group in fine_groups() for code in fine_context(group))} - set(periods))
+    if missing:
+        raise FitError(f"the fine bank lacks the codes {missing}")
     empty, full = periods[0], periods[FINE_TOP]
     span = empty - full
     if span <= 0:
@@ -288,7 +353,7 @@ def fit_fine_bank(periods):
         for bit in members:
             weights[bit] = effects[group] / total * (1 << bit) / group if len(members) > 1 else effects[group] / total
     knots = [[0, 0.0]]
-    for code in sorted(FINE_KNOTS):
+    for code in sorted(knot_codes):
         linear = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
         knots.append([code, (empty - periods[code]) / span - linear])
     knots.append([FINE_TOP, 0.0])
@@ -370,25 +435,26 @@ def fine_context(group):
     return 511 & ~group, 511
 
 
-def fine_codes():
+def fine_codes(knot_codes=FINE_KNOTS):
     """Fine codes measured in the band nearest the target, check codes aside."""
-    codes = {0, FINE_TOP, *FINE_KNOTS}
+    codes = {0, FINE_TOP, *knot_codes}
     for group in fine_groups():
         codes.update(fine_context(group))
     return sorted(codes)
 
 
-def fit_dco(bits, shape_band, values, checks, kv, curve):
+def fit_dco(bits, shape_band, values, checks, kv, curve, knot_codes=FINE_KNOTS):
     """Parameters of the DCO from measured periods.
 
-    values: {band: {fine: period}} at rest; checks: [(band, fine, period)] held back; kv: {band: (rest,
-    down, up)} periods at the Kv offsets; curve: {offset: period} in the shape band.
+    values: {band: {fine: period}} at rest; checks: [(band, fine, period)] held back, or None for a fit that
+    holds none back; kv: {band: (rest, down, up)} periods at the Kv offsets; curve: {offset: period} in the
+    shape band; knot_codes: the fine codes measured as knots.
     """
     top = (1 << bits) - 1
 
     # Fine bank, from one band
     periods = values[shape_band]
-    _, fine_knots, weights = fit_fine_bank(periods)
+    _, fine_knots, weights = fit_fine_bank(periods, knot_codes)
 
     # Band bank, from fine code 0
     zero = {band: fine_periods[0] for band, fine_periods in values.items() if 0 in fine_periods}
@@ -422,6 +488,8 @@ def fit_dco(bits, shape_band, values, checks, kv, curve):
             "vctl_shares": [curve[0.0] / curve[offset] - 1 for offset in offsets]}
 
     # Check the fit against the points it did not use
+    if checks is None:
+        return dco
     misses = []
     for band, fine, period in checks:
         anchor, span = parameter_file.band_values(dco, band)
@@ -438,40 +506,66 @@ def worst_miss(misses):
     return max(abs(miss["frequency_miss_pct"]) for miss in misses)
 
 
-def band_plan(bits):
+def band_plan(bits, whole=True):
     """Points of the first DCO run, a band at a time: (band, fine, offset, settle cycles, measured cycles).
 
-    Every band bit alone, all but the top one together, and all together at fine 0, both ends of the fine
-    code in the bottom, middle and top bands, Kv/f in the bottom and top bands, and two more bands held
-    back to check the band fit.
+    Every band bit alone, all but the top one together, and all together at fine 0, and both ends of the fine
+    code in the bottom, middle and top bands. With whole, also Kv/f in the bottom and top bands, and two more
+    bands held back to check the band fit.
     """
     top, middle = (1 << bits) - 1, 1 << (bits - 1)
     singles = [1 << bit for bit in range(bits)]
-    spare = [band for band in (middle + 1, middle + middle // 2 + 1) if band not in singles + [0, top]]
+    spare = [band for band in (middle + 1, middle + middle // 2 + 1) if band not in singles + [0, top]] if whole else []
     points = []
     for band in sorted(set([0, top, middle - 1] + singles + spare)):
+        # Four cycles settle to within 20 ppm of six after the 1.5 ns that follow a band change, and after
+        # two cycles of the bottom band; a fine step in a faster band still drifts (model note, cost)
+        steady = band == 0
         if band in spare:
-            points.append((band, 512, 0.0, 2, 6))
+            points.append((band, 512, 0.0, 2, 4))
             continue
-        points.append((band, 0, 0.0, 2, 6))
+        points.append((band, 0, 0.0, 2, 4))
         if band in (0, middle, top):
-            points.append((band, FINE_TOP, 0.0, 2, 6))
-        if band in (0, top):
-            points += [(band, 512, offset, 2, 6) for offset in (0.0,) + KV_OFFSETS]
+            points.append((band, FINE_TOP, 0.0, 2, 4 if steady else 6))
+        if whole and band in (0, top):
+            points += [(band, 512, offset, 2, 4 if steady else 6) for offset in (0.0,) + KV_OFFSETS]
     return points, spare
 
 
-def operating_plan(band):
-    """Points of the second DCO run, in the band nearest the target: the fine bank, vctl steps there and
-    back for the header, and the ring's curve over the pump's compliance."""
+def operating_plan(band, codes=None):
+    """Points of the second DCO run, in the band nearest the target: the fine bank (fine_codes and the check
+    codes unless codes are given), vctl steps there and back for the header, and the ring's curve over the
+    pump's compliance."""
     points = [(band, 0, 0.0, 2, 6), (band, FINE_TOP, 0.0, 2, 6)]
     # Walk the codes upwards, so that 512 follows 511 by one code. After a jump of hundreds of codes the
     # period still drifted by 3 LSB over the six cycles that follow, which reversed the 511 to 512 step.
-    codes = sorted(set(fine_codes()) | set(SHAPE_CHECKS))
-    points += [(band, code, 0.0, 2 if code - 1 in codes else 6, 6) for code in codes if code not in (0, FINE_TOP)]
+    codes = sorted(set(fine_codes()) | set(SHAPE_CHECKS) if codes is None else set(codes))
+    for code in codes:
+        if code in (0, FINE_TOP):
+            continue
+        # The first code after the jump down from 1023 keeps its six cycles. Elsewhere five cycles after a
+        # jump and two after a step of one code leave four measured cycles within 0.15 LSB of six.
+        if code - 1 in codes:
+            points.append((band, code, 0.0, 2, 4))
+        else:
+            points.append((band, code, 0.0, 6, 6) if code == codes[1] else (band, code, 0.0, 5, 4))
     points += [(band, 512, offset, 2, 6) for offset in HEADER_OFFSETS]
     points += [(band, 512, offset, 2, 6) for offset in CURVE_OFFSETS]
     return points
+
+
+def operating_codes(estimate):
+    """Fine codes that the operating fit measures: both ends, the codes of the fine weights with 512, and the
+    knots of every unit boundary from one unit below a rough estimate of the target code to three above.
+    Returns (codes, the knots among them, the knots of those boundaries).
+
+    The estimate, from the band run's straight-line fine span, fell 50 to 73 codes below the fitted target
+    at every corner, so the boundaries reach from one unit below its own to three above.
+    """
+    unit = int(estimate) // 64
+    knots = {code for code in FINE_KNOTS if unit - 1 <= (code + 1) // 64 <= unit + 3}
+    codes = set(fine_codes(knots)) | {512}
+    return sorted(codes), sorted(code for code in codes if code in FINE_KNOTS), sorted(knots)
 
 
 def header_delay(steps, lines, band):
@@ -492,7 +586,9 @@ def header_delay(steps, lines, band):
     return float(np.mean(delays)), delays
 
 
-def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
+def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz, whole=True):
+    """The DCO's parameters, the header's delay and its four readings. Without whole, the fit leaves out the
+    Kv/f of the bottom and top bands, the check points and the fine bank's knots away from the target."""
     bits = band_bits(dco_ports)
     top = (1 << bits) - 1
 
@@ -504,11 +600,13 @@ def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
     lines = edge_lines(steps, read_edges(runner.folder, vdd), least=3)
     slow, fast, fast0 = (slope for _, slope, _ in lines)
 
+    # The period falls nearly in a straight line with either code, because each removes capacitance in
+    # proportion. A geometric estimate fell up to 25% short in the middle bands, where six cycles left five.
     def estimate(band, fine):
-        return slow * (fast0 / slow) ** (band / top) * (fast / fast0) ** (fine / FINE_TOP)
+        return (slow - (slow - fast0) * band / top) * (1 - (1 - fast / fast0) * fine / FINE_TOP)
 
     # Walk the bands, then fit the band bank to find the band nearest the target
-    points, spare = band_plan(bits)
+    points, spare = band_plan(bits, whole)
     table, steps_bands, lines_bands = _walk(runner, "dco_bands", dco_ports, points, estimate, vcm, vdd, step)
     zero = {row["band"]: row["period_s"] for row in table if row["fine"] == 0}
     full = {row["band"]: row["period_s"] for row in table if row["fine"] == FINE_TOP}
@@ -524,16 +622,33 @@ def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz):
 
     # Walk the fine bank and vctl in the band nearest the target
     shape_band = min(range(top + 1), key=lambda band: abs(rough(band, 512) - 1 / target_hz))
-    more, steps_shape, lines_shape = _walk(runner, "dco_operating", dco_ports, operating_plan(shape_band), rough, vcm, vdd, step)
+    if whole:
+        codes, knot_codes = None, FINE_KNOTS
+    else:
+        estimate = (rough(shape_band, 0) - 1 / target_hz) / (rough(shape_band, 0) - rough(shape_band, FINE_TOP)) * FINE_TOP
+        codes, knot_codes, window = operating_codes(estimate)
+    more, steps_shape, lines_shape = _walk(runner, "dco_operating", dco_ports, operating_plan(shape_band, codes), rough,
+                                           vcm, vdd, step)
 
     # Take the operating band from its own walk alone. The two walks differ by up to 0.07% in one band at
     # ss, which mixed into one fit reversed the 511 to 512 carry and moved Kv/f by several per cent.
     table = [row for row in table if row["band"] != shape_band] + more
     (runner.folder / "dco_points.json").write_text(json.dumps(table, indent=1) + "\n")
 
-    dco = fit_dco(bits, shape_band, *sort_points(table, bits, shape_band, spare))
+    values, checks, kv, curve = sort_points(table, bits, shape_band, spare)
+    dco = fit_dco(bits, shape_band, values, checks if whole else None, kv, curve, knot_codes)
     tau, delays = header_delay(steps_shape, lines_shape, shape_band)
+    if not whole:
+        check_window(dco, shape_band, target_hz, window)
     return dco, tau, delays
+
+
+def check_window(dco, band, target_hz, window, margin=16):
+    """An operating fit follows the fine bank only between the knots of its window, so the target code and
+    the codes that a run from it visits must lie there."""
+    found = blocks.target_fine({"reference_hz": REFERENCE_HZ, "dco": dco}, band, target_hz)
+    if found is None or not min(window) + margin <= found <= max(window) - margin:
+        raise FitError(f"the target code {found} lies outside the operating fit's knots {window[0]} to {window[-1]}")
 
 
 def sort_points(table, bits, shape_band, spare):
@@ -570,11 +685,13 @@ def _walk(runner, name, dco_ports, points, estimate, vcm, vdd, step):
 
 # Whole fit
 
-def fit(header, netlist, folder, corner, step=2e-12, target_hz=5e9):
+def fit(header, netlist, folder, corner, step=2e-12, target_hz=5e9, gain=None):
     """Measure the blocks at one corner and return the model's parameters (also written to parameters.json).
 
     The fine bank, the header and the ring's curve against vctl are measured in the band nearest target_hz,
-    where the model is exact to the measurement; other bands come from the band fit.
+    where the model is exact to the measurement; other bands come from the band fit. With gain, the fit is the
+    operating fit of one run at target_hz: the band bank for the choice of band, the fine bank around the
+    target, Kv/f in that band alone, and the pump at the codes around the one whose G comes nearest gain.
     """
     runner = Runner(folder, header, netlist)
     dco_ports = ports(netlist, "dco")
@@ -587,16 +704,21 @@ def fit(header, netlist, folder, corner, step=2e-12, target_hz=5e9):
         ".subckt dco_tied vctl vdd vss\n" + dco_instance(dco_ports, "Xdco", tied) + "\n.ends dco_tied\n")
     vdd = corner["vdd"]
 
-    # Bias, pump, loop filter and sampler
+    # Bias, loop filter and sampler
     log = runner.deck("bias_start")
     bias = {"vcm_v": _value(log, "bias_vcm_v"), "settle_s": _value(log, "bias_settle_ns") * 1e-9}
-    pump = fit_pump(runner.deck("pump_dc"))
     network = fit_network(runner.deck("network_ac"))
     sampler = fit_sampler(runner.deck("sampler"))
 
     # Ring
-    dco, tau, delays = measure_dco(runner, dco_ports, bias["vcm_v"], vdd, step, target_hz)
+    dco, tau, delays = measure_dco(runner, dco_ports, bias["vcm_v"], vdd, step, target_hz, whole=gain is None)
     network |= {"header_tau_s": max(0.0, tau), "header_delays_s": delays}
+
+    # Pump
+    if gain is None:
+        pump = fit_pump(runner.deck("pump_dc", pump_deck(PUMP_CODES)))
+    else:
+        pump = operating_pump(runner, {"reference_hz": REFERENCE_HZ, "network": network, "dco": dco}, target_hz, gain)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     parameters = {"reference_hz": REFERENCE_HZ, "corner": corner, "step_s": step, "runs": runner.runs,
@@ -604,6 +726,36 @@ def fit(header, netlist, folder, corner, step=2e-12, target_hz=5e9):
                   "dco": dco, "sampler": sampler}
     parameter_file.save(parameters, runner.folder / "parameters.json")
     return parameters
+
+
+def operating_pump(runner, partial, target_hz, gain):
+    """The pump at the slope codes and at the codes of PUMP_CODES around the one whose G comes nearest gain.
+
+    Between two measured codes the model interpolates, so where the codes on both sides of the chosen one and
+    of its two neighbours are measured, the chosen code and its current come out as a sweep of every code
+    would give them.
+    """
+    band, _ = blocks.target_codes(partial, round(target_hz / partial["reference_hz"]))
+    wanted = gain / (partial["network"]["resistance_ohm"] * blocks.kvf(partial, band))
+
+    # Slope codes first, then the codes around the current that gives G
+    log = runner.deck("pump_dc", pump_deck((), SLOPE_CODES))
+    pump = fit_pump(log)
+    middle = [(up + down) / 2 for up, down in zip(pump["up_a"], pump["down_a"])]
+    guess = float(np.interp(wanted, [0.0, *middle], [0, *pump["codes"]]))
+    around = [code for code in PUMP_CODES if code <= guess][-2:] + [code for code in PUMP_CODES if code >= guess][:2]
+    for attempt in range(3):
+        missing = sorted(set(around) - set(pump["codes"]))
+        if missing:
+            log += "\n" + runner.deck(f"pump_dc_{attempt + 1}", pump_deck(missing, (), idle=False))
+            pump = fit_pump(log)
+        code = blocks.pump_code_for(dict(partial, pump=pump), band, gain)
+        below = [value for value in PUMP_CODES if value <= max(1, code - 1)][-1:]
+        above = [value for value in PUMP_CODES if value >= min(63, code + 1)][:1]
+        around = below + [value for value in PUMP_CODES if below[0] <= value <= above[0]] + above
+        if set(around) <= set(pump["codes"]):
+            return pump
+    raise FitError(f"the pump codes around code {code} were not all measured: {pump['codes']}")
 
 
 def main():

@@ -14,13 +14,12 @@ import measure  # noqa: E402
 
 # Ring nodes of the DCO that take kicks; out is a port, the others are inside the subcircuit
 NODES = ("a", "out", "c", "vring")
-PHASES = 20
-# Bias points for the device noise. Ten give the ring's noise within 2% of twenty.
-POINTS = 10
-# Kick spacing in ring periods. Each kick's phase shift has settled 0.75 of a period after it, which leaves
-# a quarter period with a crossing of some node before the next kick, and a step of 3/80 of a period puts
-# the kicks of every node on 20 distinct phases.
-SPACING = 1 + 3 / 80
+# Phases of the cycle, each kicked once on every node and taken as a bias point for the device noise. Ten
+# bias points give the ring's noise within 2% of twenty.
+PHASES = 10
+# Each kick's phase shift has settled 0.75 of a period after it, which leaves a quarter period with a
+# crossing of some node before the next kick one period later. The nodes are kicked in turn at one phase,
+# and each group of kicks starts a tenth of a period later in the cycle than the one before.
 SETTLE = 0.75
 # Warm-up before the kicks, and the fit of the crossings starts at 0.8 of it. The 32-band ring at ss and
 # 125 C is still 0.5 ps a period off its final period 1 ns after it starts.
@@ -88,10 +87,24 @@ def check_nodes(netlist):
 
 # Deck
 
-def schedule(period, phases=PHASES, nodes=NODES, start=WARM_UP, spacing=SPACING):
-    """Kick start times, in turn on each node, after the warm-up and two more periods: [(node, time)]."""
-    return [(nodes[index % len(nodes)], start + (2 + index * spacing) * period + EDGE_OFFSET)
-            for index in range(phases * len(nodes))]
+def schedule(period, phases=PHASES, nodes=NODES, start=WARM_UP):
+    """Kick start times after the warm-up and two more periods, in groups that kick every node at one phase a
+    period apart: [(node, time)]."""
+    return [(node, start + (2 + group * (len(nodes) + 1 / phases) + index) * period + EDGE_OFFSET)
+            for group in range(phases) for index, node in enumerate(nodes)]
+
+
+def group_phases(phases, size=len(NODES)):
+    """Mean phase of each group of kicks, taken on the circle so that a group across the rising edge of out
+    averages near 0 or 1."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.size % size:
+        raise IsfError(f"{phases.size} kick phases do not make groups of {size}")
+    means = []
+    for group in phases.reshape(-1, size):
+        offsets = (group - group[0] + 0.5) % 1.0 - 0.5
+        means.append((group[0] + offsets.mean()) % 1.0)
+    return np.array(means)
 
 
 def kick_width(step):
@@ -245,23 +258,24 @@ def periodic(phases, values, at):
     return np.interp(np.asarray(at) % 1.0, extended, np.tile(values, 3))
 
 
-def bias_points(table, rising_out, before, period, count):
-    """Node voltages over one undisturbed cycle that ends before the first kick: [(phase, {node: volts})]."""
+def bias_points(table, rising_out, before, period, phases):
+    """Node voltages at the given phases of one undisturbed cycle that ends before the first kick:
+    [(phase, {node: volts})]."""
     edges = rising_out[rising_out < before - period]
     if edges.size < 1:
         raise IsfError("no whole cycle of the ring precedes the first kick")
     start = edges[-1]
     points = []
-    for index in range(count):
-        phase = index / count
+    for phase in phases:
         moment = start + phase * period
         points.append((phase, {node: float(np.interp(moment, table["time"], table[f"v({node_path(node)})"]))
                                for node in NODES}))
     return points
 
 
-def analyse(table, kicks, step, period_guess, charge, vdd, count=POINTS):
-    """Sensitivities, bias points and figures from the waveforms of a kicked run."""
+def analyse(table, kicks, step, period_guess, charge, vdd):
+    """Sensitivities, bias points and figures from the waveforms of a kicked run. The bias points lie at the
+    phases of the groups of kicks, where every node's ISF was sampled."""
     crossings = crossings_by_type(table, WARM_UP * FIT_FROM)
     stop = table["time"][-1]
     shifts, kick_phases, period, residual = kick_shifts(crossings, kicks, kick_width(step), period_guess, end=stop)
@@ -275,7 +289,7 @@ def analyse(table, kicks, step, period_guess, charge, vdd, count=POINTS):
         raise IsfError("the DCO's supply reads no current into the ring")
 
     return {"isf": sensitivities(kicks, shifts, kick_phases, period, charge),
-            "points": bias_points(table, rising, kicks[0][1], period, count),
+            "points": bias_points(table, rising, kicks[0][1], period, group_phases(kick_phases)),
             "period_s": float(period), "charge_c": charge, "residual_s": residual,
             "largest_shift": float(np.max(np.abs(shifts))) / period, "power_w": float(current * vdd)}
 

@@ -378,11 +378,12 @@ def main():
     if status != 0:
         raise SystemExit(f"loop: the logic did not compile; see {folder / 'build_cosim.log'}")
 
-    # Fit the model's blocks at this corner, then choose the codes from it
+    # Fit the model's blocks at this corner where the run and the comparison use them, then choose the codes
     deck = Deck(corner, header, netlist, folder, behavioural, arguments.step)
     bench = Bench(deck, folder)
-    print("loop: fitting the model's blocks", flush=True)
-    parameters = fit.fit(header_path, netlist, folder / "model", corner, step=arguments.step)
+    print("loop: fitting the model's blocks around the operating point", flush=True)
+    parameters = fit.fit(header_path, netlist, folder / "model", corner, step=arguments.step, target_hz=TARGET_HZ,
+                         gain=arguments.loop_gain)
     codes, found = bench.choose(parameters, arguments.ki_start, arguments.loop_gain)
     print(f"loop: band {codes['band']}, fine {codes['fine']}, pump code {codes['icp']}, G {found['loop_gain']:.3f}", flush=True)
     share = found["fine_lsb_pct"] / 100

@@ -55,14 +55,16 @@ def test_band_bits_from_the_port_list(tmp_path):
 
 # Pump, loop filter and sampler logs
 
-def _pump_log(up_share=1.0):
-    lines = []
-    for code in (1, 8, 21, 63):
-        for offset in ((-80, 0, 80) if code in (8, 63) else (0,)):
+def _pump_log(up_share=1.0, codes=(1, 8, 21, 63), slope_codes=(8, 63), per_code=1e-6):
+    """A pump_dc log of a DAC of per_code a code whose current falls by half per volt above vcm, through 10 kOhm."""
+    lines = [f"pump_idle {offset} {-offset * 1e-3 / 10e3:.6e}" for offset in (-80, 0, 80)] + ["pump_sweep 3"]
+    for code in codes:
+        for offset in ((-80, 0, 80) if code in slope_codes else (0,)):
             resistor = -offset * 1e-3 / 10e3
-            current = code * 1e-6 * (1 - 0.5 * offset * 1e-3)
-            lines += [f"pump {code} {offset} idle {resistor:.6e}", f"pump {code} {offset} up {resistor - up_share * current:.6e}",
-                      f"pump {code} {offset} dn {resistor + current:.6e}"]
+            current = code * per_code * (1 - 0.5 * offset * 1e-3)
+            lines += [f"pump {code} {offset} up {resistor - up_share * current:.6e}", f"pump {code} {offset} dn {resistor + current:.6e}"]
+        if code in slope_codes:
+            lines += ["pump_sweep 3", "pump_sweep 3"]
     return "\n".join(lines)
 
 
@@ -70,7 +72,10 @@ def test_pump_currents_and_their_slope_against_vctl():
     found = fit.fit_pump(_pump_log())
     assert found["codes"] == [1, 8, 21, 63]
     assert found["up_a"][2] == pytest.approx(21e-6) and found["down_a"][2] == pytest.approx(21e-6)
+    assert found["up_a"][1] == pytest.approx(8e-6) and found["down_a"][3] == pytest.approx(63e-6)
+    assert found["slope_codes"] == [8, 63]
     assert found["up_slope_per_v"] == pytest.approx([-0.5, -0.5])
+    assert found["down_slope_per_v"] == pytest.approx([-0.5, -0.5])
 
 
 def test_pump_of_the_wrong_sign_or_garbled_fails():
@@ -80,6 +85,52 @@ def test_pump_of_the_wrong_sign_or_garbled_fails():
         fit.fit_pump(_pump_log() + "\npump 21 0 up")
     with pytest.raises(fit.FitError):
         fit.fit_pump("no pump lines here")
+
+
+def test_pump_sweep_short_of_its_points_or_without_idle_fails():
+    with pytest.raises(fit.FitError):
+        fit.fit_pump(_pump_log() + "\npump_sweep 2")
+    with pytest.raises(fit.FitError):
+        fit.fit_pump("\n".join(line for line in _pump_log().splitlines() if not line.startswith("pump_idle 80")))
+
+
+def test_pump_deck_sets_each_code_once_and_sweeps_the_slope_codes():
+    deck = fit.pump_deck((1, 21, 8), (8,))
+    control = deck[deck.index(".control"):]
+    assert control.count("dc vhold") == 3
+    assert control.count("\nop\n") == 1 + 2 * 2
+    for code in (1, 21):
+        assert f'echo "pump {code} 0 up $&value"' in control and f'echo "pump {code} 0 dn $&value"' in control
+    assert 'echo "pump 8 80 dn $&value"' in control and "pump_idle -80" in control
+    assert deck.rstrip().endswith(".end") and deck.count(".end\n") == 1
+    assert "pump_idle" not in fit.pump_deck((21,), (), idle=False)
+
+
+class _PumpRunner:
+    """Stands in for ngspice: answers each pump_dc deck with the log of a DAC of 1.07 uA a code."""
+
+    def __init__(self):
+        self.decks = []
+
+    def deck(self, name, text):
+        control = text[text.index(".control"):]
+        codes = sorted({int(line.split()[2]) for line in control.splitlines() if line.startswith('echo "pump ')})
+        slope = [code for code in codes if f'echo "pump {code} 80 up' in control]
+        self.decks.append(codes)
+        log = _pump_log(codes=codes, slope_codes=slope, per_code=1.07e-6)
+        return log if "pump_idle" in control else "\n".join(line for line in log.splitlines() if "pump_idle" not in line)
+
+
+def test_operating_pump_measures_the_codes_around_the_chosen_one():
+    runner = _PumpRunner()
+    partial = model_cases.parameters()
+    partial.pop("pump")
+    # G = 0.26 in a band of Kv/f 1 per volt through 10 kOhm needs 26 uA, code 24 of a 1.07 uA DAC
+    pump = fit.operating_pump(runner, partial, 20 * 250e6, 0.26)
+    assert runner.decks[0] == [8, 32, 63]
+    assert blocks.pump_code_for(dict(partial, pump=pump), blocks.target_codes(dict(partial, pump=pump), 20)[0], 0.26) == 24
+    assert {21, 25, 29} <= set(pump["codes"]) and len(pump["codes"]) <= 8
+    assert pump["slope_codes"] == [8, 32, 63]
 
 
 def _impedance_log(resistance, capacitance):
@@ -260,3 +311,50 @@ def test_dco_fit_recovers_a_known_ring_of_16_or_32_bands(bits):
     for band, fine in ((shape_band, 300), (shape_band, 700), (1, 512), (top - 2, 100)):
         assert 1 / blocks.period(found, band, fine) == pytest.approx(1 / period(band, fine), rel=3e-3)
     assert 1 / blocks.period(found, shape_band, 400) == pytest.approx(1 / period(shape_band, 400), rel=5e-4)
+
+
+def test_operating_codes_take_the_knots_around_the_estimate():
+    codes, knots, window = fit.operating_codes(583.6)
+    assert window == [511, 512, 575, 576, 639, 640, 703, 704, 767, 768]
+    assert set(window) <= set(knots) <= set(codes)
+    assert {0, 255, 383, 447, 479, 495, 496, 511, 1023} <= set(codes)
+    assert fit.operating_codes(10)[2] == [63, 64, 127, 128, 191, 192]
+    assert fit.operating_codes(1000)[2] == [895, 896, 959, 960]
+
+
+def test_operating_fit_follows_the_whole_fit_inside_its_window_and_fails_outside():
+    # The ring of the test above, measured with the operating fit's points: inside the window it gives the
+    # whole fit's periods, and a target outside the window fails
+    bits, top = 5, 31
+    band_weights = np.array([2.0 ** bit for bit in range(bits)]) / top
+
+    def period(band, fine, offset=0.0):
+        linear = sum(band_weights[bit] for bit in range(bits) if band >> bit & 1)
+        anchor = 450e-12 - 290e-12 * parameters.bend(linear, (0.12, -0.04))
+        share = (fine / 1023 + 0.18 * (fine / 1023) ** 2) / 1.18
+        return (anchor - (0.16 * anchor + 1e-12) * share) / (1 - 0.9 * offset)
+
+    def dco(points, spare, shape_band, knots, checks):
+        table = [{"band": band, "fine": fine, "vctl_offset_v": offset, "period_s": period(band, fine, offset)}
+                 for band, fine, offset, *_ in points]
+        values, held, kv, curve = fit.sort_points(table, bits, shape_band, spare)
+        return fit.fit_dco(bits, shape_band, values, held if checks else None, kv, curve, knots)
+
+    shape_band = 24
+    points, spare = fit.band_plan(bits)
+    whole = dco(points + fit.operating_plan(shape_band), spare, shape_band, fit.FINE_KNOTS, True)
+    codes, knots, window = fit.operating_codes(600)
+    points, spare = fit.band_plan(bits, whole=False)
+    assert not spare and all(fine != 512 for _, fine, *_ in points)
+    part = dco(points + fit.operating_plan(shape_band, codes), spare, shape_band, knots, False)
+    assert "check" not in part and part["kvf_per_v"] == pytest.approx([0.9], rel=1e-3)
+    inside = np.arange(window[0], window[-1] + 1)
+    wanted, found = ({"reference_hz": 250e6, "dco": entry} for entry in (whole, part))
+    assert [blocks.period(found, shape_band, code) for code in inside] == pytest.approx(
+        [blocks.period(wanted, shape_band, code) for code in inside], rel=1e-12)
+    hertz = 1 / blocks.period(found, shape_band, 650)
+    fit.check_window(part, shape_band, hertz, window)
+    with pytest.raises(fit.FitError):
+        fit.check_window(part, shape_band, 1 / blocks.period(found, shape_band, 300), window)
+    with pytest.raises(fit.FitError):
+        fit.check_window(part, shape_band, 1 / blocks.period(found, shape_band, 760), window)

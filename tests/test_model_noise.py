@@ -118,7 +118,8 @@ def _crossings(period, shifts, starts, drift=0.0):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_kick_shifts_recovered_with_a_drift(sign):
     period = 200e-12
-    kicks = [("a", 1e-9 + (4 + index * isf.SPACING) * period) for index in range(8)]
+    # Two groups of four kicks a period apart, the second a tenth of a period later in the cycle
+    kicks = [("a", 1e-9 + (4 + index + index // 4 / 10) * period) for index in range(8)]
     shifts = sign * np.array([0.3, -0.5, 0.8, 0.1, -0.2, 1.2, -1.0, 0.4]) * 1e-12
     crossings = _crossings(period, shifts, [start for _, start in kicks], drift=3e-12)
     found, phases, fitted, residual = isf.kick_shifts(crossings, kicks, 0.0, period)
@@ -147,12 +148,40 @@ def test_kicks_without_a_settled_crossing_between_them_fail():
         isf.kick_shifts(_crossings(period, [0.0, 0.0], [start for _, start in kicks]), kicks, 0.0, period)
 
 
-def test_schedule_spreads_every_node_over_the_cycle():
+def test_schedule_kicks_every_node_at_each_phase():
     kicks = isf.schedule(200e-12)
+    assert len(kicks) == isf.PHASES * len(isf.NODES)
+    phase = {index: ((time - kicks[0][1]) / 200e-12) % 1 for index, (_, time) in enumerate(kicks)}
     for node in isf.NODES:
-        phases = sorted(round(((time - kicks[0][1]) / 200e-12) % 1, 6) for name, time in kicks if name == node)
-        assert len(set(phases)) == isf.PHASES
+        phases = sorted(round(phase[index], 6) for index, (name, _) in enumerate(kicks) if name == node)
         assert np.diff(phases) == pytest.approx(np.full(isf.PHASES - 1, 1 / isf.PHASES))
+    for group in range(isf.PHASES):
+        members = [phase[group * len(isf.NODES) + index] for index in range(len(isf.NODES))]
+        assert members == pytest.approx([members[0]] * len(isf.NODES), abs=1e-9)
+
+
+def test_group_phases_average_on_the_circle():
+    assert isf.group_phases([0.30, 0.31, 0.32, 0.33, 0.70, 0.69, 0.71, 0.70]) == pytest.approx([0.315, 0.70])
+    # A group across the rising edge of out averages near 0, in either order
+    assert isf.group_phases([0.99, 0.01, 0.98, 0.02])[0] % 1 == pytest.approx(0.0, abs=1e-9)
+    assert isf.group_phases([0.02, 0.98, 0.01, 0.99])[0] % 1 == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(isf.IsfError):
+        isf.group_phases([0.1, 0.2, 0.3])
+
+
+def test_bias_points_lie_at_the_given_phases():
+    period = 200e-12
+    time = np.arange(0, 4e-9, 1e-12)
+    table = {"time": time}
+    for index, node in enumerate(isf.NODES):
+        table[f"v({isf.node_path(node)})"] = np.sin(2 * math.pi * (time / period - index / 4))
+    rising = np.arange(1, 20) * period
+    points = isf.bias_points(table, rising, 2e-9, period, [0.25, 0.5])
+    assert [phase for phase, _ in points] == [0.25, 0.5]
+    assert points[0][1]["a"] == pytest.approx(1.0, abs=1e-3)
+    assert points[1][1]["out"] == pytest.approx(math.sin(2 * math.pi * (0.5 - 0.25)), abs=1e-3)
+    with pytest.raises(isf.IsfError):
+        isf.bias_points(table, rising, 0.1e-9, period, [0.25])
 
 
 def test_netlist_reading(tmp_path):

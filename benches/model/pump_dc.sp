@@ -41,78 +41,8 @@ Ricp0 icp0_src icp0 1k
 Xbias en vbn vcm vdd_bias 0 bias
 Xcp up upb dn dnb icp5 icp4 icp3 icp2 icp1 icp0 en force_up force_dn vbn vcm vctl vdd_cp 0 cp
 
-* vctl held by a source; the idle current at each point is the loop resistor's
+* vctl held by a source; the idle current at each point is the loop resistor's. model/fit.py appends
+* the control section, whose codes depend on the fit
 Vhold vctl 0 {vdd-0.35}
-
-.control
-op
-let vcm_v = v(vcm)
-let vbn_v = v(vbn)
-echo "vcm_v = $&vcm_v"
-echo "vbn_v = $&vbn_v"
-set vcm_v = "$&vcm_v"
-set supply = "$&vdd_cp"
-
-* codes spread over the range at vcm; the model interpolates between them
-foreach code 1 2 4 6 8 11 14 17 21 25 29 32 36 40 47 55 63
-  set offset = 0
-    let code = $code
-    let bit = 0
-    while bit < 6
-      let level = (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))) * $supply
-      alter vicp$&bit dc = $&level
-      let bit = bit + 1
-    end
-    let hold = $vcm_v + $offset * 1e-3
-    alter vhold dc = $&hold
-
-    * idle, then sink with force_up, then source with force_dn
-    alter vforce_up dc = 0
-    alter vforce_dn dc = 0
-    op
-    let current = i(vhold)
-    echo "pump $code $offset idle $&current"
-    alter vforce_up dc = $supply
-    op
-    let current = i(vhold)
-    echo "pump $code $offset up $&current"
-    alter vforce_up dc = 0
-    alter vforce_dn dc = $supply
-    op
-    let current = i(vhold)
-    echo "pump $code $offset dn $&current"
-end
-
-* low, middle and top codes at vcm -+80 mV, where the loop resistor carries current
-foreach code 8 32 63
-  foreach offset -80 80
-    let code = $code
-    let bit = 0
-    while bit < 6
-      let level = (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))) * $supply
-      alter vicp$&bit dc = $&level
-      let bit = bit + 1
-    end
-    let hold = $vcm_v + $offset * 1e-3
-    alter vhold dc = $&hold
-
-    * idle, then sink with force_up, then source with force_dn
-    alter vforce_up dc = 0
-    alter vforce_dn dc = 0
-    op
-    let current = i(vhold)
-    echo "pump $code $offset idle $&current"
-    alter vforce_up dc = $supply
-    op
-    let current = i(vhold)
-    echo "pump $code $offset up $&current"
-    alter vforce_up dc = 0
-    alter vforce_dn dc = $supply
-    op
-    let current = i(vhold)
-    echo "pump $code $offset dn $&current"
-  end
-end
-.endc
 
 .end
