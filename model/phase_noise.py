@@ -100,7 +100,10 @@ def deck(dco_ports, band, fine, vcm, vdd, points, carrier_hz):
              "* KLU breaks the noise analysis. Source stepping alone finds no operating point at ff, so gmin stepping starts at once.",
              "* The stacked ring's operating point failed at ff with wire 2 without a 10 GOhm shunt on every node, whose own",
              "* noise lies far below the devices'",
-             ".options sparse noopiter rshunt=1e10", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0", "Ven en_src vss {vdd}", "Ren en_src en 1k"]
+             ".options sparse noopiter rshunt=1e10", "Vsup vdd 0 {vdd}", "Vgnd vss 0 0", "Ven en_src vss {vdd}", "Ren en_src en 1k",
+             "* Start gmin stepping with the enable at its supply. At one bias point of the ring near 3 GHz at ff it",
+             "* otherwise ended at en = -8 V with the header's stack at -5.6 kV, and the noise came out 1e11 times too large.",
+             ".nodeset v(en)={vdd}"]
     for bit in range(bits):
         lines += [f"Vband{bit} band{bit}_src vss {vdd * (band >> bit & 1):.6g}", f"Rband{bit} band{bit}_src band{bit} 1k"]
     for port, level in fit.spice.fine_levels(fine).items():
@@ -120,13 +123,24 @@ def deck(dco_ports, band, fine, vcm, vdd, points, carrier_hz):
     return "\n".join(lines) + "\n"
 
 
-def gather(plots, count):
-    """Noise plots in deck order, as [point][output] = {device: (white, flicker)}."""
+def gather(plots, count, spread=100.0):
+    """Noise plots in deck order, as [point][output] = {device: (white, flicker)}.
+
+    The ring's noise moves by a few times over the cycle. A bias point whose total white noise into the held
+    nodes lies more than spread times from the median of the points stands on an operating point that is not
+    the ring's, and fails the run."""
     spectra = [plot for plot in plots if "frequency" in plot]
     if len(spectra) != count * len(OUTPUTS):
         raise NoiseError(f"the noise run wrote {len(spectra)} spectra, not {count * len(OUTPUTS)}")
-    return [[device_noise(spectra[point * len(OUTPUTS) + index]) for index in range(len(OUTPUTS))]
-            for point in range(count)]
+    found = [[device_noise(spectra[point * len(OUTPUTS) + index]) for index in range(len(OUTPUTS))]
+             for point in range(count)]
+    totals = np.array([sum(white[-1] for white, _ in point[-1].values()) for point in found])
+    middle = float(np.median(totals))
+    for point, total in enumerate(totals):
+        if not middle / spread <= total <= middle * spread:
+            raise NoiseError(f"bias point {point} gives {total:.3g} A^2/Hz of white noise into the held nodes, "
+                             f"against a median of {middle:.3g} over the cycle")
+    return found
 
 
 # Combination

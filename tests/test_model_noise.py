@@ -357,3 +357,25 @@ def test_plot_of_a_garbled_estimate_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit):
         plot_noise.main()
     assert not (tmp_path / "plot.png").exists()
+
+
+def _noise_plots(scales):
+    """Spectra of one device of the DCO at each bias point and output, its white noise scaled per point."""
+    plots = []
+    for scale in scales:
+        for _ in phase_noise.OUTPUTS:
+            total = np.sqrt(np.array([2e-22, 1e-22]) * scale)
+            plots.append({"frequency": np.array([1e6, 5e9]), "onoise_xdco.np1": total,
+                          "onoise_xdco.np1_1overf": np.sqrt(np.array([1e-22, 0.0]) * scale)})
+    return plots
+
+
+def test_noise_points_from_a_foreign_operating_point_fail_in_either_order():
+    found = phase_noise.gather(_noise_plots([1.0, 2.0, 0.5]), 3)
+    assert found[1][0]["xdco.np1"][0] == pytest.approx([2e-22, 2e-22])
+    with pytest.raises(phase_noise.NoiseError):
+        phase_noise.gather(_noise_plots([1.0, 2.0, 1e11]), 3)
+    with pytest.raises(phase_noise.NoiseError):
+        phase_noise.gather(_noise_plots([1e11, 1.0, 2.0]), 3)
+    with pytest.raises(phase_noise.NoiseError):
+        phase_noise.gather(_noise_plots([1.0, 2.0]), 3)
