@@ -518,17 +518,18 @@ def band_plan(bits, whole=True):
     spare = [band for band in (middle + 1, middle + middle // 2 + 1) if band not in singles + [0, top]] if whole else []
     points = []
     for band in sorted(set([0, top, middle - 1] + singles + spare)):
-        # Four cycles settle to within 20 ppm of six after the 1.5 ns that follow a band change, and after
-        # two cycles of the bottom band; a fine step in a faster band still drifts (model note, cost)
-        steady = band == 0
+        # The ring has settled within a few ppm after the 1.5 ns that follow a band change, and after two
+        # cycles of the bottom band, so those windows are shorter. The scout's geometric estimate of the
+        # period falls up to 25% short in the middle bands, which five cycles still leave four edges. A fine
+        # step in a faster band is still drifting, so its window keeps the six cycles that its reading has.
         if band in spare:
-            points.append((band, 512, 0.0, 2, 4))
+            points.append((band, 512, 0.0, 2, 5))
             continue
-        points.append((band, 0, 0.0, 2, 4))
+        points.append((band, 0, 0.0, 2, 4 if band == 0 else 5))
         if band in (0, middle, top):
-            points.append((band, FINE_TOP, 0.0, 2, 4 if steady else 6))
+            points.append((band, FINE_TOP, 0.0, 2, 4 if band == 0 else 6))
         if whole and band in (0, top):
-            points += [(band, 512, offset, 2, 4 if steady else 6) for offset in (0.0,) + KV_OFFSETS]
+            points += [(band, 512, offset, 2, 4 if band == 0 else 6) for offset in (0.0,) + KV_OFFSETS]
     return points, spare
 
 
@@ -543,12 +544,12 @@ def operating_plan(band, codes=None):
     for code in codes:
         if code in (0, FINE_TOP):
             continue
-        # The first code after the jump down from 1023 keeps its six cycles. Elsewhere five cycles after a
-        # jump and two after a step of one code leave four measured cycles within 0.15 LSB of six.
+        # Four measured cycles come within 0.1 LSB of six, except on the first code after the jump down
+        # from 1023, which keeps six
         if code - 1 in codes:
             points.append((band, code, 0.0, 2, 4))
         else:
-            points.append((band, code, 0.0, 6, 6) if code == codes[1] else (band, code, 0.0, 5, 4))
+            points.append((band, code, 0.0, 6, 6 if code == codes[1] else 4))
     points += [(band, 512, offset, 2, 6) for offset in HEADER_OFFSETS]
     points += [(band, 512, offset, 2, 6) for offset in CURVE_OFFSETS]
     return points
@@ -600,10 +601,8 @@ def measure_dco(runner, dco_ports, vcm, vdd, step, target_hz, whole=True):
     lines = edge_lines(steps, read_edges(runner.folder, vdd), least=3)
     slow, fast, fast0 = (slope for _, slope, _ in lines)
 
-    # The period falls nearly in a straight line with either code, because each removes capacitance in
-    # proportion. A geometric estimate fell up to 25% short in the middle bands, where six cycles left five.
     def estimate(band, fine):
-        return (slow - (slow - fast0) * band / top) * (1 - (1 - fast / fast0) * fine / FINE_TOP)
+        return slow * (fast0 / slow) ** (band / top) * (fast / fast0) ** (fine / FINE_TOP)
 
     # Walk the bands, then fit the band bank to find the band nearest the target
     points, spare = band_plan(bits, whole)
