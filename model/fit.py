@@ -518,18 +518,18 @@ def band_plan(bits, whole=True):
     spare = [band for band in (middle + 1, middle + middle // 2 + 1) if band not in singles + [0, top]] if whole else []
     points = []
     for band in sorted(set([0, top, middle - 1] + singles + spare)):
-        # The ring has settled within a few ppm after the 1.5 ns that follow a band change, and after two
-        # cycles of the bottom band, so those windows are shorter. The scout's geometric estimate of the
-        # period falls up to 25% short in the middle bands, which five cycles still leave four edges. A fine
-        # step in a faster band is still drifting, so its window keeps the six cycles that its reading has.
+        # The bottom band has settled within 2 ppm after two of its cycles, so four cycles read it as six do.
+        # In the faster bands a reading depends on the time spent in the bands before it by up to 90 ppm, which
+        # moved relocks by five cycles, so their windows keep six cycles.
+        cycles = 4 if band == 0 else 6
         if band in spare:
-            points.append((band, 512, 0.0, 2, 5))
+            points.append((band, 512, 0.0, 2, cycles))
             continue
-        points.append((band, 0, 0.0, 2, 4 if band == 0 else 5))
+        points.append((band, 0, 0.0, 2, cycles))
         if band in (0, middle, top):
-            points.append((band, FINE_TOP, 0.0, 2, 4 if band == 0 else 6))
+            points.append((band, FINE_TOP, 0.0, 2, cycles))
         if whole and band in (0, top):
-            points += [(band, 512, offset, 2, 4 if band == 0 else 6) for offset in (0.0,) + KV_OFFSETS]
+            points += [(band, 512, offset, 2, cycles) for offset in (0.0,) + KV_OFFSETS]
     return points, spare
 
 
