@@ -517,19 +517,17 @@ def band_plan(bits, whole=True):
     singles = [1 << bit for bit in range(bits)]
     spare = [band for band in (middle + 1, middle + middle // 2 + 1) if band not in singles + [0, top]] if whole else []
     points = []
+    # A reading after a band change depends on the ring's phase at the change by up to 100 ppm, so a walk
+    # that starts its band changes at other times gives other band fits; this walk keeps its windows
     for band in sorted(set([0, top, middle - 1] + singles + spare)):
-        # The bottom band has settled within 2 ppm after two of its cycles, so four cycles read it as six do.
-        # In the faster bands a reading depends on the time spent in the bands before it by up to 90 ppm, which
-        # moved relocks by five cycles, so their windows keep six cycles.
-        cycles = 4 if band == 0 else 6
         if band in spare:
-            points.append((band, 512, 0.0, 2, cycles))
+            points.append((band, 512, 0.0, 2, 6))
             continue
-        points.append((band, 0, 0.0, 2, cycles))
+        points.append((band, 0, 0.0, 2, 6))
         if band in (0, middle, top):
-            points.append((band, FINE_TOP, 0.0, 2, cycles))
+            points.append((band, FINE_TOP, 0.0, 2, 6))
         if whole and band in (0, top):
-            points += [(band, 512, offset, 2, cycles) for offset in (0.0,) + KV_OFFSETS]
+            points += [(band, 512, offset, 2, 6) for offset in (0.0,) + KV_OFFSETS]
     return points, spare
 
 
