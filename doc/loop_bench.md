@@ -5,7 +5,7 @@ The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the 
 ## Sequence
 
 1. The integral path is compiled for `d_cosim` (Icarus) into the run folder.
-2. The model's block fits run at the corner (`model.fit`, the same benches as the model bench): the DCO's bands and fine bank around the operating point, the ring's Kv/f against vctl, the pump's current against code, R and C2 as simulated, and the sampler. No figure is typed in, and none is read from another bench.
+2. The model's blocks are fitted at the corner with the model bench's own decks (`model.fit`), at the points that the run and the comparison use (Model fit, below): the band bank, the fine bank around the operating point, the ring's Kv/f and curve against vctl in the chosen band, the pump's current around the chosen code, R and C2 as simulated, and the sampler. No figure is typed in, and none is read from another bench.
 3. From the fit, the band whose range holds 5 GHz nearest mid-scale and its fine code are chosen, and the pump code that gives a proportional gain G = Icp R Kv/f = 0.26 in that band.
 4. A phase probe runs the core for 10 ns at the preset codes with the PFD off and one reference edge. It gives the time of a divided edge, the delay of the reference path, and the ring's frequency from 3 to 10 ns, which corrects the fit's fine code for 5 GHz. A correction of more than 16 LSB is measured again by a second probe at the corrected code, because the fit's fine step at one code does not hold over a longer step.
 5. The closed loop starts from the corrected codes with the fine code 5 LSB below its target, vctl at vcm, and the first reference edge placed 100 ps ahead of the divided edge (div lags). The integral path starts at 0.25 LSB a cycle (`ki_start` = 5) and halves its gain at every sign change. The PFD is enabled 1.5 ns before the first reference edge.
@@ -14,6 +14,32 @@ The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the 
 The reference enters from a PWL source with 20.3 ps edges through 200 Ohm into an INVx1 and an INVx2 of the kit. The fine code leaves the logic through `dac_bridge` elements and kit INVx1 inverters, and the sampler's decision enters it through a kit INVx1 and an `adc_bridge`. clk_out drives 30 fF.
 
 Left to the proportional path alone, the 5 LSB offset (about 0.12% of the frequency) would hold the phase error near 18 ps at G = 0.26, so a final error within 15 ps shows that the integral path acted (DR-17).
+
+## Model fit
+
+The run needs the band and fine code for 5 GHz at N = 20, the fine step there and the pump code for G = 0.26 in that band, and the phase probe corrects the fine code afterwards. The comparison runs the model from the same start for 15 cycles, in that band alone. It reads the fine bank's periods around the target, the ring's curve against vctl in that band (scaled by that band's own Kv/f, so by no other band's), the header's delay, R and C2, the pump's current and its change with vctl at the chosen code, vcm and the sampler's offsets. The bench therefore takes the operating fit (`model.fit.fit(..., gain=0.26)`), which runs the model bench's decks at these points alone:
+
+| Part | Model bench | Loop bench |
+|---|---|---|
+| Bias, loop filter and sampler | bias_start, network_ac and sampler | The same |
+| Band bank | dco_scout and dco_bands: every band bit alone, all but the top one and all together at fine 0, fine 1023 in the bottom, middle and top bands, Kv/f in the bottom and top bands, and two check bands | The same without the Kv/f points and the check bands |
+| Fine bank and vctl | dco_operating in the band nearest 5 GHz: fine 0 and 1023, the fine weights' codes, both sides of all 15 unit boundaries, two check codes, the vctl steps and curve | The same band without the check codes, with 512, and with the unit boundaries from one unit below a rough estimate of the target to three above |
+| Pump | 17 codes from 1 to 63, and vcm ± 80 mV at codes 8, 32 and 63 | Codes 8, 32 and 63 with vcm ± 80 mV, then the codes of the same 17 on both sides of the one whose G comes nearest 0.26 and of its neighbours |
+
+Between two knots the model's share of the fine span depends only on those knots and the fine weights, so inside its window the operating fit gives the whole fit's ring (`tests/test_model_fit.py`). The band comes from the band bank's fit, as before. The chosen pump code and its neighbours are interpolated between the same measured codes as in a sweep of all 17, so the code and its current come out as the whole sweep gives them. The rough estimate is a straight line between fine 0 and 1023 of the band, from the band run. It fell 50 to 73 codes below the fitted target at tt, ss and ff (model bench runs of commit c504025), so the window reaches three units above it, and the fit fails if the target lies within 16 codes of its outer knots.
+
+Runs before and after, with `signoff sim signoff/pll.toml loop --corner C --at wire=W` (tt before: commit c504025, seven runs sharing the eight cores; ss with wire 2 before: commit c504025, beside another run of this change and other workers' runs; after: commit fe3f1a7, two at a time beside other workers' runs):
+
+| Corner, wire | Commit | CPU of the fit | cpu_s | Band, fit's code, target, pump code | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1 | c504025 | 218 s | 1089 s | 27, 661, 665, 24 | 1 | 52 | -3.36 ps | 5.68 ps | -60.36 dBc | 0.7266 mW | 16.06 |
+| tt, 1 | fe3f1a7 | 101 s | 806 s | 27, 662, 665, 24 | 1 | 48 | -3.36 ps | 5.38 ps | -60.53 dBc | 0.7266 mW | 11.70 |
+| ss, 2 | c504025 | 207 s | 926 s | 31, 532, 541, 27 | 1 | 40 | -5.90 ps | 4.19 ps | -62.80 dBc | 0.5712 mW | 20.94 |
+| ss, 2 | fe3f1a7 | 107 s | 718 s | 31, 532, 541, 27 | 1 | 40 | -5.90 ps | 4.19 ps | -62.80 dBc | 0.5712 mW | 20.98 |
+
+The CPU of the fit includes the logic's compilation. The fit's figures moved within the model note's tolerance for the operating band: Kv/f by -0.05 and -0.08%, G by the same, and the fine step at the fit's code by +0.50%.
+
+At ss with wire 2 every figure of the run came out within 0.01%, and model_error_pct moved by 0.04 points. At tt the fit's target moved from 661.46 to 661.57, across the half code, so the fit's code is 662 and the phase probe ran at 657 instead of 656. The probe set the same target (665) and the same start (660), but it placed the reference edges from its own run, which moved the run by femtoseconds: it settled one cycle earlier, and its spread and spur moved by 0.3 ps and 0.2 dB. The model starts 5 LSB below its own target rounded, so it too moved up one code, and model_error_pct fell by 4.4 points. Evaluated outside the bench on the transistor run of commit c504025, the model from fine 656 gives 16.06% with that run's fit and 16.75% with this one, and from 657 10.61% and 11.26%: the fit's change moves the agreement by about 0.7 points, and the start's rounding by about 5. The agreement row at ss with wire 2 stays in `signoff/pending` (20.98% against 20%).
 
 ## Figures
 
