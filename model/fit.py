@@ -559,7 +559,7 @@ def operating_codes(estimate):
     Returns (codes, the knots among them, the knots of those boundaries).
 
     The estimate, from the band run's straight-line fine span, fell 50 to 73 codes below the fitted target
-    at every corner, so the boundaries reach from one unit below its own to three above.
+    at tt, ss and ff, hence the wider reach above it.
     """
     unit = int(estimate) // 64
     knots = {code for code in FINE_KNOTS if unit - 1 <= (code + 1) // 64 <= unit + 3}
