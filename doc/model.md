@@ -554,7 +554,7 @@ So a tenth of an LSB in the fit moves the dither by up to 28%, as much as this c
 | Clean | 153.8 fF | 22, 23 | 9.37 to 9.86, met | 0, met | 291.3 |
 | With the patch | 150.0 pF | 63 | 2.34 to 2.36, missed | 23.3, missed | 322.7 |
 
-With C2 a thousand times larger the forced pump moves vctl by almost nothing within the trim's window, so the trim reads a tiny gain and sets the top code, and the bandwidth falls to a quarter of the row's floor. Cold start was also missed (7.0 us at worst), and five relocks did not lock.
+With C2 a thousand times larger the forced pump moves vctl by almost nothing within the trim's window, so the trim reads a tiny gain and sets the top code, and the bandwidth falls to a quarter of the row's floor. Cold start was also missed (7.0 us at worst), and five relocks did not lock. With the cheaper fit (a copy of commit 920ad04 with the patch, `signoff sim signoff/pll.toml model --corner tt --at wire=1`) every trim failed as in the clean-clone check of commit 2f4d9b3 onwards: bandwidth_mhz 0, cold start 10 us, relock 2 us, no peaking or jitter printed, so the bandwidth row fails, in 331.9 s of CPU.
 
 ## Design failures
 
