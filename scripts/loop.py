@@ -40,10 +40,10 @@ START_ERROR = 100e-12
 OSCILLATOR_START = 60e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
 STEP = 4e-12
-# At ff a 4 ps step stopped the closed run with "Timestep too small" at the end of a PFD pulse, where a
-# pump steering driver falls in under 3 ps and Newton diverges (loop bench note, the ff stop). 3 ps holds
-# there at about 1.2 times the cost of 4 ps
-CORNER_STEP = {"ff": 3e-12}
+# At ff a 4 ps step stops the closed run with "Timestep too small" at the end of a PFD pulse, where a pump
+# steering driver falls in under 3 ps and Newton diverges (loop bench note, the ff stop). 3 ps runs, but
+# the probe correction's fine step at one code then missed at a binary carry, so ff keeps 2 ps
+CORNER_STEP = {"ff": 2e-12}
 # A larger probe correction is measured again at the corrected code, because the fit's fine step at one code
 # missed a 29 LSB correction in the top band by 4 LSB (ss with fast passives and wire 2)
 RECHECK_LSB = 16
@@ -353,7 +353,7 @@ def main():
     parser.add_argument("--loop-gain", type=float, default=LOOP_GAIN, help="proportional gain per reference cycle")
     parser.add_argument("--offset", type=int, default=FINE_OFFSET, help="preset fine code less the target, in LSB")
     parser.add_argument("--start-error", type=float, default=START_ERROR, help="phase error at the first edge, s, positive when div lags")
-    parser.add_argument("--step", type=float, help="largest time step of every run, in s (4 ps, 3 ps at ff)")
+    parser.add_argument("--step", type=float, help="largest time step of every run, in s (4 ps, 2 ps at ff)")
     arguments = parser.parse_args()
 
     corner = spice.corner_from_environment() or spice.corners()[arguments.corner]

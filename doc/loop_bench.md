@@ -1,6 +1,6 @@
 # Loop bench
 
-The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the whole PLL on transistors at one corner and wire load: every analog block, the divider and the output buffer, with the integral path of the logic in `d_cosim`. It takes the corner's header and the cells from signoff, fits the model's blocks at that corner, and runs the closed loop at N = 20 for 236 ns with a time step of at most 4 ps. `signoff run` runs it at tt, ss and ff with wire = 1 and wire = 2, and the lock, spur, power and agreement rows read its figures.
+The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the whole PLL on transistors at one corner and wire load: every analog block, the divider and the output buffer, with the integral path of the logic in `d_cosim`. It takes the corner's header and the cells from signoff, fits the model's blocks at that corner, and runs the closed loop at N = 20 for 236 ns with a time step of at most 4 ps (2 ps at ff, The ff stop). `signoff run` runs it at tt, ss and ff with wire = 1 and wire = 2, and the lock, spur, power and agreement rows read its figures.
 
 ## Sequence
 
@@ -87,46 +87,33 @@ The blend xmu = 0.4 damped the ring and ran it 0.86% fast at 4 ps (37 LSB, devel
 
 ### The ff stop
 
-The stop at ff with wire 1 is a Newton iteration that diverges in one hard 4 ps step and reaches NaN. The kit's BSIM-CMG is compiled through OSDI and has no voltage limiting, and in ngspice's source an OSDI device reads the node voltages of the last iterate, which a rejected step does not restore. So the retry starts from the failed iterate, and every smaller step fails as well, down to 5e-24 s. After the stop, `mdump` shows NaN in the matrix rows of several devices. With `set ngdebug` ngspice names the first free node as NaN, whichever node that is (an RC node placed first in the deck was named), so the node or "cause unrecorded" in the message says nothing about the circuit. Without the logic the probe stopped at the same point, so the bridges and `d_cosim` are not involved.
+At ff a 4 ps step stops the closed run with "Timestep too small" at the end of a PFD pulse, so ff runs at 2 ps. `signoff sim` of a copy of `signoff/pll.toml` whose loop command adds `--step 4e-12`, at ff with wire 1 on commit c504025, stopped at 6.66084 ns, at the first PFD reset of the closed run, after its fit and phase probe had finished. Its closed deck, rerun alone, stopped there again, and with the core supply moved by 1 to 6 µV it stopped in six of six runs at the resets of the first three cycles (6.66, 10.64 and 14.63 ns). At 2 ps the same deck ran through them.
 
-Whether a step diverges turns on rounding. The probe ran past 5.03 ns with its elements in another order. So every change was judged by runs with the core supply moved by 1 to 6 µV, which samples that rounding: six runs of the probe's first 12 ns without the logic, and two to six runs of the closed run's first 14.7 ns. These are development runs on the decks of run 5 (probe) and of commit 1feeeb2 (closed run, with the sampler's load in), at ff with wire 1 unless the change says otherwise.
+The failing step is the one in which the pump's steering drivers follow the reset. With the pump's up and upb inputs held at rest, three of three runs of that deck stopped, and with dn and dnb held, three of three ran past 15 ns, so the fault lies on the source side. A copy of the kit's BSIM-CMG source with a `$strobe` of its terminal voltages, compiled with OpenVAF and run outside the project, printed the Newton iterates of that step. dn_spill, the output of the source side's NAND2 driver, and the node between its two NMOS devices swing to opposite sides at each iterate (dn_spill from 0.62 V at the last point to -0.37, 0.56, -0.51, 0.91 and then 139 V), and NaN follows a few iterates later. In each of four runs of the diagnostic build (the supply at 0, +1, +3 and +4 µV, all stopping at 6.6608 ns) the first nodes to leave the rails were dn_spill and that stack node.
 
-| Deck | Change | Runs that stopped |
-|---|---|---|
-| Probe | none | 4 of 6, all at 5.03 ns as ref falls |
-| Probe | wire load doubled on every node of the PFD, the prescaler or the pump | 5, 4 and 4 of 6 |
-| Probe | wire load doubled on every node of the sampler | 0 of 6 |
-| Probe | doubled on sample alone, or 0.075 fF or 0.15 fF·cfactor added to sample | 0 of 6 each |
-| Probe | doubled on sample_s alone, or on eval and eval_s | 5 of 6 each |
-| Probe | wire = 2 | 0 of 6 |
-| Closed run | none (with the sampler's load) | 5 of 6, at 0.98, 6.60, 10.60 and 14.58 ns |
-| Closed run | wire load doubled on every node of the sampler, or of the PFD | 3 of 4 each |
-| Closed run | wire = 2 | 0 of 4 |
-| Closed run | wire load doubled everywhere except the sampler, the PFD or the pump | 0 of 3, 3 of 3 and 1 of 1 (at 6.64 to 6.65 ns) |
-| Closed run | doubled everywhere except the PFD, and on the PFD's up, upb, dn and dnb | 0 of 3 |
-| Closed run | doubled everywhere except the PFD, and on its input, flop or reset nodes | 3, 2 and 3 of 3 |
-| Closed run | INVx1 loads on up and dnb in the pump, wire 1 everywhere | 0 of 2 |
+The cause is the step against the edge. At ff the NAND2's two 6-fin devices pull dn_spill, which carries only the gate of an 8-fin switch and its wire, from vdd to vss in under 3 ps. A 4 ps step that starts partway down that edge asks the trapezoidal rule for a point well below vss, and the upper NMOS turns from forward to reverse saturation at each iterate, so the iterates grow. BSIM-CMG through OSDI has no voltage limiting to stop them, and ngspice starts every shorter step from the last iterate, which by then holds NaN, so every step down to 5e-24 s fails. The fatal step ran more than 30 iterates with ITL4 at its default of 10, so ITL4 does not bound it. The sink side's NAND2 (up_steer) fails the same way. ngspice's "check node" and "trouble with node" name an unrelated node.
 
-Removing the PFD or the sampler from the probe moved its stop to 0.976 ns, where div falls, and one closed run above stopped at 0.98 ns at the same event. That event was not searched further.
+A screen deck of the PFD, pump, bias and sampler alone, with ref and div from PWL sources through kit inverters, ran 12 times for 50 cycles at ff, with div from 40 ps ahead of ref to 113 ps behind it and the supply at 0 and +3 µV:
 
-With both loads in, `signoff sim signoff/pll.toml loop --corner ff --at wire=1` on commit a1fdb9d passed the probe and stopped in the closed run at 54.50 ns, about 45 ps after a rising edge of the reference source, where div rises and the PFD's divb, up and upb and the swallow counter's output stage switch in the same step. The same command at tt gave:
+| Step | Runs that stopped |
+|---|---|
+| 4 ps | 12 of 12, all within five cycles: 8 at a pump NAND2 driver, 4 at the sampler's data node as ref falls with div low |
+| 3.5 ps | 8 of 12 |
+| 3 ps | 0 of 12 |
+| 4 ps, wire 2 | 0 of 12 |
 
-| Corner | Wire | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 60 | -0.16 ps | 8.55 ps | -64.7 dBc | 0.672 mW | 7.0 | 1440 s |
+Without the sampler, tt and ss ran the deck at 4 ps in three of three runs of 12 cycles each. In the loop div is still high at every falling edge of ref (it stays high for 12 ring cycles, 2.41 ns), which is why only the pump's drivers stopped it. The closed deck of the stop ran its whole 236 ns at 3 ps in three of three runs, with the supply at 0, +1 and +3 µV.
 
-against 52 ns, +1.58 ps, 8.07 ps, -63.8 dBc, 0.672 mW, 6.9% and 1441 s without them (run 6). `signoff sim signoff/pll.toml sampler --corner ff` on the same commit gave sign_errors = 0 at -40 and 125 C (16.4 and 18.5 s of CPU). The pump, pfd, osc and model benches were not run with the loads.
+The bench itself ran at ff on commit 45bfd73, where CORNER_STEP gave ff 3 ps (`signoff sim signoff/pll.toml loop --corner ff --at wire=W`), and once at 2 ps with a copy of the configuration that adds `--step 2e-12`. The 4 ps run with wire 2 is the copy with `--step 4e-12` on commit c504025, whose loop bench differs only in CORNER_STEP. Three runs shared the machine with other work:
 
-### The ff stop, fifth attempt
+| Step | Wire | locked | settle_ns | Final error | Spread | Spur | Power | Target, preset | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2 ps | 1 | 1 | 56 | -2.66 ps | 8.97 ps | -63.3 dBc | 1.023 mW | 542, 537 | 11.8 | 1460 s |
+| 3 ps | 1 | 1 | 44 | -3.08 ps | 5.99 ps | -63.3 dBc | 1.023 mW | 545, 540 | 21.8 | 1133 s |
+| 3 ps | 2 | 1 | 52 | -2.70 ps | 7.02 ps | -62.2 dBc | 1.030 mW | 565, 560 | 8.7 | 1131 s |
+| 4 ps | 2 | 1 | 44 | -2.27 ps | 4.98 ps | -58.1 dBc | 1.030 mW | 568, 563 | 18.1 | 981 s |
 
-With the largest step at 2 ps, the ff runs pass. `signoff sim signoff/pll.toml loop --corner ff --at wire=1` on a copy of commit 3e05bb3 with `--step 2e-12` locked (settle_ns 60, final error -2.66 ps, spur -61.4 dBc, model_error_pct 4.81, 869 s of CPU alone). Since commit 35de9df the bench takes 2 ps at ff and 4 ps elsewhere. `signoff sim signoff/pll.toml loop --corner ff` on that commit gave:
-
-| Corner | Wire | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| ff | 1 | 1 | 60 | -2.20 ps | 12.01 ps | -61.1 dBc | 1.014 mW | 4.8 | 885 s |
-| ff | 2 | 1 | 60 | -2.04 ps | 12.44 ps | -64.3 dBc | 1.022 mW | 7.9 | 872 s |
-
-These runs ran beside two others on the eight cores. A 2 ps run at tt with wire 1 on the copy of 3e05bb3 locked in 919 s of CPU (settle_ns 60, final error -3.51 ps, spur -65.2 dBc, model_error_pct 6.46), so 2 ps at every corner may now fit the 30 CPU minutes a corner may take. That change waits for a CI time measured with it (`loop_step` in `signoff/pending`).
+At 3 ps both loads lock with the final error, spur and power of the 2 ps run, in 22% less CPU. The agreement with wire 1 misses its 20% row, though, and not because of the step. At 3 ps the fit chose fine code 543, two codes above the 2 ps fit, and the phase probe's correction takes its fine step from that one code. From 543 to 544 the binary bits carry from 31 to 32, where the fit's step is 0.0170%, against 0.0194% at the codes around it (0.0174% at the same carry in the 2 ps fit). The correction overshot by one code, the run started 4 LSB below its target in place of 5, and the transistors settled faster than the model, which starts 5 LSB off. Started 4 LSB off, the model gives 15.9% on the same run. ff keeps 2 ps until the probe correction takes its fine step over several codes, and 3 ps is then the step to take, about 330 s of CPU less for each ff run. The attempts at 4 ps are listed under the design failures.
 
 ### The steering pump and the stacked bias
 
@@ -228,12 +215,17 @@ The sign run at 4 ps on the present circuits (`make sign` at commit 0997fd2, dev
 
 ## Design failures
 
-- At ff with wire 1 the run stops with "Timestep too small" (a step of 5e-24 s, "cause unrecorded"), while every other corner runs to the end. The stop is numerical and its place turns on rounding, which is why every option only moved it (The ff stop, above). Two nodes that switch within about one 4 ps step with almost no load were found behind it. The pump uses only upb and dn of the PFD, so up and dnb drive nothing but their 0.15 fF of wire and switch within a step at each PFD reset (closed run, 6.6 to 14.6 ns). The sampler's data node floats about 85 mV above vdd while ref is high and div low, and falls by 0.8 V in about 6 ps when ref falls (phase probe, 5.03 ns). With an INVx1 load on up and on dnb inside the pump (commit a1fdb9d) and a second wire load of 0.15 fF·cfactor on sample (commit 1feeeb2), the ff run passed the probe and stopped in the closed run at 54.50 ns, at a rising edge of div in lock, and tt with wire 1 still locked (below). That event was not searched, so both loads were withdrawn again (commits 8590a11 and 15821f1), and the cause stays open. ITL4 had no effect here: ITL4 = 3, 6 and 10 gave the same 5,242 iterations in a 5.2 ns probe, so the earlier trial at ITL4 = 50 tested nothing. The lock, spur and agreement rows at ff stay open.
-- The trapezoidal blend xmu = 0.4, tried against the ff failure, ran the ring 0.86% fast at a 4 ps step and took the model's agreement to 16 to 38% (run 4), and the ss run missed the lock test by a swing of 11.1 ps. It was removed.
+- At ff a 4 ps step stops the closed run at the end of a PFD pulse (The ff stop). These did not take it away:
+  - Wire loads doubled on the PFD's outputs, the prescaler, the pump or the sampler, INVx1 loads on the switched pump's unused PFD outputs (commit a1fdb9d), and a second wire load on the sampler's data node (commit 1feeeb2), each on earlier circuits, moved the stop.
+  - ITL4 at 3, 6, 10 and 50 changed nothing, because the fatal step runs past that limit anyway.
+  - The trapezoidal blend xmu = 0.4 ran the ring 0.86% fast at a 4 ps step and took the model's agreement to 16 to 38% (run 4), and the ss run missed the lock test by a swing of 11.1 ps. It was removed.
+  - Every delay and PWL corner of the deck was given four decimals of a picosecond (run 5), because 15.3 - 3.3 ps is exactly three 4 ps steps. The ff probe still stopped at the same place. The change was kept, because it keeps every sum of delays off the step grid at no cost.
+  - Extra corners every 6.1 ps on the reference source, in windows around its edges and the divided clock's fall, restart ngspice's step at each corner. The closed deck ran 15 ns in three of three runs, but with 5,260 time points against 3,750 at 4 ps and 7,597 at 2 ps, no cheaper than 3 ps.
+  - A charge tolerance (chgtol) of 1e-15 or 1e-16 C in place of 1e-14 lets the error control shorten the step at fast edges. The closed deck ran, but 15 ns took 93 and 172 s of CPU against 89 s at 2 ps, because the ring's steps shrink too.
+  - A second wire load of 0.15 fF·wire on the pump's four steering driver outputs and their stack nodes ran two whole closed runs at 4 ps (762 s of CPU each). It was not kept, because it improves nothing in the pump. With the load on the four outputs alone, the sink node's dip at a pulse and the source node's peak in the screen deck at 2 ps were -76 and +63 mV, against -69 and +64 mV without it. Twelve fins on the force devices of the NAND2 drivers (6 of 12 screen runs stopped) and the pulse device moved next to vss (12 of 12) did not help.
 - At 4 ps the ring runs about 0.1% slow against 1 ps (4.4 LSB at tt), and the fit's target code, made from block runs at the same step, still missed the whole core's by up to 8 LSB (ss with wire 2, run 2, not locked). The phase probe now measures the core at the preset codes from 3 to 10 ns and corrects the target before the closed run.
 - An early check of the whole core within its first 3 ns read the ring 0.26% slow at ss, 12 LSB, while the ring was still settling after its start, and the ss runs started that far off (development runs with that check). The probe reads the frequency from 3 ns on.
 - With a 4 ps step the run stopped at ff where the sampler's balance dummy, whose output had no load, switched within a step (sampler note). The dummy's output now carries 1 fF.
-- Suspecting the bridges and `d_cosim` behind the ff stop (15.3 - 3.3 ps is exactly three 4 ps steps), every delay and PWL corner of the deck was given four decimals of a picosecond (run 5). The ff probe still stopped at the same place, so this was not the cause there. The change was kept, because it keeps every sum of delays off the step grid at no cost.
 
 ### Earlier failures
 
