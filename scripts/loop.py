@@ -40,8 +40,9 @@ START_ERROR = 100e-12
 OSCILLATOR_START = 60e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
 STEP = 4e-12
-# At ff with wire 1 a Newton iteration diverged to NaN in one 4 ps step and the run stopped, so the fast
-# corner takes 2 ps, which its runs hold within their CPU budget (loop bench note, the ff stop)
+# At ff a 4 ps step stops the closed run with "Timestep too small" at the end of a PFD pulse, where a pump
+# steering driver falls in under 3 ps and Newton diverges (loop bench note, the ff stop). 3 ps runs, but
+# the probe correction's fine step at one code then missed at a binary carry, so ff keeps 2 ps
 CORNER_STEP = {"ff": 2e-12}
 # A larger probe correction is measured again at the corrected code, because the fit's fine step at one code
 # missed a 29 LSB correction in the top band by 4 LSB (ss with fast passives and wire 2)
