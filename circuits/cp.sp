@@ -21,22 +21,25 @@ Nmn_amp_return amp_return en_on vss vss nmos_rvt l=20n nfin=3 $ INVx1 size
 * steering drivers
 * Each PFD output drives exactly one gate here, and the force input of each side is merged into both
 * drivers of that side, so up and upb (dn and dnb) pass one gate each on the way to their switches.
+* Every driver is a minimum NAND2 or NOR2 with INVx1-size devices, also in its series pair. Stacks at twice
+* INVx1 pulled an 8-fin switch gate through the rail in under 3 ps at ff and -40 C, an edge that no 4 ps
+* step of the loop run can follow (loop bench note), and no faster than the PFD's own pulse needs.
 Nmp_up_steer_pulse up_steer upb vdd vdd pmos_rvt l=20n nfin=3 $ NAND2 of upb and force_up_n, INVx1 pull-up
 Nmp_up_steer_force up_steer force_up_n vdd vdd pmos_rvt l=20n nfin=3 $ as Nmp_up_steer_pulse
-Nmn_up_steer_pulse up_steer upb up_steer_stack vss nmos_rvt l=20n nfin=6 $ series pair at twice INVx1
-Nmn_up_steer_force up_steer_stack force_up_n vss vss nmos_rvt l=20n nfin=6 $ as Nmn_up_steer_pulse
-Nmp_up_spill_force up_spill_stack force_up_on vdd vdd pmos_rvt l=20n nfin=6 $ NOR2 of up and force_up_on, series pair at twice INVx1
-Nmp_up_spill_pulse up_spill up up_spill_stack vdd pmos_rvt l=20n nfin=6 $ as Nmp_up_spill_force, pulse input next to the output
+Nmn_up_steer_pulse up_steer upb up_steer_stack vss nmos_rvt l=20n nfin=3 $ series pair at INVx1 size
+Nmn_up_steer_force up_steer_stack force_up_n vss vss nmos_rvt l=20n nfin=3 $ as Nmn_up_steer_pulse
+Nmp_up_spill_force up_spill_stack force_up_on vdd vdd pmos_rvt l=20n nfin=3 $ NOR2 of up and force_up_on, series pair at INVx1 size
+Nmp_up_spill_pulse up_spill up up_spill_stack vdd pmos_rvt l=20n nfin=3 $ as Nmp_up_spill_force, pulse input next to the output
 Nmn_up_spill_pulse up_spill up vss vss nmos_rvt l=20n nfin=3 $ INVx1 pull-down
 Nmn_up_spill_force up_spill force_up_on vss vss nmos_rvt l=20n nfin=3 $ as Nmn_up_spill_pulse
-Nmp_dn_steer_force dn_steer_stack force_dn_on vdd vdd pmos_rvt l=20n nfin=6 $ NOR2 of dn and force_dn_on, active low
-Nmp_dn_steer_pulse dn_steer dn dn_steer_stack vdd pmos_rvt l=20n nfin=6 $ as Nmp_dn_steer_force
+Nmp_dn_steer_force dn_steer_stack force_dn_on vdd vdd pmos_rvt l=20n nfin=3 $ NOR2 of dn and force_dn_on, active low
+Nmp_dn_steer_pulse dn_steer dn dn_steer_stack vdd pmos_rvt l=20n nfin=3 $ as Nmp_dn_steer_force
 Nmn_dn_steer_pulse dn_steer dn vss vss nmos_rvt l=20n nfin=3 $ INVx1 pull-down
 Nmn_dn_steer_force dn_steer force_dn_on vss vss nmos_rvt l=20n nfin=3 $ as Nmn_dn_steer_pulse
 Nmp_dn_spill_pulse dn_spill dnb vdd vdd pmos_rvt l=20n nfin=3 $ NAND2 of dnb and force_dn_n, active low
 Nmp_dn_spill_force dn_spill force_dn_n vdd vdd pmos_rvt l=20n nfin=3 $ as Nmp_dn_spill_pulse
-Nmn_dn_spill_pulse dn_spill dnb dn_spill_stack vss nmos_rvt l=20n nfin=6 $ series pair at twice INVx1
-Nmn_dn_spill_force dn_spill_stack force_dn_n vss vss nmos_rvt l=20n nfin=6 $ as Nmn_dn_spill_pulse
+Nmn_dn_spill_pulse dn_spill dnb dn_spill_stack vss nmos_rvt l=20n nfin=3 $ series pair at INVx1 size
+Nmn_dn_spill_force dn_spill_stack force_dn_n vss vss nmos_rvt l=20n nfin=3 $ as Nmn_dn_spill_pulse
 
 * current DAC
 * Each bit gate is driven from vbn_en by an inverter, so a selected bit sees exactly vbn and no switch

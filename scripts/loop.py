@@ -40,10 +40,12 @@ START_ERROR = 100e-12
 OSCILLATOR_START = 60e-12
 # Largest time step, s. The run sits at it almost everywhere, so it sets the cost
 STEP = 4e-12
-# At ff a 4 ps step stops the closed run with "Timestep too small" at the end of a PFD pulse, where a pump
-# steering driver falls in under 3 ps and Newton diverges (loop bench note, the ff stop). 3 ps runs, but
-# the probe correction's fine step at one code then missed at a binary carry, so ff keeps 2 ps
-CORNER_STEP = {"ff": 2e-12}
+# Every corner takes the same step since the pump's steering drivers are minimum gates (loop bench note,
+# the ff stop)
+CORNER_STEP = {}
+# Codes on each side of the target over which the probe correction takes its mean fine step. A step read at
+# one code missed by 12% at a binary carry and moved the start by one LSB (ff at 3 ps)
+STEP_SPAN = 8
 # A larger probe correction is measured again at the corrected code, because the fit's fine step at one code
 # missed a 29 LSB correction in the top band by 4 LSB (ss with fast passives and wire 2)
 RECHECK_LSB = 16
@@ -240,8 +242,10 @@ class Bench:
         codes = {"band": band, "fine": round(fine), "icp": icp, "n": RATIO, "ki_start": ki_start}
         if not 32 <= codes["fine"] <= 991:
             raise SystemExit(f"loop: band {band} holds {TARGET_HZ / 1e9} GHz only at fine code {codes['fine']}, without margin")
+        low, high = codes["fine"] - STEP_SPAN, codes["fine"] + STEP_SPAN
+        mean_step = (blocks.period(parameters, band, low) / blocks.period(parameters, band, high)) ** (1 / (high - low)) - 1
         found = {"kvf_per_v": blocks.kvf(parameters, band), "loop_gain": blocks.loop_gain(parameters, icp, band),
-                 "fine_lsb_pct": blocks.fine_step_share(parameters, band, codes["fine"]) * 100}
+                 "fine_lsb_pct": mean_step * 100}
         return codes, found
 
     def phase_probe(self, codes, name):

@@ -43,15 +43,14 @@ def spacings(text):
 
 
 def test_each_corner_takes_its_step():
-    assert corner_step("tt") == corner_step("ss") == 4e-12
-    assert corner_step("ff") == 2e-12
+    assert corner_step("tt") == corner_step("ss") == corner_step("ff") == 4e-12
     for process in CORNERS:
         step = corner_step(process)
         assert re.search(rf"(?m)^\.tran {step:.4e} \S+ 0 {step:.4e}$", deck_text(process))
 
 
-# 3 ps is the ff step once the probe correction is mended (loop bench note, the ff stop)
-@pytest.mark.parametrize("process, step", [("tt", None), ("ss", None), ("ff", None), ("ff", 3e-12)])
+# 2 and 3 ps are the steps of the earlier ff runs (loop bench note, the ff stop)
+@pytest.mark.parametrize("process, step", [("tt", None), ("ss", None), ("ff", None), ("ff", 3e-12), ("ff", 2e-12)])
 def test_breakpoints_stay_off_the_step_grid(process, step):
     step = step or corner_step(process)
     intervals = spacings(deck_text(process))
@@ -77,3 +76,20 @@ def test_a_deck_without_reference_corners_fails():
     text = re.sub(r"(?m)^vref .*$", "vref ref_source 0 0", deck_text("ff"))
     with pytest.raises(TypeError):
         spacings(text)
+
+
+# Fine step of the probe correction
+
+def test_probe_step_is_the_mean_over_the_codes_around_the_target(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    from model import blocks, parameters as parameter_file
+
+    parameters = parameter_file.load(Path(__file__).resolve().parent.parent / "tb" / "cocotb" / "model_fit_tt.json")
+    codes, found = loop.Bench(None, tmp_path).choose(parameters, 5, 0.26)
+    fine = codes["fine"]
+    steps = [blocks.fine_step_share(parameters, codes["band"], code)
+             for code in range(fine - loop.STEP_SPAN, fine + loop.STEP_SPAN)]
+    mean = np.prod(1 + np.array(steps)) ** (1 / len(steps)) - 1
+    assert found["fine_lsb_pct"] == pytest.approx(mean * 100, rel=1e-9)
+    assert min(steps) * 100 <= found["fine_lsb_pct"] <= max(steps) * 100
+    assert 0.005 < found["fine_lsb_pct"] < 0.05
