@@ -117,10 +117,11 @@ class Deck:
         path.write_text("* Development models chosen for this run\n" + "".join(body) + "\n".join(models) + "\n")
         return path
 
-    def text(self, codes, stop, reference=(), logic=True, pfd=True, save=()):
+    def text(self, codes, stop, reference=(), logic=True, pfd=True, save=(), held=False):
         """One run. codes: band, fine, icp, n. reference: the rising edges of the reference source, or none.
 
         The PFD is enabled 1.5 ns before the first reference edge, so that divided edges alone never set it.
+        held: the reference stays high after its first edge.
         """
         vdd = self.vdd
         m_value, a_value = codes["n"] >> 2, codes["n"] & 3
@@ -144,7 +145,8 @@ class Deck:
                 lines.append(f"v_{name} {name} 0 {vdd * level}")
 
         # Reference through kit inverters, with real edges and source impedance
-        lines.append(f"vref ref_source 0 {reference_wave(reference, stop, vdd)}")
+        high = {"high": 2 * stop} if held else {}
+        lines.append(f"vref ref_source 0 {reference_wave(reference, stop, vdd, **high)}")
         lines += ["rref ref_source ref_a 200", "xref1 0 vio ref_a ref_b INVx1_ASAP7_75t_R", "xref2 0 vio ref_b ref INVx2_ASAP7_75t_R"]
 
         # Core
@@ -255,7 +257,10 @@ class Bench:
         The ring settles within 3 ns of its start. Before that it ran up to 0.36% slow at ss.
         """
         probe_at = 3e-9
-        table = self.simulate(f"{name}_phase", self.deck.text(codes, 10e-9, [probe_at], logic=False, pfd=False))
+        # Hold the reference high, because a falling reference edge while div is low drops the sampler's
+        # data node through 0.8 V in about 6 ps, which a 4 ps step cannot follow at ff. In the closed run
+        # div is still high at every falling reference edge.
+        table = self.simulate(f"{name}_phase", self.deck.text(codes, 10e-9, [probe_at], logic=False, pfd=False, held=True))
         level = self.deck.vdd / 2
         reference = measure.crossings(table["time"], table["v(ref)"], level)
         divided = measure.crossings(table["time"], table["v(div)"], level)

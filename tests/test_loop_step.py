@@ -93,3 +93,14 @@ def test_probe_step_is_the_mean_over_the_codes_around_the_target(tmp_path):
     assert found["fine_lsb_pct"] == pytest.approx(mean * 100, rel=1e-9)
     assert min(steps) * 100 <= found["fine_lsb_pct"] <= max(steps) * 100
     assert 0.005 < found["fine_lsb_pct"] < 0.05
+
+
+def test_held_reference_never_falls():
+    corner = {"name": "ff", "process": "ff", "vdd": CORNERS["ff"]}
+    deck = loop.Deck(corner, "* header", "cells.spice", "unused")
+    for held, falls in ((True, 0), (False, 1)):
+        text = deck.text(CODES, 10e-9, [3e-9], logic=False, pfd=False, held=held)
+        found = re.search(r"(?m)^vref ref_source 0 pwl\(([^)]*)\)", text)
+        levels = [float(value) for value in found[1].split()[1::2]]
+        assert sum(1 for before, after in zip(levels, levels[1:]) if after < before) == falls
+        assert levels[-1] == (CORNERS["ff"] if held else 0.0)
