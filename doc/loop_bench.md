@@ -1,13 +1,13 @@
 # Loop bench
 
-The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the whole PLL on transistors at one corner and wire load: every analog block, the divider and the output buffer, with the integral path of the logic in `d_cosim`. It takes the corner's header and the cells from signoff, fits the model's blocks at that corner, and runs the closed loop at N = 20 for 236 ns with a time step of at most 4 ps (2 ps at ff, The ff stop). `signoff run` runs it at tt, ss and ff with wire = 1 and wire = 2, and the lock, spur, power and agreement rows read its figures.
+The loop bench (`scripts/loop.py`, bench `loop` of `signoff/pll.toml`) runs the whole PLL on transistors at one corner and wire load: every analog block, the divider and the output buffer, with the integral path of the logic in `d_cosim`. It takes the corner's header and the cells from signoff, fits the model's blocks at that corner, and runs the closed loop at N = 20 for 236 ns with a time step of at most 4 ps at every corner (The ff stop). `signoff run` runs it at tt, ss and ff with wire = 1 and wire = 2, and the lock, spur, power and agreement rows read its figures.
 
 ## Sequence
 
 1. The integral path is compiled for `d_cosim` (Icarus) into the run folder.
 2. The model's blocks are fitted at the corner with the model bench's own decks (`model.fit`), at the points that the run and the comparison use (Model fit, below): the band bank, the fine bank around the operating point, the ring's Kv/f and curve against vctl in the chosen band, the pump's current around the chosen code, R and C2 as simulated, and the sampler. No figure is typed in, and none is read from another bench.
 3. From the fit, the band whose range holds 5 GHz nearest mid-scale and its fine code are chosen, and the pump code that gives a proportional gain G = Icp R Kv/f = 0.26 in that band.
-4. A phase probe runs the core for 10 ns at the preset codes with the PFD off and one reference edge. It gives the time of a divided edge, the delay of the reference path, and the ring's frequency from 3 to 10 ns, which corrects the fit's fine code for 5 GHz. A correction of more than 16 LSB is measured again by a second probe at the corrected code, because the fit's fine step at one code does not hold over a longer step.
+4. A phase probe runs the core for 10 ns at the preset codes with the PFD off and one rising reference edge, after which the reference stays high. It gives the time of a divided edge, the delay of the reference path, and the ring's frequency from 3 to 10 ns, which corrects the fit's fine code for 5 GHz by the fit's mean fine step over the 16 codes around the target. A correction of more than 16 LSB is measured again by a second probe at the corrected code, because the fit's fine step at one code does not hold over a longer step.
 5. The closed loop starts from the corrected codes with the fine code 5 LSB below its target, vctl at vcm, and the first reference edge placed 100 ps ahead of the divided edge (div lags). The integral path starts at 0.25 LSB a cycle (`ki_start` = 5) and halves its gain at every sign change. The PFD is enabled 1.5 ns before the first reference edge.
 6. The model runs from the same start with the corner's fits, and the bench prints its agreement with the transistor run.
 
@@ -59,7 +59,7 @@ The phase error is measured between the reference and divided clocks at the PFD'
 
 ## Step
 
-The run sits at its largest step almost everywhere (about 3.6 Newton iterations a point, with the loading of the BSIM-CMG devices taking most of the time), so the step sets its cost: about 22 ms of CPU a time point for the whole PLL on this machine under load. 236 ns at 4 ps is 59,000 points, 22 to 26 minutes with the fit and the probe. At 2 ps the same run takes 38 to 40 minutes, over the 30 minutes that a corner may take, and at 1 ps over an hour.
+The run sits at its largest step almost everywhere (about 3.6 Newton iterations a point, with the loading of the BSIM-CMG devices taking most of the time), so the step sets its cost: 11 to 14 ms of CPU a time point for the whole PLL on an 8-core AMD EPYC at 2.45 GHz with every core busy (22 ms on the machine of the first runs). 236 ns at 4 ps is 59,000 points, 660 to 840 s with the fit and the probe (The ff stop, the mend). At 2 ps the same run takes about 1,460 s, over the 900 s that a loop run may take on this machine so that a machine half as fast stays within 30 minutes, and at 1 ps over an hour.
 
 On the present circuits a whole run at 2 ps was compared with the 4 ps run at tt (`signoff sim` of a copy of the configuration with `--step 2e-12`, on the loop bench of commit 3a13486, against run 6):
 
@@ -113,7 +113,7 @@ The blend xmu = 0.4 damped the ring and ran it 0.86% fast at 4 ps (37 LSB, devel
 
 ### The ff stop
 
-At ff a 4 ps step stops the closed run with "Timestep too small" at the end of a PFD pulse, so ff runs at 2 ps. `signoff sim` of a copy of `signoff/pll.toml` whose loop command adds `--step 4e-12`, at ff with wire 1 on commit c504025, stopped at 6.66084 ns, at the first PFD reset of the closed run, after its fit and phase probe had finished. Its closed deck, rerun alone, stopped there again, and with the core supply moved by 1 to 6 µV it stopped in six of six runs at the resets of the first three cycles (6.66, 10.64 and 14.63 ns). At 2 ps the same deck ran through them.
+Every corner now runs at 4 ps. Until commit 703eee5 a 4 ps step stopped the ff closed run with "Timestep too small" at the end of a PFD pulse, so ff ran at 2 ps and took 1460 to 1712 s of CPU. `signoff sim` of a copy of `signoff/pll.toml` whose loop command adds `--step 4e-12`, at ff with wire 1 on commit c504025, stopped at 6.66084 ns, at the first PFD reset of the closed run, after its fit and phase probe had finished. Its closed deck, rerun alone, stopped there again, and with the core supply moved by 1 to 6 µV it stopped in six of six runs at the resets of the first three cycles (6.66, 10.64 and 14.63 ns). At 2 ps the same deck ran through them.
 
 The failing step is the one in which the pump's steering drivers follow the reset. With the pump's up and upb inputs held at rest, three of three runs of that deck stopped, and with dn and dnb held, three of three ran past 15 ns, so the fault lies on the source side. A copy of the kit's BSIM-CMG source with a `$strobe` of its terminal voltages, compiled with OpenVAF and run outside the project, printed the Newton iterates of that step. dn_spill, the output of the source side's NAND2 driver, and the node between its two NMOS devices swing to opposite sides at each iterate (dn_spill from 0.62 V at the last point to -0.37, 0.56, -0.51, 0.91 and then 139 V), and NaN follows a few iterates later. In each of four runs of the diagnostic build (the supply at 0, +1, +3 and +4 µV, all stopping at 6.6608 ns) the first nodes to leave the rails were dn_spill and that stack node.
 
@@ -139,7 +139,31 @@ The bench itself ran at ff on commit 45bfd73, where CORNER_STEP gave ff 3 ps (`s
 | 3 ps | 2 | 1 | 52 | -2.70 ps | 7.02 ps | -62.2 dBc | 1.030 mW | 565, 560 | 8.7 | 1131 s |
 | 4 ps | 2 | 1 | 44 | -2.27 ps | 4.98 ps | -58.1 dBc | 1.030 mW | 568, 563 | 18.1 | 981 s |
 
-At 3 ps both loads lock with the final error, spur and power of the 2 ps run, in 22% less CPU. The agreement with wire 1 misses its 20% row, though, and not because of the step. At 3 ps the fit chose fine code 543, two codes above the 2 ps fit, and the phase probe's correction takes its fine step from that one code. From 543 to 544 the binary bits carry from 31 to 32, where the fit's step is 0.0170%, against 0.0194% at the codes around it (0.0174% at the same carry in the 2 ps fit). The correction overshot by one code, the run started 4 LSB below its target in place of 5, and the transistors settled faster than the model, which starts 5 LSB off. Started 4 LSB off, the model gives 15.9% on the same run. ff keeps 2 ps until the probe correction takes its fine step over several codes, and 3 ps is then the step to take, about 330 s of CPU less for each ff run. The attempts at 4 ps are listed under the design failures.
+At 3 ps both loads lock with the final error, spur and power of the 2 ps run, in 22% less CPU. The agreement with wire 1 missed its 20% row, though, and not because of the step. At 3 ps the fit chose fine code 543, two codes above the 2 ps fit, and the phase probe's correction took its fine step from that one code. From 543 to 544 the binary bits carry from 31 to 32, where the fit's step is 0.0170%, against 0.0194% at the codes around it. The correction overshot by one code, the run started 4 LSB below its target in place of 5, and the transistors settled faster than the model, which starts 5 LSB off. Started 4 LSB off, the model gives 15.9% on the same run. The correction now takes the fit's mean step over the 16 codes around the target.
+
+#### The mend
+
+Each of the pump's four steering drivers is now a minimum NAND2 or NOR2, with INVx1-size devices in its series pair as well (commit 703eee5). The pairs of twice INVx1 pulled an 8-fin switch gate through the rail in under 3 ps at ff, faster than the PFD's 27 ps pulse needs. With the smaller pairs the stop's closed deck ran its first 15 ns at 4 ps in nine of nine runs (the supply at 0 to +6 µV, the NAND2 pairs alone at 3 fins in five, all four drivers in four), where it stopped in six of six before. One try with the NAND2 pairs at 4 fins failed its operating point. The pump's lock bench (`signoff sim benches/crossings.toml cp_lock --corner C` on commits c91da23 and 703eee5) gives the same pulses and balance:
+
+| Corner | Net charge per cycle, before and after | up and dn width, before and after | Pump supply |
+|---|---|---|---|
+| ff | -0.0067 and -0.0039 fC | 26.9 and 27.4 ps | 114.4 and 114.3 uA |
+| ss | +0.092 and +0.108 fC | 48.9 and 49.6 ps | 126.8 and 126.8 uA |
+
+The phase probe then stopped at ff with wire 1, at 5.027 ns, where its one reference pulse fell while div was low and the sampler's data node fell through 0.8 V in about 6 ps (the same event as the screen deck's stops at the sampler). The probe reads only the rising edge, so its reference now stays high after it. In the closed run div is still high at every falling reference edge.
+
+The six corner runs at 4 ps (`signoff sim signoff/pll.toml loop --corner C --at wire=W -j 1`, commit 703eee5, and commit a4a1339 with the held probe reference for ff with wire 1, eight runs sharing the eight cores):
+
+| Corner | Wire | locked | settle_ns | Final error | Spur | Power | Target | model_error_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 52 | -2.91 ps | -64.6 dBc | 0.726 mW | 665 | 10.3 | 751 s |
+| tt | 2 | 1 | 48 | -3.21 ps | -60.9 dBc | 0.733 mW | 719 | 17.8 | 741 s |
+| ss | 1 | 1 | 44 | -5.59 ps | -66.7 dBc | 0.564 mW | 401 | 17.7 | 664 s |
+| ss | 2 | 1 | 40 | -5.64 ps | -64.2 dBc | 0.571 mW | 541 | 20.6 | 661 s |
+| ff | 1 | 1 | 48 | -1.22 ps | -64.1 dBc | 1.023 mW | 546 | 12.6 | 827 s |
+| ff | 2 | 1 | 48 | -2.13 ps | -62.2 dBc | 1.030 mW | 568 | 17.8 | 834 s |
+
+The agreement at ss with wire 2 still misses its 20% row, and stays in `signoff/pending`.
 
 ### The steering pump and the stacked bias
 
@@ -241,7 +265,7 @@ The sign run at 4 ps on the present circuits (`make sign` at commit 0997fd2, dev
 
 ## Design failures
 
-- At ff a 4 ps step stops the closed run at the end of a PFD pulse (The ff stop). These did not take it away:
+- At ff a 4 ps step stopped the closed run at the end of a PFD pulse, where a pump steering driver fell in under 3 ps (The ff stop). Minimum NAND2 and NOR2 drivers took it away. These did not:
   - Wire loads doubled on the PFD's outputs, the prescaler, the pump or the sampler, INVx1 loads on the switched pump's unused PFD outputs (commit a1fdb9d), and a second wire load on the sampler's data node (commit 1feeeb2), each on earlier circuits, moved the stop.
   - ITL4 at 3, 6, 10 and 50 changed nothing, because the fatal step runs past that limit anyway.
   - The trapezoidal blend xmu = 0.4 ran the ring 0.86% fast at a 4 ps step and took the model's agreement to 16 to 38% (run 4), and the ss run missed the lock test by a swing of 11.1 ps. It was removed.

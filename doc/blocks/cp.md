@@ -45,6 +45,9 @@ Each current passes one of two `slvt` switches of 8 fins: into vctl while its pu
 | dn_steer | NOR2 | dn, force_dn_on | Nmp_source_steer, source into vctl, low while dn or force_dn |
 | dn_spill | NAND2 | dnb, force_dn_n | Nmp_source_spill, source into the dummy node |
 
+Every driver is a minimum gate, with INVx1-size devices (3 fins) in its series pair too. It turns an 8-fin switch within the PFD's 27 ps pulse at ff, and no faster than the loop run's 4 ps step can follow.
+
+
 Every PFD output drives exactly one gate, and a pulse and its complement each pass one gate on the way to their switches, so the two switches of a side change together. A skew of one inverter between them would cost about 0.26 fC a cycle against the spur budget of 0.4 fC, so the PFD gives up and upb (dn and dnb) through two stages each and aligns them (PFD note). In lock a pulse and its complement cross vdd/2 within 0.7 ps of each other.
 
 ### Dummy node and buffer
@@ -219,7 +222,7 @@ These come from `signoff sim signoff/pll.toml pump --corner C --at wire=W -j 1` 
 
 The scaling bench ran at tt (0.70 V, 25 C), ss (0.665 V, 125 C, passives 1.15) and ff (0.735 V, -40 C, passives 0.85), each at wire 1 and 2. The DC bench, with its balance sweep, ran at tt, ss, ff and the crossings ss_fast_rc and ff_slow_rc, at wire 1. The lock bench ran at tt, ss and ff at wire 1 and 2, and the buffer-offset runs at tt, ss and ff at wire 1. The forced-point bench ran forced up and down at tt, at wire 1.
 
-Not run on the steering pump: the crossings ss_cold and ff_hot_low, the lock bench at any crossing, mismatch of any device other than the buffer's input pair (no seeds were drawn for the pump), the model benches benches/model/pump_dc.sp and pump_noise.sp, and the whole loop.
+Not run on the steering pump: the crossings ss_cold and ff_hot_low, the lock bench at any crossing, mismatch of any device other than the buffer's input pair (no seeds were drawn for the pump), and the model benches benches/model/pump_dc.sp and pump_noise.sp outside the model bench. The whole loop runs on it (loop note).
 
 ## Design failures
 
@@ -234,6 +237,7 @@ Not run on the steering pump: the crossings ss_cold and ff_hot_low, the lock ben
 - With the reference amplifier holding dac at vctl, the forced-point bench at tt started with vctl at 0.65 V, the ring stopped, and 30.7 uA forced down at code 6. Above about 0.52 V the amplifier's input pair left saturation, pgate fell and the source current rose to 40 to 60 uA, which meets the loop resistor line a second time. The reference amplifier now compares dac with vcm, and the DC bench checks that each forced point of the trim is found once over 0 to vdd.
 - The operating points of the scaling, DC, forced-point and start-up benches failed at ff, because the cascode source of a bit that is off, and of the bias unit while the bias block is off, floats. The benches set a 10 GOhm shunt on every node, which leaks 40 pA at most.
 - The source-switched pump used only upb and dn of the PFD, so up and dnb drove nothing but their wire and switched within one 4 ps step at each PFD reset, and at ff with wire 1 runs of the whole PLL stopped there with "Timestep too small" (loop note, The ff stop). In the steering pump every PFD output drives one gate (DR-36). The whole loop has not been run on it.
+- The steering drivers first had series pairs of twice INVx1 (6 fins). At ff and -40 C they pulled a switch gate through the rail in under 3 ps, and the whole loop at a 4 ps step stopped there with "Timestep too small" at the end of a PFD pulse (loop note, The ff stop), so ff ran at 2 ps and over the loop run's CPU budget. With minimum gates the lock bench gives -0.0039 fC a cycle at ff against -0.0067 fC, and +0.108 fC at ss against +0.092 fC, with the pulse widths within 0.7 ps (`signoff sim benches/crossings.toml cp_lock --corner C`, commits c91da23 and 703eee5), and every loop corner runs at 4 ps.
 - The PFD gave upb one inverter ahead of up, which the source-switched pump absorbed by using only one of each pair. A steering pump needs both at once, and one inverter of skew would leave about 0.26 fC a cycle (DR-47). Each PFD output now passes two stages.
 - With the sinks and replica at 24 stacked fins, the sinks ran out of headroom at code 63 with fast passives at ss (94 uA): the balance stood at -0.85% at vcm and broke 2% at vcm - 72 mV, short of the 80 mV compliance (cp_dc at commit ad3de0e, crossing ss_fast_rc). At 32 fins the edge lies at -104 mV, at 40 fins at -122 mV, and in the same crossing the low edge at code 21 moved from -217 to -191 and -183 mV, because ngate sits lower at small codes. 32 fins was kept.
 - The lock bench's operating point failed at ff (0.735 V, -40 C) with "trouble with node ref", with only the PFD's supply ramped, and also with the PFD's enable ramped with it. Every supply of the bench now ramps from zero over 100 ps, and tt moved by under 0.0001 fC.
