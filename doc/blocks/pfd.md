@@ -214,7 +214,7 @@ Both blocks work at every crossing and both wire loads. The sampler bench (bench
 | A keeper on the evaluate node gated by its own inverter moved the switching point to +13 ps, and to +3.7 ps with the keeper also gated by sample | The keeper pulls a partly charged eval down before its inverter has turned it off, so the decision follows the inverter's threshold and speed rather than the hold stage | Removed |
 | A keeper gated by hold and by sample left 2 ps of hysteresis | Near the switching point sample rises at the ref edge, so the keeper still acts on the previous decision while eval charges | Removed |
 | With the rvt data device the switching point moved about +1 ps, to between +1.2 and +1.7 ps after a div-lags decision (tt) | The rvt device slows the charging of eval | The load-balance inverter was doubled to 6 fins per device, which delays sample (+0.15 to +0.64 ps) |
-| 4 ps runs of the whole PLL stop with "Timestep too small" at ff with wire 1, one place being the sampler as ref falls (loop note, The ff stop) | While ref is high and div low, sample floats about 85 mV above vdd, and when ref falls refb kicks it to 0.87 V and it falls by 0.8 V in about 6 ps. With the wire load of sample doubled, six of six probe runs went on, where the present sampler stopped in four | Open. A second wire load of 0.15 fF·cfactor on sample (commit 1feeeb2) passed the sign bench at ff and was withdrawn with the loop's other fix while a later stop is open |
+| 4 ps runs of the whole PLL stop with "Timestep too small" at ff with wire 1, one place being the sampler as ref falls (loop note, The ff stop) | While ref is high and div low, sample floats about 85 mV above vdd, and when ref falls refb kicks it to 0.87 V and it falls by 0.8 V in about 6 ps. With the wire load of sample doubled, six of six probe runs went on, where the present sampler stopped in four | The loop's phase probe holds its reference high after its one edge (commit a4a1339), because in the closed run div is still high at every falling reference edge, so this event never comes there. The sampler is unchanged, and every loop corner runs at 4 ps |
 | The operating point of some mismatch seeds did not converge, and a run at a 3 ps step stopped with "Timestep too small" at ff | Dynamic nodes with several states, and the kit cells' parasitic networks | The mismatch bench ramps the supply from zero and runs at 2 ps, and runs a seed that stops once more at 1.8 ps |
 | With the step set by the truncation error, runs stopped with "Timestep too small" near 70 ps, while vdd rose: 1 of 30 study seeds at a charge tolerance of 10 aC, 22 of 30 at 30 aC | Long steps through the supply ramp | The supply and enable ramps are written in 5 ps segments, and no study seed stopped there afterwards |
 | Seed 27 at tt stopped with "Timestep too small" about 0.2 ns after a reference edge with a largest step of 20 to 50 ps | A long step after an edge, with "trouble with node ref_a" at the first kit inverter | A seed that stops runs once more with its largest step at 5 ps |
