@@ -165,6 +165,15 @@ The six corner runs at 4 ps (`signoff sim signoff/pll.toml loop --corner C --at 
 
 The agreement at ss with wire 2 still misses its 20% row, and stays in `signoff/pending`.
 
+The bench at 2 ps on the same commit (`signoff sim` of a copy of the configuration with `--step 2e-12`, ff with wire 1) stopped in its own fit, with "Timestep too small" in the DCO deck at a step of fine bits 3 to 0 (18.47 ns), where the 4 ps fit and the model bench's 2 ps fit ran. The closed deck of the 4 ps run was therefore run again at 2 ps by itself, from the same codes and reference edges, and read with the bench's own analysis and the 4 ps run's fit (development run, 1072 s of CPU for the closed run alone):
+
+| Step | locked | settle_ns | Final error | Spread | Spur | Power | model_error_pct |
+|---|---|---|---|---|---|---|---|
+| 4 ps (bench) | 1 | 48 | -1.22 ps | 5.99 ps | -64.1 dBc | 1.0225 mW | 12.6 |
+| 2 ps (closed deck alone) | 1 | 32 | -3.36 ps | 6.62 ps | -72.2 dBc | 1.0234 mW | 37.3 |
+
+Lock and power agree, and the final error within 2.2 ps. The spur of this noiseless run differs by 8 dB, both far inside the -35 dBc row, as the spur of the limit cycle did between steps at tt (Step). The agreement does not compare: the ring runs about 0.1% faster at 2 ps than at 4 ps, so the start that the 4 ps probe placed 5 LSB below the target lies about 2 to 3 LSB below it at 2 ps (first error 94.5 ps against 99.5 ps), while the model, fitted at 4 ps, still starts 5 LSB off. The earlier bench runs at 2 ps and 3 ps, each with its own fit and probe, are in the table above.
+
 ### The steering pump and the stacked bias
 
 The loop was run on the steering pump, the PFD with two stages on every output and the stacked bias with its filtered vcm, at every corner and both wire loads (`signoff sim signoff/pll.toml loop --corner C --at wire=W` on commit 9603ac6, six runs beside the model bench on the eight cores, tt and ss at 4 ps, ff at 2 ps):
