@@ -13,7 +13,7 @@ You bring the PLL up with a reset, three writes and two waits:
 5. Poll STATUS until cal_done (bit 2) is set, which ends the band search and trim, and then until lock (bit 0) is set. oe rises in the cycle after lock, so the fabric's clock starts only then.
 6. Read STATUS, BAND, FINE and ICP for the state and the codes in use, and COUNT, TRIMUP and TRIMDN for the last counts of the calibration.
 
-To change the ratio later, write DIVN again and wait for lock. A change of one keeps oe high and relocks without a calibration. A larger change runs the band search again with the pump code held, with oe low until lock.
+To change the ratio later, write DIVN again and wait for lock. A change of one normally keeps oe high and relocks without a calibration. A change between 12 and 13 can miss lock, and then the relock watchdog sets lol 500 cycles after the write and runs a band search with oe low. A larger change runs the band search again with the pump code held, with oe low until lock.
 
 ## Running the script
 

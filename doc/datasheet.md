@@ -31,29 +31,27 @@ The corners are tt (0.7 V, 25 °C), ss (0.665 V, 125 °C, passives at 1.15) and 
 
 ## Summary
 
-These are the worst figures over the corners and wire loads where each was run. The clean-clone CI check of commit ed55c52, whose margin table is below, gave every figure of the check of commit d36e284 to the last printed digit, and the flow rows that the earlier check did not run. The full table, every row at every corner and both wire loads, is under "Figures at every corner".
+These are the worst figures over the corners and wire loads where each was run. The frequency, overlap and fine-step rows come from the oscillator bench on the shipped ring, and the spur, agreement and power rows from the transistor loop on the shipped circuits. The model, static phase error and flow rows come from the clean-clone CI check of commit d36e284, or of commit ed55c52 for the flow, which gave the same figures to the last printed digit. Those rows are of the circuits and controller before the ring's repair, the steering pump and the stacked bias. The table of every row at every corner and both wire loads, from the same check of commit ed55c52, is under "Figures at every corner".
 
 | Parameter | Condition | Limit | Worst figure | Source | Run |
 |---|---|---|---|---|---|
-| Output frequency | N = 12 to 20 | 3.0 to 5.0 GHz | covered at every corner | schematic | osc bench, clean-clone CI check of commit d36e284 |
-| Lowest frequency (band 0, fine 0) | | at most 3.0 GHz | 2.627 GHz | schematic | ff, -40 °C, wire 1, same run |
-| Highest frequency (band 31, fine 1023) | | at least 5.0 GHz | 5.491 GHz | schematic | ss, 125 °C, wire 2, same run |
-| Overlap of adjacent bands | | at least 5% | 7.65% | schematic | ss, 125 °C, wire 1, same run |
-| Fine step | | at most 0.05% | 0.0414% | schematic | ff, -40 °C, wire 2, same run |
-| Cold start, band search and trim included | any N | at most 5 µs | 4.816 µs | model | ss, same run (4.852 µs over 32 divider phases, `make cold-sweep` on commit cea15be) |
-| Relock after N ± 1, band step included | | at most 1 µs | 0.984 µs | model | ff, wire 2, same run |
+| Output frequency | N = 12 to 20 | 3.0 to 5.0 GHz | covered at every corner | schematic | osc bench, corner runs on the shipped ring of commit fd94bb6 (`signoff sim signoff/pll.toml osc --corner tt,ss,ff`, DCO note) |
+| Lowest frequency (band 0, fine 0) | | at most 3.0 GHz | 2.708 GHz | schematic | ff, -40 °C, wire 1, same runs |
+| Highest frequency (band 31, fine 1023) | | at least 5.0 GHz | 5.509 GHz | schematic | ss, 125 °C, wire 2, same runs |
+| Overlap of adjacent bands | | at least 5% | 5.95% (5.75% once the band edge has settled) | schematic | ss, 125 °C, wire 1, same runs (settled reading from a development deck of commit bd8ee6c, DCO note) |
+| Fine step | | at most 0.05% | 0.0316% | schematic | ff, -40 °C, wire 2, same runs |
+| Cold start, band search and trim included | any N | at most 5 µs | 4.816 µs | model | ss, clean-clone CI check of commit d36e284 (4.852 µs over 32 divider phases, `make cold-sweep` on commit cea15be) |
+| Relock after N ± 1, band step included | | at most 1 µs | 0.984 µs | model | ff, wire 2, same run (the repaired ring misses the row, see Limitations) |
 | Bandwidth after trim | every band and pump code reached | 7 to 13 MHz | 9.54 to 12.35 MHz | model | tt, and ss with wire 2, same run |
 | Peaking | | at most 1.5 dB | 0 dB | model | every corner, same run |
 | Integrated jitter, 1 to 125 MHz | | at most 5 ps rms | 3.07 ps | model with transistor noise (estimate) | ss, same run |
-| Reference spur | in lock, noiseless | at most -35 dBc | -63.0 dBc | transistor loop | ff, wire 2, same run |
-| Static phase error | 50 seeds of 20 mV mismatch, mean + 3 sigma | at most 15 ps | 4.43 ps | schematic | ss, wire 2, same run |
-| Model against transistors, phase step | first 15 cycles | at most 20% | 8.8% | model and transistor loop | ss, wire 2, same run |
-| Power of the analog core at 5 GHz | | at most 13 mW (tt) | 0.672 mW at tt, 1.021 mW at ff | transistor loop | same run |
+| Reference spur | in lock, noiseless | at most -35 dBc | -60.9 dBc | transistor loop | tt, wire 2, loop bench's six corner runs at 4 ps on the shipped circuits (commit 703eee5, and commit a4a1339 for ff with wire 1, loop bench note) |
+| Static phase error | 50 seeds of 20 mV mismatch, mean + 3 sigma | at most 15 ps | 4.43 ps | schematic | ss, wire 2, clean-clone CI check of commit d36e284 |
+| Model against transistors, phase step | first 15 cycles | at most 20% | 20.6%, unmet (see Limitations) | model and transistor loop | ss, wire 2, same runs as the spur |
+| Power of the analog core at 5 GHz | | at most 13 mW (tt) | 0.726 mW at tt, 1.030 mW at ff with wire 2 | transistor loop | same runs as the spur |
 | Routing violations of the controller | stock OpenROAD flow | 0 | 0 | logic | bench `flow`, clean-clone CI check of commit ed55c52 (flow note) |
 | Setup slack of the controller | kit's slow and fast corners, 5% derate | at least 0 | +0.082 ns | logic | slow corner, same run |
 | Hold slack of the controller | kit's slow and fast corners, 5% derate | at least 0 | +0.025 ns | logic | fast corner, same run |
-
-The whole transistor loop does not run at ff with wire 1 (see "Limitations"), so those rows have no figure there.
 
 ## Pins
 
@@ -118,7 +116,7 @@ Every register is 32 bits wide at a word address. A read of an unused bit return
 | ICP | 0x14 | 5:0 | icp | 21 | RW | Pump code in use. Writable in manual mode |
 | CALCFG | 0x18 | 3:0 | band_log2 | 6 | RW | log2 of the band search's count window in reference cycles |
 | | | 7:4 | trim_log2 | 8 | RW | log2 of the trim's count window at each point |
-| | | 25:16 | band_step | 256 | RW | Fine code change for one band step, in fine LSBs. Write the value for your corner (see Bring-up) |
+| | | 25:16 | band_step | 256 | RW | Fine code change for one band step, in fine LSBs. It spans 114 to 457 LSB over the corners, and the controller cannot measure it (see Bring-up) |
 | LOOPCFG | 0x1C | 2:0 | ki_acquire | 0 | RW | Integral gain at the start, 8 LSB shifted right by this |
 | | | 6:4 | ki_lock | 7 | RW | Integral gain in lock, 8 LSB shifted right by this (1/16 LSB) |
 | | | 11:8 | lock_log2 | 6 | RW | log2 of the lock window in reference cycles |
@@ -133,13 +131,13 @@ BAND, FINE and ICP read the codes that the controller drives. CALCFG and LOOPCFG
 
 After CTRL.enable is set, the controller waits 25 reference cycles for the bias, then searches the band. The search is binary over the five band bits, with the fine code at mid-scale and vctl at its rest point, each step counting divided cycles over 64 reference cycles. It then counts the neighbouring band on the side of the target and keeps the nearer of the two, and sets the fine code where a line through the last two counts meets the target, within half a band step of mid-scale. The trim follows. With the PFD off, the pump is forced to each side at code 6, the divided cycles are counted over 256 reference cycles at each point, and the pump code is set from the difference, so that the loop gain hits its target whatever the resistor, the bias current and the ring's gain. In acquisition the PFD runs at once and the integral path after 8 cycles, so that the proportional path pulls in the phase before the first decision counts. The integral gain starts at 8 LSB a cycle and halves at every sign change of the sampler's decisions until it reaches 1/16 LSB, and lock is declared once the fine code has held within ±2 LSB for 64 cycles. oe rises in the next cycle.
 
-When you write DIVN with a change of one, oe stays high and the loop relocks without a calibration. The fine code moves first by half the band step, and if it saturates the band steps by one. A larger change runs the band search again, with the pump code held and oe low until lock, and acquisition again starts from the interpolated fine code. Loss of lock (64 decisions of one sign, or a saturated fine code with no band left) lowers oe and sets STATUS.lol, and with auto_recal set starts a new calibration. An acquisition that has not locked 500 cycles after it began, or after a DIVN write, sets STATUS.lol too and searches the bands again, with a trim when auto_recal is set. The search repeats, about every 3.7 µs without auto_recal and every 5.8 µs with it, until the loop locks or you clear CTRL.enable, and cal_fail is not set by it. After a loss of lock without auto_recal, acquisition goes on without the watchdog, so STATUS.lock is then the flag to watch.
+When you write DIVN with a change of one, the loop normally relocks with oe high and without a calibration. The fine code moves first by half the band step, and if it saturates the band steps by one. A change between 12 and 13 can miss lock, and then the relock watchdog (below) sets STATUS.lol and searches the bands again with oe low. A larger change runs the band search again, with the pump code held and oe low until lock, and acquisition again starts from the interpolated fine code. Loss of lock (64 decisions of one sign, or a saturated fine code with no band left) lowers oe and sets STATUS.lol, and with auto_recal set starts a new calibration. An acquisition that has not locked 500 cycles after it began, or after a DIVN write, sets STATUS.lol too and searches the bands again, with a trim when auto_recal is set. The search repeats, about every 3.7 µs without auto_recal and every 5.8 µs with it, until the loop locks or you clear CTRL.enable, and cal_fail is not set by it. After a loss of lock without auto_recal, acquisition goes on without the watchdog, so STATUS.lock is then the flag to watch.
 
 ## Bring-up
 
 You bring the PLL up with three writes and a wait:
 
-1. Release rst_n, then write CALCFG with the band step for your corner in bits 25:16, and 8 and 6 in bits 7:4 and 3:0. The band step is the fine-code change that equals one band. 230 LSB at tt, from the oscillator bench, is a typical value. The reset value of 256 is a placeholder.
+1. Release rst_n, then write CALCFG with the band step in bits 25:16, and 8 and 6 in bits 7:4 and 3:0. The band step is the fine-code change that equals one band. It is 230 LSB at tt, from the oscillator bench, and spans 114 LSB (ff) to 457 LSB (ss) at the top of a band over the corners (logic note, design failures). The controller cannot measure it, so one value is written whatever the chip's corner, and the relock figures hold only with the value of the chip's own corner. The reset value of 256 is a placeholder.
 2. Write DIVN with N.
 3. Write CTRL with enable and auto_recal (0x3).
 4. Poll STATUS until lock is set. A cold start takes at most 5 µs (1250 reference cycles).
@@ -148,6 +146,8 @@ You bring the PLL up with three writes and a wait:
 `scripts/bringup.py` runs this sequence on the controller in logic simulation, closed around the loop model at the corner of a fit, and reports each step. The bring-up guide (`doc/bringup.md`) describes it, with the errors it gives and what to do when the PLL does not lock.
 
 ## Figures at every corner
+
+The table below comes from the clean-clone CI check of commit ed55c52, on the circuits before the ring's repair, the steering pump and the stacked bias. No sign-off run of the shipped circuits has regenerated it yet, so its oscillator, loop, model and block rows are not the shipped circuits' figures, which the Summary and the block notes give.
 
 <!-- margin table: generated by scripts/margin_table.py, do not edit by hand -->
 Generated by scripts/margin_table.py from spec/values.csv of the clean-clone CI check of commit ed55c52 (SIGNOFF OPEN).
@@ -240,19 +240,21 @@ Each plot is a small PNG generated by a committed script from the run it names.
 
 | Part | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Analog core at 5 GHz (ring, buffer into 30 fF, divider, PFD, sampler, pump, bias) | 0.672 mW | 0.679 mW | 0.485 mW | 0.493 mW | no figure | 1.021 mW | transistor loop | clean-clone CI check of commit d36e284 |
+| Analog core at 5 GHz (ring, buffer into 30 fF, divider, PFD, sampler, pump, bias) | 0.726 mW | 0.733 mW | 0.564 mW | 0.571 mW | 1.023 mW | 1.030 mW | transistor loop | loop bench's six corner runs at 4 ps on the shipped circuits (commit 703eee5, and commit a4a1339 for ff with wire 1, loop bench note) |
 | Ring alone at its 5 GHz code | 0.467 mW | | 0.306 mW at 125 °C | | 0.717 mW at -40 °C | | schematic | osc bench of commit fd94bb6, DCO note |
 | Controller `pll_ctrl`, vectorless | | | 0.758 mW at the kit's slow corner | | 1.200 mW at the kit's fast corner | | logic (routed, OpenSTA's default activity) | bench `flow`, clean-clone CI check of commit ed55c52 (flow note) |
 
-The power row of the specification is judged at tt against 13 mW on the analog core, from the transistor loop. The controller has no tt figure, because the flow times it at the kit's slow and fast libraries only. Added at its fast-corner figure, the PLL comes to 1.87 mW at tt. The vectorless figure moves far more than the logic does between versions of the controller (flow note), and it is no prediction of the draw under a real workload.
+The power row of the specification is judged at tt against 13 mW on the analog core, from the transistor loop. The controller has no tt figure, because the flow times it at the kit's slow and fast libraries only. Added at its fast-corner figure, the PLL comes to 1.93 mW at tt. The vectorless figure moves far more than the logic does between versions of the controller (flow note), and it is no prediction of the draw under a real workload.
 
 ## Limitations
 
 - A one-code step of the fine code across a unit boundary moves the ring's phase by up to 0.98 LSB at tt, 1.21 LSB at ss and 0.55 LSB at ff over the next reference cycle (bench `carry` on commit 1cd9834, carry bench note), against the project's own 0.5 LSB row. The transistor loop with its fine target on the boundary from 703 to 704 locks, and a crossing moves its phase error by at most 0.95 ps (loop bench note).
 - A change of N by one relocks in 1.012 to 1.044 µs at tt and ss in the model, against the 1 µs row (model bench of commit 290f0e8).
+- A change between 12 and 13 can miss lock. The fine code's move of half the band step falls short of the 1/N that the change needs, and at 125 °C a change from 13 to 12 was caught only by the relock watchdog (design review, R-1). The watchdog sets lol, lowers oe and searches the bands again 500 cycles (2 µs) after the write, and the loop locks after that search.
+- The band step in CALCFG spans 114 to 457 LSB over the corners, and the controller cannot measure it. The model bench computes it from each corner's own fit, so its relock figures hold only when CALCFG holds the band step of the chip's own corner.
 - Mismatch of the fine units' varactors is not simulated. A reviewer's estimate puts backward steps at a large share of unit boundaries at 20 mV a sigma (design review, R15-2).
-- The model's agreement with the transistor loop at ss with wire 2 is 20.9% against the 20% row (clean-clone CI check of commit 782888b, loop bench note).
-- At ff the transistor loop runs at a 2 ps step, because a 4 ps Newton step diverged at wire 1 (loop bench note).
+- The model's agreement with the transistor loop at ss with wire 2 misses the 20% row, with 20.6% in the loop bench's run of commit 703eee5 and 20.9% in the clean-clone CI check of commit 782888b (loop bench note).
+- The transistor loop runs at a 4 ps step at every corner. Its settling time and spur differ from those of 2 ps runs by more than the step was to show (loop bench note, Step and the ff stop).
 - The cold-start row is judged in CI from one divider phase a start. Outside CI, `make cold-sweep` runs every N over 32 initial and 32 release phases on the tt, ss and ff fits with both wire loads, and the worst start there is 4.852 µs (ss, model note). Relocks are simulated from one phase each.
 - The model's fit of the top band's fine weights is off at ss with fast passives and wire 2, where its agreement with the transistor loop is 94%. The loop itself locks there.
 
