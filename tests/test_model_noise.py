@@ -197,8 +197,48 @@ def test_netlist_reading(tmp_path):
 
 # Raw files and pump noise
 
-def test_raw_file_read():
-    plots = phase_noise.read_raw(CASES / "noise_known.raw")
+# One device with known white and flicker parts, as ngspice writes a noise analysis in ASCII
+NOISE_VARIABLES = ["frequency", "inoise_spectrum", "onoise_n.xdco.np1", "onoise_n.xdco.np1_1overf",
+                   "onoise_n.xdco.np1_id", "onoise_n.xdco.np1_id", "onoise_r.rsrc", "onoise_r.rsrc_thermal",
+                   "onoise_spectrum"]
+NOISE_POINTS = [[1e6, 1e-9, 3e-12, 2e-12, math.sqrt(5) * 1e-12, 0.0, 1e-12, 1e-12, 4e-12],
+                [5e9, 1e-9, math.sqrt(10) * 1e-12, math.sqrt(8) * 1e-14, math.sqrt(1e-23 - 8e-28), 0.0, 1e-12, 1e-12,
+                 4e-12]]
+
+
+def _raw_plot(title, variables, points):
+    lines = [f"Title: {title}", "Date: (test case)", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(variables)}", f"No. Points: {len(points)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'frequency' if index == 0 else 'voltage-density'}"
+              for index, name in enumerate(variables)]
+    lines.append("Values:")
+    for index, point in enumerate(points):
+        lines.append(f" {index}\t{point[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in point[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def _noise_raw():
+    return (_raw_plot("noise test case: one device with known white and flicker parts", NOISE_VARIABLES, NOISE_POINTS)
+            + _raw_plot("second plot", ["frequency", "onoise_spectrum"], [[1e6, 1e-12]]))
+
+
+def _garbled_noise_raw(name, folder):
+    """A raw file with a value that is not a number, one cut off before its values, or none at all."""
+    path = folder / name
+    text = _noise_raw()
+    if name == "noise_garbled.raw":
+        path.write_text(text.replace(f"\t{2e-12:.15e}\n", "\tnot-a-number\n", 1))
+    elif name == "noise_short.raw":
+        path.write_text(text[:text.index("Values:")])
+    return path
+
+
+def test_raw_file_read(tmp_path):
+    path = tmp_path / "noise_known.raw"
+    path.write_text(_noise_raw())
+    plots = phase_noise.read_raw(path)
     assert len(plots) == 2
     assert plots[0]["frequency"] == pytest.approx([1e6, 5e9])
     found = phase_noise.device_noise(plots[0], ("xdco.",))
@@ -209,9 +249,9 @@ def test_raw_file_read():
 
 
 @pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_short.raw", "no_such_noise.raw"])
-def test_garbled_raw_files_fail(name):
+def test_garbled_raw_files_fail(name, tmp_path):
     with pytest.raises(phase_noise.NoiseError):
-        phase_noise.read_raw(CASES / name)
+        phase_noise.read_raw(_garbled_noise_raw(name, tmp_path))
 
 
 def _plot(devices):
