@@ -250,7 +250,7 @@ The power row of the specification is judged at tt against 13 mW on the analog c
 
 - A one-code step of the fine code across a unit boundary moves the ring's phase by up to 0.98 LSB at tt, 1.21 LSB at ss and 0.55 LSB at ff over the next reference cycle (bench `carry` on commit 1cd9834, carry bench note), against the project's own 0.5 LSB row. The transistor loop with its fine target on the boundary from 703 to 704 locks, and a crossing moves its phase error by at most 0.95 ps (loop bench note).
 - A change of N by one relocks in 1.012 to 1.044 µs at tt and ss in the model, against the 1 µs row (model bench of commit 290f0e8).
-- A change between 12 and 13 can miss lock. The fine code's move of half the band step falls short of the 1/N that the change needs, and at 125 °C a change from 13 to 12 was caught only by the relock watchdog (design review, R-1). The watchdog sets lol, lowers oe and searches the bands again 500 cycles (2 µs) after the write, and the loop locks after that search.
+- A change between 12 and 13 can miss lock. The fine code's move of half the band step falls short of the 1/N that the change needs, and at 125 °C a change from 13 to 12 was caught only by the relock watchdog (design review, R-1), which relocks the loop through a band search with lol set and oe low (see Operation).
 - The band step in CALCFG spans 114 to 457 LSB over the corners, and the controller cannot measure it. The model bench computes it from each corner's own fit, so its relock figures hold only when CALCFG holds the band step of the chip's own corner.
 - Mismatch of the fine units' varactors is not simulated. A reviewer's estimate puts backward steps at a large share of unit boundaries at 20 mV a sigma (design review, R15-2).
 - The model's agreement with the transistor loop at ss with wire 2 misses the 20% row, with 20.6% in the loop bench's run of commit 703eee5 and 20.9% in the clean-clone CI check of commit 782888b (loop bench note).
