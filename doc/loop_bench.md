@@ -83,6 +83,21 @@ The lock verdict, the final error (within 0.8 ps) and the power (within 0.01%) a
 
 The start was chosen so that every corner settles well inside the window: 5 LSB below the target, so that the proportional path alone would leave about 18 ps and the lock test sees the integral path act, a phase error of 100 ps, and the integral path at 0.25 LSB a cycle, because every halving of its gain costs a half swing of about 2 (1/G + 1) cycles whatever the gain. With the 12 LSB offset and 0.5 LSB of the first runs, tt settled in 112 ns of a 300 ns run.
 
+### Cost on the CI machine
+
+On the machine of the clean-clone CI check of commit aa74973 (Intel Xeon at 2.6 GHz, eight cores, one thread each), the bench took 953 to 1178 s of CPU a run, over the 900 s that a loop run may take. In that check's tt run the fit took about 130 s and the phase probe about 44 s of wall time. Its closed deck, run again alone with `rusage all`, took 1001 s for 62,184 accepted and 4,334 rejected time points and 258,156 Newton iterations. Loading the devices took 88% of it, and `perf` on a 10 ns copy put 52% of the samples in BSIM-CMG's evaluation and 13% more in the math library.
+
+A larger step buys little, because the error control already holds most steps near 4 ps at the ring's edges. The first 30 ns of the same deck gave (development runs, four sharing the machine):
+
+| Largest step | CPU | Accepted points | Rejected points | Newton iterations |
+|---|---|---|---|---|
+| 4 ps | 173.5 s | 7,920 | 566 | 32,966 |
+| 5 ps | 163.2 s | 6,649 | 740 | 29,882 |
+| 6 ps | 153.1 s | 5,912 | 1,113 | 29,247 |
+| 8 ps | stopped at 0.99 ns ("Timestep too small") | | | |
+
+ITL4 at 20 and 50 gave the same points and iterations as the default, so the rejected points come from the error control, not from Newton failures. The cost is set by the number of devices and the Newton iterations at the ring's edges, so the 900 s stays open in `signoff/pending` (`loop_cpu`).
+
 
 ## Transistor runs
 
@@ -284,6 +299,7 @@ The sign run at 4 ps on the present circuits (`make sign` at commit 0997fd2, dev
   - A second wire load of 0.15 fF·wire on the pump's four steering driver outputs and their stack nodes ran two whole closed runs at 4 ps (762 s of CPU each). It was not kept, because it improves nothing in the pump. With the load on the four outputs alone, the sink node's dip at a pulse and the source node's peak in the screen deck at 2 ps were -76 and +63 mV, against -69 and +64 mV without it. Twelve fins on the force devices of the NAND2 drivers (6 of 12 screen runs stopped) and the pulse device moved next to vss (12 of 12) did not help.
 - At 4 ps the ring runs about 0.1% slow against 1 ps (4.4 LSB at tt), and the fit's target code, made from block runs at the same step, still missed the whole core's by up to 8 LSB (ss with wire 2, run 2, not locked). The phase probe now measures the core at the preset codes from 3 to 10 ns and corrects the target before the closed run.
 - An early check of the whole core within its first 3 ns read the ring 0.26% slow at ss, 12 LSB, while the ring was still settling after its start, and the ss runs started that far off (development runs with that check). The probe reads the frequency from 3 ns on.
+- The bench took 953 to 1178 s of CPU a run in the clean-clone CI check of commit aa74973, over the 900 s that a loop run may take, on a slower machine than that of the runs above. A step of 5 or 6 ps cut the first 30 ns by 6 and 12%, an 8 ps step stopped, and ITL4 changed nothing (Cost on the CI machine). Not mended.
 - With a 4 ps step the run stopped at ff where the sampler's balance dummy, whose output had no load, switched within a step (sampler note). The dummy's output now carries 1 fF.
 
 ### Earlier failures
