@@ -45,7 +45,7 @@ The whole `.ci/run` is timed on a clean clone of the repository with an empty HO
 | 782888b | stopped in its fault phase after about 40 min, nothing else running | 2206 s | not finished | failed: agreement_2x at ss with wire 2 (20.94%), which this change had taken off the pending list on the strength of loop runs that predate the fine fit's knots at every unit boundary; every other failure on the pending list (relock, relock_2x, carry_glitch, carry_glitch_2x); first check on the repaired ring; every loop run locked; CPU a run: loop 869 to 990 s at tt and ss and 1669 to 1712 s at ff |
 | 0159ade | 3382 s (56.4 min), nothing else running | 2065 s | 1268 s | green: SIGNOFF OPEN, every failure on the pending list (agreement_2x at ss with wire 2, relock, relock_2x, carry_glitch, carry_glitch_2x), four faults caught; every loop run locked; CPU a run: loop 862 to 1566 s, model 429 to 479 s, carry 205 to 237 s, osc 128 to 159 s, pfd 192 to 214 s, pump 115 to 145 s |
 | aa74973 | 2681 s (44.7 min), nothing else running | 1708 s | 919 s | green: SIGNOFF OPEN, every failure on the pending list (agreement_2x 20.63% at ss with wire 2, relock 1.064 us at ss, relock_2x 1.04 us at tt with wire 2, carry_glitch 1.12 LSB at ss, carry_glitch_2x 1.16 LSB at tt with wire 2), four faults caught; first check with every loop run at 4 ps, every one locked; CPU a run: loop 953 to 1178 s, over the 900 s that a run may take, model 319 to 375 s, carry 149 to 165 s, osc 83 to 111 s, pfd 101 to 154 s, pump 30 to 36 s, sampler 8 s, logic 26 s; the flow took 628 s of wall time and 1264 s of CPU; 62 runs and 14,786 s of CPU summed; the commits after 703eee5 change only the loop bench's phase probe, the pending list and docs |
-| 3edafd2 | 2702 s (45.0 min, 2 s over the 45 minutes), fresh clone beside a copy of the shared documents, empty HOME, nothing else running | 1703 s | 940 s | green: SIGNOFF OPEN as for aa74973, four faults caught, spec/values.csv identical to that of aa74973; CPU a run: loop 924 to 1136 s (tt 1008 and 1007 s, ss 924 and 932 s, ff 1136 and 1098 s), over the 900 s that a run may take, model 312 to 378 s, carry 163 to 196 s, osc 76 to 120 s, pfd 98 to 118 s, pump 34 to 39 s, sampler 8 s, logic 26 s; the flow took 668 s of wall time and 1371 s of CPU, its planted fault 1025 s of CPU; 62 runs and 14,727 s of CPU summed. The faults run one after another (band search, flow, C2, sampler), so the flow's fault alone takes about 10 of the phase's 16 minutes |
+| 3edafd2 | 2702 s (45.0 min, 2 s over the 45 minutes), fresh clone beside a copy of the shared documents, empty HOME, nothing else running | 1703 s | 940 s | green: SIGNOFF OPEN as for aa74973, four faults caught, spec/values.csv identical to that of aa74973; CPU a run: loop 924 to 1136 s (tt 1008 and 1007 s, ss 924 and 932 s, ff 1136 and 1098 s), over the 900 s that a run may take, model 312 to 378 s, carry 163 to 196 s, osc 76 to 120 s, pfd 98 to 118 s, pump 34 to 39 s, sampler 8 s, logic 26 s; the flow took 668 s of wall time and 1371 s of CPU, its planted fault 1025 s of CPU; 62 runs and 14,727 s of CPU summed. The four faults start together. The flow's fault ends after 6.8 minutes, and the C2 fault, which runs the model bench at tt and ss together and at ff once tt has ended (read from its run folder's file times), ends after 15.6 minutes and sets the phase's length |
 
 In the spec phase the flow and the six loop runs start first. In the check of commit ed55c52 the flow's route stage took four threads for about five minutes while the loop runs and one other bench held the remaining cores, and the flow ended 10 minutes in. The loop runs took 10 to 12 minutes of CPU each, the ff run with wire 1 stopped in its phase probe after its fit, and the oscillator, mismatch and model runs filled the freed cores until the spec phase ended at 17 minutes. In the fault phase the flow's fault took 8 minutes of wall time beside the C2 fault's model runs, and the sampler and band-search faults ended within them.
 
